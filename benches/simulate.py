@@ -1,0 +1,161 @@
+"""Run ngspice decks for the benches and read what they write."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+# Lines of an ngspice log that void the run. ASAP7 runs can abort with exit code 0.
+FATAL = re.compile(
+    r"^\s*(error\b(?!\s*=)|fatal\b)|simulation\(s\) aborted|timestep too small|"
+    r"interrupted due to error|no such command|unable to open input file|"
+    r"^\s*too (few|many) parameters for subcircuit|undefined parameter|"
+    r"could not find a valid modelname|unknown subckt",
+    re.IGNORECASE | re.MULTILINE,
+)
+FAILED_MEASURE = re.compile(r"^\s*(?:error: measure\s+(\S+)|\.?meas\w*\s+\w+\s+(\S+).*failed!)", re.IGNORECASE | re.MULTILINE)
+MEASURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)", re.MULTILINE)
+
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise SimulationError("SIGNOFF_DIR is not set; run the bench through signoff")
+    return Path(folder)
+
+
+def header_and_netlist():
+    """The corner's model header and the cells' netlist, as .include lines."""
+    lines = []
+    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        path = os.environ.get(key)
+        if not path or not Path(path).is_file():
+            raise SimulationError(f"{key} is not set or names no file")
+        lines.append(f'.include "{path}"')
+    return "\n".join(lines)
+
+
+def check_log(text, name="ngspice"):
+    """Raise on any line that voids the run, and on a failed measure."""
+    if not text.strip():
+        raise SimulationError(f"{name}: the log is empty")
+    fatal = FATAL.search(text)
+    if fatal:
+        line = text[text.rfind("\n", 0, fatal.start()) + 1:text.find("\n", fatal.end())]
+        raise SimulationError(f"{name}: {line.strip()}")
+    failed = [a or b for a, b in FAILED_MEASURE.findall(text)]
+    if failed:
+        raise SimulationError(f"{name}: measure {', '.join(failed)} failed")
+
+
+def run(deck, name, folder=None, timeout_s=3600):
+    """Write DECK as NAME.sp, run it in batch mode with a raw file, and return (log text, raw path)."""
+    folder = Path(folder) if folder else run_folder()
+    folder.mkdir(parents=True, exist_ok=True)
+    deck_path, raw_path, log_path = (folder / f"{name}{end}" for end in (".sp", ".raw", ".log"))
+    deck_path.write_text(deck)
+    raw_path.unlink(missing_ok=True)
+    try:
+        done = subprocess.run(["ngspice", "-b", "-r", raw_path.name, deck_path.name], cwd=folder,
+                              capture_output=True, text=True, timeout=timeout_s)
+    except subprocess.TimeoutExpired as error:
+        raise SimulationError(f"{name}: ngspice ran past {timeout_s} s") from error
+    text = done.stdout + done.stderr
+    log_path.write_text(text)
+    if done.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exited with {done.returncode}; see {log_path}")
+    check_log(text, name)
+    if ".tran" in deck.lower() or ".dc" in deck.lower() or ".ac" in deck.lower():
+        if not raw_path.is_file():
+            raise SimulationError(f"{name}: ngspice wrote no raw file")
+    return text, raw_path
+
+
+def measures(text):
+    """Values printed as NAME = NUMBER in an ngspice log."""
+    return {name.lower(): float(value) for name, value in MEASURE.findall(text)}
+
+
+def read_raw(path):
+    """Every plot of an ngspice raw file (binary or ASCII) as a list of {vector: array}."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"{path}: no raw file")
+    data = path.read_bytes()
+    plots, position = [], 0
+    while position < len(data):
+        plot, position = _read_plot(data, position, path)
+        plots.append(plot)
+    if not plots:
+        raise SimulationError(f"{path}: the raw file holds no plot")
+    return plots
+
+
+def _read_plot(data, position, path):
+    names, complex_values, points, count = [], False, None, None
+    while True:
+        end = data.find(b"\n", position)
+        if end < 0:
+            raise SimulationError(f"{path}: the raw file ends inside a header")
+        line = data[position:end].decode("latin-1")
+        position = end + 1
+        key, _, value = line.partition(":")
+        key = key.strip().lower()
+        if key == "flags":
+            complex_values = "complex" in value.lower()
+        elif key == "no. variables":
+            count = int(value)
+        elif key == "no. points":
+            points = int(value)
+        elif key == "variables":
+            if count is None:
+                raise SimulationError(f"{path}: the raw file names no variable count")
+            for _ in range(count):
+                end = data.find(b"\n", position)
+                fields = data[position:end].decode("latin-1").split()
+                position = end + 1
+                if len(fields) < 3:
+                    raise SimulationError(f"{path}: a garbled variable line in the raw file")
+                names.append(fields[1].lower())
+        elif key in ("binary", "values"):
+            break
+    if points is None or not names:
+        raise SimulationError(f"{path}: the raw file header is incomplete")
+    width = len(names) * (2 if complex_values else 1)
+    if key == "binary":
+        size = points * width * 8
+        if position + size > len(data):
+            raise SimulationError(f"{path}: the raw file is truncated ({len(data) - position} of {size} bytes)")
+        table = np.frombuffer(data[position:position + size], dtype="<f8").reshape(points, width)
+        position += size
+    else:
+        numbers = []
+        text_end = data.find(b"Title:", position)
+        body = data[position:text_end if text_end >= 0 else len(data)].decode("latin-1")
+        for token in body.replace(",", " ").split():
+            if "." in token or "e" in token.lower() or token.lstrip("-").isdigit():
+                numbers.append(token)
+        try:
+            values = [float(token) for index, token in enumerate(numbers) if index % (width + 1) != 0]
+        except ValueError as error:
+            raise SimulationError(f"{path}: a garbled value in the raw file") from error
+        if len(values) < points * width:
+            raise SimulationError(f"{path}: the raw file is truncated")
+        table = np.array(values[:points * width]).reshape(points, width)
+        position = text_end if text_end >= 0 else len(data)
+    if complex_values:
+        table = table[:, 0::2] + 1j * table[:, 1::2]
+    plot = {name: table[:, index] for index, name in enumerate(names)}
+    if "time" in plot:
+        time = np.real(plot["time"])
+        if np.any(np.diff(time) < 0):
+            raise SimulationError(f"{path}: time runs backwards in the raw file")
+        plot["time"] = np.abs(time)
+    return plot, position

@@ -1,0 +1,53 @@
+* rx_frontend: transition-driven AC-coupled receiver front end
+
+* First stage, referred to VDDQ. The input NMOS has its source on vddq, so the
+* trip point sits a fixed gate drive above the low level L = VDDQ and follows
+* VDDQ, not VDD. dvtn and dvtp are threshold offsets for mismatch runs.
+.subckt rx_frontend_buffer in out vdd vddq vss dvtn=0 dvtp=0
+Nup out in vdd vdd pmos_slvt l=20n nfin=6 delvtrand={dvtp} $ pull-up sets the slower edge of the stage, about 15 ps into the second stage
+Ndn out in vddq vss nmos_slvt l=20n nfin=72 delvtrand={dvtn} $ 12 times the pull-up puts the trip near (L + H)/2, about 145 mV above VDDQ at tt
+Cout out vss {0.15f*wire_scale*cap_scale}
+.ends
+
+.subckt rx_frontend pad rst buf_out vdd vddq vss dvtn=0 dvtp=0
+
+* coupling
+Ctran pad buf_in {120f*cap_scale}
+
+* low holder to VDDQ, released while the output is high
+Nlow buf_in stage2 vddq vddq pmos_lvt l=20n nfin=1 $ one weak fin gives a holder time constant near 4 ns through runs of zeros
+
+* high holder from VDD through the output feedback
+Nhigh1 vdd rst_b hold_mid vss nmos_slvt l=20n nfin=2 $ off during reset; weak, so the holder time constant is tens of ns
+Nhigh2 hold_mid stage2 buf_in vss nmos_slvt l=20n nfin=2 $ feedback switch, same size as its series partner
+* Ccomp tops up buf_in through Nhigh2 for the buffer delay after a falling edge, which
+* offsets the undershoot left when the node had drifted below L + k VDDQ during the ones.
+Ccomp hold_mid vss {0.5f*cap_scale}
+
+* Diode-connected clamp to VDDQ. It sets the high level against the NMOS holder with a
+* VDDQ-referred drop, so H moves with VDD only about half as much as a plain divider would.
+Nclamp vddq vddq buf_in vddq pmos_sram l=20n nfin=1 $ weakest device, conducts only while buf_in is well above VDDQ
+
+* reset
+Nreset buf_in rst vddq vss nmos_slvt l=20n nfin=12 $ pulls buf_in to VDDQ with a time constant under 100 ps, cold corner included
+Nrstbp rst_b rst vdd vdd pmos_rvt l=20n nfin=1 $ minimum inverter, rst is static
+Nrstbn rst_b rst vss vss nmos_rvt l=20n nfin=1 $ minimum inverter, rst is static
+
+* buffer
+Xfirst buf_in stage1 vdd vddq vss rx_frontend_buffer dvtn={dvtn} dvtp={dvtp}
+Nstage2_p stage2 stage1 vdd vdd pmos_slvt l=20n nfin=3 $ stage1 only falls to VDDQ, so the pull-up needs the lowest threshold
+Nstage2_n stage2 stage1 vss vss nmos_sram l=20n nfin=2 $ high threshold keeps the crowbar current small while stage1 sits at VDDQ
+Nstage3_p stage3 stage2 vdd vdd pmos_rvt l=20n nfin=4 $ taper towards the output
+Nstage3_n stage3 stage2 vss vss nmos_rvt l=20n nfin=3 $ taper towards the output
+Nout_p buf_out stage3 vdd vdd pmos_rvt l=20n nfin=8 $ drives two samplers
+Nout_n buf_out stage3 vss vss nmos_rvt l=20n nfin=6 $ drives two samplers
+
+* wire loads
+Cbuf_in buf_in vss {0.15f*wire_scale*cap_scale}
+Chold_mid hold_mid vss {0.15f*wire_scale*cap_scale}
+Crst_b rst_b vss {0.15f*wire_scale*cap_scale}
+Cstage1 stage1 vss {0.15f*wire_scale*cap_scale}
+Cstage2 stage2 vss {0.15f*wire_scale*cap_scale}
+Cstage3 stage3 vss {0.15f*wire_scale*cap_scale}
+Cbuf_out buf_out vss {0.15f*wire_scale*cap_scale}
+.ends

@@ -1,0 +1,205 @@
+"""Measurement code of the front-end bench and the trip-point sweep."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import frontend  # noqa: E402
+import measure  # noqa: E402
+import trip  # noqa: E402
+
+
+# Trip point from a transfer curve
+
+def falling_curve(trip_at, high=0.7, low=0.3, width=0.02):
+    inp = np.linspace(0.0, 0.7, 1401)
+    out = low + (high - low) / (1 + np.exp((inp - trip_at) / width))
+    return inp, out
+
+
+def test_trip_of_a_known_curve():
+    inp, out = falling_curve(0.42)
+    assert trip.trip_from_sweep(inp, out) == pytest.approx(0.42, abs=2e-4)
+
+
+def test_trip_uses_the_output_mid_level_not_half_vdd():
+    # Output swings 0.3 to 0.7, so its mid-level is 0.5 and not 0.35
+    inp = np.linspace(0.0, 0.7, 701)
+    out = np.clip(0.7 - (inp - 0.3) * 2.0, 0.3, 0.7)
+    assert trip.trip_from_sweep(inp, out) == pytest.approx(0.4, abs=1e-3)
+
+
+def test_rising_curve_is_refused():
+    inp, out = falling_curve(0.42)
+    with pytest.raises(trip.TripError, match="rises"):
+        trip.trip_from_sweep(inp, out[::-1])
+
+
+def test_two_crossings_are_refused():
+    inp = np.linspace(0.0, 0.7, 701)
+    out = 0.5 + 0.2 * np.cos(2 * np.pi * inp / 0.5)
+    with pytest.raises(trip.TripError, match="crosses"):
+        trip.trip_from_sweep(inp, out)
+
+
+def test_garbled_sweeps_are_refused():
+    inp, out = falling_curve(0.42)
+    with pytest.raises(trip.TripError):
+        trip.trip_from_sweep(inp, out[:-1])
+    bad = out.copy()
+    bad[100] = np.nan
+    with pytest.raises(trip.TripError, match="finite"):
+        trip.trip_from_sweep(inp, bad)
+    with pytest.raises(trip.TripError, match="swings"):
+        trip.trip_from_sweep(inp, np.full_like(inp, 0.5))
+
+
+def test_trip_needs_the_corner_supplies(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_VDDQ", raising=False)
+    monkeypatch.setenv("SIGNOFF_VDD", "0.7")
+    with pytest.raises(trip.TripError, match="SIGNOFF_VDDQ"):
+        trip.corner_volts()
+
+
+# Delay and bit sampling
+
+def bit_wave(bits, ui, delay, edge=10e-12, high=0.7):
+    time = np.arange(0, (len(bits) + 2) * ui, 0.5e-12)
+    levels = np.concatenate([[0], bits])
+    value = np.zeros_like(time)
+    for index in range(1, len(levels)):
+        if levels[index] != levels[index - 1]:
+            start = (index - 1) * ui + delay
+            ramp = np.clip((time - start) / edge + 0.5, 0, 1)
+            value = value + (levels[index] - levels[index - 1]) * ramp * high
+    return time, value
+
+
+def test_edge_delay_of_a_known_shift():
+    ui = 62.5e-12
+    bits = [0, 1, 0, 1, 1, 0, 0, 1, 0]
+    time, value = bit_wave(bits, ui, 70e-12)
+    levels = [0] + bits
+    edges = np.array([index * ui for index in range(len(bits)) if levels[index + 1] != levels[index]])
+    assert frontend.edge_delay(time, value, 0.35, edges) == pytest.approx(70e-12, abs=0.5e-12)
+
+
+def test_edge_delay_averages_rising_and_falling():
+    ui = 62.5e-12
+    bits = [0, 1, 0, 1, 1, 0, 0, 1, 0]
+    time = np.arange(0, (len(bits) + 2) * ui, 0.5e-12)
+    levels = [0] + bits
+    edges = np.array([index * ui for index in range(len(bits)) if levels[index + 1] != levels[index]])
+    crossings_wanted = edges + np.where(np.arange(edges.size) % 2 == 0, 50e-12, 80e-12)
+    wave = np.zeros_like(time)
+    for index, moment in enumerate(crossings_wanted):
+        step = np.clip((time - moment) / 10e-12 + 0.5, 0, 1) * 0.7
+        wave = wave + (step if index % 2 == 0 else -step)
+    assert frontend.edge_delay(time, wave, 0.35, edges) == pytest.approx(65e-12, abs=0.5e-12)
+
+
+def test_edge_delay_refuses_a_missing_edge():
+    ui = 62.5e-12
+    time, value = bit_wave([0, 1, 0, 0, 0], ui, 20e-12)
+    edges = np.array([1 * ui, 2 * ui, 3 * ui])
+    with pytest.raises(measure.MeasureError, match="2 output crossings for 3"):
+        frontend.edge_delay(time, value, 0.35, edges)
+
+
+def test_sampled_bits_follow_the_pattern_and_the_delay():
+    ui = 62.5e-12
+    bits = [0, 1, 1, 0, 1, 0, 0, 0, 1, 1]
+    time, value = bit_wave(bits, ui, 40e-12)
+    got = frontend.sample_bits(time, value, 0.35, ui / 2 + 40e-12, ui, len(bits))
+    assert list(got) == bits
+
+    # Sampling one UI late must show the shift, not the same bits
+    late = frontend.sample_bits(time, value, 0.35, ui / 2 + 40e-12 + ui, ui, len(bits) - 1)
+    assert list(late) == bits[1:]
+
+
+def test_source_pattern_has_its_edges_where_the_bits_change():
+    text = frontend.bit_pwl([1, 1, 0], 100e-12, 50e-12, 0.3, 10e-12)
+    assert text.startswith("pwl(0.000p 0 100.000p 0 110.000p 0.3 200.000p 0.3 210.000p 0")
+
+
+# Mismatch sigma and the trip shift
+
+def test_sigma_of_known_samples():
+    samples = 0.42 + 0.01 * np.array([-1.5, -1, -0.5, 0, 0, 0.5, 1, 1.5])
+    assert frontend.sigma_of_trip(samples) == pytest.approx(0.01 * np.std([-1.5, -1, -0.5, 0, 0, 0.5, 1, 1.5], ddof=1))
+    with pytest.raises(measure.MeasureError):
+        frontend.sigma_of_trip(samples[:4])
+
+
+@pytest.mark.parametrize("slope", [-0.7, 0.7])
+def test_shift_follows_the_sign_of_the_slope(monkeypatch, slope):
+    def fake_trip_points(offsets, name):
+        return np.array([0.42 + slope * dvtn for dvtn, _ in offsets])
+
+    monkeypatch.setattr(frontend.tripmod, "trip_points", fake_trip_points)
+    shift = frontend.shift_for(0.03)
+    assert shift == pytest.approx(0.03 / slope)
+    assert 0.42 + slope * shift == pytest.approx(0.45)
+
+
+# Small-signal figures
+
+def ac_plot(tau_low, tau_high, coupling_low, coupling_high, pad_cap=120e-15):
+    frequency = np.array([1e3, 1e9, 1e10])
+    capacitance = 120e-15
+    plot = {"frequency": frequency}
+    for state, tau, coupling in (("low", tau_low, coupling_low), ("high", tau_high, coupling_high)):
+        resistance = tau / capacitance
+        plot[f"v(xhold_{state}.buf_in)"] = resistance / (1 + 2j * np.pi * frequency * resistance * capacitance)
+        plot[f"v(xcouple_{state}.buf_in)"] = np.full(3, coupling + 0j)
+    plot["i(vpad_esd)"] = -2j * np.pi * frequency * pad_cap
+    return plot
+
+
+def op_plot(low_ua, high_ua, pin_ua=0.0):
+    return {"v(xhold_high.buf_in)": np.array([0.58]),
+            "i(vdd_hold_low)": np.array([-low_ua * 1e-6]), "i(vddq_hold_low)": np.array([0.0]),
+            "i(vdd_hold_high)": np.array([-high_ua * 1e-6]), "i(vddq_hold_high)": np.array([0.5e-6]),
+            "i(vpin_hold_high)": np.array([-pin_ua * 1e-6])}
+
+
+def test_holder_tau_of_a_known_rc():
+    plot = ac_plot(4e-9, 20e-9, 0.97, 0.96)
+    low = frontend.at_frequency(plot, "v(xhold_low.buf_in)", 1e3)
+    high = frontend.at_frequency(plot, "v(xhold_low.buf_in)", 1e9)
+    assert frontend.holder_tau(low, high, 1e9) == pytest.approx(4e-9, rel=1e-3)
+
+
+def test_small_signal_picks_the_worst_state_in_either_order():
+    for tau, coupling, current in (((4e-9, 20e-9), (0.97, 0.96), (0.1, 0.6)),
+                                   ((20e-9, 4e-9), (0.96, 0.97), (0.6, 0.1))):
+        figures = frontend.small_signal_figures(op_plot(*current), ac_plot(*tau, *coupling))
+        assert figures["tau"] == pytest.approx(4e-9, rel=1e-3)
+        assert figures["coupling"] == pytest.approx(0.96)
+        assert figures["current"] == pytest.approx(0.6e-6)
+        assert figures["pad_cap"] == pytest.approx(120e-15)
+
+
+def test_pin_current_counts_towards_the_high_state():
+    figures = frontend.small_signal_figures(op_plot(0.1, 0.6, pin_ua=0.07), ac_plot(4e-9, 20e-9, 0.97, 0.96))
+    assert figures["current"] == pytest.approx(0.67e-6)
+
+
+def test_missing_small_signal_vectors_fail():
+    op = op_plot(0.1, 0.6)
+    del op["i(vdd_hold_low)"]
+    with pytest.raises(frontend.BenchError, match="i\\(vdd_hold_low\\)"):
+        frontend.small_signal_figures(op, ac_plot(4e-9, 20e-9, 0.97, 0.96))
+    ac = ac_plot(4e-9, 20e-9, 0.97, 0.96)
+    ac["frequency"] = np.array([1e3, 2e9, 1e10])
+    with pytest.raises(frontend.BenchError, match="no point"):
+        frontend.small_signal_figures(op_plot(0.1, 0.6), ac)
+
+
+def test_negative_holder_resistance_is_refused():
+    with pytest.raises(measure.MeasureError):
+        frontend.holder_tau(complex(-1e3, 0), complex(0, -1e3), 1e9)
