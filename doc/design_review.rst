@@ -1,0 +1,104 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it and worked from the
+requirements and the plan alone. Each finding below came with a failing case. The plan was fixed
+for each, and no requirement was eased. A second reading of the plan raised four more cases
+(R1 to R4), which were checked with the shortest simulation that could show them.
+
+The "covered by" column names the bench or test that exercises the fix. Where it says "not built
+yet", the part is on the pending list and the rule is carried in its description.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - 
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The four 8:4 outputs change together, so the 4:1 stage always reads one of them while it
+       moves, and a notch or early edge appears about every fourth UI at ss.
+     - high
+     - Each q[k] is retimed by a flop on ck4g[(k+2) mod 4], after a common capture on ck4g1 (see R4).
+     - txmux bench at ss and ff (notches, per-input skew, bit order); lane bench
+   * - F2
+     - A coupling ratio of 0.7 and crosstalk at 2 um pitch leave the BUF_IN eye near 45 to 58 mV a side.
+     - high
+     - Lines at 6 um pitch (Lm 0.04 nH/mm, Cm 10 fF/mm), Ctran of 120 fF gives k of 0.95 to 0.97.
+     - tests/test_channel.py prints the far-end step for quiet, alike and opposite neighbours;
+       frontend bench prints k; lane bench BUF_IN rows with both neighbours on PRBS
+   * - F3
+     - The even 1:4 demux races the divider, because the Johnson counter and the rising-edge
+       sampler switch on the same strobe edge.
+     - high
+     - Demux flops, and the even copy runs on a second pair of divider flops clocked by ck_b,
+       half a strobe period later.
+     - demux bench at ss and ff (smallest distance from a data edge to a capturing edge); lane bench
+   * - F4
+     - Averaging straight and swapped ZQ codes does not cancel comparator offset, and a saturated
+       search ends without an error.
+     - high
+     - Auto-zero with the inputs shorted at VDDQ/2, then one search. An end-of-range result is an error.
+     - not built yet (zq_replica, zq_comparator, calibration logic). The driver bench prints the
+       codes nearest 50 ohm at each corner meanwhile.
+   * - F5
+     - The timing budget had no slack and left out the trip offset, duty-cycle error, strobe skew
+       and a real sampler aperture.
+     - high
+     - Sense-amplifier sampler with an aperture of at most 8 ps, BUF_OUT target of 0.8 UI at ss,
+       budget lines for offset, duty cycle and skew.
+     - sampler bench at ss (aperture); delayline bench (duty-cycle error and skew); lane bench
+       BUF_OUT width; the model rows are not built yet
+   * - F6
+     - The corners never set VDD and VDDQ at opposite extremes, where the front end has least margin.
+     - high
+     - Corners skew_vdd_high and skew_vdd_low. The receiver's first stage is referred to VDDQ (see R1).
+     - every bench runs at both skew corners; frontend bench prints the margins there
+   * - F7
+     - 63 delay steps cannot give 3.5 ps at ss and 110 ps at ff.
+     - medium
+     - 80 codes of switched gate loads, at least 115 ps at ff.
+     - delayline bench at every corner (step, range, monotonic)
+   * - F8
+     - A front end can power up latched high, and a line held at 0 passes no edge to undo it.
+     - medium
+     - A reset in rx_frontend forces BUF_IN to VDDQ and turns the NMOS holder off.
+     - frontend bench start-high case (start_high_errors); the lane ramps its supplies from zero
+       with reset asserted
+   * - F9
+     - Writing the trained delay code in one step cuts strobe pulses, and the divider slips.
+     - medium
+     - The logic walks the code one step at a time, at least 8 strobe cycles apart, then realigns words.
+     - not built yet (logic and its cocotb check; delay-line stepping bench)
+   * - R1
+     - An inverter trip point follows VDD while BUF_IN follows VDDQ, so the skew corners lose
+       margin. Simulated: a plain inverter sized to trip with ours at tt moved +50 mV against L at
+       skew_vdd_high and -40 mV at skew_vdd_low, a 40 mV loss of the smaller margin.
+     - high
+     - The first stage's NMOS source is on VDDQ, so its trip point follows VDDQ. The smaller margin
+       stays 127 to 140 mV at all five corners.
+     - frontend bench at every corner (plain_trip_mv against trip_mv)
+   * - R2
+     - The model has no strobe path to the samplers, so the trained code and margin are not the
+       lane's, and the duty-cycle budget of 4 ps is smaller than the strobe front end's offset effect.
+     - high
+     - The model must take the measured delay to the samplers for both strobe edges at each corner,
+       with the strobe front end's 3-sigma offset, and report the trained code's distance from both
+       transistor eye edges.
+     - not built yet (model); the rule stands in the pending entry for the model
+   * - R3
+     - A 5-bit comparator offset trim spans only about 2.2 sigma of a 21 mV sigma input pair.
+     - high
+     - The trim must be sized from the comparator's simulated 3-sigma offset, at least 6 bits, and
+       calibration is run with that offset in both signs.
+     - not built yet (zq_comparator); the rule stands in its pending entry
+   * - R4
+     - The phase between the 2 GHz and 4 GHz clocks was undefined, and the natural alignment sends
+       bits out of order.
+     - high
+     - A common capture of the 2:1 outputs on ck4g1, then the staggered retiming. ck2g_in rises
+       165 ps +/- 75 ps after ck4g_in0, stated at the ports.
+     - txmux bench at both ends of the tolerance, at ss and ff (order_errors)
