@@ -1,0 +1,149 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import delayline  # noqa: E402
+
+
+def square_wave(period, high, delay=0.0, edge=10.0, cycles=6, vdd=0.7, step=0.25):
+    """A trapezoid clock in ps that rises through vdd/2 at delay + k * period and stays above it for HIGH."""
+    time = np.arange(0.0, (cycles + 3) * period, step)
+    phase = np.mod(time - delay + edge / 2, period)
+    value = np.clip(phase / edge, 0, 1) - np.clip((phase - high) / edge, 0, 1)
+    value[time < delay - edge / 2] = 0.0
+    return time, vdd * value
+
+
+# crossings
+
+def test_crossings_of_a_ramp():
+    time = np.array([0.0, 10.0, 20.0, 30.0])
+    value = np.array([0.0, 0.7, 0.7, 0.0])
+    assert delayline.rising_crossings(time, value, 0.35) == pytest.approx([5.0])
+    assert delayline.falling_crossings(time, value, 0.35) == pytest.approx([25.0])
+
+
+def test_crossings_of_a_clock():
+    time, value = square_wave(125.0, 62.5, delay=40.0)
+    rises = delayline.rising_crossings(time, value, 0.35)
+    assert rises[:3] == pytest.approx([40.0, 165.0, 290.0], abs=1e-6)
+
+
+def test_crossings_reject_garbled_input():
+    with pytest.raises(delayline.MeasureError):
+        delayline.rising_crossings([0.0, 1.0, 2.0], [0.0, np.nan, 0.7], 0.35)
+    with pytest.raises(delayline.MeasureError):
+        delayline.rising_crossings([0.0, 2.0, 1.0], [0.0, 0.5, 0.7], 0.35)
+    with pytest.raises(delayline.MeasureError):
+        delayline.rising_crossings([0.0, 1.0], [0.0, 0.5, 0.7], 0.35)
+    with pytest.raises(delayline.MeasureError):
+        delayline.rising_crossings([], [], 0.35)
+
+
+# delay from edge pairs
+
+def test_edge_delays_pair_in_order_and_drop_the_settling_edge():
+    inputs = [10.0, 135.0, 260.0, 385.0]
+    outputs = [310.0, 433.0, 558.0]
+    assert delayline.edge_delays(inputs, outputs, 1, 2) == pytest.approx([298.0, 298.0])
+
+
+def test_edge_delays_fail_when_the_run_ends_early():
+    with pytest.raises(delayline.MeasureError, match="rising edges"):
+        delayline.edge_delays([10.0, 135.0, 260.0], [310.0], 1, 2)
+
+
+def test_edge_delays_fail_when_an_output_edge_leads():
+    with pytest.raises(delayline.MeasureError, match="before its input"):
+        delayline.edge_delays([10.0, 135.0, 260.0], [5.0, 130.0, 255.0], 1, 2)
+
+
+def test_settled_delay_averages_and_rejects_a_spread():
+    assert delayline.settled_delay([300.0, 300.4]) == pytest.approx(300.2)
+    with pytest.raises(delayline.MeasureError, match="not settled"):
+        delayline.settled_delay([300.0, 303.0])
+    with pytest.raises(delayline.MeasureError):
+        delayline.settled_delay([])
+
+
+# step table
+
+def test_step_figures_of_a_known_table():
+    table = 200.0 + 2.0 * np.arange(80)
+    table[40:] += 1.0
+    figures = delayline.step_figures(table)
+    assert figures["step_max_ps"] == pytest.approx(3.0)
+    assert figures["step_min_ps"] == pytest.approx(2.0)
+    assert figures["range_ps"] == pytest.approx(159.0)
+    assert figures["insertion_ps"] == pytest.approx(200.0)
+    assert figures["nonmonotonic_steps"] == 0
+
+
+def test_nonmonotonic_steps_are_counted_in_either_order():
+    rising = np.array([100.0, 102.0, 101.5, 104.0, 103.0, 106.0])
+    assert delayline.step_figures(rising)["nonmonotonic_steps"] == 2
+    assert delayline.step_figures(rising)["step_min_ps"] == pytest.approx(-1.0)
+    falling = rising[::-1]
+    figures = delayline.step_figures(falling)
+    assert figures["nonmonotonic_steps"] == 3
+    assert figures["range_ps"] == pytest.approx(-6.0)
+
+
+def test_a_flat_step_is_not_counted_as_nonmonotonic():
+    assert delayline.step_figures([100.0, 100.0, 102.0])["nonmonotonic_steps"] == 0
+
+
+def test_step_figures_reject_garbled_tables():
+    with pytest.raises(delayline.MeasureError):
+        delayline.step_figures([100.0])
+    with pytest.raises(delayline.MeasureError):
+        delayline.step_figures([100.0, np.inf, 104.0])
+
+
+# duty cycle and complement skew
+
+def test_duty_error_of_a_known_clock():
+    time, value = square_wave(125.0, 65.5, delay=40.0)
+    rises = delayline.rising_crossings(time, value, 0.35)
+    falls = delayline.falling_crossings(time, value, 0.35)
+    assert delayline.duty_error(rises, falls) == pytest.approx(3.0, abs=0.01)
+    time, value = square_wave(125.0, 60.0, delay=40.0)
+    rises = delayline.rising_crossings(time, value, 0.35)
+    falls = delayline.falling_crossings(time, value, 0.35)
+    assert delayline.duty_error(rises, falls) == pytest.approx(-2.5, abs=0.01)
+
+
+def test_complement_skew_of_a_late_complement():
+    time, true = square_wave(125.0, 62.5, delay=40.0)
+    _, complement = square_wave(125.0, 62.5, delay=40.0 + 62.5 + 1.5)
+    rises = delayline.rising_crossings(time, true, 0.35)
+    complement_rises = delayline.rising_crossings(time, complement, 0.35)
+    assert delayline.complement_skew(rises, complement_rises) == pytest.approx(1.5, abs=0.01)
+
+
+def test_duty_error_fails_on_a_missing_edge():
+    with pytest.raises(delayline.MeasureError):
+        delayline.duty_error([0.0, 125.0, 250.0, 375.0], [62.0, 312.0])
+    with pytest.raises(delayline.MeasureError):
+        delayline.complement_skew([0.0, 125.0], [60.0])
+
+
+def test_worst_keeps_the_sign_in_either_order():
+    assert delayline.worst([1.0, -2.5]) == -2.5
+    assert delayline.worst([-2.5, 1.0]) == -2.5
+    assert delayline.worst([0.5, 2.0]) == 2.0
+    assert delayline.worst([2.0, 0.5]) == 2.0
+    with pytest.raises(delayline.MeasureError):
+        delayline.worst([])
+
+
+def test_slowest_edge_of_a_known_ramp():
+    time = np.array([0.0, 10.0, 40.0, 100.0, 110.0, 130.0, 200.0])
+    value = np.array([0.0, 0.0, 0.7, 0.7, 0.7, 0.0, 0.0])
+    # 20 % to 80 % of a 30 ps edge is 18 ps and of a 20 ps edge 12 ps, slow rise first, then slow fall
+    assert delayline.slowest_edge(time, value, 0.14, 0.56) == pytest.approx(18.0)
+    time = np.array([0.0, 10.0, 30.0, 100.0, 110.0, 140.0, 200.0])
+    assert delayline.slowest_edge(time, value, 0.14, 0.56) == pytest.approx(18.0)
