@@ -11,6 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).parent))
 import simulate  # noqa: E402
+from measure import MeasureError, crossings  # noqa: E402
 
 CODES = 80
 ENABLES = 79
@@ -26,31 +27,7 @@ CHAIN_NODES = 33
 WORKERS = 1
 
 
-class MeasureError(ValueError):
-    pass
-
-
 # measurement
-
-def rising_crossings(time, value, level):
-    """Times where VALUE rises through LEVEL, by linear interpolation."""
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
-        raise MeasureError("a waveform needs matching one-dimensional time and value arrays")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
-        raise MeasureError("the waveform holds a value that is not finite")
-    if np.any(np.diff(time) < 0):
-        raise MeasureError("time runs backwards in the waveform")
-    below = value < level
-    index = np.nonzero(below[:-1] & ~below[1:])[0]
-    fraction = (level - value[index]) / (value[index + 1] - value[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
-
-
-def falling_crossings(time, value, level):
-    return rising_crossings(time, -np.asarray(value, dtype=float), -level)
-
 
 def edge_delays(input_rises, output_rises, settle, count):
     """Delays from the input's rising edges to the output's, edge by edge.
@@ -139,8 +116,8 @@ def slowest_edge(time, value, low, high):
     """Longest rise or fall time between LOW and HIGH after the first edge."""
     times = []
     for sign in (1, -1):
-        start = rising_crossings(time, sign * value, sign * (low if sign > 0 else high))
-        end = rising_crossings(time, sign * value, sign * (high if sign > 0 else low))
+        start = crossings(time, sign * value, sign * (low if sign > 0 else high), +1)
+        end = crossings(time, sign * value, sign * (high if sign > 0 else low), +1)
         for t0 in start:
             later = end[end > t0]
             if later.size:
@@ -240,16 +217,16 @@ def main():
     delay = {}
     duty, skew, clock_error, edges = [], [], [], []
     for index, code in enumerate(end_codes):
-        in_rises = rising_crossings(time, waveform(plot, f"in{index}"), level)
+        in_rises = crossings(time, waveform(plot, f"in{index}"), level, +1)
         ck = waveform(plot, f"ck{index}")
-        ck_rises = rising_crossings(time, ck, level)
+        ck_rises = crossings(time, ck, level, +1)
         # Every later edge must match the third to SETTLED_PS, which is what lets the other
         # codes be measured on their third edge alone. At ss with wires doubled the second edge
         # is still 0.3 ps slow at code 79.
         delays = edge_delays(in_rises, ck_rises, SETTLE_EDGES, END_CODE_MEASURED)
         delay[code] = settled_delay(delays, SETTLED_PS)
-        ck_falls = falling_crossings(time, ck, level)
-        complement_rises = rising_crossings(time, waveform(plot, f"ckb{index}"), level)
+        ck_falls = crossings(time, ck, level, -1)
+        complement_rises = crossings(time, waveform(plot, f"ckb{index}"), level, +1)
         duty.append(duty_error(ck_rises, ck_falls, SETTLE_EDGES))
         skew.append(complement_skew(ck_rises, complement_rises, SETTLE_EDGES))
         clock_error.append(abs(duty[-1]) + abs(skew[-1]))
@@ -270,8 +247,8 @@ def main():
         plot = run_group(group, stop, name)
         result = {}
         for index, code in enumerate(group):
-            in_rises = rising_crossings(plot["time"], waveform(plot, f"in{index}"), level)
-            ck_rises = rising_crossings(plot["time"], waveform(plot, f"ck{index}"), level)
+            in_rises = crossings(plot["time"], waveform(plot, f"in{index}"), level, +1)
+            ck_rises = crossings(plot["time"], waveform(plot, f"ck{index}"), level, +1)
             result[code] = settled_delay(edge_delays(in_rises, ck_rises, SETTLE_EDGES, MEASURED_EDGES))
         return result
 

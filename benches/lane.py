@@ -20,7 +20,7 @@ START_WORDS = 1           # supplies ramp and settle before the clocks start
 IDLE_WORDS = 4            # line low after reset, at least 32 UI
 STROBE_LEAD_WORDS = 2     # strobe toggles before the data starts
 DATA_WORDS = 17
-TRAIL_WORDS = 3
+TRAIL_WORDS = 4
 NEIGHBOUR_SKIP = 40       # start of the first neighbour's PRBS7, against the victim's
 
 # Trim codes held fixed until calibration runs on the logic
@@ -28,7 +28,7 @@ PU_CODE = int(os.environ.get("BROLANE_PU_CODE", 32))
 PD_CODE = int(os.environ.get("BROLANE_PD_CODE", 32))
 
 # Strobe delay code held fixed until training runs on the model
-DELAY_CODE = int(os.environ.get("BROLANE_DELAY_CODE", 40))
+DELAY_CODE = int(os.environ.get("BROLANE_DELAY_CODE", 34))
 
 # TX port timing, in UI of the line rate: ck2g_in rises 2.64 UI after ck4g_in0, words change
 # 0.64 UI after ck2g_in, and d0 of a word opens its window at the third ck4g_in0 edge after that
@@ -41,7 +41,7 @@ MUX_DELAY_UI = 0.56       # ck4g_in0 to the serial output, so the neighbours' ed
 RX_CLOCK = "ph1"
 RX_SETUP_PS = 10.0
 RX_HOLD_PS = 5.0
-RX_BITS = ["qe0", "qo0", "qe1", "qo1", "qe2", "qo2", "qe3", "qo3"]
+RX_BITS = [f"{half}{index}" for half in ("qe", "qo") for index in range(4)]
 
 SOURCE_OHM = 100
 RAMP_PS = 200
@@ -114,7 +114,7 @@ class Lane:
             lines.append(f"r{prefix}d{bit} {prefix}d{bit}_src {prefix}d{bit} {SOURCE_OHM}")
         return lines
 
-    def deck(self, trip):
+    def deck(self):
         pu = [(PU_CODE >> bit) & 1 for bit in range(6)]
         pd = [(PD_CODE >> bit) & 1 for bit in range(6)]
         codes = " ".join(f"pu{bit}" for bit in range(6)) + " " + " ".join(f"pd{bit}" for bit in range(6))
@@ -189,7 +189,7 @@ class Lane:
             ".save " + " ".join(f"v({node})" for node in saved) + " " + " ".join(currents),
             ".end",
         ]
-        return "\n".join(lines) + "\n", trip
+        return "\n".join(lines) + "\n"
 
 
 def analyse(lane, plot, trip, vdd, vddq):
@@ -201,52 +201,19 @@ def analyse(lane, plot, trip, vdd, vddq):
             raise measure.MeasureError(f"the run saved no {key}")
         return plot[key]
 
-    # Words as the logic's flop reads them
-    edges = measure.crossings(time, wave(RX_CLOCK), vdd / 2, +1)
-    edges = edges[edges < time[-1] - lane.word]
-    if edges.size < DATA_WORDS:
-        raise measure.MeasureError(f"rx_clk gave only {edges.size} rising edges")
-    halves = {}
-    for half in ("qe", "qo"):
-        bits, late = [], []
-        for index in range(4):
-            value, violation = measure.stable_samples(time, wave(f"{half}{index}"), vdd / 2, edges,
-                                                      RX_SETUP_PS * 1e-12, RX_HOLD_PS * 1e-12)
-            bits.append(value)
-            late.append(violation)
-        halves[half] = (np.array(bits).T.reshape(-1), np.array(late).T.reshape(-1))
-
-    # Word alignment as the logic's bit slip does it: which half leads, and how far apart they are
-    sent = lane.prbs
+    # BUF_IN eye of the first PRBS bits, placed by their launch: the slot with the widest eye
+    compared = lane.prbs[:CHECKED_BITS]
+    launched = lane.ck2g_edge(IDLE_WORDS + STROBE_LEAD_WORDS) + TX_LATENCY_UI * lane.ui
     best = None
-    for lead, follow in (("qe", "qo"), ("qo", "qe")):
-        for lag in range(-4, 5):
-            leading, trailing = halves[lead], halves[follow]
-            begin, end = max(0, -lag), min(leading[0].size, trailing[0].size - lag)
-            stream = np.empty(2 * (end - begin), int)
-            stream[0::2], stream[1::2] = leading[0][begin:end], trailing[0][begin + lag:end + lag]
-            late = np.empty(stream.size, bool)
-            late[0::2], late[1::2] = leading[1][begin:end], trailing[1][begin + lag:end + lag]
-            errors, start, shift = measure.align(stream, sent, CHECKED_BITS)
-            if best is None or errors < best[0]:
-                best = (errors, start, shift, late, begin)
-    errors, start, shift, late_stream, begin = best
-    late_count = int(np.count_nonzero(late_stream[start:start + CHECKED_BITS]))
-    errors += late_count
-    compared = sent[shift:shift + CHECKED_BITS]
-
-    # Time of the compared bits at BUF_IN: the slot with the widest eye before their capture
-    capture = edges[(start // 2 + begin) // 4]
-    best = None
-    for slot in range(-48, 8):
-        first = capture + slot * lane.ui
-        if first < time[0] or first + (CHECKED_BITS + 1) * lane.ui > time[-1]:
-            continue
+    for slot in range(16):
+        first = launched + slot * lane.ui
+        if first + (CHECKED_BITS + 1) * lane.ui > time[-1]:
+            break
         high, low, phase = measure.vertical_margins(time, wave("xrxd.xfe.buf_in"), compared, first, lane.ui, trip)
         if best is None or min(high, low) > min(best[0], best[1]):
             best = (high, low, phase, first)
     if best is None:
-        raise measure.MeasureError("no bit slot at BUF_IN fits inside the run")
+        raise measure.MeasureError("the compared bits do not fit inside the run")
     high, low, phase, first = best
     window = (first, first + CHECKED_BITS * lane.ui)
 
@@ -254,16 +221,38 @@ def analyse(lane, plot, trip, vdd, vddq):
     out_edges = out_edges[(out_edges > window[0]) & (out_edges < window[1] + 2 * lane.ui)]
     width = measure.eye_width(out_edges, lane.ui)
 
-    # Strobe edges at the samplers against the middle of the BUF_OUT eye, positive when late
-    centre = measure.eye_centre(out_edges, lane.ui)
-    offsets = []
-    for clock_node in ("ck", "ck_b"):
-        strobe = measure.crossings(time, wave(clock_node), vdd / 2, +1)
-        strobe = strobe[(strobe > window[0]) & (strobe < window[1])]
-        if strobe.size == 0:
-            raise measure.MeasureError(f"no {clock_node} edge inside the compared bits")
-        offsets.append(np.mod(strobe - centre + lane.ui / 2, lane.ui) - lane.ui / 2)
-    offset = float(np.mean(np.concatenate(offsets)))
+    # Words as the logic's flop reads them. With too few rx_clk edges no word arrives, and every
+    # compared bit counts as an error.
+    figures = {}
+    edges = measure.crossings(time, wave(RX_CLOCK), vdd / 2, +1)
+    edges = edges[edges < time[-1] - lane.ui]
+    if edges.size * 8 < CHECKED_BITS + 16:
+        print(f"lane: rx_clk gave only {edges.size} rising edges, so no word of the compared bits arrived")
+        errors, late_count, checked = CHECKED_BITS, 0, 0
+    else:
+        halves = {}
+        for half in ("qe", "qo"):
+            bits, late = [], []
+            for index in range(4):
+                value, violation = measure.stable_samples(time, wave(f"{half}{index}"), vdd / 2, edges,
+                                                          RX_SETUP_PS * 1e-12, RX_HOLD_PS * 1e-12)
+                bits.append(value)
+                late.append(violation)
+            halves[half] = (np.array(bits).T.reshape(-1), np.array(late).T.reshape(-1))
+        errors, _, _, late_count, _ = measure.align_halves(halves, lane.prbs, CHECKED_BITS)
+        errors += late_count
+        checked = CHECKED_BITS
+
+        # Strobe edges at the samplers against the middle of the BUF_OUT eye, positive when late
+        centre = measure.eye_centre(out_edges, lane.ui)
+        offsets = []
+        for clock_node in ("ck", "ck_b"):
+            strobe = measure.crossings(time, wave(clock_node), vdd / 2, +1)
+            strobe = strobe[(strobe > window[0]) & (strobe < window[1])]
+            if strobe.size == 0:
+                raise measure.MeasureError(f"no {clock_node} edge inside the compared bits")
+            offsets.append(np.mod(strobe - centre + lane.ui / 2, lane.ui) - lane.ui / 2)
+        figures["sample_offset_ps"] = float(np.mean(np.concatenate(offsets))) * 1e12
 
     neighbour_edges = sum(measure.count_edges(time, wave(f"nb{index}_far"), vddq / 2, *window) for index in range(2))
 
@@ -274,15 +263,15 @@ def analyse(lane, plot, trip, vdd, vddq):
     per_bit = (energy["txd"] + energy["rxd"] + (energy["txs"] + energy["rxs"]) / 9) / CHECKED_BITS
 
     return {
+        **figures,
         "errors": errors,
-        "bits_checked": CHECKED_BITS,
+        "bits_checked": checked,
         "late_samples": late_count,
         "aggressor_edges": neighbour_edges,
         "buf_in_high_margin_mv": high * 1e3,
         "buf_in_low_margin_mv": low * 1e3,
         "trip_mv": trip * 1e3,
         "eye_width_ui": width / lane.ui,
-        "sample_offset_ps": offset * 1e12,
         "energy_pj_per_bit": per_bit * 1e12,
         "energy_tx_fj_per_bit": energy["txd"] / CHECKED_BITS * 1e15,
         "energy_rx_fj_per_bit": energy["rxd"] / CHECKED_BITS * 1e15,
@@ -301,17 +290,14 @@ def main():
     lane = Lane(rate)
 
     trip = trip_point()
-    deck, _ = lane.deck(trip)
-    started = clock.process_time()
     wall = clock.time()
-    log, raw = simulate.run(deck, "lane", timeout_s=3 * 3600)
+    _, raw = simulate.run(lane.deck(), "lane", timeout_s=3 * 3600)
     plot = simulate.read_raw(raw)[-1]
     figures, extra = analyse(lane, plot, trip, vdd, vddq)
     (folder / "lane.json").write_text(json.dumps({"figures": figures, **extra, "ui": lane.ui, "trip": trip}, indent=1))
 
-    cpu = clock.process_time() - started
     children = os.times()
-    simulated = (lane.words * 8)
+    simulated = lane.words * 8
     figures["cpu_s_per_bit"] = (children.children_user + children.children_system) / simulated
     print(f"lane run: {simulated} bits simulated in {clock.time() - wall:.0f} s")
     for name, value in figures.items():

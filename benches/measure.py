@@ -148,6 +148,37 @@ def align(received, sent, count):
     return best
 
 
+def align_halves(halves, sent, count, max_lag=4):
+    """Best alignment of two half-rate streams against the sent stream.
+
+    HALVES maps a name to (bits, late flags) of one sampler's stream, in capture order. Either
+    stream may lead, and the two may be up to MAX_LAG of their own bits apart, as the logic's
+    bit slip allows. Returns (errors, start, shift, late, begin): the errors of the best
+    interleaving, where it starts in the interleaved stream and in the sent one, the late flags
+    among the compared bits, and the first index used of the leading stream.
+    """
+    if len(halves) != 2:
+        raise MeasureError("two half-rate streams are needed")
+    best = None
+    names = list(halves)
+    for lead, follow in ((names[0], names[1]), (names[1], names[0])):
+        leading, trailing = halves[lead], halves[follow]
+        for lag in range(-max_lag, max_lag + 1):
+            begin, end = max(0, -lag), min(leading[0].size, trailing[0].size - lag)
+            if 2 * (end - begin) < count:
+                continue
+            stream = np.empty(2 * (end - begin), int)
+            stream[0::2], stream[1::2] = leading[0][begin:end], trailing[0][begin + lag:end + lag]
+            late = np.empty(stream.size, bool)
+            late[0::2], late[1::2] = leading[1][begin:end], trailing[1][begin + lag:end + lag]
+            errors, start, shift = align(stream, sent, count)
+            if best is None or errors < best[0]:
+                best = (errors, start, shift, int(np.count_nonzero(late[start:start + count])), begin)
+    if best is None:
+        raise MeasureError(f"the half-rate streams hold fewer than {count} bits together")
+    return best
+
+
 def energy(time, current, volts, start, stop):
     """Energy drawn from a supply of VOLTS between START and STOP, from its source current.
 

@@ -6,6 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import delayline  # noqa: E402
+import measure  # noqa: E402
 
 
 def square_wave(period, high, delay=0.0, edge=10.0, cycles=6, vdd=0.7, step=0.25):
@@ -15,32 +16,6 @@ def square_wave(period, high, delay=0.0, edge=10.0, cycles=6, vdd=0.7, step=0.25
     value = np.clip(phase / edge, 0, 1) - np.clip((phase - high) / edge, 0, 1)
     value[time < delay - edge / 2] = 0.0
     return time, vdd * value
-
-
-# crossings
-
-def test_crossings_of_a_ramp():
-    time = np.array([0.0, 10.0, 20.0, 30.0])
-    value = np.array([0.0, 0.7, 0.7, 0.0])
-    assert delayline.rising_crossings(time, value, 0.35) == pytest.approx([5.0])
-    assert delayline.falling_crossings(time, value, 0.35) == pytest.approx([25.0])
-
-
-def test_crossings_of_a_clock():
-    time, value = square_wave(125.0, 62.5, delay=40.0)
-    rises = delayline.rising_crossings(time, value, 0.35)
-    assert rises[:3] == pytest.approx([40.0, 165.0, 290.0], abs=1e-6)
-
-
-def test_crossings_reject_garbled_input():
-    with pytest.raises(delayline.MeasureError):
-        delayline.rising_crossings([0.0, 1.0, 2.0], [0.0, np.nan, 0.7], 0.35)
-    with pytest.raises(delayline.MeasureError):
-        delayline.rising_crossings([0.0, 2.0, 1.0], [0.0, 0.5, 0.7], 0.35)
-    with pytest.raises(delayline.MeasureError):
-        delayline.rising_crossings([0.0, 1.0], [0.0, 0.5, 0.7], 0.35)
-    with pytest.raises(delayline.MeasureError):
-        delayline.rising_crossings([], [], 0.35)
 
 
 # delay from edge pairs
@@ -107,20 +82,20 @@ def test_step_figures_reject_garbled_tables():
 
 def test_duty_error_of_a_known_clock():
     time, value = square_wave(125.0, 65.5, delay=40.0)
-    rises = delayline.rising_crossings(time, value, 0.35)
-    falls = delayline.falling_crossings(time, value, 0.35)
+    rises = measure.crossings(time, value, 0.35, +1)
+    falls = measure.crossings(time, value, 0.35, -1)
     assert delayline.duty_error(rises, falls) == pytest.approx(3.0, abs=0.01)
     time, value = square_wave(125.0, 60.0, delay=40.0)
-    rises = delayline.rising_crossings(time, value, 0.35)
-    falls = delayline.falling_crossings(time, value, 0.35)
+    rises = measure.crossings(time, value, 0.35, +1)
+    falls = measure.crossings(time, value, 0.35, -1)
     assert delayline.duty_error(rises, falls) == pytest.approx(-2.5, abs=0.01)
 
 
 def test_complement_skew_of_a_late_complement():
     time, true = square_wave(125.0, 62.5, delay=40.0)
     _, complement = square_wave(125.0, 62.5, delay=40.0 + 62.5 + 1.5)
-    rises = delayline.rising_crossings(time, true, 0.35)
-    complement_rises = delayline.rising_crossings(time, complement, 0.35)
+    rises = measure.crossings(time, true, 0.35, +1)
+    complement_rises = measure.crossings(time, complement, 0.35, +1)
     assert delayline.complement_skew(rises, complement_rises) == pytest.approx(1.5, abs=0.01)
 
 

@@ -60,6 +60,8 @@ def test_crossings_reject_garbled_input():
         measure.crossings([0.0, 1.0], [0.0, np.nan], 0.5)
     with pytest.raises(MeasureError):
         measure.crossings([], [], 0.5)
+    with pytest.raises(MeasureError):
+        measure.crossings([0.0, 1.0], [0.0, 0.5, 0.7], 0.5)
 
 
 def test_sample_outside_run_fails():
@@ -176,3 +178,38 @@ def test_stable_samples_flags_late_change():
     values, late = measure.stable_samples(time, value, 0.35, edges, 10e-12, 5e-12)
     assert list(values) == [0, 1, 1, 0]
     assert list(late) == [False, False, False, True]
+
+
+# Half-rate streams
+
+def halves_of(stream, odd_first, lag):
+    first, second = (stream[1::2], stream[0::2]) if odd_first else (stream[0::2], stream[1::2])
+    first = np.concatenate([np.zeros(max(lag, 0), int), first])
+    second = np.concatenate([np.zeros(max(-lag, 0), int), second])
+    size = min(first.size, second.size)
+    quiet = np.zeros(size, bool)
+    return {"qe": (first[:size], quiet.copy()), "qo": (second[:size], quiet.copy())}
+
+
+@pytest.mark.parametrize("odd_first", [False, True])
+@pytest.mark.parametrize("lag", [-2, 0, 3])
+def test_align_halves_finds_interleave(odd_first, lag):
+    sent = measure.prbs7(200)
+    halves = halves_of(sent[11:181], odd_first, lag)
+    errors, _, _, late, _ = measure.align_halves(halves, sent, 127)
+    assert (errors, late) == (0, 0)
+
+
+def test_align_halves_counts_errors_and_late_bits():
+    sent = measure.prbs7(200)
+    halves = halves_of(sent[11:181], True, 1)
+    halves["qo"][0][30] ^= 1
+    halves["qe"][1][40] = True
+    errors, _, _, late, _ = measure.align_halves(halves, sent, 127)
+    assert (errors, late) == (1, 1)
+
+
+def test_align_halves_too_short_fails():
+    sent = measure.prbs7(200)
+    with pytest.raises(MeasureError):
+        measure.align_halves(halves_of(sent[:100], False, 0), sent, 127)
