@@ -34,7 +34,8 @@ AC_HIGH_HZ = 1e10
 AC_PROBE_HZ = 1e9
 LEVEL_BITS = 8            # bits averaged at the end of each run for the steady levels
 
-# Next stage on buf_out: two samplers' input pairs, written here until rx_sampler exists
+# Next stage on buf_out: two samplers, written as two inverters whose gates outweigh the
+# samplers' own inputs (0.3 to 0.4 fF each in the sampler bench), so the load errs on the heavy side
 SAMPLER_LOAD = """.subckt frontend_load in vdd vss
 Nload_p1 out1 in vdd vdd pmos_rvt l=20n nfin=4
 Nload_n1 out1 in vss vss nmos_rvt l=20n nfin=4

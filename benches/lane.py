@@ -227,7 +227,7 @@ def analyse(lane, plot, trip, vdd, vddq):
     edges = measure.crossings(time, wave(RX_CLOCK), vdd / 2, +1)
     edges = edges[edges < time[-1] - lane.ui]
     if edges.size * 8 < CHECKED_BITS + 16:
-        print(f"lane: rx_clk gave only {edges.size} rising edges, so no word of the compared bits arrived")
+        print(f"lane: rx_clk rose {edges.size} times, too few to carry the compared bits, so none of them arrived")
         errors, late_count, checked = CHECKED_BITS, 0, 0
     else:
         halves = {}

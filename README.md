@@ -29,7 +29,8 @@ Binding rows of the specification:
 | Bit errors, 127 bits of PRBS7 at 16 Gb/s, both neighbours switching (transistors) | 0 at tt | 0 at tt (127 bits) | met |
 | The same at every corner | 0 | 0 at tt and ff; 21 at skew_vdd_low; strobe lost at ss and skew_vdd_high | pending |
 | Front end through 64-bit runs at a 3-sigma trip offset of either sign (transistors) | 0 wrong of at least 256 | 0 of 382 at all five corners | met |
-| BUF_IN eye edges from the trip point, ss (transistors) | 55 mV each | 62.6 mV above, 31.5 mV below, driver at code 32 | pending |
+| Upper BUF_IN eye edge above the trip point, ss (transistors) | 55 mV | 62.6 mV, driver at code 32 | met |
+| Lower BUF_IN eye edge below the trip point, ss (transistors) | 55 mV | 31.5 mV, driver at code 32 | pending |
 | BUF_OUT eye width, ss (transistors) | 0.6 UI | 0.15 UI, driver at code 32 | pending |
 | Driver resistance at mid-swing, calibrated code (transistors) | 45 to 55 ohm | 50.0 and 50.0 ohm at tt with code 32; 62.8 and 61.0 ohm at ss, 41.0 and 41.8 ohm at ff | pending, no calibration yet |
 | TX pad S11 from 0.1 to 8 GHz against 50 ohm (transistors) | -10 dB | -10.7 dB worst (ss), at the fixed code 32, not a calibrated code | met at code 32 |
@@ -39,7 +40,7 @@ Binding rows of the specification:
 | Model and IBIS eye against the transistors | 20 % | not built | pending |
 | IBIS file, logic bench, OpenROAD flow | | not built | pending |
 
-At tt the lane bench gave BUF_IN edges of 88.8 mV above and 92.2 mV below the trip point (445 mV) and a BUF_OUT eye of 0.71 UI, and 128 edges of the two neighbours fell inside the compared bits. The energy splits into 25 fJ/bit for the TX, 2.7 fJ/bit for the RX data path and 5.9 fJ/bit for a ninth of the strobe path. One lane run simulates 240 bits and costs about 5.5 CPU seconds a bit. The strobe delay code is held at 34 and the driver's trim at 32 at every corner, since neither training nor calibration exists yet, and the runs away from tt show what that costs (doc/failures/lane-strobe-duty.md, doc/failures/lane-ss-eye.md).
+At tt the lane bench gave BUF_IN edges of 88.8 mV above and 92.2 mV below the trip point (445 mV) and a BUF_OUT eye of 0.71 UI, and 128 edges of the two neighbours fell inside the compared bits. The energy splits into 25 fJ/bit for the TX, 2.7 fJ/bit for the RX data path and 5.9 fJ/bit for a ninth of the strobe path. One lane run simulates 216 bits and costs about 5.7 CPU seconds a bit at tt, and the whole check took 37 minutes on 8 cores. The strobe delay code is held at 34 and the driver's trim at 32 at every corner, since neither training nor calibration exists yet, and the runs away from tt show what that costs (doc/failures/lane-strobe-duty.md, doc/failures/lane-ss-eye.md).
 
 ![BUF_IN and BUF_OUT eyes at tt](doc/eye_tt.png)
 

@@ -71,4 +71,4 @@ The case held for the ordinary inverter. Its trip point rose 50 mV against L at 
 
 ## What was not done
 
-The load on `buf_out` is an equivalent of two samplers (two rvt inverters of 4 fins each) written in the bench, since the bench's cell list holds only rx_frontend and pad_esd. Runs longer than 64 bits were not simulated, and neither were crosstalk, supply noise or the BUF_IN eye under PRBS, which the lane bench measures. The pad clamps were sized for capacitance only, since no ESD model is available.
+The load on `buf_out` in this bench is an equivalent of two samplers (two rvt inverters of 4 fins each), heavier than the real samplers' inputs. The lane bench loads it with the real samplers. Runs longer than 64 bits were not simulated, and neither were crosstalk, supply noise or the BUF_IN eye under PRBS, which the lane bench measures. The pad clamps were sized for capacitance only, since no ESD model is available.
