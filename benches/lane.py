@@ -62,10 +62,6 @@ def pwl(times, levels, edge):
     return f"pwl({text})"
 
 
-def bit_stream(words):
-    return [bit for word in words for bit in word]
-
-
 class Lane:
     def __init__(self, rate_gbps):
         self.ui = 1e-9 / rate_gbps
