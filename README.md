@@ -40,7 +40,18 @@ Binding rows of the specification:
 | Model and IBIS eye against the transistors | 20 % | not built | pending |
 | IBIS file, logic bench, OpenROAD flow | | not built | pending |
 
-At tt the lane bench gave BUF_IN edges of 88.8 mV above and 92.2 mV below the trip point (445 mV) and a BUF_OUT eye of 0.71 UI, and 128 edges of the two neighbours fell inside the compared bits. The energy splits into 25 fJ/bit for the TX, 2.7 fJ/bit for the RX data path and 5.9 fJ/bit for a ninth of the strobe path. One lane run simulates 216 bits and costs about 5.7 CPU seconds a bit at tt, and the whole check took 37 minutes on 8 cores. The strobe delay code is held at 34 and the driver's trim at 32 at every corner, since neither training nor calibration exists yet, and the runs away from tt show what that costs (doc/failures/lane-strobe-duty.md, doc/failures/lane-ss-eye.md).
+At tt the lane bench gave BUF_IN edges of 88.8 mV above and 92.2 mV below the trip point (445 mV) and a BUF_OUT eye of 0.71 UI, and 128 edges of the two neighbours fell inside the compared bits. The energy splits into 25 fJ/bit for the TX, 2.7 fJ/bit for the RX data path and 5.9 fJ/bit for a ninth of the strobe path. One lane run simulates 216 bits and cost 4.6 CPU seconds a bit at tt in the last clean run (5.7 in the run before, on a busier machine), and the whole check took 37 minutes on 8 cores. The strobe delay code is held at 34 and the driver's trim at 32 at every corner, since neither training nor calibration exists yet, and the runs away from tt show what that costs (doc/failures/lane-strobe-duty.md, doc/failures/lane-ss-eye.md).
+
+Stretch rows, printed and gating nothing:
+
+| Row | Limit | Result |
+|---|---|---|
+| Bit errors at 20 Gb/s, tt, bench-fed words | 0 | 4 of 127, with the 16 Gb/s delay code 34 |
+| Bit errors at ss with every wire load doubled | 0 | 127, strobe lost as at ss |
+| BUF_IN edges at ss with wire loads doubled | 55 mV each | 46.1 mV above, -9.9 mV below |
+| BUF_OUT eye at ss with wire loads doubled | 0.6 UI | 0.15 UI |
+| Delay step at ss with wire loads doubled | 4 ps | 2.26 ps |
+| BUF_IN edges at the two skew corners | 55 mV each | 89.8 mV or more above, 70.0 mV or more below |
 
 ![BUF_IN and BUF_OUT eyes at tt](doc/eye_tt.png)
 
