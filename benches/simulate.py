@@ -3,6 +3,8 @@
 import os
 import re
 import subprocess
+import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -22,6 +24,60 @@ FATAL = re.compile(
 )
 FAILED_MEASURE = re.compile(r"^\s*(?:error: measure\s+(\S+)|\.?meas\w*\s+\w+\s+(\S+).*failed!)", re.IGNORECASE | re.MULTILINE)
 MEASURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)", re.MULTILINE)
+
+
+class Corner(dict):
+    """The corner that signoff set in the environment: vdd, temp and every corner parameter, as floats."""
+
+    def __getattr__(self, name):
+        try:
+            return self[name]
+        except KeyError:
+            raise AttributeError(name) from None
+
+
+CORNER_KEYS = ("vdd", "temp", "vddq", "res_scale", "cap_scale", "rzq", "wire_scale", "rate_gbps")
+
+
+def corner(keys=CORNER_KEYS):
+    """Read KEYS from SIGNOFF_<KEY>; a missing or garbled value is a SimulationError."""
+    values = Corner(name=os.environ.get("SIGNOFF_CORNER", ""))
+    for key in keys:
+        text = os.environ.get(f"SIGNOFF_{key.upper()}")
+        if text is None:
+            raise SimulationError(f"SIGNOFF_{key.upper()} is not set; run the bench through signoff")
+        try:
+            values[key] = float(text)
+        except ValueError:
+            raise SimulationError(f"SIGNOFF_{key.upper()} is not a number: {text!r}") from None
+    if "rate_gbps" in values:
+        values["ui"] = 1e-9 / values["rate_gbps"]
+    return values
+
+
+def cpu_seconds():
+    """CPU time of this process and of every simulator it has waited for."""
+    used = os.times()
+    return used.user + used.system + used.children_user + used.children_system
+
+
+def bench_main(name, body, errors=()):
+    """Run BODY as bench NAME: print its CPU time, and exit 1 with one line on any known error.
+
+    BODY returns a dict of figures, printed as 'name = value' for signoff, or None when it
+    printed its own.
+    """
+    wall = time.time()
+    try:
+        figures = body()
+    except (SimulationError, KeyError, ValueError, *errors) as error:
+        print(f"{name} bench failed: {error}", file=sys.stderr)
+        print(f"{name}: {cpu_seconds():.1f} CPU s, {time.time() - wall:.0f} s wall")
+        sys.exit(1)
+    for key, value in (figures or {}).items():
+        print(f"{key} = {value:.6g}" if isinstance(value, float) else f"{key} = {value}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
+    print(f"{name}: {time.time() - wall:.0f} s wall")
 
 
 def run_folder():
