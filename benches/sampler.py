@@ -1,6 +1,5 @@
 """Sampler bench: aperture, setup, hold and clock-to-q of rx_sampler behind rx_clkbuf, and its input capacitance."""
 
-import os
 import sys
 from pathlib import Path
 
@@ -88,12 +87,8 @@ def input_capacitance(time, current, start, stop, swing):
 # Decks
 
 def corner():
-    try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        rate = float(os.environ.get("SIGNOFF_RATE_GBPS", "16"))
-    except (KeyError, ValueError) as error:
-        raise BenchError("SIGNOFF_VDD or SIGNOFF_RATE_GBPS is missing or not a number") from error
-    return vdd, 2e3 / rate
+    values = simulate.corner(("vdd", "rate_gbps"))
+    return values.vdd, 2e3 / values.rate_gbps
 
 
 def header(title):
@@ -207,8 +202,8 @@ def capacitance(vdd):
     return max(values)
 
 
-def main():
-    vdd, period = corner()
+def measure_sampler(vdd, period):
+    """Aperture, setup, hold and clock-to-q in ps and input capacitance in fF, at a strobe PERIOD in ps."""
     bias = clock_phase(period, vdd)
 
     coarse = run_offsets("coarse", COARSE_PS, COARSE_PS, period, bias, vdd)
@@ -239,16 +234,18 @@ def main():
     hold = max(end for _, end in edges.values())
     print(f"clock-to-q limit {CLOCK_TO_Q_LIMIT_PS:.0f} ps; rising data window {edges['rise'][1] - edges['rise'][0]:.2f} ps, "
           f"falling {edges['fall'][1] - edges['fall'][0]:.2f} ps")
-    print(f"aperture_ps = {setup + hold:.3f}")
-    print(f"setup_ps = {setup:.3f}")
-    print(f"hold_ps = {hold:.3f}")
-    print(f"clk_to_q_ps = {max(nominal):.2f}")
-    print(f"d_cap_ff = {capacitance(vdd) * 1e15:.3f}")
+    return {
+        "aperture_ps": setup + hold,
+        "setup_ps": setup,
+        "hold_ps": hold,
+        "clk_to_q_ps": max(nominal),
+        "d_cap_ff": capacitance(vdd) * 1e15,
+    }
+
+
+def main():
+    return measure_sampler(*corner())
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (simulate.SimulationError, measure.MeasureError, BenchError) as error:
-        print(f"sampler bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    simulate.bench_main("sampler", main, errors=(measure.MeasureError, BenchError))
