@@ -1,0 +1,68 @@
+#!/usr/bin/env python3
+"""Write the hand-written corner parameter files that the logic bench uses until the model writes its own."""
+
+import json
+from pathlib import Path
+
+UI_PS = 62.5
+CODES = 64
+OS_CODES = 128
+
+# name: vddq, rzq, code where the pull-up replica crosses 240 ohm, pull-down offset in codes,
+# delay step, duty error of the odd sampler, eye width, dtrim step
+CORNERS = {
+    "tt": (0.300, 240.0, 32, 1, 2.4, 3.0, 40.0, 1.00),
+    "ss": (0.285, 242.4, 57, 2, 3.4, 9.0, 27.0, 1.05),
+    "ff": (0.315, 237.6, 15, -1, 1.6, -4.0, 44.0, 0.90),
+    "skew_vdd_high": (0.285, 240.0, 28, 1, 2.6, 6.0, 33.0, 0.95),
+    "skew_vdd_low": (0.315, 240.0, 36, -2, 2.2, -7.0, 35.0, 1.02),
+}
+
+LANE_SKEW_PS = [0.0, 1.5, -2.0, 3.0, -1.0, 2.5, -3.0, 0.5, 1.0]
+
+
+def replica(crossing, offset=0):
+    """Replica resistance by code: conductance rising linearly, 480 ohm at code 0 at tt,
+    scaled so that the code CROSSING gives 240 ohm."""
+    base, step = 1 / 480, (1 / 240 - 1 / 480) / 32
+    scale = (base + (crossing + offset) * step) * 240
+    return [round(scale / (base + code * step), 3) for code in range(CODES)]
+
+
+def corner(name):
+    vddq, rzq, crossing, pd_offset, step_ps, duty_ps, width_ps, trim_ps = CORNERS[name]
+
+    # The delay step falls slightly along the line, as the loaded chain speeds up
+    delay = [round(sum(step_ps * (1.04 - 0.08 * k / 79) for k in range(code)), 3) for code in range(80)]
+    return {
+        "corner": name,
+        "source": "hand-written test input (tests/cases/make_corners.py), plausible figures, not from a simulation",
+        "ui_ps": UI_PS,
+        "zq": {
+            "vddq": vddq,
+            "rzq_ohm": rzq,
+            "pullup_ohm": replica(crossing),
+            "pulldown_ohm": replica(crossing, pd_offset),
+            "comparator_offset_mv": 0.0,
+            "trim_mv": [round((code - 64) * 1.1, 3) for code in range(OS_CODES)],
+        },
+        "timing": {
+            "delay_ps": delay,
+            "dtrim_ps": [round((code - 16) * trim_ps, 3) for code in range(32)],
+            "trimmed": "odd",
+            "sample_ps": {"even": 12.0, "odd": 12.0 + UI_PS + duty_ps},
+            "eye_centre_ps": 31.0,
+            "eye_width_ps": width_ps,
+            "lane_skew_ps": LANE_SKEW_PS,
+        },
+    }
+
+
+def main():
+    here = Path(__file__).resolve().parent
+    for name in CORNERS:
+        (here / f"corner_{name}.json").write_text(json.dumps(corner(name), indent=1) + "\n")
+
+
+if __name__ == "__main__":
+    main()
