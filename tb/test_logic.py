@@ -17,7 +17,9 @@ CTRL, STATUS, ZQ, ZQ_OVERRIDE, DELAY, DELAY_OVERRIDE, LANES_REG, OFFSETS, WORDS 
 TIMEOUT, WINDOW, ERRORS = 0x24, 0x40, 0x80
 START, ZQ_OVR, DELAY_OVR, DBI_EN, PRBS31, TRIM_EVEN, CLEAR, TX_USER = (1 << k for k in range(8))
 IDLE, BUSY, DONE, ERROR = range(4)
+STATUS_NAMES = ("idle", "busy", "done", "error")
 STEP_NAMES = ("reset", "auto_zero", "pull_up", "pull_down", "train", "align", "check")
+CAUSE_NAMES = ("none", "timeout", "calibration", "lane_flagged", "no_window", "prbs_errors")
 CAUSE_NONE, CAUSE_TIMEOUT, CAUSE_CALIBRATION, CAUSE_LANE_FLAGGED, CAUSE_NO_WINDOW, CAUSE_PRBS = range(6)
 
 STROBE_PERIOD_PS = 125

@@ -1,0 +1,82 @@
+"""Strobe training of brolane_logic in Icarus, as the model bench calls it."""
+
+import json
+import os
+import sys
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parent
+
+
+def sources():
+    rtl = ROOT / "rtl"
+    return [rtl / "brolane_pkg.sv"] + sorted(p for p in rtl.glob("*.sv") if p.name != "brolane_pkg.sv") + [HERE / "tb_brolane.sv"]
+
+
+def simulate(test_module, testcases, workdir, extra_env=None):
+    """Build the bench in WORKDIR and run TESTCASES of TEST_MODULE; returns (tests, failures)."""
+    from cocotb_tools.runner import get_results, get_runner
+
+    workdir = Path(workdir).resolve()
+    build = workdir / "sim_build"
+    runner = get_runner("icarus")
+    runner.build(sources=sources(), hdl_toplevel="tb_brolane", build_dir=build,
+                 timescale=("1ps", "1ps"), build_args=["-g2012"], log_file=workdir / "build.log")
+    env = {"PYTHONPATH": os.pathsep.join([str(HERE), os.environ.get("PYTHONPATH", "")]),
+           "COCOTB_RANDOM_SEED": "1"}
+    env.update(extra_env or {})
+    results = workdir / f"{test_module}.xml"
+    results.unlink(missing_ok=True)
+    runner.test(test_module=test_module, hdl_toplevel="tb_brolane", build_dir=build, test_dir=workdir,
+                testcase=list(testcases), extra_env=env, results_xml=str(results), seed=1,
+                log_file=workdir / f"{test_module}.log")
+    return get_results(results)
+
+
+def train(params_path, pu_code, pd_code, workdir):
+    """Run brolane_logic's bring-up sequence in Icarus on one corner's parameter file, with the
+    driver codes PU_CODE and PD_CODE loaded through the ZQ override register, so that the ZQ
+    search is skipped and the strobe is trained on the lane the file describes.
+
+    WORKDIR holds the build, the log (train_entry.log) and train.json. The result is a dict:
+
+        status        "done", or "error" when a step failed (a flagged lane is an error too)
+        step, cause   the last step run and, for an error, why it ended ("timeout",
+                      "calibration", "lane_flagged", "no_window", "prbs_errors" or "none")
+        delay_code    trained delay code, 0 to 79
+        dtrim         trained duty trim of the strobe merge, 0 to 31 (16 is the middle)
+        windows       {"even": [...], "odd": [...]}, for DQ0..DQ7 and DBI the widest run of passing
+                      codes at the trained dtrim as [first, last], or None for no window
+        flagged_lanes lanes left out for want of a window
+        pu_code, pd_code  the driver codes the logic applied
+        centre_offset_half_codes  trimmed minus untrimmed window centre, before and after the trim
+        step_errors   any delay-code step larger than one or closer than 8 strobe cycles (empty)
+
+    A build or simulation failure, or a test that does not finish, raises RuntimeError.
+    """
+    workdir = Path(workdir).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    output = workdir / "train.json"
+    output.unlink(missing_ok=True)
+    env = {
+        "BROLANE_TRAIN_PARAMS": str(Path(params_path).resolve()),
+        "BROLANE_TRAIN_PU": str(int(pu_code)),
+        "BROLANE_TRAIN_PD": str(int(pd_code)),
+        "BROLANE_TRAIN_OUT": str(output),
+    }
+    try:
+        tests, failures = simulate("train_entry", ["train_entry"], workdir, env)
+    except Exception as error:
+        raise RuntimeError(f"training simulation failed: {error}") from error
+    if tests != 1 or failures or not output.exists():
+        raise RuntimeError(f"training simulation did not finish; see {workdir / 'train_entry.log'}")
+    result = json.loads(output.read_text())
+    result["windows"] = {s: [tuple(w) if w else None for w in ws] for s, ws in result["windows"].items()}
+    return result
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 5:
+        sys.exit("usage: train.py PARAMS.json PU_CODE PD_CODE WORKDIR")
+    print(json.dumps(train(*sys.argv[1:]), indent=1))
