@@ -114,6 +114,12 @@ class Bench:
         dut.penable.value = 0
         return (value, error) if with_error else value
 
+    async def park(self):
+        """Load the delay override with the centre of the model's common window at the middle
+        dtrim, for cases that skip training."""
+        start, end = self.lane.common(lane_model.DTRIM_MID, range(lane_model.LANES))
+        await self.write(DELAY_OVERRIDE, (start + end) // 2 | (lane_model.DTRIM_MID << 8))
+
     async def run(self, control=DBI_EN, limit=SEQUENCE_LIMIT_PCLK):
         """Start the sequence and wait until it ends; returns the status fields."""
         await self.write(CTRL, control | START)
@@ -253,6 +259,7 @@ async def comparator_offset(dut, offset_mv):
     params = corner_params("tt")
     bench = Bench(dut, params, lane_model.Comparator(params, offset_mv=offset_mv))
     await bench.start()
+    await bench.park()
     status = await bench.run(DBI_EN | DELAY_OVR)
     result = await bench.results()
     problems = [f"status {status}"] * (status["status"] != DONE)
@@ -302,6 +309,7 @@ async def step_timeout(dut, step):
     bench = Bench(dut, corner_params("tt"))
     await bench.start()
     await bench.write(TIMEOUT + 4 * STEP_NAMES.index(step), 0)
+    await bench.park()
     control = DBI_EN
     if step in ("train", "align", "check"):
         control |= ZQ_OVR | DELAY_OVR
@@ -360,7 +368,7 @@ async def inject_errors(dut, control, name):
     random.seed(7)
     bench = Bench(dut, corner_params("tt"))
     await bench.start()
-    await bench.write(DELAY_OVERRIDE, 33 | (16 << 8))
+    await bench.park()
     status = await bench.run(control | ZQ_OVR | DELAY_OVR)
     problems = [f"status {status}"] * (status["status"] != DONE)
     await bench.write(CTRL, control | ZQ_OVR | DELAY_OVR | CLEAR)

@@ -9,26 +9,29 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent
 
 
-def sources():
+def sources(toplevel="tb_brolane"):
     rtl = ROOT / "rtl"
-    return [rtl / "brolane_pkg.sv"] + sorted(p for p in rtl.glob("*.sv") if p.name != "brolane_pkg.sv") + [HERE / "tb_brolane.sv"]
+    return [rtl / "brolane_pkg.sv"] + sorted(p for p in rtl.glob("*.sv") if p.name != "brolane_pkg.sv") + [HERE / f"{toplevel}.sv"]
 
 
-def simulate(test_module, testcases, workdir, extra_env=None):
-    """Build the bench in WORKDIR and run TESTCASES of TEST_MODULE; returns (tests, failures)."""
+def simulate(test_module, testcases, workdir, extra_env=None, toplevel="tb_brolane"):
+    """Build TOPLEVEL in WORKDIR and run TESTCASES of TEST_MODULE; returns (tests, failures)."""
     from cocotb_tools.runner import get_results, get_runner
 
     workdir = Path(workdir).resolve()
-    build = workdir / "sim_build"
+    workdir.mkdir(parents=True, exist_ok=True)
+    build = workdir / f"sim_build_{toplevel}"
     runner = get_runner("icarus")
-    runner.build(sources=sources(), hdl_toplevel="tb_brolane", build_dir=build,
-                 timescale=("1ps", "1ps"), build_args=["-g2012"], log_file=workdir / "build.log")
-    env = {"PYTHONPATH": os.pathsep.join([str(HERE), os.environ.get("PYTHONPATH", "")]),
-           "COCOTB_RANDOM_SEED": "1"}
-    env.update(extra_env or {})
+    runner.build(sources=sources(toplevel), hdl_toplevel=toplevel, build_dir=build,
+                 timescale=("1ps", "1ps"), build_args=["-g2012"], always=True,
+                 log_file=workdir / f"build_{toplevel}.log")
+    # The runner hands its own sys.path to the simulator as PYTHONPATH
+    if str(HERE) not in sys.path:
+        sys.path.insert(0, str(HERE))
+    env = dict(extra_env or {})
     results = workdir / f"{test_module}.xml"
     results.unlink(missing_ok=True)
-    runner.test(test_module=test_module, hdl_toplevel="tb_brolane", build_dir=build, test_dir=workdir,
+    runner.test(test_module=test_module, hdl_toplevel=toplevel, build_dir=build, test_dir=workdir,
                 testcase=list(testcases), extra_env=env, results_xml=str(results), seed=1,
                 log_file=workdir / f"{test_module}.log")
     return get_results(results)
