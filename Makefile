@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup channel test lane bench check pending zq-smoke
+.PHONY: setup channel test lane bench check pending zq-smoke logic
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir -r requirements.txt
@@ -21,6 +21,10 @@ bench: setup
 lane: setup
 	signoff sim signoff/brolane.toml lane --corner $(CORNER)
 	$(PYTHON) benches/plot_eye.py build/signoff/brolane.sim.lane/spec/lane/$(CORNER) doc/eye_$(CORNER).png
+
+# The logic bench: cocotb cases around the corner models and the reset test
+logic: setup
+	signoff sim signoff/brolane.toml logic --corner tt
 
 zq-smoke:
 	mkdir -p build
