@@ -96,7 +96,7 @@ module brolane_strobe_train
   logic trim_found_q;
 
   // Offsets of the trimmed centre from the untrimmed one, in half codes
-  logic signed [9:0] offset_first_q, offset_trial_q;
+  logic signed [9:0] offset_first_q;
   logic [DTRIM_BITS-1:0] trial_dtrim_q, fit_k_q, best_k_q;
   logic signed [15:0] fit_e_q, fit_step_q;
   logic [15:0] best_abs_q;
@@ -188,7 +188,6 @@ module brolane_strobe_train
       trim_distance_q <= '1;
       trim_found_q <= 1'b0;
       offset_first_q <= '0;
-      offset_trial_q <= '0;
       trial_dtrim_q <= DTRIM_BITS'(DTRIM_MID);
       fit_k_q <= '0;
       best_k_q <= DTRIM_BITS'(DTRIM_MID);
@@ -315,54 +314,54 @@ module brolane_strobe_train
             end
 
             PassFlags: begin
-                for (int l = 0; l < LANES; l++) begin
-                  flags_o[l] <= (best_len_even_q[l*W +: W] == '0) || (best_len_odd_q[l*W +: W] == '0);
-                  even_start_o[l*W +: W] <= best_start_even_q[l*W +: W];
-                  even_end_o[l*W +: W] <= best_start_even_q[l*W +: W] + best_len_even_q[l*W +: W] - 1'b1;
-                  even_valid_o[l] <= (best_len_even_q[l*W +: W] != '0);
-                  odd_start_o[l*W +: W] <= best_start_odd_q[l*W +: W];
-                  odd_end_o[l*W +: W] <= best_start_odd_q[l*W +: W] + best_len_odd_q[l*W +: W] - 1'b1;
-                  odd_valid_o[l] <= (best_len_odd_q[l*W +: W] != '0);
-                end
-                pass_q <= PassCommon;
-                index_q <= '0;
-                untrim_run_len_q <= '0;
-                untrim_count_q <= '0;
-                both_run_len_q <= '0;
-                both_len_q <= '0;
+              for (int l = 0; l < LANES; l++) begin
+                flags_o[l] <= (best_len_even_q[l*W +: W] == '0) || (best_len_odd_q[l*W +: W] == '0);
+                even_start_o[l*W +: W] <= best_start_even_q[l*W +: W];
+                even_end_o[l*W +: W] <= best_start_even_q[l*W +: W] + best_len_even_q[l*W +: W] - 1'b1;
+                even_valid_o[l] <= (best_len_even_q[l*W +: W] != '0);
+                odd_start_o[l*W +: W] <= best_start_odd_q[l*W +: W];
+                odd_end_o[l*W +: W] <= best_start_odd_q[l*W +: W] + best_len_odd_q[l*W +: W] - 1'b1;
+                odd_valid_o[l] <= (best_len_odd_q[l*W +: W] != '0);
+              end
+              pass_q <= PassCommon;
+              index_q <= '0;
+              untrim_run_len_q <= '0;
+              untrim_count_q <= '0;
+              both_run_len_q <= '0;
+              both_len_q <= '0;
             end
 
             PassCommon: begin
-                if (common_untrim) begin
-                  if (untrim_run_len_q == '0) untrim_run_start_q <= index_q;
-                  untrim_run_len_q <= untrim_run_len_q + 1'b1;
-                end else begin
-                  if (untrim_run_len_q != '0 && untrim_run_start_q != '0 && !at_end &&
-                      untrim_count_q < ($bits(untrim_count_q))'(MaxRuns)) begin
-                    untrim_sums_q[untrim_count_q*9 +: 9] <= untrim_closing_sum;
-                    untrim_count_q <= untrim_count_q + 1'b1;
-                  end
-                  untrim_run_len_q <= '0;
+              if (common_untrim) begin
+                if (untrim_run_len_q == '0) untrim_run_start_q <= index_q;
+                untrim_run_len_q <= untrim_run_len_q + 1'b1;
+              end else begin
+                if (untrim_run_len_q != '0 && untrim_run_start_q != '0 && !at_end &&
+                    untrim_count_q < ($bits(untrim_count_q))'(MaxRuns)) begin
+                  untrim_sums_q[untrim_count_q*9 +: 9] <= untrim_closing_sum;
+                  untrim_count_q <= untrim_count_q + 1'b1;
                 end
-                if (common_both) begin
-                  if (both_run_len_q == '0) both_run_start_q <= index_q;
-                  both_run_len_q <= both_run_len_q + 1'b1;
-                end else begin
-                  if (both_run_len_q > both_len_q && both_run_start_q != '0 && !at_end) begin
-                    both_len_q <= both_run_len_q;
-                    both_start_q <= both_run_start_q;
-                  end
-                  both_run_len_q <= '0;
+                untrim_run_len_q <= '0;
+              end
+              if (common_both) begin
+                if (both_run_len_q == '0) both_run_start_q <= index_q;
+                both_run_len_q <= both_run_len_q + 1'b1;
+              end else begin
+                if (both_run_len_q > both_len_q && both_run_start_q != '0 && !at_end) begin
+                  both_len_q <= both_run_len_q;
+                  both_start_q <= both_run_start_q;
                 end
-                if (index_q == W'(Codes)) begin
-                  pass_q <= PassTrimmed;
-                  index_q <= '0;
-                  trim_run_len_q <= '0;
-                  trim_found_q <= 1'b0;
-                  trim_distance_q <= '1;
-                end else begin
-                  index_q <= index_q + 1'b1;
-                end
+                both_run_len_q <= '0;
+              end
+              if (index_q == W'(Codes)) begin
+                pass_q <= PassTrimmed;
+                index_q <= '0;
+                trim_run_len_q <= '0;
+                trim_found_q <= 1'b0;
+                trim_distance_q <= '1;
+              end else begin
+                index_q <= index_q + 1'b1;
+              end
             end
 
             default: begin
@@ -408,7 +407,6 @@ module brolane_strobe_train
                 state_q <= TrWalk;
               end
               2'd2: begin
-                offset_trial_q <= offset_now;
                 // a = offset_first * (trial - mid), b = offset_trial - offset_first
                 fit_step_q <= 16'(offset_now) - 16'(offset_first_q);
                 fit_e_q <= ((trial_dtrim_q > DTRIM_BITS'(DTRIM_MID)) ? 16'(offset_first_q) * 16'sd8
