@@ -1,4 +1,4 @@
-"""Strobe training of brolane_logic in Icarus, as the model bench calls it."""
+"""Calibration and strobe training of brolane_logic in Icarus, for the model bench."""
 
 import json
 import os
@@ -79,7 +79,36 @@ def train(params_path, pu_code, pd_code, workdir):
     return result
 
 
+def calibrate(params_path, workdir):
+    """Run brolane_logic's ZQ calibration in Icarus against the replica and comparator tables of
+    one corner's parameter file (the "zq" part), with the comparator's own offset from the file.
+
+    Returns {"status": "done" or "error", "zq_error": bits (0 auto-zero, 1 pull-up, 2 pull-down),
+    "failed_search": None or the step that ended at an end of its range, "os_code", "pu_code",
+    "pd_code"}. On an error pu_code and pd_code are the driver codes the logic kept, not a result.
+    A simulation that fails or does not finish raises RuntimeError.
+    """
+    workdir = Path(workdir).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    output = workdir / "calibrate.json"
+    output.unlink(missing_ok=True)
+    env = {"BROLANE_TRAIN_PARAMS": str(Path(params_path).resolve()), "BROLANE_TRAIN_OUT": str(output)}
+    try:
+        tests, failures = simulate("train_entry", ["calibrate_entry"], workdir, env)
+    except Exception as error:
+        raise RuntimeError(f"calibration simulation failed: {error}") from error
+    if tests != 1 or failures or not output.exists():
+        raise RuntimeError(f"calibration simulation did not finish; see {workdir / 'train_entry.log'}")
+    result = json.loads(output.read_text())
+    if result["status"] == "unfinished":
+        raise RuntimeError("calibration did not end within the simulated time")
+    return result
+
+
 if __name__ == "__main__":
-    if len(sys.argv) != 5:
-        sys.exit("usage: train.py PARAMS.json PU_CODE PD_CODE WORKDIR")
-    print(json.dumps(train(*sys.argv[1:]), indent=1))
+    if len(sys.argv) == 3:
+        print(json.dumps(calibrate(*sys.argv[1:]), indent=1))
+    elif len(sys.argv) == 5:
+        print(json.dumps(train(*sys.argv[1:]), indent=1))
+    else:
+        sys.exit("usage: train.py PARAMS.json WORKDIR (calibration) or train.py PARAMS.json PU_CODE PD_CODE WORKDIR")

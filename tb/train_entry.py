@@ -1,12 +1,14 @@
-"""cocotb test behind train.train(): one training run with the ZQ codes loaded through the overrides."""
+"""cocotb tests behind train.train() and train.calibrate()."""
 
 import json
 import os
 
 import cocotb
+from cocotb.triggers import RisingEdge
 
 import lane_model
-from test_logic import CAUSE_NAMES, DBI_EN, STEP_NAMES, STATUS_NAMES, TRIM_EVEN, ZQ_OVR, ZQ_OVERRIDE, Bench
+from test_logic import (BUSY, CAUSE_CALIBRATION, CAUSE_NAMES, CTRL, DBI_EN, START, STATUS, STATUS_NAMES, STEP_NAMES,
+                        TRIM_EVEN, ZQ, ZQ_OVERRIDE, ZQ_OVR, Bench, decode_status)
 
 
 @cocotb.test()
@@ -33,6 +35,34 @@ async def train_entry(dut):
         "pd_code": result["pd_code"],
         "centre_offset_half_codes": {"before_trim": result["offset_before"], "after_trim": result["offset_after"]},
         "step_errors": bench.step_errors,
+    }
+    with open(os.environ["BROLANE_TRAIN_OUT"], "w") as handle:
+        json.dump(summary, handle, indent=1)
+
+
+@cocotb.test()
+async def calibrate_entry(dut):
+    params = lane_model.load(os.environ["BROLANE_TRAIN_PARAMS"])
+    bench = Bench(dut, params)
+    await bench.start()
+    await bench.write(CTRL, DBI_EN | START)
+
+    # Calibration is over once the sequencer reaches training or stops
+    for _ in range(400):
+        for _ in range(16):
+            await RisingEdge(dut.pclk)
+        status = decode_status(await bench.read(STATUS))
+        if status["status"] != BUSY or status["step"] >= STEP_NAMES.index("train"):
+            break
+    zq = await bench.read(ZQ)
+    summary = {
+        "status": "error" if status["cause"] == CAUSE_CALIBRATION else (
+            "done" if status["step"] >= STEP_NAMES.index("train") else "unfinished"),
+        "zq_error": status["zq_error"],
+        "failed_search": STEP_NAMES[status["step"]] if status["cause"] == CAUSE_CALIBRATION else None,
+        "os_code": (zq >> 16) & 0x7F,
+        "pu_code": zq & 0x3F,
+        "pd_code": (zq >> 8) & 0x3F,
     }
     with open(os.environ["BROLANE_TRAIN_OUT"], "w") as handle:
         json.dump(summary, handle, indent=1)
