@@ -206,6 +206,12 @@ async def calibrate_and_train(dut, corner):
                         f"model {os_code} {pu_code} {pd_code}")
     problems += bench.check_training(result, range(lane_model.LANES))
     dut._log.info("%s: %s %s", corner, status, {k: v for k, v in result.items() if k != "windows"})
+    spacing = min(b - a for a, b in zip(bench.steps, bench.steps[1:]))
+    gap = bench.lane.centre_gap_ps(result["dtrim"], result["delay_code"])
+    best = min(bench.lane.centre_gap_ps(d, result["delay_code"]) for d in range(lane_model.DTRIMS))
+    dut._log.info("%s: %d code steps at least %d ps apart, even and odd centres %.2f ps apart (best dtrim %.2f ps), "
+                  "common window %s", corner, len(bench.steps), spacing, gap, best,
+                  bench.lane.common(result["dtrim"], range(lane_model.LANES)))
     require(problems)
 
 
