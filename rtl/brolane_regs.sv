@@ -70,9 +70,8 @@ module brolane_regs
   // alignment, PRBS check
   localparam logic [STEPS*16-1:0] TimeoutReset = {16'd128, 16'd64, 16'd1024, 16'd32, 16'd32, 16'd32, 16'd64};
 
-  logic write, read;
+  logic write;
   assign write = psel_i && penable_i && pwrite_i;
-  assign read = psel_i && !pwrite_i;
 
   // Address decode
   logic [7:0] window_index, errors_index, timeout_index;

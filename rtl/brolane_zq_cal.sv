@@ -144,7 +144,7 @@ module brolane_zq_cal #(
             step_d = StepIdle;
           end
           probe_d = 1'b0;
-          bit_d = (phase_q == PhaseAutoZero) ? OS_BITS - 1 : CODE_BITS - 1;
+          bit_d = ($bits(bit_d))'((phase_q == PhaseAutoZero) ? OS_BITS - 1 : CODE_BITS - 1);
         end else begin
           if (!turned) begin
             result_d = trial;
