@@ -15,7 +15,8 @@ package brolane_pkg;
   parameter int DTRIM_MID = 16;
 
   parameter int ZQ_CODE_BITS = 6;
-  parameter int ZQ_OS_BITS = 7;
+  // The comparator's trim is sized from its own simulated 3-sigma offset
+  parameter int ZQ_OS_BITS = 8;
 
   // Every cyclic rotation of the alignment word differs from the word itself
   parameter logic [WORD_BITS-1:0] ALIGN_WORD = 16'h0F35;

@@ -100,7 +100,7 @@ module brolane_regs
         AddrCtrl: prdata_o = {24'd0, tx_user_o, 1'b0, trim_even_o, prbs31_o, dbi_en_o,
                               delay_override_o, zq_override_o, 1'b0};
         AddrStatus: prdata_o = {21'd0, zq_error_i, cause_i, step_i, status_i};
-        AddrZq: prdata_o = {9'd0, os_code_i, 2'd0, drv_pd_i, 2'd0, drv_pu_i};
+        AddrZq: prdata_o = {8'd0, os_code_i, 2'd0, drv_pd_i, 2'd0, drv_pu_i};
         AddrZqOverride: prdata_o = {18'd0, zq_override_pd_o, 2'd0, zq_override_pu_o};
         AddrDelay: prdata_o = {19'd0, dtrim_i, 1'b0, delay_code_i};
         AddrDelayOverride: prdata_o = {19'd0, delay_override_dtrim_o, 1'b0, delay_override_code_o};

@@ -8,6 +8,7 @@ LANES = 9
 CODES = 80
 DTRIMS = 32
 DTRIM_MID = 16
+OS_CODES = 256
 SAMPLERS = ("even", "odd")
 
 
@@ -26,7 +27,7 @@ def load(path):
         lengths = {
             "pullup_ohm": (zq["pullup_ohm"], 64),
             "pulldown_ohm": (zq["pulldown_ohm"], 64),
-            "trim_mv": (zq["trim_mv"], 128),
+            "trim_mv": (zq["trim_mv"], OS_CODES),
             "delay_ps": (timing["delay_ps"], CODES),
             "dtrim_ps": (timing["dtrim_ps"], DTRIMS),
             "lane_skew_ps": (timing["lane_skew_ps"], LANES),
@@ -165,8 +166,8 @@ class Comparator:
                     return code
             return count
 
-        os_code = first(lambda c: self.decide(1, 0, c, 0, 0), 128)
-        if os_code in (0, 127, 128):
+        os_code = first(lambda c: self.decide(1, 0, c, 0, 0), OS_CODES)
+        if os_code in (0, OS_CODES - 1, OS_CODES):
             return os_code, None, None, 0b001
         pu_code = first(lambda c: self.decide(0, 0, os_code, c, 0), 64)
         if pu_code in (0, 63, 64):

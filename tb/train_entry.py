@@ -60,7 +60,7 @@ async def calibrate_entry(dut):
             "done" if status["step"] >= STEP_NAMES.index("train") else "unfinished"),
         "zq_error": status["zq_error"],
         "failed_search": STEP_NAMES[status["step"]] if status["cause"] == CAUSE_CALIBRATION else None,
-        "os_code": (zq >> 16) & 0x7F,
+        "os_code": (zq >> 16) & 0xFF,
         "pu_code": zq & 0x3F,
         "pd_code": (zq >> 8) & 0x3F,
     }

@@ -6,7 +6,7 @@ from pathlib import Path
 
 UI_PS = 62.5
 CODES = 64
-OS_CODES = 128
+OS_CODES = 256
 
 # name: vddq, rzq, code where the pull-up replica crosses 240 ohm, pull-down offset in codes,
 # delay step, duty error of the odd sampler, eye width, dtrim step
@@ -44,7 +44,7 @@ def corner(name):
             "pullup_ohm": replica(crossing),
             "pulldown_ohm": replica(crossing, pd_offset),
             "comparator_offset_mv": 0.0,
-            "trim_mv": [round((code - 64) * 1.1, 3) for code in range(OS_CODES)],
+            "trim_mv": [round((code - 128) * 0.55, 3) for code in range(OS_CODES)],
         },
         "timing": {
             "delay_ps": delay,

@@ -2,7 +2,7 @@
 
 brolane_logic is the SystemVerilog around the lane, at full width: eight DQ lanes, DBI and the strobe pair. It holds both ends of the link, as a test chip would. The transmit side makes words (PRBS7, PRBS31, the alignment word or user data), encodes them with DBI-AC and serializes each lane 16:8 into bytes for the transistor 8:4 stage. The receive side takes the bytes of the 1:4 demuxes, deserializes them 8:16 with a bit slip, decodes DBI-AC and checks the PRBS. A sequencer on pclk brings the link up: reset, ZQ calibration, strobe training, word alignment and a PRBS check. An APB register block controls it and reports codes, windows, error counts and status.
 
-The RTL is in rtl/, one module a file, with the shared widths and codes in brolane_pkg (LANES = 9, 80 delay codes, 5-bit dtrim, 6-bit ZQ codes, 7-bit comparator trim). Yosys reads it with `read_slang` and synthesises it without latches (29,799 generic cells, every flop with an asynchronous reset). `read_verilog -sv` does not accept the package import in the module headers, so the flow must use `read_slang`.
+The RTL is in rtl/, one module a file, with the shared widths and codes in brolane_pkg (LANES = 9, 80 delay codes, 5-bit dtrim, 6-bit ZQ codes, 8-bit comparator trim, which matches zq_comparator). Yosys reads it with `read_slang` and synthesises it without latches (29,799 generic cells, every flop with an asynchronous reset). `read_verilog -sv` does not accept the package import in the module headers, so the flow must use `read_slang`.
 
 ## Clocks and crossings
 
@@ -33,7 +33,7 @@ rx_clk is asynchronous to tx_clk and stops whenever the strobe stops, so every c
 | dtrim_o | out | 5 | pclk | duty trim of rx_strobe_merge, 16 in the middle |
 | drv_pu_code_o, drv_pd_code_o | out | 6 | pclk | driver codes, changed only while the lanes are idle |
 | zq_cmp_short_o, zq_cmp_sel_o, zq_cmp_clk_o, zq_cmp_i | | 1 | pclk | ZQ comparator (see below) |
-| zq_os_code_o, zq_pu_code_o, zq_pd_code_o | out | 7, 6, 6 | pclk | comparator trim and replica codes |
+| zq_os_code_o, zq_pu_code_o, zq_pd_code_o | out | 8, 6, 6 | pclk | comparator trim and replica codes |
 
 ## Registers
 
@@ -43,7 +43,7 @@ Word addresses on the APB. Every register resets to the value given, and a write
 |---|---|---|---|---|
 | 0x00 | CTRL | RW | 0 start (self-clearing), 1 ZQ override, 2 delay override, 3 DBI enable, 4 PRBS31, 5 trim the even sampler (0: the odd one), 6 clear counters (self-clearing), 7 user data after the sequence | 0x08 |
 | 0x04 | STATUS | RO | 1:0 state (0 idle, 1 busy, 2 done, 3 error), 4:2 step, 7:5 cause, 10:8 ZQ error bits | 0 |
-| 0x08 | ZQ | RO | 5:0 driver pull-up code, 13:8 driver pull-down code, 22:16 comparator trim | 0x00402020 |
+| 0x08 | ZQ | RO | 5:0 driver pull-up code, 13:8 driver pull-down code, 23:16 comparator trim | 0x00802020 |
 | 0x0C | ZQ_OVERRIDE | RW | 5:0 pull-up code, 13:8 pull-down code | 0x2020 |
 | 0x10 | DELAY | RO | 6:0 delay code, 12:8 dtrim | 0x1000 |
 | 0x14 | DELAY_OVERRIDE | RW | 6:0 delay code, 12:8 dtrim | 0x1000 |
@@ -74,7 +74,7 @@ A flagged lane does not stop the sequence. The other lanes are trained, aligned 
 
 brolane_zq_cal first shorts the comparator inputs at VDDQ/2 (cmp_short_o) and searches the trim code os_code, then searches pu_code with the comparator on the RZQ node (cmp_sel_o low), then pd_code on the replica midpoint (cmp_sel_o high) with pu_code held at its result. Each search probes code 0 and then runs a successive approximation for the first code at which the comparator turns, from 0 to 1 for os_code and pu_code, and from 1 to 0 for pd_code. A turn already at code 0, a turn only at the last code or no turn at all is an end of the range: the search sets its error bit, stops the calibration, and the driver codes keep their old values. RZQ open pins the RZQ node at VDDQ and RZQ shorted pins it at ground, so both end the pull-up search with error bit 1.
 
-Every decision settles the codes for SETTLE_CYCLES (16) cycles, gives one pulse on cmp_clk_o and reads cmp_i through a two-flop synchroniser two cycles after the pulse, so the comparator has 8 ns to resolve. A calibration takes 22 decisions of 22 cycles each, about 2 us.
+Every decision settles the codes for SETTLE_CYCLES (16) cycles, gives one pulse on cmp_clk_o and reads cmp_i through a two-flop synchroniser two cycles after the pulse, so the comparator has 8 ns to resolve. A calibration takes 23 decisions of 22 cycles each, about 2 us.
 
 ## Training
 
@@ -123,13 +123,13 @@ From `signoff sim signoff/brolane.toml logic --corner tt` on 2026-12-20: 24 test
 
 | Corner | os, pu, pd | centre distance before and after trim (half codes) | dtrim | delay code |
 |---|---|---|---|---|
-| tt | 65, 32, 34 | -3, 0 | 13 | 7 |
-| ss | 65, 55, 59 | -5, 0 | 8 | 60 |
-| ff | 65, 15, 15 | 4, 0 | 20 | 50 |
-| skew_vdd_high | 65, 28, 30 | -4, 0 | 8 | 7 |
-| skew_vdd_low | 65, 36, 35 | 7, 0 | 24 | 8 |
+| tt | 129, 32, 34 | -3, 0 | 13 | 7 |
+| ss | 129, 56, 59 | -5, 0 | 8 | 60 |
+| ff | 129, 16, 16 | 4, 0 | 20 | 50 |
+| skew_vdd_high | 129, 28, 30 | -4, 0 | 8 | 7 |
+| skew_vdd_low | 129, 36, 35 | 7, 0 | 24 | 8 |
 
-With the comparator offset at +64 and -64 mV the trim code was 6 and 123, with residuals of 0.20 and 0.90 mV, and the driver codes were those of the zero-offset case. The planted fault tests/faults/train_code_jump.patch (the trained code written in one step) fails 6 of the 24 tests.
+With the comparator offset at +64 and -64 mV the trim code was 12 and 245, with residuals of 0.20 and 0.35 mV, and the driver codes were those of the zero-offset case. The planted fault tests/faults/train_code_jump.patch (the trained code written in one step) fails 6 of the 24 tests.
 
 ## Caveats
 
