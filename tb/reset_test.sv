@@ -35,17 +35,23 @@ module reset_test;
     .zq_os_code_o(zq_os), .zq_pu_code_o(zq_pu), .zq_pd_code_o(zq_pd)
   );
 
+  // Outputs found unknown in any of the checks, each counted once
   int unknown = 0;
   string names = "";
+  logic [31:0] seen = '0;
+  int port;
 
   task automatic check(string name, logic bad);
-    if (bad) begin
+    if (bad && !seen[port]) begin
+      seen[port] = 1'b1;
       unknown++;
       names = {names, " ", name};
     end
+    port++;
   endtask
 
   task automatic check_all();
+    port = 0;
     check("prdata_o", $isunknown(prdata));
     check("pready_o", $isunknown(pready));
     check("pslverr_o", $isunknown(pslverr));

@@ -36,8 +36,12 @@ def outcomes(results_xml):
     """Test name and pass for every test case in a cocotb results file."""
     if not results_xml.is_file():
         raise BenchError(f"{results_xml} was not written")
+    try:
+        root = ElementTree.parse(results_xml).getroot()
+    except ElementTree.ParseError as error:
+        raise BenchError(f"{results_xml}: {error}") from None
     found = {}
-    for case in ElementTree.parse(results_xml).getroot().iter("testcase"):
+    for case in root.iter("testcase"):
         failed = case.find("failure") is not None or case.find("error") is not None
         found[case.get("name")] = not failed
     return found
