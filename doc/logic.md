@@ -2,7 +2,7 @@
 
 brolane_logic is the SystemVerilog around the lane, at full width: eight DQ lanes, DBI and the strobe pair. It holds both ends of the link, as a test chip would. The transmit side makes words (PRBS7, PRBS31, the alignment word or user data), encodes them with DBI-AC and serializes each lane 16:8 into bytes for the transistor 8:4 stage. The receive side takes the bytes of the 1:4 demuxes, deserializes them 8:16 with a bit slip, decodes DBI-AC and checks the PRBS. A sequencer on pclk brings the link up: reset, ZQ calibration, strobe training, word alignment and a PRBS check. An APB register block controls it and reports codes, windows, error counts and status.
 
-The RTL is in rtl/, one module a file, with the shared widths and codes in brolane_pkg (LANES = 9, 80 delay codes, 5-bit dtrim, 6-bit ZQ codes, 8-bit comparator trim, which matches zq_comparator). Yosys reads it with `read_slang` and synthesises it without latches (29,799 generic cells, every flop with an asynchronous reset). `read_verilog -sv` does not accept the package import in the module headers, so the flow must use `read_slang`.
+The RTL is in rtl/, one module a file, with the shared widths and codes in brolane_pkg (LANES = 9, 80 delay codes, 5-bit dtrim, 6-bit ZQ codes, 8-bit comparator trim, which matches zq_comparator). Yosys reads it with `read_slang` and synthesises it without latches (`synth -top brolane_logic` gives 29,762 generic cells and 5,980 flops, every flop with an asynchronous reset). `read_verilog -sv` does not accept the package import in the module headers, so the flow must use `read_slang`.
 
 ## Clocks and crossings
 
@@ -119,17 +119,17 @@ The model bench calls tb/train.py. `train(params_path, pu_code, pd_code, workdir
 
 ## Results
 
-From `signoff sim signoff/brolane.toml logic --corner tt` on 2026-12-20: 24 tests run, 0 failures, 0 unknown outputs after reset, 71 CPU s. The corner cases, on the hand-written corner files:
+From `signoff sim signoff/brolane.toml logic --corner tt` on 2026-12-20 at 03:20 UTC: 24 tests run, 0 failures, 0 unknown outputs after reset, 111.6 CPU s on a shared machine. The corner cases, on the hand-written corner files, are below. The centre gap is the distance between the even and odd sampling instants, each against its own eye centre, at the trained code and dtrim, computed from the corner file, beside the smallest gap any dtrim could give. Every code step in these runs came at least 8 ns (64 strobe cycles) after the one before.
 
-| Corner | os, pu, pd | centre distance before and after trim (half codes) | dtrim | delay code |
-|---|---|---|---|---|
-| tt | 129, 32, 34 | -3, 0 | 13 | 7 |
-| ss | 129, 56, 59 | -5, 0 | 8 | 60 |
-| ff | 129, 16, 16 | 4, 0 | 20 | 50 |
-| skew_vdd_high | 129, 28, 30 | -4, 0 | 8 | 7 |
-| skew_vdd_low | 129, 36, 35 | 7, 0 | 24 | 8 |
+| Corner | os, pu, pd | centre distance before and after trim (half codes) | dtrim | centre gap, best (ps) | common window | delay code |
+|---|---|---|---|---|---|---|
+| tt | 129, 32, 34 | -3, 0 | 13 | 0.00, 0.00 | 1 to 14 | 7 |
+| ss | 129, 56, 59 | -5, 0 | 8 | 0.60, 0.45 | 57 to 63 | 60 |
+| ff | 129, 16, 16 | 4, 0 | 20 | 0.40, 0.40 | 39 to 62 | 50 |
+| skew_vdd_high | 129, 28, 30 | -4, 0 | 8 | 1.60, 0.30 | 3 to 12 | 7 |
+| skew_vdd_low | 129, 36, 35 | 7, 0 | 24 | 1.16, 0.14 | 2 to 14 | 8 |
 
-With the comparator offset at +64 and -64 mV the trim code was 12 and 245, with residuals of 0.20 and 0.35 mV, and the driver codes were those of the zero-offset case. The planted fault tests/faults/train_code_jump.patch (the trained code written in one step) fails 6 of the 24 tests.
+With the comparator offset at +64 and -64 mV the trim code was 12 and 245, with residuals of 0.20 and 0.35 mV, and the driver codes were those of the zero-offset case. The planted fault tests/faults/train_code_jump.patch (the trained code written in one step), applied to a copy of the tree and run with `python3 tb/run.py` on 2026-12-20, fails 6 of the 24 tests: the five corner cases and the lane without an eye.
 
 ## Caveats
 
