@@ -311,10 +311,11 @@ async def lane_without_eye(dut):
 
 
 async def step_timeout(dut, step):
-    """A time-out of 0 ends the named step at once; the steps before it run normally."""
+    """A limit of 16 cycles, shorter than the step takes, ends the named step; the steps before
+    it run normally."""
     bench = Bench(dut, corner_params("tt"))
     await bench.start()
-    await bench.write(TIMEOUT + 4 * STEP_NAMES.index(step), 0)
+    await bench.write(TIMEOUT + 4 * STEP_NAMES.index(step), 1)
     await bench.park()
     control = DBI_EN
     if step in ("train", "align", "check"):

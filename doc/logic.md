@@ -106,7 +106,7 @@ tb/tb_brolane.sv wraps brolane_logic with its three clocks and a lane model. TX 
 | rzq_open, rzq_shorted | error, cause calibration, step pull-up, ZQ error bit 1, driver codes unchanged |
 | comparator_offset_plus_3sigma, _minus_3sigma | offset of +64 and -64 mV: codes equal the model's, residual offset within 1.5 mV |
 | lane_without_eye | DQ5 has eye width 0: it is flagged, the other lanes are trained and aligned, the status is error with cause lane flagged |
-| timeout_reset ... timeout_check | the time-out of one step set to 0 ends the sequence in that step with cause time-out |
+| timeout_reset ... timeout_check | the time-out of one step set to 1 (16 pclk cycles, shorter than the step) ends the sequence in that step with cause time-out |
 | timeout_strobe_lost | rx_clk stopped: the reset step times out at its default limit |
 | prbs7_counts_injected_errors, prbs31_counts_injected_errors | 60 single-bit errors injected on random DQ lanes after DBI-AC: each lane counts exactly its own |
 | delay_override_walk | the code walks to 79 and back to 3 in 155 steps |
@@ -133,4 +133,4 @@ With the comparator offset at +64 and -64 mV the trim code was 12 and 245, with 
 
 ## Caveats
 
-The corner files are hand-written test inputs with plausible figures, not block simulations, so the codes above say nothing about the transistors. The time-out tests use a limit of 0, which tests that each step's own counter and limit are wired to it but not the default limits, except for the reset step with rx_clk stopped. A measurement of 64 bits per sampler is enough against the bench's lane, where a failing sampler is wrong on every bit; on silicon the window edges would need a longer count. The reported window of a lane is its widest run, so two lanes with eyes of equal width may report runs one UI apart, while the common window is always taken from the pass maps.
+The corner files are hand-written test inputs with plausible figures, not block simulations, so the codes above say nothing about the transistors. The time-out tests shorten one limit at a time, so they show that each step's own counter and limit are wired to it, but they do not exercise the default limits, except for the reset step with rx_clk stopped. A measurement of 64 bits per sampler is enough against the bench's lane, where a failing sampler is wrong on every bit; on silicon the window edges would need a longer count. The reported window of a lane is its widest run, so two lanes with eyes of equal width may report runs one UI apart, while the common window is always taken from the pass maps.
