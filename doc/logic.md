@@ -119,7 +119,7 @@ The model bench calls tb/train.py. `train(params_path, pu_code, pd_code, workdir
 
 ## Results
 
-From `signoff sim signoff/brolane.toml logic --corner tt` on 2026-12-20 at 03:20 UTC: 24 tests run, 0 failures, 0 unknown outputs after reset, 111.6 CPU s on a shared machine. The corner cases, on the hand-written corner files, are below. The centre gap is the distance between the even and odd sampling instants, each against its own eye centre, at the trained code and dtrim, computed from the corner file, beside the smallest gap any dtrim could give. Every code step in these runs came at least 8 ns (64 strobe cycles) after the one before.
+From `signoff sim signoff/brolane.toml logic --corner tt` on 2026-12-20 at 03:26 UTC: 24 tests run, 0 failures, 0 unknown outputs after reset, 107.9 CPU s on a shared machine. The corner cases, on the hand-written corner files, are below. The centre gap is the distance between the even and odd sampling instants, each against its own eye centre, at the trained code and dtrim, computed from the corner file, beside the smallest gap any dtrim could give. Every code step in these runs came at least 8 ns (64 strobe cycles) after the one before.
 
 | Corner | os, pu, pd | centre distance before and after trim (half codes) | dtrim | centre gap, best (ps) | common window | delay code |
 |---|---|---|---|---|---|---|
