@@ -1,6 +1,5 @@
-"""Driver bench: resistance, code sweep, return loss, pad capacitance and predriver edges."""
+"""Driver bench: ZQ calibration on transistor measurements, then resistance, return loss and edges at its codes."""
 
-import os
 import sys
 from pathlib import Path
 
@@ -9,9 +8,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).parent))
 import measure  # noqa: E402
 import simulate  # noqa: E402
+import zq  # noqa: E402
 
-# The lane's fixed code, the one nearest 50 ohm at tt
-MID_CODE = 32
 TARGET_OHM = 50.0
 Z0 = 50.0
 
@@ -113,26 +111,6 @@ def input_charge(time, current, start, stop):
 
 
 # Deck pieces
-
-def corner_values():
-    values = {}
-    for name in ("vdd", "vddq"):
-        text = os.environ.get(f"SIGNOFF_{name.upper()}")
-        if text is None:
-            raise BenchError(f"SIGNOFF_{name.upper()} is not set; run the bench through signoff")
-        values[name] = float(text)
-    return values
-
-
-def code_from_environment(name):
-    text = os.environ.get(name)
-    if text is None or text == "":
-        return MID_CODE
-    code = int(text)
-    if not 0 <= code <= 63:
-        raise BenchError(f"{name} must be 0 to 63, got {code}")
-    return code
-
 
 def bits(code):
     return [(code >> bit) & 1 for bit in range(6)]
@@ -298,14 +276,65 @@ def transient(vdd, vddq):
     return max(edges), gate_overlap, charge / vdd, pad_rises, pad_falls
 
 
-def main():
-    corner = corner_values()
-    vdd, vddq = corner["vdd"], corner["vddq"]
-    pu_code = code_from_environment("BROLANE_PU_CODE")
-    pd_code = code_from_environment("BROLANE_PD_CODE")
+# Calibration
 
-    sweep = sweep_codes(vdd, vddq, sorted({pu_code, pd_code, 63}))
-    worst, capacitance = small_signal(vdd, vddq, pu_code, pd_code)
+def calibrations(corner):
+    """The logic's search on replica and comparator measurements, with the comparator at +3 and
+    -3 sigma of its own offset, then with RZQ open and shorted."""
+    replica = zq.measure_replica(corner)
+    spread = zq.mismatch(corner)
+    figures = {"zq_offset_sigma_mv": 1e3 * spread["sigma"],
+               "zq_offset_prediction_error_mv": 1e3 * spread["prediction_error"]}
+    for device, value in zip(zq.MISMATCH_DEVICES, spread["sensitivities"]):
+        print(f"offset per volt of threshold shift, {device}: {value:+.3f}")
+
+    results = {}
+    for label, sigmas in (("plus3", 3.0), ("minus3", -3.0)):
+        shifts = dict(zip(zq.MISMATCH_DEVICES, zq.worst_case_shifts(spread["sensitivities"], sigmas)))
+        table, slope, linearity = zq.trim_table(corner, shifts, f"zq_trim_{label}")
+        measurement = {"corner": corner, "replica": replica, "thresholds": table, "shifts": shifts}
+        result = zq.calibrate(measurement, name=f"zq_cal_{label}")
+        if result["error"]:
+            raise BenchError(f"calibration at {sigmas:+.0f} sigma flagged error {result['error']} with RZQ at {corner.rzq} ohm")
+        figures[f"zq_shorted_turn_errors_{label}"] = int(result["shorted"] != (False, True))
+        print(f"{label}: os_code {result['os_code']}, pu_code {result['pu_code']}, pd_code {result['pd_code']}, "
+              f"{result['decisions']} decisions, replica check {result['replica_check_mv']:.4f} mV")
+        figures[f"zq_untrimmed_offset_{label}_mv"] = -1e3 * float(table[zq.OS_CODES // 2 - 1] + table[zq.OS_CODES // 2]) / 2
+        figures[f"zq_residual_{label}_signed_mv"] = result["residual_mv"]
+        figures[f"zq_residual_{label}_mv"] = abs(result["residual_mv"])
+        figures[f"zq_trim_step_{label}_mv"] = -1e3 * slope
+        figures[f"zq_trim_linearity_{label}_mv"] = 1e3 * linearity
+        results[label] = (measurement, result)
+
+    # RZQ open and shorted, on the +3 sigma comparator
+    measurement = results["plus3"][0]
+    image = zq.build_search(simulate.run_folder())
+    flagged, unflagged_ends = 0, sum(zq.ended_without_flag(result) for _, result in results.values())
+    for label, rzq in (("open", zq.RZQ_OPEN_OHM), ("shorted", zq.RZQ_SHORT_OHM)):
+        zq_v, mid_v = zq.replica_voltages(replica, rzq)
+        result = zq.run_search(image, replica["reference"], zq_v, mid_v, measurement["thresholds"], f"zq_cal_rzq_{label}")
+        print(f"rzq {label}: error {result['error']}, pu_code {result['pu_code']}, pd_code {result['pd_code']}")
+        flagged += bool(result["error"])
+        unflagged_ends += zq.ended_without_flag(result)
+    figures["zq_rzq_faults_flagged"] = flagged
+    figures["zq_unflagged_end_codes"] = unflagged_ends
+    return results, replica, figures
+
+
+def main():
+    corner = simulate.corner()
+    vdd, vddq = corner.vdd, corner.vddq
+    results, replica, figures = calibrations(corner)
+    pairs = sorted({(result["pu_code"], result["pd_code"]) for _, result in results.values()})
+    codes = sorted({code for pair in pairs for code in pair} | {63})
+
+    sweep = sweep_codes(vdd, vddq, codes)
+    replica_up, replica_down = zq.replica_resistances(replica)
+    worst, capacitance = {}, []
+    for pu_code, pd_code in pairs:
+        cases, cap = small_signal(vdd, vddq, pu_code, pd_code)
+        worst.update({f"{tag} at {pu_code}/{pd_code}": value for tag, value in cases.items()})
+        capacitance.append(cap)
     edge, gate_overlap, input_cap, pad_rises, pad_falls = transient(vdd, vddq)
 
     for tag, value in worst.items():
@@ -314,21 +343,29 @@ def main():
     print(f"pull-down at codes 0 and 63: {sweep['pd'][0]:.1f} and {sweep['pd'][63]:.1f} ohm")
     print(f"pad 20-80 % edges into 50 ohm to mid-swing, all legs on: rise {1e12 * pad_rises.max():.1f} ps, fall {1e12 * pad_falls.max():.1f} ps")
     print(f"base-leg gates both above 30 % of vdd for {1e12 * gate_overlap:.2f} ps over {len(PATTERN)} bits")
-    print(f"pu_code = {pu_code}")
-    print(f"pd_code = {pd_code}")
-    print(f"pullup_ohm = {sweep['pu'][pu_code]:.3f}")
-    print(f"pulldown_ohm = {sweep['pd'][pd_code]:.3f}")
-    print(f"pu_code_best = {best_code(sweep['pu'])}")
-    print(f"pd_code_best = {best_code(sweep['pd'])}")
-    print(f"s11_max_db = {max(worst.values()):.3f}")
-    print(f"pad_cap_ff = {1e15 * capacitance:.3f}")
-    print(f"predriver_edge_ps = {1e12 * edge:.3f}")
-    print(f"input_cap_ff = {1e15 * input_cap:.3f}")
+
+    # Worst over the calibrations: the resistance farthest from 50 ohm
+    pull_up = [sweep["pu"][pu_code] for pu_code, _ in pairs]
+    pull_down = [sweep["pd"][pd_code] for _, pd_code in pairs]
+    tracking = [abs(replica_up[pu_code] * 5 / 24 / sweep["pu"][pu_code] - 1) for pu_code, _ in pairs]
+    tracking += [abs(replica_down[pd_code] * 5 / 24 / sweep["pd"][pd_code] - 1) for _, pd_code in pairs]
+    for label, (_, result) in results.items():
+        figures[f"pu_code_{label}"] = result["pu_code"]
+        figures[f"pd_code_{label}"] = result["pd_code"]
+        figures[f"os_code_{label}"] = result["os_code"]
+    figures.update({
+        "pullup_ohm": max(pull_up, key=lambda value: abs(value - TARGET_OHM)),
+        "pulldown_ohm": max(pull_down, key=lambda value: abs(value - TARGET_OHM)),
+        "pu_code_best": best_code(sweep["pu"]),
+        "pd_code_best": best_code(sweep["pd"]),
+        "replica_to_driver_pct": 100 * max(tracking),
+        "s11_max_db": max(worst.values()),
+        "pad_cap_ff": 1e15 * max(capacitance),
+        "predriver_edge_ps": 1e12 * edge,
+        "input_cap_ff": 1e15 * input_cap,
+    })
+    return figures
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (simulate.SimulationError, BenchError, measure.MeasureError) as error:
-        print(f"driver bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    simulate.bench_main("driver", main, errors=(BenchError, measure.MeasureError, zq.ZqError))

@@ -25,7 +25,7 @@ CELLS = ["zq_replica", "zq_comparator", "tx_driver", "pad_esd"]
 SIGMA_PER_DEVICE = 0.015
 MISMATCH_DEVICES = ("inp", "inn", "latch_p", "latch_n", "cross_p", "cross_n")
 PROBE_DVT = 0.02
-CHECK_SEEDS = 6
+CHECK_SEEDS = 4
 SEED = 11
 
 # Comparator runs
@@ -36,10 +36,10 @@ CODE_SOURCE_OHM = 1000
 EDGE_PS = 15
 DECISION_PS = 150
 FULL_RANGE_V = 0.2
-FULL_STEPS = 12
+FULL_STEPS = 11
 FINE_RANGE_V = 0.004
 FINE_STEPS = 8
-TRIM_CODES = (0, 128, 255)
+TRIM_CODES = (64, 128, 192)
 
 # Replica sweeps run a little past both rails so that RZQ open and shorted stay inside them
 SWEEP_STEP_V = 0.002
@@ -346,13 +346,22 @@ def near(code, expected):
 
 
 def trim_table(corner, shifts, name):
-    """Threshold at every os_code, from runs at TRIM_CODES; the DAC is linear by construction,
-    so the table is their line, and the worst distance from it is returned too."""
-    thresholds = run_comparator(corner, shifts, [full_range(code) for code in TRIM_CODES], name)
-    slope, intercept, worst = linear_fit(TRIM_CODES, thresholds)
+    """Threshold at every os_code. Thresholds at TRIM_CODES give a parabola over the whole range,
+    and the three codes around its zero, where the search turns, are measured and put in.
+    Returns the table, the slope of a line through TRIM_CODES and the worst distance from it."""
+    coarse = run_comparator(corner, shifts, [full_range(code) for code in TRIM_CODES], name)
+    slope, _, worst = linear_fit(TRIM_CODES, coarse)
     if slope >= 0:
         raise ZqError(f"{name}: a larger os_code must lower the threshold")
-    return intercept + slope * np.arange(OS_CODES), slope, worst
+    table = np.polyval(np.polyfit(TRIM_CODES, coarse, 2), np.arange(OS_CODES))
+    below = np.nonzero(table < 0)[0]
+    turn = int(below[0]) if below.size else OS_CODES - 1
+    codes = [code for code in (turn - 1, turn, turn + 1) if 0 <= code < OS_CODES]
+    fine = run_comparator(corner, shifts, [near(code, table[code]) for code in codes], f"{name}_turn")
+    table[codes] = fine
+    if np.any(np.diff(table) >= 0):
+        raise ZqError(f"{name}: the threshold does not fall at every os_code step")
+    return table, slope, worst
 
 
 def mismatch(corner):

@@ -151,16 +151,3 @@ def test_input_charge_of_a_capacitor():
     assert driver.input_charge(time, current, 0.0, 50e-12) / 0.7 == pytest.approx(0.2e-15, rel=0.02)
     with pytest.raises(BenchError):
         driver.input_charge(time, current, 0.0, 60e-12)
-
-
-def test_code_from_environment(monkeypatch):
-    monkeypatch.delenv("BROLANE_PU_CODE", raising=False)
-    assert driver.code_from_environment("BROLANE_PU_CODE") == driver.MID_CODE
-    monkeypatch.setenv("BROLANE_PU_CODE", "45")
-    assert driver.code_from_environment("BROLANE_PU_CODE") == 45
-    monkeypatch.setenv("BROLANE_PU_CODE", "64")
-    with pytest.raises(BenchError):
-        driver.code_from_environment("BROLANE_PU_CODE")
-    monkeypatch.setenv("BROLANE_PU_CODE", "mid")
-    with pytest.raises(ValueError):
-        driver.code_from_environment("BROLANE_PU_CODE")
