@@ -47,6 +47,14 @@ def best_code(resistances, target=TARGET_OHM):
     return int(np.argmin(np.abs(values - target)))
 
 
+def farthest(values, target=TARGET_OHM):
+    """The value farthest from TARGET, the first one on a tie."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size == 0 or not np.all(np.isfinite(values)):
+        raise BenchError("farthest: needs a non-empty list of finite values")
+    return float(values[np.argmax(np.abs(values - target))])
+
+
 def reflection(v_pad, z0=Z0):
     """Reflection at the pad from its AC voltage, with a 1 V source behind Z0 (so v_pad = Z/(Z+Z0))."""
     del z0
@@ -354,8 +362,8 @@ def main():
         figures[f"pd_code_{label}"] = result["pd_code"]
         figures[f"os_code_{label}"] = result["os_code"]
     figures.update({
-        "pullup_ohm": max(pull_up, key=lambda value: abs(value - TARGET_OHM)),
-        "pulldown_ohm": max(pull_down, key=lambda value: abs(value - TARGET_OHM)),
+        "pullup_ohm": farthest(pull_up),
+        "pulldown_ohm": farthest(pull_down),
         "pu_code_best": best_code(sweep["pu"]),
         "pd_code_best": best_code(sweep["pd"]),
         "replica_to_driver_pct": 100 * max(tracking),

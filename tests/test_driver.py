@@ -49,6 +49,17 @@ def test_best_code_in_both_orders():
         driver.best_code([])
 
 
+def test_farthest_from_target_in_both_orders():
+    assert driver.farthest([49.0, 52.0, 50.5]) == 52.0
+    assert driver.farthest([50.5, 52.0, 49.0]) == 52.0
+    assert driver.farthest([47.0, 52.0]) == 47.0
+    assert driver.farthest([52.0, 47.0]) == 47.0
+    with pytest.raises(BenchError):
+        driver.farthest([])
+    with pytest.raises(BenchError):
+        driver.farthest([50.0, float("nan")])
+
+
 # Return loss and capacitance
 
 def pad_voltage(impedance, z0=50.0):
