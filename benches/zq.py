@@ -161,7 +161,10 @@ def replica_deck(vdd, vddq, raw_name):
             lines += [f"V{side}{bit} {side}{bit}_src 0 0", f"R{side}{bit} {side}{bit}_src {side}{bit} {CODE_SOURCE_OHM}"]
     lines += [f"Xreplica {pu} {pd} sel zq mid ref sense vdd vddq vss zq_replica",
               "Xesd zq vddq vss pad_esd",
-              "Vsweep force 0 0", "Vzq force zq 0", "Vmid force mid 0"]
+              "Vsweep force 0 0", "Vzq force zq 0", "Vmid force mid 0",
+              # The sweep's operating point failed at ff (0 C) with a singular code buffer node;
+              # a 1 Tohm shunt on every node cures it and moves under a picoampere
+              ".options rshunt=1e12"]
     start, stop = -0.05 * vddq, 1.1 * vddq
     control = ["set num_threads=1", "set appendwrite", "op", "let reference = v(ref)", "print reference"]
     for label, side, bit in [("base", None, None)] + [(f"{s}{b}", s, b) for s in ("pu", "pd") for b in range(CODE_BITS)]:
@@ -236,7 +239,7 @@ def check_replica(corner, rzq, pu_code, pd_code, expected_zq, expected_mid, name
             lines += [f"V{side}{bit} {side}{bit}_src 0 {corner.vdd * level}",
                       f"R{side}{bit} {side}{bit}_src {side}{bit} {CODE_SOURCE_OHM}"]
     lines += [f"Xreplica {pu} {pd} sel zq mid ref sense vdd vddq vss zq_replica", "Xesd zq vddq vss pad_esd",
-              f"Rzq zq 0 {rzq}", ".control", "set num_threads=1", "op", "let zq_node = v(zq)", "let mid_node = v(mid)",
+              f"Rzq zq 0 {rzq}", ".options rshunt=1e12", ".control", "set num_threads=1", "op", "let zq_node = v(zq)", "let mid_node = v(mid)",
               "print zq_node mid_node", ".endc", ".end", ""]
     log, _ = simulate.run("\n".join(lines), name)
     values = simulate.measures(log)

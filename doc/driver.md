@@ -49,28 +49,67 @@ Break-before-make comes from the NOR itself. The output falls through one NMOS a
 
 In each NOR the PMOS on the code input sits on the supply side. Next to the output, it coupled every edge onto the weakly held code net and slowed the rise by half.
 
-## Testbench
+## ZQ calibration
 
-`benches/driver.py` runs three decks at the corner that signoff sets. Each instantiates tx_predriver, tx_driver and pad_esd. The input comes through 500 ohm and each code bit through 1 kohm.
+The driver is trimmed against the off-chip 240 ohm reference (RZQ) through a replica. The replica is the same `tx_driver_cell` with `cells=5`, which is 5/24 of the driver, so 240 ohm on the replica is 50 ohm on the pad. A clocked comparator compares each replica node with VDDQ/2, and the search itself is the logic's `brolane_zq_cal`. It runs in three steps, each on the same comparator:
 
-- Resistance. The pad is held at VDDQ/2 by a source and `in` is held high or low. One operating point is run with only the base leg on and one with each trim leg added, and the resistance at every code is built from those currents. This is exact because the pad is fixed and every gate sits at a rail. The sum is checked against direct runs at the chosen code and at code 63 (to 0.01 %). A full sweep of 128 operating points took 58 s, against about 4 s for this one.
+1. Auto-zero. The comparator's inputs are shorted at VDDQ/2 and the offset code (os_code) is searched for the first code at which the output turns from 0 to 1.
+2. Pull-up. The comparator reads zq, where the 5-cell pull-up works against RZQ to ground. The pull-up code is searched for the first code that lifts zq above VDDQ/2.
+3. Pull-down. The comparator reads mid, where a second 5-cell replica holds the pull-up at the code just found over the pull-down being searched. The pull-down code is searched for the first code that pulls mid below VDDQ/2.
+
+A search that ends at either end of its range sets its error bit and is never taken as a result. This is what catches RZQ open (zq sits at VDDQ from code 0) and RZQ shorted (zq never rises).
+
+### zq_replica
+
+| Port | Direction | Meaning |
+|---|---|---|
+| pu_code[5:0], pd_code[5:0] | input | codes under test, VDD levels from the logic |
+| sel | input | 0 puts zq on sense, 1 puts mid on sense |
+| zq | inout | the RZQ pin, with RZQ to vss off chip and pad_esd beside it |
+| mid | output | the pull-up replica over the pull-down replica |
+| ref | output | VDDQ/2 from a 1 kohm divider, to the comparator's inn |
+| sense | output | zq or mid, to the comparator's inp |
+
+Each code bit is buffered from VDD, so a leg gate sits at VDD or vss exactly as the predriver holds it while the driver sits at a level. The base legs are tied to VDD. The reference divider is 1 kohm over 1 kohm with 20 fF, because the comparator's input network draws about 0.3 uA and we want the reference to move by less than 0.2 mV between auto-zero and the searches.
+
+### zq_comparator
+
+| Port | Direction | Meaning |
+|---|---|---|
+| inp, inn | input | sense and ref from zq_replica |
+| short | input | connects the inp side to inn for auto-zero |
+| os_code[7:0] | input | offset trim, a larger code raises the output |
+| clk | input | one decision while high, reset while low |
+| out | output | 1 when inp is above inn, held until the next decision |
+
+The inputs sit near 0.15 V, so the comparator is a PMOS-input StrongARM. Its two outputs both rise by about 0.2 V before the cross-coupled NMOS pair takes over, so they are read through inverters that trip well above VDD/2 and a NAND latch holds the decision. Decisions take under 60 ps at every corner, far shorter than the logic's settle time.
+
+The offset trim is a binary resistor DAC driven by the code bits into the inn side of the input pair, with the same conductance from a fixed VDD/2 on the inp side. The added offset is therefore linear in the code, zero between codes 127 and 128, and set by resistor ratios and VDD alone. The DAC conductance is 0.4 of the input resistor's, which gives a step of 0.4 VDD/255 (1.1 mV at 0.7 V) and a range of +/-0.2 VDD. The same divider attenuates the input signal to 1/1.4, which the measured offset already includes.
+
+The trim was sized from the comparator's own offset. The input-referred offset sensitivities at tt are 1.40 for each input device, 0.56 to 0.59 for the regenerating PMOS and 0.24 for the cross-coupled NMOS (volts of offset per volt of threshold shift). At 15 mV a device that is a sigma of 32.6 mV, so 3 sigma is 98 mV. A search can only leave the offset within one step, so the step must stay under 1.5 mV at the highest VDD while the range covers 3 sigma at the lowest. A 7-bit trim cannot do both (see doc/failures/zq-comparator-trim.md), so the trim has 8 bits and the logic must be built with `OS_BITS = 8`.
+
+### Calibration testbench
+
+The driver bench calibrates first, at the corner signoff sets, and then measures the driver at the codes the logic chose. The measurement code is `benches/zq.py`, with tests in `tests/test_zq.py`.
+
+- Replica. The zq and mid nodes are forced from one source and swept from just below 0 V to 1.1 VDDQ, once with the base legs alone and once with each code bit added. Every gate sits at a rail and the nodes are forced, so the current at any code is the base current plus the currents of its bits. V(zq) against any RZQ and V(mid) at any pair of codes are the zero crossings of those currents, and the replica resistances at mid-swing come from the same sweeps. An operating point at the chosen codes with RZQ in place checks both nodes (within 0.2 mV, 0.001 mV in practice).
+- Comparator offset. A threshold is found by bisecting the input on transistors, one decision per transient, with inp fed through 100 ohm, inn through 500 ohm and the clock with a 15 ps edge. The offset sensitivity of each of the six devices that set it is taken from a 20 mV shift, which gives sigma at 15 mV a device. Four seeded comparators (seed 11) are checked against that linear estimate. The +3 sigma and -3 sigma comparators are shifted along the most likely direction, so their offset is exactly 3 sigma in each sign.
+- Trim table. Thresholds at os_codes 64, 128 and 192 give a parabola over the whole range, and the three codes around its zero are measured again and put in, because that is where the search turns.
+- Search. `rtl/brolane_zq_cal.sv` runs in Icarus (`iverilog -g2012`) inside `benches/zq_cal_replay.sv`, which answers cmp_i from the tables on each cmp_clk pulse. At the os_code it returns, the residual offset is measured again by bisection, and the shorted comparator is run at that code and the one below, where it must turn from 0 to 1. The search is then repeated with RZQ open (1 Gohm) and shorted (1 mohm).
+- Resistance, return loss and edges are measured as before, at the codes of both calibrations, and the row figures are the worst of the two.
+
+`calibrate()` in `benches/zq.py` is the same calibration for the model bench, with the comparator at its nominal offset. `zq_parameters()` gives the zq section of a corner file: the replica resistances by code, the untrimmed offset and the trim by os_code in mV.
+
+## Driver testbench
+
+The resistance, return loss and edge decks instantiate tx_predriver, tx_driver and pad_esd. The input comes through 500 ohm and each code bit through 1 kohm.
+
+- Resistance. The pad is held at VDDQ/2 by a source and `in` is held high or low. One operating point is run with only the base leg on and one with each trim leg added, and the resistance at every code is built from those currents. This is exact because the pad is fixed and every gate sits at a rail. The sum is checked against direct runs at the chosen codes and at code 63 (to 0.01 %).
 - Return loss. A 1 V AC source behind 50 ohm drives the pad, with pad_esd on, at the chosen codes. It is run driving high and low, each with the port biased at the settled rail (the unterminated case) and at VDDQ/2, and the worst |S11| from 0.1 to 8 GHz is printed. The driver's own pad capacitance is the largest Im(Y)/omega over the band on a copy without pad_esd, driving high or low.
 - Edges. All legs are enabled so that every gate switches, and 16 bits of data at 16 Gb/s with 15 ps edges drive the input. The pad is loaded by pad_esd and 50 ohm to VDDQ/2, which stands in for the line during the first round trip. The worst 20 to 80 % time over the 14 gates and both edges is printed. This deck uses Gear integration, because the trapezoidal rule stopped at a data edge at tt with a timestep too small.
 
-Unset `BROLANE_PU_CODE` and `BROLANE_PD_CODE` mean code 32. The measurement code has tests in `tests/test_driver.py`.
+The measurement code has tests in `tests/test_driver.py`.
 
 ## Results
 
-All figures are from `signoff sim signoff/brolane.toml driver --corner CORNER` on the schematic, run on 2026-12-19. The first five rows are at the fixed code 32. The last two use the best codes of their corner, set through the environment.
-
-| Corner | Codes (pu, pd) | Pull-up (ohm) | Pull-down (ohm) | Best codes (pu, pd) | S11 max (dB) | Pad C (fF) | Gate edge (ps) |
-|---|---|---|---|---|---|---|---|
-| tt | 32, 32 | 50.01 | 50.00 | 32, 32 | -13.6 | 44.6 | 8.0 |
-| ss | 32, 32 | 62.82 | 61.04 | 57, 53 | -10.7 | 45.6 | 10.3 |
-| ff | 32, 32 | 41.04 | 41.77 | 15, 16 | -14.5 | 44.1 | 7.0 |
-| skew_vdd_high | 32, 32 | 50.95 | 51.33 | 34, 35 | -14.8 | 40.7 | 8.6 |
-| skew_vdd_low | 32, 32 | 50.93 | 49.91 | 34, 32 | -12.1 | 47.6 | 8.0 |
-| ss | 57, 53 | 49.80 | 50.02 | 57, 53 | -12.4 | 53.2 | 10.3 |
-| ff | 15, 16 | 49.98 | 50.12 | 15, 16 | -14.2 | 52.4 | 7.0 |
-
-The calibration loop is not built yet, so the rows for the calibrated code are reported at the best codes of the sweep. At the best codes the driver is within 0.5 % of 50 ohm at ss and ff. The pad capacitance at the best codes of ss and ff is over the 50 fF budget (see the failure note on pad capacitance). Mismatch between legs was not simulated.
+RESULTS_PLACEHOLDER
