@@ -42,8 +42,9 @@ yet", the part is on the pending list and the rule is carried in its description
        search ends without an error.
      - high
      - Auto-zero with the inputs shorted at VDDQ/2, then one search. An end-of-range result is an error.
-     - not built yet (zq_replica, zq_comparator, calibration logic). The driver bench prints the
-       codes nearest 50 ohm at each corner meanwhile.
+     - driver bench at every corner: the logic's search on transistor measurements of zq_replica
+       and zq_comparator, rows zq_rzq_faults_flagged (RZQ open and shorted) and
+       zq_unflagged_end_codes; tests/test_zq.py replays the search on known tables
    * - F5
      - The timing budget had no slack and left out the trip offset, duty-cycle error, strobe skew
        and a real sampler aperture.
@@ -94,7 +95,8 @@ yet", the part is on the pending list and the rule is carried in its description
      - high
      - The trim must be sized from the comparator's simulated 3-sigma offset, at least 6 bits, and
        calibration is run with that offset in both signs.
-     - not built yet (zq_comparator); the rule stands in its pending entry
+     - driver bench at every corner: sigma from the comparator's own device sensitivities, an 8-bit
+       trim, rows zq_residual_offset_plus3 and zq_residual_offset_minus3 (at most 1.5 mV)
    * - R4
      - The phase between the 2 GHz and 4 GHz clocks was undefined, and the natural alignment sends
        bits out of order.

@@ -112,4 +112,26 @@ The measurement code has tests in `tests/test_driver.py`.
 
 ## Results
 
-RESULTS_PLACEHOLDER
+All figures are from `signoff sim signoff/brolane.toml driver --corner CORNER` on the schematic, run on 2026-12-20 (tt at 03:36 UTC, ss at 03:26, ff at 03:38, skew_vdd_high at 03:31, skew_vdd_low at 03:33). Each corner calibrates twice, with the comparator at +3 sigma and at -3 sigma of its own offset, and the driver is measured at the codes of both. Resistance, S11 and pad capacitance are the worst of the two.
+
+| Corner | Codes (pu, pd) at +3 / -3 sigma | Codes nearest 50 ohm | Pull-up (ohm) | Pull-down (ohm) | S11 max (dB) | Pad C (fF) | Gate edge (ps) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 32, 33 / 32, 33 | 32, 32 | 50.01 | 49.48 | -13.6 | 44.6 | 8.0 | 115 |
+| ss | 55, 53 / 55, 54 | 57, 53 | 50.49 | 49.58 | -12.1 | 58.3 | 10.3 | 109 |
+| ff | 15, 18 / 15, 18 | 15, 16 | 49.97 | 48.92 | -14.2 | 52.4 | 7.0 | 134 |
+| skew_vdd_high | 34, 36 / 33, 36 | 34, 35 | 50.42 | 49.26 | -14.7 | 44.5 | 8.6 | 118 |
+| skew_vdd_low | 33, 33 / 34, 33 | 34, 32 | 50.39 | 49.40 | -12.1 | 52.2 | 8.0 | 122 |
+
+The calibrated codes differ from the codes nearest 50 ohm for two reasons that the budget allows. RZQ sits at its 1 % tolerance at ss (242.4 ohm) and ff (237.6 ohm), so the ss pull-up lands at 50.5 ohm on purpose. The pull-down comes out one or two codes strong, because the auto-zero leaves an offset between 0 and one trim step that always raises the output, and the pull-down search also stops at the first code below VDDQ/2. At ff that is 48.9 ohm, inside the 47.5 to 52.5 ohm that the error budget allows.
+
+| Corner | Offset sigma (mV) | Offset at +3 / -3 sigma (mV) | os_code | Residual (mV) | Trim step (mV) | Seed check (mV) | RZQ faults flagged | Unflagged ends | Replica to driver (%) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 32.7 | -95.7, 101.1 | 219, 42 | 0.72, 0.18 | 1.06, 1.19 | 1.6 | 2 | 0 | 0.01 |
+| ss | 33.6 | -97.9, 105.4 | 227, 36 | 0.17, 0.63 | 1.00, 1.17 | 1.9 | 2 | 0 | 0.09 |
+| ff | 32.4 | -95.2, 99.9 | 214, 47 | 1.08, 0.79 | 1.12, 1.24 | 1.6 | 2 | 0 | 0.01 |
+| skew_vdd_high | 34.0 | -98.9, 106.5 | 219, 44 | 0.45, 0.95 | 1.10, 1.29 | 1.7 | 2 | 0 | 0.14 |
+| skew_vdd_low | 32.1 | -94.4, 99.1 | 222, 39 | 0.80, 0.43 | 1.02, 1.13 | 1.6 | 2 | 0 | 0.00 |
+
+The offsets at +3 and -3 sigma are measured on the shifted comparators. They differ from 3 sigma by a few mV because the offset is not quite linear in the device shifts, which the seed check also shows (the worst of four seeded comparators against the linear estimate). The residual is the offset left at the chosen os_code, measured again on transistors, and it is positive in every case. The trim step is the slope of the line through os_codes 64, 128 and 192. At every corner the shorted comparator turned from 0 to 1 exactly at the chosen os_code. RZQ open and RZQ shorted both ended with the pull-up error bit set, and no search stopped at an end of its range without a flag.
+
+The pad capacitance at the calibrated codes of ss, ff and skew_vdd_low is over the 50 fF budget (see the failure note on pad capacitance). Mismatch between driver legs and between the replica and the driver was not simulated, so the replica-to-driver figure covers only the systematic difference.
