@@ -41,7 +41,7 @@ FINE_RANGE_V = 0.004
 FINE_STEPS = 8
 TRIM_CODES = (64, 128, 192)
 
-# Replica sweeps run a little past both rails so that RZQ open and shorted stay inside them
+# Replica
 SWEEP_STEP_V = 0.002
 RZQ_OPEN_OHM = 1e9
 RZQ_SHORT_OHM = 1e-3
@@ -165,6 +165,7 @@ def replica_deck(vdd, vddq, raw_name):
               # The sweep's operating point failed at ff (0 C) with a singular code buffer node;
               # a 1 Tohm shunt on every node cures it and moves under a picoampere
               ".options rshunt=1e12"]
+    # A little past both rails, so that the nodes with RZQ open and shorted stay inside the sweep
     start, stop = -0.05 * vddq, 1.1 * vddq
     control = ["set num_threads=1", "set appendwrite", "op", "let reference = v(ref)", "print reference"]
     for label, side, bit in [("base", None, None)] + [(f"{s}{b}", s, b) for s in ("pu", "pd") for b in range(CODE_BITS)]:
@@ -233,7 +234,7 @@ def check_replica(corner, rzq, pu_code, pd_code, expected_zq, expected_mid, name
     pd = " ".join(f"pd{bit}" for bit in range(CODE_BITS))
     lines = ["* zq replica at the chosen codes", simulate.header_and_netlist(),
              f"Vdd vdd 0 {corner.vdd}", f"Vddq vddq 0 {corner.vddq}", "Vss vss 0 0",
-             f"Vsel sel_src 0 0", f"Rsel sel_src sel {CODE_SOURCE_OHM}"]
+             "Vsel sel_src 0 0", f"Rsel sel_src sel {CODE_SOURCE_OHM}"]
     for side, code in (("pu", pu_code), ("pd", pd_code)):
         for bit, level in enumerate(bits(code, CODE_BITS)):
             lines += [f"V{side}{bit} {side}{bit}_src 0 {corner.vdd * level}",

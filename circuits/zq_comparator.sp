@@ -60,7 +60,7 @@ Rdac7 code_b7 inn_i {1000000*res_scale}
 Xclk_b clk clk_b vdd vss zq_comparator_inv
 
 * PMOS-input StrongARM, since the inputs sit near VDDQ/2. It evaluates while clk is high.
-Ntail tail clk_b vdd vdd pmos_slvt l=20n nfin=12 $ slvt keeps the decision under 60 ps at ss
+Ntail tail clk_b vdd vdd pmos_slvt l=20n nfin=12 $ slvt for a quick start of the evaluation at ss
 Ninp dp inp_i tail vdd pmos_slvt l=20n nfin=8 delvtrand={dvt_inp} $ input pair
 Ninn dn inn_i tail vdd pmos_slvt l=20n nfin=8 delvtrand={dvt_inn} $ as ninp
 Nlatp_p xp xn dp vdd pmos_slvt l=20n nfin=4 delvtrand={dvt_latch_p} $ regeneration

@@ -82,18 +82,18 @@ Each code bit is buffered from VDD, so a leg gate sits at VDD or vss exactly as 
 | clk | input | one decision while high, reset while low |
 | out | output | 1 when inp is above inn, held until the next decision |
 
-The inputs sit near 0.15 V, so the comparator is a PMOS-input StrongARM. Its two outputs both rise by about 0.2 V before the cross-coupled NMOS pair takes over, so they are read through inverters that trip well above VDD/2 and a NAND latch holds the decision. Decisions take under 60 ps at every corner, far shorter than the logic's settle time.
+The inputs sit near 0.15 V, so the comparator is a PMOS-input StrongARM. Its two outputs both rise by about 0.2 V before the cross-coupled NMOS pair takes over, so they are read through inverters that trip well above VDD/2 and a NAND latch holds the decision. Every decision in the bench settles within 115 ps of the clock edge, at every corner, which is far shorter than the logic's settle time of 16 pclk cycles.
 
-The offset trim is a binary resistor DAC driven by the code bits into the inn side of the input pair, with the same conductance from a fixed VDD/2 on the inp side. The added offset is therefore linear in the code, zero between codes 127 and 128, and set by resistor ratios and VDD alone. The DAC conductance is 0.4 of the input resistor's, which gives a step of 0.4 VDD/255 (1.1 mV at 0.7 V) and a range of +/-0.2 VDD. The same divider attenuates the input signal to 1/1.4, which the measured offset already includes.
+The offset trim is a binary resistor DAC driven by the code bits into the inn side of the input pair, with the same conductance from a fixed VDD/2 on the inp side. The added offset is therefore linear in the code, zero between codes 127 and 128, and set by resistor ratios and VDD alone. The DAC conductance is 0.4 of the input resistor's, which gives a step of 0.4 VDD/255 (1.1 mV at 0.7 V) and a range of +/-0.2 VDD. The same divider attenuates the input signal to 1/1.4, which the measured offset already includes. The DAC node has a time constant of about 0.4 ns, so even a step of 128 codes settles to 0.1 mV in 3 ns, well inside the logic's settle time.
 
-The trim was sized from the comparator's own offset. The input-referred offset sensitivities at tt are 1.40 for each input device, 0.56 to 0.59 for the regenerating PMOS and 0.24 for the cross-coupled NMOS (volts of offset per volt of threshold shift). At 15 mV a device that is a sigma of 32.6 mV, so 3 sigma is 98 mV. A search can only leave the offset within one step, so the step must stay under 1.5 mV at the highest VDD while the range covers 3 sigma at the lowest. A 7-bit trim cannot do both (see doc/failures/zq-comparator-trim.md), so the trim has 8 bits and the logic must be built with `OS_BITS = 8`.
+The trim was sized from the comparator's own offset. The input-referred offset sensitivities at tt are 1.40 for each input device, 0.56 to 0.59 for the regenerating PMOS and 0.24 for the cross-coupled NMOS (volts of offset per volt of threshold shift). At 15 mV a device that is a sigma of 32.6 mV, so 3 sigma is 98 mV. A search can only leave the offset within one step, so the step must stay under 1.5 mV at the highest VDD while the range covers 3 sigma at the lowest. A 7-bit trim cannot do both (see the failure note on the comparator trim), so the trim has 8 bits and the logic must be built with `OS_BITS = 8`.
 
 ### Calibration testbench
 
 The driver bench calibrates first, at the corner signoff sets, and then measures the driver at the codes the logic chose. The measurement code is `benches/zq.py`, with tests in `tests/test_zq.py`.
 
 - Replica. The zq and mid nodes are forced from one source and swept from just below 0 V to 1.1 VDDQ, once with the base legs alone and once with each code bit added. Every gate sits at a rail and the nodes are forced, so the current at any code is the base current plus the currents of its bits. V(zq) against any RZQ and V(mid) at any pair of codes are the zero crossings of those currents, and the replica resistances at mid-swing come from the same sweeps. An operating point at the chosen codes with RZQ in place checks both nodes (within 0.2 mV, 0.001 mV in practice).
-- Comparator offset. A threshold is found by bisecting the input on transistors, one decision per transient, with inp fed through 100 ohm, inn through 500 ohm and the clock with a 15 ps edge. The offset sensitivity of each of the six devices that set it is taken from a 20 mV shift, which gives sigma at 15 mV a device. Four seeded comparators (seed 11) are checked against that linear estimate. The +3 sigma and -3 sigma comparators are shifted along the most likely direction, so their offset is exactly 3 sigma in each sign.
+- Comparator offset. A threshold is found by bisecting the input on transistors, one decision per transient, with inp fed through 100 ohm, inn through 500 ohm and the clock with a 15 ps edge. The offset sensitivity of each of the six devices that set it is taken from a 20 mV shift, which gives sigma at 15 mV a device. Four seeded comparators (seed 11) are checked against that linear estimate. The +3 sigma and -3 sigma comparators have their six devices shifted along the most likely direction, which gives 3 sigma of offset in each sign by the linear estimate.
 - Trim table. Thresholds at os_codes 64, 128 and 192 give a parabola over the whole range, and the three codes around its zero are measured again and put in, because that is where the search turns.
 - Search. `rtl/brolane_zq_cal.sv` runs in Icarus (`iverilog -g2012`) inside `benches/zq_cal_replay.sv`, which answers cmp_i from the tables on each cmp_clk pulse. At the os_code it returns, the residual offset is measured again by bisection, and the shorted comparator is run at that code and the one below, where it must turn from 0 to 1. The search is then repeated with RZQ open (1 Gohm) and shorted (1 mohm).
 - Resistance, return loss and edges are measured as before, at the codes of both calibrations, and the row figures are the worst of the two.
@@ -112,14 +112,14 @@ The measurement code has tests in `tests/test_driver.py`.
 
 ## Results
 
-All figures are from `signoff sim signoff/brolane.toml driver --corner CORNER` on the schematic, run on 2026-12-20 (tt at 03:36 UTC, ss at 03:26, ff at 03:38, skew_vdd_high at 03:31, skew_vdd_low at 03:33). Each corner calibrates twice, with the comparator at +3 sigma and at -3 sigma of its own offset, and the driver is measured at the codes of both. Resistance, S11 and pad capacitance are the worst of the two.
+All figures are from `signoff sim signoff/brolane.toml driver --corner CORNER` on the schematic, run on 2026-12-20 (finished at 03:36 UTC for tt, 03:40 for ss, 03:38 for ff, 03:42 for skew_vdd_high and 03:33 for skew_vdd_low). Each corner calibrates twice, with the comparator at +3 sigma and at -3 sigma of its own offset, and the driver is measured at the codes of both. Resistance, S11 and pad capacitance are the worst of the two.
 
 | Corner | Codes (pu, pd) at +3 / -3 sigma | Codes nearest 50 ohm | Pull-up (ohm) | Pull-down (ohm) | S11 max (dB) | Pad C (fF) | Gate edge (ps) | CPU (s) |
 |---|---|---|---|---|---|---|---|---|
 | tt | 32, 33 / 32, 33 | 32, 32 | 50.01 | 49.48 | -13.6 | 44.6 | 8.0 | 115 |
-| ss | 55, 53 / 55, 54 | 57, 53 | 50.49 | 49.58 | -12.1 | 58.3 | 10.3 | 109 |
+| ss | 55, 53 / 55, 54 | 57, 53 | 50.49 | 49.58 | -12.1 | 58.3 | 10.3 | 111 |
 | ff | 15, 18 / 15, 18 | 15, 16 | 49.97 | 48.92 | -14.2 | 52.4 | 7.0 | 134 |
-| skew_vdd_high | 34, 36 / 33, 36 | 34, 35 | 50.42 | 49.26 | -14.7 | 44.5 | 8.6 | 118 |
+| skew_vdd_high | 34, 36 / 33, 36 | 34, 35 | 50.42 | 49.26 | -14.7 | 44.5 | 8.6 | 129 |
 | skew_vdd_low | 33, 33 / 34, 33 | 34, 32 | 50.39 | 49.40 | -12.1 | 52.2 | 8.0 | 122 |
 
 The calibrated codes differ from the codes nearest 50 ohm for two reasons that the budget allows. RZQ sits at its 1 % tolerance at ss (242.4 ohm) and ff (237.6 ohm), so the ss pull-up lands at 50.5 ohm on purpose. The pull-down comes out one or two codes strong, because the auto-zero leaves an offset between 0 and one trim step that always raises the output, and the pull-down search also stops at the first code below VDDQ/2. At ff that is 48.9 ohm, inside the 47.5 to 52.5 ohm that the error budget allows.
