@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup channel test lane bench check pending zq-smoke logic
+.PHONY: setup channel test lane bench check pending zq-smoke logic crossed
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir -r requirements.txt
@@ -30,6 +30,25 @@ zq-smoke:
 	mkdir -p build
 	iverilog -g2012 -o build/zq_cal_smoke tb/zq_cal_smoke.sv rtl/brolane_zq_cal.sv
 	vvp -n build/zq_cal_smoke
+
+# Crossed corners, outside CI: each block bench once slow and cold, fast and hot with both supplies
+# at their low limit, and with the passives spread against the transistors. Results go to
+# build/crossed/CASE/BENCH and are recorded in doc/crossed-corners.md.
+CROSSED_BENCHES ?= frontend driver strobe delayline txmux demux sampler
+CROSSED_CASES := ss_cold ff_hot_low ss_passives_low ff_passives_high
+AT_ss_cold := --corner ss --at temp=0
+AT_ff_hot_low := --corner ff --at temp=105 --at vdd=0.665 --at vddq=0.285
+AT_ss_passives_low := --corner ss --at res_scale=0.85 --at cap_scale=0.85
+AT_ff_passives_high := --corner ff --at res_scale=1.15 --at cap_scale=1.15
+
+crossed: $(addprefix crossed-,$(CROSSED_CASES))
+
+crossed-%: setup
+	@mkdir -p build; for bench in $(CROSSED_BENCHES); do \
+		signoff sim signoff/brolane.toml $$bench $(AT_$*) --out build/crossed/$*/$$bench \
+			> build/crossed-$*-$$bench.log 2>&1 || echo "$* $$bench: failed, see build/crossed-$*-$$bench.log"; \
+		echo "== $* $$bench"; tail -n 12 build/crossed-$*-$$bench.log; \
+	done
 
 pending:
 	@echo "Open items (signoff/pending):"
