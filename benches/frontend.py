@@ -1,6 +1,5 @@
-"""Front-end bench: run test at a 3-sigma trip offset, reset from a latched state, levels and loads."""
+"""Front-end bench: run test at a 3-sigma trip offset, reset from a latched state, levels, delays and loads."""
 
-import os
 import sys
 from pathlib import Path
 
@@ -28,11 +27,21 @@ ISOLATED = [0, 1, 0, 1, 1, 0, 1, 0, 0, 1, 0, 0, 0, 1, 1, 1, 0, 1, 0, 1, 1, 0, 0,
 PATTERN = ISOLATED + [1] * 64 + [0, 1, 1, 0, 1] + [0] * 64 + [1, 0, 0, 1, 0, 1, 0, 1] + ISOLATED[::-1] + [0] * 4
 RUN_ONES = (len(ISOLATED), len(ISOLATED) + 64)
 RUN_ZEROS = (len(ISOLATED) + 69, len(ISOLATED) + 133)
+LEVEL_BITS = 8            # bits averaged at the end of each run for the steady levels
+
+# The nominal case goes on with PRBS7 and an 8 GHz clock after the run pattern
+PRBS_BITS = 127
+CLOCK_BITS = 64
+CLOCK_LEVEL_BITS = 16     # bits at each end of the clock compared for drift
+PRBS_SPAN = (len(PATTERN), len(PATTERN) + PRBS_BITS)
+CLOCK_SPAN = (PRBS_SPAN[1], PRBS_SPAN[1] + CLOCK_BITS)
+NOMINAL = PATTERN + [int(bit) for bit in measure.prbs7(PRBS_BITS)] + [1, 0] * (CLOCK_BITS // 2) + [0] * 4
+EYE_PHASES = 64
+
 STATES = ("low", "high")
 AC_LOW_HZ = 1e3
 AC_HIGH_HZ = 1e10
 AC_PROBE_HZ = 1e9
-LEVEL_BITS = 8            # bits averaged at the end of each run for the steady levels
 
 # Next stage on buf_out: two samplers, written as two inverters whose gates outweigh the
 # samplers' own inputs (0.3 to 0.4 fF each in the sampler bench), so the load errs on the heavy side
@@ -45,37 +54,16 @@ Cout1 out1 vss {0.3f*cap_scale}
 Cout2 out2 vss {0.3f*cap_scale}
 .ends"""
 
-# Stand-in for the 3 mm line while channel/channel.sp is missing: 16 ohm, 0.5 pF, 24 sections
-LADDER_SECTIONS = 24
-
 
 class BenchError(RuntimeError):
     pass
 
 
-def corner():
-    try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        vddq = float(os.environ["SIGNOFF_VDDQ"])
-        rate = float(os.environ["SIGNOFF_RATE_GBPS"])
-    except KeyError as missing:
-        raise BenchError(f"{missing.args[0]} is not set; run the bench through signoff") from None
-    return vdd, vddq, 1e-9 / rate
-
-
 def line_text():
-    """The victim line, or the stand-in ladder, as a subcircuit named frontend_line."""
-    if CHANNEL.is_file():
-        return (f'.include "{CHANNEL}"\n.subckt frontend_line near far\n'
-                "xline near far channel_single\n.ends"), "channel_single"
-    lines = [".subckt frontend_line near far"]
-    for index in range(LADDER_SECTIONS):
-        left = "near" if index == 0 else f"n{index}"
-        right = "far" if index == LADDER_SECTIONS - 1 else f"n{index + 1}"
-        lines.append(f"R{index} {left} {right} {{16/{LADDER_SECTIONS}*res_scale}}")
-        lines.append(f"C{index} {right} 0 {{0.5p/{LADDER_SECTIONS}*cap_scale}}")
-    lines.append(".ends")
-    return "\n".join(lines), "RC ladder stand-in"
+    """The victim line of the channel as a subcircuit named frontend_line."""
+    if not CHANNEL.is_file():
+        raise BenchError(f"{CHANNEL} is missing; run make in channel/")
+    return f'.include "{CHANNEL}"\n.subckt frontend_line near far\nxline near far channel_single\n.ends'
 
 
 def bit_pwl(bits, start, ui, high, edge):
@@ -104,17 +92,56 @@ def edge_delay(time, value, level, source_edges):
     puts a sample at bit centre plus this delay in the middle of the output eye even when
     rising and falling delays differ.
     """
-    source_edges = np.sort(np.asarray(source_edges, dtype=float))
-    if source_edges.size < 2:
-        raise measure.MeasureError("a delay needs a rising and a falling source edge")
-    crossings = measure.crossings(time, value, level)
-    crossings = crossings[crossings > source_edges[0]]
-    if crossings.size != source_edges.size:
-        raise measure.MeasureError(f"{crossings.size} output crossings for {source_edges.size} source edges")
-    delays = crossings - source_edges
+    rise, fall = rise_fall_delays(time, value, level, source_edges)
+    return (rise + fall) / 2
+
+
+def rise_fall_delays(time, value, level, reference_edges):
+    """Median delays (rise, fall) from alternating reference edges, the first rising, to VALUE crossing LEVEL.
+
+    Every reference edge must have exactly one crossing of VALUE after it, in order and in the
+    same direction, so a lost, extra or inverted output edge fails.
+    """
+    reference_edges = np.sort(np.asarray(reference_edges, dtype=float))
+    if reference_edges.size < 2:
+        raise measure.MeasureError("a delay needs a rising and a falling reference edge")
+    rising = measure.crossings(time, value, level, +1)
+    falling = measure.crossings(time, value, level, -1)
+    moments = np.concatenate([rising, falling])
+    directions = np.concatenate([np.ones(rising.size), -np.ones(falling.size)])
+    order = np.argsort(moments)
+    moments, directions = moments[order], directions[order]
+    after = moments > reference_edges[0]
+    moments, directions = moments[after], directions[after]
+    if moments.size != reference_edges.size:
+        raise measure.MeasureError(f"{moments.size} output crossings for {reference_edges.size} reference edges")
+    wanted = np.where(np.arange(moments.size) % 2 == 0, 1.0, -1.0)
+    if np.any(directions != wanted):
+        raise measure.MeasureError("an output crossing runs against its reference edge")
+    delays = moments - reference_edges
     if np.any(delays <= 0):
-        raise measure.MeasureError("an output crossing comes before its source edge")
-    return float((np.median(delays[0::2]) + np.median(delays[1::2])) / 2)
+        raise measure.MeasureError("an output crossing comes before its reference edge")
+    return float(np.median(delays[0::2])), float(np.median(delays[1::2]))
+
+
+def eye_levels(time, value, bits, first_bit_start, ui, phases=EYE_PHASES):
+    """Highest zero and lowest one at the phase of the largest vertical opening, which needs no trip point.
+
+    Bit k of BITS occupies [first_bit_start + k*ui, first_bit_start + (k+1)*ui). Returns
+    (top_of_zeros, bottom_of_ones, phase); the opening is negative when the eye is closed.
+    """
+    bits = np.asarray(bits, dtype=int)
+    if bits.size == 0 or not np.any(bits == 1) or not np.any(bits == 0):
+        raise measure.MeasureError("the eye needs both ones and zeros")
+    if ui <= 0 or phases < 1:
+        raise measure.MeasureError("the unit interval and phase count must be positive")
+    best = None
+    for phase in (np.arange(phases) + 0.5) / phases * ui:
+        levels = measure.sample(time, value, first_bit_start + np.arange(bits.size) * ui + phase)
+        top, bottom = levels[bits == 0].max(), levels[bits == 1].min()
+        if best is None or bottom - top > best[1] - best[0]:
+            best = (float(top), float(bottom), float(phase))
+    return best
 
 
 def sigma_of_trip(trips):
@@ -124,11 +151,11 @@ def sigma_of_trip(trips):
     return float(np.std(trips, ddof=1))
 
 
-def mismatch_sigma():
+def mismatch_sigma(name="trip_mismatch"):
     """Trip sigma over fixed seeds, 15 mV per device on both devices of the first stage."""
     generator = np.random.default_rng(SEED)
     offsets = generator.normal(0.0, SIGMA_PER_DEVICE, size=(MISMATCH_SEEDS, 2))
-    trips = tripmod.trip_points([tuple(pair) for pair in offsets], "trip_mismatch")
+    trips = tripmod.trip_points([tuple(pair) for pair in offsets], name)
     return sigma_of_trip(trips)
 
 
@@ -147,23 +174,24 @@ def pattern_start(ui):
     return IDLE_BITS * ui + RESET_PS * 1e-12
 
 
-def transient_deck(vdd, vddq, ui, line, shift=0.0, start_high=False):
-    """Source, line, both pads, the front end and its load, for one trip shift.
+def transient_deck(corner, pattern, shift=0.0, start_high=False):
+    """Source, line, both pads, the front end and its load, for one pattern and trip shift.
 
     Each case is a deck of its own, because ngspice's operating point failed at the cold
     corners with several copies of the lane in one deck. In the start-high case the block
     starts latched high by .ic and rst is asserted only from 300 ps on.
     """
+    vdd, vddq, ui = corner.vdd, corner.vddq, corner.ui
     start = pattern_start(ui)
-    stop = start + (len(PATTERN) + 2) * ui
-    source = bit_pwl(PATTERN, start, ui, vddq, EDGE_PS * 1e-12)
+    stop = start + (len(pattern) + 2) * ui
+    source = bit_pwl(pattern, start, ui, vddq, EDGE_PS * 1e-12)
     release = RESET_PS * 1e-12
     if start_high:
         assert_at = 0.3 * release
         reset = f"pwl(0 0 {assert_at:.4g} 0 {assert_at + 20e-12:.4g} {vdd} {release - 20e-12:.4g} {vdd} {release:.4g} 0)"
     else:
         reset = f"pwl(0 {vdd} {release - 20e-12:.4g} {vdd} {release:.4g} 0)"
-    lines = ["* rx_frontend run test", simulate.header_and_netlist(), line, SAMPLER_LOAD,
+    lines = ["* rx_frontend transient", simulate.header_and_netlist(), line_text(), SAMPLER_LOAD,
              f"vsupply vdd 0 {vdd}", f"vsupplyq vddq 0 {vddq}", f"vdata data 0 {source}",
              f"rsource data near {SOURCE_OHM}",
              "xpad_near near vddq 0 pad_esd",
@@ -179,13 +207,14 @@ def transient_deck(vdd, vddq, ui, line, shift=0.0, start_high=False):
     lines += [".options method=gear reltol=1e-3",
               f".tran 0.5p {stop:.4g} 0 1p",
               ".save v(data) v(pad) v(xdut.buf_in) v(out)",
+              ".control", "set num_threads=1", ".endc",
               ".end", ""]
     return "\n".join(lines)
 
 
-def run_case(vdd, vddq, ui, line, name, **case):
+def run_case(corner, name, pattern=PATTERN, **case):
     """Run one transient case and return (time, {'pad', 'buf_in', 'out'} waveforms)."""
-    _, raw = simulate.run(transient_deck(vdd, vddq, ui, line, **case), name)
+    _, raw = simulate.run(transient_deck(corner, pattern, **case), name)
     plot = simulate.read_raw(raw)[0]
     waves = {}
     for key, vector in (("pad", "v(pad)"), ("buf_in", "v(xdut.buf_in)"), ("out", "v(out)")):
@@ -218,7 +247,8 @@ def small_signal_deck(vdd, vddq):
             if state == "high":
                 lines.append(f"vpin_{name} x{name}.stage2 0 {vdd}")
     lines += [f"vpad_esd pad_esd 0 dc {vddq / 2:.4g} ac 1", "xpad_esd pad_esd vddq_couple_low 0 pad_esd",
-              ".op", f".ac dec 1 {AC_LOW_HZ:.4g} {AC_HIGH_HZ:.4g}", ".end", ""]
+              ".op", f".ac dec 1 {AC_LOW_HZ:.4g} {AC_HIGH_HZ:.4g}",
+              ".control", "set num_threads=1", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -277,16 +307,132 @@ def small_signal_figures(op, ac):
             "held_high": float(np.real(op["v(xhold_high.buf_in)"][0]))}
 
 
-def source_edges(start, ui):
-    levels = [0] + PATTERN
+def small_signal(corner, name="small_signal"):
+    _, raw = simulate.run(small_signal_deck(corner.vdd, corner.vddq), name)
+    plots = simulate.read_raw(raw)
+    op = next((plot for plot in plots if "frequency" not in plot), None)
+    ac = next((plot for plot in plots if "frequency" in plot), None)
+    if op is None or ac is None:
+        raise BenchError(f"{name}: the raw file lacks the operating point or the AC run")
+    return small_signal_figures(op, ac)
+
+
+def source_edges(start, ui, pattern=PATTERN):
+    levels = [0] + list(pattern)
     return np.array([start + index * ui + EDGE_PS * 0.5e-12
-                     for index in range(len(PATTERN)) if levels[index + 1] != levels[index]])
+                     for index in range(len(pattern)) if levels[index + 1] != levels[index]])
 
 
-def main():
-    vdd, vddq, ui = corner()
-    line, line_name = line_text()
-    print(f"line: {line_name}")
+def nominal_levels(time, waves, corner, trip):
+    """Levels at buf_in, delays and the PRBS7 eye of the nominal case, in volts and seconds.
+
+    Bit windows at buf_in are placed by the first pad crossing, so they carry the line delay.
+    Levels after the runs are bit-centre averages over the last bits of each run. PRBS7 levels
+    are taken at the phase of its largest opening, and the clock levels at that same phase.
+    """
+    vdd, vddq, ui = corner.vdd, corner.vddq, corner.ui
+    start = pattern_start(ui)
+    edges = source_edges(start, ui, NOMINAL)
+    pad_rise, pad_fall = rise_fall_delays(time, waves["pad"], vddq / 2, edges)
+    first = start + EDGE_PS * 0.5e-12 + (pad_rise + pad_fall) / 2
+    buf_in = waves["buf_in"]
+
+    def window(span):
+        return first + span[0] * ui, NOMINAL[span[0]:span[1]]
+
+    def run_level(end):
+        return float(np.mean(measure.sample(time, buf_in, first + ui * (end - np.arange(LEVEL_BITS) - 0.5))))
+
+    prbs_start, prbs_bits = window(PRBS_SPAN)
+    zero_top, one_bottom, phase = eye_levels(time, buf_in, prbs_bits, prbs_start, ui)
+    prbs_levels = measure.sample(time, buf_in, prbs_start + np.arange(len(prbs_bits)) * ui + phase)
+    prbs_bits = np.array(prbs_bits)
+
+    clock_start, clock_bits = window(CLOCK_SPAN)
+    clock_levels = measure.sample(time, buf_in, clock_start + np.arange(len(clock_bits)) * ui + phase)
+    clock_bits = np.array(clock_bits)
+    early, late = slice(0, CLOCK_LEVEL_BITS), slice(len(clock_bits) - CLOCK_LEVEL_BITS, len(clock_bits))
+
+    def middle(part):
+        bits, levels = clock_bits[part], clock_levels[part]
+        return (levels[bits == 1].mean() + levels[bits == 0].mean()) / 2
+
+    # Delays from the RX pad to buf_out, over every edge of the nominal case
+    pad_edges = measure.crossings(time, waves["pad"], vddq / 2)
+    pad_edges = pad_edges[pad_edges > start]
+    rise, fall = rise_fall_delays(time, waves["out"], vdd / 2, pad_edges)
+    source_rise, source_fall = rise_fall_delays(time, waves["out"], vdd / 2, edges)
+
+    return {
+        "runs_low": run_level(RUN_ZEROS[1]),
+        "runs_high": run_level(RUN_ONES[1]),
+        "prbs_zero_top": zero_top,
+        "prbs_one_bottom": one_bottom,
+        "prbs_middle": (zero_top + one_bottom) / 2,
+        "prbs_zero_mean": float(prbs_levels[prbs_bits == 0].mean()),
+        "prbs_one_mean": float(prbs_levels[prbs_bits == 1].mean()),
+        "clock_low": float(clock_levels[late][clock_bits[late] == 0].mean()),
+        "clock_high": float(clock_levels[late][clock_bits[late] == 1].mean()),
+        "clock_drift": float(middle(late) - middle(early)),
+        "trip_offset": trip - (zero_top + one_bottom) / 2,
+        "rise_delay": rise,
+        "fall_delay": fall,
+        "source_rise_delay": source_rise,
+        "source_fall_delay": source_fall,
+        "pad_delay": (pad_rise + pad_fall) / 2,
+    }
+
+
+def model_parameters(prefix="frontend_model"):
+    """Front-end parameters for the link model at the corner in the environment.
+
+    The deck needs rx_frontend and pad_esd in the bench's netlist and runs in $SIGNOFF_DIR:
+    the DC trip sweep, the 64-seed mismatch sweep, one transient through channel_single
+    (runs, then 127 bits of PRBS7, then a 64-bit 1010 clock) and the small-signal runs.
+    Returns a dict of floats in volts, seconds, amperes and plain ratios:
+
+    coupling_ratio          buf_in over pad at 1 GHz, the smaller of the two held states
+    holder_tau_s            R*C at buf_in, the shorter of the two held states
+    trip_v                  DC trip point of the first stage
+    trip_sigma_v            trip sigma from the mismatch loop (15 mV a device, seed 7)
+    trip_offset_3sigma_v    three times trip_sigma_v
+    runs_low_v, runs_high_v levels after 64-bit runs of zeros and ones
+    prbs_zero_top_v, prbs_one_bottom_v, prbs_middle_v
+                            PRBS7 eye edges at buf_in and their middle, at its widest phase
+    prbs_zero_mean_v, prbs_one_mean_v
+                            mean levels of zeros and ones under PRBS7 at that phase
+    clock_low_v, clock_high_v
+                            levels under 1010 at 8 GHz, mean of the last 16 bits
+    clock_drift_v           middle of the last 16 clock bits minus that of the first 16
+    trip_offset_v           trip_v minus prbs_middle_v
+    rise_delay_s, fall_delay_s
+                            median delays from the RX pad at VDDQ/2 to buf_out at VDD/2
+    static_current_a        larger static current of the two held states
+    """
+    corner = simulate.corner()
+    trip = tripmod.trip_point(f"{prefix}_trip")
+    sigma = mismatch_sigma(f"{prefix}_mismatch")
+    time, waves = run_case(corner, f"{prefix}_nominal", NOMINAL)
+    levels = nominal_levels(time, waves, corner, trip)
+    small = small_signal(corner, f"{prefix}_small_signal")
+    parameters = {
+        "coupling_ratio": small["coupling"],
+        "holder_tau_s": small["tau"],
+        "trip_v": trip,
+        "trip_sigma_v": sigma,
+        "trip_offset_3sigma_v": 3 * sigma,
+        "static_current_a": small["current"],
+    }
+    for key in ("runs_low", "runs_high", "prbs_zero_top", "prbs_one_bottom", "prbs_middle", "prbs_zero_mean",
+                "prbs_one_mean", "clock_low", "clock_high", "clock_drift", "trip_offset"):
+        parameters[f"{key}_v"] = levels[key]
+    parameters["rise_delay_s"] = levels["rise_delay"]
+    parameters["fall_delay_s"] = levels["fall_delay"]
+    return parameters
+
+
+def body():
+    corner = simulate.corner()
 
     nominal = tripmod.trip_point("trip")
     sigma = mismatch_sigma()
@@ -295,70 +441,76 @@ def main():
     print(f"trip shifts applied: {1e3 * (shifted[0] - nominal):+.1f} mV and {1e3 * (shifted[1] - nominal):+.1f} mV "
           f"(NMOS offset {1e3 * shift:.1f} mV)")
 
-    start = pattern_start(ui)
-    time, nominal_waves = run_case(vdd, vddq, ui, line, "run_nominal")
-    delay = edge_delay(time, nominal_waves["out"], vdd / 2, source_edges(start, ui))
-    first_centre = start + ui / 2 + delay
-    sent = np.array(PATTERN[:-2])
+    # Nominal case: runs, PRBS7 and clock levels, delays
+    time, waves = run_case(corner, "nominal", NOMINAL)
+    levels = nominal_levels(time, waves, corner, nominal)
+    delay = (levels["source_rise_delay"] + levels["source_fall_delay"]) / 2
+    start = pattern_start(corner.ui)
+    first_centre = start + corner.ui / 2 + delay
+    sent = np.array(NOMINAL[:-2])
+    nominal_errors = int(np.count_nonzero(sample_bits(time, waves["out"], corner.vdd / 2, first_centre,
+                                                      corner.ui, sent.size) != sent))
 
+    # Run test at both trip offsets
+    sent = np.array(PATTERN[:-2])
     errors, checked = 0, 0
     for name, offset in (("run_plus", shift), ("run_minus", -shift)):
-        time_case, waves = run_case(vdd, vddq, ui, line, name, shift=offset)
-        got = sample_bits(time_case, waves["out"], vdd / 2, first_centre, ui, sent.size)
+        time_case, case = run_case(corner, name, shift=offset)
+        got = sample_bits(time_case, case["out"], corner.vdd / 2, first_centre, corner.ui, sent.size)
         errors += int(np.count_nonzero(got != sent))
         checked += sent.size
 
-    time_case, waves = run_case(vdd, vddq, ui, line, "start_high", start_high=True)
-    if measure.sample(time_case, waves["out"], [RESET_PS * 0.25e-12])[0] < vdd / 2:
+    # Start-high case
+    time_case, case = run_case(corner, "start_high", start_high=True)
+    if measure.sample(time_case, case["out"], [RESET_PS * 0.25e-12])[0] < corner.vdd / 2:
         raise BenchError("the start-high case did not start latched high")
-    got = sample_bits(time_case, waves["out"], vdd / 2, first_centre, ui, sent.size)
+    got = sample_bits(time_case, case["out"], corner.vdd / 2, first_centre, corner.ui, sent.size)
     start_high_errors = int(np.count_nonzero(got != sent))
 
-    buf_in = nominal_waves["buf_in"]
-    ones_end = start + RUN_ONES[1] * ui
-    zeros_end = start + RUN_ZEROS[1] * ui
-    level_high = float(np.mean(measure.sample(time, buf_in, ones_end - ui * (np.arange(LEVEL_BITS) + 0.5))))
-    level_low = float(np.mean(measure.sample(time, buf_in, zeros_end - ui * (np.arange(LEVEL_BITS) + 0.5))))
-
-    _, raw = simulate.run(small_signal_deck(vdd, vddq), "small_signal")
-    plots = simulate.read_raw(raw)
-    op = next((plot for plot in plots if "frequency" not in plot), None)
-    ac = next((plot for plot in plots if "frequency" in plot), None)
-    if op is None or ac is None:
-        raise BenchError("small_signal: the raw file lacks the operating point or the AC run")
-    small = small_signal_figures(op, ac)
+    small = small_signal(corner)
     print(f"high state at DC: buf_in {1e3 * small['held_high']:.1f} mV")
     if small["held_high"] < nominal:
         raise BenchError("the high-state operating point lies below the trip point")
 
     plain = tripmod.plain_inverter_trip("trip_plain")
 
-    figures = {
+    def millivolts(key):
+        return 1e3 * levels[key]
+
+    return {
         "run_errors": errors,
         "bits_checked": checked,
         "start_high_errors": start_high_errors,
+        "nominal_errors": nominal_errors,
         "trip_mv": 1e3 * nominal,
         "trip_sigma_mv": 1e3 * sigma,
-        "level_low_mv": 1e3 * level_low,
-        "level_high_mv": 1e3 * level_high,
-        "high_margin_mv": 1e3 * (level_high - nominal),
-        "low_margin_mv": 1e3 * (nominal - level_low),
+        "level_low_mv": millivolts("runs_low"),
+        "level_high_mv": millivolts("runs_high"),
+        "high_margin_mv": 1e3 * (levels["runs_high"] - nominal),
+        "low_margin_mv": 1e3 * (nominal - levels["runs_low"]),
+        "prbs_zero_top_mv": millivolts("prbs_zero_top"),
+        "prbs_one_bottom_mv": millivolts("prbs_one_bottom"),
+        "prbs_middle_mv": millivolts("prbs_middle"),
+        "prbs_high_margin_mv": 1e3 * (levels["prbs_one_bottom"] - nominal),
+        "prbs_low_margin_mv": 1e3 * (nominal - levels["prbs_zero_top"]),
+        "trip_offset_mv": millivolts("trip_offset"),
+        "clock_low_mv": millivolts("clock_low"),
+        "clock_high_mv": millivolts("clock_high"),
+        "clock_middle_offset_mv": 1e3 * ((levels["clock_low"] + levels["clock_high"]) / 2 - levels["prbs_middle"]),
+        "clock_drift_mv": millivolts("clock_drift"),
         "coupling_ratio": small["coupling"],
         "holder_tau_ps": 1e12 * small["tau"],
         "static_current_ua": 1e6 * small["current"],
         "pad_cap_ff": 1e15 * small["pad_cap"],
+        "rise_delay_ps": 1e12 * levels["rise_delay"],
+        "fall_delay_ps": 1e12 * levels["fall_delay"],
+        "rise_minus_fall_ps": 1e12 * (levels["rise_delay"] - levels["fall_delay"]),
         "delay_ps": 1e12 * delay,
         "plain_trip_mv": 1e3 * plain,
-        "plain_high_margin_mv": 1e3 * (level_high - plain),
-        "plain_low_margin_mv": 1e3 * (plain - level_low),
+        "plain_high_margin_mv": 1e3 * (levels["runs_high"] - plain),
+        "plain_low_margin_mv": 1e3 * (plain - levels["runs_low"]),
     }
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (simulate.SimulationError, tripmod.TripError, measure.MeasureError, BenchError) as error:
-        print(f"frontend bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    simulate.bench_main("frontend", body, errors=(tripmod.TripError, measure.MeasureError, BenchError))

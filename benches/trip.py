@@ -61,7 +61,8 @@ def sweep_deck(offsets, vdd, vddq):
         lines.append(f"xstage{index} in out{index} vdd vddq 0 rx_frontend_buffer dvtn={dvtn:.6g} dvtp={dvtp:.6g}")
     # Sweep downwards: started at 0 V, the operating point of a large deck sometimes lands on a
     # false solution, which then follows the input for part of the sweep
-    lines += [".options savecurrents=0", f".dc vinput {vdd} 0 {-STEP_V}", ".end", ""]
+    lines += [".options savecurrents=0", f".dc vinput {vdd} 0 {-STEP_V}",
+              ".control", "set num_threads=1", ".endc", ".end", ""]
     return "\n".join(lines)
 
 

@@ -203,3 +203,95 @@ def test_missing_small_signal_vectors_fail():
 def test_negative_holder_resistance_is_refused():
     with pytest.raises(measure.MeasureError):
         frontend.holder_tau(complex(-1e3, 0), complex(0, -1e3), 1e9)
+
+
+# Rise and fall delays
+
+def alternating_wave(edges, delays, edge=10e-12, high=0.7):
+    time = np.arange(0, edges[-1] + 200e-12, 0.5e-12)
+    wave = np.zeros_like(time)
+    for index, (moment, delay) in enumerate(zip(edges, delays)):
+        step = np.clip((time - moment - delay) / edge + 0.5, 0, 1) * high
+        wave = wave + (step if index % 2 == 0 else -step)
+    return time, wave
+
+
+@pytest.mark.parametrize("rise, fall", [(30e-12, 45e-12), (45e-12, 30e-12)])
+def test_rise_and_fall_delays_keep_their_own_edges(rise, fall):
+    edges = np.array([100e-12, 225e-12, 287.5e-12, 475e-12, 537.5e-12, 600e-12])
+    delays = np.where(np.arange(edges.size) % 2 == 0, rise, fall)
+    time, wave = alternating_wave(edges, delays)
+    got = frontend.rise_fall_delays(time, wave, 0.35, edges)
+    assert got == pytest.approx((rise, fall), abs=0.3e-12)
+
+
+def test_an_inverted_output_is_refused():
+    edges = np.array([100e-12, 225e-12, 350e-12, 475e-12])
+    time, wave = alternating_wave(edges, np.full(edges.size, 30e-12))
+    with pytest.raises(measure.MeasureError, match="against"):
+        frontend.rise_fall_delays(time, 0.7 - wave, 0.35, edges)
+
+
+def test_an_extra_output_edge_is_refused():
+    edges = np.array([100e-12, 225e-12, 350e-12, 475e-12])
+    time, wave = alternating_wave(edges, np.full(edges.size, 30e-12))
+    wave = wave + 0.7 * ((time > 600e-12) & (time < 620e-12))
+    with pytest.raises(measure.MeasureError, match="6 output crossings for 4"):
+        frontend.rise_fall_delays(time, wave, 0.35, edges)
+
+
+# Eye levels without a trip point
+
+def levels_wave(bits, ui, ones, zeros, settle=0.3):
+    """Each bit holds its own level from SETTLE*ui into the bit, ramping from the last level before that."""
+    time = np.arange(0, (len(bits) + 1) * ui, 0.25e-12)
+    targets = [ones[index] if bit else zeros[index] for index, bit in enumerate(bits)]
+    value = np.full_like(time, targets[0])
+    for index in range(1, len(bits)):
+        begin = index * ui
+        ramp = np.clip((time - begin) / (settle * ui), 0, 1)
+        value = np.where(time >= begin, targets[index - 1] + (targets[index] - targets[index - 1]) * ramp, value)
+    return time, value
+
+
+def test_eye_levels_of_a_known_eye():
+    ui = 62.5e-12
+    bits = [0, 1, 1, 0, 1, 0, 0, 1, 0, 1]
+    ones = [0.55 if index != 4 else 0.52 for index in range(len(bits))]
+    zeros = [0.30 if index != 6 else 0.34 for index in range(len(bits))]
+    time, value = levels_wave(bits, ui, ones, zeros)
+    top, bottom, phase = frontend.eye_levels(time, value, bits, 0.0, ui)
+    assert top == pytest.approx(0.34, abs=1e-4)
+    assert bottom == pytest.approx(0.52, abs=1e-4)
+    assert phase > 0.3 * ui
+
+
+def test_eye_levels_swapped_bits_give_a_closed_eye():
+    ui = 62.5e-12
+    bits = [0, 1, 1, 0, 1, 0, 0, 1, 0, 1]
+    time, value = levels_wave(bits, ui, [0.55] * len(bits), [0.30] * len(bits))
+    top, bottom, _ = frontend.eye_levels(time, value, [1 - bit for bit in bits], 0.0, ui)
+    assert bottom - top == pytest.approx(-0.25, abs=1e-3)
+
+
+def test_eye_levels_need_both_values_and_a_run_long_enough():
+    ui = 62.5e-12
+    time, value = levels_wave([0, 1, 0], ui, [0.55] * 3, [0.30] * 3)
+    with pytest.raises(measure.MeasureError, match="ones and zeros"):
+        frontend.eye_levels(time, value, [1, 1, 1], 0.0, ui)
+    with pytest.raises(measure.MeasureError, match="outside"):
+        frontend.eye_levels(time, value, [0, 1, 0, 1, 0, 1], 0.0, ui)
+
+
+def test_nominal_pattern_holds_runs_prbs_and_clock():
+    assert frontend.NOMINAL[frontend.RUN_ONES[0]:frontend.RUN_ONES[1]] == [1] * 64
+    assert frontend.NOMINAL[frontend.RUN_ZEROS[0]:frontend.RUN_ZEROS[1]] == [0] * 64
+    prbs = frontend.NOMINAL[frontend.PRBS_SPAN[0]:frontend.PRBS_SPAN[1]]
+    assert prbs == list(measure.prbs7(127)) and sum(prbs) == 64
+    assert frontend.NOMINAL[frontend.CLOCK_SPAN[0]:frontend.CLOCK_SPAN[1]] == [1, 0] * 32
+
+
+def test_missing_channel_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(frontend, "CHANNEL", tmp_path / "channel.sp")
+    with pytest.raises(frontend.BenchError, match="missing"):
+        frontend.line_text()
