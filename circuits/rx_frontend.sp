@@ -14,15 +14,16 @@ Cout out vss {0.15f*wire_scale*cap_scale}
 * coupling
 Ctran pad buf_in {120f*cap_scale}
 
-* low holder to VDDQ, released while the output is high
-Nlow buf_in stage2 vddq vddq pmos_lvt l=20n nfin=1 $ one weak fin gives a holder time constant near 4 ns through runs of zeros
+* Low holder to VDDQ. The PMOS holds through zeros and is released by stage2, and the
+* NMOS in series is released one stage earlier by stage1. That cuts the current the
+* holder draws from buf_in after a rising edge, which pumped the baseline down under 1010.
+Nlow buf_in stage2 low_mid vddq pmos_lvt l=20n nfin=2
+Nlow_limit low_mid stage1 vddq vss nmos_rvt l=20n nfin=2 $ saturates near 0.1 V, so the pull during the buffer delay stays small
 
-* high holder from VDD through the output feedback
-Nhigh1 vdd rst_b hold_mid vss nmos_slvt l=20n nfin=2 $ off during reset; weak, so the holder time constant is tens of ns
-Nhigh2 hold_mid stage2 buf_in vss nmos_slvt l=20n nfin=2 $ feedback switch, same size as its series partner
-* Ccomp tops up buf_in through Nhigh2 for the buffer delay after a falling edge, which
-* offsets the undershoot left when the node had drifted below L + k VDDQ during the ones.
-Ccomp hold_mid vss {0.5f*cap_scale}
+* High holder from VDD. The feedback switch sits at the VDD end, so hold_mid charges from
+* VDD and never dumps charge into buf_in when the holder turns off.
+Nhigh_switch vdd stage2 hold_mid vss nmos_slvt l=20n nfin=1
+Nhigh hold_mid rst_b buf_in vss nmos_slvt l=20n nfin=1 $ off during reset; a weak follower, so the high-state time constant is tens of ns
 
 * Diode-connected clamp to VDDQ. It sets the high level against the NMOS holder with a
 * VDDQ-referred drop, so H moves with VDD only about half as much as a plain divider would.
@@ -44,6 +45,7 @@ Nout_n buf_out stage3 vss vss nmos_rvt l=20n nfin=6 $ drives two samplers
 
 * wire loads
 Cbuf_in buf_in vss {0.15f*wire_scale*cap_scale}
+Clow_mid low_mid vss {0.15f*wire_scale*cap_scale}
 Chold_mid hold_mid vss {0.15f*wire_scale*cap_scale}
 Crst_b rst_b vss {0.15f*wire_scale*cap_scale}
 Cstage1 stage1 vss {0.15f*wire_scale*cap_scale}
