@@ -4,8 +4,8 @@
 * trip point sits a fixed gate drive above the low level L = VDDQ and follows
 * VDDQ, not VDD. dvtn and dvtp are threshold offsets for mismatch runs.
 .subckt rx_frontend_buffer in out vdd vddq vss dvtn=0 dvtp=0
-Nup out in vdd vdd pmos_slvt l=20n nfin=6 delvtrand={dvtp} $ pull-up sets the slower edge of the stage, about 15 ps into the second stage
-Ndn out in vddq vss nmos_slvt l=20n nfin=72 delvtrand={dvtn} $ 12 times the pull-up puts the trip near (L + H)/2, about 145 mV above VDDQ at tt
+Nup out in vdd vdd pmos_slvt l=20n nfin=8 delvtrand={dvtp}
+Ndn out in vddq vss nmos_slvt l=20n nfin=60 delvtrand={dvtn} $ 7.5 times the pull-up puts the trip 138 mV above VDDQ at ss, the middle of the PRBS7 eye there
 Cout out vss {0.15f*wire_scale*cap_scale}
 .ends
 
@@ -18,12 +18,12 @@ Ctran pad buf_in {120f*cap_scale}
 * NMOS in series is released one stage earlier by stage1. That cuts the current the
 * holder draws from buf_in after a rising edge, which pumped the baseline down under 1010.
 Nlow buf_in stage2 low_mid vddq pmos_lvt l=20n nfin=2
-Nlow_limit low_mid stage1 vddq vss nmos_rvt l=20n nfin=2 $ saturates near 0.1 V, so the pull during the buffer delay stays small
+Nlow_limit low_mid stage1 vddq vss nmos_rvt l=20n nfin=1 $ one fin balances its pull after rising edges against the high holder's after falling edges
 
 * High holder from VDD. The feedback switch sits at the VDD end, so hold_mid charges from
 * VDD and never dumps charge into buf_in when the holder turns off.
-Nhigh_switch vdd stage2 hold_mid vss nmos_slvt l=20n nfin=1
-Nhigh hold_mid rst_b buf_in vss nmos_slvt l=20n nfin=1 $ off during reset; a weak follower, so the high-state time constant is tens of ns
+Nhigh_switch vdd stage2 hold_mid vss nmos_slvt l=20n nfin=2 $ same size as its series partner
+Nhigh hold_mid rst_b buf_in vss nmos_slvt l=20n nfin=2 $ off during reset; a weak follower, so the high-state time constant is tens of ns
 
 * Diode-connected clamp to VDDQ. It sets the high level against the NMOS holder with a
 * VDDQ-referred drop, so H moves with VDD only about half as much as a plain divider would.
