@@ -78,9 +78,11 @@ yet", the part is on the pending list and the rule is carried in its description
        margin. Simulated: a plain inverter sized to trip with ours at tt moved +50 mV against L at
        skew_vdd_high and -40 mV at skew_vdd_low, a 40 mV loss of the smaller margin.
      - high
-     - The first stage's NMOS source is on VDDQ, so its trip point follows VDDQ. The smaller margin
-       stays 127 to 140 mV at all five corners.
-     - frontend bench at every corner (plain_trip_mv against trip_mv)
+     - The first stage's NMOS source is on VDDQ, so its trip point follows VDDQ. The smaller
+       margin against the PRBS7 eye at buf_in stays 93 to 109 mV at all five corners, against 66 mV
+       for the plain inverter at both skew corners.
+     - frontend bench at every corner (plain_trip_mv against trip_mv; trip_offset_mv, row
+       l10_frontend_trip_centring)
    * - R2
      - The model has no strobe path to the samplers, so the trained code and margin are not the
        lane's, and the duty-cycle budget of 4 ps is smaller than the strobe front end's offset effect.

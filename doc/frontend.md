@@ -2,7 +2,7 @@
 
 The receiver is the transition-driven AC-coupled front end from the paper "A 118.89 Tb/s/mm/pJ/bit 18-Gb/s/wire Run-Length-Tolerant Transition-Driven AC-Coupled Transceiver for Short-Reach Die-to-Die Interfaces" (its circuit description and the figures on feed-through and compensation). A 120 fF capacitor Ctran passes the edges of the pad to the node `buf_in`, which idles at VDDQ. A rising edge lifts `buf_in` by about k VDDQ and a falling edge brings it back. Holders keep the level through long runs, and a buffer turns `buf_in` into a full-swing CMOS signal `buf_out`. There is no reference voltage and no termination.
 
-Our version differs from the paper in one place. The paper's buffer is a plain inverter from VDD, whose trip point follows VDD while the levels at `buf_in` follow VDDQ. Our first stage has its NMOS source on VDDQ, so its trip point sits a weak-inversion gate drive above VDDQ and follows VDDQ (see the skew corners below).
+Our version differs from the paper in two places. The paper's buffer is a plain inverter from VDD, whose trip point follows VDD while the levels at `buf_in` follow VDDQ. Our first stage has its NMOS source on VDDQ, so its trip point sits a weak-inversion gate drive above VDDQ and follows VDDQ (see the skew corners below). And we have no compensation capacitor. The paper uses one against the feed-through undershoot, but in our circuit every arrangement we tried either pumped the baseline under dense patterns or slowed the buffer (failure note "Front end: the holders pumped the baseline under dense patterns"), so the holders are released early instead.
 
 ## Ports
 
@@ -19,17 +19,18 @@ Our version differs from the paper in one place. The paper's buffer is a plain i
 
 | Device | Size | Why |
 |---|---|---|
-| Ctran | 120 fF | k = 0.95 to 0.97 against 4 to 6 fF at `buf_in`, and a long holder time constant |
-| first stage pull-up | pmos_slvt, 6 fins, from VDD | sets the slower edge of stage 1 |
-| first stage pull-down | nmos_slvt, 72 fins, source on VDDQ | 12 times the pull-up puts the trip point about 145 mV above VDDQ at tt |
+| Ctran | 120 fF | k = 0.96 to 0.98 against 3 to 5 fF at `buf_in`, and a long holder time constant |
+| first stage pull-up | pmos_slvt, 8 fins, from VDD | |
+| first stage pull-down | nmos_slvt, 60 fins, source on VDDQ | 7.5 times the pull-up puts the trip point 137.5 mV above VDDQ at ss, the middle of the PRBS7 eye there |
 | stages 2, 3, output | slvt/sram 3/2, rvt 4/3, rvt 8/6 | stage 1 only falls to VDDQ, so stage 2 has an slvt pull-up and a high-threshold pull-down |
-| low holder | pmos_lvt, 1 fin, VDDQ to `buf_in`, gate on stage 2 | holds VDDQ through zeros (about 4 ns), released while the output is high |
-| NMOS holder | two nmos_slvt, 2 fins each, in series from VDD | gates on `rst_b` and stage 2, pulls `buf_in` up through ones |
+| low holder | pmos_lvt, 2 fins, gate on stage 2, in series with nmos_rvt, 1 fin, gate on stage 1, to VDDQ | holds VDDQ through zeros; the NMOS lets go one stage after a rising edge and saturates, so the holder takes little charge during the buffer delay |
+| NMOS holder | two nmos_slvt, 2 fins each, in series from VDD | the switch on stage 2 sits at the VDD end and the follower on `rst_b` at `buf_in`, so the middle node charges from VDD only |
 | clamp | pmos_sram, 1 fin, diode from `buf_in` to VDDQ | sets the high level against the NMOS holder with a VDDQ-referred drop |
-| Ccomp | 0.5 fF on the NMOS holder's middle node | tops up `buf_in` for the buffer delay after a falling edge |
 | reset | nmos_slvt, 12 fins, VDDQ to `buf_in` | under 100 ps time constant at 0 C |
 
-The NMOS holder and the clamp both work in weak inversion in the high state, so the DC high level H lies between a follower drop below VDD and a diode drop above VDDQ. A DC sweep of this pair gave H - L of 253 mV at skew_vdd_low and 300 mV at skew_vdd_high, against about 280 mV for L + k VDDQ. With only the PMOS holder against the NMOS pair, as in the paper, it was 156 and 261 mV (doc/failures/frontend-holder-droop.md). The holders are weak, so within a 64-bit run `buf_in` stays close to L + k VDDQ and H only matters for runs far longer than 20 ns.
+The two holders are balanced against each other. After a rising edge the low holder pulls `buf_in` down until stage 1 falls, and after a falling edge the NMOS holder pushes it up until stage 2 falls. With the sizes above the two charges nearly cancel, so a 1010 pattern leaves its levels centred on the PRBS7 eye (table below). A stronger NMOS holder lifts the baseline at skew_vdd_high, where VDD is high, and a stronger low holder pulls it down at tt and ff.
+
+The NMOS holder and the clamp both work in weak inversion in the high state, so the DC high level H lies between a follower drop below VDD and a diode drop above VDDQ. The holders are weak, so within a 64-bit run `buf_in` stays close to L + k VDDQ and H only matters for runs far longer than 20 ns.
 
 pad_esd is 118.8 fF of pad metal and two gate-off nmos_rvt clamps of 40 fins, one to vss and one to vddq. The clamps add about 1 fF, so the pad measures 119.9 fF at mid-swing (1 GHz, tt).
 
@@ -39,36 +40,51 @@ pad_esd is 118.8 fF of pad metal and two gate-off nmos_rvt clamps of 40 fins, on
 |---|---|
 | rst asserted | at least 700 ps, the start-high case of the bench |
 | line held low after rst is released | 32 UI (the architecture's rule, which the bench follows) |
-| pad edge to `buf_out` (bench source edge to `buf_out` at VDD/2, through the 3 mm line) | 54 ps at ff to 76 ps at skew_vdd_low |
+| RX pad at VDDQ/2 to `buf_out` at VDD/2, rising and falling | 22.7 and 24.3 ps at skew_vdd_high to 35.6 and 39.3 ps at skew_vdd_low |
+| bench source edge to `buf_out`, through the 3 mm line | 53 ps at ff to 73 ps at ss and skew_vdd_low |
 
 ## Results
 
-From `signoff sim signoff/brolane.toml frontend --corner CORNER` on 2026-12-19, through `channel/channel.sp` (channel_single) with pad_esd at both ends and a 50 ohm, 15 ps source. L and H are the averages of `buf_in` over the last 8 bits of the 64-bit runs of zeros and ones. Margins are against the nominal DC trip point, and each case passes 191 bits at each trip offset (382 bits).
+From `signoff sim signoff/brolane.toml frontend --corner CORNER` on 2026-12-20, through `channel/channel.sp` (channel_single) with pad_esd at both ends and a 50 ohm, 15 ps source. The nominal case sends 64-bit runs of each level between isolated bits, then 127 bits of PRBS7 and a 64-bit 8 GHz clock (1010). L and H are the averages of `buf_in` over the last 8 bits of each run. The PRBS7 eye edges are the highest zero and lowest one at the phase of its largest opening, and its middle lies halfway between them. The clock middle is the mean of its ones and zeros at the same phase over its last 16 bits, and its drift is that middle minus the one over its first 16 bits. The delays are medians over every edge of the nominal case. The bench takes 60 to 75 CPU seconds a corner.
 
-| Corner | L (mV) | H (mV) | trip (mV) | H - trip | trip - L | sigma (mV) | k | tau (ns) | static (uA) | run errors | start-high errors |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 297 | 583 | 445 | 138 | 148 | 9.5 | 0.965 | 4.0 | 0.87 | 0 | 0 |
-| ss | 283 | 557 | 410 | 148 | 127 | 9.8 | 0.972 | 5.7 | 2.7 | 0 | 0 |
-| ff | 313 | 608 | 468 | 140 | 155 | 9.5 | 0.952 | 2.4 | 0.79 | 0 | 0 |
-| skew_vdd_high | 293 | 579 | 423 | 156 | 130 | 10.1 | 0.956 | 3.3 | 6.5 | 0 | 0 |
-| skew_vdd_low | 309 | 609 | 448 | 161 | 139 | 9.2 | 0.972 | 4.1 | 0.20 | 0 | 0 |
+| Corner | L (mV) | H (mV) | trip (mV) | PRBS7 zeros up to (mV) | PRBS7 ones down to (mV) | trip minus PRBS7 middle (mV) | clock middle minus PRBS7 middle (mV) | clock drift (mV) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 297.8 | 585.5 | 454.5 | 325.8 | 547.2 | +18.0 | -7.7 | -6.2 |
+| ss | 281.9 | 557.0 | 422.5 | 323.9 | 516.2 | +2.5 | +0.4 | -1.7 |
+| ff | 313.4 | 610.6 | 476.9 | 330.3 | 581.1 | +21.2 | -13.0 | -8.3 |
+| skew_vdd_high | 290.3 | 576.8 | 437.4 | 321.2 | 546.5 | +3.6 | +11.0 | +3.0 |
+| skew_vdd_low | 312.4 | 617.1 | 455.2 | 356.5 | 571.5 | -8.8 | -1.6 | -2.8 |
 
-The holder time constant is the shorter of the two states (the low state, held by the lvt holder). In the high state it is about 20 ns at tt. The 3-sigma trip offset is applied as an NMOS threshold shift on the first stage that moves the trip point by +3 sigma or -3 sigma (about 28 mV), found from two probe sweeps. Sigma comes from 64 fixed-seed samples of 15 mV on each first-stage device. The later stages add little, because the first stage has a DC gain of 18 to 33 over the corners.
+| Corner | rise (ps) | fall (ps) | rise minus fall (ps) | sigma (mV) | k | tau (ns) | static (uA) | run errors | start-high errors |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 31.5 | 26.6 | +4.9 | 9.4 | 0.970 | 3.9 | 1.1 | 0 | 0 |
+| ss | 35.5 | 37.0 | -1.5 | 9.6 | 0.977 | 6.2 | 3.5 | 0 | 0 |
+| ff | 24.8 | 19.6 | +5.2 | 9.4 | 0.959 | 2.3 | 1.0 | 0 | 0 |
+| skew_vdd_high | 22.7 | 24.3 | -1.6 | 9.9 | 0.962 | 2.9 | 8.4 | 0 | 0 |
+| skew_vdd_low | 35.6 | 39.3 | -3.7 | 9.1 | 0.976 | 6.3 | 0.24 | 0 | 0 |
+
+The trip point is within 5 mV of the PRBS7 eye middle at ss and skew_vdd_high, and 8.8 mV below it at skew_vdd_low, which misses the row there (failure note "Front end: trip point off the PRBS7 eye middle at skew_vdd_low"). At tt and ff it sits about 20 mV above the middle, which the rows do not bind, and the smaller PRBS7 margin there is still 92.7 and 104.3 mV. Rise and fall delays are within 5 ps of each other at ss, skew_vdd_high and skew_vdd_low, and 4.9 and 5.2 ps apart at tt and ff.
+
+The holder time constant is the shorter of the two states (the low state). In the high state it is tens of ns. The static current is largest at skew_vdd_high, where the NMOS holder's follower feeds the clamp. The 3-sigma trip offset is applied as an NMOS threshold shift on the first stage that moves the trip point by +3 sigma or -3 sigma (about 28 mV), found from two probe sweeps. Sigma comes from 64 fixed-seed samples of 15 mV on each first-stage device. Each run case passes 191 bits at each trip offset (382 bits).
+
+## Parameters for the link model
+
+`model_parameters()` in benches/frontend.py runs the trip sweep, the mismatch sweep, the nominal case and the small-signal runs at the corner in the environment, and returns the coupling ratio, levels after runs, under PRBS7 and under the clock, holder time constant, trip point and its 3-sigma offset, and the rise and fall delays, in SI units. Its docstring lists the keys. It took 32 CPU seconds at ss on the first lane's circuit.
 
 ## Skew corners
 
-The second review asked whether the skew corners can keep the trip point centred. We checked it with an ordinary VDD-to-VSS inverter (pmos_lvt 12 fins over nmos_sram 4 fins) sized to trip at the same point as our first stage at tt. The bench sweeps it at every corner and prints it as `plain_trip_mv` against the same L and H.
+The second review asked whether the skew corners can keep the trip point centred. We checked it with an ordinary VDD-to-VSS inverter (pmos_lvt 12 fins over nmos_sram 4 fins) sized to trip with the first cut of our first stage at tt. The bench sweeps it at every corner and prints it as `plain_trip_mv`. Against the PRBS7 eye of the table above:
 
-| Corner | plain trip (mV) | plain H - trip | plain trip - L | our smaller margin | plain smaller margin |
-|---|---|---|---|---|---|
-| tt | 446 | 138 | 149 | 138 | 138 |
-| ss | 445 | 113 | 162 | 127 | 113 |
-| ff | 458 | 150 | 146 | 140 | 146 |
-| skew_vdd_high | 481 | 98 | 188 | 130 | 98 |
-| skew_vdd_low | 422 | 187 | 113 | 139 | 113 |
+| Corner | plain trip (mV) | plain smaller PRBS7 margin (mV) | our smaller PRBS7 margin (mV) |
+|---|---|---|---|
+| tt | 445.8 | 101.4 | 92.7 |
+| ss | 444.6 | 71.6 | 93.6 |
+| ff | 458.4 | 122.7 | 104.3 |
+| skew_vdd_high | 480.8 | 65.7 | 109.0 |
+| skew_vdd_low | 422.2 | 65.7 | 98.7 |
 
-The case held for the ordinary inverter. Its trip point rose 50 mV against L at skew_vdd_high and fell 40 mV at skew_vdd_low, so the smaller margin dropped by 40 mV. That is more than the 16 mV the architecture leaves for the model's 10 mV rows. Our first stage keeps the smaller margin between 127 and 140 mV at all five corners. What remains is a process and temperature spread of the weak-inversion gate drive, which puts the trip point about 10 mV below the middle at ss (105 C).
+The ordinary inverter's trip point moves 58 mV between the two skew corners while the eye middle moves 30 mV the other way, so its smaller margin falls to 66 mV there. Ours keeps 93 to 109 mV at all five corners. What remains is that the eye middle scales with VDDQ (about L + 0.48 VDDQ), while our trip is VDDQ plus a gate drive that depends on VDD and temperature, which leaves skew_vdd_low 8.8 mV low.
 
 ## What was not done
 
-The load on `buf_out` in this bench is an equivalent of two samplers (two rvt inverters of 4 fins each), heavier than the real samplers' inputs. The lane bench loads it with the real samplers. Runs longer than 64 bits were not simulated, and neither were crosstalk, supply noise or the BUF_IN eye under PRBS, which the lane bench measures. The pad clamps were sized for capacitance only, since no ESD model is available.
+The input NMOS still works in weak inversion at ss. The new sizes give it 137.5 mV of gate drive at the trip point instead of 125 mV, but a source below VDDQ, which would give it strong inversion, needs a bias current beyond the static budget or a reference (failure note "Front end: rise and fall delays apart at ss"). The load on `buf_out` in this bench is an equivalent of two samplers (two rvt inverters of 4 fins each), heavier than the real samplers' inputs. The lane bench loads it with the real samplers. Runs longer than 64 bits were not simulated, and neither were crosstalk or supply noise, which the lane bench covers in part. The pad clamps were sized for capacitance only, since no ESD model is available.
