@@ -295,3 +295,84 @@ def test_missing_channel_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(frontend, "CHANNEL", tmp_path / "channel.sp")
     with pytest.raises(frontend.BenchError, match="missing"):
         frontend.line_text()
+
+
+# Levels and delays of the nominal case
+
+def pattern_wave(time, bits, start, ui, low, high, rise_delay, fall_delay, edge=10e-12):
+    """Linear edges centred on each bit boundary plus its delay, rising and falling delays apart."""
+    value = np.full_like(time, low)
+    levels = [0] + list(bits)
+    for index in range(len(bits)):
+        if levels[index + 1] == levels[index]:
+            continue
+        rising = levels[index + 1] > levels[index]
+        centre = start + index * ui + (rise_delay if rising else fall_delay)
+        step = np.clip((time - centre) / edge + 0.5, 0, 1) * (high - low)
+        value = value + (step if rising else -step)
+    return value
+
+
+def nominal_waves(clock_lift=0.0, out_rise=40e-12, out_fall=50e-12):
+    ui = 62.5e-12
+    corner = frontend.simulate.Corner(vdd=0.7, vddq=0.3, ui=ui)
+    start = frontend.pattern_start(ui)
+    time = np.arange(0, start + (len(frontend.NOMINAL) + 4) * ui, 0.5e-12)
+    bits = frontend.NOMINAL
+    edge_mid = frontend.EDGE_PS * 0.5e-12
+    pad = pattern_wave(time, bits, start, ui, 0.0, 0.3, 30e-12 + edge_mid, 30e-12 + edge_mid)
+    buf_in = pattern_wave(time, bits, start, ui, 0.30, 0.58, 30e-12 + edge_mid, 30e-12 + edge_mid)
+    clock_begin = start + 30e-12 + edge_mid + frontend.CLOCK_SPAN[0] * ui
+    buf_in = buf_in + clock_lift * np.clip((time - clock_begin) / (frontend.CLOCK_BITS * ui), 0, 1)
+    out = pattern_wave(time, bits, start, ui, 0.0, 0.7, 30e-12 + edge_mid + out_rise, 30e-12 + edge_mid + out_fall)
+    return time, {"pad": pad, "buf_in": buf_in, "out": out}, corner
+
+
+def test_nominal_levels_of_known_waves():
+    time, waves, corner = nominal_waves()
+    levels = frontend.nominal_levels(time, waves, corner, trip=0.45)
+    assert levels["runs_low"] == pytest.approx(0.30, abs=1e-4)
+    assert levels["runs_high"] == pytest.approx(0.58, abs=1e-4)
+    assert levels["prbs_zero_top"] == pytest.approx(0.30, abs=1e-3)
+    assert levels["prbs_one_bottom"] == pytest.approx(0.58, abs=1e-3)
+    assert levels["trip_offset"] == pytest.approx(0.45 - 0.44, abs=1e-3)
+    assert levels["clock_low"] == pytest.approx(0.30, abs=1e-3)
+    assert levels["clock_high"] == pytest.approx(0.58, abs=1e-3)
+    assert levels["clock_drift"] == pytest.approx(0.0, abs=1e-4)
+    assert levels["rise_delay"] == pytest.approx(40e-12, abs=0.3e-12)
+    assert levels["fall_delay"] == pytest.approx(50e-12, abs=0.3e-12)
+    assert levels["pad_delay"] == pytest.approx(30e-12, abs=0.3e-12)
+
+
+def test_nominal_levels_keep_the_signs_of_drift_and_delay():
+    time, waves, corner = nominal_waves(clock_lift=0.02, out_rise=50e-12, out_fall=40e-12)
+    levels = frontend.nominal_levels(time, waves, corner, trip=0.43)
+    assert levels["trip_offset"] == pytest.approx(-0.01, abs=1e-3)
+    assert 0.01 < levels["clock_drift"] < 0.02
+    assert levels["rise_delay"] > levels["fall_delay"]
+
+
+def test_nominal_levels_refuse_a_lost_output_edge():
+    time, waves, corner = nominal_waves()
+    ui = corner.ui
+    prbs_begin = frontend.pattern_start(ui) + frontend.PRBS_SPAN[0] * ui
+    waves["out"] = np.where((time > prbs_begin + 20 * ui) & (time < prbs_begin + 40 * ui), 0.7, waves["out"])
+    with pytest.raises(measure.MeasureError, match="output crossings"):
+        frontend.nominal_levels(time, waves, corner, trip=0.45)
+
+
+def test_model_parameters_report_the_measured_values(monkeypatch):
+    time, waves, corner = nominal_waves()
+    monkeypatch.setattr(frontend.simulate, "corner", lambda: corner)
+    monkeypatch.setattr(frontend.tripmod, "trip_point", lambda name: 0.45)
+    monkeypatch.setattr(frontend, "mismatch_sigma", lambda name: 0.0095)
+    monkeypatch.setattr(frontend, "run_case", lambda corner, name, pattern: (time, waves))
+    monkeypatch.setattr(frontend, "small_signal", lambda corner, name: {"coupling": 0.97, "tau": 4e-9, "current": 2e-6})
+    parameters = frontend.model_parameters()
+    assert parameters["trip_offset_3sigma_v"] == pytest.approx(0.0285)
+    assert parameters["trip_offset_v"] == pytest.approx(0.01, abs=1e-3)
+    assert parameters["holder_tau_s"] == pytest.approx(4e-9)
+    assert parameters["rise_delay_s"] == pytest.approx(40e-12, abs=0.3e-12)
+    assert parameters["fall_delay_s"] == pytest.approx(50e-12, abs=0.3e-12)
+    assert parameters["prbs_middle_v"] == pytest.approx(0.44, abs=1e-3)
+    assert all(isinstance(value, float) for value in parameters.values())
