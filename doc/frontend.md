@@ -69,7 +69,19 @@ The holder time constant is the shorter of the two states (the low state). In th
 
 ## Parameters for the link model
 
-`model_parameters()` in benches/frontend.py runs the trip sweep, the mismatch sweep, the nominal case and the small-signal runs at the corner in the environment, and returns the coupling ratio, levels after runs, under PRBS7 and under the clock, holder time constant, trip point and its 3-sigma offset, and the rise and fall delays, in SI units. Its docstring lists the keys. It took 32 CPU seconds at ss on the first lane's circuit.
+`model_parameters()` in benches/frontend.py runs the trip sweep, the mismatch sweep, the nominal case and the small-signal runs at the corner in the environment, and returns the coupling ratio, levels after runs, under PRBS7 and under the clock, holder time constant, trip point and its 3-sigma offset, and the rise and fall delays, in SI units. Its docstring lists the keys. It takes 27 CPU seconds at ss (the bench's decks run outside signoff, 2026-12-20).
+
+## In the lane at ss
+
+`BROLANE_PU_CODE=57 BROLANE_PD_CODE=53 signoff sim signoff/brolane.toml lane --corner ss` on 2026-12-20 ran the whole lane with this front end, the ss calibrated driver codes, both neighbours switching and the first lane's single-ended strobe. The strobe front end is still lost at ss, so the 25 wrong bits of that run say nothing about the data path. The eye figures are measured regardless.
+
+| Figure at ss | first lane, calibrated codes | this front end | design target |
+|---|---|---|---|
+| BUF_IN above the trip point (mV) | 88.5 | 73.2 | 70 |
+| BUF_IN below the trip point (mV) | 51.2 | 65.8 | 70 |
+| BUF_OUT eye width (UI) | 0.19 | 0.47 | 0.8 |
+
+Reading that run's waveforms, the RX pad eye at VDDQ/2 was 0.52 UI wide and `buf_in` at the trip point 0.53 UI, and the front end's delays from the pad to `buf_out` were 35.1 ps rising and 37.1 ps falling, spread over 3.6 and 1.6 ps. So the front end now takes about 0.05 UI off the eye it is given, and the rest of the missing width is already missing at the RX pad, where the TX serializer's pattern-dependent jitter lands (design review, finding L12). The two BUF_IN sides add up to 139 mV, so centring alone cannot give 70 mV on both (failure note "Front end: lane targets at ss").
 
 ## Skew corners
 
