@@ -23,7 +23,7 @@ Nlow_limit low_mid stage1 vddq vss nmos_rvt l=20n nfin=1 $ one fin balances its 
 * High holder from VDD. The feedback switch sits at the VDD end, so hold_mid charges from
 * VDD and never dumps charge into buf_in when the holder turns off.
 Nhigh_switch vdd stage2 hold_mid vss nmos_slvt l=20n nfin=2 $ same size as its series partner
-Nhigh hold_mid rst_b buf_in vss nmos_slvt l=20n nfin=2 $ off during reset; a weak follower, so the high-state time constant is tens of ns
+Nhigh hold_mid rst_b buf_in vss nmos_slvt l=20n nfin=2 $ off during reset; a weak follower, so the high-state time constant is about 14 ns at ss
 
 * Diode-connected clamp to VDDQ. It sets the high level against the NMOS holder with a
 * VDDQ-referred drop, so H moves with VDD only about half as much as a plain divider would.

@@ -2,7 +2,7 @@
 
 The receiver is the transition-driven AC-coupled front end from the paper "A 118.89 Tb/s/mm/pJ/bit 18-Gb/s/wire Run-Length-Tolerant Transition-Driven AC-Coupled Transceiver for Short-Reach Die-to-Die Interfaces" (its circuit description and the figures on feed-through and compensation). A 120 fF capacitor Ctran passes the edges of the pad to the node `buf_in`, which idles at VDDQ. A rising edge lifts `buf_in` by about k VDDQ and a falling edge brings it back. Holders keep the level through long runs, and a buffer turns `buf_in` into a full-swing CMOS signal `buf_out`. There is no reference voltage and no termination.
 
-Our version differs from the paper in two places. The paper's buffer is a plain inverter from VDD, whose trip point follows VDD while the levels at `buf_in` follow VDDQ. Our first stage has its NMOS source on VDDQ, so its trip point sits a weak-inversion gate drive above VDDQ and follows VDDQ (see the skew corners below). And we have no compensation capacitor. The paper uses one against the feed-through undershoot, but in our circuit every arrangement we tried either pumped the baseline under dense patterns or slowed the buffer (failure note "Front end: the holders pumped the baseline under dense patterns"), so the holders are released early instead.
+Our version differs from the paper in two places. The paper's buffer is a plain inverter from VDD, whose trip point follows VDD while the levels at `buf_in` follow VDDQ. Our first stage has its NMOS source on VDDQ, so its trip point sits a weak-inversion gate drive above VDDQ and follows VDDQ (see the skew corners below). And we have no compensation capacitor. The paper uses one against the feed-through undershoot, but in our circuit it pumped the baseline under dense patterns on the NMOS holder's middle node, and slowed the buffer from stage 2 (failure note "Front end: the holders pumped the baseline under dense patterns"), so the holders are released early instead.
 
 ## Ports
 
@@ -23,12 +23,12 @@ Our version differs from the paper in two places. The paper's buffer is a plain 
 | first stage pull-up | pmos_slvt, 8 fins, from VDD | |
 | first stage pull-down | nmos_slvt, 60 fins, source on VDDQ | 7.5 times the pull-up puts the trip point 137.5 mV above VDDQ at ss, the middle of the PRBS7 eye there |
 | stages 2, 3, output | slvt/sram 3/2, rvt 4/3, rvt 8/6 | stage 1 only falls to VDDQ, so stage 2 has an slvt pull-up and a high-threshold pull-down |
-| low holder | pmos_lvt, 2 fins, gate on stage 2, in series with nmos_rvt, 1 fin, gate on stage 1, to VDDQ | holds VDDQ through zeros; the NMOS lets go one stage after a rising edge and saturates, so the holder takes little charge during the buffer delay |
+| low holder | pmos_lvt, 2 fins, gate on stage 2, in series with nmos_rvt, 1 fin, gate on stage 1, to VDDQ | holds VDDQ through zeros. The NMOS lets go one stage after a rising edge and saturates, so the holder takes little charge during the buffer delay |
 | NMOS holder | two nmos_slvt, 2 fins each, in series from VDD | the switch on stage 2 sits at the VDD end and the follower on `rst_b` at `buf_in`, so the middle node charges from VDD only |
 | clamp | pmos_sram, 1 fin, diode from `buf_in` to VDDQ | sets the high level against the NMOS holder with a VDDQ-referred drop |
 | reset | nmos_slvt, 12 fins, VDDQ to `buf_in` | under 100 ps time constant at 0 C |
 
-The two holders are balanced against each other. After a rising edge the low holder pulls `buf_in` down until stage 1 falls, and after a falling edge the NMOS holder pushes it up until stage 2 falls. With the sizes above the two charges nearly cancel, so a 1010 pattern leaves its levels centred on the PRBS7 eye (table below). A stronger NMOS holder lifts the baseline at skew_vdd_high, where VDD is high, and a stronger low holder pulls it down at tt and ff.
+The two holders are balanced against each other. After a rising edge the low holder pulls `buf_in` down until stage 1 falls, and after a falling edge the NMOS holder pushes it up until stage 2 falls. With the sizes above the two charges nearly cancel, so the middle of a 1010 pattern stays within 13 mV of the middle of the PRBS7 eye at every corner and drifts by at most 8.3 mV over 64 bits (table below). A stronger NMOS holder lifts the baseline at skew_vdd_high, where VDD is high, and a stronger low holder pulls it down at tt and ff.
 
 The NMOS holder and the clamp both work in weak inversion in the high state, so the DC high level H lies between a follower drop below VDD and a diode drop above VDDQ. The holders are weak, so within a 64-bit run `buf_in` stays close to L + k VDDQ and H only matters for runs far longer than 20 ns.
 
@@ -65,7 +65,7 @@ From `signoff sim signoff/brolane.toml frontend --corner CORNER` on 2026-12-20, 
 
 The trip point is within 5 mV of the PRBS7 eye middle at ss and skew_vdd_high, and 8.8 mV below it at skew_vdd_low, which misses the row there (failure note "Front end: trip point off the PRBS7 eye middle at skew_vdd_low"). At tt and ff it sits about 20 mV above the middle, which the rows do not bind, and the smaller PRBS7 margin there is still 92.7 and 104.3 mV. Rise and fall delays are within 5 ps of each other at ss, skew_vdd_high and skew_vdd_low, and 4.9 and 5.2 ps apart at tt and ff.
 
-The holder time constant is the shorter of the two states (the low state). In the high state it is tens of ns. The static current is largest at skew_vdd_high, where the NMOS holder's follower feeds the clamp. The 3-sigma trip offset is applied as an NMOS threshold shift on the first stage that moves the trip point by +3 sigma or -3 sigma (about 28 mV), found from two probe sweeps. Sigma comes from 64 fixed-seed samples of 15 mV on each first-stage device. Each run case passes 191 bits at each trip offset (382 bits).
+The holder time constant is the shorter of the two held states (the low state at ss, where the high state gives 13.6 ns), and the static current the larger, both from the operating point and an AC run with no pattern. The static current is largest at skew_vdd_high (hot, with VDD high). The 3-sigma trip offset is applied as an NMOS threshold shift on the first stage that moves the trip point by +3 sigma or -3 sigma (about 28 mV), found from two probe sweeps. Sigma comes from 64 fixed-seed samples of 15 mV on each first-stage device. Each run case passes 191 bits at each trip offset (382 bits).
 
 ## Parameters for the link model
 
