@@ -62,7 +62,7 @@ class BenchError(RuntimeError):
 def line_text():
     """The victim line of the channel as a subcircuit named frontend_line."""
     if not CHANNEL.is_file():
-        raise BenchError(f"{CHANNEL} is missing; run make in channel/")
+        raise BenchError(f"{CHANNEL} is missing")
     return f'.include "{CHANNEL}"\n.subckt frontend_line near far\nxline near far channel_single\n.ends'
 
 
