@@ -1,0 +1,514 @@
+#!/usr/bin/env python3
+"""Strobe bench: the complementary strobe through two front ends and rx_strobe_merge, its duty trim and the clocks at the samplers."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).parent))
+import frontend  # noqa: E402
+import measure  # noqa: E402
+import simulate  # noqa: E402
+import trip as tripmod  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+RX_TOP = ROOT / "circuits" / "top" / "rx_lane.sp"
+
+PERIOD_PS = 125.0
+TRIM_CODES = 32
+TRIM_MIDDLE = 16
+DELAY_CODES = 80
+ENABLES = 79
+SPACING_CODES = (0, 40, 79)
+PATH_CODES = (0, 20, 40, 60, 79)
+PATH_TRIM_CODES = (0, 8, 16, 24, 31)
+
+# Pad waveform of a 1010 strobe as the first lane showed it at ss, scaled with VDDQ at the other
+# corners: 0.063 to 0.239 V at VDDQ 0.285 V, above VDDQ/2 for 75.8 to 77 ps of each period.
+PAD_LOW = 0.063 / 0.285
+PAD_HIGH = 0.239 / 0.285
+PAD_ABOVE_PS = 76.4
+PAD_EDGE_PS = 25.0          # 0 to 100 %, as steep as a 76 ps high time in a 125 ps period allows
+SOURCE_OHM = 50
+# Rising and falling edges move by 0.3 ps in turn, so the time above VDDQ/2 alternates
+# between 75.8 and 77 ps and both edges move.
+RISE_SPREAD_PS = (0.3, -0.3)
+FALL_SPREAD_PS = (-0.3, 0.3)
+
+RAMP_PS = 100.0
+RESET_PS = 300.0
+STROBE_START_PS = 500.0
+SETTLE_PERIODS = 4
+MEASURED_PERIODS = 4
+SETTLED_PS = 0.3
+
+# Merge inputs for the trim table, a stand-in for the front end's output stage
+TABLE_SOURCE_OHM = 100
+TABLE_EDGE_PS = 15.0
+TABLE_START_PS = 50.0
+TABLE_SWITCH_PS = 20.0
+TABLE_COPIES = 4
+
+DUTY_LIMIT_PS = 2.0
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# measurement
+
+def high_times(rises, falls, start, count):
+    """High times of the first COUNT periods that start on a rising edge after START.
+
+    Each period runs from one rising edge to the next and must hold exactly one falling edge.
+    """
+    rises = np.sort(np.asarray(rises, dtype=float))
+    falls = np.sort(np.asarray(falls, dtype=float))
+    rises = rises[rises >= start]
+    if rises.size < count + 1:
+        raise measure.MeasureError(f"need {count + 1} rising edges after {start:.1f}, have {rises.size}")
+    highs, periods = [], []
+    for begin, end in zip(rises[:count], rises[1:count + 1]):
+        inside = falls[(falls > begin) & (falls < end)]
+        if inside.size != 1:
+            raise measure.MeasureError(f"the period from {begin:.1f} holds {inside.size} falling edges")
+        highs.append(inside[0] - begin)
+        periods.append(end - begin)
+    return np.array(highs), np.array(periods)
+
+
+def duty_error(rises, falls, start, count, settled=SETTLED_PS):
+    """Mean high time minus half the mean period, over COUNT periods.
+
+    The mean high times of the first and second half of those periods must agree to within
+    SETTLED, or the duty cycle is still drifting.
+    """
+    if count < 2:
+        raise measure.MeasureError("a duty error needs at least two periods")
+    highs, periods = high_times(rises, falls, start, count)
+    half = count // 2
+    drift = np.mean(highs[half:]) - np.mean(highs[:half])
+    if abs(drift) > settled:
+        raise measure.MeasureError(f"the high time has not settled: it moved {drift:+.2f} ps over the measured periods")
+    return float(np.mean(highs) - np.mean(periods) / 2)
+
+
+def spacing(rises, complement_rises, start, count):
+    """Mean time from each rising edge of ck after START to the next rising edge of ck_b."""
+    rises = np.sort(np.asarray(rises, dtype=float))
+    complement_rises = np.sort(np.asarray(complement_rises, dtype=float))
+    rises = rises[rises >= start]
+    if rises.size < count + 1:
+        raise measure.MeasureError(f"need {count + 1} rising edges of ck after {start:.1f}, have {rises.size}")
+    gaps = []
+    for begin, end in zip(rises[:count], rises[1:count + 1]):
+        inside = complement_rises[(complement_rises > begin) & (complement_rises < end)]
+        if inside.size != 1:
+            raise measure.MeasureError(f"the ck period from {begin:.1f} holds {inside.size} rising edges of ck_b")
+        gaps.append(inside[0] - begin)
+    return float(np.mean(gaps))
+
+
+def trim_figures(table):
+    """Step and reach figures of a duty-trim table (high time or edge shift by code, in ps)."""
+    table = np.asarray(table, dtype=float)
+    if table.shape != (TRIM_CODES,):
+        raise measure.MeasureError(f"a trim table needs {TRIM_CODES} codes, not {table.size}")
+    if not np.all(np.isfinite(table)):
+        raise measure.MeasureError("the trim table holds a value that is not finite")
+    steps = np.diff(table)
+    return {
+        "trim_step_max_ps": float(steps.max()),
+        "trim_step_min_ps": float(steps.min()),
+        "trim_nonmonotonic_steps": int(np.count_nonzero(steps <= 0)),
+        "trim_down_ps": float(table[TRIM_MIDDLE] - table[0]),
+        "trim_up_ps": float(table[-1] - table[TRIM_MIDDLE]),
+        "trim_range_ps": float(min(table[TRIM_MIDDLE] - table[0], table[-1] - table[TRIM_MIDDLE])),
+    }
+
+
+def nearest_code(table, error_at_middle):
+    """The trim code that best cancels a duty error measured at the middle code.
+
+    TABLE gives the high time (or shift of the trimmed edge) by code. A duty error e at code 16
+    becomes e + table[k] - table[16] at code k. Returns (code, predicted error there); a code at
+    either end of the table is returned only when it is the nearest.
+    """
+    table = np.asarray(table, dtype=float)
+    if table.shape != (TRIM_CODES,) or not np.all(np.isfinite(table)):
+        raise measure.MeasureError("the trim search needs a finite table of 32 codes")
+    if not np.isfinite(error_at_middle):
+        raise measure.MeasureError("the duty error to trim is not finite")
+    predicted = error_at_middle + table - table[TRIM_MIDDLE]
+    code = int(np.argmin(np.abs(predicted)))
+    return code, float(predicted[code])
+
+
+def interpolate_table(codes, shifts):
+    """Shift for all 32 codes, linear between the measured ones (which must include 0 and 31)."""
+    codes = np.asarray(codes, dtype=float)
+    shifts = np.asarray(shifts, dtype=float)
+    if codes.shape != shifts.shape or codes.size < 2:
+        raise measure.MeasureError("the measured trim codes and shifts do not pair up")
+    if np.any(np.diff(codes) <= 0) or codes[0] != 0 or codes[-1] != TRIM_CODES - 1:
+        raise measure.MeasureError("the measured trim codes must rise from 0 to 31")
+    return np.interp(np.arange(TRIM_CODES), codes, shifts)
+
+
+# stimulus
+
+def pad_points(start_ps, stop_ps, vddq, delay_ps=0.0, spread_offset=0):
+    """PWL points of one strobe line: low until START_PS, then the 1010 pad waveform until STOP_PS."""
+    low, high = PAD_LOW * vddq, PAD_HIGH * vddq
+    middle = vddq / 2
+
+    # Time from the start of a rise to the start of the fall that puts the line above VDDQ/2 for PAD_ABOVE_PS
+    flat = PAD_ABOVE_PS - PAD_EDGE_PS * (high + low - 2 * middle) / (high - low)
+    points = [(0.0, 0.0)]
+    level = 0.0
+    period = 0
+    while True:
+        begin = start_ps + delay_ps + period * PERIOD_PS
+        if begin + PERIOD_PS > stop_ps:
+            break
+        rise = begin + RISE_SPREAD_PS[(period + spread_offset) % 2]
+        fall = begin + flat + FALL_SPREAD_PS[(period + spread_offset) % 2]
+        points += [(rise, level), (rise + PAD_EDGE_PS, high), (fall, high), (fall + PAD_EDGE_PS, low)]
+        level = low
+        period += 1
+    return points
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{t:.3f}p {v:.5f}" for t, v in points) + ")"
+
+
+def thermometer(code):
+    return [1 if index < code else 0 for index in range(ENABLES)]
+
+
+def code_bits(code):
+    if not 0 <= code < TRIM_CODES:
+        raise BenchError(f"trim code {code} is outside 0 to 31")
+    return [(code >> bit) & 1 for bit in range(5)]
+
+
+# decks
+
+def header(title):
+    # The supplies ramp from zero and the run starts there, because the operating point of the
+    # front ends with their pads did not converge at tt. Reset holds the front ends meanwhile.
+    return [f"* {title}", simulate.header_and_netlist(), f'.include "{RX_TOP}"',
+            f"Vdd vdd 0 pwl(0 0 {RAMP_PS:.0f}p {{vdd}})", f"Vddq vddq 0 pwl(0 0 {RAMP_PS:.0f}p {{vddq}})"]
+
+
+def sources(stop_ps, vddq):
+    return [
+        f"Vpad_t line_t 0 {pwl(pad_points(STROBE_START_PS, stop_ps, vddq))}",
+        f"Vpad_c line_c 0 {pwl(pad_points(STROBE_START_PS, stop_ps, vddq, PERIOD_PS / 2, 1))}",
+        f"Vrst rst_src 0 pwl(0 {{vdd}} {RESET_PS:.1f}p {{vdd}} {RESET_PS + 15:.1f}p 0)",
+        "Rrst rst_src rst 100",
+    ]
+
+
+def path_copy(name, trim_code, shift_t, shift_c, delay_code=None):
+    """Pads, both front ends and the merge, with rx_delay and rx_clkbuf behind it when DELAY_CODE is set.
+
+    Each copy has its own source resistors, so the pads do not load one another.
+    """
+    lines = [f"* copy {name}: trim {trim_code}, delay {delay_code}",
+             f"Rpad_t_{name} line_t pad_t_{name} {SOURCE_OHM}",
+             f"Rpad_c_{name} line_c pad_c_{name} {SOURCE_OHM}",
+             f"Xpad_t_{name} pad_t_{name} vddq 0 pad_esd",
+             f"Xpad_c_{name} pad_c_{name} vddq 0 pad_esd",
+             f"Xfe_t_{name} pad_t_{name} rst fe_t_{name} vdd vddq 0 rx_frontend dvtn={shift_t:.6g}",
+             f"Xfe_c_{name} pad_c_{name} rst fe_c_{name} vdd vddq 0 rx_frontend dvtn={shift_c:.6g}",
+             f"Cfe_t_{name} fe_t_{name} 0 {{0.15f*wire_scale*cap_scale}}",
+             f"Cfe_c_{name} fe_c_{name} 0 {{0.15f*wire_scale*cap_scale}}"]
+    for bit, level in enumerate(code_bits(trim_code)):
+        lines.append(f"Rtrim_{name}_{bit} trim_{name}_{bit} {'vdd' if level else '0'} 1k")
+    trim = " ".join(f"trim_{name}_{bit}" for bit in range(5))
+    lines.append(f"Xmerge_{name} fe_t_{name} fe_c_{name} {trim} strobe_{name} vdd 0 rx_strobe_merge")
+    lines.append(f"Cstrobe_{name} strobe_{name} 0 {{0.15f*wire_scale*cap_scale}}")
+    if delay_code is None:
+        # the input inverter of rx_delay
+        lines += [f"Nload_{name}_n load_{name} strobe_{name} 0 0 nmos_rvt l=20n nfin=2",
+                  f"Nload_{name}_p load_{name} strobe_{name} vdd vdd pmos_rvt l=20n nfin=2",
+                  f"Cload_{name} load_{name} 0 {{0.15f*wire_scale*cap_scale}}"]
+        return lines
+    enables = []
+    for index, level in enumerate(thermometer(delay_code)):
+        enables.append(f"Ren_{name}_{index} en_{name}_{index} {'vdd' if level else '0'} 2k")
+    ports = " ".join(f"en_{name}_{index}" for index in range(ENABLES))
+    lines += enables
+    lines += [f"Xdelay_{name} strobe_{name} delayed_{name} {ports} vdd 0 rx_delay",
+              f"Cdelayed_{name} delayed_{name} 0 {{0.15f*wire_scale*cap_scale}}",
+              f"Xclk_{name} delayed_{name} ck_{name} ckb_{name} vdd 0 rx_clkbuf"]
+    # Two samplers and the divider on each clock, as in the delayline bench
+    for clock in (f"ck_{name}", f"ckb_{name}"):
+        lines += [f"Nload_{clock}_n load_{clock} {clock} 0 0 nmos_rvt l=20n nfin=14",
+                  f"Nload_{clock}_p load_{clock} {clock} vdd vdd pmos_rvt l=20n nfin=14",
+                  f"Cload_{clock} load_{clock} 0 {{0.15f*wire_scale*cap_scale}}"]
+    return lines
+
+
+def path_deck(title, copies, stop_ps, vdd, vddq, extra_saves=()):
+    lines = header(title) + sources(stop_ps, vddq)
+    saves = ["v(line_t)", "v(line_c)"]
+    for name, trim_code, shift_t, shift_c, delay_code in copies:
+        lines += path_copy(name, trim_code, shift_t, shift_c, delay_code)
+        saves += [f"v(pad_t_{name})", f"v(pad_c_{name})", f"v(strobe_{name})"]
+        if delay_code is not None:
+            saves += [f"v(ck_{name})", f"v(ckb_{name})"]
+    saves += list(extra_saves)
+    lines += [".options method=gear maxord=2",
+              f".save {' '.join(saves)}",
+              f".tran 1p {stop_ps:.1f}p 0 1p uic",
+              ".end", ""]
+    return "\n".join(lines)
+
+
+def table_deck(code_lists, vdd):
+    """rx_strobe_merge alone, driven like a front end's output, each copy stepping through its own codes.
+
+    Every code holds for two periods. It changes 20 ps after the first rising edge of t, which
+    is discarded, and the second one is measured, so the loads have settled for 100 ps by then.
+    """
+    length = max(len(codes) for codes in code_lists)
+    stop = TABLE_START_PS + (2 * length + 0.8) * PERIOD_PS
+    high = PAD_ABOVE_PS
+    lines = [f"* rx_strobe_merge trim table", simulate.header_and_netlist(), "Vdd vdd 0 {vdd}",
+             # inverted at the stand-in output stage
+             f"Vin_t src_t 0 pulse({{vdd}} 0 {TABLE_START_PS}p {TABLE_EDGE_PS}p {TABLE_EDGE_PS}p "
+             f"{high - TABLE_EDGE_PS}p {PERIOD_PS}p)",
+             f"Vin_c src_c 0 pulse({{vdd}} 0 {TABLE_START_PS + PERIOD_PS / 2}p {TABLE_EDGE_PS}p {TABLE_EDGE_PS}p "
+             f"{high - TABLE_EDGE_PS}p {PERIOD_PS}p)"]
+    saves = []
+    for index, codes in enumerate(code_lists):
+        i = index
+        for side in ("t", "c"):
+            # the front end's output inverter
+            lines += [f"R{side}{i} src_{side} g{side}{i} {TABLE_SOURCE_OHM}",
+                      f"N{side}{i}_p in{side}{i} g{side}{i} vdd vdd pmos_rvt l=20n nfin=8",
+                      f"N{side}{i}_n in{side}{i} g{side}{i} 0 0 nmos_rvt l=20n nfin=6",
+                      f"C{side}{i} in{side}{i} 0 {{0.15f*wire_scale*cap_scale}}"]
+        for bit in range(5):
+            points = [(0.0, code_bits(codes[0])[bit])]
+            for step, code in enumerate(codes[1:], start=1):
+                moment = TABLE_START_PS + 2 * step * PERIOD_PS + TABLE_SWITCH_PS
+                before, after = code_bits(codes[step - 1])[bit], code_bits(code)[bit]
+                if after != before:
+                    points += [(moment, before), (moment + TABLE_EDGE_PS, after)]
+            text = " ".join(f"{t:.1f}p {{vdd*{level}}}" for t, level in points)
+            lines += [f"Vtrim{i}_{bit} trim_src{i}_{bit} 0 pwl({text})",
+                      f"Rtrim{i}_{bit} trim_src{i}_{bit} trim{i}_{bit} 1k"]
+        trim = " ".join(f"trim{i}_{bit}" for bit in range(5))
+        lines += [f"Xmerge{i} int{i} inc{i} {trim} out{i} vdd 0 rx_strobe_merge",
+                  f"Nload{i}_n load{i} out{i} 0 0 nmos_rvt l=20n nfin=2",
+                  f"Nload{i}_p load{i} out{i} vdd vdd pmos_rvt l=20n nfin=2",
+                  f"Cload{i} load{i} 0 {{0.15f*wire_scale*cap_scale}}"]
+        saves.append(f"v(out{i})")
+        lines.append(".nodeset " + " ".join(merge_rest_state(f"xmerge{i}", codes[0], vdd)))
+    lines += [".options method=gear maxord=2", f".save {' '.join(saves)}",
+              f".tran 1p {stop:.1f}p 0 1p", ".end", ""]
+    return "\n".join(lines)
+
+
+def table_high_times(time, out, vdd, count):
+    """High time of the second period of each code: from the rise that c sets to the fall that t sets.
+
+    The rise is the first one after the measured period's rising edge of c at the source, which
+    needs the merge's delay to stay under one period.
+    """
+    rises = measure.crossings(time, out, vdd / 2, +1)
+    falls = measure.crossings(time, out, vdd / 2, -1)
+    highs = []
+    for step in range(count):
+        set_edge = TABLE_START_PS + 2 * step * PERIOD_PS + PERIOD_PS / 2
+        rise = rises[(rises > set_edge) & (rises < set_edge + PERIOD_PS)]
+        if rise.size != 1:
+            raise measure.MeasureError(f"trim step {step}: {rise.size} rising edges where one belongs")
+        fall = falls[(falls > rise[0]) & (falls < rise[0] + 0.8 * PERIOD_PS)]
+        if fall.size != 1:
+            raise measure.MeasureError(f"trim step {step}: {fall.size} falling edges where one belongs")
+        highs.append(fall[0] - rise[0])
+    return np.array(highs)
+
+
+def merge_rest_state(instance, code, vdd):
+    """Node voltages of rx_strobe_merge with both inputs low and the output low.
+
+    Without them the operating point falls back on gmin stepping, which is slow with many copies.
+    """
+    values = {"t0": vdd, "c0": 0.0, "hold": vdd, "reset_mid": vdd, "set_mid": 0.0}
+    level = vdd
+    for node in ("trim1", "trim2", "trim3", "trim4", "reset_buf", "reset_edge",
+                 "reset_delay1", "reset_delay2", "reset_end"):
+        level = vdd - level
+        values[node] = level
+    level = 0.0
+    for node in ("fixed1", "fixed2", "fixed3", "fixed4", "set_buf", "set_edge",
+                 "set_delay1", "set_delay2", "set_end"):
+        level = vdd - level
+        values[node] = level
+    for bit, on in enumerate(code_bits(code)):
+        values[f"en{bit}"] = vdd * on
+        values[f"en{bit}_b"] = vdd * (1 - on)
+    return [f"v({instance}.{node})={value:.4g}" for node, value in values.items()]
+
+
+# runs
+
+def waveform(plot, name):
+    key = f"v({name})"
+    if key not in plot:
+        raise BenchError(f"the run saved no {key}")
+    return np.real(plot[key])
+
+
+def run_plot(deck, name):
+    _, raw = simulate.run(deck, name)
+    plot = simulate.read_raw(raw)[-1]
+    if "time" not in plot:
+        raise BenchError(f"{name}: the raw file holds no time vector")
+    plot["time"] = plot["time"] * 1e12
+    return plot
+
+
+def trim_table(vdd, codes=range(TRIM_CODES), copies=TABLE_COPIES, name="strobe_trim"):
+    """High time at the merge output by trim code, with the merge alone on stand-in inputs."""
+    codes = list(codes)
+    # The first period after the operating point comes out 1.5 ps short at ss, so every copy
+    # starts with one step more at its first code, which is not used.
+    lists = [codes[index::copies] for index in range(copies) if codes[index::copies]]
+    lists = [[part[0]] + part for part in lists]
+    plot = run_plot(table_deck(lists, vdd), name)
+    table = {}
+    for index, part in enumerate(lists):
+        highs = table_high_times(plot["time"], waveform(plot, f"out{index}"), vdd, len(part))
+        table.update(zip(part[1:], highs[1:]))
+    return np.array([table[code] for code in codes])
+
+
+def offsets():
+    """NMOS threshold offset that raises the front end's trip point by 3 sigma, and the sigma in volts."""
+    sigma = frontend.mismatch_sigma()
+    return frontend.shift_for(3 * sigma), sigma
+
+
+def first_measured(periods=SETTLE_PERIODS):
+    return STROBE_START_PS + periods * PERIOD_PS
+
+
+def stop_time(extra_ps=0.0, periods=SETTLE_PERIODS + MEASURED_PERIODS + 1.5):
+    return first_measured(periods) + extra_ps
+
+
+def pad_figures(plot, name, vddq):
+    """Time above VDDQ/2 and the levels of the true pad over the measured periods."""
+    time = plot["time"]
+    pad = waveform(plot, f"pad_t_{name}")
+    start = first_measured()
+    rises = measure.crossings(time, pad, vddq / 2, +1)
+    falls = measure.crossings(time, pad, vddq / 2, -1)
+    highs, _ = high_times(rises, falls, start - 1.0, MEASURED_PERIODS)
+    late = time >= start
+    return {"pad_high_min_ps": float(highs.min()), "pad_high_max_ps": float(highs.max()),
+            "pad_low_mv": 1e3 * float(pad[late].min()), "pad_high_mv": 1e3 * float(pad[late].max())}
+
+
+def merge_duty(plot, name, vdd):
+    time = plot["time"]
+    out = waveform(plot, f"strobe_{name}")
+    rises = measure.crossings(time, out, vdd / 2, +1)
+    falls = measure.crossings(time, out, vdd / 2, -1)
+    try:
+        return duty_error(rises, falls, first_measured(), MEASURED_PERIODS)
+    except measure.MeasureError as error:
+        raise BenchError(f"merge output of copy {name}: {error}") from None
+
+
+def worst(values):
+    """The value of largest magnitude, sign kept."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0:
+        raise measure.MeasureError("nothing to pick the worst of")
+    return float(values[np.argmax(np.abs(values))])
+
+
+def clock_spacing(plot, name, vdd, insertion_ps):
+    time = plot["time"]
+    rises = measure.crossings(time, waveform(plot, f"ck_{name}"), vdd / 2, +1)
+    complement = measure.crossings(time, waveform(plot, f"ckb_{name}"), vdd / 2, +1)
+    return spacing(rises, complement, first_measured() + insertion_ps, MEASURED_PERIODS)
+
+
+def delay_insertion(delay_code):
+    """A bound on the delay from the pads to ck at DELAY_CODE: 500 ps at code 0 and 3.5 ps a code, above the ss figures."""
+    return 500.0 + 3.5 * delay_code
+
+
+def body():
+    corner = simulate.corner()
+    vdd, vddq = corner.vdd, corner.vddq
+    figures = {}
+
+    # trim table, merge alone
+    table = trim_table(vdd)
+    figures.update(trim_figures(table))
+    figures["trim_middle_duty_ps"] = float(table[TRIM_MIDDLE] - PERIOD_PS / 2)
+    print("trim table, high time by code (ps): " + " ".join(f"{value:.2f}" for value in table))
+
+    # front-end offsets
+    shift, sigma = offsets()
+    trips = tripmod.trip_points([(0.0, 0.0), (shift, 0.0), (-shift, 0.0)], "strobe_trips")
+    figures["trip_sigma_mv"] = 1e3 * sigma
+    figures["trip_shift_mv"] = 1e3 * float(trips[1] - trips[0])
+    print(f"trip points: {1e3 * trips[0]:.1f} mV nominal, {1e3 * trips[1]:.1f} and {1e3 * trips[2]:.1f} mV "
+          f"at NMOS offsets of {1e3 * shift:+.1f} and {-1e3 * shift:+.1f} mV")
+    cases = {"plus": (shift, -shift), "minus": (-shift, shift)}
+
+    # duty at the middle code, both signs of the offset pair
+    stop = stop_time()
+    copies = [(name, TRIM_MIDDLE, shift_t, shift_c, None) for name, (shift_t, shift_c) in cases.items()]
+    plot = run_plot(path_deck("strobe bench: merge at the middle trim code", copies, stop, vdd, vddq), "strobe_middle")
+    figures.update(pad_figures(plot, "plus", vddq))
+    chosen = {}
+    for name in cases:
+        error = merge_duty(plot, name, vdd)
+        code, predicted = nearest_code(table, error)
+        chosen[name] = code
+        figures[f"duty_untrimmed_{name}_ps"] = error
+        figures[f"trim_code_{name}"] = code
+        print(f"t {'+' if name == 'plus' else '-'}3 sigma, c {'-' if name == 'plus' else '+'}3 sigma: "
+              f"duty error {error:+.2f} ps at code {TRIM_MIDDLE}, code {code} predicted to leave {predicted:+.2f} ps")
+
+    # trimmed, with the delay line and clock buffer behind the merge
+    worse = max(cases, key=lambda name: abs(figures[f"duty_untrimmed_{name}_ps"]))
+    other = "minus" if worse == "plus" else "plus"
+    copies = [(f"{worse}{code}", chosen[worse], *cases[worse], code) for code in SPACING_CODES]
+    copies.append((other, chosen[other], *cases[other], None))
+    stop = stop_time(delay_insertion(SPACING_CODES[-1]))
+    plot = run_plot(path_deck("strobe bench: trimmed merge, delay line and clock buffer", copies, stop, vdd, vddq),
+                    "strobe_trimmed")
+    duties, spacings = [], []
+    for name, _, _, _, code in copies:
+        duty = merge_duty(plot, name, vdd)
+        duties.append(duty)
+        if code is None:
+            print(f"{name}: duty error {duty:+.2f} ps after trim")
+            continue
+        gap = clock_spacing(plot, name, vdd, delay_insertion(code))
+        spacings.append(gap)
+        print(f"{name}: duty error {duty:+.2f} ps after trim, ck to ck_b {gap:.2f} ps at delay code {code}")
+    figures["duty_error_ps"] = worst(duties)
+    for label, gap in zip(("first", "middle", "last"), spacings):
+        figures[f"spacing_{label}_ps"] = gap
+    figures["spacing_error_ps"] = worst(np.array(spacings) - PERIOD_PS / 2)
+    return figures
+
+
+if __name__ == "__main__":
+    simulate.bench_main("strobe", body, errors=(measure.MeasureError, tripmod.TripError, frontend.BenchError, BenchError))
