@@ -21,7 +21,10 @@ TRIM_MIDDLE = 16
 DELAY_CODES = 80
 ENABLES = 79
 SPACING_CODES = (0, 40, 79)
-PATH_CODES = (0, 20, 40, 60, 79)
+PATH_CODES = (0, 40, 79)
+PATH_HOLD_PERIODS = 7       # longer than the pad-to-ck delay at code 79 and ss, plus a period
+PATH_MIN_DELAY_PS = 250.0   # below the pad-to-ck delay at code 0 at every corner
+PATH_STEP_GUESS_PS = 1.9    # a delay step between the ff and ss figures of rx_delay
 PATH_TRIM_CODES = (0, 8, 16, 24, 31)
 
 # Pad waveform of a 1010 strobe as the first lane showed it at ss, scaled with VDDQ at the other
@@ -155,6 +158,42 @@ def interpolate_table(codes, shifts):
     if np.any(np.diff(codes) <= 0) or codes[0] != 0 or codes[-1] != TRIM_CODES - 1:
         raise measure.MeasureError("the measured trim codes must rise from 0 to 31")
     return np.interp(np.arange(TRIM_CODES), codes, shifts)
+
+
+def follow_delays(sources, outputs, windows, expected):
+    """Delay from a source edge to the output edge it causes, one for each window.
+
+    WINDOWS holds (begin, end) pairs. In each, the first source edge after BEGIN is taken, and
+    the output edge it causes is the one within half a period of the delay EXPECTED for that
+    window. It must come before END.
+    """
+    sources = np.sort(np.asarray(sources, dtype=float))
+    outputs = np.sort(np.asarray(outputs, dtype=float))
+    if len(expected) != len(windows):
+        raise measure.MeasureError("one expected delay is needed for each window")
+    delays = []
+    for (begin, end), guess in zip(windows, expected):
+        after = sources[sources >= begin]
+        if after.size == 0:
+            raise measure.MeasureError(f"no source edge after {begin:.1f}")
+        near = outputs[np.abs(outputs - after[0] - guess) < PERIOD_PS / 2]
+        if near.size != 1 or near[0] > end:
+            raise measure.MeasureError(f"no single output edge near {after[0] + guess:.1f} before {end:.1f}")
+        delays.append(near[0] - after[0])
+    return np.array(delays)
+
+
+def first_delay(sources, outputs, start, minimum):
+    """Delay from the first source edge after START to the first output edge at least MINIMUM later."""
+    sources = np.sort(np.asarray(sources, dtype=float))
+    outputs = np.sort(np.asarray(outputs, dtype=float))
+    first = sources[sources >= start]
+    if first.size == 0:
+        raise measure.MeasureError(f"no source edge after {start:.1f}")
+    later = outputs[outputs >= first[0] + minimum]
+    if later.size == 0:
+        raise measure.MeasureError(f"no output edge {minimum:.0f} ps or more after the source edge at {first[0]:.1f}")
+    return float(later[0] - first[0])
 
 
 # stimulus
@@ -508,6 +547,97 @@ def body():
         figures[f"spacing_{label}_ps"] = gap
     figures["spacing_error_ps"] = worst(np.array(spacings) - PERIOD_PS / 2)
     return figures
+
+
+def path_table(vdd, vddq, shift=None, codes=PATH_CODES, trim_codes=PATH_TRIM_CODES, name="strobe_path"):
+    """Strobe path delays for the link model, from one deck of about 4 ns.
+
+    The true front end has its trip point 3 sigma high and the complement front end 3 sigma low
+    (the 'plus' case of the strobe bench), the merge sits at trim code 16, and the pads carry the
+    strobe bench's 1010 waveform. rx_delay steps through CODES while the strobe runs, and each
+    code holds until an edge that entered the line after the change has left it. A second copy of
+    the merge alone, on stand-in inputs, steps through TRIM_CODES.
+
+    SHIFT is the NMOS threshold offset that raises the trip point by 3 sigma; when None it comes
+    from the front end's mismatch loop (frontend.mismatch_sigma() and shift_for()).
+
+    Returns a dict:
+      codes           the delay codes, as given
+      ck_ps           delay from the rising VDDQ/2 crossing of pad_c to the rising vdd/2 crossing
+                      of ck, by code (the even sampler's edge)
+      ck_b_ps         delay from the rising crossing of pad_t to the rising crossing of ck_b, by
+                      code (the odd sampler's edge, the one dtrim moves)
+      trimmed         "odd"
+      dtrim_codes     the trim codes measured
+      dtrim_measured_ps  high time at the merge output at those codes minus that at code 16
+      dtrim_ps        32 floats, the shift of ck_b by trim code, 0 at code 16, linear between
+                      the measured codes
+      shift_v         the NMOS offset used
+    pad_c rises half a strobe period after pad_t, so ck rises ck_ps + 62.5 ps after the pad_t
+    edge that precedes it.
+    """
+    codes = [int(code) for code in codes]
+    if sorted(codes) != codes or len(set(codes)) != len(codes) or codes[0] < 0 or codes[-1] >= DELAY_CODES:
+        raise BenchError("the delay codes must rise within 0 to 79")
+    trim_codes = [int(code) for code in trim_codes]
+    if trim_codes[0] != 0 or trim_codes[-1] != TRIM_CODES - 1 or TRIM_MIDDLE not in trim_codes:
+        raise BenchError("the trim codes must run from 0 to 31 through 16")
+    if shift is None:
+        shift, _ = offsets()
+
+    # code schedule: settle at the first code, then one hold a code
+    hold = PATH_HOLD_PERIODS * PERIOD_PS
+    switches = [STROBE_START_PS + SETTLE_PERIODS * PERIOD_PS + index * hold for index in range(len(codes))]
+    stop = switches[-1] + hold
+
+    lines = header(f"strobe path for the link model, delay codes {codes}") + sources(stop, vddq)
+    copy = path_copy("path", TRIM_MIDDLE, shift, -shift, codes[0])
+    # the enables of the stepped copy come from sources instead of resistors to the rails
+    copy = [line for line in copy if not line.startswith("Ren_path_")]
+    for index in range(ENABLES):
+        points = [(0.0, int(index < codes[0]))]
+        for moment, before, after in zip(switches[1:], codes[:-1], codes[1:]):
+            if int(index < after) != int(index < before):
+                points += [(moment, int(index < before)), (moment + 15.0, int(index < after))]
+        text = " ".join(f"{t:.1f}p {{vdd*{level}}}" for t, level in points)
+        copy += [f"Ven_path_{index} en_src_path_{index} 0 pwl({text})",
+                 f"Ren_path_{index} en_src_path_{index} en_path_{index} 2k"]
+    lines += copy
+
+    # merge alone for the trim table, with a warm-up step
+    table_lines = table_deck([[trim_codes[0]] + trim_codes], vdd).split("\n")
+    lines += [line for line in table_lines
+              if line and not line.startswith(("*", ".include", ".options", ".save", ".tran", ".end", "Vdd "))]
+    saves = ["v(pad_t_path)", "v(pad_c_path)", "v(ck_path)", "v(ckb_path)", "v(out0)"]
+    lines += [".options method=gear maxord=2", f".save {' '.join(saves)}",
+              f".tran 1p {stop:.1f}p 0 1p uic", ".end", ""]
+    plot = run_plot("\n".join(lines), name)
+    time = plot["time"]
+
+    # delays, each code measured on the first pad edge after its change
+    windows = [(moment + 20.0, moment + hold) for moment in switches]
+    # The first clock edge that the strobe causes is counted from its first pad edge, because
+    # the line is flushed of the start-up state by then. Later codes are found near the last
+    # delay plus a typical step.
+    results = {}
+    for clock, pad, label in (("ck_path", "pad_c_path", "ck_ps"), ("ckb_path", "pad_t_path", "ck_b_ps")):
+        pad_edges = measure.crossings(time, waveform(plot, pad), vddq / 2, +1)
+        clock_edges = measure.crossings(time, waveform(plot, clock), vdd / 2, +1)
+        delays = []
+        guess = first_delay(pad_edges, clock_edges, STROBE_START_PS, PATH_MIN_DELAY_PS)
+        for index, window in enumerate(windows):
+            if index:
+                guess = delays[-1] + PATH_STEP_GUESS_PS * (codes[index] - codes[index - 1])
+            delays += follow_delays(pad_edges, clock_edges, [window], [guess]).tolist()
+        results[label] = delays
+
+    # trim table; the merge's own delay does not enter a difference of high times
+    steps = [trim_codes[0]] + trim_codes
+    highs = table_high_times(time, waveform(plot, "out0"), vdd, len(steps))[1:]
+    measured = highs - highs[trim_codes.index(TRIM_MIDDLE)]
+    return {"codes": codes, **results, "trimmed": "odd", "dtrim_codes": trim_codes,
+            "dtrim_measured_ps": measured.tolist(),
+            "dtrim_ps": interpolate_table(trim_codes, measured).tolist(), "shift_v": float(shift)}
 
 
 if __name__ == "__main__":
