@@ -1,0 +1,199 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import measure  # noqa: E402
+import strobe  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+PERIOD = 125.0
+
+
+def clock_edges(high, periods=10, start=100.0, period=PERIOD, drift=0.0):
+    """Rising and falling edge times of a clock with the given high time, drifting by DRIFT a period."""
+    rises = start + period * np.arange(periods)
+    falls = rises + high + drift * np.arange(periods)
+    return rises, falls
+
+
+# high times and duty
+
+def test_high_times_known_answer():
+    rises, falls = clock_edges(70.0)
+    highs, periods = strobe.high_times(rises, falls, 100.0, 4)
+    assert highs == pytest.approx([70.0] * 4)
+    assert periods == pytest.approx([PERIOD] * 4)
+
+
+def test_duty_error_sign_and_size():
+    rises, falls = clock_edges(64.5)
+    assert strobe.duty_error(rises, falls, 300.0, 4) == pytest.approx(2.0)
+    rises, falls = clock_edges(60.5)
+    assert strobe.duty_error(rises, falls, 300.0, 4) == pytest.approx(-2.0)
+
+
+def test_duty_error_does_not_confuse_the_edges():
+    # swapping rising and falling edges turns a 70 ps high time into 55 ps
+    rises, falls = clock_edges(70.0)
+    assert strobe.duty_error(falls, rises + PERIOD, 300.0, 4) == pytest.approx(55.0 - PERIOD / 2)
+
+
+def test_duty_error_ignores_edges_before_start():
+    rises, falls = clock_edges(62.5)
+    falls[0] += 20.0
+    assert strobe.duty_error(rises, falls, 150.0, 4) == pytest.approx(0.0)
+
+
+def test_duty_error_fails_on_a_drift():
+    rises, falls = clock_edges(62.5, drift=0.5)
+    with pytest.raises(MeasureError, match="not settled"):
+        strobe.duty_error(rises, falls, 100.0, 6)
+
+
+def test_high_times_fail_on_a_missing_falling_edge():
+    rises, falls = clock_edges(62.5)
+    with pytest.raises(MeasureError, match="0 falling edges"):
+        strobe.high_times(rises, np.delete(falls, 3), 100.0, 6)
+
+
+def test_high_times_fail_when_the_run_is_short():
+    rises, falls = clock_edges(62.5, periods=3)
+    with pytest.raises(MeasureError, match="rising edges"):
+        strobe.high_times(rises, falls, 100.0, 4)
+
+
+# clock spacing
+
+def test_spacing_known_answer_and_direction():
+    rises = 100.0 + PERIOD * np.arange(8)
+    assert strobe.spacing(rises, rises + 66.0, 100.0, 5) == pytest.approx(66.0)
+    # ck_b ahead of ck by 4 ps reads as 121 ps, not -4 ps
+    assert strobe.spacing(rises, rises - 4.0, 100.0, 5) == pytest.approx(121.0)
+
+
+def test_spacing_fails_on_a_missing_complement_edge():
+    rises = 100.0 + PERIOD * np.arange(8)
+    with pytest.raises(MeasureError, match="0 rising edges of ck_b"):
+        strobe.spacing(rises, np.delete(rises + 62.5, 2), 100.0, 5)
+
+
+# trim table and search
+
+def linear_table(step=0.9, middle=62.5):
+    return middle + step * (np.arange(32) - 16)
+
+
+def test_trim_figures_known_answer():
+    figures = strobe.trim_figures(linear_table(0.9))
+    assert figures["trim_step_max_ps"] == pytest.approx(0.9)
+    assert figures["trim_down_ps"] == pytest.approx(14.4)
+    assert figures["trim_up_ps"] == pytest.approx(13.5)
+    assert figures["trim_range_ps"] == pytest.approx(13.5)
+    assert figures["trim_nonmonotonic_steps"] == 0
+
+
+def test_trim_figures_count_a_step_back_and_pick_the_smaller_reach_in_both_orders():
+    table = linear_table(1.0)
+    table[10] = table[9] - 0.2
+    figures = strobe.trim_figures(table)
+    assert figures["trim_nonmonotonic_steps"] == 1
+    assert figures["trim_step_max_ps"] == pytest.approx(2.2)
+    up_short = linear_table(1.0)
+    up_short[17:] -= 3.0
+    down_short = linear_table(1.0)
+    down_short[:16] += 3.0
+    assert strobe.trim_figures(up_short)["trim_range_ps"] == pytest.approx(12.0)
+    assert strobe.trim_figures(down_short)["trim_range_ps"] == pytest.approx(13.0)
+
+
+def test_trim_figures_refuse_a_short_or_garbled_table():
+    with pytest.raises(MeasureError, match="32 codes"):
+        strobe.trim_figures(linear_table()[:31])
+    table = linear_table()
+    table[5] = np.nan
+    with pytest.raises(MeasureError, match="not finite"):
+        strobe.trim_figures(table)
+
+
+def test_nearest_code_cancels_an_error_of_either_sign():
+    table = linear_table(1.0)
+    # a high time 5 ps too long needs 5 codes less
+    assert strobe.nearest_code(table, 5.0) == (11, pytest.approx(0.0))
+    assert strobe.nearest_code(table, -3.2) == (19, pytest.approx(-0.2))
+
+
+def test_nearest_code_stops_at_the_ends():
+    table = linear_table(1.0)
+    assert strobe.nearest_code(table, 30.0) == (0, pytest.approx(14.0))
+    assert strobe.nearest_code(table, -30.0) == (31, pytest.approx(-15.0))
+
+
+def test_nearest_code_refuses_garbled_input():
+    with pytest.raises(MeasureError):
+        strobe.nearest_code(linear_table()[:20], 1.0)
+    with pytest.raises(MeasureError):
+        strobe.nearest_code(linear_table(), float("nan"))
+
+
+def test_interpolate_table_between_measured_codes():
+    table = strobe.interpolate_table([0, 8, 16, 24, 31], [-16.0, -8.0, 0.0, 8.0, 15.0])
+    assert table.shape == (32,)
+    assert table[4] == pytest.approx(-12.0)
+    assert table[16] == pytest.approx(0.0)
+    assert table[31] == pytest.approx(15.0)
+
+
+def test_interpolate_table_refuses_codes_out_of_order_or_short_of_the_ends():
+    with pytest.raises(MeasureError):
+        strobe.interpolate_table([0, 16, 8, 31], [0.0, 1.0, 2.0, 3.0])
+    with pytest.raises(MeasureError):
+        strobe.interpolate_table([0, 8, 16, 24], [0.0, 1.0, 2.0, 3.0])
+
+
+def test_worst_keeps_the_sign_in_both_orders():
+    assert strobe.worst([1.0, -3.0, 2.0]) == -3.0
+    assert strobe.worst([-1.0, 3.0, -2.0]) == 3.0
+    with pytest.raises(MeasureError):
+        strobe.worst([])
+
+
+# path delays
+
+def test_first_delay_counts_from_the_first_source_edge():
+    sources = 500.0 + PERIOD * np.arange(10)
+    outputs = np.concatenate([[300.0], sources + 430.0])
+    assert strobe.first_delay(sources, outputs, 450.0, 250.0) == pytest.approx(430.0)
+
+
+def test_follow_delays_pick_the_edge_near_the_guess():
+    sources = 500.0 + PERIOD * np.arange(30)
+    outputs = sources + 430.0
+    # a guess one period off would pair the wrong edges, and half a period off is refused
+    assert strobe.follow_delays(sources, outputs, [(600.0, 2000.0)], [440.0]) == pytest.approx([430.0])
+    assert strobe.follow_delays(sources, outputs, [(600.0, 2000.0)], [440.0 + PERIOD]) == pytest.approx([430.0 + PERIOD])
+    with pytest.raises(MeasureError):
+        strobe.follow_delays(sources, outputs, [(600.0, 2000.0)], [430.0 + PERIOD / 2])
+
+
+def test_follow_delays_fail_past_the_window():
+    sources = 500.0 + PERIOD * np.arange(30)
+    with pytest.raises(MeasureError, match="before"):
+        strobe.follow_delays(sources, sources + 430.0, [(600.0, 900.0)], [430.0])
+
+
+# stimulus
+
+def test_pad_waveform_has_the_lane_stretch():
+    vddq = 0.285
+    points = strobe.pad_points(500.0, 2000.0, vddq)
+    time = np.array([t for t, _ in points])
+    value = np.array([v for _, v in points])
+    rises = measure.crossings(time, value, vddq / 2, +1)
+    falls = measure.crossings(time, value, vddq / 2, -1)
+    highs = falls[:len(rises)] - rises[:len(falls)]
+    assert sorted(set(np.round(highs[1:], 6))) == pytest.approx([75.8, 77.0])
+    assert value[time > 700].min() == pytest.approx(0.063)
+    assert value.max() == pytest.approx(0.239)
