@@ -18,6 +18,9 @@ STROBE_SOURCE_OHM = 100
 RESET_PS = 150
 SETTLE_WORDS = 2            # reset release to the first word that is compared
 RECOVERY_CYCLES = 10
+# ck stays high this much longer than half a strobe period, the most that the strobe merge may
+# leave after its trim, so the demux is held to the worst duty cycle it can get
+DUTY_ERROR_PS = 2.0
 
 # Retimed word as the logic reads it on rx_clk, earliest bit first
 RX_CLOCK = "ph1"
@@ -146,7 +149,8 @@ def pwl_bits(bits, first_edge_ps, ui_ps, vdd, shifts=None):
 
 def strobe_source(ui_ps):
     period = 2 * ui_ps
-    return (f"Vstrobe strobe 0 pulse(0 {{vdd}} 20p {EDGE_PS}p {EDGE_PS}p {period / 2 - EDGE_PS}p {period}p)\n"
+    # the stand-in for the delay line inverts, so ck is high while the source is low
+    return (f"Vstrobe strobe 0 pulse(0 {{vdd}} 20p {EDGE_PS}p {EDGE_PS}p {period / 2 - EDGE_PS - DUTY_ERROR_PS}p {period}p)\n"
             f"Vrst rst_src 0 pwl(0 {{vdd}} {RESET_PS}p {{vdd}} {RESET_PS + 20}p 0)\n"
             f"Rrst rst_src rst {{{STROBE_SOURCE_OHM}*res_scale}}\n")
 
@@ -316,7 +320,7 @@ def recovery(vdd, ui_ps):
         # every q high, masters low
         {name: (0, 0, 1) for name in flops},
     ]
-    body = [f"Vstrobe strobe 0 pulse(0 {{vdd}} 20p {EDGE_PS}p {EDGE_PS}p {ui_ps - EDGE_PS}p {2 * ui_ps}p)"]
+    body = [f"Vstrobe strobe 0 pulse(0 {{vdd}} 20p {EDGE_PS}p {EDGE_PS}p {ui_ps - EDGE_PS - DUTY_ERROR_PS}p {2 * ui_ps}p)"]
     conditions, nets = [], []
     for index, start in enumerate(starts):
         i = index
