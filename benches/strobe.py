@@ -499,6 +499,8 @@ def body():
     figures.update(trim_figures(table))
     figures["trim_middle_duty_ps"] = float(table[TRIM_MIDDLE] - PERIOD_PS / 2)
     print("trim table, high time by code (ps): " + " ".join(f"{value:.2f}" for value in table))
+    print(f"trim: largest step {figures['trim_step_max_ps']:.3f} ps, {figures['trim_down_ps']:.2f} ps below "
+          f"and {figures['trim_up_ps']:.2f} ps above code {TRIM_MIDDLE}, {figures['trim_nonmonotonic_steps']} steps back")
 
     # front-end offsets
     shift, sigma = offsets()
@@ -509,6 +511,17 @@ def body():
           f"at NMOS offsets of {1e3 * shift:+.1f} and {-1e3 * shift:+.1f} mV")
     cases = {"plus": (shift, -shift), "minus": (-shift, shift)}
 
+    # The front ends can stop switching under the clock pattern. That leaves the rows below
+    # without a figure, which signoff counts as failed, while the trim rows are still judged.
+    try:
+        trimmed_path(figures, table, cases, vdd, vddq)
+    except (BenchError, measure.MeasureError) as error:
+        print(f"strobe path not measured: {error}")
+    return figures
+
+
+def trimmed_path(figures, table, cases, vdd, vddq):
+    """Duty at code 16, the trim search, then the trimmed duty and the clock spacing, added to FIGURES."""
     # duty at the middle code, both signs of the offset pair
     stop = stop_time()
     copies = [(name, TRIM_MIDDLE, shift_t, shift_c, None) for name, (shift_t, shift_c) in cases.items()]
@@ -546,9 +559,9 @@ def body():
     for label, gap in zip(("first", "middle", "last"), spacings):
         figures[f"spacing_{label}_ps"] = gap
     figures["spacing_error_ps"] = worst(np.array(spacings) - PERIOD_PS / 2)
-    return figures
 
 
+# strobe path for the link model
 def path_table(vdd, vddq, shift=None, codes=PATH_CODES, trim_codes=PATH_TRIM_CODES, name="strobe_path"):
     """Strobe path delays for the link model, from one deck of about 4 ns.
 

@@ -1,9 +1,5 @@
-* rx_strobe_merge: strobe clock from the rising edges of the true and complement lines, with a duty trim
+* rx_strobe_merge: strobe clock set by rising edges of in_c and reset by rising edges of in_t, with a duty trim on the reset path
 
-* A rising edge of in_c sets out and a rising edge of in_t resets it, each through a short
-* pulse into a held node, so the high time is the spacing of the two rising pad edges and the
-* channel's pulse stretch never reaches it. dtrim delays only the reset edge, and a larger code
-* gives a longer high time. The held node keeps its level through idle, so no reset is needed.
 .subckt rx_strobe_merge in_t in_c dtrim0 dtrim1 dtrim2 dtrim3 dtrim4 out vdd vss
 
 * inputs
@@ -94,7 +90,8 @@ Nen4_n en4 en4_b vss vss nmos_rvt l=20n nfin=4 $ 16 fins of load on each of four
 Nen4_p en4 en4_b vdd vdd pmos_rvt l=20n nfin=4 $ 16 fins of load on each of four nodes
 
 * edge buffers
-* A loaded node's slow edge at the stack gate let the keeper fight the stack and bent the trim.
+* Two fins give the stack gates a sharp edge. Driven from a loaded chain node, the slow edge let
+* the keeper fight the stack and bent the trim.
 Nreset_buf_n reset_buf trim4 vss vss nmos_rvt l=20n nfin=2
 Nreset_buf_p reset_buf trim4 vdd vdd pmos_rvt l=20n nfin=2
 Nreset_edge_n reset_edge reset_buf vss vss nmos_rvt l=20n nfin=2
@@ -130,6 +127,7 @@ Nset_end hold set_end set_mid vss nmos_rvt l=20n nfin=4 $ flips hold within the 
 Nset_edge set_mid set_edge vss vss nmos_rvt l=20n nfin=4 $ same as its series partner
 
 * keeper
+* There is no reset. hold keeps its level through idle, and the first rising edge of in_t resets it.
 Nkeep_n hold out vss vss nmos_sram l=20n nfin=1 $ weakest device, holds the state between pulses and through idle
 Nkeep_p hold out vdd vdd pmos_sram l=20n nfin=1 $ weakest device, holds the state between pulses and through idle
 
