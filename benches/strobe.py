@@ -53,8 +53,6 @@ TABLE_START_PS = 50.0
 TABLE_SWITCH_PS = 20.0
 TABLE_COPIES = 4
 
-DUTY_LIMIT_PS = 2.0
-
 
 class BenchError(RuntimeError):
     pass
