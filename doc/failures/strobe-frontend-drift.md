@@ -1,9 +1,25 @@
-# Strobe front ends at opposite 3-sigma offsets drift apart under the 1010 pattern
+# Strobe front ends at opposite 3-sigma offsets: a duty error beyond the trim, and drift
 
-The strobe bench drives both strobe pads with the waveform the first lane showed at ss (0.063 to 0.239 V, above VDDQ/2 for 75.8 to 77 ps of each 125 ps period, scaled with VDDQ) and sets the two rx_frontend instances to opposite 3-sigma trip offsets (the frontend bench's mismatch_sigma() and shift_for(), 28.5 mV at tt). At tt the merge output's high time at trim code 16 ran 74.9, 79.1, 79.7, 80.5 ps and went on rising by about 1 ps a period, reached 104.8 ps after 20 periods, and then the true front end stopped switching.
+The strobe bench drives both strobe pads with the waveform the first lane showed at ss (0.063 to 0.239 V, above VDDQ/2 for 75.8 to 77 ps of each 125 ps period, scaled with VDDQ) and sets the two rx_frontend instances to opposite 3-sigma trip offsets (the frontend bench's mismatch_sigma() and shift_for(), about 28 mV). With both front ends at their nominal trip point the merge output settles within two periods, at 62.5 ps high at ss. With the offsets it neither stays within the trim's reach nor settles.
 
-Saving `buf_in` of both front ends (a design run of the bench's deck at tt, ngspice, 2026-12-20) showed why. On the front end with the higher trip point (472.9 mV) the low and high levels fell together from 0.348 and 0.525 V to 0.277 and 0.460 V over 20 periods, so its output stayed high for less and less of each period until the high level no longer reached the trip point. On the one with the lower trip point (415.8 mV) both levels rose slowly (0.356 to 0.368 V low). The holders act according to the output level, so a front end whose output is high for less than half of a clock pattern is pulled down further, and the difference grows on its own. With both front ends at the nominal trip point the same deck settled within two periods and the merge's duty error was +0.05 ps.
+## What the runs showed
 
-At ss the effect is worse: with the first lane's front end the low level of `buf_in` climbs to 0.38 to 0.395 V within a few periods, against a nominal trip point of 0.410 V (doc/failures/lane-strobe-duty.md).
+Design runs of the bench's deck (both front ends, pads and the merge at trim code 16, ngspice, 2026-12-20), high time at the merge output:
 
-This is a fault of rx_frontend under a clock pattern with an offset, and the merge cannot correct it, because the front end's edges disappear. It stops the strobe bench at every corner before the trimmed rows are measured (the bench exits with "the high time has not settled" or with missing edges), and path_table() fails in the same way. Both must be rerun when the front end holds a 1010 pattern at a 3-sigma offset of either sign.
+| Front end | Corner | t +3 sigma, c -3 sigma | t -3 sigma, c +3 sigma |
+|---|---|---|---|
+| first lane's | tt | 79.1 ps after 2 periods, 104.8 ps after 20, then the true front end stopped switching | not run |
+| reworked against 1010 pumping | tt | 79.2 ps after 2 periods, 91.2 ps after 36, still rising | 45.8 ps after 2 periods, 38.4 ps after 26, still falling |
+| reworked against 1010 pumping | ss | 85.3 ps after 2 periods, 91.5 ps after 26, still rising | 39.4 ps after 2 periods, 33.4 ps after 26, still falling |
+
+The trim reaches 10.7 to 14.4 ps on either side of code 16 (doc/strobe.md), so even the first periods, 17 ps off at tt and 23 ps off at ss, lie outside it. The strobe bench at every corner stops with "the high time has not settled" (`signoff sim signoff/brolane.toml strobe --corner CORNER`, 2026-12-20, before and after the front-end rework).
+
+## Cause
+
+The 1010 pattern at the pad has slow, rounded edges, and at `buf_in` it swings only about 170 mV (0.314 to 0.484 V at ss with the reworked front end). A trip point 3 sigma high sits about 45 mV below the top, where the rising edge is already rounding off, so it crosses late by far more than the plan's 28 mV over the mid-swing slope. Both front ends push the merged high time the same way, because their offsets are opposite.
+
+The levels then drift. On the front end whose trip is high the output is high for less than half the period, and its holders pull `buf_in` down a little each period (0.352 to 0.332 V low and 0.530 to 0.514 V high over 36 periods at tt), which delays its crossing further. On the other front end the levels rise. The holders act according to the output level, so under a clock pattern the imbalance grows on its own.
+
+## What is needed
+
+This is a fault of the strobe path, not of the merge. It needs one or more of: a steeper and larger strobe swing at the pad, a strobe front end whose trip sits in the middle of the 1010 levels with holders that do not respond to the output's duty cycle, and a wider trim (a 6-bit trim with the present step would reach about 28 ps a side). Until then the rows l8_strobe_duty_trimmed and l1_strobe_clock_spacing have no figure, and path_table() fails at the offsets it is asked for.
