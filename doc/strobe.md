@@ -32,8 +32,8 @@ Training sets dtrim so that the even and odd sampling windows line up. The trim 
 
 | Relation | Value |
 |---|---|
-| in_c rising to out rising | 99 ps at ss, 73 ps at tt, 57 ps at ff (code independent) |
-| in_t rising to out falling at code 16 | within 0.5 ps of the rising path at every corner |
+| in_c rising to out rising | 99 ps at ss, 73 ps at tt, 57 ps at ff, the same at every code (design runs on stand-in inputs) |
+| in_t rising to out falling at code 16 | within 0.6 ps of the rising path at every corner |
 | trim step at ss | 0.79 to 0.95 ps |
 | pulse width | about 20 ps at ss, must stay below the 40 ps or more between a set and a reset |
 
@@ -66,16 +66,24 @@ The measurement code has its tests in tests/test_strobe.py.
 
 | Row | Limit | Result |
 |---|---|---|
-| l8_strobe_duty_trimmed | 50 % +/- 2 ps at the merge output after trim, every corner | not measured: the front ends drift apart at 3-sigma offsets (doc/failures/strobe-frontend-drift.md) |
-| l8_strobe_trim_range | 16 ps on each side of code 16, ss | RESULT_SS_RANGE |
-| l8_strobe_trim_step | at most 1 ps, every corner | RESULT_STEP |
-| l8_strobe_trim_monotonic | 0 steps back, every corner | RESULT_MONO |
+| l8_strobe_duty_trimmed | 50 % +/- 2 ps at the merge output after trim, every corner | not measured at any corner: at opposite 3-sigma offsets the front ends put the duty error beyond the trim and keep drifting (doc/failures/strobe-frontend-drift.md) |
+| l8_strobe_trim_range | 16 ps on each side of code 16, ss | unmet, 13.31 ps above and 14.39 ps below (doc/failures/strobe-trim-range.md) |
+| l8_strobe_trim_step | at most 1 ps, every corner | met, 0.953 ps at ss is the largest |
+| l8_strobe_trim_monotonic | 0 steps back, every corner | met, 0 at every corner |
 | l1_strobe_clock_spacing | 62.5 +/- 4 ps at delay codes 0, 40 and 79, every corner | not measured, as for the duty row |
 
-Trim table of the merge alone, from `signoff sim signoff/brolane.toml strobe --corner CORNER` (schematic, 2026-12-20). The bench stopped after this table at every corner, because the front ends stopped switching, so these are the only figures of those runs.
+Trim table of the merge alone and the pad waveform of the bench, from `signoff sim signoff/brolane.toml strobe --corner CORNER` (schematic, 2026-12-20). The tt run is from after the front-end rework and the others from before it, which leaves the merge alone unchanged. At every corner the bench went on to the front ends at their offsets and stopped there, so the trimmed duty and the spacing have no figure. Steps and reach are in ps, and the duty at code 16 is the high time minus 62.5 ps on stand-in inputs.
 
-TRIM_TABLE
+| Corner | largest step | smallest step | below code 16 | above code 16 | steps back | duty at code 16 | pad above VDDQ/2 | pad levels, mV | CPU s |
+|---|---|---|---|---|---|---|---|---|---|
+| ss | 0.953 | 0.791 | 14.39 | 13.31 | 0 | +0.31 | 76.0 to 77.2 | 63 to 239 | 71.5 |
+| tt | 0.819 | 0.661 | 12.38 | 10.65 | 0 | +0.04 | 76.0 to 77.2 | 66 to 252 | 59.9 |
+| ff | 0.756 | 0.632 | 11.10 | 10.20 | 0 | -0.36 | 75.9 to 77.1 | 70 to 264 | 90.5 |
+| skew_vdd_high | 0.841 | 0.679 | 12.75 | 11.00 | 0 | +0.54 | 76.0 to 77.2 | 63 to 239 | 66.9 |
+| skew_vdd_low | 0.879 | 0.691 | 12.63 | 10.88 | 0 | -0.23 | 76.0 to 77.2 | 70 to 264 | 85.1 |
 
-With both front ends at their nominal trip point, a design run of the bench's own steps 3 and 4 at tt (outside signoff, 2026-12-20) gave a duty error of +0.05 ps at code 16, +0.04 ps at the merge output at the same code through the delay line, and ck to ck_b spacings of 62.03, 62.19 and 62.22 ps at delay codes 0, 40 and 79. That run took 227 CPU seconds on a busy machine (load average 6.5 on 8 cores), which is over the 3 minutes a block bench may take. On a quiet machine the first lane's figures suggest about a third of that.
+The CPU times cover only the steps that ran. The machine was busy (load average about 6.5 on 8 cores).
+
+With both front ends at their nominal trip point the merge works as intended. A design run of the bench's own steps 3 and 4 at tt with the first lane's front end (outside signoff, 2026-12-20) gave a duty error of +0.05 ps at code 16, +0.04 ps at the merge output at the same code through the delay line, and ck to ck_b spacings of 62.03, 62.19 and 62.22 ps at delay codes 0, 40 and 79. That run took 227 CPU seconds on a busy machine (load average 6.5 on 8 cores), which is over the 3 minutes a block bench may take. On a quiet machine the first lane's figures suggest about a third of that. With the reworked front end at ss and nominal trip points, the merge output stayed at 62.5 ps high from the second period to the 26th.
 
 The demux bench now drives its strobe with ck high 2 ps longer than half a period, the most the merge may leave after trim (l8_strobe_duty_trimmed). At ss it measured ck_b 1.45 ps late against half a period, a smallest data-to-phase edge distance of 52.56 ps against 40 ps, and 0 wrong bits of 144 (`signoff sim signoff/brolane.toml demux --corner ss`, 2026-12-20). The ff row was not rerun.
