@@ -104,3 +104,25 @@ yet", the part is on the pending list and the rule is carried in its description
      - A common capture of the 2:1 outputs on ck4g1, then the staggered retiming. ck2g_in rises
        165 ps +/- 75 ps after ck4g_in0, stated at the ports.
      - txmux bench at both ends of the tolerance, at ss and ff (order_errors)
+   * - L1
+     - A single-ended 1010 strobe leaves its front end high for 90 of 125 ps at ss, and the pulse
+       dies in the delay line.
+     - high
+     - A complementary strobe on two lines, two front ends and rx_strobe_merge ahead of rx_delay.
+     - strobe bench at every corner (rows l8_strobe_duty_trimmed and l1_strobe_clock_spacing). Not
+       met yet: at opposite 3-sigma offsets the two front ends put the duty error beyond the trim
+       and drift, see doc/failures/strobe-frontend-drift.md
+   * - L7
+     - A phase blender as the merge passes the channel's pulse stretch on.
+     - high
+     - The merge sets its output on a rising edge of the complement line and resets it on a rising
+       edge of the true line, so only like pad edges form the clock.
+     - strobe bench, whose pads carry the first lane's ss stretch (above VDDQ/2 for 75.8 to 77 ps);
+       with nominal trip points the high time stays at 62.5 ps at ss
+   * - L8
+     - Opposite trip offsets in the two strobe front ends add in the merged duty cycle.
+     - high
+     - A 5-bit duty trim on the merge's reset path, set by training.
+     - strobe bench (trim table at every corner, rows l8_strobe_trim_step, l8_strobe_trim_monotonic
+       and l8_strobe_trim_range, and the search at both signs of the offset pair); demux bench
+       driven 2 ps off 50 %. The offsets gave 17 ps at tt and 23 ps at ss, beyond the trim
