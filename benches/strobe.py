@@ -464,7 +464,12 @@ def merge_duty(plot, name, vdd):
     try:
         return duty_error(rises, falls, first_measured(), MEASURED_PERIODS)
     except measure.MeasureError as error:
-        raise BenchError(f"merge output of copy {name}: {error}") from None
+        try:
+            highs, _ = high_times(rises, falls, first_measured(), MEASURED_PERIODS)
+            seen = f" (high times {' '.join(f'{value:.2f}' for value in highs)} ps)"
+        except measure.MeasureError:
+            seen = ""
+        raise BenchError(f"merge output of copy {name}: {error}{seen}") from None
 
 
 def worst(values):
