@@ -20,6 +20,8 @@ The 1010 pattern at the pad has slow, rounded edges, and at `buf_in` it swings o
 
 The levels then drift. On the front end whose trip is high the output is high for less than half the period, and its holders pull `buf_in` down a little each period (0.352 to 0.332 V low and 0.530 to 0.514 V high over 36 periods at tt), which delays its crossing further. On the other front end the levels rise. The holders act according to the output level, so under a clock pattern the imbalance grows on its own.
 
+Centring alone does not help. With both trip points moved 23 mV down, so that the pair sits 3 sigma either side of the middle of the 1010 levels at ss (0.315 to 0.485 V), the high time was 81.6 to 83.1 ps over four periods and the complement front end stopped switching after 1.9 ns, its low level rising towards its lowered trip point (a design run at ss, 2026-12-20). The edges at `buf_in` are too slow for 3 sigma of offset, not only off centre.
+
 ## What is needed
 
-This is a fault of the strobe path, not of the merge. It needs one or more of: a steeper and larger strobe swing at the pad, a strobe front end whose trip sits in the middle of the 1010 levels with holders that do not respond to the output's duty cycle, and a wider trim (a 6-bit trim with the present step would reach about 28 ps a side). Until then the rows l8_strobe_duty_trimmed and l1_strobe_clock_spacing have no figure, and path_table() fails at the offsets it is asked for.
+This is a fault of the strobe path, not of the merge. It needs one or more of: a steeper and larger strobe swing at the pad, a strobe front end with a faster edge at `buf_in` and holders that do not respond to the output's duty cycle, and a wider trim (a 6-bit trim with the present step would reach about 28 ps a side). Until then the rows l8_strobe_duty_trimmed and l1_strobe_clock_spacing have no figure, and path_table() fails at the offsets it is asked for.
