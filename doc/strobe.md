@@ -86,4 +86,11 @@ The CPU times cover only the steps that ran. The machine was busy (load average 
 
 With both front ends at their nominal trip point the merge works as intended. A design run of the bench's own steps 3 and 4 at tt with the first lane's front end (outside signoff, 2026-12-20) gave a duty error of +0.05 ps at code 16, +0.04 ps at the merge output at the same code through the delay line, and ck to ck_b spacings of 62.03, 62.19 and 62.22 ps at delay codes 0, 40 and 79. That run took 227 CPU seconds on a busy machine (load average 6.5 on 8 cores), which is over the 3 minutes a block bench may take. On a quiet machine the first lane's figures suggest about a third of that. With the reworked front end at ss and nominal trip points, the merge output stayed at 62.5 ps high from the second period to the 26th.
 
-The demux bench now drives its strobe with ck high 2 ps longer than half a period, the most the merge may leave after trim (l8_strobe_duty_trimmed). At ss it measured ck_b 1.45 ps late against half a period, a smallest data-to-phase edge distance of 52.56 ps against 40 ps, and 0 wrong bits of 144 (`signoff sim signoff/brolane.toml demux --corner ss`, 2026-12-20). The ff row was not rerun.
+The demux bench now drives its strobe with ck high 2 ps longer than half a period, the most the merge may leave after trim (l8_strobe_duty_trimmed). It measured, with `signoff sim signoff/brolane.toml demux --corner CORNER` on 2026-12-20:
+
+| Corner | ck_b against half a period | smallest data-to-phase edge distance | wrong bits |
+|---|---|---|---|
+| ss | +1.45 ps | 52.56 ps (at least 40) | 0 of 144 |
+| ff | +0.67 ps | 55.42 ps (at least 40) | 0 of 144 |
+
+The clock buffer's own duty error takes part of the 2 ps back, more at ff than at ss.
