@@ -1,3 +1,4 @@
+#!/usr/bin/env python3
 """TX serializer bench: clock buffers, 8:4 latch mux with retiming and 4:1 mux into the predriver."""
 
 import os
@@ -24,6 +25,11 @@ EDGE_PS = 15.0
 START_PS = 100.0          # first ck4g_in0 rising edge, at mid-swing
 TAIL_WORDS = 1
 TAIL_CHECKED = 2
+PRBS_BITS = (127, 16)
+
+# A 2 ps step limit keeps the bench under 3 CPU minutes at ss. Against 1 ps the jitter, skew and
+# rise minus fall figures moved by 0.1 ps or less, and the 20 to 80 % edges came out 0.45 ps longer.
+STEP_PS = 2
 
 # Predriver outputs load: the driver's gate fins on each (24 cells) at an estimated 0.05 fF a fin
 PREDRIVER_CODE = 32
@@ -66,15 +72,16 @@ def coverage_gaps(bits):
 
 
 def serial_stream(part):
-    """Directed bits, one half of a 96-bit PRBS7 stretch, then zeros to flush.
+    """Directed bits, then a stretch of PRBS7, then zeros to flush.
 
-    Part 0 carries PRBS7 bits 0 to 47 and part 1 bits 48 to 95.
+    Part 0 carries a whole PRBS7 period for the jitter figures and part 1 its first bits only,
+    which is enough for the order check at the other end of the 2 GHz phase tolerance.
     """
-    prbs = [int(bit) for bit in measure.prbs7(96)]
-    half = prbs[48 * part:48 * (part + 1)]
-    bits = directed_bits() + half
+    prbs = [int(bit) for bit in measure.prbs7(PRBS_BITS[part])]
+    bits = directed_bits() + prbs
+    count = len(bits)
     bits += [0] * (-len(bits) % 8 + 8 * TAIL_WORDS)
-    return bits, len(directed_bits()) + len(half)
+    return bits, count
 
 
 # Measurements. Times are in seconds, levels in volts.
@@ -166,6 +173,40 @@ def input_skew(edges):
             name = "rising" if sense > 0 else "falling"
             raise MeasureError(f"no {name} edge of the same history reaches out from all four inputs")
     return float(worst)
+
+
+def grid_offsets(time, out, vdd, starts, ui, delay, first, last):
+    """Every mid-level crossing of OUT in windows FIRST to LAST - 1, as (sense, time after the window start).
+
+    A crossing belongs to the window whose start plus DELAY (the mean output delay) lies nearest,
+    so the output delay may exceed half a UI.
+    """
+    starts = np.asarray(starts)
+    if not 0 <= first < last <= starts.size:
+        raise MeasureError(f"windows {first} to {last} do not lie inside the {starts.size} of the run")
+    offsets = []
+    for sense in (1, -1):
+        for moment in measure.crossings(time, out, vdd / 2, sense):
+            index = int(np.floor((moment - delay - starts[0]) / ui + 0.5))
+            if first <= index < last:
+                offsets.append((sense, moment - starts[index]))
+    return offsets
+
+
+def jitter_figures(offsets):
+    """Peak-to-peak spread of the crossings against the UI grid, and mean rise minus mean fall delay."""
+    rises = [offset for sense, offset in offsets if sense > 0]
+    falls = [offset for sense, offset in offsets if sense < 0]
+    if not rises or not falls:
+        raise MeasureError("the pattern needs rising and falling edges at out for the jitter figures")
+    every = rises + falls
+    return {
+        "ddj_pp": float(np.ptp(every)),
+        "ddj_rise_pp": float(np.ptp(rises)),
+        "ddj_fall_pp": float(np.ptp(falls)),
+        "rise_minus_fall": float(np.mean(rises) - np.mean(falls)),
+        "edges": len(every),
+    }
 
 
 def transition_times(time, value, low, high, start=None):
@@ -304,7 +345,7 @@ def deck(bits, checked, phase_ps, launch_ps, vdd, ui, netlist_text):
               "Xmux8 d0 d1 d2 d3 d4 d5 d6 d7 ck2g ck2g_b ck4g0 ck4g1 ck4g2 ck4g3 q0 q1 q2 q3 vdd vss tx_mux8to4",
               "Xmux4 q0 q1 q2 q3 ck4g0 ck4g1 ck4g2 ck4g3 out vdd vss tx_mux4to1",
               load,
-              f".tran 1p {stop * 1e12:.1f}p 0 1p",
+              f".tran 1p {stop * 1e12:.1f}p 0 {STEP_PS}p",
               ".save v(out) v(ck4g0) v(ck4g1) v(ck4g2) v(ck4g3) v(ck2g) v(ck2g_b) v(q0) v(q1) v(q2) v(q3)",
               ".end"]
     return "\n".join(lines) + "\n", first_window
@@ -322,6 +363,8 @@ def judge(plot, bits, count, first_window, vdd, ui):
     phases = [plot[f"v(ck4g{k})"] for k in range(4)]
     ideal = [START_PS * 1e-12 + k * ui for k in range(4)]
     rise, fall = transition_times(time, out, 0.0, vdd, start=starts[checked][0])
+    offsets = grid_offsets(time, out, vdd, starts, ui, delay, len(directed_bits()), count)
+    jitter = jitter_figures(offsets)
     return {
         "order_errors": order_errors(time, out, vdd, starts[checked], delay, ui, expected),
         "notches": notches(time, out, vdd, starts[checked], delay, ui, expected),
@@ -331,13 +374,17 @@ def judge(plot, bits, count, first_window, vdd, ui):
         "clk_phase_error_ps": phase_error(time, phases, vdd, ideal, 4 * ui, starts[checked][0]) * 1e12,
         "delay_ps": delay * 1e12,
         "bits": int(expected.size),
+        "ddj_pp_ps": jitter["ddj_pp"] * 1e12,
+        "ddj_rise_pp_ps": jitter["ddj_rise_pp"] * 1e12,
+        "ddj_fall_pp_ps": jitter["ddj_fall_pp"] * 1e12,
+        "rise_minus_fall_ps": jitter["rise_minus_fall"] * 1e12,
+        "jitter_edges": jitter["edges"],
     }
 
 
-def main():
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    rate = float(os.environ.get("SIGNOFF_RATE_GBPS", "16"))
-    ui = 1e-9 / rate
+def body():
+    corner = simulate.corner(("vdd", "rate_gbps"))
+    vdd, ui = corner.vdd, corner.ui
     netlist_text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     cases = [(PHASE_PS - TOLERANCE_PS, LAUNCH_PS[1]), (PHASE_PS + TOLERANCE_PS, LAUNCH_PS[0])]
     results = []
@@ -347,22 +394,24 @@ def main():
         if gaps:
             raise MeasureError("the pattern is incomplete: " + "; ".join(gaps))
         text, first_window = deck(bits, count, phase, launch, vdd, ui, netlist_text)
-        log, raw = simulate.run(text, f"txmux_{number}")
+        _, raw = simulate.run(text, f"txmux_{number}")
         result = judge(simulate.read_raw(raw)[0], bits, count, first_window, vdd, ui)
         results.append(result)
         print(f"case {number}: ck2g_in at {phase:.1f} ps, words at {launch:.1f} ps, out into the "
-              f"predriver: {result['bits']} bits, "
-              f"{result['order_errors']} wrong, {result['notches']} notches, mean delay {result['delay_ps']:.1f} ps")
+              f"predriver: {result['bits']} bits, {result['order_errors']} wrong, {result['notches']} notches, "
+              f"mean delay {result['delay_ps']:.1f} ps; PRBS7 {PRBS_BITS[number]} bits, "
+              f"{result['jitter_edges']} edges, {result['ddj_pp_ps']:.2f} ps peak to peak, "
+              f"rise minus fall {result['rise_minus_fall_ps']:+.2f} ps")
 
-    for name in ("order_errors", "notches"):
-        print(f"{name} = {max(result[name] for result in results)}")
-    for name in ("skew_ps", "rise_ps", "fall_ps", "clk_phase_error_ps"):
-        print(f"{name} = {max(result[name] for result in results):.2f}")
+    figures = {name: max(result[name] for result in results) for name in ("order_errors", "notches")}
+    for name in ("skew_ps", "rise_ps", "fall_ps", "clk_phase_error_ps",
+                 "ddj_pp_ps", "ddj_rise_pp_ps", "ddj_fall_pp_ps"):
+        figures[name] = round(max(result[name] for result in results), 2)
+    signed = max((result["rise_minus_fall_ps"] for result in results), key=abs)
+    figures["rise_minus_fall_ps"] = round(signed, 2)
+    figures["rise_fall_ps"] = round(abs(signed), 2)
+    return figures
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (MeasureError, simulate.SimulationError, KeyError) as error:
-        print(f"txmux: {error}", file=sys.stderr)
-        sys.exit(1)
+    simulate.bench_main("txmux", body, errors=(MeasureError,))

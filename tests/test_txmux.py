@@ -49,8 +49,9 @@ def test_both_decks_hold_whole_words_and_the_full_cover():
     for part in (0, 1):
         bits, count = txmux.serial_stream(part)
         assert len(bits) % 8 == 0
-        assert count == 40 + 48
+        assert count == 40 + txmux.PRBS_BITS[part]
         assert txmux.coverage_gaps(bits[:count]) == []
+    assert txmux.PRBS_BITS[0] >= 127
 
 
 def test_clean_stream_has_no_errors_or_notches():
@@ -163,3 +164,61 @@ def test_first_window_is_the_third_ck4g0_edge_after_ck2g():
 def test_missing_predriver_fails():
     with pytest.raises(MeasureError, match="tx_predriver"):
         txmux.predriver_load(".subckt tx_mux4to1 d0 d1 d2 d3")
+
+
+def edges_by_sense(bits, rise_delay, fall_delay, late=None, start=100e-12, step=0.25e-12, ramp=10e-12):
+    """Out with every rising crossing RISE_DELAY and every falling one FALL_DELAY after its window start.
+
+    LATE = (bit, extra) delays the edge that opens window BIT by EXTRA.
+    """
+    time = np.arange(0.0, start + (len(bits) + 2) * UI, step)
+    value = np.full(time.size, VDD * bits[0])
+    for n in range(1, len(bits)):
+        if bits[n] == bits[n - 1]:
+            continue
+        centre = start + n * UI + (rise_delay if bits[n] else fall_delay)
+        if late and late[0] == n:
+            centre += late[1]
+        ramp_up = np.clip((time - centre) / ramp + 0.5, 0, 1)
+        after = time >= centre - ramp / 2
+        value[after] = VDD * (ramp_up if bits[n] else 1 - ramp_up)[after]
+    return time, value, txmux.window_grid(start, UI, len(bits))
+
+
+def test_rise_minus_fall_keeps_its_sign():
+    bits = [int(bit) for bit in txmux.measure.prbs7(127)]
+    for rise, fall in ((30e-12, 33e-12), (33e-12, 30e-12)):
+        time, out, starts = edges_by_sense(bits, rise, fall)
+        offsets = txmux.grid_offsets(time, out, VDD, starts, UI, 31.5e-12, 1, len(bits))
+        figures = txmux.jitter_figures(offsets)
+        assert figures["rise_minus_fall"] == pytest.approx(rise - fall, abs=0.05e-12)
+        assert figures["ddj_pp"] == pytest.approx(3e-12, abs=0.05e-12)
+        assert figures["ddj_rise_pp"] == pytest.approx(0, abs=0.05e-12)
+        assert figures["edges"] == 63
+
+
+def test_one_late_edge_sets_the_spread_wherever_it_falls():
+    bits = [int(bit) for bit in txmux.measure.prbs7(127)]
+    changes = [n for n in range(1, len(bits)) if bits[n] != bits[n - 1]]
+    for where in (changes[2], changes[-2]):
+        time, out, starts = edges_by_sense(bits, 30e-12, 30e-12, late=(where, 4e-12))
+        offsets = txmux.grid_offsets(time, out, VDD, starts, UI, 30e-12, 1, len(bits))
+        assert txmux.jitter_figures(offsets)["ddj_pp"] == pytest.approx(4e-12, abs=0.05e-12)
+
+
+def test_an_output_delay_past_half_a_ui_stays_with_its_window():
+    bits = [int(bit) for bit in txmux.measure.prbs7(127)]
+    time, out, starts = edges_by_sense(bits, 50e-12, 46e-12)
+    offsets = txmux.grid_offsets(time, out, VDD, starts, UI, 48e-12, 1, len(bits))
+    figures = txmux.jitter_figures(offsets)
+    assert figures["ddj_pp"] == pytest.approx(4e-12, abs=0.05e-12)
+    assert figures["rise_minus_fall"] == pytest.approx(4e-12, abs=0.05e-12)
+
+
+def test_jitter_needs_both_senses_and_windows_inside_the_run():
+    bits = [0] * 8 + [1] * 8
+    time, out, starts = edges_by_sense(bits, 30e-12, 30e-12)
+    with pytest.raises(MeasureError, match="rising and falling"):
+        txmux.jitter_figures(txmux.grid_offsets(time, out, VDD, starts, UI, 30e-12, 1, len(bits)))
+    with pytest.raises(MeasureError, match="inside"):
+        txmux.grid_offsets(time, out, VDD, starts, UI, 30e-12, 1, len(bits) + 5)
