@@ -12,7 +12,9 @@ The TX serializer turns the logic's 8-bit words at 2 GHz into the 16 Gb/s stream
 
 tx_clkbuf gives each 4 GHz phase the same two-inverter buffer. The 2 GHz clock takes two inverters to ck2g and three to ck2g_b, and a weak cross-coupled pair pulls their edges together. We keep the four phases equally loaded instead of trimming the buffers (see below), so their phase error stays under 0.5 ps.
 
-tx_mux4to1 has one leg per input, a clocked inverter with two clock devices in series. Leg k drives the shared node while ck4g[k] and ck4g[(k+3) mod 4] are both high. Its PMOS side uses the complements, which are ck4g[k+2] and ck4g[k+1]. The clock that opens the window sits next to the shared node. An inverter drives out, so out carries the data, not its complement.
+tx_mux4to1 has one window gate and one leg per input. Window k is open while ck4g[k] and ck4g[(k+3) mod 4] are both high. A NAND of those two phases gives win_b, and a NOR of their complements (ck4g[k+2] and ck4g[k+1]) gives win at the same moment. Leg k is a clocked inverter onto the shared node x with two devices in series on each side, the window device at x and the data device at the rail. While the leg is closed, two one-fin devices hold its stack nodes at vss and vdd. An inverter drives out, so out carries the data, not its complement.
+
+We built it this way to keep the delay of an edge independent of the bits before it. The window edges come from the clocks alone. A closed leg shows x only the drains of its window devices, and every leg opens with its stack nodes at the rails, so each edge at out starts from the same state whatever the pattern. The first version used three devices in series with the opening clock at x. That device stayed on through the next window, and the stack nodes floated between windows, which gave 20.7 ps of pattern-dependent jitter at ss (doc/failures/tx-mux4to1-pattern-delay.md).
 
 tx_mux8to4 holds four identical slices. In slice k, d[k] passes a latch that is transparent while ck2g is high and is muxed onto the slice output while ck2g is low. d[k+4] passes the same kind of latch and a second latch that is transparent while ck2g is low, and is muxed out while ck2g is high. Both latches therefore sample at the falling edge of ck2g, far from the edge that launches the word. The latches and flops have no keepers. Every clock runs without a stop, and no node holds longer than 250 ps. Keepers would have doubled the device count and the simulation time (see doc/failures/tx-serializer-cpu.md).
 
@@ -48,23 +50,31 @@ For example, with ck4g_in0 rising at 0, 250, 500 and 750 ps and ck2g_in rising a
 
 ## Testbench
 
-benches/txmux.py drives every clock from a pulse source through 100 ohm with 15 ps edges, and each word bit from a PWL source through 100 ohm as a flop on the 2 GHz clock would launch it. out drives the real tx_predriver with its codes tied to 32 through 1 kohm. Each predriver output is loaded by a capacitor that stands for the driver's gates (24 cells, the fins of that leg, an estimated 0.05 fF a fin). The testbench runs two decks, at the two limits of the ck2g_in offset. The first has the words 60 ps after ck2g_in and the second 20 ps after. Each carries a 40-bit directed pattern and then 48 bits of PRBS7 (bits 0 to 47 in the first deck, 48 to 95 in the second). The directed pattern gives every window boundary all four pairs of levels, every input an isolated 1 and 0, and every input a rise after four 0s and a fall after four 1s.
+benches/txmux.py drives every clock from a pulse source through 100 ohm with 15 ps edges, and each word bit from a PWL source through 100 ohm as a flop on the 2 GHz clock would launch it. out drives the real tx_predriver with its codes tied to 32 through 1 kohm. Each predriver output is loaded by a capacitor that stands for the driver's gates (24 cells, the fins of that leg, an estimated 0.05 fF a fin). The testbench runs two decks, at the two limits of the ck2g_in offset. The first has the words 60 ps after ck2g_in and carries a 40-bit directed pattern and then a whole PRBS7 period (127 bits). The second has the words 20 ps after ck2g_in and carries the directed pattern and the first 16 PRBS7 bits. The directed pattern gives every window boundary all four pairs of levels, every input an isolated 1 and 0, and every input a rise after four 0s and a fall after four 1s.
 
-The delay of an edge at out depends on the three bits before it by up to about 6 ps at tt, through the stack nodes of the 4:1 legs (doc/failures/tx-mux4to1-pattern-delay.md). skew_ps therefore compares the inputs only on edges of the same sense and history. Order errors are sampled at each window centre, shifted by the mean out delay, against the stream that the latency above predicts, so a wrong latency counts as errors.
+skew_ps compares the inputs only on edges of the same sense and the same three preceding bits, so it shows the mismatch between the legs and clock phases alone. The pattern-dependent part is measured on the PRBS7 bits. Every crossing of out at mid-level is taken against the ideal UI grid of the bench's clock sources, and ddj_pp_ps is the peak-to-peak spread of those offsets over rising and falling edges together. rise_minus_fall_ps is the mean offset of the rising edges minus that of the falling ones, and rise_fall_ps its magnitude. ddj_rise_pp_ps and ddj_fall_pp_ps give the spread of each sense alone. Order errors are sampled at each window centre, shifted by the mean out delay, against the stream that the latency above predicts, so a wrong latency counts as errors.
+
+The transient runs with a 2 ps step limit to stay under 3 CPU minutes a corner. Against a 1 ps limit at ss the jitter, skew and rise minus fall moved by 0.1 ps or less, and the 20 to 80 % edges came out 0.45 ps longer.
 
 The decks need `.options rshunt=1e10` because the keeperless latches have no DC path at the operating point (doc/failures/tx-operating-point.md). Any deck that includes tx_mux8to4 needs it too.
 
 ## Results
 
-`signoff sim signoff/brolane.toml txmux --corner ss` and `--corner ff`, run on 2026-12-19 with the predriver from circuits/tx_predriver.sp as it stood then. Each corner checks 90 bits a deck in two decks.
+`signoff sim signoff/brolane.toml txmux --corner ss` and `--corner ff`, run on 2026-12-20 on the window-pulse tx_mux4to1. Each corner checks 169 bits in the first deck and 58 in the second.
 
-| Figure | ss | ff | Budget |
+| Figure | ss | ff | Limit |
 |---|---|---|---|
 | order_errors | 0 | 0 | 0 |
 | notches | 0 | 0 | 0 |
-| skew_ps | 0.86 | 0.61 | 2 |
-| rise_ps | 7.16 | 3.72 | 15 at ss |
-| fall_ps | 7.85 | 3.92 | 15 at ss |
-| clk_phase_error_ps | 0.47 | 0.40 | 2 |
+| skew_ps | 0.69 | 0.56 | 2 |
+| rise_ps | 5.45 | 3.35 | 15 at ss |
+| fall_ps | 5.54 | 3.31 | 15 at ss |
+| clk_phase_error_ps | 0.47 | 0.37 | 2 |
+| ddj_pp_ps | 1.46 | 0.85 | 4 |
+| ddj_rise_pp_ps | 0.96 | 0.85 | |
+| ddj_fall_pp_ps | 1.09 | 0.71 | |
+| rise_minus_fall_ps | -0.40 | +0.27 | |
+| rise_fall_ps | 0.40 | 0.27 | 2 |
+| cpu_s | 136 | 117 | 180 |
 
-The testbench was not run at the skew corners, and no mismatch run was made. A corner takes about 100 s of CPU in two decks.
+The CPU times were taken while other simulations shared the machine. The testbench was not run at the skew corners, and no mismatch run was made.
