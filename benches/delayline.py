@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
-"""Strobe delay line and RX clock buffer: delay at every code, step, range, duty cycle and ck_b skew."""
+"""Strobe delay line and RX clock buffer: delay at the end codes, every step, duty cycle and ck_b skew."""
 
+import bisect
 import csv
 import os
+import re
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -18,13 +19,25 @@ ENABLES = 79
 PERIOD_PS = 125.0
 EDGE_PS = 12.0
 SETTLE_EDGES = 2
-MEASURED_EDGES = 1
-END_CODE_EDGES = 7
-END_CODE_MEASURED = 4
+END_CODE_EDGES = 5
+END_CODE_MEASURED = 3
+END_CODE_INSERTION_PS = 750.0
 SETTLED_PS = 0.05
-GROUP_SIZE = 14
 CHAIN_NODES = 33
-WORKERS = 1
+ENABLE_OHM = 2000
+ENABLE_EDGE_PS = 15.0
+
+# Nodes in the order an edge passes them: n0 to n32, out, then ck of rx_clkbuf
+NODES = [f"n{node}" for node in range(CHAIN_NODES)] + ["out", "ck"]
+
+# The stepped run places each enable edge this far after the edge before it has left the
+# step's window, as predicted from the end codes, and fails when the run itself leaves less
+# than CHECK_MARGIN_PS on any side. The enable edge lasts 15 ps, so half of it is 7.5 ps.
+SCHEDULE_MARGIN_PS = 25.0
+CHECK_MARGIN_PS = 8.0
+
+# The sum of the 79 local steps must come within this fraction of the range measured end to end
+SUM_TOLERANCE = 0.05
 
 
 # measurement
@@ -127,16 +140,152 @@ def slowest_edge(time, value, low, high):
     return float(max(times))
 
 
+
+# steps measured locally
+
+def load_pairs(netlist_text, enables=ENABLES):
+    """Chain nodes loaded by each enable, read from the rx_delay subcircuit: {enable: [node, node]}."""
+    match = re.search(r"^\.subckt\s+rx_delay\b(.*?)^\.ends", netlist_text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if not match:
+        raise MeasureError("the netlist holds no rx_delay subcircuit")
+    pairs = {}
+    for enable, node in re.findall(r"^N\S*\s+en(\d+)\s+n(\d+)\s+en\1\s", match.group(1), re.MULTILINE):
+        pairs.setdefault(int(enable), []).append(int(node))
+    if sorted(pairs) != list(range(enables)):
+        raise MeasureError(f"rx_delay loads {len(pairs)} enables, not en0 to en{enables - 1}")
+    for enable, nodes in pairs.items():
+        nodes.sort()
+        if len(nodes) != 2 or nodes[1] != nodes[0] + 1:
+            raise MeasureError(f"en{enable} does not load two adjacent chain nodes")
+    return pairs
+
+
+def step_window(nodes, last=len(NODES) - 1):
+    """Node indices from the stage before a pair to two stages after it, where its step shows."""
+    return max(nodes[0] - 1, 0), min(nodes[1] + 2, last)
+
+
+def overlaps(first, second):
+    return first[0] <= second[1] and second[0] <= first[1]
+
+
+def load_counts(pairs, codes=CODES, nodes=len(NODES)):
+    """counts[c][m]: half loads on nodes up to m with the first c enables asserted."""
+    per_node = np.zeros((codes, nodes))
+    for code in range(1, codes):
+        per_node[code] = per_node[code - 1]
+        for node in pairs[code - 1]:
+            per_node[code, node] += 1
+    return np.cumsum(per_node, axis=1)
+
+
+def arrival_model(first, last, counts):
+    """arrival[c][m]: arrival of an edge at node m at code c, interpolated between the end codes by
+    the loads that lie before m."""
+    first, last = np.asarray(first, dtype=float), np.asarray(last, dtype=float)
+    total = counts[-1]
+    share = np.divide(counts, total, out=np.zeros_like(counts), where=total > 0)
+    return first + share * (last - first)
+
+
+def predict(arrival, start, node, changes):
+    """Time an input edge at START reaches NODE while the code steps at the sorted CHANGES."""
+    moment = start
+    for index in range(node + 1):
+        code = bisect.bisect_right(changes, moment)
+        moment += arrival[code][index] - (arrival[code][index - 1] if index else 0.0)
+    return moment
+
+
+def schedule_steps(windows, arrival, first_input, period, first_edge, margin):
+    """Enable times and the edges that measure each step, one step after another.
+
+    Edge k enters the chain at FIRST_INPUT + k * PERIOD. Step i is taken by its before edge,
+    which crosses the window after every earlier step that touches the window, and its after
+    edge, the first to enter the window after the enable has switched. The enable switches
+    MARGIN after the before edge has left the window, and only once the after edges of earlier
+    steps that touch the window have left it. Returns (times, before edges, after edges).
+    """
+    changes, before, after = [], [], []
+    edge = first_edge
+    for step, (start, end) in enumerate(windows):
+        touching = [j for j in range(step) if overlaps(windows[j], (start, end))]
+        for _ in range(1000):
+            enter = predict(arrival, first_input + edge * period, start, changes)
+            moment = predict(arrival, first_input + edge * period, end, changes) + margin
+            clear = all(enter > changes[j] + margin for j in touching)
+            clear = clear and (not changes or moment > changes[-1] + margin)
+            clear = clear and all(predict(arrival, first_input + after[j] * period, windows[j][1], changes)
+                                  < moment - margin for j in touching)
+            if clear:
+                break
+            edge += 1
+        else:
+            raise MeasureError(f"no edge can measure step {step}")
+        trial = changes + [moment]
+        late = edge + 1
+        while predict(arrival, first_input + late * period, start, trial) < moment + margin:
+            late += 1
+        changes.append(moment)
+        before.append(edge)
+        after.append(late)
+        edge += 1
+    return changes, before, after
+
+
+def local_steps(arrivals, windows, changes, before, after, margin):
+    """Each step from the arrival times of its before and after edges at the ends of its window.
+
+    ARRIVALS[m][k] is the time edge k crosses node m. The run must leave MARGIN between every
+    enable edge and every crossing of a window it touches, or the step cannot be told apart.
+    """
+    steps = []
+    for step, (start, end) in enumerate(windows):
+        try:
+            old = (arrivals[start][before[step]], arrivals[end][before[step]])
+            new = (arrivals[start][after[step]], arrivals[end][after[step]])
+        except IndexError:
+            raise MeasureError(f"step {step}: the run ended before its edges crossed the window") from None
+        problems = []
+        if old[1] > changes[step] - margin:
+            problems.append("the before edge leaves the window too late")
+        if new[0] < changes[step] + margin:
+            problems.append("the after edge enters the window too early")
+        for other, (other_start, other_end) in enumerate(windows):
+            if other == step or not overlaps((start, end), (other_start, other_end)):
+                continue
+            if other < step and old[0] < changes[other] + margin:
+                problems.append(f"the before edge meets the step of en{other}")
+            if other > step and new[1] > changes[other] - margin:
+                problems.append(f"the after edge meets the step of en{other}")
+        if problems:
+            raise MeasureError(f"step {step}: " + "; ".join(problems))
+        steps.append((new[1] - new[0]) - (old[1] - old[0]))
+    return np.array(steps)
+
+
 # decks
 
-def copy_lines(index, code):
-    enables = []
+def enable_lines(index, code, changes=None):
+    """Enables through their source resistance: static at CODE, or each rising at its time in CHANGES."""
+    lines = []
     for bit in range(ENABLES):
-        rail = "vdd" if bit < code else "0"
-        enables.append(f"Ren{index}_{bit} en{index}_{bit} {rail} {{2k*res_scale}}")
+        name = f"en{index}_{bit}"
+        if changes is None:
+            level = "{vdd}" if bit < code else "0"
+            lines.append(f"Ven{index}_{bit} {name}_src 0 {level}")
+        else:
+            moment = changes[bit]
+            lines.append(f"Ven{index}_{bit} {name}_src 0 pwl(0 0 {moment - ENABLE_EDGE_PS / 2:.2f}p 0 "
+                         f"{moment + ENABLE_EDGE_PS / 2:.2f}p {{vdd}})")
+        lines.append(f"Ren{index}_{bit} {name}_src {name} {{{ENABLE_OHM}*res_scale}}")
+    return lines
+
+
+def copy_lines(index, code, changes=None):
     ports = " ".join(f"en{index}_{bit}" for bit in range(ENABLES))
     return "\n".join([
-        f"* code {code}",
+        f"* code {code}" if changes is None else "* code walked from 0 to 79",
         f"Rsrc{index} strobe a{index} {{200*res_scale}}",
         f"Ndrvn{index} in{index} a{index} 0 0 nmos_rvt l=20n nfin=4",
         f"Ndrvp{index} in{index} a{index} vdd vdd pmos_rvt l=20n nfin=4",
@@ -149,30 +298,30 @@ def copy_lines(index, code):
         f"Nloadbp{index} lc{index} ckb{index} vdd vdd pmos_rvt l=20n nfin=14",
         f"Clt{index} lt{index} 0 {{0.15f*wire_scale*cap_scale}}",
         f"Clc{index} lc{index} 0 {{0.15f*wire_scale*cap_scale}}",
-        "\n".join(enables),
+        "\n".join(enable_lines(index, code, changes)),
     ])
 
 
-def deck(codes, stop_ps, save_chain):
+def deck(title, copies, stop_ps, period):
+    """COPIES lists (code, changes) for each copy of the line; every chain node is saved."""
     saves = []
-    for index in range(len(codes)):
-        saves += [f"v(in{index})", f"v(ck{index})", f"v(ckb{index})"]
-        if save_chain:
-            saves += [f"v(xdelay{index}.n{node})" for node in range(CHAIN_NODES)]
+    for index in range(len(copies)):
+        saves += [f"v(in{index})", f"v(out{index})", f"v(ck{index})", f"v(ckb{index})"]
+        saves += [f"v(xdelay{index}.n{node})" for node in range(CHAIN_NODES)]
     # The source falls first, so in rises first and ck starts low.
     source = (f"Vstrobe strobe 0 pulse({{vdd}} 0 5p {EDGE_PS}p {EDGE_PS}p "
-              f"{PERIOD_PS / 2 - EDGE_PS}p {PERIOD_PS}p)")
-    body = "\n\n".join(copy_lines(index, code) for index, code in enumerate(codes))
+              f"{period / 2 - EDGE_PS}p {period}p)")
+    body = "\n\n".join(copy_lines(index, code, changes) for index, (code, changes) in enumerate(copies))
 
     # Start the operating point from the rest state (in low, even chain nodes high). Without it
     # ngspice falls back on gmin stepping, which costs more than a third of a short run.
     nodeset = []
-    for index in range(len(codes)):
+    for index in range(len(copies)):
         chain = " ".join(f"v(xdelay{index}.n{node})={'{vdd}' if node % 2 == 0 else '0'}" for node in range(CHAIN_NODES))
         nodeset.append(f".nodeset v(a{index})={{vdd}} v(in{index})=0 v(out{index})=0 v(ck{index})=0 "
                        f"v(ckb{index})={{vdd}} v(lt{index})={{vdd}} v(lc{index})=0 v(xbuf{index}.m)={{vdd}} "
                        f"v(xbuf{index}.s)={{vdd}} v(xbuf{index}.r)=0 {chain}")
-    return f"""* delayline bench, codes {codes[0]} to {codes[-1]}
+    return f"""* {title}
 {simulate.header_and_netlist()}
 
 Vdd vdd 0 {{vdd}}
@@ -189,15 +338,8 @@ Vdd vdd 0 {{vdd}}
 """
 
 
-def waveform(plot, name):
-    for key in (f"v({name})", name):
-        if key in plot:
-            return plot[key]
-    raise MeasureError(f"the run saved no vector {name}")
-
-
-def run_group(codes, stop_ps, name, save_chain=False):
-    _, raw = simulate.run(deck(codes, stop_ps, save_chain), name)
+def run_deck(text, name):
+    _, raw = simulate.run(text, name)
     plot = simulate.read_raw(raw)[-1]
     if "time" not in plot:
         raise MeasureError(f"{name}: the raw file holds no time vector")
@@ -205,26 +347,49 @@ def run_group(codes, stop_ps, name, save_chain=False):
     return plot
 
 
-def main():
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    folder = simulate.run_folder()
-    level = vdd / 2
+def waveform(plot, name):
+    for key in (f"v({name})", name):
+        if key in plot:
+            return plot[key]
+    raise MeasureError(f"the run saved no vector {name}")
 
-    # end codes, long run
+
+def node_crossings(plot, index, level):
+    """Crossings of every node in NODES in the sense a rising input edge takes there."""
+    result = []
+    for position, node in enumerate(NODES):
+        name = f"xdelay{index}.{node}" if node.startswith("n") else f"{node}{index}"
+        sense = 1 if node == "ck" or position % 2 else -1
+        result.append(crossings(plot["time"], waveform(plot, name), level, sense))
+    return result
+
+
+# bench
+
+def body():
+    corner = simulate.corner(("vdd", "rate_gbps"))
+    vdd, level = corner.vdd, corner.vdd / 2
+    period = 2 * corner.ui * 1e12
+    folder = simulate.run_folder()
+    pairs = load_pairs(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
+
+    # end codes
     end_codes = [0, CODES - 1]
-    plot = run_group(end_codes, 5 + PERIOD_PS * END_CODE_EDGES + 800, "delayline_ends", save_chain=True)
+    stop = 5 + period * (END_CODE_EDGES - 1) + END_CODE_INSERTION_PS
+    plot = run_deck(deck("delayline bench, codes 0 and 79", [(code, None) for code in end_codes], stop, period),
+                    "delayline_ends")
     time = plot["time"]
-    delay = {}
+    delay, arrival_at = {}, {}
     duty, skew, clock_error, edges = [], [], [], []
     for index, code in enumerate(end_codes):
         in_rises = crossings(time, waveform(plot, f"in{index}"), level, +1)
         ck = waveform(plot, f"ck{index}")
         ck_rises = crossings(time, ck, level, +1)
-        # Every later edge must match the third to SETTLED_PS, which is what lets the other
-        # codes be measured on their third edge alone. At ss with wires doubled the second edge
-        # is still 0.3 ps slow at code 79.
+        # Every later edge must match the third to SETTLED_PS, so the third is settled
         delays = edge_delays(in_rises, ck_rises, SETTLE_EDGES, END_CODE_MEASURED)
         delay[code] = settled_delay(delays, SETTLED_PS)
+        arrival_at[code] = [float(np.mean(edge_delays(in_rises, node, SETTLE_EDGES, END_CODE_MEASURED)))
+                            for node in node_crossings(plot, index, level)]
         ck_falls = crossings(time, ck, level, -1)
         complement_rises = crossings(time, waveform(plot, f"ckb{index}"), level, +1)
         duty.append(duty_error(ck_rises, ck_falls, SETTLE_EDGES))
@@ -234,48 +399,47 @@ def main():
         for node in range(CHAIN_NODES):
             value = waveform(plot, f"xdelay{index}.n{node}")
             edges.append(slowest_edge(time[late], value[late], 0.2 * vdd, 0.8 * vdd))
+    first_input = float(crossings(time, waveform(plot, "in0"), level, +1)[0])
 
-    # the codes between, sized by the end codes
-    per_code = (delay[CODES - 1] - delay[0]) / (CODES - 1)
-    middle = list(range(1, CODES - 1))
-    groups = [middle[start:start + GROUP_SIZE] for start in range(0, len(middle), GROUP_SIZE)]
+    # every step, one after another in a single running line
+    windows = [step_window(pairs[enable]) for enable in range(ENABLES)]
+    arrival = arrival_model(arrival_at[0], arrival_at[CODES - 1], load_counts(pairs))
+    changes, before, after = schedule_steps(windows, arrival, first_input, period, SETTLE_EDGES,
+                                            SCHEDULE_MARGIN_PS)
+    stop = predict(arrival, first_input + after[-1] * period, windows[-1][1], changes) + 2 * SCHEDULE_MARGIN_PS
+    plot = run_deck(deck("delayline bench, code walked from 0 to 79", [(0, changes)], stop, period),
+                    "delayline_steps")
+    in_rises = crossings(plot["time"], waveform(plot, "in0"), level, +1)
+    arrivals = node_crossings(plot, 0, level)
+    steps = local_steps(arrivals, windows, changes, before, after, CHECK_MARGIN_PS)
+    if abs(in_rises[0] - first_input) > 0.5:
+        raise MeasureError("the input edges of the two decks do not line up")
+    measured_range = delay[CODES - 1] - delay[0]
+    print(f"steps: all {ENABLES} measured one after another in one run, each between the stage before "
+          f"its pair of loads and two stages after it, on consecutive strobe edges; "
+          f"run {stop / 1000:.2f} ns")
+    print(f"the steps add up to {steps.sum():.2f} ps against {measured_range:.2f} ps from code 0 to 79 "
+          "measured end to end")
+    if abs(steps.sum() - measured_range) > SUM_TOLERANCE * measured_range:
+        raise MeasureError("the local steps do not add up to the end-to-end range")
 
-    def run_middle(group):
-        last_edge = 5 + PERIOD_PS * (SETTLE_EDGES + MEASURED_EDGES - 1)
-        stop = last_edge + delay[0] + per_code * group[-1] + 25
-        name = f"delayline_codes_{group[0]:02d}_{group[-1]:02d}"
-        plot = run_group(group, stop, name)
-        result = {}
-        for index, code in enumerate(group):
-            in_rises = crossings(plot["time"], waveform(plot, f"in{index}"), level, +1)
-            ck_rises = crossings(plot["time"], waveform(plot, f"ck{index}"), level, +1)
-            result[code] = settled_delay(edge_delays(in_rises, ck_rises, SETTLE_EDGES, MEASURED_EDGES))
-        return result
-
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        for result in pool.map(run_middle, groups):
-            delay.update(result)
-
-    table = np.array([delay[code] for code in range(CODES)])
+    table = delay[0] + np.concatenate([[0.0], np.cumsum(steps)])
     with open(folder / "delay_table.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["code", "delay_ps"])
         for code, value in enumerate(table):
             writer.writerow([code, f"{value:.4f}"])
+    print(f"delay table: {folder / 'delay_table.csv'}")
 
     figures = step_figures(table)
+    figures["range_ps"] = measured_range
+    figures["step_sum_ps"] = float(steps.sum())
     figures["duty_error_ps"] = worst(duty)
     figures["ck_skew_ps"] = worst(skew)
     figures["clk_error_ps"] = max(clock_error)
     figures["edge_max_ps"] = max(edges)
-    print(f"delay table: {folder / 'delay_table.csv'}")
-    for name, value in figures.items():
-        print(f"{name} = {value:.4g}")
+    return {name: round(value, 4) if isinstance(value, float) else value for name, value in figures.items()}
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (simulate.SimulationError, MeasureError, KeyError) as error:
-        print(f"delayline bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    simulate.bench_main("delayline", body, errors=(MeasureError,))

@@ -72,7 +72,9 @@ yet", the part is on the pending list and the rule is carried in its description
      - Writing the trained delay code in one step cuts strobe pulses, and the divider slips.
      - medium
      - The logic walks the code one step at a time, at least 8 strobe cycles apart, then realigns words.
-     - not built yet (logic and its cocotb check; delay-line stepping bench)
+     - delaystep bench at every corner (divider and ck periods while the code walks one step
+       at a time, 8 strobe cycles apart, at both ends of the range); the logic's cocotb check is
+       not built yet
    * - R1
      - An inverter trip point follows VDD while BUF_IN follows VDDQ, so the skew corners lose
        margin. Simulated: a plain inverter sized to trip with ours at tt moved +50 mV against L at

@@ -122,3 +122,69 @@ def test_slowest_edge_of_a_known_ramp():
     assert delayline.slowest_edge(time, value, 0.14, 0.56) == pytest.approx(18.0)
     time = np.array([0.0, 10.0, 30.0, 100.0, 110.0, 140.0, 200.0])
     assert delayline.slowest_edge(time, value, 0.14, 0.56) == pytest.approx(18.0)
+
+
+# steps measured locally in one running line
+
+NETLIST = (Path(__file__).resolve().parent.parent / "circuits" / "rx_delay.sp").read_text()
+
+
+def test_load_pairs_reads_every_enable_of_the_line():
+    pairs = delayline.load_pairs(NETLIST)
+    assert len(pairs) == 79
+    assert pairs[0] == [1, 2] and pairs[15] == [2, 3] and pairs[78] == [8, 9]
+
+
+def test_load_pairs_fail_on_a_missing_or_misplaced_load():
+    with pytest.raises(delayline.MeasureError, match="no rx_delay"):
+        delayline.load_pairs(NETLIST.replace(".subckt rx_delay", ".subckt other"))
+    with pytest.raises(delayline.MeasureError, match="en0 to en78"):
+        delayline.load_pairs(NETLIST.replace("Nc78a en78 n8 en78", "Nc78a en77 n8 en77")
+                             .replace("Nc78b en78 n9 en78", "Nc78b en77 n9 en77"))
+    with pytest.raises(delayline.MeasureError, match="adjacent"):
+        delayline.load_pairs(NETLIST.replace("Nc3b en3 n8 en3", "Nc3b en3 n12 en3"))
+
+
+def test_windows_stop_at_the_ends_of_the_line():
+    assert delayline.step_window([1, 2]) == (0, 4)
+    assert delayline.step_window([30, 31]) == (29, 33)
+    assert delayline.step_window([33, 34]) == (32, 34)
+
+
+def model_run(pairs, stage_ps=10.0, total_ps=160.0, period=125.0):
+    """Arrival times of every edge at every node, made by the model that schedules the steps."""
+    counts = delayline.load_counts(pairs)
+    first = np.cumsum([stage_ps] * len(delayline.NODES))
+    last = first + total_ps * counts[-1] / counts[-1][-1]
+    arrival = delayline.arrival_model(first, last, counts)
+    windows = [delayline.step_window(pairs[enable]) for enable in range(79)]
+    changes, before, after = delayline.schedule_steps(windows, arrival, 10.0, period, 2, 25.0)
+    edges = after[-1] + 2
+    arrivals = [[delayline.predict(arrival, 10.0 + k * period, node, changes) for k in range(edges)]
+                for node in range(len(delayline.NODES))]
+    return arrival, windows, changes, before, after, arrivals
+
+
+def test_local_steps_recover_the_steps_of_a_known_line():
+    pairs = delayline.load_pairs(NETLIST)
+    arrival, windows, changes, before, after, arrivals = model_run(pairs)
+    assert np.all(np.diff(changes) > 0)
+    steps = delayline.local_steps(arrivals, windows, changes, before, after, 8.0)
+    assert steps.sum() == pytest.approx(160.0, abs=0.01)
+    for enable in (0, 15, 40, 78):
+        start, end = windows[enable]
+        expected = ((arrival[enable + 1][end] - arrival[enable + 1][start])
+                    - (arrival[enable][end] - arrival[enable][start]))
+        assert steps[enable] == pytest.approx(expected, abs=1e-9)
+        assert steps[enable] == pytest.approx(160.0 / 79, rel=0.05)
+
+
+def test_an_enable_edge_inside_a_window_crossing_fails():
+    pairs = delayline.load_pairs(NETLIST)
+    _, windows, changes, before, after, arrivals = model_run(pairs)
+    moved = list(changes)
+    moved[40] = arrivals[windows[40][1]][before[40]] - 2.0
+    with pytest.raises(delayline.MeasureError, match="step 40"):
+        delayline.local_steps(arrivals, windows, moved, before, after, 8.0)
+    with pytest.raises(delayline.MeasureError, match="ended"):
+        delayline.local_steps([row[:before[-1]] for row in arrivals], windows, changes, before, after, 8.0)
