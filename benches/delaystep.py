@@ -44,8 +44,9 @@ WALKS = (("up", 0, 1), ("down", ENABLES, -1))
 def period_errors(rises, expected, tolerance, start, stop):
     """Periods between rising edges in [START, STOP] that differ from EXPECTED by more than TOLERANCE.
 
-    The gap from the last edge to STOP counts as a wrong period when it is already too long, so a
-    clock that stops is caught. Returns (wrong periods, periods checked, worst deviation).
+    The gaps from START to the first edge and from the last edge to STOP count as wrong periods
+    when they are already too long, so a clock that starts late or stops is caught. Returns
+    (wrong periods, periods checked, worst deviation).
     """
     rises = np.asarray(rises, dtype=float)
     if stop - start < 2 * expected:

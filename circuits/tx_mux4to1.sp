@@ -5,13 +5,13 @@
 .subckt tx_mux4to1_window ck_on ck_stay ck_on_b ck_stay_b win win_b vdd vss
 
 * NAND to win_b
-Nna win_b ck_on na vss nmos_rvt l=20n nfin=4 $ ck_on rises last and sits at the output, so na is already at vss
+Nna win_b ck_on na vss nmos_rvt l=20n nfin=4 $ 4 fins in series drive the leg's window and reset gates, and ck_on sits at the output because it rises last
 Nnb na ck_stay vss vss nmos_rvt l=20n nfin=4 $ as nna
-Npa win_b ck_on vdd vdd pmos_rvt l=20n nfin=2 $ closes the leg's PMOS after the next leg has taken over
+Npa win_b ck_on vdd vdd pmos_rvt l=20n nfin=2 $ half of nna, it only closes the leg while the next one opens
 Npb win_b ck_stay vdd vdd pmos_rvt l=20n nfin=2 $ as npa
 
 * NOR of the complements to win
-Npc win ck_on_b pc vdd pmos_rvt l=20n nfin=4 $ mirror of nna, ck_on_b falls last
+Npc win ck_on_b pc vdd pmos_rvt l=20n nfin=4 $ mirror of nna, so win and win_b switch together
 Npd pc ck_stay_b vdd vdd pmos_rvt l=20n nfin=4 $ as npc
 Nnc win ck_on_b vss vss nmos_rvt l=20n nfin=2 $ mirror of npa
 Nnd win ck_stay_b vss vss nmos_rvt l=20n nfin=2 $ as nnc
@@ -25,7 +25,7 @@ Cwin_b win_b vss {0.15f*wire_scale*cap_scale}
 * Clocked inverter onto the shared node x. The window devices sit at x, so a closed leg shows x
 * nothing but their drains, and its stack nodes are held at the rails until the leg opens again.
 .subckt tx_mux4to1_leg d win win_b x vdd vss
-Nwn x win n vss nmos_rvt l=20n nfin=4 $ two in series, about 10 ps into x at ss
+Nwn x win n vss nmos_rvt l=20n nfin=4 $ 4 fins in a two-stack give out edges of about 5 ps at ss
 Ndn n d vss vss nmos_rvt l=20n nfin=4 $ as nwn
 Nwp x win_b p vdd pmos_rvt l=20n nfin=4 $ as nwn, the kit's PMOS drives about as well as its NMOS
 Ndp p d vdd vdd pmos_rvt l=20n nfin=4 $ as nwn
@@ -53,7 +53,7 @@ X2 d2 win2 win_b2 x vdd vss tx_mux4to1_leg
 X3 d3 win3 win_b3 x vdd vss tx_mux4to1_leg
 
 * Output inverter
-Nout out x vss vss nmos_rvt l=20n nfin=8 $ 15 ps edges at ss into the predriver input
+Nout out x vss vss nmos_rvt l=20n nfin=8 $ drives the predriver input well inside the 15 ps edge budget at ss
 Noutp out x vdd vdd pmos_rvt l=20n nfin=8 $ as nout
 Cx x vss {0.15f*wire_scale*cap_scale}
 Cout out vss {0.15f*wire_scale*cap_scale}
