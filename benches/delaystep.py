@@ -144,14 +144,21 @@ def copy_lines(index, first_code, direction, steps, period):
 
 
 def deck(period, stop):
+    # Start from the rest state with uic and the divider in reset. ngspice found no operating
+    # point at ff, because the keeper stack nodes of the divider float while it is in reset.
     body = []
-    nodeset = []
+    initial = []
     for index, (_, first_code, direction) in enumerate(WALKS):
         body += copy_lines(index, first_code, direction, STEPS, period)
         chain = " ".join(f"v(xdelay{index}.n{node})={'{vdd}' if node % 2 == 0 else '0'}"
                          for node in range(CHAIN_NODES))
-        nodeset.append(f".nodeset v(a{index})={{vdd}} v(in{index})=0 v(out{index})=0 v(ck{index})=0 "
-                       f"v(ckb{index})={{vdd}} {chain}")
+        divider = " ".join(f"v(ph{k}_{index})={level} v(phl{k}_{index})={level}"
+                           for k, level in ((0, "0"), (1, "0"), (2, "{vdd}"), (3, "{vdd}")))
+        slaves = " ".join(f"v(xdiv{index}.{flop}.s1)={{vdd}} v(xdiv{index}.{flop}.s2)=0"
+                          for flop in ("xa", "xb", "xal", "xbl"))
+        initial.append(f".ic v(a{index})={{vdd}} v(in{index})=0 v(out{index})=0 v(ck{index})=0 "
+                       f"v(ckb{index})={{vdd}} v(xbuf{index}.m)={{vdd}} v(xbuf{index}.s)={{vdd}} "
+                       f"v(xbuf{index}.r)=0 {divider} {slaves} {chain}")
     saves = " ".join(f"v(in{index}) v(ck{index}) v(ph0_{index})" for index in range(len(WALKS)))
     source = (f"Vstrobe strobe 0 pulse({{vdd}} 0 5p {EDGE_PS}p {EDGE_PS}p "
               f"{period / 2 - EDGE_PS}p {period}p)")
@@ -166,11 +173,11 @@ Vdd vdd 0 {{vdd}}
 
 {chr(10).join(body)}
 
-{chr(10).join(nodeset)}
+{chr(10).join(initial)}
 
 .options method=trap
 .save {saves}
-.tran 0.5p {stop:.0f}p 0 {STEP_LIMIT_PS}p
+.tran 0.5p {stop:.0f}p 0 {STEP_LIMIT_PS}p uic
 .end
 """
 
