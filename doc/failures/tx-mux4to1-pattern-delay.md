@@ -22,3 +22,5 @@ We rebuilt the mux around window pulses. Each window is a NAND and a NOR of the 
 | ff, new mux, 2 ps step limit | 0.85 | +0.27 | 0.56 |
 
 Each row is `signoff sim signoff/brolane.toml txmux --corner CORNER`. The rows l12_serializer_ddj and l12_serializer_rise_fall hold the 4 ps and 2 ps limits at ss and ff.
+
+The ss lane deck was rerun with the new mux (`signoff sim -j 1 signoff/brolane.toml lane --corner ss --at rate_gbps=16 --at wire_scale=1.0`, 2026-12-20, driver code 32, both neighbours switching). The bench itself stopped with "an eye width needs at least two crossings", because the ss front end and strobe path are still those of the first lane. Read from its raw file outside the bench, the 127 compared bits crossed VDDQ/2 at the RX pad with a spread of 16.4 ps peak to peak against the best-fitting UI grid, and rise minus fall was +2.7 ps. That is close to the 13.3 to 13.9 ps that the ideal serial source gave, against 36.2 ps before.
