@@ -34,7 +34,7 @@ zq-smoke:
 # Crossed corners, outside CI: each block bench once slow and cold, fast and hot with both supplies
 # at their low limit, and with the passives spread against the transistors. Results go to
 # build/crossed/CASE/BENCH and are recorded in doc/crossed-corners.md.
-CROSSED_BENCHES ?= frontend driver strobe delayline txmux demux sampler
+CROSSED_BENCHES ?= frontend strobe driver delayline delaystep txmux demux sampler
 CROSSED_CASES := ss_cold ff_hot_low ss_passives_low ff_passives_high
 AT_ss_cold := --corner ss --at temp=0
 AT_ff_hot_low := --corner ff --at temp=105 --at vdd=0.665 --at vddq=0.285
