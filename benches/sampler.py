@@ -134,7 +134,7 @@ def copy(index, rise_ps, fall_ps):
     ]
 
 
-def run_offsets(name, rise_offsets, fall_offsets, period, bias, vdd):
+def run_offsets(name, rise_offsets, fall_offsets, period, bias, vdd, max_step_ps=0.5):
     """Simulate copies with the given data-edge offsets (at the source) and classify every capture."""
     count = max(len(rise_offsets), len(fall_offsets))
     rise_offsets = np.resize(rise_offsets, count)
@@ -149,7 +149,7 @@ def run_offsets(name, rise_offsets, fall_offsets, period, bias, vdd):
     stop = (FALL_EDGE + 1) * period + bias + 10
     # The operating point of many copies fails now and then with the kit's models, so the
     # runs start from zero and the first strobe edge sets q low before the rising test.
-    lines += [".save " + " ".join(f"v({net})" for net in nets), f".tran 0.1p {stop:.1f}p 0 0.5p uic", ".end", ""]
+    lines += [".save " + " ".join(f"v({net})" for net in nets), f".tran 0.1p {stop:.1f}p 0 {max_step_ps}p uic", ".end", ""]
     log, raw = simulate.run("\n".join(lines), f"sampler_{name}")
     plot = simulate.read_raw(raw)[-1]
     time = plot["time"] * 1e12

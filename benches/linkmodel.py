@@ -1,0 +1,392 @@
+#!/usr/bin/env python3
+"""Link model of one corner, built from block simulations made in the same run.
+
+Entry point for the model and lane benches:
+
+    import linkmodel
+    chain = linkmodel.run_chain()          # corner from the SIGNOFF_* environment
+
+run_chain() works in this order: calibration of the driver on its replica and comparator, the
+edge responses of predriver, driver, pads and coupled line at the calibrated codes, the front
+end, the strobe path and delay table, the sampler aperture, then the model, the corner-parameter
+file (corner_parameters.json in SIGNOFF_DIR) and the strobe training on it. It returns a Chain:
+
+| Field | Contents |
+|---|---|
+| codes | pu_code, pd_code (calibration), delay_code, dtrim (training) |
+| params | model.link.LinkParameters, for model.link.pattern_eye(params, bits, neighbour_bits) |
+| result | model.link.Result: margins in seconds and volts, Q, the eye at the target error rate |
+| figures | every figure the model bench prints |
+| record | the corner-parameter record as written |
+
+Block measurements come from the owning bench's function where it exists and from short decks
+of our own until then; figures["stand_ins"] counts the pieces that used our own decks.
+"""
+
+import json
+import os
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).parent))
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+import measure  # noqa: E402
+import simulate  # noqa: E402
+from model import link, pulse, strobe  # noqa: E402
+
+SOURCE_OHM = 100
+EDGE_PS = 15.0
+RAMP_PS = 50.0
+RESET_PS = 600.0
+FIRST_EDGE_PS = 700.0
+EDGE_WINDOW_PS = 480.0
+GRID_PS = 0.25
+STROBE_PERIODS = 10
+MEASURED_PERIODS = 3
+TABLE_CODES = (0, 40, 79)
+TABLE_SPAN_PS = 750
+# Largest time step of the transient decks. 3 ps puts the pad crossings about 0.6 ps later
+# than 1 ps does, the same in the edge and strobe decks, at less than half the CPU time.
+STEP_PS = 3
+# The sampler bench's own sweep takes two CPU minutes, so the model steps the data by 1 ps with
+# a 2 ps time step, which costs a quarter of that
+SAMPLER_FINE_PS = 1.0
+SAMPLER_STEP_PS = 2.0
+REPLICA_CELLS = 5
+DRIVER_CELLS = 24
+
+
+class ChainError(RuntimeError):
+    pass
+
+
+@dataclass
+class Chain:
+    codes: dict
+    params: link.LinkParameters
+    result: link.Result
+    figures: dict
+    record: dict
+
+
+def code_bits(code):
+    return [(code >> bit) & 1 for bit in range(6)]
+
+
+def code_sources(pu_code, pd_code, supply="vdd"):
+    lines = []
+    for bit, (up, down) in enumerate(zip(code_bits(pu_code), code_bits(pd_code))):
+        lines.append(f"rpu{bit} pu{bit} {supply if up else '0'} 1k")
+        lines.append(f"rpd{bit} pd{bit} {supply if down else '0'} 1k")
+    return lines
+
+
+CODE_PORTS = " ".join(f"pu{bit}" for bit in range(6)) + " " + " ".join(f"pd{bit}" for bit in range(6))
+
+
+def source(name, edges_ps, first_level=0):
+    """Serial source with 15 ps edges at EDGES_PS, alternating from FIRST_LEVEL, behind 100 ohm."""
+    level = first_level
+    points = [f"0 {{vdd*{level}}}"]
+    for edge in edges_ps:
+        points.append(f"{edge:.3f}p {{vdd*{level}}}")
+        level = 1 - level
+        points.append(f"{edge + EDGE_PS:.3f}p {{vdd*{level}}}")
+    return [f"v{name} {name}_src 0 pwl({' '.join(points)})", f"r{name} {name}_src {name}_ser {SOURCE_OHM}"]
+
+
+def supplies():
+    return [f"vdd vdd 0 pwl(0 0 {RAMP_PS}p {{vdd}})", f"vddq vddq 0 pwl(0 0 {RAMP_PS}p {{vddq}})",
+            f"vrst rst 0 pwl(0 {{vdd}} {RESET_PS}p {{vdd}} {RESET_PS + EDGE_PS}p 0)"]
+
+
+# Driver calibration
+
+def calibrate(corner):
+    """Driver codes and the ZQ record, from the driver bench's calibrate() once it exists."""
+    import driver
+    if hasattr(driver, "calibrate"):
+        result = driver.calibrate()
+        return int(result["pu_code"]), int(result["pd_code"]), result.get("zq"), "driver.calibrate()"
+
+    # Stand-in: pull-up and pull-down at mid-swing at every code, nearest to 50 ohm. The replica
+    # is 5 of the 24 cells, so it shows 24/5 of the pad's resistance.
+    sweep = driver.sweep_codes(corner.vdd, corner.vddq, [32])
+    pu_code, pd_code = driver.best_code(sweep["pu"]), driver.best_code(sweep["pd"])
+    zq = {"vddq": corner.vddq, "rzq_ohm": corner.rzq,
+          "pullup_ohm": [float(value) * DRIVER_CELLS / REPLICA_CELLS for value in sweep["pu"]],
+          "pulldown_ohm": [float(value) * DRIVER_CELLS / REPLICA_CELLS for value in sweep["pd"]]}
+    return pu_code, pd_code, zq, "stand-in: driver code sweep, nearest code to 50 ohm"
+
+
+# Edge responses at the RX pad
+
+def edge_deck(pu_code, pd_code):
+    """Victim, then each neighbour, rising and falling alone, through the coupled line."""
+    edges = [FIRST_EDGE_PS + index * EDGE_WINDOW_PS for index in range(6)]
+    lines = ["* edge responses of driver, pads and coupled line", simulate.header_and_netlist(),
+             f'.include "{ROOT}/circuits/top/tx_lane.sp"', f'.include "{ROOT}/channel/channel.sp"',
+             *supplies(), *code_sources(pu_code, pd_code)]
+    for index, name in enumerate(("vic", "nb0", "nb1")):
+        lines += source(name, edges[2 * index:2 * index + 2])
+        lines.append(f"x{name} {name}_ser {CODE_PORTS} {name}_pad vdd vddq 0 tx_neighbour")
+    lines.append("xline nb0_pad vic_pad nb1_pad nb0_far vic_far nb1_far channel_coupled")
+    for name in ("vic", "nb0", "nb1"):
+        lines.append(f"x{name}_esd {name}_far vddq 0 pad_esd")
+        lines.append(f"x{name}_fe {name}_far rst {name}_out vdd vddq 0 rx_frontend")
+    stop = edges[-1] + EDGE_WINDOW_PS
+    # The operating point of the coupled line with three front ends needs source stepping, which
+    # cost twice the transient, so the supplies ramp from zero and reset holds the front ends.
+    lines += [".options method=gear maxord=2 reltol=1e-3 rshunt=1e10",
+              f".tran 1p {stop:.0f}p 0 {STEP_PS}p uic",
+              ".save v(vic_far) v(xvic_fe.buf_in) v(vic_out)", ".end", ""]
+    return "\n".join(lines), [edge + EDGE_PS / 2 for edge in edges]
+
+
+def edge_responses(pu_code, pd_code, corner, trip):
+    deck, edges = edge_deck(pu_code, pd_code)
+    _, raw = simulate.run(deck, "edges")
+    plot = simulate.read_raw(raw)[-1]
+    time = plot["time"]
+    for key in ("v(vic_far)", "v(xvic_fe.buf_in)", "v(vic_out)"):
+        if key not in plot:
+            raise ChainError(f"the edge run saved no {key}")
+    pad = plot["v(vic_far)"]
+    dt, length = GRID_PS * 1e-12, (EDGE_WINDOW_PS - 20) * 1e-12
+    pairs = []
+    for index in range(3):
+        rise = pulse.cut_edge(time, pad, edges[2 * index] * 1e-12, length, dt)
+        fall = pulse.cut_edge(time, pad, edges[2 * index + 1] * 1e-12, length, dt)
+        pairs.append(pulse.EdgePair(rise, fall, dt))
+
+    # buffer delays of the victim's front end, BUF_IN at the trip point to BUF_OUT at VDD/2
+    delays = []
+    for direction, edge in ((+1, edges[0]), (-1, edges[1])):
+        window = (edge * 1e-12, (edge + EDGE_WINDOW_PS) * 1e-12)
+        start = measure.crossings(time, plot["v(xvic_fe.buf_in)"], trip, direction)
+        stop = measure.crossings(time, plot["v(vic_out)"], corner.vdd / 2, direction)
+        start = start[(start > window[0]) & (start < window[1])]
+        stop = stop[(stop > window[0]) & (stop < window[1])]
+        if start.size != 1 or stop.size != 1 or stop[0] <= start[0]:
+            raise ChainError(f"the victim's front end made no clean {'rising' if direction > 0 else 'falling'} edge")
+        delays.append(float(stop[0] - start[0]))
+    return pairs[0], pairs[1:], delays
+
+
+# Front end
+
+def frontend_parameters(corner):
+    """Coupling ratio, holder time constant, levels, trip point and its mismatch sigma."""
+    import frontend
+    import trip as tripmod
+    if hasattr(frontend, "model_parameters"):
+        values = frontend.model_parameters()
+        return values, "frontend.model_parameters()"
+
+    _, raw = simulate.run(frontend.small_signal_deck(corner.vdd, corner.vddq), "frontend_small_signal")
+    plots = simulate.read_raw(raw)
+    op = next((plot for plot in plots if "frequency" not in plot), None)
+    ac = next((plot for plot in plots if "frequency" in plot), None)
+    if op is None or ac is None or "v(xhold_low.buf_in)" not in op:
+        raise ChainError("the front end's small-signal run lacks its operating point or AC plot")
+    small = frontend.small_signal_figures(op, ac)
+    values = {"coupling_ratio": small["coupling"], "holder_tau_s": small["tau"],
+              "level_low_v": float(np.real(op["v(xhold_low.buf_in)"][0])), "level_high_v": small["held_high"],
+              "trip_v": tripmod.trip_point("trip"), "trip_sigma_v": frontend.mismatch_sigma()}
+    return values, "stand-in: front-end small-signal deck, trip sweep and mismatch loop"
+
+
+# Strobe path
+
+def delay_table():
+    """Delay added by each code against code 0, from a few codes in one deck, linear between them."""
+    import delayline
+    # The second rising edge is measured, within 0.3 ps of the settled delay at code 79
+    stop = 5 + delayline.PERIOD_PS + TABLE_SPAN_PS
+    deck = delayline.deck(list(TABLE_CODES), stop, False).replace(".tran 0.5p", ".tran 1p").replace(" 0 1p\n", f" 0 {STEP_PS}p\n")
+    _, raw = simulate.run(deck, "delay_table")
+    plot = simulate.read_raw(raw)[-1]
+    plot["time"] = plot["time"] * 1e12
+    level = float(os.environ["SIGNOFF_VDD"]) / 2
+    measured = []
+    for index, _ in enumerate(TABLE_CODES):
+        rises_in = measure.crossings(plot["time"], delayline.waveform(plot, f"in{index}"), level, +1)
+        rises_out = measure.crossings(plot["time"], delayline.waveform(plot, f"ck{index}"), level, +1)
+        measured.append(delayline.settled_delay(delayline.edge_delays(rises_in, rises_out, 1, 1)))
+    measured = np.array(measured) * 1e-12
+    if np.any(np.diff(measured) <= 0):
+        raise ChainError("the delay table does not rise with the code")
+    return np.interp(np.arange(strobe.CODES), TABLE_CODES, measured) - measured[0]
+
+
+def strobe_deck(pu_code, pd_code):
+    """The strobe through its own TX path and line into rx_strobe at delay code 0."""
+    start = RESET_PS + 2 * 62.5
+    period = 125.0
+    edges = [start + index * period / 2 for index in range(2 * STROBE_PERIODS)]
+    enables = " ".join(f"en{index}" for index in range(79))
+    lines = ["* strobe path at delay code 0", simulate.header_and_netlist(),
+             f'.include "{ROOT}/circuits/top/tx_lane.sp"', f'.include "{ROOT}/circuits/top/rx_lane.sp"',
+             f'.include "{ROOT}/channel/channel.sp"', *supplies(), *code_sources(pu_code, pd_code),
+             *[f"ren{index} en{index} 0 1k" for index in range(79)],
+             *source("stb", edges),
+             f"xstb stb_ser {CODE_PORTS} stb_pad vdd vddq 0 tx_neighbour",
+             "xline stb_pad stb_far channel_single",
+             f"xrx stb_far rst {enables} ck ck_b ph0 ph1 ph2 ph3 phl0 phl1 phl2 phl3 vdd vddq 0 rx_strobe",
+             ".options method=gear maxord=2 reltol=1e-3 rshunt=1e10",
+             f".tran 1p {edges[-1] + period:.0f}p 0 {STEP_PS}p uic", ".save v(ck) v(ck_b)", ".end", ""]
+    return "\n".join(lines), start + EDGE_PS / 2
+
+
+def strobe_samples(pu_code, pd_code, vdd, ui):
+    """Even (ck) and odd (ck_b) sampling instants at code 0, against the strobe's bit boundaries."""
+    deck, first = strobe_deck(pu_code, pd_code)
+    _, raw = simulate.run(deck, "strobe_path")
+    plot = simulate.read_raw(raw)[-1]
+    sample = {}
+    for sampler, node in (("even", "v(ck)"), ("odd", "v(ck_b)")):
+        if node not in plot:
+            raise ChainError(f"the strobe run saved no {node}")
+        rises = measure.crossings(plot["time"], plot[node], vdd / 2, +1)
+        rises = rises[rises > first * 1e-12]
+        if rises.size < MEASURED_PERIODS + 2:
+            raise ChainError(f"{node} rose only {rises.size} times after the strobe started")
+        phases = strobe.wrap(rises[-MEASURED_PERIODS:] - first * 1e-12, ui)
+        if np.ptp(phases) > 1e-12:
+            raise ChainError(f"{node} has not settled: its phase spreads over {np.ptp(phases) * 1e12:.2f} ps")
+        sample[sampler] = float(np.mean(phases))
+    return sample
+
+
+def strobe_path(pu_code, pd_code, corner):
+    import importlib
+    try:
+        strobe_bench = importlib.import_module("strobe")
+    except ImportError:
+        strobe_bench = None
+    if strobe_bench is not None and hasattr(strobe_bench, "path_table"):
+        table = strobe_bench.path_table()
+        path = strobe.StrobePath({key: value * 1e-12 for key, value in table["sample_ps"].items()},
+                                 np.array(table["delay_ps"]) * 1e-12, np.array(table["dtrim_ps"]) * 1e-12,
+                                 table["trimmed"])
+        return path, "strobe.path_table()"
+    sample = strobe_samples(pu_code, pd_code, corner.vdd, corner.ui)
+    path = strobe.StrobePath(sample, delay_table())
+    return path, "stand-in: single-ended strobe deck at code 0, delay table from three codes, no duty trim"
+
+
+# Sampler
+
+def sampler_window(corner):
+    """Setup and hold of the sampler behind its clock buffer, as the sampler bench finds them."""
+    import sampler
+    period = 2 * corner.ui * 1e12
+    bias = sampler.clock_phase(period, corner.vdd)
+    coarse = sampler.run_offsets("coarse", sampler.COARSE_PS, sampler.COARSE_PS, period, bias, corner.vdd, SAMPLER_STEP_PS)
+    shift = {kind: np.median([offset - programmed for (offset, _, _), programmed in zip(coarse[kind], sampler.COARSE_PS)])
+             for kind in coarse}
+    brackets = {kind: sampler.window(*zip(*[(offset, outcome) for offset, outcome, _ in coarse[kind]])) for kind in coarse}
+    fine_rise = sampler.fine_offsets(*brackets["rise"], SAMPLER_FINE_PS, SAMPLER_FINE_PS) - shift["rise"]
+    fine_fall = sampler.fine_offsets(*brackets["fall"], SAMPLER_FINE_PS, SAMPLER_FINE_PS) - shift["fall"]
+    fine = sampler.run_offsets("fine", fine_rise, fine_fall, period, bias, corner.vdd, SAMPLER_STEP_PS)
+    edges = []
+    for kind in ("rise", "fall"):
+        results = coarse[kind] + fine[kind]
+        edges.append(sampler.window([item[0] for item in results], [item[1] for item in results]))
+    setup = -min(start for start, _ in edges)
+    hold = max(end for _, end in edges)
+    return setup * 1e-12, hold * 1e-12
+
+
+# Training
+
+def training(record_path, params, result):
+    """Delay code and trim from the logic's training on the corner parameters, or the model's own rule."""
+    sys.path.insert(0, str(ROOT / "tb"))
+    try:
+        import train as logic_training
+    except ImportError:
+        logic_training = None
+    if logic_training is not None and hasattr(logic_training, "train"):
+        found = logic_training.train(str(record_path))
+        return int(found["delay_code"]), int(found["dtrim"]), "tb/train.py train()"
+    if result.trained is None:
+        raise ChainError("no delay code passes on the model, so training cannot finish")
+    return int(result.trained[0]), int(result.trained[1]), "stand-in: the model's own centring rule"
+
+
+def run_chain():
+    corner = simulate.corner()
+    folder = simulate.run_folder()
+    sources = {}
+
+    pu_code, pd_code, zq, sources["calibration"] = calibrate(corner)
+    values, sources["frontend"] = frontend_parameters(corner)
+    trip = values["trip_v"]
+
+    victim, neighbours, delays = edge_responses(pu_code, pd_code, corner, trip)
+    path, sources["strobe"] = strobe_path(pu_code, pd_code, corner)
+    setup, hold = sampler_window(corner)
+
+    frontend = link.FrontEnd(values["coupling_ratio"], values["holder_tau_s"], values["level_low_v"],
+                             values["level_high_v"], trip, values["trip_sigma_v"], delays[0], delays[1])
+    params = link.LinkParameters(corner.ui, victim, neighbours, frontend, setup, hold, path,
+                                 codes={"pu_code": pu_code, "pd_code": pd_code}, sources=sources)
+    result = link.evaluate(params)
+
+    source = (f"generated by benches/linkmodel.py at corner {corner.name} from block simulations of the same run "
+              f"({'; '.join(f'{key}: {value}' for key, value in sources.items())})")
+    record = link.corner_parameters(params, result, corner.name, source, zq)
+    record_path = folder / "corner_parameters.json"
+    record_path.write_text(json.dumps(record, indent=1))
+
+    delay_code, dtrim, sources["training"] = training(record_path, params, result)
+    margins = strobe.trained_margins(path, delay_code, dtrim, result.centre, result.eye.stop - result.eye.start, corner.ui)
+    stand_ins = sum(1 for value in sources.values() if value.startswith("stand-in"))
+
+    figures = {
+        "margin_ui": result.margin_ui,
+        "margin_high_mv": result.margin_high * 1e3,
+        "margin_low_mv": result.margin_low * 1e3,
+        "q": result.q,
+        "pu_code": pu_code,
+        "pd_code": pd_code,
+        "delay_code": delay_code,
+        "dtrim": dtrim,
+        "eye_width_ps": (result.eye.stop - result.eye.start) * 1e12,
+        "eye_centre_ps": result.centre * 1e12,
+        "even_left_ps": margins["even"][0] * 1e12,
+        "even_right_ps": margins["even"][1] * 1e12,
+        "odd_left_ps": margins["odd"][0] * 1e12,
+        "odd_right_ps": margins["odd"][1] * 1e12,
+        "pad_swing_mv": victim.swing * 1e3,
+        "coupling_ratio": frontend.coupling,
+        "holder_tau_ps": frontend.tau * 1e12,
+        "trip_mv": trip * 1e3,
+        "trip_3sigma_mv": 3 * frontend.trip_sigma * 1e3,
+        "buffer_rise_ps": delays[0] * 1e12,
+        "buffer_fall_ps": delays[1] * 1e12,
+        "aperture_ps": (setup + hold) * 1e12,
+        "sample_even_ps": path.sample["even"] * 1e12,
+        "sample_odd_ps": path.sample["odd"] * 1e12,
+        "delay_range_ps": path.delay[-1] * 1e12,
+        "stand_ins": stand_ins,
+    }
+    for name, value in sources.items():
+        print(f"{name}: {value}")
+    codes = {"pu_code": pu_code, "pd_code": pd_code, "delay_code": delay_code, "dtrim": dtrim}
+    return Chain(codes, params, result, figures, record)
+
+
+def main():
+    simulate.bench_main("model", lambda: run_chain().figures,
+                        errors=(ChainError, pulse.ModelError, measure.MeasureError, ImportError))
+
+
+if __name__ == "__main__":
+    main()
