@@ -1,5 +1,6 @@
 """The link model of one corner: its parameters, the trained margins and the eye of a bit pattern."""
 
+import json
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -62,7 +63,8 @@ class Result:
     times: np.ndarray                  # against the start of the cursor bit at the data source
     one: np.ndarray                    # worst one and zero at BUF_IN, absolute volts
     zero: np.ndarray
-    raw_eye: margin.Opening            # at the trip point with the 3-sigma offset, clock-referenced
+    bufin_eye: margin.Opening          # at BUF_IN, at the trip point with the 3-sigma offset either way
+    raw_eye: margin.Opening            # the same referred to the sampler clock
     eye: margin.Opening                # the same at the target error rate
     centre: float                      # eye centre folded into one UI
     trained: tuple                     # (code, trim, window) or None
@@ -147,7 +149,7 @@ def evaluate(params):
         highs.append(high)
         lows.append(low)
 
-    return Result(q, times, one, zero, raw, eye, centre, trained, margins, margin_ui, min(highs), min(lows))
+    return Result(q, times, one, zero, found, raw, eye, centre, trained, margins, margin_ui, min(highs), min(lows))
 
 
 @dataclass
@@ -207,3 +209,34 @@ def corner_parameters(params, result, corner, source, zq=None, lanes=9):
     if zq is not None:
         record["zq"] = zq
     return record
+
+
+def save(params, path):
+    """Write PARAMS as JSON (seconds and volts), so a run's model can be rebuilt without simulating."""
+    pairs = [params.victim, *params.neighbours]
+    record = {
+        "ui": params.ui, "dt": params.victim.dt,
+        "edges": [{"rise": pair.rise.tolist(), "fall": pair.fall.tolist()} for pair in pairs],
+        "frontend": vars(params.frontend), "setup": params.setup, "hold": params.hold,
+        "path": {"sample": params.path.sample, "delay": params.path.delay.tolist(),
+                 "trim": params.path.trim.tolist(), "trimmed": params.path.trimmed},
+        "codes": params.codes, "sources": params.sources,
+        "jitter": params.jitter, "noise": params.noise, "error_rate": params.error_rate,
+    }
+    with open(path, "w") as handle:
+        json.dump(record, handle)
+
+
+def load(path):
+    """The parameters written by save(); a missing or garbled field raises ModelError."""
+    try:
+        with open(path) as handle:
+            record = json.load(handle)
+        pairs = [pulse.EdgePair(edge["rise"], edge["fall"], record["dt"]) for edge in record["edges"]]
+        path_record = record["path"]
+        return LinkParameters(
+            record["ui"], pairs[0], pairs[1:], FrontEnd(**record["frontend"]), record["setup"], record["hold"],
+            strobe.StrobePath(path_record["sample"], path_record["delay"], path_record["trim"], path_record["trimmed"]),
+            record.get("codes", {}), record.get("sources", {}), record["jitter"], record["noise"], record["error_rate"])
+    except (OSError, KeyError, TypeError, json.JSONDecodeError) as error:
+        raise ModelError(f"{path}: not a link-model parameter file ({error})") from None
