@@ -52,6 +52,7 @@ MEASURED_PERIODS = 3
 STROBE_SPREAD_PS = 2.5
 TABLE_CODES = (0, 40, 79)
 TABLE_SPAN_PS = 750
+PRBS_BITS = 127
 # Largest time step of the transient decks. 3 ps puts the pad crossings about 0.6 ps later
 # than 1 ps does, the same in the edge and strobe decks, at less than half the CPU time.
 STEP_PS = 3
@@ -182,25 +183,10 @@ def edge_responses(pu_code, pd_code, corner, trip):
 
 # Front end
 
-def frontend_parameters(corner):
+def frontend_parameters():
     """Coupling ratio, holder time constant, levels, trip point and its mismatch sigma."""
     import frontend
-    import trip as tripmod
-    if hasattr(frontend, "model_parameters"):
-        values = frontend.model_parameters()
-        return values, "frontend.model_parameters()"
-
-    _, raw = simulate.run(frontend.small_signal_deck(corner.vdd, corner.vddq), "frontend_small_signal")
-    plots = simulate.read_raw(raw)
-    op = next((plot for plot in plots if "frequency" not in plot), None)
-    ac = next((plot for plot in plots if "frequency" in plot), None)
-    if op is None or ac is None or "v(xhold_low.buf_in)" not in op:
-        raise ChainError("the front end's small-signal run lacks its operating point or AC plot")
-    small = frontend.small_signal_figures(op, ac)
-    values = {"coupling_ratio": small["coupling"], "holder_tau_s": small["tau"],
-              "level_low_v": float(np.real(op["v(xhold_low.buf_in)"][0])), "level_high_v": small["held_high"],
-              "trip_v": tripmod.trip_point("trip"), "trip_sigma_v": frontend.mismatch_sigma()}
-    return values, "stand-in: front-end small-signal deck, trip sweep and mismatch loop"
+    return frontend.model_parameters(), "frontend.model_parameters()"
 
 
 # Strobe path
@@ -320,7 +306,8 @@ def training(record_path, params, result):
         found = logic_training.train(str(record_path))
         return int(found["delay_code"]), int(found["dtrim"]), "tb/train.py train()"
     if result.trained is None:
-        raise ChainError("no delay code passes on the model, so training cannot finish")
+        # The margins are then those at the code nearest the eye centre, and they come out negative
+        return None, None, "stand-in: the model's own centring rule, which found no passing code"
     return int(result.trained[0]), int(result.trained[1]), "stand-in: the model's own centring rule"
 
 
@@ -330,17 +317,21 @@ def run_chain():
     sources = {}
 
     pu_code, pd_code, zq, sources["calibration"] = calibrate(corner)
-    values, sources["frontend"] = frontend_parameters(corner)
+    values, sources["frontend"] = frontend_parameters()
     trip = values["trip_v"]
 
     victim, neighbours, delays = edge_responses(pu_code, pd_code, corner, trip)
     path, sources["strobe"] = strobe_path(pu_code, pd_code, corner)
     setup, hold = sampler_window(corner)
 
-    frontend = link.FrontEnd(values["coupling_ratio"], values["holder_tau_s"], values["level_low_v"],
-                             values["level_high_v"], trip, values["trip_sigma_v"], delays[0], delays[1])
+    frontend = link.FrontEnd(values["coupling_ratio"], values["holder_tau_s"], values["runs_low_v"],
+                             values["runs_high_v"], trip, values["trip_sigma_v"], delays[0], delays[1])
     params = link.LinkParameters(corner.ui, victim, neighbours, frontend, setup, hold, path,
                                  codes={"pu_code": pu_code, "pd_code": pd_code}, sources=sources)
+
+    # pattern-dependent baseline: what the holder model leaves of the measured PRBS7 middle
+    measured = (values["prbs_zero_mean_v"] + values["prbs_one_mean_v"]) / 2
+    frontend.baseline = measured - link.pattern_middle(params, measure.prbs7(PRBS_BITS))
     link.save(params, folder / "link_parameters.json")
     result = link.evaluate(params)
 
@@ -351,6 +342,9 @@ def run_chain():
     record_path.write_text(json.dumps(record, indent=1))
 
     delay_code, dtrim, sources["training"] = training(record_path, params, result)
+    trained = delay_code is not None
+    if not trained:
+        delay_code, dtrim = result.codes
     margins = strobe.trained_margins(path, delay_code, dtrim, result.centre, result.eye.stop - result.eye.start, corner.ui)
     stand_ins = sum(1 for value in sources.values() if value.startswith("stand-in"))
 
@@ -363,6 +357,7 @@ def run_chain():
         "pd_code": pd_code,
         "delay_code": delay_code,
         "dtrim": dtrim,
+        "trained": int(trained),
         "eye_width_ps": (result.eye.stop - result.eye.start) * 1e12,
         "eye_centre_ps": result.centre * 1e12,
         "even_left_ps": margins["even"][0] * 1e12,
@@ -373,6 +368,7 @@ def run_chain():
         "bufin_eye_ps": result.bufin_eye.width * 1e12,
         "level_low_mv": frontend.level_low * 1e3,
         "level_high_mv": frontend.level_high * 1e3,
+        "baseline_mv": frontend.baseline * 1e3,
         "coupling_ratio": frontend.coupling,
         "holder_tau_ps": frontend.tau * 1e12,
         "trip_mv": trip * 1e3,

@@ -28,10 +28,11 @@ class FrontEnd:
     trip_sigma: float          # trip-point sigma from the mismatch loop
     delay_rise: float          # BUF_IN crossing the trip to BUF_OUT crossing VDD/2
     delay_fall: float
+    baseline: float = 0.0      # shift of the PRBS7 middle at BUF_IN that the holder model leaves out
 
     def check(self):
         values = np.array([self.coupling, self.tau, self.level_low, self.level_high, self.trip,
-                           self.trip_sigma, self.delay_rise, self.delay_fall], dtype=float)
+                           self.trip_sigma, self.delay_rise, self.delay_fall, self.baseline], dtype=float)
         if not np.all(np.isfinite(values)):
             raise ModelError("a front-end parameter is not finite")
         if not self.level_low < self.trip < self.level_high:
@@ -68,6 +69,7 @@ class Result:
     eye: margin.Opening                # the same at the target error rate
     centre: float                      # eye centre folded into one UI
     trained: tuple                     # (code, trim, window) or None
+    codes: tuple                       # (code, trim) at which the margins were taken
     margins: dict                      # per sampler: (left, right) in seconds
     margin_ui: float
     margin_high: float
@@ -110,7 +112,7 @@ def evaluate(params):
     times = start + np.arange(0.0, 1.5 * ui, PHASE_STEP)
     history = history_bits(params, victim_in)
     one, zero = pulse.worst_eye(victim_in, neighbours_in, ui, times, history)
-    one, zero = one + frontend.level_low, zero + frontend.level_low
+    one, zero = one + frontend.level_low + frontend.baseline, zero + frontend.level_low + frontend.baseline
 
     # eye at the trip point moved by the offset either way, then referred to the sampler clock
     offset = TRIP_OFFSET_SIGMAS * frontend.trip_sigma
@@ -149,7 +151,49 @@ def evaluate(params):
         highs.append(high)
         lows.append(low)
 
-    return Result(q, times, one, zero, found, raw, eye, centre, trained, margins, margin_ui, min(highs), min(lows))
+    return Result(q, times, one, zero, found, raw, eye, centre, trained, trained_codes, margins, margin_ui, min(highs), min(lows))
+
+
+@dataclass
+class PatternEye:
+    height: float          # smallest one minus largest zero at BUF_IN, at the best phase
+    width: float           # time the BUF_IN eye stays open at the trip point
+    high: float            # lowest one above the trip point at that phase
+    low: float             # highest zero below the trip point at that phase
+
+
+def pattern_levels(params, bits, neighbour_bits=(), phases=64):
+    """BUF_IN at PHASES phases of every bit of BITS after the first, as a (bits - 1, phases) array.
+
+    Each row starts where the victim's pad edge is half way, one row a bit; each neighbour
+    runs on its own pattern.
+    """
+    bits = np.asarray(bits)
+    ui = params.ui
+    victim_in, neighbours_in = buf_in_edges(params)
+    half = np.nonzero(params.victim.rise > params.victim.swing / 2)[0][0] * params.victim.dt
+    grid = np.arange(phases) / phases * ui
+    moments = (np.arange(1, bits.size)[:, None] * ui + half + grid[None, :]).ravel()
+    wave = params.frontend.level_low + params.frontend.baseline + pulse.superpose(victim_in, bits, ui, moments)
+    for pair, pattern in zip(neighbours_in, neighbour_bits):
+        wave = wave + pulse.superpose(pair, pattern, ui, moments)
+    return wave.reshape(bits.size - 1, phases)
+
+
+def _split(bits):
+    bits = np.asarray(bits)
+    ones, zeros = bits[1:] == 1, bits[1:] == 0
+    if not ones.any() or not zeros.any():
+        raise ModelError("an eye needs both ones and zeros in the pattern")
+    return ones, zeros
+
+
+def pattern_middle(params, bits):
+    """Middle of the mean one and the mean zero of BITS at BUF_IN, at the phase of the widest eye."""
+    ones, zeros = _split(bits)
+    wave = pattern_levels(params, bits)
+    best = int(np.argmax(wave[ones].min(axis=0) - wave[zeros].max(axis=0)))
+    return float((wave[ones, best].mean() + wave[zeros, best].mean()) / 2)
 
 
 @dataclass
@@ -166,27 +210,16 @@ def pattern_eye(params, bits, neighbour_bits=(), phases=64):
     Every bit from the second on is judged (the first sets the line's starting level). The eye
     is read at PHASES phases of the UI, as the lane bench reads the transistors' BUF_IN.
     """
-    frontend = params.frontend
-    bits = np.asarray(bits)
-    ui = params.ui
-    victim_in, neighbours_in = buf_in_edges(params)
-    half = np.nonzero(params.victim.rise > params.victim.swing / 2)[0][0] * params.victim.dt
-    grid = np.arange(phases) / phases * ui
-    moments = (np.arange(1, bits.size)[:, None] * ui + half + grid[None, :]).ravel()
-    wave = frontend.level_low + pulse.superpose(victim_in, bits, ui, moments)
-    for pair, pattern in zip(neighbours_in, neighbour_bits):
-        wave = wave + pulse.superpose(pair, pattern, ui, moments)
-    wave = wave.reshape(bits.size - 1, phases)
-    ones, zeros = bits[1:] == 1, bits[1:] == 0
-    if not ones.any() or not zeros.any():
-        raise ModelError("an eye needs both ones and zeros in the pattern")
+    trip = params.frontend.trip
+    ones, zeros = _split(bits)
+    wave = pattern_levels(params, bits, neighbour_bits, phases)
     lowest_one = wave[ones].min(axis=0)
     highest_zero = wave[zeros].max(axis=0)
     height = lowest_one - highest_zero
     best = int(np.argmax(height))
-    open_phases = np.count_nonzero((lowest_one > frontend.trip) & (highest_zero < frontend.trip))
-    return PatternEye(float(height[best]), open_phases * ui / phases,
-                      float(lowest_one[best] - frontend.trip), float(frontend.trip - highest_zero[best]))
+    open_phases = np.count_nonzero((lowest_one > trip) & (highest_zero < trip))
+    return PatternEye(float(height[best]), open_phases * params.ui / phases,
+                      float(lowest_one[best] - trip), float(trip - highest_zero[best]))
 
 
 def corner_parameters(params, result, corner, source, zq=None, lanes=9):
