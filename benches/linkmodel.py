@@ -7,13 +7,14 @@ Entry point for the model and lane benches:
     chain = linkmodel.run_chain()          # corner from the SIGNOFF_* environment
 
 run_chain() works in this order: calibration of the driver on its replica and comparator, the
-edge responses of predriver, driver, pads and coupled line at the calibrated codes, the front
-end, the strobe path and delay table, the sampler aperture, then the model, the corner-parameter
-file (corner_parameters.json in SIGNOFF_DIR, beside link_parameters.json for model.link.load()) and the strobe training on it. It returns a Chain:
+front end, the edge responses of predriver, driver, pads and coupled line at the calibrated
+codes, the strobe path and delay table, the sampler aperture, then the model, the
+corner-parameter file (corner_parameters.json in SIGNOFF_DIR, beside link_parameters.json for
+model.link.load()) and the logic's strobe training on it in Icarus. It returns a Chain:
 
 | Field | Contents |
 |---|---|
-| codes | pu_code, pd_code (calibration), delay_code, dtrim (training) |
+| codes | pu_code, pd_code (calibration), delay_code, dtrim (training), trained (1 when training ended done) |
 | params | model.link.LinkParameters, for model.link.pattern_eye(params, bits, neighbour_bits) |
 | result | model.link.Result: margins in seconds and volts, Q, the eye at the target error rate |
 | figures | every figure the model bench prints |
@@ -59,8 +60,11 @@ STEP_PS = 3
 # The sampler bench's own sweep takes two CPU minutes, so the model steps the data by 1 ps with
 # a 2 ps time step, which costs a quarter of that
 SAMPLER_FINE_PS = 1.0
+# wider than the sampler bench's sweep, which misses the clean side at ss with wires doubled
+SAMPLER_COARSE_PS = np.arange(-40.0, 30.01, 5.0)
 SAMPLER_STEP_PS = 2.0
 REPLICA_CELLS = 5
+PLACEHOLDER_TRIM_MV = 0.5
 DRIVER_CELLS = 24
 
 
@@ -123,8 +127,11 @@ def calibrate(corner):
     pu_code, pd_code = driver.best_code(sweep["pu"]), driver.best_code(sweep["pd"])
     zq = {"vddq": corner.vddq, "rzq_ohm": corner.rzq,
           "pullup_ohm": [float(value) * DRIVER_CELLS / REPLICA_CELLS for value in sweep["pu"]],
-          "pulldown_ohm": [float(value) * DRIVER_CELLS / REPLICA_CELLS for value in sweep["pd"]]}
-    return pu_code, pd_code, zq, "stand-in: driver code sweep, nearest code to 50 ohm"
+          "pulldown_ohm": [float(value) * DRIVER_CELLS / REPLICA_CELLS for value in sweep["pd"]],
+          "comparator_offset_mv": 0.0,
+          "trim_mv": [(code - 64) * PLACEHOLDER_TRIM_MV for code in range(128)]}
+    return pu_code, pd_code, zq, ("stand-in: driver code sweep, nearest code to 50 ohm; no comparator measured, "
+                                  f"so zq.trim_mv is an ideal trim of {PLACEHOLDER_TRIM_MV} mV a code")
 
 
 # Edge responses at the RX pad
@@ -277,8 +284,8 @@ def sampler_window(corner):
     import sampler
     period = 2 * corner.ui * 1e12
     bias = sampler.clock_phase(period, corner.vdd)
-    coarse = sampler.run_offsets("coarse", sampler.COARSE_PS, sampler.COARSE_PS, period, bias, corner.vdd, SAMPLER_STEP_PS)
-    shift = {kind: np.median([offset - programmed for (offset, _, _), programmed in zip(coarse[kind], sampler.COARSE_PS)])
+    coarse = sampler.run_offsets("coarse", SAMPLER_COARSE_PS, SAMPLER_COARSE_PS, period, bias, corner.vdd, SAMPLER_STEP_PS)
+    shift = {kind: np.median([offset - programmed for (offset, _, _), programmed in zip(coarse[kind], SAMPLER_COARSE_PS)])
              for kind in coarse}
     brackets = {kind: sampler.window(*zip(*[(offset, outcome) for offset, outcome, _ in coarse[kind]])) for kind in coarse}
     fine_rise = sampler.fine_offsets(*brackets["rise"], SAMPLER_FINE_PS, SAMPLER_FINE_PS) - shift["rise"]
@@ -295,20 +302,17 @@ def sampler_window(corner):
 
 # Training
 
-def training(record_path, params, result):
-    """Delay code and trim from the logic's training on the corner parameters, or the model's own rule."""
+def training(record_path, pu_code, pd_code, folder):
+    """Delay code and trim from the logic's training in Icarus on the corner parameters.
+
+    Returns (delay_code, dtrim, done); done is False when the logic ended in an error (no
+    window, a flagged lane), and the codes are then those it left applied.
+    """
     sys.path.insert(0, str(ROOT / "tb"))
-    try:
-        import train as logic_training
-    except ImportError:
-        logic_training = None
-    if logic_training is not None and hasattr(logic_training, "train"):
-        found = logic_training.train(str(record_path))
-        return int(found["delay_code"]), int(found["dtrim"]), "tb/train.py train()"
-    if result.trained is None:
-        # The margins are then those at the code nearest the eye centre, and they come out negative
-        return None, None, "stand-in: the model's own centring rule, which found no passing code"
-    return int(result.trained[0]), int(result.trained[1]), "stand-in: the model's own centring rule"
+    import train as logic_training
+    found = logic_training.train(record_path, pu_code, pd_code, folder / "train")
+    print(f"training: status {found['status']}, step {found['step']}, cause {found['cause']}")
+    return int(found["delay_code"]), int(found["dtrim"]), found["status"] == "done"
 
 
 def run_chain():
@@ -341,11 +345,10 @@ def run_chain():
     record_path = folder / "corner_parameters.json"
     record_path.write_text(json.dumps(record, indent=1))
 
-    delay_code, dtrim, sources["training"] = training(record_path, params, result)
-    trained = delay_code is not None
-    if not trained:
-        delay_code, dtrim = result.codes
-    margins = strobe.trained_margins(path, delay_code, dtrim, result.centre, result.eye.stop - result.eye.start, corner.ui)
+    delay_code, dtrim, trained = training(record_path, pu_code, pd_code, folder)
+    sources["training"] = "tb/train.py train()"
+    result = link.evaluate(params, (delay_code, dtrim))
+    margins = result.margins
     stand_ins = sum(1 for value in sources.values() if value.startswith("stand-in"))
 
     figures = {
@@ -383,13 +386,13 @@ def run_chain():
     }
     for name, value in sources.items():
         print(f"{name}: {value}")
-    codes = {"pu_code": pu_code, "pd_code": pd_code, "delay_code": delay_code, "dtrim": dtrim}
+    codes = {"pu_code": pu_code, "pd_code": pd_code, "delay_code": delay_code, "dtrim": dtrim, "trained": int(trained)}
     return Chain(codes, params, result, figures, record)
 
 
 def main():
     simulate.bench_main("model", lambda: run_chain().figures,
-                        errors=(ChainError, pulse.ModelError, measure.MeasureError, ImportError))
+                        errors=(RuntimeError, pulse.ModelError, measure.MeasureError, ImportError, OSError))
 
 
 if __name__ == "__main__":

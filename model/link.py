@@ -96,8 +96,12 @@ def history_bits(params, pair):
     return int(np.ceil(pair.rise.size * pair.dt / params.ui)) + 1
 
 
-def evaluate(params):
-    """Worst-case eye, the eye at the target error rate, training and the trained margins."""
+def evaluate(params, codes=None):
+    """Worst-case eye, the eye at the target error rate, and the margins at the trained codes.
+
+    CODES is the (delay code, trim) pair that training chose; None lets the model centre the
+    strobe by its own rule (strobe.train).
+    """
     frontend = params.frontend
     frontend.check()
     ui = params.ui
@@ -129,7 +133,9 @@ def evaluate(params):
     width = eye.stop - eye.start
 
     trained = strobe.train(params.path, centre, max(width, 0.0), ui)
-    if trained is None:
+    if codes is not None:
+        trained_codes = tuple(codes)
+    elif trained is None:
         # no code passes, so the margins are taken at the code nearest the centre
         code = int(np.argmin([abs(strobe.offset(params.path, "even", value, strobe.MIDDLE_TRIM, centre, ui))
                               for value in range(strobe.CODES)]))
