@@ -4,9 +4,10 @@
 Entry point for the model and lane benches:
 
     import linkmodel
-    chain = linkmodel.run_chain()          # corner from the SIGNOFF_* environment
+    result = linkmodel.chain()             # corner from the SIGNOFF_* environment
+    height, width = linkmodel.pattern_eye(result.model, bits, neighbour_bits)
 
-run_chain() works in this order: calibration of the driver on its replica and comparator, the
+chain() works in this order: calibration of the driver on its replica and comparator, the
 front end, the edge responses of predriver, driver, pads and coupled line at the calibrated
 codes, the strobe path and delay table, the sampler aperture, then the model, the
 corner-parameter file (corner_parameters.json in SIGNOFF_DIR, beside link_parameters.json for
@@ -14,11 +15,17 @@ model.link.load()) and the logic's strobe training on it in Icarus. It returns a
 
 | Field | Contents |
 |---|---|
-| codes | pu_code, pd_code (calibration), delay_code, dtrim (training), trained (1 when training ended done) |
-| params | model.link.LinkParameters, for model.link.pattern_eye(params, bits, neighbour_bits) |
-| result | model.link.Result: margins in seconds and volts, Q, the eye at the target error rate |
+| codes | pu, pd (calibration, as the lane runs them) and delay, dtrim (training) |
+| pulse_codes | pu, pd at which the edge responses were taken |
+| trained | True when the logic's training ended done |
+| model | model.link.LinkParameters |
+| result | model.link.Result at the trained codes: margins in seconds and volts, Q, the eye |
 | figures | every figure the model bench prints |
 | record | the corner-parameter record as written |
+
+pattern_eye() gives the BUF_IN eye of a bit pattern by the same superposition as height (V,
+smallest one minus largest zero at the best phase) and width (s, open at the trip point), with
+each neighbour on its own pattern of the same length.
 
 Block measurements come from the owning bench's function where it exists and from short decks
 of our own until then; figures["stand_ins"] counts the pieces that used our own decks.
@@ -75,10 +82,17 @@ class ChainError(RuntimeError):
 @dataclass
 class Chain:
     codes: dict
-    params: link.LinkParameters
+    pulse_codes: dict
+    trained: bool
+    model: link.LinkParameters
     result: link.Result
     figures: dict
     record: dict
+
+
+def pattern_eye(model, bits, neighbour_bits=()):
+    eye = link.pattern_eye(model, bits, neighbour_bits)
+    return eye.height, eye.width
 
 
 def code_bits(code):
@@ -315,8 +329,8 @@ def training(record_path, pu_code, pd_code, folder):
     return int(found["delay_code"]), int(found["dtrim"]), found["status"] == "done"
 
 
-def run_chain():
-    corner = simulate.corner()
+def chain(corner=None):
+    corner = corner or simulate.corner()
     folder = simulate.run_folder()
     sources = {}
 
@@ -386,12 +400,12 @@ def run_chain():
     }
     for name, value in sources.items():
         print(f"{name}: {value}")
-    codes = {"pu_code": pu_code, "pd_code": pd_code, "delay_code": delay_code, "dtrim": dtrim, "trained": int(trained)}
-    return Chain(codes, params, result, figures, record)
+    codes = {"pu": pu_code, "pd": pd_code, "delay": delay_code, "dtrim": dtrim}
+    return Chain(codes, {"pu": pu_code, "pd": pd_code}, trained, params, result, figures, record)
 
 
 def main():
-    simulate.bench_main("model", lambda: run_chain().figures,
+    simulate.bench_main("model", lambda: chain().figures,
                         errors=(RuntimeError, pulse.ModelError, measure.MeasureError, ImportError, OSError))
 
 
