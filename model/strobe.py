@@ -78,7 +78,7 @@ def train(path, centre, width, ui):
                   for code in range(CODES)]
         for first, last in windows(common):
             if best is None or last - first > best[2][1] - best[2][0]:
-                best = ((first + last) // 2, trim, (int(first), int(last)))
+                best = (int(first + last) // 2, trim, (int(first), int(last)))
     return best
 
 
