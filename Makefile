@@ -2,8 +2,9 @@
 PYTHON ?= python3
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNERS := tt ss ff skew_vdd_high skew_vdd_low
 
-.PHONY: setup channel test lane bench check pending zq-smoke
+.PHONY: setup channel test lane bench check pending zq-smoke corners
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir -r requirements.txt
@@ -21,6 +22,14 @@ bench: setup
 lane: setup
 	signoff sim signoff/brolane.toml lane --corner $(CORNER)
 	$(PYTHON) benches/plot_eye.py build/signoff/brolane.sim.lane/spec/lane/$(CORNER) doc/eye_$(CORNER).png
+
+# Corner parameters for the logic bench, from the model bench at every corner. A missed row
+# still writes the file, so only a missing file stops the target.
+corners: setup
+	@set -e; for corner in $(CORNERS); do \
+	  signoff sim signoff/brolane.toml model --corner $$corner || true; \
+	  cp build/signoff/brolane.sim.model/spec/model/$$corner/corner_parameters.json model/corners/$$corner.json; \
+	done
 
 zq-smoke:
 	mkdir -p build
