@@ -4,7 +4,7 @@ CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss ff skew_vdd_high skew_vdd_low
 
-.PHONY: setup channel test lane bench check pending zq-smoke corners
+.PHONY: setup channel test lane bench check pending zq-smoke corners logic
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir -r requirements.txt
@@ -27,9 +27,13 @@ lane: setup
 # still writes the file, so only a missing file stops the target.
 corners: setup
 	@set -e; for corner in $(CORNERS); do \
-	  signoff sim signoff/brolane.toml model --corner $$corner || true; \
+	  signoff sim signoff/brolane.toml model --corner $$corner --at wire_scale=1.0 || true; \
 	  cp build/signoff/brolane.sim.model/spec/model/$$corner/corner_parameters.json model/corners/$$corner.json; \
 	done
+
+# The logic bench: cocotb cases around the corner models and the reset test
+logic: setup
+	signoff sim signoff/brolane.toml logic --corner tt
 
 zq-smoke:
 	mkdir -p build
