@@ -55,24 +55,25 @@ RESET_PS = 600.0
 FIRST_EDGE_PS = 700.0
 EDGE_WINDOW_PS = 480.0
 GRID_PS = 0.25
-STROBE_PERIODS = 10
+STROBE_PERIODS = 8
 MEASURED_PERIODS = 3
-# The single-ended strobe's edges still wander by about 1 ps at tt after ten periods
 STROBE_SPREAD_PS = 2.5
 TABLE_CODES = (0, 40, 79)
 TABLE_SPAN_PS = 750
 PRBS_BITS = 127
+TRIM_CODES = [0, 8, 16, 24, 31]
+TRIP_SIGMAS = 3
 # Largest time step of the transient decks. 3 ps puts the pad crossings about 0.6 ps later
 # than 1 ps does, the same in the edge and strobe decks, at less than half the CPU time.
 STEP_PS = 3
-# The sampler bench's own sweep takes two CPU minutes, so the model steps the data by 1 ps with
-# a 2 ps time step, which costs a quarter of that
-SAMPLER_FINE_PS = 1.0
+# The sampler bench's own sweep takes two CPU minutes, so the model steps the data by 1.5 ps
+# with a 2 ps time step, which costs a fifth of that
+SAMPLER_FINE_PS = 1.5
 # wider than the sampler bench's sweep, which misses the clean side at ss with wires doubled
-SAMPLER_COARSE_PS = np.arange(-40.0, 30.01, 5.0)
+SAMPLER_COARSE_PS = np.arange(-35.0, 25.01, 5.0)
 SAMPLER_STEP_PS = 2.0
 REPLICA_CELLS = 5
-PLACEHOLDER_TRIM_MV = 0.5
+PLACEHOLDER_TRIM_MV = 0.25
 DRIVER_CELLS = 24
 
 
@@ -130,23 +131,28 @@ def supplies():
 # Driver calibration
 
 def calibrate(corner):
-    """Driver codes and the ZQ record, from the driver bench's calibrate() once it exists."""
-    import driver
-    if hasattr(driver, "calibrate"):
-        result = driver.calibrate()
-        return int(result["pu_code"]), int(result["pd_code"]), result.get("zq"), "driver.calibrate()"
+    """Driver codes and the corner file's zq record, from the replica and comparator on transistors."""
+    import zq
+    if ".subckt zq_replica" in Path(os.environ.get("SIGNOFF_NETLIST", "")).read_text().lower():
+        measurement = zq.measure(corner)
+        result = zq.calibrate(measurement)
+        if result["error"] or not result["done"]:
+            raise ChainError(f"the logic's calibration ended with error bits {result['error']}")
+        return result["pu_code"], result["pd_code"], zq.zq_parameters(measurement), "zq.calibrate()"
 
-    # Stand-in: pull-up and pull-down at mid-swing at every code, nearest to 50 ohm. The replica
-    # is 5 of the 24 cells, so it shows 24/5 of the pad's resistance.
+    # Stand-in while the replica and comparator are not cells of the bench: pull-up and pull-down
+    # at mid-swing at every code, nearest to 50 ohm. The replica is 5 of the 24 cells, so it
+    # shows 24/5 of the pad's resistance.
+    import driver
     sweep = driver.sweep_codes(corner.vdd, corner.vddq, [32])
     pu_code, pd_code = driver.best_code(sweep["pu"]), driver.best_code(sweep["pd"])
-    zq = {"vddq": corner.vddq, "rzq_ohm": corner.rzq,
-          "pullup_ohm": [float(value) * DRIVER_CELLS / REPLICA_CELLS for value in sweep["pu"]],
-          "pulldown_ohm": [float(value) * DRIVER_CELLS / REPLICA_CELLS for value in sweep["pd"]],
-          "comparator_offset_mv": 0.0,
-          "trim_mv": [(code - 64) * PLACEHOLDER_TRIM_MV for code in range(128)]}
-    return pu_code, pd_code, zq, ("stand-in: driver code sweep, nearest code to 50 ohm; no comparator measured, "
-                                  f"so zq.trim_mv is an ideal trim of {PLACEHOLDER_TRIM_MV} mV a code")
+    record = {"vddq": corner.vddq, "rzq_ohm": corner.rzq,
+              "pullup_ohm": [float(value) * DRIVER_CELLS / REPLICA_CELLS for value in sweep["pu"]],
+              "pulldown_ohm": [float(value) * DRIVER_CELLS / REPLICA_CELLS for value in sweep["pd"]],
+              "comparator_offset_mv": 0.0,
+              "trim_mv": [(code - zq.OS_CODES // 2) * PLACEHOLDER_TRIM_MV for code in range(zq.OS_CODES)]}
+    return pu_code, pd_code, record, ("stand-in: driver code sweep, nearest code to 50 ohm; no comparator measured, "
+                                      f"so zq.trim_mv is an ideal trim of {PLACEHOLDER_TRIM_MV} mV a code")
 
 
 # Edge responses at the RX pad
@@ -234,28 +240,40 @@ def delay_table():
     return np.interp(np.arange(strobe.CODES), TABLE_CODES, measured) - measured[0]
 
 
-def strobe_deck(pu_code, pd_code):
-    """The strobe through its own TX path and line into rx_strobe at delay code 0."""
+def dtrim_sources(code, prefix="dtrim"):
+    return [f"r{prefix}{bit} {prefix}{bit} {'vdd' if (code >> bit) & 1 else '0'} 1k" for bit in range(5)]
+
+
+def strobe_deck(pu_code, pd_code, offset):
+    """strobe_t (1010) and strobe_c (0101) through their own TX paths and lines into rx_strobe.
+
+    The delay code is 0 and the trim 16. The two front ends sit at opposite trip offsets: the
+    true one's NMOS is shifted by OFFSET (volts of delvtrand) and the complement's by -OFFSET.
+    """
     start = RESET_PS + 2 * 62.5
     period = 125.0
     edges = [start + index * period / 2 for index in range(2 * STROBE_PERIODS)]
     enables = " ".join(f"en{index}" for index in range(79))
-    lines = ["* strobe path at delay code 0", simulate.header_and_netlist(),
+    trims = " ".join(f"dtrim{bit}" for bit in range(5))
+    lines = ["* strobe path at delay code 0 and trim 16", simulate.header_and_netlist(),
              f'.include "{ROOT}/circuits/top/tx_lane.sp"', f'.include "{ROOT}/circuits/top/rx_lane.sp"',
              f'.include "{ROOT}/channel/channel.sp"', *supplies(), *code_sources(pu_code, pd_code),
-             *[f"ren{index} en{index} 0 1k" for index in range(79)],
-             *source("stb", edges),
-             f"xstb stb_ser {CODE_PORTS} stb_pad vdd vddq 0 tx_neighbour",
-             "xline stb_pad stb_far channel_single",
-             f"xrx stb_far rst {enables} ck ck_b ph0 ph1 ph2 ph3 phl0 phl1 phl2 phl3 vdd vddq 0 rx_strobe",
+             *[f"ren{index} en{index} 0 1k" for index in range(79)], *dtrim_sources(strobe.MIDDLE_TRIM),
+             *source("stt", edges), *source("stc", edges[1:]),
+             f"xstt stt_ser {CODE_PORTS} stt_pad vdd vddq 0 tx_neighbour",
+             f"xstc stc_ser {CODE_PORTS} stc_pad vdd vddq 0 tx_neighbour",
+             "xline_t stt_pad stt_far channel_single",
+             "xline_c stc_pad stc_far channel_single",
+             f"xrx stt_far stc_far rst {trims} {enables} ck ck_b ph0 ph1 ph2 ph3 phl0 phl1 phl2 phl3 vdd vddq 0 "
+             f"rx_strobe dvtn_t={offset:.6g} dvtn_c={-offset:.6g}",
              ".options method=gear maxord=2 reltol=1e-3 rshunt=1e10",
              f".tran 1p {edges[-1] + period:.0f}p 0 {STEP_PS}p uic", ".save v(ck) v(ck_b)", ".end", ""]
     return "\n".join(lines), start + EDGE_PS / 2
 
 
-def strobe_samples(pu_code, pd_code, vdd, ui):
+def strobe_samples(pu_code, pd_code, offset, vdd, ui):
     """Even (ck) and odd (ck_b) sampling instants at code 0, against the strobe's bit boundaries."""
-    deck, first = strobe_deck(pu_code, pd_code)
+    deck, first = strobe_deck(pu_code, pd_code, offset)
     _, raw = simulate.run(deck, "strobe_path")
     plot = simulate.read_raw(raw)[-1]
     sample, spread = {}, 0.0
@@ -274,7 +292,47 @@ def strobe_samples(pu_code, pd_code, vdd, ui):
     return sample, spread
 
 
-def strobe_path(pu_code, pd_code, corner):
+def trim_table(vdd):
+    """Shift of the merge's falling output edge by trim code against code 16, from a few codes in one deck.
+
+    Each copy of rx_strobe_merge is driven by complementary 8 GHz inputs through 100 ohm with
+    15 ps edges and loaded by a clock-buffer input. The rising edge must not move with the code.
+    """
+    period = 125.0
+    lines = ["* strobe merge trim table", simulate.header_and_netlist(), "vdd vdd 0 {vdd}",
+             f"vin_t src_t 0 pulse(0 {{vdd}} 20p {EDGE_PS}p {EDGE_PS}p {period / 2 - EDGE_PS}p {period}p)",
+             f"vin_c src_c 0 pulse({{vdd}} 0 20p {EDGE_PS}p {EDGE_PS}p {period / 2 - EDGE_PS}p {period}p)"]
+    for index, code in enumerate(TRIM_CODES):
+        trims = " ".join(f"tr{index}_{bit}" for bit in range(5))
+        lines += [f"rt{index} src_t in_t{index} {SOURCE_OHM}", f"rc{index} src_c in_c{index} {SOURCE_OHM}",
+                  *dtrim_sources(code, f"tr{index}_"),
+                  f"xmerge{index} in_t{index} in_c{index} {trims} out{index} vdd 0 rx_strobe_merge",
+                  f"nload{index}_n load{index} out{index} 0 0 nmos_rvt l=20n nfin=5",
+                  f"nload{index}_p load{index} out{index} vdd vdd pmos_rvt l=20n nfin=5"]
+    lines += [".options method=gear maxord=2 reltol=1e-3", f".tran 1p {20 + 4 * period:.0f}p 0 1p",
+              ".save " + " ".join(f"v(out{index})" for index in range(len(TRIM_CODES))), ".end", ""]
+    _, raw = simulate.run("\n".join(lines), "trim_table")
+    plot = simulate.read_raw(raw)[-1]
+    rises, falls = [], []
+    for index in range(len(TRIM_CODES)):
+        wave = plot.get(f"v(out{index})")
+        if wave is None:
+            raise ChainError(f"the trim run saved no v(out{index})")
+        up = measure.crossings(plot["time"], wave, vdd / 2, +1)
+        down = measure.crossings(plot["time"], wave, vdd / 2, -1)
+        if up.size < 2 or np.count_nonzero(down > up[1]) == 0:
+            raise ChainError(f"the merge at trim {TRIM_CODES[index]} toggled too few times")
+        # the second period, settled, and the fall that follows its rise
+        rises.append(up[1])
+        falls.append(down[down > up[1]][0])
+    middle = TRIM_CODES.index(strobe.MIDDLE_TRIM)
+    rises, falls = np.array(rises) - rises[middle], np.array(falls) - falls[middle]
+    if np.ptp(rises) > 0.5e-12 or np.any(np.diff(falls) <= 0):
+        raise ChainError("the trim must move only the falling edge of the merge, later for a larger code")
+    return np.interp(np.arange(strobe.TRIMS), TRIM_CODES, falls)
+
+
+def strobe_path(pu_code, pd_code, corner, trip_sigma):
     import importlib
     try:
         strobe_bench = importlib.import_module("strobe")
@@ -286,10 +344,14 @@ def strobe_path(pu_code, pd_code, corner):
                                  np.array(table["delay_ps"]) * 1e-12, np.array(table["dtrim_ps"]) * 1e-12,
                                  table["trimmed"])
         return path, "strobe.path_table()"
-    sample, spread = strobe_samples(pu_code, pd_code, corner.vdd, corner.ui)
+    import frontend
+    offset = frontend.shift_for(TRIP_SIGMAS * trip_sigma)
+    sample, spread = strobe_samples(pu_code, pd_code, offset, corner.vdd, corner.ui)
     print(f"strobe_spread_ps = {spread * 1e12:.3f}")
-    path = strobe.StrobePath(sample, delay_table())
-    return path, "stand-in: single-ended strobe deck at code 0, delay table from three codes, no duty trim"
+    # The trim delays the merge's falling edge, which is the rising edge of ck_b
+    path = strobe.StrobePath(sample, delay_table(), trim_table(corner.vdd), "odd")
+    return path, ("stand-in: complementary strobe deck at code 0 and trim 16 with the front ends at opposite "
+                  "3-sigma offsets, delay table from three codes, trim table from five codes of the merge alone")
 
 
 # Sampler
@@ -340,7 +402,7 @@ def chain(corner=None):
     trip = values["trip_v"]
 
     victim, neighbours, delays = edge_responses(pu_code, pd_code, corner, trip)
-    path, sources["strobe"] = strobe_path(pu_code, pd_code, corner)
+    path, sources["strobe"] = strobe_path(pu_code, pd_code, corner, values["trip_sigma_v"])
     setup, hold = sampler_window(corner)
 
     frontend = link.FrontEnd(values["coupling_ratio"], values["holder_tau_s"], values["runs_low_v"],
