@@ -27,8 +27,8 @@ lane: setup
 # still writes the file, so only a missing file stops the target.
 corners: setup
 	@set -e; for corner in $(CORNERS); do \
-	  signoff sim signoff/brolane.toml model --corner $$corner --at wire_scale=1.0 || true; \
-	  cp build/signoff/brolane.sim.model/spec/model/$$corner/corner_parameters.json model/corners/$$corner.json; \
+	  signoff sim signoff/brolane.toml model --corner $$corner --at wire_scale=1.0 --out build/corners/$$corner || true; \
+	  cp build/corners/$$corner/spec/model/$${corner}_wire_scale_1.0/corner_parameters.json model/corners/$$corner.json; \
 	done
 
 # The logic bench: cocotb cases around the corner models and the reset test

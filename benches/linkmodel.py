@@ -179,6 +179,18 @@ def edge_deck(pu_code, pd_code):
     return "\n".join(lines), [edge + EDGE_PS / 2 for edge in edges]
 
 
+def buffer_delay(time, buf_in, out, trip, level, direction, start, length):
+    """BUF_IN crossing TRIP to OUT crossing LEVEL, both in DIRECTION, once each inside the window."""
+    window = (start, start + length)
+    first = measure.crossings(time, buf_in, trip, direction)
+    second = measure.crossings(time, out, level, direction)
+    first = first[(first > window[0]) & (first < window[1])]
+    second = second[(second > window[0]) & (second < window[1])]
+    if first.size != 1 or second.size != 1 or second[0] <= first[0]:
+        raise ChainError(f"the victim's front end made no clean {'rising' if direction > 0 else 'falling'} edge")
+    return float(second[0] - first[0])
+
+
 def edge_responses(pu_code, pd_code, corner, trip):
     deck, edges = edge_deck(pu_code, pd_code)
     _, raw = simulate.run(deck, "edges")
@@ -195,17 +207,9 @@ def edge_responses(pu_code, pd_code, corner, trip):
         fall = pulse.cut_edge(time, pad, edges[2 * index + 1] * 1e-12, length, dt)
         pairs.append(pulse.EdgePair(rise, fall, dt))
 
-    # buffer delays of the victim's front end, BUF_IN at the trip point to BUF_OUT at VDD/2
-    delays = []
-    for direction, edge in ((+1, edges[0]), (-1, edges[1])):
-        window = (edge * 1e-12, (edge + EDGE_WINDOW_PS) * 1e-12)
-        start = measure.crossings(time, plot["v(xvic_fe.buf_in)"], trip, direction)
-        stop = measure.crossings(time, plot["v(vic_out)"], corner.vdd / 2, direction)
-        start = start[(start > window[0]) & (start < window[1])]
-        stop = stop[(stop > window[0]) & (stop < window[1])]
-        if start.size != 1 or stop.size != 1 or stop[0] <= start[0]:
-            raise ChainError(f"the victim's front end made no clean {'rising' if direction > 0 else 'falling'} edge")
-        delays.append(float(stop[0] - start[0]))
+    delays = [buffer_delay(time, plot["v(xvic_fe.buf_in)"], plot["v(vic_out)"], trip, corner.vdd / 2, direction,
+                           edge * 1e-12, EDGE_WINDOW_PS * 1e-12)
+              for direction, edge in ((+1, edges[0]), (-1, edges[1]))]
     return pairs[0], pairs[1:], delays
 
 
@@ -271,6 +275,18 @@ def strobe_deck(pu_code, pd_code, offset):
     return "\n".join(lines), start + EDGE_PS / 2
 
 
+def settled_phase(rises, first, ui, name):
+    """Mean phase of the last rising edges after FIRST, folded into one UI, and their spread."""
+    rises = np.asarray(rises, dtype=float)
+    rises = rises[rises > first]
+    if rises.size < MEASURED_PERIODS + 2:
+        raise ChainError(f"{name} rose only {rises.size} times after the strobe started")
+    phases = strobe.wrap(rises[-MEASURED_PERIODS:] - first, ui)
+    if np.ptp(phases) > STROBE_SPREAD_PS * 1e-12:
+        raise ChainError(f"{name} has not settled: its phase spreads over {np.ptp(phases) * 1e12:.2f} ps")
+    return float(np.mean(phases)), float(np.ptp(phases))
+
+
 def strobe_samples(pu_code, pd_code, offset, vdd, ui):
     """Even (ck) and odd (ck_b) sampling instants at code 0, against the strobe's bit boundaries."""
     deck, first = strobe_deck(pu_code, pd_code, offset)
@@ -281,14 +297,8 @@ def strobe_samples(pu_code, pd_code, offset, vdd, ui):
         if node not in plot:
             raise ChainError(f"the strobe run saved no {node}")
         rises = measure.crossings(plot["time"], plot[node], vdd / 2, +1)
-        rises = rises[rises > first * 1e-12]
-        if rises.size < MEASURED_PERIODS + 2:
-            raise ChainError(f"{node} rose only {rises.size} times after the strobe started")
-        phases = strobe.wrap(rises[-MEASURED_PERIODS:] - first * 1e-12, ui)
-        if np.ptp(phases) > STROBE_SPREAD_PS * 1e-12:
-            raise ChainError(f"{node} has not settled: its phase spreads over {np.ptp(phases) * 1e12:.2f} ps")
-        sample[sampler] = float(np.mean(phases))
-        spread = max(spread, float(np.ptp(phases)))
+        sample[sampler], phase_spread = settled_phase(rises, first * 1e-12, ui, node)
+        spread = max(spread, phase_spread)
     return sample, spread
 
 
@@ -325,8 +335,16 @@ def trim_table(vdd):
         # the second period, settled, and the fall that follows its rise
         rises.append(up[1])
         falls.append(down[down > up[1]][0])
+    return trim_shifts(rises, falls)
+
+
+def trim_shifts(rises, falls):
+    """Trim table from the merge's edges at TRIM_CODES: the falling edge's shift against trim 16."""
     middle = TRIM_CODES.index(strobe.MIDDLE_TRIM)
-    rises, falls = np.array(rises) - rises[middle], np.array(falls) - falls[middle]
+    rises = np.asarray(rises, dtype=float) - rises[middle]
+    falls = np.asarray(falls, dtype=float) - falls[middle]
+    if rises.size != len(TRIM_CODES) or falls.size != len(TRIM_CODES):
+        raise ChainError(f"the trim table needs edges at the {len(TRIM_CODES)} trim codes")
     if np.ptp(rises) > 0.5e-12 or np.any(np.diff(falls) <= 0):
         raise ChainError("the trim must move only the falling edge of the merge, later for a larger code")
     return np.interp(np.arange(strobe.TRIMS), TRIM_CODES, falls)

@@ -1,0 +1,77 @@
+"""Measurement code of the model chain, on waveforms with known answers."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import linkmodel  # noqa: E402
+
+UI = 62.5e-12
+
+
+def ramp(time, start, width, low, high):
+    return low + (high - low) * np.clip((time - start) / width, 0, 1)
+
+
+def test_buffer_delay_of_known_edges():
+    time = np.linspace(0, 500e-12, 5001)
+    buf_in = ramp(time, 100e-12, 40e-12, 0.30, 0.58)          # crosses 0.44 at 120 ps
+    out = ramp(time, 140e-12, 10e-12, 0.0, 0.7)               # crosses 0.35 at 145 ps
+    delay = linkmodel.buffer_delay(time, buf_in, out, 0.44, 0.35, +1, 50e-12, 400e-12)
+    assert delay == pytest.approx(25e-12, abs=0.1e-12)
+
+
+def test_buffer_delay_needs_the_edge_in_its_direction():
+    time = np.linspace(0, 500e-12, 5001)
+    buf_in = ramp(time, 100e-12, 40e-12, 0.30, 0.58)
+    out = ramp(time, 140e-12, 10e-12, 0.0, 0.7)
+    with pytest.raises(linkmodel.ChainError):
+        linkmodel.buffer_delay(time, buf_in, out, 0.44, 0.35, -1, 50e-12, 400e-12)
+
+
+def test_buffer_delay_refuses_an_output_before_its_input():
+    time = np.linspace(0, 500e-12, 5001)
+    buf_in = ramp(time, 200e-12, 40e-12, 0.30, 0.58)
+    out = ramp(time, 140e-12, 10e-12, 0.0, 0.7)
+    with pytest.raises(linkmodel.ChainError):
+        linkmodel.buffer_delay(time, buf_in, out, 0.44, 0.35, +1, 50e-12, 400e-12)
+
+
+def test_settled_phase_folds_into_one_ui():
+    first = 1e-9
+    rises = first + 10e-12 + 2 * UI * np.arange(8)
+    phase, spread = linkmodel.settled_phase(rises, first, UI, "ck")
+    assert phase == pytest.approx(10e-12)
+    assert spread == pytest.approx(0.0, abs=1e-18)
+    late = first + 40e-12 + 2 * UI * np.arange(8)
+    assert linkmodel.settled_phase(late, first, UI, "ck")[0] == pytest.approx(40e-12 - UI)
+
+
+def test_unsettled_or_missing_clock_fails():
+    first = 1e-9
+    wandering = first + 2 * UI * np.arange(8) + np.linspace(0, 16e-12, 8)
+    with pytest.raises(linkmodel.ChainError):
+        linkmodel.settled_phase(wandering, first, UI, "ck")
+    with pytest.raises(linkmodel.ChainError):
+        linkmodel.settled_phase(first + 2 * UI * np.arange(3), first, UI, "ck")
+
+
+def test_trim_table_from_the_falling_edge():
+    rises = [100e-12] * 5
+    falls = [150e-12 + 0.9e-12 * code for code in linkmodel.TRIM_CODES]
+    table = linkmodel.trim_shifts(rises, falls)
+    assert table[16] == pytest.approx(0.0)
+    assert table[0] == pytest.approx(-14.4e-12)
+    assert table[31] == pytest.approx(13.5e-12)
+
+
+def test_trim_moving_the_wrong_edge_or_backwards_fails():
+    falls = [150e-12 + 0.9e-12 * code for code in linkmodel.TRIM_CODES]
+    with pytest.raises(linkmodel.ChainError):
+        linkmodel.trim_shifts(falls, falls)
+    with pytest.raises(linkmodel.ChainError):
+        linkmodel.trim_shifts([100e-12] * 5, falls[::-1])

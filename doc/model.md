@@ -1,0 +1,80 @@
+# Link model
+
+The link model gives the trained margins of the lane at an estimated error rate of 1e-15, at every corner, and the eye of a given bit pattern for comparison with the transistor lane. It is a peak-distortion analysis on step responses simulated in ngspice at the same corner and in the same run, with Gaussian noise and jitter added on top. The Python lives in `model/` (pulse responses and peak distortion in `pulse.py`, noise, jitter and margins in `margin.py`, the strobe path and training in `strobe.py`, the whole corner in `link.py`). `benches/linkmodel.py` makes the block measurements, builds the model, writes the corner-parameter file and runs the logic's training on it. The model bench and the lane bench both call its `chain()`.
+
+## Edge responses
+
+The driver is an N-over-N stage from VDDQ, and its pull-up and pull-down legs are different devices, so at ss a falling edge is not the mirror of a rising one. We therefore take a rising and a falling step response separately and superpose one per transition (the multiple-edge-response method of "Multiple Edge Responses for Fast and Accurate System Simulations", IEEE Transactions on Advanced Packaging, 2008). With r(t) and f(t) the changes at the RX pad after a rising and a falling edge launched at t = 0, a pattern b[j] (bit j from j UI) gives
+
+    v(t) = v0 + sum over j of  r(t - j UI)  where b[j-1] = 0, b[j] = 1
+                               f(t - j UI)  where b[j-1] = 1, b[j] = 0
+
+Every response comes from one transient deck at the corner: the bench's 100 ohm serial source with 15 ps edges drives tx_predriver, tx_driver and pad_esd at the calibrated codes, the coupled line `channel_coupled` carries the victim and both neighbours, and each far end has pad_esd and rx_frontend. The victim rises and falls, then each neighbour does the same, 480 ps apart. A neighbour's responses are read at the victim's RX pad.
+
+## Peak distortion
+
+The worst eye is found over every bit history. The value at a sampling time is a sum of terms that each depend on one pair of neighbouring bits, so a dynamic program over the bits (oldest first, keeping the lowest and the highest partial sum for each value of the latest bit) gives the exact extreme over all patterns. The cursor bit is fixed to 1 for the lowest one and to 0 for the highest zero. The three bits after the cursor are kept too, because their edges close the far side of the eye. Each neighbour carries its own data, so its own worst case is found the same way with no fixed bit and added to the victim's.
+
+As an example with made-up edges, take a rise that reaches 0.24 V in its first UI and 0.3 V after it, and a fall that drops by 0.18 V in its first UI and 0.3 V after it. The lowest one is 0.24 V (a one after a zero) and the highest zero is 0.3 - 0.18 = 0.12 V (a zero after a one). A single pulse response would have made both sides equal. `tests/test_model.py` holds this case and its swap.
+
+## From the RX pad to BUF_IN
+
+The front end is mapped by its coupling ratio k, its holder time constant tau, and the levels L and H that the two holders hold through long runs:
+
+    dv/dt = k dVpad/dt - (v - Vtarget)/tau,    Vtarget = L while the output is low, H while it is high
+
+so an edge at BUF_IN is k HP[pad edge] + (H - L) LP[step], with HP = s tau/(1 + s tau) and LP = 1/(1 + s tau). The output state changes one buffer delay after the coupled edge crosses the trip point. The responses at BUF_IN are extended to six time constants (18 to 35 ns), so the bit history runs to a few hundred bits and covers long runs as well as dense patterns. A neighbour's edge passes the same high-pass and changes no state.
+
+The holder model leaves part of the pattern-dependent baseline out, because the real holders are not linear. We take the front end's measured PRBS7 levels (the mean one and mean zero at the widest phase) and add the difference between their middle and the model's middle for the same 127 bits as a constant shift at BUF_IN. The bench prints it as `baseline_mv`.
+
+## Timing, noise and jitter
+
+The eye in time is where the lowest one lies above trip + 3 sigma and the highest zero below trip - 3 sigma, which is the eye seen by a front end at either extreme of its trip offset. It is moved to BUF_OUT by the buffer delays (the later of rise and fall at the start, the earlier at the end, so a rise-fall difference narrows it), and referred to the sampler clock by the sampler's setup and hold:
+
+    clock window = [start + max(t_rise, t_fall) + t_setup,  stop + min(t_rise, t_fall) - t_hold]
+
+Each end then moves in by Q sigma_t, with sigma_t = sqrt(sigma_j^2 + (sigma_n / slope)^2), where sigma_j is 0.5 ps rms strobe jitter, sigma_n is 1.5 mV rms noise at BUF_IN and the slope is that of the eye contour at that end. Q = 7.94 gives 1e-15 on each side. The voltage margins are read at each sampler's trained instant at BUF_IN (its clock edge, moved to the middle of its aperture, less the mean buffer delay):
+
+    margin_high = one - (trip + 3 sigma) - Q sigma_n,    margin_low = (trip - 3 sigma) - zero - Q sigma_n
+
+The jitter is left out of the voltage margins and the voltage noise is carried into time only through the slope, so each margin counts each random term once.
+
+## Strobe path and training
+
+Each sampler's clock edge is placed by the delay from the strobe pads to the samplers at delay code 0 and trim 16 (even on ck, odd on ck_b), the delay added by each delay code, and the shift of the trimmed edge by each trim code. The strobe deck runs strobe_t and strobe_c through their own TX paths and lines into rx_strobe with its two front ends at opposite 3-sigma trip offsets (t at +3 sigma, c at -3 sigma), so the duty error that the trim has to remove is in the model (R2). All times are folded into one UI against the lane's bit boundary, which is the source's edge in both the data and the strobe decks.
+
+A sampler passes at (code, trim) when |wrap(edge - centre)| <= width/2, the rule of the corner-parameter file. The logic's own training (`tb/train.py`, the RTL in Icarus with the driver codes loaded through the override registers) walks the codes on the corner-parameter file and returns the delay code and trim. The model then takes the margins at those codes. The timing margin is twice the smallest distance from either sampler's edge to either end of its window, in UI, which is the window width less twice the centring error. The voltage margins are the smaller of the two samplers'.
+
+## Parameters
+
+| Parameter | Where it comes from |
+|---|---|
+| driver codes, ZQ record | `zq.calibrate()` and `zq.zq_parameters()` on the replica and comparator when they are cells of the bench; until then a code sweep of the driver at mid-swing, nearest to 50 ohm (see below) |
+| victim and neighbour edges at the RX pad | the edge deck of `benches/linkmodel.py`, at the calibrated codes |
+| k, tau, L and H, trip point, trip sigma, PRBS7 levels | `frontend.model_parameters()` (L and H after 64-bit runs) |
+| buffer delays (BUF_IN at the trip point to BUF_OUT at VDD/2) | the victim's front end in the edge deck |
+| sampling instants at code 0 and trim 16 | the strobe deck of `benches/linkmodel.py` |
+| delay by code | rx_delay and rx_clkbuf at codes 0, 40 and 79 in one deck, linear between them |
+| trim by code | rx_strobe_merge alone at trims 0, 8, 16, 24 and 31 in one deck, linear between them |
+| sampler setup and hold | the sampler bench's sweep (`sampler.run_offsets()`), coarse 5 ps and fine 1.5 ps steps |
+| strobe jitter, noise at BUF_IN, error rate | 0.5 ps rms, 1.5 mV rms, 1e-15 (assumed by the specification) |
+
+Every parameter is measured in the same run at the corner the bench is given, and nothing is cached. The decks run at a largest time step of 3 ps, which puts the pad crossings about 0.6 ps later than at 1 ps, equally in the data and strobe decks, for less than half the CPU time.
+
+## Corner-parameter files
+
+`make corners` runs the model bench at all five corners and copies each run's `corner_parameters.json` to `model/corners/CORNER.json` for the logic's bench. The file follows the shared schema. Its `source` names the command, the date and the source of each block measurement. The eye centre and width are the clock window above at 1e-15, and every lane has zero skew because the model has one lane.
+
+## Results
+
+From `signoff sim signoff/brolane.toml model --corner CORNER --at wire_scale=1.0`, run by `make corners` on 2026-12-20, with the stand-ins listed below. The margins are the model's at the codes that the logic's training chose.
+
+RESULTS_TABLE
+
+## Stand-ins and limits
+
+- The comparator and replica cells were not yet cells of the bench when these runs were made, so the driver codes came from a direct code sweep of the driver, and the ZQ record's trim table is an ideal 0.25 mV a code with no offset. The training overrides the driver codes, so it does not read that table.
+- No strobe bench gives a path table yet, so the strobe path, delay table and trim table come from the short decks of `benches/linkmodel.py` described above.
+- Peak distortion is a worst case over every pattern, runs of a few hundred bits included, so it is below the eye of 127 bits of PRBS7. The lane bench compares the eye of its own pattern, from `linkmodel.pattern_eye()`, with the transistors.
+- The delay and trim tables are linear between the codes simulated.
+- The strobe jitter, the noise and the error rate are assumptions, and a rate from the model is an estimate.
