@@ -3,6 +3,7 @@
 from dataclasses import dataclass
 
 import numpy as np
+from scipy.signal import lfilter
 
 
 class ModelError(ValueError):
@@ -158,15 +159,9 @@ def holder(pair, coupling, tau, held_step, switch_delay):
     decay = np.exp(-dt / tau)
 
     def relax(drive, target):
-        out = np.empty(length)
-        level = 0.0
-        previous = 0.0
-        for index in range(length):
-            level = level + coupling * (drive[index] - previous)
-            level = target[index] + (level - target[index]) * decay
-            previous = drive[index]
-            out[index] = level
-        return out
+        # level[n] = a level[n-1] + a k (drive[n] - drive[n-1]) + (1 - a) target[n]
+        step = np.diff(drive, prepend=0.0)
+        return lfilter([1.0], [1.0, -decay], decay * coupling * step + (1 - decay) * target)
 
     padded = [np.concatenate([edge, np.full(length - edge.size, edge[-1])]) for edge in (pair.rise, pair.fall)]
     switched = np.where(grid >= switch_delay, 1.0, 0.0)
