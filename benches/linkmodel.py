@@ -48,33 +48,42 @@ import measure  # noqa: E402
 import simulate  # noqa: E402
 from model import link, pulse, strobe  # noqa: E402
 
+# Sources and decks
 SOURCE_OHM = 100
 EDGE_PS = 15.0
 RAMP_PS = 50.0
 RESET_PS = 600.0
+# Largest time step of the transient decks. 3 ps puts the pad crossings about 0.6 ps later
+# than 1 ps does, the same in the edge and strobe decks, at less than half the CPU time.
+STEP_PS = 3
+
+# Edge responses
 FIRST_EDGE_PS = 700.0
 EDGE_WINDOW_PS = 480.0
 GRID_PS = 0.25
+PRBS_BITS = 127
+CODE_PORTS = " ".join(f"pu{bit}" for bit in range(6)) + " " + " ".join(f"pd{bit}" for bit in range(6))
+
+# Strobe path
 STROBE_PERIODS = 10
 MEASURED_PERIODS = 3
 STROBE_SPREAD_PS = 2.5
 TABLE_CODES = (0, 40, 79)
 TABLE_SPAN_PS = 750
-PRBS_BITS = 127
 TRIM_CODES = [0, 8, 16, 24, 31]
 TRIP_SIGMAS = 3
-# Largest time step of the transient decks. 3 ps puts the pad crossings about 0.6 ps later
-# than 1 ps does, the same in the edge and strobe decks, at less than half the CPU time.
-STEP_PS = 3
-# The sampler bench's own sweep takes two CPU minutes, so the model steps the data by 1.5 ps
-# with a 2 ps time step, which costs a fifth of that
+
+# Sampler. The sampler bench's own sweep takes two CPU minutes at ss, so the model steps the
+# data by 1.5 ps with a 2 ps time step, at a fifth of that. The coarse sweep is wider than the
+# bench's, which misses the clean side at ss with every wire load doubled.
 SAMPLER_FINE_PS = 1.5
-# wider than the sampler bench's sweep, which misses the clean side at ss with wires doubled
 SAMPLER_COARSE_PS = np.arange(-35.0, 25.01, 5.0)
 SAMPLER_STEP_PS = 2.0
+
+# Calibration stand-in
 REPLICA_CELLS = 5
-PLACEHOLDER_TRIM_MV = 0.25
 DRIVER_CELLS = 24
+PLACEHOLDER_TRIM_MV = 0.25
 
 
 class ChainError(RuntimeError):
@@ -108,8 +117,6 @@ def code_sources(pu_code, pd_code, supply="vdd"):
         lines.append(f"rpd{bit} pd{bit} {supply if down else '0'} 1k")
     return lines
 
-
-CODE_PORTS = " ".join(f"pu{bit}" for bit in range(6)) + " " + " ".join(f"pd{bit}" for bit in range(6))
 
 
 def source(name, edges_ps, first_level=0):
