@@ -118,7 +118,6 @@ def code_sources(pu_code, pd_code, supply="vdd"):
     return lines
 
 
-
 def source(name, edges_ps, first_level=0):
     """Serial source with 15 ps edges at EDGES_PS, alternating from FIRST_LEVEL, behind 100 ohm."""
     level = first_level
