@@ -420,6 +420,7 @@ def chain(corner=None):
     corner = corner or simulate.corner()
     folder = simulate.run_folder()
     sources = {}
+    started = simulate.cpu_seconds()
 
     pu_code, pd_code, zq, sources["calibration"] = calibrate(corner)
     values, sources["frontend"] = frontend_parameters()
@@ -428,6 +429,7 @@ def chain(corner=None):
     victim, neighbours, delays = edge_responses(pu_code, pd_code, corner, trip)
     path, sources["strobe"] = strobe_path(pu_code, pd_code, corner, values["trip_sigma_v"])
     setup, hold = sampler_window(corner)
+    blocks_cpu = simulate.cpu_seconds() - started
 
     frontend = link.FrontEnd(values["coupling_ratio"], values["holder_tau_s"], values["runs_low_v"],
                              values["runs_high_v"], trip, values["trip_sigma_v"], delays[0], delays[1])
@@ -448,7 +450,9 @@ def chain(corner=None):
     record_path = folder / "corner_parameters.json"
     record_path.write_text(json.dumps(record, indent=1))
 
+    before = simulate.cpu_seconds()
     delay_code, dtrim, trained = training(record_path, pu_code, pd_code, folder)
+    training_cpu = simulate.cpu_seconds() - before
     sources["training"] = "tb/train.py train()"
     result = link.evaluate(params, (delay_code, dtrim))
     margins = result.margins
@@ -486,6 +490,8 @@ def chain(corner=None):
         "sample_odd_ps": path.sample["odd"] * 1e12,
         "delay_range_ps": path.delay[-1] * 1e12,
         "stand_ins": stand_ins,
+        "blocks_cpu_s": blocks_cpu,
+        "training_cpu_s": training_cpu,
     }
     for name, value in sources.items():
         print(f"{name}: {value}")
