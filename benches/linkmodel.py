@@ -56,6 +56,7 @@ RESET_PS = 600.0
 # Largest time step of the transient decks. 3 ps puts the pad crossings about 0.6 ps later
 # than 1 ps does, the same in the edge and strobe decks, at less than half the CPU time.
 STEP_PS = 3
+RETRY_STEP_PS = 2
 
 # Edge responses
 FIRST_EDGE_PS = 700.0
@@ -129,6 +130,22 @@ def source(name, edges_ps, first_level=0):
     return [f"v{name} {name}_src 0 pwl({' '.join(points)})", f"r{name} {name}_src {name}_ser {SOURCE_OHM}"]
 
 
+def run_transient(deck, name):
+    """Run a transient deck at STEP_PS, and once more at RETRY_STEP_PS if the time step collapsed.
+
+    At ff the predriver's data node stopped the edge deck with a time step too small at 3 ps.
+    The retry moves that deck's crossings by about 0.4 ps against the other decks (at tt).
+    """
+    try:
+        return simulate.run(deck, name)
+    except simulate.SimulationError:
+        log = simulate.run_folder() / f"{name}.log"
+        if not log.is_file() or "timestep too small" not in log.read_text().lower():
+            raise
+    print(f"{name}: time step too small at {STEP_PS} ps, run again at {RETRY_STEP_PS} ps")
+    return simulate.run(deck.replace(f" 0 {STEP_PS}p uic", f" 0 {RETRY_STEP_PS}p uic"), name)
+
+
 def supplies():
     return [f"vdd vdd 0 pwl(0 0 {RAMP_PS}p {{vdd}})", f"vddq vddq 0 pwl(0 0 {RAMP_PS}p {{vddq}})",
             f"vrst rst 0 pwl(0 {{vdd}} {RESET_PS}p {{vdd}} {RESET_PS + EDGE_PS}p 0)"]
@@ -199,7 +216,7 @@ def buffer_delay(time, buf_in, out, trip, level, direction, start, length):
 
 def edge_responses(pu_code, pd_code, corner, trip):
     deck, edges = edge_deck(pu_code, pd_code)
-    _, raw = simulate.run(deck, "edges")
+    _, raw = run_transient(deck, "edges")
     plot = simulate.read_raw(raw)[-1]
     time = plot["time"]
     for key in ("v(vic_far)", "v(xvic_fe.buf_in)", "v(vic_out)"):
@@ -296,7 +313,7 @@ def settled_phase(rises, first, ui, name):
 def strobe_samples(pu_code, pd_code, offset, vdd, ui):
     """Even (ck) and odd (ck_b) sampling instants at code 0, against the strobe's bit boundaries."""
     deck, first = strobe_deck(pu_code, pd_code, offset)
-    _, raw = simulate.run(deck, "strobe_path")
+    _, raw = run_transient(deck, "strobe_path")
     plot = simulate.read_raw(raw)[-1]
     sample, spread = {}, 0.0
     for sampler, node in (("even", "v(ck)"), ("odd", "v(ck_b)")):
