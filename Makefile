@@ -24,12 +24,14 @@ lane: setup
 	$(PYTHON) benches/plot_eye.py build/signoff/brolane.sim.lane/spec/lane/$(CORNER) doc/eye_$(CORNER).png
 
 # Corner parameters for the logic bench, from the model bench at every corner. A missed row
-# still writes the file, so only a missing file stops the target.
+# still writes the file, so only a missing file fails the target, after every corner has run.
 corners: setup
-	@set -e; for corner in $(CORNERS); do \
+	@missing=""; for corner in $(CORNERS); do \
 	  signoff sim signoff/brolane.toml model --corner $$corner --at wire_scale=1.0 --out build/corners/$$corner || true; \
-	  cp build/corners/$$corner/spec/model/$${corner}_wire_scale_1.0/corner_parameters.json model/corners/$$corner.json; \
-	done
+	  cp build/corners/$$corner/spec/model/$${corner}_wire_scale_1.0/corner_parameters.json model/corners/$$corner.json \
+	    || missing="$$missing $$corner"; \
+	done; \
+	if [ -n "$$missing" ]; then echo "no corner parameters for:$$missing"; exit 1; fi
 
 # The logic bench: cocotb cases around the corner models and the reset test
 logic: setup
