@@ -133,8 +133,10 @@ def source(name, edges_ps, first_level=0):
 def run_transient(deck, name):
     """Run a transient deck at STEP_PS, and once more at RETRY_STEP_PS if the time step collapsed.
 
-    At ff the predriver's data node stopped the edge deck with a time step too small at 3 ps.
-    The retry moves that deck's crossings by about 0.4 ps against the other decks (at tt).
+    At ff the predriver's data node stopped the edge deck, and a delay-line node the delay
+    table, with a time step too small at 3 ps. The retry moves the edge deck's crossings by
+    about 0.4 ps against the strobe deck (at tt), and the delay table is a difference within
+    one deck.
     """
     try:
         return simulate.run(deck, name)
@@ -143,7 +145,7 @@ def run_transient(deck, name):
         if not log.is_file() or "timestep too small" not in log.read_text().lower():
             raise
     print(f"{name}: time step too small at {STEP_PS} ps, run again at {RETRY_STEP_PS} ps")
-    return simulate.run(deck.replace(f" 0 {STEP_PS}p uic", f" 0 {RETRY_STEP_PS}p uic"), name)
+    return simulate.run(deck.replace(f" 0 {STEP_PS}p", f" 0 {RETRY_STEP_PS}p"), name)
 
 
 def supplies():
@@ -252,7 +254,7 @@ def delay_table():
     # The second rising edge is measured, within 0.3 ps of the settled delay at code 79
     stop = 5 + delayline.PERIOD_PS + TABLE_SPAN_PS
     deck = delayline.deck(list(TABLE_CODES), stop, False).replace(".tran 0.5p", ".tran 1p").replace(" 0 1p\n", f" 0 {STEP_PS}p\n")
-    _, raw = simulate.run(deck, "delay_table")
+    _, raw = run_transient(deck, "delay_table")
     plot = simulate.read_raw(raw)[-1]
     plot["time"] = plot["time"] * 1e12
     level = float(os.environ["SIGNOFF_VDD"]) / 2
