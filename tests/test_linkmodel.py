@@ -69,6 +69,12 @@ def test_trim_table_from_the_falling_edge():
     assert table[31] == pytest.approx(13.5e-12)
 
 
+def test_trim_table_allows_a_small_move_of_the_other_edge():
+    rises = [100.6e-12, 100e-12, 100e-12, 100e-12, 100e-12]
+    falls = [150e-12 + 0.9e-12 * code for code in linkmodel.TRIM_CODES]
+    assert linkmodel.trim_shifts(rises, falls)[0] == pytest.approx(-14.4e-12)
+
+
 def test_trim_moving_the_wrong_edge_or_backwards_fails():
     falls = [150e-12 + 0.9e-12 * code for code in linkmodel.TRIM_CODES]
     with pytest.raises(linkmodel.ChainError):
