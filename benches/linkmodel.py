@@ -71,7 +71,7 @@ MEASURED_PERIODS = 3
 STROBE_SPREAD_PS = 2.5
 TABLE_CODES = (0, 40, 79)
 TABLE_SPAN_PS = 750
-TRIM_CODES = [0, 8, 16, 24, 31]
+TRIM_CODES = [0, 16, 31]
 TRIM_RISE_LIMIT_PS = 1.5
 TRIP_SIGMAS = 3
 
@@ -329,7 +329,7 @@ def strobe_samples(pu_code, pd_code, offset, vdd, ui):
 
 
 def trim_table(vdd):
-    """Shift of the merge's falling output edge by trim code against code 16, from a few codes in one deck.
+    """Shift of the merge's falling output edge by trim code against code 16, from three codes in one deck.
 
     Each copy of rx_strobe_merge is driven by complementary 8 GHz inputs through 100 ohm with
     15 ps edges and loaded by a clock-buffer input. The rising edge must not move with the code.
@@ -345,7 +345,7 @@ def trim_table(vdd):
                   f"xmerge{index} in_t{index} in_c{index} {trims} out{index} vdd 0 rx_strobe_merge",
                   f"nload{index}_n load{index} out{index} 0 0 nmos_rvt l=20n nfin=5",
                   f"nload{index}_p load{index} out{index} vdd vdd pmos_rvt l=20n nfin=5"]
-    lines += [".options method=gear maxord=2 reltol=1e-3", f".tran 1p {20 + 4 * period:.0f}p 0 1p",
+    lines += [".options method=gear maxord=2 reltol=1e-3", f".tran 1p {20 + 4 * period:.0f}p 0 {RETRY_STEP_PS}p",
               ".save " + " ".join(f"v(out{index})" for index in range(len(TRIM_CODES))), ".end", ""]
     _, raw = simulate.run("\n".join(lines), "trim_table")
     plot = simulate.read_raw(raw)[-1]
@@ -397,7 +397,7 @@ def strobe_path(pu_code, pd_code, corner, trip_sigma):
     # The trim delays the merge's falling edge, which is the rising edge of ck_b
     path = strobe.StrobePath(sample, delay_table(), trim_table(corner.vdd), "odd")
     return path, ("stand-in: complementary strobe deck at code 0 and trim 16 with the front ends at opposite "
-                  "3-sigma offsets, delay table from three codes, trim table from five codes of the merge alone")
+                  "3-sigma offsets, delay table from three codes, trim table from three codes of the merge alone")
 
 
 # Sampler

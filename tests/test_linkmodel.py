@@ -61,7 +61,7 @@ def test_unsettled_or_missing_clock_fails():
 
 
 def test_trim_table_from_the_falling_edge():
-    rises = [100e-12] * 5
+    rises = [100e-12] * len(linkmodel.TRIM_CODES)
     falls = [150e-12 + 0.9e-12 * code for code in linkmodel.TRIM_CODES]
     table = linkmodel.trim_shifts(rises, falls)
     assert table[16] == pytest.approx(0.0)
@@ -70,7 +70,7 @@ def test_trim_table_from_the_falling_edge():
 
 
 def test_trim_table_allows_a_small_move_of_the_other_edge():
-    rises = [100.6e-12, 100e-12, 100e-12, 100e-12, 100e-12]
+    rises = [100.6e-12] + [100e-12] * (len(linkmodel.TRIM_CODES) - 1)
     falls = [150e-12 + 0.9e-12 * code for code in linkmodel.TRIM_CODES]
     assert linkmodel.trim_shifts(rises, falls)[0] == pytest.approx(-14.4e-12)
 
@@ -80,4 +80,4 @@ def test_trim_moving_the_wrong_edge_or_backwards_fails():
     with pytest.raises(linkmodel.ChainError):
         linkmodel.trim_shifts(falls, falls)
     with pytest.raises(linkmodel.ChainError):
-        linkmodel.trim_shifts([100e-12] * 5, falls[::-1])
+        linkmodel.trim_shifts([100e-12] * len(linkmodel.TRIM_CODES), falls[::-1])

@@ -55,7 +55,7 @@ A sampler passes at (code, trim) when |wrap(edge - centre)| <= width/2, the rule
 | buffer delays (BUF_IN at the trip point to BUF_OUT at VDD/2) | the victim's front end in the edge deck |
 | sampling instants at code 0 and trim 16 | the strobe deck of `benches/linkmodel.py` |
 | delay by code | rx_delay and rx_clkbuf at codes 0, 40 and 79 in one deck, linear between them |
-| trim by code | rx_strobe_merge alone at trims 0, 8, 16, 24 and 31 in one deck, linear between them |
+| trim by code | rx_strobe_merge alone at trims 0, 16 and 31 in one deck, linear between them |
 | sampler setup and hold | the sampler bench's sweep (`sampler.run_offsets()`), coarse 5 ps and fine 1.5 ps steps |
 | strobe jitter, noise at BUF_IN, error rate | 0.5 ps rms, 1.5 mV rms, 1e-15 (assumed by the specification) |
 
