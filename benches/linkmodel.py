@@ -402,18 +402,32 @@ def strobe_path(pu_code, pd_code, corner, trip_sigma):
 
 # Sampler
 
+def sampler_run(name, rise_offsets, fall_offsets, period, bias, vdd):
+    """One sweep of sampler copies at SAMPLER_STEP_PS, again at the sampler bench's own 0.5 ps
+    if the time step collapsed (at ff the input node of the clock buffer stopped it)."""
+    import sampler
+    try:
+        return sampler.run_offsets(name, rise_offsets, fall_offsets, period, bias, vdd, SAMPLER_STEP_PS)
+    except simulate.SimulationError:
+        log = simulate.run_folder() / f"sampler_{name}.log"
+        if not log.is_file() or "timestep too small" not in log.read_text().lower():
+            raise
+    print(f"sampler_{name}: time step too small at {SAMPLER_STEP_PS} ps, run again at 0.5 ps")
+    return sampler.run_offsets(name, rise_offsets, fall_offsets, period, bias, vdd, 0.5)
+
+
 def sampler_window(corner):
     """Setup and hold of the sampler behind its clock buffer, as the sampler bench finds them."""
     import sampler
     period = 2 * corner.ui * 1e12
     bias = sampler.clock_phase(period, corner.vdd)
-    coarse = sampler.run_offsets("coarse", SAMPLER_COARSE_PS, SAMPLER_COARSE_PS, period, bias, corner.vdd, SAMPLER_STEP_PS)
+    coarse = sampler_run("coarse", SAMPLER_COARSE_PS, SAMPLER_COARSE_PS, period, bias, corner.vdd)
     shift = {kind: np.median([offset - programmed for (offset, _, _), programmed in zip(coarse[kind], SAMPLER_COARSE_PS)])
              for kind in coarse}
     brackets = {kind: sampler.window(*zip(*[(offset, outcome) for offset, outcome, _ in coarse[kind]])) for kind in coarse}
     fine_rise = sampler.fine_offsets(*brackets["rise"], SAMPLER_FINE_PS, SAMPLER_FINE_PS) - shift["rise"]
     fine_fall = sampler.fine_offsets(*brackets["fall"], SAMPLER_FINE_PS, SAMPLER_FINE_PS) - shift["fall"]
-    fine = sampler.run_offsets("fine", fine_rise, fine_fall, period, bias, corner.vdd, SAMPLER_STEP_PS)
+    fine = sampler_run("fine", fine_rise, fine_fall, period, bias, corner.vdd)
     edges = []
     for kind in ("rise", "fall"):
         results = coarse[kind] + fine[kind]
