@@ -378,20 +378,41 @@ def trim_shifts(rises, falls):
     return np.interp(np.arange(strobe.TRIMS), TRIM_CODES, falls)
 
 
-def strobe_path(pu_code, pd_code, corner, trip_sigma):
+def pad_latency(victim, ui, level):
+    """Source edge to the rising LEVEL crossing at the RX pad under a 1010 pattern, by superposition."""
+    bits = [0] * 4 + [1, 0] * 8
+    times = np.arange(0.0, len(bits) * ui, victim.dt)
+    wave = pulse.superpose(victim, bits, ui, times)
+    rises = measure.crossings(times, wave, level, +1)
+    last = len(bits) - 2
+    rises = rises[rises > last * ui]
+    if rises.size == 0:
+        raise ChainError("the 1010 pattern at the RX pad never crosses VDDQ/2")
+    return float(rises[0] - last * ui)
+
+
+def strobe_path(pu_code, pd_code, corner, trip_sigma, victim):
+    import frontend
+    offset = frontend.shift_for(TRIP_SIGMAS * trip_sigma)
     import importlib
     try:
         strobe_bench = importlib.import_module("strobe")
     except ImportError:
         strobe_bench = None
     if strobe_bench is not None and hasattr(strobe_bench, "path_table"):
-        table = strobe_bench.path_table()
-        path = strobe.StrobePath({key: value * 1e-12 for key, value in table["sample_ps"].items()},
-                                 np.array(table["delay_ps"]) * 1e-12, np.array(table["dtrim_ps"]) * 1e-12,
-                                 table["trimmed"])
-        return path, "strobe.path_table()"
-    import frontend
-    offset = frontend.shift_for(TRIP_SIGMAS * trip_sigma)
+        # The table is timed from the pad crossings, so the TX and line delay of the same 1010
+        # pattern is added from our own edge responses. ck follows pad_c, which rises one UI
+        # after pad_t.
+        table = strobe_bench.path_table(corner.vdd, corner.vddq, offset)
+        latency = pad_latency(victim, corner.ui, corner.vddq / 2)
+        even = np.array(table["ck_ps"]) * 1e-12
+        odd = np.array(table["ck_b_ps"]) * 1e-12
+        print(f"strobe_edge_gap_ps = {np.max(np.abs((odd - odd[0]) - (even - even[0]))) * 1e12:.3f}")
+        sample = {"even": latency + corner.ui + even[0], "odd": latency + odd[0]}
+        delay = np.interp(np.arange(strobe.CODES), table["codes"], even - even[0])
+        path = strobe.StrobePath(sample, delay, np.array(table["dtrim_ps"]) * 1e-12, table["trimmed"])
+        return path, "strobe.path_table(), with the pad latency of the model's own edges"
+
     sample, spread = strobe_samples(pu_code, pd_code, offset, corner.vdd, corner.ui)
     print(f"strobe_spread_ps = {spread * 1e12:.3f}")
     # The trim delays the merge's falling edge, which is the rising edge of ck_b
@@ -399,8 +420,6 @@ def strobe_path(pu_code, pd_code, corner, trip_sigma):
     return path, ("stand-in: complementary strobe deck at code 0 and trim 16 with the front ends at opposite "
                   "3-sigma offsets, delay table from three codes, trim table from three codes of the merge alone")
 
-
-# Sampler
 
 def sampler_run(name, rise_offsets, fall_offsets, period, bias, vdd):
     """One sweep of sampler copies at SAMPLER_STEP_PS, again at the sampler bench's own 0.5 ps
@@ -463,7 +482,7 @@ def chain(corner=None):
     trip = values["trip_v"]
 
     victim, neighbours, delays = edge_responses(pu_code, pd_code, corner, trip)
-    path, sources["strobe"] = strobe_path(pu_code, pd_code, corner, values["trip_sigma_v"])
+    path, sources["strobe"] = strobe_path(pu_code, pd_code, corner, values["trip_sigma_v"], victim)
     setup, hold = sampler_window(corner)
     blocks_cpu = simulate.cpu_seconds() - started
 
