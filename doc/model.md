@@ -59,7 +59,7 @@ A sampler passes at (code, trim) when |wrap(edge - centre)| <= width/2, the rule
 | sampler setup and hold | the sampler bench's sweep (`sampler.run_offsets()`), coarse 5 ps and fine 1.5 ps steps |
 | strobe jitter, noise at BUF_IN, error rate | 0.5 ps rms, 1.5 mV rms, 1e-15 (assumed by the specification) |
 
-Every parameter is measured in the same run at the corner the bench is given, and nothing is cached. The decks run at a largest time step of 3 ps, which puts the pad crossings about 0.6 ps later than at 1 ps, equally in the data and strobe decks, for less than half the CPU time.
+Every parameter is measured in the same run at the corner the bench is given, and nothing is cached. The edge and strobe decks run at a largest time step of 3 ps, which puts the pad crossings about 0.6 ps later than at 1 ps for less than half the CPU time. A deck whose time step collapses (at ff) is run once more at 2 ps.
 
 ## Corner-parameter files
 
@@ -67,14 +67,15 @@ Every parameter is measured in the same run at the corner the bench is given, an
 
 ## Results
 
-From `signoff sim signoff/brolane.toml model --corner CORNER --at wire_scale=1.0`, run by `make corners` on 2026-12-20, with the stand-ins listed below. The margins are the model's at the codes that the logic's training chose.
+From `signoff sim signoff/brolane.toml model --corner CORNER --at wire_scale=1.0`, run by `make corners` on 2026-12-20, with no stand-in. The margins are the model's at the codes that the logic's training chose.
 
 RESULTS_TABLE
 
 ## Stand-ins and limits
 
-- The comparator and replica cells were not yet cells of the bench when these runs were made, so the driver codes came from a direct code sweep of the driver, and the ZQ record's trim table is an ideal 0.25 mV a code with no offset. The training overrides the driver codes, so it does not read that table.
-- No strobe bench gives a path table yet, so the strobe path, delay table and trim table come from the short decks of `benches/linkmodel.py` described above.
+- The driver codes come from the RTL search on the replica and comparator (`zq.calibrate()`). `benches/linkmodel.py` keeps a code sweep of the driver for a configuration without those cells, and its ZQ record then has an ideal trim of 0.25 mV a code with no offset, which the source string says.
+- The strobe bench's `path_table()` is not used. In the model bench at ss on 2026-12-20 it stopped with no output edge near 2557 ps, and it took 83 CPU s against about 47 s for our three strobe decks.
+- The delay table is measured on ck and used for both samplers.
 - Peak distortion is a worst case over every pattern, runs of a few hundred bits included, so it is below the eye of 127 bits of PRBS7. The lane bench compares the eye of its own pattern, from `linkmodel.pattern_eye()`, with the transistors.
 - The delay and trim tables are linear between the codes simulated.
 - The strobe jitter, the noise and the error rate are assumptions, and a rate from the model is an estimate.
