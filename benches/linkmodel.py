@@ -332,13 +332,14 @@ def strobe_samples(pu_code, pd_code, offset, vdd, ui):
 def trim_table(vdd):
     """Shift of the merge's falling output edge by trim code against code 16, from three codes in one deck.
 
-    The deck keeps a 1 ps time step, because at 2 ps it stopped at skew_vdd_low.
+    The merge has no reset, so its operating point can fail (it did at skew_vdd_low). The supply
+    ramps from zero instead, and the second period is measured.
 
     Each copy of rx_strobe_merge is driven by complementary 8 GHz inputs through 100 ohm with
     15 ps edges and loaded by a clock-buffer input. The rising edge must not move with the code.
     """
     period = 125.0
-    lines = ["* strobe merge trim table", simulate.header_and_netlist(), "vdd vdd 0 {vdd}",
+    lines = ["* strobe merge trim table", simulate.header_and_netlist(), f"vdd vdd 0 pwl(0 0 {RAMP_PS}p {{vdd}})",
              f"vin_t src_t 0 pulse(0 {{vdd}} 20p {EDGE_PS}p {EDGE_PS}p {period / 2 - EDGE_PS}p {period}p)",
              f"vin_c src_c 0 pulse({{vdd}} 0 20p {EDGE_PS}p {EDGE_PS}p {period / 2 - EDGE_PS}p {period}p)"]
     for index, code in enumerate(TRIM_CODES):
@@ -348,7 +349,7 @@ def trim_table(vdd):
                   f"xmerge{index} in_t{index} in_c{index} {trims} out{index} vdd 0 rx_strobe_merge",
                   f"nload{index}_n load{index} out{index} 0 0 nmos_rvt l=20n nfin=5",
                   f"nload{index}_p load{index} out{index} vdd vdd pmos_rvt l=20n nfin=5"]
-    lines += [".options method=gear maxord=2 reltol=1e-3", f".tran 1p {20 + 4 * period:.0f}p 0 1p",
+    lines += [".options method=gear maxord=2 reltol=1e-3", f".tran 1p {20 + 4 * period:.0f}p 0 1p uic",
               ".save " + " ".join(f"v(out{index})" for index in range(len(TRIM_CODES))), ".end", ""]
     _, raw = simulate.run("\n".join(lines), "trim_table")
     plot = simulate.read_raw(raw)[-1]
