@@ -115,7 +115,7 @@ def evaluate(params, codes=None):
     start = half[0] * params.victim.dt - ui / 4
     times = start + np.arange(0.0, 1.5 * ui, PHASE_STEP)
     history = history_bits(params, victim_in)
-    one, zero = pulse.worst_eye(victim_in, neighbours_in, ui, times, history)
+    one, zero = pulse.worst_eye(victim_in, neighbours_in, ui, times, history, future=FUTURE_BITS)
     one, zero = one + frontend.level_low + frontend.baseline, zero + frontend.level_low + frontend.baseline
 
     # eye at the trip point moved by the offset either way, then referred to the sampler clock

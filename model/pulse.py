@@ -96,7 +96,7 @@ def edge_terms(pair, ui, times, history, future):
     return pair.at(np.asarray(times)[None, :] + offsets)
 
 
-def extreme(pair, ui, times, history, cursor=None, lowest=True, future=2):
+def extreme(pair, ui, times, history, cursor=None, lowest=True, future=3):
     """Lowest (or highest) value at TIMES over every bit pattern, by dynamic programming.
 
     The value is v = s b[-H-1] + sum over j of g(b[j-1], b[j], t - j UI), with g the rise, the
@@ -121,19 +121,19 @@ def extreme(pair, ui, times, history, cursor=None, lowest=True, future=2):
     return pick(best[0], best[1])
 
 
-def worst_eye(victim, neighbours, ui, times, history, neighbour_delays=None):
+def worst_eye(victim, neighbours, ui, times, history, neighbour_delays=None, future=3):
     """Peak-distortion eye at TIMES: the lowest one and the highest zero, with every neighbour at its worst.
 
     Each neighbour carries its own data, so its worst case is found on its own and added.
     NEIGHBOUR_DELAYS shifts each neighbour's bit grid against the victim's (seconds, later positive).
     """
     times = np.asarray(times, dtype=float)
-    one = extreme(victim, ui, times, history, cursor=1, lowest=True)
-    zero = extreme(victim, ui, times, history, cursor=0, lowest=False)
+    one = extreme(victim, ui, times, history, cursor=1, lowest=True, future=future)
+    zero = extreme(victim, ui, times, history, cursor=0, lowest=False, future=future)
     delays = neighbour_delays if neighbour_delays is not None else [0.0] * len(neighbours)
     for pair, delay in zip(neighbours, delays):
-        one = one + extreme(pair, ui, times - delay, history, lowest=True)
-        zero = zero + extreme(pair, ui, times - delay, history, lowest=False)
+        one = one + extreme(pair, ui, times - delay, history, lowest=True, future=future)
+        zero = zero + extreme(pair, ui, times - delay, history, lowest=False, future=future)
     return one, zero
 
 
