@@ -66,8 +66,9 @@ GRID_PS = 0.25
 PRBS_BITS = 127
 CODE_PORTS = " ".join(f"pu{bit}" for bit in range(6)) + " " + " ".join(f"pd{bit}" for bit in range(6))
 
-# Strobe path
-STROBE_PERIODS = 10
+# Strobe path. At ss with every wire load doubled the first clock edge comes 7.4 periods
+# after the first pad edge, so the strobe runs 13 periods.
+STROBE_PERIODS = 13
 MEASURED_PERIODS = 3
 STROBE_SPREAD_PS = 2.5
 TABLE_CODES = (0, 40, 79)
