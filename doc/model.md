@@ -23,7 +23,7 @@ The front end is mapped by its coupling ratio k, its holder time constant tau, a
 
     dv/dt = k dVpad/dt - (v - Vtarget)/tau,    Vtarget = L while the output is low, H while it is high
 
-so an edge at BUF_IN is k HP[pad edge] + (H - L) LP[step], with HP = s tau/(1 + s tau) and LP = 1/(1 + s tau). The output state changes one buffer delay after the coupled edge crosses the trip point. The responses at BUF_IN are extended to six time constants (18 to 35 ns), so the bit history runs to a few hundred bits and covers long runs as well as dense patterns. A neighbour's edge passes the same high-pass and changes no state.
+so an edge at BUF_IN is k HP[pad edge] + (H - L) LP[step], with HP = s tau/(1 + s tau) and LP = 1/(1 + s tau). The output state changes one buffer delay after the coupled edge crosses the trip point. The responses at BUF_IN are extended to six time constants (tens of ns), so the bit history runs to a few hundred bits and covers long runs as well as dense patterns. A neighbour's edge passes the same high-pass and changes no state.
 
 The holder model leaves part of the pattern-dependent baseline out, because the real holders are not linear. We take the front end's measured PRBS7 levels (the mean one and mean zero at the widest phase) and add the difference between their middle and the model's middle for the same 127 bits as a constant shift at BUF_IN. The bench prints it as `baseline_mv`.
 
@@ -71,30 +71,30 @@ From `signoff sim signoff/brolane.toml model --corner CORNER --at wire_scale=1.0
 
 | Corner | margin (UI) | above trip (mV) | below trip (mV) | pu, pd code | delay code, trim | BUF_IN eye at trip +/- 3 sigma (ps) | clock window at 1e-15 (ps) | ck_b spacing error at trim 16 (ps) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.302 | 24.5 | 58.4 | 32, 33 | 25, 0 | 40.7 | 24.4 | +15.5 |
-| ss | 0.173 | 19.5 | 22.1 | 55, 53 | 13, 0 | 38.2 | 17.4 | +20.0 |
-| ff | 0.497 | 39.9 | 83.2 | 16, 18 | 43, 0 | 46.4 | 32.7 | +11.6 |
-| skew_vdd_high | 0.513 | 41.3 | 44.9 | 34, 36 | 31, 0 | 48.6 | 34.2 | +13.5 |
-| skew_vdd_low | 0.200 | 43.2 | 22.4 | 34, 33 | 9, 0 | 38.1 | 19.6 | +19.4 |
+| tt | 0.304 | 24.6 | 58.5 | 32, 33 | 25, 0 | 40.7 | 24.4 | +16.0 |
+| ss | 0.159 | 18.9 | 21.4 | 55, 53 | 41, 0 | 38.2 | 17.4 | +20.7 |
+| ff | 0.496 | 39.9 | 83.1 | 16, 18 | 43, 0 | 46.4 | 32.7 | +12.2 |
+| skew_vdd_high | 0.499 | 40.9 | 44.3 | 34, 36 | 31, 0 | 48.6 | 34.2 | +14.1 |
+| skew_vdd_low | 0.196 | 43.2 | 22.4 | 34, 33 | 9, 0 | 38.1 | 19.6 | +19.5 |
 
-The specification asks for at least 0.2 UI and 10 mV on each side. The voltage rows are met at every corner. The timing row is missed at ss (0.173 UI) and met at skew_vdd_low by 0.0002 UI. At every corner the training ended at trim 0, the end of the trim's range, because the strobe front ends at opposite 3-sigma offsets put ck_b 12 to 20 ps late against ck, and trim 0 moves it by only 11 to 15 ps (doc/failures/strobe-merge-trim-range.md). At ss the two samplers' edges are then still 5 ps apart within a clock window of 17.4 ps, and the even sampler sits 5.4 ps from the start of the window, which sets the margin. With the trim able to close the gap, the margin at ss would approach the window's own 0.28 UI.
+The specification asks for at least 0.2 UI and 10 mV on each side. The voltage rows are met at every corner. The timing row is missed at ss (0.159 UI) and at skew_vdd_low (0.196 UI). At every corner the training ended at trim 0, the end of the trim's range, because the strobe front ends at opposite 3-sigma offsets put ck_b 12 to 21 ps late against ck, and trim 0 moves it by only 11 to 15 ps (doc/failures/strobe-merge-trim-range.md). At ss the two samplers' edges are then still about 6 ps apart within a clock window of 17.4 ps, and the even sampler sits 5.0 ps from the start of the window, which sets the margin. With the trim able to close the gap, the margin at ss would approach the window's own 0.28 UI.
 
 The bench's CPU time, on a machine shared with other runs:
 
 | Corner | block measurements (CPU s) | training (CPU s) | whole bench (CPU s) |
 |---|---|---|---|
-| tt | 142 | 13 | 157 |
-| ss | 153 | 9 | 165 |
-| ff | 251 | 16 | 270 |
-| skew_vdd_high | 136 | 9 | 148 |
-| skew_vdd_low | 144 | 12 | 159 |
+| tt | 157 | 9 | 168 |
+| ss | 137 | 10 | 149 |
+| ff | 247 | 12 | 262 |
+| skew_vdd_high | 135 | 8 | 146 |
+| skew_vdd_low | 142 | 10 | 154 |
 
-The block measurements take more than the 1.5 CPU minutes that the architecture's budget gives them. At ss the simulators' own times were 28 s for the ZQ calibration, 27 s for the front end, 21 s for the edge deck, 41 s for the strobe decks and 35 s for the sampler sweep. At ff the edge deck, the delay table and the sampler sweep each needed their retry at a shorter time step.
+The block measurements take more than the 1.5 CPU minutes that the architecture's budget gives them. At ss the simulators' own times were 21 s for the ZQ calibration, 20 s for the front end, 20 s for the edge deck, 48 s for the strobe decks and 35 s for the sampler sweep. At ff the edge deck, the delay table and the sampler sweep each needed their retry at a shorter time step.
 
 ## Stand-ins and limits
 
 - The driver codes come from the RTL search on the replica and comparator (`zq.calibrate()`). `benches/linkmodel.py` keeps a code sweep of the driver for a configuration without those cells, and its ZQ record then has an ideal trim of 0.25 mV a code with no offset, which the source string says.
-- The strobe bench's `path_table()` is not used. In the model bench at ss on 2026-12-20 it stopped with no output edge near 2557 ps, and it took 83 CPU s against about 41 to 47 s for our three strobe decks.
+- The strobe bench's `path_table()` is not used. In the model bench at ss on 2026-12-20 it stopped with no output edge near 2557 ps, and it took 83 CPU s against about 48 s for our three strobe decks.
 - The delay table is measured on ck and used for both samplers.
 - Peak distortion is a worst case over every pattern, runs of a few hundred bits included, so it is below the eye of 127 bits of PRBS7. The lane bench compares the eye of its own pattern, from `linkmodel.pattern_eye()`, with the transistors.
 - The delay and trim tables are linear between the codes simulated.
