@@ -79,6 +79,8 @@ From `signoff sim signoff/brolane.toml model --corner CORNER --at wire_scale=1.0
 
 The specification asks for at least 0.2 UI and 10 mV on each side. The voltage rows are met at every corner. The timing row is missed at ss (0.159 UI) and at skew_vdd_low (0.196 UI). At every corner the training ended at trim 0, the end of the trim's range, because the strobe front ends at opposite 3-sigma offsets put ck_b 12 to 21 ps late against ck, and trim 0 moves it by only 11 to 15 ps (doc/failures/strobe-merge-trim-range.md). At ss the two samplers' edges are then still about 6 ps apart within a clock window of 17.4 ps, and the even sampler sits 5.0 ps from the start of the window, which sets the margin. With the trim able to close the gap, the margin at ss would approach the window's own 0.28 UI.
 
+At ss with every wire load doubled (`signoff sim signoff/brolane.toml model --corner ss --at wire_scale=2.0`, 2026-12-20), the stretch row of the timing margin, the bench stops in the strobe deck. The first ck edge came 7.4 strobe periods after the first pad edge, and ck rose only four times, with periods of 125.3, 121.6 and 111.1 ps, before it stopped 400 ps ahead of the end of the run. The strobe path loses its clock there, and the row prints no value.
+
 The bench's CPU time, on a machine shared with other runs:
 
 | Corner | block measurements (CPU s) | training (CPU s) | whole bench (CPU s) |
