@@ -2,8 +2,9 @@
 PYTHON ?= python3
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNERS := tt ss ff skew_vdd_high skew_vdd_low
 
-.PHONY: setup channel test lane bench check pending zq-smoke logic crossed
+.PHONY: setup channel test lane bench check pending zq-smoke corners logic crossed
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir -r requirements.txt
@@ -21,6 +22,16 @@ bench: setup
 lane: setup
 	signoff sim signoff/brolane.toml lane --corner $(CORNER)
 	$(PYTHON) benches/plot_eye.py build/signoff/brolane.sim.lane/spec/lane/$(CORNER) doc/eye_$(CORNER).png
+
+# Corner parameters for the logic bench, from the model bench at every corner. A missed row
+# still writes the file, so only a missing file fails the target, after every corner has run.
+corners: setup
+	@missing=""; for corner in $(CORNERS); do \
+	  signoff sim signoff/brolane.toml model --corner $$corner --at wire_scale=1.0 --out build/corners/$$corner || true; \
+	  cp build/corners/$$corner/spec/model/$${corner}_wire_scale_1.0/corner_parameters.json model/corners/$$corner.json \
+	    || missing="$$missing $$corner"; \
+	done; \
+	if [ -n "$$missing" ]; then echo "no corner parameters for:$$missing"; exit 1; fi
 
 # The logic bench: cocotb cases around the corner models and the reset test
 logic: setup

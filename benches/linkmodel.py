@@ -1,0 +1,542 @@
+#!/usr/bin/env python3
+"""Link model of one corner, built from block simulations made in the same run.
+
+Entry point for the model and lane benches:
+
+    import linkmodel
+    result = linkmodel.chain()             # corner from the SIGNOFF_* environment
+    height, width = linkmodel.pattern_eye(result.model, bits, neighbour_bits)
+
+chain() works in this order: calibration of the driver on its replica and comparator, the
+front end, the edge responses of predriver, driver, pads and coupled line at the calibrated
+codes, the strobe path and delay table, the sampler aperture, then the model, the
+corner-parameter file (corner_parameters.json in SIGNOFF_DIR, beside link_parameters.json for
+model.link.load()) and the logic's strobe training on it in Icarus. It returns a Chain:
+
+| Field | Contents |
+|---|---|
+| codes | pu, pd (calibration, as the lane runs them) and delay, dtrim (training) |
+| pulse_codes | pu, pd at which the edge responses were taken |
+| trained | True when the logic's training ended done |
+| model | model.link.LinkParameters |
+| result | model.link.Result at the trained codes: margins in seconds and volts, Q, the eye |
+| figures | every figure the model bench prints |
+| record | the corner-parameter record as written |
+
+pattern_eye() gives the BUF_IN eye of a bit pattern by the same superposition as height (V,
+smallest one minus largest zero at the best phase) and width (s, open at the trip point), with
+each neighbour on its own pattern of the same length.
+
+Block measurements come from the owning bench's function where it exists (zq.calibrate(),
+frontend.model_parameters(), the sampler bench's sweep) and from short decks of our own for the
+edges and the strobe path; figures["stand_ins"] counts the pieces that fell back on a stand-in.
+"""
+
+import json
+import os
+import sys
+from dataclasses import dataclass
+from datetime import datetime, timezone
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).parent))
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+import measure  # noqa: E402
+import simulate  # noqa: E402
+from model import link, pulse, strobe  # noqa: E402
+
+# Sources and decks
+SOURCE_OHM = 100
+EDGE_PS = 15.0
+RAMP_PS = 50.0
+RESET_PS = 600.0
+# Largest time step of the transient decks. 3 ps puts the pad crossings about 0.6 ps later
+# than 1 ps does, the same in the edge and strobe decks, at less than half the CPU time.
+STEP_PS = 3
+RETRY_STEP_PS = 2
+
+# Edge responses
+FIRST_EDGE_PS = 700.0
+EDGE_WINDOW_PS = 480.0
+GRID_PS = 0.25
+PRBS_BITS = 127
+CODE_PORTS = " ".join(f"pu{bit}" for bit in range(6)) + " " + " ".join(f"pd{bit}" for bit in range(6))
+
+# Strobe path. At ss with every wire load doubled the first clock edge comes 7.4 periods
+# after the first pad edge, so the strobe runs 13 periods.
+STROBE_PERIODS = 13
+MEASURED_PERIODS = 3
+STROBE_SPREAD_PS = 2.5
+TABLE_CODES = (0, 40, 79)
+TABLE_SPAN_PS = 750
+TRIM_CODES = [0, 16, 31]
+TRIM_RISE_LIMIT_PS = 1.5
+TRIP_SIGMAS = 3
+
+# Sampler. The sampler bench's own sweep takes two CPU minutes at ss, so the model steps the
+# data by 1.5 ps with a 2 ps time step, at a fifth of that. The coarse sweep is wider than the
+# bench's, which misses the clean side at ss with every wire load doubled.
+SAMPLER_FINE_PS = 1.5
+SAMPLER_COARSE_PS = np.arange(-35.0, 25.01, 5.0)
+SAMPLER_STEP_PS = 2.0
+
+# Calibration stand-in
+REPLICA_CELLS = 5
+DRIVER_CELLS = 24
+PLACEHOLDER_TRIM_MV = 0.25
+
+
+class ChainError(RuntimeError):
+    pass
+
+
+@dataclass
+class Chain:
+    codes: dict
+    pulse_codes: dict
+    trained: bool
+    model: link.LinkParameters
+    result: link.Result
+    figures: dict
+    record: dict
+
+
+def pattern_eye(model, bits, neighbour_bits=()):
+    eye = link.pattern_eye(model, bits, neighbour_bits)
+    return eye.height, eye.width
+
+
+def code_bits(code):
+    return [(code >> bit) & 1 for bit in range(6)]
+
+
+def code_sources(pu_code, pd_code, supply="vdd"):
+    lines = []
+    for bit, (up, down) in enumerate(zip(code_bits(pu_code), code_bits(pd_code))):
+        lines.append(f"rpu{bit} pu{bit} {supply if up else '0'} 1k")
+        lines.append(f"rpd{bit} pd{bit} {supply if down else '0'} 1k")
+    return lines
+
+
+def source(name, edges_ps, first_level=0):
+    """Serial source with 15 ps edges at EDGES_PS, alternating from FIRST_LEVEL, behind 100 ohm."""
+    level = first_level
+    points = [f"0 {{vdd*{level}}}"]
+    for edge in edges_ps:
+        points.append(f"{edge:.3f}p {{vdd*{level}}}")
+        level = 1 - level
+        points.append(f"{edge + EDGE_PS:.3f}p {{vdd*{level}}}")
+    return [f"v{name} {name}_src 0 pwl({' '.join(points)})", f"r{name} {name}_src {name}_ser {SOURCE_OHM}"]
+
+
+def run_transient(deck, name):
+    """Run a transient deck at STEP_PS, and once more at RETRY_STEP_PS if the time step collapsed.
+
+    At ff the predriver's data node stopped the edge deck, and a delay-line node the delay
+    table, with a time step too small at 3 ps. The retry moves the edge deck's crossings by
+    about 0.4 ps against the strobe deck (at tt), and the delay table is a difference within
+    one deck.
+    """
+    try:
+        return simulate.run(deck, name)
+    except simulate.SimulationError:
+        log = simulate.run_folder() / f"{name}.log"
+        if not log.is_file() or "timestep too small" not in log.read_text().lower():
+            raise
+    print(f"{name}: time step too small at {STEP_PS} ps, run again at {RETRY_STEP_PS} ps")
+    return simulate.run(deck.replace(f" 0 {STEP_PS}p", f" 0 {RETRY_STEP_PS}p"), name)
+
+
+def supplies():
+    return [f"vdd vdd 0 pwl(0 0 {RAMP_PS}p {{vdd}})", f"vddq vddq 0 pwl(0 0 {RAMP_PS}p {{vddq}})",
+            f"vrst rst 0 pwl(0 {{vdd}} {RESET_PS}p {{vdd}} {RESET_PS + EDGE_PS}p 0)"]
+
+
+# Driver calibration
+
+def calibrate(corner):
+    """Driver codes and the corner file's zq record, from the replica and comparator on transistors."""
+    import zq
+    if ".subckt zq_replica" in Path(os.environ.get("SIGNOFF_NETLIST", "")).read_text().lower():
+        measurement = zq.measure(corner)
+        result = zq.calibrate(measurement)
+        if result["error"] or not result["done"]:
+            raise ChainError(f"the logic's calibration ended with error bits {result['error']}")
+        return result["pu_code"], result["pd_code"], zq.zq_parameters(measurement), "zq.calibrate()"
+
+    # Stand-in while the replica and comparator are not cells of the bench: pull-up and pull-down
+    # at mid-swing at every code, nearest to 50 ohm. The replica is 5 of the 24 cells, so it
+    # shows 24/5 of the pad's resistance.
+    import driver
+    sweep = driver.sweep_codes(corner.vdd, corner.vddq, [32])
+    pu_code, pd_code = driver.best_code(sweep["pu"]), driver.best_code(sweep["pd"])
+    record = {"vddq": corner.vddq, "rzq_ohm": corner.rzq,
+              "pullup_ohm": [float(value) * DRIVER_CELLS / REPLICA_CELLS for value in sweep["pu"]],
+              "pulldown_ohm": [float(value) * DRIVER_CELLS / REPLICA_CELLS for value in sweep["pd"]],
+              "comparator_offset_mv": 0.0,
+              "trim_mv": [(code - zq.OS_CODES // 2) * PLACEHOLDER_TRIM_MV for code in range(zq.OS_CODES)]}
+    return pu_code, pd_code, record, ("stand-in: driver code sweep, nearest code to 50 ohm; no comparator measured, "
+                                      f"so zq.trim_mv is an ideal trim of {PLACEHOLDER_TRIM_MV} mV a code")
+
+
+# Edge responses at the RX pad
+
+def edge_deck(pu_code, pd_code):
+    """Victim, then each neighbour, rising and falling alone, through the coupled line."""
+    edges = [FIRST_EDGE_PS + index * EDGE_WINDOW_PS for index in range(6)]
+    lines = ["* edge responses of driver, pads and coupled line", simulate.header_and_netlist(),
+             f'.include "{ROOT}/circuits/top/tx_lane.sp"', f'.include "{ROOT}/channel/channel.sp"',
+             *supplies(), *code_sources(pu_code, pd_code)]
+    for index, name in enumerate(("vic", "nb0", "nb1")):
+        lines += source(name, edges[2 * index:2 * index + 2])
+        lines.append(f"x{name} {name}_ser {CODE_PORTS} {name}_pad vdd vddq 0 tx_neighbour")
+    lines.append("xline nb0_pad vic_pad nb1_pad nb0_far vic_far nb1_far channel_coupled")
+    for name in ("vic", "nb0", "nb1"):
+        lines.append(f"x{name}_esd {name}_far vddq 0 pad_esd")
+        lines.append(f"x{name}_fe {name}_far rst {name}_out vdd vddq 0 rx_frontend")
+    stop = edges[-1] + EDGE_WINDOW_PS
+    # The operating point of the coupled line with three front ends needs source stepping, which
+    # cost twice the transient, so the supplies ramp from zero and reset holds the front ends.
+    lines += [".options method=gear maxord=2 reltol=1e-3 rshunt=1e10",
+              f".tran 1p {stop:.0f}p 0 {STEP_PS}p uic",
+              ".save v(vic_far) v(xvic_fe.buf_in) v(vic_out)", ".end", ""]
+    return "\n".join(lines), [edge + EDGE_PS / 2 for edge in edges]
+
+
+def buffer_delay(time, buf_in, out, trip, level, direction, start, length):
+    """BUF_IN crossing TRIP to OUT crossing LEVEL, both in DIRECTION, once each inside the window."""
+    window = (start, start + length)
+    first = measure.crossings(time, buf_in, trip, direction)
+    second = measure.crossings(time, out, level, direction)
+    first = first[(first > window[0]) & (first < window[1])]
+    second = second[(second > window[0]) & (second < window[1])]
+    if first.size != 1 or second.size != 1 or second[0] <= first[0]:
+        raise ChainError(f"the victim's front end made no clean {'rising' if direction > 0 else 'falling'} edge")
+    return float(second[0] - first[0])
+
+
+def edge_responses(pu_code, pd_code, corner, trip):
+    deck, edges = edge_deck(pu_code, pd_code)
+    _, raw = run_transient(deck, "edges")
+    plot = simulate.read_raw(raw)[-1]
+    time = plot["time"]
+    for key in ("v(vic_far)", "v(xvic_fe.buf_in)", "v(vic_out)"):
+        if key not in plot:
+            raise ChainError(f"the edge run saved no {key}")
+    pad = plot["v(vic_far)"]
+    dt, length = GRID_PS * 1e-12, (EDGE_WINDOW_PS - 20) * 1e-12
+    pairs = []
+    for index in range(3):
+        rise = pulse.cut_edge(time, pad, edges[2 * index] * 1e-12, length, dt)
+        fall = pulse.cut_edge(time, pad, edges[2 * index + 1] * 1e-12, length, dt)
+        pairs.append(pulse.EdgePair(rise, fall, dt))
+
+    delays = [buffer_delay(time, plot["v(xvic_fe.buf_in)"], plot["v(vic_out)"], trip, corner.vdd / 2, direction,
+                           edge * 1e-12, EDGE_WINDOW_PS * 1e-12)
+              for direction, edge in ((+1, edges[0]), (-1, edges[1]))]
+    return pairs[0], pairs[1:], delays
+
+
+# Front end
+
+def frontend_parameters():
+    """Coupling ratio, holder time constant, levels, trip point and its mismatch sigma."""
+    import frontend
+    return frontend.model_parameters(), "frontend.model_parameters()"
+
+
+# Strobe path
+
+def delay_table():
+    """Delay added by each code against code 0, from a few codes in one deck, linear between them."""
+    import delayline
+    # The second rising edge is measured, within 0.3 ps of the settled delay at code 79
+    stop = 5 + delayline.PERIOD_PS + TABLE_SPAN_PS
+    deck = delayline.deck(list(TABLE_CODES), stop, False).replace(".tran 0.5p", ".tran 1p").replace(" 0 1p\n", f" 0 {STEP_PS}p\n")
+    _, raw = run_transient(deck, "delay_table")
+    plot = simulate.read_raw(raw)[-1]
+    plot["time"] = plot["time"] * 1e12
+    level = float(os.environ["SIGNOFF_VDD"]) / 2
+    measured = []
+    for index, _ in enumerate(TABLE_CODES):
+        rises_in = measure.crossings(plot["time"], delayline.waveform(plot, f"in{index}"), level, +1)
+        rises_out = measure.crossings(plot["time"], delayline.waveform(plot, f"ck{index}"), level, +1)
+        measured.append(delayline.settled_delay(delayline.edge_delays(rises_in, rises_out, 1, 1)))
+    measured = np.array(measured) * 1e-12
+    if np.any(np.diff(measured) <= 0):
+        raise ChainError("the delay table does not rise with the code")
+    return np.interp(np.arange(strobe.CODES), TABLE_CODES, measured) - measured[0]
+
+
+def dtrim_sources(code, prefix="dtrim"):
+    return [f"r{prefix}{bit} {prefix}{bit} {'vdd' if (code >> bit) & 1 else '0'} 1k" for bit in range(5)]
+
+
+def strobe_deck(pu_code, pd_code, offset):
+    """strobe_t (1010) and strobe_c (0101) through their own TX paths and lines into rx_strobe.
+
+    The delay code is 0 and the trim 16. The two front ends sit at opposite trip offsets: the
+    true one's NMOS is shifted by OFFSET (volts of delvtrand) and the complement's by -OFFSET.
+    """
+    start = RESET_PS + 2 * 62.5
+    period = 125.0
+    edges = [start + index * period / 2 for index in range(2 * STROBE_PERIODS)]
+    enables = " ".join(f"en{index}" for index in range(79))
+    trims = " ".join(f"dtrim{bit}" for bit in range(5))
+    lines = ["* strobe path at delay code 0 and trim 16", simulate.header_and_netlist(),
+             f'.include "{ROOT}/circuits/top/tx_lane.sp"', f'.include "{ROOT}/circuits/top/rx_lane.sp"',
+             f'.include "{ROOT}/channel/channel.sp"', *supplies(), *code_sources(pu_code, pd_code),
+             *[f"ren{index} en{index} 0 1k" for index in range(79)], *dtrim_sources(strobe.MIDDLE_TRIM),
+             *source("stt", edges), *source("stc", edges[1:]),
+             f"xstt stt_ser {CODE_PORTS} stt_pad vdd vddq 0 tx_neighbour",
+             f"xstc stc_ser {CODE_PORTS} stc_pad vdd vddq 0 tx_neighbour",
+             "xline_t stt_pad stt_far channel_single",
+             "xline_c stc_pad stc_far channel_single",
+             f"xrx stt_far stc_far rst {trims} {enables} ck ck_b ph0 ph1 ph2 ph3 phl0 phl1 phl2 phl3 vdd vddq 0 "
+             f"rx_strobe dvtn_t={offset:.6g} dvtn_c={-offset:.6g}",
+             ".options method=gear maxord=2 reltol=1e-3 rshunt=1e10",
+             f".tran 1p {edges[-1] + period:.0f}p 0 {STEP_PS}p uic", ".save v(ck) v(ck_b)", ".end", ""]
+    return "\n".join(lines), start + EDGE_PS / 2
+
+
+def settled_phase(rises, first, ui, name):
+    """Mean phase of the last rising edges after FIRST, folded into one UI, and their spread."""
+    rises = np.asarray(rises, dtype=float)
+    rises = rises[rises > first]
+    if rises.size < MEASURED_PERIODS + 2:
+        raise ChainError(f"{name} rose only {rises.size} times after the strobe started")
+    phases = strobe.wrap(rises[-MEASURED_PERIODS:] - first, ui)
+    if np.ptp(phases) > STROBE_SPREAD_PS * 1e-12:
+        raise ChainError(f"{name} has not settled: its phase spreads over {np.ptp(phases) * 1e12:.2f} ps")
+    return float(np.mean(phases)), float(np.ptp(phases))
+
+
+def strobe_samples(pu_code, pd_code, offset, vdd, ui):
+    """Even (ck) and odd (ck_b) sampling instants at code 0, against the strobe's bit boundaries."""
+    deck, first = strobe_deck(pu_code, pd_code, offset)
+    _, raw = run_transient(deck, "strobe_path")
+    plot = simulate.read_raw(raw)[-1]
+    sample, spread = {}, 0.0
+    for sampler, node in (("even", "v(ck)"), ("odd", "v(ck_b)")):
+        if node not in plot:
+            raise ChainError(f"the strobe run saved no {node}")
+        rises = measure.crossings(plot["time"], plot[node], vdd / 2, +1)
+        sample[sampler], phase_spread = settled_phase(rises, first * 1e-12, ui, node)
+        spread = max(spread, phase_spread)
+    return sample, spread
+
+
+def trim_table(vdd):
+    """Shift of the merge's falling output edge by trim code against code 16, from three codes in one deck.
+
+    The merge has no reset, so its operating point can fail (it did at skew_vdd_low). The supply
+    ramps from zero instead, and the second period is measured.
+
+    Each copy of rx_strobe_merge is driven by complementary 8 GHz inputs through 100 ohm with
+    15 ps edges and loaded by a clock-buffer input. The rising edge must not move with the code.
+    """
+    period = 125.0
+    lines = ["* strobe merge trim table", simulate.header_and_netlist(), f"vdd vdd 0 pwl(0 0 {RAMP_PS}p {{vdd}})",
+             f"vin_t src_t 0 pulse(0 {{vdd}} 20p {EDGE_PS}p {EDGE_PS}p {period / 2 - EDGE_PS}p {period}p)",
+             f"vin_c src_c 0 pulse({{vdd}} 0 20p {EDGE_PS}p {EDGE_PS}p {period / 2 - EDGE_PS}p {period}p)"]
+    for index, code in enumerate(TRIM_CODES):
+        trims = " ".join(f"tr{index}_{bit}" for bit in range(5))
+        lines += [f"rt{index} src_t in_t{index} {SOURCE_OHM}", f"rc{index} src_c in_c{index} {SOURCE_OHM}",
+                  *dtrim_sources(code, f"tr{index}_"),
+                  f"xmerge{index} in_t{index} in_c{index} {trims} out{index} vdd 0 rx_strobe_merge",
+                  f"nload{index}_n load{index} out{index} 0 0 nmos_rvt l=20n nfin=5",
+                  f"nload{index}_p load{index} out{index} vdd vdd pmos_rvt l=20n nfin=5"]
+    lines += [".options method=gear maxord=2 reltol=1e-3", f".tran 1p {20 + 4 * period:.0f}p 0 1p uic",
+              ".save " + " ".join(f"v(out{index})" for index in range(len(TRIM_CODES))), ".end", ""]
+    _, raw = simulate.run("\n".join(lines), "trim_table")
+    plot = simulate.read_raw(raw)[-1]
+    rises, falls = [], []
+    for index in range(len(TRIM_CODES)):
+        wave = plot.get(f"v(out{index})")
+        if wave is None:
+            raise ChainError(f"the trim run saved no v(out{index})")
+        up = measure.crossings(plot["time"], wave, vdd / 2, +1)
+        down = measure.crossings(plot["time"], wave, vdd / 2, -1)
+        if up.size < 2 or np.count_nonzero(down > up[1]) == 0:
+            raise ChainError(f"the merge at trim {TRIM_CODES[index]} toggled too few times")
+        # the second period, settled, and the fall that follows its rise
+        rises.append(up[1])
+        falls.append(down[down > up[1]][0])
+    return trim_shifts(rises, falls)
+
+
+def trim_shifts(rises, falls):
+    """Trim table from the merge's edges at TRIM_CODES: the falling edge's shift against trim 16."""
+    middle = TRIM_CODES.index(strobe.MIDDLE_TRIM)
+    rises = np.asarray(rises, dtype=float) - rises[middle]
+    falls = np.asarray(falls, dtype=float) - falls[middle]
+    if rises.size != len(TRIM_CODES) or falls.size != len(TRIM_CODES):
+        raise ChainError(f"the trim table needs edges at the {len(TRIM_CODES)} trim codes")
+    # The untrimmed edge moved by up to 0.64 ps at ff, which the table leaves out and prints
+    if np.ptp(rises) > TRIM_RISE_LIMIT_PS * 1e-12 or np.any(np.diff(falls) <= 0):
+        raise ChainError("the trim must move only the falling edge of the merge, later for a larger code")
+    print(f"trim_rise_shift_ps = {np.ptp(rises) * 1e12:.3f}")
+    return np.interp(np.arange(strobe.TRIMS), TRIM_CODES, falls)
+
+
+def strobe_path(pu_code, pd_code, corner, trip_sigma):
+    """Sampling instants, delay table and trim table, from the short decks above.
+
+    The strobe bench's path_table() is not used here. In the model bench at ss (2026-12-20) it
+    stopped with no output edge near 2557 ps, and it took 83 CPU s against about 47 s for these
+    three decks.
+    """
+    import frontend
+    offset = frontend.shift_for(TRIP_SIGMAS * trip_sigma)
+    sample, spread = strobe_samples(pu_code, pd_code, offset, corner.vdd, corner.ui)
+    print(f"strobe_spread_ps = {spread * 1e12:.3f}")
+    # The trim delays the merge's falling edge, which is the rising edge of ck_b
+    path = strobe.StrobePath(sample, delay_table(), trim_table(corner.vdd), "odd")
+    return path, ("complementary strobe deck at code 0 and trim 16 with the front ends at opposite 3-sigma "
+                  "offsets, delay table from three codes, trim table from three codes of the merge alone")
+
+
+def sampler_run(name, rise_offsets, fall_offsets, period, bias, vdd):
+    """One sweep of sampler copies at SAMPLER_STEP_PS, again at the sampler bench's own 0.5 ps
+    if the time step collapsed (at ff the input node of the clock buffer stopped it)."""
+    import sampler
+    try:
+        return sampler.run_offsets(name, rise_offsets, fall_offsets, period, bias, vdd, SAMPLER_STEP_PS)
+    except simulate.SimulationError:
+        log = simulate.run_folder() / f"sampler_{name}.log"
+        if not log.is_file() or "timestep too small" not in log.read_text().lower():
+            raise
+    print(f"sampler_{name}: time step too small at {SAMPLER_STEP_PS} ps, run again at 0.5 ps")
+    return sampler.run_offsets(name, rise_offsets, fall_offsets, period, bias, vdd, 0.5)
+
+
+def sampler_window(corner):
+    """Setup and hold of the sampler behind its clock buffer, as the sampler bench finds them."""
+    import sampler
+    period = 2 * corner.ui * 1e12
+    bias = sampler.clock_phase(period, corner.vdd)
+    coarse = sampler_run("coarse", SAMPLER_COARSE_PS, SAMPLER_COARSE_PS, period, bias, corner.vdd)
+    shift = {kind: np.median([offset - programmed for (offset, _, _), programmed in zip(coarse[kind], SAMPLER_COARSE_PS)])
+             for kind in coarse}
+    brackets = {kind: sampler.window(*zip(*[(offset, outcome) for offset, outcome, _ in coarse[kind]])) for kind in coarse}
+    fine_rise = sampler.fine_offsets(*brackets["rise"], SAMPLER_FINE_PS, SAMPLER_FINE_PS) - shift["rise"]
+    fine_fall = sampler.fine_offsets(*brackets["fall"], SAMPLER_FINE_PS, SAMPLER_FINE_PS) - shift["fall"]
+    fine = sampler_run("fine", fine_rise, fine_fall, period, bias, corner.vdd)
+    edges = []
+    for kind in ("rise", "fall"):
+        results = coarse[kind] + fine[kind]
+        edges.append(sampler.window([item[0] for item in results], [item[1] for item in results]))
+    setup = -min(start for start, _ in edges)
+    hold = max(end for _, end in edges)
+    return setup * 1e-12, hold * 1e-12
+
+
+# Training
+
+def training(record_path, pu_code, pd_code, folder):
+    """Delay code and trim from the logic's training in Icarus on the corner parameters.
+
+    Returns (delay_code, dtrim, done); done is False when the logic ended in an error (no
+    window, a flagged lane), and the codes are then those it left applied.
+    """
+    sys.path.insert(0, str(ROOT / "tb"))
+    import train as logic_training
+    found = logic_training.train(record_path, pu_code, pd_code, folder / "train")
+    print(f"training: status {found['status']}, step {found['step']}, cause {found['cause']}")
+    return int(found["delay_code"]), int(found["dtrim"]), found["status"] == "done"
+
+
+def chain(corner=None):
+    corner = corner or simulate.corner()
+    folder = simulate.run_folder()
+    sources = {}
+    started = simulate.cpu_seconds()
+
+    pu_code, pd_code, zq, sources["calibration"] = calibrate(corner)
+    values, sources["frontend"] = frontend_parameters()
+    trip = values["trip_v"]
+
+    victim, neighbours, delays = edge_responses(pu_code, pd_code, corner, trip)
+    path, sources["strobe"] = strobe_path(pu_code, pd_code, corner, values["trip_sigma_v"])
+    setup, hold = sampler_window(corner)
+    blocks_cpu = simulate.cpu_seconds() - started
+
+    frontend = link.FrontEnd(values["coupling_ratio"], values["holder_tau_s"], values["runs_low_v"],
+                             values["runs_high_v"], trip, values["trip_sigma_v"], delays[0], delays[1])
+    params = link.LinkParameters(corner.ui, victim, neighbours, frontend, setup, hold, path,
+                                 codes={"pu_code": pu_code, "pd_code": pd_code}, sources=sources)
+
+    # pattern-dependent baseline: what the holder model leaves of the measured PRBS7 middle
+    measured = (values["prbs_zero_mean_v"] + values["prbs_one_mean_v"]) / 2
+    frontend.baseline = measured - link.pattern_middle(params, measure.prbs7(PRBS_BITS))
+    link.save(params, folder / "link_parameters.json")
+    result = link.evaluate(params)
+
+    stamp = datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    source = (f"generated by benches/linkmodel.py (signoff sim signoff/brolane.toml model --corner {corner.name}, "
+              f"{stamp}) from block simulations of the same run "
+              f"({'; '.join(f'{key}: {value}' for key, value in sources.items())})")
+    record = link.corner_parameters(params, result, corner.name, source, zq)
+    record_path = folder / "corner_parameters.json"
+    record_path.write_text(json.dumps(record, indent=1))
+
+    before = simulate.cpu_seconds()
+    delay_code, dtrim, trained = training(record_path, pu_code, pd_code, folder)
+    training_cpu = simulate.cpu_seconds() - before
+    sources["training"] = "tb/train.py train()"
+    result = link.evaluate(params, (delay_code, dtrim))
+    margins = result.margins
+    stand_ins = sum(1 for value in sources.values() if value.startswith("stand-in"))
+
+    figures = {
+        "margin_ui": result.margin_ui,
+        "margin_high_mv": result.margin_high * 1e3,
+        "margin_low_mv": result.margin_low * 1e3,
+        "q": result.q,
+        "pu_code": pu_code,
+        "pd_code": pd_code,
+        "delay_code": delay_code,
+        "dtrim": dtrim,
+        "trained": int(trained),
+        "eye_width_ps": (result.eye.stop - result.eye.start) * 1e12,
+        "eye_centre_ps": result.centre * 1e12,
+        "even_left_ps": margins["even"][0] * 1e12,
+        "even_right_ps": margins["even"][1] * 1e12,
+        "odd_left_ps": margins["odd"][0] * 1e12,
+        "odd_right_ps": margins["odd"][1] * 1e12,
+        "pad_swing_mv": victim.swing * 1e3,
+        "bufin_eye_ps": result.bufin_eye.width * 1e12,
+        "level_low_mv": frontend.level_low * 1e3,
+        "level_high_mv": frontend.level_high * 1e3,
+        "baseline_mv": frontend.baseline * 1e3,
+        "coupling_ratio": frontend.coupling,
+        "holder_tau_ps": frontend.tau * 1e12,
+        "trip_mv": trip * 1e3,
+        "trip_3sigma_mv": 3 * frontend.trip_sigma * 1e3,
+        "buffer_rise_ps": delays[0] * 1e12,
+        "buffer_fall_ps": delays[1] * 1e12,
+        "aperture_ps": (setup + hold) * 1e12,
+        "sample_even_ps": path.sample["even"] * 1e12,
+        "sample_odd_ps": path.sample["odd"] * 1e12,
+        "delay_range_ps": path.delay[-1] * 1e12,
+        "stand_ins": stand_ins,
+        "blocks_cpu_s": blocks_cpu,
+        "training_cpu_s": training_cpu,
+    }
+    for name, value in sources.items():
+        print(f"{name}: {value}")
+    codes = {"pu": pu_code, "pd": pd_code, "delay": delay_code, "dtrim": dtrim}
+    return Chain(codes, {"pu": pu_code, "pd": pd_code}, trained, params, result, figures, record)
+
+
+def main():
+    simulate.bench_main("model", lambda: chain().figures,
+                        errors=(RuntimeError, pulse.ModelError, measure.MeasureError, ImportError, OSError))
+
+
+if __name__ == "__main__":
+    main()
