@@ -343,6 +343,11 @@ def nominal_levels(time, waves, corner, trip):
     def run_level(end):
         return float(np.mean(measure.sample(time, buf_in, first + ui * (end - np.arange(LEVEL_BITS) - 0.5))))
 
+    # Lowest point over the first bits of the zero run, which a one ends, against the run's own final level
+    zero_run = (time >= first + RUN_ZEROS[0] * ui) & (time <= first + (RUN_ZEROS[0] + LEVEL_BITS) * ui)
+    if not np.any(zero_run):
+        raise measure.MeasureError("the waveform does not reach the run of zeros")
+
     prbs_start, prbs_bits = window(PRBS_SPAN)
     zero_top, one_bottom, phase = eye_levels(time, buf_in, prbs_bits, prbs_start, ui)
     prbs_levels = measure.sample(time, buf_in, prbs_start + np.arange(len(prbs_bits)) * ui + phase)
@@ -366,6 +371,7 @@ def nominal_levels(time, waves, corner, trip):
     return {
         "runs_low": run_level(RUN_ZEROS[1]),
         "runs_high": run_level(RUN_ONES[1]),
+        "zero_run_undershoot": float(buf_in[zero_run].min()) - run_level(RUN_ZEROS[1]),
         "prbs_zero_top": zero_top,
         "prbs_one_bottom": one_bottom,
         "prbs_middle": (zero_top + one_bottom) / 2,
@@ -486,6 +492,7 @@ def body():
         "trip_sigma_mv": 1e3 * sigma,
         "level_low_mv": millivolts("runs_low"),
         "level_high_mv": millivolts("runs_high"),
+        "zero_run_undershoot_mv": millivolts("zero_run_undershoot"),
         "high_margin_mv": 1e3 * (levels["runs_high"] - nominal),
         "low_margin_mv": 1e3 * (nominal - levels["runs_low"]),
         "prbs_zero_top_mv": millivolts("prbs_zero_top"),

@@ -344,6 +344,40 @@ def test_nominal_levels_of_known_waves():
     assert levels["pad_delay"] == pytest.approx(30e-12, abs=0.3e-12)
 
 
+def zero_run_dip(time, depth, ui=62.5e-12):
+    """A dip of DEPTH volts, 2 UI wide, in the second and third bits of the nominal zero run."""
+    first = frontend.pattern_start(ui) + frontend.EDGE_PS * 0.5e-12 + 30e-12
+    begin = first + (frontend.RUN_ZEROS[0] + 1) * ui
+    shape = np.clip(1 - np.abs(time - begin - ui) / ui, 0, 1)
+    return -depth * shape
+
+
+def test_zero_run_undershoot_of_a_known_dip():
+    time, waves, corner = nominal_waves()
+    levels = frontend.nominal_levels(time, waves, corner, trip=0.45)
+    assert levels["zero_run_undershoot"] == pytest.approx(0.0, abs=1e-4)
+    waves["buf_in"] = waves["buf_in"] + zero_run_dip(time, 0.005)
+    levels = frontend.nominal_levels(time, waves, corner, trip=0.45)
+    assert levels["zero_run_undershoot"] == pytest.approx(-0.005, abs=2e-4)
+
+
+def test_zero_run_overshoot_keeps_its_sign():
+    time, waves, corner = nominal_waves()
+    waves["buf_in"] = waves["buf_in"] - zero_run_dip(time, 0.004) - 0.002 * (time > 0)
+    levels = frontend.nominal_levels(time, waves, corner, trip=0.45)
+    assert levels["zero_run_undershoot"] == pytest.approx(0.0, abs=2e-4)
+    waves["buf_in"] = waves["buf_in"] + zero_run_dip(time, 0.006)
+    levels = frontend.nominal_levels(time, waves, corner, trip=0.45)
+    assert levels["zero_run_undershoot"] == pytest.approx(-0.002, abs=2e-4)
+
+
+def test_zero_run_undershoot_needs_the_run():
+    time, waves, corner = nominal_waves()
+    cut = time < frontend.pattern_start(corner.ui) + frontend.RUN_ZEROS[0] * corner.ui
+    with pytest.raises((measure.MeasureError, ValueError, IndexError)):
+        frontend.nominal_levels(time[cut], {key: wave[cut] for key, wave in waves.items()}, corner, trip=0.45)
+
+
 def test_nominal_levels_keep_the_signs_of_drift_and_delay():
     time, waves, corner = nominal_waves(clock_lift=0.02, out_rise=50e-12, out_fall=40e-12)
     levels = frontend.nominal_levels(time, waves, corner, trip=0.43)
