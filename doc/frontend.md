@@ -2,7 +2,7 @@
 
 The receiver is the transition-driven AC-coupled front end from the paper "A 118.89 Tb/s/mm/pJ/bit 18-Gb/s/wire Run-Length-Tolerant Transition-Driven AC-Coupled Transceiver for Short-Reach Die-to-Die Interfaces" (its circuit description and the figures on feed-through and compensation). A 120 fF capacitor Ctran passes the edges of the pad to the node `buf_in`, which idles at VDDQ. A rising edge lifts `buf_in` by about k VDDQ and a falling edge brings it back. Holders keep the level through long runs, and a buffer turns `buf_in` into a full-swing CMOS signal `buf_out`. There is no reference voltage and no termination.
 
-Our version differs from the paper in two places. The paper's buffer is a plain inverter from VDD, whose trip point follows VDD while the levels at `buf_in` follow VDDQ. Our first stage has its NMOS source on VDDQ, so its trip point sits a weak-inversion gate drive above VDDQ and follows VDDQ (see the skew corners below). And we have no compensation capacitor. The paper uses one against the feed-through undershoot, but in our circuit it pumped the baseline under dense patterns on the NMOS holder's middle node, and slowed the buffer from stage 2 (failure note "Front end: the holders pumped the baseline under dense patterns"), so the holders are released early instead.
+Our version differs from the paper in two places. The paper's buffer is a plain inverter from VDD, whose trip point follows VDD while the levels at `buf_in` follow VDDQ. Our first stage has its NMOS source on VDDQ, so its trip point sits a weak-inversion gate drive above VDDQ and follows VDDQ (see the skew corners below). And we have no compensation capacitor. The paper uses one against the feed-through undershoot, but in our circuit every form we tried either pumped the baseline under dense patterns or slowed the first stage enough to upset the holder balance (failure notes "Front end: the holders pumped the baseline under dense patterns" and "Front end: no compensation capacitor fits the holder balance"), so the holders are released early instead. The undershoot that remains is in the results below.
 
 ## Ports
 
@@ -55,13 +55,15 @@ From `signoff sim signoff/brolane.toml frontend --corner CORNER` on 2026-12-20, 
 | skew_vdd_high | 290.3 | 576.8 | 437.4 | 321.2 | 546.5 | +3.6 | +11.0 | +3.0 |
 | skew_vdd_low | 312.4 | 617.1 | 455.2 | 356.5 | 571.5 | -8.8 | -1.6 | -2.8 |
 
-| Corner | rise (ps) | fall (ps) | rise minus fall (ps) | sigma (mV) | k | tau (ns) | static (uA) | run errors | start-high errors |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 31.5 | 26.6 | +4.9 | 9.4 | 0.970 | 3.9 | 1.1 | 0 | 0 |
-| ss | 35.5 | 37.0 | -1.5 | 9.6 | 0.977 | 6.2 | 3.5 | 0 | 0 |
-| ff | 24.8 | 19.6 | +5.2 | 9.4 | 0.959 | 2.3 | 1.0 | 0 | 0 |
-| skew_vdd_high | 22.7 | 24.3 | -1.6 | 9.9 | 0.962 | 2.9 | 8.4 | 0 | 0 |
-| skew_vdd_low | 35.6 | 39.3 | -3.7 | 9.1 | 0.976 | 6.3 | 0.24 | 0 | 0 |
+| Corner | rise (ps) | fall (ps) | rise minus fall (ps) | sigma (mV) | k | tau (ns) | static (uA) | run errors | start-high errors | zero-run undershoot (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 31.5 | 26.6 | +4.9 | 9.4 | 0.970 | 3.9 | 1.1 | 0 | 0 | -3.0 |
+| ss | 35.5 | 37.0 | -1.5 | 9.6 | 0.977 | 6.2 | 3.5 | 0 | 0 | -2.0 |
+| ff | 24.8 | 19.6 | +5.2 | 9.4 | 0.959 | 2.3 | 1.0 | 0 | 0 | -6.1 |
+| skew_vdd_high | 22.7 | 24.3 | -1.6 | 9.9 | 0.962 | 2.9 | 8.4 | 0 | 0 | +11.6 |
+| skew_vdd_low | 35.6 | 39.3 | -3.7 | 9.1 | 0.976 | 6.3 | 0.24 | 0 | 0 | -1.7 |
+
+The zero-run undershoot is the lowest point of `buf_in` over the first 8 bits of the 64-bit run of zeros minus the level at the end of that run (`zero_run_undershoot_mv`). It is the feed-through undershoot of the specification's receiver paragraph, left by the holders' per-edge balance, and it follows the clock middle figure above in sign. The last column was added by a rerun of the same command at every corner on 2026-12-20, which repeated every other figure of both tables.
 
 The trip point is within 5 mV of the PRBS7 eye middle at ss and skew_vdd_high, and 8.8 mV below it at skew_vdd_low, which misses the row there (failure note "Front end: trip point off the PRBS7 eye middle at skew_vdd_low"). At tt and ff it sits about 20 mV above the middle, which the rows do not bind, and the smaller PRBS7 margin there is still 92.7 and 104.3 mV. Rise and fall delays are within 5 ps of each other at ss, skew_vdd_high and skew_vdd_low, and 4.9 and 5.2 ps apart at tt and ff.
 

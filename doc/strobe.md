@@ -66,8 +66,8 @@ The measurement code has its tests in tests/test_strobe.py.
 
 | Row | Limit | Result |
 |---|---|---|
-| l8_strobe_duty_trimmed | 50 % +/- 2 ps at the merge output after trim, every corner | not measured at any corner: at opposite 3-sigma offsets the front ends put the duty error beyond the trim and keep drifting (doc/failures/strobe-frontend-drift.md) |
-| l8_strobe_trim_range | 16 ps on each side of code 16, ss | unmet, 13.31 ps above and 14.39 ps below (doc/failures/strobe-trim-range.md) |
+| l8_strobe_duty_trimmed | 50 % +/- 2 ps at the merge output after trim, every corner | not measured at any corner: at opposite 3-sigma offsets the front ends put the duty error beyond the trim and keep drifting (failure note "Strobe front ends at opposite 3-sigma offsets") |
+| l8_strobe_trim_range | 16 ps on each side of code 16, ss | unmet, 13.31 ps above and 14.39 ps below (failure note "Strobe duty trim: the range row and the step row cannot both hold") |
 | l8_strobe_trim_step | at most 1 ps, every corner | met, 0.953 ps at ss is the largest |
 | l8_strobe_trim_monotonic | 0 steps back, every corner | met, 0 at every corner |
 | l1_strobe_clock_spacing | 62.5 +/- 4 ps at delay codes 0, 40 and 79, every corner | not measured, as for the duty row |
@@ -85,6 +85,8 @@ Trim table of the merge alone and the pad waveform of the bench, from `signoff s
 The CPU times cover only the steps that ran. The machine was busy (load average about 6.5 on 8 cores).
 
 With both front ends at their nominal trip point the merge works as intended. A design run of the bench's own steps 3 and 4 at tt with the first lane's front end (outside signoff, 2026-12-20) gave a duty error of +0.05 ps at code 16, +0.04 ps at the merge output at the same code through the delay line, and ck to ck_b spacings of 62.03, 62.19 and 62.22 ps at delay codes 0, 40 and 79. That run took 227 CPU seconds on a busy machine (load average 6.5 on 8 cores), which is over the 3 minutes a block bench may take. On a quiet machine the first lane's figures suggest about a third of that. With the reworked front end at ss and nominal trip points, the merge output stayed at 62.5 ps high from the second period to the 26th, and the bench's steps 3 and 4 (again outside signoff, with the offsets set to zero) gave a duty error of +0.06 ps at the merge output and ck to ck_b spacings of 62.74, 62.65 and 62.52 ps at delay codes 0, 40 and 79, in 149 CPU seconds for the whole bench.
+
+Feedback resistors from the first stage to `buf_in` in the strobe front ends stop the drift, and the path then settles within 10 to 30 periods. They leave 8 to 12 ps of duty error at tt, ss and ff and 15 to 18 ps at skew_vdd_low at code 16, and they lift `buf_in` above the trip point during idle, so none was kept. The failure note "Strobe front ends at opposite 3-sigma offsets" lists each attempt with its figures, and what a bounded duty-cycle loop or a 6-bit trim would need.
 
 The demux bench now drives its strobe with ck high 2 ps longer than half a period, the most the merge may leave after trim (l8_strobe_duty_trimmed). It measured, with `signoff sim signoff/brolane.toml demux --corner CORNER` on 2026-12-20:
 

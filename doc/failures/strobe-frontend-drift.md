@@ -22,6 +22,36 @@ The levels then drift. On the front end whose trip is high the output is high fo
 
 Centring alone does not help. With both trip points moved 23 mV down, so that the pair sits 3 sigma either side of the middle of the 1010 levels at ss (0.315 to 0.485 V), the high time was 81.6 to 83.1 ps over four periods and the complement front end stopped switching after 1.9 ns, its low level rising towards its lowered trip point (a design run at ss, 2026-12-20). The edges at `buf_in` are too slow for 3 sigma of offset, not only off centre.
 
+## Attempts
+
+The merge only sees rising edges, so a pair of opposite trip offsets cannot be cancelled by any choice of edges there. Each front end has to keep its own crossing at the same place on its waveform, which needs negative feedback from its output duty cycle to its input level. The holders give positive feedback under a clock, so we tried feedback resistors on buf_in in the strobe copies and weaker holders.
+
+| Change to both strobe front ends | Corner | t +3 sigma, c -3 sigma | t -3 sigma, c +3 sigma |
+|---|---|---|---|
+| none, run for 80 periods | tt | the true front end drifts down to a low level of 306 mV and misses 21 of 80 edges | as the other column, with the complement front end |
+| 300 kohm from stage1 to buf_in | tt | 78.3 ps after 2 periods, 81.1 after 20, still rising | 46.9 ps, then 43.9, still falling |
+| 100 kohm from stage1 to buf_in | tt | 77.1 ps, then 78.2 after 20, still rising | 48.4 ps, then 47.1, still falling |
+| 30 kohm from stage1 to buf_in | tt | settles at 74.2 ps (+11.7) | settles at 50.8 ps (-11.7) |
+| 15 kohm from stage1, holders 1 fin | tt | 72.7 ps (+10.2) | 52.3 ps (-10.2) |
+| same | ff | 70.6 ps (+8.1) | 53.6 ps (-8.9) |
+| same | ss | 74.4 ps (+11.9), after losing edges for 10 periods | 51.1 ps (-11.4) |
+| same | skew_vdd_low | 80.0 ps (+17.5) | 44.6 ps (-17.9) |
+| 7.5 kohm from stage1, holders 1 fin | tt | 72.9 ps (+10.4) | 52.0 ps (-10.5) |
+| same | skew_vdd_low | 89.2 ps (+26.7) | 35.2 ps (-27.3) |
+| 15 kohm from stage3 and 24 kohm from VDD, holders 1 fin | tt | 72.1 ps (+9.6) | 52.6 ps (-9.9) |
+| same | skew_vdd_low | 77.0 ps (+14.5) | 47.2 ps (-15.3) |
+
+All figures are the high time at the merge output at trim code 16, from the strobe bench's own deck (pads, both front ends and the merge) run outside signoff with the bench's 3-sigma offsets (NMOS offsets of 42.1 mV at tt and 41.1 mV at ss), 2026-12-20. "Settles" means the last 20 periods of a 40-period run stay within 0.2 ps.
+
+A feedback resistor stops the drift, and with 30 kohm or less the path settles in 10 to 30 periods. The error it leaves is still 10 to 12 ps at tt and ss and 15 to 18 ps at skew_vdd_low, because the resistor only moves the level by about 40 % of the offset. Its loop gain is the output swing times the change of duty per millivolt, about one for these edges, and the holders take part of it back. A lower resistor loads stage1 and makes skew_vdd_low worse (7.5 kohm).
+
+The resistors also break the idle state. In idle stage1 sits at VDD, so the resistor pushes buf_in up with nearly the full 0.4 V across it. After 3.5 ns of idle at ss, buf_in of the copies with 15 kohm stood at 402 and 452 mV, and with the stage3 pair at 393 and 455 mV, against trip points of 394 to 450 mV, so the front ends left their idle state before the strobe started. To hold idle, the holders must carry the resistor's idle current with less than about 80 mV of lift, while under the clock the same holders pull with roughly their conductance times the 50 mV by which the clock's low level sits above VDDQ (the pad's 1010 low level is about 66 mV, not zero). The resistor can therefore never outweigh the holders by much while idle still holds, and none of the versions above was kept.
+
 ## What is needed
 
-This is a fault of the strobe path, not of the merge. It needs one or more of: a steeper and larger strobe swing at the pad, a strobe front end with a faster edge at `buf_in` and holders that do not respond to the output's duty cycle, and a wider trim (a 6-bit trim with the present step would reach about 28 ps a side). Until then the rows l8_strobe_duty_trimmed and l1_strobe_clock_spacing have no figure, and path_table() fails at the offsets it is asked for.
+The front ends need a duty-cycle loop whose correction current is bounded, so that it stays well below the holders' restoring current in idle, and whose gain around the clock's operating point is several times that of a resistor. One form is a small transconductor that compares an RC average of stage1 with a fixed fraction of the supplies and steers at most a few hundred nanoamperes into buf_in. This needs a reference and was not attempted here.
+
+A 6-bit trim alone does not help. The unchanged front ends keep drifting until one of them stops switching, so no trim range is enough. With a front end that settles, the errors above (up to about 12 ps at tt, ss and ff and 18 ps at skew_vdd_low) would need about 20 ps of reach on each side of the middle code. With the present 0.63 to 0.95 ps step, a sixth bit on the same layout would give 20 to 29 ps a side, and the step row would still hold.
+
+
+Until one of these is in place, the rows l8_strobe_duty_trimmed and l1_strobe_clock_spacing have no figure, and path_table() fails at the offsets it is asked for. A steeper and larger strobe swing at the pad would also help, because the error before any drift is mostly the offset over the slope of the rounded edge at `buf_in`.
