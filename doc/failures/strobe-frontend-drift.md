@@ -12,7 +12,7 @@ Design runs of the bench's deck (both front ends, pads and the merge at trim cod
 | reworked against 1010 pumping | tt | 79.2 ps after 2 periods, 91.2 ps after 36, still rising | 45.8 ps after 2 periods, 38.4 ps after 26, still falling |
 | reworked against 1010 pumping | ss | 85.3 ps after 2 periods, 91.5 ps after 26, still rising | 39.4 ps after 2 periods, 33.4 ps after 26, still falling |
 
-The trim reaches 10.7 to 14.4 ps on either side of code 16 (doc/strobe.md), so even the first periods, 17 ps off at tt and 23 ps off at ss, lie outside it. The strobe bench at every corner stops with "the high time has not settled" (`signoff sim signoff/brolane.toml strobe --corner CORNER`, 2026-12-20, before and after the front-end rework).
+The trim reaches 10.7 to 14.4 ps on either side of code 16, so even the first periods, 17 ps off at tt and 23 ps off at ss, lie outside it (the strobe document, its results). The strobe bench at every corner stops with "the high time has not settled" (`signoff sim signoff/brolane.toml strobe --corner CORNER`, 2026-12-20, before and after the front-end rework).
 
 ## Cause
 
