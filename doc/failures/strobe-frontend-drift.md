@@ -47,9 +47,21 @@ A feedback resistor stops the drift, and with 30 kohm or less the path settles i
 
 The resistors also break the idle state. In idle stage1 sits at VDD, so the resistor pushes buf_in up with nearly the full 0.4 V across it. After 3.5 ns of idle at ss, buf_in of the copies with 15 kohm stood at 402 and 452 mV, and with the stage3 pair at 393 and 455 mV, against trip points of 394 to 450 mV, so the front ends left their idle state before the strobe started. To hold idle, the holders must carry the resistor's idle current with less than about 80 mV of lift, while under the clock the same holders pull with roughly their conductance times the 50 mV by which the clock's low level sits above VDDQ (the pad's 1010 low level is about 66 mV, not zero). The resistor can therefore never outweigh the holders by much while idle still holds, and none of the versions above was kept.
 
+We then tried a duty-cycle loop with a bounded correction current in each strobe front end. An RC average of buf_out is compared with a resistor divider of VDD by a pair of 2-fin nmos_lvt devices with a resistor tail, and a 2-fin pmos_lvt mirror steers the difference into buf_in. At tt (runs as above, 2 ns of idle before the strobe):
+
+| Loop | Idle lift of buf_in (mV) | t +3 sigma, c -3 sigma | t -3 sigma, c +3 sigma |
+|---|---|---|---|
+| tail 150 kohm, average over 2 ns, target 0.5 VDD | 6 | 78.6 to 80.2 ps, baselines of t and c within 11 mV | 45.2 to 46.8 ps |
+| same, target 0.45 VDD | 4 | 78.9 ps | 46.1 ps |
+| tail 30 or 12 kohm, average over 2 ns | 33 and 61 | loop oscillates by more than 100 mV and edges are lost | same |
+| tail 30 kohm, average over 2 ns with a 0.5 ns zero | 33 | oscillates, edges lost | same |
+| tail 30 kohm, average over 0.5 ns | 33 | 71.3 to 72.6 ps, still moving after 5 ns | 52.5 to 53.1 ps |
+
+The weak loop loses to the holders. The fast one moves the two baselines 45 mV apart, about 80 % of the offset pair, yet the high time is still 9 to 10 ps off, and we have not yet found why. It may be the part of the correction current that follows the output within each period. A loop of this kind is the direction we would take, but it needs a proper design of its bandwidth and its target, at every corner.
+
 ## What is needed
 
-The front ends need a duty-cycle loop whose correction current is bounded, so that it stays well below the holders' restoring current in idle, and whose gain around the clock's operating point is several times that of a resistor. One form is a small transconductor that compares an RC average of stage1 with a fixed fraction of the supplies and steers at most a few hundred nanoamperes into buf_in. This needs a reference and was not attempted here.
+The front ends need a duty-cycle loop whose correction current is bounded, so that it stays well below the holders' restoring current in idle, and whose gain around the clock's operating point is several times that of a resistor, as in the last table.
 
 A 6-bit trim alone does not help. The unchanged front ends keep drifting until one of them stops switching, so no trim range is enough. With a front end that settles, the errors above (up to about 12 ps at tt, ss and ff and 18 ps at skew_vdd_low) would need about 20 ps of reach on each side of the middle code. With the present 0.63 to 0.95 ps step, a sixth bit on the same layout would give 20 to 29 ps a side, and the step row would still hold.
 
