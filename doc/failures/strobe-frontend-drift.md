@@ -56,12 +56,23 @@ We then tried a duty-cycle loop with a bounded correction current in each strobe
 | tail 30 or 12 kohm, average over 2 ns | 33 and 61 | loop oscillates by more than 100 mV and edges are lost | same |
 | tail 30 kohm, average over 2 ns with a 0.5 ns zero | 33 | oscillates, edges lost | same |
 | tail 30 kohm, average over 0.5 ns | 33 | 71.3 to 72.6 ps, still moving after 5 ns | 52.5 to 53.1 ps |
+| same, target 0.6 VDD | 55 | 68.7 ps (+6.2) | 56.0 ps (-6.5) |
 
-The weak loop loses to the holders. The fast one moves the two baselines 45 mV apart, about 80 % of the offset pair, yet the high time is still 9 to 10 ps off, and we have not yet found why. It may be the part of the correction current that follows the output within each period. A loop of this kind is the direction we would take, but it needs a proper design of its bandwidth and its target, at every corner.
+The weak loop loses to the holders. The fast one moves the two baselines about 45 mV apart, some 80 % of the offset pair. With a target of 0.5 VDD it still left 9 to 10 ps, because a half-high output needs a crossing near the rounded top of the 1010 waveform at `buf_in`. A target of 0.6 VDD, close to the pad's own 61 % duty, puts the crossing near the middle of the swing. We ran that version at the other corners too (50 periods, figures over the last 30):
+
+| Corner | Idle lift of buf_in (mV) | t +3 sigma, c -3 sigma | t -3 sigma, c +3 sigma | trim reach below and above code 16 (ps) |
+|---|---|---|---|---|
+| tt | 55 | +6.2 ps | -6.5 ps | 12.38, 10.65 |
+| ss | 27 | +6.0 ps, still rising 0.1 ps a period | -6.7 ps, still falling | 14.39, 13.31 |
+| ff | 76 | +5.2 ps | -6.0 ps | 11.10, 10.20 |
+| skew_vdd_high | 80 | +5.6 ps | -5.1 ps | 12.75, 11.00 |
+| skew_vdd_low | 34 | +8.4 ps | -9.5 ps | 12.63, 10.88 |
+
+Every untrimmed error now lies inside the reach of the 5-bit trim. The loop was not built into rx_frontend, because three things are still open. The idle lift at ff and skew_vdd_high leaves only about 40 mV to the lower 3-sigma trip point after 2 ns of idle, and longer idle was not run. At ss the high time still moves after 50 periods, which the strobe bench would have to wait for within its 3 CPU minutes. And the loop has to be switched off in the data front ends, which share the cell, so it needs parameters of its own and a rerun of every front-end row.
 
 ## What is needed
 
-The front ends need a duty-cycle loop whose correction current is bounded, so that it stays well below the holders' restoring current in idle, and whose gain around the clock's operating point is several times that of a resistor, as in the last table.
+The front ends need a duty-cycle loop whose correction current is bounded, so that it stays well below the holders' restoring current in idle, and whose gain around the clock's operating point is several times that of a resistor. The last version above meets the trim's reach at every corner in these runs. It still needs the idle margin checked over a long idle, faster settling at ss, and parameters that leave it out of the data front ends.
 
 A 6-bit trim alone does not help. The unchanged front ends keep drifting until one of them stops switching, so no trim range is enough. With a front end that settles, the errors above (up to about 12 ps at tt, ss and ff and 18 ps at skew_vdd_low) would need about 20 ps of reach on each side of the middle code. With the present 0.63 to 0.95 ps step, a sixth bit on the same layout would give 20 to 29 ps a side, and the step row would still hold.
 
