@@ -45,7 +45,7 @@ pad_esd is 118.8 fF of pad metal and two gate-off nmos_rvt clamps of 40 fins, on
 
 ## Results
 
-From `signoff sim signoff/brolane.toml frontend --corner CORNER` on 2026-12-20, through `channel/channel.sp` (channel_single) with pad_esd at both ends and a 50 ohm, 15 ps source. The nominal case sends 64-bit runs of each level between isolated bits, then 127 bits of PRBS7 and a 64-bit 8 GHz clock (1010). L and H are the averages of `buf_in` over the last 8 bits of each run. The PRBS7 eye edges are the highest zero and lowest one at the phase of its largest opening, and its middle lies halfway between them. The clock middle is the mean of its ones and zeros at the same phase over its last 16 bits, and its drift is that middle minus the one over its first 16 bits. The delays are medians over every edge of the nominal case. The bench takes 60 to 75 CPU seconds a corner.
+From `signoff sim signoff/brolane.toml frontend --corner CORNER` on 2026-12-20, through `channel/channel.sp` (channel_single) with pad_esd at both ends and a 50 ohm, 15 ps source. The nominal case sends 64-bit runs of each level between isolated bits, then 127 bits of PRBS7 and a 64-bit 8 GHz clock (1010). L and H are the averages of `buf_in` over the last 8 bits of each run. The PRBS7 eye edges are the highest zero and lowest one at the phase of its largest opening, and its middle lies halfway between them. The clock middle is the mean of its ones and zeros at the same phase over its last 16 bits, and its drift is that middle minus the one over its first 16 bits. The delays are medians over every edge of the nominal case. The bench takes 52 to 75 CPU seconds a corner.
 
 | Corner | L (mV) | H (mV) | trip (mV) | PRBS7 zeros up to (mV) | PRBS7 ones down to (mV) | trip minus PRBS7 middle (mV) | clock middle minus PRBS7 middle (mV) | clock drift (mV) |
 |---|---|---|---|---|---|---|---|---|
