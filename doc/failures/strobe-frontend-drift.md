@@ -70,9 +70,18 @@ The weak loop loses to the holders. The fast one moves the two baselines about 4
 
 Every untrimmed error now lies inside the reach of the 5-bit trim. The loop was not built into rx_frontend, because three things are still open. The idle lift at ff and skew_vdd_high leaves only about 40 mV to the lower 3-sigma trip point after 2 ns of idle, and longer idle was not run. At ss the high time still moves after 50 periods, which the strobe bench would have to wait for within its 3 CPU minutes. And the loop has to be switched off in the data front ends, which share the cell, so it needs parameters of its own and a rerun of every front-end row.
 
+We then built that loop into rx_frontend behind three parameters (tail and divider resistors that default to open), with a wrapper `rx_strobe_frontend` that turns it on for both strobe copies, and let the strobe bench settle for 32 periods instead of 4. The whole-bench runs (`signoff sim signoff/brolane.toml strobe --corner CORNER` on that working copy, 2026-12-20) gave:
+
+| Corner | untrimmed duty error | codes chosen | duty error after trim | ck to ck_b at delay codes 0, 40, 79 | CPU s |
+|---|---|---|---|---|---|
+| tt | +5.95 and -6.21 ps | 8 and 25 | -0.29 and +0.27 ps | 62.21, 62.18, 62.32 ps | 374 |
+| ss | not settled, the high time still fell 0.1 ps a period after 32 periods (68.98 to 68.48 ps) | | | | 80 up to there |
+
+So at tt both l8_strobe_duty_trimmed and l1_strobe_clock_spacing were met. We did not keep the change, for three reasons. The bench took 374 CPU seconds at tt, 281 of them in the trimmed deck with its three delay lines, against the 180 allowed, and ss needs still more periods. The loop's devices are present but without current in the data front ends, and the leakage of the open mirror at the hot corners still moved the data front end: the level under 1010 rose 3.8 mV and the zero-run figure went from +11.6 to +20.5 mV at skew_vdd_high (frontend bench on the same working copy, 2026-12-20). And the holder time constant reported at skew_vdd_low jumped from 6.3 to 104 ns, which we did not have time to explain. The other front-end rows held at the four corners run (ss, skew_vdd_high, skew_vdd_low, tt).
+
 ## What is needed
 
-The front ends need a duty-cycle loop whose correction current is bounded, so that it stays well below the holders' restoring current in idle, and whose gain around the clock's operating point is several times that of a resistor. The last version above meets the trim's reach at every corner in these runs. It still needs the idle margin checked over a long idle, faster settling at ss, and parameters that leave it out of the data front ends.
+The front ends need a duty-cycle loop whose correction current is bounded, so that it stays well below the holders' restoring current in idle, and whose gain around the clock's operating point is several times that of a resistor. The last version above meets the trim's reach at every corner in these runs and met both rows at tt in the bench. It still needs faster settling (a stronger start or an average that begins at its target), a trimmed deck that fits in the bench's CPU budget, the idle margin checked over a long idle, and a way to leave it out of the data front ends without leakage, for example a separate strobe cell or low-leakage mirror devices.
 
 A 6-bit trim alone does not help. The unchanged front ends keep drifting until one of them stops switching, so no trim range is enough. With a front end that settles, the errors above (up to about 12 ps at tt, ss and ff and 18 ps at skew_vdd_low) would need about 20 ps of reach on each side of the middle code. With the present 0.63 to 0.95 ps step, a sixth bit on the same layout would give 20 to 29 ps a side, and the step row would still hold.
 
