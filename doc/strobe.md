@@ -86,7 +86,7 @@ The CPU times cover only the steps that ran. The machine was busy (load average 
 
 With both front ends at their nominal trip point the merge works as intended. A design run of the bench's own steps 3 and 4 at tt with the first lane's front end (outside signoff, 2026-12-20) gave a duty error of +0.05 ps at code 16, +0.04 ps at the merge output at the same code through the delay line, and ck to ck_b spacings of 62.03, 62.19 and 62.22 ps at delay codes 0, 40 and 79. That run took 227 CPU seconds on a busy machine (load average 6.5 on 8 cores), which is over the 3 minutes a block bench may take. On a quiet machine the first lane's figures suggest about a third of that. With the reworked front end at ss and nominal trip points, the merge output stayed at 62.5 ps high from the second period to the 26th, and the bench's steps 3 and 4 (again outside signoff, with the offsets set to zero) gave a duty error of +0.06 ps at the merge output and ck to ck_b spacings of 62.74, 62.65 and 62.52 ps at delay codes 0, 40 and 79, in 149 CPU seconds for the whole bench.
 
-Feedback resistors from the first stage to `buf_in` in the strobe front ends stop the drift, and the path then settles within 10 to 30 periods. They leave 8 to 12 ps of duty error at tt, ss and ff and 15 to 18 ps at skew_vdd_low at code 16, and they lift `buf_in` above the trip point during idle, so none was kept. A duty-cycle loop with a bounded current (a transconductor comparing the average of `buf_out` with 0.6 VDD) brought the untrimmed error to 5.1 to 9.5 ps at the five corners, inside the trim's reach, in design runs of the bench's deck. It is not built yet. The failure note "Strobe front ends at opposite 3-sigma offsets" lists each attempt with its figures, and what a bounded duty-cycle loop or a 6-bit trim would need.
+Feedback resistors from the first stage to `buf_in` in the strobe front ends stop the drift, and the path then settles within 10 to 30 periods. They leave 8 to 12 ps of duty error at tt, ss and ff and 15 to 18 ps at skew_vdd_low at code 16, and they lift `buf_in` above the trip point during idle, so none was kept. A duty-cycle loop with a bounded current (a transconductor comparing the average of `buf_out` with 0.6 VDD) brought the untrimmed error to 5.1 to 9.5 ps at the five corners, inside the trim's reach, in design runs of the bench's deck. Built into a working copy with 32 settling periods, it met both rows at tt (duty error -0.29 ps after trim, ck to ck_b 62.18 to 62.32 ps), but the bench took 374 CPU seconds there, ss had not settled after 32 periods, and the unused loop leaked into the data front ends, so it was not kept. The failure note "Strobe front ends at opposite 3-sigma offsets" lists each attempt with its figures, and what a bounded duty-cycle loop or a 6-bit trim would need.
 
 The demux bench now drives its strobe with ck high 2 ps longer than half a period, the most the merge may leave after trim (l8_strobe_duty_trimmed). It measured, with `signoff sim signoff/brolane.toml demux --corner CORNER` on 2026-12-20:
 

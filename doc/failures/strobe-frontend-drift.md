@@ -75,9 +75,9 @@ We then built that loop into rx_frontend behind three parameters (tail and divid
 | Corner | untrimmed duty error | codes chosen | duty error after trim | ck to ck_b at delay codes 0, 40, 79 | CPU s |
 |---|---|---|---|---|---|
 | tt | +5.95 and -6.21 ps | 8 and 25 | -0.29 and +0.27 ps | 62.21, 62.18, 62.32 ps | 374 |
-| ss | not settled, the high time still fell 0.1 ps a period after 32 periods (68.98 to 68.48 ps) | | | | 80 up to there |
+| ss | not settled, the high time still fell about 0.15 ps a period after 32 periods (68.98 to 68.48 ps) | | | | 80 up to there |
 
-So at tt both l8_strobe_duty_trimmed and l1_strobe_clock_spacing were met. We did not keep the change, for three reasons. The bench took 374 CPU seconds at tt, 281 of them in the trimmed deck with its three delay lines, against the 180 allowed, and ss needs still more periods. The loop's devices are present but without current in the data front ends, and the leakage of the open mirror at the hot corners still moved the data front end: the level under 1010 rose 3.8 mV and the zero-run figure went from +11.6 to +20.5 mV at skew_vdd_high (frontend bench on the same working copy, 2026-12-20). And the holder time constant reported at skew_vdd_low jumped from 6.3 to 104 ns, which we did not have time to explain. The other front-end rows held at the four corners run (ss, skew_vdd_high, skew_vdd_low, tt).
+So at tt both l8_strobe_duty_trimmed and l1_strobe_clock_spacing were met. We did not keep the change, for three reasons. The bench took 374 CPU seconds at tt, 281 of them in the trimmed deck with its three delay lines, against the 180 allowed, and ss needs still more periods. The loop's devices are present but without current in the data front ends, and the leakage of the open mirror at the hot corners still moved the data front end: the level under 1010 rose 3.8 mV and the zero-run figure went from +11.6 to +20.5 mV at skew_vdd_high (frontend bench on the same working copy, 2026-12-20). And the holder time constant reported at skew_vdd_low jumped from 6.3 to 104 ns, which we did not have time to explain. The front-end rows otherwise kept their state at all five corners, and the known centring miss at skew_vdd_low moved from -8.8 to -9.6 mV.
 
 ## What is needed
 
