@@ -68,7 +68,7 @@ The weak loop loses to the holders. The fast one moves the two baselines about 4
 | skew_vdd_high | 80 | +5.6 ps | -5.1 ps | 12.75, 11.00 |
 | skew_vdd_low | 34 | +8.4 ps | -9.5 ps | 12.63, 10.88 |
 
-Every untrimmed error now lies inside the reach of the 5-bit trim. The loop was not built into rx_frontend, because three things are still open. The idle lift at ff and skew_vdd_high leaves only about 40 mV to the lower 3-sigma trip point after 2 ns of idle, and longer idle was not run. At ss the high time still moves after 50 periods, which the strobe bench would have to wait for within its 3 CPU minutes. And the loop has to be switched off in the data front ends, which share the cell, so it needs parameters of its own and a rerun of every front-end row.
+Every untrimmed error now lies inside the reach of the 5-bit trim. Three things were still open at that point. The idle lift at ff and skew_vdd_high leaves only about 40 mV to the lower 3-sigma trip point after 2 ns of idle, and longer idle was not run. At ss the high time still moves after 50 periods, which the strobe bench would have to wait for within its 3 CPU minutes. And the loop has to be switched off in the data front ends, which share the cell, so it needs parameters of its own and a rerun of every front-end row.
 
 We then built that loop into rx_frontend behind three parameters (tail and divider resistors that default to open), with a wrapper `rx_strobe_frontend` that turns it on for both strobe copies, and let the strobe bench settle for 32 periods instead of 4. The whole-bench runs (`signoff sim signoff/brolane.toml strobe --corner CORNER` on that working copy, 2026-12-20) gave:
 
@@ -77,7 +77,7 @@ We then built that loop into rx_frontend behind three parameters (tail and divid
 | tt | +5.95 and -6.21 ps | 8 and 25 | -0.29 and +0.27 ps | 62.21, 62.18, 62.32 ps | 374 |
 | ss | not settled, the high time still fell about 0.15 ps a period after 32 periods (68.98 to 68.48 ps) | | | | 80 up to there |
 
-So at tt both l8_strobe_duty_trimmed and l1_strobe_clock_spacing were met. We did not keep the change, for three reasons. The bench took 374 CPU seconds at tt, 281 of them in the trimmed deck with its three delay lines, against the 180 allowed, and ss needs still more periods. The loop's devices are present but without current in the data front ends, and the leakage of the open mirror at the hot corners still moved the data front end: the level under 1010 rose 3.8 mV and the zero-run figure went from +11.6 to +20.5 mV at skew_vdd_high (frontend bench on the same working copy, 2026-12-20). And the holder time constant reported at skew_vdd_low jumped from 6.3 to 104 ns, which we did not have time to explain. The front-end rows otherwise kept their state at all five corners, and the known centring miss at skew_vdd_low moved from -8.8 to -9.6 mV.
+So at tt both l8_strobe_duty_trimmed and l1_strobe_clock_spacing were met. We did not keep the change, for three reasons. The bench took 374 CPU seconds at tt, 281 of them in the trimmed deck with its three delay lines, against the 180 allowed, and ss needs still more periods. The loop's devices are present but without current in the data front ends, and the leakage of the open mirror at the hot corners still moved the data front end: the clock middle rose 3.8 mV and the zero-run figure went from +11.6 to +20.5 mV at skew_vdd_high (frontend bench on the same working copy, 2026-12-20). And the holder time constant reported at skew_vdd_low jumped from 6.3 to 104 ns, which we did not have time to explain. The front-end rows otherwise kept their state at all five corners, and the known centring miss at skew_vdd_low moved from -8.8 to -9.6 mV.
 
 ## What is needed
 
