@@ -63,7 +63,7 @@ From `signoff sim signoff/brolane.toml frontend --corner CORNER` on 2026-12-20, 
 | skew_vdd_high | 22.7 | 24.3 | -1.6 | 9.9 | 0.962 | 2.9 | 8.4 | 0 | 0 | +11.6 |
 | skew_vdd_low | 35.6 | 39.3 | -3.7 | 9.1 | 0.976 | 6.3 | 0.24 | 0 | 0 | -1.7 |
 
-The zero-run undershoot is the lowest point of `buf_in` over the first 8 bits of the 64-bit run of zeros minus the level at the end of that run (`zero_run_undershoot_mv`). It is the feed-through undershoot of the specification's receiver paragraph, left by the holders' per-edge balance, and it follows the clock middle figure above in sign. The last column was added by a rerun of the same command at every corner on 2026-12-20, which repeated every other figure of both tables.
+The zero-run undershoot is the lowest point of `buf_in` over the first 8 bits of the 64-bit run of zeros minus the level at the end of that run (`zero_run_undershoot_mv`). We read it as the feed-through undershoot of the specification's receiver paragraph. It is left by the holders' per-edge balance and follows the clock middle figure above in sign. The last column was added by a rerun of the same command at every corner on 2026-12-20, which repeated every other figure of both tables.
 
 The trip point is within 5 mV of the PRBS7 eye middle at ss and skew_vdd_high, and 8.8 mV below it at skew_vdd_low, which misses the row there (failure note "Front end: trip point off the PRBS7 eye middle at skew_vdd_low"). At tt and ff it sits about 20 mV above the middle, which the rows do not bind, and the smaller PRBS7 margin there is still 92.7 and 104.3 mV. Rise and fall delays are within 5 ps of each other at ss, skew_vdd_high and skew_vdd_low, and 4.9 and 5.2 ps apart at tt and ff.
 
