@@ -12,7 +12,7 @@ Design runs of the bench's deck (both front ends, pads and the merge at trim cod
 | reworked against 1010 pumping | tt | 79.2 ps after 2 periods, 91.2 ps after 36, still rising | 45.8 ps after 2 periods, 38.4 ps after 26, still falling |
 | reworked against 1010 pumping | ss | 85.3 ps after 2 periods, 91.5 ps after 26, still rising | 39.4 ps after 2 periods, 33.4 ps after 26, still falling |
 
-The trim reaches 10.7 to 14.4 ps on either side of code 16 (doc/strobe.md), so even the first periods, 17 ps off at tt and 23 ps off at ss, lie outside it. The strobe bench at every corner stops with "the high time has not settled" (`signoff sim signoff/brolane.toml strobe --corner CORNER`, 2026-12-20, before and after the front-end rework).
+The trim reaches 10.7 to 14.4 ps on either side of code 16, so even the first periods, 17 ps off at tt and 23 ps off at ss, lie outside it (the strobe document, its results). The strobe bench at every corner stops with "the high time has not settled" (`signoff sim signoff/brolane.toml strobe --corner CORNER`, 2026-12-20, before and after the front-end rework).
 
 ## Cause
 
@@ -22,6 +22,68 @@ The levels then drift. On the front end whose trip is high the output is high fo
 
 Centring alone does not help. With both trip points moved 23 mV down, so that the pair sits 3 sigma either side of the middle of the 1010 levels at ss (0.315 to 0.485 V), the high time was 81.6 to 83.1 ps over four periods and the complement front end stopped switching after 1.9 ns, its low level rising towards its lowered trip point (a design run at ss, 2026-12-20). The edges at `buf_in` are too slow for 3 sigma of offset, not only off centre.
 
+## Attempts
+
+The merge only sees rising edges, so a pair of opposite trip offsets cannot be cancelled by any choice of edges there. Each front end has to keep its own crossing at the same place on its waveform, which needs negative feedback from its output duty cycle to its input level. The holders give positive feedback under a clock, so we tried feedback resistors on buf_in in the strobe copies and weaker holders.
+
+| Change to both strobe front ends | Corner | t +3 sigma, c -3 sigma | t -3 sigma, c +3 sigma |
+|---|---|---|---|
+| none, run for 80 periods | tt | the true front end drifts down to a low level of 306 mV and misses 21 of 80 edges | as the other column, with the complement front end |
+| 300 kohm from stage1 to buf_in | tt | 78.3 ps after 2 periods, 81.1 after 20, still rising | 46.9 ps, then 43.9, still falling |
+| 100 kohm from stage1 to buf_in | tt | 77.1 ps, then 78.2 after 20, still rising | 48.4 ps, then 47.1, still falling |
+| 30 kohm from stage1 to buf_in | tt | settles at 74.2 ps (+11.7) | settles at 50.8 ps (-11.7) |
+| 15 kohm from stage1, holders 1 fin | tt | 72.7 ps (+10.2) | 52.3 ps (-10.2) |
+| same | ff | 70.6 ps (+8.1) | 53.6 ps (-8.9) |
+| same | ss | 74.4 ps (+11.9), after losing edges for 10 periods | 51.1 ps (-11.4) |
+| same | skew_vdd_low | 80.0 ps (+17.5) | 44.6 ps (-17.9) |
+| 7.5 kohm from stage1, holders 1 fin | tt | 72.9 ps (+10.4) | 52.0 ps (-10.5) |
+| same | skew_vdd_low | 89.2 ps (+26.7) | 35.2 ps (-27.3) |
+| 15 kohm from stage3 and 24 kohm from VDD, holders 1 fin | tt | 72.1 ps (+9.6) | 52.6 ps (-9.9) |
+| same | skew_vdd_low | 77.0 ps (+14.5) | 47.2 ps (-15.3) |
+
+All figures are the high time at the merge output at trim code 16, from the strobe bench's own deck (pads, both front ends and the merge) run outside signoff with the bench's 3-sigma offsets (NMOS offsets of 42.1 mV at tt and 41.1 mV at ss), 2026-12-20. "Settles" means the last 20 periods of a 40-period run stay within 0.2 ps.
+
+A feedback resistor stops the drift, and with 30 kohm or less the path settles in 10 to 30 periods. The error it leaves is still 10 to 12 ps at tt and ss and 15 to 18 ps at skew_vdd_low, because the resistor only moves the level by about 40 % of the offset. Its loop gain is the output swing times the change of duty per millivolt, about one for these edges, and the holders take part of it back. A lower resistor loads stage1 and makes skew_vdd_low worse (7.5 kohm).
+
+The resistors also break the idle state. In idle stage1 sits at VDD, so the resistor pushes buf_in up with nearly the full 0.4 V across it. After 3.5 ns of idle at ss, buf_in of the copies with 15 kohm stood at 402 and 452 mV, and with the stage3 pair at 393 and 455 mV, against trip points of 394 to 450 mV, so the front ends left their idle state before the strobe started. To hold idle, the holders must carry the resistor's idle current with less than about 80 mV of lift, while under the clock the same holders pull with roughly their conductance times the 50 mV by which the clock's low level sits above VDDQ (the pad's 1010 low level is about 66 mV, not zero). The resistor can therefore never outweigh the holders by much while idle still holds, and none of the versions above was kept.
+
+We then tried a duty-cycle loop with a bounded correction current in each strobe front end. An RC average of buf_out is compared with a resistor divider of VDD by a pair of 2-fin nmos_lvt devices with a resistor tail, and a 2-fin pmos_lvt mirror steers the difference into buf_in. At tt (runs as above, 2 ns of idle before the strobe):
+
+| Loop | Idle lift of buf_in (mV) | t +3 sigma, c -3 sigma | t -3 sigma, c +3 sigma |
+|---|---|---|---|
+| tail 150 kohm, average over 2 ns, target 0.5 VDD | 6 | 78.6 to 80.2 ps, baselines of t and c within 11 mV | 45.2 to 46.8 ps |
+| same, target 0.45 VDD | 4 | 78.9 ps | 46.1 ps |
+| tail 30 or 12 kohm, average over 2 ns | 33 and 61 | loop oscillates by more than 100 mV and edges are lost | same |
+| tail 30 kohm, average over 2 ns with a 0.5 ns zero | 33 | oscillates, edges lost | same |
+| tail 30 kohm, average over 0.5 ns | 33 | 71.3 to 72.6 ps, still moving after 5 ns | 52.5 to 53.1 ps |
+| same, target 0.6 VDD | 55 | 68.7 ps (+6.2) | 56.0 ps (-6.5) |
+
+The weak loop loses to the holders. The fast one moves the two baselines about 45 mV apart, some 80 % of the offset pair. With a target of 0.5 VDD it still left 9 to 10 ps, because a half-high output needs a crossing near the rounded top of the 1010 waveform at `buf_in`. A target of 0.6 VDD, close to the pad's own 61 % duty, puts the crossing near the middle of the swing. We ran that version at the other corners too (50 periods, figures over the last 30):
+
+| Corner | Idle lift of buf_in (mV) | t +3 sigma, c -3 sigma | t -3 sigma, c +3 sigma | trim reach below and above code 16 (ps) |
+|---|---|---|---|---|
+| tt | 55 | +6.2 ps | -6.5 ps | 12.38, 10.65 |
+| ss | 27 | +6.0 ps, still rising 0.1 ps a period | -6.7 ps, still falling | 14.39, 13.31 |
+| ff | 76 | +5.2 ps | -6.0 ps | 11.10, 10.20 |
+| skew_vdd_high | 80 | +5.6 ps | -5.1 ps | 12.75, 11.00 |
+| skew_vdd_low | 34 | +8.4 ps | -9.5 ps | 12.63, 10.88 |
+
+Every untrimmed error now lies inside the reach of the 5-bit trim. Three things were still open at that point. The idle lift at ff and skew_vdd_high leaves only about 40 mV to the lower 3-sigma trip point after 2 ns of idle, and longer idle was not run. At ss the high time still moves after 50 periods, which the strobe bench would have to wait for within its 3 CPU minutes. And the loop has to be switched off in the data front ends, which share the cell, so it needs parameters of its own and a rerun of every front-end row.
+
+We then built that loop into rx_frontend behind three parameters (tail and divider resistors that default to open), with a wrapper `rx_strobe_frontend` that turns it on for both strobe copies, and let the strobe bench settle for 32 periods instead of 4. The whole-bench runs (`signoff sim signoff/brolane.toml strobe --corner CORNER` on that working copy, 2026-12-20) gave:
+
+| Corner | untrimmed duty error | codes chosen | duty error after trim | ck to ck_b at delay codes 0, 40, 79 | CPU s |
+|---|---|---|---|---|---|
+| tt | +5.95 and -6.21 ps | 8 and 25 | -0.29 and +0.27 ps | 62.21, 62.18, 62.32 ps | 374 |
+| ss | not settled, the high time still fell about 0.15 ps a period after 32 periods (68.98 to 68.48 ps) | | | | 80 up to there |
+
+So at tt both l8_strobe_duty_trimmed and l1_strobe_clock_spacing were met. We did not keep the change, for three reasons. The bench took 374 CPU seconds at tt, 281 of them in the trimmed deck with its three delay lines, against the 180 allowed, and ss needs still more periods. The loop's devices are present but without current in the data front ends, and the leakage of the open mirror at the hot corners still moved the data front end: the clock middle rose 3.8 mV and the zero-run figure went from +11.6 to +20.5 mV at skew_vdd_high (frontend bench on the same working copy, 2026-12-20). And the holder time constant reported at skew_vdd_low jumped from 6.3 to 104 ns, which we did not have time to explain. The front-end rows otherwise kept their state at all five corners, and the known centring miss at skew_vdd_low moved from -8.8 to -9.6 mV.
+
 ## What is needed
 
-This is a fault of the strobe path, not of the merge. It needs one or more of: a steeper and larger strobe swing at the pad, a strobe front end with a faster edge at `buf_in` and holders that do not respond to the output's duty cycle, and a wider trim (a 6-bit trim with the present step would reach about 28 ps a side). Until then the rows l8_strobe_duty_trimmed and l1_strobe_clock_spacing have no figure, and path_table() fails at the offsets it is asked for.
+The front ends need a duty-cycle loop whose correction current is bounded, so that it stays well below the holders' restoring current in idle, and whose gain around the clock's operating point is several times that of a resistor. The last version above meets the trim's reach at every corner in these runs and met both rows at tt in the bench. It still needs faster settling (a stronger start or an average that begins at its target), a trimmed deck that fits in the bench's CPU budget, the idle margin checked over a long idle, and a way to leave it out of the data front ends without leakage, for example a separate strobe cell or low-leakage mirror devices.
+
+A 6-bit trim alone does not help. The unchanged front ends keep drifting until one of them stops switching, so no trim range is enough. With a front end that settles, the errors above (up to about 12 ps at tt, ss and ff and 18 ps at skew_vdd_low) would need about 20 ps of reach on each side of the middle code. With the present 0.63 to 0.95 ps step, a sixth bit on the same layout would give 20 to 29 ps a side, and the step row would still hold.
+
+
+Until one of these is in place, the rows l8_strobe_duty_trimmed and l1_strobe_clock_spacing have no figure, and path_table() fails at the offsets it is asked for. A steeper and larger strobe swing at the pad would also help, because the error before any drift is mostly the offset over the slope of the rounded edge at `buf_in`.
