@@ -19,6 +19,10 @@ EDGE_PS = 15
 UI_PS = 62.5
 PATTERN = [0, 1, 0, 0, 1, 1, 1, 0, 1, 0, 0, 0, 1, 1, 0, 1]
 
+# Supply grid and local decoupling of the slice in the switching deck (1 to 2 mV of droop)
+GRID_OHM = 0.5
+DECAP_F = 5e-12
+
 GATES = ["gb", "g0", "g1", "g2", "g3", "g4", "g5"]
 AC_POINTS = "dec 40 0.1g 8g"
 
@@ -145,8 +149,22 @@ def supplies():
     return ["Vdd vdd 0 {vdd}", "Vddq vddq 0 {vddq}", "Vss vss 0 0"]
 
 
-def deck(title, body, control=()):
-    lines = [f"* {title}", simulate.header_and_netlist(), *supplies(), *body]
+def supply_network():
+    """Both supplies through a grid resistance onto on-die decoupling, for the switching deck.
+
+    With ideal sources the transient at ff with res_scale and cap_scale at 1.15 stopped on a
+    data edge (timestep too small at vdd#branch), because every charge the predriver moves
+    lands on the source branch in zero time.
+    """
+    lines = []
+    for net, value in (("vdd", "{vdd}"), ("vddq", "{vddq}")):
+        lines += [f"V{net} {net}_src 0 {value}", f"R{net}_grid {net}_src {net} {{{GRID_OHM}*res_scale}}",
+                  f"C{net}_decap {net} 0 {{{DECAP_F}*cap_scale}}"]
+    return lines + ["Vss vss 0 0"]
+
+
+def deck(title, body, control=(), ideal_supplies=True):
+    lines = [f"* {title}", simulate.header_and_netlist(), *(supplies() if ideal_supplies else []), *body]
     if control:
         lines += [".control", "set num_threads=1", *control, ".endc"]
     return "\n".join([*lines, ".end", ""])
@@ -252,13 +270,14 @@ def data_source(vdd):
 
 def transient(vdd, vddq):
     """Every leg enabled so each gate switches; the pad sees the line's 50 ohm to mid-swing."""
-    body = dut("t", data_source(vdd), 63, 63, vdd)
+    body = supply_network()
+    body += dut("t", data_source(vdd), 63, 63, vdd)
     body += [f"Vline line 0 {vddq / 2}", f"Rline pad_t line {Z0}"]
     stop = 100 + (len(PATTERN) + 1) * UI_PS
     saves = " ".join([f"v({side}_{gate}_t)" for side in ("pu", "pd") for gate in GATES] + ["v(pad_t)", "v(in_t)", "i(vin_t)"])
     # Gear integration: the trapezoidal rule stalled on a data edge at tt (timestep too small)
     body += [f".save {saves}", ".options method=gear maxord=2", f".tran 0.2p {stop:.1f}p 0 0.2p"]
-    _, raw = simulate.run(deck("driver predriver edges", body), "driver_tran")
+    _, raw = simulate.run(deck("driver predriver edges", body, ideal_supplies=False), "driver_tran")
     plot = simulate.read_raw(raw)[-1]
     time = plot["time"]
     edges, settle = [], 100e-12
@@ -299,8 +318,8 @@ def calibrations(corner):
     results = {}
     for label, sigmas in (("plus3", 3.0), ("minus3", -3.0)):
         shifts = dict(zip(zq.MISMATCH_DEVICES, zq.worst_case_shifts(spread["sensitivities"], sigmas)))
-        table, slope, linearity = zq.trim_table(corner, shifts, f"zq_trim_{label}")
-        measurement = {"corner": corner, "replica": replica, "thresholds": table, "shifts": shifts}
+        table, autozero, slope, linearity = zq.trim_table(corner, shifts, f"zq_trim_{label}")
+        measurement = {"corner": corner, "replica": replica, "thresholds": table, "autozero": autozero, "shifts": shifts}
         result = zq.calibrate(measurement, name=f"zq_cal_{label}")
         if result["error"]:
             raise BenchError(f"calibration at {sigmas:+.0f} sigma flagged error {result['error']} with RZQ at {corner.rzq} ohm")
@@ -310,6 +329,9 @@ def calibrations(corner):
         figures[f"zq_untrimmed_offset_{label}_mv"] = -1e3 * float(table[zq.OS_CODES // 2 - 1] + table[zq.OS_CODES // 2]) / 2
         figures[f"zq_residual_{label}_signed_mv"] = result["residual_mv"]
         figures[f"zq_residual_{label}_mv"] = abs(result["residual_mv"])
+        # Part of the residual that auto-zero cannot see: the comparator's input current in the
+        # source resistances of the sense node and the reference
+        figures[f"zq_input_current_offset_{label}_mv"] = 1e3 * float(autozero[result["os_code"]] - table[result["os_code"]])
         figures[f"zq_trim_step_{label}_mv"] = -1e3 * slope
         figures[f"zq_trim_linearity_{label}_mv"] = 1e3 * linearity
         results[label] = (measurement, result)
@@ -320,7 +342,8 @@ def calibrations(corner):
     flagged, unflagged_ends = 0, sum(zq.ended_without_flag(result) for _, result in results.values())
     for label, rzq in (("open", zq.RZQ_OPEN_OHM), ("shorted", zq.RZQ_SHORT_OHM)):
         zq_v, mid_v = zq.replica_voltages(replica, rzq)
-        result = zq.run_search(image, replica["reference"], zq_v, mid_v, measurement["thresholds"], f"zq_cal_rzq_{label}")
+        result = zq.run_search(image, replica["reference"], zq_v, mid_v, measurement["thresholds"],
+                               measurement["autozero"], f"zq_cal_rzq_{label}")
         print(f"rzq {label}: error {result['error']}, pu_code {result['pu_code']}, pd_code {result['pd_code']}")
         flagged += bool(result["error"])
         unflagged_ends += zq.ended_without_flag(result)

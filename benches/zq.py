@@ -256,7 +256,8 @@ def check_replica(corner, rzq, pu_code, pd_code, expected_zq, expected_mid, name
 
 def comparator_deck(corner, shifts, cases):
     """One comparator with threshold shifts SHIFTS; each case bisects its input or reads one
-    decision with the inputs shorted. Every decision is echoed for the bench to read."""
+    decision with the inputs shorted. Every decision is echoed for the bench to read, with
+    the source level and the difference at the comparator's own pins."""
     vdd, vddq = corner.vdd, corner.vddq
     reference = vddq / 2
     dvt = " ".join(f"dvt_{device}={shifts.get(device, 0.0):.6g}" for device in MISMATCH_DEVICES)
@@ -287,7 +288,7 @@ def comparator_deck(corner, shifts, cases):
         low, high = case["range"]
         lines += [f"set lo = {low:.9f}", f"set hi = {high:.9f}", f"repeat {case['steps']}",
                   "let mid = (($lo) + ($hi)) / 2", f"let level = {reference} + mid", "alter vinp dc = $&level",
-                  *read, f'echo "decision {index} $&mid $&d $&sb $&rb"',
+                  *read, "let pin = v(inp)[0] - v(inn)[0]", f'echo "decision {index} $&mid $&pin $&d $&sb $&rb"',
                   f"if d > {vdd / 2}", 'set hi = "$&mid"', "else", 'set lo = "$&mid"', "end",
                   "destroy all", "end"]
     lines += [".endc", ".end", ""]
@@ -298,9 +299,9 @@ LINE = re.compile(r"^(decision|shorted)\s+(\d+)\s+(.*)$", re.MULTILINE)
 
 
 def parse_decisions(text, vdd, count):
-    """Per case, the (level, decision) pairs of a comparator run; a decision the latch
-    inputs do not confirm is an error."""
-    results = [{"levels": [], "decisions": [], "shorted": None} for _ in range(count)]
+    """Per case, the source levels, pin differences and decisions of a comparator run; a
+    decision the latch inputs do not confirm is an error."""
+    results = [{"levels": [], "pins": [], "decisions": [], "shorted": None} for _ in range(count)]
     for kind, index, rest in LINE.findall(text):
         index = int(index)
         if index >= count:
@@ -309,7 +310,7 @@ def parse_decisions(text, vdd, count):
             numbers = [float(field) for field in rest.split()]
         except ValueError:
             raise ZqError(f"comparator run: a garbled line for case {index}: {rest!r}") from None
-        if len(numbers) != (4 if kind == "decision" else 3):
+        if len(numbers) != (5 if kind == "decision" else 3):
             raise ZqError(f"comparator run: a garbled line for case {index}: {rest!r}")
         out, set_b, reset_b = numbers[-3:]
         decision = out > vdd / 2
@@ -320,12 +321,14 @@ def parse_decisions(text, vdd, count):
             results[index]["shorted"] = decision
         else:
             results[index]["levels"].append(numbers[0])
+            results[index]["pins"].append(numbers[1])
             results[index]["decisions"].append(decision)
     return results
 
 
-def run_comparator(corner, shifts, cases, name):
-    """Thresholds (input-referred, V) or shorted-input decisions of one comparator, by case."""
+def run_comparator(corner, shifts, cases, name, pins=False):
+    """Thresholds (input-referred, V) or shorted-input decisions of one comparator, by case.
+    With PINS a threshold is the pair (at the sources, at the comparator's pins)."""
     log, _ = simulate.run(comparator_deck(corner, shifts, cases), name)
     parsed = parse_decisions(log, corner.vdd, len(cases))
     answers = []
@@ -337,7 +340,8 @@ def run_comparator(corner, shifts, cases, name):
         else:
             if len(result["levels"]) != case["steps"]:
                 raise ZqError(f"{name}: {len(result['levels'])} decisions at code {case['code']}, not {case['steps']}")
-            answers.append(threshold_from_decisions(result["levels"], result["decisions"]))
+            source = threshold_from_decisions(result["levels"], result["decisions"])
+            answers.append((source, threshold_from_decisions(result["pins"], result["decisions"])) if pins else source)
     return answers
 
 
@@ -350,22 +354,31 @@ def near(code, expected):
 
 
 def trim_table(corner, shifts, name):
-    """Threshold at every os_code. Thresholds at TRIM_CODES give a parabola over the whole range,
-    and the three codes around its zero, where the search turns, are measured and put in.
-    Returns the table, the slope of a line through TRIM_CODES and the worst distance from it."""
-    coarse = run_comparator(corner, shifts, [full_range(code) for code in TRIM_CODES], name)
-    slope, _, worst = linear_fit(TRIM_CODES, coarse)
+    """Threshold at every os_code, at the sources and at the comparator's pins.
+
+    Thresholds at TRIM_CODES give a parabola over the whole range, and the three codes around
+    the zero of the pin table, where auto-zero turns, are measured and put in. Returns both
+    tables, the slope of a line through TRIM_CODES and the worst distance from it.
+    """
+    coarse = run_comparator(corner, shifts, [full_range(code) for code in TRIM_CODES], name, pins=True)
+    source_coarse = [source for source, _ in coarse]
+    slope, _, worst = linear_fit(TRIM_CODES, source_coarse)
     if slope >= 0:
         raise ZqError(f"{name}: a larger os_code must lower the threshold")
-    table = np.polyval(np.polyfit(TRIM_CODES, coarse, 2), np.arange(OS_CODES))
-    below = np.nonzero(table < 0)[0]
+    everything = np.arange(OS_CODES)
+    source = np.polyval(np.polyfit(TRIM_CODES, source_coarse, 2), everything)
+    pin = np.polyval(np.polyfit(TRIM_CODES, [pin for _, pin in coarse], 2), everything)
+
+    # The shorted comparator sees no source resistance, so auto-zero turns on the pin table
+    below = np.nonzero(pin < 0)[0]
     turn = int(below[0]) if below.size else OS_CODES - 1
     codes = [code for code in (turn - 1, turn, turn + 1) if 0 <= code < OS_CODES]
-    fine = run_comparator(corner, shifts, [near(code, table[code]) for code in codes], f"{name}_turn")
-    table[codes] = fine
-    if np.any(np.diff(table) >= 0):
+    fine = run_comparator(corner, shifts, [near(code, source[code]) for code in codes], f"{name}_turn", pins=True)
+    for code, (at_source, at_pin) in zip(codes, fine):
+        source[code], pin[code] = at_source, at_pin
+    if np.any(np.diff(source) >= 0) or np.any(np.diff(pin) >= 0):
         raise ZqError(f"{name}: the threshold does not fall at every os_code step")
-    return table, slope, worst
+    return source, pin, slope, worst
 
 
 def mismatch(corner):
@@ -408,9 +421,9 @@ def build_search(folder):
     return image
 
 
-def write_tables(path, reference, zq, mid, thresholds):
-    values = [reference, *zq, *np.asarray(mid).ravel(), *thresholds]
-    if len(values) != 1 + CODES + CODES * CODES + OS_CODES or not np.all(np.isfinite(values)):
+def write_tables(path, reference, zq, mid, thresholds, autozero):
+    values = [reference, *zq, *np.asarray(mid).ravel(), *thresholds, *autozero]
+    if len(values) != 1 + CODES + CODES * CODES + 2 * OS_CODES or not np.all(np.isfinite(values)):
         raise ZqError("search tables are incomplete or not finite")
     Path(path).write_text("\n".join(f"{value:.9e}" for value in values) + "\n")
 
@@ -427,11 +440,12 @@ def parse_search(text):
             "decisions": decisions}
 
 
-def run_search(image, reference, zq, mid, thresholds, name):
-    """The RTL's calibration run in Icarus, answering cmp_i from the measured tables."""
+def run_search(image, reference, zq, mid, thresholds, autozero, name):
+    """The RTL's calibration run in Icarus, answering cmp_i from the measured tables: THRESHOLDS
+    (at the sources) while a node is compared, AUTOZERO (at the pins) while the inputs are shorted."""
     folder = image.parent
     tables = folder / f"{name}.txt"
-    write_tables(tables, reference, zq, mid, thresholds)
+    write_tables(tables, reference, zq, mid, thresholds, autozero)
     done = subprocess.run(["vvp", "-n", str(image), f"+tables={tables}"], capture_output=True, text=True, cwd=folder)
     (folder / f"{name}.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
@@ -448,9 +462,9 @@ def measure(corner=None, shifts=None, name="zq"):
     """Replica tables and the comparator's trim table, on transistors at the corner."""
     corner = corner or simulate.corner()
     replica = measure_replica(corner, f"{name}_replica")
-    table, slope, worst = trim_table(corner, shifts or {}, f"{name}_trim")
-    return {"corner": corner, "replica": replica, "thresholds": table, "slope": slope, "linearity": worst,
-            "shifts": shifts or {}}
+    table, autozero, slope, worst = trim_table(corner, shifts or {}, f"{name}_trim")
+    return {"corner": corner, "replica": replica, "thresholds": table, "autozero": autozero, "slope": slope,
+            "linearity": worst, "shifts": shifts or {}}
 
 
 def calibrate(measurement=None, rzq=None, name="zq_cal"):
@@ -470,7 +484,8 @@ def calibrate(measurement=None, rzq=None, name="zq_cal"):
     folder = simulate.run_folder()
     image = build_search(folder)
     zq, mid = replica_voltages(measurement["replica"], rzq)
-    result = run_search(image, measurement["replica"]["reference"], zq, mid, measurement["thresholds"], f"{name}_search")
+    result = run_search(image, measurement["replica"]["reference"], zq, mid, measurement["thresholds"],
+                        measurement["autozero"], f"{name}_search")
     result["zq_v"] = float(zq[result["pu_code"]])
     result["mid_v"] = float(mid[result["pu_code"], result["pd_code"]])
     if result["error"] & 1:

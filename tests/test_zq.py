@@ -42,6 +42,7 @@ def test_parse_decisions_reads_both_kinds():
     text = (CASES / "zq_comparator_run.log").read_text()
     parsed = zq.parse_decisions(text, 0.7, 3)
     assert parsed[0]["levels"] == [0.0, -0.1, -0.05, -0.075]
+    assert parsed[0]["pins"] == pytest.approx([-0.0003, -0.1003, -0.0503, -0.0753])
     assert parsed[0]["decisions"] == [True, False, True, True]
     assert parsed[1]["shorted"] is False
     assert parsed[2]["shorted"] is True
@@ -50,14 +51,17 @@ def test_parse_decisions_reads_both_kinds():
 def test_parse_decisions_rejects_an_unconfirmed_or_garbled_decision():
     with pytest.raises(ZqError):
         # out high but the latch inputs say reset
-        zq.parse_decisions("decision 0 0.01 0.69 0.69 0.001\n", 0.7, 1)
+        zq.parse_decisions("decision 0 0.01 0.0097 0.69 0.69 0.001\n", 0.7, 1)
     with pytest.raises(ZqError):
         # neither side of the StrongARM won
-        zq.parse_decisions("decision 0 0.01 0.69 0.69 0.69\n", 0.7, 1)
+        zq.parse_decisions("decision 0 0.01 0.0097 0.69 0.69 0.69\n", 0.7, 1)
     with pytest.raises(ZqError):
-        zq.parse_decisions("decision 0 0.01 high 0.001 0.69\n", 0.7, 1)
+        zq.parse_decisions("decision 0 0.01 0.0097 high 0.001 0.69\n", 0.7, 1)
     with pytest.raises(ZqError):
-        zq.parse_decisions("decision 3 0.01 0.69 0.001 0.69\n", 0.7, 1)
+        zq.parse_decisions("decision 3 0.01 0.0097 0.69 0.001 0.69\n", 0.7, 1)
+    with pytest.raises(ZqError):
+        # a decision without its pin difference
+        zq.parse_decisions("decision 0 0.01 0.69 0.001 0.69\n", 0.7, 1)
 
 
 # Offset spread
@@ -191,7 +195,9 @@ def test_parse_search_needs_exactly_one_result():
 
 def test_write_tables_refuses_a_short_table(tmp_path):
     with pytest.raises(ZqError):
-        zq.write_tables(tmp_path / "t.txt", 0.15, np.zeros(64), np.zeros((64, 63)), np.zeros(256))
+        zq.write_tables(tmp_path / "t.txt", 0.15, np.zeros(64), np.zeros((64, 63)), np.zeros(256), np.zeros(256))
+    with pytest.raises(ZqError):
+        zq.write_tables(tmp_path / "t.txt", 0.15, np.zeros(64), np.zeros((64, 64)), np.zeros(256), np.zeros(255))
 
 
 # The RTL search on tables with a known answer
@@ -213,19 +219,26 @@ def known_tables():
 
 def test_search_on_known_tables(image):
     zq_v, mid_v, thresholds = known_tables()
-    found = zq.run_search(image, 0.15, zq_v, mid_v, thresholds, "known")
+    found = zq.run_search(image, 0.15, zq_v, mid_v, thresholds, thresholds, "known")
     assert (found["os_code"], found["pu_code"], found["pd_code"], found["error"]) == (101, 25, 26, 0)
+
+
+def test_auto_zero_turns_on_the_pin_table(image):
+    zq_v, mid_v, thresholds = known_tables()
+    lower = zq.run_search(image, 0.15, zq_v, mid_v, thresholds, thresholds - 2.5e-4, "pins_lower")
+    higher = zq.run_search(image, 0.15, zq_v, mid_v, thresholds, thresholds + 2.5e-4, "pins_higher")
+    assert lower["os_code"] == 98 and higher["os_code"] == 103
 
 
 def test_search_flags_rzq_open_and_shorted(image):
     zq_v, mid_v, thresholds = known_tables()
-    opened = zq.run_search(image, 0.15, np.full(64, 0.3), mid_v, thresholds, "open")
-    shorted = zq.run_search(image, 0.15, np.zeros(64), mid_v, thresholds, "shorted")
+    opened = zq.run_search(image, 0.15, np.full(64, 0.3), mid_v, thresholds, thresholds, "open")
+    shorted = zq.run_search(image, 0.15, np.zeros(64), mid_v, thresholds, thresholds, "shorted")
     assert opened["error"] == 2 and shorted["error"] == 2
     assert zq.ended_without_flag(opened) == 0 and zq.ended_without_flag(shorted) == 0
 
 
 def test_search_flags_an_offset_beyond_the_trim(image):
     zq_v, mid_v, thresholds = known_tables()
-    found = zq.run_search(image, 0.15, zq_v, mid_v, thresholds + 0.5, "beyond")
+    found = zq.run_search(image, 0.15, zq_v, mid_v, thresholds + 0.5, thresholds + 0.5, "beyond")
     assert found["error"] & 1
