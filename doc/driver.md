@@ -94,8 +94,8 @@ The driver bench calibrates first, at the corner signoff sets, and then measures
 
 - Replica. The zq and mid nodes are forced from one source and swept from just below 0 V to 1.1 VDDQ, once with the base legs alone and once with each code bit added. Every gate sits at a rail and the nodes are forced, so the current at any code is the base current plus the currents of its bits. V(zq) against any RZQ and V(mid) at any pair of codes are the zero crossings of those currents, and the replica resistances at mid-swing come from the same sweeps. An operating point at the chosen codes with RZQ in place checks both nodes (within 0.2 mV, 0.001 mV in practice).
 - Comparator offset. A threshold is found by bisecting the input on transistors, one decision per transient, with inp fed through 100 ohm, inn through 500 ohm and the clock with a 15 ps edge. The offset sensitivity of each of the six devices that set it is taken from a 20 mV shift, which gives sigma at 15 mV a device. Four seeded comparators (seed 11) are checked against that linear estimate. The +3 sigma and -3 sigma comparators have their six devices shifted along the most likely direction, which gives 3 sigma of offset in each sign by the linear estimate.
-- Trim table. Thresholds at os_codes 64, 128 and 192 give a parabola over the whole range, and the three codes around its zero are measured again and put in, because that is where the search turns.
-- Search. `rtl/brolane_zq_cal.sv` runs in Icarus (`iverilog -g2012`) inside `benches/zq_cal_replay.sv`, which answers cmp_i from the tables on each cmp_clk pulse. At the os_code it returns, the residual offset is measured again by bisection, and the shorted comparator is run at that code and the one below, where it must turn from 0 to 1. The search is then repeated with RZQ open (1 Gohm) and shorted (1 mohm).
+- Trim table. Thresholds at os_codes 64, 128 and 192 give a parabola over the whole range, and the three codes around its zero are measured again and put in, because that is where the search turns. Every threshold is read twice from the same decisions, once as the source level and once as v(inp) - v(inn) at the comparator's pins. The two differ because the comparator's inputs draw up to about 0.6 uA (through the input resistors into the trim DAC and the VDD/2 divider), which drops a fraction of a millivolt across the 500 ohm reference source. The difference depends on os_code.
+- Search. `rtl/brolane_zq_cal.sv` runs in Icarus (`iverilog -g2012`) inside `benches/zq_cal_replay.sv`, which answers cmp_i from the tables on each cmp_clk pulse. A shorted decision is answered from the pin table, because with the inputs shorted both sides hang off inn and the source drop is common. The pull-up and pull-down decisions are answered from the source table. At the os_code it returns, the residual offset at the sources (what the two searches see) is measured again by bisection, and the shorted comparator is run at that code and the one below, where it must turn from 0 to 1. The search is then repeated with RZQ open (1 Gohm) and shorted (1 mohm).
 - Resistance, return loss and edges are measured as before, at the codes of both calibrations, and the row figures are the worst of the two.
 
 `calibrate()` in `benches/zq.py` is the same calibration for the model bench, with the comparator at its nominal offset. `zq_parameters()` gives the zq section of a corner file: the replica resistances by code, the untrimmed offset and the trim by os_code in mV.
@@ -106,7 +106,7 @@ The resistance, return loss and edge decks instantiate tx_predriver, tx_driver a
 
 - Resistance. The pad is held at VDDQ/2 by a source and `in` is held high or low. One operating point is run with only the base leg on and one with each trim leg added, and the resistance at every code is built from those currents. This is exact because the pad is fixed and every gate sits at a rail. The sum is checked against direct runs at the chosen codes and at code 63 (to 0.01 %).
 - Return loss. A 1 V AC source behind 50 ohm drives the pad, with pad_esd on, at the chosen codes. It is run driving high and low, each with the port biased at the settled rail (the unterminated case) and at VDDQ/2, and the worst |S11| from 0.1 to 8 GHz is printed. The driver's own pad capacitance is the largest Im(Y)/omega over the band on a copy without pad_esd, driving high or low.
-- Edges. All legs are enabled so that every gate switches, and 16 bits of data at 16 Gb/s with 15 ps edges drive the input. The pad is loaded by pad_esd and 50 ohm to VDDQ/2, which stands in for the line during the first round trip. The worst 20 to 80 % time over the 14 gates and both edges is printed. This deck uses Gear integration, because the trapezoidal rule stopped at a data edge at tt with a timestep too small.
+- Edges. All legs are enabled so that every gate switches, and 16 bits of data at 16 Gb/s with 15 ps edges drive the input. The pad is loaded by pad_esd and 50 ohm to VDDQ/2, which stands in for the line during the first round trip. The worst 20 to 80 % time over the 14 gates and both edges is printed. This deck uses Gear integration, because the trapezoidal rule stopped at a data edge at tt with a timestep too small. VDD and VDDQ each come through 0.5 ohm of grid onto 5 pF of local decoupling (both scaled with res_scale and cap_scale), which droops by 1 to 2 mV at a data edge. With ideal supplies this deck stopped at ff with res_scale and cap_scale at 1.15 (see the failure note on the switching deck's supplies).
 
 The measurement code has tests in `tests/test_driver.py`.
 
