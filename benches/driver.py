@@ -318,8 +318,9 @@ def calibrations(corner):
     results = {}
     for label, sigmas in (("plus3", 3.0), ("minus3", -3.0)):
         shifts = dict(zip(zq.MISMATCH_DEVICES, zq.worst_case_shifts(spread["sensitivities"], sigmas)))
-        table, autozero, slope, linearity = zq.trim_table(corner, shifts, f"zq_trim_{label}")
-        measurement = {"corner": corner, "replica": replica, "thresholds": table, "autozero": autozero, "shifts": shifts}
+        table, autozero, shorted, slope, linearity = zq.trim_table(corner, shifts, f"zq_trim_{label}")
+        measurement = {"corner": corner, "replica": replica, "thresholds": table, "autozero": autozero,
+                       "shorted": shorted, "shifts": shifts}
         result = zq.calibrate(measurement, name=f"zq_cal_{label}")
         if result["error"]:
             raise BenchError(f"calibration at {sigmas:+.0f} sigma flagged error {result['error']} with RZQ at {corner.rzq} ohm")
@@ -343,7 +344,7 @@ def calibrations(corner):
     for label, rzq in (("open", zq.RZQ_OPEN_OHM), ("shorted", zq.RZQ_SHORT_OHM)):
         zq_v, mid_v = zq.replica_voltages(replica, rzq)
         result = zq.run_search(image, replica["reference"], zq_v, mid_v, measurement["thresholds"],
-                               measurement["autozero"], f"zq_cal_rzq_{label}")
+                               measurement["shorted"], f"zq_cal_rzq_{label}")
         print(f"rzq {label}: error {result['error']}, pu_code {result['pu_code']}, pd_code {result['pd_code']}")
         flagged += bool(result["error"])
         unflagged_ends += zq.ended_without_flag(result)

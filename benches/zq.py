@@ -282,7 +282,8 @@ def comparator_deck(corner, shifts, cases):
         for bit, level in enumerate(bits(case["code"], OS_BITS)):
             lines.append(f"alter vos{bit} dc = {vdd * level}")
         if case.get("shorted"):
-            lines += ["alter vshort dc = " + str(vdd), *read,
+            # inp back at the reference, so a shorted decision never depends on the case before it
+            lines += [f"alter vinp dc = {reference}", "alter vshort dc = " + str(vdd), *read,
                       f'echo "shorted {index} $&d $&sb $&rb"', "destroy all", "alter vshort dc = 0"]
             continue
         low, high = case["range"]
@@ -358,7 +359,8 @@ def trim_table(corner, shifts, name):
 
     Thresholds at TRIM_CODES give a parabola over the whole range, and the three codes around
     the zero of the pin table, where auto-zero turns, are measured and put in. Returns both
-    tables, the slope of a line through TRIM_CODES and the worst distance from it.
+    tables, the shorted comparator's decision at every os_code, the slope of a line through
+    TRIM_CODES and the worst distance from it.
     """
     coarse = run_comparator(corner, shifts, [full_range(code) for code in TRIM_CODES], name, pins=True)
     source_coarse = [source for source, _ in coarse]
@@ -378,7 +380,29 @@ def trim_table(corner, shifts, name):
         source[code], pin[code] = at_source, at_pin
     if np.any(np.diff(source) >= 0) or np.any(np.diff(pin) >= 0):
         raise ZqError(f"{name}: the threshold does not fall at every os_code step")
-    return source, pin, slope, worst
+
+    # A pin threshold within the bisection's resolution of zero leaves the shorted decision
+    # open, so the codes around the turn are decided by the shorted comparator itself
+    shorted = pin < 0
+    measured = {}
+    low, high = codes[0], codes[-1]
+    while True:
+        wanted = [code for code in range(low, high + 1) if code not in measured]
+        if wanted:
+            cases = [{"code": code, "shorted": True} for code in wanted]
+            answers = run_comparator(corner, shifts, cases, f"{name}_shorted_{low}_{high}")
+            measured.update(zip(wanted, answers))
+        if measured[low] and low > 0:
+            low -= 1
+        elif not measured[high] and high < OS_CODES - 1:
+            high += 1
+        else:
+            break
+    for code, decision in measured.items():
+        shorted[code] = decision
+    if np.any(np.diff(shorted.astype(int)) < 0) or np.count_nonzero(np.diff(shorted.astype(int))) > 1:
+        raise ZqError(f"{name}: the shorted comparator does not turn exactly once over the os_codes")
+    return source, pin, shorted, slope, worst
 
 
 def mismatch(corner):
@@ -421,8 +445,8 @@ def build_search(folder):
     return image
 
 
-def write_tables(path, reference, zq, mid, thresholds, autozero):
-    values = [reference, *zq, *np.asarray(mid).ravel(), *thresholds, *autozero]
+def write_tables(path, reference, zq, mid, thresholds, shorted):
+    values = [reference, *zq, *np.asarray(mid).ravel(), *thresholds, *np.asarray(shorted, dtype=float)]
     if len(values) != 1 + CODES + CODES * CODES + 2 * OS_CODES or not np.all(np.isfinite(values)):
         raise ZqError("search tables are incomplete or not finite")
     Path(path).write_text("\n".join(f"{value:.9e}" for value in values) + "\n")
@@ -440,12 +464,13 @@ def parse_search(text):
             "decisions": decisions}
 
 
-def run_search(image, reference, zq, mid, thresholds, autozero, name):
+def run_search(image, reference, zq, mid, thresholds, shorted, name):
     """The RTL's calibration run in Icarus, answering cmp_i from the measured tables: THRESHOLDS
-    (at the sources) while a node is compared, AUTOZERO (at the pins) while the inputs are shorted."""
+    (at the sources) while a node is compared, SHORTED (the decision by os_code) while the
+    inputs are shorted."""
     folder = image.parent
     tables = folder / f"{name}.txt"
-    write_tables(tables, reference, zq, mid, thresholds, autozero)
+    write_tables(tables, reference, zq, mid, thresholds, shorted)
     done = subprocess.run(["vvp", "-n", str(image), f"+tables={tables}"], capture_output=True, text=True, cwd=folder)
     (folder / f"{name}.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
@@ -462,9 +487,9 @@ def measure(corner=None, shifts=None, name="zq"):
     """Replica tables and the comparator's trim table, on transistors at the corner."""
     corner = corner or simulate.corner()
     replica = measure_replica(corner, f"{name}_replica")
-    table, autozero, slope, worst = trim_table(corner, shifts or {}, f"{name}_trim")
-    return {"corner": corner, "replica": replica, "thresholds": table, "autozero": autozero, "slope": slope,
-            "linearity": worst, "shifts": shifts or {}}
+    table, autozero, shorted, slope, worst = trim_table(corner, shifts or {}, f"{name}_trim")
+    return {"corner": corner, "replica": replica, "thresholds": table, "autozero": autozero, "shorted": shorted,
+            "slope": slope, "linearity": worst, "shifts": shifts or {}}
 
 
 def calibrate(measurement=None, rzq=None, name="zq_cal"):
@@ -485,7 +510,7 @@ def calibrate(measurement=None, rzq=None, name="zq_cal"):
     image = build_search(folder)
     zq, mid = replica_voltages(measurement["replica"], rzq)
     result = run_search(image, measurement["replica"]["reference"], zq, mid, measurement["thresholds"],
-                        measurement["autozero"], f"{name}_search")
+                        measurement["shorted"], f"{name}_search")
     result["zq_v"] = float(zq[result["pu_code"]])
     result["mid_v"] = float(mid[result["pu_code"], result["pd_code"]])
     if result["error"] & 1:

@@ -1,6 +1,6 @@
 // Runs brolane_zq_cal against tables measured on transistors: the reference, V(zq) by
-// pull-up code, V(mid) by pull-up and pull-down code, and the comparator threshold by os_code
-// at the sources and at the pins.
+// pull-up code, V(mid) by pull-up and pull-down code, the comparator threshold by os_code and
+// the shorted comparator's decision by os_code.
 `timescale 1ns / 1ps
 
 module zq_cal_replay #(
@@ -26,7 +26,7 @@ module zq_cal_replay #(
   real zq [Codes];
   real mid [Codes * Codes];
   real threshold [OsCodes];
-  real autozero [OsCodes];
+  real shorted [OsCodes];
   int decisions = 0;
 
   brolane_zq_cal #(
@@ -54,8 +54,8 @@ module zq_cal_replay #(
   // Comparator: 1 when the input difference lies above the threshold at this os_code
   always @(posedge cmp_clk) begin
     real difference;
-    // Shorted inputs meet at the pins, so they see the pin table and no source resistance
-    if (cmp_short) cmp <= 0.0 > autozero[os_code];
+    // Shorted inputs see no source resistance, so they are answered from their own decisions
+    if (cmp_short) cmp <= shorted[os_code] > 0.5;
     else begin
       if (cmp_sel) difference = mid[pu_code * Codes + pd_code] - reference;
       else difference = zq[pu_code] - reference;
@@ -74,7 +74,7 @@ module zq_cal_replay #(
     for (int i = 0; i < Codes; i++) if ($fscanf(fd, "%f", zq[i]) != 1) $fatal(1, "garbled zq table");
     for (int i = 0; i < Codes * Codes; i++) if ($fscanf(fd, "%f", mid[i]) != 1) $fatal(1, "garbled mid table");
     for (int i = 0; i < OsCodes; i++) if ($fscanf(fd, "%f", threshold[i]) != 1) $fatal(1, "garbled threshold table");
-    for (int i = 0; i < OsCodes; i++) if ($fscanf(fd, "%f", autozero[i]) != 1) $fatal(1, "garbled auto-zero table");
+    for (int i = 0; i < OsCodes; i++) if ($fscanf(fd, "%f", shorted[i]) != 1) $fatal(1, "garbled shorted table");
     $fclose(fd);
   endtask
 

@@ -219,26 +219,26 @@ def known_tables():
 
 def test_search_on_known_tables(image):
     zq_v, mid_v, thresholds = known_tables()
-    found = zq.run_search(image, 0.15, zq_v, mid_v, thresholds, thresholds, "known")
+    found = zq.run_search(image, 0.15, zq_v, mid_v, thresholds, thresholds < 0, "known")
     assert (found["os_code"], found["pu_code"], found["pd_code"], found["error"]) == (101, 25, 26, 0)
 
 
-def test_auto_zero_turns_on_the_pin_table(image):
+def test_auto_zero_turns_on_the_shorted_decisions(image):
     zq_v, mid_v, thresholds = known_tables()
-    lower = zq.run_search(image, 0.15, zq_v, mid_v, thresholds, thresholds - 2.5e-4, "pins_lower")
-    higher = zq.run_search(image, 0.15, zq_v, mid_v, thresholds, thresholds + 2.5e-4, "pins_higher")
+    lower = zq.run_search(image, 0.15, zq_v, mid_v, thresholds, np.arange(256) >= 98, "turn_lower")
+    higher = zq.run_search(image, 0.15, zq_v, mid_v, thresholds, np.arange(256) >= 103, "turn_higher")
     assert lower["os_code"] == 98 and higher["os_code"] == 103
 
 
 def test_search_flags_rzq_open_and_shorted(image):
     zq_v, mid_v, thresholds = known_tables()
-    opened = zq.run_search(image, 0.15, np.full(64, 0.3), mid_v, thresholds, thresholds, "open")
-    shorted = zq.run_search(image, 0.15, np.zeros(64), mid_v, thresholds, thresholds, "shorted")
+    opened = zq.run_search(image, 0.15, np.full(64, 0.3), mid_v, thresholds, thresholds < 0, "open")
+    shorted = zq.run_search(image, 0.15, np.zeros(64), mid_v, thresholds, thresholds < 0, "shorted")
     assert opened["error"] == 2 and shorted["error"] == 2
     assert zq.ended_without_flag(opened) == 0 and zq.ended_without_flag(shorted) == 0
 
 
 def test_search_flags_an_offset_beyond_the_trim(image):
     zq_v, mid_v, thresholds = known_tables()
-    found = zq.run_search(image, 0.15, zq_v, mid_v, thresholds + 0.5, thresholds + 0.5, "beyond")
+    found = zq.run_search(image, 0.15, zq_v, mid_v, thresholds + 0.5, thresholds + 0.5 < 0, "beyond")
     assert found["error"] & 1
