@@ -11,7 +11,10 @@ In both cases the comparator's threshold at the turn lay within 0.1 mV of zero, 
 
 The cause was a difference between what the table measured and what the replay assumed. The bench bisects the comparator through its sources (inp through 100 ohm, inn through 500 ohm, the reference divider) and takes the threshold as the source level. The replay then answered each auto-zero decision as a zero input against that table. The comparator's inputs draw current, though, because each input resistor leads to the trim DAC or the VDD/2 divider. On the inn side this is up to about 0.6 uA and depends on os_code. Across the 500 ohm source it shifts inn by a fraction of a millivolt. With the inputs shorted, both sides of the comparator hang off inn, so that drop is common and the shorted comparator sees its threshold at its own pins. We ran the ss 0 C comparator at os_codes 37 to 39 outside signoff and printed v(inp) - v(inn) at the pins. At code 38 the threshold was +0.088 mV at the sources but about -0.17 mV at the pins, so the shorted comparator already decided 1 there, while the replay expected 0 and went on to code 39. Near code 227 the DAC current into inn is small and the inp side dominates, so the shift has the other sign (+0.09 mV at ff hot), and the shorted comparator had not turned yet at the code the replay chose.
 
-The comparator and the RTL are unchanged. Every bisection decision now also prints v(inp) - v(inn) at the pins at the operating point, so each trim measurement gives a threshold at the sources and one at the pins. The replay answers shorted decisions from the pin table and the pull-up and pull-down decisions from the source table. The codes measured again around the turn are those of the pin table. The residual row stays on the source table, because that is the offset the two searches see. The part of it that auto-zero cannot remove is printed on its own as zq_input_current_offset_plus3_mv and zq_input_current_offset_minus3_mv.
+The comparator and the RTL are unchanged, and the fix took two attempts, both in the bench.
+
+1. Every bisection decision now also prints v(inp) - v(inn) at the pins at the operating point, so each trim measurement gives a threshold at the sources and one at the pins. The replay answered shorted decisions from the pin table and the pull-up and pull-down decisions from the source table, and the codes measured again around the turn were those of the pin table. Both crossings then passed, but the five corners, run again on 2026-12-20, failed at skew_vdd_high (-3 sigma, os_code 43). The pin threshold there was -0.004 mV in the table and between -0.005 and +0.027 mV in the rerun, so its sign was inside the bisection's resolution, and the shorted comparator decided 0 at code 43.
+2. Around the turn of the pin table, the shorted comparator itself is now run at each code, widening the range until it has decided 0 below and 1 above. The replay answers shorted decisions from those decisions, and from the sign of the pin table away from the turn. A shorted decision resets inp to the reference first, so the check after the search runs the comparator in the same state as the table. The residual row stays on the source table, because that is the offset the two searches see. The part of it that auto-zero cannot remove is printed on its own as zq_input_current_offset_plus3_mv and zq_input_current_offset_minus3_mv.
 
 | Crossing | Comparator | os_code chosen | Residual at the sources (mV) | Input-current offset (mV) | Turn errors | Run |
 |---|---|---|---|---|---|---|
