@@ -112,26 +112,53 @@ The measurement code has tests in `tests/test_driver.py`.
 
 ## Results
 
-All figures are from `signoff sim signoff/brolane.toml driver --corner CORNER` on the schematic, run on 2026-12-20 (finished at 03:36 UTC for tt, 03:40 for ss, 03:38 for ff, 03:42 for skew_vdd_high and 03:33 for skew_vdd_low). Each corner calibrates twice, with the comparator at +3 sigma and at -3 sigma of its own offset, and the driver is measured at the codes of both. Resistance, S11 and pad capacitance are the worst of the two.
+Every figure is from `signoff sim CONFIG driver -j 1 --corner CORNER` on the schematic, run one at a time on 2026-12-20 and finished at the time in the first table. CONFIG was signoff/brolane.toml without the four driver rows at crossings, because with those rows in place a single `--corner` also runs each row's own crossing alongside. Each run calibrates twice, with the comparator at +3 sigma and at -3 sigma of its own offset, and the driver is measured at the codes of both. Resistance, S11 and pad capacitance are the worst of the two.
 
-| Corner | Codes (pu, pd) at +3 / -3 sigma | Codes nearest 50 ohm | Pull-up (ohm) | Pull-down (ohm) | S11 max (dB) | Pad C (fF) | Gate edge (ps) | CPU (s) |
-|---|---|---|---|---|---|---|---|---|
-| tt | 32, 33 / 32, 33 | 32, 32 | 50.01 | 49.48 | -13.6 | 44.6 | 8.0 | 115 |
-| ss | 55, 53 / 55, 54 | 57, 53 | 50.49 | 49.58 | -12.1 | 58.3 | 10.3 | 111 |
-| ff | 15, 18 / 15, 18 | 15, 16 | 49.97 | 48.92 | -14.2 | 52.4 | 7.0 | 134 |
-| skew_vdd_high | 34, 36 / 33, 36 | 34, 35 | 50.42 | 49.26 | -14.7 | 44.5 | 8.6 | 129 |
-| skew_vdd_low | 33, 33 / 34, 33 | 34, 32 | 50.39 | 49.40 | -12.1 | 52.2 | 8.0 | 122 |
-
-The calibrated codes differ from the codes nearest 50 ohm for two reasons that the budget allows. RZQ sits at its 1 % tolerance at ss (242.4 ohm) and ff (237.6 ohm), so the ss pull-up lands at 50.5 ohm on purpose. The pull-down comes out one or two codes strong, because the auto-zero leaves an offset between 0 and one trim step that always raises the output, and the pull-down search also stops at the first code below VDDQ/2. At ff that is 48.9 ohm, inside the 47.5 to 52.5 ohm that the error budget allows.
-
-| Corner | Offset sigma (mV) | Offset at +3 / -3 sigma (mV) | os_code | Residual (mV) | Trim step (mV) | Seed check (mV) | RZQ faults flagged | Unflagged ends | Replica to driver (%) |
+| Run | Codes (pu, pd) at +3 / -3 sigma | Codes nearest 50 ohm | Pull-up (ohm) | Pull-down (ohm) | S11 max (dB) | Pad C (fF) | Gate edge (ps) | CPU (s) | Finished (UTC) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 32.7 | -95.7, 101.1 | 219, 42 | 0.72, 0.18 | 1.06, 1.19 | 1.6 | 2 | 0 | 0.01 |
-| ss | 33.6 | -97.9, 105.4 | 227, 36 | 0.17, 0.63 | 1.00, 1.17 | 1.9 | 2 | 0 | 0.09 |
-| ff | 32.4 | -95.2, 99.9 | 214, 47 | 1.08, 0.79 | 1.12, 1.24 | 1.6 | 2 | 0 | 0.01 |
-| skew_vdd_high | 34.0 | -98.9, 106.5 | 219, 44 | 0.45, 0.95 | 1.10, 1.29 | 1.7 | 2 | 0 | 0.14 |
-| skew_vdd_low | 32.1 | -94.4, 99.1 | 222, 39 | 0.80, 0.43 | 1.02, 1.13 | 1.6 | 2 | 0 | 0.00 |
+| tt | 32, 33 / 32, 33 | 32, 32 | 50.01 | 49.48 | -13.6 | 44.6 | 8.0 | 101 | 04:57 |
+| ss | 55, 53 / 55, 54 | 57, 53 | 50.49 | 49.58 | -12.1 | 58.3 | 10.3 | 106 | 04:59 |
+| ff | 15, 18 / 15, 18 | 15, 16 | 49.97 | 48.92 | -14.2 | 52.4 | 7.0 | 102 | 05:00 |
+| skew_vdd_high | 34, 36 / 33, 36 | 34, 35 | 50.42 | 49.26 | -14.7 | 44.5 | 8.6 | 113 | 04:52 |
+| skew_vdd_low | 33, 33 / 34, 33 | 34, 32 | 50.39 | 49.40 | -12.1 | 52.2 | 8.0 | 104 | 05:02 |
 
-The offsets at +3 and -3 sigma are measured on the shifted comparators. They differ from 3 sigma by a few mV because the offset is not quite linear in the device shifts, which the seed check also shows (the worst of four seeded comparators against the linear estimate). The residual is the offset left at the chosen os_code, measured again on transistors, and it is positive in every case. The trim step is the slope of the line through os_codes 64, 128 and 192. At every corner the shorted comparator turned from 0 to 1 exactly at the chosen os_code. RZQ open and RZQ shorted both ended with the pull-up error bit set, and no search stopped at an end of its range without a flag.
+The calibrated codes differ from the codes nearest 50 ohm for two reasons that the budget allows. RZQ sits at its 1 % tolerance at ss (242.4 ohm) and ff (237.6 ohm), so the ss pull-up lands at 50.5 ohm on purpose. The pull-down comes out one or two codes strong, because the auto-zero leaves an offset between 0 and one trim step that mostly raises the output, and the pull-down search also stops at the first code below VDDQ/2. At ff that is 48.9 ohm, inside the 47.5 to 52.5 ohm that the error budget allows.
+
+| Run | Offset sigma (mV) | Offset at +3 / -3 sigma (mV) | os_code | Residual (mV) | Input-current offset (mV) | Trim step (mV) | Seed check (mV) | RZQ faults flagged | Unflagged ends | Turn errors | Replica to driver (%) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 32.7 | -95.7, 101.1 | 219, 42 | +0.72, +0.18 | +0.06, -0.28 | 1.06, 1.19 | 1.6 | 2 | 0 | 0 | 0.01 |
+| ss | 33.6 | -97.9, 105.4 | 227, 36 | +0.17, +0.63 | +0.07, -0.24 | 1.00, 1.17 | 1.9 | 2 | 0 | 0 | 0.09 |
+| ff | 32.4 | -95.2, 99.9 | 214, 47 | +1.08, +0.79 | +0.07, -0.33 | 1.12, 1.24 | 1.6 | 2 | 0 | 0 | 0.01 |
+| skew_vdd_high | 34.0 | -98.9, 106.5 | 219, 44 | +0.45, +0.95 | +0.06, -0.30 | 1.10, 1.29 | 1.7 | 2 | 0 | 0 | 0.14 |
+| skew_vdd_low | 32.1 | -94.4, 99.1 | 222, 39 | +0.80, +0.43 | +0.08, -0.26 | 1.02, 1.13 | 1.6 | 2 | 0 | 0 | 0.00 |
+
+The offsets at +3 and -3 sigma are measured on the shifted comparators. They differ from 3 sigma by a few mV because the offset is not quite linear in the device shifts, which the seed check also shows (the worst of four seeded comparators against the linear estimate). The residual is the offset at the sources left at the chosen os_code, measured again on transistors (positive raises the output). The input-current offset is the part of it that auto-zero cannot see, which is about +0.06 mV near the top of the trim and -0.3 mV near the bottom. The trim step is the slope of the line through os_codes 64, 128 and 192. In every run the shorted comparator turned from 0 to 1 exactly at the chosen os_code. RZQ open and RZQ shorted both ended with the pull-up error bit set, and no search stopped at an end of its range without a flag.
 
 The pad capacitance at the calibrated codes of ss, ff and skew_vdd_low is over the 50 fF budget (see the failure note on pad capacitance). Mismatch between driver legs and between the replica and the driver was not simulated, so the replica-to-driver figure covers only the systematic difference.
+
+### Crossed corners
+
+The bench was also run at four crossings of the specification's ranges, with the commands below (`signoff sim CONFIG driver -j 1 --corner ...` with CONFIG as above). The first three failed before the fixes in the failure notes on the auto-zero replay and on the switching deck's supplies. Each of those three is now a row of our own at its crossing.
+
+| Run | Arguments |
+|---|---|
+| ss, 0 C | `--corner ss --at temp=0` |
+| ff, 105 C, VDD 0.665, VDDQ 0.285 | `--corner ff --at temp=105 --at vdd=0.665 --at vddq=0.285` |
+| ss, res and cap 0.85 | `--corner ss --at res_scale=0.85 --at cap_scale=0.85` |
+| ff, res and cap 1.15 | `--corner ff --at res_scale=1.15 --at cap_scale=1.15` |
+
+| Run | Codes (pu, pd) at +3 / -3 sigma | Codes nearest 50 ohm | Pull-up (ohm) | Pull-down (ohm) | S11 max (dB) | Pad C (fF) | Gate edge (ps) | CPU (s) | Finished (UTC) |
+|---|---|---|---|---|---|---|---|---|---|
+| ss, 0 C | 47, 47 / 49, 47 | 49, 47 | 50.96 | 50.12 | -12.0 | 59.2 | 8.8 | 94 | 04:54 |
+| ff, 105 C, VDD 0.665, VDDQ 0.285 | 22, 23 / 22, 23 | 22, 21 | 49.92 | 48.86 | -14.4 | 46.6 | 8.5 | 78 | 04:55 |
+| ss, res and cap 0.85 | 39, 35 / 39, 35 | 41, 35 | 50.33 | 49.83 | -14.2 | 44.4 | 10.3 | 116 | 05:07 |
+| ff, res and cap 1.15 | 32, 37 / 33, 37 | 32, 35 | 49.15 | 48.98 | -12.5 | 59.4 | 7.0 | 148 | 05:05 |
+
+| Run | Offset sigma (mV) | Offset at +3 / -3 sigma (mV) | os_code | Residual (mV) | Input-current offset (mV) | Trim step (mV) | Seed check (mV) | RZQ faults flagged | Unflagged ends | Turn errors | Replica to driver (%) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss, 0 C | 32.4 | -94.9, 100.3 | 223, 38 | +0.73, -0.07 | +0.06, -0.24 | 1.01, 1.14 | 1.8 | 2 | 0 | 0 | 0.00 |
+| ff, 105 C, VDD 0.665, VDDQ 0.285 | 33.7 | -98.1, 105.4 | 228, 36 | +1.01, +0.69 | +0.09, -0.32 | 1.00, 1.17 | 1.8 | 2 | 0 | 0 | 0.20 |
+| ss, res and cap 0.85 | 33.8 | -98.5, 105.8 | 227, 36 | +0.25, +0.36 | +0.09, -0.32 | 1.01, 1.18 | 1.8 | 2 | 0 | 0 | 0.09 |
+| ff, res and cap 1.15 | 32.3 | -95.0, 99.7 | 214, 46 | +0.92, -0.21 | +0.05, -0.25 | 1.12, 1.24 | 1.7 | 2 | 0 | 0 | 0.01 |
+
+Every driver row is met at all four. The largest residual is 1.01 mV at ff hot with both supplies low, against 1.5 mV. The pad capacitance is over 50 fF at ss 0 C and at ff with res and cap at 1.15, as at the ss and ff corners.

@@ -6,4 +6,4 @@ The deck fed VDD and VDDQ straight from ideal sources. With every leg enabled, e
 
 We now feed both supplies through 0.5 ohm of grid onto 5 pF of local decoupling, scaled with res_scale and cap_scale, as a slice sees them on the die. The supplies droop by 1.7 mV (VDD) and 1.4 mV (VDDQ) at an edge in the failing case. The predriver edge there is 7.05 ps, against 7.01 ps for the same deck on ideal supplies with a different maximum step, so the network does not change the row. Only the switching deck uses it. The resistance and return-loss decks keep ideal supplies, because a series resistance in VDDQ would add to the measured pull-up.
 
-After the change, `signoff sim signoff/brolane.toml driver --corner ff --at res_scale=1.15 --at cap_scale=1.15` met every driver row there (predriver edge 7.05 ps, run on 2026-12-20 at 04:36 UTC).
+After the change, `signoff sim CONFIG driver -j 1 --corner ff --at res_scale=1.15 --at cap_scale=1.15` (CONFIG as in the results of the driver document) met every driver row there, with a predriver edge of 7.05 ps (run finished on 2026-12-20 at 05:05 UTC).

@@ -13,12 +13,14 @@ The cause was a difference between what the table measured and what the replay a
 
 The comparator and the RTL are unchanged, and the fix took two attempts, both in the bench.
 
-1. Every bisection decision now also prints v(inp) - v(inn) at the pins at the operating point, so each trim measurement gives a threshold at the sources and one at the pins. The replay answered shorted decisions from the pin table and the pull-up and pull-down decisions from the source table, and the codes measured again around the turn were those of the pin table. Both crossings then passed, but the five corners, run again on 2026-12-20, failed at skew_vdd_high (-3 sigma, os_code 43). The pin threshold there was -0.004 mV in the table and between -0.005 and +0.027 mV in the rerun, so its sign was inside the bisection's resolution, and the shorted comparator decided 0 at code 43.
+1. Every bisection decision now also prints v(inp) - v(inn) at the pins at the operating point, so each trim measurement gives a threshold at the sources and one at the pins. The replay answered shorted decisions from the pin table and the pull-up and pull-down decisions from the source table, and the codes measured again around the turn were those of the pin table. Both crossings then passed, but the five corners, run again on 2026-12-20, failed at skew_vdd_high (run finished 04:47 UTC) (-3 sigma, os_code 43). The pin threshold there was -0.004 mV in the table and between -0.005 and +0.027 mV in the rerun, so its sign was inside the bisection's resolution, and the shorted comparator decided 0 at code 43.
 2. Around the turn of the pin table, the shorted comparator itself is now run at each code, widening the range until it has decided 0 below and 1 above. The replay answers shorted decisions from those decisions, and from the sign of the pin table away from the turn. A shorted decision resets inp to the reference first, so the check after the search runs the comparator in the same state as the table. The residual row stays on the source table, because that is the offset the two searches see. The part of it that auto-zero cannot remove is printed on its own as zq_input_current_offset_plus3_mv and zq_input_current_offset_minus3_mv.
+
+After the second attempt, `signoff sim CONFIG driver -j 1` (CONFIG as in the results of the driver document) gave:
 
 | Crossing | Comparator | os_code chosen | Residual at the sources (mV) | Input-current offset (mV) | Turn errors | Run |
 |---|---|---|---|---|---|---|
-| ss at 0 C | -3 sigma | 38 | -0.072 | -0.237 | 0 | `--corner ss --at temp=0`, 2026-12-20 04:33 UTC |
-| ff at 105 C, VDD 0.665 V, VDDQ 0.285 V | +3 sigma | 228 | +1.007 | +0.092 | 0 | `--corner ff --at temp=105 --at vdd=0.665 --at vddq=0.285`, 2026-12-20 04:38 UTC |
+| ss at 0 C | -3 sigma | 38 | -0.072 | -0.237 | 0 | `--corner ss --at temp=0`, 2026-12-20 04:54 UTC |
+| ff at 105 C, VDD 0.665 V, VDDQ 0.285 V | +3 sigma | 228 | +1.007 | +0.092 | 0 | `--corner ff --at temp=105 --at vdd=0.665 --at vddq=0.285`, 2026-12-20 04:55 UTC |
 
-Note that the residual at the sources can now be negative, and that the input-current offset widens its possible range beyond one trim step by up to about 0.3 mV. The worst residual over all runs is in the results of the driver document.
+skew_vdd_high now chooses os_code 44 at -3 sigma and turns there (residual +0.95 mV, run finished 04:52 UTC). Note that the residual at the sources can now be negative, and that the input-current offset widens its possible range beyond one trim step by up to about 0.3 mV. The worst residual over all runs is in the results of the driver document.
