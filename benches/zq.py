@@ -383,7 +383,6 @@ def trim_table(corner, shifts, name):
 
     # A pin threshold within the bisection's resolution of zero leaves the shorted decision
     # open, so the codes around the turn are decided by the shorted comparator itself
-    shorted = pin < 0
     measured = {}
     low, high = codes[0], codes[-1]
     while True:
@@ -398,11 +397,21 @@ def trim_table(corner, shifts, name):
             high += 1
         else:
             break
+    return source, pin, shorted_by_code(pin, measured, name), slope, worst
+
+
+def shorted_by_code(pin, measured, name="shorted"):
+    """Shorted decision at every os_code: MEASURED ({code: decision}) where it was run, else
+    the sign of the pin table. The decisions must turn from 0 to 1 exactly once."""
+    shorted = np.asarray(pin, dtype=float) < 0
     for code, decision in measured.items():
-        shorted[code] = decision
-    if np.any(np.diff(shorted.astype(int)) < 0) or np.count_nonzero(np.diff(shorted.astype(int))) > 1:
+        if not 0 <= code < shorted.size:
+            raise ZqError(f"{name}: os_code {code} is out of range")
+        shorted[code] = bool(decision)
+    steps = np.diff(shorted.astype(int))
+    if np.any(steps < 0) or np.count_nonzero(steps) > 1:
         raise ZqError(f"{name}: the shorted comparator does not turn exactly once over the os_codes")
-    return source, pin, shorted, slope, worst
+    return shorted
 
 
 def mismatch(corner):

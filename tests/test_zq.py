@@ -163,6 +163,21 @@ def test_zq_parameters_signs():
     assert len(parameters["pullup_ohm"]) == 64 and len(parameters["trim_mv"]) == 256
 
 
+def test_shorted_decisions_override_the_pin_table_in_both_directions():
+    pin = 1e-4 * (100.5 - np.arange(256))          # pin table turns at os_code 101
+    earlier = zq.shorted_by_code(pin, {99: False, 100: True, 101: True})
+    later = zq.shorted_by_code(pin, {100: False, 101: False, 102: True})
+    assert np.argmax(earlier) == 100 and np.argmax(later) == 102
+
+
+def test_shorted_decisions_must_turn_once():
+    pin = 1e-4 * (100.5 - np.arange(256))
+    with pytest.raises(ZqError):
+        zq.shorted_by_code(pin, {100: True, 101: False, 102: True})
+    with pytest.raises(ZqError):
+        zq.shorted_by_code(pin, {300: True})
+
+
 class _Corner(dict):
     vddq = 0.3
     rzq = 240.0
