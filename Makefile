@@ -18,9 +18,15 @@ test: setup
 bench: setup
 	signoff sim signoff/brolane.toml $(BENCH) --corner $(CORNER)
 
+# The lane at one corner, once: rate and wire load are pinned so the stretch rows add no points.
+# Unmet rows are printed and the plot is still drawn; plot_eye.py fails if the run crashed or a
+# figure is missing.
+LANE_RUN = build/signoff/brolane.sim.lane/spec/lane/$(CORNER)_rate_gbps_16.0_wire_scale_1.0
+
 lane: setup
-	signoff sim signoff/brolane.toml lane --corner $(CORNER)
-	$(PYTHON) benches/plot_eye.py build/signoff/brolane.sim.lane/spec/lane/$(CORNER) doc/eye_$(CORNER).png
+	signoff sim signoff/brolane.toml lane --corner $(CORNER) --at rate_gbps=16 --at wire_scale=1.0 \
+		|| echo "lane: signoff sim reported unmet rows or a failed run; checking the run's figures"
+	$(PYTHON) benches/plot_eye.py $(LANE_RUN) doc/eye_$(CORNER).png
 
 pending:
 	@echo "Open items (signoff/pending):"

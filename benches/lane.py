@@ -1,9 +1,14 @@
-"""Lane bench: 127 bits of PRBS7 from the 8:4 stage through pads and channel to the 1:4 demux."""
+"""Lane bench: 127 bits of PRBS7 on transistors, run with the codes the model chain chose.
 
+    python3 benches/lane.py lane     the model chain at this corner, then the transistor lane
+    python3 benches/lane.py model    the model chain alone
+    python3 benches/lane.py lane --codes PU,PD,DELAY,DTRIM    the lane on given codes, no model
+"""
+
+import argparse
+import dataclasses
 import json
-import os
 import sys
-import time as clock
 from pathlib import Path
 
 import numpy as np
@@ -11,24 +16,18 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).parent))
 import measure  # noqa: E402
 import simulate  # noqa: E402
-from trip import trip_point  # noqa: E402
+from trip import TripError, trip_point  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 
 CHECKED_BITS = 127
 START_WORDS = 1           # supplies ramp and settle before the clocks start
-IDLE_WORDS = 4            # line low after reset, at least 32 UI
+IDLE_WORDS = 3            # lines low after reset, at least 32 UI
 STROBE_LEAD_WORDS = 2     # strobe toggles before the data starts
-DATA_WORDS = 17
-TRAIL_WORDS = 4
+DATA_WORDS = 16
+TRAIL_WORDS = 1
+TAIL_WORDS = 1.5          # run on after the last word so the compared bits reach the logic's flop
 NEIGHBOUR_SKIP = 40       # start of the first neighbour's PRBS7, against the victim's
-
-# Trim codes held fixed until calibration runs on the logic
-PU_CODE = int(os.environ.get("BROLANE_PU_CODE", 32))
-PD_CODE = int(os.environ.get("BROLANE_PD_CODE", 32))
-
-# Strobe delay code held fixed until training runs on the model
-DELAY_CODE = int(os.environ.get("BROLANE_DELAY_CODE", 34))
 
 # TX port timing, in UI of the line rate: ck2g_in rises 2.64 UI after ck4g_in0, words change
 # 0.64 UI after ck2g_in, and d0 of a word opens its window at the third ck4g_in0 edge after that
@@ -44,12 +43,51 @@ RX_HOLD_PS = 5.0
 RX_BITS = [f"{half}{index}" for half in ("qe", "qo") for index in range(4)]
 
 SOURCE_OHM = 100
+CODE_OHM = 1000
 RAMP_PS = 200
 EDGE_PS = 15
+RESET_RELEASE_WORDS = 1.0
+
+DELAY_CODES = 80
+DTRIM_BITS = 5
+DRIVER_BITS = 6
+
+# Transmitters: data, and the two halves of the complementary strobe
+TX_LANES = {"txd": "txd", "txt": "txs", "txc": "txs"}
+DOMAINS = ("txd", "txs", "rxd", "rxs", "nb")
+
+# Figures the lane must print; a run that lacks one has failed
+FIGURES = ("errors", "bits_checked", "late_samples", "aggressor_edges", "buf_in_high_margin_mv",
+           "buf_in_low_margin_mv", "eye_width_ui", "rx_pad_spread_pp_ps", "rx_pad_rise_minus_fall_ps",
+           "even_early_ps", "even_late_ps", "odd_early_ps", "odd_late_ps", "energy_pj_per_bit")
+MODEL_FIGURES = ("model_height_error_pct", "model_width_error_pct")
 
 
-def thermometer(code, width=79):
+class LaneError(RuntimeError):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Codes:
+    pu: int
+    pd: int
+    delay: int
+    dtrim: int
+
+    def check(self):
+        for name, value, top in (("pu", self.pu, 2 ** DRIVER_BITS), ("pd", self.pd, 2 ** DRIVER_BITS),
+                                 ("delay", self.delay, DELAY_CODES), ("dtrim", self.dtrim, 2 ** DTRIM_BITS)):
+            if not (isinstance(value, (int, np.integer)) and 0 <= value < top):
+                raise LaneError(f"{name} code {value!r} lies outside 0 to {top - 1}")
+        return self
+
+
+def thermometer(code, width=DELAY_CODES - 1):
     return [1 if index < code else 0 for index in range(width)]
+
+
+def binary(code, width):
+    return [(code >> bit) & 1 for bit in range(width)]
 
 
 def pwl(times, levels, edge):
@@ -68,26 +106,36 @@ class Lane:
         self.word = 8 * self.ui
         self.quarter = 4 * self.ui
         self.words = IDLE_WORDS + STROBE_LEAD_WORDS + DATA_WORDS + TRAIL_WORDS
-        self.stop = (START_WORDS + self.words + 1.5) * self.word
+        self.stop = (START_WORDS + self.words + TAIL_WORDS) * self.word
 
-        data_bits = DATA_WORDS * 8 + TRAIL_WORDS * 8
-        self.prbs = measure.prbs7(data_bits)
+        idle = (IDLE_WORDS + STROBE_LEAD_WORDS) * 8
+        self.prbs = measure.prbs7((DATA_WORDS + TRAIL_WORDS) * 8)
         self.data = [[0] * 8] * (IDLE_WORDS + STROBE_LEAD_WORDS) + [list(self.prbs[8 * w:8 * w + 8]) for w in range(DATA_WORDS + TRAIL_WORDS)]
-        self.strobe = [[0] * 8] * IDLE_WORDS + [[1, 0] * 4] * (self.words - IDLE_WORDS)
+        running = self.words - IDLE_WORDS
+        self.strobe = {"txt": [[0] * 8] * IDLE_WORDS + [[1, 0] * 4] * running,
+                       "txc": [[0] * 8] * IDLE_WORDS + [[0, 1] * 4] * running}
 
         serial_start = self.ck2g_edge(0) + TX_LATENCY_UI * self.ui
         count = self.words * 8
         self.neighbour_times = serial_start + (np.arange(count) + MUX_DELAY_UI) * self.ui
-        idle = (IDLE_WORDS + STROBE_LEAD_WORDS) * 8
         first = np.concatenate([np.zeros(idle, int), measure.prbs7(count - idle + NEIGHBOUR_SKIP)[NEIGHBOUR_SKIP:]])
         second = np.concatenate([np.zeros(idle, int), measure.prbs7_mirror(count - idle)])
         self.neighbours = [first, second]
+        self.first_data = idle
+
+    @property
+    def simulated_ui(self):
+        return self.stop / self.ui
 
     def ck2g_edge(self, index):
         return (START_WORDS + index) * self.word + CK2G_OFFSET_UI * self.ui
 
     def launch(self, index):
         return self.ck2g_edge(index) + WORD_LAUNCH_UI * self.ui
+
+    def data_start(self):
+        """Nominal start of the first PRBS bit on the serial output."""
+        return self.ck2g_edge(IDLE_WORDS + STROBE_LEAD_WORDS) + TX_LATENCY_UI * self.ui
 
     def clocks(self):
         lines = []
@@ -110,13 +158,13 @@ class Lane:
             lines.append(f"r{prefix}d{bit} {prefix}d{bit}_src {prefix}d{bit} {SOURCE_OHM}")
         return lines
 
-    def deck(self):
-        pu = [(PU_CODE >> bit) & 1 for bit in range(6)]
-        pd = [(PD_CODE >> bit) & 1 for bit in range(6)]
-        codes = " ".join(f"pu{bit}" for bit in range(6)) + " " + " ".join(f"pd{bit}" for bit in range(6))
-        enables = " ".join(f"en{index}" for index in range(79))
+    def deck(self, codes):
+        codes.check()
+        pins = " ".join(f"pu{bit}" for bit in range(DRIVER_BITS)) + " " + " ".join(f"pd{bit}" for bit in range(DRIVER_BITS))
+        enables = " ".join(f"en{index}" for index in range(DELAY_CODES - 1))
+        trims = " ".join(f"dtrim{bit}" for bit in range(DTRIM_BITS))
         lines = [
-            f"* brolane lane, {CHECKED_BITS} bits of PRBS7, both neighbours switching",
+            f"* brolane lane, {CHECKED_BITS} bits of PRBS7, both neighbours switching, complementary strobe",
             simulate.header_and_netlist(),
             f'.include "{ROOT}/circuits/top/tx_lane.sp"',
             f'.include "{ROOT}/circuits/top/rx_lane.sp"',
@@ -125,49 +173,58 @@ class Lane:
             "* supplies, one pair a domain so energy can be split. They ramp up from zero, since the",
             "* operating point of the whole lane does not converge; reset holds the receivers meanwhile.",
         ]
-        for domain in ("txd", "txs", "rxd", "rxs", "nb"):
+        for domain in DOMAINS:
             lines.append(f"v{domain}_vdd {domain}_vdd 0 pwl(0 0 {RAMP_PS}p {{vdd}})")
             lines.append(f"v{domain}_vddq {domain}_vddq 0 pwl(0 0 {RAMP_PS}p {{vddq}})")
+
         lines += ["", "* static codes through resistors"]
-        for bit in range(6):
-            lines.append(f"rpu{bit} pu{bit} {'txd_vdd' if pu[bit] else '0'} 1k")
-            lines.append(f"rpd{bit} pd{bit} {'txd_vdd' if pd[bit] else '0'} 1k")
-        for index, level in enumerate(thermometer(DELAY_CODE)):
-            lines.append(f"ren{index} en{index} {'rxs_vdd' if level else '0'} 1k")
+        for name, code in (("pu", codes.pu), ("pd", codes.pd)):
+            for bit, level in enumerate(binary(code, DRIVER_BITS)):
+                lines.append(f"r{name}{bit} {name}{bit} {'txd_vdd' if level else '0'} {CODE_OHM}")
+        for index, level in enumerate(thermometer(codes.delay)):
+            lines.append(f"ren{index} en{index} {'rxs_vdd' if level else '0'} {CODE_OHM}")
+        for bit, level in enumerate(binary(codes.dtrim, DTRIM_BITS)):
+            lines.append(f"rdtrim{bit} dtrim{bit} {'rxs_vdd' if level else '0'} {CODE_OHM}")
 
         lines += ["", "* bench clocks"] + self.clocks()
-        for lane in ("txd", "txs"):
+        for lane in TX_LANES:
             lines.append(f"r{lane}_ck2g ck2g_src {lane}_ck2g {SOURCE_OHM}")
             for phase in range(4):
                 lines.append(f"r{lane}_ck4g{phase} ck4g_src{phase} {lane}_ck4g{phase} {SOURCE_OHM}")
 
-        lines += ["", "* words from the 16:8 stage"] + self.words_source("txd", self.data) + self.words_source("txs", self.strobe)
-        lines += ["", "* reset, released before the strobe starts"]
-        release = 1.5 * self.word
+        lines += ["", "* words from the 16:8 stage"] + self.words_source("txd", self.data)
+        for lane, words in self.strobe.items():
+            lines += self.words_source(lane, words)
+
+        lines += ["", "* reset, released at least 32 UI before the strobe starts"]
+        release = RESET_RELEASE_WORDS * self.word
         lines.append(f"vrst rst_src 0 pwl(0 {{vdd}} {release * 1e12:.1f}p {{vdd}} {(release + EDGE_PS * 1e-12) * 1e12:.1f}p 0)")
         lines.append(f"rrst rst_src rst {SOURCE_OHM}")
 
         lines += ["", "* transmitters"]
-        for lane in ("txd", "txs"):
+        for lane, domain in TX_LANES.items():
             dwords = " ".join(f"{lane}d{bit}" for bit in range(8))
             clocks = f"{lane}_ck2g " + " ".join(f"{lane}_ck4g{phase}" for phase in range(4))
-            lines.append(f"x{lane} {dwords} {clocks} {codes} {lane}_pad {lane}_vdd {lane}_vddq 0 tx_lane")
+            lines.append(f"x{lane} {dwords} {clocks} {pins} {lane}_pad {domain}_vdd {domain}_vddq 0 tx_lane")
         for index, pattern in enumerate(self.neighbours):
             levels = [f"{{vdd*{level}}}" for level in pattern]
             lines.append(f"vnb{index} nb{index}_src 0 {pwl(list(self.neighbour_times), levels, EDGE_PS * 1e-12)}")
             lines.append(f"rnb{index} nb{index}_src nb{index}_ser {SOURCE_OHM}")
-            lines.append(f"xnb{index} nb{index}_ser {codes} nb{index}_pad nb_vdd nb_vddq 0 tx_neighbour")
+            lines.append(f"xnb{index} nb{index}_ser {pins} nb{index}_pad nb_vdd nb_vddq 0 tx_neighbour")
 
         lines += ["", "* interposer lines"]
         lines.append("xline nb0_pad txd_pad nb1_pad nb0_far rxd_pad nb1_far channel_coupled")
-        lines.append("xstrobe_line txs_pad rxs_pad channel_single")
+        lines.append("xline_t txt_pad rxt_pad channel_single")
+        lines.append("xline_c txc_pad rxc_pad channel_single")
 
         lines += ["", "* receivers"]
         for index in range(2):
             lines.append(f"xnb{index}_pad nb{index}_far nb_vddq 0 pad_esd")
             lines.append(f"xnb{index}_fe nb{index}_far rst nb{index}_out nb_vdd nb_vddq 0 rx_frontend")
-        lines.append(f"xrxs rxs_pad rst {enables} ck ck_b ph0 ph1 ph2 ph3 phl0 phl1 phl2 phl3 rxs_vdd rxs_vddq 0 rx_strobe")
-        lines.append("xrxd rxd_pad rst ck ck_b ph0 ph1 ph2 ph3 phl0 phl1 phl2 phl3 qe0 qe1 qe2 qe3 qo0 qo1 qo2 qo3 rxd_vdd rxd_vddq 0 rx_lane")
+        lines.append(f"xrxs rxt_pad rxc_pad rst {trims} {enables} ck ck_b ph0 ph1 ph2 ph3 phl0 phl1 phl2 phl3 "
+                     "rxs_vdd rxs_vddq 0 rx_strobe")
+        lines.append("xrxd rxd_pad rst ck ck_b ph0 ph1 ph2 ph3 phl0 phl1 phl2 phl3 qe0 qe1 qe2 qe3 qo0 qo1 qo2 qo3 "
+                     "rxd_vdd rxd_vddq 0 rx_lane")
 
         lines += ["", "* the logic's input flops and its clock tree, as gate loads"]
         for node in RX_BITS + [RX_CLOCK]:
@@ -175,17 +232,106 @@ class Lane:
             lines.append(f"nload_{node}_p load_{node} {node} rxd_vdd rxd_vdd pmos_rvt l=20n nfin={fins}")
             lines.append(f"nload_{node}_n load_{node} {node} 0 0 nmos_rvt l=20n nfin={fins}")
 
-        saved = ["txd_pad", "rxd_pad", "nb0_far", "nb1_far", "rxs_pad", "xrxd.xfe.buf_in", "xrxd.buf_out", "ck", "ck_b",
-                 RX_CLOCK] + RX_BITS
-        currents = [f"i(v{domain}_{rail})" for domain in ("txd", "txs", "rxd", "rxs") for rail in ("vdd", "vddq")]
+        saved = ["txd_pad", "rxd_pad", "rxt_pad", "rxc_pad", "nb0_far", "nb1_far", "xrxd.xfe.buf_in", "xrxd.buf_out",
+                 "ck", "ck_b", RX_CLOCK] + RX_BITS
+        currents = [f"i(v{domain}_{rail})" for domain in DOMAINS[:4] for rail in ("vdd", "vddq")]
         lines += [
             "",
             ".options method=gear maxord=2 reltol=1e-3 rshunt=1e10",
-            f".tran 1p {self.stop * 1e12:.1f}p 0 1p uic",
-            ".save " + " ".join(f"v({node})" for node in saved) + " " + " ".join(currents),
+            ".control",
+            "set num_threads=1",
+            "save " + " ".join(f"v({node})" for node in saved) + " " + " ".join(currents),
+            f"tran 1p {self.stop * 1e12:.1f}p 0 1p uic",
+            "write lane.raw",
+            ".endc",
             ".end",
         ]
         return "\n".join(lines) + "\n"
+
+
+# Measurements on the lane's waveforms
+
+def wrap(value, period):
+    """VALUE folded into [-PERIOD/2, PERIOD/2)."""
+    return np.mod(np.asarray(value, dtype=float) + period / 2, period) - period / 2
+
+
+def crossing_spread(rises, falls, ui):
+    """Peak-to-peak spread of crossing phases modulo UI, and the mean rise minus the mean fall.
+
+    The phases are taken against their circular mean, so the answer does not depend on where
+    the bit boundaries lie.
+    """
+    rises, falls = np.asarray(rises, dtype=float), np.asarray(falls, dtype=float)
+    if rises.size == 0 or falls.size == 0:
+        raise measure.MeasureError("the crossing spread needs rising and falling crossings")
+    every = np.concatenate([rises, falls])
+    centre = np.angle(np.mean(np.exp(2j * np.pi * every / ui))) / (2 * np.pi) * ui
+    rise_phase, fall_phase = wrap(rises - centre, ui), wrap(falls - centre, ui)
+    both = np.concatenate([rise_phase, fall_phase])
+    return float(both.max() - both.min()), float(rise_phase.mean() - fall_phase.mean())
+
+
+def eye_edges(edges, ui):
+    """Early and late edges of the widest gap between crossing phases, as (early, late) with late > early."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 2:
+        raise measure.MeasureError("the eye edges need at least two crossings")
+    phase = np.sort(np.mod(edges, ui))
+    ends = np.concatenate([phase, [phase[0] + ui]])
+    widest = int(np.argmax(np.diff(ends)))
+    return float(ends[widest]), float(ends[widest + 1])
+
+
+def edge_distances(samples, early, late, ui):
+    """Smallest distance of the sampling instants from the early and from the late eye edge.
+
+    A sample outside the eye gives a negative distance on the side it crossed.
+    """
+    samples = np.asarray(samples, dtype=float)
+    if samples.size == 0:
+        raise measure.MeasureError("no sampling instant to place in the eye")
+    centre, half = (early + late) / 2, (late - early) / 2
+    offset = wrap(samples - centre, ui)
+    return float(np.min(half + offset)), float(np.min(half - offset))
+
+
+def bufin_eye(lane, time, buf_in, bits, trip):
+    """BUF_IN margins of BITS at the best placement of the first bit within 16 UI of its launch."""
+    best = None
+    for slot in range(16):
+        first = lane.data_start() + slot * lane.ui
+        if first + (len(bits) + 1) * lane.ui > time[-1]:
+            break
+        high, low, phase = measure.vertical_margins(time, buf_in, bits, first, lane.ui, trip)
+        if best is None or min(high, low) > min(best[0], best[1]):
+            best = (high, low, phase, first)
+    if best is None:
+        raise measure.MeasureError("the compared bits do not fit inside the run")
+    return best
+
+
+def received_errors(time, wave, vdd, sent):
+    """(errors, late samples, bits checked) of the compared bits, as the logic's flop on rx_clk reads the words.
+
+    With too few rx_clk edges no word arrives, and every compared bit counts as an error.
+    """
+    edges = measure.crossings(time, wave(RX_CLOCK), vdd / 2, +1)
+    edges = edges[edges < time[-1] - RX_HOLD_PS * 1e-12]
+    if edges.size * 8 < CHECKED_BITS + 16:
+        print(f"lane: rx_clk rose {edges.size} times, too few to carry the compared bits, so none of them arrived")
+        return CHECKED_BITS, 0, 0
+    halves = {}
+    for half in ("qe", "qo"):
+        bits, late = [], []
+        for index in range(4):
+            value, violation = measure.stable_samples(time, wave(f"{half}{index}"), vdd / 2, edges,
+                                                      RX_SETUP_PS * 1e-12, RX_HOLD_PS * 1e-12)
+            bits.append(value)
+            late.append(violation)
+        halves[half] = (np.array(bits).T.reshape(-1), np.array(late).T.reshape(-1))
+    errors, _, _, late_count, _ = measure.align_halves(halves, sent, CHECKED_BITS)
+    return errors + late_count, late_count, CHECKED_BITS
 
 
 def analyse(lane, plot, trip, vdd, vddq):
@@ -197,112 +343,183 @@ def analyse(lane, plot, trip, vdd, vddq):
             raise measure.MeasureError(f"the run saved no {key}")
         return plot[key]
 
-    # BUF_IN eye of the first PRBS bits, placed by their launch: the slot with the widest eye
     compared = lane.prbs[:CHECKED_BITS]
-    launched = lane.ck2g_edge(IDLE_WORDS + STROBE_LEAD_WORDS) + TX_LATENCY_UI * lane.ui
-    best = None
-    for slot in range(16):
-        first = launched + slot * lane.ui
-        if first + (CHECKED_BITS + 1) * lane.ui > time[-1]:
-            break
-        high, low, phase = measure.vertical_margins(time, wave("xrxd.xfe.buf_in"), compared, first, lane.ui, trip)
-        if best is None or min(high, low) > min(best[0], best[1]):
-            best = (high, low, phase, first)
-    if best is None:
-        raise measure.MeasureError("the compared bits do not fit inside the run")
-    high, low, phase, first = best
+    high, low, phase, first = bufin_eye(lane, time, wave("xrxd.xfe.buf_in"), compared, trip)
     window = (first, first + CHECKED_BITS * lane.ui)
 
-    out_edges = measure.crossings(time, wave("xrxd.buf_out"), vdd / 2)
-    out_edges = out_edges[(out_edges > window[0]) & (out_edges < window[1] + 2 * lane.ui)]
+    def inside(edges, after=0.0):
+        return edges[(edges > window[0]) & (edges < window[1] + after)]
+
+    out_edges = inside(measure.crossings(time, wave("xrxd.buf_out"), vdd / 2), 2 * lane.ui)
     width = measure.eye_width(out_edges, lane.ui)
+    in_edges = inside(measure.crossings(time, wave("xrxd.xfe.buf_in"), trip), 2 * lane.ui)
+    in_width = measure.eye_width(in_edges, lane.ui)
 
-    # Words as the logic's flop reads them. With too few rx_clk edges no word arrives, and every
-    # compared bit counts as an error.
+    # RX pad crossings of the compared bits; the pad leads BUF_IN by less than a UI
+    pad = wave("rxd_pad")
+    pad_window = (window[0] - lane.ui, window[1] + lane.ui)
+    pad_rises = measure.crossings(time, pad, vddq / 2, +1)
+    pad_falls = measure.crossings(time, pad, vddq / 2, -1)
+    spread, rise_minus_fall = crossing_spread(pad_rises[(pad_rises > pad_window[0]) & (pad_rises < pad_window[1])],
+                                              pad_falls[(pad_falls > pad_window[0]) & (pad_falls < pad_window[1])], lane.ui)
+
     figures = {}
-    edges = measure.crossings(time, wave(RX_CLOCK), vdd / 2, +1)
-    edges = edges[edges < time[-1] - lane.ui]
-    if edges.size * 8 < CHECKED_BITS + 16:
-        print(f"lane: rx_clk rose {edges.size} times, too few to carry the compared bits, so none of them arrived")
-        errors, late_count, checked = CHECKED_BITS, 0, 0
-    else:
-        halves = {}
-        for half in ("qe", "qo"):
-            bits, late = [], []
-            for index in range(4):
-                value, violation = measure.stable_samples(time, wave(f"{half}{index}"), vdd / 2, edges,
-                                                          RX_SETUP_PS * 1e-12, RX_HOLD_PS * 1e-12)
-                bits.append(value)
-                late.append(violation)
-            halves[half] = (np.array(bits).T.reshape(-1), np.array(late).T.reshape(-1))
-        errors, _, _, late_count, _ = measure.align_halves(halves, lane.prbs, CHECKED_BITS)
-        errors += late_count
-        checked = CHECKED_BITS
+    errors, late_count, checked = received_errors(time, wave, vdd, lane.prbs)
 
-        # Strobe edges at the samplers against the middle of the BUF_OUT eye, positive when late
-        centre = measure.eye_centre(out_edges, lane.ui)
-        offsets = []
-        for clock_node in ("ck", "ck_b"):
-            strobe = measure.crossings(time, wave(clock_node), vdd / 2, +1)
-            strobe = strobe[(strobe > window[0]) & (strobe < window[1])]
-            if strobe.size == 0:
-                raise measure.MeasureError(f"no {clock_node} edge inside the compared bits")
-            offsets.append(np.mod(strobe - centre + lane.ui / 2, lane.ui) - lane.ui / 2)
-        figures["sample_offset_ps"] = float(np.mean(np.concatenate(offsets))) * 1e12
+    # Strobe edges at the samplers against the BUF_OUT eye, positive when late
+    early, late = eye_edges(out_edges, lane.ui)
+    offsets = []
+    for side, clock_node in (("even", "ck"), ("odd", "ck_b")):
+        strobe = inside(measure.crossings(time, wave(clock_node), vdd / 2, +1))
+        if strobe.size == 0:
+            raise measure.MeasureError(f"no {clock_node} edge inside the compared bits")
+        figures[f"{side}_early_ps"], figures[f"{side}_late_ps"] = (1e12 * value for value in edge_distances(strobe, early, late, lane.ui))
+        offsets.append(wrap(strobe - (early + late) / 2, lane.ui))
+    figures["sample_offset_ps"] = float(np.mean(np.concatenate(offsets))) * 1e12
 
     neighbour_edges = sum(measure.count_edges(time, wave(f"nb{index}_far"), vddq / 2, *window) for index in range(2))
 
     energy = {}
-    for domain in ("txd", "txs", "rxd", "rxs"):
-        energy[domain] = sum(measure.energy(time, plot[f"i(v{domain}_{rail})"], volts, *window)
-                             for rail, volts in (("vdd", vdd), ("vddq", vddq)))
-    per_bit = (energy["txd"] + energy["rxd"] + (energy["txs"] + energy["rxs"]) / 9) / CHECKED_BITS
+    for domain in DOMAINS[:4]:
+        energy[domain] = 0.0
+        for rail, volts in (("vdd", vdd), ("vddq", vddq)):
+            key = f"i(v{domain}_{rail})"
+            if key not in plot:
+                raise measure.MeasureError(f"the run saved no {key}")
+            energy[domain] += measure.energy(time, plot[key], volts, *window)
+    strobe_share = (energy["txs"] + energy["rxs"]) / 9
+    per_bit = (energy["txd"] + energy["rxd"] + strobe_share) / CHECKED_BITS
 
-    return {
-        **figures,
+    figures.update({
         "errors": errors,
         "bits_checked": checked,
         "late_samples": late_count,
         "aggressor_edges": neighbour_edges,
         "buf_in_high_margin_mv": high * 1e3,
         "buf_in_low_margin_mv": low * 1e3,
+        "buf_in_height_mv": (high + low) * 1e3,
+        "buf_in_width_ui": in_width / lane.ui,
         "trip_mv": trip * 1e3,
         "eye_width_ui": width / lane.ui,
+        "rx_pad_spread_pp_ps": spread * 1e12,
+        "rx_pad_rise_minus_fall_ps": rise_minus_fall * 1e12,
         "energy_pj_per_bit": per_bit * 1e12,
         "energy_tx_fj_per_bit": energy["txd"] / CHECKED_BITS * 1e15,
         "energy_rx_fj_per_bit": energy["rxd"] / CHECKED_BITS * 1e15,
-        "energy_strobe_fj_per_bit": (energy["txs"] + energy["rxs"]) / 9 / CHECKED_BITS * 1e15,
-        "delay_code": DELAY_CODE,
-        "pu_code": PU_CODE,
-        "pd_code": PD_CODE,
-    }, {"window": window, "bit_start": first, "bits": compared.tolist(), "phase": phase}
+        "energy_strobe_fj_per_bit": strobe_share / CHECKED_BITS * 1e15,
+    })
+    extra = {"window": window, "bit_start": first, "bits": compared.tolist(), "phase": phase,
+             "buf_out_eye": [early, late]}
+    return figures, extra
 
 
-def main():
+def percent_error(model, lane):
+    if not lane > 0:
+        raise LaneError(f"the transistor eye is closed ({lane:.4g}), so the model has nothing to match")
+    return 100.0 * abs(model - lane) / lane
+
+
+# The model chain: calibration, pulses at the codes found, model, training
+
+@dataclasses.dataclass
+class Chain:
+    codes: Codes
+    pulse_codes: tuple
+    figures: dict
+    eye: object               # eye(bits, neighbours) -> (height in V, width in s) at BUF_IN
+
+
+def run_chain(corner):
+    import linkmodel
+
+    result = linkmodel.chain(corner)
+    codes = Codes(int(result.codes["pu"]), int(result.codes["pd"]), int(result.codes["delay"]), int(result.codes["dtrim"]))
+    pulses = (int(result.pulse_codes["pu"]), int(result.pulse_codes["pd"]))
+    return Chain(codes.check(), pulses, dict(result.figures),
+                 lambda bits, neighbours: linkmodel.pattern_eye(result.model, bits, neighbours))
+
+
+def parse_codes(text):
+    try:
+        pu, pd, delay, dtrim = (int(word) for word in text.split(","))
+    except ValueError:
+        raise LaneError(f"--codes takes PU,PD,DELAY,DTRIM as four integers, not {text!r}") from None
+    return Codes(pu, pd, delay, dtrim).check()
+
+
+def children_cpu():
+    used = simulate.os.times()
+    return used.children_user + used.children_system
+
+
+def model_body():
+    corner = simulate.corner()
+    chain = run_chain(corner)
+    print(f"model codes: pu {chain.codes.pu}, pd {chain.codes.pd}, delay {chain.codes.delay}, dtrim {chain.codes.dtrim}")
+    return chain.figures
+
+
+def lane_body(fixed_codes=None):
+    corner = simulate.corner()
     folder = simulate.run_folder()
-    rate = float(os.environ.get("SIGNOFF_RATE_GBPS", "16"))
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    vddq = float(os.environ["SIGNOFF_VDDQ"])
-    lane = Lane(rate)
+    lane = Lane(corner.rate_gbps)
+    figures = {}
+
+    chain = None
+    if fixed_codes:
+        codes = parse_codes(fixed_codes)
+        print("lane: codes given on the command line, so the model chain and its comparison are not run")
+    else:
+        start = simulate.cpu_seconds()
+        chain = run_chain(corner)
+        codes = chain.codes
+        figures["model_cpu_s"] = simulate.cpu_seconds() - start
+        figures.update({f"model_{name}": value for name, value in chain.figures.items()})
+        pulse_pu, pulse_pd = chain.pulse_codes
+        print(f"driver codes: pulses taken at pu {pulse_pu} pd {pulse_pd}, lane runs at pu {codes.pu} pd {codes.pd}")
+        figures["pulse_pu_code"], figures["pulse_pd_code"] = pulse_pu, pulse_pd
+        if (pulse_pu, pulse_pd) != (codes.pu, codes.pd):
+            raise LaneError(f"the model's pulses were taken at pu {pulse_pu} pd {pulse_pd}, "
+                            f"but the lane would run at pu {codes.pu} pd {codes.pd}")
+    figures.update({"pu_code": codes.pu, "pd_code": codes.pd, "delay_code": codes.delay, "dtrim_code": codes.dtrim})
 
     trip = trip_point()
-    wall = clock.time()
-    _, raw = simulate.run(lane.deck(), "lane", timeout_s=3 * 3600)
+    before = children_cpu()
+    _, raw = simulate.run(lane.deck(codes), "lane", timeout_s=3 * 3600)
+    lane_cpu = children_cpu() - before
     plot = simulate.read_raw(raw)[-1]
-    figures, extra = analyse(lane, plot, trip, vdd, vddq)
-    (folder / "lane.json").write_text(json.dumps({"figures": figures, **extra, "ui": lane.ui, "trip": trip}, indent=1))
+    measured, extra = analyse(lane, plot, trip, corner.vdd, corner.vddq)
+    figures.update(measured)
 
-    children = os.times()
-    simulated = lane.words * 8
-    figures["cpu_s_per_bit"] = (children.children_user + children.children_system) / simulated
-    print(f"lane run: {simulated} bits simulated in {clock.time() - wall:.0f} s")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    if chain:
+        bits = np.array(extra["bits"])
+        neighbours = [pattern[lane.first_data:lane.first_data + CHECKED_BITS] for pattern in lane.neighbours]
+        height, width = chain.eye(bits, neighbours)
+        figures["model_height_mv"] = height * 1e3
+        figures["model_width_ui"] = width / lane.ui
+        figures["model_height_error_pct"] = percent_error(height * 1e3, figures["buf_in_height_mv"])
+        figures["model_width_error_pct"] = percent_error(width / lane.ui, figures["buf_in_width_ui"])
+
+    figures["simulated_ui"] = lane.simulated_ui
+    figures["lane_cpu_s"] = lane_cpu
+    figures["cpu_s_per_bit"] = lane_cpu / lane.simulated_ui
+    (folder / "lane.json").write_text(json.dumps({"figures": figures, **extra, "ui": lane.ui, "trip": trip,
+                                                  "corner": corner.name, "fixed_codes": chain is None}, indent=1))
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="brolane lane and model bench")
+    parser.add_argument("mode", choices=("lane", "model"))
+    parser.add_argument("--codes", help="PU,PD,DELAY,DTRIM: run the lane on these codes without the model chain")
+    args = parser.parse_args(argv)
+    if args.mode == "model":
+        if args.codes:
+            parser.error("--codes applies to the lane alone")
+        simulate.bench_main("model", model_body, errors=(LaneError, TripError, measure.MeasureError, ImportError))
+    else:
+        simulate.bench_main("lane", lambda: lane_body(args.codes), errors=(LaneError, TripError, measure.MeasureError, ImportError))
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (simulate.SimulationError, measure.MeasureError, KeyError) as error:
-        print(f"lane: {error}", file=sys.stderr)
-        sys.exit(1)
+    main()
