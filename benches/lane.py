@@ -26,7 +26,7 @@ IDLE_WORDS = 3            # lines low after reset, at least 32 UI
 STROBE_LEAD_WORDS = 2     # strobe toggles before the data starts
 DATA_WORDS = 16
 TRAIL_WORDS = 1
-TAIL_WORDS = 1.5          # run on after the last word so the compared bits reach the logic's flop
+TAIL_WORDS = 3.0          # run on until the last compared bit has reached the logic's flop
 NEIGHBOUR_SKIP = 40       # start of the first neighbour's PRBS7, against the victim's
 
 # TX port timing, in UI of the line rate: ck2g_in rises 2.64 UI after ck4g_in0, words change
