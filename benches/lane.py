@@ -1,13 +1,15 @@
 """Lane bench: 127 bits of PRBS7 on transistors, run with the codes the model chain chose.
 
-    python3 benches/lane.py lane     the model chain at this corner, then the transistor lane
-    python3 benches/lane.py model    the model chain alone
-    python3 benches/lane.py lane --codes PU,PD,DELAY,DTRIM    the lane on given codes, no model
+The model chain (benches/linkmodel.py, run_chain()) calibrates the driver, takes the pulses at the
+codes it found, builds the model and trains on it; the lane then runs on the trained codes and is
+compared with the model. For design work the chain can be skipped with fixed codes, given as
+--codes PU,PD,DELAY,DTRIM or in BROLANE_LANE_CODES; the model rows then have no value.
 """
 
 import argparse
 import dataclasses
 import json
+import os
 import sys
 from pathlib import Path
 
@@ -296,6 +298,23 @@ def edge_distances(samples, early, late, ui):
     return float(np.min(half + offset)), float(np.min(half - offset))
 
 
+def eye_height(time, value, bits, first, ui, phases=64):
+    """Largest opening (lowest one less highest zero) over PHASES phases of the UI, as the model reads its eye.
+
+    The first bit only sets the starting level and is not judged.
+    """
+    bits = np.asarray(bits, dtype=int)
+    judged = np.arange(1, bits.size)
+    if not (np.any(bits[judged] == 1) and np.any(bits[judged] == 0)):
+        raise measure.MeasureError("the eye height needs both ones and zeros")
+    best = None
+    for phase in (np.arange(phases) + 0.5) / phases * ui:
+        levels = measure.sample(time, value, first + judged * ui + phase)
+        height = levels[bits[judged] == 1].min() - levels[bits[judged] == 0].max()
+        best = height if best is None else max(best, height)
+    return float(best)
+
+
 def bufin_eye(lane, time, buf_in, bits, trip):
     """BUF_IN margins of BITS at the best placement of the first bit within 16 UI of its launch."""
     best = None
@@ -397,7 +416,7 @@ def analyse(lane, plot, trip, vdd, vddq):
         "aggressor_edges": neighbour_edges,
         "buf_in_high_margin_mv": high * 1e3,
         "buf_in_low_margin_mv": low * 1e3,
-        "buf_in_height_mv": (high + low) * 1e3,
+        "buf_in_height_mv": eye_height(time, wave("xrxd.xfe.buf_in"), compared, first, lane.ui) * 1e3,
         "buf_in_width_ui": in_width / lane.ui,
         "trip_mv": trip * 1e3,
         "eye_width_ui": width / lane.ui,
@@ -429,14 +448,19 @@ class Chain:
     eye: object               # eye(bits, neighbours) -> (height in V, width in s) at BUF_IN
 
 
-def run_chain(corner):
+def run_chain():
     import linkmodel
+    from model import link
 
-    result = linkmodel.chain(corner)
-    codes = Codes(int(result.codes["pu"]), int(result.codes["pd"]), int(result.codes["delay"]), int(result.codes["dtrim"]))
-    pulses = (int(result.pulse_codes["pu"]), int(result.pulse_codes["pd"]))
-    return Chain(codes.check(), pulses, dict(result.figures),
-                 lambda bits, neighbours: linkmodel.pattern_eye(result.model, bits, neighbours))
+    chain = linkmodel.run_chain()
+    codes = Codes(*(int(chain.codes[name]) for name in ("pu_code", "pd_code", "delay_code", "dtrim")))
+    pulses = (int(chain.params.codes["pu_code"]), int(chain.params.codes["pd_code"]))
+
+    def eye(bits, neighbours):
+        found = link.pattern_eye(chain.params, bits, neighbours)
+        return found.height, found.width
+
+    return Chain(codes.check(), pulses, dict(chain.figures), eye)
 
 
 def parse_codes(text):
@@ -448,15 +472,8 @@ def parse_codes(text):
 
 
 def children_cpu():
-    used = simulate.os.times()
+    used = os.times()
     return used.children_user + used.children_system
-
-
-def model_body():
-    corner = simulate.corner()
-    chain = run_chain(corner)
-    print(f"model codes: pu {chain.codes.pu}, pd {chain.codes.pd}, delay {chain.codes.delay}, dtrim {chain.codes.dtrim}")
-    return chain.figures
 
 
 def lane_body(fixed_codes=None):
@@ -471,7 +488,7 @@ def lane_body(fixed_codes=None):
         print("lane: codes given on the command line, so the model chain and its comparison are not run")
     else:
         start = simulate.cpu_seconds()
-        chain = run_chain(corner)
+        chain = run_chain()
         codes = chain.codes
         figures["model_cpu_s"] = simulate.cpu_seconds() - start
         figures.update({f"model_{name}": value for name, value in chain.figures.items()})
@@ -509,16 +526,11 @@ def lane_body(fixed_codes=None):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="brolane lane and model bench")
-    parser.add_argument("mode", choices=("lane", "model"))
-    parser.add_argument("--codes", help="PU,PD,DELAY,DTRIM: run the lane on these codes without the model chain")
+    parser = argparse.ArgumentParser(description="brolane lane bench")
+    parser.add_argument("--codes", default=os.environ.get("BROLANE_LANE_CODES"),
+                        help="PU,PD,DELAY,DTRIM: run the lane on these codes without the model chain")
     args = parser.parse_args(argv)
-    if args.mode == "model":
-        if args.codes:
-            parser.error("--codes applies to the lane alone")
-        simulate.bench_main("model", model_body, errors=(LaneError, TripError, measure.MeasureError, ImportError))
-    else:
-        simulate.bench_main("lane", lambda: lane_body(args.codes), errors=(LaneError, TripError, measure.MeasureError, ImportError))
+    simulate.bench_main("lane", lambda: lane_body(args.codes), errors=(LaneError, TripError, measure.MeasureError, ImportError))
 
 
 if __name__ == "__main__":

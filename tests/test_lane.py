@@ -253,3 +253,18 @@ def test_plot_fails_on_a_truncated_raw(run_folder):
     raw = run_folder / "lane.raw"
     raw.write_bytes(raw.read_bytes()[:-4000])
     assert plot_eye.main([str(run_folder), str(run_folder / "eye.png")]) == 1
+
+
+def test_eye_height_reads_the_best_phase():
+    ui = 62.5e-12
+    bits = [0, 1, 0, 1, 1, 0, 0, 1]
+    time = np.arange(0, len(bits) * ui, 0.25e-12)
+    value = ramps(time, 0.0, [(k * ui, 0.2 * bit) for k, bit in enumerate(bits)], ramp=20e-12)
+    assert lanebench.eye_height(time, value, bits, 0.0, ui) == pytest.approx(0.2, abs=1e-3)
+    # a one dragged down to 0.15 V in mid-bit closes the eye there
+    value[(time > 3.2 * ui) & (time < 3.8 * ui)] = 0.15
+    assert lanebench.eye_height(time, value, bits, 0.0, ui) == pytest.approx(0.2, abs=1e-3)
+    value[(time > 3 * ui) & (time < 4 * ui)] = 0.15
+    assert lanebench.eye_height(time, value, bits, 0.0, ui) == pytest.approx(0.15, abs=1e-3)
+    with pytest.raises(measure.MeasureError):
+        lanebench.eye_height(time, value, [1] * 8, 0.0, ui)

@@ -1,0 +1,54 @@
+# Lane bench
+
+The lane bench is the whole slice on transistors: one DQ bit with both neighbours switching and the complementary strobe, from the 8:4 stage to the 1:4 demux, at the codes that the logic found on the model of the same corner. It carries 127 bits of PRBS7 and compares them with what the logic's input flops read on rx_clk.
+
+## What the deck contains
+
+| Instance | Block | Notes |
+|---|---|---|
+| xtxd | tx_lane | PRBS7 data words |
+| xtxt, xtxc | tx_lane | strobe_t carries 1010 words and strobe_c 0101 words, so strobe_c rises one UI after strobe_t |
+| xnb0, xnb1 | tx_neighbour | serial PRBS7 (shifted by 40 bits) and its mirror sequence, fed through 100 ohm |
+| xline | channel_coupled | victim between the two neighbours |
+| xline_t, xline_c | channel_single | one line for each half of the strobe |
+| xrxs | rx_strobe | two front ends, rx_strobe_merge, rx_delay, rx_clkbuf, rx_div4 |
+| xrxd | rx_lane | front end, the two samplers and the two demuxes |
+| xnb0_fe, xnb1_fe | rx_frontend | the neighbours' receivers, as load |
+
+Bench clocks and words come through 100 ohm with 15 ps edges. The driver codes, the 79 delay-line enables and the five dtrim bits are static levels through 1 kohm. The supplies ramp up from zero with reset asserted, because the operating point of the whole lane does not converge. Each supply pair (TX data, TX strobe, RX data, RX strobe, neighbours) is its own source, so the energy can be split.
+
+The run is 208 UI long. Reset is released at 8 UI and the lines stay low for at least 32 UI after it. The strobe then runs for two words before the data, 16 words of PRBS7 and one more word follow, and the run goes on for three words so that the last compared bit reaches the logic's flop. The TX latency of 12 UI, the idle time after reset and that flush cost 81 UI around the 127 compared bits.
+
+## Order of the codes
+
+At each corner the bench first calls the model chain, `run_chain()` in benches/linkmodel.py, and then runs the lane:
+
+1. The replica and comparator are measured and the logic's calibration search runs on them in Icarus, which gives pu_code and pd_code.
+2. The pulse responses are taken at those codes, the other blocks are measured and the model is built.
+3. The logic trains on the model with the ZQ codes loaded through the override registers, which gives the delay code and dtrim.
+4. The lane runs with all four codes.
+
+The bench prints the driver codes at which the model's pulses were taken beside the codes the lane runs with, and it stops with an error before the lane deck when they differ. For design work the chain can be skipped with `--codes PU,PD,DELAY,DTRIM` or `BROLANE_LANE_CODES=PU,PD,DELAY,DTRIM`, and then the two model figures are missing and their rows fail.
+
+## Figures
+
+| Figure | Meaning |
+|---|---|
+| errors | wrong or late bits among the 127 compared; a sample whose data moves within 10 ps before or 5 ps after the rx_clk edge counts as wrong |
+| bits_checked | 127, or 0 when rx_clk stopped |
+| aggressor_edges | edges of both neighbours at their far-end pads during the compared bits |
+| buf_in_high_margin_mv, buf_in_low_margin_mv | lowest one above and highest zero below the trip point, at the phase where the smaller of the two is largest |
+| buf_in_height_mv, buf_in_width_ui | BUF_IN eye height at its best phase and width at the trip point, the transistor side of the model comparison |
+| eye_width_ui | BUF_OUT eye width at VDD/2 |
+| rx_pad_spread_pp_ps, rx_pad_rise_minus_fall_ps | spread of the RX pad crossings at VDDQ/2 against their mean phase, and the mean rise less the mean fall |
+| even_early_ps, even_late_ps, odd_early_ps, odd_late_ps | worst distance of the ck (even) and ck_b (odd) rising edges from the early and the late edge of the BUF_OUT eye; negative outside the eye |
+| model_height_error_pct, model_width_error_pct | the model's eye of the same 127 bits, with the neighbours on the same bits, against buf_in_height_mv and buf_in_width_ui |
+| energy_pj_per_bit | TX data and RX data supplies plus a ninth of both strobe paths (two TX paths, two front ends, merge, delay line, clock buffers, divider), over the compared bits |
+| lane_cpu_s, cpu_s_per_bit | CPU time of the lane deck alone, and the same for each UI simulated |
+| model_cpu_s | CPU time of the model chain |
+
+The model comparison takes both eyes at BUF_IN, where the model maps the RX pad. The BUF_OUT width is still printed on its own, because the buffer's rise and fall delays narrow the eye after the point the model describes.
+
+## Running it
+
+`make lane` runs the lane once at tt. It pins `rate_gbps=16` and `wire_scale=1.0`, because `signoff sim signoff/brolane.toml lane --corner tt` alone also runs the 20 Gb/s point and the doubled wire loads at tt, three lane runs in all. Rows that the run misses are printed as missed and the eye plot is still written. If the run crashed or a figure is missing, benches/plot_eye.py exits with an error and no plot is written. Use `make lane CORNER=ss` for another corner.
