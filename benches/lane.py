@@ -1,6 +1,6 @@
 """Lane bench: 127 bits of PRBS7 on transistors, run with the codes the model chain chose.
 
-The model chain (benches/linkmodel.py, run_chain()) calibrates the driver, takes the pulses at the
+The model chain (chain() in benches/linkmodel.py) calibrates the driver, takes the pulses at the
 codes it found, builds the model and trains on it; the lane then runs on the trained codes and is
 compared with the model. For design work the chain can be skipped with fixed codes, given as
 --codes PU,PD,DELAY,DTRIM or in BROLANE_LANE_CODES; the model rows then have no value.
@@ -444,23 +444,19 @@ def percent_error(model, lane):
 class Chain:
     codes: Codes
     pulse_codes: tuple
+    trained: bool
     figures: dict
     eye: object               # eye(bits, neighbours) -> (height in V, width in s) at BUF_IN
 
 
-def run_chain():
+def run_chain(corner):
     import linkmodel
-    from model import link
 
-    chain = linkmodel.run_chain()
-    codes = Codes(*(int(chain.codes[name]) for name in ("pu_code", "pd_code", "delay_code", "dtrim")))
-    pulses = (int(chain.params.codes["pu_code"]), int(chain.params.codes["pd_code"]))
-
-    def eye(bits, neighbours):
-        found = link.pattern_eye(chain.params, bits, neighbours)
-        return found.height, found.width
-
-    return Chain(codes.check(), pulses, dict(chain.figures), eye)
+    found = linkmodel.chain(corner)
+    codes = Codes(*(int(found.codes[name]) for name in ("pu", "pd", "delay", "dtrim")))
+    pulses = (int(found.pulse_codes["pu"]), int(found.pulse_codes["pd"]))
+    return Chain(codes.check(), pulses, bool(found.trained), dict(found.figures),
+                 lambda bits, neighbours: linkmodel.pattern_eye(found.model, bits, neighbours))
 
 
 def parse_codes(text):
@@ -488,13 +484,15 @@ def lane_body(fixed_codes=None):
         print("lane: codes given on the command line, so the model chain and its comparison are not run")
     else:
         start = simulate.cpu_seconds()
-        chain = run_chain()
+        chain = run_chain(corner)
         codes = chain.codes
         figures["model_cpu_s"] = simulate.cpu_seconds() - start
         figures.update({f"model_{name}": value for name, value in chain.figures.items()})
         pulse_pu, pulse_pd = chain.pulse_codes
         print(f"driver codes: pulses taken at pu {pulse_pu} pd {pulse_pd}, lane runs at pu {codes.pu} pd {codes.pd}")
         figures["pulse_pu_code"], figures["pulse_pd_code"] = pulse_pu, pulse_pd
+        if not chain.trained:
+            print("lane: the logic's training on the model ended in an error; the lane runs on the codes it left applied")
         if (pulse_pu, pulse_pd) != (codes.pu, codes.pd):
             raise LaneError(f"the model's pulses were taken at pu {pulse_pu} pd {pulse_pd}, "
                             f"but the lane would run at pu {codes.pu} pd {codes.pd}")
@@ -530,7 +528,7 @@ def main(argv=None):
     parser.add_argument("--codes", default=os.environ.get("BROLANE_LANE_CODES"),
                         help="PU,PD,DELAY,DTRIM: run the lane on these codes without the model chain")
     args = parser.parse_args(argv)
-    simulate.bench_main("lane", lambda: lane_body(args.codes), errors=(LaneError, TripError, measure.MeasureError, ImportError))
+    simulate.bench_main("lane", lambda: lane_body(args.codes), errors=(RuntimeError, TripError, measure.MeasureError, ImportError, OSError))
 
 
 if __name__ == "__main__":
