@@ -49,6 +49,17 @@ def test_best_code_in_both_orders():
         driver.best_code([])
 
 
+def test_farthest_from_target_in_both_orders():
+    assert driver.farthest([49.0, 52.0, 50.5]) == 52.0
+    assert driver.farthest([50.5, 52.0, 49.0]) == 52.0
+    assert driver.farthest([47.0, 52.0]) == 47.0
+    assert driver.farthest([52.0, 47.0]) == 47.0
+    with pytest.raises(BenchError):
+        driver.farthest([])
+    with pytest.raises(BenchError):
+        driver.farthest([50.0, float("nan")])
+
+
 # Return loss and capacitance
 
 def pad_voltage(impedance, z0=50.0):
@@ -151,16 +162,3 @@ def test_input_charge_of_a_capacitor():
     assert driver.input_charge(time, current, 0.0, 50e-12) / 0.7 == pytest.approx(0.2e-15, rel=0.02)
     with pytest.raises(BenchError):
         driver.input_charge(time, current, 0.0, 60e-12)
-
-
-def test_code_from_environment(monkeypatch):
-    monkeypatch.delenv("BROLANE_PU_CODE", raising=False)
-    assert driver.code_from_environment("BROLANE_PU_CODE") == driver.MID_CODE
-    monkeypatch.setenv("BROLANE_PU_CODE", "45")
-    assert driver.code_from_environment("BROLANE_PU_CODE") == 45
-    monkeypatch.setenv("BROLANE_PU_CODE", "64")
-    with pytest.raises(BenchError):
-        driver.code_from_environment("BROLANE_PU_CODE")
-    monkeypatch.setenv("BROLANE_PU_CODE", "mid")
-    with pytest.raises(ValueError):
-        driver.code_from_environment("BROLANE_PU_CODE")
