@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup channel test lane bench check pending zq-smoke
+.PHONY: setup channel test lane bench check pending zq-smoke logic
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir -r requirements.txt
@@ -27,6 +27,10 @@ lane: setup
 	signoff sim signoff/brolane.toml lane --corner $(CORNER) --at rate_gbps=16 --at wire_scale=1.0 \
 		|| echo "lane: signoff sim reported unmet rows or a failed run; checking the run's figures"
 	$(PYTHON) benches/plot_eye.py $(LANE_RUN) doc/eye_$(CORNER).png
+
+# The logic bench: cocotb cases around the corner models and the reset test
+logic: setup
+	signoff sim signoff/brolane.toml logic --corner tt
 
 zq-smoke:
 	mkdir -p build

@@ -142,7 +142,7 @@ class Bench:
             windows[lane, "even"] = (word & 0x7F, (word >> 8) & 0x7F) if word & 0x80 else None
             windows[lane, "odd"] = ((word >> 16) & 0x7F, (word >> 24) & 0x7F) if word & 0x800000 else None
         return {
-            "pu_code": zq & 0x3F, "pd_code": (zq >> 8) & 0x3F, "os_code": (zq >> 16) & 0x7F,
+            "pu_code": zq & 0x3F, "pd_code": (zq >> 8) & 0x3F, "os_code": (zq >> 16) & 0xFF,
             "delay_code": delay & 0x7F, "dtrim": (delay >> 8) & 0x1F,
             "flags": lanes & 0x1FF, "aligned": (lanes >> 16) & 0x1FF,
             "offset_before": signed(offsets & 0x1FF, 9), "offset_after": signed((offsets >> 16) & 0x1FF, 9),
@@ -206,6 +206,12 @@ async def calibrate_and_train(dut, corner):
                         f"model {os_code} {pu_code} {pd_code}")
     problems += bench.check_training(result, range(lane_model.LANES))
     dut._log.info("%s: %s %s", corner, status, {k: v for k, v in result.items() if k != "windows"})
+    spacing = min(b - a for a, b in zip(bench.steps, bench.steps[1:]))
+    gap = bench.lane.centre_gap_ps(result["dtrim"], result["delay_code"])
+    best = min(bench.lane.centre_gap_ps(d, result["delay_code"]) for d in range(lane_model.DTRIMS))
+    dut._log.info("%s: %d code steps at least %d ps apart, even and odd centres %.2f ps apart (best dtrim %.2f ps), "
+                  "common window %s", corner, len(bench.steps), spacing, gap, best,
+                  bench.lane.common(result["dtrim"], range(lane_model.LANES)))
     require(problems)
 
 
@@ -305,10 +311,11 @@ async def lane_without_eye(dut):
 
 
 async def step_timeout(dut, step):
-    """A time-out of 0 ends the named step at once; the steps before it run normally."""
+    """A limit of 16 cycles, shorter than the step takes, ends the named step; the steps before
+    it run normally."""
     bench = Bench(dut, corner_params("tt"))
     await bench.start()
-    await bench.write(TIMEOUT + 4 * STEP_NAMES.index(step), 0)
+    await bench.write(TIMEOUT + 4 * STEP_NAMES.index(step), 1)
     await bench.park()
     control = DBI_EN
     if step in ("train", "align", "check"):
@@ -428,7 +435,7 @@ async def register_reset_and_access(dut):
     bench = Bench(dut, corner_params("tt"))
     await bench.start()
     problems = []
-    resets = {CTRL: DBI_EN, STATUS: 0, ZQ: 32 | (32 << 8) | (64 << 16), ZQ_OVERRIDE: 32 | (32 << 8),
+    resets = {CTRL: DBI_EN, STATUS: 0, ZQ: 32 | (32 << 8) | (128 << 16), ZQ_OVERRIDE: 32 | (32 << 8),
               DELAY: 16 << 8, DELAY_OVERRIDE: 16 << 8, LANES_REG: 0, OFFSETS: 0, WORDS: 0}
     resets.update({TIMEOUT + 4 * k: v for k, v in enumerate((64, 32, 32, 32, 1024, 64, 128))})
     resets.update({WINDOW + 4 * k: 0 for k in range(9)})
