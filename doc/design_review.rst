@@ -104,3 +104,29 @@ yet", the part is on the pending list and the rule is carried in its description
      - A common capture of the 2:1 outputs on ck4g1, then the staggered retiming. ck2g_in rises
        165 ps +/- 75 ps after ck4g_in0, stated at the ports.
      - txmux bench at both ends of the tolerance, at ss and ff (order_errors)
+   * - L4
+     - analyse() in the lane bench had no test of its own, and its CPU figure counted the trip
+       sweep as well as the lane.
+     - medium
+     - A synthetic lane waveform with a known answer, and a CPU figure for the lane deck alone.
+     - tests/test_lane.py (planted errors in both halves, qe and qo swapped, missing nodes that
+       must fail); the lane bench prints lane_cpu_s and cpu_s_per_bit for its deck alone
+   * - L9
+     - The model's pulse responses would be taken before calibration, at a code the lane never uses.
+     - high
+     - At each corner the lane bench runs the model chain first (calibration, pulses at the codes
+       found, model, training) and then the lane on the codes it returned.
+     - lane bench: it prints pulse_pu_code and pulse_pd_code beside pu_code and pd_code, and stops
+       before the lane deck when they differ
+   * - L11
+     - The CPU budget breaks once every lane point measures the blocks for its model.
+     - high
+     - The lane deck runs 208 UI for the 127 compared bits, and the lane bench's limit is set for a
+       machine 3.3 times slower than a quiet one.
+     - the lane bench prints lane_cpu_s, model_cpu_s and cpu_s
+   * - L13
+     - `make lane` ran three lane points and stopped on the unmet model rows before the eye plot.
+     - medium
+     - The target pins the rate and the wire load so that exactly one point runs, prints unmet rows
+       as unmet and still plots. A crash or a missing figure fails.
+     - tests/test_lane.py (plot and exit handling on a synthetic lane run); `make lane`
