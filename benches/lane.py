@@ -240,11 +240,10 @@ class Lane:
         lines += [
             "",
             ".options method=gear maxord=2 reltol=1e-3 rshunt=1e10",
+            f".tran 1p {self.stop * 1e12:.1f}p 0 1p uic",
+            ".save " + " ".join(f"v({node})" for node in saved) + " " + " ".join(currents),
             ".control",
             "set num_threads=1",
-            "save " + " ".join(f"v({node})" for node in saved) + " " + " ".join(currents),
-            f"tran 1p {self.stop * 1e12:.1f}p 0 1p uic",
-            "write lane.raw",
             ".endc",
             ".end",
         ]
