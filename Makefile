@@ -2,8 +2,9 @@
 PYTHON ?= python3
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNERS := tt ss ff skew_vdd_high skew_vdd_low
 
-.PHONY: setup channel test lane bench check pending zq-smoke logic
+.PHONY: setup channel test lane bench check pending zq-smoke corners logic
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir -r requirements.txt
@@ -27,6 +28,14 @@ lane: setup
 	signoff sim signoff/brolane.toml lane --corner $(CORNER) --at rate_gbps=16 --at wire_scale=1.0 \
 		|| echo "lane: signoff sim reported unmet rows or a failed run; checking the run's figures"
 	$(PYTHON) benches/plot_eye.py $(LANE_RUN) doc/eye_$(CORNER).png
+
+# Corner parameters for the logic bench, from the model bench at every corner. A missed row
+# still writes the file, so only a missing file stops the target.
+corners: setup
+	@set -e; for corner in $(CORNERS); do \
+	  signoff sim signoff/brolane.toml model --corner $$corner --at wire_scale=1.0 --out build/corners/$$corner || true; \
+	  cp build/corners/$$corner/spec/model/$${corner}_wire_scale_1.0/corner_parameters.json model/corners/$$corner.json; \
+	done
 
 # The logic bench: cocotb cases around the corner models and the reset test
 logic: setup
