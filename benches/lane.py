@@ -445,6 +445,7 @@ class Chain:
     pulse_codes: tuple
     trained: bool
     figures: dict
+    delay_ps: list            # strobe delay by code, from the model's own table
     eye: object               # eye(bits, neighbours) -> (height in V, width in s) at BUF_IN
 
 
@@ -454,8 +455,20 @@ def run_chain(corner):
     found = linkmodel.chain(corner)
     codes = Codes(*(int(found.codes[name]) for name in ("pu", "pd", "delay", "dtrim")))
     pulses = (int(found.pulse_codes["pu"]), int(found.pulse_codes["pd"]))
-    return Chain(codes.check(), pulses, bool(found.trained), dict(found.figures),
+    return Chain(codes.check(), pulses, bool(found.trained), dict(found.figures), list(found.record["timing"]["delay_ps"]),
                  lambda bits, neighbours: linkmodel.pattern_eye(found.model, bits, neighbours))
+
+
+def local_step(delay_ps, code):
+    """Mean delay step in ps around CODE of a delay table."""
+    delay_ps = np.asarray(delay_ps, dtype=float)
+    if delay_ps.size != DELAY_CODES or not np.all(np.isfinite(delay_ps)):
+        raise LaneError(f"the model's delay table holds {delay_ps.size} values, not {DELAY_CODES} finite ones")
+    low, high = max(code - 2, 0), min(code + 2, DELAY_CODES - 1)
+    step = (delay_ps[high] - delay_ps[low]) / (high - low)
+    if not step > 0:
+        raise LaneError(f"the model's delay table does not rise around code {code}")
+    return float(step)
 
 
 def parse_codes(text):
@@ -513,6 +526,11 @@ def lane_body(fixed_codes=None):
         figures["model_width_ui"] = width / lane.ui
         figures["model_height_error_pct"] = percent_error(height * 1e3, figures["buf_in_height_mv"])
         figures["model_width_error_pct"] = percent_error(width / lane.ui, figures["buf_in_width_ui"])
+
+        step = local_step(chain.delay_ps, codes.delay)
+        for side in ("even", "odd"):
+            for edge in ("early", "late"):
+                figures[f"{side}_{edge}_codes"] = figures[f"{side}_{edge}_ps"] / step
 
     figures["simulated_ui"] = lane.simulated_ui
     figures["lane_cpu_s"] = lane_cpu

@@ -268,3 +268,14 @@ def test_eye_height_reads_the_best_phase():
     assert lanebench.eye_height(time, value, bits, 0.0, ui) == pytest.approx(0.15, abs=1e-3)
     with pytest.raises(measure.MeasureError):
         lanebench.eye_height(time, value, [1] * 8, 0.0, ui)
+
+
+def test_local_step_of_the_delay_table():
+    table = 10.0 + 1.5 * np.arange(80)
+    assert lanebench.local_step(table, 40) == pytest.approx(1.5)
+    assert lanebench.local_step(table, 0) == pytest.approx(1.5)
+    assert lanebench.local_step(table, 79) == pytest.approx(1.5)
+    with pytest.raises(lanebench.LaneError):
+        lanebench.local_step(table[::-1], 40)
+    with pytest.raises(lanebench.LaneError):
+        lanebench.local_step(table[:64], 40)

@@ -42,6 +42,7 @@ The bench prints the driver codes at which the model's pulses were taken beside 
 | eye_width_ui | BUF_OUT eye width at VDD/2 |
 | rx_pad_spread_pp_ps, rx_pad_rise_minus_fall_ps | spread of the RX pad crossings at VDDQ/2 against their mean phase, and the mean rise less the mean fall |
 | even_early_ps, even_late_ps, odd_early_ps, odd_late_ps | worst distance of the ck (even) and ck_b (odd) rising edges from the early and the late edge of the BUF_OUT eye; negative outside the eye |
+| even_early_codes and the like | the same distances in delay codes, over the model's delay step around the trained code |
 | model_height_error_pct, model_width_error_pct | the model's eye of the same 127 bits, with the neighbours on the same bits, against buf_in_height_mv and buf_in_width_ui |
 | energy_pj_per_bit | TX data and RX data supplies plus a ninth of both strobe paths (two TX paths, two front ends, merge, delay line, clock buffers, divider), over the compared bits |
 | lane_cpu_s, cpu_s_per_bit | CPU time of the lane deck alone, and the same for each UI simulated |
