@@ -48,33 +48,43 @@ import measure  # noqa: E402
 import simulate  # noqa: E402
 from model import link, pulse, strobe  # noqa: E402
 
+# Sources and decks
 SOURCE_OHM = 100
 EDGE_PS = 15.0
 RAMP_PS = 50.0
 RESET_PS = 600.0
+# Largest time step of the transient decks. 3 ps puts the pad crossings about 0.6 ps later
+# than 1 ps does, the same in the edge and strobe decks, at less than half the CPU time.
+STEP_PS = 3
+RETRY_STEP_PS = 2
+
+# Edge responses
 FIRST_EDGE_PS = 700.0
 EDGE_WINDOW_PS = 480.0
 GRID_PS = 0.25
-STROBE_PERIODS = 8
+PRBS_BITS = 127
+CODE_PORTS = " ".join(f"pu{bit}" for bit in range(6)) + " " + " ".join(f"pd{bit}" for bit in range(6))
+
+# Strobe path
+STROBE_PERIODS = 10
 MEASURED_PERIODS = 3
 STROBE_SPREAD_PS = 2.5
 TABLE_CODES = (0, 40, 79)
 TABLE_SPAN_PS = 750
-PRBS_BITS = 127
 TRIM_CODES = [0, 8, 16, 24, 31]
 TRIP_SIGMAS = 3
-# Largest time step of the transient decks. 3 ps puts the pad crossings about 0.6 ps later
-# than 1 ps does, the same in the edge and strobe decks, at less than half the CPU time.
-STEP_PS = 3
-# The sampler bench's own sweep takes two CPU minutes, so the model steps the data by 1.5 ps
-# with a 2 ps time step, which costs a fifth of that
+
+# Sampler. The sampler bench's own sweep takes two CPU minutes at ss, so the model steps the
+# data by 1.5 ps with a 2 ps time step, at a fifth of that. The coarse sweep is wider than the
+# bench's, which misses the clean side at ss with every wire load doubled.
 SAMPLER_FINE_PS = 1.5
-# wider than the sampler bench's sweep, which misses the clean side at ss with wires doubled
 SAMPLER_COARSE_PS = np.arange(-35.0, 25.01, 5.0)
 SAMPLER_STEP_PS = 2.0
+
+# Calibration stand-in
 REPLICA_CELLS = 5
-PLACEHOLDER_TRIM_MV = 0.25
 DRIVER_CELLS = 24
+PLACEHOLDER_TRIM_MV = 0.25
 
 
 class ChainError(RuntimeError):
@@ -109,9 +119,6 @@ def code_sources(pu_code, pd_code, supply="vdd"):
     return lines
 
 
-CODE_PORTS = " ".join(f"pu{bit}" for bit in range(6)) + " " + " ".join(f"pd{bit}" for bit in range(6))
-
-
 def source(name, edges_ps, first_level=0):
     """Serial source with 15 ps edges at EDGES_PS, alternating from FIRST_LEVEL, behind 100 ohm."""
     level = first_level
@@ -121,6 +128,24 @@ def source(name, edges_ps, first_level=0):
         level = 1 - level
         points.append(f"{edge + EDGE_PS:.3f}p {{vdd*{level}}}")
     return [f"v{name} {name}_src 0 pwl({' '.join(points)})", f"r{name} {name}_src {name}_ser {SOURCE_OHM}"]
+
+
+def run_transient(deck, name):
+    """Run a transient deck at STEP_PS, and once more at RETRY_STEP_PS if the time step collapsed.
+
+    At ff the predriver's data node stopped the edge deck, and a delay-line node the delay
+    table, with a time step too small at 3 ps. The retry moves the edge deck's crossings by
+    about 0.4 ps against the strobe deck (at tt), and the delay table is a difference within
+    one deck.
+    """
+    try:
+        return simulate.run(deck, name)
+    except simulate.SimulationError:
+        log = simulate.run_folder() / f"{name}.log"
+        if not log.is_file() or "timestep too small" not in log.read_text().lower():
+            raise
+    print(f"{name}: time step too small at {STEP_PS} ps, run again at {RETRY_STEP_PS} ps")
+    return simulate.run(deck.replace(f" 0 {STEP_PS}p", f" 0 {RETRY_STEP_PS}p"), name)
 
 
 def supplies():
@@ -193,7 +218,7 @@ def buffer_delay(time, buf_in, out, trip, level, direction, start, length):
 
 def edge_responses(pu_code, pd_code, corner, trip):
     deck, edges = edge_deck(pu_code, pd_code)
-    _, raw = simulate.run(deck, "edges")
+    _, raw = run_transient(deck, "edges")
     plot = simulate.read_raw(raw)[-1]
     time = plot["time"]
     for key in ("v(vic_far)", "v(xvic_fe.buf_in)", "v(vic_out)"):
@@ -229,7 +254,7 @@ def delay_table():
     # The second rising edge is measured, within 0.3 ps of the settled delay at code 79
     stop = 5 + delayline.PERIOD_PS + TABLE_SPAN_PS
     deck = delayline.deck(list(TABLE_CODES), stop, False).replace(".tran 0.5p", ".tran 1p").replace(" 0 1p\n", f" 0 {STEP_PS}p\n")
-    _, raw = simulate.run(deck, "delay_table")
+    _, raw = run_transient(deck, "delay_table")
     plot = simulate.read_raw(raw)[-1]
     plot["time"] = plot["time"] * 1e12
     level = float(os.environ["SIGNOFF_VDD"]) / 2
@@ -290,7 +315,7 @@ def settled_phase(rises, first, ui, name):
 def strobe_samples(pu_code, pd_code, offset, vdd, ui):
     """Even (ck) and odd (ck_b) sampling instants at code 0, against the strobe's bit boundaries."""
     deck, first = strobe_deck(pu_code, pd_code, offset)
-    _, raw = simulate.run(deck, "strobe_path")
+    _, raw = run_transient(deck, "strobe_path")
     plot = simulate.read_raw(raw)[-1]
     sample, spread = {}, 0.0
     for sampler, node in (("even", "v(ck)"), ("odd", "v(ck_b)")):
@@ -414,6 +439,7 @@ def chain(corner=None):
     corner = corner or simulate.corner()
     folder = simulate.run_folder()
     sources = {}
+    started = simulate.cpu_seconds()
 
     pu_code, pd_code, zq, sources["calibration"] = calibrate(corner)
     values, sources["frontend"] = frontend_parameters()
@@ -422,6 +448,7 @@ def chain(corner=None):
     victim, neighbours, delays = edge_responses(pu_code, pd_code, corner, trip)
     path, sources["strobe"] = strobe_path(pu_code, pd_code, corner, values["trip_sigma_v"])
     setup, hold = sampler_window(corner)
+    blocks_cpu = simulate.cpu_seconds() - started
 
     frontend = link.FrontEnd(values["coupling_ratio"], values["holder_tau_s"], values["runs_low_v"],
                              values["runs_high_v"], trip, values["trip_sigma_v"], delays[0], delays[1])
@@ -442,7 +469,9 @@ def chain(corner=None):
     record_path = folder / "corner_parameters.json"
     record_path.write_text(json.dumps(record, indent=1))
 
+    before = simulate.cpu_seconds()
     delay_code, dtrim, trained = training(record_path, pu_code, pd_code, folder)
+    training_cpu = simulate.cpu_seconds() - before
     sources["training"] = "tb/train.py train()"
     result = link.evaluate(params, (delay_code, dtrim))
     margins = result.margins
@@ -480,6 +509,8 @@ def chain(corner=None):
         "sample_odd_ps": path.sample["odd"] * 1e12,
         "delay_range_ps": path.delay[-1] * 1e12,
         "stand_ins": stand_ins,
+        "blocks_cpu_s": blocks_cpu,
+        "training_cpu_s": training_cpu,
     }
     for name, value in sources.items():
         print(f"{name}: {value}")
