@@ -253,7 +253,7 @@ def delay_table():
     import delayline
     # The second rising edge is measured, within 0.3 ps of the settled delay at code 79
     stop = 5 + delayline.PERIOD_PS + TABLE_SPAN_PS
-    deck = delayline.deck(list(TABLE_CODES), stop, False).replace(".tran 0.5p", ".tran 1p").replace(" 0 1p\n", f" 0 {STEP_PS}p\n")
+    deck = delayline.deck("delay table", [(code, None) for code in TABLE_CODES], stop, delayline.PERIOD_PS).replace(".tran 0.5p", ".tran 1p").replace(" 0 1p\n", f" 0 {STEP_PS}p\n")
     _, raw = run_transient(deck, "delay_table")
     plot = simulate.read_raw(raw)[-1]
     plot["time"] = plot["time"] * 1e12
