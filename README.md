@@ -81,7 +81,7 @@ Two commands do all the set-up on a fresh machine that has ngspice, signoff and 
 
 | Command | What it does |
 |---|---|
-| `make lane` | installs the Python packages, runs the lane bench at tt and writes `doc/eye_tt.png` |
+| `make lane` | installs the Python packages, runs the model chain and the lane once at tt, prints the figures and the rows (unmet ones as missed), and writes `doc/eye_tt.png`; a crashed run or a missing figure fails |
 | `make check` | the whole CI check: the pytest tests, then `signoff run` on every configuration in `signoff/`, then the pending list |
 | `make bench BENCH=frontend CORNER=ss` | one bench at one corner while designing |
 | `make channel` | regenerates `channel/channel.sp` from its generator |
