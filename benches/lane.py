@@ -24,7 +24,7 @@ ROOT = Path(__file__).resolve().parents[1]
 
 CHECKED_BITS = 127
 START_WORDS = 1           # supplies ramp and settle before the clocks start
-IDLE_WORDS = 3            # lines low after reset, at least 32 UI
+IDLE_WORDS = 4
 STROBE_LEAD_WORDS = 2     # strobe toggles before the data starts
 DATA_WORDS = 16
 TRAIL_WORDS = 1
@@ -48,7 +48,11 @@ SOURCE_OHM = 100
 CODE_OHM = 1000
 RAMP_PS = 200
 EDGE_PS = 15
-RESET_RELEASE_WORDS = 1.0
+# Reset is held until the serializers have flushed their power-up state and the pads have
+# settled low. A pad that falls after the release drives BUF_IN far below VDDQ, and at ss the
+# front end then stays low for the whole run.
+RESET_RELEASE_WORDS = 2.5
+QUIET_UI = 32             # lines low after reset before the strobe starts
 
 DELAY_CODES = 80
 DTRIM_BITS = 5
@@ -124,6 +128,10 @@ class Lane:
         second = np.concatenate([np.zeros(idle, int), measure.prbs7_mirror(count - idle)])
         self.neighbours = [first, second]
         self.first_data = idle
+
+        quiet = self.ck2g_edge(IDLE_WORDS) + TX_LATENCY_UI * self.ui - RESET_RELEASE_WORDS * self.word
+        if quiet < QUIET_UI * self.ui:
+            raise LaneError(f"the strobe starts {quiet / self.ui:.1f} UI after reset, not {QUIET_UI}")
 
     @property
     def simulated_ui(self):
@@ -368,10 +376,12 @@ def analyse(lane, plot, trip, vdd, vddq):
     def inside(edges, after=0.0):
         return edges[(edges > window[0]) & (edges < window[1] + after)]
 
+    # A node that never crosses its level in the window has a closed eye. The figures that need
+    # an open eye are then left out, so their rows fail as missing rather than the bench stopping.
     out_edges = inside(measure.crossings(time, wave("xrxd.buf_out"), vdd / 2), 2 * lane.ui)
-    width = measure.eye_width(out_edges, lane.ui)
+    width = measure.eye_width(out_edges, lane.ui) if out_edges.size >= 2 else 0.0
     in_edges = inside(measure.crossings(time, wave("xrxd.xfe.buf_in"), trip), 2 * lane.ui)
-    in_width = measure.eye_width(in_edges, lane.ui)
+    in_width = measure.eye_width(in_edges, lane.ui) if in_edges.size >= 2 else 0.0
 
     # RX pad crossings of the compared bits; the pad leads BUF_IN by less than a UI
     pad = wave("rxd_pad")
@@ -385,15 +395,17 @@ def analyse(lane, plot, trip, vdd, vddq):
     errors, late_count, checked = received_errors(time, wave, vdd, lane.prbs)
 
     # Strobe edges at the samplers against the BUF_OUT eye, positive when late
-    early, late = eye_edges(out_edges, lane.ui)
-    offsets = []
-    for side, clock_node in (("even", "ck"), ("odd", "ck_b")):
-        strobe = inside(measure.crossings(time, wave(clock_node), vdd / 2, +1))
-        if strobe.size == 0:
-            raise measure.MeasureError(f"no {clock_node} edge inside the compared bits")
-        figures[f"{side}_early_ps"], figures[f"{side}_late_ps"] = (1e12 * value for value in edge_distances(strobe, early, late, lane.ui))
-        offsets.append(wrap(strobe - (early + late) / 2, lane.ui))
-    figures["sample_offset_ps"] = float(np.mean(np.concatenate(offsets))) * 1e12
+    strobes = {side: inside(measure.crossings(time, wave(node), vdd / 2, +1)) for side, node in (("even", "ck"), ("odd", "ck_b"))}
+    if out_edges.size < 2 or any(edges.size == 0 for edges in strobes.values()):
+        print(f"lane: BUF_OUT crossed VDD/2 {out_edges.size} times and ck, ck_b rose "
+              f"{strobes['even'].size} and {strobes['odd'].size} times in the compared bits, "
+              "so the sampling edges cannot be placed in the eye")
+    else:
+        early, late = eye_edges(out_edges, lane.ui)
+        for side, edges in strobes.items():
+            figures[f"{side}_early_ps"], figures[f"{side}_late_ps"] = (1e12 * value for value in edge_distances(edges, early, late, lane.ui))
+        offsets = np.concatenate([wrap(edges - (early + late) / 2, lane.ui) for edges in strobes.values()])
+        figures["sample_offset_ps"] = float(np.mean(offsets)) * 1e12
 
     neighbour_edges = sum(measure.count_edges(time, wave(f"nb{index}_far"), vddq / 2, *window) for index in range(2))
 
@@ -426,8 +438,7 @@ def analyse(lane, plot, trip, vdd, vddq):
         "energy_rx_fj_per_bit": energy["rxd"] / CHECKED_BITS * 1e15,
         "energy_strobe_fj_per_bit": strobe_share / CHECKED_BITS * 1e15,
     })
-    extra = {"window": window, "bit_start": first, "bits": compared.tolist(), "phase": phase,
-             "buf_out_eye": [early, late]}
+    extra = {"window": window, "bit_start": first, "bits": compared.tolist(), "phase": phase}
     return figures, extra
 
 
@@ -524,13 +535,18 @@ def lane_body(fixed_codes=None):
         height, width = chain.eye(bits, neighbours)
         figures["model_height_mv"] = height * 1e3
         figures["model_width_ui"] = width / lane.ui
-        figures["model_height_error_pct"] = percent_error(height * 1e3, figures["buf_in_height_mv"])
-        figures["model_width_error_pct"] = percent_error(width / lane.ui, figures["buf_in_width_ui"])
+        for name, model, transistors in (("height", height * 1e3, figures["buf_in_height_mv"]),
+                                          ("width", width / lane.ui, figures["buf_in_width_ui"])):
+            if transistors > 0:
+                figures[f"model_{name}_error_pct"] = percent_error(model, transistors)
+            else:
+                print(f"lane: the transistor BUF_IN eye has no {name}, so the model's {name} cannot be compared")
 
         step = local_step(chain.delay_ps, codes.delay)
         for side in ("even", "odd"):
             for edge in ("early", "late"):
-                figures[f"{side}_{edge}_codes"] = figures[f"{side}_{edge}_ps"] / step
+                if f"{side}_{edge}_ps" in figures:
+                    figures[f"{side}_{edge}_codes"] = figures[f"{side}_{edge}_ps"] / step
 
     figures["simulated_ui"] = lane.simulated_ui
     figures["lane_cpu_s"] = lane_cpu

@@ -279,3 +279,20 @@ def test_local_step_of_the_delay_table():
         lanebench.local_step(table[::-1], 40)
     with pytest.raises(lanebench.LaneError):
         lanebench.local_step(table[:64], 40)
+
+
+def test_analyse_reports_a_dead_lane_without_stopping():
+    lane, plot = synthetic()
+    for node in ("v(xrxd.buf_out)", "v(ck)", "v(ck_b)", "v(ph1)"):
+        plot[node] = np.zeros_like(plot["time"])
+    figures, _ = lanebench.analyse(lane, plot, TRIP, VDD, VDDQ)
+    assert (figures["errors"], figures["bits_checked"], figures["eye_width_ui"]) == (127, 0, 0.0)
+    assert "even_early_ps" not in figures and "sample_offset_ps" not in figures
+    assert figures["buf_in_high_margin_mv"] == pytest.approx(80, abs=0.5)
+
+
+def test_strobe_starts_at_least_32_ui_after_reset():
+    lane = lanebench.Lane(16)
+    strobe = lane.ck2g_edge(lanebench.IDLE_WORDS) + lanebench.TX_LATENCY_UI * lane.ui
+    assert strobe - lanebench.RESET_RELEASE_WORDS * lane.word >= 32 * lane.ui
+    assert lane.simulated_ui == pytest.approx(216)
