@@ -121,7 +121,7 @@ yet", the part is on the pending list and the rule is carried in its description
    * - L11
      - The CPU budget breaks once every lane point measures the blocks for its model.
      - high
-     - The lane deck runs 208 UI for the 127 compared bits, and the lane bench's limit is set for a
+     - The lane deck runs 216 UI for the 127 compared bits, and the lane bench's limit is set for a
        machine 3.3 times slower than a quiet one.
      - the lane bench prints lane_cpu_s, model_cpu_s and cpu_s
    * - L13
