@@ -50,9 +50,9 @@ def draw(summary, plot, output, label):
         if node not in plot:
             raise ReportError(f"the lane run saved no {node}")
 
-        # Two UI a trace, centred on the bit
+        # Two UI a trace, centred on the BUF_IN sampling phase
         for index in range(len(summary["bits"]) - 1):
-            left = first + index * ui - ui / 2
+            left = first + index * ui + summary.get("phase", ui / 2) - ui
             keep = (time >= left) & (time <= left + 2 * ui)
             axis.plot((time[keep] - left) * 1e12, plot[node][keep], color="tab:blue", linewidth=0.5, alpha=0.4)
         axis.set_title(f"{title}, {label}")
