@@ -79,6 +79,6 @@ Both runs used the model chain's codes and compared 127 bits with both neighbour
 | model chain CPU (s) | 162 | 174 |
 | whole bench, CPU and wall (s) | 1512, 1581 | 1470, 1516 |
 
-The RX pad spread is now 10.5 ps at ss against 36.2 ps in the first lane, and the rise minus fall offset is +1.8 ps against -9.8 ps, with the repaired serializer and the calibrated driver. The odd sampler sits closer to the early edge of the BUF_OUT eye than the even one at both corners (6.8 ps at ss), because training centres the two samplers together and dtrim stayed at 0, the end of its range.
+The RX pad spread is now 10.5 ps at ss against 36.2 ps in the first lane, and the rise minus fall offset is +1.8 ps against -9.8 ps, with the repaired serializer and the calibrated driver. The odd sampler sits closer to the early edge of the BUF_OUT eye than the even one at both corners (6.8 ps at ss), because the model takes its strobe path with the two strobe front ends at opposite 3-sigma trip offsets, where training runs dtrim to 0 (the end of its range), while the lane's strobe front ends have no offset. The trained dtrim therefore fits the model's worst case and moves the odd sampler early in the nominal lane.
 
 The lane deck simulates 216 UI and cost 6.0 to 6.2 CPU seconds a UI on this loaded machine. Scaled by the factor of 3.3 between a loaded and a quiet machine, that is about 6.5 CPU minutes a point for the deck and about 0.9 for the model chain, so the deck is over its budget of 5 minutes by about a third. The bench's limit of 35 minutes covers the 25 minutes that the ss point took here.
