@@ -143,16 +143,19 @@ yet", the part is on the pending list and the rule is carried in its description
      - At each corner the lane bench runs the model chain first (calibration, pulses at the codes
        found, model, training) and then the lane on the codes it returned.
      - lane bench: it prints pulse_pu_code and pulse_pd_code beside pu_code and pd_code, and stops
-       before the lane deck when they differ
+       before the lane deck when they differ. Equal at tt (32, 33) and ss (55, 53) in the runs of
+       the lane document
    * - L11
      - The CPU budget breaks once every lane point measures the blocks for its model.
      - high
      - The lane deck runs 216 UI for the 127 compared bits, and the lane bench's limit is set for a
        machine 3.3 times slower than a quiet one.
-     - the lane bench prints lane_cpu_s, model_cpu_s and cpu_s
+     - the lane bench prints lane_cpu_s, model_cpu_s and cpu_s. Not met for the deck: about 6.5
+       CPU minutes a point on a quiet machine, scaled from 1295 to 1349 s on a loaded one
    * - L13
      - `make lane` ran three lane points and stopped on the unmet model rows before the eye plot.
      - medium
      - The target pins the rate and the wire load so that exactly one point runs, prints unmet rows
        as unmet and still plots. A crash or a missing figure fails.
-     - tests/test_lane.py (plot and exit handling on a synthetic lane run); `make lane`
+     - tests/test_lane.py (plot and exit handling on a synthetic lane run); `make lane` on a clean
+       clone ran one point at tt, printed every row as met and wrote the eye plot
