@@ -62,7 +62,7 @@ DRIVER_BITS = 6
 TX_LANES = {"txd": "txd", "txt": "txs", "txc": "txs"}
 DOMAINS = ("txd", "txs", "rxd", "rxs", "nb")
 
-# Figures the lane must print; a run that lacks one has failed
+# A run that lacks one of these figures has failed
 FIGURES = ("errors", "bits_checked", "late_samples", "aggressor_edges", "buf_in_high_margin_mv",
            "buf_in_low_margin_mv", "eye_width_ui", "rx_pad_spread_pp_ps", "rx_pad_rise_minus_fall_ps",
            "even_early_ps", "even_late_ps", "odd_early_ps", "odd_late_ps", "energy_pj_per_bit")
@@ -383,7 +383,7 @@ def analyse(lane, plot, trip, vdd, vddq):
     in_edges = inside(measure.crossings(time, wave("xrxd.xfe.buf_in"), trip), 2 * lane.ui)
     in_width = measure.eye_width(in_edges, lane.ui) if in_edges.size >= 2 else 0.0
 
-    # RX pad crossings of the compared bits; the pad leads BUF_IN by less than a UI
+    # The RX pad leads BUF_IN by less than a UI, so one UI either side holds the compared bits
     pad = wave("rxd_pad")
     pad_window = (window[0] - lane.ui, window[1] + lane.ui)
     pad_rises = measure.crossings(time, pad, vddq / 2, +1)
