@@ -56,29 +56,29 @@ The model comparison takes both eyes at BUF_IN, where the model maps the RX pad.
 
 ## Results
 
-Every run used the model chain's codes and compared 127 bits with both neighbours switching, on schematics, on 2026-12-20, on 8 cores shared with other work (load 8 to 9). The first tt run is `make lane` on a clean clone of commit 6f18483. The ss runs are `signoff sim signoff/brolane.toml lane --corner ss --at rate_gbps=16 --at wire_scale=1.0` on commit 41607a2 and again on commit cd40173, which carries the later front-end, strobe and serializer changes.
+Every run used the model chain's codes and compared 127 bits with both neighbours switching, on schematics, on 2026-12-20, on 8 cores shared with other work (load 8 to 9). The tt runs are `make lane` on clean clones of commits 6f18483 and ed26084. The ss runs are `signoff sim signoff/brolane.toml lane --corner ss --at rate_gbps=16 --at wire_scale=1.0` on commit 41607a2 and again on commit cd40173. Commits cd40173 and ed26084 carry the later front-end, strobe and serializer changes and differ only in the lane bench's time limit.
 
-| Figure | tt, 6f18483 | ss, 41607a2 | ss, cd40173 |
-|---|---|---|---|
-| pu_code, pd_code (pulses and lane) | 32, 33 | 55, 53 | 55, 53 |
-| delay_code, dtrim_code (trained on the model) | 27, 0 | 15, 0 | 13, 0 |
-| errors of 127 | 0 | 0 | 0 |
-| aggressor_edges | 128 | 127 | 127 |
-| BUF_IN above and below the trip point (mV) | 82.1, 106.7 | 81.9, 80.3 | 75.6, 87.3 |
-| BUF_OUT eye width (UI) | 0.830 | 0.735 | 0.809 |
-| RX pad crossings, peak to peak (ps) | 7.27 | 10.52 | 10.50 |
-| RX pad crossings, rise minus fall (ps) | +1.28 | +1.81 | +1.80 |
-| ck from the early and late BUF_OUT eye edges (ps) | 25.5, 14.3 | 22.9, 17.1 | 25.9, 23.3 |
-| ck_b from the early and late BUF_OUT eye edges (ps) | 12.0, 29.1 | 6.8, 35.2 | 8.7, 41.1 |
-| the same in delay codes, ck and ck_b | 14.3, 8.0 and 6.8, 16.3 | 10.3, 7.7 and 3.0, 15.8 | 11.6, 10.4 and 3.9, 18.4 |
-| model eye height against the transistors (mV) | 194.1 against 188.9, 2.8 % | 0.5 % | 163.1 against 163.1, 0.004 % |
-| model eye width against the transistors (UI) | 0.875 against 0.822, 6.4 % | 8.4 % | 0.891 against 0.819, 8.8 % |
-| energy (pJ/bit) | 0.0408 | 0.0378 | 0.0378 |
-| strobe share of the energy (fJ/bit) | 11.4 | 10.2 | 10.2 |
-| lane deck CPU (s) | 1349 | 1295 | 1220 |
-| model chain CPU (s) | 162 | 174 | 157 |
-| whole bench, CPU and wall (s) | 1512, 1581 | 1470, 1516 | 1378, 1398 |
+| Figure | tt, 6f18483 | tt, ed26084 | ss, 41607a2 | ss, cd40173 |
+|---|---|---|---|---|
+| pu_code, pd_code (pulses and lane) | 32, 33 | 32, 33 | 55, 53 | 55, 53 |
+| delay_code, dtrim_code (trained on the model) | 27, 0 | 25, 0 | 15, 0 | 13, 0 |
+| errors of 127 | 0 | 0 | 0 | 0 |
+| aggressor_edges | 128 | 128 | 127 | 127 |
+| BUF_IN above and below the trip point (mV) | 82.1, 106.7 | 81.9, 112.7 | 81.9, 80.3 | 75.6, 87.3 |
+| BUF_OUT eye width (UI) | 0.830 | 0.814 | 0.735 | 0.809 |
+| RX pad crossings, peak to peak (ps) | 7.27 | 7.26 | 10.52 | 10.50 |
+| RX pad crossings, rise minus fall (ps) | +1.28 | +1.28 | +1.81 | +1.80 |
+| ck from the early and late BUF_OUT eye edges (ps) | 25.5, 14.3 | 23.5, 24.0 | 22.9, 17.1 | 25.9, 23.3 |
+| ck_b from the early and late BUF_OUT eye edges (ps) | 12.0, 29.1 | 9.8, 38.3 | 6.8, 35.2 | 8.7, 41.1 |
+| the same in delay codes, ck and ck_b | 14.3, 8.0 and 6.8, 16.3 | 13.2, 13.5 and 5.5, 21.5 | 10.3, 7.7 and 3.0, 15.8 | 11.6, 10.4 and 3.9, 18.4 |
+| model eye height against the transistors (mV) | 194.1 against 188.9, 2.8 % | 195.8 against 194.6, 0.6 % | 0.5 % | 163.1 against 163.1, 0.004 % |
+| model eye width against the transistors (UI) | 0.875 against 0.822, 6.4 % | 0.875 against 0.837, 4.5 % | 8.4 % | 0.891 against 0.819, 8.8 % |
+| energy (pJ/bit) | 0.0408 | 0.0408 | 0.0378 | 0.0378 |
+| strobe share of the energy (fJ/bit) | 11.4 | 11.4 | 10.2 | 10.2 |
+| lane deck CPU (s) | 1349 | 1374 | 1295 | 1220 |
+| model chain CPU (s) | 162 | 123 | 174 | 157 |
+| whole bench, CPU and wall (s) | 1512, 1581 | 1499, 1499 | 1470, 1516 | 1378, 1398 |
 
-The RX pad spread is now 10.5 ps at ss against 36.2 ps in the first lane, and the rise minus fall offset is +1.8 ps against -9.8 ps, with the repaired serializer and the calibrated driver. The odd sampler sits closer to the early edge of the BUF_OUT eye than the even one at both corners (6.8 and 8.7 ps at ss), because the model takes its strobe path with the two strobe front ends at opposite 3-sigma trip offsets, where training runs dtrim to 0 (the end of its range), while the lane's strobe front ends have no offset. The trained dtrim therefore fits the model's worst case and moves the odd sampler early in the nominal lane.
+The RX pad spread is now 10.5 ps at ss against 36.2 ps in the first lane, and the rise minus fall offset is +1.8 ps against -9.8 ps, with the repaired serializer and the calibrated driver. The odd sampler sits closer to the early edge of the BUF_OUT eye than the even one at both corners (9.8 ps at tt, 8.7 ps at ss, on the merged circuits), because the model takes its strobe path with the two strobe front ends at opposite 3-sigma trip offsets, where training runs dtrim to 0 (the end of its range), while the lane's strobe front ends have no offset. The trained dtrim therefore fits the model's worst case and moves the odd sampler early in the nominal lane.
 
-The lane deck simulates 216 UI and cost 5.6 to 6.2 CPU seconds a UI on this loaded machine. Scaled by the factor of 3.3 between a loaded and a quiet machine, that is 6.2 to 6.8 CPU minutes a point for the deck and about 0.8 for the model chain, so the deck is over its budget of 5 minutes by about a third. The bench's limit of 35 minutes covers the 25 minutes that the ss point took here.
+The lane deck simulates 216 UI and cost 5.6 to 6.4 CPU seconds a UI on this loaded machine. Scaled by the factor of 3.3 between a loaded and a quiet machine, that is 6.2 to 6.9 CPU minutes a point for the deck and 0.6 to 0.9 for the model chain, so the deck is over its budget of 5 minutes by a quarter to a third. The bench's limit of 35 minutes covers the 25 minutes that the ss point took here.
