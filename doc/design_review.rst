@@ -150,8 +150,8 @@ yet", the part is on the pending list and the rule is carried in its description
      - high
      - The lane deck runs 216 UI for the 127 compared bits, and the lane bench's limit is set for a
        machine 3.3 times slower than a quiet one.
-     - the lane bench prints lane_cpu_s, model_cpu_s and cpu_s. Not met for the deck: about 6.5
-       CPU minutes a point on a quiet machine, scaled from 1295 to 1349 s on a loaded one
+     - the lane bench prints lane_cpu_s, model_cpu_s and cpu_s. Not met for the deck: 6.2 to 6.9
+       CPU minutes a point on a quiet machine, scaled from 1220 to 1374 s on a loaded one
    * - L13
      - `make lane` ran three lane points and stopped on the unmet model rows before the eye plot.
      - medium
