@@ -1,0 +1,84 @@
+# Lane bench
+
+The lane bench is the whole slice on transistors: one DQ bit with both neighbours switching and the complementary strobe, from the 8:4 stage to the 1:4 demux, at the codes that the logic found on the model of the same corner. It carries 127 bits of PRBS7 and compares them with what the logic's input flops read on rx_clk.
+
+## What the deck contains
+
+| Instance | Block | Notes |
+|---|---|---|
+| xtxd | tx_lane | PRBS7 data words |
+| xtxt, xtxc | tx_lane | strobe_t carries 1010 words and strobe_c 0101 words, so strobe_c rises one UI after strobe_t |
+| xnb0, xnb1 | tx_neighbour | serial PRBS7 (shifted by 40 bits) and its mirror sequence, fed through 100 ohm |
+| xline | channel_coupled | victim between the two neighbours |
+| xline_t, xline_c | channel_single | one line for each half of the strobe |
+| xrxs | rx_strobe | two front ends, rx_strobe_merge, rx_delay, rx_clkbuf, rx_div4 |
+| xrxd | rx_lane | front end, the two samplers and the two demuxes |
+| xnb0_fe, xnb1_fe | rx_frontend | the neighbours' receivers, as load |
+
+Bench clocks and words come through 100 ohm with 15 ps edges. The driver codes, the 79 delay-line enables and the five dtrim bits are static levels through 1 kohm. The supplies ramp up from zero with reset asserted, because the operating point of the whole lane does not converge. Each supply pair (TX data, TX strobe, RX data, RX strobe, neighbours) is its own source, so the energy can be split.
+
+The run is 216 UI long. Reset is held until 20 UI, after the serializers have flushed their power-up state and the pads have settled low, because a pad that falls after the release drives BUF_IN far below VDDQ (doc/failures/lane-reset-release.md). The lines then stay low for 32.6 UI before the strobe starts. The strobe runs for two words before the data, 16 words of PRBS7 and one more word follow, and the run goes on for three words so that the last compared bit reaches the logic's flop. The TX latency of 12 UI, the quiet time after reset and that flush cost 89 UI around the 127 compared bits.
+
+## Order of the codes
+
+At each corner the bench first calls the model chain, `run_chain()` in benches/linkmodel.py, and then runs the lane:
+
+1. The replica and comparator are measured and the logic's calibration search runs on them in Icarus, which gives pu_code and pd_code.
+2. The pulse responses are taken at those codes, the other blocks are measured and the model is built.
+3. The logic trains on the model with the ZQ codes loaded through the override registers, which gives the delay code and dtrim.
+4. The lane runs with all four codes.
+
+The bench prints the driver codes at which the model's pulses were taken beside the codes the lane runs with, and it stops with an error before the lane deck when they differ. For design work the chain can be skipped with `--codes PU,PD,DELAY,DTRIM` or `BROLANE_LANE_CODES=PU,PD,DELAY,DTRIM`, and then the two model figures are missing and their rows fail.
+
+## Figures
+
+| Figure | Meaning |
+|---|---|
+| errors | wrong or late bits among the 127 compared; a sample whose data moves within 10 ps before or 5 ps after the rx_clk edge counts as wrong |
+| bits_checked | 127, or 0 when rx_clk stopped |
+| aggressor_edges | edges of both neighbours at their far-end pads during the compared bits |
+| buf_in_high_margin_mv, buf_in_low_margin_mv | lowest one above and highest zero below the trip point, at the phase where the smaller of the two is largest |
+| buf_in_height_mv, buf_in_width_ui | BUF_IN eye height at its best phase and width at the trip point, the transistor side of the model comparison |
+| eye_width_ui | BUF_OUT eye width at VDD/2 |
+| rx_pad_spread_pp_ps, rx_pad_rise_minus_fall_ps | spread of the RX pad crossings at VDDQ/2 against their mean phase, and the mean rise less the mean fall |
+| even_early_ps, even_late_ps, odd_early_ps, odd_late_ps | worst distance of the ck (even) and ck_b (odd) rising edges from the early and the late edge of the BUF_OUT eye; negative outside the eye |
+| even_early_codes and the like | the same distances in delay codes, over the model's delay step around the trained code |
+| model_height_error_pct, model_width_error_pct | the model's eye of the same 127 bits, with the neighbours on the same bits, against buf_in_height_mv and buf_in_width_ui |
+| energy_pj_per_bit | TX data and RX data supplies plus a ninth of both strobe paths (two TX paths, two front ends, merge, delay line, clock buffers, divider), over the compared bits |
+| lane_cpu_s, cpu_s_per_bit | CPU time of the lane deck alone, and the same for each UI simulated |
+| model_cpu_s | CPU time of the model chain |
+
+The model comparison takes both eyes at BUF_IN, where the model maps the RX pad. The BUF_OUT width is still printed on its own, because the buffer's rise and fall delays narrow the eye after the point the model describes.
+
+## Running it
+
+`make lane` runs the lane once at tt. It pins `rate_gbps=16` and `wire_scale=1.0`, because `signoff sim signoff/brolane.toml lane --corner tt` alone also runs the 20 Gb/s point and the doubled wire loads at tt, three lane runs in all. Rows that the run misses are printed as missed and the eye plot is still written. If the run crashed or a figure is missing, benches/plot_eye.py exits with an error and no plot is written. Use `make lane CORNER=ss` for another corner.
+
+## Results
+
+Every run used the model chain's codes and compared 127 bits with both neighbours switching, on schematics, on 2026-12-20, on 8 cores shared with other work (load 8 to 9). The tt runs are `make lane` on clean clones of commits 6f18483 and ed26084. The ss runs are `signoff sim signoff/brolane.toml lane --corner ss --at rate_gbps=16 --at wire_scale=1.0` on commit 41607a2 and again on commit cd40173. Commits cd40173 and ed26084 carry the later front-end, strobe and serializer changes and differ only in the lane bench's time limit.
+
+| Figure | tt, 6f18483 | tt, ed26084 | ss, 41607a2 | ss, cd40173 |
+|---|---|---|---|---|
+| pu_code, pd_code (pulses and lane) | 32, 33 | 32, 33 | 55, 53 | 55, 53 |
+| delay_code, dtrim_code (trained on the model) | 27, 0 | 25, 0 | 15, 0 | 13, 0 |
+| errors of 127 | 0 | 0 | 0 | 0 |
+| aggressor_edges | 128 | 128 | 127 | 127 |
+| BUF_IN above and below the trip point (mV) | 82.1, 106.7 | 81.9, 112.7 | 81.9, 80.3 | 75.6, 87.3 |
+| BUF_OUT eye width (UI) | 0.830 | 0.814 | 0.735 | 0.809 |
+| RX pad crossings, peak to peak (ps) | 7.27 | 7.26 | 10.52 | 10.50 |
+| RX pad crossings, rise minus fall (ps) | +1.28 | +1.28 | +1.81 | +1.80 |
+| ck from the early and late BUF_OUT eye edges (ps) | 25.5, 14.3 | 23.5, 24.0 | 22.9, 17.1 | 25.9, 23.3 |
+| ck_b from the early and late BUF_OUT eye edges (ps) | 12.0, 29.1 | 9.8, 38.3 | 6.8, 35.2 | 8.7, 41.1 |
+| the same in delay codes, ck and ck_b | 14.3, 8.0 and 6.8, 16.3 | 13.2, 13.5 and 5.5, 21.5 | 10.3, 7.7 and 3.0, 15.8 | 11.6, 10.4 and 3.9, 18.4 |
+| model eye height against the transistors (mV) | 194.1 against 188.9, 2.8 % | 195.8 against 194.6, 0.6 % | 0.5 % | 163.1 against 163.1, 0.004 % |
+| model eye width against the transistors (UI) | 0.875 against 0.822, 6.4 % | 0.875 against 0.837, 4.5 % | 8.4 % | 0.891 against 0.819, 8.8 % |
+| energy (pJ/bit) | 0.0408 | 0.0408 | 0.0378 | 0.0378 |
+| strobe share of the energy (fJ/bit) | 11.4 | 11.4 | 10.2 | 10.2 |
+| lane deck CPU (s) | 1349 | 1374 | 1295 | 1220 |
+| model chain CPU (s) | 162 | 123 | 174 | 157 |
+| whole bench, CPU and wall (s) | 1512, 1581 | 1499, 1499 | 1470, 1516 | 1378, 1398 |
+
+The RX pad spread is now 10.5 ps at ss against 36.2 ps in the first lane, and the rise minus fall offset is +1.8 ps against -9.8 ps, with the repaired serializer and the calibrated driver. The odd sampler sits closer to the early edge of the BUF_OUT eye than the even one at both corners (9.8 ps at tt, 8.7 ps at ss, on the merged circuits), because the model takes its strobe path with the two strobe front ends at opposite 3-sigma trip offsets, where training runs dtrim to 0 (the end of its range), while the lane's strobe front ends have no offset. The trained dtrim therefore fits the model's worst case and moves the odd sampler early in the nominal lane.
+
+The lane deck simulates 216 UI and cost 5.6 to 6.4 CPU seconds a UI on this loaded machine. Scaled by the factor of 3.3 between a loaded and a quiet machine, that is 6.2 to 6.9 CPU minutes a point for the deck and 0.6 to 0.9 for the model chain, so the deck is over its budget of 5 minutes by a quarter to a third. The bench's limit of 35 minutes covers the 25 minutes that the ss point took here.
