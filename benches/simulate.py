@@ -71,8 +71,9 @@ def bench_main(name, body, errors=()):
     try:
         figures = body()
     except (SimulationError, KeyError, ValueError, *errors) as error:
-        print(f"{name} bench failed: {error}", file=sys.stderr)
-        print(f"{name}: {cpu_seconds():.1f} CPU s, {time.time() - wall:.0f} s wall")
+        # The cause goes last, since signoff's summary quotes the last line
+        print(f"{name}: {cpu_seconds():.1f} CPU s, {time.time() - wall:.0f} s wall", flush=True)
+        print(f"{name} bench failed: {error}", file=sys.stderr, flush=True)
         sys.exit(1)
     for key, value in (figures or {}).items():
         print(f"{key} = {value:.6g}" if isinstance(value, float) else f"{key} = {value}")
