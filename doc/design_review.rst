@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it and worked from the
 requirements and the plan alone. Each finding below came with a failing case. The plan was fixed
 for each, and no requirement was eased. A second reading of the plan raised four more cases
-(R1 to R4), which were checked with the shortest simulation that could show them.
+(R1 to R4), which were checked with the shortest simulation that could show them. After the
+first transistor lane, its netlists and waveforms and a review of the revised plan gave L1 to L13.
 
 The "covered by" column names the bench or test that exercises the fix. Where it says "not built
 yet", the part is on the pending list and the rule is carried in its description.
@@ -116,6 +117,41 @@ yet", the part is on the pending list and the rule is carried in its description
      - strobe bench at every corner (rows l8_strobe_duty_trimmed and l1_strobe_clock_spacing). Not
        met yet: at opposite 3-sigma offsets the two front ends put the duty error beyond the trim
        and drift, see doc/failures/strobe-frontend-drift.md
+   * - L2
+     - The front end was too slow at ss and its first stage worked in weak inversion: BUF_IN 62.6
+       and 31.5 mV, BUF_OUT 0.15 UI in the first ss lane.
+     - high
+     - The driver runs at its calibrated code at every corner, the first stage is 8 pull-up fins
+       over 60 pull-down fins with its NMOS source still on VDDQ, and the holders are released by
+       stage1, which balances the rise and fall delays at ss.
+     - frontend bench (row l2_frontend_rise_fall at ss); lane bench BUF_IN and BUF_OUT rows at ss.
+       The input NMOS is still in weak inversion at ss, see doc/failures/frontend-ss-delays.md
+   * - L3
+     - The driver and S11 rows ran at the fixed code 32.
+     - high
+     - zq_replica and zq_comparator on transistors, the logic's calibration run in Icarus on their
+       measurements at each corner, and resistance and S11 measured at the codes it chose.
+     - driver bench at every corner, with the comparator at +3 and -3 sigma (rows driver_pullup,
+       driver_pulldown, tx_return_loss and the zq rows)
+   * - L4
+     - analyse() in the lane bench had no test of its own, and its CPU figure counted the trip
+       sweep as well as the lane.
+     - medium
+     - A synthetic lane waveform with a known answer, and a CPU figure for the lane deck alone.
+     - tests/test_lane.py (planted errors in both halves, qe and qo swapped, missing nodes that
+       must fail); the lane bench prints lane_cpu_s and cpu_s_per_bit for its deck alone
+   * - L5
+     - Every bench repeated its corner reading and exit handling, and block benches ran long.
+     - low
+     - One helper in benches/simulate.py (corner, bench_main), and shorter decks in the delay-line
+       and txmux benches.
+     - every block bench prints cpu_s; each stays under 3 CPU minutes a corner except where its
+       failure note says otherwise
+   * - L6
+     - rx_delay.sp repeated one comment on every chain device and load.
+     - low
+     - One comment above each group.
+     - reading circuits/rx_delay.sp
    * - L7
      - A phase blender as the merge passes the channel's pulse stretch on.
      - high
@@ -130,13 +166,6 @@ yet", the part is on the pending list and the rule is carried in its description
      - strobe bench (trim table at every corner, rows l8_strobe_trim_step, l8_strobe_trim_monotonic
        and l8_strobe_trim_range, and the search at both signs of the offset pair); demux bench
        driven 2 ps off 50 %. The offsets gave 17 ps at tt and 23 ps at ss, beyond the trim
-   * - L4
-     - analyse() in the lane bench had no test of its own, and its CPU figure counted the trip
-       sweep as well as the lane.
-     - medium
-     - A synthetic lane waveform with a known answer, and a CPU figure for the lane deck alone.
-     - tests/test_lane.py (planted errors in both halves, qe and qo swapped, missing nodes that
-       must fail); the lane bench prints lane_cpu_s and cpu_s_per_bit for its deck alone
    * - L9
      - The model's pulse responses would be taken before calibration, at a code the lane never uses.
      - high
@@ -145,6 +174,13 @@ yet", the part is on the pending list and the rule is carried in its description
      - lane bench: it prints pulse_pu_code and pulse_pd_code beside pu_code and pd_code, and stops
        before the lane deck when they differ. Equal at tt (32, 33) and ss (55, 53) in the runs of
        the lane document
+   * - L10
+     - The BUF_IN budget had no line for centring the trip point in the PRBS7 eye.
+     - medium
+     - A 5 mV centring line in the budget, and a front end whose baseline does not pump under a
+       1010 pattern.
+     - frontend bench (row l10_frontend_trip_centring at ss and both skew corners). Missed at
+       skew_vdd_low after six recorded attempts, see doc/failures/frontend-trip-centring.md
    * - L11
      - The CPU budget breaks once every lane point measures the blocks for its model.
      - high
@@ -152,6 +188,13 @@ yet", the part is on the pending list and the rule is carried in its description
        machine 3.3 times slower than a quiet one.
      - the lane bench prints lane_cpu_s, model_cpu_s and cpu_s. Not met for the deck: 6.2 to 6.9
        CPU minutes a point on a quiet machine, scaled from 1220 to 1374 s on a loaded one
+   * - L12
+     - The TX serializer added pattern-dependent jitter and a rise and fall offset that no row saw.
+     - high
+     - A new 4:1 mux whose windows are gated from the clock phases alone, with two-device legs
+       and reset stack nodes.
+     - txmux bench at ss and ff (rows l12_serializer_ddj and l12_serializer_rise_fall); the lane
+       bench prints the spread of the RX pad crossings
    * - L13
      - `make lane` ran three lane points and stopped on the unmet model rows before the eye plot.
      - medium
