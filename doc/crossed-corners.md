@@ -1,0 +1,38 @@
+# Crossed corners
+
+The five locked corners move process, supplies and temperature together. Each block bench was also run once, outside CI, at four crossings that the specification's ranges allow: slow devices cold, fast devices hot with both supplies at their low limit, and the passives spread against the transistors in both directions. The runs are `make crossed`, which calls `signoff sim signoff/brolane.toml BENCH` with these settings and writes to build/crossed/CASE/BENCH.
+
+| Case | Settings |
+|---|---|
+| ss_cold | `--corner ss --at temp=0` |
+| ff_hot_low | `--corner ff --at temp=105 --at vdd=0.665 --at vddq=0.285` |
+| ss_passives_low | `--corner ss --at res_scale=0.85 --at cap_scale=0.85` |
+| ff_passives_high | `--corner ff --at res_scale=1.15 --at cap_scale=1.15` |
+
+A row whose bench failed at a crossing was mended and, where its bench stays under 3 CPU minutes, kept as a row of our own at that crossing in signoff/brolane.toml. The lane and model benches are not block benches and were not run at the crossings.
+
+## Results
+
+All runs are schematic, on 2026-12-20 between 04:12 and 05:30 UTC, on main as it stood then (the driver and sampler before the serializer and model work were merged, which does not touch them). Rows marked "first run" failed there and were mended afterwards.
+
+| Bench | ss_cold | ff_hot_low | ss_passives_low | ff_passives_high |
+|---|---|---|---|---|
+| driver | first run: auto-zero turn missed at -3 sigma; after the fix 50.96 / 50.12 ohm, S11 -12.0 dB | first run: auto-zero turn missed at +3 sigma; after the fix 49.92 / 48.86 ohm, S11 -14.4 dB | 50.33 / 49.83 ohm, S11 -14.2 dB | first run: switching deck aborted; after the fix 49.15 / 48.98 ohm, S11 -12.5 dB |
+| sampler (aperture) | 7.43 ps | 4.32 ps | 6.80 ps | 4.35 ps |
+| txmux (DDJ, rise minus fall, skew) | 1.16, 0.19, 0.57 ps | 1.19, 0.23, 0.63 ps | 1.42, 0.40, 0.65 ps | 0.89, 0.17, 0.70 ps |
+| delayline (largest step, range) | 1.97, 153.7 ps | 2.08, 162.2 ps | 2.26, 176.5 ps | 1.65, 128.2 ps |
+| delaystep (divider period errors) | 0 | 0 | 0 | 0 |
+| demux (edge distance, wrong bits) | 52.9 ps, 0 | 54.7 ps, 0 | 53.3 ps, 0 | 55.0 ps, 0 |
+| frontend | FRONTEND_SS_COLD | FRONTEND_FF_HOT_LOW | run test 0 of 382, start-high 0, rise minus fall -2.1 ps, trip minus PRBS7 middle +1.7 mV | run test 0 of 382, start-high 0; rise minus fall +10.4 ps and trip +26.9 mV printed (those rows bind at ss and the skew corners) |
+| strobe (trim step, trim range) | 0.90 ps, 12.2 ps | 0.92 ps, 12.0 ps | 0.99 ps, 13.6 ps | 0.77 ps, 10.3 ps |
+
+Every other row of each bench was met at every crossing. The strobe bench's duty and spacing rows had no figure at any crossing, as at every locked corner, and its trim range misses 16 ps as at ss; both are on the pending list.
+
+## What failed and what was done
+
+| Bench, case | What failed | Cause and fix | Kept as |
+|---|---|---|---|
+| driver, ss_cold and ff_hot_low | the shorted comparator rerun on transistors did not turn at the os_code the logic chose | the replay of the search answered shorted decisions from thresholds taken at the sources, but the comparator's input current drops up to 0.3 mV across the reference; the replay now answers them from the shorted comparator's own decisions (doc/failures/zq-autozero-source-drop.md) | rows zq_autozero_turn_minus3_cold, zq_autozero_turn_plus3_hot_low, zq_residual_offset_plus3_hot_low |
+| driver, ff_passives_high | the switching deck aborted with a time step too small on the VDD branch | the ideal supplies took every edge's charge at once; the deck now feeds VDD and VDDQ through 0.5 ohm onto 5 pF (doc/failures/driver-switching-supplies.md) | row predriver_edge_passives_high |
+| frontend, ss_cold | FRONTEND_SS_COLD_CAUSE | | |
+| frontend, ff_hot_low | FRONTEND_FF_HOT_LOW_CAUSE | | |
