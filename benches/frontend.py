@@ -224,30 +224,38 @@ def run_case(corner, name, pattern=PATTERN, **case):
     return plot["time"], waves
 
 
-def small_signal_deck(vdd, vddq):
-    """Operating points and AC runs: coupling and holder impedance in both states, and the pad alone.
+SMALL_SIGNAL_COPIES = ("couple_low", "hold_low", "couple_high", "hold_high", "pad_esd")
 
-    Each copy has supplies of its own so that its static current can be read. A high-state copy
-    has its feedback node stage2 pinned at VDD by a bench source, since a nodeset alone did not
-    keep the latch high through ngspice's operating-point search. The pinned source carries no
-    current at the solution, because stage2 is driven to VDD there anyway.
+
+def small_signal_deck(vdd, vddq, copy):
+    """Operating point and AC run of one copy: coupling or holder impedance in one state, or the pad alone.
+
+    Each copy is a deck of its own, because with all four front ends in one deck the operating
+    point failed at ss and 0 C (NaN from buf_in of the first copy on). Each copy also has supplies
+    of its own so that its static current can be read. A high-state copy has its feedback node
+    stage2 pinned at VDD by a bench source, since a nodeset alone did not keep the latch high
+    through ngspice's operating-point search. The pinned source carries no current at the
+    solution, because stage2 is driven to VDD there anyway.
     """
-    lines = ["* rx_frontend small-signal runs", simulate.header_and_netlist(), SAMPLER_LOAD]
-    for state in STATES:
-        for use in ("couple", "hold"):
-            name = f"{use}_{state}"
-            lines += [f"vdd_{name} vdd_{name} 0 {vdd}", f"vddq_{name} vddq_{name} 0 {vddq}",
-                      f"vrst_{name} rst_{name} 0 0",
-                      f"x{name} pad_{name} rst_{name} out_{name} vdd_{name} vddq_{name} 0 rx_frontend",
-                      f"xload_{name} out_{name} vdd_{name} 0 frontend_load"]
-            if use == "couple":
-                lines.append(f"vpad_{name} pad_{name} 0 dc 0 ac 1")
-            else:
-                lines += [f"vpad_{name} pad_{name} 0 0", f"iprobe_{name} 0 x{name}.buf_in dc 0 ac 1"]
-            if state == "high":
-                lines.append(f"vpin_{name} x{name}.stage2 0 {vdd}")
-    lines += [f"vpad_esd pad_esd 0 dc {vddq / 2:.4g} ac 1", "xpad_esd pad_esd vddq_couple_low 0 pad_esd",
-              ".op", f".ac dec 1 {AC_LOW_HZ:.4g} {AC_HIGH_HZ:.4g}",
+    if copy not in SMALL_SIGNAL_COPIES:
+        raise BenchError(f"no small-signal copy named {copy}")
+    lines = [f"* rx_frontend small-signal run, {copy}", simulate.header_and_netlist()]
+    if copy == "pad_esd":
+        lines += [f"vddq_esd vddq_esd 0 {vddq}", f"vpad_esd pad_esd 0 dc {vddq / 2:.4g} ac 1",
+                  "xpad_esd pad_esd vddq_esd 0 pad_esd"]
+    else:
+        use, state = copy.split("_")
+        lines += [SAMPLER_LOAD, f"vdd_{copy} vdd_{copy} 0 {vdd}", f"vddq_{copy} vddq_{copy} 0 {vddq}",
+                  f"vrst_{copy} rst_{copy} 0 0",
+                  f"x{copy} pad_{copy} rst_{copy} out_{copy} vdd_{copy} vddq_{copy} 0 rx_frontend",
+                  f"xload_{copy} out_{copy} vdd_{copy} 0 frontend_load"]
+        if use == "couple":
+            lines.append(f"vpad_{copy} pad_{copy} 0 dc 0 ac 1")
+        else:
+            lines += [f"vpad_{copy} pad_{copy} 0 0", f"iprobe_{copy} 0 x{copy}.buf_in dc 0 ac 1"]
+        if state == "high":
+            lines.append(f"vpin_{copy} x{copy}.stage2 0 {vdd}")
+    lines += [".op", f".ac dec 1 {AC_LOW_HZ:.4g} {AC_HIGH_HZ:.4g}",
               ".control", "set num_threads=1", ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -288,7 +296,7 @@ def static_current(op, name):
 def small_signal_figures(op, ac):
     """Worst coupling ratio, shortest holder time constant and largest static current over both states.
 
-    OP is the operating-point plot and AC the AC plot of small_signal_deck, as dicts of arrays.
+    OP and AC are the operating-point and AC plots of the small-signal copies, merged into dicts of arrays.
     """
     for key in ("v(xhold_high.buf_in)", "i(vpin_hold_high)"):
         if key not in op:
@@ -307,14 +315,28 @@ def small_signal_figures(op, ac):
             "held_high": float(np.real(op["v(xhold_high.buf_in)"][0]))}
 
 
+def merge_small_signal(runs):
+    """One operating-point dict and one AC dict from the (op, ac) plots of the separate copies."""
+    op, ac = {}, {}
+    for copy_op, copy_ac in runs:
+        if "frequency" in ac and not np.array_equal(np.real(ac["frequency"]), np.real(copy_ac["frequency"])):
+            raise BenchError("the small-signal copies ran at different frequencies")
+        op.update(copy_op)
+        ac.update(copy_ac)
+    return op, ac
+
+
 def small_signal(corner, name="small_signal"):
-    _, raw = simulate.run(small_signal_deck(corner.vdd, corner.vddq), name)
-    plots = simulate.read_raw(raw)
-    op = next((plot for plot in plots if "frequency" not in plot), None)
-    ac = next((plot for plot in plots if "frequency" in plot), None)
-    if op is None or ac is None:
-        raise BenchError(f"{name}: the raw file lacks the operating point or the AC run")
-    return small_signal_figures(op, ac)
+    runs = []
+    for copy in SMALL_SIGNAL_COPIES:
+        _, raw = simulate.run(small_signal_deck(corner.vdd, corner.vddq, copy), f"{name}_{copy}")
+        plots = simulate.read_raw(raw)
+        op = next((plot for plot in plots if "frequency" not in plot), None)
+        ac = next((plot for plot in plots if "frequency" in plot), None)
+        if op is None or ac is None:
+            raise BenchError(f"{name}_{copy}: the raw file lacks the operating point or the AC run")
+        runs.append((op, ac))
+    return small_signal_figures(*merge_small_signal(runs))
 
 
 def source_edges(start, ui, pattern=PATTERN):

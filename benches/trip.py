@@ -10,6 +10,7 @@ sys.path.insert(0, str(Path(__file__).parent))
 import simulate  # noqa: E402
 
 STEP_V = 0.5e-3
+RAIL_MARGIN_V = 0.01
 
 
 class TripError(ValueError):
@@ -26,11 +27,12 @@ def corner_volts():
         raise TripError(f"a corner supply is not a number: {error}") from None
 
 
-def trip_from_sweep(inp, out):
+def trip_from_sweep(inp, out, supply=None):
     """Input voltage where OUT falls through its own mid-level, (max(OUT) + min(OUT)) / 2.
 
     The transfer curve must be falling and cross the mid-level exactly once, and the swing
-    must be at least 100 mV, or the sweep did not reach both ends of the stage.
+    must be at least 100 mV, or the sweep did not reach both ends of the stage. Given SUPPLY,
+    an output more than 10 mV outside 0 to SUPPLY is refused as a false operating point.
     """
     inp = np.asarray(inp, dtype=float)
     out = np.asarray(out, dtype=float)
@@ -42,6 +44,9 @@ def trip_from_sweep(inp, out):
         raise TripError("the sweep input must rise monotonically")
     if out.max() - out.min() < 0.1:
         raise TripError(f"the output swings only {1e3 * (out.max() - out.min()):.1f} mV over the sweep")
+    if supply is not None and (out.max() > supply + RAIL_MARGIN_V or out.min() < -RAIL_MARGIN_V):
+        raise TripError(f"the output reaches {1e3 * out.min():.1f} to {1e3 * out.max():.1f} mV, outside the "
+                        f"0 to {1e3 * supply:.0f} mV supplies, so the sweep followed a false operating point")
     if out[0] < out[-1]:
         raise TripError("the transfer curve rises; the first stage must invert")
     mid = (out.max() + out.min()) / 2
@@ -60,7 +65,10 @@ def sweep_deck(offsets, vdd, vddq):
     for index, (dvtn, dvtp) in enumerate(offsets):
         lines.append(f"xstage{index} in out{index} vdd vddq 0 rx_frontend_buffer dvtn={dvtn:.6g} dvtp={dvtp:.6g}")
     # Sweep downwards: started at 0 V, the operating point of a large deck sometimes lands on a
-    # false solution, which then follows the input for part of the sweep
+    # false solution, which then follows the input for part of the sweep. Every output is set
+    # low for the first point, because at ff, 105 C and VDD 0.665 V the plain inverter's first
+    # point still landed on one (out0 50 mV above the input, a drain node at -16 kV).
+    lines.append(".nodeset " + " ".join(f"v(out{index})=0" for index in range(len(offsets))))
     lines += [".options savecurrents=0", f".dc vinput {vdd} 0 {-STEP_V}",
               ".control", "set num_threads=1", ".endc", ".end", ""]
     return "\n".join(lines)
@@ -83,7 +91,7 @@ def trip_points(offsets, name="trip"):
         key = f"v(out{index})"
         if key not in plot:
             raise TripError(f"{name}: the raw file holds no {key}")
-        trips.append(trip_from_sweep(np.real(sweep)[order], np.real(plot[key])[order]))
+        trips.append(trip_from_sweep(np.real(sweep)[order], np.real(plot[key])[order], vdd))
     return np.array(trips)
 
 
@@ -104,7 +112,7 @@ def plain_inverter_trip(name="trip_plain"):
     if "v(out0)" not in plot or "v(in)" not in plot:
         raise TripError(f"{name}: the raw file lacks the sweep or its output")
     order = np.argsort(np.real(plot["v(in)"]))
-    return trip_from_sweep(np.real(plot["v(in)"])[order], np.real(plot["v(out0)"])[order])
+    return trip_from_sweep(np.real(plot["v(in)"])[order], np.real(plot["v(out0)"])[order], vdd)
 
 
 def trip_point(name="trip", dvtn=0.0, dvtp=0.0):

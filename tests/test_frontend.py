@@ -57,6 +57,25 @@ def test_garbled_sweeps_are_refused():
         trip.trip_from_sweep(inp, np.full_like(inp, 0.5))
 
 
+def test_output_outside_the_rails_is_refused():
+    # The false operating point at ff, 105 C: the output follows the input 50 mV above it
+    inp = np.linspace(0.0, 0.665, 1331)
+    with pytest.raises(trip.TripError, match="false operating point"):
+        trip.trip_from_sweep(inp, inp + 0.05, 0.665)
+    inp, out = falling_curve(0.42)
+    with pytest.raises(trip.TripError, match="false operating point"):
+        trip.trip_from_sweep(inp, out - 0.32, 0.7)
+    assert trip.trip_from_sweep(inp, out, 0.7) == pytest.approx(0.42, abs=2e-4)
+
+
+def test_sweep_sets_every_output_low_at_the_first_point(monkeypatch):
+    monkeypatch.setattr(trip.simulate, "header_and_netlist", lambda: "* header")
+    deck = trip.sweep_deck([(0.0, 0.0), (0.01, 0.0), (0.0, -0.01)], 0.7, 0.3)
+    nodeset = [line for line in deck.splitlines() if line.startswith(".nodeset")]
+    assert nodeset == [".nodeset v(out0)=0 v(out1)=0 v(out2)=0"]
+    assert ".dc vinput 0.7 0 -0.0005" in deck
+
+
 def test_trip_needs_the_corner_supplies(monkeypatch):
     monkeypatch.delenv("SIGNOFF_VDDQ", raising=False)
     monkeypatch.setenv("SIGNOFF_VDD", "0.7")
@@ -198,6 +217,35 @@ def test_missing_small_signal_vectors_fail():
     ac["frequency"] = np.array([1e3, 2e9, 1e10])
     with pytest.raises(frontend.BenchError, match="no point"):
         frontend.small_signal_figures(op_plot(0.1, 0.6), ac)
+
+
+def test_small_signal_decks_hold_one_copy_each(monkeypatch):
+    monkeypatch.setattr(frontend.simulate, "header_and_netlist", lambda: "* header")
+    for copy in frontend.SMALL_SIGNAL_COPIES:
+        deck = frontend.small_signal_deck(0.7, 0.3, copy)
+        instances = [line.split()[-1] for line in deck.splitlines() if line.startswith("x")]
+        assert instances == (["pad_esd"] if copy == "pad_esd" else ["rx_frontend", "frontend_load"])
+        assert (f"vpin_{copy}" in deck) == copy.endswith("_high")
+    with pytest.raises(frontend.BenchError, match="nocopy"):
+        frontend.small_signal_deck(0.7, 0.3, "nocopy")
+
+
+def test_merged_copies_give_the_figures_of_one_deck():
+    op, ac = op_plot(0.1, 0.6), ac_plot(4e-9, 20e-9, 0.97, 0.96)
+    runs = []
+    for copy in ("hold_low", "hold_high", "couple"):
+        runs.append(({key: value for key, value in op.items() if copy in key},
+                     {key: value for key, value in ac.items() if key == "frequency" or copy in key}))
+    runs.append(({}, {"frequency": ac["frequency"], "i(vpad_esd)": ac["i(vpad_esd)"]}))
+    merged = frontend.small_signal_figures(*frontend.merge_small_signal(runs))
+    assert merged == frontend.small_signal_figures(op, ac)
+
+
+def test_copies_at_different_frequencies_are_refused():
+    ac = ac_plot(4e-9, 20e-9, 0.97, 0.96)
+    shifted = dict(ac, frequency=ac["frequency"] * 2)
+    with pytest.raises(frontend.BenchError, match="frequencies"):
+        frontend.merge_small_signal([({}, ac), ({}, shifted)])
 
 
 def test_negative_holder_resistance_is_refused():
