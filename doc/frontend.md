@@ -99,6 +99,26 @@ The second review asked whether the skew corners can keep the trip point centred
 
 The ordinary inverter's trip point moves 58 mV between the two skew corners while the eye middle moves 30 mV the other way, so its smaller margin falls to 66 mV there. Ours keeps 93 to 109 mV at all five corners. What remains is that the eye middle scales with VDDQ (about L + 0.48 VDDQ), while our trip is VDDQ plus a gate drive that depends on VDD and temperature, which leaves skew_vdd_low 8.8 mV low.
 
+## Crossed corners
+
+Besides the five corners, we ran the bench once at four crossings of the specification's ranges, with the options below added to `signoff sim signoff/brolane.toml frontend`. The two passives crossings come from `make crossed` on 2026-12-20. The two others stopped that run (failure note "Front-end bench: stopped at two crossed corners") and are from a rerun of the same commands after the fix, on the same day. Rows l2_frontend_rise_fall and l10_frontend_trip_centring bind at ss (l10 also at the skew corners), so they are judged at the two ss crossings and only printed at the two ff ones.
+
+| Crossing | Options | trip (mV) | trip minus PRBS7 middle (mV) | rise minus fall (ps) | run errors | start-high errors | k | tau (ns) | static (uA) | plain trip (mV) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss, 0 C | `--corner ss --at temp=0` | 441.2 | +22.2 | +7.6 | 10 | 0 | 0.978 | 7.6 | 0.30 | 425.3 | 64.5 |
+| ff, 105 C, low supplies | `--corner ff --at temp=105 --at vdd=0.665 --at vddq=0.285` | 414.2 | -7.9 | -3.3 | 0 | 0 | 0.961 | 2.8 | 5.2 | 439.6 | 60.4 |
+| ss, passives at 0.85 | `--corner ss --at res_scale=0.85 --at cap_scale=0.85` | 422.5 | +1.7 | -2.1 | 0 | 0 | 0.969 | 4.6 | 3.5 | 444.7 | 59.2 |
+| ff, passives at 1.15 | `--corner ff --at res_scale=1.15 --at cap_scale=1.15` | 476.9 | +26.9 | +10.4 | 0 | 0 | 0.969 | 3.1 | 0.98 | 458.4 | 64.8 |
+
+| Crossing | L (mV) | H (mV) | PRBS7 zeros up to (mV) | PRBS7 ones down to (mV) |
+|---|---|---|---|---|
+| ss, 0 C | 283.5 | 560.5 | 323.2 | 514.7 |
+| ff, 105 C, low supplies | 283.9 | 553.5 | 305.6 | 538.6 |
+| ss, passives at 0.85 | 282.4 | 554.3 | 303.3 | 538.4 |
+| ff, passives at 1.15 | 312.1 | 612.5 | 348.1 | 551.8 |
+
+The ss crossing at 0 C misses three rows. All 10 errors are in the +3 sigma case, where a one that follows a zero reaches `buf_out` 110 to 121 ps after the source edge, against about 81 ps at -3 sigma, and so comes after the bench's sampling instant (110 ps). At 0 C the trip point is 19 mV above its value at ss and 105 C, and the input NMOS, in weak inversion already, has even less gate drive. This is open. The passives crossing at ss meets every row. At ff with the passives at 1.15 the trip point sits 26.9 mV above the PRBS7 middle and the delays are 10.4 ps apart, both larger than at ff, but the smaller PRBS7 margin there is still 75.0 mV.
+
 ## What was not done
 
 The input NMOS still works in weak inversion at ss. The new sizes give it 137.5 mV of gate drive at the trip point instead of 125 mV, but a source below VDDQ, which would give it strong inversion, needs a bias current beyond the static budget or a reference (failure note "Front end: rise and fall delays apart at ss"). The load on `buf_out` in this bench is an equivalent of two samplers (two rvt inverters of 4 fins each), heavier than the real samplers' inputs. The lane bench loads it with the real samplers. Runs longer than 64 bits were not simulated, and neither were crosstalk or supply noise, which the lane bench covers in part. The pad clamps were sized for capacitance only, since no ESD model is available.
