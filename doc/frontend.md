@@ -119,7 +119,7 @@ Besides the five corners, we ran the bench once at four crossings of the specifi
 
 The ss crossing at 0 C misses three rows. All 10 errors are in the +3 sigma case, where a one that follows a zero reaches `buf_out` 110 to 121 ps after the source edge, against about 81 ps at -3 sigma, and so comes after the bench's sampling instant (110 ps). At 0 C the trip point is 19 mV above its value at ss and 105 C, and the input NMOS, in weak inversion already, has even less gate drive. This is open. The passives crossing at ss meets every row. At ff with the passives at 1.15 the trip point sits 26.9 mV above the PRBS7 middle and the delays are 10.4 ps apart, both larger than at ff, but the smaller PRBS7 margin there is still 75.0 mV.
 
-The fix changed only the bench's decks, so we reran the five corners with the same command on 2026-12-20, and every figure in the tables above came out the same.
+The fix changed only the bench's decks, so we reran the five corners with the same command on 2026-12-20, and every figure of the Results tables came out the same.
 
 ## What was not done
 
