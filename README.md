@@ -1,75 +1,95 @@
 # brolane
 
-brolane is one DQ bit of a 16 Gb/s single-ended die-to-die slice with its forwarded 8 GHz strobe, in the style of HBM, for chiplets and stacked memory on a silicon interposer. It is a pre-layout design on the ASAP7 predictive FinFET kit. The receiver is a transition-driven AC-coupled front end: a coupling capacitor passes only the edges of the line to an inverter buffer, a PMOS holder keeps the buffer input at VDDQ through runs of zeros and a feedback NMOS holder keeps it above the trip point through runs of ones. It needs no reference voltage and no termination. The driver is an unterminated N-over-N stage from VDDQ (0.3 V), so the line swings 0 to VDDQ.
+brolane is one DQ bit of a 16 Gb/s single-ended die-to-die slice with its forwarded 8 GHz strobe, in the style of HBM, for chiplets and stacked memory on a silicon interposer. It is a pre-layout design on the ASAP7 predictive FinFET kit. The receiver is a transition-driven AC-coupled front end: a coupling capacitor passes only the edges of the line to an inverter buffer, a PMOS holder keeps the buffer input at VDDQ through runs of zeros and a feedback NMOS holder keeps it above the trip point through runs of ones. It needs no reference voltage and no termination. The driver is an unterminated N-over-N stage from VDDQ (0.3 V), so the line swings 0 to VDDQ, and it is calibrated against a 240 ohm reference through a replica and a clocked comparator.
 
-The circuits are hand-written ngspice subcircuits on the kit's BSIM-CMG devices, one block a file in `circuits/`. The logic (calibration, strobe training, DBI-AC, PRBS, registers), the Python link model and the IBIS model are not built yet (see Status).
+The circuits are hand-written ngspice subcircuits on the kit's BSIM-CMG devices, one block a file in `circuits/`. The strobe is complementary: strobe_t and strobe_c cross their own pair of lines into two front ends, and rx_strobe_merge forms each clock edge from like pad edges of the two. Around the transistor lane stand the logic in SystemVerilog (`rtl/`: ZQ calibration, strobe training, DBI-AC, PRBS, sequencer and APB registers, at full width for 8 DQ and DBI) with its cocotb bench in `tb/`, and a Python link model in `model/`. At each corner the logic calibrates the driver on the transistor replica and comparator, trains the strobe on the model built from block simulations at the calibrated codes, and the transistor lane then runs on the codes it chose. The IBIS model, the logic's OpenROAD flow and the datasheet are not built yet (see Status).
 
 ```
-              bench words      tx_clkbuf: 2 GHz and four 4 GHz phases
-  8b @ 2 GHz  +------------+  4b @ 4 GHz  +-----------+  16 Gb/s  +------------------+   pad_esd   3 mm coupled line   pad_esd  +-------------+
-  ----------->| tx_mux8to4 |------------->| tx_mux4to1|---------->| tx_predriver,    |---||=====================||---------->| rx_frontend |
-              | retimed    |              |           |           | tx_driver (N/N)  |   neighbour lines on both sides        | Ctran,      |
-              +------------+              +-----------+           +------------------+                                        | holders     |
-                                                                                                                              +------+------+
-                                                                                                                                     | BUF_OUT
-  strobe: the same TX path with 1010 words, its own line, its own rx_frontend               +------------+  ck, ck_b  +------------v------+  +--------------+
-  ---------------------------------------------------------------------------------------->| rx_delay   |--rx_clkbuf->| rx_sampler x2   |->| rx_demux1to4 |-> 8b @ 2 GHz
-                                                                                           | 80 codes   |            | (rise, fall)     |  | x2, on rx_div4|
-                                                                                           +------------+            +------------------+  +--------------+
+               logic (rtl/)              tx_clkbuf: 2 GHz and four 4 GHz phases
+  16b @ 1 GHz +---------+ 8b @ 2 GHz +------------+ 4b @ 4 GHz +-----------+ 16 Gb/s +------------------+ pad_esd  3 mm coupled line  pad_esd +-------------+
+  ----------->| 16:8,   |----------->| tx_mux8to4 |----------->| tx_mux4to1|-------->| tx_predriver,    |--||====================||---------->| rx_frontend |
+              | DBI-AC, |            | retimed    |            | windows   |         | tx_driver (N/N)  |  neighbour lines on both sides       | Ctran,      |
+              | PRBS    |            +------------+            +-----------+         +--------^---------+                                      | holders     |
+              +---------+                                                                   | pu, pd codes                                   +------+------+
+  zq_replica + zq_comparator --> ZQ calibration in the logic ------------------------------+                                                       | BUF_OUT
+  strobe_t (1010) and strobe_c (0101): the same TX path twice, two lines,   +-----------------+ +----------+ ck, ck_b +------------------+  +---------------+
+  two rx_frontend ---------------------------------------------------------->| rx_strobe_merge |>| rx_delay |-clkbuf-->| rx_sampler x2    |->| rx_demux1to4 x2|-> 8b @ 2 GHz
+                                                       training: dtrim ---->| (duty trim)     | | 80 codes |<-code----| (rise, fall)     |  | on rx_div4    |   to the logic's 8:16
+                                                                            +-----------------+ +----------+          +------------------+  +---------------+
 ```
 
 ## Results
 
-Every figure below comes from `signoff run signoff/brolane.toml` on the commit that carries this README, on schematics (no layout exists for the analog blocks, see kit notes), run on 2026-12-19. A row marked pending is on `signoff/pending` with its reason.
+Every figure below comes from `signoff run signoff/brolane.toml`, called by `bash .ci/run` on a clean clone of commit 8138c68 with an empty HOME, on 2026-12-20 (42 minutes on 8 cores, 268 CPU minutes). All are schematic: no layout exists for the analog blocks. The later commits on top of it changed only the front-end bench's decks at the crossed corners (its five-corner figures repeated to the digit), documents, one row of our own at ss and 0 C, and the pending list. A row marked pending is on `signoff/pending` with its reason.
 
-Binding rows of the specification:
+Binding rows of the specification, at every corner unless a corner is named:
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
-| Bit errors, 127 bits of PRBS7 at 16 Gb/s, both neighbours switching (transistors) | 0 at tt | 0 at tt (127 bits) | met |
-| The same at every corner | 0 | 0 at tt and ff; 21 at skew_vdd_low; strobe lost at ss and skew_vdd_high | pending |
+| Bit errors, 127 bits of PRBS7 at 16 Gb/s, both neighbours switching, trained codes (transistors) | 0 | 0 at all five corners, 127 bits compared, 127 or 128 neighbour edges | met |
 | Front end through 64-bit runs at a 3-sigma trip offset of either sign (transistors) | 0 wrong of at least 256 | 0 of 382 at all five corners | met |
-| Upper BUF_IN eye edge above the trip point, ss (transistors) | 55 mV | 62.6 mV, driver at code 32 | met |
-| Lower BUF_IN eye edge below the trip point, ss (transistors) | 55 mV | 31.5 mV, driver at code 32 | pending |
-| BUF_OUT eye width, ss (transistors) | 0.6 UI | 0.15 UI, driver at code 32 | pending |
-| Driver resistance at mid-swing, calibrated code (transistors) | 45 to 55 ohm | 50.0 and 50.0 ohm at tt with code 32; 62.8 and 61.0 ohm at ss, 41.0 and 41.8 ohm at ff | pending, no calibration yet |
-| TX pad S11 from 0.1 to 8 GHz against 50 ohm (transistors) | -10 dB | -10.7 dB worst (ss), at the fixed code 32, not a calibrated code | met at code 32 |
-| Strobe delay step, range, monotonic, every corner (transistors) | 4 ps, 70 ps, 0 | 2.27 ps worst (ss), 128.7 ps least (ff), 0 | met |
-| Energy at tt with clock buffers and a ninth of the strobe path (transistors) | 0.5 pJ/bit | 0.034 pJ/bit | met |
-| Trained margins at an estimated 1e-15 (model) | 0.2 UI, 10 mV | not built | pending |
-| Model and IBIS eye against the transistors | 20 % | not built | pending |
-| IBIS file, logic bench, OpenROAD flow | | not built | pending |
+| BUF_IN eye edges from the trip point, ss (transistors) | 55 mV each | 75.6 mV above, 87.3 mV below | met |
+| BUF_OUT eye width, ss (transistors) | 0.6 UI | 0.81 UI | met |
+| Driver resistance at mid-swing, calibrated code (transistors) | 45 to 55 ohm | pull-up 49.97 to 50.50, pull-down 48.92 to 49.58 ohm | met |
+| TX pad S11 from 0.1 to 8 GHz, calibrated code (transistors) | -10 dB | -12.07 dB worst (skew_vdd_low) | met |
+| Strobe delay step, range, monotonic (transistors) | 4 ps, 70 ps, 0 | 2.25 ps worst (ss), 128.7 ps least (ff), 0 | met |
+| Energy at tt with clock buffers and a ninth of the strobe path (transistors) | 0.5 pJ/bit | 0.041 pJ/bit | met |
+| Trained timing margin at an estimated 1e-15 (model) | 0.2 UI | 0.304 tt, 0.159 ss, 0.496 ff, 0.499 skew_vdd_high, 0.196 skew_vdd_low | pending |
+| Trained voltage margins above and below the trip point at an estimated 1e-15 (model) | 10 mV each | 18.9 and 21.5 mV worst (ss) | met |
+| Model eye height and width against the transistors | 20 % | 1.6 % and 8.8 % worst | met |
+| Logic bench: failures, tests run, unknown outputs after reset (Icarus) | 0, 10, 0 | 0, 24, 0 | met |
+| IBIS file and its eye against the transistors, OpenROAD flow of the logic | | not built | pending |
 
-At tt the lane bench gave BUF_IN edges of 88.8 mV above and 92.2 mV below the trip point (445 mV) and a BUF_OUT eye of 0.71 UI, and 128 edges of the two neighbours fell inside the compared bits. The energy splits into 25 fJ/bit for the TX, 2.7 fJ/bit for the RX data path and 5.9 fJ/bit for a ninth of the strobe path. One lane run simulates 216 bits and cost 4.6 CPU seconds a bit at tt in the last clean run (5.7 in the run before, on a busier machine), and the whole check took 37 minutes on 8 cores. The strobe delay code is held at 34 and the driver's trim at 32 at every corner, since neither training nor calibration exists yet, and the runs away from tt show what that costs (doc/failures/lane-strobe-duty.md, doc/failures/lane-ss-eye.md).
+The trained timing margin misses at ss and skew_vdd_low because the model trains with the two strobe front ends at opposite 3-sigma trip offsets, where ck_b lands 12 to 21 ps late and the 5-bit duty trim reaches only 11 to 15 ps, so training ends at dtrim code 0 at every corner (doc/failures/strobe-merge-trim-range.md). The model assumes 0.5 ps rms strobe jitter and 1.5 mV rms noise at BUF_IN, with Q = 7.94 for 1e-15; its rates are estimates, and 127 bits on transistors prove no error rate.
+
+The lane, at the codes the logic chose on the model of the same corner:
+
+| Corner | pu, pd | delay code, dtrim | BUF_IN above, below (mV) | BUF_OUT (UI) | RX pad crossings p-p (ps) | ck, ck_b from the early eye edge (ps) | energy (pJ/bit) | model height, width error |
+|---|---|---|---|---|---|---|---|---|
+| tt | 32, 33 | 25, 0 | 81.9, 112.7 | 0.81 | 7.3 | 23.5, 9.8 | 0.041 | 0.6 %, 4.5 % |
+| ss | 55, 53 | 41, 0 | 75.6, 87.3 | 0.81 | 10.5 | 25.8, 4.2 | 0.038 | 0.0 %, 8.8 % |
+| ff | 16, 18 | 43, 0 | 94.4, 130.8 | 0.85 | 5.9 | 24.3, 11.8 | 0.046 | 1.5 %, 7.3 % |
+| skew_vdd_high | 34, 36 | 31, 0 | 92.8, 111.3 | 0.89 | 5.4 | 21.5, 9.0 | 0.043 | 1.6 %, 8.4 % |
+| skew_vdd_low | 34, 33 | 9, 0 | 101.7, 85.0 | 0.81 | 9.3 | 23.5, 9.7 | 0.041 | 0.4 %, 0.8 % |
+
+The odd sampler (ck_b) sits nearer the early edge of the BUF_OUT eye than the even one at every corner, 4.2 ps at ss, because training fits the duty trim to the model's worst case of opposite strobe offsets while the lane's strobe front ends have none. At tt the energy splits into 26.7 fJ/bit for the TX, 2.7 fJ/bit for the RX data path and 11.4 fJ/bit for a ninth of both strobe paths. The RX pad crossings spread 10.5 ps at ss, against 36.2 ps in the first lane, since the 4:1 mux was rebuilt (doc/failures/tx-mux4to1-pattern-delay.md).
 
 Stretch rows, printed and gating nothing:
 
 | Row | Limit | Result |
 |---|---|---|
-| Bit errors at 20 Gb/s, tt, bench-fed words | 0 | 4 of 127, with the 16 Gb/s delay code 34 |
-| Bit errors at ss with every wire load doubled | 0 | 127, strobe lost as at ss |
-| BUF_IN edges at ss with wire loads doubled | 55 mV each | 46.1 mV above, -9.9 mV below |
-| BUF_OUT eye at ss with wire loads doubled | 0.6 UI | 0.15 UI |
-| Delay step at ss with wire loads doubled | 4 ps | 2.26 ps |
-| BUF_IN edges at the two skew corners | 55 mV each | 89.8 mV or more above, 70.0 mV or more below |
+| Bit errors at 20 Gb/s, tt, bench-fed words | 0 | no figure: the model chain's strobe deck stopped, ck's phase spread over 25.2 ps |
+| Bit errors at ss with every wire load doubled | 0 | no figure: the strobe clock rose only 4 times after the strobe started, in the model chain and in the lane |
+| BUF_IN edges and BUF_OUT eye at ss with wire loads doubled | 55 mV each, 0.6 UI | no figure, as above |
+| Delay step at ss with wire loads doubled | 4 ps | 2.28 ps |
+| Trained timing margin at ss with wire loads doubled (model) | 0.2 UI | no figure, as above |
+| BUF_IN edges at the two skew corners | 55 mV each | 92.8 mV or more above, 85.0 mV or more below |
 
 ![BUF_IN and BUF_OUT eyes at tt](doc/eye_tt.png)
 
-The eye plot is written by `make lane` from the lane bench at tt.
+The eye plot is written by `make lane` from the lane bench at tt (doc/lane.md names its run).
 
-Rows of the project's own, from the design review (all met):
+Rows of the project's own, from the design review and the crossed corners (doc/design_review.rst, doc/crossed-corners.md):
 
 | Row | Limit | Result |
 |---|---|---|
-| Notches at the 4:1 output, both ends of the 2 GHz phase tolerance, ss and ff | 0 | 0 |
-| Per-input skew at the 4:1 output, ss and ff | 2 ps | 0.86 ps |
-| 4:1 output edges, ss | 15 ps | 7.2 ps rise, 7.9 ps fall |
-| Bits out of order at both ends of the phase tolerance, ss and ff | 0 | 0 |
-| Data edge to capturing edge in the 1:4 demux, ss and ff | 40 ps | 50.5 ps |
-| Wrong bits in the retimed words, ss and ff | 0 | 0 |
+| Notches, per-input skew and bits out of order at the 4:1 output, ss and ff | 0, 2 ps, 0 | 0, 0.69 ps, 0 |
+| 4:1 output edges, ss | 15 ps | 5.45 ps rise, 5.54 ps fall |
+| Serializer jitter under PRBS7 and rise minus fall delay, ss and ff | 4 ps, 2 ps | 1.46 ps, 0.40 ps |
+| Data edge to capturing edge and wrong bits in the 1:4 demux, ss and ff, clock 2 ps off 50 % | 40 ps, 0 | 52.6 ps, 0 |
 | Sampler aperture, ss | 8 ps | 7.87 ps |
 | Wrong outputs after a start latched high and a reset, every corner | 0 | 0 |
-| Predriver edge at the driver gates, ss | 15 ps | 10.3 ps |
+| Predriver edge at the driver gates, ss (and ff with the passives at 1.15) | 15 ps | 10.3 ps (7.0 ps) |
+| Comparator offset left after auto-zero, at +3 and -3 sigma, every corner (and ff hot at low supplies) | 1.5 mV | 1.08 mV worst (1.01 mV) |
+| Auto-zero turn, RZQ open and shorted flagged, unflagged end codes, every corner and two crossings | 0, 2, 0 | 0, 2, 0 |
+| Divider periods off while the delay code walks one step at a time | 0 | 0 |
+| Front-end rise minus fall delay, ss | 5 ps | -1.50 ps |
+| Front-end trip point against the middle of the PRBS7 eye, ss and both skew corners | 5 mV | +2.5 ss, +3.6 skew_vdd_high, -8.8 skew_vdd_low (pending) |
+| Front-end holder time constant and static current, every corner | 250 ps, 10 uA | 2.28 ns, 8.4 uA |
+| Front-end run test with slow devices at 0 C | 0 | 10 wrong of 382 in the crossed-corner run (pending) |
+| Strobe duty trim step and monotonicity, every corner | 1 ps, 0 | 0.95 ps, 0 |
+| Strobe duty trim reach, ss | 16 ps | 13.3 ps (pending) |
+| Strobe duty after trim and ck to ck_b spacing, strobe front ends at opposite 3-sigma offsets | 2 ps, 4 ps | no figure at four corners; -9.9 and -11.5 ps at skew_vdd_low (pending) |
 
 ## Sign-off
 
@@ -85,6 +105,9 @@ Two commands do all the set-up on a fresh machine that has ngspice, signoff and 
 | `make check` | the whole CI check: the pytest tests, then `signoff run` on every configuration in `signoff/`, then the pending list |
 | `make bench BENCH=frontend CORNER=ss` | one bench at one corner while designing |
 | `make channel` | regenerates `channel/channel.sp` from its generator |
+| `make logic` | the logic bench: the cocotb cases around the model and the Icarus reset test |
+| `make corners` | runs the model bench at the five corners and writes `model/corners/CORNER.json`, each corner's model parameters as the logic sees them (the logic bench in CI still reads the hand-written corner files in `tests/cases/`) |
+| `make crossed` | each block bench at the crossed corners of doc/crossed-corners.md, outside CI |
 
 CI runs `bash .ci/run`, which installs what it uses and calls `make check`.
 
@@ -94,11 +117,21 @@ CI runs `bash .ci/run`, which installs what it uses and calls `make check`.
 |---|---|
 | circuits/ | one block a file; circuits/top/ holds the lane levels (tx_lane, rx_lane, rx_strobe) |
 | channel/ | the coupled RLGC generator and the netlist it writes |
-| benches/ | the bench scripts that signoff runs, and their measurement code |
+| benches/ | the bench scripts that signoff runs, their measurement code, and the model chain (benches/linkmodel.py) |
+| model/ | the link model: pulse responses and peak distortion, noise and margins, strobe path and training rule |
+| rtl/ | the logic in SystemVerilog, top brolane_logic |
+| tb/ | the cocotb bench around the model, the Icarus reset test and the training entry the model chain calls |
 | signoff/ | the configuration, the locked limits copy and the pending list |
-| tests/ | pytest for the measurement code and the channel; tests/faults/ holds planted bugs |
-| doc/ | block notes, the design review table, failure notes and plots |
+| tests/ | pytest for the measurement code, the model and the channel; tests/cases/ holds inputs we wrote, tests/faults/ the planted bugs |
+| doc/ | block notes, the design review table, the crossed corners, failure notes and plots |
 
 ## Status
 
-The first step of the plan is done: the whole lane carries PRBS7 on transistors at the typical corner. Not built yet: the calibration comparator and replica, the logic and its cocotb bench, the OpenROAD flow, the link model, the IBIS model and the datasheet. Until the strobe training exists, the lane runs every corner with one fixed delay code, chosen at tt, and the driver runs with trim code 32.
+The second step of the plan is done as far as the pending list says: the logic calibrates and trains at every corner, and the lane carries PRBS7 without error on transistors at all five corners with the codes it chose. Two planted faults are caught by their rows: the front end without its reset device (f8_frontend_start_high) and a training that writes the delay code in one step (logic_failures). A third, a circuit slip that moves a row of the model, is not built yet: the one tried stopped the model bench at ss, which is no catch.
+
+Still open, all on `signoff/pending`:
+- The strobe's duty trim is too short for the two strobe front ends at opposite 3-sigma trip offsets, whose duty error drifts through their holders. That leaves the trained timing margin at 0.159 UI at ss and 0.196 UI at skew_vdd_low, and the strobe bench's duty and spacing rows without a figure.
+- The front end's trip point sits 8.8 mV below the middle of the PRBS7 eye at skew_vdd_low, and with slow devices at 0 C its run test loses 10 of 382 bits. The specification's compensation capacitor is not built, because every size that cancels the undershoot moves the eye middle off the trip point.
+- With every wire load doubled at ss, and at 20 Gb/s, the strobe clock does not run, so those stretch rows have no figure.
+- The whole check took 268 CPU minutes, against about 110 planned: the seven lane points take 28 to 32 CPU minutes each on a loaded machine (doc/lane.md).
+- Not built: the circuit fault that moves a model row, the IBIS model, the logic's OpenROAD flow, the layout fault and the datasheet.
