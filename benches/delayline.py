@@ -338,15 +338,6 @@ Vdd vdd 0 {{vdd}}
 """
 
 
-def run_deck(text, name):
-    _, raw = simulate.run(text, name)
-    plot = simulate.read_raw(raw)[-1]
-    if "time" not in plot:
-        raise MeasureError(f"{name}: the raw file holds no time vector")
-    plot["time"] = plot["time"] * 1e12
-    return plot
-
-
 def waveform(plot, name):
     for key in (f"v({name})", name):
         if key in plot:
@@ -376,7 +367,7 @@ def body():
     # end codes
     end_codes = [0, CODES - 1]
     stop = 5 + period * (END_CODE_EDGES - 1) + END_CODE_INSERTION_PS
-    plot = run_deck(deck("delayline bench, codes 0 and 79", [(code, None) for code in end_codes], stop, period),
+    plot = simulate.transient_ps(deck("delayline bench, codes 0 and 79", [(code, None) for code in end_codes], stop, period),
                     "delayline_ends")
     time = plot["time"]
     delay, arrival_at = {}, {}
@@ -407,7 +398,7 @@ def body():
     changes, before, after = schedule_steps(windows, arrival, first_input, period, SETTLE_EDGES,
                                             SCHEDULE_MARGIN_PS)
     stop = predict(arrival, first_input + after[-1] * period, windows[-1][1], changes) + 2 * SCHEDULE_MARGIN_PS
-    plot = run_deck(deck("delayline bench, code walked from 0 to 79", [(0, changes)], stop, period),
+    plot = simulate.transient_ps(deck("delayline bench, code walked from 0 to 79", [(0, changes)], stop, period),
                     "delayline_steps")
     in_rises = crossings(plot["time"], waveform(plot, "in0"), level, +1)
     arrivals = node_crossings(plot, 0, level)

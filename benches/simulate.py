@@ -135,6 +135,16 @@ def run(deck, name, folder=None, timeout_s=3600):
     return text, raw_path
 
 
+def transient_ps(deck, name):
+    """Run a transient DECK as NAME and return its last plot with time in ps."""
+    _, raw = run(deck, name)
+    plot = read_raw(raw)[-1]
+    if "time" not in plot:
+        raise SimulationError(f"{name}: the raw file holds no time vector")
+    plot["time"] = plot["time"] * 1e12
+    return plot
+
+
 def measures(text):
     """Values printed as NAME = NUMBER in an ngspice log."""
     return {name.lower(): float(value) for name, value in MEASURE.findall(text)}

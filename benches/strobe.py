@@ -405,15 +405,6 @@ def waveform(plot, name):
     return np.real(plot[key])
 
 
-def run_plot(deck, name):
-    _, raw = simulate.run(deck, name)
-    plot = simulate.read_raw(raw)[-1]
-    if "time" not in plot:
-        raise BenchError(f"{name}: the raw file holds no time vector")
-    plot["time"] = plot["time"] * 1e12
-    return plot
-
-
 def trim_table(vdd, codes=range(TRIM_CODES), copies=TABLE_COPIES, name="strobe_trim"):
     """High time at the merge output by trim code, with the merge alone on stand-in inputs."""
     codes = list(codes)
@@ -421,7 +412,7 @@ def trim_table(vdd, codes=range(TRIM_CODES), copies=TABLE_COPIES, name="strobe_t
     # starts with one step more at its first code, which is not used.
     lists = [codes[index::copies] for index in range(copies) if codes[index::copies]]
     lists = [[part[0]] + part for part in lists]
-    plot = run_plot(table_deck(lists, vdd), name)
+    plot = simulate.transient_ps(table_deck(lists, vdd), name)
     table = {}
     for index, part in enumerate(lists):
         highs = table_high_times(plot["time"], waveform(plot, f"out{index}"), vdd, len(part))
@@ -528,7 +519,7 @@ def trimmed_path(figures, table, cases, vdd, vddq):
     # duty at the middle code, both signs of the offset pair
     stop = stop_time()
     copies = [(name, TRIM_MIDDLE, shift_t, shift_c, None) for name, (shift_t, shift_c) in cases.items()]
-    plot = run_plot(path_deck("strobe bench: merge at the middle trim code", copies, stop, vdd, vddq), "strobe_middle")
+    plot = simulate.transient_ps(path_deck("strobe bench: merge at the middle trim code", copies, stop, vdd, vddq), "strobe_middle")
     figures.update(pad_figures(plot, "plus", vddq))
     chosen = {}
     for name in cases:
@@ -546,7 +537,7 @@ def trimmed_path(figures, table, cases, vdd, vddq):
     copies = [(f"{worse}{code}", chosen[worse], *cases[worse], code) for code in SPACING_CODES]
     copies.append((other, chosen[other], *cases[other], None))
     stop = stop_time(delay_insertion(SPACING_CODES[-1]))
-    plot = run_plot(path_deck("strobe bench: trimmed merge, delay line and clock buffer", copies, stop, vdd, vddq),
+    plot = simulate.transient_ps(path_deck("strobe bench: trimmed merge, delay line and clock buffer", copies, stop, vdd, vddq),
                     "strobe_trimmed")
     duties, spacings = [], []
     for name, _, _, _, code in copies:
@@ -627,7 +618,7 @@ def path_table(vdd, vddq, shift=None, codes=PATH_CODES, trim_codes=PATH_TRIM_COD
     saves = ["v(pad_t_path)", "v(pad_c_path)", "v(ck_path)", "v(ckb_path)", "v(out0)"]
     lines += [".options method=gear maxord=2", f".save {' '.join(saves)}",
               f".tran 1p {stop:.1f}p 0 1p uic", ".end", ""]
-    plot = run_plot("\n".join(lines), name)
+    plot = simulate.transient_ps("\n".join(lines), name)
     time = plot["time"]
 
     # delays, each code measured on the first pad edge after its change

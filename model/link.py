@@ -160,14 +160,6 @@ def evaluate(params, codes=None):
     return Result(q, times, one, zero, found, raw, eye, centre, trained, trained_codes, margins, margin_ui, min(highs), min(lows))
 
 
-@dataclass
-class PatternEye:
-    height: float          # smallest one minus largest zero at BUF_IN, at the best phase
-    width: float           # time the BUF_IN eye stays open at the trip point
-    high: float            # lowest one above the trip point at that phase
-    low: float             # highest zero below the trip point at that phase
-
-
 def pattern_levels(params, bits, neighbour_bits=(), phases=64):
     """BUF_IN at PHASES phases of every bit of BITS after the first, as a (bits - 1, phases) array.
 
