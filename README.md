@@ -20,7 +20,7 @@ The circuits are hand-written ngspice subcircuits on the kit's BSIM-CMG devices,
 
 ## Results
 
-Every figure below comes from `signoff run signoff/brolane.toml`, called by `bash .ci/run` on a clean clone of commit d7c8881 with an empty HOME, on 2026-12-20 (32 minutes on 8 cores, 209 CPU minutes; the commit that carries this README changes only documents). All are schematic: no layout exists for the analog blocks. A row marked pending is on `signoff/pending` with its reason.
+Every figure below comes from `signoff run signoff/brolane.toml`, called by `bash .ci/run` on a clean clone of commit 43b1391 with an empty HOME, on 2026-12-20 (27 minutes on 8 cores, 193 CPU minutes; the commit that carries this README changes only documents). All are schematic: no layout exists for the analog blocks. A row marked pending is on `signoff/pending` with its reason.
 
 Binding rows of the specification, at every corner unless a corner is named:
 
@@ -133,5 +133,5 @@ Still open, all on `signoff/pending`:
 - The strobe's duty trim is too short for the two strobe front ends at opposite 3-sigma trip offsets, whose duty error drifts through their holders. That leaves the trained timing margin at 0.159 UI at ss and 0.196 UI at skew_vdd_low, and the strobe bench's duty and spacing rows without a figure.
 - The front end's trip point sits 8.8 mV below the middle of the PRBS7 eye at skew_vdd_low, and with slow devices at 0 C its run test loses 10 of 382 bits. The specification's compensation capacitor is not built, because every size that cancels the undershoot moves the eye middle off the trip point.
 - With every wire load doubled at ss, and at 20 Gb/s, the strobe clock does not run, so those stretch rows have no figure.
-- The whole check took 209 CPU minutes, against about 110 planned: each of the five lane points takes 20 to 22 CPU minutes for its deck and 3 to 5 for its model chain, and the two stretch points stop in their model chains (doc/lane.md). An earlier clean run on a busier machine took 268.
+- The whole check took 193 CPU minutes, against about 110 planned: each of the five lane points takes 20 to 22 CPU minutes for its deck and 3 to 5 for its model chain, and the two stretch points stop in their model chains (doc/lane.md). Earlier clean runs on busier machines took 209 and 268.
 - Not built: the circuit fault that moves a model row, the IBIS model, the logic's OpenROAD flow, the layout fault and the datasheet.
