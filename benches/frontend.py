@@ -365,6 +365,9 @@ def nominal_levels(time, waves, corner, trip):
     def run_level(end):
         return float(np.mean(measure.sample(time, buf_in, first + ui * (end - np.arange(LEVEL_BITS) - 0.5))))
 
+    def early_level(begin):
+        return float(np.mean(measure.sample(time, buf_in, first + ui * (begin + 2 + np.arange(LEVEL_BITS) + 0.5))))
+
     # Lowest point over the first bits of the zero run, which a one ends, against the run's own final level
     zero_run = (time >= first + RUN_ZEROS[0] * ui) & (time <= first + (RUN_ZEROS[0] + LEVEL_BITS) * ui)
     if not np.any(zero_run):
@@ -394,6 +397,8 @@ def nominal_levels(time, waves, corner, trip):
         "runs_low": run_level(RUN_ZEROS[1]),
         "runs_high": run_level(RUN_ONES[1]),
         "zero_run_undershoot": float(buf_in[zero_run].min()) - run_level(RUN_ZEROS[1]),
+        "zero_run_floor": float(buf_in[zero_run].min()) - vddq,
+        "one_run_drift": run_level(RUN_ONES[1]) - early_level(RUN_ONES[0]),
         "prbs_zero_top": zero_top,
         "prbs_one_bottom": one_bottom,
         "prbs_middle": (zero_top + one_bottom) / 2,
@@ -515,6 +520,8 @@ def body():
         "level_low_mv": millivolts("runs_low"),
         "level_high_mv": millivolts("runs_high"),
         "zero_run_undershoot_mv": millivolts("zero_run_undershoot"),
+        "zero_run_floor_mv": millivolts("zero_run_floor"),
+        "one_run_drift_mv": millivolts("one_run_drift"),
         "high_margin_mv": 1e3 * (levels["runs_high"] - nominal),
         "low_margin_mv": 1e3 * (nominal - levels["runs_low"]),
         "prbs_zero_top_mv": millivolts("prbs_zero_top"),

@@ -2,7 +2,7 @@
 
 The receiver is the transition-driven AC-coupled front end from the paper "A 118.89 Tb/s/mm/pJ/bit 18-Gb/s/wire Run-Length-Tolerant Transition-Driven AC-Coupled Transceiver for Short-Reach Die-to-Die Interfaces" (its circuit description and the figures on feed-through and compensation). A 120 fF capacitor Ctran passes the edges of the pad to the node `buf_in`, which idles at VDDQ. A rising edge lifts `buf_in` by about k VDDQ and a falling edge brings it back. Holders keep the level through long runs, and a buffer turns `buf_in` into a full-swing CMOS signal `buf_out`. There is no reference voltage and no termination.
 
-Our version differs from the paper in two places. The paper's buffer is a plain inverter from VDD, whose trip point follows VDD while the levels at `buf_in` follow VDDQ. Our first stage has its NMOS source on VDDQ, so its trip point sits a weak-inversion gate drive above VDDQ and follows VDDQ (see the skew corners below). And we have no compensation capacitor. The paper uses one against the feed-through undershoot, but in our circuit every form we tried either pumped the baseline under dense patterns or slowed the first stage enough to upset the holder balance (failure notes "Front end: the holders pumped the baseline under dense patterns" and "Front end: no compensation capacitor fits the holder balance"), so the holders are released early instead. The undershoot that remains is in the results below.
+Our version differs from the paper in two places. The paper's buffer is a plain inverter from VDD, whose trip point follows VDD while the levels at `buf_in` follow VDDQ. Our first stage has its NMOS source on VDDQ, so its trip point sits a weak-inversion gate drive above VDDQ and follows VDDQ (see the skew corners below). And we have no compensation capacitor. The paper uses one against the feed-through undershoot, but in our circuit every form we tried either pumped the baseline under dense patterns, slowed the first stage enough to upset the holder balance, or took the trip point off the PRBS7 eye middle at skew_vdd_high (failure notes "Front end: the holders pumped the baseline under dense patterns" and "Front end: the compensation capacitor upsets the holder balance"), so the holders are released early instead. Most of the undershoot that remains is the drift of the high level through a long run of ones, which a capacitor cannot cancel (results below).
 
 ## Ports
 
@@ -63,7 +63,19 @@ From `signoff sim signoff/brolane.toml frontend --corner CORNER` on 2026-12-20, 
 | skew_vdd_high | 22.7 | 24.3 | -1.6 | 9.9 | 0.962 | 2.9 | 8.4 | 0 | 0 | +11.6 |
 | skew_vdd_low | 35.6 | 39.3 | -3.7 | 9.1 | 0.976 | 6.3 | 0.24 | 0 | 0 | -1.7 |
 
-The zero-run undershoot is the lowest point of `buf_in` over the first 8 bits of the 64-bit run of zeros minus the level at the end of that run (`zero_run_undershoot_mv`). We read it as the feed-through undershoot of the specification's receiver paragraph. It is left by the holders' per-edge balance and follows the clock middle figure above in sign. The last column was added by a rerun of the same command at every corner on 2026-12-20, which repeated every other figure of both tables.
+The zero-run undershoot is the lowest point of `buf_in` over the first 8 bits of the 64-bit run of zeros minus the level at the end of that run (`zero_run_undershoot_mv`). We read it as the feed-through undershoot of the specification's receiver paragraph. The last column was added by a rerun of the same command at every corner on 2026-12-20, which repeated every other figure of both tables.
+
+The zero run starts from the level the run of ones left, less one coupled swing. Through 64 ones `buf_in` drifts from the level the rising edge left (which follows VDDQ) towards the DC high level of the NMOS holder and the clamp (which follows VDD and temperature). The bench prints that drift (`one_run_drift_mv`, the last 8 bits of the run of ones minus bits 2 to 9) and the lowest point of the zero run against VDDQ (`zero_run_floor_mv`, over the same 8 bits as the undershoot).
+
+| Corner | zero-run floor below VDDQ (mV) | one-run drift (mV) |
+|---|---|---|
+| tt | -5.2 | -1.6 |
+| ss | -5.1 | -3.9 |
+| ff | -7.6 | -1.2 |
+| skew_vdd_high | +16.9 | +11.8 |
+| skew_vdd_low | -4.2 | -2.7 |
+
+From a rerun of `signoff sim signoff/brolane.toml frontend --corner CORNER` at every corner on 2026-12-20, after the two figures were added to the bench, which repeated every other figure of both tables. The drift makes up two thirds or more of the floor at ss and both skew corners. At tt and ff most of the floor was already in place when the run of ones began, left by the holders' per-edge balance under the isolated bits, where the low holder wins (see the clock middle figures). At skew_vdd_high the strong NMOS holder that lifts `buf_in` through the run of ones also keeps the trip point centred there, by pushing the PRBS7 middle up.
 
 The trip point is within 5 mV of the PRBS7 eye middle at ss and skew_vdd_high, and 8.8 mV below it at skew_vdd_low, which misses the row there (failure note "Front end: trip point off the PRBS7 eye middle at skew_vdd_low"). At tt and ff it sits about 20 mV above the middle, which the rows do not bind, and the smaller PRBS7 margin there is still 92.7 and 104.3 mV. Rise and fall delays are within 5 ps of each other at ss, skew_vdd_high and skew_vdd_low, and 4.9 and 5.2 ps apart at tt and ff.
 

@@ -64,3 +64,40 @@ Up to 0.3 fF the capacitor makes the undershoot slightly larger at ss and skew_v
 
 ## Status
 The front end is built without Ccomp. The largest value that keeps the centring row, 0.07 fF, made the zero-run undershoot slightly worse at four corners (-3.3, -2.2, -6.4, +11.5 and -1.8 mV at tt, ss, ff, skew_vdd_high and skew_vdd_low, against -3.0, -2.0, -6.1, +11.6 and -1.7 mV without it, `signoff sim signoff/brolane.toml frontend --corner CORNER`, 2026-12-20), so a capacitor of that size would stand in the netlist without doing its job, and we left it out. The specification's compensation capacitor is therefore not built, and it stays on the pending list. The undershoot it would remove is 2 to 6 mV at tt, ss, ff and skew_vdd_low, a few percent of the 91 to 108 mV PRBS7 margin. A Ccomp that cancels it without moving the 1010 baseline has to be rebalanced together with the holders at all five corners, with the switch's refill from VDD matched by an equal charge taken after rising edges.
+
+## Where the zero-run undershoot comes from
+Before trying the matched forms we split the undershoot into its parts. The bench now also prints `one_run_drift_mv`, the level of `buf_in` over the last 8 bits of the 64-bit run of ones minus its level over bits 2 to 9 of that run, and `zero_run_floor_mv`, the lowest point over the first 8 bits of the zero run minus VDDQ. The circuit was not changed, and every other figure repeated the Results tables of the front-end document.
+
+| Corner | zero-run undershoot (mV) | zero-run floor below VDDQ (mV) | one-run drift (mV) | DC high level (mV) | high level left by a rising edge (mV) |
+|---|---|---|---|---|---|
+| tt | -3.0 | -5.2 | -1.6 | 576.4 | 587.1 |
+| ss | -2.0 | -5.1 | -3.9 | 542.4 | 561.1 |
+| ff | -6.1 | -7.6 | -1.2 | 606.0 | 611.9 |
+| skew_vdd_high | +11.6 | +16.9 | +11.8 | 588.8 | 564.2 |
+| skew_vdd_low | -1.7 | -4.2 | -2.7 | 567.8 | 619.9 |
+
+From `signoff sim signoff/brolane.toml frontend --corner CORNER`, 2026-12-20. The DC high level is the bench's "high state at DC" line, and the level left by a rising edge is `buf_in` at bit 3 of the run of ones, read from the same runs' waveforms.
+
+The zero run starts wherever the run of ones left `buf_in`, less one coupled swing. Through the 64 ones `buf_in` drifts from the level the rising edge left towards the DC high level that the NMOS holder and the clamp set. That level follows VDD and temperature, while the level left by the edge follows VDDQ, so the drift is -3.9 mV at ss and +11.8 mV at skew_vdd_high. It accounts for two thirds or more of the floor at ss and both skew corners, and for a third or less at tt and ff. There the rest was already in place when the run of ones began. It is left by the holders' per-edge balance under the isolated bits before that run, where the low holder wins at tt and ff, as their clock middle figures show. A capacitor cannot cancel a drift under a DC current, and what it can cancel, the per-edge charge, also sets the PRBS7 eye middle, which the centring row binds.
+
+## Matched and rebalanced forms
+These are design runs of the bench's nominal case outside signoff (the same deck and the same level, delay and eye code, with the bench's DC trip point of each corner, 2026-12-20). They reproduce the bench's figures for the built circuit exactly. The undershoot is the bench's `zero_run_undershoot_mv`, and trip is trip minus PRBS7 middle.
+
+| Form | undershoot tt, ss, ff, skew_vdd_high, skew_vdd_low (mV) | trip at ss, skew_vdd_high, skew_vdd_low (mV) | clock middle minus PRBS7 middle at ss, skew_vdd_high (mV) | rise minus fall at ss (ps) |
+|---|---|---|---|---|
+| built, no Ccomp | -3.0, -2.0, -6.1, +11.6, -1.7 | +2.5, +3.6, -8.8 | +0.4, +11.0 | -1.5 |
+| 1 fF from hold_mid to vss (the paper's reservoir) | -3.3, -1.8, -6.9, +11.9, -1.7 | +3.2, +6.3, -7.5 | -0.5, +7.7 | -1.0 |
+| 1 fF from low_mid to vss alone | -4.0, -2.5, -7.4, +11.0, -1.8 | +7.5, +8.4, -5.7 | -5.6, +4.0 | +1.0 |
+| 1 fF from stage1 to hold_mid with 1 fF from low_mid to vss | -2.9, -1.0, -6.8, +12.8, -0.9 | +4.0, +12.5, -7.0 | +4.3, 0.0 | -4.8 |
+| the same at 0.5 fF each | -4.1, -2.3, -7.8, +11.4, -1.8 | +9.3, +12.1, -4.2 | -8.7, -1.1 | -0.2 |
+| NMOS holder switch 1 fin, no Ccomp | -4.3, -3.1, -8.2, +5.7, -2.0 | +7.7, +13.9, -6.3 | -6.2, -1.5 | +1.1 |
+| switch 1 fin, 1 fF from hold_mid to vss | -4.5, -2.9, -8.8, +6.1, -2.1 | +8.9, +16.2, -4.4 | -7.9, -4.3 | +2.0 |
+| switch 1 fin, 1 fF from stage1 to hold_mid | -3.6, -2.0, -7.9, +7.3, -1.5 | +6.8, +17.9, -5.6 | -2.4, -5.5 | -1.7 |
+| 0.5 fF from stage2 to `buf_in` (coupling in phase with `buf_in`, against the first stage's own feed-through) | -3.6, -2.6, -6.7, +10.7, -1.9 | +4.9, +4.1, -7.7 | -4.9, +10.1 | +1.5 |
+
+The matched pair (a capacitor from stage1 to hold_mid for the charge after falling edges, and one from low_mid to vss that takes charge back after rising edges) comes closest. At 1 fF each it halves the undershoot at ss and skew_vdd_low and keeps ss centred, but it raises the undershoot at skew_vdd_high and ff and takes skew_vdd_high 12.5 mV off centre, and rise minus fall at ss reaches -4.8 ps. At 0.5 fF each the pair pulls instead of pushing and worsens the undershoot everywhere. The hold_mid node follows `buf_in` through the follower under 1010 (with 1 fF on it, it swings between about 325 and 500 mV at ss and never reaches its held level), so a capacitor there mostly adds lagging load to `buf_in` rather than pumping a set charge.
+
+A weaker NMOS holder is the only change that halves the skew_vdd_high undershoot, because it slows the drift there. But skew_vdd_high is centred only because that holder pushes its PRBS7 middle up, so its trip offset goes to +13.9 to +17.9 mV, and no capacitor in the table brings the push back at that corner without adding it at the others.
+
+## Status after the second round
+The circuit stays as built, without Ccomp. At skew_vdd_high the undershoot (+11.6 mV) and the trip centring (+3.6 mV) both come from the strong NMOS holder, so with this first stage one cannot be mended without breaking the other. The main part of the undershoot is the drift of the high level over a long run of ones, a DC effect of a high level referred to VDD and temperature where the edges leave a level referred to VDDQ. A compensation capacitor cannot cancel that drift. What could is a high-state holder whose DC level follows about twice VDDQ, and that needs a rework of the holders or the first stage. We did not try it in this round. The undershoot stays at 2 to 6 mV below the level the holder restores at tt, ss, ff and skew_vdd_low, with a floor of 4.2 to 7.6 mV below VDDQ, against PRBS7 margins of 92.7 mV and more.
