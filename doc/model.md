@@ -93,6 +93,42 @@ The bench's CPU time, on a machine shared with other runs:
 
 The block measurements take more than the 1.5 CPU minutes that the architecture's budget gives them. At ss the simulators' own times were 21 s for the ZQ calibration, 20 s for the front end, 20 s for the edge deck, 48 s for the strobe decks and 35 s for the sampler sweep. At ff the edge deck, the delay table and the sampler sweep each needed their retry at a shorter time step.
 
+## Planted fault
+
+The model's rows are guarded by one planted circuit slip, `frontend_holder_switch_rvt`, which must make trained_margin_high fail. Its patch netlists the switch of the front end's NMOS holder as nmos_rvt instead of nmos_slvt. With the higher threshold the NMOS holder loses against the low holder, so the PRBS7 middle at BUF_IN settles 14 to 46 mV lower (table below) and the ones come closer to the trip point. The strobe front ends carry the same slip, but the strobe deck still runs at every corner and its sampling instants move by 3 ps at most.
+
+The figures below come from `signoff sim signoff/brolane.toml model --corner CORNER` on 2026-12-20, on copies of the project with and without the patch. The bench ran to its end at all five corners in both cases.
+
+| Corner | above trip without (mV) | above trip with (mV) | below trip with (mV) | timing margin with (UI) | delay code, trim with | PRBS7 middle at BUF_IN moved by (mV) |
+|---|---|---|---|---|---|---|
+| tt | 24.6 | 13.0 | 74.3 | 0.167 | 26, 0 | -21.3 |
+| ss | 18.9 | 7.4 | 39.7 | 0.000 | 14, 0 | -23.2 |
+| ff | 39.9 | 24.9 | 96.8 | 0.346 | 43, 0 | -21.8 |
+| skew_vdd_high | 40.9 | 11.6 | 87.3 | 0.184 | 65, 0 | -45.7 |
+| skew_vdd_low | 43.2 | 32.5 | 28.3 | 0.255 | 8, 0 | -14.0 |
+
+The PRBS7 middle is the mean of the front end's measured one and zero levels under PRBS7 (`frontend.model_parameters()`), which the model takes for its baseline.
+
+The row fails at ss. The catch does not depend on the duty trim that leaves the samplers off centre (see Results): at no phase of the worst-case ss eye does the margin above the trip point reach 10 mV (9.94 mV at best, from the worst one and zero that `link.evaluate()` gives on that run's `link_parameters.json`).
+
+Other slips were tried first, with the same command at the corners named. The first two rows are the earlier tries. A slip in the TX path reaches the strobe as well, and at ss the strobe front ends at opposite 3-sigma offsets stop switching before the data eye loses its height.
+
+| Slip | Result |
+|---|---|
+| first stage's input NMOS at 30 fins instead of 60 | tt 8.9 mV, but the bench stopped at ss and skew_vdd_low |
+| sampler tail at 2 fins instead of 6 | moved only trained_margin_time, which already fails at ss and skew_vdd_low |
+| tx_driver with 12 cells instead of 24 | ss: ck never rose in the strobe deck |
+| predriver's pull-down data inverter with a PMOS of 8 fins instead of 48 | ss: ck never rose in the strobe deck |
+| the same inverter with n and p swapped (48 and 24 fins) | ss 13.9 mV, row met |
+| the same inverter with a PMOS of 16 fins | tt 18.8 mV; ss -66.5 mV only because training found no window, and 20.1 mV at the best phase |
+| NMOS of 4 fins in either data inverter of the predriver | ss strobe deck alone: ck and ck_b rose only two to four times |
+| front-end clamp as pmos_rvt | tt 21.0 mV |
+| NMOS holder's switch as nmos_lvt | tt 15.5 mV |
+| NMOS holder's follower as nmos_rvt | ss 9.93 mV, too close to the limit to be a firm catch |
+| both NMOS holder devices as nmos_rvt | tt 12.1 mV; ss training found no window |
+
+The row marked "strobe deck alone" reran the strobe deck of a model run at ss with the changed netlist.
+
 ## Stand-ins and limits
 
 - The driver codes come from the RTL search on the replica and comparator (`zq.calibrate()`). `benches/linkmodel.py` keeps a code sweep of the driver for a configuration without those cells, and its ZQ record then has an ideal trim of 0.25 mV a code with no offset, which the source string says.
