@@ -11,8 +11,8 @@ package brolane_pkg;
 
   parameter int DELAY_CODES = 80;
   parameter int DELAY_BITS = 7;
-  parameter int DTRIM_BITS = 5;
-  parameter int DTRIM_MID = 16;
+  parameter int DTRIM_BITS = 6;
+  parameter int DTRIM_MID = 32;
 
   parameter int ZQ_CODE_BITS = 6;
   // The comparator's trim is sized from its own simulated 3-sigma offset

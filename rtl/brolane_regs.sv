@@ -102,8 +102,8 @@ module brolane_regs
         AddrStatus: prdata_o = {21'd0, zq_error_i, cause_i, step_i, status_i};
         AddrZq: prdata_o = {8'd0, os_code_i, 2'd0, drv_pd_i, 2'd0, drv_pu_i};
         AddrZqOverride: prdata_o = {18'd0, zq_override_pd_o, 2'd0, zq_override_pu_o};
-        AddrDelay: prdata_o = {19'd0, dtrim_i, 1'b0, delay_code_i};
-        AddrDelayOverride: prdata_o = {19'd0, delay_override_dtrim_o, 1'b0, delay_override_code_o};
+        AddrDelay: prdata_o = {18'd0, dtrim_i, 1'b0, delay_code_i};
+        AddrDelayOverride: prdata_o = {18'd0, delay_override_dtrim_o, 1'b0, delay_override_code_o};
         AddrLanes: prdata_o = {7'd0, aligned_i, 7'd0, flags_i};
         AddrOffsets: prdata_o = {{7{offset_after_i[8]}}, offset_after_i,
                                  {7{offset_before_i[8]}}, offset_before_i};

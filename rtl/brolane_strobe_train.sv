@@ -45,7 +45,7 @@ module brolane_strobe_train
   localparam int Codes = DELAY_CODES;
   localparam int LastCode = DELAY_CODES - 1;
   localparam int W = DELAY_BITS;
-  localparam int TrialStep = 8;
+  localparam int TrialStep = DTRIM_MID / 2;
 
   typedef enum logic [3:0] {
     TrIdle,
@@ -409,9 +409,9 @@ module brolane_strobe_train
               2'd2: begin
                 // a = offset_first * (trial - mid), b = offset_trial - offset_first
                 fit_step_q <= 16'(offset_now) - 16'(offset_first_q);
-                fit_e_q <= ((trial_dtrim_q > DTRIM_BITS'(DTRIM_MID)) ? 16'(offset_first_q) * 16'sd8
-                                                                     : -16'(offset_first_q) * 16'sd8)
-                           - 16'sd16 * (16'(offset_now) - 16'(offset_first_q));
+                fit_e_q <= ((trial_dtrim_q > DTRIM_BITS'(DTRIM_MID)) ? 16'(offset_first_q) * 16'(TrialStep)
+                                                                     : -16'(offset_first_q) * 16'(TrialStep))
+                           - 16'(DTRIM_MID) * (16'(offset_now) - 16'(offset_first_q));
                 fit_k_q <= '0;
                 best_k_q <= DTRIM_BITS'(DTRIM_MID);
                 best_abs_q <= '1;

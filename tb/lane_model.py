@@ -6,8 +6,8 @@ from pathlib import Path
 
 LANES = 9
 CODES = 80
-DTRIMS = 32
-DTRIM_MID = 16
+DTRIMS = 64
+DTRIM_MID = 32
 OS_CODES = 256
 SAMPLERS = ("even", "odd")
 
@@ -79,7 +79,7 @@ class Lane:
         return abs(offset) <= width / 2
 
     def table(self):
-        """Entries of the bench's pass table, index code * 32 + dtrim: bit l the even sampler of
+        """Entries of the bench's pass table, index code * DTRIMS + dtrim: bit l the even sampler of
         lane l, bit 9 + l the odd one."""
         entries = []
         for code in range(CODES):

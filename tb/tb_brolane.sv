@@ -87,9 +87,9 @@ module tb_brolane;
   );
 
   // Pass table: bit l passes the even sampler of lane l, bit 9 + l the odd one
-  logic [2*LANES-1:0] pass_table [0:DELAY_CODES*32-1];
+  logic [2*LANES-1:0] pass_table [0:DELAY_CODES*(1<<DTRIM_BITS)-1];
   initial begin
-    for (int i = 0; i < DELAY_CODES * 32; i++) pass_table[i] = '1;
+    for (int i = 0; i < DELAY_CODES * (1 << DTRIM_BITS); i++) pass_table[i] = '1;
   end
 
   // Lane delays in whole bits, so that word alignment has work to do
@@ -110,7 +110,7 @@ module tb_brolane;
   always @(posedge rx_clk) begin
     logic [2*LANES-1:0] pass;
     logic [SER_BITS-1:0] bits;
-    pass = (delay_code < DELAY_CODES) ? pass_table[delay_code * 32 + dtrim] : '0;
+    pass = (delay_code < DELAY_CODES) ? pass_table[delay_code * (1 << DTRIM_BITS) + dtrim] : '0;
     for (int l = 0; l < LANES; l++) begin
       bits = stream[l*64 + Base - lane_delay(l) +: SER_BITS];
       for (int j = 0; j < SER_BITS; j += 2) begin

@@ -143,7 +143,7 @@ class Bench:
             windows[lane, "odd"] = ((word >> 16) & 0x7F, (word >> 24) & 0x7F) if word & 0x800000 else None
         return {
             "pu_code": zq & 0x3F, "pd_code": (zq >> 8) & 0x3F, "os_code": (zq >> 16) & 0xFF,
-            "delay_code": delay & 0x7F, "dtrim": (delay >> 8) & 0x1F,
+            "delay_code": delay & 0x7F, "dtrim": (delay >> 8) & 0x3F,
             "flags": lanes & 0x1FF, "aligned": (lanes >> 16) & 0x1FF,
             "offset_before": signed(offsets & 0x1FF, 9), "offset_after": signed((offsets >> 16) & 0x1FF, 9),
             "windows": windows,
@@ -417,7 +417,7 @@ async def delay_override_walk(dut):
     bench = Bench(dut, corner_params("tt"))
     await bench.start()
     problems = []
-    for code, dtrim in ((79, 31), (3, 0)):
+    for code, dtrim in ((79, lane_model.DTRIMS - 1), (3, 0)):
         await bench.write(DELAY_OVERRIDE, code | (dtrim << 8))
         status = await bench.run(DBI_EN | ZQ_OVR | DELAY_OVR)
         result = await bench.results()
@@ -436,7 +436,7 @@ async def register_reset_and_access(dut):
     await bench.start()
     problems = []
     resets = {CTRL: DBI_EN, STATUS: 0, ZQ: 32 | (32 << 8) | (128 << 16), ZQ_OVERRIDE: 32 | (32 << 8),
-              DELAY: 16 << 8, DELAY_OVERRIDE: 16 << 8, LANES_REG: 0, OFFSETS: 0, WORDS: 0}
+              DELAY: lane_model.DTRIM_MID << 8, DELAY_OVERRIDE: lane_model.DTRIM_MID << 8, LANES_REG: 0, OFFSETS: 0, WORDS: 0}
     resets.update({TIMEOUT + 4 * k: v for k, v in enumerate((64, 32, 32, 32, 1024, 64, 128))})
     resets.update({WINDOW + 4 * k: 0 for k in range(9)})
     resets.update({ERRORS + 4 * k: 0 for k in range(8)})

@@ -48,7 +48,7 @@ def train(params_path, pu_code, pd_code, workdir):
         step, cause   the last step run and, for an error, why it ended ("timeout",
                       "calibration", "lane_flagged", "no_window", "prbs_errors" or "none")
         delay_code    trained delay code, 0 to 79
-        dtrim         trained duty trim of the strobe merge, 0 to 31 (16 is the middle)
+        dtrim         trained duty trim of the strobe merge, 0 to 63 (32 is the middle)
         windows       {"even": [...], "odd": [...]}, for DQ0..DQ7 and DBI the widest run of passing
                       codes at the trained dtrim as [first, last], or None for no window
         flagged_lanes lanes left out for want of a window

@@ -37,30 +37,33 @@ def test_pass_rule_centre_edge_and_fold(params):
     timing.update(sample_ps={"even": 0.0, "odd": 0.0}, lane_skew_ps=[0.0] * 9, eye_centre_ps=10.0, eye_width_ps=20.0)
     timing["delay_ps"] = [float(code) for code in range(80)]
     lane = lane_model.Lane(params)
-    assert lane.passes(0, "even", 10, 16)
-    assert lane.passes(0, "even", 20, 16)
-    assert not lane.passes(0, "even", 21, 16)
-    assert not lane.passes(0, "even", 40, 16)
+    middle = lane_model.DTRIM_MID
+    assert lane.passes(0, "even", 10, middle)
+    assert lane.passes(0, "even", 20, middle)
+    assert not lane.passes(0, "even", 21, middle)
+    assert not lane.passes(0, "even", 40, middle)
 
     # One UI later is the next eye
-    assert lane.passes(0, "even", 72, 16) and not lane.passes(0, "even", 52, 16)
+    assert lane.passes(0, "even", 72, middle) and not lane.passes(0, "even", 52, middle)
 
 
 def test_dtrim_moves_only_the_trimmed_sampler_later(params):
     lane = lane_model.Lane(params)
-    step = params["timing"]["dtrim_ps"][20] - params["timing"]["dtrim_ps"][16]
+    middle = lane_model.DTRIM_MID
+    step = params["timing"]["dtrim_ps"][middle + 4] - params["timing"]["dtrim_ps"][middle]
     assert step > 0
-    assert lane.instant(0, "odd", 10, 20) - lane.instant(0, "odd", 10, 16) == pytest.approx(step)
-    assert lane.instant(0, "even", 10, 20) == lane.instant(0, "even", 10, 16)
+    assert lane.instant(0, "odd", 10, middle + 4) - lane.instant(0, "odd", 10, middle) == pytest.approx(step)
+    assert lane.instant(0, "even", 10, middle + 4) == lane.instant(0, "even", 10, middle)
 
 
 def test_dead_lane_and_table_layout(params):
     lane = lane_model.Lane(params, dead_lanes=[3])
     table = lane.table()
-    assert len(table) == 80 * 32
+    middle = lane_model.DTRIM_MID
+    assert len(table) == 80 * 64
     assert all(not (word >> 3) & 1 and not (word >> 12) & 1 for word in table)
-    code = next(c for c in range(80) if lane.passes(0, "odd", c, 16) and not lane.passes(0, "even", c, 16))
-    word = table[code * 32 + 16]
+    code = next(c for c in range(80) if lane.passes(0, "odd", c, middle) and not lane.passes(0, "even", c, middle))
+    word = table[code * 64 + middle]
     assert (word >> 9) & 1 and not word & 1
 
 

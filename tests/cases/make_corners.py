@@ -7,15 +7,16 @@ from pathlib import Path
 UI_PS = 62.5
 CODES = 64
 OS_CODES = 256
+TRIM_CODES = 64
 
 # name: vddq, rzq, code where the pull-up replica crosses 240 ohm, pull-down offset in codes,
 # delay step, duty error of the odd sampler, eye width, dtrim step
 CORNERS = {
-    "tt": (0.300, 240.0, 32, 1, 2.4, 3.0, 40.0, 1.00),
-    "ss": (0.285, 242.4, 57, 2, 3.4, 9.0, 27.0, 1.05),
-    "ff": (0.315, 237.6, 15, -1, 1.6, -4.0, 44.0, 0.90),
-    "skew_vdd_high": (0.285, 240.0, 28, 1, 2.6, 6.0, 33.0, 0.95),
-    "skew_vdd_low": (0.315, 240.0, 36, -2, 2.2, -7.0, 35.0, 1.02),
+    "tt": (0.300, 240.0, 32, 1, 2.4, 3.0, 40.0, 0.80),
+    "ss": (0.285, 242.4, 57, 2, 3.4, 18.0, 27.0, 0.90),
+    "ff": (0.315, 237.6, 15, -1, 1.6, -4.0, 44.0, 0.68),
+    "skew_vdd_high": (0.285, 240.0, 28, 1, 2.6, 6.0, 33.0, 0.82),
+    "skew_vdd_low": (0.315, 240.0, 36, -2, 2.2, -15.0, 35.0, 0.85),
 }
 
 LANE_SKEW_PS = [0.0, 1.5, -2.0, 3.0, -1.0, 2.5, -3.0, 0.5, 1.0]
@@ -48,7 +49,7 @@ def corner(name):
         },
         "timing": {
             "delay_ps": delay,
-            "dtrim_ps": [round((code - 16) * trim_ps, 3) for code in range(32)],
+            "dtrim_ps": [round((code - TRIM_CODES // 2) * trim_ps, 3) for code in range(TRIM_CODES)],
             "trimmed": "odd",
             "sample_ps": {"even": 12.0, "odd": 12.0 + UI_PS + duty_ps},
             "eye_centre_ps": 31.0,

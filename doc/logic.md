@@ -2,7 +2,7 @@
 
 brolane_logic is the SystemVerilog around the lane, at full width: eight DQ lanes, DBI and the strobe pair. It holds both ends of the link, as a test chip would. The transmit side makes words (PRBS7, PRBS31, the alignment word or user data), encodes them with DBI-AC and serializes each lane 16:8 into bytes for the transistor 8:4 stage. The receive side takes the bytes of the 1:4 demuxes, deserializes them 8:16 with a bit slip, decodes DBI-AC and checks the PRBS. A sequencer on pclk brings the link up: reset, ZQ calibration, strobe training, word alignment and a PRBS check. An APB register block controls it and reports codes, windows, error counts and status.
 
-The RTL is in rtl/, one module a file, with the shared widths and codes in brolane_pkg (LANES = 9, 80 delay codes, 5-bit dtrim, 6-bit ZQ codes, 8-bit comparator trim, which matches zq_comparator). Yosys reads it with `read_slang` and synthesises it without latches (`synth -top brolane_logic` gives 29,762 generic cells and 5,980 flops, every flop with an asynchronous reset). `read_verilog -sv` does not accept the package import in the module headers, so the flow must use `read_slang`.
+The RTL is in rtl/, one module a file, with the shared widths and codes in brolane_pkg (LANES = 9, 80 delay codes, 6-bit dtrim, 6-bit ZQ codes, 8-bit comparator trim, which matches zq_comparator). Yosys reads it with `read_slang` and synthesises it without latches (`synth -top brolane_logic` gives 29,762 generic cells and 5,980 flops, every flop with an asynchronous reset). `read_verilog -sv` does not accept the package import in the module headers, so the flow must use `read_slang`.
 
 ## Clocks and crossings
 
@@ -30,7 +30,7 @@ rx_clk is asynchronous to tx_clk and stops whenever the strobe stops, so every c
 | rx_word_o, rx_valid_o | out | 8 x 16, 1 | rx_clk | decoded words after the sequence |
 | rx_rst_o | out | 1 | pclk | reset of the strobe and data front ends and of rx_div4 |
 | delay_code_o, delay_en_o | out | 7, 79 | pclk | strobe delay code and its thermometer (en k is high when the code is above k) |
-| dtrim_o | out | 5 | pclk | duty trim of rx_strobe_merge, 16 in the middle |
+| dtrim_o | out | 6 | pclk | duty trim of rx_strobe_merge, 32 in the middle |
 | drv_pu_code_o, drv_pd_code_o | out | 6 | pclk | driver codes, changed only while the lanes are idle |
 | zq_cmp_short_o, zq_cmp_sel_o, zq_cmp_clk_o, zq_cmp_i | | 1 | pclk | ZQ comparator (see below) |
 | zq_os_code_o, zq_pu_code_o, zq_pd_code_o | out | 8, 6, 6 | pclk | comparator trim and replica codes |
@@ -45,8 +45,8 @@ Word addresses on the APB. Every register resets to the value given, and a write
 | 0x04 | STATUS | RO | 1:0 state (0 idle, 1 busy, 2 done, 3 error), 4:2 step, 7:5 cause, 10:8 ZQ error bits | 0 |
 | 0x08 | ZQ | RO | 5:0 driver pull-up code, 13:8 driver pull-down code, 23:16 comparator trim | 0x00802020 |
 | 0x0C | ZQ_OVERRIDE | RW | 5:0 pull-up code, 13:8 pull-down code | 0x2020 |
-| 0x10 | DELAY | RO | 6:0 delay code, 12:8 dtrim | 0x1000 |
-| 0x14 | DELAY_OVERRIDE | RW | 6:0 delay code, 12:8 dtrim | 0x1000 |
+| 0x10 | DELAY | RO | 6:0 delay code, 13:8 dtrim | 0x2000 |
+| 0x14 | DELAY_OVERRIDE | RW | 6:0 delay code, 13:8 dtrim | 0x2000 |
 | 0x18 | LANES | RO | 8:0 lanes flagged for want of a window, 24:16 lanes aligned | 0 |
 | 0x1C | OFFSETS | RO | 15:0 and 31:16, trimmed minus untrimmed window centre in half codes before and after the trim (signed) | 0 |
 | 0x20 | WORDS | RO | words checked since the last clear | 0 |
@@ -82,9 +82,9 @@ brolane_strobe_train sweeps the delay code over all 80 codes three times. At eac
 
 After each sweep the windows are analysed. A window is a run of passing codes, and a run that touches code 0 or code 79 is never used, because its centre is unknown. For every lane and sampler the widest run is kept, and a lane without one on either sampler is flagged and left out. Then we look for the run of the trimmed sampler, common to the unflagged lanes, that lies nearest to a common run of the untrimmed sampler. The duty error is well under half a UI, so that pair is one eye seen by both samplers, and the distance between their centres is the duty error in delay codes.
 
-The first sweep runs at dtrim 16 and the second at dtrim 24 or 8, moving the trimmed sampler towards the other. From the two distances the logic takes the slope of the distance against dtrim and picks the dtrim from 0 to 31 that brings it closest to zero. The third sweep runs at that dtrim and gives the reported windows, and the code then walks to the centre of the widest run that every unflagged lane passes on both samplers (the lower code of the two when the run has an even length).
+The first sweep runs at dtrim 32 and the second at dtrim 48 or 16, moving the trimmed sampler towards the other. From the two distances the logic takes the slope of the distance against dtrim and picks the dtrim from 0 to 63 that brings it closest to zero. The third sweep runs at that dtrim and gives the reported windows, and the code then walks to the centre of the widest run that every unflagged lane passes on both samplers (the lower code of the two when the run has an even length).
 
-For example at ss in the bench the centres started 5 half codes apart (about 8.5 ps), the trim went from 16 to 8, the distance after the trim was 0, and the code walked to 60, the centre of the common window from 57 to 63.
+For example at ss in the bench the centres started 10 half codes apart (about 17 ps), the trim went from 32 to 12, the distance after the trim was 0, and the code walked to 60, the centre of the common window from 57 to 63.
 
 ## Words, DBI-AC and PRBS
 
@@ -119,15 +119,15 @@ The model bench calls tb/train.py. `train(params_path, pu_code, pd_code, workdir
 
 ## Results
 
-From `signoff sim signoff/brolane.toml logic --corner tt` on 2026-12-20 at 03:26 UTC: 24 tests run, 0 failures, 0 unknown outputs after reset, 107.9 CPU s on a shared machine. The corner cases, on the hand-written corner files, are below. The centre gap is the distance between the even and odd sampling instants, each against its own eye centre, at the trained code and dtrim, computed from the corner file, beside the smallest gap any dtrim could give. Every code step in these runs came at least 8 ns (64 strobe cycles) after the one before.
+From `signoff sim signoff/brolane.toml logic --corner tt` on 2026-12-20 at 10:05 UTC, after the change to a 6-bit dtrim: 24 tests run, 0 failures, 0 unknown outputs after reset, 90.0 CPU s on a shared machine. The corner cases, on the hand-written corner files, are below. The centre gap is the distance between the even and odd sampling instants, each against its own eye centre, at the trained code and dtrim, computed from the corner file, beside the smallest gap any dtrim could give. Every code step in these runs came at least 8 ns (64 strobe cycles) after the one before. The files put the odd sampler 18 ps late at ss and 15 ps early at skew_vdd_low, which a 5-bit trim could not have taken back.
 
 | Corner | os, pu, pd | centre distance before and after trim (half codes) | dtrim | centre gap, best (ps) | common window | delay code |
 |---|---|---|---|---|---|---|
-| tt | 129, 32, 34 | -3, 0 | 13 | 0.00, 0.00 | 1 to 14 | 7 |
-| ss | 129, 56, 59 | -5, 0 | 8 | 0.60, 0.45 | 57 to 63 | 60 |
-| ff | 129, 16, 16 | 4, 0 | 20 | 0.40, 0.40 | 39 to 62 | 50 |
-| skew_vdd_high | 129, 28, 30 | -4, 0 | 8 | 1.60, 0.30 | 3 to 12 | 7 |
-| skew_vdd_low | 129, 36, 35 | 7, 0 | 24 | 1.16, 0.14 | 2 to 14 | 8 |
+| tt | 129, 32, 34 | -3, 0 | 28 | 0.20, 0.20 | 1 to 14 | 7 |
+| ss | 129, 56, 59 | -10, 0 | 12 | 0.00, 0.00 | 57 to 63 | 60 |
+| ff | 129, 16, 16 | 4, 0 | 37 | 0.60, 0.08 | 39 to 62 | 50 |
+| skew_vdd_high | 129, 28, 30 | -4, 0 | 24 | 0.56, 0.26 | 3 to 12 | 7 |
+| skew_vdd_low | 129, 36, 35 | 14, 1 | 49 | 0.55, 0.30 | 30 to 42 | 36 |
 
 With the comparator offset at +64 and -64 mV the trim code was 12 and 245, with residuals of 0.20 and 0.35 mV, and the driver codes were those of the zero-offset case. The planted fault tests/faults/train_code_jump.patch (the trained code written in one step), applied to a copy of the tree and run with `python3 tb/run.py` on 2026-12-20, fails 6 of the 24 tests: the five corner cases and the lane without an eye.
 
