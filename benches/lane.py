@@ -55,7 +55,7 @@ RESET_RELEASE_WORDS = 2.5
 QUIET_UI = 32             # lines low after reset before the strobe starts
 
 DELAY_CODES = 80
-DTRIM_BITS = 5
+DTRIM_BITS = 6
 DRIVER_BITS = 6
 
 # Transmitters: data, and the two halves of the complementary strobe

@@ -73,7 +73,7 @@ MEASURED_PERIODS = 3
 STROBE_SPREAD_PS = 2.5
 TABLE_CODES = (0, 40, 79)
 TABLE_SPAN_PS = 750
-TRIM_CODES = [0, 16, 31]
+TRIM_CODES = [0, 16, 32, 48, 63]
 TRIM_RISE_LIMIT_PS = 1.5
 TRIP_SIGMAS = 3
 
@@ -273,21 +273,22 @@ def delay_table():
 
 
 def dtrim_sources(code, prefix="dtrim"):
-    return [f"r{prefix}{bit} {prefix}{bit} {'vdd' if (code >> bit) & 1 else '0'} 1k" for bit in range(5)]
+    return [f"r{prefix}{bit} {prefix}{bit} {'vdd' if (code >> bit) & 1 else '0'} 1k" for bit in range(strobe.TRIM_BITS)]
 
 
 def strobe_deck(pu_code, pd_code, offset):
     """strobe_t (1010) and strobe_c (0101) through their own TX paths and lines into rx_strobe.
 
-    The delay code is 0 and the trim 16. The two front ends sit at opposite trip offsets: the
-    true one's NMOS is shifted by OFFSET (volts of delvtrand) and the complement's by -OFFSET.
+    The delay code is 0 and the trim at its middle code. The two front ends sit at opposite trip
+    offsets: the true one's NMOS is shifted by OFFSET (volts of delvtrand) and the complement's
+    by -OFFSET.
     """
     start = RESET_PS + 2 * 62.5
     period = 125.0
     edges = [start + index * period / 2 for index in range(2 * STROBE_PERIODS)]
     enables = " ".join(f"en{index}" for index in range(79))
-    trims = " ".join(f"dtrim{bit}" for bit in range(5))
-    lines = ["* strobe path at delay code 0 and trim 16", simulate.header_and_netlist(),
+    trims = " ".join(f"dtrim{bit}" for bit in range(strobe.TRIM_BITS))
+    lines = ["* strobe path at delay code 0 and the middle trim code", simulate.header_and_netlist(),
              f'.include "{ROOT}/circuits/top/tx_lane.sp"', f'.include "{ROOT}/circuits/top/rx_lane.sp"',
              f'.include "{ROOT}/channel/channel.sp"', *supplies(), *code_sources(pu_code, pd_code),
              *[f"ren{index} en{index} 0 1k" for index in range(79)], *dtrim_sources(strobe.MIDDLE_TRIM),
@@ -331,7 +332,7 @@ def strobe_samples(pu_code, pd_code, offset, vdd, ui):
 
 
 def trim_table(vdd):
-    """Shift of the merge's falling output edge by trim code against code 16, from three codes in one deck.
+    """Shift of the merge's falling output edge by trim code against the middle code, from five codes in one deck.
 
     The merge has no reset, so its operating point can fail (it did at skew_vdd_low). The supply
     ramps from zero instead, and the second period is measured.
@@ -344,7 +345,7 @@ def trim_table(vdd):
              f"vin_t src_t 0 pulse(0 {{vdd}} 20p {EDGE_PS}p {EDGE_PS}p {period / 2 - EDGE_PS}p {period}p)",
              f"vin_c src_c 0 pulse({{vdd}} 0 20p {EDGE_PS}p {EDGE_PS}p {period / 2 - EDGE_PS}p {period}p)"]
     for index, code in enumerate(TRIM_CODES):
-        trims = " ".join(f"tr{index}_{bit}" for bit in range(5))
+        trims = " ".join(f"tr{index}_{bit}" for bit in range(strobe.TRIM_BITS))
         lines += [f"rt{index} src_t in_t{index} {SOURCE_OHM}", f"rc{index} src_c in_c{index} {SOURCE_OHM}",
                   *dtrim_sources(code, f"tr{index}_"),
                   f"xmerge{index} in_t{index} in_c{index} {trims} out{index} vdd 0 rx_strobe_merge",
@@ -370,7 +371,7 @@ def trim_table(vdd):
 
 
 def trim_shifts(rises, falls):
-    """Trim table from the merge's edges at TRIM_CODES: the falling edge's shift against trim 16."""
+    """Trim table from the merge's edges at TRIM_CODES: the falling edge's shift against the middle code."""
     middle = TRIM_CODES.index(strobe.MIDDLE_TRIM)
     rises = np.asarray(rises, dtype=float) - rises[middle]
     falls = np.asarray(falls, dtype=float) - falls[middle]
@@ -396,8 +397,8 @@ def strobe_path(pu_code, pd_code, corner, trip_sigma):
     print(f"strobe_spread_ps = {spread * 1e12:.3f}")
     # The trim delays the merge's falling edge, which is the rising edge of ck_b
     path = strobe.StrobePath(sample, delay_table(), trim_table(corner.vdd), "odd")
-    return path, ("complementary strobe deck at code 0 and trim 16 with the front ends at opposite 3-sigma "
-                  "offsets, delay table from three codes, trim table from three codes of the merge alone")
+    return path, ("complementary strobe deck at code 0 and the middle trim code with the front ends at opposite 3-sigma "
+                  "offsets, delay table from three codes, trim table from five codes of the merge alone")
 
 
 def sampler_run(name, rise_offsets, fall_offsets, period, bias, vdd):

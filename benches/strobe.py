@@ -16,8 +16,9 @@ ROOT = Path(__file__).resolve().parents[1]
 RX_TOP = ROOT / "circuits" / "top" / "rx_lane.sp"
 
 PERIOD_PS = 125.0
-TRIM_CODES = 32
-TRIM_MIDDLE = 16
+TRIM_BITS = 6
+TRIM_CODES = 2 ** TRIM_BITS
+TRIM_MIDDLE = TRIM_CODES // 2
 DELAY_CODES = 80
 ENABLES = 79
 SPACING_CODES = (0, 40, 79)
@@ -25,7 +26,7 @@ PATH_CODES = (0, 40, 79)
 PATH_HOLD_PERIODS = 7       # longer than the pad-to-ck delay at code 79 and ss, plus a period
 PATH_MIN_DELAY_PS = 250.0   # below the pad-to-ck delay at code 0 at every corner
 PATH_STEP_GUESS_PS = 1.9    # a delay step between the ff and ss figures of rx_delay
-PATH_TRIM_CODES = (0, 8, 16, 24, 31)
+PATH_TRIM_CODES = (0, 16, 32, 48, 63)
 
 # Pad waveform of a 1010 strobe as the first lane showed it at ss, scaled with VDDQ at the other
 # corners: 0.063 to 0.239 V at VDDQ 0.285 V, above VDDQ/2 for 75.8 to 77 ps of each period.
@@ -51,7 +52,8 @@ TABLE_SOURCE_OHM = 100
 TABLE_EDGE_PS = 15.0
 TABLE_START_PS = 50.0
 TABLE_SWITCH_PS = 20.0
-TABLE_COPIES = 4
+TABLE_COPIES = 8
+TRIM_STAGES = 8          # loaded stages in each chain of rx_strobe_merge
 
 
 class BenchError(RuntimeError):
@@ -133,13 +135,13 @@ def trim_figures(table):
 def nearest_code(table, error_at_middle):
     """The trim code that best cancels a duty error measured at the middle code.
 
-    TABLE gives the high time (or shift of the trimmed edge) by code. A duty error e at code 16
-    becomes e + table[k] - table[16] at code k. Returns (code, predicted error there); a code at
+    TABLE gives the high time (or shift of the trimmed edge) by code. A duty error e at the
+    middle code m becomes e + table[k] - table[m] at code k. Returns (code, predicted error there); a code at
     either end of the table is returned only when it is the nearest.
     """
     table = np.asarray(table, dtype=float)
     if table.shape != (TRIM_CODES,) or not np.all(np.isfinite(table)):
-        raise measure.MeasureError("the trim search needs a finite table of 32 codes")
+        raise measure.MeasureError(f"the trim search needs a finite table of {TRIM_CODES} codes")
     if not np.isfinite(error_at_middle):
         raise measure.MeasureError("the duty error to trim is not finite")
     predicted = error_at_middle + table - table[TRIM_MIDDLE]
@@ -148,13 +150,13 @@ def nearest_code(table, error_at_middle):
 
 
 def interpolate_table(codes, shifts):
-    """Shift for all 32 codes, linear between the measured ones (which must include 0 and 31)."""
+    """Shift for every trim code, linear between the measured ones (which must include the first and last)."""
     codes = np.asarray(codes, dtype=float)
     shifts = np.asarray(shifts, dtype=float)
     if codes.shape != shifts.shape or codes.size < 2:
         raise measure.MeasureError("the measured trim codes and shifts do not pair up")
     if np.any(np.diff(codes) <= 0) or codes[0] != 0 or codes[-1] != TRIM_CODES - 1:
-        raise measure.MeasureError("the measured trim codes must rise from 0 to 31")
+        raise measure.MeasureError(f"the measured trim codes must rise from 0 to {TRIM_CODES - 1}")
     return np.interp(np.arange(TRIM_CODES), codes, shifts)
 
 
@@ -228,8 +230,8 @@ def thermometer(code):
 
 def code_bits(code):
     if not 0 <= code < TRIM_CODES:
-        raise BenchError(f"trim code {code} is outside 0 to 31")
-    return [(code >> bit) & 1 for bit in range(5)]
+        raise BenchError(f"trim code {code} is outside 0 to {TRIM_CODES - 1}")
+    return [(code >> bit) & 1 for bit in range(TRIM_BITS)]
 
 
 # decks
@@ -266,7 +268,7 @@ def path_copy(name, trim_code, shift_t, shift_c, delay_code=None):
              f"Cfe_c_{name} fe_c_{name} 0 {{0.15f*wire_scale*cap_scale}}"]
     for bit, level in enumerate(code_bits(trim_code)):
         lines.append(f"Rtrim_{name}_{bit} trim_{name}_{bit} {'vdd' if level else '0'} 1k")
-    trim = " ".join(f"trim_{name}_{bit}" for bit in range(5))
+    trim = " ".join(f"trim_{name}_{bit}" for bit in range(TRIM_BITS))
     lines.append(f"Xmerge_{name} fe_t_{name} fe_c_{name} {trim} strobe_{name} vdd 0 rx_strobe_merge")
     lines.append(f"Cstrobe_{name} strobe_{name} 0 {{0.15f*wire_scale*cap_scale}}")
     if delay_code is None:
@@ -331,7 +333,7 @@ def table_deck(code_lists, vdd):
                       f"N{side}{i}_p in{side}{i} g{side}{i} vdd vdd pmos_rvt l=20n nfin=8",
                       f"N{side}{i}_n in{side}{i} g{side}{i} 0 0 nmos_rvt l=20n nfin=6",
                       f"C{side}{i} in{side}{i} 0 {{0.15f*wire_scale*cap_scale}}"]
-        for bit in range(5):
+        for bit in range(TRIM_BITS):
             points = [(0.0, code_bits(codes[0])[bit])]
             for step, code in enumerate(codes[1:], start=1):
                 moment = TABLE_START_PS + 2 * step * PERIOD_PS + TABLE_SWITCH_PS
@@ -341,30 +343,36 @@ def table_deck(code_lists, vdd):
             text = " ".join(f"{t:.1f}p {{vdd*{level}}}" for t, level in points)
             lines += [f"Vtrim{i}_{bit} trim_src{i}_{bit} 0 pwl({text})",
                       f"Rtrim{i}_{bit} trim_src{i}_{bit} trim{i}_{bit} 1k"]
-        trim = " ".join(f"trim{i}_{bit}" for bit in range(5))
+        trim = " ".join(f"trim{i}_{bit}" for bit in range(TRIM_BITS))
         lines += [f"Xmerge{i} int{i} inc{i} {trim} out{i} vdd 0 rx_strobe_merge",
                   f"Nload{i}_n load{i} out{i} 0 0 nmos_rvt l=20n nfin=2",
                   f"Nload{i}_p load{i} out{i} vdd vdd pmos_rvt l=20n nfin=2",
                   f"Cload{i} load{i} 0 {{0.15f*wire_scale*cap_scale}}"]
         saves.append(f"v(out{i})")
-        lines.append(".nodeset " + " ".join(merge_rest_state(f"xmerge{i}", codes[0], vdd)))
+        inputs = [f"v(g{side}{i})={vdd:.4g} v(in{side}{i})=0" for side in ("t", "c")]
+        trims = [f"v(trim{i}_{bit})={vdd * level:.4g}" for bit, level in enumerate(code_bits(codes[0]))]
+        lines.append(".ic " + " ".join(inputs + trims + merge_rest_state(f"xmerge{i}", codes[0], vdd)))
     lines += [".options method=gear maxord=2", f".save {' '.join(saves)}",
-              f".tran 1p {stop:.1f}p 0 1p", ".end", ""]
+              f".tran 1p {stop:.1f}p 0 1p uic", ".end", ""]
     return "\n".join(lines)
 
 
 def table_high_times(time, out, vdd, count):
     """High time of the second period of each code: from the rise that c sets to the fall that t sets.
 
-    The rise is the first one after the measured period's rising edge of c at the source, which
-    needs the merge's delay to stay under one period.
+    The merge's delay can exceed a period at ss, so each rise is looked for within half a period
+    of its c edge plus the delay of the first rise, which follows the first c edge.
     """
     rises = measure.crossings(time, out, vdd / 2, +1)
     falls = measure.crossings(time, out, vdd / 2, -1)
+    first_set = TABLE_START_PS + PERIOD_PS / 2
+    if not np.any(rises > first_set):
+        raise measure.MeasureError("the merge output never rose")
+    delay = rises[rises > first_set][0] - first_set
     highs = []
     for step in range(count):
-        set_edge = TABLE_START_PS + 2 * step * PERIOD_PS + PERIOD_PS / 2
-        rise = rises[(rises > set_edge) & (rises < set_edge + PERIOD_PS)]
+        set_edge = TABLE_START_PS + 2 * step * PERIOD_PS + PERIOD_PS / 2 + delay
+        rise = rises[(rises > set_edge - PERIOD_PS / 2) & (rises < set_edge + PERIOD_PS / 2)]
         if rise.size != 1:
             raise measure.MeasureError(f"trim step {step}: {rise.size} rising edges where one belongs")
         fall = falls[(falls > rise[0]) & (falls < rise[0] + 0.8 * PERIOD_PS)]
@@ -377,16 +385,17 @@ def table_high_times(time, out, vdd, count):
 def merge_rest_state(instance, code, vdd):
     """Node voltages of rx_strobe_merge with both inputs low and the output low.
 
-    Without them the operating point falls back on gmin stepping, which is slow with many copies.
+    The table starts from them and skips the operating point, which needed gmin and source
+    stepping with many copies.
     """
     values = {"t0": vdd, "c0": 0.0, "hold": vdd, "reset_mid": vdd, "set_mid": 0.0}
     level = vdd
-    for node in ("trim1", "trim2", "trim3", "trim4", "reset_buf", "reset_edge",
+    for node in (*(f"trim{stage}" for stage in range(1, TRIM_STAGES + 1)), "reset_buf", "reset_edge",
                  "reset_delay1", "reset_delay2", "reset_end"):
         level = vdd - level
         values[node] = level
     level = 0.0
-    for node in ("fixed1", "fixed2", "fixed3", "fixed4", "set_buf", "set_edge",
+    for node in (*(f"fixed{stage}" for stage in range(1, TRIM_STAGES + 1)), "set_buf", "set_edge",
                  "set_delay1", "set_delay2", "set_end"):
         level = vdd - level
         values[node] = level
@@ -515,7 +524,7 @@ def body():
 
 
 def trimmed_path(figures, table, cases, vdd, vddq):
-    """Duty at code 16, the trim search, then the trimmed duty and the clock spacing, added to FIGURES."""
+    """Duty at the middle code, the trim search, then the trimmed duty and the clock spacing, added to FIGURES."""
     # duty at the middle code, both signs of the offset pair
     stop = stop_time()
     copies = [(name, TRIM_MIDDLE, shift_t, shift_c, None) for name, (shift_t, shift_c) in cases.items()]
@@ -560,7 +569,7 @@ def path_table(vdd, vddq, shift=None, codes=PATH_CODES, trim_codes=PATH_TRIM_COD
     """Strobe path delays for the link model, from one deck of about 4 ns.
 
     The true front end has its trip point 3 sigma high and the complement front end 3 sigma low
-    (the 'plus' case of the strobe bench), the merge sits at trim code 16, and the pads carry the
+    (the 'plus' case of the strobe bench), the merge sits at its middle trim code, and the pads carry the
     strobe bench's 1010 waveform. rx_delay steps through CODES while the strobe runs, and each
     code holds until an edge that entered the line after the change has left it. A second copy of
     the merge alone, on stand-in inputs, steps through TRIM_CODES.
@@ -576,8 +585,8 @@ def path_table(vdd, vddq, shift=None, codes=PATH_CODES, trim_codes=PATH_TRIM_COD
                       code (the odd sampler's edge, the one dtrim moves)
       trimmed         "odd"
       dtrim_codes     the trim codes measured
-      dtrim_measured_ps  high time at the merge output at those codes minus that at code 16
-      dtrim_ps        32 floats, the shift of ck_b by trim code, 0 at code 16, linear between
+      dtrim_measured_ps  high time at the merge output at those codes minus that at the middle code
+      dtrim_ps        64 floats, the shift of ck_b by trim code, 0 at code 32, linear between
                       the measured codes
       shift_v         the NMOS offset used
     pad_c rises half a strobe period after pad_t, so ck rises ck_ps + 62.5 ps after the pad_t
@@ -588,7 +597,7 @@ def path_table(vdd, vddq, shift=None, codes=PATH_CODES, trim_codes=PATH_TRIM_COD
         raise BenchError("the delay codes must rise within 0 to 79")
     trim_codes = [int(code) for code in trim_codes]
     if trim_codes[0] != 0 or trim_codes[-1] != TRIM_CODES - 1 or TRIM_MIDDLE not in trim_codes:
-        raise BenchError("the trim codes must run from 0 to 31 through 16")
+        raise BenchError(f"the trim codes must run from 0 to {TRIM_CODES - 1} through {TRIM_MIDDLE}")
     if shift is None:
         shift, _ = offsets()
 
@@ -614,7 +623,7 @@ def path_table(vdd, vddq, shift=None, codes=PATH_CODES, trim_codes=PATH_TRIM_COD
     # merge alone for the trim table, with a warm-up step
     table_lines = table_deck([[trim_codes[0]] + trim_codes], vdd).split("\n")
     lines += [line for line in table_lines
-              if line and not line.startswith(("*", ".include", ".options", ".save", ".tran", ".end", "Vdd "))]
+              if line and not line.startswith(("*", ".include", ".options", ".save", ".tran", ".end", ".ic", "Vdd "))]
     saves = ["v(pad_t_path)", "v(pad_c_path)", "v(ck_path)", "v(ckb_path)", "v(out0)"]
     lines += [".options method=gear maxord=2", f".save {' '.join(saves)}",
               f".tran 1p {stop:.1f}p 0 1p uic", ".end", ""]

@@ -7,8 +7,9 @@ import numpy as np
 from .pulse import ModelError
 
 CODES = 80
-TRIMS = 32
-MIDDLE_TRIM = 16
+TRIM_BITS = 6
+TRIMS = 2 ** TRIM_BITS
+MIDDLE_TRIM = TRIMS // 2
 SAMPLERS = ("even", "odd")
 
 
@@ -22,8 +23,8 @@ class StrobePath:
     """Where each sampler's clock edge falls, in seconds against the lane's bit boundary.
 
     SAMPLE holds the instants of the even (ck) and odd (ck_b) sampling edges at delay code 0
-    and trim 16. DELAY is the delay added by each code against code 0, TRIM the shift of the
-    trimmed sampler's edge by each trim code (0 at 16).
+    and the middle trim code. DELAY is the delay added by each code against code 0, TRIM the shift
+    of the trimmed sampler's edge by each trim code (0 at the middle code).
     """
 
     sample: dict
@@ -69,7 +70,7 @@ def train(path, centre, width, ui):
     """Delay code and trim that centre both samplers in the eye.
 
     For each trim the codes at which both samplers pass are collected, and the trim whose widest
-    common window is widest wins (the nearer to 16 on a tie). The delay code is the middle of
+    common window is widest wins (the nearer to the middle code on a tie). The delay code is the middle of
     that window, the lower one of two. Returns (code, trim, window), or None when no code passes.
     """
     best = None

@@ -64,15 +64,16 @@ def test_trim_table_from_the_falling_edge():
     rises = [100e-12] * len(linkmodel.TRIM_CODES)
     falls = [150e-12 + 0.9e-12 * code for code in linkmodel.TRIM_CODES]
     table = linkmodel.trim_shifts(rises, falls)
-    assert table[16] == pytest.approx(0.0)
-    assert table[0] == pytest.approx(-14.4e-12)
-    assert table[31] == pytest.approx(13.5e-12)
+    assert table.shape == (64,)
+    assert table[32] == pytest.approx(0.0)
+    assert table[0] == pytest.approx(-28.8e-12)
+    assert table[63] == pytest.approx(27.9e-12)
 
 
 def test_trim_table_allows_a_small_move_of_the_other_edge():
     rises = [100.6e-12] + [100e-12] * (len(linkmodel.TRIM_CODES) - 1)
     falls = [150e-12 + 0.9e-12 * code for code in linkmodel.TRIM_CODES]
-    assert linkmodel.trim_shifts(rises, falls)[0] == pytest.approx(-14.4e-12)
+    assert linkmodel.trim_shifts(rises, falls)[0] == pytest.approx(-28.8e-12)
 
 
 def test_trim_moving_the_wrong_edge_or_backwards_fails():

@@ -131,17 +131,17 @@ def flat_path(odd_offset=0.0, trim_step=1e-12):
 def test_training_centres_a_known_eye():
     # Codes 10 to 20 put the edge within 10.5 ps of 30 ps
     code, trim, window = strobe.train(flat_path(), 30e-12, 21e-12, UI)
-    assert (code, trim, window) == (15, 16, (10, 20))
+    assert (code, trim, window) == (15, 32, (10, 20))
 
 
 def test_training_trims_the_odd_sampler_onto_the_even_one():
     code, trim, _ = strobe.train(flat_path(odd_offset=4e-12), 30e-12, 21e-12, UI)
-    assert (code, trim) == (15, 12)
+    assert (code, trim) == (15, 28)
 
 
 def test_trained_margin_takes_the_worse_sampler_in_either_order():
-    first = strobe.trained_margins(flat_path(odd_offset=3e-12), 15, 16, 30e-12, 20e-12, UI)
-    second = strobe.trained_margins(flat_path(odd_offset=-3e-12), 15, 16, 30e-12, 20e-12, UI)
+    first = strobe.trained_margins(flat_path(odd_offset=3e-12), 15, 32, 30e-12, 20e-12, UI)
+    second = strobe.trained_margins(flat_path(odd_offset=-3e-12), 15, 32, 30e-12, 20e-12, UI)
     assert first["even"] == pytest.approx((10e-12, 10e-12))
     assert first["odd"] == pytest.approx((13e-12, 7e-12))
     assert second["odd"] == pytest.approx((7e-12, 13e-12))

@@ -83,15 +83,15 @@ def test_spacing_fails_on_a_missing_complement_edge():
 # trim table and search
 
 def linear_table(step=0.9, middle=62.5):
-    return middle + step * (np.arange(32) - 16)
+    return middle + step * (np.arange(64) - 32)
 
 
 def test_trim_figures_known_answer():
     figures = strobe.trim_figures(linear_table(0.9))
     assert figures["trim_step_max_ps"] == pytest.approx(0.9)
-    assert figures["trim_down_ps"] == pytest.approx(14.4)
-    assert figures["trim_up_ps"] == pytest.approx(13.5)
-    assert figures["trim_range_ps"] == pytest.approx(13.5)
+    assert figures["trim_down_ps"] == pytest.approx(28.8)
+    assert figures["trim_up_ps"] == pytest.approx(27.9)
+    assert figures["trim_range_ps"] == pytest.approx(27.9)
     assert figures["trim_nonmonotonic_steps"] == 0
 
 
@@ -102,16 +102,18 @@ def test_trim_figures_count_a_step_back_and_pick_the_smaller_reach_in_both_order
     assert figures["trim_nonmonotonic_steps"] == 1
     assert figures["trim_step_max_ps"] == pytest.approx(2.2)
     up_short = linear_table(1.0)
-    up_short[17:] -= 3.0
+    up_short[33:] -= 3.0
     down_short = linear_table(1.0)
-    down_short[:16] += 3.0
-    assert strobe.trim_figures(up_short)["trim_range_ps"] == pytest.approx(12.0)
-    assert strobe.trim_figures(down_short)["trim_range_ps"] == pytest.approx(13.0)
+    down_short[:32] += 3.0
+    assert strobe.trim_figures(up_short)["trim_range_ps"] == pytest.approx(28.0)
+    assert strobe.trim_figures(down_short)["trim_range_ps"] == pytest.approx(29.0)
 
 
 def test_trim_figures_refuse_a_short_or_garbled_table():
-    with pytest.raises(MeasureError, match="32 codes"):
-        strobe.trim_figures(linear_table()[:31])
+    with pytest.raises(MeasureError, match="64 codes"):
+        strobe.trim_figures(linear_table()[:63])
+    with pytest.raises(MeasureError, match="64 codes"):
+        strobe.trim_figures(linear_table()[:32])
     table = linear_table()
     table[5] = np.nan
     with pytest.raises(MeasureError, match="not finite"):
@@ -121,14 +123,14 @@ def test_trim_figures_refuse_a_short_or_garbled_table():
 def test_nearest_code_cancels_an_error_of_either_sign():
     table = linear_table(1.0)
     # a high time 5 ps too long needs 5 codes less
-    assert strobe.nearest_code(table, 5.0) == (11, pytest.approx(0.0))
-    assert strobe.nearest_code(table, -3.2) == (19, pytest.approx(-0.2))
+    assert strobe.nearest_code(table, 5.0) == (27, pytest.approx(0.0))
+    assert strobe.nearest_code(table, -3.2) == (35, pytest.approx(-0.2))
 
 
 def test_nearest_code_stops_at_the_ends():
     table = linear_table(1.0)
-    assert strobe.nearest_code(table, 30.0) == (0, pytest.approx(14.0))
-    assert strobe.nearest_code(table, -30.0) == (31, pytest.approx(-15.0))
+    assert strobe.nearest_code(table, 40.0) == (0, pytest.approx(8.0))
+    assert strobe.nearest_code(table, -40.0) == (63, pytest.approx(-9.0))
 
 
 def test_nearest_code_refuses_garbled_input():
@@ -139,18 +141,30 @@ def test_nearest_code_refuses_garbled_input():
 
 
 def test_interpolate_table_between_measured_codes():
-    table = strobe.interpolate_table([0, 8, 16, 24, 31], [-16.0, -8.0, 0.0, 8.0, 15.0])
-    assert table.shape == (32,)
-    assert table[4] == pytest.approx(-12.0)
-    assert table[16] == pytest.approx(0.0)
-    assert table[31] == pytest.approx(15.0)
+    table = strobe.interpolate_table([0, 16, 32, 48, 63], [-32.0, -16.0, 0.0, 12.0, 24.0])
+    assert table.shape == (64,)
+    assert table[4] == pytest.approx(-28.0)
+    assert table[32] == pytest.approx(0.0)
+    assert table[40] == pytest.approx(6.0)
+    assert table[63] == pytest.approx(24.0)
 
 
 def test_interpolate_table_refuses_codes_out_of_order_or_short_of_the_ends():
     with pytest.raises(MeasureError):
-        strobe.interpolate_table([0, 16, 8, 31], [0.0, 1.0, 2.0, 3.0])
+        strobe.interpolate_table([0, 32, 16, 63], [0.0, 1.0, 2.0, 3.0])
     with pytest.raises(MeasureError):
-        strobe.interpolate_table([0, 8, 16, 24], [0.0, 1.0, 2.0, 3.0])
+        strobe.interpolate_table([0, 16, 32, 48], [0.0, 1.0, 2.0, 3.0])
+    with pytest.raises(MeasureError):
+        strobe.interpolate_table([0, 8, 16, 24, 31], [0.0, 1.0, 2.0, 3.0, 4.0])
+
+
+def test_code_bits_cover_six_bits_lsb_first():
+    assert strobe.code_bits(37) == [1, 0, 1, 0, 0, 1]
+    assert strobe.code_bits(strobe.TRIM_MIDDLE) == [0, 0, 0, 0, 0, 1]
+    with pytest.raises(strobe.BenchError):
+        strobe.code_bits(64)
+    with pytest.raises(strobe.BenchError):
+        strobe.code_bits(-1)
 
 
 def test_worst_keeps_the_sign_in_both_orders():

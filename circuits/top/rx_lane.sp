@@ -12,7 +12,7 @@ Xdo so ph0 ph1 ph2 ph3 qo0 qo1 qo2 qo3 vdd vss rx_demux1to4
 Xde se phl0 phl1 phl2 phl3 qe0 qe1 qe2 qe3 vdd vss rx_demux1to4
 .ends rx_lane
 
-.subckt rx_strobe pad_t pad_c rst dtrim0 dtrim1 dtrim2 dtrim3 dtrim4
+.subckt rx_strobe pad_t pad_c rst dtrim0 dtrim1 dtrim2 dtrim3 dtrim4 dtrim5
 + en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 en16 en17 en18 en19
 + en20 en21 en22 en23 en24 en25 en26 en27 en28 en29 en30 en31 en32 en33 en34 en35 en36 en37 en38 en39
 + en40 en41 en42 en43 en44 en45 en46 en47 en48 en49 en50 en51 en52 en53 en54 en55 en56 en57 en58 en59
@@ -26,7 +26,7 @@ Xfe_t pad_t rst strobe_t vdd vddq vss rx_frontend dvtn={dvtn_t} dvtp={dvtp_t}
 Xfe_c pad_c rst strobe_c vdd vddq vss rx_frontend dvtn={dvtn_c} dvtp={dvtp_c}
 
 * strobe clock from the rising edges of both lines
-Xmerge strobe_t strobe_c dtrim0 dtrim1 dtrim2 dtrim3 dtrim4 strobe vdd vss rx_strobe_merge
+Xmerge strobe_t strobe_c dtrim0 dtrim1 dtrim2 dtrim3 dtrim4 dtrim5 strobe vdd vss rx_strobe_merge
 
 Xdelay strobe delayed
 + en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 en16 en17 en18 en19

@@ -41,7 +41,7 @@ The jitter is left out of the voltage margins and the voltage noise is carried i
 
 ## Strobe path and training
 
-Each sampler's clock edge is placed by the delay from the strobe pads to the samplers at delay code 0 and trim 16 (even on ck, odd on ck_b), the delay added by each delay code, and the shift of the trimmed edge by each trim code. The strobe deck runs strobe_t and strobe_c through their own TX paths and lines into rx_strobe with its two front ends at opposite 3-sigma trip offsets (t at +3 sigma, c at -3 sigma), so the duty error that the trim has to remove is in the model (R2). All times are folded into one UI against the lane's bit boundary, which is the source's edge in both the data and the strobe decks.
+Each sampler's clock edge is placed by the delay from the strobe pads to the samplers at delay code 0 and trim 32, the middle of the 6-bit trim (even on ck, odd on ck_b), the delay added by each delay code, and the shift of the trimmed edge by each trim code. The strobe deck runs strobe_t and strobe_c through their own TX paths and lines into rx_strobe with its two front ends at opposite 3-sigma trip offsets (t at +3 sigma, c at -3 sigma), so the duty error that the trim has to remove is in the model (R2). All times are folded into one UI against the lane's bit boundary, which is the source's edge in both the data and the strobe decks.
 
 A sampler passes at (code, trim) when |wrap(edge - centre)| <= width/2, the rule of the corner-parameter file. The logic's own training (`tb/train.py`, the RTL in Icarus with the driver codes loaded through the override registers) walks the codes on the corner-parameter file and returns the delay code and trim. The model then takes the margins at those codes. The timing margin is twice the smallest distance from either sampler's edge to either end of its window, in UI, which is the window width less twice the centring error. The voltage margins are the smaller of the two samplers'.
 
@@ -53,9 +53,9 @@ A sampler passes at (code, trim) when |wrap(edge - centre)| <= width/2, the rule
 | victim and neighbour edges at the RX pad | the edge deck of `benches/linkmodel.py`, at the calibrated codes |
 | k, tau, L and H, trip point, trip sigma, PRBS7 levels | `frontend.model_parameters()` (L and H after 64-bit runs) |
 | buffer delays (BUF_IN at the trip point to BUF_OUT at VDD/2) | the victim's front end in the edge deck |
-| sampling instants at code 0 and trim 16 | the strobe deck of `benches/linkmodel.py` |
+| sampling instants at code 0 and trim 32 | the strobe deck of `benches/linkmodel.py` |
 | delay by code | rx_delay and rx_clkbuf at codes 0, 40 and 79 in one deck, linear between them |
-| trim by code | rx_strobe_merge alone at trims 0, 16 and 31 in one deck, linear between them |
+| trim by code | rx_strobe_merge alone at trims 0, 16, 32, 48 and 63 in one deck, linear between them |
 | sampler setup and hold | the sampler bench's sweep (`sampler.run_offsets()`), coarse 5 ps and fine 1.5 ps steps |
 | strobe jitter, noise at BUF_IN, error rate | 0.5 ps rms, 1.5 mV rms, 1e-15 (assumed by the specification) |
 

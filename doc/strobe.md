@@ -6,13 +6,17 @@ A single-ended strobe lost its duty cycle in the first lane, because the channel
 
 ## rx_strobe_merge
 
-Each input goes through a four-stage inverter chain, two unloaded buffer inverters and a pulse generator of three minimum inverters. On the set side the chain output and its delayed complement gate a two-device NMOS stack that pulls the held node `hold` low for about 20 ps after the complement line rises. On the reset side a PMOS stack pulls `hold` high after the true line rises. A weak keeper of high-threshold devices holds `hold` between pulses, and an inverter drives `out`. There is no reset. Through idle `hold` keeps its level, and the first rising edge of strobe_t resets the output, so it starts low.
+Each input goes through an eight-stage inverter chain, two unloaded buffer inverters and a pulse generator of three minimum inverters. On the set side the chain output and its delayed complement gate a two-device NMOS stack that pulls the held node `hold` low for about 20 ps after the complement line rises. On the reset side a PMOS stack pulls `hold` high after the true line rises. A weak keeper of high-threshold devices holds `hold` between pulses, and an inverter drives `out`. There is no reset. Through idle `hold` keeps its level, and the first rising edge of strobe_t resets the output, so it starts low.
 
 The pulse-ending device of each stack sits next to `hold`. The falling pad edges also travel down the chains, and this way they only reach the inner node of a stack that is already closed, so they cannot move the held node.
 
 ### Duty trim
 
-dtrim is a 5-bit binary code (dtrim0 is the LSB, 16 the middle). It loads the reset chain only, so it moves the falling edge of `out` and leaves the rising edge alone, and a larger code gives a longer high time. Bit b puts a PMOS gate load of 2^b fins on each of the four chain nodes, with source and drain on the bit's enable, as in rx_delay. Two of the nodes rise and two fall on each edge, and every bit has the same layout, so the steps stay even across the carries. The set chain carries a fixed copy of the trim loads at code 16, so the two paths match there. Each bit has its own enable driver inside the block, because the loads pump their channel charge into the enable at the strobe rate.
+dtrim is a 6-bit binary code (dtrim0 is the LSB, 32 the middle). It loads the reset chain only, so it moves the falling edge of `out` and leaves the rising edge alone, and a larger code gives a longer high time. Each load is a PMOS gate on a chain node with source and drain on the bit's enable, as in rx_delay. Bit 0 puts one fin on each of nodes 3 to 6, and bit b above it puts 2^(b-1) fins on each of the eight nodes. Half the loaded nodes rise and half fall on each edge, and every bit is spread along the chain, so the steps stay even across the carries. The set chain carries a fixed copy of the trim loads at code 32, so the two paths match there. Each bit has its own enable driver inside the block, because the loads pump their channel charge into the enable at the strobe rate.
+
+The chain has eight stages of 4 fins because a node can carry only about 32 fins of load. Every node of the chain sees one short phase of about 49 ps in each period, the low time of the stretched strobe, and a node with 63 fins on a 3-fin stage did not finish its swing in it. In a design run at ss the set chain stopped toggling, and with eight 3-fin stages the steps fell from 0.9 ps to 0.33 ps near code 63 while the largest one reached 1.02 ps.
+
+The trim was 5 bits until the trim-range row showed that 31 steps of at most 1 ps cannot reach 16 ps on both sides of the middle. The architecture's port list gives dtrim[4:0]. We changed it to dtrim[5:0], and with it the logic (DTRIM_BITS = 6, middle code 32), rx_strobe in the lane, the model and the benches.
 
 Training sets dtrim so that the even and odd sampling windows line up. The trim covers the opposite trip offsets of the two strobe front ends, which move both inputs of one merged edge the same way. It moves ck_b at the samplers (the odd sampler's edge), not ck.
 
@@ -22,11 +26,11 @@ Training sets dtrim so that the even and odd sampling windows line up. The trim 
 |---|---|---|
 | in_t | input | buf_out of the true front end, full swing at vdd |
 | in_c | input | buf_out of the complement front end |
-| dtrim0 to dtrim4 | input | duty trim, static CMOS levels |
+| dtrim0 to dtrim5 | input | duty trim, static CMOS levels |
 | out | output | strobe clock to rx_delay, high from a rising edge of in_c to the next rising edge of in_t |
 | vdd, vss | supply | 0.7 V core |
 
-`.subckt rx_strobe_merge in_t in_c dtrim0 dtrim1 dtrim2 dtrim3 dtrim4 out vdd vss`
+`.subckt rx_strobe_merge in_t in_c dtrim0 dtrim1 dtrim2 dtrim3 dtrim4 dtrim5 out vdd vss`
 
 ### Timing
 
@@ -43,7 +47,7 @@ A missing edge leaves the output where it was, and two pulses that overlap (both
 
 The strobe receiver in circuits/top/rx_lane.sp holds both pads, both front ends, the merge, rx_delay, rx_clkbuf and rx_div4.
 
-`.subckt rx_strobe pad_t pad_c rst dtrim0 dtrim1 dtrim2 dtrim3 dtrim4 en0 ... en78 ck ck_b ph0 ph1 ph2 ph3 phl0 phl1 phl2 phl3 vdd vddq vss dvtn_t=0 dvtp_t=0 dvtn_c=0 dvtp_c=0`
+`.subckt rx_strobe pad_t pad_c rst dtrim0 dtrim1 dtrim2 dtrim3 dtrim4 dtrim5 en0 ... en78 ck ck_b ph0 ph1 ph2 ph3 phl0 phl1 phl2 phl3 vdd vddq vss dvtn_t=0 dvtp_t=0 dvtn_c=0 dvtp_c=0`
 
 dvtn_t, dvtp_t, dvtn_c and dvtp_c are the trip-offset parameters of the two front ends (delvtrand, volts). ck rises with a rising edge of pad_c and ck_b with a rising edge of pad_t, a fixed insertion later. The single-ended strobe's ck rose with the pad of its own line, so the lane's delay code moves by about half a strobe period against it.
 
@@ -51,14 +55,14 @@ dvtn_t, dvtp_t, dvtn_c and dvtp_c are the trip-offset parameters of the two fron
 
 benches/strobe.py runs at every corner in four steps.
 
-1. The merge alone at all 32 trim codes, on stand-in inputs (an 8/6-fin inverter behind 100 ohm, 15 ps edges, 76.4 ps high in each period, the complement half a period later), loaded by the 2-fin input of rx_delay. Four copies step through eight codes each, two periods a code, and the second period of each code is measured. This gives the trim table, its steps and its reach.
+1. The merge alone at all 64 trim codes, on stand-in inputs (an 8/6-fin inverter behind 100 ohm, 15 ps edges, 76.4 ps high in each period, the complement half a period later), loaded by the 2-fin input of rx_delay. Eight copies step through eight codes each, two periods a code, and the second period of each code is measured. The deck starts from the merge's rest state instead of an operating point, which needed gmin and source stepping with eight copies and doubled the deck's CPU time. This gives the trim table, its steps and its reach.
 2. The trip sigma of the front end from the frontend bench's mismatch loop, and the NMOS offset that moves the trip point by 3 sigma.
-3. Both front ends with their pads and the merge at code 16, in two copies: true line at +3 sigma and complement at -3 sigma, and the opposite. Each pad is driven through 50 ohm by the first lane's ss pad waveform, scaled with VDDQ: 0.063 to 0.239 V at VDDQ 0.285 V, 25 ps edges, above VDDQ/2 for 75.8 and 77 ps in turn (the rising and falling edges take turns moving by 0.3 ps). The bench prints what the pad actually shows. After four settling periods the duty error over four periods gives, through the trim table, the code nearest 50 %.
+3. Both front ends with their pads and the merge at code 32, in two copies: true line at +3 sigma and complement at -3 sigma, and the opposite. Each pad is driven through 50 ohm by the first lane's ss pad waveform, scaled with VDDQ: 0.063 to 0.239 V at VDDQ 0.285 V, 25 ps edges, above VDDQ/2 for 75.8 and 77 ps in turn (the rising and falling edges take turns moving by 0.3 ps). The bench prints what the pad actually shows. After four settling periods the duty error over four periods gives, through the trim table, the code nearest 50 %.
 4. The worse copy at its trimmed code with rx_delay at codes 0, 40 and 79, rx_clkbuf and a 14-fin inverter on each clock (two samplers and the divider, as in the delayline bench), and the other copy at its trimmed code. The bench prints the duty error at the merge output after trim and the ck to ck_b spacing.
 
 The pad waveform is the same form at every corner. It comes from the first lane at ss with the serializer that stretched the pulse, so it is the slowest and most stretched form seen. The bench does not drive the pads from the TX driver and the channel, because each copy would need its own line.
 
-`path_table(vdd, vddq, ...)` in the same file gives the link model the delays from the pads to both sampling clocks at a few delay codes (default 0, 40 and 79) with the front ends at opposite 3-sigma offsets, and the trim table at codes 0, 8, 16, 24 and 31 interpolated to all 32 codes. Its docstring describes the return value. It runs one deck of about 4 ns, in which rx_delay steps through the codes while the strobe runs and a copy of the merge alone steps through the trim codes. It took 62 CPU seconds for two delay codes at tt on a busy machine.
+`path_table(vdd, vddq, ...)` in the same file gives the link model the delays from the pads to both sampling clocks at a few delay codes (default 0, 40 and 79) with the front ends at opposite 3-sigma offsets, and the trim table at codes 0, 16, 32, 48 and 63 interpolated to all 64 codes. Its docstring describes the return value. It runs one deck of about 4 ns, in which rx_delay steps through the codes while the strobe runs and a copy of the merge alone steps through the trim codes. It took 62 CPU seconds for two delay codes at tt on a busy machine.
 
 The measurement code has its tests in tests/test_strobe.py.
 
@@ -84,9 +88,9 @@ Trim table of the merge alone and the pad waveform of the bench, from `signoff s
 
 The CPU times cover only the steps that ran. The machine was busy (load average about 6.5 on 8 cores).
 
-With both front ends at their nominal trip point the merge works as intended. A design run of the bench's own steps 3 and 4 at tt with the first lane's front end (outside signoff, 2026-12-20) gave a duty error of +0.05 ps at code 16, +0.04 ps at the merge output at the same code through the delay line, and ck to ck_b spacings of 62.03, 62.19 and 62.22 ps at delay codes 0, 40 and 79. That run took 227 CPU seconds on a busy machine (load average 6.5 on 8 cores), which is over the 3 minutes a block bench may take. On a quiet machine the first lane's figures suggest about a third of that. With the reworked front end at ss and nominal trip points, the merge output stayed at 62.5 ps high from the second period to the 26th, and the bench's steps 3 and 4 (again outside signoff, with the offsets set to zero) gave a duty error of +0.06 ps at the merge output and ck to ck_b spacings of 62.74, 62.65 and 62.52 ps at delay codes 0, 40 and 79, in 149 CPU seconds for the whole bench.
+With both front ends at their nominal trip point the merge works as intended. A design run of the bench's own steps 3 and 4 at tt with the first lane's front end (outside signoff, 2026-12-20) gave a duty error of +0.05 ps at the middle code (16 with the 5-bit trim), +0.04 ps at the merge output at the same code through the delay line, and ck to ck_b spacings of 62.03, 62.19 and 62.22 ps at delay codes 0, 40 and 79. That run took 227 CPU seconds on a busy machine (load average 6.5 on 8 cores), which is over the 3 minutes a block bench may take. On a quiet machine the first lane's figures suggest about a third of that. With the reworked front end at ss and nominal trip points, the merge output stayed at 62.5 ps high from the second period to the 26th, and the bench's steps 3 and 4 (again outside signoff, with the offsets set to zero) gave a duty error of +0.06 ps at the merge output and ck to ck_b spacings of 62.74, 62.65 and 62.52 ps at delay codes 0, 40 and 79, in 149 CPU seconds for the whole bench.
 
-Feedback resistors from the first stage to `buf_in` in the strobe front ends stop the drift, and the path then settles within 10 to 30 periods. They leave 8 to 12 ps of duty error at tt, ss and ff and 15 to 18 ps at skew_vdd_low at code 16, and they lift `buf_in` above the trip point during idle, so none was kept. A duty-cycle loop with a bounded current (a transconductor comparing the average of `buf_out` with 0.6 VDD) brought the untrimmed error to 5.1 to 9.5 ps at the five corners, inside the trim's reach, in design runs of the bench's deck. Built into a working copy with 32 settling periods, it met both rows at tt (duty error -0.29 ps after trim, ck to ck_b 62.18 to 62.32 ps), but the bench took 374 CPU seconds there, ss had not settled after 32 periods, and the unused loop leaked into the data front ends, so it was not kept. The failure note "Strobe front ends at opposite 3-sigma offsets" lists each attempt with its figures, and what a bounded duty-cycle loop or a 6-bit trim would need.
+Feedback resistors from the first stage to `buf_in` in the strobe front ends stop the drift, and the path then settles within 10 to 30 periods. They leave 8 to 12 ps of duty error at tt, ss and ff and 15 to 18 ps at skew_vdd_low at the middle code, and they lift `buf_in` above the trip point during idle, so none was kept. A duty-cycle loop with a bounded current (a transconductor comparing the average of `buf_out` with 0.6 VDD) brought the untrimmed error to 5.1 to 9.5 ps at the five corners, inside the trim's reach, in design runs of the bench's deck. Built into a working copy with 32 settling periods, it met both rows at tt (duty error -0.29 ps after trim, ck to ck_b 62.18 to 62.32 ps), but the bench took 374 CPU seconds there, ss had not settled after 32 periods, and the unused loop leaked into the data front ends, so it was not kept. The failure note "Strobe front ends at opposite 3-sigma offsets" lists each attempt with its figures, and what a bounded duty-cycle loop or a 6-bit trim would need.
 
 The demux bench now drives its strobe with ck high 2 ps longer than half a period, the most the merge may leave after trim (l8_strobe_duty_trimmed). It measured, with `signoff sim signoff/brolane.toml demux --corner CORNER` on 2026-12-20:
 
