@@ -231,8 +231,8 @@ class Lane:
         for index in range(2):
             lines.append(f"xnb{index}_pad nb{index}_far nb_vddq 0 pad_esd")
             lines.append(f"xnb{index}_fe nb{index}_far rst nb{index}_out nb_vdd nb_vddq 0 rx_frontend")
-        lines.append(f"xrxs rxt_pad rxc_pad rst {trims} {enables} ck ck_b ph0 ph1 ph2 ph3 phl0 phl1 phl2 phl3 "
-                     "rxs_vdd rxs_vddq 0 rx_strobe")
+        lines.append(f"xrxs rxt_pad rxc_pad rst rxs_vdd rxs_vddq 0 {trims} {enables} "
+                     "ck ck_b ph0 ph1 ph2 ph3 phl0 phl1 phl2 phl3 rx_strobe")
         lines.append("xrxd rxd_pad rst ck ck_b ph0 ph1 ph2 ph3 phl0 phl1 phl2 phl3 qe0 qe1 qe2 qe3 qo0 qo1 qo2 qo3 "
                      "rxd_vdd rxd_vddq 0 rx_lane")
 

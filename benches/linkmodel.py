@@ -297,7 +297,7 @@ def strobe_deck(pu_code, pd_code, offset):
              f"xstc stc_ser {CODE_PORTS} stc_pad vdd vddq 0 tx_neighbour",
              "xline_t stt_pad stt_far channel_single",
              "xline_c stc_pad stc_far channel_single",
-             f"xrx stt_far stc_far rst {trims} {enables} ck ck_b ph0 ph1 ph2 ph3 phl0 phl1 phl2 phl3 vdd vddq 0 "
+             f"xrx stt_far stc_far rst vdd vddq 0 {trims} {enables} ck ck_b ph0 ph1 ph2 ph3 phl0 phl1 phl2 phl3 "
              f"rx_strobe dvtn_t={offset:.6g} dvtn_c={-offset:.6g}",
              ".options method=gear maxord=2 reltol=1e-3 rshunt=1e10",
              f".tran 1p {edges[-1] + period:.0f}p 0 {STEP_PS}p uic", ".save v(ck) v(ck_b)", ".end", ""]

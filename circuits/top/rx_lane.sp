@@ -12,12 +12,14 @@ Xdo so ph0 ph1 ph2 ph3 qo0 qo1 qo2 qo3 vdd vss rx_demux1to4
 Xde se phl0 phl1 phl2 phl3 qe0 qe1 qe2 qe3 vdd vss rx_demux1to4
 .ends rx_lane
 
-.subckt rx_strobe pad_t pad_c rst dtrim0 dtrim1 dtrim2 dtrim3 dtrim4 dtrim5
+* The supplies come ahead of the 79 enables. ngspice 45 does not bind a port that is named like a
+* parameter (vdd, vddq) from the 100th port on, and leaves it floating inside.
+.subckt rx_strobe pad_t pad_c rst vdd vddq vss dtrim0 dtrim1 dtrim2 dtrim3 dtrim4 dtrim5
 + en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 en16 en17 en18 en19
 + en20 en21 en22 en23 en24 en25 en26 en27 en28 en29 en30 en31 en32 en33 en34 en35 en36 en37 en38 en39
 + en40 en41 en42 en43 en44 en45 en46 en47 en48 en49 en50 en51 en52 en53 en54 en55 en56 en57 en58 en59
 + en60 en61 en62 en63 en64 en65 en66 en67 en68 en69 en70 en71 en72 en73 en74 en75 en76 en77 en78
-+ ck ck_b ph0 ph1 ph2 ph3 phl0 phl1 phl2 phl3 vdd vddq vss dvtn_t=0 dvtp_t=0 dvtn_c=0 dvtp_c=0
++ ck ck_b ph0 ph1 ph2 ph3 phl0 phl1 phl2 phl3 dvtn_t=0 dvtp_t=0 dvtn_c=0 dvtp_c=0
 
 * true and complement front ends, each with its own trip offset for mismatch runs
 Xpad_t pad_t vddq vss pad_esd

@@ -47,7 +47,9 @@ A missing edge leaves the output where it was, and two pulses that overlap (both
 
 The strobe receiver in circuits/top/rx_lane.sp holds both pads, both front ends, the merge, rx_delay, rx_clkbuf and rx_div4.
 
-`.subckt rx_strobe pad_t pad_c rst dtrim0 dtrim1 dtrim2 dtrim3 dtrim4 dtrim5 en0 ... en78 ck ck_b ph0 ph1 ph2 ph3 phl0 phl1 phl2 phl3 vdd vddq vss dvtn_t=0 dvtp_t=0 dvtn_c=0 dvtp_c=0`
+`.subckt rx_strobe pad_t pad_c rst vdd vddq vss dtrim0 dtrim1 dtrim2 dtrim3 dtrim4 dtrim5 en0 ... en78 ck ck_b ph0 ph1 ph2 ph3 phl0 phl1 phl2 phl3 dvtn_t=0 dvtp_t=0 dvtn_c=0 dvtp_c=0`
+
+The supplies sit ahead of the enables because ngspice 45 leaves a port floating inside the subcircuit when it is named like a parameter of the deck (vdd, vddq) and comes 100th or later. The sixth trim bit made the list 101 ports long and put vddq 100th, which left both strobe front ends without their holder supply.
 
 dvtn_t, dvtp_t, dvtn_c and dvtp_c are the trip-offset parameters of the two front ends (delvtrand, volts). ck rises with a rising edge of pad_c and ck_b with a rising edge of pad_t, a fixed insertion later. The single-ended strobe's ck rose with the pad of its own line, so the lane's delay code moves by about half a strobe period against it.
 
