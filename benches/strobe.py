@@ -136,8 +136,8 @@ def nearest_code(table, error_at_middle):
     """The trim code that best cancels a duty error measured at the middle code.
 
     TABLE gives the high time (or shift of the trimmed edge) by code. A duty error e at the
-    middle code m becomes e + table[k] - table[m] at code k. Returns (code, predicted error there); a code at
-    either end of the table is returned only when it is the nearest.
+    middle code m becomes e + table[k] - table[m] at code k. Returns (code, predicted error
+    there); a code at either end of the table is returned only when it is the nearest.
     """
     table = np.asarray(table, dtype=float)
     if table.shape != (TRIM_CODES,) or not np.all(np.isfinite(table)):
@@ -371,8 +371,8 @@ def table_high_times(time, out, vdd, count):
     delay = rises[rises > first_set][0] - first_set
     highs = []
     for step in range(count):
-        set_edge = TABLE_START_PS + 2 * step * PERIOD_PS + PERIOD_PS / 2 + delay
-        rise = rises[(rises > set_edge - PERIOD_PS / 2) & (rises < set_edge + PERIOD_PS / 2)]
+        expected = TABLE_START_PS + 2 * step * PERIOD_PS + PERIOD_PS / 2 + delay
+        rise = rises[(rises > expected - PERIOD_PS / 2) & (rises < expected + PERIOD_PS / 2)]
         if rise.size != 1:
             raise measure.MeasureError(f"trim step {step}: {rise.size} rising edges where one belongs")
         fall = falls[(falls > rise[0]) & (falls < rise[0] + 0.8 * PERIOD_PS)]

@@ -158,6 +158,34 @@ def test_interpolate_table_refuses_codes_out_of_order_or_short_of_the_ends():
         strobe.interpolate_table([0, 8, 16, 24, 31], [0.0, 1.0, 2.0, 3.0, 4.0])
 
 
+def merge_output(highs, delay, vdd=0.7, edge=2.0):
+    """Merge output on the table's schedule: a rise DELAY after each c edge, then a fall HIGHS[k] later."""
+    start = strobe.TABLE_START_PS + PERIOD / 2 + delay
+    rises = start + PERIOD * np.arange(2 * len(highs))
+    falls = rises + np.repeat(highs, 2)
+    time = np.arange(0.0, rises[-1] + PERIOD, 0.25)
+    out = np.zeros_like(time)
+    for rise, fall in zip(rises, falls):
+        out = np.maximum(out, np.clip(np.minimum(time - rise, fall - time) / edge + 0.5, 0.0, 1.0))
+    return time, vdd * out
+
+
+@pytest.mark.parametrize("delay", [60.0, 142.0])
+def test_table_high_times_follow_a_merge_slower_than_a_period(delay):
+    highs = [61.0, 63.5, 60.2, 64.8]
+    time, out = merge_output(highs, delay)
+    assert strobe.table_high_times(time, out, 0.7, len(highs)) == pytest.approx(highs, abs=0.01)
+
+
+def test_table_high_times_fail_on_a_missing_pulse():
+    time, out = merge_output([62.0, 62.5, 63.0], 142.0)
+    # the pulse of the second code's measured period
+    begin = strobe.TABLE_START_PS + 2.5 * PERIOD + 142.0 - 10
+    out[(time > begin) & (time < begin + PERIOD)] = 0.0
+    with pytest.raises(MeasureError, match="trim step 1"):
+        strobe.table_high_times(time, out, 0.7, 3)
+
+
 def test_code_bits_cover_six_bits_lsb_first():
     assert strobe.code_bits(37) == [1, 0, 1, 0, 0, 1]
     assert strobe.code_bits(strobe.TRIM_MIDDLE) == [0, 0, 0, 0, 0, 1]

@@ -36,9 +36,9 @@ Training sets dtrim so that the even and odd sampling windows line up. The trim 
 
 | Relation | Value |
 |---|---|
-| in_c rising to out rising | 99 ps at ss, 73 ps at tt, 57 ps at ff, the same at every code (design runs on stand-in inputs) |
-| in_t rising to out falling at code 16 | within 0.6 ps of the rising path at every corner |
-| trim step at ss | 0.79 to 0.95 ps |
+| in_c rising to out rising | 142 ps at ss, 104 ps at tt, 82 ps at ff, the same within 0.4 ps at codes 0, 32 and 63 (design runs on stand-in inputs) |
+| in_t rising to out falling at code 32 | within 0.7 ps of the rising path at ss, tt and ff |
+| trim step at ss | 0.61 to 0.77 ps |
 | pulse width | about 20 ps at ss, must stay below the 40 ps or more between a set and a reset |
 
 A missing edge leaves the output where it was, and two pulses that overlap (both lines rising together, which never happens in operation) leave it undefined until the next edge.
@@ -73,22 +73,20 @@ The measurement code has its tests in tests/test_strobe.py.
 | Row | Limit | Result |
 |---|---|---|
 | l8_strobe_duty_trimmed | 50 % +/- 2 ps at the merge output after trim, every corner | not measured at any corner: at opposite 3-sigma offsets the front ends put the duty error beyond the trim and keep drifting (failure note "Strobe front ends at opposite 3-sigma offsets") |
-| l8_strobe_trim_range | 16 ps on each side of code 16, ss | unmet, 13.31 ps above and 14.39 ps below (failure note "Strobe duty trim: the range row and the step row cannot both hold") |
-| l8_strobe_trim_step | at most 1 ps, every corner | met, 0.953 ps at ss is the largest |
-| l8_strobe_trim_monotonic | 0 steps back, every corner | met, 0 at every corner |
+| l8_strobe_trim_range | 16 ps on each side of the middle code, ss | met, 21.01 ps above and 22.81 ps below code 32 |
+| l8_strobe_trim_step | at most 1 ps, every corner | met at ss, tt and ff, 0.766 ps at ss is the largest; the skew corners were not rerun with the 6-bit trim |
+| l8_strobe_trim_monotonic | 0 steps back, every corner | met at ss, tt and ff; the skew corners were not rerun |
 | l1_strobe_clock_spacing | 62.5 +/- 4 ps at delay codes 0, 40 and 79, every corner | not measured, as for the duty row |
 
-Trim table of the merge alone and the pad waveform of the bench, from `signoff sim signoff/brolane.toml strobe --corner CORNER` (schematic, 2026-12-20). The tt run is from after the front-end rework and the others from before it, which leaves the merge alone unchanged. At every corner the bench went on to the front ends at their offsets and stopped there, so the trimmed duty and the spacing have no figure. Steps and reach are in ps, and the duty at code 16 is the high time minus 62.5 ps on stand-in inputs.
+Trim table of the merge alone and the pad waveform of the bench, from `signoff sim signoff/brolane.toml strobe --corner CORNER` (schematic, 2026-12-20, with the 6-bit trim). At every corner the bench went on to the front ends at their offsets and stopped there, because the high time at code 32 was still drifting (85.3 to 86.0 ps at ss, 79.9 to 80.7 ps at tt, 75.9 to 77.1 ps at ff), so the trimmed duty and the spacing have no figure. Steps and reach are in ps, and the duty at code 32 is the high time minus 62.5 ps on stand-in inputs.
 
-| Corner | largest step | smallest step | below code 16 | above code 16 | steps back | duty at code 16 | pad above VDDQ/2 | pad levels, mV | CPU s |
+| Corner | largest step | smallest step | below code 32 | above code 32 | steps back | duty at code 32 | pad above VDDQ/2 | pad levels, mV | CPU s |
 |---|---|---|---|---|---|---|---|---|---|
-| ss | 0.953 | 0.791 | 14.39 | 13.31 | 0 | +0.31 | 76.0 to 77.2 | 63 to 239 | 71.5 |
-| tt | 0.819 | 0.661 | 12.38 | 10.65 | 0 | +0.04 | 76.0 to 77.2 | 66 to 252 | 59.9 |
-| ff | 0.756 | 0.632 | 11.10 | 10.20 | 0 | -0.36 | 75.9 to 77.1 | 70 to 264 | 90.5 |
-| skew_vdd_high | 0.841 | 0.679 | 12.75 | 11.00 | 0 | +0.54 | 76.0 to 77.2 | 63 to 239 | 66.9 |
-| skew_vdd_low | 0.879 | 0.691 | 12.63 | 10.88 | 0 | -0.23 | 76.0 to 77.2 | 70 to 264 | 85.1 |
+| ss | 0.766 | 0.613 | 22.81 | 21.01 | 0 | +0.18 | 76.0 to 77.2 | 63 to 239 | 161.1 |
+| tt | 0.636 | 0.526 | 18.85 | 18.45 | 0 | +0.04 | 76.0 to 77.2 | 66 to 252 | 172.4 |
+| ff | 0.626 | 0.471 | 17.30 | 16.14 | 0 | +0.06 | 75.9 to 77.1 | 69 to 264 | 180.7 |
 
-The CPU times cover only the steps that ran. The machine was busy (load average about 6.5 on 8 cores).
+The skew corners were not rerun with the 6-bit trim. The CPU times cover only the steps that ran, and the machine was busy (load average about 10 on 8 cores). The trim table took most of it (ngspice reported 143, 151 and 177 s of analysis time for the table at ss, tt and ff, against 20 to 25 s for the deck of the front ends at code 32). The table costs about three times what it did with 5 bits, because it has twice the codes on a merge with half as many devices again, and each code still needs two strobe periods: the trim chain takes longer than a period to pass an edge at ss, so a code cannot change between two measured edges. A time step of 2 ps instead of 1 ps cut the table's time by 40 % but moved single steps by up to 0.15 ps at ss and 0.3 ps at ff, and without the extra first step of every copy the first eight codes came out 1.4 ps short at ss, so neither was kept.
 
 With both front ends at their nominal trip point the merge works as intended. A design run of the bench's own steps 3 and 4 at tt with the first lane's front end (outside signoff, 2026-12-20) gave a duty error of +0.05 ps at the middle code (16 with the 5-bit trim), +0.04 ps at the merge output at the same code through the delay line, and ck to ck_b spacings of 62.03, 62.19 and 62.22 ps at delay codes 0, 40 and 79. That run took 227 CPU seconds on a busy machine (load average 6.5 on 8 cores), which is over the 3 minutes a block bench may take. On a quiet machine the first lane's figures suggest about a third of that. With the reworked front end at ss and nominal trip points, the merge output stayed at 62.5 ps high from the second period to the 26th, and the bench's steps 3 and 4 (again outside signoff, with the offsets set to zero) gave a duty error of +0.06 ps at the merge output and ck to ck_b spacings of 62.74, 62.65 and 62.52 ps at delay codes 0, 40 and 79, in 149 CPU seconds for the whole bench.
 
