@@ -75,6 +75,7 @@ TABLE_CODES = (0, 40, 79)
 TABLE_SPAN_PS = 750
 TRIM_CODES = [0, 16, 32, 48, 63]
 TRIM_RISE_LIMIT_PS = 1.5
+TRIM_PERIOD = 3              # index of the rising edge measured in the trim deck
 TRIP_SIGMAS = 3
 
 # Sampler. The sampler bench's own sweep takes two CPU minutes at ss, so the model steps the
@@ -332,10 +333,12 @@ def strobe_samples(pu_code, pd_code, offset, vdd, ui):
 
 
 def trim_table(vdd):
-    """Shift of the merge's falling output edge by trim code against the middle code, from five codes in one deck.
+    """Shift of the merge's falling output edge by trim code against the middle code, from TRIM_CODES.
 
     The merge has no reset, so its operating point can fail (it did at skew_vdd_low). The supply
-    ramps from zero instead, and the second period is measured.
+    ramps from zero instead, and the fourth period is measured. The merge's delay is more than
+    a period at ss, and in the second period its rising edge still moved by up to 1.4 ps with the
+    code.
 
     Each copy of rx_strobe_merge is driven by complementary 8 GHz inputs through 100 ohm with
     15 ps edges and loaded by a clock-buffer input. The rising edge must not move with the code.
@@ -351,7 +354,8 @@ def trim_table(vdd):
                   f"xmerge{index} in_t{index} in_c{index} {trims} out{index} vdd 0 rx_strobe_merge",
                   f"nload{index}_n load{index} out{index} 0 0 nmos_rvt l=20n nfin=5",
                   f"nload{index}_p load{index} out{index} vdd vdd pmos_rvt l=20n nfin=5"]
-    lines += [".options method=gear maxord=2 reltol=1e-3", f".tran 1p {20 + 4 * period:.0f}p 0 1p uic",
+    stop = 20 + (TRIM_PERIOD + 3) * period
+    lines += [".options method=gear maxord=2 reltol=1e-3", f".tran 1p {stop:.0f}p 0 1p uic",
               ".save " + " ".join(f"v(out{index})" for index in range(len(TRIM_CODES))), ".end", ""]
     _, raw = simulate.run("\n".join(lines), "trim_table")
     plot = simulate.read_raw(raw)[-1]
@@ -362,11 +366,11 @@ def trim_table(vdd):
             raise ChainError(f"the trim run saved no v(out{index})")
         up = measure.crossings(plot["time"], wave, vdd / 2, +1)
         down = measure.crossings(plot["time"], wave, vdd / 2, -1)
-        if up.size < 2 or np.count_nonzero(down > up[1]) == 0:
+        if up.size <= TRIM_PERIOD or np.count_nonzero(down > up[TRIM_PERIOD]) == 0:
             raise ChainError(f"the merge at trim {TRIM_CODES[index]} toggled too few times")
-        # the second period, settled, and the fall that follows its rise
-        rises.append(up[1])
-        falls.append(down[down > up[1]][0])
+        # a settled period, and the fall that follows its rise
+        rises.append(up[TRIM_PERIOD])
+        falls.append(down[down > up[TRIM_PERIOD]][0])
     return trim_shifts(rises, falls)
 
 
