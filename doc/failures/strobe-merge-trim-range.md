@@ -15,3 +15,16 @@ The logic's training ends at trim 0 at every corner. At tt the same strobe deck 
 The cause is the one that the architecture describes for L8, at a larger size. Each front end's offset moves its rising crossing by the offset over the slope at BUF_IN, and the two move the merged edges apart the same way. The architecture estimated about 6 ps at ss, and up to 14 ps on a slow strobe swing.
 
 No fix is made in this note. The trim range must reach at least about 22 ps each way at ss (one more bit, or a larger step), or the strobe front ends need a steeper edge at BUF_IN. The timing margin at ss and skew_vdd_low stays below 0.2 UI until then.
+
+## Status after the sixth trim bit
+
+The trim now has 6 bits with the middle at code 32, and its chain eight stages (the note "Strobe duty trim: the range row and the step row cannot both hold" gives the layout and the trim table at ss, tt and ff). The model bench was rerun at the two corners that missed, with `signoff sim signoff/brolane.toml model --corner ss` and `--corner skew_vdd_low` on 2026-12-20 (schematic, wire loads as in the corner):
+
+| Corner | ck_b late at trim 32 (ps) | trim 0 (ps) | trained trim | left after it (ps) | trained margin (UI) | margin above and below trip (mV) |
+|---|---|---|---|---|---|---|
+| ss | 19.8 | -23.6 | 6 | +0.5 | 0.250 | 22.2, 25.0 |
+| skew_vdd_low | 19.3 | -19.7 | 0 | -0.4 | 0.282 | 46.1, 25.3 |
+
+Both now meet the 0.2 UI row. At ss the training stops inside the range, six codes above its end. At skew_vdd_low it still ends at trim 0, which over-corrects by 0.4 ps. The range just covers the error there, and a larger offset at that corner would be left partly uncorrected. With every wire load doubled, skew_vdd_low gave 0.198 UI, again at trim 0, and ss stopped in the strobe deck because the phase of ck still spread over 3.01 ps in the measured periods.
+
+The trim table of the link model comes from the merge alone at codes 0, 16, 32, 48 and 63. There the merge's rising edge moved by up to 1.38 ps with the code at ss, against a limit of 1.5 ps in the bench. It moves at code 0, where the ideal inputs of that deck leave a high time of only 40 ps, and it moved by the same amount in the fourth period as in the second.
