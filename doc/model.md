@@ -67,31 +67,31 @@ Every parameter is measured in the same run at the corner the bench is given, an
 
 ## Results
 
-From `signoff sim signoff/brolane.toml model --corner CORNER --at wire_scale=1.0`, run by `make corners` on 2026-12-20, with no stand-in. The margins are the model's at the codes that the logic's training chose.
+From `signoff sim signoff/brolane.toml model --corner CORNER` on 2026-12-20 after the change to a 6-bit duty trim, with no stand-in. tt, ff and skew_vdd_high ran with `--at wire_scale=1.0`, the same runs as `make corners` but with the run folders outside the tree, and ss and skew_vdd_low ran without it, which adds their wire-doubled points. The margins are the model's at the codes that the logic's training chose. ck_b late is the odd sampler's edge against the even one, folded into one UI, at trim 32, and trim 0 is the model's shift of ck_b at that code.
 
-| Corner | margin (UI) | above trip (mV) | below trip (mV) | pu, pd code | delay code, trim | BUF_IN eye at trip +/- 3 sigma (ps) | clock window at 1e-15 (ps) | ck_b spacing error at trim 16 (ps) |
-|---|---|---|---|---|---|---|---|---|
-| tt | 0.304 | 24.6 | 58.5 | 32, 33 | 25, 0 | 40.7 | 24.4 | +16.0 |
-| ss | 0.159 | 18.9 | 21.4 | 55, 53 | 41, 0 | 38.2 | 17.4 | +20.7 |
-| ff | 0.496 | 39.9 | 83.1 | 16, 18 | 43, 0 | 46.4 | 32.7 | +12.2 |
-| skew_vdd_high | 0.499 | 40.9 | 44.3 | 34, 36 | 31, 0 | 48.6 | 34.2 | +14.1 |
-| skew_vdd_low | 0.196 | 43.2 | 22.4 | 34, 33 | 9, 0 | 38.1 | 19.6 | +19.5 |
+| Corner | margin (UI) | above trip (mV) | below trip (mV) | pu, pd code | delay code, trim | BUF_IN eye at trip +/- 3 sigma (ps) | clock window at 1e-15 (ps) | ck_b late at trim 32 (ps) | trim 0 (ps) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.376 | 27.8 | 61.9 | 32, 33 | 9, 4 | 40.7 | 24.4 | +16.6 | -19.3 |
+| ss | 0.250 | 22.2 | 25.0 | 55, 53 | 23, 6 | 38.2 | 17.4 | +19.8 | -23.6 |
+| ff | 0.491 | 40.1 | 83.4 | 16, 18 | 28, 8 | 46.4 | 32.7 | +14.5 | -17.2 |
+| skew_vdd_high | 0.497 | 40.8 | 44.3 | 34, 36 | 14, 9 | 48.6 | 34.2 | +15.2 | -20.0 |
+| skew_vdd_low | 0.282 | 46.1 | 25.3 | 34, 33 | 26, 0 | 38.1 | 19.6 | +19.3 | -19.7 |
 
-The specification asks for at least 0.2 UI and 10 mV on each side. The voltage rows are met at every corner. The timing row is missed at ss (0.159 UI) and at skew_vdd_low (0.196 UI). At every corner the training ended at trim 0, the end of the trim's range, because the strobe front ends at opposite 3-sigma offsets put ck_b 12 to 21 ps late against ck, and trim 0 moves it by only 11 to 15 ps (doc/failures/strobe-merge-trim-range.md). At ss the two samplers' edges are then still about 6 ps apart within a clock window of 17.4 ps, and the even sampler sits 5.0 ps from the start of the window, which sets the margin. With the trim able to close the gap, the margin at ss would approach the window's own 0.28 UI.
+The specification asks for at least 0.2 UI and 10 mV on each side, and the model meets all three rows at every corner. With the 5-bit trim the training ended at trim 0 at every corner, and the timing row missed at ss (0.159 UI) and skew_vdd_low (0.196 UI) (doc/failures/strobe-merge-trim-range.md). Now it stops inside the range at four corners. At skew_vdd_low it still ends at trim 0, which over-corrects by 0.4 ps, so the trim only just covers that corner. The margin at ss is now set by the clock window of 17.4 ps itself, with both samplers within 0.9 ps of its centre.
 
-At ss with every wire load doubled (`signoff sim signoff/brolane.toml model --corner ss --at wire_scale=2.0`, 2026-12-20), the stretch row of the timing margin, the bench stops in the strobe deck. The first ck edge came 7.4 strobe periods after the first pad edge, and ck rose only four times, with periods of 125.3, 121.6 and 111.1 ps, before it stopped 400 ps ahead of the end of the run. The strobe path loses its clock there, and the row prints no value.
+With every wire load doubled (the same runs at ss and skew_vdd_low, the stretch row of the timing margin), skew_vdd_low gave 0.198 UI at trim 0, and the ss point stopped in the strobe deck because the phase of ck still spread over 3.01 ps in the measured periods. Before the change to 6 bits the same ss point stopped there too, after ck had risen only four times.
 
 The bench's CPU time, on a machine shared with other runs:
 
 | Corner | block measurements (CPU s) | training (CPU s) | whole bench (CPU s) |
 |---|---|---|---|
-| tt | 157 | 9 | 168 |
-| ss | 137 | 10 | 149 |
-| ff | 247 | 12 | 262 |
-| skew_vdd_high | 135 | 8 | 146 |
-| skew_vdd_low | 142 | 10 | 154 |
+| tt | 183 | 11 | 196 |
+| ss | 129 | 15 | 147 |
+| ff | 274 | 12 | 289 |
+| skew_vdd_high | 180 | 9 | 191 |
+| skew_vdd_low | 165 | 12 | 181 |
 
-The block measurements take more than the 1.5 CPU minutes that the architecture's budget gives them. At ss the simulators' own times were 21 s for the ZQ calibration, 20 s for the front end, 20 s for the edge deck, 48 s for the strobe decks and 35 s for the sampler sweep. At ff the edge deck, the delay table and the sampler sweep each needed their retry at a shorter time step.
+The block measurements take more than the 1.5 CPU minutes that the architecture's budget gives them. In the earlier run at ss, before the change to 6 bits, the simulators' own times were 21 s for the ZQ calibration, 20 s for the front end, 20 s for the edge deck, 48 s for the strobe decks and 35 s for the sampler sweep. At ff the edge deck, the delay table and the sampler sweep each needed their retry at a shorter time step.
 
 ## Stand-ins and limits
 
