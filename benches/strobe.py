@@ -52,7 +52,7 @@ TABLE_SOURCE_OHM = 100
 TABLE_EDGE_PS = 15.0
 TABLE_START_PS = 50.0
 TABLE_SWITCH_PS = 20.0
-TABLE_COPIES = 8
+TABLE_COPIES = 4
 TRIM_STAGES = 8          # loaded stages in each chain of rx_strobe_merge
 
 

@@ -2,7 +2,7 @@
 
 brolane_logic is the SystemVerilog around the lane, at full width: eight DQ lanes, DBI and the strobe pair. It holds both ends of the link, as a test chip would. The transmit side makes words (PRBS7, PRBS31, the alignment word or user data), encodes them with DBI-AC and serializes each lane 16:8 into bytes for the transistor 8:4 stage. The receive side takes the bytes of the 1:4 demuxes, deserializes them 8:16 with a bit slip, decodes DBI-AC and checks the PRBS. A sequencer on pclk brings the link up: reset, ZQ calibration, strobe training, word alignment and a PRBS check. An APB register block controls it and reports codes, windows, error counts and status.
 
-The RTL is in rtl/, one module a file, with the shared widths and codes in brolane_pkg (LANES = 9, 80 delay codes, 6-bit dtrim, 6-bit ZQ codes, 8-bit comparator trim, which matches zq_comparator). Yosys reads it with `read_slang` and synthesises it without latches (`synth -top brolane_logic` gives 29,762 generic cells and 5,980 flops, every flop with an asynchronous reset). `read_verilog -sv` does not accept the package import in the module headers, so the flow must use `read_slang`.
+The RTL is in rtl/, one module a file, with the shared widths and codes in brolane_pkg (LANES = 9, 80 delay codes, 6-bit dtrim, 6-bit ZQ codes, 8-bit comparator trim, which matches zq_comparator). Yosys reads it with `read_slang` and synthesises it without latches (`synth -top brolane_logic` gives 29,818 generic cells and 5,985 flops, every flop with an asynchronous reset). `read_verilog -sv` does not accept the package import in the module headers, so the flow must use `read_slang`.
 
 ## Clocks and crossings
 

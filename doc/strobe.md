@@ -41,6 +41,8 @@ Training sets dtrim so that the even and odd sampling windows line up. The trim 
 | trim step at ss | 0.61 to 0.77 ps |
 | pulse width | about 20 ps at ss, must stay below the 40 ps or more between a set and a reset |
 
+At either end of the trim with undistorted inputs the high or low time falls to about 40 ps at ss, and there the set edge moved by up to 1.4 ps in the link model's trim deck. In use the trim only cancels an error of the inputs, so a set and the next reset stay about half a period apart.
+
 A missing edge leaves the output where it was, and two pulses that overlap (both lines rising together, which never happens in operation) leave it undefined until the next edge.
 
 ## rx_strobe
@@ -57,7 +59,7 @@ dvtn_t, dvtp_t, dvtn_c and dvtp_c are the trip-offset parameters of the two fron
 
 benches/strobe.py runs at every corner in four steps.
 
-1. The merge alone at all 64 trim codes, on stand-in inputs (an 8/6-fin inverter behind 100 ohm, 15 ps edges, 76.4 ps high in each period, the complement half a period later), loaded by the 2-fin input of rx_delay. Eight copies step through eight codes each, two periods a code, and the second period of each code is measured. The deck starts from the merge's rest state instead of an operating point, which needed gmin and source stepping with eight copies and doubled the deck's CPU time. This gives the trim table, its steps and its reach.
+1. The merge alone at all 64 trim codes, on stand-in inputs (an 8/6-fin inverter behind 100 ohm, 15 ps edges, 76.4 ps high in each period, the complement half a period later), loaded by the 2-fin input of rx_delay. Four copies step through sixteen codes each, two periods a code, and the second period of each code is measured. The deck starts from the merge's rest state instead of an operating point, which needed gmin and source stepping with many copies and doubled the deck's CPU time. This gives the trim table, its steps and its reach.
 2. The trip sigma of the front end from the frontend bench's mismatch loop, and the NMOS offset that moves the trip point by 3 sigma.
 3. Both front ends with their pads and the merge at code 32, in two copies: true line at +3 sigma and complement at -3 sigma, and the opposite. Each pad is driven through 50 ohm by the first lane's ss pad waveform, scaled with VDDQ: 0.063 to 0.239 V at VDDQ 0.285 V, 25 ps edges, above VDDQ/2 for 75.8 and 77 ps in turn (the rising and falling edges take turns moving by 0.3 ps). The bench prints what the pad actually shows. After four settling periods the duty error over four periods gives, through the trim table, the code nearest 50 %.
 4. The worse copy at its trimmed code with rx_delay at codes 0, 40 and 79, rx_clkbuf and a 14-fin inverter on each clock (two samplers and the divider, as in the delayline bench), and the other copy at its trimmed code. The bench prints the duty error at the merge output after trim and the ck to ck_b spacing.
@@ -82,11 +84,13 @@ Trim table of the merge alone and the pad waveform of the bench, from `signoff s
 
 | Corner | largest step | smallest step | below code 32 | above code 32 | steps back | duty at code 32 | pad above VDDQ/2 | pad levels, mV | CPU s |
 |---|---|---|---|---|---|---|---|---|---|
-| ss | 0.766 | 0.613 | 22.81 | 21.01 | 0 | +0.18 | 76.0 to 77.2 | 63 to 239 | 161.1 |
-| tt | 0.636 | 0.526 | 18.85 | 18.45 | 0 | +0.04 | 76.0 to 77.2 | 66 to 252 | 172.4 |
-| ff | 0.626 | 0.471 | 17.30 | 16.14 | 0 | +0.06 | 75.9 to 77.1 | 69 to 264 | 180.7 |
+| ss | 0.766 | 0.613 | 22.81 | 21.01 | 0 | +0.18 | 76.0 to 77.2 | 63 to 239 | 116.6 |
+| tt | 0.636 | 0.526 | 18.85 | 18.44 | 0 | +0.03 | 76.0 to 77.2 | 66 to 252 | 127.1 |
+| ff | 0.626 | 0.473 | 17.30 | 16.14 | 0 | +0.06 | 75.9 to 77.1 | 69 to 264 | 132.9 |
 
-The skew corners were not rerun with the 6-bit trim. The CPU times cover only the steps that ran, and the machine was busy (load average about 10 on 8 cores). The trim table took most of it (ngspice reported 143, 151 and 177 s of analysis time for the table at ss, tt and ff, against 20 to 25 s for the deck of the front ends at code 32). The table costs about three times what it did with 5 bits, because it has twice the codes on a merge with half as many devices again, and each code still needs two strobe periods: the trim chain takes longer than a period to pass an edge at ss, so a code cannot change between two measured edges. A time step of 2 ps instead of 1 ps cut the table's time by 40 % but moved single steps by up to 0.15 ps at ss and 0.3 ps at ff, and without the extra first step of every copy the first eight codes came out 1.4 ps short at ss, so neither was kept.
+The skew corners were not rerun with the 6-bit trim. The CPU times cover only the steps that ran, on a machine shared with other runs (load average 4 to 6 on 8 cores). The trim table took most of them (ngspice reported 94, 103 and 106 s of analysis time for it at ss, tt and ff, against 18 to 19 s for the deck of the front ends at code 32). It has twice the codes of the 5-bit table on a merge with half as many devices again, and each code still needs two strobe periods, because the trim chain takes longer than a period to pass an edge at ss, so a code cannot change between two measured edges.
+
+We tried a few ways to make the table cheaper in scratch runs at ss. With eight copies of eight codes it took about 140 CPU s on a busier machine, and four copies of sixteen codes gave the same table to 0.01 ps in 88 s, so the bench keeps four. Two copies and one copy took 81 and 67 s but moved single steps by up to 0.05 ps. A time step of 2 ps instead of 1 ps moved single steps by up to 0.15 ps at ss and 0.3 ps at ff, and without the extra first step of every copy the first codes came out 1.4 ps short at ss, so neither was kept.
 
 With both front ends at their nominal trip point the merge works as intended. A design run of the bench's own steps 3 and 4 at tt with the first lane's front end (outside signoff, 2026-12-20) gave a duty error of +0.05 ps at the middle code (16 with the 5-bit trim), +0.04 ps at the merge output at the same code through the delay line, and ck to ck_b spacings of 62.03, 62.19 and 62.22 ps at delay codes 0, 40 and 79. That run took 227 CPU seconds on a busy machine (load average 6.5 on 8 cores), which is over the 3 minutes a block bench may take. On a quiet machine the first lane's figures suggest about a third of that. With the reworked front end at ss and nominal trip points, the merge output stayed at 62.5 ps high from the second period to the 26th, and the bench's steps 3 and 4 (again outside signoff, with the offsets set to zero) gave a duty error of +0.06 ps at the merge output and ck to ck_b spacings of 62.74, 62.65 and 62.52 ps at delay codes 0, 40 and 79, in 149 CPU seconds for the whole bench.
 

@@ -22,12 +22,12 @@ The kept layout, from `signoff sim signoff/brolane.toml strobe --corner CORNER` 
 
 | Corner | Largest step (ps) | Smallest step (ps) | Below code 32 (ps) | Above code 32 (ps) | Steps back | CPU s |
 |---|---|---|---|---|---|---|
-| ss | 0.766 | 0.613 | 22.81 | 21.01 | 0 | 161.1 |
-| tt | 0.636 | 0.526 | 18.85 | 18.45 | 0 | 172.4 |
-| ff | 0.626 | 0.471 | 17.30 | 16.14 | 0 | 180.7 |
+| ss | 0.766 | 0.613 | 22.81 | 21.01 | 0 | 116.6 |
+| tt | 0.636 | 0.526 | 18.85 | 18.44 | 0 | 127.1 |
+| ff | 0.626 | 0.473 | 17.30 | 16.14 | 0 | 132.9 |
 
 l8_strobe_trim_range is met at ss with 21.01 ps, and l8_strobe_trim_step and l8_strobe_trim_monotonic hold at the three corners. The skew corners were not rerun. The reach at tt and ff stays below the 20 ps a side that we aimed at, and a larger unit step would bring the largest step at ss close to 1 ps. The eight-stage chain also lengthens the merge from 99 to 142 ps at ss (in_c rising to out rising), which the training takes out with the rest of the strobe insertion.
 
-The CPU times were taken on a busy machine (load average about 10 on 8 cores). ngspice reported 143 to 177 s of analysis time for the trim table alone, because each of the 64 codes needs two strobe periods of a 148-device merge. Its share of the three minutes that a block bench may take is too large once the bench's front-end steps run to the end, which they did not in these runs.
+The CPU times were taken on a machine shared with other runs (load average 4 to 6 on 8 cores), and ngspice reported 94 to 106 s of analysis time for the trim table alone, because each of the 64 codes needs two strobe periods of a 148-device merge. With eight copies in the deck instead of four it took about 140 s. The bench stops before its last deck at every corner (the front ends at opposite offsets still drift), and that deck will add to the figures above, so the bench may exceed the three minutes that a block bench may take once it runs to the end.
 
 The first model runs with the sixth bit (`signoff sim signoff/brolane.toml model --corner ss` and `--corner skew_vdd_low`, 2026-12-20) stopped with "v(ck) rose only 0 times after the strobe started". Both strobe front ends held `buf_out` low, because their `vddq` was a floating node. ngspice 45 does not bind a subcircuit port that has the name of a deck parameter (vdd, vddq) when it comes 100th or later in the port list, and dtrim5 had moved vddq of rx_strobe from 99th to 100th place. rx_strobe now lists its supplies right after rst, and the lane and model benches follow that order.
