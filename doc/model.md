@@ -77,7 +77,7 @@ From `signoff sim signoff/brolane.toml model --corner CORNER` on 2026-12-20 afte
 | skew_vdd_high | 0.497 | 40.8 | 44.3 | 34, 36 | 14, 9 | 48.6 | 34.2 | +15.2 | -20.0 |
 | skew_vdd_low | 0.282 | 46.1 | 25.3 | 34, 33 | 26, 0 | 38.1 | 19.6 | +19.3 | -19.7 |
 
-The specification asks for at least 0.2 UI and 10 mV on each side, and the model meets all three rows at every corner. With the 5-bit trim the training ended at trim 0 at every corner, and the timing row missed at ss (0.159 UI) and skew_vdd_low (0.196 UI) (doc/failures/strobe-merge-trim-range.md). Now it stops inside the range at four corners. At skew_vdd_low it still ends at trim 0, which over-corrects by 0.4 ps, so the trim only just covers that corner. The margin at ss is now set by the clock window of 17.4 ps itself, with both samplers within 0.9 ps of its centre.
+The specification asks for at least 0.2 UI and 10 mV on each side, and the model meets all three rows at every corner. With the 5-bit trim the training ended at trim 0 at every corner, and the timing row missed at ss (0.159 UI) and skew_vdd_low (0.196 UI), as the failure note "Strobe merge: the duty trim cannot reach opposite 3-sigma trip offsets" records. Now it stops inside the range at four corners. At skew_vdd_low it still ends at trim 0, which over-corrects by 0.4 ps, so the trim only just covers that corner. The margin at ss is now set by the clock window of 17.4 ps itself, with both samplers within 0.9 ps of its centre.
 
 With every wire load doubled (the same runs at ss and skew_vdd_low, the stretch row of the timing margin), skew_vdd_low gave 0.198 UI at trim 0, and the ss point stopped in the strobe deck because the phase of ck still spread over 3.01 ps in the measured periods. Before the change to 6 bits the same ss point stopped there too, after ck had risen only four times.
 
