@@ -74,21 +74,25 @@ The measurement code has its tests in tests/test_strobe.py.
 
 | Row | Limit | Result |
 |---|---|---|
-| l8_strobe_duty_trimmed | 50 % +/- 2 ps at the merge output after trim, every corner | not measured at any corner: at opposite 3-sigma offsets the front ends put the duty error beyond the trim and keep drifting (failure note "Strobe front ends at opposite 3-sigma offsets") |
+| l8_strobe_duty_trimmed | 50 % +/- 2 ps at the merge output after trim, every corner | unmet at skew_vdd_low with -2.28 ps, where the trim ends at code 63 and reaches 18.25 of the 20.62 ps needed; not measured at the other corners, where the front ends at opposite 3-sigma offsets keep drifting (failure note "Strobe front ends at opposite 3-sigma offsets") |
 | l8_strobe_trim_range | 16 ps on each side of the middle code, ss | met, 21.01 ps above and 22.81 ps below code 32 |
-| l8_strobe_trim_step | at most 1 ps, every corner | met at ss, tt and ff, 0.766 ps at ss is the largest; the skew corners were not rerun with the 6-bit trim |
-| l8_strobe_trim_monotonic | 0 steps back, every corner | met at ss, tt and ff; the skew corners were not rerun |
-| l1_strobe_clock_spacing | 62.5 +/- 4 ps at delay codes 0, 40 and 79, every corner | not measured, as for the duty row |
+| l8_strobe_trim_step | at most 1 ps, every corner | met, 0.766 ps at ss is the largest |
+| l8_strobe_trim_monotonic | 0 steps back, every corner | met, 0 at every corner |
+| l1_strobe_clock_spacing | 62.5 +/- 4 ps at delay codes 0, 40 and 79, every corner | met at skew_vdd_low with -3.12 ps (59.38, 59.54 and 59.41 ps); not measured at the other corners, as for the duty row |
 
-Trim table of the merge alone and the pad waveform of the bench, from `signoff sim signoff/brolane.toml strobe --corner CORNER` (schematic, 2026-12-20, with the 6-bit trim). At every corner the bench went on to the front ends at their offsets and stopped there, because the high time at code 32 was still drifting (85.3 to 86.0 ps at ss, 79.9 to 80.7 ps at tt, 75.9 to 77.1 ps at ff), so the trimmed duty and the spacing have no figure. Steps and reach are in ps, and the duty at code 32 is the high time minus 62.5 ps on stand-in inputs.
+Trim table of the merge alone and the pad waveform of the bench, from `signoff sim signoff/brolane.toml strobe --corner CORNER` (schematic, 2026-12-20, with the 6-bit trim). At four corners the bench went on to the front ends at their offsets and stopped there, because the high time at code 32 was still drifting (85.3 to 86.0 ps at ss, 79.9 to 80.7 ps at tt, 75.9 to 77.1 ps at ff, 77.3 to 78.4 ps at skew_vdd_high), so the trimmed duty and the spacing have no figure. At skew_vdd_low it ran to the end. Steps and reach are in ps, and the duty at code 32 is the high time minus 62.5 ps on stand-in inputs.
 
 | Corner | largest step | smallest step | below code 32 | above code 32 | steps back | duty at code 32 | pad above VDDQ/2 | pad levels, mV | CPU s |
 |---|---|---|---|---|---|---|---|---|---|
 | ss | 0.766 | 0.613 | 22.81 | 21.01 | 0 | +0.18 | 76.0 to 77.2 | 63 to 239 | 116.6 |
 | tt | 0.636 | 0.526 | 18.85 | 18.44 | 0 | +0.03 | 76.0 to 77.2 | 66 to 252 | 127.1 |
 | ff | 0.626 | 0.473 | 17.30 | 16.14 | 0 | +0.06 | 75.9 to 77.1 | 69 to 264 | 132.9 |
+| skew_vdd_high | 0.680 | 0.576 | 19.57 | 19.48 | 0 | +0.42 | 76.0 to 77.2 | 63 to 239 | 132.9 |
+| skew_vdd_low | 0.653 | 0.514 | 19.59 | 18.25 | 0 | +0.09 | 76.0 to 77.2 | 70 to 264 | 313.9 |
 
-The skew corners were not rerun with the 6-bit trim. The CPU times cover only the steps that ran, on a machine shared with other runs (load average 4 to 6 on 8 cores). The trim table took most of them (ngspice reported 94, 103 and 106 s of analysis time for it at ss, tt and ff, against 18 to 19 s for the deck of the front ends at code 32). It has twice the codes of the 5-bit table on a merge with half as many devices again, and each code still needs two strobe periods, because the trim chain takes longer than a period to pass an edge at ss, so a code cannot change between two measured edges.
+The CPU times cover only the steps that ran, on a machine shared with other runs (load average 4 to 6 on 8 cores). Where the bench stopped early the trim table took most of them (ngspice reported 94, 103 and 106 s of analysis time for it at ss, tt and ff, against 18 to 19 s for the deck of the front ends at code 32). At skew_vdd_low, the one corner where the bench ran to the end, it took 314 CPU s: 116 s of analysis time for the table, 24 s for the front ends at code 32 and 165 s for the trimmed deck with the delay lines, over the three minutes that a block bench may take.
+
+At skew_vdd_low the front ends at opposite offsets put the duty error at +20.54 and -20.62 ps at code 32. The trim took the first to +0.68 ps at code 0, but the second needs 20.62 ps above code 32, where the trim reaches 18.25 ps, so code 63 left -2.28 ps. It has twice the codes of the 5-bit table on a merge with half as many devices again, and each code still needs two strobe periods, because the trim chain takes longer than a period to pass an edge at ss, so a code cannot change between two measured edges.
 
 We tried a few ways to make the table cheaper in scratch runs at ss. With eight copies of eight codes it took about 140 CPU s on a busier machine, and four copies of sixteen codes gave the same table to 0.01 ps in 88 s, so the bench keeps four. Two copies and one copy took 81 and 67 s but moved single steps by up to 0.05 ps. A time step of 2 ps instead of 1 ps moved single steps by up to 0.15 ps at ss and 0.3 ps at ff, and without the extra first step of every copy the first codes came out 1.4 ps short at ss, so neither was kept.
 

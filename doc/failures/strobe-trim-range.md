@@ -25,9 +25,23 @@ The kept layout, from `signoff sim signoff/brolane.toml strobe --corner CORNER` 
 | ss | 0.766 | 0.613 | 22.81 | 21.01 | 0 | 116.6 |
 | tt | 0.636 | 0.526 | 18.85 | 18.44 | 0 | 127.1 |
 | ff | 0.626 | 0.473 | 17.30 | 16.14 | 0 | 132.9 |
+| skew_vdd_high | 0.680 | 0.576 | 19.57 | 19.48 | 0 | 132.9 |
+| skew_vdd_low | 0.653 | 0.514 | 19.59 | 18.25 | 0 | 313.9 |
 
-l8_strobe_trim_range is met at ss with 21.01 ps, and l8_strobe_trim_step and l8_strobe_trim_monotonic hold at the three corners. The skew corners were not rerun. The reach at tt and ff stays below the 20 ps a side that we aimed at, and a larger unit step would bring the largest step at ss close to 1 ps. The eight-stage chain also lengthens the merge from 99 to 142 ps at ss (in_c rising to out rising), which the training takes out with the rest of the strobe insertion.
+l8_strobe_trim_range is met at ss with 21.01 ps, and l8_strobe_trim_step and l8_strobe_trim_monotonic hold at every corner. The reach stays below the 20 ps a side that we aimed at everywhere but ss, and at skew_vdd_low that shows. There the strobe bench ran to the end, and its front ends at opposite 3-sigma offsets put the duty error at +20.54 and -20.62 ps at code 32. Code 0 took the first to +0.68 ps, but code 63 left -2.28 ps of the second, so l8_strobe_duty_trimmed misses there by 0.28 ps (l1_strobe_clock_spacing is met with -3.12 ps).
 
-The CPU times were taken on a machine shared with other runs (load average 4 to 6 on 8 cores), and ngspice reported 94 to 106 s of analysis time for the trim table alone, because each of the 64 codes needs two strobe periods of a 148-device merge. With eight copies in the deck instead of four it took about 140 s. The bench stops before its last deck at every corner (the front ends at opposite offsets still drift), and that deck will add to the figures above, so the bench may exceed the three minutes that a block bench may take once it runs to the end.
+Two ways to a larger step were tried on the trim table at ss (scratch runs of the bench's table code, 2026-12-20):
+
+| Change to the eight 4-fin stages | Largest step (ps) | Below code 32 (ps) | Above code 32 (ps) | Duty at code 32 (ps) |
+|---|---|---|---|---|
+| none (kept) | 0.766 | 22.81 | 21.01 | +0.18 |
+| NMOS of every stage at 3 fins | 0.804 | 24.24 | 22.35 | -1.23 |
+| odd stages at 3 fins, even stages at 4 | 0.943 | 26.83 | 25.42 | +6.38 |
+
+The first gains only 6 % of reach, and the steps near code 63 fell to 0.53 ps. The second gains 21 % but brings the largest step at ss within 0.06 ps of the limit, and it puts 6.4 ps of duty error into the merge at code 32, because the measured edge rises on the 3-fin nodes of one chain and falls on those of the other. Neither was kept. Ten 4-fin stages with bit 0 on five nodes would give 25 % more at every code with even steps, at about 0.96 ps at ss and a quarter more delay and CPU time, which we did not try.
+
+The eight-stage chain also lengthens the merge from 99 to 142 ps at ss (in_c rising to out rising), which the training takes out with the rest of the strobe insertion.
+
+The CPU times were taken on a machine shared with other runs (load average 4 to 6 on 8 cores), and ngspice reported 94 to 106 s of analysis time for the trim table alone, because each of the 64 codes needs two strobe periods of a 148-device merge. With eight copies in the deck instead of four it took about 140 s. At four corners the bench stops before its last deck, because the front ends at opposite offsets still drift. At skew_vdd_low it ran to the end and took 314 CPU s, of which 165 s of analysis time went to that last deck, so the bench exceeds the three minutes that a block bench may take once it runs to the end.
 
 The first model runs with the sixth bit (`signoff sim signoff/brolane.toml model --corner ss` and `--corner skew_vdd_low`, 2026-12-20) stopped with "v(ck) rose only 0 times after the strobe started". Both strobe front ends held `buf_out` low, because their `vddq` was a floating node. ngspice 45 does not bind a subcircuit port that has the name of a deck parameter (vdd, vddq) when it comes 100th or later in the port list, and dtrim5 had moved vddq of rx_strobe from 99th to 100th place. rx_strobe now lists its supplies right after rst, and the lane and model benches follow that order.
