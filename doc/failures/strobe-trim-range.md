@@ -37,8 +37,9 @@ Two ways to a larger step were tried on the trim table at ss (scratch runs of th
 | none (kept) | 0.766 | 22.81 | 21.01 | +0.18 |
 | NMOS of every stage at 3 fins | 0.804 | 24.24 | 22.35 | -1.23 |
 | odd stages at 3 fins, even stages at 4 | 0.943 | 26.83 | 25.42 | +6.38 |
+| ten 4-fin stages, bit 0 on five nodes | 1.117 | 28.99 | 25.94 | +0.47 |
 
-The first gains only 6 % of reach, and the steps near code 63 fell to 0.53 ps. The second gains 21 % but brings the largest step at ss within 0.06 ps of the limit, and it puts 6.4 ps of duty error into the merge at code 32, because the measured edge rises on the 3-fin nodes of one chain and falls on those of the other. Neither was kept. Ten 4-fin stages with bit 0 on five nodes would give 25 % more at every code with even steps, at about 0.96 ps at ss and a quarter more delay and CPU time, which we did not try.
+The first gains only 6 % of reach, and the steps near code 63 fell to 0.53 ps. The second gains 21 % but brings the largest step at ss within 0.06 ps of the limit, and it puts 6.4 ps of duty error into the merge at code 32, because the measured edge rises on the 3-fin nodes of one chain and falls on those of the other. Neither was kept. The third spreads each bit over ten nodes for a quarter more load a code. It breaks the 1 ps step row at ss, because bit 0 then sits on an odd number of nodes, so the steps alternate between about 0.8 and 1.0 ps and reach 1.12 ps at code 63. At skew_vdd_low the same layout gave 0.60 to 0.99 ps steps and 24.65 and 23.03 ps of reach, enough for the 20.62 ps there. A larger step that keeps bit 0 on an even number of nodes, with the steps even at ss, is still open.
 
 The eight-stage chain also lengthens the merge from 99 to 142 ps at ss (in_c rising to out rising), which the training takes out with the rest of the strobe insertion.
 
