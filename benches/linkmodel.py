@@ -73,8 +73,9 @@ MEASURED_PERIODS = 3
 STROBE_SPREAD_PS = 2.5
 TABLE_CODES = (0, 40, 79)
 TABLE_SPAN_PS = 750
-TRIM_CODES = [0, 16, 31]
+TRIM_CODES = [0, 16, 32, 48, 63]
 TRIM_RISE_LIMIT_PS = 1.5
+TRIM_PERIOD = 3              # index of the rising edge measured in the trim deck
 TRIP_SIGMAS = 3
 
 # Sampler. The sampler bench's own sweep takes two CPU minutes at ss, so the model steps the
@@ -273,21 +274,22 @@ def delay_table():
 
 
 def dtrim_sources(code, prefix="dtrim"):
-    return [f"r{prefix}{bit} {prefix}{bit} {'vdd' if (code >> bit) & 1 else '0'} 1k" for bit in range(5)]
+    return [f"r{prefix}{bit} {prefix}{bit} {'vdd' if (code >> bit) & 1 else '0'} 1k" for bit in range(strobe.TRIM_BITS)]
 
 
 def strobe_deck(pu_code, pd_code, offset):
     """strobe_t (1010) and strobe_c (0101) through their own TX paths and lines into rx_strobe.
 
-    The delay code is 0 and the trim 16. The two front ends sit at opposite trip offsets: the
-    true one's NMOS is shifted by OFFSET (volts of delvtrand) and the complement's by -OFFSET.
+    The delay code is 0 and the trim at its middle code. The two front ends sit at opposite trip
+    offsets: the true one's NMOS is shifted by OFFSET (volts of delvtrand) and the complement's
+    by -OFFSET.
     """
     start = RESET_PS + 2 * 62.5
     period = 125.0
     edges = [start + index * period / 2 for index in range(2 * STROBE_PERIODS)]
     enables = " ".join(f"en{index}" for index in range(79))
-    trims = " ".join(f"dtrim{bit}" for bit in range(5))
-    lines = ["* strobe path at delay code 0 and trim 16", simulate.header_and_netlist(),
+    trims = " ".join(f"dtrim{bit}" for bit in range(strobe.TRIM_BITS))
+    lines = ["* strobe path at delay code 0 and the middle trim code", simulate.header_and_netlist(),
              f'.include "{ROOT}/circuits/top/tx_lane.sp"', f'.include "{ROOT}/circuits/top/rx_lane.sp"',
              f'.include "{ROOT}/channel/channel.sp"', *supplies(), *code_sources(pu_code, pd_code),
              *[f"ren{index} en{index} 0 1k" for index in range(79)], *dtrim_sources(strobe.MIDDLE_TRIM),
@@ -296,7 +298,7 @@ def strobe_deck(pu_code, pd_code, offset):
              f"xstc stc_ser {CODE_PORTS} stc_pad vdd vddq 0 tx_neighbour",
              "xline_t stt_pad stt_far channel_single",
              "xline_c stc_pad stc_far channel_single",
-             f"xrx stt_far stc_far rst {trims} {enables} ck ck_b ph0 ph1 ph2 ph3 phl0 phl1 phl2 phl3 vdd vddq 0 "
+             f"xrx stt_far stc_far rst vdd vddq 0 {trims} {enables} ck ck_b ph0 ph1 ph2 ph3 phl0 phl1 phl2 phl3 "
              f"rx_strobe dvtn_t={offset:.6g} dvtn_c={-offset:.6g}",
              ".options method=gear maxord=2 reltol=1e-3 rshunt=1e10",
              f".tran 1p {edges[-1] + period:.0f}p 0 {STEP_PS}p uic", ".save v(ck) v(ck_b)", ".end", ""]
@@ -331,10 +333,12 @@ def strobe_samples(pu_code, pd_code, offset, vdd, ui):
 
 
 def trim_table(vdd):
-    """Shift of the merge's falling output edge by trim code against code 16, from three codes in one deck.
+    """Shift of the merge's falling output edge by trim code against the middle code, from TRIM_CODES.
 
     The merge has no reset, so its operating point can fail (it did at skew_vdd_low). The supply
-    ramps from zero instead, and the second period is measured.
+    ramps from zero instead, and the fourth period is measured. The merge's delay is more than
+    a period at ss, and in the second period its rising edge still moved by up to 1.4 ps with the
+    code.
 
     Each copy of rx_strobe_merge is driven by complementary 8 GHz inputs through 100 ohm with
     15 ps edges and loaded by a clock-buffer input. The rising edge must not move with the code.
@@ -344,13 +348,14 @@ def trim_table(vdd):
              f"vin_t src_t 0 pulse(0 {{vdd}} 20p {EDGE_PS}p {EDGE_PS}p {period / 2 - EDGE_PS}p {period}p)",
              f"vin_c src_c 0 pulse({{vdd}} 0 20p {EDGE_PS}p {EDGE_PS}p {period / 2 - EDGE_PS}p {period}p)"]
     for index, code in enumerate(TRIM_CODES):
-        trims = " ".join(f"tr{index}_{bit}" for bit in range(5))
+        trims = " ".join(f"tr{index}_{bit}" for bit in range(strobe.TRIM_BITS))
         lines += [f"rt{index} src_t in_t{index} {SOURCE_OHM}", f"rc{index} src_c in_c{index} {SOURCE_OHM}",
                   *dtrim_sources(code, f"tr{index}_"),
                   f"xmerge{index} in_t{index} in_c{index} {trims} out{index} vdd 0 rx_strobe_merge",
                   f"nload{index}_n load{index} out{index} 0 0 nmos_rvt l=20n nfin=5",
                   f"nload{index}_p load{index} out{index} vdd vdd pmos_rvt l=20n nfin=5"]
-    lines += [".options method=gear maxord=2 reltol=1e-3", f".tran 1p {20 + 4 * period:.0f}p 0 1p uic",
+    stop = 20 + (TRIM_PERIOD + 3) * period
+    lines += [".options method=gear maxord=2 reltol=1e-3", f".tran 1p {stop:.0f}p 0 1p uic",
               ".save " + " ".join(f"v(out{index})" for index in range(len(TRIM_CODES))), ".end", ""]
     _, raw = simulate.run("\n".join(lines), "trim_table")
     plot = simulate.read_raw(raw)[-1]
@@ -361,16 +366,16 @@ def trim_table(vdd):
             raise ChainError(f"the trim run saved no v(out{index})")
         up = measure.crossings(plot["time"], wave, vdd / 2, +1)
         down = measure.crossings(plot["time"], wave, vdd / 2, -1)
-        if up.size < 2 or np.count_nonzero(down > up[1]) == 0:
+        if up.size <= TRIM_PERIOD or np.count_nonzero(down > up[TRIM_PERIOD]) == 0:
             raise ChainError(f"the merge at trim {TRIM_CODES[index]} toggled too few times")
-        # the second period, settled, and the fall that follows its rise
-        rises.append(up[1])
-        falls.append(down[down > up[1]][0])
+        # a settled period, and the fall that follows its rise
+        rises.append(up[TRIM_PERIOD])
+        falls.append(down[down > up[TRIM_PERIOD]][0])
     return trim_shifts(rises, falls)
 
 
 def trim_shifts(rises, falls):
-    """Trim table from the merge's edges at TRIM_CODES: the falling edge's shift against trim 16."""
+    """Trim table from the merge's edges at TRIM_CODES: the falling edge's shift against the middle code."""
     middle = TRIM_CODES.index(strobe.MIDDLE_TRIM)
     rises = np.asarray(rises, dtype=float) - rises[middle]
     falls = np.asarray(falls, dtype=float) - falls[middle]
@@ -396,8 +401,8 @@ def strobe_path(pu_code, pd_code, corner, trip_sigma):
     print(f"strobe_spread_ps = {spread * 1e12:.3f}")
     # The trim delays the merge's falling edge, which is the rising edge of ck_b
     path = strobe.StrobePath(sample, delay_table(), trim_table(corner.vdd), "odd")
-    return path, ("complementary strobe deck at code 0 and trim 16 with the front ends at opposite 3-sigma "
-                  "offsets, delay table from three codes, trim table from three codes of the merge alone")
+    return path, ("complementary strobe deck at code 0 and the middle trim code with the front ends at opposite 3-sigma "
+                  "offsets, delay table from three codes, trim table from five codes of the merge alone")
 
 
 def sampler_run(name, rise_offsets, fall_offsets, period, bias, vdd):
