@@ -42,9 +42,11 @@ FALL_SPREAD_PS = (-0.3, 0.3)
 RAMP_PS = 100.0
 RESET_PS = 300.0
 STROBE_START_PS = 500.0
-SETTLE_PERIODS = 4
-MEASURED_PERIODS = 4
+# The duty loops of the strobe front ends pull opposite trip offsets in over about 30 periods
+SETTLE_PERIODS = 40
+MEASURED_PERIODS = 8
 SETTLED_PS = 0.3
+SPACING_PERIODS = 4
 
 # Merge inputs for the trim table, a stand-in for the front end's output stage
 TABLE_SOURCE_OHM = 100
@@ -253,15 +255,16 @@ def sources(stop_ps, vddq):
 def path_copy(name, trim_code, shift_t, shift_c, delay_code=None):
     """Pads, both front ends and the merge, with rx_delay and rx_clkbuf behind it when DELAY_CODE is set.
 
-    Each copy has its own source resistors, so the pads do not load one another.
+    DELAY_CODE may also be a list of codes, which the delay line steps through at the times that
+    spacing_schedule() gives. Each copy has its own source resistors, so the pads do not load one another.
     """
     lines = [f"* copy {name}: trim {trim_code}, delay {delay_code}",
              f"Rpad_t_{name} line_t pad_t_{name} {SOURCE_OHM}",
              f"Rpad_c_{name} line_c pad_c_{name} {SOURCE_OHM}",
              f"Xpad_t_{name} pad_t_{name} vddq 0 pad_esd",
              f"Xpad_c_{name} pad_c_{name} vddq 0 pad_esd",
-             f"Xfe_t_{name} pad_t_{name} rst fe_t_{name} vdd vddq 0 rx_frontend dvtn={shift_t:.6g}",
-             f"Xfe_c_{name} pad_c_{name} rst fe_c_{name} vdd vddq 0 rx_frontend dvtn={shift_c:.6g}",
+             f"Xfe_t_{name} pad_t_{name} rst fe_c_{name} fe_t_{name} vdd vddq 0 rx_strobe_frontend dvtn={shift_t:.6g}",
+             f"Xfe_c_{name} pad_c_{name} rst fe_t_{name} fe_c_{name} vdd vddq 0 rx_strobe_frontend dvtn={shift_c:.6g}",
              f"Cfe_t_{name} fe_t_{name} 0 {{0.15f*wire_scale*cap_scale}}",
              f"Cfe_c_{name} fe_c_{name} 0 {{0.15f*wire_scale*cap_scale}}"]
     for bit, level in enumerate(code_bits(trim_code)):
@@ -276,8 +279,11 @@ def path_copy(name, trim_code, shift_t, shift_c, delay_code=None):
                   f"Cload_{name} load_{name} 0 {{0.15f*wire_scale*cap_scale}}"]
         return lines
     enables = []
-    for index, level in enumerate(thermometer(delay_code)):
-        enables.append(f"Ren_{name}_{index} en_{name}_{index} {'vdd' if level else '0'} 2k")
+    if isinstance(delay_code, (list, tuple)):
+        enables = stepped_enables(name, delay_code, spacing_schedule(delay_code)[0])
+    else:
+        for index, level in enumerate(thermometer(delay_code)):
+            enables.append(f"Ren_{name}_{index} en_{name}_{index} {'vdd' if level else '0'} 2k")
     ports = " ".join(f"en_{name}_{index}" for index in range(ENABLES))
     lines += enables
     lines += [f"Xdelay_{name} strobe_{name} delayed_{name} {ports} vdd 0 rx_delay",
@@ -289,6 +295,36 @@ def path_copy(name, trim_code, shift_t, shift_c, delay_code=None):
                   f"Nload_{clock}_p load_{clock} {clock} vdd vdd pmos_rvt l=20n nfin=14",
                   f"Cload_{clock} load_{clock} 0 {{0.15f*wire_scale*cap_scale}}"]
     return lines
+
+
+def stepped_enables(name, codes, switches):
+    """Enable sources of a delay line that holds CODES[i] from SWITCHES[i] on, through 2k as from the logic."""
+    lines = []
+    for index in range(ENABLES):
+        points = [(0.0, int(index < codes[0]))]
+        for moment, before, after in zip(switches[1:], codes[:-1], codes[1:]):
+            if int(index < after) != int(index < before):
+                points += [(moment, int(index < before)), (moment + 15.0, int(index < after))]
+        text = " ".join(f"{t:.1f}p {{vdd*{level}}}" for t, level in points)
+        lines += [f"Ven_{name}_{index} en_src_{name}_{index} 0 pwl({text})",
+                  f"Ren_{name}_{index} en_src_{name}_{index} en_{name}_{index} 2k"]
+    return lines
+
+
+def spacing_schedule(codes):
+    """Switch times of a stepped delay line and the start of the spacing window at each code.
+
+    The first code holds from the start. Each window opens once every strobe edge that entered the
+    line at the code before has left it, and the next code is set after SPACING_PERIODS clock
+    periods of the window and half a period more.
+    """
+    switches, starts = [0.0], []
+    for index, code in enumerate(codes):
+        deepest = max(code, codes[index - 1]) if index else code
+        begin = max(first_measured(), switches[-1]) + delay_insertion(deepest)
+        starts.append(begin)
+        switches.append(begin + (SPACING_PERIODS + 1.5) * PERIOD_PS)
+    return switches[:-1], starts
 
 
 def path_deck(title, copies, stop_ps, vdd, vddq, extra_saves=()):
@@ -471,11 +507,11 @@ def worst(values):
     return float(values[np.argmax(np.abs(values))])
 
 
-def clock_spacing(plot, name, vdd, insertion_ps):
+def clock_spacing(plot, name, vdd, start_ps):
     time = plot["time"]
     rises = measure.crossings(time, waveform(plot, f"ck_{name}"), vdd / 2, +1)
     complement = measure.crossings(time, waveform(plot, f"ckb_{name}"), vdd / 2, +1)
-    return spacing(rises, complement, first_measured() + insertion_ps, MEASURED_PERIODS)
+    return spacing(rises, complement, start_ps, SPACING_PERIODS)
 
 
 def delay_insertion(delay_code):
@@ -531,24 +567,26 @@ def trimmed_path(figures, table, cases, vdd, vddq):
         print(f"t {'+' if name == 'plus' else '-'}3 sigma, c {'-' if name == 'plus' else '+'}3 sigma: "
               f"duty error {error:+.2f} ps at code {TRIM_MIDDLE}, code {code} predicted to leave {predicted:+.2f} ps")
 
-    # trimmed, with the delay line and clock buffer behind the merge
+    # Trimmed, with the delay line and clock buffer behind the merge. One delay line steps
+    # through the spacing codes after the front ends have settled, which costs far less than a
+    # settled copy of the path for each code.
     worse = max(cases, key=lambda name: abs(figures[f"duty_untrimmed_{name}_ps"]))
     other = "minus" if worse == "plus" else "plus"
-    copies = [(f"{worse}{code}", chosen[worse], *cases[worse], code) for code in SPACING_CODES]
-    copies.append((other, chosen[other], *cases[other], None))
-    stop = stop_time(delay_insertion(SPACING_CODES[-1]))
+    codes = list(SPACING_CODES)
+    copies = [(worse, chosen[worse], *cases[worse], codes), (other, chosen[other], *cases[other], None)]
+    _, starts = spacing_schedule(codes)
+    stop = starts[-1] + (SPACING_PERIODS + 1.5) * PERIOD_PS
     plot = simulate.transient_ps(path_deck("strobe bench: trimmed merge, delay line and clock buffer", copies, stop, vdd, vddq),
                     "strobe_trimmed")
     duties, spacings = [], []
-    for name, _, _, _, code in copies:
+    for name in (worse, other):
         duty = merge_duty(plot, name, vdd)
         duties.append(duty)
-        if code is None:
-            print(f"{name}: duty error {duty:+.2f} ps after trim")
-            continue
-        gap = clock_spacing(plot, name, vdd, delay_insertion(code))
+        print(f"{name}: duty error {duty:+.2f} ps after trim at code {chosen[name]}")
+    for code, start in zip(codes, starts):
+        gap = clock_spacing(plot, worse, vdd, start)
         spacings.append(gap)
-        print(f"{name}: duty error {duty:+.2f} ps after trim, ck to ck_b {gap:.2f} ps at delay code {code}")
+        print(f"{worse}: ck to ck_b {gap:.2f} ps at delay code {code}")
     figures["duty_error_ps"] = worst(duties)
     for label, gap in zip(("first", "middle", "last"), spacings):
         figures[f"spacing_{label}_ps"] = gap

@@ -197,3 +197,30 @@ def test_pad_waveform_has_the_lane_stretch():
     assert sorted(set(np.round(highs[1:], 6))) == pytest.approx([75.8, 77.0])
     assert value[time > 700].min() == pytest.approx(0.063)
     assert value.max() == pytest.approx(0.239)
+
+
+# stepped delay line
+
+def test_spacing_windows_wait_for_the_deepest_code_and_switch_after_the_window():
+    switches, starts = strobe.spacing_schedule([0, 40, 79])
+    settled = strobe.first_measured()
+    assert switches[0] == 0.0
+    assert starts[0] == pytest.approx(settled + strobe.delay_insertion(0))
+    window = (strobe.SPACING_PERIODS + 1.5) * PERIOD
+    for index in (1, 2):
+        assert switches[index] == pytest.approx(starts[index - 1] + window)
+        assert starts[index] == pytest.approx(switches[index] + strobe.delay_insertion([0, 40, 79][index]))
+    # stepping down waits for the code the edges entered at
+    _, down = strobe.spacing_schedule([79, 0])
+    assert down[1] - down[0] == pytest.approx(window + strobe.delay_insertion(79))
+
+
+def test_stepped_enables_follow_the_thermometer_code():
+    lines = strobe.stepped_enables("x", [0, 40, 79], [0.0, 1000.0, 2000.0])
+    sources = {line.split()[0]: line for line in lines if line.startswith("V")}
+    assert len(sources) == strobe.ENABLES
+    # enable 10 rises at the first switch, enable 60 at the second, and neither falls
+    assert "1000.0p {vdd*0} 1015.0p {vdd*1}" in sources["Ven_x_10"]
+    assert "2000.0p" not in sources["Ven_x_10"]
+    assert "2000.0p {vdd*0} 2015.0p {vdd*1}" in sources["Ven_x_60"]
+    assert "1000.0p" not in sources["Ven_x_60"]

@@ -19,11 +19,12 @@ Xde se phl0 phl1 phl2 phl3 qe0 qe1 qe2 qe3 vdd vss rx_demux1to4
 + en60 en61 en62 en63 en64 en65 en66 en67 en68 en69 en70 en71 en72 en73 en74 en75 en76 en77 en78
 + ck ck_b ph0 ph1 ph2 ph3 phl0 phl1 phl2 phl3 vdd vddq vss dvtn_t=0 dvtp_t=0 dvtn_c=0 dvtp_c=0
 
-* true and complement front ends, each with its own trip offset for mismatch runs
+* true and complement front ends, each with its own trip offset for mismatch runs and the
+* other's output as the partner of its duty loop
 Xpad_t pad_t vddq vss pad_esd
 Xpad_c pad_c vddq vss pad_esd
-Xfe_t pad_t rst strobe_t vdd vddq vss rx_frontend dvtn={dvtn_t} dvtp={dvtp_t}
-Xfe_c pad_c rst strobe_c vdd vddq vss rx_frontend dvtn={dvtn_c} dvtp={dvtp_c}
+Xfe_t pad_t rst strobe_c strobe_t vdd vddq vss rx_strobe_frontend dvtn={dvtn_t} dvtp={dvtp_t}
+Xfe_c pad_c rst strobe_t strobe_c vdd vddq vss rx_strobe_frontend dvtn={dvtn_c} dvtp={dvtp_c}
 
 * strobe clock from the rising edges of both lines
 Xmerge strobe_t strobe_c dtrim0 dtrim1 dtrim2 dtrim3 dtrim4 strobe vdd vss rx_strobe_merge

@@ -1,8 +1,34 @@
-# Complementary strobe and rx_strobe_merge
+# Complementary strobe, rx_strobe_frontend and rx_strobe_merge
 
-The forwarded 8 GHz strobe travels on two lines. strobe_t carries 1010 words and strobe_c 0101 words, each from its own copy of the TX path onto its own interposer line, so the rising edge of strobe_c comes half a strobe period after that of strobe_t. Both lines idle low. At the receiver each line has its own pad and rx_frontend, and rx_strobe_merge combines the two front-end outputs into one clock for rx_delay, rx_clkbuf and rx_div4.
+The forwarded 8 GHz strobe travels on two lines. strobe_t carries 1010 words and strobe_c 0101 words, each from its own copy of the TX path onto its own interposer line, so the rising edge of strobe_c comes half a strobe period after that of strobe_t. Both lines idle low. At the receiver each line has its own pad and rx_strobe_frontend, and rx_strobe_merge combines the two front-end outputs into one clock for rx_delay, rx_clkbuf and rx_div4.
 
 A single-ended strobe lost its duty cycle in the first lane, because the channel stretches a 1010 pulse (at ss the RX pad was above VDDQ/2 for 77 of 125 ps) and the front end's rise and fall delays differ. The merge therefore builds every clock edge from a rising pad edge. The complement line's rising edge sets the output and the true line's rising edge resets it, so the high time is the spacing of two rising edges of like lines, half a period, whatever the stretch and whatever the front ends do with falling edges.
+
+## rx_strobe_frontend
+
+The strobe front end is rx_frontend (coupling capacitor, holders, clamp, reset and buffer, device for device, with the first stage taken from the subcircuit `rx_frontend_buffer`) plus a duty loop. The loop is needed because the merge takes the rising edge of each line, so a trip offset in one front end moves its clock edge by the offset over the slope of the rounded strobe edge at `buf_in`. With the two front ends at opposite 3-sigma offsets the merged high time started 12 to 23 ps off and kept drifting, because the holders act on each front end's own output level, which is positive feedback on the duty cycle under a clock (failure note "Strobe front ends at opposite 3-sigma offsets").
+
+The loop holds the output duty cycle of each front end at a fixed target. Both front ends have the same target, so each crosses at the same place on its own waveform, and a crossing error common to both cancels in the merge. It works only while the other line (the partner) is high:
+
+- A pump charges the node `duty` through 22 kohm while `buf_out` is low and discharges it through 12 kohm while `buf_out` is high. The two windows balance when the front end is high for about 78 ps of each 125 ps period, close to the 61 % duty of the pad.
+- `duty` sits on 5 fF in series with 15 kohm to VDDQ. The resistor is the damping zero. The pump current through it also gives a fast proportional kick in every period, so the loop catches the holders' drift from the first periods on.
+- A pair of 8-fin nmos_slvt devices compares `duty` with VDDQ and steers its tail current into `buf_in`, pushed through a 6-fin pmos_lvt mirror when `duty` is above VDDQ and pulled directly when it is below. The tail runs through a switch on the partner and 600 ohm.
+
+Both lines idle low, so in idle the pump and the tail are both off, `duty` keeps the VDDQ that reset put on it, and nothing lifts `buf_in`. When the strobe starts, `duty` at VDDQ means no correction, and the loop builds it up from there.
+
+The loop cancels the level part of the offset. What it leaves is the difference in delay through the two buffers, because the NMOS offset of the first stage also changes its drive, and that moves both edges of one front end the same way. At equal duty cycles the rising edges still differ by about 4 to 9 ps, which the trim takes back.
+
+| Port | Direction | Function |
+|---|---|---|
+| pad | input | strobe pad, after pad_esd |
+| rst | input | forces `buf_in` and `duty` to VDDQ, active high |
+| partner | input | `buf_out` of the other strobe front end |
+| buf_out | output | full swing at vdd, to rx_strobe_merge and the partner |
+| vdd, vddq, vss | supply | |
+
+`.subckt rx_strobe_frontend pad rst partner buf_out vdd vddq vss dvtn=0 dvtp=0`
+
+dvtn and dvtp are the threshold offsets of the first stage, as in rx_frontend.
 
 ## rx_strobe_merge
 

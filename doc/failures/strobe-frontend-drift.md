@@ -87,3 +87,26 @@ A 6-bit trim alone does not help. The unchanged front ends keep drifting until o
 
 
 Until one of these is in place, the rows l8_strobe_duty_trimmed and l1_strobe_clock_spacing have no figure, and path_table() fails at the offsets it is asked for. A steeper and larger strobe swing at the pad would also help, because the error before any drift is mostly the offset over the slope of the rounded edge at `buf_in`.
+
+## A strobe front end of its own with an integrating duty loop
+
+The loop now sits in a cell of its own, rx_strobe_frontend, so the data front end carries none of it. It is rx_frontend plus a duty loop that runs only while the other strobe line (the partner) is high. Both lines idle low, so the loop is off in idle without any timer. The strobe document describes the final circuit. Every attempt is listed below with its figures. All are design runs of a deck built like the strobe bench's (pads driven through 50 ohm with the bench's 1010 waveform, both front ends, the merge at trim code 16 loaded by the input of rx_delay), with the bench's 3-sigma NMOS offsets (-42.1 mV at tt, -41.1 at ss, -42.0 at ff, -40.2 at skew_vdd_high, -44.8 at skew_vdd_low), ngspice, 2026-12-20. "Plus" is the true front end at +3 sigma and the complement at -3 sigma. Figures are the merged high time minus 62.5 ps, and "period N" counts from the first strobe edge.
+
+| Loop | Corner | plus | minus | no offset | what it showed |
+|---|---|---|---|---|---|
+| balance pair on `buf_in`, pulling while only this output is high and pushing through a PMOS mirror while only the partner is high, with the sign first wired the wrong way | tt | one front end latched after 2 periods | same | edges lost | positive feedback, rewired |
+| same, correct sign, tail 10 kohm, mirror 2 to 2 fins | tt | +15.4 at period 32 | -13.5 | +0.9 | the mirror pushed less than the pair pulled, so both levels sank about 60 mV and the crossing moved to the rounded top |
+| same, mirror 2 to 3 fins | tt | +7.6, still falling 0.1 ps a period | -6.3 | +0.7 | a proportional loop, about 6 ps of duty difference left against the holders |
+| pump on a 20 fF node gated by the partner, correction by a PMOS driven from that node against a resistor | tt | +14.2 at period 16 | -13.8 | -0.4 | the correction started far too strong, the own high time went to 92 ps |
+| pump as in the final cell, correction pair against VDDQ, 20 fF, tail 20 kohm | tt | +7.0 at period 32, still falling | -7.1 | -0.1 | slow; the filter node started at 209 mV because its capacitor to ground had not charged in the 300 ps reset |
+| same, tail 1.2 kohm, 8-fin pair, 5 fF and 5 kohm, filter still to ground | tt | +5.5 at period 32 | -6.2 | -0.4 | |
+| same | ss, 10 ns idle, 80 periods | +5.4, after +21 at period 4 and +3.3 at period 24 | -5.6 | -0.1 | the two halves of the last 40 periods differ by 0.17 ps; rings |
+| same | skew_vdd_low, 10 ns idle, 80 periods | +8.5 | -9.9 | -0.7 | the two halves of the last 40 periods differ by 0.02 ps |
+| filter referred to VDDQ, plus a direct copy of the pump on `buf_in` (40 and 25 kohm) | ss | +6.0 at period 48 | -6.1 | -0.1 | no faster, drifted up to 0.46 ps over the last 24 periods |
+| final: tail 600 ohm, mirror 6 to 6 fins, 5 fF and 15 kohm to VDDQ | ss, 1 ns idle, 40 periods | +4.7 | -5.1 | -0.3 | |
+| final | ff, 10 ns idle, 48 periods | +4.5, within 0.4 ps of it from period 12 | -5.4 | -0.3 | the two halves of the last 24 periods differ by 0.001 ps |
+| final | skew_vdd_high, 10 ns idle, 48 periods | +3.7, within 0.5 ps of it from period 16 | -3.7 | 0 | |
+
+Two things stand out. A loop that drives `buf_in` straight from the output levels is proportional, and the holders take back part of every correction, so its error stays at about 6 ps and it keeps drifting slowly. An integrator fixes that, but its filter must start at the value that means no correction, which is VDDQ here, or the first periods pull the level the wrong way.
+
+What the loop cannot remove is the difference in delay through the two buffers. At equal duty cycles the rising edges of the two front ends still differ by 3.9 ps at ss, 4.5 ps at ff and 8.6 ps at skew_vdd_low, because the NMOS offset of the first stage also changes its drive in weak inversion and moves both edges of one front end the same way. That is what the duty trim takes back.
