@@ -42,7 +42,7 @@ FALL_SPREAD_PS = (-0.3, 0.3)
 RAMP_PS = 100.0
 RESET_PS = 300.0
 STROBE_START_PS = 500.0
-# The duty loops of the strobe front ends pull opposite trip offsets in over about 30 periods
+# The duty loops of the strobe front ends pull opposite trip offsets in over 15 to 30 periods
 SETTLE_PERIODS = 40
 MEASURED_PERIODS = 8
 SETTLED_PS = 0.3
@@ -595,7 +595,7 @@ def trimmed_path(figures, table, cases, vdd, vddq):
 
 # strobe path for the link model
 def path_table(vdd, vddq, shift=None, codes=PATH_CODES, trim_codes=PATH_TRIM_CODES, name="strobe_path"):
-    """Strobe path delays for the link model, from one deck of about 4 ns.
+    """Strobe path delays for the link model, from one deck of about 8 ns.
 
     The true front end has its trip point 3 sigma high and the complement front end 3 sigma low
     (the 'plus' case of the strobe bench), the merge sits at trim code 16, and the pads carry the

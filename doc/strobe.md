@@ -30,6 +30,20 @@ The loop cancels the level part of the offset. What it leaves is the difference 
 
 dvtn and dvtp are the threshold offsets of the first stage, as in rx_frontend.
 
+### Settling and idle
+
+Design runs of the strobe bench's deck (pads, both front ends, the merge at trim code 16) with 10 ns of idle between the release of reset and the first strobe edge, then 80 strobe periods (48 at ff and skew_vdd_high), ngspice, 2026-12-20. Plus and minus are as in the testbench below. The final value is the mean high time minus 62.5 ps over the last 64 periods (40 at ss, 24 at ff and skew_vdd_high). "Settled" is the first period from which every mean of two neighbouring periods stays within 0.3 ps of the final value (two periods, because the pad's rise and fall spread alternate).
+
+| Corner | plus: final, settled from | minus: final, settled from | no offset: final | within 10 ps from | `buf_in` after 10 ns idle against VDDQ | margin to the trip point 3 sigma low | VDD current in idle, six front ends and three merges |
+|---|---|---|---|---|---|---|---|
+| ss | +4.78 ps, period 31 | -4.78 ps, period 29 | 0.00 ps | period 11 | -3.5 mV | 112 mV | 3.75 uA |
+| tt | +5.07 ps, period 20 | -6.00 ps, period 15 | -0.47 ps | period 6 | -0.6 mV | 126 mV | 0.84 uA |
+| ff | +4.49 ps, period 13 | -5.35 ps, period 8 | -0.29 ps | period 3 | +0.1 mV | 133 mV | 0.63 uA |
+| skew_vdd_high | +3.66 ps, period 17 | -3.74 ps, period 12 | -0.01 ps | period 5 | +2.7 mV | 120 mV | 7.96 uA |
+| skew_vdd_low | +7.93 ps, period 23 | -9.56 ps, period 21 | -0.73 ps | period 10 | -4.4 mV | 116 mV | 0.32 uA |
+
+The margin is the strobe bench's trip point at the 3-sigma low offset minus the idle level of `buf_in`. No front end lost an edge in any of these runs. The merge did, once: at ss in the plus case it passed no set pulse for the complement's rising edges in periods 2 to 4, because the complement front end, whose trip sits 3 sigma low, was high for 90 of 125 ps there and its output low for only 34 ps, which the merge's input chain swallows at ss. Without the loop the same front end is low for 37 ps, which the merge still passes. A pull of the mirror towards `buf_in` at the start (a 5 or 4-fin push device) kept those pulses, but the loop then took more than 48 periods to settle at ss, so it was not kept. The largest early errors were +19 and -21 ps in the second and third periods at ss and skew_vdd_low, so the loop settles in 15 to 30 periods, not the 16 we aimed for, and the bench waits 40.
+
 ## rx_strobe_merge
 
 Each input goes through a four-stage inverter chain, two unloaded buffer inverters and a pulse generator of three minimum inverters. On the set side the chain output and its delayed complement gate a two-device NMOS stack that pulls the held node `hold` low for about 20 ps after the complement line rises. On the reset side a PMOS stack pulls `hold` high after the true line rises. A weak keeper of high-threshold devices holds `hold` between pulses, and an inverter drives `out`. There is no reset. Through idle `hold` keeps its level, and the first rising edge of strobe_t resets the output, so it starts low.
@@ -67,7 +81,7 @@ A missing edge leaves the output where it was, and two pulses that overlap (both
 
 ## rx_strobe
 
-The strobe receiver in circuits/top/rx_lane.sp holds both pads, both front ends, the merge, rx_delay, rx_clkbuf and rx_div4.
+The strobe receiver in circuits/top/rx_lane.sp holds both pads, both rx_strobe_frontend instances, the merge, rx_delay, rx_clkbuf and rx_div4. Each front end takes the other's output as its partner.
 
 `.subckt rx_strobe pad_t pad_c rst dtrim0 dtrim1 dtrim2 dtrim3 dtrim4 en0 ... en78 ck ck_b ph0 ph1 ph2 ph3 phl0 phl1 phl2 phl3 vdd vddq vss dvtn_t=0 dvtp_t=0 dvtn_c=0 dvtp_c=0`
 
@@ -78,13 +92,13 @@ dvtn_t, dvtp_t, dvtn_c and dvtp_c are the trip-offset parameters of the two fron
 benches/strobe.py runs at every corner in four steps.
 
 1. The merge alone at all 32 trim codes, on stand-in inputs (an 8/6-fin inverter behind 100 ohm, 15 ps edges, 76.4 ps high in each period, the complement half a period later), loaded by the 2-fin input of rx_delay. Four copies step through eight codes each, two periods a code, and the second period of each code is measured. This gives the trim table, its steps and its reach.
-2. The trip sigma of the front end from the frontend bench's mismatch loop, and the NMOS offset that moves the trip point by 3 sigma.
-3. Both front ends with their pads and the merge at code 16, in two copies: true line at +3 sigma and complement at -3 sigma, and the opposite. Each pad is driven through 50 ohm by the first lane's ss pad waveform, scaled with VDDQ: 0.063 to 0.239 V at VDDQ 0.285 V, 25 ps edges, above VDDQ/2 for 75.8 and 77 ps in turn (the rising and falling edges take turns moving by 0.3 ps). The bench prints what the pad actually shows. After four settling periods the duty error over four periods gives, through the trim table, the code nearest 50 %.
-4. The worse copy at its trimmed code with rx_delay at codes 0, 40 and 79, rx_clkbuf and a 14-fin inverter on each clock (two samplers and the divider, as in the delayline bench), and the other copy at its trimmed code. The bench prints the duty error at the merge output after trim and the ck to ck_b spacing.
+2. The trip sigma of rx_frontend's first stage from the frontend bench's mismatch loop, and the NMOS offset that moves the trip point by 3 sigma.
+3. Both front ends with their pads and the merge at code 16, in two copies: true line at +3 sigma and complement at -3 sigma, and the opposite. Each pad is driven through 50 ohm by the first lane's ss pad waveform, scaled with VDDQ: 0.063 to 0.239 V at VDDQ 0.285 V, 25 ps edges, above VDDQ/2 for 75.8 and 77 ps in turn (the rising and falling edges take turns moving by 0.3 ps). The bench prints what the pad actually shows. The duty loops need about 30 periods to pull the offsets in, so the bench lets the path settle for 40 periods. The duty error over the next eight periods then gives, through the trim table, the code nearest 50 %. The first and last four of those periods must agree to within 0.3 ps, or the bench reports that the high time has not settled.
+4. The worse copy at its trimmed code with rx_delay, rx_clkbuf and a 14-fin inverter on each clock (two samplers and the divider, as in the delayline bench), and the other copy at its trimmed code. The delay line holds code 0 while the path settles and then steps to 40 and 79. Each spacing window of four clock periods opens once the edges that entered the line at the code before have left it (500 ps plus 3.5 ps a code of the deeper code), and the next code is set a period and a half after the window. The bench prints the duty error at the merge output after trim over the same eight periods as in step 3, and the ck to ck_b spacing at each code. One stepped delay line costs far less than a settled copy of the whole path for each code.
 
 The pad waveform is the same form at every corner. It comes from the first lane at ss with the serializer that stretched the pulse, so it is the slowest and most stretched form seen. The bench does not drive the pads from the TX driver and the channel, because each copy would need its own line.
 
-`path_table(vdd, vddq, ...)` in the same file gives the link model the delays from the pads to both sampling clocks at a few delay codes (default 0, 40 and 79) with the front ends at opposite 3-sigma offsets, and the trim table at codes 0, 8, 16, 24 and 31 interpolated to all 32 codes. Its docstring describes the return value. It runs one deck of about 4 ns, in which rx_delay steps through the codes while the strobe runs and a copy of the merge alone steps through the trim codes. It took 62 CPU seconds for two delay codes at tt on a busy machine.
+`path_table(vdd, vddq, ...)` in the same file gives the link model the delays from the pads to both sampling clocks at a few delay codes (default 0, 40 and 79) with the front ends at opposite 3-sigma offsets, and the trim table at codes 0, 8, 16, 24 and 31 interpolated to all 32 codes. Its docstring describes the return value. It runs one deck, in which the path settles for the same 40 periods as the bench's and rx_delay then steps through the codes while the strobe runs, and a copy of the merge alone steps through the trim codes. It took 62 CPU seconds for two delay codes at tt on a busy machine with the earlier four settling periods, and it was not run with the 40.
 
 The measurement code has its tests in tests/test_strobe.py.
 
@@ -92,27 +106,35 @@ The measurement code has its tests in tests/test_strobe.py.
 
 | Row | Limit | Result |
 |---|---|---|
-| l8_strobe_duty_trimmed | 50 % +/- 2 ps at the merge output after trim, every corner | not measured at any corner: at opposite 3-sigma offsets the front ends put the duty error beyond the trim and keep drifting (failure note "Strobe front ends at opposite 3-sigma offsets") |
+| l8_strobe_duty_trimmed | 50 % +/- 2 ps at the merge output after trim, every corner | met at every corner, +0.51 ps at skew_vdd_low is the largest |
 | l8_strobe_trim_range | 16 ps on each side of code 16, ss | unmet, 13.31 ps above and 14.39 ps below (failure note "Strobe duty trim: the range row and the step row cannot both hold") |
 | l8_strobe_trim_step | at most 1 ps, every corner | met, 0.953 ps at ss is the largest |
 | l8_strobe_trim_monotonic | 0 steps back, every corner | met, 0 at every corner |
-| l1_strobe_clock_spacing | 62.5 +/- 4 ps at delay codes 0, 40 and 79, every corner | not measured, as for the duty row |
+| l1_strobe_clock_spacing | 62.5 +/- 4 ps at delay codes 0, 40 and 79, every corner | met at every corner, -0.94 ps at tt is the largest |
 
-Trim table of the merge alone and the pad waveform of the bench, from `signoff sim signoff/brolane.toml strobe --corner CORNER` (schematic, 2026-12-20). The tt run is from after the front-end rework and the others from before it, which leaves the merge alone unchanged. At every corner the bench went on to the front ends at their offsets and stopped there, so the trimmed duty and the spacing have no figure. Steps and reach are in ps, and the duty at code 16 is the high time minus 62.5 ps on stand-in inputs.
+The strobe path with rx_strobe_frontend, from `signoff sim signoff/brolane.toml strobe --corner CORNER` (schematic, 2026-12-20). Plus is the true front end at +3 sigma and the complement at -3 sigma, minus the opposite. The duty errors are the high time at the merge output minus half the period, after 40 settling periods, and the one after trim is the worse of the two copies.
 
-| Corner | largest step | smallest step | below code 16 | above code 16 | steps back | duty at code 16 | pad above VDDQ/2 | pad levels, mV | CPU s |
-|---|---|---|---|---|---|---|---|---|---|
-| ss | 0.953 | 0.791 | 14.39 | 13.31 | 0 | +0.31 | 76.0 to 77.2 | 63 to 239 | 71.5 |
-| tt | 0.819 | 0.661 | 12.38 | 10.65 | 0 | +0.04 | 76.0 to 77.2 | 66 to 252 | 59.9 |
-| ff | 0.756 | 0.632 | 11.10 | 10.20 | 0 | -0.36 | 75.9 to 77.1 | 70 to 264 | 90.5 |
-| skew_vdd_high | 0.841 | 0.679 | 12.75 | 11.00 | 0 | +0.54 | 76.0 to 77.2 | 63 to 239 | 66.9 |
-| skew_vdd_low | 0.879 | 0.691 | 12.63 | 10.88 | 0 | -0.23 | 76.0 to 77.2 | 70 to 264 | 85.1 |
+| Corner | plus at code 16 | minus at code 16 | codes chosen | after trim | ck to ck_b at delay codes 0, 40, 79 | CPU s |
+|---|---|---|---|---|---|---|
+| ss | +4.89 | -4.80 | 11 and 21 | +0.32 | 63.14, 62.86, 62.80 | 334 |
+| tt | +5.09 | -6.00 | 9 and 24 | -0.37 | 61.56, 61.71, 61.73 | 339 |
+| ff | +4.49 | -5.35 | 10 and 24 | +0.38 | 61.72, 61.82, 61.93 | 341 |
+| skew_vdd_high | +3.65 | -3.74 | 11 and 21 | -0.06 | 62.44, 62.36, 62.35 | 290 |
+| skew_vdd_low | +8.00 | -9.59 | 6 and 29 | +0.51 | 61.83, 61.95, 62.01 | 325 |
 
-The CPU times cover only the steps that ran. The machine was busy (load average about 6.5 on 8 cores).
+The bench takes 290 to 341 CPU seconds a corner on a machine with a load of about 6 to 9 on 8 cores, against the 180 that a block bench may take, so it is over by up to about 160 s. The trimmed deck takes about two thirds of it (221 s at tt), because the delay line has to run through the 40 settling periods. The untrimmed errors are the delay difference that the duty loop leaves (see rx_strobe_frontend), and they lie inside the reach of the 5-bit trim at every corner. The largest, -9.59 ps at skew_vdd_low, uses code 29 of 31.
 
-With both front ends at their nominal trip point the merge works as intended. A design run of the bench's own steps 3 and 4 at tt with the first lane's front end (outside signoff, 2026-12-20) gave a duty error of +0.05 ps at code 16, +0.04 ps at the merge output at the same code through the delay line, and ck to ck_b spacings of 62.03, 62.19 and 62.22 ps at delay codes 0, 40 and 79. That run took 227 CPU seconds on a busy machine (load average 6.5 on 8 cores), which is over the 3 minutes a block bench may take. On a quiet machine the first lane's figures suggest about a third of that. With the reworked front end at ss and nominal trip points, the merge output stayed at 62.5 ps high from the second period to the 26th, and the bench's steps 3 and 4 (again outside signoff, with the offsets set to zero) gave a duty error of +0.06 ps at the merge output and ck to ck_b spacings of 62.74, 62.65 and 62.52 ps at delay codes 0, 40 and 79, in 149 CPU seconds for the whole bench.
+Trim table of the merge alone and the pad waveform of the bench, from the same runs. Steps and reach are in ps, and the duty at code 16 is the high time minus 62.5 ps on stand-in inputs.
 
-Feedback resistors from the first stage to `buf_in` in the strobe front ends stop the drift, and the path then settles within 10 to 30 periods. They leave 8 to 12 ps of duty error at tt, ss and ff and 15 to 18 ps at skew_vdd_low at code 16, and they lift `buf_in` above the trip point during idle, so none was kept. A duty-cycle loop with a bounded current (a transconductor comparing the average of `buf_out` with 0.6 VDD) brought the untrimmed error to 5.1 to 9.5 ps at the five corners, inside the trim's reach, in design runs of the bench's deck. Built into a working copy with 32 settling periods, it met both rows at tt (duty error -0.29 ps after trim, ck to ck_b 62.18 to 62.32 ps), but the bench took 374 CPU seconds there, ss had not settled after 32 periods, and the unused loop leaked into the data front ends, so it was not kept. The failure note "Strobe front ends at opposite 3-sigma offsets" lists each attempt with its figures, and what a bounded duty-cycle loop or a 6-bit trim would need.
+| Corner | largest step | smallest step | below code 16 | above code 16 | steps back | duty at code 16 | pad above VDDQ/2 | pad levels, mV |
+|---|---|---|---|---|---|---|---|---|
+| ss | 0.953 | 0.791 | 14.39 | 13.31 | 0 | +0.31 | 75.9 to 77.1 | 62 to 239 |
+| tt | 0.819 | 0.661 | 12.38 | 10.65 | 0 | +0.04 | 75.8 to 77.0 | 65 to 252 |
+| ff | 0.756 | 0.632 | 11.10 | 10.20 | 0 | -0.36 | 75.9 to 77.2 | 68 to 265 |
+| skew_vdd_high | 0.841 | 0.679 | 12.75 | 11.00 | 0 | +0.54 | 75.9 to 77.1 | 62 to 239 |
+| skew_vdd_low | 0.879 | 0.691 | 12.63 | 10.88 | 0 | -0.23 | 75.9 to 77.0 | 69 to 265 |
+
+Before they had a cell of their own, the strobe front ends were copies of rx_frontend. With nominal trip points that path met both rows in design runs at tt and ss (outside signoff, 2026-12-20), but at opposite 3-sigma offsets its duty error started 12 to 23 ps off and kept drifting, so neither row had a figure. Feedback resistors and a proportional duty loop came first and left 6 to 18 ps. The failure note "Strobe front ends at opposite 3-sigma offsets" lists every attempt with its figures.
 
 The demux bench now drives its strobe with ck high 2 ps longer than half a period, the most the merge may leave after trim (l8_strobe_duty_trimmed). It measured, with `signoff sim signoff/brolane.toml demux --corner CORNER` on 2026-12-20:
 

@@ -110,3 +110,32 @@ The loop now sits in a cell of its own, rx_strobe_frontend, so the data front en
 Two things stand out. A loop that drives `buf_in` straight from the output levels is proportional, and the holders take back part of every correction, so its error stays at about 6 ps and it keeps drifting slowly. An integrator fixes that, but its filter must start at the value that means no correction, which is VDDQ here, or the first periods pull the level the wrong way.
 
 What the loop cannot remove is the difference in delay through the two buffers. At equal duty cycles the rising edges of the two front ends still differ by 3.9 ps at ss, 4.5 ps at ff and 8.6 ps at skew_vdd_low, because the NMOS offset of the first stage also changes its drive in weak inversion and moves both edges of one front end the same way. That is what the duty trim takes back.
+
+### Bench runs with the final cell
+
+`signoff sim signoff/brolane.toml strobe --corner CORNER` (schematic, 2026-12-20), with 40 settling periods and one stepped delay line:
+
+| Corner | plus at code 16 | minus at code 16 | duty error after trim | worst ck to ck_b error | CPU s |
+|---|---|---|---|---|---|
+| ss | +4.89 | -4.80 | +0.32 | +0.64 | 334 |
+| tt | +5.09 | -6.00 | -0.37 | -0.94 | 339 |
+| ff | +4.49 | -5.35 | +0.38 | -0.78 | 341 |
+| skew_vdd_high | +3.65 | -3.74 | -0.06 | -0.15 | 290 |
+| skew_vdd_low | +8.00 | -9.59 | +0.51 | -0.67 | 325 |
+
+Both rows are met at every corner. The bench is over its 180 CPU seconds by up to about 160 s on a machine with a load of 6 to 9, most of it in the trimmed deck, where the delay line runs through the settling periods.
+
+The model bench's own strobe deck runs 13 strobe periods, which is too short for the loop. `signoff sim signoff/brolane.toml model --corner ss` stopped with "v(ck) has not settled: its phase spreads over 5.99 ps" (2026-12-20). In a scratch copy of the project with that deck lengthened to 48 periods and nothing else changed, the same command gave a trained margin of 0.235 UI, 21.7 mV high and 24.5 mV low at ss, with the duty trim at code 10 instead of the end of its range, in 245 CPU seconds. Its point with every wire load doubled got past the strobe deck, where it had stopped before because the strobe clock rose only 4 times, and stopped later at the sampler sweep ("the sweep does not reach clean captures on both sides of the window").
+
+### Still open: three merge pulses at the start at ss
+
+With 10 ns of idle before the strobe, at ss and in the plus case, the merge passed no set pulse for the complement's rising edges in periods 2 to 4 (design run of the final cell, 2026-12-20). No front end lost an edge. The complement front end, whose trip sits 3 sigma low, is high for about 90 ps of the first periods, before the loop has pulled it in, and its output was low for only 34 to 35 ps, which the merge's four-inverter input chain does not pass at ss. The same front end without the loop is low for 37 ps there, and the merge passes that, so the merge is close to its limit either way. The first period of the complement's pump adds to it, because it sees the true line high for a whole pulse before its own first rising edge and so pushes its own level up.
+
+| Change | Corner | Merge pulses lost | plus at period 48 | minus at period 48 | two halves of the last 24 periods differ by |
+|---|---|---|---|---|---|
+| final cell | ss | 3 (periods 2 to 4) | +4.8 (settled from period 31) | -4.8 | 0.05 and 0.03 ps (over the last 40 of 80 periods) |
+| damping resistor 5 kohm instead of 15 | ss | 2 (periods 3 and 4) | +4.8 | -4.9 | 0.10 and 0.13 ps |
+| push device 5 fins against 6 in the mirror | ss | 0 | +4.9 | -4.9 | 1.0 and 0.58 ps |
+| push device 4 fins | ss | 0 | +5.0 | -5.1 | 1.18 and 0.85 ps |
+
+A weaker push device keeps the pulses, because it starts the loop with a small pull on both levels, but the common level then has to move the filter away from VDDQ and the loop rings for more than 48 periods. Neither fix was kept. A merge input that passes shorter low pulses, or a pump that waits for its own front end's first rising edge, would be the next things to try.
