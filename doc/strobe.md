@@ -10,7 +10,7 @@ The strobe front end is rx_frontend (coupling capacitor, holders, clamp, reset a
 
 The loop holds the output duty cycle of each front end at a fixed target. Both front ends have the same target, so each crosses at the same place on its own waveform, and a crossing error common to both cancels in the merge. It works only while the other line (the partner) is high:
 
-- A pump charges the node `duty` through 22 kohm while `buf_out` is low and discharges it through 12 kohm while `buf_out` is high. The two windows balance when the front end is high for about 78 ps of each 125 ps period, close to the 61 % duty of the pad.
+- A pump charges the node `duty` through 22 kohm while `buf_out` is low and discharges it through 12 kohm while `buf_out` is high. The two windows balance when the front end is high for about 78 to 84 ps of each 125 ps period, depending on the corner, close to the 61 % duty of the pad.
 - `duty` sits on 5 fF in series with 15 kohm to VDDQ. The resistor is the damping zero. The pump current through it also gives a fast proportional kick in every period, so the loop catches the holders' drift from the first periods on.
 - A pair of 8-fin nmos_slvt devices compares `duty` with VDDQ and steers its tail current into `buf_in`, pushed through a 6-fin pmos_lvt mirror when `duty` is above VDDQ and pulled directly when it is below. The tail runs through a switch on the partner and 600 ohm.
 
@@ -42,7 +42,7 @@ Design runs of the strobe bench's deck (pads, both front ends, the merge at trim
 | skew_vdd_high | +3.66 ps, period 17 | -3.74 ps, period 12 | -0.01 ps | period 5 | +2.7 mV | 120 mV | 7.96 uA |
 | skew_vdd_low | +7.93 ps, period 23 | -9.56 ps, period 21 | -0.73 ps | period 10 | -4.4 mV | 116 mV | 0.32 uA |
 
-The margin is the strobe bench's trip point at the 3-sigma low offset minus the idle level of `buf_in`. No front end lost an edge in any of these runs. The merge did, once: at ss in the plus case it passed no set pulse for the complement's rising edges in periods 2 to 4, because the complement front end, whose trip sits 3 sigma low, was high for 90 of 125 ps there and its output low for only 34 ps, which the merge's input chain swallows at ss. Without the loop the same front end is low for 37 ps, which the merge still passes. A pull of the mirror towards `buf_in` at the start (a 5 or 4-fin push device) kept those pulses, but the loop then took more than 48 periods to settle at ss, so it was not kept. The largest early errors were +19 and -21 ps in the second and third periods at ss and skew_vdd_low, so the loop settles in 15 to 30 periods, not the 16 we aimed for, and the bench waits 40.
+The margin is the strobe bench's trip point at the 3-sigma low offset minus the idle level of `buf_in`. The idle current is at most 1.3 uA a front end even if all of it were theirs, against the 10 uA allowed. No front end lost an edge in any of these runs. The merge did, once: at ss in the plus case it passed no set pulse for the complement's rising edges in periods 2 to 4, because the complement front end, whose trip sits 3 sigma low, was high for 90 of 125 ps there and its output low for only 34 ps, which the merge's input chain swallows at ss. Without the loop the same front end is low for 37 ps, which the merge still passes. A weaker push device (5 or 4 fins against the mirror's 6), which starts the loop with a small pull on both levels, kept those pulses, but the loop then took more than 48 periods to settle at ss, so it was not kept. The largest early errors were +19 and -21 ps in the second and third periods at ss and skew_vdd_low, so the loop settles in 15 to 30 periods, not the 16 we aimed for, and the bench waits 40.
 
 ## rx_strobe_merge
 
