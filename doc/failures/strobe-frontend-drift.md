@@ -125,7 +125,7 @@ What the loop cannot remove is the difference in delay through the two buffers. 
 
 Both rows are met at every corner. The bench is over its 180 CPU seconds by up to about 160 s on a machine with a load of 6 to 9, most of it in the trimmed deck, where the delay line runs through the settling periods.
 
-The model bench's own strobe deck runs 13 strobe periods, which is too short for the loop. `signoff sim signoff/brolane.toml model --corner ss` stopped with "v(ck) has not settled: its phase spreads over 5.99 ps" (2026-12-20). In a scratch copy of the project with that deck lengthened to 48 periods and nothing else changed, the same command gave a trained margin of 0.235 UI, 21.7 mV high and 24.5 mV low at ss, with the duty trim at code 10 instead of the end of its range, in 245 CPU seconds. Its point with every wire load doubled got past the strobe deck, where it had stopped before because the strobe clock rose only 4 times, and stopped later at the sampler sweep ("the sweep does not reach clean captures on both sides of the window").
+The model bench's own strobe deck runs 13 strobe periods, which is too short for the loop. `signoff sim signoff/brolane.toml model --corner ss` stopped with "v(ck) has not settled: its phase spreads over 5.99 ps" (2026-12-20). In a scratch copy of the project with that deck lengthened to 48 periods and nothing else changed, the same command gave a trained margin of 0.235 UI, 21.7 mV high and 24.5 mV low at ss, with the duty trim at code 10 instead of the end of its range, in 245 CPU seconds. The same copy gave 0.376 UI at tt (trim code 10) and 0.302 UI at skew_vdd_low (trim code 7), against 0.304 and 0.196 UI before, and 0.310 and 0.212 UI at those corners with every wire load doubled (`signoff sim signoff/brolane.toml model --corner CORNER` in the copy, 2026-12-20). Its point with every wire load doubled got past the strobe deck, where it had stopped before because the strobe clock rose only 4 times, and stopped later at the sampler sweep ("the sweep does not reach clean captures on both sides of the window").
 
 ### Still open: three merge pulses at the start at ss
 
