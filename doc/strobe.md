@@ -1,8 +1,48 @@
-# Complementary strobe and rx_strobe_merge
+# Complementary strobe, rx_strobe_frontend and rx_strobe_merge
 
-The forwarded 8 GHz strobe travels on two lines. strobe_t carries 1010 words and strobe_c 0101 words, each from its own copy of the TX path onto its own interposer line, so the rising edge of strobe_c comes half a strobe period after that of strobe_t. Both lines idle low. At the receiver each line has its own pad and rx_frontend, and rx_strobe_merge combines the two front-end outputs into one clock for rx_delay, rx_clkbuf and rx_div4.
+The forwarded 8 GHz strobe travels on two lines. strobe_t carries 1010 words and strobe_c 0101 words, each from its own copy of the TX path onto its own interposer line, so the rising edge of strobe_c comes half a strobe period after that of strobe_t. Both lines idle low. At the receiver each line has its own pad and rx_strobe_frontend, and rx_strobe_merge combines the two front-end outputs into one clock for rx_delay, rx_clkbuf and rx_div4.
 
 A single-ended strobe lost its duty cycle in the first lane, because the channel stretches a 1010 pulse (at ss the RX pad was above VDDQ/2 for 77 of 125 ps) and the front end's rise and fall delays differ. The merge therefore builds every clock edge from a rising pad edge. The complement line's rising edge sets the output and the true line's rising edge resets it, so the high time is the spacing of two rising edges of like lines, half a period, whatever the stretch and whatever the front ends do with falling edges.
+
+## rx_strobe_frontend
+
+The strobe front end is rx_frontend (coupling capacitor, holders, clamp, reset and buffer, device for device, with the first stage taken from the subcircuit `rx_frontend_buffer`) plus a duty loop. The loop is needed because the merge takes the rising edge of each line, so a trip offset in one front end moves its clock edge by the offset over the slope of the rounded strobe edge at `buf_in`. With the two front ends at opposite 3-sigma offsets the merged high time started 12 to 23 ps off and kept drifting, because the holders act on each front end's own output level, which is positive feedback on the duty cycle under a clock (failure note "Strobe front ends at opposite 3-sigma offsets").
+
+The loop holds the output duty cycle of each front end at a fixed target. Both front ends have the same target, so each crosses at the same place on its own waveform, and a crossing error common to both cancels in the merge. It works only while the other line (the partner) is high:
+
+- A pump charges the node `duty` through 22 kohm while `buf_out` is low and discharges it through 12 kohm while `buf_out` is high. The two windows balance when the front end is high for about 78 to 84 ps of each 125 ps period, depending on the corner, close to the 61 % duty of the pad.
+- `duty` sits on 5 fF in series with 15 kohm to VDDQ. The resistor is the damping zero. The pump current through it also gives a fast proportional kick in every period, so the loop catches the holders' drift from the first periods on.
+- A pair of 8-fin nmos_slvt devices compares `duty` with VDDQ and steers its tail current into `buf_in`, pushed through a 6-fin pmos_lvt mirror when `duty` is above VDDQ and pulled directly when it is below. The tail runs through a switch on the partner and 600 ohm.
+
+Both lines idle low, so in idle the pump and the tail are both off, `duty` keeps the VDDQ that reset put on it, and nothing lifts `buf_in`. When the strobe starts, `duty` at VDDQ means no correction, and the loop builds it up from there.
+
+The loop cancels the level part of the offset. What it leaves is the difference in delay through the two buffers, because the NMOS offset of the first stage also changes its drive, and that moves both edges of one front end the same way. At equal duty cycles the rising edges still differ by about 4 to 9 ps, which the trim takes back.
+
+| Port | Direction | Function |
+|---|---|---|
+| pad | input | strobe pad, after pad_esd |
+| rst | input | forces `buf_in` and `duty` to VDDQ, active high |
+| partner | input | `buf_out` of the other strobe front end |
+| buf_out | output | full swing at vdd, to rx_strobe_merge and the partner |
+| vdd, vddq, vss | supply | |
+
+`.subckt rx_strobe_frontend pad rst partner buf_out vdd vddq vss dvtn=0 dvtp=0`
+
+dvtn and dvtp are the threshold offsets of the first stage, as in rx_frontend.
+
+### Settling and idle
+
+Design runs of the strobe bench's deck (pads, both front ends, the merge at trim code 16) with 10 ns of idle between the release of reset and the first strobe edge, then 80 strobe periods (48 at ff and skew_vdd_high), ngspice, 2026-12-20. Plus and minus are as in the testbench below. The final value is the mean high time minus 62.5 ps over the last 64 periods (40 at ss, 24 at ff and skew_vdd_high). "Settled" is the first period from which every mean of two neighbouring periods stays within 0.3 ps of the final value (two periods, because the pad's rise and fall spread alternate).
+
+| Corner | plus: final, settled from | minus: final, settled from | no offset: final | within 10 ps from | `buf_in` after 10 ns idle against VDDQ | margin to the trip point 3 sigma low | VDD current in idle, six front ends and three merges |
+|---|---|---|---|---|---|---|---|
+| ss | +4.78 ps, period 31 | -4.78 ps, period 29 | 0.00 ps | period 11 | -3.5 mV | 112 mV | 3.75 uA |
+| tt | +5.07 ps, period 20 | -6.00 ps, period 15 | -0.47 ps | period 6 | -0.6 mV | 126 mV | 0.84 uA |
+| ff | +4.49 ps, period 13 | -5.35 ps, period 8 | -0.29 ps | period 3 | +0.1 mV | 133 mV | 0.63 uA |
+| skew_vdd_high | +3.66 ps, period 17 | -3.74 ps, period 12 | -0.01 ps | period 5 | +2.7 mV | 120 mV | 7.96 uA |
+| skew_vdd_low | +7.93 ps, period 23 | -9.56 ps, period 21 | -0.73 ps | period 10 | -4.4 mV | 116 mV | 0.32 uA |
+
+The margin is the strobe bench's trip point at the 3-sigma low offset minus the idle level of `buf_in`. The idle current is at most 1.3 uA a front end even if all of it were theirs, against the 10 uA allowed. No front end lost an edge in any of these runs. The merge did, once: at ss in the plus case it passed no set pulse for the complement's rising edges in periods 2 to 4, because the complement front end, whose trip sits 3 sigma low, was high for 90 of 125 ps there and its output low for only 34 ps, which the merge's input chain swallows at ss. Without the loop the same front end is low for 37 ps, which the merge still passes. A weaker push device (5 or 4 fins against the mirror's 6), which starts the loop with a small pull on both levels, kept those pulses, but the loop then took more than 48 periods to settle at ss, so it was not kept. The largest early errors were +19 and -21 ps in the second and third periods at ss and skew_vdd_low, so the loop settles in 15 to 30 periods, not the 16 we aimed for, and the bench waits 40.
 
 ## rx_strobe_merge
 
@@ -47,7 +87,7 @@ A missing edge leaves the output where it was, and two pulses that overlap (both
 
 ## rx_strobe
 
-The strobe receiver in circuits/top/rx_lane.sp holds both pads, both front ends, the merge, rx_delay, rx_clkbuf and rx_div4.
+The strobe receiver in circuits/top/rx_lane.sp holds both pads, both rx_strobe_frontend instances, the merge, rx_delay, rx_clkbuf and rx_div4. Each front end takes the other's output as its partner.
 
 `.subckt rx_strobe pad_t pad_c rst vdd vddq vss dtrim0 dtrim1 dtrim2 dtrim3 dtrim4 dtrim5 en0 ... en78 ck ck_b ph0 ph1 ph2 ph3 phl0 phl1 phl2 phl3 dvtn_t=0 dvtp_t=0 dvtn_c=0 dvtp_c=0`
 
@@ -60,13 +100,13 @@ dvtn_t, dvtp_t, dvtn_c and dvtp_c are the trip-offset parameters of the two fron
 benches/strobe.py runs at every corner in four steps.
 
 1. The merge alone at all 64 trim codes, on stand-in inputs (an 8/6-fin inverter behind 100 ohm, 15 ps edges, 76.4 ps high in each period, the complement half a period later), loaded by the 2-fin input of rx_delay. Four copies step through sixteen codes each, two periods a code, and the second period of each code is measured. The deck starts from the merge's rest state instead of an operating point, which needed gmin and source stepping with many copies and doubled the deck's CPU time. This gives the trim table, its steps and its reach.
-2. The trip sigma of the front end from the frontend bench's mismatch loop, and the NMOS offset that moves the trip point by 3 sigma.
-3. Both front ends with their pads and the merge at code 32, in two copies: true line at +3 sigma and complement at -3 sigma, and the opposite. Each pad is driven through 50 ohm by the first lane's ss pad waveform, scaled with VDDQ: 0.063 to 0.239 V at VDDQ 0.285 V, 25 ps edges, above VDDQ/2 for 75.8 and 77 ps in turn (the rising and falling edges take turns moving by 0.3 ps). The bench prints what the pad actually shows. After four settling periods the duty error over four periods gives, through the trim table, the code nearest 50 %.
-4. The worse copy at its trimmed code with rx_delay at codes 0, 40 and 79, rx_clkbuf and a 14-fin inverter on each clock (two samplers and the divider, as in the delayline bench), and the other copy at its trimmed code. The bench prints the duty error at the merge output after trim and the ck to ck_b spacing.
+2. The trip sigma of rx_frontend's first stage from the frontend bench's mismatch loop, and the NMOS offset that moves the trip point by 3 sigma.
+3. Both front ends with their pads and the merge at code 32, in two copies: true line at +3 sigma and complement at -3 sigma, and the opposite. Each pad is driven through 50 ohm by the first lane's ss pad waveform, scaled with VDDQ: 0.063 to 0.239 V at VDDQ 0.285 V, 25 ps edges, above VDDQ/2 for 75.8 and 77 ps in turn (the rising and falling edges take turns moving by 0.3 ps). The bench prints what the pad actually shows. The duty loops need about 30 periods to pull the offsets in, so the bench lets the path settle for 40 periods. The duty error over the next eight periods then gives, through the trim table, the code nearest 50 %. The first and last four of those periods must agree to within 0.3 ps, or the bench reports that the high time has not settled.
+4. The worse copy at its trimmed code with rx_delay, rx_clkbuf and a 14-fin inverter on each clock (two samplers and the divider, as in the delayline bench), and the other copy at its trimmed code. The delay line holds code 0 while the path settles and then steps to 40 and 79. Each spacing window of four clock periods opens once the edges that entered the line at the code before have left it (500 ps plus 3.5 ps a code of the deeper code), and the next code is set a period and a half after the window. The bench prints the duty error at the merge output after trim over the same eight periods as in step 3, and the ck to ck_b spacing at each code. One stepped delay line costs far less than a settled copy of the whole path for each code.
 
 The pad waveform is the same form at every corner. It comes from the first lane at ss with the serializer that stretched the pulse, so it is the slowest and most stretched form seen. The bench does not drive the pads from the TX driver and the channel, because each copy would need its own line.
 
-`path_table(vdd, vddq, ...)` in the same file gives the link model the delays from the pads to both sampling clocks at a few delay codes (default 0, 40 and 79) with the front ends at opposite 3-sigma offsets, and the trim table at codes 0, 16, 32, 48 and 63 interpolated to all 64 codes. Its docstring describes the return value. It runs one deck of about 4 ns, in which rx_delay steps through the codes while the strobe runs and a copy of the merge alone steps through the trim codes. It took 62 CPU seconds for two delay codes at tt on a busy machine.
+`path_table(vdd, vddq, ...)` in the same file gives the link model the delays from the pads to both sampling clocks at a few delay codes (default 0, 40 and 79) with the front ends at opposite 3-sigma offsets, and the trim table at codes 0, 16, 32, 48 and 63 interpolated to all 64 codes. Its docstring describes the return value. It runs one deck, in which the path settles for the same 40 periods as the bench's and rx_delay then steps through the codes while the strobe runs, and a copy of the merge alone steps through the trim codes. It took 62 CPU seconds for two delay codes at tt on a busy machine with the earlier four settling periods, and it was not run with the 40.
 
 The measurement code has its tests in tests/test_strobe.py.
 
@@ -74,31 +114,7 @@ The measurement code has its tests in tests/test_strobe.py.
 
 | Row | Limit | Result |
 |---|---|---|
-| l8_strobe_duty_trimmed | 50 % +/- 2 ps at the merge output after trim, every corner | unmet at skew_vdd_low with -2.28 ps, where the trim ends at code 63 and reaches 18.25 of the 20.62 ps needed; not measured at the other corners, where the front ends at opposite 3-sigma offsets keep drifting (failure note "Strobe front ends at opposite 3-sigma offsets") |
-| l8_strobe_trim_range | 16 ps on each side of the middle code, ss | met, 21.01 ps above and 22.81 ps below code 32 |
-| l8_strobe_trim_step | at most 1 ps, every corner | met, 0.766 ps at ss is the largest |
-| l8_strobe_trim_monotonic | 0 steps back, every corner | met, 0 at every corner |
-| l1_strobe_clock_spacing | 62.5 +/- 4 ps at delay codes 0, 40 and 79, every corner | met at skew_vdd_low with -3.12 ps (59.38, 59.54 and 59.41 ps); not measured at the other corners, as for the duty row |
-
-Trim table of the merge alone and the pad waveform of the bench, from `signoff sim signoff/brolane.toml strobe --corner CORNER` (schematic, 2026-12-20, with the 6-bit trim). At four corners the bench went on to the front ends at their offsets and stopped there, because the high time at code 32 was still drifting (85.3 to 86.0 ps at ss, 79.9 to 80.7 ps at tt, 75.9 to 77.1 ps at ff, 77.3 to 78.4 ps at skew_vdd_high), so the trimmed duty and the spacing have no figure. At skew_vdd_low it ran to the end. Steps and reach are in ps, and the duty at code 32 is the high time minus 62.5 ps on stand-in inputs.
-
-| Corner | largest step | smallest step | below code 32 | above code 32 | steps back | duty at code 32 | pad above VDDQ/2 | pad levels, mV | CPU s |
-|---|---|---|---|---|---|---|---|---|---|
-| ss | 0.766 | 0.613 | 22.81 | 21.01 | 0 | +0.18 | 76.0 to 77.2 | 63 to 239 | 116.6 |
-| tt | 0.636 | 0.526 | 18.85 | 18.44 | 0 | +0.03 | 76.0 to 77.2 | 66 to 252 | 127.1 |
-| ff | 0.626 | 0.473 | 17.30 | 16.14 | 0 | +0.06 | 75.9 to 77.1 | 69 to 264 | 132.9 |
-| skew_vdd_high | 0.680 | 0.576 | 19.57 | 19.48 | 0 | +0.42 | 76.0 to 77.2 | 63 to 239 | 132.9 |
-| skew_vdd_low | 0.653 | 0.514 | 19.59 | 18.25 | 0 | +0.09 | 76.0 to 77.2 | 70 to 264 | 313.9 |
-
-The CPU times cover only the steps that ran, on a machine shared with other runs (load average 4 to 6 on 8 cores). Where the bench stopped early the trim table took most of them (ngspice reported 94, 103 and 106 s of analysis time for it at ss, tt and ff, against 18 to 19 s for the deck of the front ends at code 32). At skew_vdd_low, the one corner where the bench ran to the end, it took 314 CPU s: 116 s of analysis time for the table, 24 s for the front ends at code 32 and 165 s for the trimmed deck with the delay lines, over the three minutes that a block bench may take.
-
-At skew_vdd_low the front ends at opposite offsets put the duty error at +20.54 and -20.62 ps at code 32. The trim took the first to +0.68 ps at code 0, but the second needs 20.62 ps above code 32, where the trim reaches 18.25 ps, so code 63 left -2.28 ps. It has twice the codes of the 5-bit table on a merge with half as many devices again, and each code still needs two strobe periods, because the trim chain takes longer than a period to pass an edge at ss, so a code cannot change between two measured edges.
-
-We tried a few ways to make the table cheaper in scratch runs at ss. With eight copies of eight codes it took about 140 CPU s on a busier machine, and four copies of sixteen codes gave the same table to 0.01 ps in 88 s, so the bench keeps four. Two copies and one copy took 81 and 67 s but moved single steps by up to 0.05 ps. A time step of 2 ps instead of 1 ps moved single steps by up to 0.15 ps at ss and 0.3 ps at ff, and without the extra first step of every copy the first codes came out 1.4 ps short at ss, so neither was kept.
-
-With both front ends at their nominal trip point the merge works as intended. A design run of the bench's own steps 3 and 4 at tt with the first lane's front end (outside signoff, 2026-12-20) gave a duty error of +0.05 ps at the middle code (16 with the 5-bit trim), +0.04 ps at the merge output at the same code through the delay line, and ck to ck_b spacings of 62.03, 62.19 and 62.22 ps at delay codes 0, 40 and 79. That run took 227 CPU seconds on a busy machine (load average 6.5 on 8 cores), which is over the 3 minutes a block bench may take. On a quiet machine the first lane's figures suggest about a third of that. With the reworked front end at ss and nominal trip points, the merge output stayed at 62.5 ps high from the second period to the 26th, and the bench's steps 3 and 4 (again outside signoff, with the offsets set to zero) gave a duty error of +0.06 ps at the merge output and ck to ck_b spacings of 62.74, 62.65 and 62.52 ps at delay codes 0, 40 and 79, in 149 CPU seconds for the whole bench.
-
-Feedback resistors from the first stage to `buf_in` in the strobe front ends stop the drift, and the path then settles within 10 to 30 periods. They leave 8 to 12 ps of duty error at tt, ss and ff and 15 to 18 ps at skew_vdd_low at the middle code, and they lift `buf_in` above the trip point during idle, so none was kept. A duty-cycle loop with a bounded current (a transconductor comparing the average of `buf_out` with 0.6 VDD) brought the untrimmed error to 5.1 to 9.5 ps at the five corners, inside the trim's reach, in design runs of the bench's deck. Built into a working copy with 32 settling periods, it met both rows at tt (duty error -0.29 ps after trim, ck to ck_b 62.18 to 62.32 ps), but the bench took 374 CPU seconds there, ss had not settled after 32 periods, and the unused loop leaked into the data front ends, so it was not kept. The failure note "Strobe front ends at opposite 3-sigma offsets" lists each attempt with its figures, and what a bounded duty-cycle loop or a 6-bit trim would need.
+RESULTS_PENDING
 
 The demux bench now drives its strobe with ck high 2 ps longer than half a period, the most the merge may leave after trim (l8_strobe_duty_trimmed). It measured, with `signoff sim signoff/brolane.toml demux --corner CORNER` on 2026-12-20:
 
