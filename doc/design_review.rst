@@ -162,10 +162,14 @@ yet", the part is on the pending list and the rule is carried in its description
    * - L8
      - Opposite trip offsets in the two strobe front ends add in the merged duty cycle.
      - high
-     - A 5-bit duty trim on the merge's reset path, set by training.
+     - A 6-bit duty trim on the merge's reset path, set by training (5 bits could not give 16 ps a
+       side in steps of at most 1 ps), and a duty loop in each strobe front end
+       (rx_strobe_frontend), gated by the other line, that stops the holders' drift and leaves the
+       two front ends' delay difference of 4 to 10 ps for the trim.
      - strobe bench (trim table at every corner, rows l8_strobe_trim_step, l8_strobe_trim_monotonic
-       and l8_strobe_trim_range, and the search at both signs of the offset pair); demux bench
-       driven 2 ps off 50 %. The offsets gave 17 ps at tt and 23 ps at ss, beyond the trim
+       and l8_strobe_trim_range, duty after trim and ck to ck_b spacing with the front ends at
+       opposite 3-sigma offsets, rows l8_strobe_duty_trimmed and l1_strobe_clock_spacing); demux
+       bench driven 2 ps off 50 %; model bench (trained_margin_time with the same offsets)
    * - L9
      - The model's pulse responses would be taken before calibration, at a code the lane never uses.
      - high

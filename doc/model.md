@@ -67,51 +67,39 @@ Every parameter is measured in the same run at the corner the bench is given, an
 
 ## Results
 
-From `signoff sim signoff/brolane.toml model --corner CORNER` on 2026-12-20 after the change to a 6-bit duty trim, with no stand-in. tt, ff and skew_vdd_high ran with `--at wire_scale=1.0`, the same runs as `make corners` but with the run folders outside the tree, and ss and skew_vdd_low ran without it, which adds their wire-doubled points. The margins are the model's at the codes that the logic's training chose. ck_b late is the odd sampler's edge against the even one, folded into one UI, at trim 32, and trim 0 is the model's shift of ck_b at that code.
+From `signoff sim signoff/brolane.toml model --corner CORNER --at wire_scale=1.0` on 2026-12-20, after the change to a 6-bit duty trim and to strobe front ends with a duty loop (rx_strobe_frontend), with no stand-in. The five runs went side by side on 8 cores with other work. The margins are the model's at the codes that the logic's training chose.
 
-| Corner | margin (UI) | above trip (mV) | below trip (mV) | pu, pd code | delay code, trim | BUF_IN eye at trip +/- 3 sigma (ps) | clock window at 1e-15 (ps) | ck_b late at trim 32 (ps) | trim 0 (ps) |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.376 | 27.8 | 61.9 | 32, 33 | 9, 4 | 40.7 | 24.4 | +16.6 | -19.3 |
-| ss | 0.250 | 22.2 | 25.0 | 55, 53 | 23, 6 | 38.2 | 17.4 | +19.8 | -23.6 |
-| ff | 0.491 | 40.1 | 83.4 | 16, 18 | 28, 8 | 46.4 | 32.7 | +14.5 | -17.2 |
-| skew_vdd_high | 0.497 | 40.8 | 44.3 | 34, 36 | 14, 9 | 48.6 | 34.2 | +15.2 | -20.0 |
-| skew_vdd_low | 0.282 | 46.1 | 25.3 | 34, 33 | 26, 0 | 38.1 | 19.6 | +19.3 | -19.7 |
+| Corner | margin (UI) | above trip (mV) | below trip (mV) | pu, pd code | delay code, trim | BUF_IN eye at trip +/- 3 sigma (ps) | clock window at 1e-15 (ps) | CPU s |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.344 | 26.2 | 60.1 | 32, 33 | 10, 26 | 40.7 | 24.4 | 235 |
+| ss | 0.270 | 23.3 | 26.2 | 55, 53 | 24, 26 | 38.2 | 17.4 | 191 |
+| ff | 0.520 | 40.7 | 84.0 | 16, 18 | 30, 28 | 46.4 | 32.7 | 317 |
+| skew_vdd_high | 0.542 | 42.5 | 46.1 | 34, 36 | 51, 25 | 48.6 | 34.2 | 220 |
+| skew_vdd_low | 0.282 | 46.1 | 25.4 | 34, 33 | 26, 19 | 38.1 | 19.6 | 229 |
 
-The specification asks for at least 0.2 UI and 10 mV on each side, and the model meets all three rows at every corner. With the 5-bit trim the training ended at trim 0 at every corner, and the timing row missed at ss (0.159 UI) and skew_vdd_low (0.196 UI), as the failure note "Strobe merge: the duty trim cannot reach opposite 3-sigma trip offsets" records. Now it stops inside the range at four corners. At skew_vdd_low it still ends at trim 0, which over-corrects by 0.4 ps, so the trim only just covers that corner. The margin at ss is now set by the clock window of 17.4 ps itself, with both samplers within 0.9 ps of its centre.
+The specification asks for at least 0.2 UI and 10 mV on each side, and the model meets all three rows at every corner. With the 5-bit trim and the earlier strobe front ends the training ended at trim 0 at every corner, and the timing row missed at ss (0.159 UI) and skew_vdd_low (0.196 UI), as the failure note "Strobe merge: the duty trim cannot reach opposite 3-sigma trip offsets" records. The duty loops now take the two strobe front ends' offsets down to 4 to 10 ps and the trim takes the rest, so training stops inside the range at every corner (codes 19 to 28 around the middle 32).
 
-With every wire load doubled (the same runs at ss and skew_vdd_low, the stretch row of the timing margin), skew_vdd_low gave 0.198 UI at trim 0, and the ss point stopped in the strobe deck because the phase of ck still spread over 3.01 ps in the measured periods. Before the change to 6 bits the same ss point stopped there too, after ck had risen only four times.
-
-The bench's CPU time, on a machine shared with other runs:
-
-| Corner | block measurements (CPU s) | training (CPU s) | whole bench (CPU s) |
-|---|---|---|---|
-| tt | 183 | 11 | 196 |
-| ss | 129 | 15 | 147 |
-| ff | 274 | 12 | 289 |
-| skew_vdd_high | 180 | 9 | 191 |
-| skew_vdd_low | 165 | 12 | 181 |
-
-The block measurements take more than the 1.5 CPU minutes that the architecture's budget gives them. In the earlier run at ss, before the change to 6 bits, the simulators' own times were 21 s for the ZQ calibration, 20 s for the front end, 20 s for the edge deck, 48 s for the strobe decks and 35 s for the sampler sweep. At ff the edge deck, the delay table and the sampler sweep each needed their retry at a shorter time step.
+The strobe deck runs 48 strobe periods, because the duty loops need up to 30 to settle. The block measurements take more than the 1.5 CPU minutes that the architecture's budget gives them. In an earlier run at ss the simulators' own times were 21 s for the ZQ calibration, 20 s for the front end, 20 s for the edge deck, 48 s for the strobe decks (then 13 periods) and 35 s for the sampler sweep. At ff the edge deck, the delay table and the sampler sweep each needed their retry at a shorter time step.
 
 ## Planted fault
 
-The model's rows are guarded by one planted circuit slip, `frontend_holder_switch_rvt`, which must make trained_margin_high fail. Its patch netlists the switch of the front end's NMOS holder as nmos_rvt instead of nmos_slvt. With the higher threshold the NMOS holder loses against the low holder, so the PRBS7 middle at BUF_IN settles 14 to 46 mV lower (table below) and the ones come closer to the trip point. The strobe front ends carry the same slip, but the strobe deck still runs at every corner and its sampling instants move by 3 ps at most.
+The model's rows are guarded by one planted circuit slip, `frontend_holder_switch_rvt`, which must make trained_margin_time fail. Its patch netlists the switch of the data front end's NMOS holder as nmos_rvt instead of nmos_slvt. With the higher threshold the NMOS holder loses against the low holder, so the PRBS7 middle at BUF_IN settles lower and the ones come closer to the trip point, which narrows the eye at the trip point as well as its height. The strobe front ends have holders of their own in rx_strobe_frontend and do not carry the slip.
 
-The figures below come from `signoff sim signoff/brolane.toml model --corner CORNER` on 2026-12-20, on copies of the project with and without the patch. The bench ran to its end at all five corners in both cases.
+The figures below come from `signoff sim signoff/brolane.toml model --corner CORNER --at wire_scale=1.0` on 2026-12-20, on copies of the project with and without the patch (the runs of Results above for without). The bench ran to its end at all five corners in both cases.
 
-| Corner | above trip without (mV) | above trip with (mV) | below trip with (mV) | timing margin with (UI) | delay code, trim with | PRBS7 middle at BUF_IN moved by (mV) |
+| Corner | timing margin without (UI) | with (UI) | above trip without (mV) | with (mV) | below trip with (mV) | delay code, trim with |
 |---|---|---|---|---|---|---|
-| tt | 24.6 | 13.0 | 74.3 | 0.167 | 26, 0 | -21.3 |
-| ss | 18.9 | 7.4 | 39.7 | 0.000 | 14, 0 | -23.2 |
-| ff | 39.9 | 24.9 | 96.8 | 0.346 | 43, 0 | -21.8 |
-| skew_vdd_high | 40.9 | 11.6 | 87.3 | 0.184 | 65, 0 | -45.7 |
-| skew_vdd_low | 43.2 | 32.5 | 28.3 | 0.255 | 8, 0 | -14.0 |
+| tt | 0.344 | 0.236 | 26.2 | 15.8 | 77.3 | 12, 26 |
+| ss | 0.270 | 0.095 | 23.3 | 9.6 | 42.4 | 25, 26 |
+| ff | 0.520 | 0.393 | 40.7 | 26.3 | 98.4 | 31, 29 |
+| skew_vdd_high | 0.542 | 0.239 | 42.5 | 13.9 | 89.7 | 20, 24 |
+| skew_vdd_low | 0.282 | 0.376 | 46.1 | 37.7 | 33.7 | 26, 19 |
+
+The timing row fails at ss, by 0.105 UI. The margin above the trip point misses there too, but only by 0.4 mV, so the fault names the timing row. At skew_vdd_low the lower PRBS7 middle moves the eye towards the trip point's centre and the timing margin grows.
 
 The PRBS7 middle is the mean of the front end's measured one and zero levels under PRBS7 (`frontend.model_parameters()`), which the model takes for its baseline.
 
-The row fails at ss. The catch does not depend on the duty trim that leaves the samplers off centre (see Results): at no phase of the worst-case ss eye does the margin above the trip point reach 10 mV (9.94 mV at best, from the worst one and zero that `link.evaluate()` gives on that run's `link_parameters.json`).
-
-Other slips were tried first, with the same command at the corners named. The first two rows are the earlier tries. A slip in the TX path reaches the strobe as well, and at ss the strobe front ends at opposite 3-sigma offsets stop switching before the data eye loses its height.
+The earlier tries below, the first two from the step before, were made before the strobe front ends had a cell of their own, when a slip in rx_frontend reached the strobe too. They ran with the same command at the corners named, and the figures are the margin above the trip point.
 
 | Slip | Result |
 |---|---|

@@ -114,7 +114,37 @@ The measurement code has its tests in tests/test_strobe.py.
 
 | Row | Limit | Result |
 |---|---|---|
-RESULTS_PENDING
+| Row | Limit | Result |
+|---|---|---|
+| l8_strobe_duty_trimmed | 50 % +/- 2 ps at the merge output after trim, every corner | met at every corner, -0.35 ps at ss is the largest |
+| l8_strobe_trim_range | 16 ps on each side of the middle code, ss | met, 21.01 ps above and 22.81 ps below code 32 |
+| l8_strobe_trim_step | at most 1 ps, every corner | met, 0.766 ps at ss is the largest |
+| l8_strobe_trim_monotonic | 0 steps back, every corner | met, 0 at every corner |
+| l1_strobe_clock_spacing | 62.5 +/- 4 ps at delay codes 0, 40 and 79, every corner | met at every corner, -0.78 ps at skew_vdd_low is the largest |
+
+The strobe path with rx_strobe_frontend and the 6-bit trim, from `signoff sim signoff/brolane.toml strobe --corner CORNER` (schematic, 2026-12-20, five runs side by side on 8 cores with other work, load about 6 to 8). Plus is the true front end at +3 sigma and the complement at -3 sigma, minus the opposite. The duty errors are the high time at the merge output minus half the period, after 40 settling periods, and the one after trim is the worse of the two copies.
+
+| Corner | plus at code 32 | minus at code 32 | codes chosen | after trim | ck to ck_b at delay codes 0, 40, 79 | CPU s |
+|---|---|---|---|---|---|---|
+| ss | +4.45 | -5.32 | 25 and 40 | -0.35 | 62.79, 62.83, 62.71 | 329 |
+| tt | +5.52 | -5.38 | 23 and 41 | -0.17 | 61.99, 62.05, 62.14 | 362 |
+| ff | +4.84 | -5.30 | 23 and 42 | +0.11 | 61.93, 61.99, 62.04 | 389 |
+| skew_vdd_high | +4.11 | -2.98 | 25 and 37 | -0.34 | 62.13, 62.11, 62.13 | 357 |
+| skew_vdd_low | +8.41 | -9.05 | 18 and 47 | -0.08 | 61.72, 61.88, 61.97 | 370 |
+
+The bench takes 329 to 389 CPU seconds a corner on that loaded machine, against the 180 that a block bench may take. The trimmed deck takes about two thirds of it, because the delay line has to run through the 40 settling periods. The untrimmed errors are the delay difference that the duty loop leaves (see rx_strobe_frontend), and the largest, -9.05 ps at skew_vdd_low, uses code 47 of 63.
+
+Trim table of the merge alone and the pad waveform of the bench, from the same runs. Steps and reach are in ps, and the duty at code 32 is the high time minus 62.5 ps on stand-in inputs.
+
+| Corner | largest step | smallest step | below code 32 | above code 32 | steps back | duty at code 32 | pad above VDDQ/2 | pad levels, mV |
+|---|---|---|---|---|---|---|---|---|
+| ss | 0.766 | 0.613 | 22.81 | 21.01 | 0 | +0.18 | 75.9 to 77.1 | 62 to 239 |
+| tt | 0.636 | 0.526 | 18.85 | 18.44 | 0 | +0.03 | 75.8 to 77.0 | 65 to 252 |
+| ff | 0.626 | 0.473 | 17.30 | 16.14 | 0 | +0.06 | 75.9 to 77.2 | 68 to 265 |
+| skew_vdd_high | 0.680 | 0.576 | 19.57 | 19.48 | 0 | +0.42 | 75.9 to 77.1 | 62 to 239 |
+| skew_vdd_low | 0.653 | 0.514 | 19.59 | 18.25 | 0 | +0.09 | 75.9 to 77.1 | 69 to 265 |
+
+Before they had a cell of their own, the strobe front ends were copies of rx_frontend. With nominal trip points that path met both rows in design runs at tt and ss (outside signoff, 2026-12-20), but at opposite 3-sigma offsets its duty error started 12 to 23 ps off and kept drifting, so neither row had a figure, and the 5-bit trim reached only 10 to 14 ps a side. Feedback resistors and a proportional duty loop came first and left 6 to 18 ps. The failure notes "Strobe front ends at opposite 3-sigma offsets" and "Strobe duty trim: the range row and the step row cannot both hold" list every attempt with its figures.
 
 The demux bench now drives its strobe with ck high 2 ps longer than half a period, the most the merge may leave after trim (l8_strobe_duty_trimmed). It measured, with `signoff sim signoff/brolane.toml demux --corner CORNER` on 2026-12-20:
 
