@@ -82,3 +82,24 @@ Every run used the model chain's codes and compared 127 bits with both neighbour
 The RX pad spread is now 10.5 ps at ss against 36.2 ps in the first lane, and the rise minus fall offset is +1.8 ps against -9.8 ps, with the repaired serializer and the calibrated driver. The odd sampler sits closer to the early edge of the BUF_OUT eye than the even one at both corners (9.8 ps at tt, 8.7 ps at ss, on the merged circuits), because the model takes its strobe path with the two strobe front ends at opposite 3-sigma trip offsets, where training runs dtrim to 0 (the end of its range), while the lane's strobe front ends have no offset. The trained dtrim therefore fits the model's worst case and moves the odd sampler early in the nominal lane.
 
 The lane deck simulates 216 UI and cost 5.6 to 6.4 CPU seconds a UI on this loaded machine. Scaled by the factor of 3.3 between a loaded and a quiet machine, that is 6.2 to 6.9 CPU minutes a point for the deck and 0.6 to 0.9 for the model chain, so the deck is over its budget of 5 minutes by a quarter to a third. The bench's limit of 35 minutes covers the 25 minutes that the ss point took here.
+
+## Simulator settings and CPU
+
+The deck runs ngspice's Gear method of order 2 with reltol 1e-3, a 1e10 ohm shunt on every node and the KLU solver, from the `uic` state with the supplies ramping up, and the time step is capped at 1 ps. It saves 21 node voltages and the eight supply currents that the energy needs, about 3.5 MB of raw file at tt, so writing the results costs nothing worth counting. At tt the run holds 15,706 time points, of which the 1 ps cap alone sets 13,500 over the 216 UI, and each point costs about a tenth of a CPU second on the shared machine, nearly all of it in the evaluation of the lane's devices.
+
+| Run (2026-12-20, commit e27423b unless named) | Load | Lane deck CPU (s) | Model chain CPU (s) |
+|---|---|---|---|
+| `signoff sim signoff/brolane.toml lane --corner tt --at rate_gbps=16 --at wire_scale=1.0`, default solver | 5 to 10 | 1482 | 169 |
+| the same tt deck with KLU, run directly in ngspice | 4 to 7 | 1244 | |
+| the bench's ss deck at pu 55, pd 53, delay 41, dtrim 0, default solver, run directly | 5 to 9 | 1307 | |
+| the same ss deck with KLU | 4 to 6 | 1180 | |
+
+Because the machine's load moved during these runs, the solver was also timed on the first 1.5 ns of the tt deck, with one run on each solver started together, three times over: the default solver took 152.7, 143.3 and 145.3 CPU s, KLU 132.6, 117.5 and 133.3 s, or 13 % less in total. KLU changes nothing that the bench measures. At tt and at ss every figure agrees with the default solver's to better than 0.001 mV and 0.001 ps, the crossings of BUF_OUT, ck and ck_b in the compared bits moved by less than 0.001 ps, and the largest difference on BUF_IN and the RX pad over the compared bits was below 0.001 mV (0.017 mV on ck_b).
+
+The 1 ps cap must stay. With a 2 or 3 ps cap (Gear or trapezoidal) the tt deck stopped near 5 ns with the time step collapsed, which doc/failures/lane-time-step.md records.
+
+The run's length was left as it is. The 20 UI before reset is released, the 32 UI of quiet lines after it and the 12 UI of TX latency are what the reset fix needs (doc/failures/lane-reset-release.md). At the end, the rx_clk edge at 200 UI carries the last compared bits at tt and the one at 208 UI is the last in the run. A tail one word shorter would leave no spare word at tt, and the slow corners have more latency.
+
+The model chain took 169 CPU s at tt, 152 s of it in ngspice. Its own decks (strobe path 30 s, delay table 15 s, edge responses 15 s, trim table 5 s) already run at a 3 ps cap with a 2 ps retry, except the trim table, and the strobe deck's 13 periods are what the doubled-wire point needs. The sampler sweeps (36 s) and the front-end and ZQ measurements (49 s) come from their own benches. The chain was therefore not changed.
+
+For the whole CI check, the five lane points spent 20 to 22 CPU minutes each in their decks, about 105 of the 193 CPU minutes. A 13 % saving there is about 14 CPU minutes, which brings the check to about 180 CPU minutes. That was estimated from the runs above, not measured by a whole CI run, and it remains well above the planned 110. The two stretch points stop in their model chains and gain nothing. The plan's 5 CPU minutes a point assumed a quiet machine, which this session never had (load 4 to 10 on 8 cores).
