@@ -93,8 +93,9 @@ The deck runs ngspice's Gear method of order 2 with reltol 1e-3, a 1e10 ohm shun
 | the same tt deck with KLU, run directly in ngspice | 4 to 7 | 1244 | |
 | the bench's ss deck at pu 55, pd 53, delay 41, dtrim 0, default solver, run directly | 5 to 9 | 1307 | |
 | the same ss deck with KLU | 4 to 6 | 1180 | |
+| the tt command above on commit 2a9dbf9, which adds KLU | 4 to 6 | 1073 | 181 |
 
-Because the machine's load moved during these runs, the solver was also timed on the first 1.5 ns of the tt deck, with one run on each solver started together, three times over: the default solver took 152.7, 143.3 and 145.3 CPU s, KLU 132.6, 117.5 and 133.3 s, or 13 % less in total. KLU changes nothing that the bench measures. At tt and at ss every figure agrees with the default solver's to better than 0.001 mV and 0.001 ps, the crossings of BUF_OUT, ck and ck_b in the compared bits moved by less than 0.001 ps, and the largest difference on BUF_IN and the RX pad over the compared bits was below 0.001 mV (0.017 mV on ck_b).
+Because the machine's load moved during these runs, the solver was also timed on the first 1.5 ns of the tt deck, with one run on each solver started together, three times over: the default solver took 152.7, 143.3 and 145.3 CPU s, KLU 132.6, 117.5 and 133.3 s, or 13 % less in total. KLU changes nothing that the bench measures, and the bench on commit 2a9dbf9 printed the same figures and codes as before. At tt and at ss every figure agrees with the default solver's to better than 0.001 mV and 0.001 ps, the crossings of BUF_OUT, ck and ck_b in the compared bits moved by less than 0.001 ps, and the largest difference on BUF_IN and the RX pad over the compared bits was below 0.001 mV (0.017 mV on ck_b).
 
 The 1 ps cap must stay. With a 2 or 3 ps cap (Gear or trapezoidal) the tt deck stopped near 5 ns with the time step collapsed. With 1.5 ps it ran in 899 CPU s and the BUF_IN edges moved by 0.16 mV at most, but ck and ck_b moved by 1.0 to 1.1 ps in the BUF_OUT eye, twice what the bench may move (doc/failures/lane-time-step.md).
 
