@@ -85,7 +85,7 @@ The lane deck simulates 216 UI and cost 5.6 to 6.4 CPU seconds a UI on this load
 
 ## Simulator settings and CPU
 
-The deck runs ngspice's Gear method of order 2 with reltol 1e-3, a 1e10 ohm shunt on every node and the KLU solver, from the `uic` state with the supplies ramping up, and the time step is capped at 1 ps. It saves 21 node voltages and the eight supply currents that the energy needs, about 3.5 MB of raw file at tt, so writing the results costs nothing worth counting. At tt the run holds 15,706 time points, of which the 1 ps cap alone sets 13,500 over the 216 UI, and each point costs about a tenth of a CPU second on the shared machine, nearly all of it in the evaluation of the lane's devices.
+The deck runs ngspice's Gear method of order 2 with reltol 1e-3, a 1e10 ohm shunt on every node and the KLU solver, from the `uic` state with the supplies ramping up, and the time step is capped at 1 ps. It saves 21 node voltages and the eight supply currents that the energy needs, about 3.5 MB of raw file at tt, so writing the results costs nothing worth counting. At tt the run holds 15,706 time points, of which the 1 ps cap alone forces 13,500 over the 216 UI, and each point costs about a tenth of a CPU second on the shared machine, nearly all of it in the evaluation of the lane's devices.
 
 | Run (2026-12-20, commit e27423b unless named) | Load | Lane deck CPU (s) | Model chain CPU (s) |
 |---|---|---|---|
@@ -97,10 +97,10 @@ The deck runs ngspice's Gear method of order 2 with reltol 1e-3, a 1e10 ohm shun
 
 Because the machine's load moved during these runs, the solver was also timed on the first 1.5 ns of the tt deck, with one run on each solver started together, three times over: the default solver took 152.7, 143.3 and 145.3 CPU s, KLU 132.6, 117.5 and 133.3 s, or 13 % less in total. KLU changes nothing that the bench measures, and the bench on commit 2a9dbf9 printed the same figures and codes as before. At tt and at ss every figure agrees with the default solver's to better than 0.001 mV and 0.001 ps, the crossings of BUF_OUT, ck and ck_b in the compared bits moved by less than 0.001 ps, and the largest difference on BUF_IN and the RX pad over the compared bits was below 0.001 mV (0.017 mV on ck_b).
 
-The 1 ps cap must stay. With a 2 or 3 ps cap (Gear or trapezoidal) the tt deck stopped near 5 ns with the time step collapsed. With 1.5 ps it ran in 899 CPU s and the BUF_IN edges moved by 0.16 mV at most, but ck and ck_b moved by 1.0 to 1.1 ps in the BUF_OUT eye, twice what the bench may move (doc/failures/lane-time-step.md).
+The 1 ps cap must stay. With a 2 or 3 ps cap (Gear or trapezoidal) the tt deck stopped near 5 ns with the time step collapsed. With 1.5 ps it ran in 899 CPU s and the BUF_IN edges moved by 0.16 mV at most, but ck and ck_b moved by 1.0 to 1.1 ps in the BUF_OUT eye, twice what the bench may move (failure note "Lane: a larger time step stops the deck or moves the strobe").
 
-The run's length was left as it is. The 20 UI before reset is released, the 32 UI of quiet lines after it and the 12 UI of TX latency are what the reset fix needs (doc/failures/lane-reset-release.md). At the end, the rx_clk edge at 200 UI carries the last compared bits at tt and the one at 208 UI is the last in the run. A tail one word shorter would leave no spare word at tt, and the slow corners have more latency.
+The run's length was left as it is. The 20 UI before reset is released, the 32 UI of quiet lines after it and the 12 UI of TX latency are what the reset fix needs (failure note "Lane: reset released before the TX pads settled"). At the end, the rx_clk edge at 200 UI carries the last compared bits at tt and the one at 208 UI is the last in the run. A tail one word shorter would leave no spare word at tt, and the slow corners have more latency.
 
-The model chain took 169 CPU s at tt, 152 s of it in ngspice. Its own decks (strobe path 30 s, delay table 15 s, edge responses 15 s, trim table 5 s) already run at a 3 ps cap with a 2 ps retry, except the trim table, and the strobe deck's 13 periods are what the doubled-wire point needs. The sampler sweeps (36 s) and the front-end and ZQ measurements (49 s) come from their own benches. The chain was therefore not changed.
+The model chain took 169 CPU s at tt, about 150 s of it in ngspice decks. Its own decks (strobe path 30 s, delay table 15 s, edge responses 15 s, trim table 5 s) already run at a 3 ps cap with a 2 ps retry, except the trim table, and the strobe deck's 13 periods are what the doubled-wire point needs. The sampler sweeps (36 s) and the front-end and ZQ measurements (49 s) come from their own benches. The chain was therefore not changed.
 
 For the whole CI check, the five lane points spent 20 to 22 CPU minutes each in their decks, about 105 of the 193 CPU minutes. A 13 % saving there is about 14 CPU minutes, which brings the check to about 180 CPU minutes. That was estimated from the runs above, not measured by a whole CI run, and it remains well above the planned 110. The two stretch points stop in their model chains and gain nothing. The plan's 5 CPU minutes a point assumed a quiet machine, which this session never had (load 4 to 10 on 8 cores).
