@@ -97,7 +97,7 @@ The deck runs ngspice's Gear method of order 2 with reltol 1e-3, a 1e10 ohm shun
 
 Because the machine's load moved during these runs, the solver was also timed on the first 1.5 ns of the tt deck, with one run on each solver started together, three times over: the default solver took 152.7, 143.3 and 145.3 CPU s, KLU 132.6, 117.5 and 133.3 s, or 13 % less in total. KLU changes nothing that the bench measures, and the bench on commit 2a9dbf9 printed the same figures and codes as before. At tt and at ss every figure agrees with the default solver's to better than 0.001 mV and 0.001 ps, the crossings of BUF_OUT, ck and ck_b in the compared bits moved by less than 0.001 ps, and the largest difference on BUF_IN and the RX pad over the compared bits was below 0.001 mV (0.017 mV on ck_b).
 
-The 1 ps cap must stay. With a 2 or 3 ps cap (Gear or trapezoidal) the tt deck stopped near 5 ns with the time step collapsed. With 1.5 ps it ran in 899 CPU s and the BUF_IN edges moved by 0.16 mV at most, but ck and ck_b moved by 1.0 to 1.1 ps in the BUF_OUT eye, twice what the bench may move (failure note "Lane: a larger time step stops the deck or moves the strobe").
+The 1 ps cap must stay. With a 2 or 3 ps cap (Gear or trapezoidal) the tt deck stopped near 5 ns with the time step collapsed. With 1.5 ps it ran in 899 CPU s and the BUF_IN edges moved by 0.16 mV at most, but ck and ck_b moved by 1.0 to 1.1 ps in the BUF_OUT eye, twice what the bench may move (failure note "Lane: a larger time step stops the deck or moves the strobe"). The trapezoidal method at 1.5 ps kept every figure within the bench's tolerances at tt and ss for about 30 % less CPU, but the placements moved by up to 0.50 ps at tt, at the edge of the tolerance, and the ff and skew corners were not run, so it is not used yet.
 
 The run's length was left as it is. The 20 UI before reset is released, the 32 UI of quiet lines after it and the 12 UI of TX latency are what the reset fix needs (failure note "Lane: reset released before the TX pads settled"). At the end, the rx_clk edge at 200 UI carries the last compared bits at tt and the one at 208 UI is the last in the run. A tail one word shorter would leave no spare word at tt, and the slow corners have more latency.
 
