@@ -16,4 +16,4 @@ At 1.5 ps the deck ran. The BUF_IN edges (+0.16 and -0.08 mV), the BUF_OUT width
 
 The trapezoidal method at 1.5 ps came closer. At tt it took 758 CPU s, against 1073 to 1244 s at 1 ps with KLU, and the BUF_IN edges moved by -0.08 and +0.16 mV, the BUF_OUT width by less than 0.01 ps and the energy by -0.02 %, with 0 errors. The ck and ck_b crossings came 0.50 ps earlier on average (0.61 ps at most), which moved the four placements by 0.41 to 0.50 ps, at the edge of what the bench may move. At ss (pu 55, pd 53, delay 41, dtrim 0) it took 830 CPU s against 1180 s, the BUF_IN edges moved by 0.11 mV, the BUF_OUT width by -0.04 ps, the placements by 0.29 to 0.44 ps and the energy by -0.02 %, with 0 errors. It is not used, because the trapezoidal method stopped at 3 ps and the ff and skew corners have not been run at 1.5 ps. The 1 ps cap stays.
 
-Status: open. The cause has not been found. At 2 and 3 ps it is a convergence failure. A deck that saves every node around 5.0 ns at 3 ps would be the next step, and 1.5 ps is limited by the strobe's timing in any case.
+Status: open. The cause has not been found. At 2 and 3 ps it is a convergence failure. A deck that saves every node around 5.0 ns at 3 ps would be the next step. The trapezoidal method at 1.5 ps is the candidate once it has run at ff and at both skew corners.
