@@ -648,14 +648,7 @@ def path_table(vdd, vddq, shift=None, codes=PATH_CODES, trim_codes=PATH_TRIM_COD
     copy = path_copy("path", TRIM_MIDDLE, shift, -shift, codes[0])
     # the enables of the stepped copy come from sources instead of resistors to the rails
     copy = [line for line in copy if not line.startswith("Ren_path_")]
-    for index in range(ENABLES):
-        points = [(0.0, int(index < codes[0]))]
-        for moment, before, after in zip(switches[1:], codes[:-1], codes[1:]):
-            if int(index < after) != int(index < before):
-                points += [(moment, int(index < before)), (moment + 15.0, int(index < after))]
-        text = " ".join(f"{t:.1f}p {{vdd*{level}}}" for t, level in points)
-        copy += [f"Ven_path_{index} en_src_path_{index} 0 pwl({text})",
-                 f"Ren_path_{index} en_src_path_{index} en_path_{index} 2k"]
+    copy += stepped_enables("path", codes, switches)
     lines += copy
 
     # merge alone for the trim table, with a warm-up step
