@@ -2,7 +2,7 @@
 
 brolane is one DQ bit of a 16 Gb/s single-ended die-to-die slice with its forwarded 8 GHz strobe, in the style of HBM, for chiplets and stacked memory on a silicon interposer. It is a pre-layout design on the ASAP7 predictive FinFET kit. The receiver is a transition-driven AC-coupled front end: a coupling capacitor passes only the edges of the line to an inverter buffer, a PMOS holder keeps the buffer input at VDDQ through runs of zeros and a feedback NMOS holder keeps it above the trip point through runs of ones. It needs no reference voltage and no termination. The driver is an unterminated N-over-N stage from VDDQ (0.3 V), so the line swings 0 to VDDQ, and it is calibrated against a 240 ohm reference through a replica and a clocked comparator.
 
-The circuits are hand-written ngspice subcircuits on the kit's BSIM-CMG devices, one block a file in `circuits/`. The strobe is complementary: strobe_t and strobe_c cross their own pair of lines into two front ends, and rx_strobe_merge forms each clock edge from like pad edges of the two. Around the transistor lane stand the logic in SystemVerilog (`rtl/`: ZQ calibration, strobe training, DBI-AC, PRBS, sequencer and APB registers, at full width for 8 DQ and DBI) with its cocotb bench in `tb/`, and a Python link model in `model/`. At each corner the logic calibrates the driver on the transistor replica and comparator, trains the strobe on the model built from block simulations at the calibrated codes, and the transistor lane then runs on the codes it chose. The IBIS model, the logic's OpenROAD flow and the datasheet are not built yet (see Status).
+The circuits are hand-written ngspice subcircuits on the kit's BSIM-CMG devices, one block a file in `circuits/`. The strobe is complementary: strobe_t and strobe_c cross their own pair of lines into two strobe front ends (the same front end with a duty loop that keeps their crossings in place), and rx_strobe_merge forms each clock edge from like pad edges of the two, with a 6-bit duty trim that training sets. Around the transistor lane stand the logic in SystemVerilog (`rtl/`: ZQ calibration, strobe training, DBI-AC, PRBS, sequencer and APB registers, at full width for 8 DQ and DBI) with its cocotb bench in `tb/`, and a Python link model in `model/`. At each corner the logic calibrates the driver on the transistor replica and comparator, trains the strobe on the model built from block simulations at the calibrated codes, and the transistor lane then runs on the codes it chose. The IBIS model, the logic's OpenROAD flow and the datasheet are not built yet (see Status).
 
 ```
                logic (rtl/)              tx_clkbuf: 2 GHz and four 4 GHz phases
@@ -13,14 +13,14 @@ The circuits are hand-written ngspice subcircuits on the kit's BSIM-CMG devices,
               +---------+                                                                   | pu, pd codes                                   +------+------+
   zq_replica + zq_comparator --> ZQ calibration in the logic ------------------------------+                                                       | BUF_OUT
   strobe_t (1010) and strobe_c (0101): the same TX path twice, two lines,   +-----------------+ +----------+ ck, ck_b +------------------+  +---------------+
-  two rx_frontend ---------------------------------------------------------->| rx_strobe_merge |>| rx_delay |-clkbuf-->| rx_sampler x2    |->| rx_demux1to4 x2|-> 8b @ 2 GHz
+  two rx_strobe_frontend --------------------------------------------------->| rx_strobe_merge |>| rx_delay |-clkbuf-->| rx_sampler x2    |->| rx_demux1to4 x2|-> 8b @ 2 GHz
                                                        training: dtrim ---->| (duty trim)     | | 80 codes |<-code----| (rise, fall)     |  | on rx_div4    |   to the logic's 8:16
                                                                             +-----------------+ +----------+          +------------------+  +---------------+
 ```
 
 ## Results
 
-Every figure below comes from `signoff run signoff/brolane.toml`, called by `bash .ci/run` on a clean clone of commit 43b1391 with an empty HOME, on 2026-12-20 (27 minutes on 8 cores, 193 CPU minutes; the commit that carries this README changes only documents). All are schematic: no layout exists for the analog blocks. A row marked pending is on `signoff/pending` with its reason.
+Every figure below comes from `signoff run signoff/brolane.toml`, called by `bash .ci/run` on a clean clone of commit 092e800 with an empty HOME, on 2026-12-20 (44 minutes on 8 cores, 276 CPU minutes; the commit that carries this README changes only documents). All are schematic: no layout exists for the analog blocks. A row marked pending is on `signoff/pending` with its reason.
 
 Binding rows of the specification, at every corner unless a corner is named:
 
@@ -34,32 +34,32 @@ Binding rows of the specification, at every corner unless a corner is named:
 | TX pad S11 from 0.1 to 8 GHz, calibrated code (transistors) | -10 dB | -12.07 dB worst (skew_vdd_low) | met |
 | Strobe delay step, range, monotonic (transistors) | 4 ps, 70 ps, 0 | 2.25 ps worst (ss), 128.7 ps least (ff), 0 | met |
 | Energy at tt with clock buffers and a ninth of the strobe path (transistors) | 0.5 pJ/bit | 0.041 pJ/bit | met |
-| Trained timing margin at an estimated 1e-15 (model) | 0.2 UI | 0.304 tt, 0.159 ss, 0.496 ff, 0.499 skew_vdd_high, 0.196 skew_vdd_low | pending |
-| Trained voltage margins above and below the trip point at an estimated 1e-15 (model) | 10 mV each | 18.9 and 21.5 mV worst (ss) | met |
+| Trained timing margin at an estimated 1e-15 (model) | 0.2 UI | 0.344 tt, 0.270 ss, 0.520 ff, 0.542 skew_vdd_high, 0.282 skew_vdd_low | met |
+| Trained voltage margins above and below the trip point at an estimated 1e-15 (model) | 10 mV each | 23.3 mV above (ss) and 25.4 mV below (skew_vdd_low) worst | met |
 | Model eye height and width against the transistors | 20 % | 1.6 % and 8.8 % worst | met |
 | Logic bench: failures, tests run, unknown outputs after reset (Icarus) | 0, 10, 0 | 0, 24, 0 | met |
 | IBIS file and its eye against the transistors, OpenROAD flow of the logic | | not built | pending |
 
-The trained timing margin misses at ss and skew_vdd_low because the model trains with the two strobe front ends at opposite 3-sigma trip offsets, where ck_b lands 12 to 21 ps late and the 5-bit duty trim reaches only 11 to 15 ps, so training ends at dtrim code 0 at every corner (doc/failures/strobe-merge-trim-range.md). The model assumes 0.5 ps rms strobe jitter and 1.5 mV rms noise at BUF_IN, with Q = 7.94 for 1e-15; its rates are estimates, and 127 bits on transistors prove no error rate.
+The model trains with the two strobe front ends at opposite 3-sigma trip offsets. Their duty loops take the offsets down to 4 to 10 ps of duty error, and the 6-bit trim takes the rest, so training stops inside the trim's range at every corner (dtrim 19 to 28 around the middle code 32). The model assumes 0.5 ps rms strobe jitter and 1.5 mV rms noise at BUF_IN, with Q = 7.94 for 1e-15. Its rates are estimates, and 127 bits on transistors prove no error rate.
 
 The lane, at the codes the logic chose on the model of the same corner:
 
 | Corner | pu, pd | delay code, dtrim | BUF_IN above, below (mV) | BUF_OUT (UI) | RX pad crossings p-p (ps) | ck, ck_b from the early eye edge (ps) | energy (pJ/bit) | model height, width error |
 |---|---|---|---|---|---|---|---|---|
-| tt | 32, 33 | 25, 0 | 81.9, 112.7 | 0.81 | 7.3 | 23.5, 9.8 | 0.041 | 0.6 %, 4.5 % |
-| ss | 55, 53 | 41, 0 | 75.6, 87.3 | 0.81 | 10.5 | 25.8, 4.2 | 0.038 | 0.0 %, 8.8 % |
-| ff | 16, 18 | 43, 0 | 94.4, 130.8 | 0.85 | 5.9 | 24.3, 11.8 | 0.046 | 1.5 %, 7.3 % |
-| skew_vdd_high | 34, 36 | 31, 0 | 92.8, 111.3 | 0.89 | 5.4 | 21.5, 9.0 | 0.043 | 1.6 %, 8.4 % |
-| skew_vdd_low | 34, 33 | 9, 0 | 101.7, 85.0 | 0.81 | 9.3 | 23.5, 9.7 | 0.041 | 0.4 %, 0.8 % |
+| tt | 32, 33 | 10, 26 | 81.9, 112.7 | 0.81 | 7.3 | 15.5, 13.2 | 0.041 | 0.6 %, 4.6 % |
+| ss | 55, 53 | 24, 26 | 75.6, 87.3 | 0.81 | 10.5 | 14.2, 14.5 | 0.038 | 0.0 %, 8.8 % |
+| ff | 16, 18 | 30, 28 | 94.4, 130.8 | 0.85 | 5.9 | 17.9, 16.3 | 0.047 | 1.5 %, 7.3 % |
+| skew_vdd_high | 34, 36 | 51, 25 | 92.8, 111.3 | 0.89 | 5.4 | 18.0, 17.3 | 0.044 | 1.6 %, 8.4 % |
+| skew_vdd_low | 34, 33 | 26, 19 | 101.7, 85.0 | 0.81 | 9.3 | 19.1, 12.2 | 0.042 | 0.4 %, 0.8 % |
 
-The odd sampler (ck_b) sits nearer the early edge of the BUF_OUT eye than the even one at every corner, 4.2 ps at ss, because training fits the duty trim to the model's worst case of opposite strobe offsets while the lane's strobe front ends have none. At tt the energy splits into 26.7 fJ/bit for the TX, 2.7 fJ/bit for the RX data path and 11.4 fJ/bit for a ninth of both strobe paths. The RX pad crossings spread 10.5 ps at ss, against 36.2 ps in the first lane, since the 4:1 mux was rebuilt (doc/failures/tx-mux4to1-pattern-delay.md).
+Both samplers now sit within 3 ps of each other from the early edge of the BUF_OUT eye at every corner but skew_vdd_low (6.9 ps there), against 12 to 22 ps apart in the run before the duty loops and the sixth trim bit, when training ended at dtrim 0. At tt the energy splits into 26.7 fJ/bit for the TX, 2.7 fJ/bit for the RX data path and 12.2 fJ/bit for a ninth of both strobe paths.
 
 Stretch rows, printed and gating nothing:
 
 | Row | Limit | Result |
 |---|---|---|
-| Bit errors at 20 Gb/s, tt, bench-fed words | 0 | no figure: the model chain's strobe deck stopped, ck's phase spread over 25.2 ps |
-| Bit errors at ss with every wire load doubled | 0 | no figure: the strobe clock rose only 4 times after the strobe started, in the model chain and in the lane |
+| Bit errors at 20 Gb/s, tt, bench-fed words | 0 | no figure: in the model chain's strobe deck ck's phase spread over 25.2 ps |
+| Bit errors at ss with every wire load doubled | 0 | no figure: the model chain's trim table at ss with wires doubled failed its check that the trim moves only the falling edge |
 | BUF_IN edges and BUF_OUT eye at ss with wire loads doubled | 55 mV each, 0.6 UI | no figure, as above |
 | Delay step at ss with wire loads doubled | 4 ps | 2.28 ps |
 | Trained timing margin at ss with wire loads doubled (model) | 0.2 UI | no figure, as above |
@@ -86,10 +86,12 @@ Rows of the project's own, from the design review and the crossed corners (doc/d
 | Front-end rise minus fall delay, ss | 5 ps | -1.50 ps |
 | Front-end trip point against the middle of the PRBS7 eye, ss and both skew corners | 5 mV | +2.5 ss, +3.6 skew_vdd_high, -8.8 skew_vdd_low (pending) |
 | Front-end holder time constant and static current, every corner | 250 ps, 10 uA | 2.28 ns, 8.4 uA |
-| Front-end run test with slow devices at 0 C | 0 | 10 wrong of 382 in the crossed-corner run (pending) |
-| Strobe duty trim step and monotonicity, every corner | 1 ps, 0 | 0.95 ps, 0 |
-| Strobe duty trim reach, ss | 16 ps | 13.3 ps (pending) |
-| Strobe duty after trim and ck to ck_b spacing, strobe front ends at opposite 3-sigma offsets | 2 ps, 4 ps | no figure at four corners; -9.9 and -11.5 ps at skew_vdd_low (pending) |
+| Front-end run test with slow devices at 0 C | 0 | 10 wrong of 382 (pending) |
+| Strobe duty trim step and monotonicity, every corner | 1 ps, 0 | 0.77 ps, 0 |
+| Strobe duty trim reach, ss | 16 ps | 21.0 ps |
+| Strobe duty after trim and ck to ck_b spacing, strobe front ends at opposite 3-sigma offsets | 2 ps, 4 ps | -0.35 ps (ss) and -0.78 ps (skew_vdd_low) worst |
+
+Three planted faults are caught: the front end without its reset device (f8_frontend_start_high), the NMOS holder's switch netlisted as nmos_rvt (trained_margin_time at ss, 0.095 UI against 0.270), and a training that writes the delay code in one step (logic_failures).
 
 ## Sign-off
 
@@ -127,11 +129,10 @@ CI runs `bash .ci/run`, which installs what it uses and calls `make check`.
 
 ## Status
 
-The second step of the plan is done as far as the pending list says: the logic calibrates and trains at every corner, and the lane carries PRBS7 without error on transistors at all five corners with the codes it chose. Two planted faults are caught by their rows: the front end without its reset device (f8_frontend_start_high) and a training that writes the delay code in one step (logic_failures). A third, a circuit slip that moves a row of the model, is not built yet: the one tried stopped the model bench at ss, which is no catch.
+The second step of the plan stands as far as the pending list says: the logic calibrates and trains at every corner on the model, the lane carries PRBS7 without error on transistors at all five corners with the codes it chose, every binding row of that step is met, and three of the four planted faults are built and caught.
 
-Still open, all on `signoff/pending`:
-- The strobe's duty trim is too short for the two strobe front ends at opposite 3-sigma trip offsets, whose duty error drifts through their holders. That leaves the trained timing margin at 0.159 UI at ss and 0.196 UI at skew_vdd_low, and the strobe bench's duty and spacing rows without a figure.
-- The front end's trip point sits 8.8 mV below the middle of the PRBS7 eye at skew_vdd_low, and with slow devices at 0 C its run test loses 10 of 382 bits. The specification's compensation capacitor is not built, because every size that cancels the undershoot moves the eye middle off the trip point.
-- With every wire load doubled at ss, and at 20 Gb/s, the strobe clock does not run, so those stretch rows have no figure.
-- The whole check took 193 CPU minutes, against about 110 planned: each of the five lane points takes 20 to 22 CPU minutes for its deck and 3 to 5 for its model chain, and the two stretch points stop in their model chains (doc/lane.md). Earlier clean runs on busier machines took 209 and 268.
-- Not built: the circuit fault that moves a model row, the IBIS model, the logic's OpenROAD flow, the layout fault and the datasheet.
+Still open:
+- The whole check took 276 CPU minutes against about 110 planned. The five lane decks take 1178 to 1328 CPU s each and their model chains 250 to 360 s, the strobe bench 401 to 458 s a corner against the 180 a block bench may take (its duty loops need 40 settling periods), and the model fault runs the model bench at five corners. These were measured with every bench running side by side on 8 cores. The lane deck keeps its 1 ps time step (doc/failures/lane-time-step.md).
+- The front end's trip point sits 8.8 mV below the middle of the PRBS7 eye at skew_vdd_low, and with slow devices at 0 C its run test loses 10 of 382 bits. The specification's compensation capacitor is not built: the undershoot it would cancel turned out to be mostly a drift of the high level through runs of ones, which a capacitor cannot remove (doc/failures/frontend-compensation-capacitor.md).
+- At ss with every wire load doubled, and at 20 Gb/s, the model chain stops, so those stretch rows have no figure.
+- Not built: the IBIS model, the logic's OpenROAD flow, the layout fault and the datasheet.

@@ -11,7 +11,7 @@ The lane bench is the whole slice on transistors: one DQ bit with both neighbour
 | xnb0, xnb1 | tx_neighbour | serial PRBS7 (shifted by 40 bits) and its mirror sequence, fed through 100 ohm |
 | xline | channel_coupled | victim between the two neighbours |
 | xline_t, xline_c | channel_single | one line for each half of the strobe |
-| xrxs | rx_strobe | two front ends, rx_strobe_merge, rx_delay, rx_clkbuf, rx_div4 |
+| xrxs | rx_strobe | two rx_strobe_frontend, rx_strobe_merge, rx_delay, rx_clkbuf, rx_div4 |
 | xrxd | rx_lane | front end, the two samplers and the two demuxes |
 | xnb0_fe, xnb1_fe | rx_frontend | the neighbours' receivers, as load |
 
