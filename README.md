@@ -20,7 +20,7 @@ The circuits are hand-written ngspice subcircuits on the kit's BSIM-CMG devices,
 
 ## Results
 
-Every figure below comes from `signoff run signoff/brolane.toml`, called by `bash .ci/run` on a clean clone of commit 092e800 with an empty HOME, on 2026-12-20 (44 minutes on 8 cores, 276 CPU minutes; the commit that carries this README changes only documents). All are schematic: no layout exists for the analog blocks. A row marked pending is on `signoff/pending` with its reason.
+Every figure below comes from `signoff run signoff/brolane.toml`, called by `bash .ci/run` on a clean clone of commit 092e800 with an empty HOME, on 2026-12-20 (44 minutes on 8 cores, 276 CPU minutes; the commits after it change only documents and add the CPU figure to the pending list as an item of our own). All are schematic: no layout exists for the analog blocks. A row marked pending is on `signoff/pending` with its reason.
 
 Binding rows of the specification, at every corner unless a corner is named:
 
