@@ -129,7 +129,7 @@ Besides the five corners, we ran the bench once at four crossings of the specifi
 | ss, passives at 0.85 | 282.4 | 554.3 | 303.3 | 538.4 |
 | ff, passives at 1.15 | 312.1 | 612.5 | 348.1 | 551.8 |
 
-The ss crossing at 0 C misses three rows. All 10 errors are in the +3 sigma case, where a one that follows a zero reaches `buf_out` 110 to 121 ps after the source edge, against about 81 ps at -3 sigma, and so comes after the bench's sampling instant (110 ps). At 0 C the trip point is 19 mV above its value at ss and 105 C, and the input NMOS, in weak inversion already, has even less gate drive. This is open. The passives crossing at ss meets every row. At ff with the passives at 1.15 the trip point sits 26.9 mV above the PRBS7 middle and the delays are 10.4 ps apart, both larger than at ff, but the smaller PRBS7 margin there is still 75.0 mV.
+The ss crossing at 0 C misses three rows. All 10 errors are in the +3 sigma case, where a one that follows a zero reaches `buf_out` 110 to 121 ps after the source edge, against about 81 ps at -3 sigma, and so comes after the bench's sampling instant (110 ps). At 0 C the trip point is 19 mV above its value at ss and 105 C, and the input NMOS, in weak inversion already, has even less gate drive. This is open. A faster stage2 halved the errors. A weaker low holder removed them but took the trip centring and the rise and fall delays out of their rows at ss and skew_vdd_high, and a first stage three times larger with a larger Ctran removed them at 11.7 uA of static current at ss and 28.2 uA at skew_vdd_high (failure note "Front-end bench: stopped at two crossed corners", section "Attempts at the run test at ss and 0 C"). The passives crossing at ss meets every row. At ff with the passives at 1.15 the trip point sits 26.9 mV above the PRBS7 middle and the delays are 10.4 ps apart, both larger than at ff, but the smaller PRBS7 margin there is still 75.0 mV.
 
 The fix changed only the bench's decks, so we reran the five corners with the same command on 2026-12-20, and every figure of the Results tables came out the same.
 
