@@ -14,6 +14,21 @@ The three runs that stopped did so while a clock edge was in flight (5.0 ns and 
 
 At 1.5 ps the deck ran. The BUF_IN edges (+0.16 and -0.08 mV), the BUF_OUT width (-0.05 ps), the errors (0) and the energy (+0.11 %) stayed close, but the ck and ck_b crossings in the compared bits came 1.25 ps later on average (1.48 ps at most), and the four placements in the eye moved by 1.0 to 1.1 ps, twice what the bench may move. BUF_OUT's crossings moved by 0.2 to 0.3 ps only, so the shift comes from the strobe path.
 
-The trapezoidal method at 1.5 ps came closer. At tt it took 758 CPU s, against 1073 to 1244 s at 1 ps with KLU, and the BUF_IN edges moved by -0.08 and +0.16 mV, the BUF_OUT width by less than 0.01 ps and the energy by -0.02 %, with 0 errors. The ck and ck_b crossings came 0.50 ps earlier on average (0.61 ps at most), which moved the four placements by 0.41 to 0.50 ps, at the edge of what the bench may move. At ss (pu 55, pd 53, delay 41, dtrim 0) it took 830 CPU s against 1180 s, the BUF_IN edges moved by 0.11 mV, the BUF_OUT width by -0.04 ps, the placements by 0.29 to 0.44 ps and the energy by -0.02 %, with 0 errors. It is not used, because the trapezoidal method stopped at 3 ps and the ff and skew corners have not been run at 1.5 ps. The 1 ps cap stays.
+The trapezoidal method at 1.5 ps came closer. At tt it took 758 CPU s, against 1073 to 1244 s at 1 ps with KLU, and the BUF_IN edges moved by -0.08 and +0.16 mV, the BUF_OUT width by less than 0.01 ps and the energy by -0.02 %, with 0 errors. The ck and ck_b crossings came 0.50 ps earlier on average (0.61 ps at most), which moved the four placements by 0.41 to 0.50 ps, at the edge of what the bench may move. At ss (pu 55, pd 53, delay 41, dtrim 0) it took 830 CPU s against 1180 s, the BUF_IN edges moved by 0.11 mV, the BUF_OUT width by -0.04 ps, the placements by 0.29 to 0.44 ps and the energy by -0.02 %, with 0 errors. These two corners were not enough to adopt it, because the trapezoidal method had stopped at 3 ps and the tt placements were already at the edge of the tolerance.
 
-Status: open. The cause has not been found. At 2 and 3 ps it is a convergence failure. A deck that saves every node around 5.0 ns at 3 ps would be the next step. The trapezoidal method at 1.5 ps is the candidate once it has run at ff and at both skew corners.
+The trapezoidal method at 1.5 ps was then run on the ff, skew_vdd_high and skew_vdd_low lane decks of the clean CI run on commit 092e800, with only the `.options` and `.tran` lines changed, directly in ngspice on 2026-12-20 (load 2 to 5 on 8 cores). Each was compared with the clean run's raw file of the same corner through the lane bench's own analysis. The codes are the clean run's.
+
+| Figure, change against the clean run | ff (16, 18, 30, 28) | skew_vdd_high (34, 36, 51, 25) | skew_vdd_low (34, 33, 26, 19) |
+|---|---|---|---|
+| result | time step too small at 11.72 ns (node pu0) | ran | ran |
+| lane deck CPU (s), clean run in brackets | 687 to the stop (1328) | 760 (1241) | 761 (1294) |
+| BUF_IN above and below the trip point (mV) | | +0.07, +0.17 | +0.07, +0.27 |
+| BUF_OUT eye width (ps) | | -0.05 | -0.001 |
+| ck and ck_b crossings in the compared bits, mean (largest) (ps) | | -0.60, -0.61 (0.67) | -0.54, -0.55 (0.66) |
+| ck and ck_b placements in the BUF_OUT eye (ps) | | 0.44 to 0.57 | 0.37 to 0.54 |
+| errors | | 0, as before | 0, as before |
+| energy | | -0.06 % | -0.03 % |
+
+The codes are given as pu, pd, delay and dtrim. At ff the deck stopped inside the compared bits, where no bench clock has an edge, after ngspice had warned six times of a singular matrix at an internal node of the delay line (nc31a in xrxs.xdelay). The clean run's ff deck at 1 ps printed no such warning. At both skew corners the BUF_IN edges, the BUF_OUT width, the errors and the energy stayed well inside the tolerances, but ck and ck_b came about 0.55 to 0.6 ps earlier, as at tt, and the placements moved by up to 0.57 ps (skew_vdd_high, odd early edge) and 0.54 ps (skew_vdd_low, even early edge) against the 0.5 ps the bench may move. The setting therefore fails at three of the five corners.
+
+Status: open. The 1 ps cap with Gear and KLU stays. The trapezoidal method at 1.5 ps is no longer the candidate, because it stopped at ff and moved the strobe by more than 0.5 ps at both skew corners. The cause of the stops has not been found. Every stop so far named a driver code node (pu0 or pd1), and the ff stop followed singular-matrix warnings in the delay line, so a deck that saves every node around the stop would be the next step.
