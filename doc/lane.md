@@ -94,10 +94,15 @@ The deck runs ngspice's Gear method of order 2 with reltol 1e-3, a 1e10 ohm shun
 | the bench's ss deck at pu 55, pd 53, delay 41, dtrim 0, default solver, run directly | 5 to 9 | 1307 | |
 | the same ss deck with KLU | 4 to 6 | 1180 | |
 | the tt command above on commit 2a9dbf9, which adds KLU | 4 to 6 | 1073 | 181 |
+| the clean CI run on commit 092e800, ff, skew_vdd_high and skew_vdd_low | about 6 cores busy | 1328, 1241, 1294 | 360, 260, 263 |
+| that run's ff and skew_vdd_high decks, unchanged, run directly | 1 to 3.5 | 1050, 1051 | |
+| that run's ff, skew_vdd_high and skew_vdd_low decks, trapezoidal at 1.5 ps | 2 to 5 | 687 (stopped at 11.72 ns), 760, 761 | |
 
 Because the machine's load moved during these runs, the solver was also timed on the first 1.5 ns of the tt deck, with one run on each solver started together, three times over: the default solver took 152.7, 143.3 and 145.3 CPU s, KLU 132.6, 117.5 and 133.3 s, or 13 % less in total. KLU changes nothing that the bench measures, and the bench on commit 2a9dbf9 printed the same figures and codes as before. At tt and at ss every figure agrees with the default solver's to better than 0.001 mV and 0.001 ps, the crossings of BUF_OUT, ck and ck_b in the compared bits moved by less than 0.001 ps, and the largest difference on BUF_IN and the RX pad over the compared bits was below 0.001 mV (0.017 mV on ck_b).
 
-The 1 ps cap must stay. With a 2 or 3 ps cap (Gear or trapezoidal) the tt deck stopped near 5 ns with the time step collapsed. With 1.5 ps it ran in 899 CPU s and the BUF_IN edges moved by 0.16 mV at most, but ck and ck_b moved by 1.0 to 1.1 ps in the BUF_OUT eye, twice what the bench may move (failure note "Lane: a larger time step stops the deck or moves the strobe"). The trapezoidal method at 1.5 ps kept every figure within the bench's tolerances at tt and ss for about 30 % less CPU, but the placements moved by up to 0.50 ps at tt, at the edge of the tolerance, and the ff and skew corners were not run, so it is not used yet.
+The 1 ps cap must stay. With a 2 or 3 ps cap (Gear or trapezoidal) the tt deck stopped near 5 ns with the time step collapsed. With 1.5 ps it ran in 899 CPU s and the BUF_IN edges moved by 0.16 mV at most, but ck and ck_b moved by 1.0 to 1.1 ps in the BUF_OUT eye, twice what the bench may move (failure note "Lane: a larger time step stops the deck or moves the strobe"). The trapezoidal method at 1.5 ps kept every figure within the bench's tolerances at tt and ss for about 30 % less CPU, with the placements moved by up to 0.50 ps at tt. It fails at the other three corners of the clean CI run on commit 092e800. The ff deck stopped at 11.72 ns with the time step collapsed at node pu0, and at skew_vdd_high and skew_vdd_low ck and ck_b moved by up to 0.57 and 0.54 ps in the BUF_OUT eye, against the 0.5 ps the bench may move. The other figures stayed close at both skew corners (BUF_IN edges 0.27 mV at most, BUF_OUT width 0.05 ps, energy 0.06 %, 0 errors). The deck therefore keeps Gear at 1 ps.
+
+The load of the machine costs less than we assumed. The CI run's ff and skew_vdd_high decks, rerun unchanged while the machine carried little besides them (load 1 to 3.5 on 8 cores), took 1050 and 1051 CPU s against 1328 and 1241 s in the CI run, which kept about six of the eight cores busy on average (276 CPU minutes in 44 minutes). Their waveforms matched the CI run's to better than 0.001 mV. A quiet machine thus saves 15 to 21 % of the deck's CPU, not the factor of 3.3 used in the results above, and a lane deck still needs about 17.5 CPU minutes on its own, three and a half times the planned 5. The trapezoidal runs above had a similar load, so of the 481 s that the skew_vdd_high deck saved against the CI run, 190 s came from the quieter machine and 291 s (28 % of the quiet Gear run) from the method.
 
 The run's length was left as it is. The 20 UI before reset is released, the 32 UI of quiet lines after it and the 12 UI of TX latency are what the reset fix needs (failure note "Lane: reset released before the TX pads settled"). At the end, the rx_clk edge at 200 UI carries the last compared bits at tt and the one at 208 UI is the last in the run. A tail one word shorter would leave no spare word at tt, and the slow corners have more latency.
 
