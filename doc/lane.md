@@ -81,7 +81,7 @@ Every run used the model chain's codes and compared 127 bits with both neighbour
 
 The RX pad spread is now 10.5 ps at ss against 36.2 ps in the first lane, and the rise minus fall offset is +1.8 ps against -9.8 ps, with the repaired serializer and the calibrated driver. The odd sampler sits closer to the early edge of the BUF_OUT eye than the even one at both corners (9.8 ps at tt, 8.7 ps at ss, on the merged circuits), because the model takes its strobe path with the two strobe front ends at opposite 3-sigma trip offsets, where training runs dtrim to 0 (the end of its range), while the lane's strobe front ends have no offset. The trained dtrim therefore fits the model's worst case and moves the odd sampler early in the nominal lane.
 
-The lane deck simulates 216 UI and cost 5.6 to 6.4 CPU seconds a UI on this loaded machine. Scaled by the factor of 3.3 between a loaded and a quiet machine, that is 6.2 to 6.9 CPU minutes a point for the deck and 0.6 to 0.9 for the model chain, so the deck is over its budget of 5 minutes by a quarter to a third. The bench's limit of 35 minutes covers the 25 minutes that the ss point took here.
+The lane deck simulates 216 UI and cost 5.6 to 6.4 CPU seconds a UI on this loaded machine. We first scaled that by the factor of 3.3 between a loaded and a quiet machine that the first lane showed, but reruns on a nearly quiet machine (below) saved only 15 to 21 %, so the deck costs about 17.5 CPU minutes a point against its budget of 5. In the clean run of 092e800 the five decks took 1178 to 1328 CPU s, and the tt deck rerun alone at a load of 3 to 5 took 1059 CPU s (17.7 minutes).
 
 ## Simulator settings and CPU
 
