@@ -190,8 +190,10 @@ yet", the part is on the pending list and the rule is carried in its description
      - high
      - The lane deck runs 216 UI for the 127 compared bits, and the lane bench's limit is set for a
        machine 3.3 times slower than a quiet one.
-     - the lane bench prints lane_cpu_s, model_cpu_s and cpu_s. Not met for the deck: 6.2 to 6.9
-       CPU minutes a point on a quiet machine, scaled from 1220 to 1374 s on a loaded one
+     - the lane bench prints lane_cpu_s, model_cpu_s and cpu_s. Not met for the deck: 1178 to
+       1328 CPU s a point in the clean run of 092e800 and 1050 to 1059 s alone on a nearly quiet
+       machine, against 5 minutes; the deck keeps its 1 ps step (doc/failures/lane-time-step.md).
+       The whole check took 276 CPU minutes, listed on signoff/pending
    * - L12
      - The TX serializer added pattern-dependent jitter and a rise and fall offset that no row saw.
      - high
