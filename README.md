@@ -132,7 +132,7 @@ CI runs `bash .ci/run`, which installs what it uses and calls `make check`.
 The second step of the plan stands as far as the pending list says: the logic calibrates and trains at every corner on the model, the lane carries PRBS7 without error on transistors at all five corners with the codes it chose, every binding row of that step is met, and three of the four planted faults are built and caught.
 
 Still open:
-- The whole check took 243 CPU minutes against about 110 planned (276 in the run on 092e800). The five lane decks took 1039 to 1131 CPU s each and their model chains 250 to 360 s, the strobe bench 333 to 392 s a corner against the 180 a block bench may take (its duty loops need 40 settling periods), and the model fault runs the model bench at five corners. These were measured with every bench running side by side on 8 cores, but a lane deck rerun on a nearly quiet machine still took 1050 to 1059 CPU s, so the load explains only 15 to 21 %. The lane deck keeps its 1 ps time step, because larger steps stopped the deck or moved the sampling clocks by more than 0.5 ps (doc/failures/lane-time-step.md).
+- The whole check took 243 CPU minutes against about 110 planned (276 in the run on 092e800). The five lane decks took 1039 to 1131 CPU s each and their model chains 210 to 333 s, the strobe bench 333 to 392 s a corner against the 180 a block bench may take (its duty loops need 40 settling periods), and the model fault runs the model bench at five corners. These were measured with every bench running side by side on 8 cores, but a lane deck rerun on a nearly quiet machine still took 1050 to 1059 CPU s, so the load explains only 15 to 21 %. The lane deck keeps its 1 ps time step, because larger steps stopped the deck or moved the sampling clocks by more than 0.5 ps (doc/failures/lane-time-step.md).
 - The front end's trip point sits 8.8 mV below the middle of the PRBS7 eye at skew_vdd_low, and with slow devices at 0 C its run test loses 10 of 382 bits. Eleven recorded attempts at the cold run test met it only by breaking another front-end row (doc/failures/frontend-crossed-corners.md). The specification's compensation capacitor is not built: the undershoot it would cancel turned out to be mostly a drift of the high level through runs of ones, which a capacitor cannot remove (doc/failures/frontend-compensation-capacitor.md).
 - At ss with every wire load doubled, and at 20 Gb/s, the model chain stops, so those stretch rows have no figure.
 - Not built: the IBIS model, the logic's OpenROAD flow, the layout fault and the datasheet.
