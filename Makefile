@@ -4,7 +4,7 @@ CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss ff skew_vdd_high skew_vdd_low
 
-.PHONY: setup channel test lane bench check pending zq-smoke corners logic crossed
+.PHONY: setup channel test lane bench check pending zq-smoke corners logic crossed datasheet
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir -r requirements.txt
@@ -66,6 +66,13 @@ crossed-%: setup
 			> build/crossed-$*-$$bench.log 2>&1 || echo "$* $$bench: failed, see build/crossed-$*-$$bench.log"; \
 		echo "== $* $$bench"; tail -n 12 build/crossed-$*-$$bench.log; \
 	done
+
+# Results table of the datasheet from a finished signoff run, e.g.
+# make datasheet BUILD=build/signoff/brolane RUN="clean CI run of commit d516b64 on 2026-12-20"
+datasheet:
+	@test -n "$(BUILD)" || { echo "datasheet: set BUILD to the run's build/signoff/brolane folder"; exit 1; }
+	@test -n "$(RUN)" || { echo "datasheet: set RUN to the run's name"; exit 1; }
+	$(PYTHON) benches/datasheet_tables.py --build "$(BUILD)" --run "$(RUN)" --out doc/results.md
 
 pending:
 	@echo "Open items (signoff/pending):"
