@@ -1,0 +1,326 @@
+# brolane datasheet
+
+brolane is one DQ bit of a 16 Gb/s single-ended die-to-die slice with its forwarded 8 GHz strobe, for chiplets and stacked memory on a silicon interposer. The driver is an unterminated N-over-N stage from VDDQ (0.3 V), calibrated to 50 ohm against an off-chip 240 ohm reference. The receiver is a transition-driven AC-coupled front end: a coupling capacitor passes the line's edges to an inverter buffer, a PMOS holder keeps the buffer input at VDDQ through runs of zeros and a feedback NMOS holder keeps it above the trip point through runs of ones. It needs no reference voltage and no termination. The strobe is complementary (strobe_t and strobe_c on their own lines), and the receiver builds its sampling clock from both through a merge with a duty trim and an 80-code delay line that the logic trains.
+
+The design is pre-layout, on the ASAP7 predictive FinFET PDK. Every analog figure comes from ngspice on the hand-written schematics, with estimated wire loads and ideal resistors and capacitors spread by 15 % over the corners. No block has been drawn, nothing has been extracted and there is no silicon. The channel is the project's own model of a 3 mm interposer line, and no compliance with any standard is claimed.
+
+Unless a table says otherwise, every figure here comes from the clean CI run of commit d516b64 on 2026-12-20: `bash .ci/run` on a clean clone, which runs `signoff run signoff/brolane.toml` at the five corners below (40 minutes on 8 cores, 243 CPU minutes). We call it the clean run. Each figure says whether it comes from the transistors (the schematic) or from the link model built on block simulations of the same run. Every row at every corner is in the generated table [Results by corner](results.md).
+
+## Block diagram
+
+```
+ logic (RTL, full width)                      analog lane, one DQ bit (transistors)
+
+                                              ck2g_in, ck4g_in[3:0] (bench) -> tx_clkbuf
+ tx_word_i 16b @ 1 GHz                                                           |
+ -> 16:8, DBI-AC, PRBS -> tx_data_o 8b @ 2 GHz -> tx_mux8to4 -> tx_mux4to1 -> tx_predriver -> tx_driver -> TX pad
+                                                                               ^ pu, pd codes               |
+ ZQ calibration <---> zq_replica, zq_comparator, RZQ to VSS                    |                            | 3 mm line,
+                ----> drv_pu_code_o, drv_pd_code_o ----------------------------+                            | a neighbour
+                                                                                                            | on each side
+ tx_strobe_t_o, tx_strobe_c_o -> two more TX paths -> strobe_t, strobe_c lines                              |
+   -> rx_strobe_frontend x2 -> rx_strobe_merge (dtrim_o) -> rx_delay (delay_en_o) -> rx_clkbuf              RX pad
+                                                                                      | ck, ck_b            |
+                                                                                      +-> rx_sampler x2 <-  rx_frontend
+                                                                                      |   (even on ck,      (BUF_OUT)
+                                                                                      v    odd on ck_b)
+                                                                   rx_div4 -> ph, phl -> rx_demux1to4 x2
+                                                                                               |
+ rx_word_o 16b @ 1 GHz <- PRBS check, DBI-AC <- 8:16, alignment <- rx_data_i 8b @ 2 GHz on rx_clk (ph1)
+```
+
+The logic in `rtl/` (top brolane_logic) works at full width: eight DQ lanes, DBI and the strobe pair. The transistor lane holds one DQ bit, both strobe lines and the two neighbour lines that act as aggressors. A full interface places nine data lanes beside one strobe receiver, which was not simulated.
+
+## Key figures
+
+| Parameter | Value | Source |
+|---|---|---|
+| Line rate, UI | 16 Gb/s, 62.5 ps | |
+| Strobe | 8 GHz, complementary, data captured on both edges | |
+| Driver | N-over-N from VDDQ, 24 unit cells, 6-bit pull-up and pull-down codes, 48.9 to 50.5 ohm after calibration | transistors, clean run |
+| Receiver | AC-coupled, 120 fF coupling capacitor, no reference, no termination | |
+| Strobe delay line | 80 codes, step 2.25 ps at most (ss), range 128.7 ps at least (ff) | transistors, clean run |
+| Bits compared on transistors | 127 of PRBS7 at each of five corners, 0 errors, both neighbours switching | transistors, clean run |
+| Trained timing margin at an estimated 1e-15 | 0.270 UI at the worst corner (ss) | model, clean run |
+| Energy | 41.5 fJ/bit at tt, including clock buffers and a ninth of the strobe path | transistors, clean run |
+| Supplies | VDD 0.7 V, VDDQ 0.3 V, each +/-5 % | |
+| Temperature | 0 to 105 C | |
+
+## Operating conditions
+
+VDD (0.7 V) feeds every CMOS stage. VDDQ (0.3 V) feeds the driver and the front end's low holder, and sets the line swing, which is 0 to VDDQ. The two supplies move independently. The off-chip reference RZQ is 240 ohm +/-1 % from the zq pin to VSS.
+
+Five corners cover the ranges. Two of them keep the typical process and set the supplies at opposite extremes, because the front end's levels follow VDDQ while its buffer runs from VDD.
+
+| Corner | Process | VDD (V) | VDDQ (V) | Temperature (C) | res_scale | cap_scale | RZQ (ohm) |
+|---|---|---|---|---|---|---|---|
+| tt | tt | 0.700 | 0.300 | 25 | 1.00 | 1.00 | 240.0 |
+| ss | ss | 0.665 | 0.285 | 105 | 1.15 | 1.15 | 242.4 |
+| ff | ff | 0.735 | 0.315 | 0 | 0.85 | 0.85 | 237.6 |
+| skew_vdd_high | tt | 0.735 | 0.285 | 105 | 1.00 | 0.85 | 240.0 |
+| skew_vdd_low | tt | 0.665 | 0.315 | 0 | 1.00 | 1.15 | 240.0 |
+
+Every local net carries a wire load of 0.15 fF, scaled by cap_scale (and by wire_scale, which is 1 at every corner and 2 in the doubled-wire stretch point). The block benches were also run once outside CI at four crossings of these ranges (slow devices at 0 C, fast devices hot with both supplies low, and the passives spread against the transistors). The note "Crossed corners" gives those runs, and the rows that failed there are in the open items below.
+
+The link simulated here is the project's channel model: a 3 mm line, 2 um wide at 6 um pitch over a ground plane, with a switching neighbour on each side, 2.5 dB of loss at 8 GHz between 50 ohm ports, and a pad_esd of 120 fF at each end. Each strobe line is an uncoupled copy of it. Any other channel needs its own simulation.
+
+## Analog lane ports
+
+The lane levels are in `circuits/top/`. Codes are static CMOS levels at VDD from the logic, and the lane benches apply them through 1 kohm.
+
+tx_lane (one per TX line, three in the lane: data, strobe_t and strobe_c):
+
+| Port | Direction | Function |
+|---|---|---|
+| d0 to d7 | input | a byte of the logic's tx_data_o at 2 GHz, d0 goes out first |
+| ck2g_in | input | 2 GHz bench clock |
+| ck4g_in0 to ck4g_in3 | input | four 4 GHz bench phases, k x 62.5 ps apart |
+| pu_code0 to pu_code5, pd_code0 to pd_code5 | input | driver codes from the ZQ calibration, changed only while the line is idle |
+| pad | output | TX pad, with pad_esd |
+| vdd, vddq, vss | supply | |
+
+rx_lane (the data receiver) and rx_strobe (the strobe receiver):
+
+| Block | Port | Direction | Function |
+|---|---|---|---|
+| rx_lane | pad | input | RX pad, with pad_esd |
+| rx_lane | rst | input | front-end reset, active high at VDD |
+| rx_lane | ck, ck_b, ph0 to ph3, phl0 to phl3 | input | sampling clocks and divider phases from rx_strobe |
+| rx_lane | qo0 to qo3, qe0 to qe3 | output | odd (ck_b) and even (ck) demux outputs to the logic |
+| rx_strobe | pad_t, pad_c | input | strobe_t and strobe_c pads, with pad_esd |
+| rx_strobe | rst | input | resets both strobe front ends and rx_div4, active high |
+| rx_strobe | dtrim0 to dtrim5 | input | duty trim of the merge, binary, 32 in the middle |
+| rx_strobe | en0 to en78 | input | delay code as a thermometer (en k high when the code is above k) |
+| rx_strobe | ck, ck_b | output | sampling clocks, ck rising with a rising edge of pad_c and ck_b with one of pad_t |
+| rx_strobe | ph0 to ph3, phl0 to phl3 | output | divide-by-4 phases at 2 GHz, the phl set half a strobe period later |
+| both | vdd, vddq, vss | supply | |
+
+ZQ calibration cells:
+
+| Block | Port | Direction | Function |
+|---|---|---|---|
+| zq_replica | pu_code[5:0], pd_code[5:0] | input | codes under test |
+| zq_replica | sel | input | 0 puts zq on sense, 1 puts the replica midpoint on sense |
+| zq_replica | zq | inout | RZQ pin, 240 ohm to VSS off chip |
+| zq_replica | ref, sense | output | VDDQ/2 and the node under test, to the comparator |
+| zq_comparator | inp, inn | input | sense and ref |
+| zq_comparator | short | input | shorts the inputs for auto-zero |
+| zq_comparator | os_code[7:0] | input | offset trim |
+| zq_comparator | clk | input | one decision while high |
+| zq_comparator | out | output | 1 when inp is above inn, held until the next decision |
+
+Pad loading. pad_esd is 118.8 fF of pad metal and two gate-off clamps, 119.9 fF in all at mid-swing at tt (frontend bench, clean run). The driver's own pad capacitance at the calibrated codes is 44.5 to 58.3 fF over the corners (driver bench, transistors, clean run). That is above the architecture's budget of 50 fF at ss, ff and skew_vdd_low (58.3, 52.4 and 52.2 fF), while the S11 row is met at every corner.
+
+## Timing at the boundary
+
+TX bench clocks. The 4:1 stage runs on four 4 GHz phases and the 8:4 stage on 2 GHz, all driven by the benches through 100 ohm with 15 ps edges. The user must hold the phase of ck2g_in against ck4g_in0 and the data window below. The txmux bench feeds the words 20 and 60 ps after the ck2g_in edge, as a flop of the logic on the 2 GHz clock would launch them.
+
+| Relation | Value | Source |
+|---|---|---|
+| ck4g_in[k] rising after ck4g_in0 rising | k x 62.5 ps, 50 % duty | |
+| ck2g_in rising after a ck4g_in0 rising edge | 165 ps +/- 75 ps (90 to 240 ps) | txmux bench at both ends, ss and ff, clean run: 0 bits out of order |
+| d[7:0] change, from the ck2g_in rising edge | -150 ps to +200 ps | design runs at ss and ff (note "TX serializer", 2026-12-20) |
+| word launch to d0's window on the line | 750 ps less the ck2g_in offset (585 ps at 165 ps) | same |
+| ck4g_in0 edge to the 4:1 output crossing | 27.7 ps at ff, 45.4 ps at ss | same |
+| edges into the predriver, 20 to 80 % | 5.45 ps rise, 5.54 ps fall at ss, against 15 ps | txmux bench, clean run |
+
+Bit order on the line is d0 first. The logic's tx_data_o bit 0 of each lane goes to d0.
+
+RX word. rx_clk is ph1 of rx_div4, rising edge. The odd demux runs on ph0 to ph3 and the even one on phl0 to phl3. A word's serial order, earliest first, is qo0, qe0, qo1, qe1, qo2, qe2, qo3, qe3, so the logic's rx_data_i takes bit 2j from qo[j] and bit 2j+1 from qe[j].
+
+| Relation | ss | ff | Source |
+|---|---|---|---|
+| q0 to q3 of both demuxes stable before the rx_clk edge | 162.7 ps | 176.0 ps | demux bench, clean run |
+| q0 to q3 of both demuxes stable after the rx_clk edge | 269.5 ps | 260.1 ps | demux bench, clean run |
+| sampler aperture at its pins | 7.87 ps | | sampler bench, clean run |
+| sampler clock to q | 31.5 ps | | sampler bench, clean run |
+
+Reset and start. The front ends need rst for at least 700 ps, which is what the frontend bench's start-high case gives them, and every line must stay low for at least 32 UI after it is released before the strobe starts. strobe_c's first rising edge comes half a strobe period after strobe_t's. The logic's sequencer does both.
+
+## Logic ports
+
+brolane_logic runs its registers and sequencer on pclk (250 MHz), its transmit side on tx_clk (2 GHz from the TX bench clock) and its receive side on rx_clk (2 GHz, ph1 of rx_div4, asynchronous to tx_clk and stopped whenever the strobe stops). Every crossing goes through a two-flop synchroniser or a request and acknowledge handshake. Lane l is DQ0 to DQ7 for l = 0 to 7, and DBI for l = 8.
+
+| Port | Dir | Width | Clock | Function |
+|---|---|---|---|---|
+| pclk_i, tx_clk_i, rx_clk_i | in | 1 | | clocks |
+| rst_ni | in | 1 | async | reset, active low |
+| psel_i, penable_i, pwrite_i, paddr_i, pwdata_i | in | 1, 1, 1, 8, 32 | pclk | APB |
+| prdata_o, pready_o, pslverr_o | out | 32, 1, 1 | pclk | APB, pready always high, pslverr on an unmapped address |
+| tx_word_i | in | 8 x 16 | tx_clk | user words, lane l in bits 16l to 16l+15, taken while tx_ready_o is high |
+| tx_ready_o | out | 1 | tx_clk | high on every other cycle |
+| tx_data_o | out | 9 x 8 | tx_clk | bytes to each tx_lane's d0 to d7, lane l in bits 8l to 8l+7, bit 0 first |
+| tx_strobe_t_o, tx_strobe_c_o | out | 8 | tx_clk | 0x55 and 0xAA once running, 0 while idle |
+| rx_data_i | in | 9 x 8 | rx_clk | bytes from the demuxes, bit 0 first |
+| rx_word_o, rx_valid_o | out | 8 x 16, 1 | rx_clk | decoded words after the sequence |
+| rx_rst_o | out | 1 | pclk | rst of the front ends and rx_div4 |
+| delay_code_o, delay_en_o | out | 7, 79 | pclk | delay code and its thermometer to en0 to en78 |
+| dtrim_o | out | 6 | pclk | duty trim to dtrim0 to dtrim5 |
+| drv_pu_code_o, drv_pd_code_o | out | 6 | pclk | driver codes to every tx_lane |
+| zq_cmp_short_o, zq_cmp_sel_o, zq_cmp_clk_o | out | 1 | pclk | comparator short, replica select, comparator clock |
+| zq_cmp_i | in | 1 | pclk | comparator out, through a two-flop synchroniser |
+| zq_os_code_o, zq_pu_code_o, zq_pd_code_o | out | 8, 6, 6 | pclk | comparator trim and replica codes |
+
+The OpenROAD flow of the logic is not built, so no timing at 2 GHz has been closed on the logic (see open items).
+
+## Calibration and training
+
+Writing start to CTRL runs the sequence below on pclk. Each step has its own time-out, and a step that overruns ends the sequence in the error state with cause time-out and its own step number. The lines stay idle (all zeros) until training starts, so the driver codes change only while nothing is sent.
+
+| Step | What happens | Ends when |
+|---|---|---|
+| 0 reset | rx_rst_o high and the strobe off for 16 cycles, then rx_rst_o low and the strobe on after 64 UI of zeros | rx_clk has been seen running |
+| 1 auto-zero | comparator inputs shorted at VDDQ/2, os_code searched for the first code at which out turns from 0 to 1 | the search ends |
+| 2 pull-up | comparator on the zq node, pu_code searched for the first code that lifts zq above VDDQ/2 | the search ends |
+| 3 pull-down | comparator on the replica midpoint, pd_code searched for the first code that pulls it below VDDQ/2 | the search ends |
+| 4 training | three sweeps of the delay code over all 80 codes on PRBS7 in every lane, dtrim set between them | the code sits at the centre of the common window |
+| 5 alignment | each unflagged lane slips until it has seen the word 0x0F35 four times in a row | all unflagged lanes lock |
+| 6 PRBS check | PRBS7 (or PRBS31) through DBI-AC, after a hold-off of 32 words | 256 words are checked |
+
+A search that ends at either end of its range is a calibration error, never a result. The sequence then stops with cause calibration and the driver codes keep their old values. RZQ open or shorted ends the pull-up search this way. Each comparator decision settles the codes for 16 pclk cycles (64 ns), so a calibration takes 23 decisions and about 2 us. With ZQ override set, the sequence takes the codes in ZQ_OVERRIDE instead of searching. With delay override set, it walks the code and dtrim to those in DELAY_OVERRIDE instead of training.
+
+Training checks each sampler's stream on its own as PRBS7 over 64 bits at every code, which needs no word alignment. The first sweep runs at dtrim 32 and the second at 48 or 16. From the distance between the even and odd window centres in the two sweeps the logic picks the dtrim that lines the centres up, the third sweep reports the windows at that dtrim, and the code walks to the centre of the widest window common to every unflagged lane. The code and the trim move one step at a time, at least 64 strobe cycles apart, so the strobe never loses a pulse. A lane with no window is flagged and left out, and the sequence then ends in the error state with cause lane flagged.
+
+With the default time-outs the whole sequence is bounded by 22,016 pclk cycles (88 us). The codes that the sequence chose at each corner of the clean run are below. The driver codes come from the logic's calibration on the transistor replica and comparator, and the delay code and dtrim from the logic's training on the link model of the same corner.
+
+| Corner | pu_code, pd_code | delay code | dtrim |
+|---|---|---|---|
+| tt | 32, 33 | 10 | 26 |
+| ss | 55, 53 | 24 | 26 |
+| ff | 16, 18 | 30 | 28 |
+| skew_vdd_high | 34, 36 | 51 | 25 |
+| skew_vdd_low | 34, 33 | 26 | 19 |
+
+![Training trace](training_trace.png)
+
+The plot shows how training walks the delay code and dtrim (doc/training_trace.png).
+
+## Registers
+
+APB word addresses. Every register resets to the value given, a write to a read-only register is ignored, and an unmapped address answers with pslverr.
+
+| Address | Name | Access | Fields | Reset |
+|---|---|---|---|---|
+| 0x00 | CTRL | RW | 0 start (self-clearing), 1 ZQ override, 2 delay override, 3 DBI enable, 4 PRBS31, 5 trim the even sampler (0: the odd one), 6 clear counters (self-clearing), 7 user data after the sequence | 0x08 |
+| 0x04 | STATUS | RO | 1:0 state (0 idle, 1 busy, 2 done, 3 error), 4:2 step, 7:5 cause, 10:8 ZQ error bits | 0 |
+| 0x08 | ZQ | RO | 5:0 driver pull-up code, 13:8 driver pull-down code, 23:16 comparator trim | 0x00802020 |
+| 0x0C | ZQ_OVERRIDE | RW | 5:0 pull-up code, 13:8 pull-down code | 0x2020 |
+| 0x10 | DELAY | RO | 6:0 delay code, 13:8 dtrim | 0x2000 |
+| 0x14 | DELAY_OVERRIDE | RW | 6:0 delay code, 13:8 dtrim | 0x2000 |
+| 0x18 | LANES | RO | 8:0 lanes flagged for want of a window, 24:16 lanes aligned | 0 |
+| 0x1C | OFFSETS | RO | window centre of the trimmed sampler minus that of the untrimmed one in half codes, signed, 15:0 before the trim and 31:16 after it | 0 |
+| 0x20 | WORDS | RO | words checked since the last clear | 0 |
+| 0x24 to 0x3C | TIMEOUT0 to TIMEOUT6 | RW | 15:0 time-out of steps 0 to 6 in units of 16 pclk cycles | 64, 32, 32, 32, 1024, 64, 128 |
+| 0x40 to 0x60 | WINDOW0 to WINDOW8 | RO | 6:0 even first code, 7 even valid, 14:8 even last code, 22:16 odd first code, 23 odd valid, 30:24 odd last code | 0 |
+| 0x80 to 0x9C | ERRORS0 to ERRORS7 | RO | PRBS errors of DQ0 to DQ7 since the last clear, saturating | 0 |
+
+Causes in STATUS are 0 none, 1 time-out, 2 calibration, 3 a lane flagged, 4 no common window and 5 PRBS errors.
+
+## Results
+
+The binding rows of the specification, from the clean run, at every corner unless one is named. The figure is the worst over the corners where the row applies. The table [Results by corner](results.md) gives every row, ours included, at each corner.
+
+| Row | Limit | Result | From | Status |
+|---|---|---|---|---|
+| Bit errors, 127 bits of PRBS7 at 16 Gb/s, both neighbours switching, trained codes | 0 | 0 at all five corners, 127 bits compared at each | transistors | met |
+| Front end alone through 64-bit runs at a 3-sigma trip offset of either sign | 0 wrong | 0 of 382 at all five corners | transistors | met |
+| BUF_IN eye edges from the trip point, ss | 55 mV each | 75.6 mV above, 87.3 mV below | transistors | met |
+| BUF_OUT eye width, ss | 0.6 UI | 0.81 UI | transistors | met |
+| Driver resistance at mid-swing, calibrated code | 45 to 55 ohm | pull-up 49.97 to 50.50, pull-down 48.92 to 49.58 ohm | transistors | met |
+| TX pad S11 from 0.1 to 8 GHz against 50 ohm, calibrated code | -10 dB | -12.07 dB (skew_vdd_low) | transistors | met |
+| Strobe delay step, range, steps backwards | 4 ps, 70 ps, 0 | 2.25 ps (ss), 128.7 ps (ff), 0 | transistors | met |
+| Energy at tt, with clock buffers and a ninth of the strobe path | 0.5 pJ/bit | 0.041 pJ/bit | transistors | met |
+| Trained timing margin at an estimated 1e-15, both aggressors, offset included | 0.2 UI | 0.270 UI (ss) | model | met |
+| Trained voltage margins above and below the trip point at an estimated 1e-15 | 10 mV each | 23.3 mV above (ss), 25.4 mV below (skew_vdd_low) | model | met |
+| Model eye height and width against the transistors | 20 % | 1.6 % and 8.8 % | model against transistors | met |
+| IBIS file loads, IBIS eye height and width against the transistors | loads, 20 % | no figure | | open |
+
+The transistor lane at each corner, at the codes above. The BUF_IN edges are the lowest one above and the highest zero below the trip point at the best phase, and the sampler placements are the distances of the ck and ck_b rising edges from the early edge of the BUF_OUT eye.
+
+| Corner | BUF_IN above, below (mV) | BUF_OUT width (UI) | RX pad crossings, peak to peak (ps) | ck, ck_b from the early eye edge (ps) | errors of 127 |
+|---|---|---|---|---|---|
+| tt | 81.9, 112.7 | 0.81 | 7.3 | 15.5, 13.2 | 0 |
+| ss | 75.6, 87.3 | 0.81 | 10.5 | 14.2, 14.5 | 0 |
+| ff | 94.4, 130.8 | 0.85 | 5.9 | 17.9, 16.3 | 0 |
+| skew_vdd_high | 92.8, 111.3 | 0.89 | 5.4 | 18.0, 17.3 | 0 |
+| skew_vdd_low | 101.7, 85.0 | 0.81 | 9.3 | 19.1, 12.2 | 0 |
+
+![BUF_IN and BUF_OUT eyes at tt](eye_tt.png)
+
+The eye plot is drawn by `make lane` from the lane bench at tt (doc/eye_tt.png). The note "Lane bench" names its run.
+
+## Margins
+
+The trained margins come from the link model, a peak-distortion analysis on rising and falling edge responses simulated at the same corner in the same run, with the front end, strobe path, delay line and sampler measured on transistors. The model takes the worst case over every bit history, so its eye is no larger than that of any 127-bit pattern. Random terms are added as Gaussians with Q = 7.94 on each side, which corresponds to 1e-15. The model assumes 0.5 ps rms strobe jitter, 1.5 mV rms noise at BUF_IN, and the front end's trip point at either extreme of its untrimmed 3-sigma offset from the seeded mismatch loop. These are assumptions of the specification, not measurements, and every rate below is an estimate. The transistor lane simulated 216 UI at each corner and compared 127 bits of them, 635 bits in all, which shows that the trained codes work but proves no error rate.
+
+| Corner | timing margin (UI) | timing margin (ps) | above trip (mV) | below trip (mV) | trip offset at 3 sigma (mV) | BUF_IN eye at trip +/- 3 sigma (ps) | clock window at 1e-15 (ps) |
+|---|---|---|---|---|---|---|---|
+| tt | 0.344 | 21.5 | 26.2 | 60.1 | 28.2 | 40.7 | 24.4 |
+| ss | 0.270 | 16.9 | 23.3 | 26.2 | 28.8 | 38.2 | 17.4 |
+| ff | 0.520 | 32.5 | 40.7 | 84.0 | 28.2 | 46.4 | 32.7 |
+| skew_vdd_high | 0.542 | 33.8 | 42.5 | 46.1 | 29.7 | 48.6 | 34.2 |
+| skew_vdd_low | 0.282 | 17.6 | 46.1 | 25.4 | 27.3 | 38.1 | 19.6 |
+
+The timing margin is the clock window less twice the distance of the trained sampling edges from its centre, and the voltage margins are taken at the trained sampling instant after the trip offset and Q times the noise. The limits are 0.2 UI and 10 mV on each side, so the smallest margins over the limit are 0.070 UI at ss, 13.3 mV above the trip point at ss and 15.4 mV below it at skew_vdd_low.
+
+The model's eye of the lane's own 127 bits was within 1.6 % of the transistors in height and 8.8 % in width at every corner (the model rows above). That agreement is our check that the model describes the transistor lane.
+
+![Bathtub curves of the trained lane](bathtub.png)
+
+The bathtub plot (doc/bathtub.png) draws the model's estimated error rate against the sampling phase.
+
+Drift after training. The strobe passes the front ends, the merge, the delay line and the clock buffers, a path about 2 UI longer than the data path by the architecture's estimate, and training takes out that difference at the supply and temperature where it runs. How far the sampling point drifts when supply or temperature change afterwards was not simulated, and no retraining interval is given. As an indication only, the delayline bench of the clean run put the insertion of the delay line and clock buffer alone, at code 0, at 279 ps at tt, 267 ps at skew_vdd_high and 306 ps at skew_vdd_low. The data path moves the same way with supply and temperature, by an amount that was not measured.
+
+## Energy per bit
+
+From the lane bench's supply currents over the 127 compared bits, transistors, clean run. TX is the data line's tx_lane (clock buffers, 8:4 and 4:1 stages, predriver and driver, both supplies). RX data is the front end, both samplers, both demuxes and the gate loads that stand for the logic's input flops. The strobe share is a ninth of both strobe TX paths and the whole strobe receiver (two front ends, merge, delay line, clock buffers and divider), because one strobe serves nine data lanes. The logic and the neighbour lines are not included.
+
+| Corner | TX (fJ/bit) | RX data (fJ/bit) | strobe share (fJ/bit) | total (fJ/bit) |
+|---|---|---|---|---|
+| tt | 26.7 | 2.7 | 12.2 | 41.5 |
+| ss | 25.0 | 2.6 | 10.9 | 38.5 |
+| ff | 29.5 | 3.1 | 14.4 | 47.1 |
+| skew_vdd_high | 27.0 | 3.3 | 13.3 | 43.6 |
+| skew_vdd_low | 27.4 | 2.4 | 11.7 | 41.5 |
+
+The specification bounds the energy at tt, at 500 fJ/bit. A front end draws at most 8.4 uA of static current (skew_vdd_high, frontend bench, clean run), against the 10 uA of our own row.
+
+## Margins with doubled wire loads
+
+ASAP7 has no layout for these blocks, so the stand-in for layout parasitics is the slow corner with every wire load doubled. The rerun that reports how each margin moves is described, with its generated table, in [Margin movement with doubled wire loads](margins.md). In the clean run that point gave only the delay step (2.28 ps against 4 ps). The model chain stopped before the lane, because the trim table at ss with doubled wires failed its check that the trim moves only the falling edge of the merge, so its other stretch rows have no figure there.
+
+## IBIS model
+
+The IBIS model is to give typ, min and max columns from the tt, ss and ff corners (I-V tables, V-t waveforms into fixtures and C_comp), load in pyibis-ami's parser, and be compared with the transistors as a behavioural subcircuit in a bench. It is described in [IBIS model](ibis.md). It was not built in the clean run, so its three rows have no figure there.
+
+## Channel
+
+![Victim insertion loss, NEXT and FEXT](channel_loss.png)
+
+The channel plot (doc/channel_loss.png) is the channel model's AC sweep, made by `python3 channel/gen.py --plot doc/channel_loss.png`. It describes the line model alone, not transistors.
+
+## Open items
+
+These rows and parts are not met or not built. None of them is waived, and no release is cut while a binding row is open.
+
+| Item | Limit | Best figure | Status |
+|---|---|---|---|
+| Front end through 64-bit runs with slow devices at 0 C (a crossing inside the specification's ranges) | 0 wrong | 10 wrong of 382, clean run | unmet, a row of our own. At +3 sigma the ones after a zero reach BUF_OUT up to 34.7 ps past the sampling instant. Eleven recorded attempts met it only by breaking centring, rise minus fall or the static current at another corner |
+| Front-end trip point against the middle of the PRBS7 eye at BUF_IN, ss and both skew corners | +/-5 mV | -8.8 mV at skew_vdd_low (+2.5 ss, +3.6 skew_vdd_high), clean run | unmet, a row of our own, after six recorded attempts |
+| IBIS file, and the IBIS eye height and width against the transistors | loads, 20 % | no figure | not built in the clean run |
+| OpenROAD flow of the logic: setup and hold slack at slow and fast with a 5 % derate, router violations | 0 ps, 0 | no figure | not built, so the logic's 2 GHz timing is not closed |
+| Compensation capacitor of the receiver | | | not built: every size and form tried moved the 1010 baseline or the trip point off the PRBS7 middle, and most of the undershoot it would cancel is a drift of the high level through runs of ones |
+| Stretch: 0 errors at 20 Gb/s at tt | 0 | no figure: the model chain stopped because ck's phase spread over 25.2 ps in its strobe deck | printed, gates nothing |
+| Stretch: 0 errors at ss with every wire load doubled | 0 | no figure, as in the section above | printed, gates nothing |
+| Planted fault in the layout of the logic | | | not built with the flow yet |
+| Time of the whole CI check | about 110 CPU minutes planned | 243 CPU minutes in the clean run | open, not a row of the specification |
+
+The failure notes "Front-end bench: stopped at two crossed corners", "Front end: trip point off the PRBS7 eye middle at skew_vdd_low" and "Front end: the compensation capacitor upsets the holder balance" record the attempts.
+
+## What was not done
+
+- No layout, extraction or silicon exists. The doubled wire load is the only stand-in for layout parasitics.
+- Mismatch enters as fixed 3-sigma trip offsets of the front ends and the comparator, with 15 mV sigma a device. No Monte Carlo run was made, and mismatch between driver legs and between the replica and the driver was not simulated.
+- ngspice's devices are noiseless in transient. Noise and jitter are the model's assumptions above.
+- The lane was simulated at the five corners only, on one data bit with its two neighbours, 127 compared bits a corner. The crossings were run on block benches alone.
+- The drift of the trained sampling point with supply and temperature after training was not simulated.
