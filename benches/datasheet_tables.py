@@ -171,6 +171,9 @@ def build_rows(corners, specs, values, table, pending):
         for setting in settings:
             if "=" not in setting:
                 raise DatasheetError(f"values.csv: '{where}' of {name} is not CORNER KEY=VALUE ...")
+        if figure[1] != spec.get("unit", ""):
+            raise DatasheetError(f"values.csv gives {name} at '{where}' in '{figure[1]}', "
+                                 f"but the configuration's unit is '{spec.get('unit', '')}'")
         placed.setdefault(name, {}).setdefault(corner, []).append((" ".join(settings), figure))
 
     rows = []

@@ -110,6 +110,8 @@ def test_a_missing_file_fails(case, name):
     ("eye_high,ss,", "eye_high,tt,", "outside the row's corners"),
     ("cold_runs,ss temp=0", "cold_runs,ss temp", "KEY=VALUE"),
     ("eye_high,ss,75.5736,mV,schematic\n", "", "gives eye_high a verdict"),
+    ("eye_high,ss,75.5736,mV,", "eye_high,ss,75.5736,V,", "unit"),
+    ("errors,tt,0.0,,", "errors,tt,0.0,ps,", "unit"),
 ])
 def test_a_garbled_values_file_fails(case, old, new, message):
     edit(case / "build" / "spec" / "values.csv", old, new)

@@ -4,7 +4,7 @@ brolane is one DQ bit of a 16 Gb/s single-ended die-to-die slice with its forwar
 
 The design is pre-layout, on the ASAP7 predictive FinFET PDK. Every analog figure comes from ngspice on the hand-written schematics, with estimated wire loads and ideal resistors and capacitors spread by 15 % over the corners. No block has been drawn, nothing has been extracted and there is no silicon. The channel is the project's own model of a 3 mm interposer line, and no compliance with any standard is claimed.
 
-Unless a table says otherwise, every figure here comes from the clean CI run of commit d516b64 on 2026-12-20: `bash .ci/run` on a clean clone, which runs `signoff run signoff/brolane.toml` at the five corners below (40 minutes on 8 cores, 243 CPU minutes). We call it the clean run. Each figure says whether it comes from the transistors (the schematic) or from the link model built on block simulations of the same run. Every row at every corner is in the generated table [Results by corner](results.md).
+Unless a table says otherwise, every figure here comes from the clean CI run of commit d516b64 on 2026-12-20: `bash .ci/run` on a clean clone, which runs `signoff run signoff/brolane.toml` at the five corners below (40 minutes on 8 cores, 243 CPU minutes). We call it the clean run. Each figure says whether it comes from the transistors (the schematic) or from the link model built on block simulations of the same run. Every row at every corner is in the generated table [Results by corner](results.md), which `make datasheet BUILD=... RUN="..."` writes again from any signoff build folder.
 
 ## Block diagram
 
@@ -134,6 +134,7 @@ RX word. rx_clk is ph1 of rx_div4, rising edge. The odd demux runs on ph0 to ph3
 | q0 to q3 of both demuxes stable after the rx_clk edge | 269.5 ps | 260.1 ps | demux bench, clean run |
 | sampler aperture at its pins | 7.87 ps | | sampler bench, clean run |
 | sampler clock to q | 31.5 ps | | sampler bench, clean run |
+| rx_data_i at the logic's flops, no change within this window around the rx_clk edge | 10 ps before, 5 ps after | | lane bench, 0 late bits at every corner, clean run |
 
 Reset and start. The front ends need rst for at least 700 ps, which is what the frontend bench's start-high case gives them, and every line must stay low for at least 32 UI after it is released before the strobe starts. strobe_c's first rising edge comes half a strobe period after strobe_t's. The logic's sequencer does both.
 
@@ -251,9 +252,9 @@ The eye plot is drawn by `make lane` from the lane bench at tt (doc/eye_tt.png).
 
 ## Margins
 
-The trained margins come from the link model, a peak-distortion analysis on rising and falling edge responses simulated at the same corner in the same run, with the front end, strobe path, delay line and sampler measured on transistors. The model takes the worst case over every bit history, so its eye is no larger than that of any 127-bit pattern. Random terms are added as Gaussians with Q = 7.94 on each side, which corresponds to 1e-15. The model assumes 0.5 ps rms strobe jitter, 1.5 mV rms noise at BUF_IN, and the front end's trip point at either extreme of its untrimmed 3-sigma offset from the seeded mismatch loop. These are assumptions of the specification, not measurements, and every rate below is an estimate. The transistor lane simulated 216 UI at each corner and compared 127 bits of them, 635 bits in all, which shows that the trained codes work but proves no error rate.
+The trained margins come from the link model, a peak-distortion analysis on rising and falling edge responses simulated at the same corner in the same run, with the front end, strobe path, delay line and sampler measured on transistors. The model takes the worst case over every bit history, so its eye is no larger than that of any 127-bit pattern. Random terms are added as Gaussians with Q = 7.94 on each side, which corresponds to 1e-15. The model assumes 0.5 ps rms strobe jitter, 1.5 mV rms noise at BUF_IN, and the front end's trip point at either extreme of its untrimmed 3-sigma offset from the seeded mismatch loop. These are assumptions of the specification, not measurements, so every margin below is taken at an estimated 1e-15. The transistor lane simulated 216 UI at each corner and compared 127 bits of them, 635 bits in all, which shows that the trained codes work but proves no error rate.
 
-| Corner | timing margin (UI) | timing margin (ps) | above trip (mV) | below trip (mV) | trip offset at 3 sigma (mV) | BUF_IN eye at trip +/- 3 sigma (ps) | clock window at 1e-15 (ps) |
+| Corner | timing margin (UI) | timing margin (ps) | above trip (mV) | below trip (mV) | trip offset at 3 sigma (mV) | BUF_IN eye at trip +/- 3 sigma (ps) | clock window (ps) |
 |---|---|---|---|---|---|---|---|
 | tt | 0.344 | 21.5 | 26.2 | 60.1 | 28.2 | 40.7 | 24.4 |
 | ss | 0.270 | 16.9 | 23.3 | 26.2 | 28.8 | 38.2 | 17.4 |
@@ -261,7 +262,7 @@ The trained margins come from the link model, a peak-distortion analysis on risi
 | skew_vdd_high | 0.542 | 33.8 | 42.5 | 46.1 | 29.7 | 48.6 | 34.2 |
 | skew_vdd_low | 0.282 | 17.6 | 46.1 | 25.4 | 27.3 | 38.1 | 19.6 |
 
-The timing margin is the clock window less twice the distance of the trained sampling edges from its centre, and the voltage margins are taken at the trained sampling instant after the trip offset and Q times the noise. The limits are 0.2 UI and 10 mV on each side, so the smallest margins over the limit are 0.070 UI at ss, 13.3 mV above the trip point at ss and 15.4 mV below it at skew_vdd_low.
+The clock window is the span of sampling instants at which the estimated error rate stays below 1e-15, after the buffer delays and the sampler's setup and hold. The timing margin is that window less twice the distance of the trained sampling edges from its centre, and the voltage margins are taken at the trained sampling instant after the trip offset and Q times the noise. The limits are 0.2 UI and 10 mV on each side, so the smallest margins over the limit are 0.070 UI at ss, 13.3 mV above the trip point at ss and 15.4 mV below it at skew_vdd_low.
 
 The model's eye of the lane's own 127 bits was within 1.6 % of the transistors in height and 8.8 % in width at every corner (the model rows above). That agreement is our check that the model describes the transistor lane.
 
