@@ -48,7 +48,7 @@ The logic in `rtl/` (top brolane_logic) works at full width: eight DQ lanes, DBI
 
 ## Operating conditions
 
-VDD (0.7 V) feeds every CMOS stage. VDDQ (0.3 V) feeds the driver and the front end's low holder, and sets the line swing, which is 0 to VDDQ. The two supplies move independently. The off-chip reference RZQ is 240 ohm +/-1 % from the zq pin to VSS.
+VDD (0.7 V) feeds every CMOS stage. VDDQ (0.3 V) feeds the driver and its replica, so the line swings from 0 to VDDQ, and it is the front end's low level at BUF_IN. The two supplies move independently. The off-chip reference RZQ is 240 ohm +/-1 % from the zq pin to VSS.
 
 Five corners cover the ranges. Two of them keep the typical process and set the supplies at opposite extremes, because the front end's levels follow VDDQ while its buffer runs from VDD.
 
@@ -178,7 +178,7 @@ Writing start to CTRL runs the sequence below on pclk. Each step has its own tim
 | 5 alignment | each unflagged lane slips until it has seen the word 0x0F35 four times in a row | all unflagged lanes lock |
 | 6 PRBS check | PRBS7 (or PRBS31) through DBI-AC, after a hold-off of 32 words | 256 words are checked |
 
-A search that ends at either end of its range is a calibration error, never a result. The sequence then stops with cause calibration and the driver codes keep their old values. RZQ open or shorted ends the pull-up search this way. Each comparator decision settles the codes for 16 pclk cycles (64 ns), so a calibration takes 23 decisions and about 2 us. With ZQ override set, the sequence takes the codes in ZQ_OVERRIDE instead of searching. With delay override set, it walks the code and dtrim to those in DELAY_OVERRIDE instead of training.
+A search that ends at either end of its range is a calibration error, never a result. The sequence then stops with cause calibration and the driver codes keep their old values. RZQ open or shorted ends the pull-up search this way. Each comparator decision lets the codes settle for 16 pclk cycles (64 ns) and takes 22 cycles in all, and a calibration takes 23 decisions, about 2 us. With ZQ override set, the sequence takes the codes in ZQ_OVERRIDE instead of searching. With delay override set, it walks the code and dtrim to those in DELAY_OVERRIDE instead of training.
 
 Training checks each sampler's stream on its own as PRBS7 over 64 bits at every code, which needs no word alignment. The first sweep runs at dtrim 32 and the second at 48 or 16. From the distance between the even and odd window centres in the two sweeps the logic picks the dtrim that lines the centres up, the third sweep reports the windows at that dtrim, and the code walks to the centre of the widest window common to every unflagged lane. The code and the trim move one step at a time, at least 64 strobe cycles apart, so the strobe never loses a pulse. A lane with no window is flagged and left out, and the sequence then ends in the error state with cause lane flagged.
 
