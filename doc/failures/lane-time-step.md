@@ -31,4 +31,18 @@ The trapezoidal method at 1.5 ps was then run on the ff, skew_vdd_high and skew_
 
 The codes are given as pu, pd, delay and dtrim. At ff the deck stopped inside the compared bits, where no bench clock has an edge, after ngspice had warned six times of a singular matrix at an internal node of the delay line (nc31a in xrxs.xdelay). The clean run's ff deck at 1 ps printed no such warning. At both skew corners the BUF_IN edges, the BUF_OUT width, the errors and the energy stayed well inside the tolerances, but ck and ck_b came about 0.55 to 0.6 ps earlier, as at tt, and the placements moved by up to 0.57 ps (skew_vdd_high, odd early edge) and 0.54 ps (skew_vdd_low, even early edge) against the 0.5 ps the bench may move. The setting therefore fails at three of the five corners.
 
+A third round looked for the cause of the stops on the tt deck of the clean run on d516b64 (codes 32, 33, 10, 26), with the step capped at 4 ps and `rusage all` after the run, on 2026-12-20. In the first 3 ns, which hold the supply ramp, the reset and the idle lines, the 4 ps cap needed 1098 time points and 4144 Newton iterations against 3301 and 10432 at 1 ps (116 against 251 CPU s), so a free step would pay mainly in the preamble. Device evaluation took 87 % of the time at 1 ps, about 3.2 iterations a point over 2180 BSIM-CMG instances, and the matrix (8201 equations) less than 6 %. Every variant then stopped once the strobe was running:
+
+| Change against the 4 ps run | Result |
+|---|---|
+| none | time step too small at 4.171 ns (node pu0), after singular-matrix warnings at the internal drain node of a delay-line load (nc44a, enable low) |
+| itl4 = 100 | the same stop at 4.171 ns |
+| gmin = 1e-10 | the same stop at 4.171 ns |
+| vntol = 1e-5 | stop at 4.171 ns (node pu4), singular warnings at an internal node of the demux |
+| vntol = 1e-5, abstol = 1e-10 | stop at 4.171 ns |
+| code sources of 100 ohm in place of 1 kohm | stop at 4.171 ns (node en12) |
+| code and enable sources of 100 ohm | stop at 4.012 ns (node pu0), singular warnings in the true strobe front end's NMOS holder |
+
+The node that ngspice names is always a static code or enable net, while the singular-matrix warnings move between internal nodes of devices that are off (a delay-line load with its enable low, a demux latch, a front-end holder). A stiffer code source, a larger gmin and looser Newton tolerances do not move the stop, so it is not the code nets themselves. The likely cause is an internal node of the OSDI transistor model with almost no conductance once the capacitive term C/dt falls at a larger step, which a shunt on the circuit's own nodes (rshunt) does not reach.
+
 Status: open. The 1 ps cap with Gear and KLU stays. The trapezoidal method at 1.5 ps is no longer the candidate, because it stopped at ff and moved the strobe by more than 0.5 ps at both skew corners. The cause of the stops has not been found. Every stop so far named a driver code node (pu0 or pd1), and the ff stop followed singular-matrix warnings in the delay line, so a deck that saves every node around the stop would be the next step.
