@@ -4,7 +4,7 @@ CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss ff skew_vdd_high skew_vdd_low
 
-.PHONY: setup channel test lane bench check pending zq-smoke corners logic crossed
+.PHONY: setup channel test lane bench check pending zq-smoke corners logic crossed margins bathtub training-trace
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir -r requirements.txt
@@ -66,6 +66,23 @@ crossed-%: setup
 			> build/crossed-$*-$$bench.log 2>&1 || echo "$* $$bench: failed, see build/crossed-$*-$$bench.log"; \
 		echo "== $* $$bench"; tail -n 12 build/crossed-$*-$$bench.log; \
 	done
+
+# Results of a signoff build, outside CI: the margin table at ss against ss with every wire load
+# doubled, and the link model's bathtub at the five corners. Each reads the run folders as they are.
+BUILD ?= build/signoff/brolane
+
+margins: setup
+	$(PYTHON) benches/margins.py $(BUILD) doc/margins.md
+
+bathtub: setup
+	$(PYTHON) benches/plot_bathtub.py $(BUILD) doc/bathtub.png
+
+# Strobe training in Icarus on one corner's parameter file, with the delay code and the samplers'
+# pass maps traced, e.g. make training-trace PARAMS=build/signoff/brolane/spec/model/ss/corner_parameters.json
+PARAMS ?= tests/cases/corner_ss.json
+
+training-trace: setup
+	$(PYTHON) benches/plot_training.py $(PARAMS) doc/training_trace.png
 
 pending:
 	@echo "Open items (signoff/pending):"

@@ -181,9 +181,11 @@ def receiver_copy(index, data_source):
     # The logic's input flops and its clock tree, as gate loads
     for name in [f"q{half}{k}_{i}" for half in "oe" for k in range(4)]:
         lines += [f"Nl{name}p l{name} {name} vdd vdd pmos_rvt l=20n nfin=2",
-                  f"Nl{name}n l{name} {name} 0 0 nmos_rvt l=20n nfin=2"]
+                  f"Nl{name}n l{name} {name} 0 0 nmos_rvt l=20n nfin=2",
+                  f"Cl{name} l{name} 0 {{0.15f*wire_scale*cap_scale}}"]
     lines += [f"Nlclk{i}p lclk{i} ph1_{i} vdd vdd pmos_rvt l=20n nfin=4",
-              f"Nlclk{i}n lclk{i} ph1_{i} 0 0 nmos_rvt l=20n nfin=4"]
+              f"Nlclk{i}n lclk{i} ph1_{i} 0 0 nmos_rvt l=20n nfin=4",
+              f"Clclk{i} lclk{i} 0 {{0.15f*wire_scale*cap_scale}}"]
     return lines
 
 
@@ -337,7 +339,8 @@ def recovery(vdd, ui_ps):
         for k in range(4):
             for early in ("ph", "phl"):
                 body += [f"Nl{early}{k}_{i}p l{early}{k}_{i} {early}{k}_{i} vdd vdd pmos_rvt l=20n nfin=6",
-                         f"Nl{early}{k}_{i}n l{early}{k}_{i} {early}{k}_{i} 0 0 nmos_rvt l=20n nfin=6"]
+                         f"Nl{early}{k}_{i}n l{early}{k}_{i} {early}{k}_{i} 0 0 nmos_rvt l=20n nfin=6",
+                         f"Cl{early}{k}_{i} l{early}{k}_{i} 0 {{0.15f*wire_scale*cap_scale}}"]
         for name, (master, side1, side2) in start.items():
             # The late copies are latches with no master
             if name in ("xa", "xb"):
@@ -382,6 +385,7 @@ def main():
     print(f"window_before_ps = {before:.2f}")
     print(f"window_after_ps = {after:.2f}")
     print(f"div_recovery_cycles = {cycles}")
+    print(f"cpu_s = {simulate.cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

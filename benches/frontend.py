@@ -50,8 +50,8 @@ Nload_p1 out1 in vdd vdd pmos_rvt l=20n nfin=4
 Nload_n1 out1 in vss vss nmos_rvt l=20n nfin=4
 Nload_p2 out2 in vdd vdd pmos_rvt l=20n nfin=4
 Nload_n2 out2 in vss vss nmos_rvt l=20n nfin=4
-Cout1 out1 vss {0.3f*cap_scale}
-Cout2 out2 vss {0.3f*cap_scale}
+Cout1 out1 vss {0.3f*wire_scale*cap_scale}
+Cout2 out2 vss {0.3f*wire_scale*cap_scale}
 .ends"""
 
 

@@ -115,6 +115,8 @@ def copy(index, rise_ps, fall_ps):
         f"Nlck{i}n lck{i} ck{i} 0 0 nmos_rvt l=20n nfin=6",
         f"Nlckb{i}p lckb{i} ckb{i} vdd vdd pmos_rvt l=20n nfin=6",
         f"Nlckb{i}n lckb{i} ckb{i} 0 0 nmos_rvt l=20n nfin=6",
+        f"Clck{i} lck{i} 0 {{0.15f*wire_scale*cap_scale}}",
+        f"Clckb{i} lckb{i} 0 {{0.15f*wire_scale*cap_scale}}",
         f"Vd{i} dsrc{i} 0 pwl(0 0 {rise_ps - EDGE_PS / 2:.3f}p 0 {rise_ps + EDGE_PS / 2:.3f}p {{vdd}} "
         f"{fall_ps - EDGE_PS / 2:.3f}p {{vdd}} {fall_ps + EDGE_PS / 2:.3f}p 0)",
         f"Rd{i} dsrc{i} d{i} {{{DATA_SOURCE_OHM}*res_scale}}",
@@ -125,6 +127,7 @@ def copy(index, rise_ps, fall_ps):
         # Four demux flop inputs on q
         *[f"Nlq{i}_{k}{kind} lq{i}_{k} q{i} {rail} {rail} {model} l=20n nfin=2"
           for k in range(4) for kind, rail, model in (("p", "vdd", "pmos_rvt"), ("n", "0", "nmos_rvt"))],
+        *[f"Clq{i}_{k} lq{i}_{k} 0 {{0.15f*wire_scale*cap_scale}}" for k in range(4)],
         f"Cq{i} q{i} 0 {{0.3f*wire_scale*cap_scale}}",
     ]
 

@@ -89,6 +89,21 @@ def shrink(eye, q, jitter, noise):
     return Opening(start, stop, eye.slope_start, eye.slope_stop)
 
 
+def bathtub(eye, times, jitter, noise):
+    """Error rate of a sampling instant at each of TIMES against the worst-case EYE, with its two edges.
+
+    BER(t) = 1/2 erfc((t - start) / (sqrt 2 sigma_start)) + 1/2 erfc((stop - t) / (sqrt 2 sigma_stop)),
+    each sigma taken as shrink() takes it, and capped at 1/2 where a guess is as good.
+    """
+    times = np.asarray(times, dtype=float)
+    early = timing_sigma(jitter, noise, eye.slope_start)
+    late = timing_sigma(jitter, noise, eye.slope_stop)
+    if early <= 0 or late <= 0:
+        raise ModelError("a bathtub needs some jitter or noise at both eye edges")
+    rate = 0.5 * erfc((times - eye.start) / (np.sqrt(2) * early)) + 0.5 * erfc((eye.stop - times) / (np.sqrt(2) * late))
+    return np.minimum(rate, 0.5)
+
+
 def voltage_margins(one, zero, trip, offset, q, noise):
     """Margins above and below the trip point at one instant, each with the trip offset against it.
 

@@ -37,7 +37,7 @@ def simulate(test_module, testcases, workdir, extra_env=None, toplevel="tb_brola
     return get_results(results)
 
 
-def train(params_path, pu_code, pd_code, workdir):
+def train(params_path, pu_code, pd_code, workdir, trace=None):
     """Run brolane_logic's bring-up sequence in Icarus on one corner's parameter file, with the
     driver codes PU_CODE and PD_CODE loaded through the ZQ override register, so that the ZQ
     search is skipped and the strobe is trained on the lane the file describes.
@@ -56,6 +56,10 @@ def train(params_path, pu_code, pd_code, workdir):
         centre_offset_half_codes  trimmed minus untrimmed window centre, before and after the trim
         step_errors   any delay-code step larger than one or closer than 8 strobe cycles (empty)
 
+    With TRACE, a path, the run also writes there every change of the code and trim
+    ("steps": [ps, code, dtrim]) and every measurement ("measures": [ps, code, dtrim, even
+    pass bits, odd pass bits], bit l for lane l).
+
     A build or simulation failure, or a test that does not finish, raises RuntimeError.
     """
     workdir = Path(workdir).resolve()
@@ -68,6 +72,8 @@ def train(params_path, pu_code, pd_code, workdir):
         "BROLANE_TRAIN_PD": str(int(pd_code)),
         "BROLANE_TRAIN_OUT": str(output),
     }
+    if trace:
+        env["BROLANE_TRAIN_TRACE"] = str(Path(trace).resolve())
     try:
         tests, failures = simulate("train_entry", ["train_entry"], workdir, env)
     except Exception as error:

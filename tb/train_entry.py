@@ -4,11 +4,32 @@ import json
 import os
 
 import cocotb
-from cocotb.triggers import RisingEdge
+from cocotb.triggers import ReadOnly, RisingEdge
+from cocotb.utils import get_sim_time
 
 import lane_model
 from test_logic import (BUSY, CAUSE_CALIBRATION, CAUSE_NAMES, CTRL, DBI_EN, START, STATUS, STATUS_NAMES, STEP_NAMES,
                         TRIM_EVEN, ZQ, ZQ_OVERRIDE, ZQ_OVR, Bench, decode_status)
+
+
+async def record_trace(dut, trace):
+    """Every change of the delay code or trim, and every measurement that training takes with the
+    pass bits of each lane's even and odd sampler (bit l for lane l)."""
+    code = dtrim = ack = None
+    while True:
+        await RisingEdge(dut.pclk)
+        await ReadOnly()
+        now = get_sim_time("ps")
+        now_code, now_dtrim = int(dut.delay_code.value), int(dut.dtrim.value)
+        if (now_code, now_dtrim) != (code, dtrim):
+            trace["steps"].append([now, now_code, now_dtrim])
+            code, dtrim = now_code, now_dtrim
+        now_ack = int(dut.u_dut.measure_ack.value)
+        if ack is not None and now_ack != ack:
+            mask = (1 << lane_model.LANES) - 1
+            trace["measures"].append([now, now_code, now_dtrim, ~int(dut.u_dut.fail_even.value) & mask,
+                                      ~int(dut.u_dut.fail_odd.value) & mask])
+        ack = now_ack
 
 
 @cocotb.test()
@@ -18,6 +39,9 @@ async def train_entry(dut):
     pd_code = int(os.environ["BROLANE_TRAIN_PD"])
     bench = Bench(dut, params)
     await bench.start()
+    trace = {"steps": [], "measures": []}
+    if os.environ.get("BROLANE_TRAIN_TRACE"):
+        cocotb.start_soon(record_trace(dut, trace))
     await bench.write(ZQ_OVERRIDE, pu_code | (pd_code << 8))
     control = DBI_EN | ZQ_OVR | (TRIM_EVEN if params["timing"]["trimmed"] == "even" else 0)
     status = await bench.run(control)
@@ -38,6 +62,9 @@ async def train_entry(dut):
     }
     with open(os.environ["BROLANE_TRAIN_OUT"], "w") as handle:
         json.dump(summary, handle, indent=1)
+    if os.environ.get("BROLANE_TRAIN_TRACE"):
+        with open(os.environ["BROLANE_TRAIN_TRACE"], "w") as handle:
+            json.dump(trace, handle)
 
 
 @cocotb.test()

@@ -121,6 +121,32 @@ def test_voltage_margins_take_the_offset_and_noise_on_both_sides():
     assert low == pytest.approx(0.40 - 0.36 - 0.008)
 
 
+def test_bathtub_reaches_the_target_rate_q_sigmas_inside_each_edge():
+    eye = margin.Opening(0.0, 50e-12, 0.0, 0.0)
+    q = margin.q_factor(1e-15)
+    rates = margin.bathtub(eye, [q * 1e-12, 25e-12, 50e-12 - q * 1e-12], 1e-12, 0.0)
+    assert rates[0] == pytest.approx(1e-15, rel=1e-3)
+    assert rates[2] == pytest.approx(1e-15, rel=1e-3)
+    assert rates[1] < 1e-100
+    assert margin.bathtub(eye, [-20e-12, 70e-12], 1e-12, 0.0) == pytest.approx([0.5, 0.5])
+
+
+def test_bathtub_takes_the_noise_over_each_edge_slope_in_either_order():
+    # 2 mV rms over 1 mV/ps is 2 ps, which with 1 ps of jitter gives sqrt(5) ps at that edge
+    q = margin.q_factor(1e-15)
+    sigma = np.hypot(1e-12, 2e-12)
+    slow_start = margin.Opening(0.0, 50e-12, 1e9, 1e12)
+    slow_stop = margin.Opening(0.0, 50e-12, 1e12, 1e9)
+    assert margin.bathtub(slow_start, [q * sigma], 1e-12, 2e-3)[0] == pytest.approx(1e-15, rel=1e-2)
+    assert margin.bathtub(slow_stop, [50e-12 - q * sigma], 1e-12, 2e-3)[0] == pytest.approx(1e-15, rel=1e-2)
+    assert margin.bathtub(slow_start, [q * 1e-12], 1e-12, 2e-3)[0] > 1e-6
+
+
+def test_bathtub_without_jitter_or_noise_fails():
+    with pytest.raises(pulse.ModelError):
+        margin.bathtub(margin.Opening(0.0, 50e-12, 0.0, 0.0), [25e-12], 0.0, 0.0)
+
+
 # Strobe path and training
 
 def flat_path(odd_offset=0.0, trim_step=1e-12):
