@@ -48,6 +48,7 @@ SOURCE_OHM = 100
 CODE_OHM = 1000
 RAMP_PS = 200
 EDGE_PS = 15
+WIRE_LOAD = "{0.15f*wire_scale*cap_scale}"
 # Reset is held until the serializers have flushed their power-up state and the pads have
 # settled low. A pad that falls after the release drives BUF_IN far below VDDQ, and at ss the
 # front end then stays low for the whole run.
@@ -241,6 +242,12 @@ class Lane:
             fins = 4 if node == RX_CLOCK else 2
             lines.append(f"nload_{node}_p load_{node} {node} rxd_vdd rxd_vdd pmos_rvt l=20n nfin={fins}")
             lines.append(f"nload_{node}_n load_{node} {node} 0 0 nmos_rvt l=20n nfin={fins}")
+            lines.append(f"cload_{node} load_{node} 0 {WIRE_LOAD}")
+
+        lines += ["", "* wire loads on the static nets from the logic"]
+        static = [f"{name}{bit}" for name in ("pu", "pd") for bit in range(DRIVER_BITS)]
+        static += [f"en{index}" for index in range(DELAY_CODES - 1)] + [f"dtrim{bit}" for bit in range(DTRIM_BITS)] + ["rst"]
+        lines += [f"cwire_{node} {node} 0 {WIRE_LOAD}" for node in static]
 
         saved = ["txd_pad", "rxd_pad", "rxt_pad", "rxc_pad", "nb0_far", "nb1_far", "xrxd.xfe.buf_in", "xrxd.buf_out",
                  "ck", "ck_b", RX_CLOCK] + RX_BITS
