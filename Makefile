@@ -4,7 +4,7 @@ CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss ff skew_vdd_high skew_vdd_low
 
-.PHONY: setup channel test lane bench check pending zq-smoke corners logic crossed
+.PHONY: setup channel test lane bench check pending zq-smoke corners logic crossed ibis
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir -r requirements.txt
@@ -38,6 +38,18 @@ corners: setup
 	    || missing="$$missing $$corner"; \
 	done; \
 	if [ -n "$$missing" ]; then echo "no corner parameters for:$$missing"; exit 1; fi
+
+# The IBIS file from the ibis bench's columns at tt, ss and ff. The bench fails while the
+# committed file differs from its column, so only a missing column stops the target.
+IBIS_CORNERS := tt ss ff
+
+ibis: setup
+	@mkdir -p build; for corner in $(IBIS_CORNERS); do \
+	  rm -rf build/ibis/$$corner; \
+	  signoff sim signoff/brolane.toml ibis --corner $$corner --out build/ibis/$$corner > build/ibis-$$corner.log 2>&1 \
+	    || echo "ibis $$corner: the bench reported a difference or an unmet row, see build/ibis-$$corner.log"; \
+	done
+	$(PYTHON) ibis/gen.py $(foreach corner,$(IBIS_CORNERS),build/ibis/$(corner)/spec/ibis/$(corner)/column.json)
 
 # The logic bench: cocotb cases around the corner models and the reset test
 logic: setup
