@@ -1,11 +1,5 @@
 #!/usr/bin/env python3
-"""IBIS model of the brolane TX at the die pad, built from transistor runs at tt, ss and ff.
-
-The ibis bench measures one column at its corner and writes it as column.json in its run
-folder. With the three columns given on the command line this script writes the IBIS file:
-
-    python3 ibis/gen.py TT.json SS.json FF.json [-o ibis/brolane.ibs]
-"""
+"""IBIS file of the TX from the ibis bench's columns: python3 ibis/gen.py TT.json SS.json FF.json"""
 
 import argparse
 import json
@@ -18,7 +12,10 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(Path(__file__).parent))
 
+import driver  # noqa: E402
 import ibis_model  # noqa: E402
+import linkmodel  # noqa: E402
+import simulate  # noqa: E402
 
 # I-V sweep of the pin, a 5 mV grid that holds every table point at every corner's VDDQ
 SWEEP_START_V = -0.36
@@ -27,8 +24,7 @@ SWEEP_STEP_V = 0.005
 
 # V-t decks: the edge leaves the serial source at EDGE_START_PS and the table starts there
 EDGE_START_PS = 50.0
-WAVE_STEP_PS = 0.5
-FIXTURE_OHM = 50.0
+SIMULATION_STEP_PS = 0.5
 
 # Small-signal pad admittance
 AC_POINTS = "dec 20 0.1g 8g"
@@ -39,7 +35,6 @@ class GenerationError(RuntimeError):
 
 
 def _deck(title, body, control):
-    import simulate
     lines = [f"* {title}", simulate.header_and_netlist(), *body, ".control", "set num_threads=1", *control,
              ".endc", ".end", ""]
     return "\n".join(lines)
@@ -53,7 +48,6 @@ def iv_deck(corner, pu_code, pd_code, raw_name):
     The pad_esd copy takes its vddq through a sense source, so the POWER clamp (the device from
     the pad to vddq) and the GND clamp (the rest) are read apart.
     """
-    import driver
     body = ["Vdd vdd 0 {vdd}", "Vddq vddq 0 {vddq}", "Vss vss 0 0", "Vsweep sweep 0 0"]
     body += driver.dut("hi", corner.vdd, pu_code, pd_code, corner.vdd, esd=False)
     body += driver.dut("lo", 0.0, pu_code, pd_code, corner.vdd, esd=False)
@@ -69,7 +63,6 @@ def iv_tables(corner, pu_code, pd_code):
 
     Pull-up and POWER clamp are read at the pin voltage VDDQ minus the table voltage.
     """
-    import simulate
     folder = simulate.run_folder()
     raw = folder / "ibis_iv_sweep.raw"
     raw.unlink(missing_ok=True)
@@ -99,8 +92,6 @@ def iv_tables(corner, pu_code, pd_code):
 def pad_capacitance(corner, pu_code, pd_code):
     """C_comp and its parts: the mean of Im(Y)/omega over 0.1 to 8 GHz at the pad biased at
     VDDQ/2, averaged over driving high and low, and pad_esd alone."""
-    import driver
-    import simulate
     body = ["Vdd vdd 0 {vdd}", "Vddq vddq 0 {vddq}", "Vss vss 0 0"]
     cases = {"hi": corner.vdd, "lo": 0.0}
     for tag, data in cases.items():
@@ -125,24 +116,22 @@ def pad_capacitance(corner, pu_code, pd_code):
 
 def waveform_deck(pu_code, pd_code):
     """Four copies of predriver, driver and pad_esd, each switched once into its own fixture."""
-    import linkmodel
     lines = ["Vdd vdd 0 {vdd}", "Vddq vddq 0 {vddq}", *linkmodel.code_sources(pu_code, pd_code)]
     for edge, first_level in (("rise", 0), ("fall", 1)):
         for fixture, rail in (("gnd", "0"), ("vddq", "vddq")):
             name = f"{edge}_{fixture}"
             lines += linkmodel.source(name, [EDGE_START_PS], first_level)
             lines.append(f"x{name} {name}_ser {linkmodel.CODE_PORTS} pad_{name} vdd vddq 0 tx_neighbour")
-            lines.append(f"rfix_{name} pad_{name} {rail} {FIXTURE_OHM}")
+            lines.append(f"rfix_{name} pad_{name} {rail} {ibis_model.FIXTURE_OHM}")
     stop = EDGE_START_PS + ibis_model.WAVE_PS
     lines += [".options method=gear maxord=2 reltol=1e-3",
-              f".tran {WAVE_STEP_PS}p {stop:.0f}p 0 {WAVE_STEP_PS}p",
+              f".tran {SIMULATION_STEP_PS}p {stop:.0f}p 0 {SIMULATION_STEP_PS}p",
               ".save " + " ".join(f"v(pad_{edge}_{fixture})" for edge in ("rise", "fall") for fixture in ("gnd", "vddq"))]
     return lines
 
 
 def waveforms(pu_code, pd_code):
     """Pad voltage into 50 ohm to ground and to VDDQ after each edge, on the table's time grid."""
-    import simulate
     lines = ["* ibis V-t waveforms", simulate.header_and_netlist(), f'.include "{ROOT}/circuits/top/tx_lane.sp"',
              *waveform_deck(pu_code, pd_code), ".control", "set num_threads=1", ".endc", ".end", ""]
     _, raw = simulate.run("\n".join(lines), "ibis_vt")
@@ -163,8 +152,6 @@ def waveforms(pu_code, pd_code):
 
 def measure_column(corner):
     """Every table of one corner's column, from transistors, at the driver codes calibration finds."""
-    import linkmodel
-    import simulate
     started = simulate.cpu_seconds()
     pu_code, pd_code, _, how = linkmodel.calibrate(corner)
     calibration_cpu = simulate.cpu_seconds() - started

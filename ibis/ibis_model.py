@@ -217,7 +217,7 @@ def write_file(columns, generator="ibis/gen.py", command="make ibis"):
     for label, column in zip(("typ", "min", "max"), columns):
         lines.append(f"                {label} {column.corner}: VDD {column.vdd:.3f} V, VDDQ {column.vddq:.3f} V, "
                      f"{column.temp:g} C, pu {column.pu_code}, pd {column.pd_code}.")
-    lines += [f"                Every current, voltage, capacitance and ramp figure is",
+    lines += ["                Every current, voltage, capacitance and ramp figure is",
               f"                rounded to {SIGNIFICANT} significant figures. Table voltages",
               "                and times lie exactly on their grids.",
               "                The pin is the die pad: no package or bump is included, so",
