@@ -31,7 +31,7 @@ The behavioural buffer is the usual two-waveform conversion. The current out of 
 
     i(V, t) = Ku(t) Iup(V) + Kd(t) Idown(V) + Igc(V) + Ipc(V) - C_comp dV/dt
 
-with the four I-V tables as B-source pwl() functions of the pad voltage and C_comp as a capacitor. For each edge the two waveforms into the two fixtures give, at every time step, two linear equations for Ku and Kd. The coefficients are scaled so that each edge moves them by exactly one (their raw end values lie within 0.0005 of 0 and 1 at all three corners), and a bit stream gets the sum of one coefficient step per transition. An edge that starts before the previous one has settled is therefore still handled, and the levels never drift over a long pattern. Ku and Kd reach the buffer as PWL sources on a 1 ps grid.
+with the four I-V tables as B-source pwl() functions of the pad voltage and C_comp as a capacitor. For each edge the two waveforms into the two fixtures give, at every time step, two linear equations for Ku and Kd. The coefficients are scaled so that each edge moves them by exactly one (their raw end values lie within 0.0005 of 0 and 1 at all three corners), and a bit stream gets the sum of one coefficient step per transition. An edge that starts before the previous one has settled is therefore still handled, and the levels never drift over a long pattern. Ku and Kd reach the buffer as PWL sources on a 1 ps grid, without the points that a straight line restores to within 0.002.
 
 Both decks carry 127 bits of PRBS7 at 16 Gb/s from the same serial edges, after 750 ps of idle low while the front end is held in reset. The victim runs through `channel_coupled` into pad_esd and rx_frontend. Both neighbours are quiet in both decks, each held low through 50 ohm at its near end, with pad_esd at both ends. The transistor deck feeds tx_neighbour (predriver, driver and pad_esd) at the calibrated codes from the 100 ohm source with 15 ps edges. Crosstalk is therefore not part of the comparison.
 
