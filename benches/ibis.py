@@ -4,7 +4,6 @@ the eye of the behavioural IBIS buffer against the transistors on the same line 
 import importlib.util
 import json
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -205,16 +204,13 @@ def body():
                     "ramp_fall_v_per_ns": ramp["fall"][0] / ramp["fall"][1] * 1e-9,
                     "coefficient_end_error": end_error})
 
-    # Both eye decks, side by side
+    # Both eye decks, one after the other so the bench holds one ngspice run at a time
     bits = measure.prbs7(BITS)
     ui_ps = corner.ui * 1e12
     trip = trip_point()
     before = simulate.cpu_seconds()
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        transistor = pool.submit(run_eye, "transistor", bits, ui_ps, trip, corner.vddq,
-                                 codes=(written.pu_code, written.pd_code))
-        behavioural = pool.submit(run_eye, "ibis", bits, ui_ps, trip, corner.vddq, column=written)
-        eyes = {"transistor": transistor.result(), "ibis": behavioural.result()}
+    eyes = {"transistor": run_eye("transistor", bits, ui_ps, trip, corner.vddq, codes=(written.pu_code, written.pd_code)),
+            "ibis": run_eye("ibis", bits, ui_ps, trip, corner.vddq, column=written)}
     figures["eye_cpu_s"] = simulate.cpu_seconds() - before
     figures["trip_mv"] = trip * 1e3
 
