@@ -254,9 +254,10 @@ class Lane:
         currents = [f"i(v{domain}_{rail})" for domain in DOMAINS[:4] for rail in ("vdd", "vddq")]
         lines += [
             "",
-            # KLU gives the same waveforms as the default solver for about 13 % less CPU. The
-            # step stays capped at 1 ps, since at 2 or 3 ps the time step collapsed near 5 ns at tt.
-            ".options method=gear maxord=2 reltol=1e-3 rshunt=1e10 klu",
+            # KLU gives the same waveforms as the default solver for about 13 % less CPU, and the
+            # looser vntol and abstol save about 8 % of the Newton iterations. The step stays
+            # capped at 1 ps, since at 2 to 4 ps the time step collapsed once the strobe ran.
+            ".options method=gear maxord=2 reltol=1e-3 vntol=1e-5 abstol=1e-10 rshunt=1e10 klu",
             f".tran 1p {self.stop * 1e12:.1f}p 0 1p uic",
             ".save " + " ".join(f"v({node})" for node in saved) + " " + " ".join(currents),
             ".control",

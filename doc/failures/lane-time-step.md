@@ -45,4 +45,6 @@ A third round looked for the cause of the stops on the tt deck of the clean run 
 
 The node that ngspice names is always a static code or enable net, while the singular-matrix warnings move between internal nodes of devices that are off (a delay-line load with its enable low, a demux latch, a front-end holder). A stiffer code source, a larger gmin and looser Newton tolerances do not move the stop, so it is not the code nets themselves. The likely cause is an internal node of the OSDI transistor model with almost no conductance once the capacitive term C/dt falls at a larger step, which a shunt on the circuit's own nodes (rshunt) does not reach.
 
+At the 1 ps cap, vntol = 1e-5 and abstol = 1e-10 took the first 3 ns at tt from 10432 to 9574 Newton iterations (8 %) on the same 3301 time points. The whole tt deck with them moved every lane figure by at most 0.002 ps and 0.001 mV against the clean run, and the ff deck (with the wire loads since added on the logic's stand-in flops) by at most 0.03 ps, 0.0004 mV and 0.025 fJ/bit in the RX data energy, with 0 errors. The lane deck keeps them.
+
 Status: open. The 1 ps cap with Gear and KLU stays. The trapezoidal method at 1.5 ps is no longer the candidate, because it stopped at ff and moved the strobe by more than 0.5 ps at both skew corners. The cause of the stops has not been found. Every stop so far named a driver code node (pu0 or pd1), and the ff stop followed singular-matrix warnings in the delay line, so a deck that saves every node around the stop would be the next step.
