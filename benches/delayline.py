@@ -36,6 +36,11 @@ NODES = [f"n{node}" for node in range(CHAIN_NODES)] + ["out", "ck"]
 SCHEDULE_MARGIN_PS = 25.0
 CHECK_MARGIN_PS = 8.0
 
+# Each step's window is widened by this many nodes on either side for scheduling. Enables whose
+# widened windows overlap switch in code order, each after the earlier one's step has been
+# taken, and the others share strobe edges.
+GUARD_NODES = 0
+
 # The sum of the 79 local steps must come within this fraction of the range measured end to end
 SUM_TOLERANCE = 0.05
 
@@ -169,94 +174,119 @@ def overlaps(first, second):
     return first[0] <= second[1] and second[0] <= first[1]
 
 
-def load_counts(pairs, codes=CODES, nodes=len(NODES)):
-    """counts[c][m]: half loads on nodes up to m with the first c enables asserted."""
-    per_node = np.zeros((codes, nodes))
-    for code in range(1, codes):
-        per_node[code] = per_node[code - 1]
-        for node in pairs[code - 1]:
-            per_node[code, node] += 1
-    return np.cumsum(per_node, axis=1)
+def enable_gains(first, last, pairs, nodes=len(NODES)):
+    """gains[e][m]: delay that en<e> adds up to node m, as a share of the range from code 0 to 79.
 
-
-def arrival_model(first, last, counts):
-    """arrival[c][m]: arrival of an edge at node m at code c, interpolated between the end codes by
-    the loads that lie before m."""
-    first, last = np.asarray(first, dtype=float), np.asarray(last, dtype=float)
-    total = counts[-1]
-    share = np.divide(counts, total, out=np.zeros_like(counts), where=total > 0)
-    return first + share * (last - first)
-
-
-def predict(arrival, start, node, changes):
-    """Time an input edge at START reaches NODE while the code steps at the sorted CHANGES."""
-    moment = start
-    for index in range(node + 1):
-        code = bisect.bisect_right(changes, moment)
-        moment += arrival[code][index] - (arrival[code][index - 1] if index else 0.0)
-    return moment
-
-
-def schedule_steps(windows, arrival, first_input, period, first_edge, margin):
-    """Enable times and the edges that measure each step, one step after another.
-
-    Edge k enters the chain at FIRST_INPUT + k * PERIOD. Step i is taken by its before edge,
-    which crosses the window after every earlier step that touches the window, and its after
-    edge, the first to enter the window after the enable has switched. The enable switches
-    MARGIN after the before edge has left the window, and only once the after edges of earlier
-    steps that touch the window have left it. Returns (times, before edges, after edges).
+    Each enable takes the share of its own half loads among all the half loads that lie before m.
     """
-    changes, before, after = [], [], []
-    edge = first_edge
-    for step, (start, end) in enumerate(windows):
-        touching = [j for j in range(step) if overlaps(windows[j], (start, end))]
+    first, last = np.asarray(first, dtype=float), np.asarray(last, dtype=float)
+    loads = np.zeros((len(pairs), nodes))
+    for enable, loaded in pairs.items():
+        for node in loaded:
+            loads[enable, node] += 1
+    before = np.cumsum(loads, axis=1)
+    total = before.sum(axis=0)
+    share = np.divide(before, total, out=np.zeros_like(before), where=total > 0)
+    return share * (last - first)
+
+
+def trace(first, gains, start, changes):
+    """Times an input edge at START crosses every node while each enable switches at CHANGES[e]
+    (None for an enable that stays off)."""
+    moments = np.array([np.inf if moment is None else moment for moment in changes])
+    times = np.empty(len(first))
+    moment = start
+    for index in range(len(first)):
+        on = moments <= moment
+        moment += first[index] + gains[on, index].sum()
+        if index:
+            moment -= first[index - 1] + gains[on, index - 1].sum()
+        times[index] = moment
+    return times
+
+
+def guarded(window, guard, last=len(NODES) - 1):
+    return max(window[0] - guard, 0), min(window[1] + guard, last)
+
+
+def schedule_steps(windows, first, gains, first_input, period, first_edge, margin, guard):
+    """Enable times and the edges that measure each step.
+
+    Edge k enters the chain at FIRST_INPUT + k * PERIOD. Step i is taken by its before edge and
+    its after edge, the first to enter the window after the enable has switched at least MARGIN
+    after the before edge has left. Steps whose windows, widened by GUARD nodes, overlap are
+    taken in code order, each one's before edge entering after the earlier enable has switched
+    and its enable switching after the earlier after edge has left, so the loads near every
+    window change as they would with the code. Other steps share edges. Steps are placed in
+    order of time, so no enable placed later can move an edge that an earlier step relies on.
+    Returns (times, before edges, after edges).
+    """
+    count = len(windows)
+    zones = [guarded(window, guard) for window in windows]
+    touching = [[j for j in range(step) if overlaps(zones[j], zones[step])] for step in range(count)]
+    changes, before, after = [None] * len(gains), [None] * count, [None] * count
+
+    traced = {}
+
+    def crossing(edge, node):
+        if edge not in traced:
+            traced[edge] = trace(first, gains, first_input + edge * period, changes)
+        return traced[edge][node]
+
+    def earliest(step, latest_change):
+        start, end = zones[step]
+        edge = max([first_edge] + [before[j] + 1 for j in touching[step]])
         for _ in range(1000):
-            enter = predict(arrival, first_input + edge * period, start, changes)
-            moment = predict(arrival, first_input + edge * period, end, changes) + margin
-            clear = all(enter > changes[j] + margin for j in touching)
-            clear = clear and (not changes or moment > changes[-1] + margin)
-            clear = clear and all(predict(arrival, first_input + after[j] * period, windows[j][1], changes)
-                                  < moment - margin for j in touching)
-            if clear:
-                break
+            moment = max(crossing(edge, end) + margin, latest_change)
+            moment = max([moment] + [crossing(after[j], zones[j][1]) + margin for j in touching[step]])
+            if all(crossing(edge, start) > changes[j] + margin for j in touching[step]):
+                return moment, edge
             edge += 1
-        else:
-            raise MeasureError(f"no edge can measure step {step}")
-        trial = changes + [moment]
+        raise MeasureError(f"no edge can measure step {step}")
+
+    latest_change = -np.inf
+    waiting = list(range(count))
+    while waiting:
+        ready = [step for step in waiting if all(before[j] is not None for j in touching[step])]
+        moment, edge, step = min(earliest(step, latest_change) + (step,) for step in ready)
+        changes[step], before[step], latest_change = moment, edge, moment
+        traced.clear()
         late = edge + 1
-        while predict(arrival, first_input + late * period, start, trial) < moment + margin:
+        while crossing(late, zones[step][0]) < moment + margin:
             late += 1
-        changes.append(moment)
-        before.append(edge)
-        after.append(late)
-        edge += 1
-    return changes, before, after
+        after[step] = late
+        waiting.remove(step)
+    return changes[:count], before, after
 
 
-def local_steps(arrivals, windows, changes, before, after, margin):
+def local_steps(arrivals, windows, changes, before, after, margin, guard):
     """Each step from the arrival times of its before and after edges at the ends of its window.
 
     ARRIVALS[m][k] is the time edge k crosses node m. The run must leave MARGIN between every
-    enable edge and every crossing of a window it touches, or the step cannot be told apart.
+    enable edge and every crossing of a window, widened by GUARD nodes, that it touches, or the
+    step cannot be told apart.
     """
+    zones = [guarded(window, guard) for window in windows]
     steps = []
-    for step, (start, end) in enumerate(windows):
+    for step, ((start, end), (zone_start, zone_end)) in enumerate(zip(windows, zones)):
         try:
             old = (arrivals[start][before[step]], arrivals[end][before[step]])
             new = (arrivals[start][after[step]], arrivals[end][after[step]])
+            old_zone = (arrivals[zone_start][before[step]], arrivals[zone_end][before[step]])
+            new_zone = (arrivals[zone_start][after[step]], arrivals[zone_end][after[step]])
         except IndexError:
             raise MeasureError(f"step {step}: the run ended before its edges crossed the window") from None
         problems = []
-        if old[1] > changes[step] - margin:
+        if old_zone[1] > changes[step] - margin:
             problems.append("the before edge leaves the window too late")
-        if new[0] < changes[step] + margin:
+        if new_zone[0] < changes[step] + margin:
             problems.append("the after edge enters the window too early")
-        for other, (other_start, other_end) in enumerate(windows):
-            if other == step or not overlaps((start, end), (other_start, other_end)):
+        for other, zone in enumerate(zones):
+            if other == step or not overlaps((zone_start, zone_end), zone):
                 continue
-            if other < step and old[0] < changes[other] + margin:
+            if other < step and old_zone[0] < changes[other] + margin:
                 problems.append(f"the before edge meets the step of en{other}")
-            if other > step and new[1] > changes[other] - margin:
+            if other > step and new_zone[1] > changes[other] - margin:
                 problems.append(f"the after edge meets the step of en{other}")
         if problems:
             raise MeasureError(f"step {step}: " + "; ".join(problems))
@@ -392,23 +422,29 @@ def body():
             edges.append(slowest_edge(time[late], value[late], 0.2 * vdd, 0.8 * vdd))
     first_input = float(crossings(time, waveform(plot, "in0"), level, +1)[0])
 
-    # every step, one after another in a single running line
+    # every step in a single running line, steps far apart along the chain on shared edges
     windows = [step_window(pairs[enable]) for enable in range(ENABLES)]
-    arrival = arrival_model(arrival_at[0], arrival_at[CODES - 1], load_counts(pairs))
-    changes, before, after = schedule_steps(windows, arrival, first_input, period, SETTLE_EDGES,
-                                            SCHEDULE_MARGIN_PS)
-    stop = predict(arrival, first_input + after[-1] * period, windows[-1][1], changes) + 2 * SCHEDULE_MARGIN_PS
+    first = np.asarray(arrival_at[0])
+    gains = enable_gains(first, arrival_at[CODES - 1], pairs)
+    changes, before, after = schedule_steps(windows, first, gains, first_input, period, SETTLE_EDGES,
+                                            SCHEDULE_MARGIN_PS, GUARD_NODES)
+    # The schedule must pass its own check on the model before it is run, since a step scheduled
+    # later can move an edge that an earlier step relies on.
+    predicted = np.array([trace(first, gains, first_input + edge * period, changes)
+                          for edge in range(max(after) + 1)]).T
+    local_steps(predicted, windows, changes, before, after, SCHEDULE_MARGIN_PS - 0.01, GUARD_NODES)
+    stop = max(predicted[guarded(windows[step], GUARD_NODES)[1]][after[step]] for step in range(ENABLES))
+    stop += 2 * SCHEDULE_MARGIN_PS
     plot = simulate.transient_ps(deck("delayline bench, code walked from 0 to 79", [(0, changes)], stop, period),
                     "delayline_steps")
     in_rises = crossings(plot["time"], waveform(plot, "in0"), level, +1)
     arrivals = node_crossings(plot, 0, level)
-    steps = local_steps(arrivals, windows, changes, before, after, CHECK_MARGIN_PS)
+    steps = local_steps(arrivals, windows, changes, before, after, CHECK_MARGIN_PS, GUARD_NODES)
     if abs(in_rises[0] - first_input) > 0.5:
         raise MeasureError("the input edges of the two decks do not line up")
     measured_range = delay[CODES - 1] - delay[0]
-    print(f"steps: all {ENABLES} measured one after another in one run, each between the stage before "
-          f"its pair of loads and two stages after it, on consecutive strobe edges; "
-          f"run {stop / 1000:.2f} ns")
+    print(f"steps: all {ENABLES} measured in one run, each between the stage before its pair of loads "
+          f"and two stages after it, on {max(after) - SETTLE_EDGES + 1} strobe edges; run {stop / 1000:.2f} ns")
     print(f"the steps add up to {steps.sum():.2f} ps against {measured_range:.2f} ps from code 0 to 79 "
           "measured end to end")
     if abs(steps.sum() - measured_range) > SUM_TOLERANCE * measured_range:

@@ -151,40 +151,65 @@ def test_windows_stop_at_the_ends_of_the_line():
     assert delayline.step_window([33, 34]) == (32, 34)
 
 
-def model_run(pairs, stage_ps=10.0, total_ps=160.0, period=125.0):
-    """Arrival times of every edge at every node, made by the model that schedules the steps."""
-    counts = delayline.load_counts(pairs)
+def model_run(pairs, stage_ps=10.0, step_ps=2.0, period=125.0, guard=0):
+    """Arrival times of every edge at every node in a line whose loads act only on their own nodes."""
     first = np.cumsum([stage_ps] * len(delayline.NODES))
-    last = first + total_ps * counts[-1] / counts[-1][-1]
-    arrival = delayline.arrival_model(first, last, counts)
+    gains = np.zeros((79, len(delayline.NODES)))
+    for enable, nodes in pairs.items():
+        for node in nodes:
+            gains[enable, node:] += step_ps / 2
     windows = [delayline.step_window(pairs[enable]) for enable in range(79)]
-    changes, before, after = delayline.schedule_steps(windows, arrival, 10.0, period, 2, 25.0)
-    edges = after[-1] + 2
-    arrivals = [[delayline.predict(arrival, 10.0 + k * period, node, changes) for k in range(edges)]
-                for node in range(len(delayline.NODES))]
-    return arrival, windows, changes, before, after, arrivals
+    changes, before, after = delayline.schedule_steps(windows, first, gains, 10.0, period, 2, 25.0, guard)
+    edges = max(after) + 2
+    arrivals = np.array([delayline.trace(first, gains, 10.0 + k * period, changes) for k in range(edges)]).T
+    return windows, changes, before, after, arrivals
+
+
+def test_enable_gains_add_up_to_the_range_at_every_node():
+    pairs = delayline.load_pairs(NETLIST)
+    first = np.cumsum([10.0] * len(delayline.NODES))
+    last = first + np.linspace(0.0, 160.0, len(delayline.NODES))
+    gains = delayline.enable_gains(first, last, pairs)
+    assert gains.sum(axis=0) == pytest.approx(last - first)
+    assert np.all(gains[0, :1] == 0) and gains[0, 2] > 0
+
+
+def test_trace_follows_the_enables_that_have_switched():
+    first = np.array([10.0, 20.0, 30.0])
+    gains = np.array([[0.0, 2.0, 2.0], [0.0, 0.0, 3.0]])
+    assert delayline.trace(first, gains, 0.0, [None, None]) == pytest.approx([10.0, 20.0, 30.0])
+    assert delayline.trace(first, gains, 0.0, [0.0, None]) == pytest.approx([10.0, 22.0, 32.0])
+    # en1 switches while the edge is between nodes 1 and 2, so it loads node 2 only
+    assert delayline.trace(first, gains, 0.0, [None, 15.0]) == pytest.approx([10.0, 20.0, 33.0])
+    assert delayline.trace(first, gains, 0.0, [None, 25.0]) == pytest.approx([10.0, 20.0, 30.0])
 
 
 def test_local_steps_recover_the_steps_of_a_known_line():
     pairs = delayline.load_pairs(NETLIST)
-    arrival, windows, changes, before, after, arrivals = model_run(pairs)
-    assert np.all(np.diff(changes) > 0)
-    steps = delayline.local_steps(arrivals, windows, changes, before, after, 8.0)
-    assert steps.sum() == pytest.approx(160.0, abs=0.01)
-    for enable in (0, 15, 40, 78):
-        start, end = windows[enable]
-        expected = ((arrival[enable + 1][end] - arrival[enable + 1][start])
-                    - (arrival[enable][end] - arrival[enable][start]))
-        assert steps[enable] == pytest.approx(expected, abs=1e-9)
-        assert steps[enable] == pytest.approx(160.0 / 79, rel=0.05)
+    windows, changes, before, after, arrivals = model_run(pairs)
+    steps = delayline.local_steps(arrivals, windows, changes, before, after, 8.0, 0)
+    assert steps == pytest.approx(np.full(79, 2.0), abs=1e-9)
+    # Steps far apart share edges, so the walk takes far fewer edges than steps
+    assert max(after) < 40
+
+
+def test_overlapping_steps_switch_in_code_order():
+    pairs = delayline.load_pairs(NETLIST)
+    for guard in (0, 2):
+        windows, changes, before, after, _ = model_run(pairs, guard=guard)
+        zones = [delayline.guarded(window, guard) for window in windows]
+        for step in range(79):
+            for other in range(step):
+                if delayline.overlaps(zones[other], zones[step]):
+                    assert changes[other] < changes[step]
 
 
 def test_an_enable_edge_inside_a_window_crossing_fails():
     pairs = delayline.load_pairs(NETLIST)
-    _, windows, changes, before, after, arrivals = model_run(pairs)
+    windows, changes, before, after, arrivals = model_run(pairs)
     moved = list(changes)
     moved[40] = arrivals[windows[40][1]][before[40]] - 2.0
     with pytest.raises(delayline.MeasureError, match="step 40"):
-        delayline.local_steps(arrivals, windows, moved, before, after, 8.0)
+        delayline.local_steps(arrivals, windows, moved, before, after, 8.0, 0)
     with pytest.raises(delayline.MeasureError, match="ended"):
-        delayline.local_steps([row[:before[-1]] for row in arrivals], windows, changes, before, after, 8.0)
+        delayline.local_steps(arrivals[:, :max(before)], windows, changes, before, after, 8.0, 0)
