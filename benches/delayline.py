@@ -38,8 +38,10 @@ CHECK_MARGIN_PS = 8.0
 
 # Each step's window is widened by this many nodes on either side for scheduling. Enables whose
 # widened windows overlap switch in code order, each after the earlier one's step has been
-# taken, and the others share strobe edges.
-GUARD_NODES = 0
+# taken, and the others share strobe edges. Without the guard, at ss with wires doubled, an
+# enable that switched three nodes before a window while its step was taken moved that step
+# by 0.27 ps. With one node no step moved by more than 0.11 ps against one step an edge.
+GUARD_NODES = 1
 
 # The sum of the 79 local steps must come within this fraction of the range measured end to end
 SUM_TOLERANCE = 0.05
