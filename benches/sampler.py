@@ -15,8 +15,8 @@ CLOCK_EDGE_PS = 15
 DATA_SOURCE_OHM = 200
 STROBE_SOURCE_OHM = 100
 # Coarse points 2.5 ps apart where the window lies at ss, so the fine sweep, which must cover
-# every bracket at 0.5 ps, needs about 18 copies instead of 23. The coarse points stay on
-# the fine grid.
+# both brackets at 0.5 ps, needs 13 copies there instead of 23. The coarse points stay on the
+# fine grid.
 COARSE_PS = np.array([-30.0, -20.0, -10.0, -5.0, -2.5, 0.0, 2.5, 5.0, 7.5, 10.0, 15.0, 20.0])
 FINE_STEP_PS = 0.5
 FINE_MARGIN_PS = 0.5
