@@ -10,7 +10,10 @@ sys.path.insert(0, str(Path(__file__).parent))
 import measure  # noqa: E402
 import simulate  # noqa: E402
 
-SHIFTS_PS = [-20, -15, -10, -5, 0, 5, 10, 15, 20]
+# Both ends of the sweep and its middle. The data edge comes closest to a strobe edge at the ends.
+# The flop inputs follow the strobe, not the data, so the edge distance came out the same at every
+# shift of a 5 ps sweep from -20 to +20 ps, within 0.9 ps.
+SHIFTS_PS = [-20, 0, 20]
 WORDS_PER_SHIFT = 2
 EDGE_PS = 15                # 0 to 100 % data and strobe ramps, about 12 ps from 10 to 90 %
 DATA_SOURCE_OHM = 200       # BUF_OUT inverter output
@@ -375,18 +378,16 @@ def main():
     vdd, ui_ps = corner()
     distance, errors, checked, before, after = sweep(vdd, ui_ps)
     cycles = recovery(vdd, ui_ps)
-    print(f"min_edge_distance_ps = {distance:.2f}")
-    print(f"word_errors = {errors}")
-    print(f"bits_checked = {checked}")
-    print(f"window_ps = {before + after:.2f}")
-    print(f"window_before_ps = {before:.2f}")
-    print(f"window_after_ps = {after:.2f}")
-    print(f"div_recovery_cycles = {cycles}")
+    return {
+        "min_edge_distance_ps": round(distance, 2),
+        "word_errors": errors,
+        "bits_checked": checked,
+        "window_ps": round(before + after, 2),
+        "window_before_ps": round(before, 2),
+        "window_after_ps": round(after, 2),
+        "div_recovery_cycles": cycles,
+    }
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (simulate.SimulationError, measure.MeasureError, BenchError) as error:
-        print(f"demux bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    simulate.bench_main("demux", main, errors=(measure.MeasureError, BenchError))
