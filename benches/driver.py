@@ -318,7 +318,8 @@ def calibrations(corner):
     results = {}
     for label, sigmas in (("plus3", 3.0), ("minus3", -3.0)):
         shifts = dict(zip(zq.MISMATCH_DEVICES, zq.worst_case_shifts(spread["sensitivities"], sigmas)))
-        table, autozero, shorted, slope, linearity = zq.trim_table(corner, shifts, f"zq_trim_{label}")
+        table, autozero, shorted, slope, linearity = zq.trim_table(corner, shifts, f"zq_trim_{label}",
+                                                                   source_stepping=True)
         measurement = {"corner": corner, "replica": replica, "thresholds": table, "autozero": autozero,
                        "shorted": shorted, "shifts": shifts}
         result = zq.calibrate(measurement, name=f"zq_cal_{label}")

@@ -257,3 +257,16 @@ def test_search_flags_an_offset_beyond_the_trim(image):
     zq_v, mid_v, thresholds = known_tables()
     found = zq.run_search(image, 0.15, zq_v, mid_v, thresholds + 0.5, thresholds + 0.5 < 0, "beyond")
     assert found["error"] & 1
+
+
+def test_source_stepping_is_asked_for_only_where_wanted(tmp_path, monkeypatch):
+    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        path = tmp_path / f"{key.lower()}.spice"
+        path.write_text("* empty\n")
+        monkeypatch.setenv(key, str(path))
+    corner = zq.simulate.Corner(vdd=0.7, vddq=0.3)
+    cases = [zq.full_range(128), {"code": 128, "shorted": True}]
+    assert "gminsteps" not in zq.comparator_deck(corner, {}, cases)
+    deck = zq.comparator_deck(corner, {}, cases, source_stepping=True)
+    assert deck.count("option gminsteps=0") == 1
+    assert deck.index("option gminsteps=0") < deck.index("tran ")
