@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Strobe delay line and RX clock buffer: delay at the end codes, every step, duty cycle and ck_b skew."""
 
-import bisect
 import csv
 import os
 import re
@@ -430,8 +429,8 @@ def body():
     gains = enable_gains(first, arrival_at[CODES - 1], pairs)
     changes, before, after = schedule_steps(windows, first, gains, first_input, period, SETTLE_EDGES,
                                             SCHEDULE_MARGIN_PS, GUARD_NODES)
-    # The schedule must pass its own check on the model before it is run, since a step scheduled
-    # later can move an edge that an earlier step relies on.
+    # The schedule must pass the run's own check on the model first, so a fault in the placement
+    # stops the bench before the long deck.
     predicted = np.array([trace(first, gains, first_input + edge * period, changes)
                           for edge in range(max(after) + 1)]).T
     local_steps(predicted, windows, changes, before, after, SCHEDULE_MARGIN_PS - 0.01, GUARD_NODES)
