@@ -1,0 +1,55 @@
+# Block benches: more CPU time than the plan allows
+
+In the clean CI run of 2026-12-20 (load 5 to 8 on 8 cores) the block benches took about 2,650 CPU s together, against about 1,500 s in the plan. A point of delayline took 98 to 112 s, delaystep 87 to 104 s, driver 72 to 113 s, txmux 92 to 103 s and sampler 105 s. The demux bench printed no CPU figure, but its three decks alone took 153 s of analysis at ss and 169 s at ff. We looked at where each bench spends its time and cut simulated time where the rows do not need it. No limit, check or circuit was changed.
+
+CPU figures from one day are hard to compare, because the machine was shared with other sessions at a load of 5 to 7. The driver's code sweep deck, which we did not touch, took 15.1 s of analysis at tt against 7.1 s in the clean run. Simulated time and copies are therefore given beside every CPU figure. All runs below are `signoff sim signoff/brolane.toml BENCH --corner CORNER`, schematic, on 2026-12-20, and are compared with the values of the clean run.
+
+## Delay line
+
+The stepped deck took 91 of the 110 s at tt. It ran one copy for 11.2 to 13.4 ns, because each of the 79 steps had a strobe edge of its own. A step is measured between the node before its pair of loads and two nodes after it, so steps far apart along the chain do not disturb each other and can share edges. The scheduler now places steps in order of time. Steps whose windows, each widened by one node on either side, overlap are still taken in code order, one after the other, and every other step takes the earliest edge that is free. A later enable then never moves an edge that an earlier step relies on. The bench still checks the schedule on its own model before the run, at the full 25 ps, and checks the run itself with the 8 ps margin as before.
+
+Without the guard node, an enable three nodes before a window switched while the step of that window was taken, and at ss with wires doubled that step moved by 0.27 ps (en65, 2.36 ps against 2.09 ps). With one node no step moved by more than 0.11 ps, and with two nodes by 0.16 ps. We kept one node.
+
+| Point | step max, clean run | step max, now | largest change of one step | stepped run | CPU s, clean run | CPU s, now |
+|---|---|---|---|---|---|---|
+| tt | 1.8225 | 1.8231 | 0.018 | 11.59 to 4.84 ns | 110.0 | 63.8 |
+| ss | 2.2529 | 2.2568 | 0.085 | 12.14 to 6.49 ns | 110.4 | 58.0 |
+| ff | 1.6488 | 1.6534 | 0.018 | 11.18 to 4.76 ns | 112.2 | 67.9 |
+| skew_vdd_high | 1.8851 | 1.8859 | 0.015 | 11.59 to 4.79 ns | 103.2 | 64.4 |
+| skew_vdd_low | 1.8630 | 1.8639 | 0.010 | 11.72 to 5.51 ns | 98.1 | 69.9 |
+| ss, wires doubled | 2.2813 | 2.2740 | 0.112 | 13.42 to 7.07 ns | 102.9 | 67.0 |
+
+Steps in ps. The range, insertion, duty, skew and edge figures come from the deck of codes 0 and 79, which was not changed, and they are the same as before. No step came out negative. The smallest step moved most, from 2.167 to 2.100 ps at ss and from 1.976 to 2.022 ps at ss with wires doubled. In the clean run en60 and en61 traded 0.15 ps there, so the windowed measurement is good to about 0.1 ps at that point whichever way the steps are scheduled.
+
+## Demux
+
+The sweep deck ran one receiver for 10.45 ns, two words at each of nine data phases from -20 to +20 ps. In the clean run the edge distance came out the same at every phase within 0.5 ps at ss and 0.9 ps at ff, because the flop inputs follow the strobe and not the data. The data edge comes closest to a strobe edge at the ends of the sweep, so we keep -20, 0 and +20 ps, two words each (4.45 ns, 48 bits instead of 144). The bench now prints its CPU time.
+
+| Point | edge distance | word errors | window before and after rx_clk | CPU s |
+|---|---|---|---|---|
+| ss, clean run | 52.56 | 0 | 162.72, 269.52 | not printed (153 s of analysis) |
+| ss, now | 52.56 | 0 | 162.79, 269.53 | 128.8 |
+| ff, clean run | 55.42 | 0 | 175.95, 260.08 | not printed (169 s of analysis) |
+| ff, now | 55.42 | 0 | 176.08, 260.11 | 128.9 |
+
+The sweep deck itself went from 11,932 to 5,080 time points at ss. The placement deck and the divider recovery deck (four copies for 11 strobe cycles) were left as they were, and they now take a third of the bench.
+
+## Sampler
+
+The coarse deck found the window with points 5 ps apart, and the bracket around each window was 10 ps wide, so the fine deck at 0.5 ps needed 23 copies. The coarse points are now 2.5 ps apart from -5 to +10 ps, still on the fine grid, so the brackets are 5 ps wide and the fine deck needs 13 copies at ss (25 copies in all instead of 34). The aperture moved from 7.869 to 7.880 ps, setup from 0.285 to 0.262 ps and hold from 7.584 to 7.618 ps, because the fine points now fall a few hundredths of a picosecond apart from where they fell before. Clock-to-q (31.50 ps) and the input capacitance (0.323 fF) did not move. CPU went from 105.4 to 86.8 s.
+
+## Driver
+
+Most of the driver bench is comparator bisection, one transient per decision, and each transient starts with an operating point that plain Newton does not find. ngspice then falls back on gmin stepping, which takes about half of each decision. In the driver bench's own comparator decks (the offset sensitivities, the seeded check and the trim tables at +3 and -3 sigma) the operating point is now found by source stepping. Every decision of a trim deck came out the same, and the pin voltages moved by 0.1 uV, while the deck took 6.5 s against 9.4 s. The decks that the model chain runs through zq.measure and zq.calibrate are unchanged.
+
+At tt, ss and ff, and at the crossed points ss at 0 C, ff at 105 C with both supplies low and ff with res_scale and cap_scale at 1.15, every figure the driver bench prints came out as in the clean run, except the input-current offset, which moved by 1 nV. The comparator decks of the tt run, run again one after the other with and without source stepping, took 60.7 s against 78.9 s of CPU, so the bench saves about 18 s a point, a fifth of it. The whole bench took 100 to 119 s a point in these runs against 72 to 113 s in the clean run, because the machine was busier. The rest of the bench (the replica sweeps, the code sweep, the return loss, the predriver transient and the residual runs) is shared with the model chain or was already short, and was left as it was.
+
+## Left as they were
+
+The delaystep bench runs two copies for 6.4 ns. Each walk makes five steps, 8 strobe cycles apart as the logic allows, and each lands a fifth of a period later than the one before, so the steps alone take 4.1 ns. The first step comes 1.2 ns after the start, when the line at code 79 has filled (ck starts at 591 ps at ss) and the divider has counted for three cycles, and the run ends after the last step has passed the line and one divider period (9 strobe cycles). Moving the start earlier would save under 4 %. We tried a larger step limit instead of the 2 ps one. At 4 ps the run stopped at tt with a time step too small on the reset line (363 ps). At 3 ps it ran at tt in 104.5 s against 136.1 s for the 2 ps run beside it. The worst divider period moved by 0.1 ps and the ck shift over a walk by up to 0.4 ps. It also ran at ss, but at ff it stopped on the reset line (290 ps, while ck already ran into the divider in reset). The limit stays at 2 ps.
+
+The txmux bench needs 127 bits of PRBS7 for its jitter row. We tried a 16-bit lead in front of it in place of the 40 directed bits, which still covers every case that the pattern check asks for. The skew figure moved from 0.69 to 1.08 ps at ss and from 0.56 to 0.83 ps at ff, because the edges are grouped by the bits before them and the groups changed. We went back to the 40 bits. The frontend bench was not touched.
+
+## Where the total stands
+
+Scaled to the load of the clean run by the analysis times of the decks that were not changed, a point of delayline should now take 55 to 62 s, demux 80 to 95 s, sampler about 75 s and driver about 15 s less than before. That saves about 600 CPU s of the 2,650, so the block benches still take about 2,050 s against the 1,500 planned. The remaining excess is mostly delaystep (five points of about 90 s), txmux (two of about 100 s) and the driver (eight of 70 to 100 s).
