@@ -104,12 +104,17 @@ def edge_times(time, value, low, high):
 
 
 def overlap(time, pull_up, pull_down, level):
-    """Total time that both gate drives sit above LEVEL."""
+    """Total time that both gate drives sit above LEVEL, with the time of each crossing interpolated."""
     time, pull_up, pull_down = (np.asarray(values, dtype=float) for values in (time, pull_up, pull_down))
     if time.size < 2 or not time.shape == pull_up.shape == pull_down.shape:
         raise BenchError("overlap: waveforms and time must match")
-    both = (pull_up > level) & (pull_down > level)
-    return float(np.sum(np.diff(time) * both[:-1]))
+    above = np.minimum(pull_up, pull_down) - level
+    start, end, span = above[:-1], above[1:], np.diff(time)
+    inside = np.where((start > 0) & (end > 0), span, 0.0)
+    enters, leaves = (start <= 0) & (end > 0), (start > 0) & (end <= 0)
+    inside[enters] = span[enters] * end[enters] / (end[enters] - start[enters])
+    inside[leaves] = span[leaves] * start[leaves] / (start[leaves] - end[leaves])
+    return float(np.sum(inside))
 
 
 def input_charge(time, current, start, stop):
@@ -275,8 +280,10 @@ def transient(vdd, vddq):
     body += [f"Vline line 0 {vddq / 2}", f"Rline pad_t line {Z0}"]
     stop = 100 + (len(PATTERN) + 1) * UI_PS
     saves = " ".join([f"v({side}_{gate}_t)" for side in ("pu", "pd") for gate in GATES] + ["v(pad_t)", "v(in_t)", "i(vin_t)"])
-    # Gear integration: the trapezoidal rule stalled on a data edge at tt (timestep too small)
-    body += [f".save {saves}", ".options method=gear maxord=2", f".tran 0.2p {stop:.1f}p 0 0.2p"]
+    # Gear integration: the trapezoidal rule stalled on a data edge at tt (timestep too small).
+    # A 0.5 ps step limit moved the gate edges by 0.02 ps against 0.2 ps at every point of the
+    # clean run, in less than half the CPU time.
+    body += [f".save {saves}", ".options method=gear maxord=2", f".tran 0.2p {stop:.1f}p 0 0.5p"]
     _, raw = simulate.run(deck("driver predriver edges", body, ideal_supplies=False), "driver_tran")
     plot = simulate.read_raw(raw)[-1]
     time = plot["time"]

@@ -42,7 +42,9 @@ The coarse deck found the window with points 5 ps apart, and the bracket around 
 
 Most of the driver bench is comparator bisection, one transient per decision, and each transient starts with an operating point that plain Newton does not find. ngspice then falls back on gmin stepping, which takes about half of each decision. In the driver bench's own comparator decks (the offset sensitivities, the seeded check and the trim tables at +3 and -3 sigma) the operating point is now found by source stepping. Every decision of a trim deck came out the same, and the pin voltages moved by 0.1 uV, while the deck took 6.5 s against 9.4 s. The decks that the model chain runs through zq.measure and zq.calibrate are unchanged.
 
-At tt, ss and ff, and at the crossed points ss at 0 C, ff at 105 C with both supplies low and ff with res_scale and cap_scale at 1.15, every figure the driver bench prints came out as in the clean run, except the input-current offset, which moved by 1 nV. The comparator decks of the tt run, run again one after the other with and without source stepping, took 60.7 s against 78.9 s of CPU, so the bench saves about 18 s a point, a fifth of it. The whole bench took 100 to 119 s a point in these runs against 72 to 113 s in the clean run, because the machine was busier. The rest of the bench (the replica sweeps, the code sweep, the return loss, the predriver transient and the residual runs) is shared with the model chain or was already short, and was left as it was.
+At tt, ss and ff, and at the crossed points ss at 0 C, ff at 105 C with both supplies low and ff with res_scale and cap_scale at 1.15, every figure the driver bench prints came out as in the clean run, except the input-current offset, which moved by 1 nV. The comparator decks of the tt run, run again one after the other with and without source stepping, took 60.7 s against 78.9 s of CPU, so the bench saves about 18 s a point, a fifth of it. The whole bench took 100 to 119 s a point in these runs against 72 to 113 s in the clean run, because the machine was busier. The predriver transient ran at a 0.2 ps step limit. We ran the clean run's transient decks of all eight points again with only the limit changed to 0.5 ps, one after the other with the original decks. Every one ran, in 7.1 to 10.9 s against 18.8 to 25.5 s. The gate edges came out 0.014 to 0.022 ps longer (predriver_edge 10.327 to 10.342 ps at ss, 7.047 to 7.069 ps at ff with res_scale and cap_scale at 1.15), the input capacitance moved by 0.0001 fF and the pad edges by 0.07 ps at most. The bench now runs at 0.5 ps, and `signoff sim` at ss and ff, with their crossed points, gave the same changes. The time both base-leg gates spend above 30 % of VDD, which the bench prints but no row reads, is summed over time points, so it is now interpolated at the crossings. It still moved by up to 1.25 ps of about 20 ps between the two limits.
+
+The rest of the bench (the replica sweeps, the code sweep, the return loss and the residual runs) is shared with the model chain or was already short, and was left as it was. The code sweep, which we did not touch, took 23 s at ss in the last runs against 5.1 s in the clean run, so CPU figures of whole driver runs from that afternoon say little.
 
 ## Left as they were
 
