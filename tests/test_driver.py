@@ -155,6 +155,14 @@ def test_overlap_of_two_gates():
         driver.overlap(time, up[:-1], down, 0.5)
 
 
+def test_overlap_interpolates_between_coarse_points():
+    # up crosses 0.5 at 41.25 ps and down at 44.75 ps, between points 1 ps apart
+    time = np.arange(0, 101) * 1e-12
+    up = np.clip((time - 40.0e-12) / 2.5e-12, 0, 1)
+    down = np.clip((46.0e-12 - time) / 2.5e-12, 0, 1)
+    assert driver.overlap(time, up, down, 0.5) == pytest.approx(3.5e-12, abs=0.01e-12)
+
+
 def test_input_charge_of_a_capacitor():
     time = np.linspace(0, 50e-12, 501)
     # a 0.2 fF input charged by 0.7 V over 10 ps; the source delivers negative current in ngspice's sign
