@@ -34,6 +34,8 @@ The sweep deck ran one receiver for 10.45 ns, two words at each of nine data pha
 
 The sweep deck itself went from 11,932 to 5,080 time points at ss. The placement deck and the divider recovery deck (four copies for 11 strobe cycles) were left as they were, and they now take a third of the bench.
 
+We also tried a 2 ps step limit instead of 1 ps in all three decks. At ss it took 70.9 s against 112.1 s for the 1 ps run beside it, with the edge distance 0.22 ps shorter and the stable window 0.2 ps longer. At ff the sweep stopped at 2.14 ns with a time step too small (ngspice named the reset line, but a wire load added there in a scratch copy stopped it at the same instant). The limit stays at 1 ps.
+
 ## Sampler
 
 The coarse deck found the window with points 5 ps apart, and the bracket around each window was 10 ps wide, so the fine deck at 0.5 ps needed 23 copies. The coarse points are now 2.5 ps apart from -5 to +10 ps, still on the fine grid, so the brackets are 5 ps wide and the fine deck needs 13 copies at ss (25 copies in all instead of 34). The aperture moved from 7.869 to 7.880 ps, setup from 0.285 to 0.262 ps and hold from 7.584 to 7.618 ps, because the fine points now fall a few hundredths of a picosecond apart from where they fell before. Clock-to-q (31.50 ps) and the input capacitance (0.323 fF) did not move. CPU went from 105.4 to 86.8 s.
@@ -48,10 +50,10 @@ The rest of the bench (the replica sweeps, the code sweep, the return loss and t
 
 ## Left as they were
 
-The delaystep bench runs two copies for 6.4 ns. Each walk makes five steps, 8 strobe cycles apart as the logic allows, and each lands a fifth of a period later than the one before, so the steps alone take 4.1 ns. The first step comes 1.2 ns after the start, when the line at code 79 has filled (ck starts at 591 ps at ss) and the divider has counted for three cycles, and the run ends after the last step has passed the line and one divider period (9 strobe cycles). Moving the start earlier would save under 4 %. We tried a larger step limit instead of the 2 ps one. At 4 ps the run stopped at tt with a time step too small on the reset line (363 ps). At 3 ps it ran at tt in 104.5 s against 136.1 s for the 2 ps run beside it. The worst divider period moved by 0.1 ps and the ck shift over a walk by up to 0.4 ps. It also ran at ss, but at ff it stopped on the reset line (290 ps, while ck already ran into the divider in reset). The limit stays at 2 ps.
+The delaystep bench runs two copies for 6.4 ns. Each walk makes five steps, 8 strobe cycles apart as the logic allows, and each lands a fifth of a period later than the one before, so the steps alone take 4.1 ns. The first step comes 1.2 ns after the start, when the line at code 79 has filled (ck starts at 591 ps at ss) and the divider has counted for three cycles, and the run ends after the last step has passed the line and one divider period (9 strobe cycles). Moving the start earlier would save under 4 %. We tried a larger step limit instead of the 2 ps one. At 4 ps the run stopped at tt with a time step too small on the reset line (363 ps). At 3 ps it ran at tt in 104.5 s against 136.1 s for the 2 ps run beside it. The worst divider period moved by 0.1 ps and the ck shift over a walk by up to 0.4 ps. It also ran at ss, but at ff it stopped at 290 ps with a time step too small, with or without a wire load on the reset line. The limit stays at 2 ps.
 
 The txmux bench needs 127 bits of PRBS7 for its jitter row. We tried a 16-bit lead in front of it in place of the 40 directed bits, which still covers every case that the pattern check asks for. The skew figure moved from 0.69 to 1.08 ps at ss and from 0.56 to 0.83 ps at ff, because the edges are grouped by the bits before them and the groups changed. We went back to the 40 bits. The frontend bench was not touched.
 
 ## Where the total stands
 
-Scaled to the load of the clean run by the analysis times of the decks that were not changed, a point of delayline should now take 55 to 62 s, demux 80 to 95 s, sampler about 75 s and driver about 15 s less than before. That saves about 600 CPU s of the 2,650, so the block benches still take about 2,050 s against the 1,500 planned. The remaining excess is mostly delaystep (five points of about 90 s), txmux (two of about 100 s) and the driver (eight of 70 to 100 s).
+Scaled to the clean run's load by the analysis times of the decks that were not changed, a point of delayline should now take 55 to 62 s, demux 80 to 95 s, sampler about 75 s and driver about 20 s less than before. That saves about 620 CPU s of the 2,650, so the block benches still take about 2,030 s against the 1,500 planned. The remaining excess is mostly delaystep (five points of about 90 s), txmux (two of about 100 s) and the driver (eight of 70 to 100 s).
