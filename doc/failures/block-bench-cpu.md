@@ -34,7 +34,7 @@ The sweep deck ran one receiver for 10.45 ns, two words at each of nine data pha
 
 The sweep deck itself went from 11,932 to 5,080 time points at ss. The placement deck and the divider recovery deck (four copies for 11 strobe cycles) were left as they were, and they now take a third of the bench.
 
-We also tried a 2 ps step limit instead of 1 ps in all three decks. At ss it took 70.9 s against 112.1 s for the 1 ps run beside it, with the edge distance 0.22 ps shorter and the stable window 0.2 ps longer. At ff the sweep stopped at 2.14 ns with a time step too small (ngspice named the reset line, but a wire load added there in a scratch copy stopped it at the same instant). The limit stays at 1 ps.
+We also tried a 2 ps step limit instead of 1 ps in all three decks. At ss it took 70.9 s against 112.1 s for the 1 ps run beside it, with the edge distance 0.22 ps shorter and the stable window 0.2 ps longer. At ff the sweep stopped at 2.14 ns with a time step too small (ngspice named the reset line, but a wire load added there in a scratch copy stopped it at the same instant). The recovery deck alone at 2 ps stopped at ff in the same way. The limit stays at 1 ps.
 
 ## Sampler
 
