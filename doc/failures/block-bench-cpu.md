@@ -2,7 +2,7 @@
 
 In the clean CI run of 2026-12-20 (load 5 to 8 on 8 cores) the block benches took about 2,650 CPU s together, against about 1,500 s in the plan. A point of delayline took 98 to 112 s, delaystep 87 to 104 s, driver 72 to 113 s, txmux 92 to 103 s and sampler 105 s. The demux bench printed no CPU figure, but its three decks alone took 153 s of analysis at ss and 169 s at ff. We looked at where each bench spends its time and cut simulated time where the rows do not need it. No limit, check or circuit was changed.
 
-CPU figures from one day are hard to compare, because the machine was shared with other sessions at a load of 5 to 7. The driver's code sweep deck, which we did not touch, took 15.1 s of analysis at tt against 7.1 s in the clean run. Simulated time and copies are therefore given beside every CPU figure. All runs below are `signoff sim signoff/brolane.toml BENCH --corner CORNER`, schematic, on 2026-12-20, and are compared with the values of the clean run.
+CPU figures from one day are hard to compare, because the machine was shared with other sessions at a load of 5 to 8. The driver's code sweep deck, which we did not touch, took 15.1 s of analysis at tt against 7.1 s in the clean run. Simulated time and copies are therefore given beside every CPU figure. All runs below are `signoff sim signoff/brolane.toml BENCH --corner CORNER`, schematic, on 2026-12-20, and are compared with the values of the clean run.
 
 ## Delay line
 
