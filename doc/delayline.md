@@ -49,7 +49,7 @@ benches/delayline.py feeds an 8 GHz PULSE with 12 ps edges through 200 Ohm and a
 
 The testbench runs two decks. The first holds codes 0 and 79 for five strobe cycles. Their delay is the mean over rising edges 3 to 5, which must agree to within 0.05 ps, and they give the range, the duty error, the skew of ck_b and the slowest edge on the chain. The first two edges are dropped because the chain carries some memory of the previous edge while the loads settle (0.3 ps at ss, code 79, wires doubled). The same deck gives the arrival time of a rising edge at every chain node at both codes.
 
-The second deck measures all 79 steps in one running line. The code starts at 0 and each enable is asserted in turn, through 2 kOhm with a 15 ps edge. A step changes only the stages around its own pair of loads, so it is measured there, between the node before the pair and two nodes after it. One strobe edge crosses that window just before the enable switches and the next one just after, and the step is the difference of their crossing times. The enable times are placed from the arrival times of the first deck, interpolated by the loads already asserted, so that no enable edge falls within 25 ps of a window crossing it affects. The bench then checks the crossings of the run itself and fails if any of them comes within 8 ps of an enable edge that touches its window. For example, at ss en40 (nodes n21 and n22) switched at 6268 ps, 154 ps after en39 and just after one edge had left n24, and the next edge crossed n20 to n24 at the new code.
+The second deck measures all 79 steps in one running line. The code starts at 0 and each enable is asserted in turn, through 2 kOhm with a 15 ps edge. A step changes only the stages around its own pair of loads, so it is measured there, between the node before the pair and two nodes after it. One strobe edge crosses that window just before the enable switches and the next one just after, and the step is the difference of their crossing times. The enable times are placed from the arrival times of the first deck, interpolated by the loads already asserted, so that no enable edge falls within 25 ps of a window crossing it affects. The bench then checks the crossings of the run itself and fails if any of them comes within 8 ps of an enable edge that touches its window. For example, at ss en40 (nodes n21 and n22) switched at 6268 ps, 154 ps after en39 and just after one edge had left n24, and the next edge crossed n20 to n24 at the new code. Steps whose windows lie far apart along the chain share a strobe edge, so several enables switch within one strobe period, while steps whose windows overlap (each widened by one node on either side) still switch in code order. That keeps the running line to 4.8 to 7.1 ns, and every step stays within 0.11 ps of the run that gave each step an edge of its own (doc/failures/block-bench-cpu.md).
 
 The delay table is the code 0 delay plus the running sum of the steps, and it is written to delay_table.csv in the run folder. The range is taken end to end from the first deck. The bench prints the sum of the steps against it and fails if they differ by more than 5 %. At ss the steps add up to 176.21 ps against 175.84 ps, so the window catches each step to within 0.3 %. A single step can trade up to 0.15 ps with its neighbour, as en60 and en61 did at ss with wires doubled (2.28 and 1.98 ps beside steps of 2.1 to 2.2 ps).
 
@@ -65,7 +65,7 @@ From three strobe cycles before the first step to the end, the bench counts ph0 
 
 ## Results
 
-From `signoff sim signoff/brolane.toml delayline --corner CORNER`, schematic, 2026-12-20, with the steps measured in one running line. All values are in ps except the count and the CPU time.
+From `signoff sim signoff/brolane.toml delayline --corner CORNER`, schematic, 2026-12-20, with the steps measured in one running line, one step an edge (before the shared edges above, which cut the CPU time to 58 to 70 s a corner under load). All values are in ps except the count and the CPU time.
 
 | Corner | step max | step min | range | sum of steps | non-monotonic | insertion | duty error | ck_b skew | clk error | slowest edge | CPU s |
 |---|---|---|---|---|---|---|---|---|---|---|---|

@@ -75,7 +75,8 @@ confirmed by the demux bench, which found the PRBS7 in the words read at rx_clk 
 ## Results
 
 Schematic figures from `signoff sim signoff/brolane.toml sampler --corner C` and
-`signoff sim signoff/brolane.toml demux --corner C`, run on 2026-12-19.
+`signoff sim signoff/brolane.toml demux --corner C`, run on 2026-12-19, before the sweeps were
+shortened (the clean CI run of the README gives the figures of the present benches).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -89,8 +90,8 @@ Schematic figures from `signoff sim signoff/brolane.toml sampler --corner C` and
 | window_ps | not run | 434.3 | 438.0 |
 | div_recovery_cycles | not run | 0 | 0 |
 
-The sampler bench sweeps the data edge against the ck edge at the sampler pins, first in 5 ps
-steps and then in 0.5 ps steps across the window, for rising and falling data. A capture counts
+The sampler bench sweeps the data edge against the ck edge at the sampler pins, first in 2.5 ps
+steps from -5 to +10 ps and then in 0.5 ps steps across the window, for rising and falling data. A capture counts
 as clean when q reaches the new level within 40 ps of the ck edge, or stays at the old level
 until the next edge. The rising and falling windows are each about 2.5 to 3.5 ps wide at ss, but
 they sit about 4 ps apart, so the aperture is taken over both together, since a data stream has
@@ -98,9 +99,10 @@ both kinds of edge. The clock reaches the sampler through rx_clkbuf from a 15 ps
 the data through 200 ohm from a ramp of 15 ps (10 to 90 %), and the odd sampler and four demux
 inputs load d and q. The resolution of the window edges is the 0.5 ps step.
 
-The demux bench runs one receiver from reset with PRBS7 data at 16 Gb/s. The data phase moves
-from -20 ps to +20 ps about the eye centre in 5 ps steps, two words at each step, so the run
-checks 144 bits. The edge distance is measured at every capture and retiming flop of both
+The demux bench runs one receiver from reset with PRBS7 data at 16 Gb/s. The data phase is set
+to -20, 0 and +20 ps about the eye centre, two words at each, so the run checks 48 bits. In a
+sweep of nine phases 5 ps apart the edge distance came out within 0.9 ps at every phase, and the
+data edge comes closest to a strobe edge at the ends of the sweep. The edge distance is measured at every capture and retiming flop of both
 demuxes. The divider check forces four wrong internal states (late copies against the count,
 both slave sides equal, masters against slaves) with rst low. In every case the phases were in
 the count before the first ck edge after the start, which is why the figure is 0.
