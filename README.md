@@ -110,6 +110,11 @@ Two commands do all the set-up on a fresh machine that has ngspice, signoff and 
 | `make logic` | the logic bench: the cocotb cases around the model and the Icarus reset test |
 | `make corners` | runs the model bench at the five corners and writes `model/corners/CORNER.json`, each corner's model parameters as the logic sees them (the logic bench in CI still reads the hand-written corner files in `tests/cases/`) |
 | `make crossed` | each block bench at the crossed corners of doc/crossed-corners.md, outside CI |
+| `make ibis` | the IBIS bench's columns at tt, ss and ff, and `ibis/brolane.ibs` written again from them |
+| `make flow` | the logic's OpenROAD flow at the slow and fast Liberty, with its slack and route figures |
+| `make datasheet BUILD=... RUN="..."` | `doc/results.md`, every row at every corner, from a finished signoff run |
+| `make margins`, `make bathtub` | `doc/margins.md` (ss against ss with every wire load doubled) and `doc/bathtub.png` from a finished signoff run |
+| `make training-trace` | `doc/training_trace.png`, the logic's training on one corner's model parameters in Icarus |
 
 CI runs `bash .ci/run`, which installs what it uses and calls `make check`.
 
@@ -123,9 +128,11 @@ CI runs `bash .ci/run`, which installs what it uses and calls `make check`.
 | model/ | the link model: pulse responses and peak distortion, noise and margins, strobe path and training rule |
 | rtl/ | the logic in SystemVerilog, top brolane_logic |
 | tb/ | the cocotb bench around the model, the Icarus reset test and the training entry the model chain calls |
+| flow/ | the OpenROAD configuration of the logic and its one script |
+| ibis/ | the IBIS generator, its model code and the generated file brolane.ibs |
 | signoff/ | the configuration, the locked limits copy and the pending list |
 | tests/ | pytest for the measurement code, the model and the channel; tests/cases/ holds inputs we wrote, tests/faults/ the planted bugs |
-| doc/ | block notes, the design review table, the crossed corners, failure notes and plots |
+| doc/ | the datasheet, block notes, the design review table, the crossed corners, failure notes and plots |
 
 ## Status
 
