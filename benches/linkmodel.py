@@ -277,15 +277,15 @@ def dtrim_sources(code, prefix="dtrim"):
     return [f"r{prefix}{bit} {prefix}{bit} {'vdd' if (code >> bit) & 1 else '0'} 1k" for bit in range(strobe.TRIM_BITS)]
 
 
-def strobe_deck(pu_code, pd_code, offset):
+def strobe_deck(pu_code, pd_code, offset, ui):
     """strobe_t (1010) and strobe_c (0101) through their own TX paths and lines into rx_strobe.
 
     The delay code is 0 and the trim at its middle code. The two front ends sit at opposite trip
     offsets: the true one's NMOS is shifted by OFFSET (volts of delvtrand) and the complement's
     by -OFFSET.
     """
-    start = RESET_PS + 2 * 62.5
-    period = 125.0
+    period = 2 * ui * 1e12
+    start = RESET_PS + period
     edges = [start + index * period / 2 for index in range(2 * STROBE_PERIODS)]
     enables = " ".join(f"en{index}" for index in range(79))
     trims = " ".join(f"dtrim{bit}" for bit in range(strobe.TRIM_BITS))
@@ -319,7 +319,7 @@ def settled_phase(rises, first, ui, name):
 
 def strobe_samples(pu_code, pd_code, offset, vdd, ui):
     """Even (ck) and odd (ck_b) sampling instants at code 0, against the strobe's bit boundaries."""
-    deck, first = strobe_deck(pu_code, pd_code, offset)
+    deck, first = strobe_deck(pu_code, pd_code, offset, ui)
     _, raw = run_transient(deck, "strobe_path")
     plot = simulate.read_raw(raw)[-1]
     sample, spread = {}, 0.0
@@ -332,7 +332,7 @@ def strobe_samples(pu_code, pd_code, offset, vdd, ui):
     return sample, spread
 
 
-def trim_table(vdd):
+def trim_table(vdd, ui):
     """Shift of the merge's falling output edge by trim code against the middle code, from TRIM_CODES.
 
     The merge has no reset, so its operating point can fail (it did at skew_vdd_low). The supply
@@ -343,7 +343,7 @@ def trim_table(vdd):
     Each copy of rx_strobe_merge is driven by complementary 8 GHz inputs through 100 ohm with
     15 ps edges and loaded by a clock-buffer input. The rising edge must not move with the code.
     """
-    period = 125.0
+    period = 2 * ui * 1e12
     lines = ["* strobe merge trim table", simulate.header_and_netlist(), f"vdd vdd 0 pwl(0 0 {RAMP_PS}p {{vdd}})",
              f"vin_t src_t 0 pulse(0 {{vdd}} 20p {EDGE_PS}p {EDGE_PS}p {period / 2 - EDGE_PS}p {period}p)",
              f"vin_c src_c 0 pulse({{vdd}} 0 20p {EDGE_PS}p {EDGE_PS}p {period / 2 - EDGE_PS}p {period}p)"]
@@ -400,7 +400,7 @@ def strobe_path(pu_code, pd_code, corner, trip_sigma):
     sample, spread = strobe_samples(pu_code, pd_code, offset, corner.vdd, corner.ui)
     print(f"strobe_spread_ps = {spread * 1e12:.3f}")
     # The trim delays the merge's falling edge, which is the rising edge of ck_b
-    path = strobe.StrobePath(sample, delay_table(), trim_table(corner.vdd), "odd")
+    path = strobe.StrobePath(sample, delay_table(), trim_table(corner.vdd, corner.ui), "odd")
     return path, ("complementary strobe deck at code 0 and the middle trim code with the front ends at opposite 3-sigma "
                   "offsets, delay table from three codes, trim table from five codes of the merge alone")
 
