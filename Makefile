@@ -4,7 +4,7 @@ CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss ff skew_vdd_high skew_vdd_low
 
-.PHONY: setup channel test lane bench check pending zq-smoke corners logic crossed
+.PHONY: setup channel test lane bench check pending zq-smoke corners logic flow crossed
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir -r requirements.txt
@@ -42,6 +42,10 @@ corners: setup
 # The logic bench: cocotb cases around the corner models and the reset test
 logic: setup
 	signoff sim signoff/brolane.toml logic --corner tt
+
+# The logic through the stock OpenROAD flow, timed at slow and fast Liberty
+flow:
+	signoff sim signoff/brolane.toml flow --corner tt
 
 zq-smoke:
 	mkdir -p build

@@ -309,13 +309,36 @@ module brolane_rx
     );
   end
 
+  // Words are counted two cycles late, in step with the checkers' error counts. Each bit of
+  // the increment flips when every bit below it is one, found by a Kogge-Stone prefix so that
+  // synthesis does not chain it.
+  logic [1:0] counted_q;
+  logic [31:0] words_next;
+
+  always_comb begin
+    logic [31:0] ones;
+    ones = words_o;
+    for (int span = 1; span < 32; span *= 2) begin
+      logic [31:0] previous;
+      previous = ones;
+      for (int i = span; i < 32; i++) begin
+        ones[i] = previous[i] & previous[i - span];
+      end
+    end
+    words_next = words_o ^ {ones[30:0], 1'b1};
+  end
+
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
+      counted_q <= '0;
       words_o <= '0;
-    end else if (clear) begin
-      words_o <= '0;
-    end else if (decoded_valid && !restart && locked_lanes[0] && words_o != '1) begin
-      words_o <= words_o + 1'b1;
+    end else begin
+      counted_q <= {counted_q[0] && !clear, decoded_valid && !restart && locked_lanes[0] && !clear};
+      if (clear) begin
+        words_o <= '0;
+      end else if (counted_q[1] && words_o != '1) begin
+        words_o <= words_next;
+      end
     end
   end
 

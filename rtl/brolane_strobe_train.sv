@@ -126,22 +126,35 @@ module brolane_strobe_train
   end
 
   // Centres are kept as start + end, in half codes. A closing trimmed run is compared with
-  // every untrimmed run.
+  // every untrimmed run. The nearest is found by a tree of pairwise choices, which keeps the
+  // lower run on a tie, so the result is the first nearest run, as a scan in order would give.
   logic [8:0] untrim_closing_sum, closing_sum, closing_distance, closing_partner;
   always_comb begin
+    logic [8:0] distances [MaxRuns];
+    logic [8:0] partners [MaxRuns];
     untrim_closing_sum = 9'(2 * untrim_run_start_q) + 9'(untrim_run_len_q) - 9'd1;
     closing_sum = 9'(2 * trim_run_start_q) + 9'(trim_run_len_q) - 9'd1;
-    closing_distance = '1;
-    closing_partner = '0;
     for (int r = 0; r < MaxRuns; r++) begin
-      logic [8:0] partner, distance;
+      logic [8:0] partner;
       partner = untrim_sums_q[r*9 +: 9];
-      distance = (closing_sum > partner) ? closing_sum - partner : partner - closing_sum;
-      if (r < untrim_count_q && distance < closing_distance) begin
-        closing_distance = distance;
-        closing_partner = partner;
+      if (r < untrim_count_q) begin
+        distances[r] = (closing_sum > partner) ? closing_sum - partner : partner - closing_sum;
+        partners[r] = partner;
+      end else begin
+        distances[r] = '1;
+        partners[r] = '0;
       end
     end
+    for (int span = 1; span < MaxRuns; span *= 2) begin
+      for (int r = 0; r + span < MaxRuns; r += 2 * span) begin
+        if (distances[r + span] < distances[r]) begin
+          distances[r] = distances[r + span];
+          partners[r] = partners[r + span];
+        end
+      end
+    end
+    closing_distance = distances[0];
+    closing_partner = partners[0];
   end
 
   // Fit of the trim: minimise |a + (k - mid) b| over k

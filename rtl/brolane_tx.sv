@@ -20,25 +20,47 @@ module brolane_tx
   // Strobe waits this many tx_clk cycles (64 UI) at 0 after it is enabled
   localparam int StrobeQuiet = 8;
 
-  logic phase_q;
-  logic step;
+  // Word strobe. Each group of registers gets its own copy, because one copy would drive about
+  // 1,500 enables; every copy toggles on its own output, so synthesis keeps them apart.
+  localparam int EncoderCopies = 5;
+  localparam int StepCopies = 3 + EncoderCopies;
 
-  assign step = phase_q;
+  logic [StepCopies-1:0] phase_q;
+  logic step;
+  logic [1:0] step_lanes;
+
+  assign step = phase_q[0];
+  assign step_lanes = phase_q[2:1];
   assign ready_o = step;
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
-      phase_q <= 1'b0;
+      phase_q <= '0;
     end else begin
       phase_q <= ~phase_q;
     end
   end
 
+  // Mode and its decodes, registered so that the word paths start from flops of their own
+  tx_mode_e mode_q;
+  logic prbs31_lanes, advance_q, mission;
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      mode_q <= TxIdle;
+      prbs31_lanes <= 1'b0;
+      advance_q <= 1'b0;
+      mission <= 1'b0;
+    end else begin
+      mode_q <= mode_i;
+      prbs31_lanes <= prbs31_i && (mode_i != TxTrain);
+      advance_q <= (mode_i == TxTrain) || (mode_i == TxPrbs);
+      mission <= (mode_i == TxPrbs) || (mode_i == TxUser);
+    end
+  end
+
   // Generators, one a lane
   logic [LANES*WORD_BITS-1:0] prbs_words;
-  logic prbs31_lanes;
-
-  assign prbs31_lanes = prbs31_i && (mode_i != TxTrain);
 
   for (genvar l = 0; l < LANES; l++) begin : gen_prbs
     brolane_prbs_gen #(
@@ -47,7 +69,7 @@ module brolane_tx
     ) u_prbs_gen (
       .clk_i,
       .rst_ni,
-      .advance_i(step && (mode_i == TxTrain || mode_i == TxPrbs)),
+      .advance_i(step_lanes[l % 2] && advance_q),
       .prbs31_i(prbs31_lanes),
       .word_o(prbs_words[l*WORD_BITS +: WORD_BITS])
     );
@@ -56,14 +78,11 @@ module brolane_tx
   // Word source
   logic [DQ_LANES*WORD_BITS-1:0] source_dq;
   logic [WORD_BITS-1:0] source_dbi;
-  logic mission;
-
-  assign mission = (mode_i == TxPrbs) || (mode_i == TxUser);
 
   always_comb begin
     source_dq = '0;
     source_dbi = '0;
-    unique case (mode_i)
+    unique case (mode_q)
       TxTrain: begin
         source_dq = prbs_words[DQ_LANES*WORD_BITS-1:0];
         source_dbi = prbs_words[DBI_LANE*WORD_BITS +: WORD_BITS];
@@ -78,34 +97,41 @@ module brolane_tx
     endcase
   end
 
-  // DBI-AC encoder
-  // Training and alignment words bypass the encoder, so it stays quiet outside mission modes
-  logic [DQ_LANES*WORD_BITS-1:0] coded_dq, raw_dq_q;
-  logic [WORD_BITS-1:0] coded_dbi, raw_dbi_q;
-  logic mission_q;
+  // DBI-AC encoder. Every word goes through it, and only mission words may be inverted; the
+  // DBI lane's own word and the mode follow the encoder's five stages beside it.
+  localparam int EncoderStages = 5;
+
+  logic [DQ_LANES*WORD_BITS-1:0] coded_dq;
+  logic [WORD_BITS-1:0] coded_dbi;
+  logic [WORD_BITS-1:0] raw_dbi_q [EncoderStages];
+  logic [EncoderStages-1:0] mission_q;
 
   brolane_dbi_enc #(
     .DQ(DQ_LANES),
-    .WIDTH(WORD_BITS)
+    .WIDTH(WORD_BITS),
+    .VALID_COPIES(EncoderCopies)
   ) u_dbi_enc (
     .clk_i,
     .rst_ni,
-    .valid_i(step),
+    .valid_i(phase_q[StepCopies-1:3]),
     .enable_i(dbi_en_i && mission),
-    .data_i(mission ? source_dq : '0),
+    .data_i(source_dq),
     .data_o(coded_dq),
     .dbi_o(coded_dbi)
   );
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
-      raw_dq_q <= '0;
-      raw_dbi_q <= '0;
-      mission_q <= 1'b0;
-    end else if (step) begin
-      raw_dq_q <= source_dq;
-      raw_dbi_q <= source_dbi;
-      mission_q <= mission;
+      for (int s = 0; s < EncoderStages; s++) begin
+        raw_dbi_q[s] <= '0;
+      end
+      mission_q <= '0;
+    end else if (step_lanes[1]) begin
+      raw_dbi_q[0] <= source_dbi;
+      for (int s = 1; s < EncoderStages; s++) begin
+        raw_dbi_q[s] <= raw_dbi_q[s-1];
+      end
+      mission_q <= {mission_q[EncoderStages-2:0], mission};
     end
   end
 
@@ -113,7 +139,7 @@ module brolane_tx
   logic [LANES*WORD_BITS-1:0] coded;
   logic [LANES*SER_BITS-1:0] high_q;
 
-  assign coded = mission_q ? {coded_dbi, coded_dq} : {raw_dbi_q, raw_dq_q};
+  assign coded = {mission_q[EncoderStages-1] ? coded_dbi : raw_dbi_q[EncoderStages-1], coded_dq};
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin

@@ -6,6 +6,8 @@ import cocotb
 from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 
 DQ, WIDTH, WORDS = 8, 16, 400
+# Clock edges from a word at the encoder input to its coded word at the output, after the first
+ENCODER_LATENCY = 4
 
 
 def pack(word_by_lane):
@@ -48,26 +50,31 @@ async def reset(dut):
 async def dbi_encoder_random_words(dut):
     rng = random.Random(11)
     await reset(dut)
-    last, problems, inverted = 0, [], 0
-    for index in range(WORDS):
+    last, problems, inverted, sent = 0, [], 0, []
+    for index in range(WORDS + ENCODER_LATENCY):
         words = random_words(rng)
+        sent.append(words)
         dut.enc_in.value = pack(words)
         dut.enc_valid.value = 1
         await RisingEdge(dut.clk)
         await ReadOnly()
+        if index < ENCODER_LATENCY:
+            await FallingEdge(dut.clk)
+            continue
+        checked = index - ENCODER_LATENCY
         coded, dbi = unpack(int(dut.enc_out.value)), int(dut.enc_dbi.value)
-        expected, expected_dbi, next_last = encode(words, last)
+        expected, expected_dbi, next_last = encode(sent[checked], last)
         if (coded, dbi) != (expected, expected_dbi):
-            problems.append(f"word {index}: DBI {dbi:#06x}, expected {expected_dbi:#06x}")
+            problems.append(f"word {checked}: DBI {dbi:#06x}, expected {expected_dbi:#06x}")
 
         # At most four DQ lines toggle between consecutive unit intervals
         for ui in range(WIDTH):
             byte = sum(((coded[lane] >> ui) & 1) << lane for lane in range(DQ))
             if bin(byte ^ last).count("1") > DQ // 2:
-                problems.append(f"word {index} UI {ui}: {bin(byte ^ last).count('1')} DQ toggles")
+                problems.append(f"word {checked} UI {ui}: {bin(byte ^ last).count('1')} DQ toggles")
             last = byte
         if last != next_last:
-            problems.append(f"word {index}: last byte {last:#x}, expected {next_last:#x}")
+            problems.append(f"word {checked}: last byte {last:#x}, expected {next_last:#x}")
         inverted += bin(dbi).count("1")
         await FallingEdge(dut.clk)
     dut._log.info("%d words, %d unit intervals inverted", WORDS, inverted)

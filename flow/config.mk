@@ -1,0 +1,52 @@
+# brolane_logic on ASAP7 through the stock OpenROAD flow
+export PLATFORM = asap7
+export DESIGN_NAME = brolane_logic
+export DESIGN_NICKNAME = brolane
+
+export SYNTH_HDL_FRONTEND = slang
+export VERILOG_FILES = $(DESIGN_DIR)/../rtl/brolane_pkg.sv \
+  $(filter-out %/brolane_pkg.sv,$(sort $(wildcard $(DESIGN_DIR)/../rtl/*.sv)))
+export SDC_FILE = $(DESIGN_DIR)/brolane.sdc
+
+# Synthesis maps to the slow library, and repair sees both corners
+export CORNER = WC
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
+export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
+export HOLD_SLACK_MARGIN = 10
+export SETUP_SLACK_MARGIN = 5
+
+# Port budgets count from the mean clock arrival at the registers, which only exists once the
+# tree is built, so the repair after the tree reads the SDC again
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL = $(DESIGN_DIR)/post_cts.tcl
+
+# Floorplan
+export CORE_UTILIZATION = 45
+export CORE_ASPECT_RATIO = 1
+export CORE_MARGIN = 2
+export PLACE_DENSITY = 0.60
+
+# ABC gives every path of a module as much time as the module's longest one, so flat it would
+# stretch the 2 GHz logic to the depth of the pclk training logic. Large modules are mapped on
+# their own.
+export SYNTH_HIERARCHICAL = 1
+export ABC_CLOCK_PERIOD_IN_PS = 500
+
+# The platform's adder map turns every adder into a ripple of full-adder cells that ABC cannot
+# restructure, so adders are left to ABC
+export ADDER_MAP_FILE =
+
+# Run time. Timing repair at the floorplan sees an unbuffered netlist with 6,000 flops on a
+# few resets, and the metrics reports time every stage again.
+export REMOVE_ABC_BUFFERS = 1
+export SKIP_REPORT_METRICS = 1
+export SKIP_LAST_GASP = 1
+export GPL_TIMING_DRIVEN = 0
+export GPL_ROUTABILITY_DRIVEN = 0
+
+# Repair effort is bounded (and in flow/post_cts.tcl): with thousands of word-clock endpoints
+# short of the period, repair after the tree ran for more than 10 minutes without moving the
+# worst slack
+export TNS_END_PERCENT = 5
+export SKIP_INCREMENTAL_REPAIR = 1
