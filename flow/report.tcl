@@ -25,4 +25,10 @@ foreach corner {slow fast} {
   }
 }
 
-check_setup -verbose -unconstrained_endpoints > $::env(REPORTS_DIR)/brolane_unconstrained.rpt
+# check_setup writes nothing when every endpoint is constrained, so the report is closed with
+# a line of its own, which tells an empty result from a missing one
+set unconstrained $::env(REPORTS_DIR)/brolane_unconstrained.rpt
+check_setup -verbose -unconstrained_endpoints > $unconstrained
+set report [open $unconstrained a]
+puts $report "check_setup finished"
+close $report

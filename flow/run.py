@@ -81,9 +81,13 @@ def route_violations(log):
 
 
 def unconstrained_endpoints(report):
+    """Endpoints that check_setup finds unconstrained; its report is empty when there are none."""
     if not report.is_file():
         raise FlowError(f"{report.name} was not written")
-    found = UNCONSTRAINED.search(report.read_text())
+    text = report.read_text()
+    if "check_setup finished" not in text:
+        raise FlowError(f"{report.name} is not complete")
+    found = UNCONSTRAINED.search(text)
     return int(found.group(1)) if found else 0
 
 

@@ -100,7 +100,10 @@ tt` on 2026-12-20 was stopped in detailed routing, so it printed no figure, and 
 five flow rows has a figure from the bench. The table below is therefore not a sign-off result.
 It comes from the same run's global-routed block (5_1_grt.odb), timed by hand with the bench's
 SDC at each Liberty corner after the tree (propagated clocks, global-route parasitics, 5 %
-derate), and the same for the planted fault's run.
+derate), and the same for the planted fault's run. flow/report.tcl, with global-route
+parasitics in place of its RC extraction, gave the same clean figures on that block and 0
+unconstrained endpoints, and run.py's parsers read them back. Its extraction step has not run
+yet, because no run has finished routing.
 
 | Figure | Clean | With the planted fault | Row |
 |---|---|---|---|
