@@ -4,7 +4,7 @@ CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss ff skew_vdd_high skew_vdd_low
 
-.PHONY: setup channel test lane bench check pending zq-smoke corners logic crossed datasheet margins bathtub training-trace ibis
+.PHONY: setup channel test lane bench check pending zq-smoke corners logic flow crossed datasheet margins bathtub training-trace ibis
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir -r requirements.txt
@@ -54,6 +54,11 @@ ibis: setup
 # The logic bench: cocotb cases around the corner models and the reset test
 logic: setup
 	signoff sim signoff/brolane.toml logic --corner tt
+
+# The logic through the stock OpenROAD flow, timed at slow and fast Liberty, outside CI until it
+# fits its run time (doc/flow.md); the run folder is build/flow
+flow:
+	$(PYTHON) flow/run.py
 
 zq-smoke:
 	mkdir -p build
