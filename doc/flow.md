@@ -1,8 +1,10 @@
 # Logic flow
 
 brolane_logic goes through the kit's stock OpenROAD flow (ORFS) on ASAP7, from the RTL in rtl/
-to a routed block, and is then timed on its own at the slow and fast Liberty corners. It is one
-command bench, `flow`, in signoff/brolane.toml, and `make flow` runs it. flow/run.py copies the
+to a routed block, and is then timed on its own at the slow and fast Liberty corners. `make flow`
+runs it. It is written as a command bench for signoff, but it is not in signoff/brolane.toml yet,
+because no run has finished within the 10 minutes it may take (see Run time), so its rows and the
+layout fault stand on the pending list and CI does not run it. flow/run.py copies the
 RTL and the three files of flow/ into a fresh run folder ($SIGNOFF_DIR/run, or build/flow/run by
 hand), runs `make synth floorplan place cts route` with the stock Makefile and two threads, and
 then runs flow/report.tcl in the same environment. Every figure it prints is read from that
