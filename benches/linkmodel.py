@@ -58,6 +58,10 @@ RESET_PS = 600.0
 # than 1 ps does, the same in the edge and strobe decks, at less than half the CPU time.
 STEP_PS = 3
 RETRY_STEP_PS = 2
+# The strobe deck runs at the lane's 1 ps. At 3 ps ck and ck_b came 7.6 and 6.9 ps later at tt,
+# since the error of each step adds up over about a hundred stages.
+STROBE_STEP_PS = 1
+STROBE_RETRY_STEP_PS = 0.5
 
 # Edge responses
 FIRST_EDGE_PS = 700.0
@@ -134,7 +138,7 @@ def source(name, edges_ps, first_level=0):
     return [f"v{name} {name}_src 0 pwl({' '.join(points)})", f"r{name} {name}_src {name}_ser {SOURCE_OHM}"]
 
 
-def run_transient(deck, name):
+def run_transient(deck, name, step=STEP_PS, retry=RETRY_STEP_PS):
     """Run a transient deck at STEP_PS, and once more at RETRY_STEP_PS if the time step collapsed.
 
     At ff the predriver's data node stopped the edge deck, and a delay-line node the delay
@@ -148,8 +152,8 @@ def run_transient(deck, name):
         log = simulate.run_folder() / f"{name}.log"
         if not log.is_file() or "timestep too small" not in log.read_text().lower():
             raise
-    print(f"{name}: time step too small at {STEP_PS} ps, run again at {RETRY_STEP_PS} ps")
-    return simulate.run(deck.replace(f" 0 {STEP_PS}p", f" 0 {RETRY_STEP_PS}p"), name)
+    print(f"{name}: time step too small at {step} ps, run again at {retry} ps")
+    return simulate.run(deck.replace(f" 0 {step}p", f" 0 {retry}p"), name)
 
 
 def supplies():
@@ -301,7 +305,7 @@ def strobe_deck(pu_code, pd_code, offset, ui):
              f"xrx stt_far stc_far rst vdd vddq 0 {trims} {enables} ck ck_b ph0 ph1 ph2 ph3 phl0 phl1 phl2 phl3 "
              f"rx_strobe dvtn_t={offset:.6g} dvtn_c={-offset:.6g}",
              ".options method=gear maxord=2 reltol=1e-3 rshunt=1e10",
-             f".tran 1p {edges[-1] + period:.0f}p 0 {STEP_PS}p uic", ".save v(ck) v(ck_b)", ".end", ""]
+             f".tran 1p {edges[-1] + period:.0f}p 0 {STROBE_STEP_PS}p uic", ".save v(ck) v(ck_b)", ".end", ""]
     return "\n".join(lines), start + EDGE_PS / 2
 
 
@@ -320,7 +324,7 @@ def settled_phase(rises, first, ui, name):
 def strobe_samples(pu_code, pd_code, offset, vdd, ui):
     """Even (ck) and odd (ck_b) sampling instants at code 0, against the strobe's bit boundaries."""
     deck, first = strobe_deck(pu_code, pd_code, offset, ui)
-    _, raw = run_transient(deck, "strobe_path")
+    _, raw = run_transient(deck, "strobe_path", STROBE_STEP_PS, STROBE_RETRY_STEP_PS)
     plot = simulate.read_raw(raw)[-1]
     sample, spread = {}, 0.0
     for sampler, node in (("even", "v(ck)"), ("odd", "v(ck_b)")):
