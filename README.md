@@ -2,7 +2,7 @@
 
 brolane is one DQ bit of a 16 Gb/s single-ended die-to-die slice with its forwarded 8 GHz strobe, in the style of HBM, for chiplets and stacked memory on a silicon interposer. It is a pre-layout design on the ASAP7 predictive FinFET kit. The receiver is a transition-driven AC-coupled front end: a coupling capacitor passes only the edges of the line to an inverter buffer, a PMOS holder keeps the buffer input at VDDQ through runs of zeros and a feedback NMOS holder keeps it above the trip point through runs of ones. It needs no reference voltage and no termination. The driver is an unterminated N-over-N stage from VDDQ (0.3 V), so the line swings 0 to VDDQ, and it is calibrated against a 240 ohm reference through a replica and a clocked comparator.
 
-The circuits are hand-written ngspice subcircuits on the kit's BSIM-CMG devices, one block a file in `circuits/`. The strobe is complementary: strobe_t and strobe_c cross their own pair of lines into two strobe front ends (the same front end with a duty loop that keeps their crossings in place), and rx_strobe_merge forms each clock edge from like pad edges of the two, with a 6-bit duty trim that training sets. Around the transistor lane stand the logic in SystemVerilog (`rtl/`: ZQ calibration, strobe training, DBI-AC, PRBS, sequencer and APB registers, at full width for 8 DQ and DBI) with its cocotb bench in `tb/`, and a Python link model in `model/`. At each corner the logic calibrates the driver on the transistor replica and comparator, trains the strobe on the model built from block simulations at the calibrated codes, and the transistor lane then runs on the codes it chose. The IBIS model, the logic's OpenROAD flow and the datasheet are not built yet (see Status).
+The circuits are hand-written ngspice subcircuits on the kit's BSIM-CMG devices, one block a file in `circuits/`. The strobe is complementary: strobe_t and strobe_c cross their own pair of lines into two strobe front ends (the same front end with a duty loop that keeps their crossings in place), and rx_strobe_merge forms each clock edge from like pad edges of the two, with a 6-bit duty trim that training sets. Around the transistor lane stand the logic in SystemVerilog (`rtl/`: ZQ calibration, strobe training, DBI-AC, PRBS, sequencer and APB registers, at full width for 8 DQ and DBI) with its cocotb bench in `tb/`, and a Python link model in `model/`. At each corner the logic calibrates the driver on the transistor replica and comparator, trains the strobe on the model built from block simulations at the calibrated codes, and the transistor lane then runs on the codes it chose. The TX has an IBIS model (`ibis/brolane.ibs`) generated from the tt, ss and ff transistors and compared with them in its own bench, and the logic has an OpenROAD flow that does not yet close timing or fit CI (see Status).
 
 ```
                logic (rtl/)              tx_clkbuf: 2 GHz and four 4 GHz phases
@@ -20,7 +20,7 @@ The circuits are hand-written ngspice subcircuits on the kit's BSIM-CMG devices,
 
 ## Results
 
-Every figure below comes from `signoff run signoff/brolane.toml`, called by `bash .ci/run` on a clean clone of commit d516b64 with an empty HOME, on 2026-12-20 (40 minutes on 8 cores, 243 CPU minutes; the commits after it change only documents). An earlier clean run on 092e800, which differs only in documents and the pending list's items of our own, gave the same row figures in 44 minutes and 276 CPU minutes. All are schematic: no layout exists for the analog blocks. A row marked pending is on `signoff/pending` with its reason.
+Every figure below comes from `signoff run signoff/brolane.toml`, called by `bash .ci/run` on a clean clone of commit 998e38b with an empty HOME, on 2026-12-20 (57 minutes on 8 cores, 315 CPU minutes; the commits after it change only documents, the generated results pages and plots, and the pending list's text). All are schematic: no layout exists for the analog blocks. A row marked pending is on `signoff/pending` with its reason. Every row at every corner is in [Results by corner](doc/results.md), and the [datasheet](doc/datasheet.md) describes the slice for its users.
 
 Binding rows of the specification, at every corner unless a corner is named:
 
@@ -32,38 +32,41 @@ Binding rows of the specification, at every corner unless a corner is named:
 | BUF_OUT eye width, ss (transistors) | 0.6 UI | 0.81 UI | met |
 | Driver resistance at mid-swing, calibrated code (transistors) | 45 to 55 ohm | pull-up 49.97 to 50.50, pull-down 48.92 to 49.58 ohm | met |
 | TX pad S11 from 0.1 to 8 GHz, calibrated code (transistors) | -10 dB | -12.07 dB worst (skew_vdd_low) | met |
-| Strobe delay step, range, monotonic (transistors) | 4 ps, 70 ps, 0 | 2.25 ps worst (ss), 128.7 ps least (ff), 0 | met |
-| Energy at tt with clock buffers and a ninth of the strobe path (transistors) | 0.5 pJ/bit | 0.041 pJ/bit | met |
-| Trained timing margin at an estimated 1e-15 (model) | 0.2 UI | 0.344 tt, 0.270 ss, 0.520 ff, 0.542 skew_vdd_high, 0.282 skew_vdd_low | met |
-| Trained voltage margins above and below the trip point at an estimated 1e-15 (model) | 10 mV each | 23.3 mV above (ss) and 25.4 mV below (skew_vdd_low) worst | met |
+| Strobe delay step, range, monotonic (transistors) | 4 ps, 70 ps, 0 | 2.26 ps worst (ss), 128.7 ps least (ff), 0 | met |
+| Energy at tt with clock buffers and a ninth of the strobe path (transistors) | 0.5 pJ/bit | 0.042 pJ/bit | met |
+| Trained timing margin at an estimated 1e-15 (model) | 0.2 UI | 0.379 tt, 0.232 ss, 0.506 ff, 0.538 skew_vdd_high, 0.243 skew_vdd_low | met |
+| Trained voltage margins above and below the trip point at an estimated 1e-15 (model) | 10 mV each | 21.6 mV above (ss) and 24.3 mV below (skew_vdd_low) worst | met |
 | Model eye height and width against the transistors | 20 % | 1.6 % and 8.8 % worst | met |
+| IBIS file loaded by pyibis-ami's parser, tt, ss and ff | 1 | 1 | met |
+| IBIS eye height and width at BUF_IN against the transistors, tt, ss and ff | 20 % | 3.5 % and 0.59 % worst (ss) | met |
 | Logic bench: failures, tests run, unknown outputs after reset (Icarus) | 0, 10, 0 | 0, 24, 0 | met |
-| IBIS file and its eye against the transistors, OpenROAD flow of the logic | | not built | pending |
+| OpenROAD flow of the logic: setup and hold slack at slow and fast with a 5 % derate, route violations | 0 ps, 0 | not run in CI (estimates at global routing: setup -419 ps slow, -7 ps fast; hold +44 and +12 ps) | pending |
 
-The model trains with the two strobe front ends at opposite 3-sigma trip offsets. Their duty loops take the offsets down to 4 to 10 ps of duty error, and the 6-bit trim takes the rest, so training stops inside the trim's range at every corner (dtrim 19 to 28 around the middle code 32). The model assumes 0.5 ps rms strobe jitter and 1.5 mV rms noise at BUF_IN, with Q = 7.94 for 1e-15. Its rates are estimates, and 127 bits on transistors prove no error rate.
+The model assumes 0.5 ps rms strobe jitter and 1.5 mV rms noise at BUF_IN and trains with the two strobe front ends at opposite 3-sigma trip offsets, so every margin above is an estimate at 1e-15 (Q of 7.94 on each side). The model's strobe deck now runs at the lane's 1 ps time step. At 3 ps it had put the clocks about 7 ps away from where the lane puts them, so the lane sampled 12 to 19 ps after the early edge of its BUF_OUT eye. With the same step the lane's samplers sit 17.5 to 26.5 ps from the early edge and 19.4 to 31.6 ps from the late one, and the model's timing margin at ss is 0.232 UI against 0.270 before (failure note "Model chain: the strobe deck's time step moved the clocks by 7 ps").
 
 The lane, at the codes the logic chose on the model of the same corner:
 
-| Corner | pu, pd | delay code, dtrim | BUF_IN above, below (mV) | BUF_OUT (UI) | RX pad crossings p-p (ps) | ck, ck_b from the early eye edge (ps) | energy (pJ/bit) | model height, width error |
-|---|---|---|---|---|---|---|---|---|
-| tt | 32, 33 | 10, 26 | 81.9, 112.7 | 0.81 | 7.3 | 15.5, 13.2 | 0.041 | 0.6 %, 4.6 % |
-| ss | 55, 53 | 24, 26 | 75.6, 87.3 | 0.81 | 10.5 | 14.2, 14.5 | 0.038 | 0.0 %, 8.8 % |
-| ff | 16, 18 | 30, 28 | 94.4, 130.8 | 0.85 | 5.9 | 17.9, 16.3 | 0.047 | 1.5 %, 7.3 % |
-| skew_vdd_high | 34, 36 | 51, 25 | 92.8, 111.3 | 0.89 | 5.4 | 18.0, 17.3 | 0.044 | 1.6 %, 8.4 % |
-| skew_vdd_low | 34, 33 | 26, 19 | 101.7, 85.0 | 0.81 | 9.3 | 19.1, 12.2 | 0.042 | 0.4 %, 0.8 % |
-
-Both samplers now sit within 3 ps of each other from the early edge of the BUF_OUT eye at every corner but skew_vdd_low (6.9 ps there), against 12 to 22 ps apart in the run before the duty loops and the sixth trim bit, when training ended at dtrim 0. At tt the energy splits into 26.7 fJ/bit for the TX, 2.7 fJ/bit for the RX data path and 12.2 fJ/bit for a ninth of both strobe paths.
+| Corner | pu, pd | delay code, dtrim | BUF_IN above, below (mV) | BUF_OUT (UI) | RX pad crossings p-p (ps) | ck, ck_b from the early eye edge (ps) | from the late edge (ps) | energy (pJ/bit) | model height, width error |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 32, 33 | 15, 25 | 81.9, 112.7 | 0.81 | 7.3 | 24.5, 21.6 | 22.5, 27.1 | 0.042 | 0.6 %, 4.5 % |
+| ss | 55, 53 | 26, 26 | 75.6, 87.3 | 0.81 | 10.5 | 18.6, 18.9 | 19.4, 21.2 | 0.039 | 0.0 %, 8.8 % |
+| ff | 16, 18 | 35, 26 | 94.4, 130.8 | 0.85 | 5.9 | 26.1, 23.3 | 25.3, 29.0 | 0.047 | 1.5 %, 7.3 % |
+| skew_vdd_high | 34, 36 | 21, 27 | 92.8, 111.3 | 0.89 | 5.4 | 24.0, 24.4 | 26.6, 29.4 | 0.043 | 1.6 %, 8.4 % |
+| skew_vdd_low | 34, 33 | 30, 16 | 101.7, 85.0 | 0.81 | 9.3 | 26.5, 17.5 | 21.1, 31.6 | 0.042 | 0.4 %, 0.8 % |
 
 Stretch rows, printed and gating nothing:
 
 | Row | Limit | Result |
 |---|---|---|
-| Bit errors at 20 Gb/s, tt, bench-fed words | 0 | no figure: in the model chain's strobe deck ck's phase spread over 25.2 ps |
-| Bit errors at ss with every wire load doubled | 0 | no figure: the model chain's trim table at ss with wires doubled failed its check that the trim moves only the falling edge |
-| BUF_IN edges and BUF_OUT eye at ss with wire loads doubled | 55 mV each, 0.6 UI | no figure, as above |
-| Delay step at ss with wire loads doubled | 4 ps | 2.28 ps |
+| Bit errors at 20 Gb/s, tt, bench-fed words | 0 | 0 of 127, codes 32, 33, 25, 26; BUF_IN 68.7 and 100.4 mV, BUF_OUT 0.73 UI; the model's margin there is 0.186 UI |
+| Bit errors, BUF_IN edges and BUF_OUT eye at ss with every wire load doubled | 0, 55 mV each, 0.6 UI | no figure: the model chain's trim table failed its check that the trim moves only the falling edge (a bench cause, and with it mended the chain stops at the sampler sweep, where rx_sampler's rising output takes 40.8 ps; doc/failures/model-chain-stretch-points.md) |
+| Delay step at ss with wire loads doubled | 4 ps | 2.27 ps |
 | Trained timing margin at ss with wire loads doubled (model) | 0.2 UI | no figure, as above |
 | BUF_IN edges at the two skew corners | 55 mV each | 92.8 mV or more above, 85.0 mV or more below |
+
+[Margins with every wire load doubled](doc/margins.md) sets each margin there beside plain ss. From the same run, [the model's bathtub](doc/bathtub.png) at the five corners and the logic's [training trace](doc/training_trace.png) on the ss model parameters:
+
+![Link model bathtub at the five corners](doc/bathtub.png)
 
 ![BUF_IN and BUF_OUT eyes at tt](doc/eye_tt.png)
 
@@ -77,9 +80,9 @@ Rows of the project's own, from the design review and the crossed corners (doc/d
 | 4:1 output edges, ss | 15 ps | 5.45 ps rise, 5.54 ps fall |
 | Serializer jitter under PRBS7 and rise minus fall delay, ss and ff | 4 ps, 2 ps | 1.46 ps, 0.40 ps |
 | Data edge to capturing edge and wrong bits in the 1:4 demux, ss and ff, clock 2 ps off 50 % | 40 ps, 0 | 52.6 ps, 0 |
-| Sampler aperture, ss | 8 ps | 7.87 ps |
+| Sampler aperture, ss | 8 ps | 7.89 ps |
 | Wrong outputs after a start latched high and a reset, every corner | 0 | 0 |
-| Predriver edge at the driver gates, ss (and ff with the passives at 1.15) | 15 ps | 10.3 ps (7.0 ps) |
+| Predriver edge at the driver gates, ss (and ff with the passives at 1.15) | 15 ps | 10.3 ps (7.1 ps) |
 | Comparator offset left after auto-zero, at +3 and -3 sigma, every corner (and ff hot at low supplies) | 1.5 mV | 1.08 mV worst (1.01 mV) |
 | Auto-zero turn, RZQ open and shorted flagged, unflagged end codes, every corner and two crossings | 0, 2, 0 | 0, 2, 0 |
 | Divider periods off while the delay code walks one step at a time | 0 | 0 |
@@ -91,7 +94,9 @@ Rows of the project's own, from the design review and the crossed corners (doc/d
 | Strobe duty trim reach, ss | 16 ps | 21.0 ps |
 | Strobe duty after trim and ck to ck_b spacing, strobe front ends at opposite 3-sigma offsets | 2 ps, 4 ps | -0.35 ps (ss) and -0.78 ps (skew_vdd_low) worst |
 
-Three planted faults are caught: the front end without its reset device (f8_frontend_start_high), the NMOS holder's switch netlisted as nmos_rvt (trained_margin_time at ss, 0.095 UI against 0.270), and a training that writes the delay code in one step (logic_failures).
+Three planted faults are caught: the front end without its reset device (f8_frontend_start_high), the NMOS holder's switch netlisted as nmos_rvt (trained_margin_time at ss, 0.075 UI against 0.232), and a training that writes the delay code in one step (logic_failures). The fourth, in the flow's layout, is written (tests/faults/flow_single_corner.patch) but stands on the pending list with the flow.
+
+CPU seconds of the same run, summed over each bench's points: lane 8,376 (lane decks 988 to 1,098 s each, their model chains 330 to 387 s), strobe 2,440, model fault 1,746, model 1,692, driver 720, delaystep 588, logic 500 and its fault 453, delayline 366, frontend 347 and its fault 292, demux 229, ibis 217, txmux 190, sampler 90.
 
 ## Sign-off
 
@@ -136,10 +141,10 @@ CI runs `bash .ci/run`, which installs what it uses and calls `make check`.
 
 ## Status
 
-The second step of the plan stands as far as the pending list says: the logic calibrates and trains at every corner on the model, the lane carries PRBS7 without error on transistors at all five corners with the codes it chose, every binding row of that step is met, and three of the four planted faults are built and caught.
+The second step of the plan stands as far as the pending list says: the logic calibrates and trains at every corner on the model, the lane carries PRBS7 without error on transistors at all five corners with the codes it chose, and every binding row of that step is met. Of the later steps, the IBIS model is built and held against the transistors at tt, ss and ff, the datasheet is written, and the lane is error-free at 20 Gb/s at tt. Three of the four planted faults are built and caught.
 
 Still open:
-- The whole check took 243 CPU minutes against about 110 planned (276 in the run on 092e800). The five lane decks took 1039 to 1131 CPU s each and their model chains 210 to 333 s, the strobe bench 333 to 392 s a corner against the 180 a block bench may take (its duty loops need 40 settling periods), and the model fault runs the model bench at five corners. These were measured with every bench running side by side on 8 cores, but a lane deck rerun on a nearly quiet machine still took 1050 to 1059 CPU s, so the load explains only 15 to 21 %. The lane deck keeps its 1 ps time step, because larger steps stopped the deck or moved the sampling clocks by more than 0.5 ps (doc/failures/lane-time-step.md).
+- The whole check took 315 CPU minutes against about 110 planned, and 57 minutes on 8 cores. A lane deck costs about 1,000 CPU s, 87 % of it in evaluating 2,180 BSIM-CMG transistors at a 1 ps step that larger steps cannot replace (they stop the deck once the strobe runs, doc/failures/lane-time-step.md), and about a third of its 216 UI is the start-up that the plan fixes (reset, 32 UI of idle lines, the strobe's lead). The model chain now runs its strobe deck at the same step, so the chains cost 330 to 387 s each, twelve times over plus five under the model fault. The strobe bench takes 453 to 512 s a corner against 180, and the block benches were cut by about 620 s (doc/failures/block-bench-cpu.md).
+- The logic's OpenROAD flow is built (flow/, `make flow`) but runs outside CI: the logic is about 52,000 instances, the flow took 24 minutes to the end of global routing and had not finished detailed routing at 40, and at global routing its slow setup slack was -419 ps (doc/flow.md). Its rows and the layout fault stay on the pending list.
+- At ss with every wire load doubled the model chain stops, so those stretch rows have no figure. The stop in the trim table is the bench's (it asks the merge for a duty cycle it never has to give); with that mended the chain stops at the sampler sweep, where rx_sampler's rising output is too slow with doubled wire loads, which is not mended.
 - The front end's trip point sits 8.8 mV below the middle of the PRBS7 eye at skew_vdd_low, and with slow devices at 0 C its run test loses 10 of 382 bits. Eleven recorded attempts at the cold run test met it only by breaking another front-end row (doc/failures/frontend-crossed-corners.md). The specification's compensation capacitor is not built: the undershoot it would cancel turned out to be mostly a drift of the high level through runs of ones, which a capacitor cannot remove (doc/failures/frontend-compensation-capacitor.md).
-- At ss with every wire load doubled, and at 20 Gb/s, the model chain stops, so those stretch rows have no figure.
-- Not built: the IBIS model, the logic's OpenROAD flow, the layout fault and the datasheet.
