@@ -4,7 +4,7 @@ brolane is one DQ bit of a 16 Gb/s single-ended die-to-die slice with its forwar
 
 The design is pre-layout, on the ASAP7 predictive FinFET PDK. Every analog figure comes from ngspice on the hand-written schematics, with estimated wire loads and ideal resistors and capacitors spread by 15 % over the corners. No block has been drawn, nothing has been extracted and there is no silicon. The channel is the project's own model of a 3 mm interposer line, and no compliance with any standard is claimed.
 
-Unless a table says otherwise, every figure here comes from the clean CI run of commit d516b64 on 2026-12-20: `bash .ci/run` on a clean clone, which runs `signoff run signoff/brolane.toml` at the five corners below (40 minutes on 8 cores, 243 CPU minutes). We call it the clean run. Each figure says whether it comes from the transistors (the schematic) or from the link model built on block simulations of the same run. Every row at every corner is in the generated table [Results by corner](results.md), which `make datasheet BUILD=... RUN="..."` writes again from any signoff build folder.
+Unless a table says otherwise, every figure here comes from the clean CI run of commit 998e38b on 2026-12-20: `bash .ci/run` on a clean clone, which runs `signoff run signoff/brolane.toml` at the five corners below (57 minutes on 8 cores, 315 CPU minutes). We call it the clean run. Each figure says whether it comes from the transistors (the schematic) or from the link model built on block simulations of the same run. Every row at every corner is in the generated table [Results by corner](results.md), which `make datasheet BUILD=... RUN="..."` writes again from any signoff build folder.
 
 ## Block diagram
 
@@ -39,9 +39,9 @@ The logic in `rtl/` (top brolane_logic) works at full width: eight DQ lanes, DBI
 | Strobe | 8 GHz, complementary, data captured on both edges | |
 | Driver | N-over-N from VDDQ, 24 unit cells, 6-bit pull-up and pull-down codes, 48.9 to 50.5 ohm after calibration | transistors, clean run |
 | Receiver | AC-coupled, 120 fF coupling capacitor, no reference, no termination | |
-| Strobe delay line | 80 codes, step 2.25 ps at most (ss), range 128.7 ps at least (ff) | transistors, clean run |
+| Strobe delay line | 80 codes, step 2.26 ps at most (ss), range 128.7 ps at least (ff) | transistors, clean run |
 | Bits compared on transistors | 127 of PRBS7 at each of five corners, 0 errors, both neighbours switching | transistors, clean run |
-| Trained timing margin at an estimated 1e-15 | 0.270 UI at the worst corner (ss) | model, clean run |
+| Trained timing margin at an estimated 1e-15 | 0.232 UI at the worst corner (ss) | model, clean run |
 | Energy | 41.5 fJ/bit at tt, including clock buffers and a ninth of the strobe path | transistors, clean run |
 | Supplies | VDD 0.7 V, VDDQ 0.3 V, each +/-5 % | |
 | Temperature | 0 to 105 C | |
@@ -162,7 +162,7 @@ brolane_logic runs its registers and sequencer on pclk (250 MHz), its transmit s
 | zq_cmp_i | in | 1 | pclk | comparator out, through a two-flop synchroniser |
 | zq_os_code_o, zq_pu_code_o, zq_pd_code_o | out | 8, 6, 6 | pclk | comparator trim and replica codes |
 
-The OpenROAD flow of the logic is not built, so no timing at 2 GHz has been closed on the logic (see open items).
+The logic's OpenROAD flow (flow/, note "Logic flow") has not closed timing at 2 GHz: at the end of global routing the slow setup slack was -419 ps, and no run has finished detailed routing (see open items). The DBI-AC encoder is pipelined for it, which adds four tx_clk words of TX latency, and the PRBS checker's error and word counters lag the data by two cycles.
 
 ## Calibration and training
 
@@ -187,10 +187,10 @@ With the default time-outs the whole sequence is bounded by 22,016 pclk cycles (
 | Corner | pu_code, pd_code | delay code | dtrim |
 |---|---|---|---|
 | tt | 32, 33 | 10 | 26 |
-| ss | 55, 53 | 24 | 26 |
-| ff | 16, 18 | 30 | 28 |
-| skew_vdd_high | 34, 36 | 51 | 25 |
-| skew_vdd_low | 34, 33 | 26 | 19 |
+| ss | 55, 53 | 26 | 26 |
+| ff | 16, 18 | 35 | 26 |
+| skew_vdd_high | 34, 36 | 21 | 27 |
+| skew_vdd_low | 34, 33 | 30 | 16 |
 
 ![Training trace](training_trace.png)
 
@@ -229,22 +229,24 @@ The binding rows of the specification, from the clean run, at every corner unles
 | BUF_OUT eye width, ss | 0.6 UI | 0.81 UI | transistors | met |
 | Driver resistance at mid-swing, calibrated code | 45 to 55 ohm | pull-up 49.97 to 50.50, pull-down 48.92 to 49.58 ohm | transistors | met |
 | TX pad S11 from 0.1 to 8 GHz against 50 ohm, calibrated code | -10 dB | -12.07 dB (skew_vdd_low) | transistors | met |
-| Strobe delay step, range, steps backwards | 4 ps, 70 ps, 0 | 2.25 ps (ss), 128.7 ps (ff), 0 | transistors | met |
-| Energy at tt, with clock buffers and a ninth of the strobe path | 0.5 pJ/bit | 0.041 pJ/bit | transistors | met |
-| Trained timing margin at an estimated 1e-15, both aggressors, offset included | 0.2 UI | 0.270 UI (ss) | model | met |
-| Trained voltage margins above and below the trip point at an estimated 1e-15 | 10 mV each | 23.3 mV above (ss), 25.4 mV below (skew_vdd_low) | model | met |
+| Strobe delay step, range, steps backwards | 4 ps, 70 ps, 0 | 2.26 ps (ss), 128.7 ps (ff), 0 | transistors | met |
+| Energy at tt, with clock buffers and a ninth of the strobe path | 0.5 pJ/bit | 0.042 pJ/bit | transistors | met |
+| Trained timing margin at an estimated 1e-15, both aggressors, offset included | 0.2 UI | 0.232 UI (ss) | model | met |
+| Trained voltage margins above and below the trip point at an estimated 1e-15 | 10 mV each | 21.6 mV above (ss), 24.3 mV below (skew_vdd_low and ss) | model | met |
 | Model eye height and width against the transistors | 20 % | 1.6 % and 8.8 % | model against transistors | met |
-| IBIS file loads, IBIS eye height and width against the transistors | loads, 20 % | no figure | | open |
+| IBIS file loads, IBIS eye height and width at BUF_IN against the transistors (tt, ss, ff) | loads, 20 % | loads at all three, 3.5 % and 0.59 % worst (ss) | IBIS model against transistors | met |
 
 The transistor lane at each corner, at the codes above. The BUF_IN edges are the lowest one above and the highest zero below the trip point at the best phase, and the sampler placements are the distances of the ck and ck_b rising edges from the early edge of the BUF_OUT eye.
 
-| Corner | BUF_IN above, below (mV) | BUF_OUT width (UI) | RX pad crossings, peak to peak (ps) | ck, ck_b from the early eye edge (ps) | errors of 127 |
-|---|---|---|---|---|---|
-| tt | 81.9, 112.7 | 0.81 | 7.3 | 15.5, 13.2 | 0 |
-| ss | 75.6, 87.3 | 0.81 | 10.5 | 14.2, 14.5 | 0 |
-| ff | 94.4, 130.8 | 0.85 | 5.9 | 17.9, 16.3 | 0 |
-| skew_vdd_high | 92.8, 111.3 | 0.89 | 5.4 | 18.0, 17.3 | 0 |
-| skew_vdd_low | 101.7, 85.0 | 0.81 | 9.3 | 19.1, 12.2 | 0 |
+| Corner | BUF_IN above, below (mV) | BUF_OUT width (UI) | RX pad crossings, peak to peak (ps) | ck, ck_b from the early eye edge (ps) | from the late eye edge (ps) | errors of 127 |
+|---|---|---|---|---|---|---|
+| tt | 81.9, 112.7 | 0.81 | 7.3 | 24.5, 21.6 | 22.5, 27.1 | 0 |
+| ss | 75.6, 87.3 | 0.81 | 10.5 | 18.6, 18.9 | 19.4, 21.2 | 0 |
+| ff | 94.4, 130.8 | 0.85 | 5.9 | 26.1, 23.3 | 25.3, 29.0 | 0 |
+| skew_vdd_high | 92.8, 111.3 | 0.89 | 5.4 | 24.0, 24.4 | 26.6, 29.4 | 0 |
+| skew_vdd_low | 101.7, 85.0 | 0.81 | 9.3 | 26.5, 17.5 | 21.1, 31.6 | 0 |
+
+At 20 Gb/s at tt (a stretch row, with the words fed by the bench and the codes trained at that rate: 32, 33, 25, 26) the lane also carried 127 bits without error, with BUF_IN 68.7 mV above and 100.4 mV below the trip point and a BUF_OUT eye of 0.73 UI.
 
 ![BUF_IN and BUF_OUT eyes at tt](eye_tt.png)
 
@@ -256,13 +258,13 @@ The trained margins come from the link model, a peak-distortion analysis on risi
 
 | Corner | timing margin (UI) | timing margin (ps) | above trip (mV) | below trip (mV) | trip offset at 3 sigma (mV) | BUF_IN eye at trip +/- 3 sigma (ps) | clock window (ps) |
 |---|---|---|---|---|---|---|---|
-| tt | 0.344 | 21.5 | 26.2 | 60.1 | 28.2 | 40.7 | 24.4 |
-| ss | 0.270 | 16.9 | 23.3 | 26.2 | 28.8 | 38.2 | 17.4 |
-| ff | 0.520 | 32.5 | 40.7 | 84.0 | 28.2 | 46.4 | 32.7 |
-| skew_vdd_high | 0.542 | 33.8 | 42.5 | 46.1 | 29.7 | 48.6 | 34.2 |
-| skew_vdd_low | 0.282 | 17.6 | 46.1 | 25.4 | 27.3 | 38.1 | 19.6 |
+| tt | 0.379 | 23.7 | 27.7 | 61.8 | 28.2 | 40.7 | 24.4 |
+| ss | 0.232 | 14.5 | 21.6 | 24.3 | 28.8 | 38.2 | 17.4 |
+| ff | 0.506 | 31.6 | 40.2 | 83.5 | 28.2 | 46.4 | 32.7 |
+| skew_vdd_high | 0.538 | 33.6 | 42.7 | 46.3 | 29.7 | 48.6 | 34.2 |
+| skew_vdd_low | 0.243 | 15.2 | 45.2 | 24.3 | 27.3 | 38.1 | 18.8 |
 
-The clock window is the span of sampling instants at which the estimated error rate stays below 1e-15, after the buffer delays and the sampler's setup and hold. The timing margin is that window less twice the distance of the trained sampling edges from its centre, and the voltage margins are taken at the trained sampling instant after the trip offset and Q times the noise. The limits are 0.2 UI and 10 mV on each side, so the smallest margins over the limit are 0.070 UI at ss, 13.3 mV above the trip point at ss and 15.4 mV below it at skew_vdd_low.
+The clock window is the span of sampling instants at which the estimated error rate stays below 1e-15, after the buffer delays and the sampler's setup and hold. The timing margin is that window less twice the distance of the trained sampling edges from its centre, and the voltage margins are taken at the trained sampling instant after the trip offset and Q times the noise. The limits are 0.2 UI and 10 mV on each side, so the smallest margins over the limit are 0.032 UI at ss, 11.6 mV above the trip point at ss and 14.3 mV below it at skew_vdd_low and ss. The model's strobe path runs at the lane's 1 ps time step. At the 3 ps of earlier runs it put the clocks about 7 ps away from where the lane puts them, and its timing margin at ss was 0.270 UI (failure note "Model chain: the strobe deck's time step moved the clocks by 7 ps").
 
 The model's eye of the lane's own 127 bits was within 1.6 % of the transistors in height and 8.8 % in width at every corner (the model rows above). That agreement is our check that the model describes the transistor lane.
 
@@ -281,18 +283,18 @@ From the lane bench's supply currents over the 127 compared bits, transistors, c
 | tt | 26.7 | 2.7 | 12.2 | 41.5 |
 | ss | 25.0 | 2.6 | 10.9 | 38.5 |
 | ff | 29.5 | 3.1 | 14.4 | 47.1 |
-| skew_vdd_high | 27.0 | 3.3 | 13.3 | 43.6 |
-| skew_vdd_low | 27.4 | 2.4 | 11.7 | 41.5 |
+| skew_vdd_high | 27.0 | 3.3 | 13.2 | 43.5 |
+| skew_vdd_low | 27.4 | 2.4 | 11.8 | 41.6 |
 
 The specification bounds the energy at tt, at 500 fJ/bit. A front end draws at most 8.4 uA of static current (skew_vdd_high, frontend bench, clean run), against the 10 uA of our own row.
 
 ## Margins with doubled wire loads
 
-ASAP7 has no layout for these blocks, so the stand-in for layout parasitics is the slow corner with every wire load doubled. The rerun that reports how each margin moves is described, with its generated table, in [Margin movement with doubled wire loads](margins.md). In the clean run that point gave only the delay step (2.28 ps against 4 ps). The model chain stopped before the lane, because the trim table at ss with doubled wires failed its check that the trim moves only the falling edge of the merge, so its other stretch rows have no figure there.
+ASAP7 has no layout for these blocks, so the stand-in for layout parasitics is the slow corner with every wire load doubled. The rerun that reports how each margin moves is described, with its generated table, in [Margins with every wire load doubled](margins.md). In the clean run that point gave only the delay step (2.27 ps against 4 ps) and the delay line's own figures (range 172.6 ps, clock error 1.91 ps). The model chain stopped before the lane, because the trim table at ss with doubled wires failed its check that the trim moves only the falling edge of the merge, so its other stretch rows have no figure there. That stop is the bench's: the trim table drives the merge with exactly half a period between its inputs, which leaves the output only 40 ps low at the end codes, a duty cycle it never has to give in use. With the inputs led as in use the chain went on and stopped at the sampler sweep, where rx_sampler's rising output took 40.8 ps after the clock against the 40 ps that counts as resolved (failure note "Model chain: the stretch points stopped before training"). The trained code's drift to that point is therefore not known. The sequencer trains only when software starts it, so after such a drift the codes stay as they were until the next start.
 
 ## IBIS model
 
-The IBIS model is to give typ, min and max columns from the tt, ss and ff corners (I-V tables, V-t waveforms into fixtures and C_comp), load in pyibis-ami's parser, and be compared with the transistors as a behavioural subcircuit in a bench. It is described in [IBIS model](ibis.md). It was not built in the clean run, so its three rows have no figure there.
+`ibis/brolane.ibs` (IBIS 5.0, generated by `ibis/gen.py` through `make ibis`) models the TX pin at the die pad, with typ, min and max columns from the tt, ss and ff transistors at the codes the calibration picks there (32/33, 55/53, 16/18): pull-up and pull-down I-V tables, the pad's GND and POWER clamps, rising and falling V-t waveforms into 50 ohm to ground and to VDDQ, [Ramp] and C_comp (151, 172 and 132 fF). No package is included. It loads in pyibis-ami's parser. The ibis bench builds its corner's column afresh from transistors, fails where the committed file differs by more than its stated rounding, and drives the same channel, pad and front end with 127 bits of PRBS7 from the IBIS model (as a behavioural subcircuit) and from the transistor predriver and driver. In the clean run the IBIS eye at BUF_IN was within 1.2 % (tt), 3.5 % (ss) and 0.7 % (ff) of the transistors in height and within 0.6 % in width. The note [IBIS model of the TX](ibis.md) gives the tables' contents and its figures.
 
 ## Channel
 
@@ -308,13 +310,11 @@ These rows and parts are not met or not built. None of them is waived, and no re
 |---|---|---|---|
 | Front end through 64-bit runs with slow devices at 0 C (a crossing inside the specification's ranges) | 0 wrong | 10 wrong of 382, clean run | unmet, a row of our own. At +3 sigma the ones after a zero reach BUF_OUT up to 34.7 ps past the sampling instant. Eleven recorded attempts met it only by breaking centring, rise minus fall or the static current at another corner |
 | Front-end trip point against the middle of the PRBS7 eye at BUF_IN, ss and both skew corners | +/-5 mV | -8.8 mV at skew_vdd_low (+2.5 ss, +3.6 skew_vdd_high), clean run | unmet, a row of our own, after six recorded attempts |
-| IBIS file, and the IBIS eye height and width against the transistors | loads, 20 % | no figure | not built in the clean run |
-| OpenROAD flow of the logic: setup and hold slack at slow and fast with a 5 % derate, router violations | 0 ps, 0 | no figure | not built, so the logic's 2 GHz timing is not closed |
+| OpenROAD flow of the logic: setup and hold slack at slow and fast with a 5 % derate, router violations | 0 ps, 0 | estimates at global routing, not from CI: setup -419 ps slow and -7 ps fast, hold +44 and +12 ps; no run finished detailed routing | built (flow/) but outside CI, since it took 24 minutes to the end of global routing against 10 allowed, so the logic's 2 GHz timing is not closed |
 | Compensation capacitor of the receiver | | | not built: every size and form tried moved the 1010 baseline or the trip point off the PRBS7 middle, and most of the undershoot it would cancel is a drift of the high level through runs of ones |
-| Stretch: 0 errors at 20 Gb/s at tt | 0 | no figure: the model chain stopped because ck's phase spread over 25.2 ps in its strobe deck | printed, gates nothing |
 | Stretch: 0 errors at ss with every wire load doubled | 0 | no figure, as in the section above | printed, gates nothing |
-| Planted fault in the layout of the logic | | | not built with the flow yet |
-| Time of the whole CI check | about 110 CPU minutes planned | 243 CPU minutes in the clean run | open, not a row of the specification |
+| Planted fault in the layout of the logic | | | written (the flow times the fast Liberty only), but it cannot be told apart while the clean flow misses the same row, and it is outside CI with the flow |
+| Time of the whole CI check | about 110 CPU minutes planned | 315 CPU minutes in the clean run | open, not a row of the specification: the lane decks keep a 1 ps step that larger steps cannot replace |
 
 The failure notes "Front-end bench: stopped at two crossed corners", "Front end: trip point off the PRBS7 eye middle at skew_vdd_low" and "Front end: the compensation capacitor upsets the holder balance" record the attempts.
 
