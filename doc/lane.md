@@ -106,6 +106,8 @@ The load of the machine costs less than we assumed. The CI run's ff and skew_vdd
 
 The run's length was left as it is. The 20 UI before reset is released, the 32 UI of quiet lines after it and the 12 UI of TX latency are what the reset fix needs (failure note "Lane: reset released before the TX pads settled"). At the end, the rx_clk edge at 200 UI carries the last compared bits at tt and the one at 208 UI is the last in the run. A tail one word shorter would leave no spare word at tt, and the slow corners have more latency.
 
-The model chain took 169 CPU s at tt, about 150 s of it in ngspice decks. Its own decks (strobe path 30 s, delay table 15 s, edge responses 15 s, trim table 5 s) already run at a 3 ps cap with a 2 ps retry, except the trim table, and the strobe deck's 13 periods are what the doubled-wire point needs. The sampler sweeps (36 s) and the front-end and ZQ measurements (49 s) come from their own benches. The chain was therefore not changed.
+The model chain took 169 CPU s at tt, about 150 s of it in ngspice decks. Its own decks (strobe path 30 s, delay table 15 s, edge responses 15 s, trim table 5 s) already run at a 3 ps cap with a 2 ps retry, except the trim table, and the strobe deck's 13 periods are what the doubled-wire point needs. The sampler sweeps (36 s) and the front-end and ZQ measurements (49 s) come from their own benches. The chain was therefore not changed. Since then the strobe deck has grown to 48 periods for the duty loops and runs at the lane's 1 ps step (failure note "Model chain: the strobe deck's time step moved the clocks by 7 ps"), and the chain took 330 to 387 CPU s a point in the clean run on 998e38b.
+
+Later rounds (the same failure note) ran the tt deck at a 4 ps cap with stiffer code sources, a larger gmin, more Newton iterations or looser tolerances, and every variant stopped once the strobe ran, with singular-matrix warnings at internal nodes of devices that are off. Device evaluation is 87 % of the deck's time. At the 1 ps cap, vntol = 1e-5 and abstol = 1e-10 save about 8 % of the Newton iterations and move no figure by more than 0.03 ps, and the deck now uses them. In the clean run on 998e38b the six lane decks (five corners and 20 Gb/s) took 988 to 1098 CPU s each.
 
 For the whole CI check, the five lane points spent 20 to 22 CPU minutes each in their decks, about 105 of the 193 CPU minutes. A 13 % saving there is about 14 CPU minutes, which brings the check to about 180 CPU minutes. That was estimated from the runs above, not measured by a whole CI run, and it remains well above the planned 110. The two stretch points stop in their model chains and gain nothing. The plan's 5 CPU minutes a point assumed a quiet machine, which this session never had (load 4 to 10 on 8 cores).
