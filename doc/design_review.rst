@@ -190,10 +190,11 @@ yet", the part is on the pending list and the rule is carried in its description
      - high
      - The lane deck runs 216 UI for the 127 compared bits, and the lane bench's limit is set for a
        machine 3.3 times slower than a quiet one.
-     - the lane bench prints lane_cpu_s, model_cpu_s and cpu_s. Not met for the deck: 1178 to
-       1328 CPU s a point in the clean run of 092e800 and 1050 to 1059 s alone on a nearly quiet
-       machine, against 5 minutes; the deck keeps its 1 ps step (doc/failures/lane-time-step.md).
-       The whole check took 276 CPU minutes, listed on signoff/pending
+     - the lane bench prints lane_cpu_s, model_cpu_s and cpu_s. Not met for the deck: 988 to
+       1098 CPU s a point in the clean run of 998e38b and 1050 to 1059 s alone on a nearly quiet
+       machine in an earlier run, against 5 minutes; the deck keeps its 1 ps step
+       (doc/failures/lane-time-step.md). The whole check took 315 CPU minutes, listed on
+       signoff/pending
    * - L12
      - The TX serializer added pattern-dependent jitter and a rise and fall offset that no row saw.
      - high
@@ -208,3 +209,12 @@ yet", the part is on the pending list and the rule is carried in its description
        as unmet and still plots. A crash or a missing figure fails.
      - tests/test_lane.py (plot and exit handling on a synthetic lane run); `make lane` on a clean
        clone ran one point at tt, printed every row as met and wrote the eye plot
+   * - L14
+     - The model's strobe deck ran at a 3 ps step, the lane at 1 ps, and over about a hundred
+       stages that put the model's clocks about 7 ps away from the lane's, so the lane sampled
+       12 to 19 ps after the early edge of a 50 ps eye.
+     - medium
+     - The strobe deck runs at the lane's 1 ps step (about 120 CPU s more a chain).
+     - lane bench at every corner (even and odd distances from both BUF_OUT eye edges): 17.5 to
+       26.5 ps from the early edge and 19.4 to 31.6 ps from the late one in the clean run of
+       998e38b; doc/failures/model-strobe-step.md
