@@ -121,6 +121,8 @@ The model bench calls tb/train.py. `train(params_path, pu_code, pd_code, workdir
 
 From `signoff sim signoff/brolane.toml logic --corner tt` on 2026-12-20 at 10:05 UTC, after the change to a 6-bit dtrim: 24 tests run, 0 failures, 0 unknown outputs after reset, 90.0 CPU s on a shared machine. The corner cases, on the hand-written corner files, are below. The centre gap is the distance between the even and odd sampling instants, each against its own eye centre, at the trained code and dtrim, computed from the corner file, beside the smallest gap any dtrim could give. Every code step in these runs came at least 8 ns (64 strobe cycles) after the one before. The files put the odd sampler 18 ps late at ss and 15 ps early at skew_vdd_low, which a 5-bit trim could not have taken back.
 
+The logic was later pipelined for 2 GHz (note "Logic flow"), and the same bench then took 500 CPU s in the clean CI run on 998e38b, with each corner case at 62 to 79 s against 10 to 15 s before, and still 0 failures. Run again with the training's nearest-run search put back as the scan it replaced, it took 474 CPU s, so the cost comes from the other pipelined blocks. Timing tb/train.py's training on tests/cases/corner_tt.json with one block at a time put back (2026-12-20) gave 61.5 CPU s for the present logic, 28.0 s with the old brolane_tx and 48.3 s with the old PRBS checker. The TX now passes every word through the five-stage DBI-AC encoder, training words included, where the old TX bypassed it outside mission modes, so the encoder toggles all through training. The training in the model chain took 53 to 67 CPU s a corner in the clean run, against about 10 s before. Bypassing the encoder again outside mission modes, with its own five-stage delay for the raw words, is the next step; it is not built.
+
 | Corner | os, pu, pd | centre distance before and after trim (half codes) | dtrim | centre gap, best (ps) | common window | delay code |
 |---|---|---|---|---|---|---|
 | tt | 129, 32, 34 | -3, 0 | 28 | 0.20, 0.20 | 1 to 14 | 7 |
