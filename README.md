@@ -20,7 +20,7 @@ The circuits are hand-written ngspice subcircuits on the kit's BSIM-CMG devices,
 
 ## Results
 
-Every figure below comes from `signoff run signoff/brolane.toml`, called by `bash .ci/run` on a clean clone of commit 998e38b with an empty HOME, on 2026-12-20 (57 minutes on 8 cores, 315 CPU minutes; the commits after it change only documents, the generated results pages and plots, and the pending list's text). All are schematic: no layout exists for the analog blocks. A row marked pending is on `signoff/pending` with its reason. Every row at every corner is in [Results by corner](doc/results.md), and the [datasheet](doc/datasheet.md) describes the slice for its users.
+Every figure below comes from `signoff run signoff/brolane.toml`, called by `bash .ci/run` on a clean clone of commit 998e38b with an empty HOME, on 2026-12-20 (57 minutes on 8 cores, 315 CPU minutes; the commits after it change only documents, the generated results pages and plots, and the pending list's text). A second clean run on 7a6697d, after those commits, printed the same values for every row in 55 minutes and 304 CPU minutes. All are schematic: no layout exists for the analog blocks. A row marked pending is on `signoff/pending` with its reason. Every row at every corner is in [Results by corner](doc/results.md), and the [datasheet](doc/datasheet.md) describes the slice for its users.
 
 Binding rows of the specification, at every corner unless a corner is named:
 
