@@ -1,7 +1,6 @@
 """Calibration and strobe training of brolane_logic in Icarus, for the model bench."""
 
 import json
-import os
 import sys
 from pathlib import Path
 

@@ -8,7 +8,7 @@ from cocotb.triggers import ReadOnly, RisingEdge
 from cocotb.utils import get_sim_time
 
 import lane_model
-from test_logic import (BUSY, CAUSE_CALIBRATION, CAUSE_NAMES, CTRL, DBI_EN, START, STATUS, STATUS_NAMES, STEP_NAMES,
+from logic_bench import (BUSY, CAUSE_CALIBRATION, CAUSE_NAMES, CTRL, DBI_EN, START, STATUS, STATUS_NAMES, STEP_NAMES,
                         TRIM_EVEN, ZQ, ZQ_OVERRIDE, ZQ_OVR, Bench, decode_status)
 
 
