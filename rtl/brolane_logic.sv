@@ -12,7 +12,9 @@ module brolane_logic
   input  logic pclk_i,
   input  logic rst_ni,
   input  logic tx_clk_i,
+  input  logic tx_word_clk_i,
   input  logic rx_clk_i,
+  input  logic rx_word_clk_i,
 
   // APB
   input  logic psel_i,
@@ -24,14 +26,14 @@ module brolane_logic
   output logic pready_o,
   output logic pslverr_o,
 
-  // Transmit words and serial bytes on tx_clk
+  // Transmit words on tx_word_clk, serial bytes on tx_clk
   input  logic [DQ_LANES*WORD_BITS-1:0] tx_word_i,
   output logic tx_ready_o,
   output logic [LANES*SER_BITS-1:0] tx_data_o,
   output logic [SER_BITS-1:0] tx_strobe_t_o,
   output logic [SER_BITS-1:0] tx_strobe_c_o,
 
-  // Received bytes and words on rx_clk
+  // Received bytes on rx_clk, words on rx_word_clk
   input  logic [LANES*SER_BITS-1:0] rx_data_i,
   output logic [DQ_LANES*WORD_BITS-1:0] rx_word_o,
   output logic rx_valid_o,
@@ -54,11 +56,13 @@ module brolane_logic
   output logic [ZQ_CODE_BITS-1:0] zq_pd_code_o
 );
 
-  // Resets of the fast domains
-  logic tx_rst_n, rx_rst_n;
+  // Resets of the byte and word domains
+  logic tx_rst_n, tx_word_rst_n, rx_rst_n, rx_word_rst_n;
 
   brolane_rst_sync u_tx_rst_sync (.clk_i(tx_clk_i), .rst_ni, .rst_no(tx_rst_n));
+  brolane_rst_sync u_tx_word_rst_sync (.clk_i(tx_word_clk_i), .rst_ni, .rst_no(tx_word_rst_n));
   brolane_rst_sync u_rx_rst_sync (.clk_i(rx_clk_i), .rst_ni, .rst_no(rx_rst_n));
+  brolane_rst_sync u_rx_word_rst_sync (.clk_i(rx_word_clk_i), .rst_ni, .rst_no(rx_word_rst_n));
 
   // Registers
   logic start, zq_override, delay_override, dbi_en, prbs31, trim_even, clear, tx_user;
@@ -322,6 +326,8 @@ module brolane_logic
   brolane_tx u_tx (
     .clk_i(tx_clk_i),
     .rst_ni(tx_rst_n),
+    .word_clk_i(tx_word_clk_i),
+    .word_rst_ni(tx_word_rst_n),
     .mode_i(tx_mode_tx),
     .prbs31_i(prbs31_tx),
     .dbi_en_i(dbi_tx),
@@ -337,6 +343,8 @@ module brolane_logic
   brolane_rx u_rx (
     .clk_i(rx_clk_i),
     .rst_ni(rx_rst_n),
+    .word_clk_i(rx_word_clk_i),
+    .word_rst_ni(rx_word_rst_n),
     .data_i(rx_data_i),
     .measure_toggle_i(measure_toggle_rx),
     .measure_ack_o(measure_ack_rx),

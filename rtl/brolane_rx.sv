@@ -10,6 +10,8 @@ module brolane_rx
 ) (
   input  logic clk_i,
   input  logic rst_ni,
+  input  logic word_clk_i,
+  input  logic word_rst_ni,
   input  logic [LANES*SER_BITS-1:0] data_i,
 
   // Training measurement

@@ -6,6 +6,8 @@ module brolane_tx
 (
   input  logic clk_i,
   input  logic rst_ni,
+  input  logic word_clk_i,
+  input  logic word_rst_ni,
   input  tx_mode_e mode_i,
   input  logic prbs31_i,
   input  logic dbi_en_i,

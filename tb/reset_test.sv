@@ -3,6 +3,7 @@ module reset_test;
   import brolane_pkg::*;
 
   logic pclk = 1'b0, tx_clk = 1'b0, rx_clk = 1'b0;
+  logic tx_word_clk = 1'b0, rx_word_clk = 1'b0;
   logic rx_run = 1'b0;
   logic rst_n;
 
@@ -21,9 +22,12 @@ module reset_test;
   always #2000 pclk = ~pclk;
   always #250 tx_clk = ~tx_clk;
   always #250 rx_clk = rx_run ? ~rx_clk : 1'b0;
+  always @(posedge tx_clk) tx_word_clk = ~tx_word_clk;
+  always @(posedge rx_clk) rx_word_clk = ~rx_word_clk;
 
   brolane_logic u_dut (
-    .pclk_i(pclk), .rst_ni(rst_n), .tx_clk_i(tx_clk), .rx_clk_i(rx_clk),
+    .pclk_i(pclk), .rst_ni(rst_n), .tx_clk_i(tx_clk), .tx_word_clk_i(tx_word_clk),
+    .rx_clk_i(rx_clk), .rx_word_clk_i(rx_word_clk),
     .psel_i(1'b0), .penable_i(1'b0), .pwrite_i(1'b0), .paddr_i(8'h04), .pwdata_i('0),
     .prdata_o(prdata), .pready_o(pready), .pslverr_o(pslverr),
     .tx_word_i('0), .tx_ready_o(tx_ready), .tx_data_o(tx_data),

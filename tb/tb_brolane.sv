@@ -6,6 +6,8 @@ module tb_brolane;
   logic tx_clk = 1'b0;
   logic rx_free = 1'b0;
   logic rx_clk;
+  logic tx_word_clk = 1'b0;
+  logic rx_word_clk = 1'b0;
   logic rst_n = 1'b0;
 
   // Driven by the cocotb bench
@@ -50,11 +52,19 @@ module tb_brolane;
   end
   assign rx_clk = rx_free && rx_run;
 
+  // Word clocks, divided by two from their byte clocks and rising with them. Blocking
+  // assignments put their edges in the same step as the byte clock's, so flops on both clocks
+  // sample before either updates.
+  always @(posedge tx_clk) tx_word_clk = ~tx_word_clk;
+  always @(posedge rx_clk) rx_word_clk = ~rx_word_clk;
+
   brolane_logic u_dut (
     .pclk_i(pclk),
     .rst_ni(rst_n),
     .tx_clk_i(tx_clk),
+    .tx_word_clk_i(tx_word_clk),
     .rx_clk_i(rx_clk),
+    .rx_word_clk_i(rx_word_clk),
     .psel_i(psel),
     .penable_i(penable),
     .pwrite_i(pwrite),
