@@ -464,7 +464,6 @@ def percent_error(model, lane):
 class Chain:
     codes: Codes
     pulse_codes: tuple
-    trained: bool
     figures: dict
     delay_ps: list            # strobe delay by code, from the model's own table
     eye: object               # eye(bits, neighbours) -> (height in V, width in s) at BUF_IN
@@ -476,7 +475,7 @@ def run_chain(corner):
     found = linkmodel.chain(corner)
     codes = Codes(*(int(found.codes[name]) for name in ("pu", "pd", "delay", "dtrim")))
     pulses = (int(found.pulse_codes["pu"]), int(found.pulse_codes["pd"]))
-    return Chain(codes.check(), pulses, bool(found.trained), dict(found.figures), list(found.record["timing"]["delay_ps"]),
+    return Chain(codes.check(), pulses, dict(found.figures), list(found.record["timing"]["delay_ps"]),
                  lambda bits, neighbours: linkmodel.pattern_eye(found.model, bits, neighbours))
 
 
@@ -524,8 +523,6 @@ def lane_body(fixed_codes=None):
         pulse_pu, pulse_pd = chain.pulse_codes
         print(f"driver codes: pulses taken at pu {pulse_pu} pd {pulse_pd}, lane runs at pu {codes.pu} pd {codes.pd}")
         figures["pulse_pu_code"], figures["pulse_pd_code"] = pulse_pu, pulse_pd
-        if not chain.trained:
-            print("lane: the logic's training on the model ended in an error; the lane runs on the codes it left applied")
         if (pulse_pu, pulse_pd) != (codes.pu, codes.pd):
             raise LaneError(f"the model's pulses were taken at pu {pulse_pu} pd {pulse_pd}, "
                             f"but the lane would run at pu {codes.pu} pd {codes.pd}")

@@ -17,7 +17,6 @@ model.link.load()) and the logic's strobe training on it in Icarus. It returns a
 |---|---|
 | codes | pu, pd (calibration, as the lane runs them) and delay, dtrim (training) |
 | pulse_codes | pu, pd at which the edge responses were taken |
-| trained | True when the logic's training ended done |
 | model | model.link.LinkParameters |
 | result | model.link.Result at the trained codes: margins in seconds and volts, Q, the eye |
 | figures | every figure the model bench prints |
@@ -29,7 +28,8 @@ each neighbour on its own pattern of the same length.
 
 Block measurements come from the owning bench's function where it exists (zq.calibrate(),
 frontend.model_parameters(), the sampler bench's sweep) and from short decks of our own for the
-edges and the strobe path; figures["stand_ins"] counts the pieces that fell back on a stand-in.
+edges and the strobe path. No piece falls back on a stand-in: a block that cannot be measured, a
+calibration or training that ends in an error, or a training step out of turn stops the chain.
 """
 
 import json
@@ -89,12 +89,6 @@ SAMPLER_FINE_PS = 1.5
 SAMPLER_COARSE_PS = np.arange(-35.0, 25.01, 5.0)
 SAMPLER_STEP_PS = 2.0
 
-# Calibration stand-in
-REPLICA_CELLS = 5
-DRIVER_CELLS = 24
-PLACEHOLDER_TRIM_MV = 0.25
-
-
 class ChainError(RuntimeError):
     pass
 
@@ -103,7 +97,6 @@ class ChainError(RuntimeError):
 class Chain:
     codes: dict
     pulse_codes: dict
-    trained: bool
     model: link.LinkParameters
     result: link.Result
     figures: dict
@@ -166,26 +159,13 @@ def supplies():
 def calibrate(corner):
     """Driver codes and the corner file's zq record, from the replica and comparator on transistors."""
     import zq
-    if ".subckt zq_replica" in Path(os.environ.get("SIGNOFF_NETLIST", "")).read_text().lower():
-        measurement = zq.measure(corner)
-        result = zq.calibrate(measurement)
-        if result["error"] or not result["done"]:
-            raise ChainError(f"the logic's calibration ended with error bits {result['error']}")
-        return result["pu_code"], result["pd_code"], zq.zq_parameters(measurement), "zq.calibrate()"
-
-    # Stand-in while the replica and comparator are not cells of the bench: pull-up and pull-down
-    # at mid-swing at every code, nearest to 50 ohm. The replica is 5 of the 24 cells, so it
-    # shows 24/5 of the pad's resistance.
-    import driver
-    sweep = driver.sweep_codes(corner.vdd, corner.vddq, [32])
-    pu_code, pd_code = driver.best_code(sweep["pu"]), driver.best_code(sweep["pd"])
-    record = {"vddq": corner.vddq, "rzq_ohm": corner.rzq,
-              "pullup_ohm": [float(value) * DRIVER_CELLS / REPLICA_CELLS for value in sweep["pu"]],
-              "pulldown_ohm": [float(value) * DRIVER_CELLS / REPLICA_CELLS for value in sweep["pd"]],
-              "comparator_offset_mv": 0.0,
-              "trim_mv": [(code - zq.OS_CODES // 2) * PLACEHOLDER_TRIM_MV for code in range(zq.OS_CODES)]}
-    return pu_code, pd_code, record, ("stand-in: driver code sweep, nearest code to 50 ohm; no comparator measured, "
-                                      f"so zq.trim_mv is an ideal trim of {PLACEHOLDER_TRIM_MV} mV a code")
+    if ".subckt zq_replica" not in Path(os.environ.get("SIGNOFF_NETLIST", "")).read_text().lower():
+        raise ChainError("zq_replica is not among the bench's cells, so the driver cannot be calibrated")
+    measurement = zq.measure(corner)
+    result = zq.calibrate(measurement)
+    if result["error"] or not result["done"]:
+        raise ChainError(f"the logic's calibration ended with error bits {result['error']}")
+    return result["pu_code"], result["pd_code"], zq.zq_parameters(measurement), "zq.calibrate()"
 
 
 # Edge responses at the RX pad
@@ -449,14 +429,18 @@ def sampler_window(corner):
 def training(record_path, pu_code, pd_code, folder):
     """Delay code and trim from the logic's training in Icarus on the corner parameters.
 
-    Returns (delay_code, dtrim, done); done is False when the logic ended in an error (no
-    window, a flagged lane), and the codes are then those it left applied.
+    A training that ends in an error (no window, a flagged lane) or that stepped the code or the
+    trim by more than one step, or too soon after the last, stops the chain.
     """
     sys.path.insert(0, str(ROOT / "tb"))
     import train as logic_training
     found = logic_training.train(record_path, pu_code, pd_code, folder / "train")
     print(f"training: status {found['status']}, step {found['step']}, cause {found['cause']}")
-    return int(found["delay_code"]), int(found["dtrim"]), found["status"] == "done"
+    if found["step_errors"]:
+        raise ChainError(f"the training stepped the delay code or trim out of turn: {'; '.join(found['step_errors'][:3])}")
+    if found["status"] != "done":
+        raise ChainError(f"the logic's training ended in an error at step {found['step']}, cause {found['cause']}")
+    return int(found["delay_code"]), int(found["dtrim"])
 
 
 def chain(corner=None):
@@ -494,12 +478,11 @@ def chain(corner=None):
     record_path.write_text(json.dumps(record, indent=1))
 
     before = simulate.cpu_seconds()
-    delay_code, dtrim, trained = training(record_path, pu_code, pd_code, folder)
+    delay_code, dtrim = training(record_path, pu_code, pd_code, folder)
     training_cpu = simulate.cpu_seconds() - before
     sources["training"] = "tb/train.py train()"
     result = link.evaluate(params, (delay_code, dtrim))
     margins = result.margins
-    stand_ins = sum(1 for value in sources.values() if value.startswith("stand-in"))
 
     figures = {
         "margin_ui": result.margin_ui,
@@ -510,7 +493,6 @@ def chain(corner=None):
         "pd_code": pd_code,
         "delay_code": delay_code,
         "dtrim": dtrim,
-        "trained": int(trained),
         "eye_width_ps": (result.eye.stop - result.eye.start) * 1e12,
         "eye_centre_ps": result.centre * 1e12,
         "even_left_ps": margins["even"][0] * 1e12,
@@ -532,14 +514,13 @@ def chain(corner=None):
         "sample_even_ps": path.sample["even"] * 1e12,
         "sample_odd_ps": path.sample["odd"] * 1e12,
         "delay_range_ps": path.delay[-1] * 1e12,
-        "stand_ins": stand_ins,
         "blocks_cpu_s": blocks_cpu,
         "training_cpu_s": training_cpu,
     }
     for name, value in sources.items():
         print(f"{name}: {value}")
     codes = {"pu": pu_code, "pd": pd_code, "delay": delay_code, "dtrim": dtrim}
-    return Chain(codes, {"pu": pu_code, "pd": pd_code}, trained, params, result, figures, record)
+    return Chain(codes, {"pu": pu_code, "pd": pd_code}, params, result, figures, record)
 
 
 def main():

@@ -82,3 +82,38 @@ def test_trim_moving_the_wrong_edge_or_backwards_fails():
         linkmodel.trim_shifts(falls, falls)
     with pytest.raises(linkmodel.ChainError):
         linkmodel.trim_shifts([100e-12] * len(linkmodel.TRIM_CODES), falls[::-1])
+
+
+# The logic's training as the chain reads it
+
+def fake_training(monkeypatch, **found):
+    sys.path.insert(0, str(ROOT / "tb"))
+    import train
+    result = {"status": "done", "step": "check", "cause": "none", "delay_code": 21, "dtrim": 30, "step_errors": []}
+    result.update(found)
+    monkeypatch.setattr(train, "train", lambda *args, **kwargs: result)
+
+
+def test_training_gives_the_codes_it_ended_on(monkeypatch, tmp_path):
+    fake_training(monkeypatch)
+    assert linkmodel.training(tmp_path / "p.json", 32, 33, tmp_path) == (21, 30)
+
+
+def test_failed_training_stops_the_chain(monkeypatch, tmp_path):
+    fake_training(monkeypatch, status="error", step="train", cause="lane_flagged")
+    with pytest.raises(linkmodel.ChainError, match="lane_flagged"):
+        linkmodel.training(tmp_path / "p.json", 32, 33, tmp_path)
+
+
+def test_training_with_step_errors_stops_the_chain(monkeypatch, tmp_path):
+    fake_training(monkeypatch, step_errors=["code 20 -> 22 at 5000 ps"])
+    with pytest.raises(linkmodel.ChainError, match="out of turn"):
+        linkmodel.training(tmp_path / "p.json", 32, 33, tmp_path)
+
+
+def test_calibration_needs_the_replica(monkeypatch, tmp_path):
+    netlist = tmp_path / "netlist.sp"
+    netlist.write_text(".subckt tx_driver a b\n.ends\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    with pytest.raises(linkmodel.ChainError, match="zq_replica"):
+        linkmodel.calibrate(None)
