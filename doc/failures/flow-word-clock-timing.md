@@ -27,8 +27,10 @@ stages.
 ## Attempts and fix
 
 1. Encoder votes recast as maps from the DBI bit before to the bit after, composed by a
-   Kogge-Stone prefix in one cycle (proven equivalent to the old encoder with a Yosys induction
-   proof). Still 1,994 ps against 454 ps at synthesis with buffering, and 1,051 ps for the
+   Kogge-Stone prefix in one cycle. An earlier version of this note called it proven equivalent
+   to the old encoder by a Yosys induction proof, but no script, log or run of such a proof was
+   kept, so that claim is withdrawn; what was run is the cocotb encoder test against its Python
+   reference on 400 random words. Still 1,994 ps against 454 ps at synthesis with buffering, and 1,051 ps for the
    encoder alone, because a popcount, a threshold and four prefix levels are about 20 gates at
    about 45 ps each at slow Liberty.
 2. Encoder pipelined into five stages that advance with the word (input, toggle counts of each
@@ -37,8 +39,10 @@ stages.
    so every stage is a few gates. The DBI lane's raw word and the mode follow the encoder, and
    the cocotb encoder test waits out the four extra words.
 3. Checker count in two stages (wrong bits, then a balanced popcount) before a saturating add
-   whose carry only reaches the upper bits through a Kogge-Stone prefix of all-ones (proven
-   equal to the plain saturating add with a SAT proof). The word counter is delayed by the same
+   whose carry only reaches the upper bits through a Kogge-Stone prefix of all-ones. An earlier
+   version called it equal to the plain saturating add by a SAT proof, which has no script, log
+   or run either and is withdrawn; the injected-error cases of the logic bench, which count
+   every error exactly, are what was run. The word counter is delayed by the same
    two cycles and uses the same increment.
 4. The nearest-run search became a tree of pairwise choices that keeps the lower run on a tie,
    as the chained scan did.
