@@ -1,77 +1,95 @@
-// DBI-AC encoder over one word of every DQ lane, one unit interval after another.
-// A byte that would toggle more than half of the DQ lines against the byte sent before it
-// is sent inverted with DBI high. The vote of each interval depends on the DBI bit before it,
-// which is too deep for one 2 GHz cycle, so the encoder is a pipeline of five stages that
-// advance together on valid_i: input, toggle counts, votes, prefix, output.
+// DBI-AC encoder on the word clock, over one word of every DQ lane. An interval whose byte would
+// toggle more than half of the DQ lines against the byte sent before it is sent inverted with DBI
+// high. A word passes three registers (input, votes of every interval, output), and the output
+// stage picks each interval's inversion from a prefix of the votes and the DBI bit last sent.
+// Words with enable_i low pass unchanged with dbi_i on the DBI lane, and words with valid_i low
+// go out as zeros.
 module brolane_dbi_enc #(
   parameter int DQ = 8,
-  parameter int WIDTH = 16,
-  // Copies of valid_i, each driving a share of the stages, to keep the enable fanout down
-  parameter int VALID_COPIES = 1
+  parameter int WIDTH = 16
 ) (
   input  logic clk_i,
   input  logic rst_ni,
-  input  logic [VALID_COPIES-1:0] valid_i,
+  input  logic valid_i,
   input  logic enable_i,
   input  logic [DQ*WIDTH-1:0] data_i,
+  input  logic [WIDTH-1:0] dbi_i,
   output logic [DQ*WIDTH-1:0] data_o,
   output logic [WIDTH-1:0] dbi_o
 );
 
   localparam int Half = DQ / 2;
-  localparam int HalfBits = $clog2(DQ - Half + 1);
   localparam int CountBits = $clog2(DQ + 1);
 
   typedef logic [DQ-1:0] byte_t;
 
-  byte_t bytes_in [WIDTH];
-  byte_t bytes0_q [WIDTH], bytes1_q [WIDTH], bytes2_q [WIDTH], bytes3_q [WIDTH];
-  logic [3:0] enable_q;
+  // Valid and enable travel with the word
+  logic [1:0] valid_q, enable_q;
 
-  always_comb begin
-    for (int u = 0; u < WIDTH; u++) begin
-      for (int l = 0; l < DQ; l++) begin
-        bytes_in[u][l] = data_i[l*WIDTH + u];
-      end
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      valid_q <= '0;
+      enable_q <= '0;
+    end else begin
+      valid_q <= {valid_q[0], valid_i};
+      enable_q <= {enable_q[0], valid_i && enable_i};
     end
   end
 
-  // Toggles against the raw byte before, in two halves. The first interval is compared with
-  // the last raw byte of the word before, which is in the next stage by then.
-  logic [HalfBits-1:0] low_count [WIDTH], high_count [WIDTH];
-  logic [HalfBits-1:0] low_count_q [WIDTH], high_count_q [WIDTH];
+  // Word stages
+  logic [DQ*WIDTH-1:0] data0_q, data1_q;
+  logic [WIDTH-1:0] dbi0_q, dbi1_q;
 
-  always_comb begin
-    for (int u = 0; u < WIDTH; u++) begin
-      byte_t changed;
-      changed = bytes0_q[u] ^ ((u == 0) ? bytes1_q[WIDTH-1] : bytes0_q[u == 0 ? 0 : u - 1]);
-      low_count[u] = '0;
-      high_count[u] = '0;
-      for (int l = 0; l < Half; l++) begin
-        low_count[u] = low_count[u] + HalfBits'(changed[l]);
-      end
-      for (int l = Half; l < DQ; l++) begin
-        high_count[u] = high_count[u] + HalfBits'(changed[l]);
-      end
-    end
+  always_ff @(posedge clk_i) begin
+    data0_q <= data_i;
+    data1_q <= data0_q;
+    dbi0_q <= dbi_i;
+    dbi1_q <= dbi0_q;
+  end
+
+  // The votes only see words that are encoded, so they hold still in every other mode. The
+  // first interval is compared with the last byte of the word before, in data1_q by then,
+  // which went out as zeros if that word was not valid.
+  logic [DQ*WIDTH-1:0] vote_data;
+  logic [DQ-1:0] vote_last;
+  logic vote_after_valid;
+
+  assign vote_data = enable_q[0] ? data0_q : '0;
+  assign vote_after_valid = enable_q[0] && valid_q[1];
+
+  for (genvar l = 0; l < DQ; l++) begin : gen_last
+    assign vote_last[l] = vote_after_valid && data1_q[l*WIDTH + WIDTH - 1];
   end
 
   // Votes of each interval: if_clear when the byte before went out as it was, if_set when it
-  // went out inverted, so that DQ - p lines toggle instead of p
+  // went out inverted, so that DQ - n lines toggle instead of n
   logic [WIDTH-1:0] if_clear, if_set, if_clear_q, if_set_q;
 
   always_comb begin
     for (int u = 0; u < WIDTH; u++) begin
+      byte_t changed;
       logic [CountBits-1:0] toggles;
-      toggles = CountBits'(low_count_q[u]) + CountBits'(high_count_q[u]);
+      toggles = '0;
+      for (int l = 0; l < DQ; l++) begin
+        changed[l] = vote_data[l*WIDTH + u]
+                   ^ ((u == 0) ? vote_last[l] : vote_data[l*WIDTH + (u == 0 ? 0 : u - 1)]);
+        toggles = toggles + CountBits'(changed[l]);
+      end
       if_clear[u] = (toggles > CountBits'(Half));
-      if_set[u] = (CountBits'(DQ) - toggles > CountBits'(Half));
+      if_set[u] = (toggles < CountBits'(DQ - Half));
+    end
+  end
+
+  always_ff @(posedge clk_i) begin
+    if (enable_q[0]) begin
+      if_clear_q <= if_clear;
+      if_set_q <= if_set;
     end
   end
 
   // Kogge-Stone prefix of the votes as maps from the DBI bit before the word to each
   // interval's own
-  logic [WIDTH-1:0] map_clear, map_set, map_clear_q, map_set_q;
+  logic [WIDTH-1:0] map_clear, map_set;
 
   always_comb begin
     map_clear = if_clear_q;
@@ -87,103 +105,27 @@ module brolane_dbi_enc #(
     end
   end
 
-  // Output: the last DBI bit sent picks each interval's vote
-  logic [WIDTH-1:0] dbi_d;
-  logic [DQ*WIDTH-1:0] data_d;
+  // Output. inverted_q says whether the last interval sent went out inverted; a word that
+  // is not encoded leaves it clear.
+  logic inverted_q;
+  logic [WIDTH-1:0] coded_dbi;
 
-  always_comb begin
-    for (int u = 0; u < WIDTH; u++) begin
-      dbi_d[u] = enable_q[3] && (dbi_o[WIDTH-1] ? map_set_q[u] : map_clear_q[u]);
-      for (int l = 0; l < DQ; l++) begin
-        data_d[l*WIDTH + u] = bytes3_q[u][l] ^ dbi_d[u];
-      end
-    end
+  assign coded_dbi = inverted_q ? map_set : map_clear;
+
+  always_ff @(posedge clk_i) begin
+    inverted_q <= enable_q[1] && coded_dbi[WIDTH-1];
   end
 
-  // Stages, each enabled by its own copy of valid_i
-  logic [4:0] advance;
-
-  always_comb begin
-    for (int stage = 0; stage < 5; stage++) begin
-      advance[stage] = valid_i[stage % VALID_COPIES];
-    end
-  end
-
-  always_ff @(posedge clk_i or negedge rst_ni) begin
-    if (!rst_ni) begin
-      for (int u = 0; u < WIDTH; u++) begin
-        bytes0_q[u] <= '0;
-      end
-      enable_q[0] <= 1'b0;
-    end else if (advance[0]) begin
-      for (int u = 0; u < WIDTH; u++) begin
-        bytes0_q[u] <= bytes_in[u];
-      end
-      enable_q[0] <= enable_i;
-    end
-  end
-
-  always_ff @(posedge clk_i or negedge rst_ni) begin
-    if (!rst_ni) begin
-      for (int u = 0; u < WIDTH; u++) begin
-        bytes1_q[u] <= '0;
-        low_count_q[u] <= '0;
-        high_count_q[u] <= '0;
-      end
-      enable_q[1] <= 1'b0;
-    end else if (advance[1]) begin
-      for (int u = 0; u < WIDTH; u++) begin
-        bytes1_q[u] <= bytes0_q[u];
-        low_count_q[u] <= low_count[u];
-        high_count_q[u] <= high_count[u];
-      end
-      enable_q[1] <= enable_q[0];
-    end
-  end
-
-  always_ff @(posedge clk_i or negedge rst_ni) begin
-    if (!rst_ni) begin
-      for (int u = 0; u < WIDTH; u++) begin
-        bytes2_q[u] <= '0;
-      end
-      enable_q[2] <= 1'b0;
-      if_clear_q <= '0;
-      if_set_q <= '0;
-    end else if (advance[2]) begin
-      for (int u = 0; u < WIDTH; u++) begin
-        bytes2_q[u] <= bytes1_q[u];
-      end
-      enable_q[2] <= enable_q[1];
-      if_clear_q <= if_clear;
-      if_set_q <= if_set;
-    end
-  end
-
-  always_ff @(posedge clk_i or negedge rst_ni) begin
-    if (!rst_ni) begin
-      for (int u = 0; u < WIDTH; u++) begin
-        bytes3_q[u] <= '0;
-      end
-      enable_q[3] <= 1'b0;
-      map_clear_q <= '0;
-      map_set_q <= '0;
-    end else if (advance[3]) begin
-      for (int u = 0; u < WIDTH; u++) begin
-        bytes3_q[u] <= bytes2_q[u];
-      end
-      enable_q[3] <= enable_q[2];
-      map_clear_q <= map_clear;
-      map_set_q <= map_set;
-    end
-  end
-
-  always_ff @(posedge clk_i or negedge rst_ni) begin
-    if (!rst_ni) begin
+  always_ff @(posedge clk_i) begin
+    if (!valid_q[1]) begin
       data_o <= '0;
       dbi_o <= '0;
-    end else if (advance[4]) begin
-      data_o <= data_d;
-      dbi_o <= dbi_d;
+    end else if (enable_q[1]) begin
+      data_o <= data1_q ^ {DQ{coded_dbi}};
+      dbi_o <= coded_dbi;
+    end else begin
+      data_o <= data1_q;
+      dbi_o <= dbi1_q;
     end
   end
 

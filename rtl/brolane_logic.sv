@@ -253,7 +253,7 @@ module brolane_logic
     end
   end
 
-  // pclk to tx_clk
+  // pclk to the TX word clock
   tx_mode_e tx_mode_tx;
   logic prbs31_tx, dbi_tx, strobe_en_tx;
 
@@ -263,8 +263,8 @@ module brolane_logic
     .src_clk_i(pclk_i),
     .src_rst_ni(rst_ni),
     .src_data_i({tx_mode, prbs31, seq_dbi, strobe_en}),
-    .dst_clk_i(tx_clk_i),
-    .dst_rst_ni(tx_rst_n),
+    .dst_clk_i(tx_word_clk_i),
+    .dst_rst_ni(tx_word_rst_n),
     .dst_data_o({tx_mode_tx, prbs31_tx, dbi_tx, strobe_en_tx})
   );
 

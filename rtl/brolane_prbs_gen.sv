@@ -1,34 +1,28 @@
-// PRBS7 (x^7 + x^6 + 1) or PRBS31 (x^31 + x^28 + 1), one word a step, bit 0 sent first
+// PRBS7 (x^7 + x^6 + 1) or PRBS31 (x^31 + x^28 + 1), one word a cycle, bit 0 sent first.
+// The state loads SEED on every cycle without advance_i, so each run starts from the seed and
+// the state needs no reset. word_o is the word the next advance will send.
 module brolane_prbs_gen #(
   parameter int WIDTH = 16,
   parameter logic [30:0] SEED = 31'h0000_0001
 ) (
   input  logic clk_i,
-  input  logic rst_ni,
   input  logic advance_i,
   input  logic prbs31_i,
   output logic [WIDTH-1:0] word_o
 );
 
   logic [30:0] state_q, state_d;
-  logic [WIDTH-1:0] word_d;
 
   always_comb begin
     state_d = state_q;
     for (int i = 0; i < WIDTH; i++) begin
-      word_d[i] = prbs31_i ? (state_d[27] ^ state_d[30]) : (state_d[5] ^ state_d[6]);
-      state_d = {state_d[29:0], word_d[i]};
+      word_o[i] = prbs31_i ? (state_d[27] ^ state_d[30]) : (state_d[5] ^ state_d[6]);
+      state_d = {state_d[29:0], word_o[i]};
     end
   end
 
-  always_ff @(posedge clk_i or negedge rst_ni) begin
-    if (!rst_ni) begin
-      state_q <= SEED;
-      word_o <= '0;
-    end else if (advance_i) begin
-      state_q <= state_d;
-      word_o <= word_d;
-    end
+  always_ff @(posedge clk_i) begin
+    state_q <= advance_i ? state_d : SEED;
   end
 
 endmodule

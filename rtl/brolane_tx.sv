@@ -1,6 +1,8 @@
-// Transmit side on tx_clk: word sources, DBI-AC encoder, 16:8 serializer and the strobe pair.
-// A word moves one stage on every other tx_clk edge (generator, encoder, serializer), and the
-// serializer sends its low byte on that edge and its high byte on the next.
+// Transmit side: word sources and the DBI-AC encoder on the 1 GHz word clock, the byte stage
+// and the strobe pair on the 2 GHz clk_i. Each word cycle the sources give one word a lane,
+// which reaches the encoder's output register, the word register, two cycles after its input
+// register. The byte stage sends the word register's low byte on the clk_i edge between two word
+// edges and its high byte on the next word edge.
 module brolane_tx
   import brolane_pkg::*;
 (
@@ -19,47 +21,39 @@ module brolane_tx
   output logic [SER_BITS-1:0] strobe_c_o
 );
 
-  // Strobe waits this many tx_clk cycles (64 UI) at 0 after it is enabled
+  // Strobe waits this many clk_i cycles (64 UI) at 0 after it is enabled
   localparam int StrobeQuiet = 8;
 
-  // Word strobe. Each group of registers gets its own copy, because one copy would drive about
-  // 1,500 enables; every copy toggles on its own output, so synthesis keeps them apart.
-  localparam int EncoderCopies = 5;
-  localparam int StepCopies = 3 + EncoderCopies;
+  // Copies of the byte select, each for three lanes
+  localparam int SelectCopies = 3;
+  localparam int LanesPerSelect = (LANES + SelectCopies - 1) / SelectCopies;
 
-  logic [StepCopies-1:0] phase_q;
-  logic step;
-  logic [1:0] step_lanes;
+  // Mode decodes
+  logic train_q, align_q, prbs_q, user_q, advance_q, prbs31_q, encode_q;
+  logic live;
 
-  assign step = phase_q[0];
-  assign step_lanes = phase_q[2:1];
-  assign ready_o = step;
-
-  always_ff @(posedge clk_i or negedge rst_ni) begin
-    if (!rst_ni) begin
-      phase_q <= '0;
-    end else begin
-      phase_q <= ~phase_q;
-    end
-  end
-
-  // Mode and its decodes, registered so that the word paths start from flops of their own
-  tx_mode_e mode_q;
-  logic prbs31_lanes, advance_q, mission;
-
-  always_ff @(posedge clk_i or negedge rst_ni) begin
-    if (!rst_ni) begin
-      mode_q <= TxIdle;
-      prbs31_lanes <= 1'b0;
+  always_ff @(posedge word_clk_i or negedge word_rst_ni) begin
+    if (!word_rst_ni) begin
+      train_q <= 1'b0;
+      align_q <= 1'b0;
+      prbs_q <= 1'b0;
+      user_q <= 1'b0;
       advance_q <= 1'b0;
-      mission <= 1'b0;
+      prbs31_q <= 1'b0;
+      encode_q <= 1'b0;
     end else begin
-      mode_q <= mode_i;
-      prbs31_lanes <= prbs31_i && (mode_i != TxTrain);
+      train_q <= (mode_i == TxTrain);
+      align_q <= (mode_i == TxAlign);
+      prbs_q <= (mode_i == TxPrbs);
+      user_q <= (mode_i == TxUser);
       advance_q <= (mode_i == TxTrain) || (mode_i == TxPrbs);
-      mission <= (mode_i == TxPrbs) || (mode_i == TxUser);
+      prbs31_q <= prbs31_i && (mode_i != TxTrain);
+      encode_q <= dbi_en_i && ((mode_i == TxPrbs) || (mode_i == TxUser));
     end
   end
+
+  assign live = train_q || align_q || prbs_q || user_q;
+  assign ready_o = user_q;
 
   // Generators, one a lane
   logic [LANES*WORD_BITS-1:0] prbs_words;
@@ -69,91 +63,74 @@ module brolane_tx
       .WIDTH(WORD_BITS),
       .SEED(31'h2A5C_3E01 ^ (31'(l) * 31'h0101_0133))
     ) u_prbs_gen (
-      .clk_i,
-      .rst_ni,
-      .advance_i(step_lanes[l % 2] && advance_q),
-      .prbs31_i(prbs31_lanes),
+      .clk_i(word_clk_i),
+      .advance_i(advance_q),
+      .prbs31_i(prbs31_q),
       .word_o(prbs_words[l*WORD_BITS +: WORD_BITS])
     );
   end
 
-  // Word source
-  logic [DQ_LANES*WORD_BITS-1:0] source_dq;
+  // Word source. An idle word is sent as zeros by the encoder's output stage, so the source
+  // need not clear it. Outside training the DBI lane sends zeros unless the encoder drives it.
+  localparam int DqBits = DQ_LANES * WORD_BITS;
+
+  logic [DqBits-1:0] source_dq;
   logic [WORD_BITS-1:0] source_dbi;
 
-  always_comb begin
-    source_dq = '0;
-    source_dbi = '0;
-    unique case (mode_q)
-      TxTrain: begin
-        source_dq = prbs_words[DQ_LANES*WORD_BITS-1:0];
-        source_dbi = prbs_words[DBI_LANE*WORD_BITS +: WORD_BITS];
-      end
-      TxAlign: begin
-        source_dq = {DQ_LANES{ALIGN_WORD}};
-        source_dbi = ALIGN_WORD;
-      end
-      TxPrbs: source_dq = prbs_words[DQ_LANES*WORD_BITS-1:0];
-      TxUser: source_dq = word_i;
-      default: ;
-    endcase
-  end
+  assign source_dq = user_q ? word_i : align_q ? {DQ_LANES{ALIGN_WORD}} : prbs_words[DqBits-1:0];
+  assign source_dbi = ({WORD_BITS{train_q}} & prbs_words[DBI_LANE*WORD_BITS +: WORD_BITS])
+                    | ({WORD_BITS{align_q}} & ALIGN_WORD);
 
-  // DBI-AC encoder. Every word goes through it, and only mission words may be inverted; the
-  // DBI lane's own word and the mode follow the encoder's five stages beside it.
-  localparam int EncoderStages = 5;
-
-  logic [DQ_LANES*WORD_BITS-1:0] coded_dq;
-  logic [WORD_BITS-1:0] coded_dbi;
-  logic [WORD_BITS-1:0] raw_dbi_q [EncoderStages];
-  logic [EncoderStages-1:0] mission_q;
+  // DBI-AC encoder, whose output register is the word register. Only mission words with DBI
+  // on are encoded; every other word passes through its stages as it is, and idle sends zeros.
+  logic [LANES*WORD_BITS-1:0] word;
 
   brolane_dbi_enc #(
     .DQ(DQ_LANES),
-    .WIDTH(WORD_BITS),
-    .VALID_COPIES(EncoderCopies)
+    .WIDTH(WORD_BITS)
   ) u_dbi_enc (
-    .clk_i,
-    .rst_ni,
-    .valid_i(phase_q[StepCopies-1:3]),
-    .enable_i(dbi_en_i && mission),
+    .clk_i(word_clk_i),
+    .rst_ni(word_rst_ni),
+    .valid_i(live),
+    .enable_i(encode_q),
     .data_i(source_dq),
-    .data_o(coded_dq),
-    .dbi_o(coded_dbi)
+    .dbi_i(source_dbi),
+    .data_o(word[DqBits-1:0]),
+    .dbi_o(word[DBI_LANE*WORD_BITS +: WORD_BITS])
   );
 
-  always_ff @(posedge clk_i or negedge rst_ni) begin
-    if (!rst_ni) begin
-      for (int s = 0; s < EncoderStages; s++) begin
-        raw_dbi_q[s] <= '0;
-      end
-      mission_q <= '0;
-    end else if (step_lanes[1]) begin
-      raw_dbi_q[0] <= source_dbi;
-      for (int s = 1; s < EncoderStages; s++) begin
-        raw_dbi_q[s] <= raw_dbi_q[s-1];
-      end
-      mission_q <= {mission_q[EncoderStages-2:0], mission};
+  // Byte select. A word edge flips word_phase_q, and byte_phase_q follows it one clk_i cycle
+  // later, so the two differ exactly in the clk_i cycle after a word edge, whose closing edge
+  // takes the low byte. Each copy toggles on its own output, so synthesis keeps them apart.
+  logic [SelectCopies-1:0] word_phase_q, byte_phase_q, low;
+
+  always_ff @(posedge word_clk_i or negedge word_rst_ni) begin
+    if (!word_rst_ni) begin
+      word_phase_q <= '0;
+    end else begin
+      word_phase_q <= ~word_phase_q;
     end
   end
 
-  // 16:8 serializer
-  logic [LANES*WORD_BITS-1:0] coded;
-  logic [LANES*SER_BITS-1:0] high_q;
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      byte_phase_q <= '0;
+    end else begin
+      byte_phase_q <= word_phase_q;
+    end
+  end
 
-  assign coded = {mission_q[EncoderStages-1] ? coded_dbi : raw_dbi_q[EncoderStages-1], coded_dq};
+  assign low = word_phase_q ^ byte_phase_q;
 
+  // Byte register
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
       data_o <= '0;
-      high_q <= '0;
-    end else if (step) begin
-      for (int l = 0; l < LANES; l++) begin
-        data_o[l*SER_BITS +: SER_BITS] <= coded[l*WORD_BITS +: SER_BITS];
-        high_q[l*SER_BITS +: SER_BITS] <= coded[l*WORD_BITS + SER_BITS +: SER_BITS];
-      end
     end else begin
-      data_o <= high_q;
+      for (int l = 0; l < LANES; l++) begin
+        data_o[l*SER_BITS +: SER_BITS] <= low[l / LanesPerSelect]
+            ? word[l*WORD_BITS +: SER_BITS] : word[l*WORD_BITS + SER_BITS +: SER_BITS];
+      end
     end
   end
 

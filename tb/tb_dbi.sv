@@ -15,7 +15,7 @@ module tb_dbi;
 
   brolane_dbi_enc #(.DQ(DQ_LANES), .WIDTH(WORD_BITS)) u_enc (
     .clk_i(clk), .rst_ni(rst_n), .valid_i(enc_valid), .enable_i(1'b1),
-    .data_i(enc_in), .data_o(enc_out), .dbi_o(enc_dbi)
+    .data_i(enc_in), .dbi_i('0), .data_o(enc_out), .dbi_o(enc_dbi)
   );
 
   brolane_dbi_dec #(.DQ(DQ_LANES), .WIDTH(WORD_BITS)) u_dec (

@@ -7,7 +7,7 @@ from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 
 DQ, WIDTH, WORDS = 8, 16, 400
 # Clock edges from a word at the encoder input to its coded word at the output, after the first
-ENCODER_LATENCY = 4
+ENCODER_LATENCY = 2
 
 
 def pack(word_by_lane):
