@@ -70,13 +70,16 @@ module brolane_logic
   logic [DELAY_BITS-1:0] delay_override_code;
   logic [DTRIM_BITS-1:0] delay_override_dtrim;
   logic [STEPS*16-1:0] timeout;
+  logic [31:0] retrain_interval;
 
   seq_status_e status;
   step_e step;
   cause_e cause;
   logic [2:0] zq_error;
+  logic retrain_busy, retrain_error;
+  logic [7:0] retrains;
   logic [LANES-1:0] flags, aligned;
-  logic signed [8:0] offset_before, offset_after;
+  logic [DTRIM_BITS-1:0] trim_lower, trim_upper;
   logic [LANES*DELAY_BITS-1:0] even_start, even_end, odd_start, odd_end;
   logic [LANES-1:0] even_valid, odd_valid;
   logic [DQ_LANES*32-1:0] errors_rx, errors;
@@ -106,10 +109,14 @@ module brolane_logic
     .delay_override_code_o(delay_override_code),
     .delay_override_dtrim_o(delay_override_dtrim),
     .timeout_o(timeout),
+    .retrain_interval_o(retrain_interval),
     .status_i(status),
     .step_i(step),
     .cause_i(cause),
     .zq_error_i(zq_error),
+    .retrain_busy_i(retrain_busy),
+    .retrain_error_i(retrain_error),
+    .retrains_i(retrains),
     .drv_pu_i(drv_pu_code_o),
     .drv_pd_i(drv_pd_code_o),
     .os_code_i(zq_os_code_o),
@@ -117,8 +124,8 @@ module brolane_logic
     .dtrim_i(dtrim_o),
     .flags_i(flags),
     .aligned_i(aligned),
-    .offset_before_i(offset_before),
-    .offset_after_i(offset_after),
+    .trim_lower_i(trim_lower),
+    .trim_upper_i(trim_upper),
     .even_start_i(even_start),
     .even_end_i(even_end),
     .odd_start_i(odd_start),
@@ -153,7 +160,7 @@ module brolane_logic
   );
 
   // Strobe training
-  logic train_start, train_done, train_no_window;
+  logic train_start, retrain_start, train_abort, train_done, train_no_window, retrain_failed;
   logic measure_toggle, measure_ack_rx, measure_ack;
   logic [LANES-1:0] fail_even, fail_odd;
 
@@ -164,6 +171,8 @@ module brolane_logic
     .clk_i(pclk_i),
     .rst_ni,
     .start_i(train_start),
+    .retrain_i(retrain_start),
+    .abort_i(train_abort),
     .override_i(delay_override),
     .override_code_i(delay_override_code),
     .override_dtrim_i(delay_override_dtrim),
@@ -181,11 +190,12 @@ module brolane_logic
     .even_valid_o(even_valid),
     .odd_valid_o(odd_valid),
     .flags_o(flags),
-    .offset_before_o(offset_before),
-    .offset_after_o(offset_after),
+    .trim_lower_o(trim_lower),
+    .trim_upper_o(trim_upper),
     .busy_o(),
     .done_o(train_done),
-    .no_window_o(train_no_window)
+    .no_window_o(train_no_window),
+    .retrain_failed_o(retrain_failed)
   );
 
   always_comb begin
@@ -210,7 +220,9 @@ module brolane_logic
     .zq_override_pd_i(zq_override_pd),
     .dbi_en_i(dbi_en),
     .tx_user_i(tx_user),
+    .delay_override_i(delay_override),
     .timeout_i(timeout),
+    .retrain_interval_i(retrain_interval),
     .rx_alive_i(rx_alive),
     .zq_start_o(zq_start),
     .zq_busy_i(zq_busy),
@@ -221,8 +233,11 @@ module brolane_logic
     .zq_pu_i(zq_pu_code_o),
     .zq_pd_i(zq_pd_code_o),
     .train_start_o(train_start),
+    .retrain_start_o(retrain_start),
+    .train_abort_o(train_abort),
     .train_done_i(train_done),
     .train_no_window_i(train_no_window),
+    .retrain_failed_i(retrain_failed),
     .flags_i(flags),
     .align_toggle_o(align_toggle),
     .align_mask_o(align_mask),
@@ -240,7 +255,10 @@ module brolane_logic
     .drv_pd_o(drv_pd_code_o),
     .status_o(status),
     .step_o(step),
-    .cause_o(cause)
+    .cause_o(cause),
+    .retrain_busy_o(retrain_busy),
+    .retrain_error_o(retrain_error),
+    .retrains_o(retrains)
   );
 
   // Counter clear from the register block, merged with the sequencer's own

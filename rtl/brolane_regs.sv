@@ -1,4 +1,5 @@
-// APB register block of the brolane logic
+// APB register block of the brolane logic. Read data is registered in the setup phase, so the
+// address decode and the read multiplexer have a whole pclk cycle before the access phase.
 module brolane_regs
   import brolane_pkg::*;
 (
@@ -28,12 +29,16 @@ module brolane_regs
   output logic [DELAY_BITS-1:0] delay_override_code_o,
   output logic [DTRIM_BITS-1:0] delay_override_dtrim_o,
   output logic [STEPS*16-1:0] timeout_o,
+  output logic [31:0] retrain_interval_o,
 
   // Status
   input  seq_status_e status_i,
   input  step_e step_i,
   input  cause_e cause_i,
   input  logic [2:0] zq_error_i,
+  input  logic retrain_busy_i,
+  input  logic retrain_error_i,
+  input  logic [7:0] retrains_i,
   input  logic [ZQ_CODE_BITS-1:0] drv_pu_i,
   input  logic [ZQ_CODE_BITS-1:0] drv_pd_i,
   input  logic [ZQ_OS_BITS-1:0] os_code_i,
@@ -41,8 +46,8 @@ module brolane_regs
   input  logic [DTRIM_BITS-1:0] dtrim_i,
   input  logic [LANES-1:0] flags_i,
   input  logic [LANES-1:0] aligned_i,
-  input  logic signed [8:0] offset_before_i,
-  input  logic signed [8:0] offset_after_i,
+  input  logic [DTRIM_BITS-1:0] trim_lower_i,
+  input  logic [DTRIM_BITS-1:0] trim_upper_i,
   input  logic [LANES*DELAY_BITS-1:0] even_start_i,
   input  logic [LANES*DELAY_BITS-1:0] even_end_i,
   input  logic [LANES*DELAY_BITS-1:0] odd_start_i,
@@ -60,22 +65,26 @@ module brolane_regs
   localparam logic [7:0] AddrDelay = 8'h10;
   localparam logic [7:0] AddrDelayOverride = 8'h14;
   localparam logic [7:0] AddrLanes = 8'h18;
-  localparam logic [7:0] AddrOffsets = 8'h1C;
+  localparam logic [7:0] AddrTrimEdges = 8'h1C;
   localparam logic [7:0] AddrWords = 8'h20;
   localparam logic [7:0] AddrTimeout = 8'h24;
   localparam logic [7:0] AddrWindow = 8'h40;
   localparam logic [7:0] AddrErrors = 8'h80;
+  localparam logic [7:0] AddrRetrain = 8'hA4;
 
   // Time-outs in units of 16 pclk cycles: reset, auto-zero, pull-up, pull-down, training,
   // alignment, PRBS check
   localparam logic [STEPS*16-1:0] TimeoutReset = {16'd128, 16'd64, 16'd1024, 16'd32, 16'd32, 16'd32, 16'd64};
 
-  logic write;
+  logic write, setup;
   assign write = psel_i && penable_i && pwrite_i;
+  assign setup = psel_i && !penable_i;
 
   // Address decode
   logic [7:0] window_index, errors_index, timeout_index;
   logic known;
+  logic [31:0] read_data;
+  logic known_q;
 
   assign window_index = (paddr_i - AddrWindow) >> 2;
   assign errors_index = (paddr_i - AddrErrors) >> 2;
@@ -83,38 +92,52 @@ module brolane_regs
 
   always_comb begin
     known = 1'b1;
-    prdata_o = '0;
+    read_data = '0;
     if (paddr_i[1:0] != 2'b00) begin
       known = 1'b0;
     end else if (paddr_i >= AddrErrors && errors_index < 8'(DQ_LANES)) begin
-      prdata_o = errors_i[errors_index*32 +: 32];
+      read_data = errors_i[errors_index*32 +: 32];
     end else if (paddr_i >= AddrWindow && paddr_i < AddrErrors && window_index < 8'(LANES)) begin
-      prdata_o = {1'b0, odd_end_i[window_index*DELAY_BITS +: DELAY_BITS], odd_valid_i[window_index],
-                  odd_start_i[window_index*DELAY_BITS +: DELAY_BITS],
-                  1'b0, even_end_i[window_index*DELAY_BITS +: DELAY_BITS], even_valid_i[window_index],
-                  even_start_i[window_index*DELAY_BITS +: DELAY_BITS]};
+      // First and last codes are only defined while their valid bit is set
+      read_data = {1'b0, odd_end_i[window_index*DELAY_BITS +: DELAY_BITS] & {DELAY_BITS{odd_valid_i[window_index]}},
+                   odd_valid_i[window_index],
+                   odd_start_i[window_index*DELAY_BITS +: DELAY_BITS] & {DELAY_BITS{odd_valid_i[window_index]}},
+                   1'b0, even_end_i[window_index*DELAY_BITS +: DELAY_BITS] & {DELAY_BITS{even_valid_i[window_index]}},
+                   even_valid_i[window_index],
+                   even_start_i[window_index*DELAY_BITS +: DELAY_BITS] & {DELAY_BITS{even_valid_i[window_index]}}};
     end else if (paddr_i >= AddrTimeout && paddr_i < AddrWindow && timeout_index < 8'(STEPS)) begin
-      prdata_o = {16'd0, timeout_o[timeout_index*16 +: 16]};
+      read_data = {16'd0, timeout_o[timeout_index*16 +: 16]};
     end else begin
       unique case (paddr_i)
-        AddrCtrl: prdata_o = {24'd0, tx_user_o, 1'b0, trim_even_o, prbs31_o, dbi_en_o,
+        AddrCtrl: read_data = {24'd0, tx_user_o, 1'b0, trim_even_o, prbs31_o, dbi_en_o,
                               delay_override_o, zq_override_o, 1'b0};
-        AddrStatus: prdata_o = {21'd0, zq_error_i, cause_i, step_i, status_i};
-        AddrZq: prdata_o = {8'd0, os_code_i, 2'd0, drv_pd_i, 2'd0, drv_pu_i};
-        AddrZqOverride: prdata_o = {18'd0, zq_override_pd_o, 2'd0, zq_override_pu_o};
-        AddrDelay: prdata_o = {18'd0, dtrim_i, 1'b0, delay_code_i};
-        AddrDelayOverride: prdata_o = {18'd0, delay_override_dtrim_o, 1'b0, delay_override_code_o};
-        AddrLanes: prdata_o = {7'd0, aligned_i, 7'd0, flags_i};
-        AddrOffsets: prdata_o = {{7{offset_after_i[8]}}, offset_after_i,
-                                 {7{offset_before_i[8]}}, offset_before_i};
-        AddrWords: prdata_o = words_i;
+        AddrStatus: read_data = {8'd0, retrains_i, 3'd0, retrain_error_i, retrain_busy_i, zq_error_i, cause_i, step_i,
+                                 status_i};
+        AddrZq: read_data = {8'd0, os_code_i, 2'd0, drv_pd_i, 2'd0, drv_pu_i};
+        AddrZqOverride: read_data = {18'd0, zq_override_pd_o, 2'd0, zq_override_pu_o};
+        AddrDelay: read_data = {18'd0, dtrim_i, 1'b0, delay_code_i};
+        AddrDelayOverride: read_data = {18'd0, delay_override_dtrim_o, 1'b0, delay_override_code_o};
+        AddrLanes: read_data = {7'd0, aligned_i, 7'd0, flags_i};
+        AddrTrimEdges: read_data = {18'd0, trim_upper_i, 2'd0, trim_lower_i};
+        AddrWords: read_data = words_i;
+        AddrRetrain: read_data = retrain_interval_o;
         default: known = 1'b0;
       endcase
     end
   end
 
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      prdata_o <= '0;
+      known_q <= 1'b1;
+    end else if (setup) begin
+      prdata_o <= read_data;
+      known_q <= known;
+    end
+  end
+
   assign pready_o = 1'b1;
-  assign pslverr_o = psel_i && penable_i && !known;
+  assign pslverr_o = psel_i && penable_i && !known_q;
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
@@ -131,10 +154,11 @@ module brolane_regs
       delay_override_code_o <= '0;
       delay_override_dtrim_o <= DTRIM_BITS'(DTRIM_MID);
       timeout_o <= TimeoutReset;
+      retrain_interval_o <= '0;
     end else begin
       start_o <= 1'b0;
       clear_o <= 1'b0;
-      if (write && known) begin
+      if (write && known_q) begin
         if (paddr_i == AddrCtrl) begin
           start_o <= pwdata_i[0];
           zq_override_o <= pwdata_i[1];
@@ -152,6 +176,8 @@ module brolane_regs
           delay_override_dtrim_o <= pwdata_i[8 +: DTRIM_BITS];
         end else if (paddr_i >= AddrTimeout && paddr_i < AddrWindow && timeout_index < 8'(STEPS)) begin
           timeout_o[timeout_index*16 +: 16] <= pwdata_i[15:0];
+        end else if (paddr_i == AddrRetrain) begin
+          retrain_interval_o <= pwdata_i;
         end
       end
     end

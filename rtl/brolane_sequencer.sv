@@ -1,7 +1,8 @@
 // Bring-up sequencer on pclk: reset, ZQ calibration, strobe training, word alignment and a
 // PRBS check, each step under its own time-out. The lanes are held idle until the driver codes
 // are loaded, and a PRBS error, a flagged lane, a failed step or a time-out ends in the error
-// status with the step and its cause.
+// status with the step and its cause. Once the sequence is done, a retrain timer can take the
+// lanes back to training words at a set interval for a retrain around the present code.
 module brolane_sequencer
   import brolane_pkg::*;
 #(
@@ -18,7 +19,9 @@ module brolane_sequencer
   input  logic [ZQ_CODE_BITS-1:0] zq_override_pd_i,
   input  logic dbi_en_i,
   input  logic tx_user_i,
+  input  logic delay_override_i,
   input  logic [STEPS*16-1:0] timeout_i,
+  input  logic [31:0] retrain_interval_i,
 
   input  logic rx_alive_i,
 
@@ -32,8 +35,11 @@ module brolane_sequencer
   input  logic [ZQ_CODE_BITS-1:0] zq_pd_i,
 
   output logic train_start_o,
+  output logic retrain_start_o,
+  output logic train_abort_o,
   input  logic train_done_i,
   input  logic train_no_window_i,
+  input  logic retrain_failed_i,
   input  logic [LANES-1:0] flags_i,
 
   output logic align_toggle_o,
@@ -55,7 +61,10 @@ module brolane_sequencer
 
   output seq_status_e status_o,
   output step_e step_o,
-  output cause_e cause_o
+  output cause_e cause_o,
+  output logic retrain_busy_o,
+  output logic retrain_error_o,
+  output logic [7:0] retrains_o
 );
 
   typedef enum logic [3:0] {
@@ -70,7 +79,10 @@ module brolane_sequencer
     SeqAlignRun,
     SeqCheckMode,
     SeqCheckRun,
-    SeqEnd
+    SeqEnd,
+    SeqRetrainMode,
+    SeqRetrainRun,
+    SeqRetrainBack
   } state_e;
 
   state_e state_q;
@@ -80,6 +92,8 @@ module brolane_sequencer
   logic alive_seen_q;
   logic [1:0] alive_edges_q;
   logic align_seen_q;
+  logic [31:0] retrain_timer_q;
+  logic abort_sent_q;
 
   // Step whose time-out runs; calibration is followed through the comparator's mode
   step_e step_now;
@@ -92,25 +106,32 @@ module brolane_sequencer
         else if (zq_sel_i) step_now = StepPullDown;
         else step_now = StepPullUp;
       end
-      SeqTrainMode, SeqTrainRun: step_now = StepTrain;
+      SeqTrainMode, SeqTrainRun, SeqRetrainMode, SeqRetrainRun: step_now = StepTrain;
       SeqAlignMode, SeqAlignRun: step_now = StepAlign;
       default: step_now = StepCheck;
     endcase
   end
 
   logic [15:0] limit;
-  logic timed_out;
+  logic timed_out, retraining;
   assign limit = timeout_i[step_now*16 +: 16];
   assign timed_out = (timer_step_q == step_now) && (timer_q[19:4] >= limit);
+  assign retraining = (state_q == SeqRetrainMode) || (state_q == SeqRetrainRun) || (state_q == SeqRetrainBack);
 
-  // Errors of the unflagged DQ lanes
-  logic [35:0] error_sum;
+  // Any error on an unflagged DQ lane
+  logic any_error;
   always_comb begin
-    error_sum = '0;
+    any_error = 1'b0;
     for (int l = 0; l < DQ_LANES; l++) begin
-      if (!flags_i[l]) error_sum = error_sum + errors_i[l*32 +: 32];
+      if (!flags_i[l] && errors_i[l*32 +: 32] != '0) any_error = 1'b1;
     end
   end
+
+  // The retrain timer runs only while the sequence rests in the done state, and counts from 1
+  logic retrain_armed, retrain_due;
+  assign retrain_armed = (state_q == SeqEnd) && (status_o == SeqDone) && !delay_override_i &&
+                         (retrain_interval_i != '0);
+  assign retrain_due = retrain_armed && (retrain_timer_q >= retrain_interval_i);
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
@@ -123,6 +144,10 @@ module brolane_sequencer
       align_seen_q <= 1'b0;
       zq_start_o <= 1'b0;
       train_start_o <= 1'b0;
+      retrain_start_o <= 1'b0;
+      train_abort_o <= 1'b0;
+      retrain_timer_q <= 32'd1;
+      abort_sent_q <= 1'b0;
       align_toggle_o <= 1'b0;
       align_mask_o <= '1;
       tx_mode_o <= TxIdle;
@@ -137,10 +162,21 @@ module brolane_sequencer
       status_o <= SeqIdle;
       step_o <= StepReset;
       cause_o <= CauseNone;
+      retrain_busy_o <= 1'b0;
+      retrain_error_o <= 1'b0;
+      retrains_o <= '0;
     end else begin
       zq_start_o <= 1'b0;
       train_start_o <= 1'b0;
+      retrain_start_o <= 1'b0;
+      train_abort_o <= 1'b0;
       alive_seen_q <= rx_alive_i;
+
+      if (retrain_armed && !retrain_due) begin
+        retrain_timer_q <= retrain_timer_q + 1'b1;
+      end else begin
+        retrain_timer_q <= 32'd1;
+      end
 
       // Step timer
       if (timer_step_q != step_now || state_q == SeqWait || state_q == SeqEnd) begin
@@ -164,7 +200,18 @@ module brolane_sequencer
         align_mask_o <= '1;
         timer_q <= '0;
         timer_step_q <= StepReset;
-      end else if (state_q != SeqWait && state_q != SeqEnd && timed_out) begin
+        retrain_busy_o <= 1'b0;
+        retrain_error_o <= 1'b0;
+        retrains_o <= '0;
+      end else if (retrain_due) begin
+        // Training words while the retrain runs; the checkers hold until the mission mode is back
+        state_q <= SeqRetrainMode;
+        count_q <= 20'(MODE_SETTLE_CYCLES);
+        retrain_busy_o <= 1'b1;
+        tx_mode_o <= TxTrain;
+        dbi_o <= 1'b0;
+        check_en_o <= 1'b0;
+      end else if (state_q != SeqWait && state_q != SeqEnd && !retraining && timed_out) begin
         state_q <= SeqEnd;
         status_o <= SeqError;
         step_o <= step_now;
@@ -301,7 +348,7 @@ module brolane_sequencer
               count_q <= count_q - 1'b1;
             end else if (words_i >= 32'(CHECK_WORDS)) begin
               state_q <= SeqEnd;
-              if (error_sum != '0) begin
+              if (any_error) begin
                 status_o <= SeqError;
                 cause_o <= CausePrbsErrors;
               end else if (flags_i != '0) begin
@@ -312,6 +359,46 @@ module brolane_sequencer
                 status_o <= SeqDone;
               end
               if (tx_user_i) tx_mode_o <= TxUser;
+            end
+          end
+
+          SeqRetrainMode: begin
+            if (count_q != '0) begin
+              count_q <= count_q - 1'b1;
+            end else begin
+              retrain_start_o <= 1'b1;
+              abort_sent_q <= 1'b0;
+              count_q <= 20'd2;
+              state_q <= SeqRetrainRun;
+            end
+          end
+
+          // A retrain that overruns the training time-out is told to walk back
+          SeqRetrainRun: begin
+            if (count_q != '0) begin
+              count_q <= count_q - 1'b1;
+            end else if (train_done_i) begin
+              if (retrain_failed_i) retrain_error_o <= 1'b1;
+              if (tx_user_i) tx_mode_o <= TxUser;
+              else tx_mode_o <= TxPrbs;
+              dbi_o <= dbi_en_i && !flags_i[DBI_LANE];
+              check_en_o <= 1'b1;
+              count_q <= 20'(MODE_SETTLE_CYCLES);
+              state_q <= SeqRetrainBack;
+            end else if (timed_out && !abort_sent_q) begin
+              train_abort_o <= 1'b1;
+              abort_sent_q <= 1'b1;
+            end
+          end
+
+          SeqRetrainBack: begin
+            if (count_q != '0) begin
+              count_q <= count_q - 1'b1;
+            end else begin
+              restart_toggle_o <= ~restart_toggle_o;
+              retrain_busy_o <= 1'b0;
+              retrains_o <= retrains_o + 1'b1;
+              state_q <= SeqEnd;
             end
           end
 

@@ -1,10 +1,10 @@
-// Strobe-centring training on pclk.
-// We sweep the delay code over every code, one step at a time, and record which codes pass
-// for the even (ck) and odd (ck_b) samplers of every lane. Two sweeps at different duty trims
-// give the slope of the trimmed sampler's window against dtrim, from which the trim that puts
-// the even and odd window centres together is chosen; a third sweep at that trim gives the
-// windows, and the code walks to the centre of the widest window that every unflagged lane
-// passes on both samplers. A lane with no window on either sampler is flagged and left out.
+// Strobe training on pclk, without maps of passing codes.
+// A full training sweeps the delay code down from the last code at the middle trim. As each
+// result arrives it flags lanes that never close a run on a sampler, and keeps the lowest common
+// run of the untrimmed sampler within one code of the widest. The trim is then stepped at that
+// run's first and last codes to find the trimmed sampler's edges there, and set between them.
+// Last, and alone in a retrain, the code walks out from the run's centre (or from the present
+// code) until the window of both samplers closes on each side, and moves to its centre.
 module brolane_strobe_train
   import brolane_pkg::*;
 #(
@@ -14,6 +14,8 @@ module brolane_strobe_train
   input  logic clk_i,
   input  logic rst_ni,
   input  logic start_i,
+  input  logic retrain_i,
+  input  logic abort_i,
   input  logic override_i,
   input  logic [DELAY_BITS-1:0] override_code_i,
   input  logic [DTRIM_BITS-1:0] override_dtrim_i,
@@ -34,215 +36,187 @@ module brolane_strobe_train
   output logic [LANES-1:0] even_valid_o,
   output logic [LANES-1:0] odd_valid_o,
   output logic [LANES-1:0] flags_o,
-  output logic signed [8:0] offset_before_o,
-  output logic signed [8:0] offset_after_o,
+  output logic [DTRIM_BITS-1:0] trim_lower_o,
+  output logic [DTRIM_BITS-1:0] trim_upper_o,
 
   output logic busy_o,
   output logic done_o,
-  output logic no_window_o
+  output logic no_window_o,
+  output logic retrain_failed_o
 );
 
-  localparam int Codes = DELAY_CODES;
-  localparam int LastCode = DELAY_CODES - 1;
   localparam int W = DELAY_BITS;
-  localparam int TrialStep = DTRIM_MID / 2;
+  localparam int T = DTRIM_BITS;
+  localparam logic [W-1:0] LastCode = W'(DELAY_CODES - 1);
+  localparam logic [T-1:0] LastTrim = '1;
 
-  typedef enum logic [3:0] {
+  typedef enum logic [2:0] {
     TrIdle,
     TrWalk,
     TrSettle,
     TrMeasure,
-    TrAnalyse,
-    TrDecide,
-    TrFit,
+    TrSweepEnd,
     TrFinish
   } state_e;
 
-  typedef enum logic [1:0] {
-    PassLanes,
-    PassFlags,
-    PassCommon,
-    PassTrimmed
-  } pass_e;
+  typedef enum logic [2:0] {
+    PhSweep,
+    PhLower,
+    PhUpper,
+    PhOutStart,
+    PhOutUp,
+    PhOutDown
+  } phase_e;
 
-  state_e state_q, next_after_walk_q;
-  pass_e pass_q;
-  logic [1:0] sweep_q;
-  logic sweep_up_q;
-  logic [W-1:0] walk_code_q;
-  logic [DTRIM_BITS-1:0] walk_dtrim_q;
+  state_e state_q;
+  phase_e phase_q;
   logic [$clog2(SETTLE_CYCLES+STEP_CYCLES+1)-1:0] wait_q;
+  logic retraining_q;
+
+  // Walk target; a measurement follows unless the walk ends the run
+  logic [W-1:0] walk_code_q;
+  logic [T-1:0] walk_dtrim_q;
+  logic walk_measure_q;
   logic ack_seen_q;
-  logic [W-1:0] index_q;
 
-  // Pass maps, one bit a lane and code
-  logic [LANES*Codes-1:0] pass_even_q, pass_odd_q;
-
-  // Widest run of every lane and sampler
-  logic [LANES*W-1:0] run_start_even_q, run_len_even_q, best_start_even_q, best_len_even_q;
-  logic [LANES*W-1:0] run_start_odd_q, run_len_odd_q, best_start_odd_q, best_len_odd_q;
-
-  // Common runs: every whole run of the untrimmed sampler, the widest of both samplers, and the
-  // trimmed run nearest to any untrimmed one. The duty error is under half a UI, so the nearest
-  // pair is one eye seen by both samplers.
-  localparam int MaxRuns = 8;
-  logic [W-1:0] untrim_run_start_q, untrim_run_len_q;
-  logic [MaxRuns*9-1:0] untrim_sums_q;
-  logic [$clog2(MaxRuns+1)-1:0] untrim_count_q;
-  logic [8:0] pair_untrim_sum_q;
-  logic [W-1:0] both_run_start_q, both_run_len_q, both_start_q, both_len_q;
-  logic [W-1:0] trim_run_start_q, trim_run_len_q;
-  logic [8:0] trim_sum_q, trim_distance_q;
-  logic trim_found_q;
-
-  // Offsets of the trimmed centre from the untrimmed one, in half codes
-  logic signed [9:0] offset_first_q;
-  logic [DTRIM_BITS-1:0] trial_dtrim_q, fit_k_q, best_k_q;
-  logic signed [15:0] fit_e_q, fit_step_q;
-  logic [15:0] best_abs_q;
-
-  // Bits of the maps at the analysis index, with a closing zero after the last code. A run that
-  // reaches code 0 or the last code is never chosen, because its centre is unknown.
-  logic [LANES-1:0] bit_even, bit_odd;
-  logic at_end;
-
-  assign at_end = (index_q == W'(Codes));
+  // Results of one measurement
+  logic [LANES-1:0] pass_even, pass_odd, pass_untrim, pass_trim;
   logic common_untrim, common_trim, common_both;
 
+  assign pass_even = ~fail_even_i;
+  assign pass_odd = ~fail_odd_i;
+  assign pass_untrim = trim_even_i ? pass_odd : pass_even;
+  assign pass_trim = trim_even_i ? pass_even : pass_odd;
+  assign common_untrim = &(pass_untrim | flags_o);
+  assign common_trim = &(pass_trim | flags_o);
+  assign common_both = common_untrim && common_trim;
+
+  // Sweep: whole runs of every lane and sampler
+  logic [LANES-1:0] prev_even_q, prev_odd_q, open_even_q, open_odd_q, found_even_q, found_odd_q;
+
+  // Sweep: common runs of the untrimmed sampler. A run is kept when it is at least the widest
+  // so far less one code; the sweep runs down, so the last run kept is the lowest such run.
+  // Beside it we keep whether the trimmed sampler passed at its first and last codes, and the
+  // nearest codes above and below it where the trimmed sampler passed, for the trim's direction.
+  logic prev_untrim_q, prev_trim_q, run_open_q;
+  logic [W-1:0] run_last_q, run_length_q, widest_q;
+  logic run_trim_last_q;
+  logic [W-1:0] run_above_q;
+  logic run_above_valid_q;
+  logic kept_valid_q, kept_trim_first_q, kept_trim_last_q;
+  logic [W-1:0] kept_first_q, kept_last_q, kept_above_q, kept_below_q;
+  logic kept_above_valid_q, kept_below_valid_q, below_pending_q;
+  logic [W-1:0] trim_pass_q;
+  logic trim_pass_valid_q;
+
+  // Trim search
+  logic trim_down_q, trim_seen_q, trim_first_q;
+
+  // Walk-out
+  logic [W-1:0] origin_q, window_first_q, window_last_q;
+  logic window_open_q;
+  logic [LANES-1:0] run_even_q, run_odd_q;
+
+  // End of a sweep: a lane newly flagged takes another sweep without it
+  logic [LANES-1:0] lanes_found;
+  logic sweep_again, sweep_empty;
+  assign lanes_found = found_even_q & found_odd_q;
+  assign sweep_again = (~lanes_found & ~flags_o) != '0 && lanes_found != '0;
+  assign sweep_empty = lanes_found == '0 || !kept_valid_q;
+
+  // Sweep bookkeeping of this code
+  logic code_closes, code_keeps;
+  assign code_closes = !common_untrim && prev_untrim_q && run_open_q;
+  assign code_keeps = code_closes && (run_length_q + 1'b1 >= widest_q);
+
+  // Direction of the first trim search: down when the trimmed sampler passes at the kept run's
+  // first code, or when it fails at both ends and passed nearer below than above
+  logic search_down;
   always_comb begin
-    for (int l = 0; l < LANES; l++) begin
-      bit_even[l] = (index_q < W'(Codes)) ? pass_even_q[l*Codes + index_q] : 1'b0;
-      bit_odd[l] = (index_q < W'(Codes)) ? pass_odd_q[l*Codes + index_q] : 1'b0;
+    search_down = kept_trim_first_q;
+    if (!kept_trim_first_q && !kept_trim_last_q && kept_below_valid_q) begin
+      search_down = !kept_above_valid_q ||
+                    (kept_first_q - kept_below_q) < (kept_above_q - kept_last_q);
     end
-    common_untrim = (index_q < W'(Codes));
-    common_trim = (index_q < W'(Codes));
-    for (int l = 0; l < LANES; l++) begin
-      if (!flags_o[l]) begin
-        common_untrim &= trim_even_i ? bit_odd[l] : bit_even[l];
-        common_trim &= trim_even_i ? bit_even[l] : bit_odd[l];
-      end
-    end
-    common_both = common_untrim && common_trim;
   end
 
-  // Centres are kept as start + end, in half codes. A closing trimmed run is compared with
-  // every untrimmed run. The nearest is found by a tree of pairwise choices, which keeps the
-  // lower run on a tie, so the result is the first nearest run, as a scan in order would give.
-  logic [8:0] untrim_closing_sum, closing_sum, closing_distance, closing_partner;
+  // Walk-out bookkeeping of this code
+  logic [LANES-1:0] run_even_next, run_odd_next;
+  logic window_open_next, lanes_open_next;
+  assign run_even_next = run_even_q & pass_even;
+  assign run_odd_next = run_odd_q & pass_odd;
+  assign window_open_next = window_open_q && common_both;
+  assign lanes_open_next = |{run_even_next, run_odd_next};
+
+  // A walk-out goes on while the common window or any lane's run is open, up to the line's end
+  logic up_end, down_end;
+  assign up_end = !(window_open_next || lanes_open_next) || delay_code_o == LastCode;
+  assign down_end = !(window_open_next || lanes_open_next) || delay_code_o == '0;
+
+  logic [W-1:0] kept_centre, window_centre;
+  assign kept_centre = kept_first_q + ((kept_last_q - kept_first_q) >> 1);
+  assign window_centre = window_first_q + ((window_last_q - window_first_q) >> 1);
+
+  // Lower edge: walking down, the last trim that passed; walking up, the first that passes
+  logic lower_done;
+  logic [T-1:0] lower_trim;
+  assign lower_done = trim_down_q ? (!common_trim && trim_seen_q) || dtrim_o == '0
+                                  : common_trim || dtrim_o == LastTrim;
+  assign lower_trim = (trim_down_q && !common_trim && trim_seen_q) ? dtrim_o + 1'b1 : dtrim_o;
+
+  // Upper edge, from the lower edge's trim: up while the trimmed sampler passes, else down
+  // until it does
+  logic upper_up, upper_done;
+  logic [T-1:0] upper_trim, centre_trim;
+  assign upper_up = trim_first_q ? common_trim : !trim_down_q;
+  assign upper_done = upper_up ? !common_trim || dtrim_o == LastTrim : common_trim || dtrim_o == '0;
   always_comb begin
-    logic [8:0] distances [MaxRuns];
-    logic [8:0] partners [MaxRuns];
-    untrim_closing_sum = 9'(2 * untrim_run_start_q) + 9'(untrim_run_len_q) - 9'd1;
-    closing_sum = 9'(2 * trim_run_start_q) + 9'(trim_run_len_q) - 9'd1;
-    for (int r = 0; r < MaxRuns; r++) begin
-      logic [8:0] partner;
-      partner = untrim_sums_q[r*9 +: 9];
-      if (r < untrim_count_q) begin
-        distances[r] = (closing_sum > partner) ? closing_sum - partner : partner - closing_sum;
-        partners[r] = partner;
-      end else begin
-        distances[r] = '1;
-        partners[r] = '0;
-      end
-    end
-    for (int span = 1; span < MaxRuns; span *= 2) begin
-      for (int r = 0; r + span < MaxRuns; r += 2 * span) begin
-        if (distances[r + span] < distances[r]) begin
-          distances[r] = distances[r + span];
-          partners[r] = partners[r + span];
-        end
-      end
-    end
-    closing_distance = distances[0];
-    closing_partner = partners[0];
+    if (common_trim) upper_trim = dtrim_o;
+    else if (upper_up) upper_trim = dtrim_o - 1'b1;
+    else upper_trim = trim_lower_o;
   end
+  assign centre_trim = T'(({1'b0, trim_lower_o} + {1'b0, upper_trim}) >> 1);
 
-  // Fit of the trim: minimise |a + (k - mid) b| over k
-  logic [15:0] fit_abs;
-  assign fit_abs = (fit_e_q < 0) ? 16'(-fit_e_q) : 16'(fit_e_q);
-
-  logic signed [9:0] offset_now;
-  assign offset_now = $signed({1'b0, trim_sum_q}) - $signed({1'b0, pair_untrim_sum_q});
-
+  // Control state, codes and outputs
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
       state_q <= TrIdle;
-      next_after_walk_q <= TrIdle;
-      pass_q <= PassLanes;
-      sweep_q <= '0;
-      sweep_up_q <= 1'b1;
-      walk_code_q <= '0;
-      walk_dtrim_q <= DTRIM_BITS'(DTRIM_MID);
+      phase_q <= PhSweep;
       wait_q <= '0;
-      ack_seen_q <= 1'b0;
-      index_q <= '0;
-      pass_even_q <= '0;
-      pass_odd_q <= '0;
-      run_start_even_q <= '0;
-      run_len_even_q <= '0;
-      best_start_even_q <= '0;
-      best_len_even_q <= '0;
-      run_start_odd_q <= '0;
-      run_len_odd_q <= '0;
-      best_start_odd_q <= '0;
-      best_len_odd_q <= '0;
-      untrim_run_start_q <= '0;
-      untrim_run_len_q <= '0;
-      untrim_sums_q <= '0;
-      untrim_count_q <= '0;
-      pair_untrim_sum_q <= '0;
-      both_run_start_q <= '0;
-      both_run_len_q <= '0;
-      both_start_q <= '0;
-      both_len_q <= '0;
-      trim_run_start_q <= '0;
-      trim_run_len_q <= '0;
-      trim_sum_q <= '0;
-      trim_distance_q <= '1;
-      trim_found_q <= 1'b0;
-      offset_first_q <= '0;
-      trial_dtrim_q <= DTRIM_BITS'(DTRIM_MID);
-      fit_k_q <= '0;
-      best_k_q <= DTRIM_BITS'(DTRIM_MID);
-      fit_e_q <= '0;
-      fit_step_q <= '0;
-      best_abs_q <= '1;
+      retraining_q <= 1'b0;
       measure_toggle_o <= 1'b0;
       delay_code_o <= '0;
-      dtrim_o <= DTRIM_BITS'(DTRIM_MID);
-      even_start_o <= '0;
-      even_end_o <= '0;
-      odd_start_o <= '0;
-      odd_end_o <= '0;
+      dtrim_o <= T'(DTRIM_MID);
+      flags_o <= '0;
       even_valid_o <= '0;
       odd_valid_o <= '0;
-      flags_o <= '0;
-      offset_before_o <= '0;
-      offset_after_o <= '0;
+      trim_lower_o <= '0;
+      trim_upper_o <= '0;
       busy_o <= 1'b0;
       done_o <= 1'b0;
       no_window_o <= 1'b0;
+      retrain_failed_o <= 1'b0;
     end else begin
       unique case (state_q)
         TrIdle: begin
+          wait_q <= '0;
           if (start_i) begin
             busy_o <= 1'b1;
             done_o <= 1'b0;
             no_window_o <= 1'b0;
+            retraining_q <= 1'b0;
             flags_o <= '0;
-            wait_q <= '0;
+            even_valid_o <= '0;
+            odd_valid_o <= '0;
+            phase_q <= PhSweep;
             state_q <= TrWalk;
-            if (override_i) begin
-              walk_code_q <= (override_code_i > W'(LastCode)) ? W'(LastCode) : override_code_i;
-              walk_dtrim_q <= override_dtrim_i;
-              next_after_walk_q <= TrFinish;
-            end else begin
-              walk_code_q <= '0;
-              walk_dtrim_q <= DTRIM_BITS'(DTRIM_MID);
-              sweep_q <= 2'd1;
-              sweep_up_q <= 1'b1;
-              next_after_walk_q <= TrSettle;
-            end
+          end else if (retrain_i) begin
+            busy_o <= 1'b1;
+            done_o <= 1'b0;
+            retraining_q <= 1'b1;
+            retrain_failed_o <= 1'b0;
+            phase_q <= PhOutStart;
+            state_q <= TrWalk;
           end
         end
 
@@ -256,9 +230,11 @@ module brolane_strobe_train
             if (dtrim_o < walk_dtrim_q) dtrim_o <= dtrim_o + 1'b1;
             else if (dtrim_o > walk_dtrim_q) dtrim_o <= dtrim_o - 1'b1;
             wait_q <= ($bits(wait_q))'(STEP_CYCLES - 1);
-          end else begin
-            state_q <= next_after_walk_q;
+          end else if (walk_measure_q) begin
             wait_q <= ($bits(wait_q))'(SETTLE_CYCLES);
+            state_q <= TrSettle;
+          end else begin
+            state_q <= TrFinish;
           end
         end
 
@@ -267,205 +243,277 @@ module brolane_strobe_train
             wait_q <= wait_q - 1'b1;
           end else begin
             measure_toggle_o <= ~measure_toggle_o;
-            ack_seen_q <= measure_ack_i;
             state_q <= TrMeasure;
           end
         end
 
         TrMeasure: begin
           if (measure_ack_i != ack_seen_q) begin
-            for (int l = 0; l < LANES; l++) begin
-              pass_even_q[l*Codes + delay_code_o] <= ~fail_even_i[l];
-              pass_odd_q[l*Codes + delay_code_o] <= ~fail_odd_i[l];
-            end
-            if ((sweep_up_q && delay_code_o == W'(LastCode)) || (!sweep_up_q && delay_code_o == '0)) begin
-              state_q <= TrAnalyse;
-              pass_q <= PassLanes;
-              index_q <= '0;
-              run_len_even_q <= '0;
-              run_len_odd_q <= '0;
-              best_len_even_q <= '0;
-              best_len_odd_q <= '0;
-            end else begin
-              delay_code_o <= sweep_up_q ? delay_code_o + 1'b1 : delay_code_o - 1'b1;
-              wait_q <= ($bits(wait_q))'(SETTLE_CYCLES);
-              state_q <= TrSettle;
-            end
-          end
-        end
-
-        TrAnalyse: begin
-          unique case (pass_q)
-            PassLanes: begin
-              for (int l = 0; l < LANES; l++) begin
-                if (bit_even[l]) begin
-                  if (run_len_even_q[l*W +: W] == '0) run_start_even_q[l*W +: W] <= index_q;
-                  run_len_even_q[l*W +: W] <= run_len_even_q[l*W +: W] + 1'b1;
+            state_q <= TrWalk;
+            unique case (phase_q)
+              PhSweep: if (delay_code_o == '0) state_q <= TrSweepEnd;
+              PhLower: begin
+                if (lower_done) begin
+                  trim_lower_o <= lower_trim;
+                  phase_q <= PhUpper;
+                end
+              end
+              PhUpper: begin
+                if (upper_done) begin
+                  trim_upper_o <= upper_trim;
+                  phase_q <= PhOutStart;
+                end
+              end
+              PhOutStart: begin
+                even_valid_o <= pass_even & ~flags_o;
+                odd_valid_o <= pass_odd & ~flags_o;
+                if (!common_both || delay_code_o == LastCode) begin
+                  no_window_o <= !retraining_q;
+                  retrain_failed_o <= retraining_q;
                 end else begin
-                  if (run_len_even_q[l*W +: W] > best_len_even_q[l*W +: W] && run_start_even_q[l*W +: W] != '0 && !at_end) begin
-                    best_len_even_q[l*W +: W] <= run_len_even_q[l*W +: W];
-                    best_start_even_q[l*W +: W] <= run_start_even_q[l*W +: W];
+                  phase_q <= PhOutUp;
+                end
+              end
+              PhOutUp: begin
+                if (up_end) begin
+                  if (window_open_next || origin_q == '0) begin
+                    no_window_o <= !retraining_q;
+                    retrain_failed_o <= retraining_q;
+                  end else begin
+                    phase_q <= PhOutDown;
                   end
-                  run_len_even_q[l*W +: W] <= '0;
                 end
-                if (bit_odd[l]) begin
-                  if (run_len_odd_q[l*W +: W] == '0) run_start_odd_q[l*W +: W] <= index_q;
-                  run_len_odd_q[l*W +: W] <= run_len_odd_q[l*W +: W] + 1'b1;
-                end else begin
-                  if (run_len_odd_q[l*W +: W] > best_len_odd_q[l*W +: W] && run_start_odd_q[l*W +: W] != '0 && !at_end) begin
-                    best_len_odd_q[l*W +: W] <= run_len_odd_q[l*W +: W];
-                    best_start_odd_q[l*W +: W] <= run_start_odd_q[l*W +: W];
-                  end
-                  run_len_odd_q[l*W +: W] <= '0;
-                end
-              end
-              if (index_q == W'(Codes)) begin
-                pass_q <= PassFlags;
-              end else begin
-                index_q <= index_q + 1'b1;
-              end
-            end
-
-            PassFlags: begin
-              for (int l = 0; l < LANES; l++) begin
-                flags_o[l] <= (best_len_even_q[l*W +: W] == '0) || (best_len_odd_q[l*W +: W] == '0);
-                even_start_o[l*W +: W] <= best_start_even_q[l*W +: W];
-                even_end_o[l*W +: W] <= best_start_even_q[l*W +: W] + best_len_even_q[l*W +: W] - 1'b1;
-                even_valid_o[l] <= (best_len_even_q[l*W +: W] != '0);
-                odd_start_o[l*W +: W] <= best_start_odd_q[l*W +: W];
-                odd_end_o[l*W +: W] <= best_start_odd_q[l*W +: W] + best_len_odd_q[l*W +: W] - 1'b1;
-                odd_valid_o[l] <= (best_len_odd_q[l*W +: W] != '0);
-              end
-              pass_q <= PassCommon;
-              index_q <= '0;
-              untrim_run_len_q <= '0;
-              untrim_count_q <= '0;
-              both_run_len_q <= '0;
-              both_len_q <= '0;
-            end
-
-            PassCommon: begin
-              if (common_untrim) begin
-                if (untrim_run_len_q == '0) untrim_run_start_q <= index_q;
-                untrim_run_len_q <= untrim_run_len_q + 1'b1;
-              end else begin
-                if (untrim_run_len_q != '0 && untrim_run_start_q != '0 && !at_end &&
-                    untrim_count_q < ($bits(untrim_count_q))'(MaxRuns)) begin
-                  untrim_sums_q[untrim_count_q*9 +: 9] <= untrim_closing_sum;
-                  untrim_count_q <= untrim_count_q + 1'b1;
-                end
-                untrim_run_len_q <= '0;
-              end
-              if (common_both) begin
-                if (both_run_len_q == '0) both_run_start_q <= index_q;
-                both_run_len_q <= both_run_len_q + 1'b1;
-              end else begin
-                if (both_run_len_q > both_len_q && both_run_start_q != '0 && !at_end) begin
-                  both_len_q <= both_run_len_q;
-                  both_start_q <= both_run_start_q;
-                end
-                both_run_len_q <= '0;
-              end
-              if (index_q == W'(Codes)) begin
-                pass_q <= PassTrimmed;
-                index_q <= '0;
-                trim_run_len_q <= '0;
-                trim_found_q <= 1'b0;
-                trim_distance_q <= '1;
-              end else begin
-                index_q <= index_q + 1'b1;
-              end
-            end
-
-            default: begin
-              if (common_trim) begin
-                if (trim_run_len_q == '0) trim_run_start_q <= index_q;
-                trim_run_len_q <= trim_run_len_q + 1'b1;
-              end else begin
-                if (trim_run_len_q != '0 && trim_run_start_q != '0 && !at_end && closing_distance < trim_distance_q) begin
-                  trim_distance_q <= closing_distance;
-                  trim_sum_q <= closing_sum;
-                  pair_untrim_sum_q <= closing_partner;
-                  trim_found_q <= 1'b1;
-                end
-                trim_run_len_q <= '0;
-              end
-              if (index_q == W'(Codes)) begin
-                state_q <= TrDecide;
-              end else begin
-                index_q <= index_q + 1'b1;
-              end
-            end
-          endcase
-        end
-
-        TrDecide: begin
-          if (flags_o == '1 || untrim_count_q == '0 || !trim_found_q ||
-              (sweep_q == 2'd3 && both_len_q == '0)) begin
-            no_window_o <= 1'b1;
-            state_q <= TrFinish;
-          end else begin
-            unique case (sweep_q)
-              2'd1: begin
-                offset_first_q <= offset_now;
-                offset_before_o <= offset_now[8:0];
-                trial_dtrim_q <= (offset_now > 0) ? DTRIM_BITS'(DTRIM_MID + TrialStep)
-                                                  : DTRIM_BITS'(DTRIM_MID - TrialStep);
-                walk_code_q <= W'(LastCode);
-                walk_dtrim_q <= (offset_now > 0) ? DTRIM_BITS'(DTRIM_MID + TrialStep)
-                                                 : DTRIM_BITS'(DTRIM_MID - TrialStep);
-                sweep_q <= 2'd2;
-                sweep_up_q <= 1'b0;
-                next_after_walk_q <= TrSettle;
-                state_q <= TrWalk;
-              end
-              2'd2: begin
-                // a = offset_first * (trial - mid), b = offset_trial - offset_first
-                fit_step_q <= 16'(offset_now) - 16'(offset_first_q);
-                fit_e_q <= ((trial_dtrim_q > DTRIM_BITS'(DTRIM_MID)) ? 16'(offset_first_q) * 16'(TrialStep)
-                                                                     : -16'(offset_first_q) * 16'(TrialStep))
-                           - 16'(DTRIM_MID) * (16'(offset_now) - 16'(offset_first_q));
-                fit_k_q <= '0;
-                best_k_q <= DTRIM_BITS'(DTRIM_MID);
-                best_abs_q <= '1;
-                state_q <= TrFit;
               end
               default: begin
-                offset_after_o <= offset_now[8:0];
-                walk_code_q <= both_start_q + ((both_len_q - 1'b1) >> 1);
-                walk_dtrim_q <= dtrim_o;
-                next_after_walk_q <= TrFinish;
-                state_q <= TrWalk;
+                if (down_end && window_open_next) begin
+                  no_window_o <= !retraining_q;
+                  retrain_failed_o <= retraining_q;
+                end
               end
             endcase
           end
         end
 
-        TrFit: begin
-          if (fit_step_q != '0 && fit_abs < best_abs_q) begin
-            best_abs_q <= fit_abs;
-            best_k_q <= fit_k_q;
+        TrSweepEnd: begin
+          flags_o <= ~lanes_found;
+          if (sweep_again) begin
+            phase_q <= PhSweep;
+          end else if (sweep_empty) begin
+            no_window_o <= 1'b1;
+          end else begin
+            phase_q <= PhLower;
           end
-          fit_e_q <= fit_e_q + fit_step_q;
-          fit_k_q <= fit_k_q + 1'b1;
-          if (fit_k_q == '1) begin
-            walk_code_q <= '0;
-            walk_dtrim_q <= (fit_step_q != '0 && fit_abs < best_abs_q) ? fit_k_q : best_k_q;
-            sweep_q <= 2'd3;
-            sweep_up_q <= 1'b1;
-            next_after_walk_q <= TrSettle;
-            state_q <= TrWalk;
-          end
+          state_q <= TrWalk;
         end
 
         TrFinish: begin
           busy_o <= 1'b0;
           done_o <= 1'b1;
+          retraining_q <= 1'b0;
           state_q <= TrIdle;
         end
 
         default: state_q <= TrIdle;
       endcase
+
+      // Abort on a time-out: a retrain walks back to where it began, a training just stops
+      if (abort_i && busy_o && state_q != TrFinish) begin
+        if (retraining_q) begin
+          retrain_failed_o <= 1'b1;
+          state_q <= TrWalk;
+        end else begin
+          busy_o <= 1'b0;
+          state_q <= TrIdle;
+        end
+      end
+    end
+  end
+
+  // Targets, trackers and windows carry no reset, because none is read before the step that
+  // loads it
+  always_ff @(posedge clk_i) begin
+    unique case (state_q)
+      TrIdle: begin
+        walk_measure_q <= 1'b1;
+        walk_dtrim_q <= dtrim_o;
+        if (start_i && override_i) begin
+          walk_code_q <= (override_code_i > LastCode) ? LastCode : override_code_i;
+          walk_dtrim_q <= override_dtrim_i;
+          walk_measure_q <= 1'b0;
+        end else if (start_i) begin
+          walk_code_q <= LastCode;
+          walk_dtrim_q <= T'(DTRIM_MID);
+        end else begin
+          walk_code_q <= delay_code_o;
+        end
+        origin_q <= delay_code_o;
+      end
+
+      TrSettle: ack_seen_q <= measure_ack_i;
+
+      TrMeasure: begin
+        if (measure_ack_i != ack_seen_q) begin
+          unique case (phase_q)
+            PhSweep: begin
+              // Whole runs of every lane and sampler
+              open_even_q <= open_even_q | (pass_even & ~prev_even_q);
+              open_odd_q <= open_odd_q | (pass_odd & ~prev_odd_q);
+              found_even_q <= found_even_q | (~pass_even & prev_even_q & open_even_q);
+              found_odd_q <= found_odd_q | (~pass_odd & prev_odd_q & open_odd_q);
+              prev_even_q <= pass_even;
+              prev_odd_q <= pass_odd;
+
+              // Common runs of the untrimmed sampler
+              if (common_untrim && !prev_untrim_q) begin
+                run_open_q <= 1'b1;
+                run_last_q <= delay_code_o;
+                run_length_q <= W'(1);
+                run_trim_last_q <= common_trim;
+                run_above_q <= trim_pass_q;
+                run_above_valid_q <= trim_pass_valid_q;
+              end else if (common_untrim) begin
+                run_length_q <= run_length_q + 1'b1;
+              end
+              if (code_closes && run_length_q > widest_q) widest_q <= run_length_q;
+              if (code_keeps) begin
+                kept_valid_q <= 1'b1;
+                kept_first_q <= delay_code_o + 1'b1;
+                kept_last_q <= run_last_q;
+                kept_trim_first_q <= prev_trim_q;
+                kept_trim_last_q <= run_trim_last_q;
+                kept_above_q <= run_above_q;
+                kept_above_valid_q <= run_above_valid_q;
+                kept_below_q <= delay_code_o;
+                kept_below_valid_q <= common_trim;
+                below_pending_q <= !common_trim;
+              end else if (below_pending_q && common_trim) begin
+                kept_below_q <= delay_code_o;
+                kept_below_valid_q <= 1'b1;
+                below_pending_q <= 1'b0;
+              end
+              if (common_trim) begin
+                trim_pass_q <= delay_code_o;
+                trim_pass_valid_q <= 1'b1;
+              end
+              prev_untrim_q <= common_untrim;
+              prev_trim_q <= common_trim;
+              walk_code_q <= delay_code_o - 1'b1;
+            end
+
+            PhLower: begin
+              if (common_trim) trim_seen_q <= 1'b1;
+              if (lower_done) begin
+                walk_code_q <= kept_last_q;
+                walk_dtrim_q <= lower_trim;
+                trim_first_q <= 1'b1;
+              end else begin
+                walk_dtrim_q <= trim_down_q ? dtrim_o - 1'b1 : dtrim_o + 1'b1;
+              end
+            end
+
+            PhUpper: begin
+              trim_first_q <= 1'b0;
+              trim_down_q <= !upper_up;
+              if (upper_done) begin
+                walk_code_q <= kept_centre;
+                origin_q <= kept_centre;
+                walk_dtrim_q <= centre_trim;
+              end else begin
+                walk_dtrim_q <= upper_up ? dtrim_o + 1'b1 : dtrim_o - 1'b1;
+              end
+            end
+
+            PhOutStart: begin
+              for (int l = 0; l < LANES; l++) begin
+                even_start_o[l*W +: W] <= delay_code_o;
+                even_end_o[l*W +: W] <= delay_code_o;
+                odd_start_o[l*W +: W] <= delay_code_o;
+                odd_end_o[l*W +: W] <= delay_code_o;
+              end
+              run_even_q <= pass_even & ~flags_o;
+              run_odd_q <= pass_odd & ~flags_o;
+              window_first_q <= delay_code_o;
+              window_last_q <= delay_code_o;
+              window_open_q <= 1'b1;
+              walk_code_q <= (common_both && delay_code_o != LastCode) ? delay_code_o + 1'b1 : origin_q;
+              walk_measure_q <= common_both && delay_code_o != LastCode;
+            end
+
+            PhOutUp: begin
+              for (int l = 0; l < LANES; l++) begin
+                if (run_even_next[l]) even_end_o[l*W +: W] <= delay_code_o;
+                if (run_odd_next[l]) odd_end_o[l*W +: W] <= delay_code_o;
+              end
+              run_even_q <= run_even_next;
+              run_odd_q <= run_odd_next;
+              if (window_open_next) window_last_q <= delay_code_o;
+              window_open_q <= window_open_next;
+              walk_code_q <= delay_code_o + 1'b1;
+              if (up_end) begin
+                // Then down from below the origin, with the lanes that passed at the origin
+                run_even_q <= even_valid_o;
+                run_odd_q <= odd_valid_o;
+                window_open_q <= 1'b1;
+                walk_code_q <= (window_open_next || origin_q == '0) ? origin_q : origin_q - 1'b1;
+                walk_measure_q <= !(window_open_next || origin_q == '0);
+              end
+            end
+
+            default: begin
+              for (int l = 0; l < LANES; l++) begin
+                if (run_even_next[l]) even_start_o[l*W +: W] <= delay_code_o;
+                if (run_odd_next[l]) odd_start_o[l*W +: W] <= delay_code_o;
+              end
+              run_even_q <= run_even_next;
+              run_odd_q <= run_odd_next;
+              if (window_open_next) window_first_q <= delay_code_o;
+              window_open_q <= window_open_next;
+              walk_code_q <= delay_code_o - 1'b1;
+              if (down_end) begin
+                walk_code_q <= window_open_next ? origin_q : window_centre;
+                walk_measure_q <= 1'b0;
+              end
+            end
+          endcase
+        end
+      end
+
+      TrSweepEnd: begin
+        trim_down_q <= search_down;
+        trim_seen_q <= 1'b0;
+        if (sweep_again) begin
+          walk_code_q <= LastCode;
+        end else if (sweep_empty) begin
+          walk_code_q <= delay_code_o;
+          walk_measure_q <= 1'b0;
+        end else begin
+          walk_code_q <= kept_first_q;
+        end
+      end
+
+      default: ;
+    endcase
+
+    // A new sweep starts from clean trackers
+    if (state_q == TrIdle || state_q == TrSweepEnd) begin
+      prev_even_q <= '1;
+      prev_odd_q <= '1;
+      open_even_q <= '0;
+      open_odd_q <= '0;
+      found_even_q <= '0;
+      found_odd_q <= '0;
+      prev_untrim_q <= 1'b1;
+      prev_trim_q <= 1'b0;
+      run_open_q <= 1'b0;
+      widest_q <= '0;
+      kept_valid_q <= 1'b0;
+      below_pending_q <= 1'b0;
+      trim_pass_valid_q <= 1'b0;
+    end
+
+    if (abort_i && busy_o && retraining_q) begin
+      walk_code_q <= origin_q;
+      walk_measure_q <= 1'b0;
     end
   end
 

@@ -56,12 +56,8 @@ module brolane_zq_cal #(
 
   // Comparator synchroniser
   logic [1:0] cmp_sync_q;
-  always_ff @(posedge clk_i or negedge rst_ni) begin
-    if (!rst_ni) begin
-      cmp_sync_q <= '0;
-    end else begin
-      cmp_sync_q <= {cmp_sync_q[0], cmp_i};
-    end
+  always_ff @(posedge clk_i) begin
+    cmp_sync_q <= {cmp_sync_q[0], cmp_i};
   end
 
   logic cmp_sync;
@@ -202,14 +198,19 @@ module brolane_zq_cal #(
     end
   end
 
+  // The search registers are loaded by the start, so only the step, the phase (it drives
+  // cmp_sel_o), the codes and the outputs are reset
+  always_ff @(posedge clk_i) begin
+    probe_q <= probe_d;
+    bit_q <= bit_d;
+    result_q <= result_d;
+    count_q <= count_d;
+  end
+
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
       phase_q <= PhaseAutoZero;
       step_q <= StepIdle;
-      probe_q <= 1'b1;
-      bit_q <= '0;
-      result_q <= '0;
-      count_q <= '0;
       os_code_o <= OS_BITS'(1 << (OS_BITS - 1));
       pu_code_o <= CODE_BITS'(1 << (CODE_BITS - 1));
       pd_code_o <= CODE_BITS'(1 << (CODE_BITS - 1));
@@ -220,10 +221,6 @@ module brolane_zq_cal #(
     end else begin
       phase_q <= phase_d;
       step_q <= step_d;
-      probe_q <= probe_d;
-      bit_q <= bit_d;
-      result_q <= result_d;
-      count_q <= count_d;
       os_code_o <= os_code_d;
       pu_code_o <= pu_code_d;
       pd_code_o <= pd_code_d;

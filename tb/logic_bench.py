@@ -12,8 +12,8 @@ CASES = Path(os.environ.get("BROLANE_CASES", Path(__file__).resolve().parent.par
 CORNERS = ("tt", "ss", "ff", "skew_vdd_high", "skew_vdd_low")
 
 # Registers
-CTRL, STATUS, ZQ, ZQ_OVERRIDE, DELAY, DELAY_OVERRIDE, LANES_REG, OFFSETS, WORDS = range(0, 0x24, 4)
-TIMEOUT, WINDOW, ERRORS = 0x24, 0x40, 0x80
+CTRL, STATUS, ZQ, ZQ_OVERRIDE, DELAY, DELAY_OVERRIDE, LANES_REG, TRIM_EDGES, WORDS = range(0, 0x24, 4)
+TIMEOUT, WINDOW, ERRORS, RETRAIN = 0x24, 0x40, 0x80, 0xA4
 START, ZQ_OVR, DELAY_OVR, DBI_EN, PRBS31, TRIM_EVEN, CLEAR, TX_USER = (1 << k for k in range(8))
 IDLE, BUSY, DONE, ERROR = range(4)
 STATUS_NAMES = ("idle", "busy", "done", "error")
@@ -42,14 +42,18 @@ class Bench:
         dut.stop_rx.value = 0
         dut.psel.value = 0
         dut.penable.value = 0
-        for index, word in enumerate(self.lane.table()):
-            dut.pass_table[index].value = word
+        self.load_table(self.lane)
         await Timer(10, "ns")
         dut.rst_n.value = 1
         for _ in range(4):
             await RisingEdge(dut.pclk)
         cocotb.start_soon(self.answer_comparator())
         cocotb.start_soon(self.watch_delay())
+
+    def load_table(self, lane):
+        """Write LANE's pass table into the bench, at once, as the lane's own eye would move."""
+        for index, word in enumerate(lane.table()):
+            self.dut.pass_table[index].value = word
 
     async def answer_comparator(self):
         dut = self.dut
@@ -134,7 +138,7 @@ class Bench:
         zq = await self.read(ZQ)
         delay = await self.read(DELAY)
         lanes = await self.read(LANES_REG)
-        offsets = await self.read(OFFSETS)
+        edges = await self.read(TRIM_EDGES)
         windows = {}
         for lane in range(lane_model.LANES):
             word = await self.read(WINDOW + 4 * lane)
@@ -144,35 +148,74 @@ class Bench:
             "pu_code": zq & 0x3F, "pd_code": (zq >> 8) & 0x3F, "os_code": (zq >> 16) & 0xFF,
             "delay_code": delay & 0x7F, "dtrim": (delay >> 8) & 0x3F,
             "flags": lanes & 0x1FF, "aligned": (lanes >> 16) & 0x1FF,
-            "offset_before": signed(offsets & 0x1FF, 9), "offset_after": signed((offsets >> 16) & 0x1FF, 9),
+            "trim_edges": (edges & 0x3F, (edges >> 8) & 0x3F),
             "windows": windows,
         }
 
     def check_training(self, result, live_lanes):
-        """The windows match the model at the trained dtrim, the code sits at the centre of the
-        widest common window, and the trim brings the even and odd centres together."""
+        """The codes, trim edges and windows equal a replay of the training on the model, and the
+        result holds on its own: the code is the centre of a whole common window, found in the
+        lowest common run of the untrimmed sampler within one code of the widest (V14), and the
+        trim puts the trimmed sampler's window centre within one trim step of the untrimmed
+        window's centre as its edge codes place it (V16)."""
         problems = []
-        expected = self.lane.windows(result["dtrim"])
-        for lane in live_lanes:
+        lane = self.lane
+        replay = lane_model.Training(lane).train()
+        code, dtrim = result["delay_code"], result["dtrim"]
+        if (code, dtrim, result["trim_edges"]) != (replay["code"], replay["dtrim"], replay["edges"]):
+            problems.append(f"code {code}, dtrim {dtrim}, trim edges {result['trim_edges']}; replay "
+                            f"{replay['code']}, {replay['dtrim']}, {replay['edges']}")
+
+        # Windows: each live lane's runs that hold the trained code
+        for number in live_lanes:
             for sampler in lane_model.SAMPLERS:
-                if result["windows"][lane, sampler] != expected[lane, sampler]:
-                    problems.append(f"lane {lane} {sampler} window {result['windows'][lane, sampler]}, "
-                                    f"model {expected[lane, sampler]}")
-        common = self.lane.common(result["dtrim"], live_lanes)
-        if common is None:
-            problems.append("the model has no common window at the trained dtrim")
-        elif result["delay_code"] != (common[0] + common[1]) // 2:
-            problems.append(f"code {result['delay_code']}, centre of {common} expected")
-        step = self.params["timing"]["delay_ps"][41] - self.params["timing"]["delay_ps"][40]
-        gap = self.lane.centre_gap_ps(result["dtrim"], result["delay_code"])
-        best = min(self.lane.centre_gap_ps(d, result["delay_code"]) for d in range(lane_model.DTRIMS))
-        if gap > best + step:
-            problems.append(f"even and odd centres {gap:.2f} ps apart at dtrim {result['dtrim']}, "
-                            f"best {best:.2f} ps, delay step {step:.2f} ps")
+                expected = lane_model.run_at([lane.passes(number, sampler, c, dtrim) for c in range(lane_model.CODES)], code)
+                if result["windows"][number, sampler] != expected:
+                    problems.append(f"lane {number} {sampler} window {result['windows'][number, sampler]}, "
+                                    f"model {expected}")
+
+        # The code is the centre of a whole window of both samplers
+        both = [all(lane.passes(l, s, c, dtrim) for l in live_lanes for s in lane_model.SAMPLERS)
+                for c in range(lane_model.CODES)]
+        common = lane_model.run_at(both, code)
+        if common is None or common[0] == 0 or common[1] == lane_model.CODES - 1:
+            problems.append(f"code {code} is not inside a whole common window ({common})")
+        elif code != (common[0] + common[1]) // 2:
+            problems.append(f"code {code}, centre of {common} expected")
+
+        # V14: the lowest untrimmed run within one code of the widest
+        untrimmed = [all(lane.passes(l, lane.untrimmed, c, dtrim) for l in live_lanes) for c in range(lane_model.CODES)]
+        chosen = lane_model.lowest_near_widest(untrimmed)
+        if chosen is None or not chosen[0] <= code <= chosen[1]:
+            problems.append(f"code {code} outside the lowest untrimmed run near the widest, {chosen}")
+        else:
+            problems += self.check_duty(chosen, dtrim, result["trim_edges"], live_lanes)
         if not self.steps:
             problems.append("the delay code never moved")
         return problems + self.step_errors
 
+    def check_duty(self, window, dtrim, edges, live_lanes):
+        """V16: the trimmed sampler's window centre lies within one trim step of the centre of
+        the untrimmed window's edge codes, and the duty error left is at most half a delay step
+        (the untrimmed edges are only known to a code) plus one trim step."""
+        timing = self.params["timing"]
+        delay, trims = timing["delay_ps"], timing["dtrim_ps"]
+        low, high = min(edges) - 1, max(edges) + 1
+        trim_step = max(abs(trims[k + 1] - trims[k]) for k in range(max(low, 0), min(high, lane_model.DTRIMS - 1)))
+        first, last = window
+        delay_step = max(delay[first] - delay[first - 1], delay[last + 1] - delay[last])
+        grid = (delay[first] + delay[last]) / 2
+        centre = self.lane.window_centre_ps(self.lane.timing["trimmed"], dtrim, live_lanes, grid)
+        gap = self.lane.centre_gap_ps(dtrim, (first + last) // 2)
+        self.duty = {"trimmed_from_grid_ps": centre - grid, "trim_step_ps": trim_step, "gap_ps": gap,
+                     "delay_step_ps": delay_step}
+        problems = []
+        if abs(centre - grid) > trim_step + 1e-9:
+            problems.append(f"trimmed window centre {centre - grid:+.2f} ps from the untrimmed edge codes' centre, "
+                            f"trim step {trim_step:.2f} ps")
+        if gap > delay_step / 2 + trim_step + 1e-9:
+            problems.append(f"duty error {gap:.2f} ps, above half a delay step ({delay_step:.2f} ps) plus a trim step")
+        return problems
 
 def signed(value, bits):
     return value - (1 << bits) if value >> (bits - 1) else value
@@ -180,3 +223,8 @@ def signed(value, bits):
 
 def decode_status(word):
     return {"status": word & 3, "step": (word >> 2) & 7, "cause": (word >> 5) & 7, "zq_error": (word >> 8) & 7}
+
+
+def decode_retrain(word):
+    """Retrain fields of STATUS: running, the sticky error and the count since the last start."""
+    return {"running": (word >> 11) & 1, "error": (word >> 12) & 1, "count": (word >> 16) & 0xFF}

@@ -24,6 +24,8 @@ LOGIC_TESTS = [
     "timeout_align", "timeout_check", "timeout_strobe_lost",
     "prbs7_counts_injected_errors", "prbs31_counts_injected_errors",
     "delay_override_walk", "register_reset_and_access",
+    "retrain_follows_moved_eye", "retrain_window_at_line_end", "retrain_closed_eye_keeps_codes",
+    "odd_window_half_code_late",
 ]
 DBI_TESTS = ["dbi_encoder_random_words", "dbi_decoder_random_words"]
 

@@ -48,11 +48,13 @@ def train(params_path, pu_code, pd_code, workdir, trace=None):
                       "calibration", "lane_flagged", "no_window", "prbs_errors" or "none")
         delay_code    trained delay code, 0 to 79
         dtrim         trained duty trim of the strobe merge, 0 to 63 (32 is the middle)
-        windows       {"even": [...], "odd": [...]}, for DQ0..DQ7 and DBI the widest run of passing
-                      codes at the trained dtrim as [first, last], or None for no window
+        windows       {"even": [...], "odd": [...]}, for DQ0..DQ7 and DBI the run of passing codes
+                      that holds the trained code at the trained dtrim, as [first, last], or None
+                      for a lane that is flagged or fails there
         flagged_lanes lanes left out for want of a window
         pu_code, pd_code  the driver codes the logic applied
-        centre_offset_half_codes  trimmed minus untrimmed window centre, before and after the trim
+        trim_edges    [lower, upper], the trims at which the trimmed sampler's window edges met the
+                      untrimmed window's first and last codes; dtrim lies halfway between
         step_errors   any delay-code step larger than one or closer than 8 strobe cycles (empty)
 
     With TRACE, a path, the run also writes there every change of the code and trim

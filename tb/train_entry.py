@@ -57,7 +57,7 @@ async def train_entry(dut):
         "flagged_lanes": [lane for lane in lanes if result["flags"] >> lane & 1],
         "pu_code": result["pu_code"],
         "pd_code": result["pd_code"],
-        "centre_offset_half_codes": {"before_trim": result["offset_before"], "after_trim": result["offset_after"]},
+        "trim_edges": list(result["trim_edges"]),
         "step_errors": bench.step_errors,
     }
     with open(os.environ["BROLANE_TRAIN_OUT"], "w") as handle:
