@@ -96,7 +96,7 @@ bathtub: setup
 
 # Strobe training in Icarus on one corner's parameter file, with the delay code and the samplers'
 # pass maps traced, e.g. make training-trace PARAMS=build/signoff/brolane/spec/model/ss/corner_parameters.json
-PARAMS ?= tests/cases/corner_ss.json
+PARAMS ?= model/corners/ss.json
 
 training-trace: setup
 	$(PYTHON) benches/plot_training.py $(PARAMS) doc/training_trace.png

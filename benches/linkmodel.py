@@ -429,8 +429,9 @@ def sampler_window(corner):
 def training(record_path, pu_code, pd_code, folder):
     """Delay code and trim from the logic's training in Icarus on the corner parameters.
 
-    A training that ends in an error (no window, a flagged lane) or that stepped the code or the
-    trim by more than one step, or too soon after the last, stops the chain.
+    A training that ends in an error (no window, a flagged lane), that stepped the code or the
+    trim by more than one step or too soon after the last, or that fails the logic bench's corner
+    case checks on this corner's own parameter file, stops the chain.
     """
     sys.path.insert(0, str(ROOT / "tb"))
     import train as logic_training
@@ -440,6 +441,8 @@ def training(record_path, pu_code, pd_code, folder):
         raise ChainError(f"the training stepped the delay code or trim out of turn: {'; '.join(found['step_errors'][:3])}")
     if found["status"] != "done":
         raise ChainError(f"the logic's training ended in an error at step {found['step']}, cause {found['cause']}")
+    if found["check_problems"]:
+        raise ChainError(f"the training fails the corner case's checks: {'; '.join(found['check_problems'][:3])}")
     return int(found["delay_code"]), int(found["dtrim"])
 
 

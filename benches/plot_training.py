@@ -104,7 +104,7 @@ def plot(result, trace, codes, params_path, output):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("params", nargs="?", default=str(ROOT / "tests" / "cases" / "corner_ss.json"),
+    parser.add_argument("params", nargs="?", default=str(ROOT / "model" / "corners" / "ss.json"),
                         help="a corner parameter file, as the logic bench or the model bench writes it")
     parser.add_argument("output", nargs="?", default=str(ROOT / "doc" / "training_trace.png"))
     parser.add_argument("--workdir", default=str(ROOT / "build" / "training_trace"))

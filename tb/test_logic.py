@@ -22,7 +22,8 @@ DRIFT_PS = 5.0
 
 
 def corner_params(name):
-    return lane_model.load(CASES / f"corner_{name}.json")
+    """A corner's parameter file as the model bench wrote it (make corners)."""
+    return lane_model.load(MODEL_CORNERS / f"{name}.json")
 
 
 def require(problems):
@@ -66,27 +67,27 @@ def report_training(dut, name, bench, status, result):
 
 @cocotb.test()
 async def corner_tt(dut):
-    await calibrate_and_train(dut, CASES / "corner_tt.json")
+    await calibrate_and_train(dut, MODEL_CORNERS / "tt.json")
 
 
 @cocotb.test()
 async def corner_ss(dut):
-    await calibrate_and_train(dut, CASES / "corner_ss.json")
+    await calibrate_and_train(dut, MODEL_CORNERS / "ss.json")
 
 
 @cocotb.test()
 async def corner_ff(dut):
-    await calibrate_and_train(dut, CASES / "corner_ff.json")
+    await calibrate_and_train(dut, MODEL_CORNERS / "ff.json")
 
 
 @cocotb.test()
 async def corner_skew_vdd_high(dut):
-    await calibrate_and_train(dut, CASES / "corner_skew_vdd_high.json")
+    await calibrate_and_train(dut, MODEL_CORNERS / "skew_vdd_high.json")
 
 
 @cocotb.test()
 async def corner_skew_vdd_low(dut):
-    await calibrate_and_train(dut, CASES / "corner_skew_vdd_low.json")
+    await calibrate_and_train(dut, MODEL_CORNERS / "skew_vdd_low.json")
 
 
 async def calibration_fails(dut, rzq_ohm):
@@ -456,7 +457,8 @@ async def retrain_follows_moved_eye(dut):
 async def retrain_window_at_line_end(dut):
     """The eye moves earlier until the window that holds the present code runs into code 0: the
     retrain keeps the old code and sets its own error flag."""
-    params = corner_params("ss")
+    # No corner trains this close to code 0, so the case runs on a hand-written file
+    params = lane_model.load(CASES / "corner_ss.json")
     bench, before, problems = await trained_bench(dut, params)
     code, dtrim = before["delay_code"], before["dtrim"]
     shift, expected = 0.0, None

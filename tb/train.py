@@ -56,6 +56,8 @@ def train(params_path, pu_code, pd_code, workdir, trace=None):
         trim_edges    [lower, upper], the trims at which the trimmed sampler's window edges met the
                       untrimmed window's first and last codes; dtrim lies halfway between
         step_errors   any delay-code step larger than one or closer than 8 strobe cycles (empty)
+        check_problems  where the training differs from the logic bench's replay of it on the same
+                      file, or breaks the corner case's rules (empty)
 
     With TRACE, a path, the run also writes there every change of the code and trim
     ("steps": [ps, code, dtrim]) and every measurement ("measures": [ps, code, dtrim, even

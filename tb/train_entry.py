@@ -47,6 +47,11 @@ async def train_entry(dut):
     status = await bench.run(control)
     result = await bench.results()
     lanes = range(lane_model.LANES)
+
+    # The corner case's checks of the training against a replay on the model, without the step
+    # errors, which are listed apart
+    problems = bench.check_training(result, lanes)
+    problems = problems[:len(problems) - len(bench.step_errors)]
     summary = {
         "status": STATUS_NAMES[status["status"]],
         "step": STEP_NAMES[status["step"]],
@@ -59,6 +64,7 @@ async def train_entry(dut):
         "pd_code": result["pd_code"],
         "trim_edges": list(result["trim_edges"]),
         "step_errors": bench.step_errors,
+        "check_problems": problems,
     }
     with open(os.environ["BROLANE_TRAIN_OUT"], "w") as handle:
         json.dump(summary, handle, indent=1)

@@ -89,7 +89,8 @@ def test_trim_moving_the_wrong_edge_or_backwards_fails():
 def fake_training(monkeypatch, **found):
     sys.path.insert(0, str(ROOT / "tb"))
     import train
-    result = {"status": "done", "step": "check", "cause": "none", "delay_code": 21, "dtrim": 30, "step_errors": []}
+    result = {"status": "done", "step": "check", "cause": "none", "delay_code": 21, "dtrim": 30, "step_errors": [],
+              "check_problems": []}
     result.update(found)
     monkeypatch.setattr(train, "train", lambda *args, **kwargs: result)
 
@@ -117,3 +118,9 @@ def test_calibration_needs_the_replica(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
     with pytest.raises(linkmodel.ChainError, match="zq_replica"):
         linkmodel.calibrate(None)
+
+
+def test_training_that_fails_the_corner_checks_stops_the_chain(monkeypatch, tmp_path):
+    fake_training(monkeypatch, check_problems=["code 21, centre of (18, 26) expected"])
+    with pytest.raises(linkmodel.ChainError, match="corner case"):
+        linkmodel.training(tmp_path / "p.json", 32, 33, tmp_path)

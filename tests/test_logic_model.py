@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT / "tb"))
 
 import lane_model  # noqa: E402
 
-TT = ROOT / "tests" / "cases" / "corner_tt.json"
+TT = ROOT / "model" / "corners" / "tt.json"
 
 
 @pytest.fixture

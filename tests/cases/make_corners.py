@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Write the hand-written corner parameter files that the logic bench uses until the model writes its own."""
+"""Write the hand-written parameter file of the logic bench's line-end retrain case, which needs a
+window close to code 0 that no corner's model gives."""
 
 import json
 from pathlib import Path
@@ -12,11 +13,7 @@ TRIM_CODES = 64
 # name: vddq, rzq, code where the pull-up replica crosses 240 ohm, pull-down offset in codes,
 # delay step, duty error of the odd sampler, eye width, dtrim step
 CORNERS = {
-    "tt": (0.300, 240.0, 32, 1, 2.4, 3.0, 40.0, 0.80),
     "ss": (0.285, 242.4, 57, 2, 3.4, 18.0, 27.0, 0.90),
-    "ff": (0.315, 237.6, 15, -1, 1.6, -4.0, 44.0, 0.68),
-    "skew_vdd_high": (0.285, 240.0, 28, 1, 2.6, 6.0, 33.0, 0.82),
-    "skew_vdd_low": (0.315, 240.0, 36, -2, 2.2, -15.0, 35.0, 0.85),
 }
 
 LANE_SKEW_PS = [0.0, 1.5, -2.0, 3.0, -1.0, 2.5, -3.0, 0.5, 1.0]
