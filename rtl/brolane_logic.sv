@@ -268,7 +268,7 @@ module brolane_logic
     .dst_data_o({tx_mode_tx, prbs31_tx, dbi_tx, strobe_en_tx})
   );
 
-  // pclk to rx_clk
+  // pclk to rx_word_clk
   logic check_en_rx, prbs31_rx, dbi_rx;
   logic [LANES-1:0] align_mask_rx;
   logic measure_toggle_rx, align_toggle_rx, restart_toggle_rx, clear_toggle_rx;
@@ -279,17 +279,17 @@ module brolane_logic
     .src_clk_i(pclk_i),
     .src_rst_ni(rst_ni),
     .src_data_i({check_en, prbs31, seq_dbi, align_mask}),
-    .dst_clk_i(rx_clk_i),
-    .dst_rst_ni(rx_rst_n),
+    .dst_clk_i(rx_word_clk_i),
+    .dst_rst_ni(rx_word_rst_n),
     .dst_data_o({check_en_rx, prbs31_rx, dbi_rx, align_mask_rx})
   );
 
-  brolane_sync u_measure_sync (.clk_i(rx_clk_i), .rst_ni(rx_rst_n), .d_i(measure_toggle), .q_o(measure_toggle_rx));
-  brolane_sync u_align_sync (.clk_i(rx_clk_i), .rst_ni(rx_rst_n), .d_i(align_toggle), .q_o(align_toggle_rx));
-  brolane_sync u_restart_sync (.clk_i(rx_clk_i), .rst_ni(rx_rst_n), .d_i(restart_toggle), .q_o(restart_toggle_rx));
-  brolane_sync u_clear_sync (.clk_i(rx_clk_i), .rst_ni(rx_rst_n), .d_i(clear_toggle ^ clear_flip_q), .q_o(clear_toggle_rx));
+  brolane_sync u_measure_sync (.clk_i(rx_word_clk_i), .rst_ni(rx_word_rst_n), .d_i(measure_toggle), .q_o(measure_toggle_rx));
+  brolane_sync u_align_sync (.clk_i(rx_word_clk_i), .rst_ni(rx_word_rst_n), .d_i(align_toggle), .q_o(align_toggle_rx));
+  brolane_sync u_restart_sync (.clk_i(rx_word_clk_i), .rst_ni(rx_word_rst_n), .d_i(restart_toggle), .q_o(restart_toggle_rx));
+  brolane_sync u_clear_sync (.clk_i(rx_word_clk_i), .rst_ni(rx_word_rst_n), .d_i(clear_toggle ^ clear_flip_q), .q_o(clear_toggle_rx));
 
-  // rx_clk to pclk. The sampler fails and the aligned mask are stable long before their
+  // rx_word_clk to pclk. The sampler fails and the aligned mask are stable long before their
   // acknowledge toggles, so they are read in pclk without a synchroniser of their own.
   logic [LANES-1:0] aligned_rx;
 
@@ -314,8 +314,8 @@ module brolane_logic
   brolane_sync_bus #(
     .WIDTH(DQ_LANES * 32 + 32)
   ) u_counters (
-    .src_clk_i(rx_clk_i),
-    .src_rst_ni(rx_rst_n),
+    .src_clk_i(rx_word_clk_i),
+    .src_rst_ni(rx_word_rst_n),
     .src_data_i({words_rx, errors_rx}),
     .dst_clk_i(pclk_i),
     .dst_rst_ni(rst_ni),

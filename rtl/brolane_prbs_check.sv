@@ -1,8 +1,8 @@
 // PRBS checker that locks to the received stream, then counts each wrong bit once.
 // While held off it loads its state from the received bits, and afterwards it runs its own
 // generator, so a single wrong bit is not counted again by the taps that see it later.
-// The count goes through two pipeline stages (wrong bits, then their number) before it is
-// added, so the counter lags the stream by two cycles; a clear also drops what is in flight.
+// A word's wrong bits are counted in the cycle it arrives and added in the next, so the count
+// lags the stream by one word. A clear also drops the word in flight.
 module brolane_prbs_check #(
   parameter int WIDTH = 16,
   parameter int HOLDOFF = 32
@@ -46,76 +46,56 @@ module brolane_prbs_check #(
     state_d = !locked ? load : (prbs31_i ? run31 : run7);
   end
 
-  // Count pipeline
-  logic [WIDTH-1:0] wrong_bits_q;
+  // Wrong bits of the word, counted. The state is loaded from the stream before it is used,
+  // and the count only goes on with its valid bit, so neither needs a reset.
   logic [CountBits-1:0] wrong_q;
-  logic bits_valid_q, wrong_valid_q;
+  logic wrong_valid_q;
 
-  // Saturating add. Only the low bits see the count, and the carry flips each upper bit whose
-  // lower upper bits are all ones. Those are found by a Kogge-Stone prefix a cycle ahead, which
-  // is safe because a count arrives at most every other cycle (a word takes two rx_clk cycles),
-  // so the counter has not moved since.
-  localparam int UpperBits = 32 - CountBits;
-
-  logic [UpperBits-1:0] ones, ones_q;
-  logic [31:0] errors_d;
-
-  always_comb begin
-    ones = errors_o[31:CountBits];
-    for (int span = 1; span < UpperBits; span *= 2) begin
-      logic [UpperBits-1:0] previous;
-      previous = ones;
-      for (int i = span; i < UpperBits; i++) begin
-        ones[i] = previous[i] & previous[i - span];
-      end
+  always_ff @(posedge clk_i) begin
+    if (valid_i) begin
+      state_q <= state_d;
+      wrong_q <= popcount(expected ^ word_i);
     end
   end
 
+  // Saturating add. The count only reaches the low bits, and their carry increments the upper
+  // bits unless those are all ones, in which case the low bits stick at ones instead.
+  localparam int UpperBits = 32 - CountBits;
+
+  logic [CountBits:0] low;
+  logic upper_full, carry;
+  logic [31:0] errors_d;
+
   always_comb begin
-    logic [CountBits:0] low;
-    logic carry;
     low = {1'b0, errors_o[CountBits-1:0]} + (CountBits+1)'(wrong_q);
-    carry = low[CountBits];
-    if (carry && ones_q[UpperBits-1]) begin
-      errors_d = '1;
-    end else begin
-      errors_d = {errors_o[31:CountBits] ^ ({ones_q[UpperBits-2:0], 1'b1} & {UpperBits{carry}}),
-                  low[CountBits-1:0]};
-    end
+    upper_full = &errors_o[31:CountBits];
+    carry = low[CountBits] && !upper_full;
+    errors_d[31:CountBits] = errors_o[31:CountBits] + UpperBits'(carry);
+    errors_d[CountBits-1:0] = low[CountBits-1:0] | {CountBits{low[CountBits] && upper_full}};
   end
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
-      state_q <= '0;
       holdoff_q <= ($clog2(HOLDOFF+1))'(HOLDOFF);
-      wrong_bits_q <= '0;
-      wrong_q <= '0;
-      bits_valid_q <= 1'b0;
       wrong_valid_q <= 1'b0;
-      errors_o <= '0;
-      ones_q <= '0;
     end else begin
-      ones_q <= ones;
       if (restart_i) begin
         holdoff_q <= ($clog2(HOLDOFF+1))'(HOLDOFF);
       end else if (valid_i && !locked) begin
         holdoff_q <= holdoff_q - 1'b1;
       end
+      wrong_valid_q <= valid_i && locked && !restart_i && !clear_i;
+    end
+  end
 
-      if (valid_i) begin
-        state_q <= state_d;
-      end
-
-      bits_valid_q <= valid_i && locked && !restart_i && !clear_i;
-      wrong_bits_q <= expected ^ word_i;
-      wrong_valid_q <= bits_valid_q && !clear_i;
-      wrong_q <= popcount(wrong_bits_q);
-
-      if (clear_i) begin
-        errors_o <= '0;
-      end else if (wrong_valid_q) begin
-        errors_o <= errors_d;
-      end
+  // The counter is cleared on the clock, and also while the domain's reset is held, to spare
+  // its 32 flops an asynchronous reset. The reset synchroniser holds the reset for two edges
+  // after its release, so the counter is zero before the crossing first copies it.
+  always_ff @(posedge clk_i) begin
+    if (!rst_ni || clear_i) begin
+      errors_o <= '0;
+    end else if (wrong_valid_q) begin
+      errors_o <= errors_d;
     end
   end
 

@@ -1,12 +1,12 @@
-// Receive side on rx_clk: 8:16 deserializer with bit slip, word alignment, DBI-AC decoder,
-// PRBS checkers, and the per-sampler measurement that strobe training asks for.
-// Even bit positions of a received byte come from the odd (ck_b) sampler and odd positions
-// from the even (ck) sampler. Each sampler's stream is a PRBS7 on its own, because every
-// other bit of an m-sequence is the same m-sequence, so training checks it without alignment.
+// Receive side. rx_clk only registers each lane's byte and the byte before it, and every
+// rx_word_clk edge takes that pair as the newest word of a short history. Bit slip, alignment,
+// DBI-AC decoder, PRBS checkers and the measurement for strobe training all run on the word
+// clock. Each sampler's stream (the even bit positions of a byte come from the odd sampler) is
+// a PRBS7 on its own, so the measurement needs no alignment.
 module brolane_rx
   import brolane_pkg::*;
 #(
-  parameter int MEASURE_CYCLES = 16
+  parameter int MEASURE_WORDS = 8
 ) (
   input  logic clk_i,
   input  logic rst_ni,
@@ -40,171 +40,155 @@ module brolane_rx
   output logic alive_o
 );
 
-  localparam int HistBits = 6 * SER_BITS;
-  localparam int SlipWait = 3;
   localparam int Matches = 4;
 
-  // Input register and word phase
-  logic [LANES*SER_BITS-1:0] data_q;
-  logic phase_q;
-  logic [3:0] alive_q;
+  // Bits kept behind the newest word: slips of 0 to 15 reach 15 bits back, and a lane moved
+  // by one word takes slips of 0 to 7 only, so 23 bits in all.
+  localparam int OldBits = 23;
+  localparam int WindowBits = WORD_BITS + OldBits;
 
-  always_ff @(posedge clk_i or negedge rst_ni) begin
-    if (!rst_ni) begin
-      data_q <= '0;
-      phase_q <= 1'b0;
-      alive_q <= '0;
-    end else begin
-      data_q <= data_i;
-      phase_q <= ~phase_q;
-      alive_q <= alive_q + 1'b1;
+  // Byte pair on rx_clk. It holds data only and is flushed within two cycles, so rst_ni has
+  // nothing to reset.
+  logic [LANES*SER_BITS-1:0] byte_q, first_q;
+
+  always_ff @(posedge clk_i) begin
+    byte_q <= data_i;
+    first_q <= byte_q;
+  end
+
+  // Word register and history
+  logic [LANES*WORD_BITS-1:0] word_in_q;
+  logic [LANES*OldBits-1:0] old_q;
+
+  always_ff @(posedge word_clk_i) begin
+    for (int l = 0; l < LANES; l++) begin
+      word_in_q[l*WORD_BITS +: WORD_BITS] <=
+        {byte_q[l*SER_BITS +: SER_BITS], first_q[l*SER_BITS +: SER_BITS]};
+      old_q[l*OldBits +: OldBits] <=
+        {word_in_q[l*WORD_BITS +: WORD_BITS], old_q[l*OldBits + WORD_BITS +: OldBits - WORD_BITS]};
     end
   end
 
-  assign alive_o = alive_q[3];
+  // Word count for the alive toggle (every 4 words) and the slip pace
+  logic [2:0] pace_q;
+  logic slip_turn;
 
-  // Per-sampler PRBS7 checks, fed only while a measurement runs
-  logic [LANES*SER_BITS-1:0] train_data_q;
-  logic [LANES*14-1:0] sampler_hist_q, sampler_hist_d;
+  always_ff @(posedge word_clk_i or negedge word_rst_ni) begin
+    if (!word_rst_ni) begin
+      pace_q <= '0;
+    end else begin
+      pace_q <= pace_q + 1'b1;
+    end
+  end
+
+  assign alive_o = pace_q[2];
+  assign slip_turn = (pace_q[1:0] == '0);
+
+  // Per-sampler PRBS7 check of the newest word: a sampler's bit n must equal the XOR of its
+  // bits n-6 and n-7, which lie 12 and 14 positions back in the lane's stream.
   logic [LANES-1:0] wrong_even, wrong_odd;
 
   always_comb begin
-    sampler_hist_d = sampler_hist_q;
     wrong_even = '0;
     wrong_odd = '0;
     for (int l = 0; l < LANES; l++) begin
-      for (int s = 0; s < 2; s++) begin
-        logic [6:0] hist;
-        hist = sampler_hist_q[l*14 + s*7 +: 7];
-        for (int j = 0; j < SER_BITS / 2; j++) begin
-          logic bit_in;
-          bit_in = train_data_q[l*SER_BITS + 2*j + s];
-          if (bit_in != (hist[5] ^ hist[6])) begin
-            if (s == 0) wrong_odd[l] = 1'b1;
-            else wrong_even[l] = 1'b1;
-          end
-          hist = {hist[5:0], bit_in};
+      logic [2*WORD_BITS-1:0] recent;
+      recent = {word_in_q[l*WORD_BITS +: WORD_BITS], old_q[l*OldBits + OldBits - WORD_BITS +: WORD_BITS]};
+      for (int p = WORD_BITS; p < 2 * WORD_BITS; p++) begin
+        if (recent[p] ^ recent[p-12] ^ recent[p-14]) begin
+          if (p % 2 == 0) wrong_odd[l] = 1'b1;
+          else wrong_even[l] = 1'b1;
         end
-        sampler_hist_d[l*14 + s*7 +: 7] = hist;
       end
     end
   end
 
-  // Measurement: three cycles to refill the histories, then count
-  typedef enum logic [1:0] {
-    MeasIdle,
-    MeasPrime,
-    MeasCount
-  } meas_e;
+  // Measurement over MEASURE_WORDS words. The fail bits are read in pclk once the acknowledge
+  // has toggled, so they can collect the result in place.
+  logic measure_seen_q, measuring_q;
+  logic [$clog2(MEASURE_WORDS)-1:0] measure_count_q;
 
-  meas_e meas_q;
-  logic measure_seen_q;
-  logic [$clog2(MEASURE_CYCLES+1)-1:0] meas_count_q;
-  logic [LANES-1:0] acc_even_q, acc_odd_q;
-
-  always_ff @(posedge clk_i or negedge rst_ni) begin
-    if (!rst_ni) begin
-      train_data_q <= '0;
-      sampler_hist_q <= '0;
-      meas_q <= MeasIdle;
+  always_ff @(posedge word_clk_i or negedge word_rst_ni) begin
+    if (!word_rst_ni) begin
       measure_seen_q <= 1'b0;
-      meas_count_q <= '0;
-      acc_even_q <= '0;
-      acc_odd_q <= '0;
+      measuring_q <= 1'b0;
+      measure_count_q <= '0;
       fail_even_o <= '0;
       fail_odd_o <= '0;
       measure_ack_o <= 1'b0;
     end else begin
-      if (meas_q != MeasIdle) begin
-        train_data_q <= data_q;
-        sampler_hist_q <= sampler_hist_d;
-      end
       measure_seen_q <= measure_toggle_i;
-
-      unique case (meas_q)
-        MeasIdle: begin
-          if (measure_toggle_i != measure_seen_q) begin
-            meas_q <= MeasPrime;
-            meas_count_q <= 2;
-          end
-        end
-        MeasPrime: begin
-          if (meas_count_q == '0) begin
-            meas_q <= MeasCount;
-            meas_count_q <= ($clog2(MEASURE_CYCLES+1))'(MEASURE_CYCLES - 1);
-            acc_even_q <= '0;
-            acc_odd_q <= '0;
-          end else begin
-            meas_count_q <= meas_count_q - 1'b1;
-          end
-        end
-        MeasCount: begin
-          acc_even_q <= acc_even_q | wrong_even;
-          acc_odd_q <= acc_odd_q | wrong_odd;
-          if (meas_count_q == '0) begin
-            meas_q <= MeasIdle;
-            fail_even_o <= acc_even_q | wrong_even;
-            fail_odd_o <= acc_odd_q | wrong_odd;
-            measure_ack_o <= ~measure_ack_o;
-          end else begin
-            meas_count_q <= meas_count_q - 1'b1;
-          end
-        end
-        default: meas_q <= MeasIdle;
-      endcase
-    end
-  end
-
-  // 8:16 deserializer with bit slip
-  logic [LANES*HistBits-1:0] hist_q;
-  logic [LANES*5-1:0] offset_q;
-  logic [LANES*WORD_BITS-1:0] word_q;
-  logic word_valid_q;
-
-  always_ff @(posedge clk_i or negedge rst_ni) begin
-    if (!rst_ni) begin
-      hist_q <= '0;
-      word_q <= '0;
-      word_valid_q <= 1'b0;
-    end else begin
-      for (int l = 0; l < LANES; l++) begin
-        hist_q[l*HistBits +: HistBits] <=
-          {data_q[l*SER_BITS +: SER_BITS], hist_q[l*HistBits + SER_BITS +: HistBits - SER_BITS]};
-      end
-      word_valid_q <= phase_q;
-      if (phase_q) begin
-        for (int l = 0; l < LANES; l++) begin
-          word_q[l*WORD_BITS +: WORD_BITS] <= hist_q[l*HistBits + offset_q[l*5 +: 5] +: WORD_BITS];
+      if (measure_toggle_i != measure_seen_q) begin
+        measuring_q <= 1'b1;
+        measure_count_q <= '0;
+        fail_even_o <= '0;
+        fail_odd_o <= '0;
+      end else if (measuring_q) begin
+        fail_even_o <= fail_even_o | wrong_even;
+        fail_odd_o <= fail_odd_o | wrong_odd;
+        measure_count_q <= measure_count_q + 1'b1;
+        if (measure_count_q == ($clog2(MEASURE_WORDS))'(MEASURE_WORDS - 1)) begin
+          measuring_q <= 1'b0;
+          measure_ack_o <= ~measure_ack_o;
         end
       end
     end
   end
 
-  // Word alignment on the alignment word, lane by lane
+  // Bit slip. A lane takes the word at slip 0 to 15 from the oldest kept bit, or one word
+  // later when it has been moved. The shifter is written out stage by stage, each stage only
+  // as wide as the stages after it need.
+  logic [LANES*4-1:0] slip_q;
+  logic [LANES-1:0] moved_q;
+  logic [LANES*WORD_BITS-1:0] slipped;
+
+  always_comb begin
+    for (int l = 0; l < LANES; l++) begin
+      logic [WindowBits-1:0] window;
+      logic [3:0] slip;
+      logic [WORD_BITS+14:0] span;
+      logic [WORD_BITS+6:0] by8;
+      logic [WORD_BITS+2:0] by4;
+      logic [WORD_BITS:0] by2;
+      window = {word_in_q[l*WORD_BITS +: WORD_BITS], old_q[l*OldBits +: OldBits]};
+      slip = slip_q[l*4 +: 4];
+      span = window[WORD_BITS+14:0];
+      if (moved_q[l]) span[OldBits-1:0] = window[WindowBits-1:WORD_BITS];
+      by8 = slip[3] ? span[WORD_BITS+14:8] : span[WORD_BITS+6:0];
+      by4 = slip[2] ? by8[WORD_BITS+6:4] : by8[WORD_BITS+2:0];
+      by2 = slip[1] ? by4[WORD_BITS+2:2] : by4[WORD_BITS:0];
+      slipped[l*WORD_BITS +: WORD_BITS] = slip[0] ? by2[WORD_BITS:1] : by2[WORD_BITS-1:0];
+    end
+  end
+
+  // Word alignment on the alignment word, lane by lane. Slips are paced at one in four words,
+  // and a lane that is matching compares every word. The pace sets the length of the step
+  // (about four words a slip), which the bench's align time-out case needs to exceed 16 pclk
+  // cycles.
   logic align_busy_q, align_seen_q;
   logic [LANES-1:0] locked_q;
-  logic [LANES*3-1:0] match_q, wait_q;
+  logic [LANES*2-1:0] match_q;
   logic [LANES-1:0] low_side, high_side;
   logic wraps;
 
-  // Offsets that straddle the word boundary are moved up by one word, so that every lane
-  // takes the same word when the lane skew is under four bits.
+  // Lanes that straddle the word boundary (slips near 0 and near 15) are moved, so that every
+  // lane takes the same word when the lane skew is under four bits.
   always_comb begin
     for (int l = 0; l < LANES; l++) begin
-      low_side[l] = align_mask_i[l] && (offset_q[l*5 +: 5] < 5'd4);
-      high_side[l] = align_mask_i[l] && (offset_q[l*5 +: 5] >= 5'd12);
+      low_side[l] = align_mask_i[l] && (slip_q[l*4 +: 4] < 4'd4);
+      high_side[l] = align_mask_i[l] && (slip_q[l*4 +: 4] >= 4'd12);
     end
     wraps = |low_side && |high_side;
   end
 
-  always_ff @(posedge clk_i or negedge rst_ni) begin
-    if (!rst_ni) begin
+  always_ff @(posedge word_clk_i or negedge word_rst_ni) begin
+    if (!word_rst_ni) begin
       align_busy_q <= 1'b0;
       align_seen_q <= 1'b0;
       locked_q <= '0;
       match_q <= '0;
-      wait_q <= '0;
-      offset_q <= '0;
+      slip_q <= '0;
+      moved_q <= '0;
       align_ack_o <= 1'b0;
       aligned_o <= '0;
     end else begin
@@ -214,10 +198,7 @@ module brolane_rx
         align_busy_q <= 1'b1;
         locked_q <= '0;
         match_q <= '0;
-        wait_q <= {LANES{3'(SlipWait)}};
-        for (int l = 0; l < LANES; l++) begin
-          offset_q[l*5 + 4] <= 1'b0;
-        end
+        moved_q <= '0;
       end else if (align_busy_q) begin
         if ((locked_q | ~align_mask_i) == '1) begin
           align_busy_q <= 1'b0;
@@ -225,25 +206,20 @@ module brolane_rx
           aligned_o <= locked_q & align_mask_i;
           if (wraps) begin
             for (int l = 0; l < LANES; l++) begin
-              if (align_mask_i[l] && offset_q[l*5 +: 5] < 5'd8) begin
-                offset_q[l*5 + 4] <= 1'b1;
-              end
+              moved_q[l] <= align_mask_i[l] && !slip_q[l*4 + 3];
             end
           end
-        end else if (word_valid_q) begin
+        end else begin
           for (int l = 0; l < LANES; l++) begin
-            if (align_mask_i[l] && !locked_q[l]) begin
-              if (wait_q[l*3 +: 3] != '0) begin
-                wait_q[l*3 +: 3] <= wait_q[l*3 +: 3] - 1'b1;
-              end else if (word_q[l*WORD_BITS +: WORD_BITS] == ALIGN_WORD) begin
-                match_q[l*3 +: 3] <= match_q[l*3 +: 3] + 1'b1;
-                if (match_q[l*3 +: 3] == 3'(Matches - 1)) begin
+            if (align_mask_i[l] && !locked_q[l] && (slip_turn || match_q[l*2 +: 2] != '0)) begin
+              if (slipped[l*WORD_BITS +: WORD_BITS] == ALIGN_WORD) begin
+                match_q[l*2 +: 2] <= match_q[l*2 +: 2] + 1'b1;
+                if (match_q[l*2 +: 2] == 2'(Matches - 1)) begin
                   locked_q[l] <= 1'b1;
                 end
               end else begin
-                match_q[l*3 +: 3] <= '0;
-                wait_q[l*3 +: 3] <= 3'(SlipWait);
-                offset_q[l*5 +: 5] <= {1'b0, offset_q[l*5 +: 4] + 1'b1};
+                match_q[l*2 +: 2] <= '0;
+                slip_q[l*4 +: 4] <= slip_q[l*4 +: 4] + 1'b1;
               end
             end
           end
@@ -260,12 +236,12 @@ module brolane_rx
     .DQ(DQ_LANES),
     .WIDTH(WORD_BITS)
   ) u_dbi_dec (
-    .clk_i,
-    .rst_ni,
-    .valid_i(word_valid_q && check_en_i),
+    .clk_i(word_clk_i),
+    .rst_ni(word_rst_ni),
+    .valid_i(check_en_i),
     .enable_i(dbi_en_i),
-    .data_i(word_q[DQ_LANES*WORD_BITS-1:0]),
-    .dbi_i(word_q[DBI_LANE*WORD_BITS +: WORD_BITS]),
+    .data_i(slipped[DQ_LANES*WORD_BITS-1:0]),
+    .dbi_i(slipped[DBI_LANE*WORD_BITS +: WORD_BITS]),
     .valid_o(decoded_valid),
     .data_o(decoded)
   );
@@ -278,8 +254,8 @@ module brolane_rx
   logic restart, clear;
   logic [DQ_LANES-1:0] locked_lanes;
 
-  always_ff @(posedge clk_i or negedge rst_ni) begin
-    if (!rst_ni) begin
+  always_ff @(posedge word_clk_i or negedge word_rst_ni) begin
+    if (!word_rst_ni) begin
       restart_seen_q <= 1'b0;
       clear_seen_q <= 1'b0;
       align_done_seen_q <= 1'b0;
@@ -299,8 +275,8 @@ module brolane_rx
       .WIDTH(WORD_BITS),
       .HOLDOFF(HOLDOFF_WORDS)
     ) u_prbs_check (
-      .clk_i,
-      .rst_ni,
+      .clk_i(word_clk_i),
+      .rst_ni(word_rst_ni),
       .valid_i(decoded_valid),
       .word_i(decoded[l*WORD_BITS +: WORD_BITS]),
       .prbs31_i,
@@ -311,36 +287,27 @@ module brolane_rx
     );
   end
 
-  // Words are counted two cycles late, in step with the checkers' error counts. Each bit of
-  // the increment flips when every bit below it is one, found by a Kogge-Stone prefix so that
-  // synthesis does not chain it.
-  logic [1:0] counted_q;
+  // Words are counted a word late, in step with the checkers' error counts
+  logic counted_q;
+  logic words_full;
   logic [31:0] words_next;
 
-  always_comb begin
-    logic [31:0] ones;
-    ones = words_o;
-    for (int span = 1; span < 32; span *= 2) begin
-      logic [31:0] previous;
-      previous = ones;
-      for (int i = span; i < 32; i++) begin
-        ones[i] = previous[i] & previous[i - span];
-      end
+  assign {words_full, words_next} = {1'b0, words_o} + 33'd1;
+
+  always_ff @(posedge word_clk_i or negedge word_rst_ni) begin
+    if (!word_rst_ni) begin
+      counted_q <= 1'b0;
+    end else begin
+      counted_q <= decoded_valid && !restart && locked_lanes[0] && !clear;
     end
-    words_next = words_o ^ {ones[30:0], 1'b1};
   end
 
-  always_ff @(posedge clk_i or negedge rst_ni) begin
-    if (!rst_ni) begin
-      counted_q <= '0;
+  // Cleared on the clock, also while the domain's reset is held, like the error counters
+  always_ff @(posedge word_clk_i) begin
+    if (!word_rst_ni || clear) begin
       words_o <= '0;
-    end else begin
-      counted_q <= {counted_q[0] && !clear, decoded_valid && !restart && locked_lanes[0] && !clear};
-      if (clear) begin
-        words_o <= '0;
-      end else if (counted_q[1] && words_o != '1) begin
-        words_o <= words_next;
-      end
+    end else if (counted_q && !words_full) begin
+      words_o <= words_next;
     end
   end
 

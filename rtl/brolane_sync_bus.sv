@@ -27,9 +27,15 @@ module brolane_sync_bus #(
   always_ff @(posedge src_clk_i or negedge src_rst_ni) begin
     if (!src_rst_ni) begin
       req_q <= 1'b0;
-      hold_q <= RESET_VALUE;
     end else if (req_q == ack_src) begin
       req_q <= ~req_q;
+    end
+  end
+
+  // The holding register is loaded with the request's first toggle, before the destination
+  // can copy it, so it needs no reset.
+  always_ff @(posedge src_clk_i) begin
+    if (req_q == ack_src) begin
       hold_q <= src_data_i;
     end
   end
