@@ -1,8 +1,9 @@
 // PRBS checker that locks to the received stream, then counts each wrong bit once.
 // While held off it loads its state from the received bits, and afterwards it runs its own
 // generator, so a single wrong bit is not counted again by the taps that see it later.
-// A word's wrong bits are counted in the cycle it arrives and added in the next, so the count
-// lags the stream by one word. A clear also drops the word in flight.
+// A word's wrong bits are counted in two halves in the cycle it arrives, and both halves are
+// added in the next, so the count lags the stream by one word. A clear also drops the word in
+// flight.
 module brolane_prbs_check #(
   parameter int WIDTH = 16,
   parameter int HOLDOFF = 32
@@ -19,6 +20,7 @@ module brolane_prbs_check #(
 );
 
   localparam int CountBits = $clog2(WIDTH + 1);
+  localparam int HalfBits = $clog2(WIDTH / 2 + 1);
 
   logic [30:0] state_q, state_d;
   logic [$clog2(HOLDOFF+1)-1:0] holdoff_q;
@@ -46,32 +48,42 @@ module brolane_prbs_check #(
     state_d = !locked ? load : (prbs31_i ? run31 : run7);
   end
 
-  // Wrong bits of the word, counted. The state is loaded from the stream before it is used,
-  // and the count only goes on with its valid bit, so neither needs a reset.
-  logic [CountBits-1:0] wrong_q;
+  // Wrong bits of the word, counted by halves. The state is loaded from the stream before it
+  // is used, and the counts only go on with their valid bit, so neither needs a reset.
+  logic [WIDTH-1:0] wrong;
+  logic [HalfBits-1:0] wrong_low_q, wrong_high_q;
   logic wrong_valid_q;
+
+  assign wrong = expected ^ word_i;
 
   always_ff @(posedge clk_i) begin
     if (valid_i) begin
       state_q <= state_d;
-      wrong_q <= popcount(expected ^ word_i);
+      wrong_low_q <= popcount(wrong[WIDTH/2-1:0]);
+      wrong_high_q <= popcount(wrong[WIDTH-1:WIDTH/2]);
     end
   end
 
-  // Saturating add. The count only reaches the low bits, and their carry increments the upper
-  // bits unless those are all ones, in which case the low bits stick at ones instead.
+  // Saturating add. The counts only reach the low bits, and their carry increments the upper
+  // bits unless those are all ones, in which case the low bits stick at ones instead. A word
+  // adds at most WIDTH, so the low bits carry at most every other word, and the upper bits
+  // are found all ones from a register one word late.
   localparam int UpperBits = 32 - CountBits;
 
   logic [CountBits:0] low;
-  logic upper_full, carry;
+  logic upper_full_q, carry;
   logic [31:0] errors_d;
 
+  always_ff @(posedge clk_i) begin
+    upper_full_q <= &errors_o[31:CountBits];
+  end
+
   always_comb begin
-    low = {1'b0, errors_o[CountBits-1:0]} + (CountBits+1)'(wrong_q);
-    upper_full = &errors_o[31:CountBits];
-    carry = low[CountBits] && !upper_full;
+    low = {1'b0, errors_o[CountBits-1:0]} + (CountBits+1)'(wrong_low_q) +
+          (CountBits+1)'(wrong_high_q);
+    carry = low[CountBits] && !upper_full_q;
     errors_d[31:CountBits] = errors_o[31:CountBits] + UpperBits'(carry);
-    errors_d[CountBits-1:0] = low[CountBits-1:0] | {CountBits{low[CountBits] && upper_full}};
+    errors_d[CountBits-1:0] = low[CountBits-1:0] | {CountBits{low[CountBits] && upper_full_q}};
   end
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
@@ -100,13 +112,13 @@ module brolane_prbs_check #(
   end
 
   // Balanced adder tree
-  function automatic logic [CountBits-1:0] popcount(logic [WIDTH-1:0] bits);
-    logic [CountBits-1:0] partial [WIDTH];
-    for (int i = 0; i < WIDTH; i++) begin
-      partial[i] = CountBits'(bits[i]);
+  function automatic logic [HalfBits-1:0] popcount(logic [WIDTH/2-1:0] bits);
+    logic [HalfBits-1:0] partial [WIDTH/2];
+    for (int i = 0; i < WIDTH / 2; i++) begin
+      partial[i] = HalfBits'(bits[i]);
     end
-    for (int span = 1; span < WIDTH; span *= 2) begin
-      for (int i = 0; i + span < WIDTH; i += 2 * span) begin
+    for (int span = 1; span < WIDTH / 2; span *= 2) begin
+      for (int i = 0; i + span < WIDTH / 2; i += 2 * span) begin
         partial[i] = partial[i] + partial[i + span];
       end
     end

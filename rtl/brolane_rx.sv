@@ -89,17 +89,13 @@ module brolane_rx
   logic [LANES-1:0] wrong_even, wrong_odd;
 
   always_comb begin
-    wrong_even = '0;
-    wrong_odd = '0;
     for (int l = 0; l < LANES; l++) begin
       logic [2*WORD_BITS-1:0] recent;
+      logic [WORD_BITS-1:0] wrong;
       recent = {word_in_q[l*WORD_BITS +: WORD_BITS], old_q[l*OldBits + OldBits - WORD_BITS +: WORD_BITS]};
-      for (int p = WORD_BITS; p < 2 * WORD_BITS; p++) begin
-        if (recent[p] ^ recent[p-12] ^ recent[p-14]) begin
-          if (p % 2 == 0) wrong_odd[l] = 1'b1;
-          else wrong_even[l] = 1'b1;
-        end
-      end
+      wrong = recent[2*WORD_BITS-1:WORD_BITS] ^ recent[2*WORD_BITS-13:4] ^ recent[2*WORD_BITS-15:2];
+      wrong_odd[l] = |(wrong & {(WORD_BITS/2){2'b01}});
+      wrong_even[l] = |(wrong & {(WORD_BITS/2){2'b10}});
     end
   end
 
@@ -164,9 +160,10 @@ module brolane_rx
   // Word alignment on the alignment word, lane by lane. Slips are paced at one in four words,
   // and a lane that is matching compares every word. The pace sets the length of the step
   // (about four words a slip), which the bench's align time-out case needs to exceed 16 pclk
-  // cycles.
+  // cycles. The compare is registered, so a lane acts on the word before, which after a slip
+  // was already taken at the new slip.
   logic align_busy_q, align_seen_q;
-  logic [LANES-1:0] locked_q;
+  logic [LANES-1:0] found_q, locked_q;
   logic [LANES*2-1:0] match_q;
   logic [LANES-1:0] low_side, high_side;
   logic wraps;
@@ -179,6 +176,12 @@ module brolane_rx
       high_side[l] = align_mask_i[l] && (slip_q[l*4 +: 4] >= 4'd12);
     end
     wraps = |low_side && |high_side;
+  end
+
+  always_ff @(posedge word_clk_i) begin
+    for (int l = 0; l < LANES; l++) begin
+      found_q[l] <= (slipped[l*WORD_BITS +: WORD_BITS] == ALIGN_WORD);
+    end
   end
 
   always_ff @(posedge word_clk_i or negedge word_rst_ni) begin
@@ -212,7 +215,7 @@ module brolane_rx
         end else begin
           for (int l = 0; l < LANES; l++) begin
             if (align_mask_i[l] && !locked_q[l] && (slip_turn || match_q[l*2 +: 2] != '0)) begin
-              if (slipped[l*WORD_BITS +: WORD_BITS] == ALIGN_WORD) begin
+              if (found_q[l]) begin
                 match_q[l*2 +: 2] <= match_q[l*2 +: 2] + 1'b1;
                 if (match_q[l*2 +: 2] == 2'(Matches - 1)) begin
                   locked_q[l] <= 1'b1;
@@ -287,12 +290,17 @@ module brolane_rx
     );
   end
 
-  // Words are counted a word late, in step with the checkers' error counts
-  logic counted_q;
+  // Words are counted a word late, in step with the checkers' error counts. The count stops at
+  // all ones, found from a register of its upper 31 bits one word late, which is exact because
+  // the count steps by one.
+  logic counted_q, words_high_full_q;
   logic words_full;
-  logic [31:0] words_next;
 
-  assign {words_full, words_next} = {1'b0, words_o} + 33'd1;
+  always_ff @(posedge word_clk_i) begin
+    words_high_full_q <= &words_o[31:1];
+  end
+
+  assign words_full = words_high_full_q && words_o[0];
 
   always_ff @(posedge word_clk_i or negedge word_rst_ni) begin
     if (!word_rst_ni) begin
@@ -307,7 +315,7 @@ module brolane_rx
     if (!word_rst_ni || clear) begin
       words_o <= '0;
     end else if (counted_q && !words_full) begin
-      words_o <= words_next;
+      words_o <= words_o + 1'b1;
     end
   end
 
