@@ -42,8 +42,9 @@ module brolane_rx
 
   localparam int Matches = 4;
 
-  // Bits kept behind the newest word: slips of 0 to 15 reach 15 bits back, and a lane moved
-  // by one word takes slips of 0 to 7 only, so 23 bits in all.
+  // A lane takes its word from the oldest 31 bits at slips 0 to 15, and a lane moved up by one
+  // word from 16 bits further on at slips 0 to 7 only, so 23 bits are kept behind the newest
+  // word.
   localparam int OldBits = 23;
   localparam int WindowBits = WORD_BITS + OldBits;
 
