@@ -1,7 +1,9 @@
 // Top of the brolane logic at full width: DQ0..DQ7, DBI and the strobe pair.
-// The sequencer and registers run on pclk, the transmit side on tx_clk and the receive side on
-// rx_clk from the strobe divider, which is asynchronous to tx_clk. Every crossing goes through
-// a two-flop synchroniser or a request and acknowledge handshake.
+// The sequencer and registers run on pclk. Each side works on whole words at 1 GHz
+// (tx_word_clk, rx_word_clk) and only its byte stage runs at 2 GHz (tx_clk, rx_clk), each word
+// clock rising with its byte clock. The receive pair comes from the strobe divider and is
+// asynchronous to the transmit pair. Every crossing to or from pclk goes through a two-flop
+// synchroniser or a request and acknowledge handshake.
 module brolane_logic
   import brolane_pkg::*;
 #(
