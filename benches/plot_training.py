@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Strobe-training trace of brolane_logic in Icarus: the delay code against time and the pass maps of both samplers."""
+"""Strobe-training trace of brolane_logic in Icarus: the delay code and trim against time, and what both
+samplers of lane 0 passed in the sweep and in the walk-out at the trained trim."""
 
 import argparse
 import json
@@ -54,7 +55,12 @@ def plot(result, trace, codes, params_path, output):
     import matplotlib.pyplot as plt
 
     groups = sweeps(trace["measures"])
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=(7.5, 5.6), dpi=100, gridspec_kw={"height_ratios": [3, 2]})
+    if len(groups) < 2:
+        raise TraceError("the trace holds no trim search, so the sweep and the walk-out cannot be told apart")
+    # The first group is the sweep at the middle trim, the last the walk-out at the trained trim;
+    # the trim search between them shows in the upper panel
+    shown_groups = [("sweep", *groups[0]), ("walk-out", *groups[-1])]
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(7.5, 5.0), dpi=100, gridspec_kw={"height_ratios": [3, 2]})
 
     # code and trim against time
     end = max(trace["steps"][-1][0], trace["measures"][-1][0])
@@ -74,30 +80,33 @@ def plot(result, trace, codes, params_path, output):
     top.legend(fontsize=7, loc="upper left")
     top.grid(True, linewidth=0.3)
 
-    # pass maps of each sweep
+    # pass bars of the sweep and of the walk-out
     labels = []
-    for row, (dtrim, points) in enumerate(groups):
+    for row, (phase, dtrim, points) in enumerate(shown_groups):
         for index, (name, colour) in enumerate((("even", "tab:green"), ("odd", "tab:purple"))):
             y = 2 * row + index
             bottom.broken_barh([(code - 0.5, 1.0) for code, *bits in points if bits[index]], (y - 0.4, 0.8), color=colour)
             window = result["windows"][name][0]
-            if row == len(groups) - 1 and window:
+            if row == len(shown_groups) - 1 and window:
                 bottom.add_patch(matplotlib.patches.Rectangle((window[0] - 0.5, y - 0.45), window[1] - window[0] + 1, 0.9,
                                                               fill=False, edgecolor="black", linewidth=1.0))
-            labels.append(f"sweep {row + 1}, dtrim {dtrim}, {name}")
+            labels.append(f"{phase}, dtrim {dtrim}, {name}")
     bottom.axvline(result["delay_code"], color="tab:red", linewidth=1.0,
                    label=f"trained code {result['delay_code']}, dtrim {result['dtrim']}")
     bottom.set_yticks(range(len(labels)))
     bottom.set_yticklabels(labels, fontsize=7)
     bottom.set_xlim(-1, lane_model.CODES)
-    bottom.set_xlabel("delay code (outlined: lane 0's widest windows as read back from the registers)")
+    bottom.set_xlabel("delay code (outlined: lane 0's windows at the trained code, read back from the registers)")
     bottom.legend(fontsize=7, loc="upper right")
 
     date = datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     name = Path(params_path).resolve()
-    shown = "/".join(name.parts[-3:]) if "tests" in name.parts else name.name
+    shown = "/".join(name.parts[-3:]) if "tests" in name.parts or "model" in name.parts else name.name
+    source = lane_model.load(params_path).get("source", "")
+    if "(signoff sim" in source:
+        shown += " from " + source[source.index("(") + 1:source.index(")")]
     figure.suptitle(f"Strobe training of brolane_logic in Icarus (make training-trace), {date}\n"
-                    f"{shown}, driver codes {codes[0]} and {codes[1]}, sequence status {result['status']}", fontsize=8)
+                    f"{shown}\ndriver codes {codes[0]} and {codes[1]}, sequence status {result['status']}", fontsize=8)
     figure.tight_layout()
     figure.savefig(output)
 
