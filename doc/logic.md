@@ -147,7 +147,7 @@ The model bench calls tb/train.py. `train(params_path, pu_code, pd_code, workdir
 
 From `python3 tb/run.py` on commit 664384a (2026-12-20, design run on a shared machine): 28 tests run, 0 failures, 0 unknown outputs after reset, 146 CPU s, against 500 CPU s for 24 tests in the clean CI run on 998e38b. The corner cases below are on the corner files of the model run of 2026-12-20 22:33 UTC.
 
-The planted fault tests/faults/train_code_jump.patch writes the delay code to the window's centre in one step once the walk-out has found it. Applied to a copy of the tree and run with `python3 tb/run.py` (commit 664384a), it fails 10 of the 28 tests: the five corner cases, the lane without an eye, the three retrain cases and the half-code case, each on the step watch.
+The planted fault tests/faults/train_code_jump.patch writes the delay code to the window's centre in one step once the walk-out has found it. Applied to a copy of the tree and run with `python3 tb/run.py` (commit 664384a), it fails 10 of the 28 tests: the five corner cases, the lane without an eye, the three retrain cases and the half-code case.
 
 ## Caveats
 
