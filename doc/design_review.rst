@@ -6,6 +6,9 @@ requirements and the plan alone. Each finding below came with a failing case. Th
 for each, and no requirement was eased. A second reading of the plan raised four more cases
 (R1 to R4), which were checked with the shortest simulation that could show them. After the
 first transistor lane, its netlists and waveforms and a review of the revised plan gave L1 to L13.
+A reading of the lane at every corner, of the logic and its flow gave V1 to V17, of which the
+logic's are below (V6 to V9, V11 to V14, V16); the receiver's and the strobe path's are not built
+yet and stand on the pending list.
 
 The "covered by" column names the bench or test that exercises the fix. Where it says "not built
 yet", the part is on the pending list and the rule is carried in its description.
@@ -218,3 +221,74 @@ yet", the part is on the pending list and the rule is carried in its description
      - lane bench at every corner (even and odd distances from both BUF_OUT eye edges): 17.5 to
        26.5 ps from the early edge and 19.4 to 31.6 ps from the late one in the clean run of
        998e38b; doc/failures/model-strobe-step.md
+   * - V6
+     - Word-rate logic ran on the 2 GHz clocks behind toggling enables, so the flow timed about
+       3,000 word flops at 500 ps and 4,386 endpoints missed at the slow Liberty.
+     - high
+     - tx_word_clk_i and rx_word_clk_i (1 GHz) enter as ports, each rising with its 2 GHz
+       partner; only the byte stages run at 2 GHz, with the byte select taken from the word
+       clock's phase. The SDC gives each word clock as a divide-by-2 of its byte clock.
+     - flow bench (rows flow_setup_slow and flow_setup_fast); logic bench, 28 cases
+   * - V7
+     - Training kept a map of every passing code (7,900 of its 13,600 generic cells).
+     - high
+     - Start and length of the current and the kept run per lane and sampler, and of the common
+       run on the AND of the lanes' pass bits; training is now 1,974 generic cells and the whole
+       logic 15,962 (Yosys on 664384a).
+     - flow bench (instance count printed); the five corner cases against a replay of the training
+   * - V8
+     - Every flop had an asynchronous reset (about 6,000 tie cells, recovery -381 ps), and the
+       APB read was combinational from paddr to prdata (-323 ps).
+     - medium
+     - Reset only on control state, codes and output flops (1,199 of 3,820 flops); read data
+       registered in the setup phase.
+     - reset test in Icarus (0 unknown outputs); register_reset_and_access; flow bench
+   * - V9
+     - The flow's repair and placement were capped to save time, and detailed routing never
+       finished.
+     - medium
+     - The stock modes, each exception kept only with a written reason and its measured cost
+       (doc/flow.md).
+     - flow bench in CI (row flow_route; its CPU and wall time printed)
+   * - V11
+     - The logic bench's corner cases read hand-written figures, and a training that ended in an
+       error, a step error or a stand-in block let the model chain print a figure.
+     - high
+     - The corner cases read the corner files that the model bench writes (model/corners, named
+       runs); the model bench holds its own training on the file it has just written to the same
+       checks; an error, a step out of turn, a check that misses or a missing replica stops the
+       chain.
+     - logic bench corner cases; model bench at every corner; tests/test_linkmodel.py (a failed
+       training, step errors, a missed check and a missing replica each stop the chain)
+   * - V12
+     - Documents claimed equivalence proofs that were never kept, and tables from a superseded
+       strobe deck.
+     - medium
+     - The proof claims withdrawn in the flow failure note, with what was run instead; the corner
+       files and the training trace regenerated from named runs. The model document's tables are
+       the strobe path's work and are not regenerated yet.
+     - reading; model/corners/*.json and doc/training_trace.png name their run
+   * - V13
+     - A retrain that is a full training can move sampling by one UI and swap the samplers while
+       reporting success.
+     - high
+     - Tracking mode: a retrain timer (RETRAIN), a retrain that walks out only from the present
+       code, and old codes kept with an error flag when the window reaches a line end or the
+       present code fails.
+     - logic bench: retrain_follows_moved_eye (5 ps at the ss corner file),
+       retrain_window_at_line_end, retrain_closed_eye_keeps_codes
+   * - V14
+     - Training picked the widest eye anywhere in the line, where a high code drifts nearly as much
+       as the whole path.
+     - high
+     - Training keeps the lowest common run whose width is within one code of the widest.
+     - corner cases (the code lies in that run); the ss training trace keeps codes 23 to 30 over
+       51 to 58
+   * - V16
+     - Window centres compared in delay codes hide up to one code of duty error.
+     - medium
+     - The trimmed sampler's window edges are found by stepping the trim at the untrimmed window's
+       edge codes. That leaves one trim step against the centre that those codes give; the
+       untrimmed edges are only known to a code, so up to half a delay step more remains for an
+       eye off the code grid (1.11 ps for a quarter code in a design run).
+     - odd_window_half_code_late (one trim step for an eye on a code); the corner cases
