@@ -28,25 +28,11 @@ export CORE_MARGIN = 2
 export PLACE_DENSITY = 0.60
 
 # ABC gives every path of a module as much time as the module's longest one, so flat it would
-# stretch the 2 GHz logic to the depth of the pclk training logic. Large modules are mapped on
-# their own.
+# stretch the byte stages to the depth of the pclk training logic. Large modules are mapped on
+# their own, against the byte period.
 export SYNTH_HIERARCHICAL = 1
 export ABC_CLOCK_PERIOD_IN_PS = 500
 
 # The platform's adder map turns every adder into a ripple of full-adder cells that ABC cannot
 # restructure, so adders are left to ABC
 export ADDER_MAP_FILE =
-
-# Run time. Timing repair at the floorplan sees an unbuffered netlist with 6,000 flops on a
-# few resets, and the metrics reports time every stage again.
-export REMOVE_ABC_BUFFERS = 1
-export SKIP_REPORT_METRICS = 1
-export SKIP_LAST_GASP = 1
-export GPL_TIMING_DRIVEN = 0
-export GPL_ROUTABILITY_DRIVEN = 0
-
-# Repair effort is bounded (and in flow/post_cts.tcl): with thousands of word-clock endpoints
-# short of the period, repair after the tree ran for more than 10 minutes without moving the
-# worst slack
-export TNS_END_PERCENT = 5
-export SKIP_INCREMENTAL_REPAIR = 1

@@ -25,10 +25,39 @@ foreach corner {slow fast} {
   }
 }
 
-# check_setup writes nothing when every endpoint is constrained, so the report is closed with
-# a line of its own, which tells an empty result from a missing one
-set unconstrained $::env(REPORTS_DIR)/brolane_unconstrained.rpt
-check_setup -verbose -unconstrained_endpoints > $unconstrained
-set report [open $unconstrained a]
+# Each word clock has a tree of its own, so the paths between a byte clock and its word clock
+# carry the skew between two trees
+foreach corner {slow fast} {
+  set pairs $::env(REPORTS_DIR)/brolane_pairs_${corner}.rpt
+  report_clock_latency -scenes $corner > $pairs
+  foreach {from to} {tx_clk tx_word_clk tx_word_clk tx_clk rx_clk rx_word_clk rx_word_clk rx_clk} {
+    foreach delay {max min} {
+      report_checks -scenes $corner -path_delay $delay -from [get_clocks $from] \
+        -to [get_clocks $to] >> $pairs
+    }
+  }
+}
+
+# check_setup writes nothing when every check is clean, so the report is closed with a line of
+# its own, which tells an empty result from a missing one
+set checks $::env(REPORTS_DIR)/brolane_checks.rpt
+check_setup -verbose > $checks
+set report [open $checks a]
 puts $report "check_setup finished"
 close $report
+
+# Instances after placement, by kind
+set place_db [odb::dbDatabase_create]
+odb::read_db $place_db $::env(RESULTS_DIR)/3_place.odb
+set kinds [dict create]
+set insts [[[$place_db getChip] getBlock] getInsts]
+foreach inst $insts {
+  dict incr kinds [[$inst getMaster] getType]
+}
+set report [open $::env(REPORTS_DIR)/brolane_instances.rpt w]
+puts $report "instances [llength $insts]"
+dict for {kind count} $kinds {
+  puts $report "$kind $count"
+}
+close $report
+odb::dbDatabase_destroy $place_db

@@ -14,11 +14,14 @@ ROOT = HERE.parent
 THREADS = 2
 STEPS = ("synth", "floorplan", "place", "cts", "route")
 CORNERS = ("slow", "fast")
+FLOW_FILES = ("config.mk", "brolane.sdc", "post_cts.tcl", "report.tcl")
 
 # An endpoint line of report_checks -format end: endpoint, required, actual, slack, verdict
-ENDPOINT = re.compile(r"^\S+.*\s(-?\d+(?:\.\d+)?)\s+\((MET|VIOLATED)\)\s*$")
-VIOLATIONS = re.compile(r"Number of violations = (\d+)")
-UNCONSTRAINED = re.compile(r"^Warning: There (?:is|are) (\d+) unconstrained endpoints?", re.MULTILINE)
+ENDPOINT = re.compile(r"^\S.*\s(-?\d+(?:\.\d+)?)\s+\((MET|VIOLATED)\)$")
+GROUP = re.compile(r"^(max_delay/setup|min_delay/hold) group .+$")
+VIOLATIONS = re.compile(r"Number of violations = (\d+)\.?$", re.MULTILINE)
+CHECK_WARNING = re.compile(r"^Warning: There (?:is|are) (\d+) (.+?)\.$")
+CHECKS_DONE = "check_setup finished"
 
 
 class FlowError(RuntimeError):
@@ -28,6 +31,12 @@ class FlowError(RuntimeError):
 def cpu_seconds():
     used = os.times()
     return used.user + used.system + used.children_user + used.children_system
+
+
+def read_text(path):
+    if not path.is_file():
+        raise FlowError(f"{path.name} was not written")
+    return path.read_text(errors="replace")
 
 
 def prepare(workdir):
@@ -41,7 +50,7 @@ def prepare(workdir):
         raise FlowError("no RTL in rtl/")
     for path in sources:
         shutil.copy2(path, workdir / "rtl")
-    for name in ("config.mk", "brolane.sdc", "post_cts.tcl", "report.tcl"):
+    for name in FLOW_FILES:
         shutil.copy2(HERE / name, workdir / "flow")
 
 
@@ -60,11 +69,19 @@ def make(workdir, target, log_name, extra=()):
 
 
 def worst_slack(report):
-    """Smallest slack over the endpoint lines of a report_checks -format end report."""
-    if not report.is_file():
-        raise FlowError(f"{report.name} was not written")
-    slacks = [float(m.group(1)) for line in report.read_text().splitlines()
-              if (m := ENDPOINT.match(line.strip()))]
+    """Smallest slack of a report_checks -format end report, one endpoint line per path group."""
+    text = read_text(report)
+    slacks = []
+    for line in text.splitlines():
+        line = line.strip()
+        if line.startswith("Endpoint") and line.endswith("Slack"):
+            continue
+        if not line or set(line) == {"-"} or line.startswith("Required") or GROUP.match(line):
+            continue
+        found = ENDPOINT.match(line)
+        if not found:
+            raise FlowError(f"{report.name}: unreadable line '{line}'")
+        slacks.append(float(found.group(1)))
     if not slacks:
         raise FlowError(f"{report.name} holds no endpoint")
     return min(slacks)
@@ -72,31 +89,56 @@ def worst_slack(report):
 
 def route_violations(log):
     """Violations after the detailed router's last iteration."""
-    if not log.is_file():
-        raise FlowError(f"{log.name} was not written")
-    counts = VIOLATIONS.findall(log.read_text(errors="replace"))
+    text = read_text(log)
+    counts = VIOLATIONS.findall(text)
     if not counts:
         raise FlowError(f"{log.name} reports no violation count")
     return int(counts[-1])
 
 
 def unconstrained_endpoints(report):
-    """Endpoints that check_setup finds unconstrained; its report is empty when there are none."""
-    if not report.is_file():
-        raise FlowError(f"{report.name} was not written")
-    text = report.read_text()
-    if "check_setup finished" not in text:
+    """Endpoints that check_setup finds unconstrained. Any other finding of check_setup (a
+    missing input delay, a register with no clock or several, a loop) stops the bench, because
+    the slacks mean little until it is mended."""
+    lines = read_text(report).splitlines()
+    if CHECKS_DONE not in lines:
         raise FlowError(f"{report.name} is not complete")
-    found = UNCONSTRAINED.search(text)
-    return int(found.group(1)) if found else 0
+    unconstrained = 0
+    findings = []
+    for line in lines[:lines.index(CHECKS_DONE)]:
+        if not line.strip() or line.startswith("  "):
+            continue
+        found = CHECK_WARNING.match(line)
+        if not found:
+            raise FlowError(f"{report.name}: unreadable line '{line}'")
+        if found.group(2) == "unconstrained endpoints" or found.group(2) == "unconstrained endpoint":
+            unconstrained = int(found.group(1))
+        else:
+            findings.append(line)
+    if findings:
+        raise FlowError(f"check_setup: {' / '.join(findings)}")
+    return unconstrained
 
 
-def body(workdir):
+def placed_instances(report):
+    """All instances of the placed block, taps and ties included."""
+    text = read_text(report)
+    found = re.match(r"instances (\d+)$", text.splitlines()[0] if text else "")
+    if not found:
+        raise FlowError(f"{report.name} gives no instance count")
+    return int(found.group(1))
+
+
+def body(workdir, stages):
     prepare(workdir)
     for step in STEPS:
+        wall, cpu = time.time(), cpu_seconds()
         make(workdir, step, f"make_{step}.log")
+        stages.append((step, time.time() - wall, cpu_seconds() - cpu))
+    wall, cpu = time.time(), cpu_seconds()
     make(workdir, "run", "make_report.log",
          extra=[f"RUN_SCRIPT={workdir}/flow/report.tcl", "RUN_LOG_NAME_STEM=brolane_report"])
+    stages.append(("report", time.time() - wall, cpu_seconds() - cpu))
 
     base = "asap7/brolane/base"
     reports = workdir / "reports" / base
@@ -105,22 +147,30 @@ def body(workdir):
         figures[f"setup_slack_{corner}_ps"] = worst_slack(reports / f"brolane_setup_{corner}.rpt")
         figures[f"hold_slack_{corner}_ps"] = worst_slack(reports / f"brolane_hold_{corner}.rpt")
     figures["route_violations"] = route_violations(workdir / "logs" / base / "5_2_route.log")
-    figures["unconstrained_endpoints"] = unconstrained_endpoints(reports / "brolane_unconstrained.rpt")
+    figures["unconstrained_endpoints"] = unconstrained_endpoints(reports / "brolane_checks.rpt")
+    figures["instances_placed"] = placed_instances(reports / "brolane_instances.rpt")
     return figures
 
 
 def main():
     wall = time.time()
     workdir = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "flow").resolve() / "run"
+    stages = []
     try:
-        figures = body(workdir)
+        figures = body(workdir, stages)
     except (FlowError, OSError, subprocess.SubprocessError) as error:
-        print(f"flow: {cpu_seconds():.0f} CPU s, {time.time() - wall:.0f} s wall", flush=True)
-        print(f"flow bench failed: {error}", file=sys.stderr, flush=True)
+        figures = None
+        failure = error
+    for step, step_wall, step_cpu in stages:
+        print(f"stage {step}: {step_wall:.0f} s wall, {step_cpu:.0f} CPU s")
+    if figures is not None:
+        for name, value in figures.items():
+            print(f"{name} = {value:.1f}" if isinstance(value, float) else f"{name} = {value}")
+    print(f"cpu_s = {cpu_seconds():.0f}")
+    print(f"wall_s = {time.time() - wall:.0f}", flush=True)
+    if figures is None:
+        print(f"flow bench failed: {failure}", file=sys.stderr, flush=True)
         sys.exit(1)
-    for name, value in figures.items():
-        print(f"{name} = {value:.1f}" if isinstance(value, float) else f"{name} = {value}")
-    print(f"flow: {cpu_seconds():.0f} CPU s, {time.time() - wall:.0f} s wall")
 
 
 if __name__ == "__main__":

@@ -1,0 +1,55 @@
+"""Tests of the flow bench's reading of its OpenROAD reports and logs."""
+
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "flow"
+
+# tb/run.py is also imported as run, so this one is loaded under a name of its own
+spec = importlib.util.spec_from_file_location("flow_run", ROOT / "flow" / "run.py")
+flow_run = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(flow_run)
+
+
+def test_worst_slack_over_groups():
+    assert flow_run.worst_slack(CASES / "setup_slow.rpt") == pytest.approx(-13.13)
+
+
+@pytest.mark.parametrize("name", ["setup_garbled.rpt", "hold_none.rpt", "hold_empty.rpt", "absent.rpt"])
+def test_unreadable_slack_report_fails(name):
+    with pytest.raises(flow_run.FlowError):
+        flow_run.worst_slack(CASES / name)
+
+
+def test_route_violations_after_last_iteration():
+    assert flow_run.route_violations(CASES / "route.log") == 3
+
+
+@pytest.mark.parametrize("name", ["route_cut.log", "absent.log"])
+def test_route_log_without_count_fails(name):
+    with pytest.raises(flow_run.FlowError):
+        flow_run.route_violations(CASES / name)
+
+
+def test_unconstrained_endpoints():
+    assert flow_run.unconstrained_endpoints(CASES / "checks_clean.rpt") == 0
+    assert flow_run.unconstrained_endpoints(CASES / "checks_unconstrained.rpt") == 2
+
+
+@pytest.mark.parametrize("name", ["checks_unclocked.rpt", "checks_cut.rpt", "absent.rpt"])
+def test_other_findings_or_cut_check_report_fail(name):
+    with pytest.raises(flow_run.FlowError):
+        flow_run.unconstrained_endpoints(CASES / name)
+
+
+def test_placed_instances():
+    assert flow_run.placed_instances(CASES / "instances.rpt") == 27412
+
+
+@pytest.mark.parametrize("name", ["instances_garbled.rpt", "hold_empty.rpt", "absent.rpt"])
+def test_unreadable_instance_report_fails(name):
+    with pytest.raises(flow_run.FlowError):
+        flow_run.placed_instances(CASES / name)
