@@ -1,7 +1,9 @@
 // Top of the brolane logic at full width: DQ0..DQ7, DBI and the strobe pair.
-// The sequencer and registers run on pclk, the transmit side on tx_clk and the receive side on
-// rx_clk from the strobe divider, which is asynchronous to tx_clk. Every crossing goes through
-// a two-flop synchroniser or a request and acknowledge handshake.
+// The sequencer and registers run on pclk. Each side works on whole words at 1 GHz
+// (tx_word_clk, rx_word_clk) and only its byte stage runs at 2 GHz (tx_clk, rx_clk), each word
+// clock rising with its byte clock. The receive pair comes from the strobe divider and is
+// asynchronous to the transmit pair. Every crossing to or from pclk goes through a two-flop
+// synchroniser or a request and acknowledge handshake.
 module brolane_logic
   import brolane_pkg::*;
 #(
@@ -70,13 +72,16 @@ module brolane_logic
   logic [DELAY_BITS-1:0] delay_override_code;
   logic [DTRIM_BITS-1:0] delay_override_dtrim;
   logic [STEPS*16-1:0] timeout;
+  logic [31:0] retrain_interval;
 
   seq_status_e status;
   step_e step;
   cause_e cause;
   logic [2:0] zq_error;
+  logic retrain_busy, retrain_error;
+  logic [7:0] retrains;
   logic [LANES-1:0] flags, aligned;
-  logic signed [8:0] offset_before, offset_after;
+  logic [DTRIM_BITS-1:0] trim_lower, trim_upper;
   logic [LANES*DELAY_BITS-1:0] even_start, even_end, odd_start, odd_end;
   logic [LANES-1:0] even_valid, odd_valid;
   logic [DQ_LANES*32-1:0] errors_rx, errors;
@@ -106,10 +111,14 @@ module brolane_logic
     .delay_override_code_o(delay_override_code),
     .delay_override_dtrim_o(delay_override_dtrim),
     .timeout_o(timeout),
+    .retrain_interval_o(retrain_interval),
     .status_i(status),
     .step_i(step),
     .cause_i(cause),
     .zq_error_i(zq_error),
+    .retrain_busy_i(retrain_busy),
+    .retrain_error_i(retrain_error),
+    .retrains_i(retrains),
     .drv_pu_i(drv_pu_code_o),
     .drv_pd_i(drv_pd_code_o),
     .os_code_i(zq_os_code_o),
@@ -117,8 +126,8 @@ module brolane_logic
     .dtrim_i(dtrim_o),
     .flags_i(flags),
     .aligned_i(aligned),
-    .offset_before_i(offset_before),
-    .offset_after_i(offset_after),
+    .trim_lower_i(trim_lower),
+    .trim_upper_i(trim_upper),
     .even_start_i(even_start),
     .even_end_i(even_end),
     .odd_start_i(odd_start),
@@ -153,7 +162,7 @@ module brolane_logic
   );
 
   // Strobe training
-  logic train_start, train_done, train_no_window;
+  logic train_start, retrain_start, train_abort, train_done, train_no_window, retrain_failed;
   logic measure_toggle, measure_ack_rx, measure_ack;
   logic [LANES-1:0] fail_even, fail_odd;
 
@@ -164,6 +173,8 @@ module brolane_logic
     .clk_i(pclk_i),
     .rst_ni,
     .start_i(train_start),
+    .retrain_i(retrain_start),
+    .abort_i(train_abort),
     .override_i(delay_override),
     .override_code_i(delay_override_code),
     .override_dtrim_i(delay_override_dtrim),
@@ -181,11 +192,12 @@ module brolane_logic
     .even_valid_o(even_valid),
     .odd_valid_o(odd_valid),
     .flags_o(flags),
-    .offset_before_o(offset_before),
-    .offset_after_o(offset_after),
+    .trim_lower_o(trim_lower),
+    .trim_upper_o(trim_upper),
     .busy_o(),
     .done_o(train_done),
-    .no_window_o(train_no_window)
+    .no_window_o(train_no_window),
+    .retrain_failed_o(retrain_failed)
   );
 
   always_comb begin
@@ -210,7 +222,9 @@ module brolane_logic
     .zq_override_pd_i(zq_override_pd),
     .dbi_en_i(dbi_en),
     .tx_user_i(tx_user),
+    .delay_override_i(delay_override),
     .timeout_i(timeout),
+    .retrain_interval_i(retrain_interval),
     .rx_alive_i(rx_alive),
     .zq_start_o(zq_start),
     .zq_busy_i(zq_busy),
@@ -221,8 +235,11 @@ module brolane_logic
     .zq_pu_i(zq_pu_code_o),
     .zq_pd_i(zq_pd_code_o),
     .train_start_o(train_start),
+    .retrain_start_o(retrain_start),
+    .train_abort_o(train_abort),
     .train_done_i(train_done),
     .train_no_window_i(train_no_window),
+    .retrain_failed_i(retrain_failed),
     .flags_i(flags),
     .align_toggle_o(align_toggle),
     .align_mask_o(align_mask),
@@ -240,7 +257,10 @@ module brolane_logic
     .drv_pd_o(drv_pd_code_o),
     .status_o(status),
     .step_o(step),
-    .cause_o(cause)
+    .cause_o(cause),
+    .retrain_busy_o(retrain_busy),
+    .retrain_error_o(retrain_error),
+    .retrains_o(retrains)
   );
 
   // Counter clear from the register block, merged with the sequencer's own
@@ -253,7 +273,7 @@ module brolane_logic
     end
   end
 
-  // pclk to tx_clk
+  // pclk to the TX word clock
   tx_mode_e tx_mode_tx;
   logic prbs31_tx, dbi_tx, strobe_en_tx;
 
@@ -263,12 +283,12 @@ module brolane_logic
     .src_clk_i(pclk_i),
     .src_rst_ni(rst_ni),
     .src_data_i({tx_mode, prbs31, seq_dbi, strobe_en}),
-    .dst_clk_i(tx_clk_i),
-    .dst_rst_ni(tx_rst_n),
+    .dst_clk_i(tx_word_clk_i),
+    .dst_rst_ni(tx_word_rst_n),
     .dst_data_o({tx_mode_tx, prbs31_tx, dbi_tx, strobe_en_tx})
   );
 
-  // pclk to rx_clk
+  // pclk to rx_word_clk
   logic check_en_rx, prbs31_rx, dbi_rx;
   logic [LANES-1:0] align_mask_rx;
   logic measure_toggle_rx, align_toggle_rx, restart_toggle_rx, clear_toggle_rx;
@@ -279,17 +299,17 @@ module brolane_logic
     .src_clk_i(pclk_i),
     .src_rst_ni(rst_ni),
     .src_data_i({check_en, prbs31, seq_dbi, align_mask}),
-    .dst_clk_i(rx_clk_i),
-    .dst_rst_ni(rx_rst_n),
+    .dst_clk_i(rx_word_clk_i),
+    .dst_rst_ni(rx_word_rst_n),
     .dst_data_o({check_en_rx, prbs31_rx, dbi_rx, align_mask_rx})
   );
 
-  brolane_sync u_measure_sync (.clk_i(rx_clk_i), .rst_ni(rx_rst_n), .d_i(measure_toggle), .q_o(measure_toggle_rx));
-  brolane_sync u_align_sync (.clk_i(rx_clk_i), .rst_ni(rx_rst_n), .d_i(align_toggle), .q_o(align_toggle_rx));
-  brolane_sync u_restart_sync (.clk_i(rx_clk_i), .rst_ni(rx_rst_n), .d_i(restart_toggle), .q_o(restart_toggle_rx));
-  brolane_sync u_clear_sync (.clk_i(rx_clk_i), .rst_ni(rx_rst_n), .d_i(clear_toggle ^ clear_flip_q), .q_o(clear_toggle_rx));
+  brolane_sync u_measure_sync (.clk_i(rx_word_clk_i), .rst_ni(rx_word_rst_n), .d_i(measure_toggle), .q_o(measure_toggle_rx));
+  brolane_sync u_align_sync (.clk_i(rx_word_clk_i), .rst_ni(rx_word_rst_n), .d_i(align_toggle), .q_o(align_toggle_rx));
+  brolane_sync u_restart_sync (.clk_i(rx_word_clk_i), .rst_ni(rx_word_rst_n), .d_i(restart_toggle), .q_o(restart_toggle_rx));
+  brolane_sync u_clear_sync (.clk_i(rx_word_clk_i), .rst_ni(rx_word_rst_n), .d_i(clear_toggle ^ clear_flip_q), .q_o(clear_toggle_rx));
 
-  // rx_clk to pclk. The sampler fails and the aligned mask are stable long before their
+  // rx_word_clk to pclk. The sampler fails and the aligned mask are stable long before their
   // acknowledge toggles, so they are read in pclk without a synchroniser of their own.
   logic [LANES-1:0] aligned_rx;
 
@@ -314,8 +334,8 @@ module brolane_logic
   brolane_sync_bus #(
     .WIDTH(DQ_LANES * 32 + 32)
   ) u_counters (
-    .src_clk_i(rx_clk_i),
-    .src_rst_ni(rx_rst_n),
+    .src_clk_i(rx_word_clk_i),
+    .src_rst_ni(rx_word_rst_n),
     .src_data_i({words_rx, errors_rx}),
     .dst_clk_i(pclk_i),
     .dst_rst_ni(rst_ni),

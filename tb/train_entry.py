@@ -47,6 +47,11 @@ async def train_entry(dut):
     status = await bench.run(control)
     result = await bench.results()
     lanes = range(lane_model.LANES)
+
+    # The corner case's checks of the training against a replay on the model, without the step
+    # errors, which are listed apart
+    problems = bench.check_training(result, lanes)
+    problems = problems[:len(problems) - len(bench.step_errors)]
     summary = {
         "status": STATUS_NAMES[status["status"]],
         "step": STEP_NAMES[status["step"]],
@@ -57,8 +62,9 @@ async def train_entry(dut):
         "flagged_lanes": [lane for lane in lanes if result["flags"] >> lane & 1],
         "pu_code": result["pu_code"],
         "pd_code": result["pd_code"],
-        "centre_offset_half_codes": {"before_trim": result["offset_before"], "after_trim": result["offset_after"]},
+        "trim_edges": list(result["trim_edges"]),
         "step_errors": bench.step_errors,
+        "check_problems": problems,
     }
     with open(os.environ["BROLANE_TRAIN_OUT"], "w") as handle:
         json.dump(summary, handle, indent=1)
