@@ -22,10 +22,17 @@ export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(DESIGN_DIR)/post_cts.tcl
 
 # Floorplan
-export CORE_UTILIZATION = 45
+export CORE_UTILIZATION = 30
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 2
-export PLACE_DENSITY = 0.60
+export PLACE_DENSITY = 0.45
+
+# Pin access checks every pair of abutting cells in a row, which took 4 minutes at global
+# routing and again at detailed routing. One free site on each side of every cell leaves no
+# abutting pairs, and pin access takes 10 s. The padding adds about a fifth to the cell area,
+# hence the lower utilization and density.
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
 # ABC gives every path of a module as much time as the module's longest one, so flat it would
 # stretch the byte stages to the depth of the pclk training logic. Large modules are mapped on
