@@ -12,9 +12,12 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent
 THREADS = 2
-STEPS = ("synth", "floorplan", "place", "cts", "route")
+STEPS = ("synth", "floorplan", "place", "cts", "grt")
 CORNERS = ("slow", "fast")
-FLOW_FILES = ("config.mk", "brolane.sdc", "post_cts.tcl", "report.tcl")
+# Sign-off's slack after detailed routing has come within 25 ps of the estimate with global-route
+# parasitics
+GRT_ERROR_PS = 25
+FLOW_FILES = ("config.mk", "brolane.sdc", "post_cts.tcl", "grt_check.tcl", "report.tcl")
 
 # An endpoint line of report_checks -format end: endpoint, required, actual, slack, verdict
 ENDPOINT = re.compile(r"^\S.*\s(-?\d+(?:\.\d+)?)\s+\((MET|VIOLATED)\)$")
@@ -129,19 +132,44 @@ def placed_instances(report):
     return int(found.group(1))
 
 
+def missed_after_grt(estimates):
+    """Corners whose setup estimate after global routing lies beyond the estimate's error."""
+    return [f"{corner} {slack:.1f} ps" for corner, slack in estimates.items() if slack < -GRT_ERROR_PS]
+
+
+def timed(stages, name, action):
+    wall, cpu = time.time(), cpu_seconds()
+    action()
+    stages.append((name, time.time() - wall, cpu_seconds() - cpu))
+
+
+def run_script(workdir, script, stem):
+    make(workdir, "run", f"make_{stem}.log",
+         extra=[f"RUN_SCRIPT={workdir}/flow/{script}", f"RUN_LOG_NAME_STEM=brolane_{stem}"])
+
+
 def body(workdir, stages):
     prepare(workdir)
     for step in STEPS:
-        wall, cpu = time.time(), cpu_seconds()
-        make(workdir, step, f"make_{step}.log")
-        stages.append((step, time.time() - wall, cpu_seconds() - cpu))
-    wall, cpu = time.time(), cpu_seconds()
-    make(workdir, "run", "make_report.log",
-         extra=[f"RUN_SCRIPT={workdir}/flow/report.tcl", "RUN_LOG_NAME_STEM=brolane_report"])
-    stages.append(("report", time.time() - wall, cpu_seconds() - cpu))
+        timed(stages, step, lambda: make(workdir, step, f"make_{step}.log"))
+
+    # Detailed routing takes most of the flow's time and does not repair timing, so a block that
+    # misses setup after global routing by more than the estimate's error stops here, with its
+    # estimates printed
+    reports = workdir / "reports" / "asap7/brolane/base"
+    timed(stages, "grt check", lambda: run_script(workdir, "grt_check.tcl", "grt_check"))
+    estimates = {corner: worst_slack(reports / f"brolane_grt_setup_{corner}.rpt") for corner in CORNERS}
+    for corner, slack in estimates.items():
+        print(f"grt_setup_slack_{corner}_ps = {slack:.1f}")
+    missed = missed_after_grt(estimates)
+    if missed:
+        raise FlowError(f"setup missed after global routing ({', '.join(missed)}, estimates with global-route "
+                        "parasitics), so the block is not routed")
+
+    timed(stages, "route", lambda: make(workdir, "route", "make_route.log"))
+    timed(stages, "report", lambda: run_script(workdir, "report.tcl", "report"))
 
     base = "asap7/brolane/base"
-    reports = workdir / "reports" / base
     figures = {}
     for corner in CORNERS:
         figures[f"setup_slack_{corner}_ps"] = worst_slack(reports / f"brolane_setup_{corner}.rpt")

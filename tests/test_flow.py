@@ -53,3 +53,9 @@ def test_placed_instances():
 def test_unreadable_instance_report_fails(name):
     with pytest.raises(flow_run.FlowError):
         flow_run.placed_instances(CASES / name)
+
+
+def test_only_a_setup_miss_beyond_the_estimate_error_stops_the_flow():
+    assert flow_run.missed_after_grt({"slow": -30.0, "fast": 240.0}) == ["slow -30.0 ps"]
+    assert flow_run.missed_after_grt({"slow": 240.0, "fast": -30.0}) == ["fast -30.0 ps"]
+    assert flow_run.missed_after_grt({"slow": -10.0, "fast": 5.0}) == []
