@@ -140,20 +140,20 @@ Reset and start. The front ends need rst for at least 700 ps, which is what the 
 
 ## Logic ports
 
-brolane_logic runs its registers and sequencer on pclk (250 MHz), its transmit side on tx_clk (2 GHz from the TX bench clock) and its receive side on rx_clk (2 GHz, ph1 of rx_div4, asynchronous to tx_clk and stopped whenever the strobe stops). Every crossing goes through a two-flop synchroniser or a request and acknowledge handshake. Lane l is DQ0 to DQ7 for l = 0 to 7, and DBI for l = 8.
+brolane_logic runs its registers and sequencer on pclk (250 MHz). Each side handles whole words on a 1 GHz word clock and only its byte stage on the 2 GHz byte clock: tx_word_clk and tx_clk come from the TX clock source, rx_word_clk and rx_clk from the strobe divider (rx_clk is ph1 of rx_div4), asynchronous to the TX pair and stopped whenever the strobe stops. Each word clock must rise with every other rising edge of its byte clock, and the flow times the paths between them as synchronous at 500 ps. Every crossing to or from pclk goes through a two-flop synchroniser or a request and acknowledge handshake. Lane l is DQ0 to DQ7 for l = 0 to 7, and DBI for l = 8.
 
 | Port | Dir | Width | Clock | Function |
 |---|---|---|---|---|
-| pclk_i, tx_clk_i, rx_clk_i | in | 1 | | clocks |
+| pclk_i, tx_clk_i, tx_word_clk_i, rx_clk_i, rx_word_clk_i | in | 1 | | clocks |
 | rst_ni | in | 1 | async | reset, active low |
 | psel_i, penable_i, pwrite_i, paddr_i, pwdata_i | in | 1, 1, 1, 8, 32 | pclk | APB |
 | prdata_o, pready_o, pslverr_o | out | 32, 1, 1 | pclk | APB, pready always high, pslverr on an unmapped address |
-| tx_word_i | in | 8 x 16 | tx_clk | user words, lane l in bits 16l to 16l+15, taken while tx_ready_o is high |
-| tx_ready_o | out | 1 | tx_clk | high on every other cycle |
+| tx_word_i | in | 8 x 16 | tx_word_clk | user words, lane l in bits 16l to 16l+15, taken on every word clock edge while tx_ready_o is high |
+| tx_ready_o | out | 1 | tx_word_clk | high while the TX sends user words |
 | tx_data_o | out | 9 x 8 | tx_clk | bytes to each tx_lane's d0 to d7, lane l in bits 8l to 8l+7, bit 0 first |
 | tx_strobe_t_o, tx_strobe_c_o | out | 8 | tx_clk | 0x55 and 0xAA once running, 0 while idle |
 | rx_data_i | in | 9 x 8 | rx_clk | bytes from the demuxes, bit 0 first |
-| rx_word_o, rx_valid_o | out | 8 x 16, 1 | rx_clk | decoded words after the sequence |
+| rx_word_o, rx_valid_o | out | 8 x 16, 1 | rx_word_clk | decoded words after the sequence, valid on every word |
 | rx_rst_o | out | 1 | pclk | rst of the front ends and rx_div4 |
 | delay_code_o, delay_en_o | out | 7, 79 | pclk | delay code and its thermometer to en0 to en78 |
 | dtrim_o | out | 6 | pclk | duty trim to dtrim0 to dtrim5 |
@@ -162,7 +162,7 @@ brolane_logic runs its registers and sequencer on pclk (250 MHz), its transmit s
 | zq_cmp_i | in | 1 | pclk | comparator out, through a two-flop synchroniser |
 | zq_os_code_o, zq_pu_code_o, zq_pd_code_o | out | 8, 6, 6 | pclk | comparator trim and replica codes |
 
-The logic's OpenROAD flow (flow/, note "Logic flow") has not closed timing at 2 GHz: at the end of global routing the slow setup slack was -419 ps, and no run has finished detailed routing (see open items). The DBI-AC encoder is pipelined for it, which adds four tx_clk words of TX latency, and the PRBS checker's error and word counters lag the data by two cycles.
+A word taken at tx_word_clk edge k has its low and high bytes on tx_data_o 5 and 6 tx_clk cycles later; the DBI-AC encoder takes two of those word cycles. The PRBS checkers' error and word counts lag the data by one word. The logic goes through the kit's OpenROAD flow in CI (note "Logic flow"), and its slack and route figures are in the results below.
 
 ## Calibration and training
 
@@ -174,13 +174,15 @@ Writing start to CTRL runs the sequence below on pclk. Each step has its own tim
 | 1 auto-zero | comparator inputs shorted at VDDQ/2, os_code searched for the first code at which out turns from 0 to 1 | the search ends |
 | 2 pull-up | comparator on the zq node, pu_code searched for the first code that lifts zq above VDDQ/2 | the search ends |
 | 3 pull-down | comparator on the replica midpoint, pd_code searched for the first code that pulls it below VDDQ/2 | the search ends |
-| 4 training | three sweeps of the delay code over all 80 codes on PRBS7 in every lane, dtrim set between them | the code sits at the centre of the common window |
+| 4 training | one sweep of the delay code over all 80 codes on PRBS7 in every lane, the duty trim found at the edges of the kept window, a walk-out to its centre | the code sits at the centre of the common window |
 | 5 alignment | each unflagged lane slips until it has seen the word 0x0F35 four times in a row | all unflagged lanes lock |
 | 6 PRBS check | PRBS7 (or PRBS31) through DBI-AC, after a hold-off of 32 words | 256 words are checked |
 
 A search that ends at either end of its range is a calibration error, never a result. The sequence then stops with cause calibration and the driver codes keep their old values. RZQ open or shorted ends the pull-up search this way. Each comparator decision lets the codes settle for 16 pclk cycles (64 ns) and takes 22 cycles in all, and a calibration takes 23 decisions, about 2 us. With ZQ override set, the sequence takes the codes in ZQ_OVERRIDE instead of searching. With delay override set, it walks the code and dtrim to those in DELAY_OVERRIDE instead of training.
 
-Training checks each sampler's stream on its own as PRBS7 over 64 bits at every code, which needs no word alignment. The first sweep runs at dtrim 32 and the second at 48 or 16. From the distance between the even and odd window centres in the two sweeps the logic picks the dtrim that lines the centres up, the third sweep reports the windows at that dtrim, and the code walks to the centre of the widest window common to every unflagged lane. The code and the trim move one step at a time, at least 64 strobe cycles apart, so the strobe never loses a pulse. A lane with no window is flagged and left out, and the sequence then ends in the error state with cause lane flagged.
+Training checks each sampler's stream on its own as PRBS7 over 64 bits at every code, which needs no word alignment. One sweep at dtrim 32 finds the common windows of the untrimmed sampler, and training keeps the lowest one whose width is within one code of the widest, because a code high in the line drifts nearly as much as the whole strobe path. At that window's first and last codes the trim is stepped until the trimmed sampler's window reaches each edge, dtrim is set halfway between, and the code walks out to the centre of the window common to both samplers of every unflagged lane. The code and the trim move one step at a time, at least 64 strobe cycles apart, so the strobe never loses a pulse. A lane with no window is flagged and left out, and the sequence then ends in the error state with cause lane flagged.
+
+Tracking mode. With RETRAIN set to an interval in pclk cycles, the sequencer retrains the strobe at that interval while the sequence rests in the done state; the lanes must carry no user data meanwhile. A retrain walks out from the present code only, so it never moves sampling by a UI, and keeps the ZQ codes, the trim and the word alignment. If the present code fails or the window reaches either end of the line, the old code is kept and STATUS bit 12 is set, and the full sequence must be run again. A retrain after a 5 ps move of the eye at the ss model parameters takes 189 pclk cycles (0.76 us) in the logic bench. The interval that keeps the lane inside its drift tolerance is not stated yet (see open items).
 
 With the default time-outs the whole sequence is bounded by 22,016 pclk cycles (88 us). The codes that the sequence chose at each corner of the clean run are below. The driver codes come from the logic's calibration on the transistor replica and comparator, and the delay code and dtrim from the logic's training on the link model of the same corner.
 
@@ -198,22 +200,23 @@ The plot shows how training walks the delay code and dtrim (doc/training_trace.p
 
 ## Registers
 
-APB word addresses. Every register resets to the value given, a write to a read-only register is ignored, and an unmapped address answers with pslverr.
+APB word addresses. Read data is registered in the setup phase. Every register resets to the value given, a write to a read-only register is ignored, and an unmapped address answers with pslverr.
 
 | Address | Name | Access | Fields | Reset |
 |---|---|---|---|---|
 | 0x00 | CTRL | RW | 0 start (self-clearing), 1 ZQ override, 2 delay override, 3 DBI enable, 4 PRBS31, 5 trim the even sampler (0: the odd one), 6 clear counters (self-clearing), 7 user data after the sequence | 0x08 |
-| 0x04 | STATUS | RO | 1:0 state (0 idle, 1 busy, 2 done, 3 error), 4:2 step, 7:5 cause, 10:8 ZQ error bits | 0 |
+| 0x04 | STATUS | RO | 1:0 state (0 idle, 1 busy, 2 done, 3 error), 4:2 step, 7:5 cause, 10:8 ZQ error bits, 11 retrain running, 12 retrain error (cleared by a start), 23:16 retrains since the last start | 0 |
 | 0x08 | ZQ | RO | 5:0 driver pull-up code, 13:8 driver pull-down code, 23:16 comparator trim | 0x00802020 |
 | 0x0C | ZQ_OVERRIDE | RW | 5:0 pull-up code, 13:8 pull-down code | 0x2020 |
 | 0x10 | DELAY | RO | 6:0 delay code, 13:8 dtrim | 0x2000 |
 | 0x14 | DELAY_OVERRIDE | RW | 6:0 delay code, 13:8 dtrim | 0x2000 |
 | 0x18 | LANES | RO | 8:0 lanes flagged for want of a window, 24:16 lanes aligned | 0 |
-| 0x1C | OFFSETS | RO | window centre of the trimmed sampler minus that of the untrimmed one in half codes, signed, 15:0 before the trim and 31:16 after it | 0 |
+| 0x1C | TRIM_EDGES | RO | 5:0 and 13:8, the trims at which the trimmed sampler's window reached the lower and the upper edge code of the untrimmed window | 0 |
 | 0x20 | WORDS | RO | words checked since the last clear | 0 |
 | 0x24 to 0x3C | TIMEOUT0 to TIMEOUT6 | RW | 15:0 time-out of steps 0 to 6 in units of 16 pclk cycles | 64, 32, 32, 32, 1024, 64, 128 |
-| 0x40 to 0x60 | WINDOW0 to WINDOW8 | RO | 6:0 even first code, 7 even valid, 14:8 even last code, 22:16 odd first code, 23 odd valid, 30:24 odd last code | 0 |
+| 0x40 to 0x60 | WINDOW0 to WINDOW8 | RO | each lane's passing runs that hold the trained code: 6:0 even first code, 7 even valid, 14:8 even last code, 22:16 odd first code, 23 odd valid, 30:24 odd last code | 0 |
 | 0x80 to 0x9C | ERRORS0 to ERRORS7 | RO | PRBS errors of DQ0 to DQ7 since the last clear, saturating | 0 |
+| 0xA4 | RETRAIN | RW | retrain interval in pclk cycles, 0 off | 0 |
 
 Causes in STATUS are 0 none, 1 time-out, 2 calibration, 3 a lane flagged, 4 no common window and 5 PRBS errors.
 
