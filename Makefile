@@ -55,8 +55,8 @@ ibis: setup
 logic: setup
 	signoff sim signoff/brolane.toml logic --corner tt
 
-# The logic through the stock OpenROAD flow, timed at slow and fast Liberty, outside CI until it
-# fits its run time (doc/flow.md); the run folder is build/flow
+# The logic through the stock OpenROAD flow, timed at slow and fast Liberty, as the flow bench
+# runs it in CI; the run folder is build/flow
 flow:
 	$(PYTHON) flow/run.py
 

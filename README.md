@@ -2,7 +2,7 @@
 
 brolane is one DQ bit of a 16 Gb/s single-ended die-to-die slice with its forwarded 8 GHz strobe, in the style of HBM, for chiplets and stacked memory on a silicon interposer. It is a pre-layout design on the ASAP7 predictive FinFET kit. The receiver is a transition-driven AC-coupled front end: a coupling capacitor passes only the edges of the line to an inverter buffer, a PMOS holder keeps the buffer input at VDDQ through runs of zeros and a feedback NMOS holder keeps it above the trip point through runs of ones. It needs no reference voltage and no termination. The driver is an unterminated N-over-N stage from VDDQ (0.3 V), so the line swings 0 to VDDQ, and it is calibrated against a 240 ohm reference through a replica and a clocked comparator.
 
-The circuits are hand-written ngspice subcircuits on the kit's BSIM-CMG devices, one block a file in `circuits/`. The strobe is complementary: strobe_t and strobe_c cross their own pair of lines into two strobe front ends (the same front end with a duty loop that keeps their crossings in place), and rx_strobe_merge forms each clock edge from like pad edges of the two, with a 6-bit duty trim that training sets. Around the transistor lane stand the logic in SystemVerilog (`rtl/`: ZQ calibration, strobe training, DBI-AC, PRBS, sequencer and APB registers, at full width for 8 DQ and DBI) with its cocotb bench in `tb/`, and a Python link model in `model/`. At each corner the logic calibrates the driver on the transistor replica and comparator, trains the strobe on the model built from block simulations at the calibrated codes, and the transistor lane then runs on the codes it chose. The TX has an IBIS model (`ibis/brolane.ibs`) generated from the tt, ss and ff transistors and compared with them in its own bench, and the logic has an OpenROAD flow that does not yet close timing or fit CI (see Status).
+The circuits are hand-written ngspice subcircuits on the kit's BSIM-CMG devices, one block a file in `circuits/`. The strobe is complementary: strobe_t and strobe_c cross their own pair of lines into two strobe front ends (the same front end with a duty loop that keeps their crossings in place), and rx_strobe_merge forms each clock edge from like pad edges of the two, with a 6-bit duty trim that training sets. Around the transistor lane stand the logic in SystemVerilog (`rtl/`: ZQ calibration, strobe training, DBI-AC, PRBS, sequencer and APB registers, at full width for 8 DQ and DBI) with its cocotb bench in `tb/`, and a Python link model in `model/`. At each corner the logic calibrates the driver on the transistor replica and comparator, trains the strobe on the model built from block simulations at the calibrated codes, and the transistor lane then runs on the codes it chose. The TX has an IBIS model (`ibis/brolane.ibs`) generated from the tt, ss and ff transistors and compared with them in its own bench, and the logic goes through the kit's stock OpenROAD flow in CI, placed and routed and timed at the slow and fast Liberty.
 
 ```
                logic (rtl/)              tx_clkbuf: 2 GHz and four 4 GHz phases
@@ -113,10 +113,10 @@ Two commands do all the set-up on a fresh machine that has ngspice, signoff and 
 | `make bench BENCH=frontend CORNER=ss` | one bench at one corner while designing |
 | `make channel` | regenerates `channel/channel.sp` from its generator |
 | `make logic` | the logic bench: the cocotb cases around the model and the Icarus reset test |
-| `make corners` | runs the model bench at the five corners and writes `model/corners/CORNER.json`, each corner's model parameters as the logic sees them (the logic bench in CI still reads the hand-written corner files in `tests/cases/`) |
+| `make corners` | runs the model bench at the five corners and writes `model/corners/CORNER.json`, each corner's model parameters as the logic sees them; the logic bench's corner cases read these files, and each names the run that wrote it |
 | `make crossed` | each block bench at the crossed corners of doc/crossed-corners.md, outside CI |
 | `make ibis` | the IBIS bench's columns at tt, ss and ff, and `ibis/brolane.ibs` written again from them |
-| `make flow` | the logic's OpenROAD flow at the slow and fast Liberty, with its slack and route figures |
+| `make flow` | the logic's OpenROAD flow at the slow and fast Liberty, with its slack, route and instance figures (the flow bench of CI) |
 | `make datasheet BUILD=... RUN="..."` | `doc/results.md`, every row at every corner, from a finished signoff run |
 | `make margins`, `make bathtub` | `doc/margins.md` (ss against ss with every wire load doubled) and `doc/bathtub.png` from a finished signoff run |
 | `make training-trace` | `doc/training_trace.png`, the logic's training on one corner's model parameters in Icarus |
