@@ -20,7 +20,7 @@ The circuits are hand-written ngspice subcircuits on the kit's BSIM-CMG devices,
 
 ## Results
 
-Every figure below comes from `signoff run signoff/brolane.toml`, called by `bash .ci/run` on a clean clone of commit 998e38b with an empty HOME, on 2026-12-20 (57 minutes on 8 cores, 315 CPU minutes; the commits after it change only documents, the generated results pages and plots, and the pending list's text). A second clean run on 7a6697d, after those commits, printed the same values for every row in 55 minutes and 304 CPU minutes. All are schematic: no layout exists for the analog blocks. A row marked pending is on `signoff/pending` with its reason. Every row at every corner is in [Results by corner](doc/results.md), and the [datasheet](doc/datasheet.md) describes the slice for its users.
+Every figure below comes from `signoff run signoff/brolane.toml`, called by `bash .ci/run` on a clean clone of commit ecca9b8 with an empty HOME, on 2026-12-21 (88 minutes on 8 cores, 362 CPU minutes; the commits after it change only documents and the pending list). That run ended SIGNOFF FAIL, because the flow's planted fault was not counted as caught (see below); the fault has since been put on the pending list. [Results by corner](doc/results.md), [margins](doc/margins.md) and the bathtub plot are still those of the clean run of 998e38b, whose figures for the rows of this table were the same except where a row names this run. All are schematic: no layout exists for the analog blocks. A row marked pending is on `signoff/pending` with its reason. The [datasheet](doc/datasheet.md) describes the slice for its users.
 
 Binding rows of the specification, at every corner unless a corner is named:
 
@@ -34,31 +34,31 @@ Binding rows of the specification, at every corner unless a corner is named:
 | TX pad S11 from 0.1 to 8 GHz, calibrated code (transistors) | -10 dB | -12.07 dB worst (skew_vdd_low) | met |
 | Strobe delay step, range, monotonic (transistors) | 4 ps, 70 ps, 0 | 2.26 ps worst (ss), 128.7 ps least (ff), 0 | met |
 | Energy at tt with clock buffers and a ninth of the strobe path (transistors) | 0.5 pJ/bit | 0.042 pJ/bit | met |
-| Trained timing margin at an estimated 1e-15 (model) | 0.2 UI | 0.379 tt, 0.232 ss, 0.506 ff, 0.538 skew_vdd_high, 0.243 skew_vdd_low | met |
-| Trained voltage margins above and below the trip point at an estimated 1e-15 (model) | 10 mV each | 21.6 mV above (ss) and 24.3 mV below (skew_vdd_low) worst | met |
+| Trained timing margin at an estimated 1e-15 (model) | 0.2 UI | 0.380 tt, 0.232 ss, 0.491 ff, 0.538 skew_vdd_high, 0.262 skew_vdd_low | met |
+| Trained voltage margins above and below the trip point at an estimated 1e-15 (model) | 10 mV each | 21.6 mV above and 24.3 mV below worst (ss) | met |
 | Model eye height and width against the transistors | 20 % | 1.6 % and 8.8 % worst | met |
 | IBIS file loaded by pyibis-ami's parser, tt, ss and ff | 1 | 1 | met |
 | IBIS eye height and width at BUF_IN against the transistors, tt, ss and ff | 20 % | 3.5 % and 0.59 % worst (ss) | met |
-| Logic bench: failures, tests run, unknown outputs after reset (Icarus) | 0, 10, 0 | 0, 24, 0 | met |
-| OpenROAD flow of the logic: setup and hold slack at slow and fast with a 5 % derate, route violations | 0 ps, 0 | not run in CI (estimates at global routing: setup -419 ps slow, -7 ps fast; hold +44 and +12 ps) | pending |
+| Logic bench: failures, tests run, unknown outputs after reset (Icarus) | 0, 10, 0 | 0, 28, 0 | met |
+| OpenROAD flow of the logic: setup and hold slack at slow and fast with a 5 % derate, route violations | 0 ps, 0 | setup +55.6 ps slow, +243.1 ps fast; hold +17.3 and +9.8 ps; 0 violations; 24,113 instances after placement | met |
 
-The model assumes 0.5 ps rms strobe jitter and 1.5 mV rms noise at BUF_IN and trains with the two strobe front ends at opposite 3-sigma trip offsets, so every margin above is an estimate at 1e-15 (Q of 7.94 on each side). The model's strobe deck now runs at the lane's 1 ps time step. At 3 ps it had put the clocks about 7 ps away from where the lane puts them, so the lane sampled 12 to 19 ps after the early edge of its BUF_OUT eye. With the same step the lane's samplers sit 17.5 to 26.5 ps from the early edge and 19.4 to 31.6 ps from the late one, and the model's timing margin at ss is 0.232 UI against 0.270 before (failure note "Model chain: the strobe deck's time step moved the clocks by 7 ps").
+The model assumes 0.5 ps rms strobe jitter and 1.5 mV rms noise at BUF_IN and trains with the two strobe front ends at opposite 3-sigma trip offsets, so every margin above is an estimate at 1e-15 (Q of 7.94 on each side). The model's strobe deck now runs at the lane's 1 ps time step. At 3 ps it had put the clocks about 7 ps away from where the lane puts them, so the lane sampled 12 to 19 ps after the early edge of its BUF_OUT eye. With the same step the lane's samplers sit 18.2 to 26.5 ps from the early edge and 19.4 to 30.9 ps from the late one, and the model's timing margin at ss is 0.232 UI against 0.270 before (failure note "Model chain: the strobe deck's time step moved the clocks by 7 ps").
 
 The lane, at the codes the logic chose on the model of the same corner:
 
 | Corner | pu, pd | delay code, dtrim | BUF_IN above, below (mV) | BUF_OUT (UI) | RX pad crossings p-p (ps) | ck, ck_b from the early eye edge (ps) | from the late edge (ps) | energy (pJ/bit) | model height, width error |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 32, 33 | 15, 25 | 81.9, 112.7 | 0.81 | 7.3 | 24.5, 21.6 | 22.5, 27.1 | 0.042 | 0.6 %, 4.5 % |
+| tt | 32, 33 | 15, 24 | 81.9, 112.7 | 0.81 | 7.3 | 24.5, 21.0 | 22.5, 27.7 | 0.042 | 0.6 %, 4.5 % |
 | ss | 55, 53 | 26, 26 | 75.6, 87.3 | 0.81 | 10.5 | 18.6, 18.9 | 19.4, 21.2 | 0.039 | 0.0 %, 8.8 % |
-| ff | 16, 18 | 35, 26 | 94.4, 130.8 | 0.85 | 5.9 | 26.1, 23.3 | 25.3, 29.0 | 0.047 | 1.5 %, 7.3 % |
+| ff | 16, 18 | 35, 25 | 94.4, 130.8 | 0.85 | 5.9 | 26.1, 22.8 | 25.3, 29.5 | 0.047 | 1.5 %, 7.3 % |
 | skew_vdd_high | 34, 36 | 21, 27 | 92.8, 111.3 | 0.89 | 5.4 | 24.0, 24.4 | 26.6, 29.4 | 0.043 | 1.6 %, 8.4 % |
-| skew_vdd_low | 34, 33 | 30, 16 | 101.7, 85.0 | 0.81 | 9.3 | 26.5, 17.5 | 21.1, 31.6 | 0.042 | 0.4 %, 0.8 % |
+| skew_vdd_low | 34, 33 | 30, 17 | 101.7, 85.0 | 0.81 | 9.3 | 26.5, 18.2 | 21.1, 30.9 | 0.042 | 0.4 %, 0.8 % |
 
 Stretch rows, printed and gating nothing:
 
 | Row | Limit | Result |
 |---|---|---|
-| Bit errors at 20 Gb/s, tt, bench-fed words | 0 | 0 of 127, codes 32, 33, 25, 26; BUF_IN 68.7 and 100.4 mV, BUF_OUT 0.73 UI; the model's margin there is 0.186 UI |
+| Bit errors at 20 Gb/s, tt, bench-fed words | 0 | 0 of 127, codes 32, 33, 25, 24; BUF_IN 68.7 and 100.4 mV, BUF_OUT 0.73 UI; the model's margin there is 0.177 UI |
 | Bit errors, BUF_IN edges and BUF_OUT eye at ss with every wire load doubled | 0, 55 mV each, 0.6 UI | no figure: the model chain's trim table failed its check that the trim moves only the falling edge (a bench cause, and with it mended the chain stops at the sampler sweep, where rx_sampler's rising output takes 40.8 ps; doc/failures/model-chain-stretch-points.md) |
 | Delay step at ss with wire loads doubled | 4 ps | 2.27 ps |
 | Trained timing margin at ss with wire loads doubled (model) | 0.2 UI | no figure, as above |
@@ -94,9 +94,9 @@ Rows of the project's own, from the design review and the crossed corners (doc/d
 | Strobe duty trim reach, ss | 16 ps | 21.0 ps |
 | Strobe duty after trim and ck to ck_b spacing, strobe front ends at opposite 3-sigma offsets | 2 ps, 4 ps | -0.35 ps (ss) and -0.78 ps (skew_vdd_low) worst |
 
-Three planted faults are caught: the front end without its reset device (f8_frontend_start_high), the NMOS holder's switch netlisted as nmos_rvt (trained_margin_time at ss, 0.075 UI against 0.232), and a training that writes the delay code in one step (logic_failures). The fourth, in the flow's layout, is written (tests/faults/flow_single_corner.patch) but stands on the pending list with the flow.
+Three planted faults are caught in CI: the front end without its reset device (f8_frontend_start_high), the NMOS holder's switch netlisted as nmos_rvt (trained_margin_time falls to 0.079 UI at its worst corner), and a training that writes the delay code to the window's centre in one step (logic_failures, 10 of 28 cases fail). The fourth leaves the corner settings out of the flow's configuration. Routed to the end outside CI it takes flow_setup_slow to -125.3 ps against +52.1 ps, but in CI the flow bench stops it after global routing (slow setup estimate -140.7 ps), which signoff counts as a run with no value rather than a row that went from pass to fail, so the run above ended SIGNOFF FAIL on its faults check. The fault now stands on the pending list with that reason.
 
-CPU seconds of the same run, summed over each bench's points: lane 8,376 (lane decks 988 to 1,098 s each, their model chains 330 to 387 s), strobe 2,440, model fault 1,746, model 1,692, driver 720, delaystep 588, logic 500 and its fault 453, delayline 366, frontend 347 and its fault 292, demux 229, ibis 217, txmux 190, sampler 90.
+CPU seconds of the same run, summed over each bench's points: lane 7,220 (lane decks 862 to 1,066 s each, their model chains 219 to 258 s), flow 5,526 and its fault 605, strobe 2,022, model fault 1,541, model 1,226, driver 586, delaystep 465, delayline 293, demux 264, txmux 257, frontend 235 and its fault 213, ibis 212, logic 168 and its fault 167, sampler 91.
 
 ## Sign-off
 
@@ -141,10 +141,10 @@ CI runs `bash .ci/run`, which installs what it uses and calls `make check`.
 
 ## Status
 
-The second step of the plan stands as far as the pending list says: the logic calibrates and trains at every corner on the model, the lane carries PRBS7 without error on transistors at all five corners with the codes it chose, and every binding row of that step is met. Of the later steps, the IBIS model is built and held against the transistors at tt, ss and ff, the datasheet is written, and the lane is error-free at 20 Gb/s at tt. Three of the four planted faults are built and caught.
+The second step of the plan stands as far as the pending list says: the logic calibrates and trains at every corner on the model, the lane carries PRBS7 without error on transistors at all five corners with the codes it chose, and every binding row of that step is met. Of the later steps, the IBIS model is built and held against the transistors at tt, ss and ff, the datasheet is written, the lane is error-free at 20 Gb/s at tt, and the logic runs on 1 GHz word clocks, trains without pass maps, has a tracking mode and goes through the OpenROAD flow in CI with its five rows met. All four planted faults are built; three are caught in CI.
 
 Still open:
-- The whole check took 315 CPU minutes against about 110 planned, and 57 minutes on 8 cores. A lane deck costs about 1,000 CPU s, 87 % of it in evaluating 2,180 BSIM-CMG transistors at a 1 ps step that larger steps cannot replace (they stop the deck once the strobe runs, doc/failures/lane-time-step.md), and about a third of its 216 UI is the start-up that the plan fixes (reset, 32 UI of idle lines, the strobe's lead). The model chain now runs its strobe deck at the same step, so the chains cost 330 to 387 s each, twelve times over plus five under the model fault. The strobe bench takes 453 to 512 s a corner against 180, and the block benches were cut by about 620 s (doc/failures/block-bench-cpu.md).
-- The logic's OpenROAD flow is built (flow/, `make flow`) but runs outside CI: the logic is about 52,000 instances, the flow took 24 minutes to the end of global routing and had not finished detailed routing at 40, and at global routing its slow setup slack was -419 ps (doc/flow.md). Its rows and the layout fault stay on the pending list.
+- The whole check took 88 minutes on 8 cores and 362 CPU minutes, against 60 minutes and about 340 CPU minutes planned and the specification's aim of 30 minutes. The flow bench is the longest path: signoff started it about 17 minutes into the run, and its faults run after every bench has ended. A lane deck costs about 1,000 CPU s at the 1 ps step that larger steps cannot replace (doc/failures/lane-time-step.md), and about a third of its 216 UI is start-up. The logic's word clocks took the model chains' training from 53 to 67 CPU s to 9 to 11 s and the logic bench from 500 to 168 CPU s.
+- The logic's OpenROAD flow runs in CI and meets its rows, but takes 56 minutes wall and 92 CPU minutes on two threads in the CI run against the 15 minutes it may take: the first two passes of the detailed router rip up and reroute every net at about 17 minutes each (doc/flow.md). The planted layout fault is caught only outside CI, as above.
 - At ss with every wire load doubled the model chain stops, so those stretch rows have no figure. The stop in the trim table is the bench's (it asks the merge for a duty cycle it never has to give); with that mended the chain stops at the sampler sweep, where rx_sampler's rising output is too slow with doubled wire loads, which is not mended.
 - The front end's trip point sits 8.8 mV below the middle of the PRBS7 eye at skew_vdd_low, and with slow devices at 0 C its run test loses 10 of 382 bits. Eleven recorded attempts at the cold run test met it only by breaking another front-end row (doc/failures/frontend-crossed-corners.md). The specification's compensation capacitor is not built: the undershoot it would cancel turned out to be mostly a drift of the high level through runs of ones, which a capacitor cannot remove (doc/failures/frontend-compensation-capacitor.md).

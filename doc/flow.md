@@ -57,7 +57,7 @@ The serial bytes go to the 8:4 latch muxes and come from the 1:4 demux flops a s
 
 ## Results
 
-The flow bench's figures in the clean CI run are in the README. Before it, the same settings were measured in whole runs outside the bench, on a shared machine at a load of about 3 to 4, with two threads:
+In the clean CI run of ecca9b8 (2026-12-21) the flow bench printed a setup slack of +55.6 ps at slow and +243.1 ps at fast, a hold slack of +17.3 ps at slow and +9.8 ps at fast, 0 route violations, 0 unconstrained endpoints and 24,113 instances after placement. Its setup estimates after global routing were +26.4 ps at slow and +235.5 ps at fast. It took 3,373 s wall and 5,526 CPU s on two threads while the other benches ran beside it: synthesis 95 s, floorplan 81 s, placement 310 s, clock tree 175 s, global routing 242 s, its check 40 s, detailed routing 2,393 s and the report 37 s. Before it, the settings were measured in whole runs outside the bench, on a shared machine at a load of about 3 to 4, with two threads:
 
 | Figure | Unpadded (run of d9a791e) | Padded (the committed settings) | With the planted fault, unpadded | Row |
 |---|---|---|---|---|
@@ -76,4 +76,4 @@ The bench with the check after global routing (flow/run.py on commit 74ad88e) ga
 
 ## Planted fault
 
-tests/faults/flow_single_corner.patch leaves the corner settings out of flow/config.mk, a slip that the platform does not warn about. The flow then synthesises and repairs at the platform's default corner, the fast Liberty, while flow/grt_check.tcl and flow/report.tcl still time the block at both corners. Its [[fault]] entry names flow_setup_slow. A run of the patched copy (74ad88e) stopped after global routing with a slow setup estimate of -140.7 ps, in 285 s wall and 399 CPU s, so the row fails. Routed to the end (d9a791e, unpadded) the same slip gave -125.3 ps against +52.1 ps for the clean flow.
+tests/faults/flow_single_corner.patch leaves the corner settings out of flow/config.mk, a slip that the platform does not warn about. The flow then synthesises and repairs at the platform's default corner, the fast Liberty, while flow/grt_check.tcl and flow/report.tcl still time the block at both corners. Its [[fault]] entry names flow_setup_slow. A run of the patched copy (74ad88e) stopped after global routing with a slow setup estimate of -140.7 ps, in 285 s wall and 399 CPU s, and so did the fault's run in the clean CI run of ecca9b8 (605 CPU s). Signoff counts such a run as one that gave no value, not as a row that went from pass to fail, so the fault is not counted as caught in CI and stands on the pending list. Routed to the end (d9a791e, unpadded) the same slip gave -125.3 ps against +52.1 ps for the clean flow, which would add about 56 minutes of wall time to the CI check.

@@ -145,9 +145,9 @@ The model bench calls tb/train.py. `train(params_path, pu_code, pd_code, workdir
 
 ## Results
 
-From `python3 tb/run.py` on commit 664384a (2026-12-20, design run on a shared machine): 28 tests run, 0 failures, 0 unknown outputs after reset, 146 CPU s, against 500 CPU s for 24 tests in the clean CI run on 998e38b. The corner cases below are on the corner files of the model run of 2026-12-20 22:33 UTC.
+In the clean CI run of ecca9b8 (2026-12-21) the logic bench gave 28 tests run, 0 failures and 0 unknown outputs after reset in 168 CPU s, against 500 CPU s for 24 tests in the clean CI run on 998e38b, and the model chains' training took 8.9 to 11.4 CPU s a corner. A design run of `python3 tb/run.py` on commit 664384a gave the same counts in 146 CPU s. The corner cases below are on the corner files of the model run of 2026-12-20 22:33 UTC.
 
-The planted fault tests/faults/train_code_jump.patch writes the delay code to the window's centre in one step once the walk-out has found it. Applied to a copy of the tree and run with `python3 tb/run.py` (commit 664384a), it fails 10 of the 28 tests: the five corner cases, the lane without an eye, the three retrain cases and the half-code case.
+The planted fault tests/faults/train_code_jump.patch writes the delay code to the window's centre in one step once the walk-out has found it. Applied to a copy of the tree, in a design run with `python3 tb/run.py` (commit 664384a) and in the clean CI run of ecca9b8, it fails 10 of the 28 tests: the five corner cases, the lane without an eye, the three retrain cases and the half-code case.
 
 ## Caveats
 
