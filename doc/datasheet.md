@@ -184,15 +184,15 @@ Training checks each sampler's stream on its own as PRBS7 over 64 bits at every 
 
 Tracking mode. With RETRAIN set to an interval in pclk cycles, the sequencer retrains the strobe at that interval while the sequence rests in the done state; the lanes must carry no user data meanwhile. A retrain walks out from the present code only, so it never moves sampling by a UI, and keeps the ZQ codes, the trim and the word alignment. If the present code fails or the window reaches either end of the line, the old code is kept and STATUS bit 12 is set, and the full sequence must be run again. A retrain after a 5 ps move of the eye at the ss model parameters takes 189 pclk cycles (0.76 us) in the logic bench. The interval that keeps the lane inside its drift tolerance is not stated yet (see open items).
 
-With the default time-outs the whole sequence is bounded by 22,016 pclk cycles (88 us). The codes that the sequence chose at each corner of the clean run are below. The driver codes come from the logic's calibration on the transistor replica and comparator, and the delay code and dtrim from the logic's training on the link model of the same corner.
+With the default time-outs the whole sequence is bounded by 22,016 pclk cycles (88 us). The codes that the sequence chose at each corner of the clean run of ecca9b8 are below. The driver codes come from the logic's calibration on the transistor replica and comparator, and the delay code and dtrim from the logic's training on the link model of the same corner.
 
 | Corner | pu_code, pd_code | delay code | dtrim |
 |---|---|---|---|
-| tt | 32, 33 | 10 | 26 |
+| tt | 32, 33 | 15 | 24 |
 | ss | 55, 53 | 26 | 26 |
-| ff | 16, 18 | 35 | 26 |
+| ff | 16, 18 | 35 | 25 |
 | skew_vdd_high | 34, 36 | 21 | 27 |
-| skew_vdd_low | 34, 33 | 30 | 16 |
+| skew_vdd_low | 34, 33 | 30 | 17 |
 
 ![Training trace](training_trace.png)
 
@@ -313,11 +313,11 @@ These rows and parts are not met or not built. None of them is waived, and no re
 |---|---|---|---|
 | Front end through 64-bit runs with slow devices at 0 C (a crossing inside the specification's ranges) | 0 wrong | 10 wrong of 382, clean run | unmet, a row of our own. At +3 sigma the ones after a zero reach BUF_OUT up to 34.7 ps past the sampling instant. Eleven recorded attempts met it only by breaking centring, rise minus fall or the static current at another corner |
 | Front-end trip point against the middle of the PRBS7 eye at BUF_IN, ss and both skew corners | +/-5 mV | -8.8 mV at skew_vdd_low (+2.5 ss, +3.6 skew_vdd_high), clean run | unmet, a row of our own, after six recorded attempts |
-| OpenROAD flow of the logic: setup and hold slack at slow and fast with a 5 % derate, router violations | 0 ps, 0 | estimates at global routing, not from CI: setup -419 ps slow and -7 ps fast, hold +44 and +12 ps; no run finished detailed routing | built (flow/) but outside CI, since it took 24 minutes to the end of global routing against 10 allowed, so the logic's 2 GHz timing is not closed |
+| OpenROAD flow of the logic: run time | 15 minutes wall on two threads | 56 minutes wall, 92 CPU minutes, clean run of ecca9b8 | unmet, a figure of the plan; its rows are met (setup +55.6 ps slow and +243.1 ps fast, hold +17.3 and +9.8 ps, 0 router violations, 24,113 instances) |
 | Compensation capacitor of the receiver | | | not built: every size and form tried moved the 1010 baseline or the trip point off the PRBS7 middle, and most of the undershoot it would cancel is a drift of the high level through runs of ones |
 | Stretch: 0 errors at ss with every wire load doubled | 0 | no figure, as in the section above | printed, gates nothing |
-| Planted fault in the layout of the logic | | | written (the flow times the fast Liberty only), but it cannot be told apart while the clean flow misses the same row, and it is outside CI with the flow |
-| Time of the whole CI check | about 110 CPU minutes planned | 315 CPU minutes in the clean run | open, not a row of the specification: the lane decks keep a 1 ps step that larger steps cannot replace |
+| Planted fault in the layout of the logic | | slow setup -125.3 ps against +52.1 ps clean when routed to the end, outside CI | built (the flow's corner settings left out), but in CI the flow bench stops it after global routing at -140.7 ps (estimate), which signoff counts as a run with no value rather than a caught fault |
+| Time of the whole CI check | 60 minutes on 8 cores, about 340 CPU minutes planned | 88 minutes and 362 CPU minutes in the clean run of ecca9b8 | open, not a row of the specification: the flow bench is the longest path, and the lane decks keep a 1 ps step that larger steps cannot replace |
 
 The failure notes "Front-end bench: stopped at two crossed corners", "Front end: trip point off the PRBS7 eye middle at skew_vdd_low" and "Front end: the compensation capacitor upsets the holder balance" record the attempts.
 
