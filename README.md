@@ -64,7 +64,7 @@ Stretch rows, printed and gating nothing:
 | Trained timing margin at ss with wire loads doubled (model) | 0.2 UI | no figure, as above |
 | BUF_IN edges at the two skew corners | 55 mV each | 92.8 mV or more above, 85.0 mV or more below |
 
-[Margins with every wire load doubled](doc/margins.md) sets each margin there beside plain ss. From the same run, [the model's bathtub](doc/bathtub.png) at the five corners and the logic's [training trace](doc/training_trace.png) on the ss model parameters:
+[Margins with every wire load doubled](doc/margins.md) sets each margin there beside plain ss. From the clean run of 998e38b, [the model's bathtub](doc/bathtub.png) at the five corners and, from the ss corner file of the model run of 2026-12-20 22:33 UTC, the logic's [training trace](doc/training_trace.png):
 
 ![Link model bathtub at the five corners](doc/bathtub.png)
 
