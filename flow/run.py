@@ -156,7 +156,8 @@ def body(workdir, stages):
     # Detailed routing takes most of the flow's time and does not repair timing, so a block that
     # misses setup after global routing by more than the estimate's error stops here, with its
     # estimates printed
-    reports = workdir / "reports" / "asap7/brolane/base"
+    base = "asap7/brolane/base"
+    reports = workdir / "reports" / base
     timed(stages, "grt check", lambda: run_script(workdir, "grt_check.tcl", "grt_check"))
     estimates = {corner: worst_slack(reports / f"brolane_grt_setup_{corner}.rpt") for corner in CORNERS}
     for corner, slack in estimates.items():
@@ -169,7 +170,6 @@ def body(workdir, stages):
     timed(stages, "route", lambda: make(workdir, "route", "make_route.log"))
     timed(stages, "report", lambda: run_script(workdir, "report.tcl", "report"))
 
-    base = "asap7/brolane/base"
     figures = {}
     for corner in CORNERS:
         figures[f"setup_slack_{corner}_ps"] = worst_slack(reports / f"brolane_setup_{corner}.rpt")
