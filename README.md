@@ -20,7 +20,7 @@ The circuits are hand-written ngspice subcircuits on the kit's BSIM-CMG devices,
 
 ## Results
 
-Every figure below comes from `signoff run signoff/brolane.toml`, called by `bash .ci/run` on a clean clone of commit ecca9b8 with an empty HOME, on 2026-12-21 (88 minutes on 8 cores, 362 CPU minutes; the commits after it change only documents and the pending list). That run ended SIGNOFF FAIL, because the flow's planted fault was not counted as caught (see below); the fault has since been put on the pending list. [Results by corner](doc/results.md), [margins](doc/margins.md) and the bathtub plot were not made again from this run and still give the clean run of 998e38b; the tables in this README are from ecca9b8. All are schematic: no layout exists for the analog blocks. A row marked pending is on `signoff/pending` with its reason. The [datasheet](doc/datasheet.md) describes the slice for its users.
+Every figure below comes from `signoff run signoff/brolane.toml`, called by `bash .ci/run` on a clean clone of commit ecca9b8 with an empty HOME, on 2026-12-21 (88 minutes on 8 cores, 362 CPU minutes; the commits after it change documents and the pending list, and in flow/run.py only where a path is named). That run ended SIGNOFF FAIL, because the flow's planted fault was not counted as caught (see below); the fault has since been put on the pending list. [Results by corner](doc/results.md), [margins](doc/margins.md) and the bathtub plot were not made again from this run and still give the clean run of 998e38b; the tables in this README are from ecca9b8. All are schematic: no layout exists for the analog blocks. A row marked pending is on `signoff/pending` with its reason. The [datasheet](doc/datasheet.md) describes the slice for its users.
 
 Binding rows of the specification, at every corner unless a corner is named:
 
