@@ -56,6 +56,15 @@ def test_unreadable_instance_report_fails(name):
 
 
 def test_only_a_setup_miss_beyond_the_estimate_error_stops_the_flow():
-    assert flow_run.missed_after_grt({"slow": -30.0, "fast": 240.0}) == ["slow -30.0 ps"]
-    assert flow_run.missed_after_grt({"slow": 240.0, "fast": -30.0}) == ["fast -30.0 ps"]
-    assert flow_run.missed_after_grt({"slow": -10.0, "fast": 5.0}) == []
+    error = flow_run.GRT_ERROR_PS
+    assert flow_run.missed_after_grt({"slow": -error - 5.0, "fast": 240.0}) == [f"slow {-error - 5.0:.1f} ps"]
+    assert flow_run.missed_after_grt({"slow": 240.0, "fast": -error - 5.0}) == [f"fast {-error - 5.0:.1f} ps"]
+    assert flow_run.missed_after_grt({"slow": -error + 5.0, "fast": 5.0}) == []
+
+
+def test_a_stopped_block_prints_only_the_bound_of_each_missed_setup():
+    error = flow_run.GRT_ERROR_PS
+    bounds = flow_run.setup_bounds({"slow": -140.7, "fast": 238.7})
+    assert bounds == {"setup_slack_slow_ps": pytest.approx(-140.7 + error)}
+    assert bounds["setup_slack_slow_ps"] < 0
+    assert flow_run.setup_bounds({"slow": -error + 1.0, "fast": 5.0}) == {}
