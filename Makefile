@@ -27,7 +27,7 @@ LANE_RUN = build/signoff/brolane.sim.lane/spec/lane/$(CORNER)_rate_gbps_16.0_wir
 lane: setup
 	signoff sim signoff/brolane.toml lane --corner $(CORNER) --at rate_gbps=16 --at wire_scale=1.0 \
 		|| echo "lane: signoff sim reported unmet rows or a failed run; checking the run's figures"
-	$(PYTHON) benches/plot_eye.py $(LANE_RUN) doc/eye_$(CORNER).png
+	$(PYTHON) docgen/plot_eye.py $(LANE_RUN) doc/eye_$(CORNER).png
 
 # Corner parameters for the logic bench, from the model bench at every corner. A missed row
 # still writes the file, so only a missing file fails the target, after every corner has run.
@@ -89,24 +89,24 @@ crossed-%: setup
 BUILD ?= build/signoff/brolane
 
 margins: setup
-	$(PYTHON) benches/margins.py $(BUILD) doc/margins.md
+	$(PYTHON) docgen/margins.py $(BUILD) doc/margins.md
 
 bathtub: setup
-	$(PYTHON) benches/plot_bathtub.py $(BUILD) doc/bathtub.png
+	$(PYTHON) docgen/plot_bathtub.py $(BUILD) doc/bathtub.png
 
 # Strobe training in Icarus on one corner's parameter file, with the delay code and the samplers'
 # pass maps traced, e.g. make training-trace PARAMS=build/signoff/brolane/spec/model/ss/corner_parameters.json
 PARAMS ?= model/corners/ss.json
 
 training-trace: setup
-	$(PYTHON) benches/plot_training.py $(PARAMS) doc/training_trace.png
+	$(PYTHON) docgen/plot_training.py $(PARAMS) doc/training_trace.png
 
 # Results table of the datasheet from a finished signoff run, e.g.
 # make datasheet BUILD=build/signoff/brolane RUN="clean CI run of commit d516b64 on 2026-12-20"
 datasheet:
 	@test -n "$(BUILD)" || { echo "datasheet: set BUILD to the run's build/signoff/brolane folder"; exit 1; }
 	@test -n "$(RUN)" || { echo "datasheet: set RUN to the run's name"; exit 1; }
-	$(PYTHON) benches/datasheet_tables.py --build "$(BUILD)" --run "$(RUN)" --out doc/results.md
+	$(PYTHON) docgen/datasheet_tables.py --build "$(BUILD)" --run "$(RUN)" --out doc/results.md
 
 pending:
 	@echo "Open items (signoff/pending):"

@@ -13,7 +13,7 @@ import simulate  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl" / "brolane_zq_cal.sv"
-HARNESS = Path(__file__).parent / "zq_cal_replay.sv"
+HARNESS = ROOT / "tb" / "zq_cal_replay.sv"
 
 CODE_BITS = 6
 OS_BITS = 8

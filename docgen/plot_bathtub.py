@@ -11,7 +11,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "docgen"))
 from margins import BuildError, read_figures  # noqa: E402
 from model import link, margin, strobe  # noqa: E402
 from model.pulse import ModelError  # noqa: E402

@@ -130,9 +130,10 @@ CI runs `bash .ci/run`, which installs what it uses and calls `make check`.
 | circuits/ | one block a file; circuits/top/ holds the lane levels (tx_lane, rx_lane, rx_strobe) |
 | channel/ | the coupled RLGC generator and the netlist it writes |
 | benches/ | the bench scripts that signoff runs, their measurement code, and the model chain (benches/linkmodel.py) |
+| docgen/ | the generators of the results table, the margin table and the plots in doc/, which read finished runs |
 | model/ | the link model: pulse responses and peak distortion, noise and margins, strobe path and training rule |
 | rtl/ | the logic in SystemVerilog, top brolane_logic |
-| tb/ | the cocotb bench around the model, the Icarus reset test and the training entry the model chain calls |
+| tb/ | the cocotb bench around the model, the Icarus reset test, the training entry the model chain calls, and the replay bench in which the zq bench runs the calibration RTL |
 | flow/ | the OpenROAD configuration of the logic and its one script |
 | ibis/ | the IBIS generator, its model code and the generated file brolane.ibs |
 | signoff/ | the configuration, the locked limits copy and the pending list |

@@ -95,7 +95,7 @@ The driver bench calibrates first, at the corner signoff sets, and then measures
 - Replica. The zq and mid nodes are forced from one source and swept from just below 0 V to 1.1 VDDQ, once with the base legs alone and once with each code bit added. Every gate sits at a rail and the nodes are forced, so the current at any code is the base current plus the currents of its bits. V(zq) against any RZQ and V(mid) at any pair of codes are the zero crossings of those currents, and the replica resistances at mid-swing come from the same sweeps. An operating point at the chosen codes with RZQ in place checks both nodes (within 0.2 mV, 0.001 mV in practice).
 - Comparator offset. A threshold is found by bisecting the input on transistors, one decision per transient, with inp fed through 100 ohm, inn through 500 ohm and the clock with a 15 ps edge. The offset sensitivity of each of the six devices that set it is taken from a 20 mV shift, which gives sigma at 15 mV a device. Four seeded comparators (seed 11) are checked against that linear estimate. The +3 sigma and -3 sigma comparators have their six devices shifted along the most likely direction, which gives 3 sigma of offset in each sign by the linear estimate.
 - Trim table. Thresholds at os_codes 64, 128 and 192 give a parabola over the whole range, and the three codes around its zero are measured again and put in, because that is where the search turns. Every threshold is read twice from the same decisions, once as the source level and once as v(inp) - v(inn) at the comparator's pins. The two differ because the comparator's inputs draw up to about 0.6 uA (through the input resistors into the trim DAC and the VDD/2 divider), which drops a fraction of a millivolt across the 500 ohm reference source. The difference depends on os_code. Around the turn of the pin table, the shorted comparator itself is run at each code until it has decided 0 below and 1 above, because a pin threshold within the bisection's resolution (about 16 uV) of zero leaves the decision open.
-- Search. `rtl/brolane_zq_cal.sv` runs in Icarus (`iverilog -g2012`) inside `benches/zq_cal_replay.sv`, which answers cmp_i from the tables on each cmp_clk pulse. A shorted decision is answered from the shorted comparator's decisions, and from the sign of the pin table away from the turn. With the inputs shorted both sides hang off inn, so the source drop is common and the source table does not apply. The pull-up and pull-down decisions are answered from the source table. At the os_code it returns, the residual offset at the sources (what the two searches see) is measured again by bisection, and the shorted comparator is run at that code and the one below, where it must turn from 0 to 1. The search is then repeated with RZQ open (1 Gohm) and shorted (1 mohm).
+- Search. `rtl/brolane_zq_cal.sv` runs in Icarus (`iverilog -g2012`) inside `tb/zq_cal_replay.sv`, which answers cmp_i from the tables on each cmp_clk pulse. A shorted decision is answered from the shorted comparator's decisions, and from the sign of the pin table away from the turn. With the inputs shorted both sides hang off inn, so the source drop is common and the source table does not apply. The pull-up and pull-down decisions are answered from the source table. At the os_code it returns, the residual offset at the sources (what the two searches see) is measured again by bisection, and the shorted comparator is run at that code and the one below, where it must turn from 0 to 1. The search is then repeated with RZQ open (1 Gohm) and shorted (1 mohm).
 - Resistance, return loss and edges are measured as before, at the codes of both calibrations, and the row figures are the worst of the two.
 
 `calibrate()` in `benches/zq.py` is the same calibration for the model bench, with the comparator at its nominal offset. `zq_parameters()` gives the zq section of a corner file: the replica resistances by code, the untrimmed offset and the trim by os_code in mV.
