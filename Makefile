@@ -22,11 +22,18 @@ bench: setup
 # The lane at one corner, once: rate and wire load are pinned so the stretch rows add no points.
 # Unmet rows are printed and the plot is still drawn; plot_eye.py fails if the run crashed or a
 # figure is missing.
+LANE_SIM = signoff/brolane.toml lane --corner $(CORNER) --at rate_gbps=16 --at wire_scale=1.0
 LANE_RUN = build/signoff/brolane.sim.lane/spec/lane/$(CORNER)_rate_gbps_16.0_wire_scale_1.0
+FIGURE_LINE = ^[[:space:]]*[A-Za-z_][A-Za-z0-9_]*[[:space:]]*=
 
+# signoff sim prints nothing until the run ends, so the bench's log is followed meanwhile for the
+# model chain's steps and the deck's progress. Figure lines are left out there, since signoff
+# prints them at the end. The follower stops with the recipe's shell, also on an interrupt.
 lane: setup
-	signoff sim signoff/brolane.toml lane --corner $(CORNER) --at rate_gbps=16 --at wire_scale=1.0 \
-		|| echo "lane: signoff sim reported unmet rows or a failed run; checking the run's figures"
+	@rm -f $(LANE_RUN)/command.log
+	@echo "signoff sim $(LANE_SIM)"
+	@tail --pid=$$$$ -n +1 -F $(LANE_RUN)/command.log 2>/dev/null | grep --line-buffered -v -E '$(FIGURE_LINE)' & \
+	signoff sim $(LANE_SIM) || echo "lane: signoff sim reported unmet rows or a failed run; checking the run's figures"
 	$(PYTHON) docgen/plot_eye.py $(LANE_RUN) doc/eye_$(CORNER).png
 
 # Corner parameters for the logic bench, from the model bench at every corner. A missed row

@@ -530,7 +530,8 @@ def lane_body(fixed_codes=None):
 
     trip = trip_point()
     before = children_cpu()
-    _, raw = simulate.run(lane.deck(codes), "lane", timeout_s=3 * 3600)
+    with simulate.step("lane deck"):
+        _, raw = simulate.run(lane.deck(codes), "lane", timeout_s=3 * 3600, progress=("lane deck", lane.stop))
     lane_cpu = children_cpu() - before
     plot = simulate.read_raw(raw)[-1]
     measured, extra = analyse(lane, plot, trip, corner.vdd, corner.vddq)

@@ -1,9 +1,11 @@
 """Run ngspice decks for the benches and read what they write."""
 
+import contextlib
 import os
 import re
 import subprocess
 import sys
+import threading
 import time
 from pathlib import Path
 
@@ -35,6 +37,10 @@ class Corner(dict):
         except KeyError:
             raise AttributeError(name) from None
 
+
+# Progress of a long transient, read from its raw file while ngspice writes it
+PROGRESS_POLL_S = 10
+PROGRESS_STEPS = 10
 
 CORNER_KEYS = ("vdd", "temp", "vddq", "res_scale", "cap_scale", "rzq", "wire_scale", "rate_gbps")
 
@@ -81,6 +87,18 @@ def bench_main(name, body, errors=()):
     print(f"{name}: {time.time() - wall:.0f} s wall")
 
 
+@contextlib.contextmanager
+def step(label):
+    """Print LABEL as started and, if it ends without an error, as finished with its CPU seconds.
+
+    The lines are flushed at once, so that a reader following command.log sees them as they come.
+    """
+    start = cpu_seconds()
+    print(f"{label} started", flush=True)
+    yield
+    print(f"{label} finished, {cpu_seconds() - start:.1f} CPU s", flush=True)
+
+
 def run_folder():
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
@@ -112,18 +130,30 @@ def check_log(text, name="ngspice"):
         raise SimulationError(f"{name}: measure {', '.join(failed)} failed")
 
 
-def run(deck, name, folder=None, timeout_s=3600):
-    """Write DECK as NAME.sp, run it in batch mode with a raw file, and return (log text, raw path)."""
+def run(deck, name, folder=None, timeout_s=3600, progress=None):
+    """Write DECK as NAME.sp, run it in batch mode with a raw file, and return (log text, raw path).
+
+    PROGRESS, a label and the transient's stop time in s, prints the simulated time at every tenth
+    of the run while ngspice runs.
+    """
     folder = Path(folder) if folder else run_folder()
     folder.mkdir(parents=True, exist_ok=True)
     deck_path, raw_path, log_path = (folder / f"{name}{end}" for end in (".sp", ".raw", ".log"))
     deck_path.write_text(deck)
     raw_path.unlink(missing_ok=True)
+    finished = threading.Event()
+    watcher = threading.Thread(target=report_progress, args=(raw_path, *progress, finished), daemon=True) if progress else None
+    if watcher:
+        watcher.start()
     try:
         done = subprocess.run(["ngspice", "-b", "-r", raw_path.name, deck_path.name], cwd=folder,
                               capture_output=True, text=True, timeout=timeout_s)
     except subprocess.TimeoutExpired as error:
         raise SimulationError(f"{name}: ngspice ran past {timeout_s} s") from error
+    finally:
+        finished.set()
+        if watcher:
+            watcher.join()
     text = done.stdout + done.stderr
     log_path.write_text(text)
     if done.returncode != 0:
@@ -133,6 +163,53 @@ def run(deck, name, folder=None, timeout_s=3600):
         if not raw_path.is_file():
             raise SimulationError(f"{name}: ngspice wrote no raw file")
     return text, raw_path
+
+
+def raw_time_reached(path):
+    """Time in s of the last complete point of a binary raw file that ngspice may still be writing.
+
+    None while the file or its first point is missing, and for an ASCII raw file. ngspice writes
+    0 as the point count until the run ends, so the count comes from the file's size.
+    """
+    try:
+        with open(path, "rb") as stream:
+            head = stream.read(65536)
+            start = head.find(b"\nBinary:\n")
+            if start < 0:
+                return None
+            header = head[:start].decode("latin-1")
+            count = re.search(r"^No\. Variables:\s*(\d+)", header, re.MULTILINE)
+            declared = re.search(r"^No\. Points:\s*(\d+)", header, re.MULTILINE)
+            if not count or int(count.group(1)) == 0:
+                return None
+            width = int(count.group(1)) * (2 if re.search(r"^Flags:.*complex", header, re.MULTILINE | re.IGNORECASE) else 1)
+            start += len(b"\nBinary:\n")
+            points = (os.fstat(stream.fileno()).st_size - start) // (8 * width)
+            if declared and int(declared.group(1)) > 0:
+                points = min(points, int(declared.group(1)))
+            if points < 1:
+                return None
+            stream.seek(start + (points - 1) * 8 * width)
+            last = stream.read(8)
+    except OSError:
+        return None
+    if len(last) < 8:
+        return None
+    return abs(float(np.frombuffer(last, dtype="<f8")[0]))
+
+
+def report_progress(raw_path, label, stop_s, finished):
+    """Print LABEL's simulated time each time the raw file passes another tenth of STOP_S, until FINISHED is set."""
+    started, reported = time.time(), 0
+    while not finished.wait(PROGRESS_POLL_S):
+        reached = raw_time_reached(raw_path)
+        if reached is None:
+            continue
+        tenth = min(int(reached / stop_s * PROGRESS_STEPS), PROGRESS_STEPS)
+        if tenth > reported:
+            reported = tenth
+            print(f"{label}: {reached * 1e9:.2f} of {stop_s * 1e9:.2f} ns simulated ({100 * reached / stop_s:.0f} %) "
+                  f"after {(time.time() - started) / 60:.1f} min", flush=True)
 
 
 def transient_ps(deck, name):

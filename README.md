@@ -108,7 +108,7 @@ Two commands do all the set-up on a fresh machine that has ngspice, signoff and 
 
 | Command | What it does |
 |---|---|
-| `make lane` | installs the Python packages, runs the model chain and the lane once at tt, prints the figures and the rows (unmet ones as missed), and writes `doc/eye_tt.png`; a crashed run or a missing figure fails |
+| `make lane` | installs the Python packages, runs the model chain and the lane once at tt while showing the chain's steps and the lane deck's progress, prints the figures and the rows (unmet ones as missed), and writes `doc/eye_tt.png`; a crashed run or a missing figure fails |
 | `make check` | the whole CI check: the pytest tests, then `signoff run` on every configuration in `signoff/`, then the pending list |
 | `make bench BENCH=frontend CORNER=ss` | one bench at one corner while designing |
 | `make channel` | regenerates `channel/channel.sp` from its generator |
@@ -120,6 +120,8 @@ Two commands do all the set-up on a fresh machine that has ngspice, signoff and 
 | `make datasheet BUILD=... RUN="..."` | `doc/results.md`, every row at every corner, from a finished signoff run |
 | `make margins`, `make bathtub` | `doc/margins.md` (ss against ss with every wire load doubled) and `doc/bathtub.png` from a finished signoff run |
 | `make training-trace` | `doc/training_trace.png`, the logic's training on one corner's model parameters in Icarus |
+
+`make lane` forces the one point of 16 Gb/s with plain wire loads, and signoff still prints the lane's stretch rows (20 Gb/s, and ss with every wire load doubled) judged at that point. Those lines are not results at their own rate or wire load, so a stretch row shown as met there says nothing about the stretch. Their own points run in `make check`.
 
 CI runs `bash .ci/run`, which installs what it uses and calls `make check`.
 

@@ -52,7 +52,7 @@ The model comparison takes both eyes at BUF_IN, where the model maps the RX pad.
 
 ## Running it
 
-`make lane` runs the lane once at tt. It pins `rate_gbps=16` and `wire_scale=1.0`, because `signoff sim signoff/brolane.toml lane --corner tt` alone also runs the 20 Gb/s point and the doubled wire loads at tt, three lane runs in all. Rows that the run misses are printed as missed and the eye plot is still written. If the run crashed or a figure is missing, docgen/plot_eye.py exits with an error and no plot is written. Use `make lane CORNER=ss` for another corner.
+`make lane` runs the lane once at tt. It pins `rate_gbps=16` and `wire_scale=1.0`, because `signoff sim signoff/brolane.toml lane --corner tt` alone also runs the 20 Gb/s point and the doubled wire loads at tt, three lane runs in all. While signoff runs, the target follows the bench's command.log and shows the model chain's steps with their CPU seconds and the lane deck's simulated time at every tenth of the run, which the bench reads from the raw file as ngspice writes it. Figure lines are left out there, because signoff prints them when the run ends. Rows that the run misses are printed as missed and the eye plot is still written. If the run crashed or a figure is missing, docgen/plot_eye.py exits with an error and no plot is written. Use `make lane CORNER=ss` for another corner.
 
 ## Results
 
