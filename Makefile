@@ -22,12 +22,19 @@ bench: setup
 # The lane at one corner, once: rate and wire load are pinned so the stretch rows add no points.
 # Unmet rows are printed and the plot is still drawn; plot_eye.py fails if the run crashed or a
 # figure is missing.
+LANE_SIM = signoff/brolane.toml lane --corner $(CORNER) --at rate_gbps=16 --at wire_scale=1.0
 LANE_RUN = build/signoff/brolane.sim.lane/spec/lane/$(CORNER)_rate_gbps_16.0_wire_scale_1.0
+FIGURE_LINE = ^[[:space:]]*[A-Za-z_][A-Za-z0-9_]*[[:space:]]*=
 
+# signoff sim prints nothing until the run ends, so the bench's log is followed meanwhile for the
+# model chain's steps and the deck's progress. Figure lines are left out there, since signoff
+# prints them at the end. The follower stops with the recipe's shell, also on an interrupt.
 lane: setup
-	signoff sim signoff/brolane.toml lane --corner $(CORNER) --at rate_gbps=16 --at wire_scale=1.0 \
-		|| echo "lane: signoff sim reported unmet rows or a failed run; checking the run's figures"
-	$(PYTHON) benches/plot_eye.py $(LANE_RUN) doc/eye_$(CORNER).png
+	@rm -f $(LANE_RUN)/command.log
+	@echo "signoff sim $(LANE_SIM)"
+	@tail --pid=$$$$ -n +1 -F $(LANE_RUN)/command.log 2>/dev/null | grep --line-buffered -v -E '$(FIGURE_LINE)' & \
+	signoff sim $(LANE_SIM) || echo "lane: signoff sim reported unmet rows or a failed run; checking the run's figures"
+	$(PYTHON) docgen/plot_eye.py $(LANE_RUN) doc/eye_$(CORNER).png
 
 # Corner parameters for the logic bench, from the model bench at every corner. A missed row
 # still writes the file, so only a missing file fails the target, after every corner has run.
@@ -89,24 +96,24 @@ crossed-%: setup
 BUILD ?= build/signoff/brolane
 
 margins: setup
-	$(PYTHON) benches/margins.py $(BUILD) doc/margins.md
+	$(PYTHON) docgen/margins.py $(BUILD) doc/margins.md
 
 bathtub: setup
-	$(PYTHON) benches/plot_bathtub.py $(BUILD) doc/bathtub.png
+	$(PYTHON) docgen/plot_bathtub.py $(BUILD) doc/bathtub.png
 
 # Strobe training in Icarus on one corner's parameter file, with the delay code and the samplers'
 # pass maps traced, e.g. make training-trace PARAMS=build/signoff/brolane/spec/model/ss/corner_parameters.json
 PARAMS ?= model/corners/ss.json
 
 training-trace: setup
-	$(PYTHON) benches/plot_training.py $(PARAMS) doc/training_trace.png
+	$(PYTHON) docgen/plot_training.py $(PARAMS) doc/training_trace.png
 
 # Results table of the datasheet from a finished signoff run, e.g.
 # make datasheet BUILD=build/signoff/brolane RUN="clean CI run of commit d516b64 on 2026-12-20"
 datasheet:
 	@test -n "$(BUILD)" || { echo "datasheet: set BUILD to the run's build/signoff/brolane folder"; exit 1; }
 	@test -n "$(RUN)" || { echo "datasheet: set RUN to the run's name"; exit 1; }
-	$(PYTHON) benches/datasheet_tables.py --build "$(BUILD)" --run "$(RUN)" --out doc/results.md
+	$(PYTHON) docgen/datasheet_tables.py --build "$(BUILD)" --run "$(RUN)" --out doc/results.md
 
 pending:
 	@echo "Open items (signoff/pending):"
