@@ -60,10 +60,10 @@ def opening(times, one, zero, high, low):
     starts, stops = np.nonzero(edges == 1)[0], np.nonzero(edges == -1)[0] - 1
     pick = int(np.argmax(stops - starts))
     first, last = starts[pick], stops[pick]
+    if first == 0 or last == times.size - 1:
+        raise ModelError("the eye is still open at an end of its phase window, so that end is not known")
 
     def end(index, neighbour):
-        if neighbour < 0 or neighbour >= times.size:
-            return times[index], 0.0
         fraction = headroom[index] / (headroom[index] - headroom[neighbour])
         moment = times[index] + fraction * (times[neighbour] - times[index])
         contour = one - high if one[neighbour] - high < low - zero[neighbour] else low - zero

@@ -188,8 +188,6 @@ def test_voltage_margins_at_a_sampler_on_the_eye_edge(delay_rise, delay_fall, sa
     assert result.margin_ui == pytest.approx(2 * (EYE_WIDTH / 2 - 31.125 * PS) / UI, abs=0.005)
 
 
-@pytest.mark.xfail(strict=True, reason="the phases end 1.25 UI after the pad's half swing, so a BUF_IN eye "
-                   "that lags the pad by more than a quarter UI is cut there with a zero slope and no error")
 def test_an_eye_that_lags_the_pad_is_not_cut():
     # the half swing at 10 ps ends the phases at 88.125 ps, before the eye's late end
     try:
