@@ -6,9 +6,9 @@ requirements and the plan alone. Each finding below came with a failing case. Th
 for each, and no requirement was eased. A second reading of the plan raised four more cases
 (R1 to R4), which were checked with the shortest simulation that could show them. After the
 first transistor lane, its netlists and waveforms and a review of the revised plan gave L1 to L13.
-A reading of the lane at every corner, of the logic and its flow gave V1 to V17, of which the
-logic's are below (V6 to V9, V11 to V14, V16); the receiver's and the strobe path's are not built
-yet and stand on the pending list.
+A reading of the lane at every corner, of the logic and its flow gave V1 to V17, of which those
+built are below (V6 to V17); the receiver's and the strobe path's circuit findings (V1 to V5) are
+not built yet and stand on the pending list.
 
 The "covered by" column names the bench or test that exercises the fix. Where it says "not built
 yet", the part is on the pending list and the rule is carried in its description.
@@ -250,6 +250,17 @@ yet", the part is on the pending list and the rule is carried in its description
      - The stock modes, each exception kept only with a written reason and its measured cost
        (doc/flow.md).
      - flow bench in CI (row flow_route; its CPU and wall time printed)
+   * - V10
+     - One-line changes to the model's margin equations (the factor 2 of the timing margin, setup
+       and hold swapped, the trip offset or the baseline dropped, a max for a min over the
+       samplers) passed every test, which only asked for a margin above 0.2 UI and 10 mV.
+     - high
+     - Known-answer tests on square edges with unequal rise and fall delays and unequal setup and
+       hold, each expected value worked from the inputs. Writing them found that an eye still open
+       at the end of the model's phase window was cut there without an error; it now stops the
+       evaluation.
+     - tests/test_model_known_answers.py, whose docstring names the test that each of the ten
+       changes fails
    * - V11
      - The logic bench's corner cases read hand-written figures, and a training that ended in an
        error, a step error or a stand-in block let the model chain print a figure.
@@ -267,7 +278,7 @@ yet", the part is on the pending list and the rule is carried in its description
      - The proof claims withdrawn in the flow failure note, with what was run instead; the corner
        files and the training trace regenerated from named runs. The model document's tables are
        the strobe path's work and are not regenerated yet.
-     - reading; model/corners/*.json and doc/training_trace.png name their run
+     - reading; ``model/corners/*.json`` and doc/training_trace.png name their run
    * - V13
      - A retrain that is a full training can move sampling by one UI and swap the samplers while
        reporting success.
@@ -284,6 +295,13 @@ yet", the part is on the pending list and the rule is carried in its description
      - Training keeps the lowest common run whose width is within one code of the widest.
      - corner cases (the code lies in that run); the ss training trace keeps codes 23 to 30 over
        51 to 58
+   * - V15
+     - The plan gave the duty trim 5 bits and +/-16 ps, which one sign of a 6-bit trim centred at
+       32 cannot hold.
+     - medium
+     - 6 bits in the circuit and the logic, code 32 for no trim.
+     - strobe bench rows l8_strobe_trim_range, l8_strobe_trim_step and l8_strobe_trim_monotonic;
+       the logic bench's register cases
    * - V16
      - Window centres compared in delay codes hide up to one code of duty error.
      - medium
@@ -292,3 +310,11 @@ yet", the part is on the pending list and the rule is carried in its description
        untrimmed edges are only known to a code, so up to half a delay step more remains for an
        eye off the code grid (1.11 ps for a quarter code in a design run).
      - odd_window_half_code_late (one trim step for an eye on a code); the corner cases
+   * - V17
+     - The CPU table's rows did not add to its total, and the instance budget did not close once
+       the maps and ties were removed.
+     - medium
+     - Every change in the CPU table with its own number, about 340 CPU minutes in all, and at most
+       30,000 instances after placement.
+     - the flow bench prints its instance count; the README quotes the whole CI's wall and CPU
+       time of the run whose figures it shows

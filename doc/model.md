@@ -39,6 +39,8 @@ Each end then moves in by Q sigma_t, with sigma_t = sqrt(sigma_j^2 + (sigma_n / 
 
 The jitter is left out of the voltage margins and the voltage noise is carried into time only through the slope, so each margin counts each random term once.
 
+The eye is searched over phases from a quarter UI before the pad's half swing to 1.25 UI after it. An eye still open at either end of that window has an end we don't know, so the evaluation stops with an error there rather than cut it. tests/test_model_known_answers.py holds these equations to answers worked by hand on square edges, with unequal rise and fall delays (20 and 22.25 ps), setup and hold (3 and 4 ps) and the worse sampler taken in both orders.
+
 ## Strobe path and training
 
 Each sampler's clock edge is placed by the delay from the strobe pads to the samplers at delay code 0 and trim 32, the middle of the 6-bit trim (even on ck, odd on ck_b), the delay added by each delay code, and the shift of the trimmed edge by each trim code. The strobe deck runs strobe_t and strobe_c through their own TX paths and lines into rx_strobe with its two front ends at opposite 3-sigma trip offsets (t at +3 sigma, c at -3 sigma), so the duty error that the trim has to remove is in the model (R2). All times are folded into one UI against the lane's bit boundary, which is the source's edge in both the data and the strobe decks.
