@@ -56,7 +56,8 @@ yet", the part is on the pending list and the rule is carried in its description
      - Sense-amplifier sampler with an aperture of at most 8 ps, BUF_OUT target of 0.8 UI at ss,
        budget lines for offset, duty cycle and skew.
      - sampler bench at ss (aperture); delayline bench (duty-cycle error and skew); lane bench
-       BUF_OUT width; the model rows are not built yet
+       BUF_OUT width; the model bench's trained_margin_time, trained_margin_high and
+       trained_margin_low at every corner
    * - F6
      - The corners never set VDD and VDDQ at opposite extremes, where the front end has least margin.
      - high
@@ -78,8 +79,9 @@ yet", the part is on the pending list and the rule is carried in its description
      - medium
      - The logic walks the code one step at a time, at least 8 strobe cycles apart, then realigns words.
      - delaystep bench at every corner (divider and ck periods while the code walks one step
-       at a time, 8 strobe cycles apart, at both ends of the range); the logic's cocotb check is
-       not built yet
+       at a time, 8 strobe cycles apart, at both ends of the range); the logic bench checks every
+       change of the delay code and dtrim in every case for one step and the spacing, and the
+       model chain stops on a step out of turn
    * - R1
      - An inverter trip point follows VDD while BUF_IN follows VDDQ, so the skew corners lose
        margin. Simulated: a plain inverter sized to trip with ours at tt moved +50 mV against L at
@@ -97,7 +99,9 @@ yet", the part is on the pending list and the rule is carried in its description
      - The model must take the measured delay to the samplers for both strobe edges at each corner,
        with the strobe front end's 3-sigma offset, and report the trained code's distance from both
        transistor eye edges.
-     - not built yet (model); the rule stands in the pending entry for the model
+     - model bench at every corner (its strobe deck runs both strobe lines through two front ends
+       at opposite 3-sigma offsets); lane bench (even_early_ps to odd_late_ps, each sampler's
+       distance from both BUF_OUT eye edges)
    * - R3
      - A 5-bit comparator offset trim spans only about 2.2 sigma of a 21 mV sigma input pair.
      - high
@@ -276,9 +280,10 @@ yet", the part is on the pending list and the rule is carried in its description
        strobe deck.
      - medium
      - The proof claims withdrawn in the flow failure note, with what was run instead; the corner
-       files and the training trace regenerated from named runs. The model document's tables are
-       the strobe path's work and are not regenerated yet.
-     - reading; ``model/corners/*.json`` and doc/training_trace.png name their run
+       files and the training trace regenerated from named runs; the model document's results and
+       fault tables, the lane note's results, the datasheet and the results by corner taken from
+       the clean CI run of 9ef57e1.
+     - reading; ``model/corners/*.json``, doc/training_trace.png and each results table name their run
    * - V13
      - A retrain that is a full training can move sampling by one UI and swap the samplers while
        reporting success.

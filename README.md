@@ -20,7 +20,7 @@ The circuits are hand-written ngspice subcircuits on the kit's BSIM-CMG devices,
 
 ## Results
 
-Every figure below comes from `signoff run signoff/brolane.toml`, called by `bash .ci/run` on a clean clone of commit ecca9b8 with an empty HOME, on 2026-12-21 (88 minutes on 8 cores, 362 CPU minutes; the commits after it change documents and the pending list, and in flow/run.py only where a path is named). That run ended SIGNOFF FAIL, because the flow's planted fault was not counted as caught (see below); the fault has since been put on the pending list. [Results by corner](doc/results.md), [margins](doc/margins.md) and the bathtub plot were not made again from this run and still give the clean run of 998e38b; the tables in this README are from ecca9b8. All are schematic: no layout exists for the analog blocks. A row marked pending is on `signoff/pending` with its reason. The [datasheet](doc/datasheet.md) describes the slice for its users.
+Every figure below comes from `signoff run signoff/brolane.toml`, called by `bash .ci/run` on a clean clone of commit 9ef57e1 with an empty HOME, on 2026-12-21. The whole check took 49 minutes on 8 quiet cores and 318 CPU minutes (2,954 s wall, 18,791 s user and 271 s system), and ended SIGNOFF OPEN: every failure is on the pending list. The commits after 9ef57e1 change only documents and the pending list's wording. [Results by corner](doc/results.md), [margins](doc/margins.md) and the bathtub plot were made from the same run. All are schematic: no layout exists for the analog blocks. A row marked pending is on `signoff/pending` with its reason. The [datasheet](doc/datasheet.md) describes the slice for its users.
 
 Binding rows of the specification, at every corner unless a corner is named:
 
@@ -64,7 +64,7 @@ Stretch rows, printed and gating nothing:
 | Trained timing margin at ss with wire loads doubled (model) | 0.2 UI | no figure, as above |
 | BUF_IN edges at the two skew corners | 55 mV each | 92.8 mV or more above, 85.0 mV or more below |
 
-[Margins with every wire load doubled](doc/margins.md) sets each margin there beside plain ss. From the clean run of 998e38b, [the model's bathtub](doc/bathtub.png) at the five corners and, from the ss corner file of the model run of 2026-12-20 22:33 UTC, the logic's [training trace](doc/training_trace.png):
+[Margins with every wire load doubled](doc/margins.md) sets each margin there beside plain ss. From the same run, [the model's bathtub](doc/bathtub.png) at the five corners and, from the ss corner file of the model run of 2026-12-20 22:33 UTC, the logic's [training trace](doc/training_trace.png):
 
 ![Link model bathtub at the five corners](doc/bathtub.png)
 
@@ -94,9 +94,9 @@ Rows of the project's own, from the design review and the crossed corners (doc/d
 | Strobe duty trim reach, ss | 16 ps | 21.0 ps |
 | Strobe duty after trim and ck to ck_b spacing, strobe front ends at opposite 3-sigma offsets | 2 ps, 4 ps | -0.35 ps (ss) and -0.78 ps (skew_vdd_low) worst |
 
-Three planted faults are caught in CI: the front end without its reset device (f8_frontend_start_high), the NMOS holder's switch netlisted as nmos_rvt (trained_margin_time falls to 0.079 UI at its worst corner), and a training that writes the delay code to the window's centre in one step (logic_failures, 10 of 28 cases fail). The fourth leaves the corner settings out of the flow's configuration. Routed to the end outside CI it takes flow_setup_slow to -125.3 ps against +52.1 ps, but in CI the flow bench stops it after global routing (slow setup estimate -140.7 ps), which signoff counts as a run with no value rather than a row that went from pass to fail, so the run above ended SIGNOFF FAIL on its faults check. The fault now stands on the pending list with that reason.
+All four planted faults are caught in CI: the front end without its reset device (f8_frontend_start_high, 12 to 26 wrong outputs), the NMOS holder's switch netlisted as nmos_rvt (trained_margin_time falls to 0.079 UI at ss), a training that writes the delay code to the window's centre in one step (logic_failures, 10 of 28 cases fail), and the corner settings left out of the flow's configuration. The flow stops that last one after global routing, at a slow setup estimate of -140.7 ps, and prints the best slack that routing could give, -90.7 ps, so flow_setup_slow fails on its value (doc/flow.md).
 
-CPU seconds of the same run, summed over each bench's points: lane 7,220 (lane decks 862 to 1,066 s each, their model chains 219 to 258 s), flow 5,526 and its fault 605, strobe 2,022, model fault 1,541, model 1,226, driver 586, delaystep 465, delayline 293, demux 264, txmux 257, frontend 235 and its fault 213, ibis 212, logic 168 and its fault 167, sampler 91.
+CPU seconds of the same run, summed over each bench's points: lane 6,530 (six lane decks with their model chains, 993 to 1,172 s a point), flow 5,248 and its fault 550, strobe 1,768, model 1,097, model fault 1,019, driver 487, delaystep 421, frontend 259 and its fault 151, delayline 254, demux 172, ibis 158, logic 146 and its fault 122, txmux 143, sampler 61. Signoff started the flow 11 minutes into the run, behind the rows before it, and the flow bench was the last to end, after 27 minutes on six threads.
 
 ## Sign-off
 
@@ -144,10 +144,10 @@ CI runs `bash .ci/run`, which installs what it uses and calls `make check`.
 
 ## Status
 
-The second step of the plan stands as far as the pending list says: the logic calibrates and trains at every corner on the model, the lane carries PRBS7 without error on transistors at all five corners with the codes it chose, and every binding row of that step is met. Of the later steps, the IBIS model is built and held against the transistors at tt, ss and ff, the datasheet is written, the lane is error-free at 20 Gb/s at tt, and the logic runs on 1 GHz word clocks, trains without pass maps, has a tracking mode and goes through the OpenROAD flow in CI with its five rows met. All four planted faults are built; three are caught in CI.
+The second step of the plan stands as far as the pending list says: the logic calibrates and trains at every corner on the model, the lane carries PRBS7 without error on transistors at all five corners with the codes it chose, and every binding row of that step is met. Of the later steps, the IBIS model is built and held against the transistors at tt, ss and ff, the datasheet is written, the lane is error-free at 20 Gb/s at tt, and the logic runs on 1 GHz word clocks, trains without pass maps, has a tracking mode and goes through the OpenROAD flow in CI with its five rows met. All four planted faults are built and caught in CI, and the whole check fits in its 60 minutes.
 
 Still open:
-- The whole check took 88 minutes on 8 cores and 362 CPU minutes, against 60 minutes and about 340 CPU minutes planned and the specification's aim of 30 minutes. The flow bench is the longest path: signoff started it about 17 minutes into the run, and its faults run after every bench has ended. A lane deck costs about 1,000 CPU s at the 1 ps step that larger steps cannot replace (doc/failures/lane-time-step.md), and about a third of its 216 UI is start-up. The logic's word clocks took the model chains' training from 53 to 67 CPU s to 9 to 11 s and the logic bench from 500 to 168 CPU s.
-- The logic's OpenROAD flow runs in CI and meets its rows, but takes 56 minutes wall and 92 CPU minutes on two threads in the CI run against the 15 minutes it may take: the first two passes of the detailed router rip up and reroute every net at about 17 minutes each (doc/flow.md). The planted layout fault is caught only outside CI, as above.
+- The whole check took 49 minutes on 8 cores and 318 CPU minutes, within the 60 minutes and about 340 CPU minutes planned, but not the specification's aim of 30 minutes. A lane deck costs about 1,000 CPU s at the 1 ps step that larger steps cannot replace (doc/failures/lane-time-step.md), and about a third of its 216 UI is start-up.
+- The logic's OpenROAD flow meets its rows in CI but took 27 minutes wall and 87 CPU minutes on six threads, against a plan of 15 minutes on two. Its detailed routing needs about an hour of CPU at 24,113 instances, in line with the stock flow's own ASAP7 reference of that size, and neither a higher utilization nor a larger layer adjustment cut it (doc/failures/flow-run-time.md).
 - At ss with every wire load doubled the model chain stops, so those stretch rows have no figure. The stop in the trim table is the bench's (it asks the merge for a duty cycle it never has to give); with that mended the chain stops at the sampler sweep, where rx_sampler's rising output is too slow with doubled wire loads, which is not mended.
 - The front end's trip point sits 8.8 mV below the middle of the PRBS7 eye at skew_vdd_low, and with slow devices at 0 C its run test loses 10 of 382 bits. Eleven recorded attempts at the cold run test met it only by breaking another front-end row (doc/failures/frontend-crossed-corners.md). The specification's compensation capacitor is not built: the undershoot it would cancel turned out to be mostly a drift of the high level through runs of ones, which a capacitor cannot remove (doc/failures/frontend-compensation-capacitor.md).

@@ -4,7 +4,7 @@ brolane is one DQ bit of a 16 Gb/s single-ended die-to-die slice with its forwar
 
 The design is pre-layout, on the ASAP7 predictive FinFET PDK. Every analog figure comes from ngspice on the hand-written schematics, with estimated wire loads and ideal resistors and capacitors spread by 15 % over the corners. No block has been drawn, nothing has been extracted and there is no silicon. The channel is the project's own model of a 3 mm interposer line, and no compliance with any standard is claimed.
 
-Unless a table says otherwise, every figure here comes from the clean CI run of commit 998e38b on 2026-12-20: `bash .ci/run` on a clean clone, which runs `signoff run signoff/brolane.toml` at the five corners below (57 minutes on 8 cores, 315 CPU minutes). We call it the clean run. Each figure says whether it comes from the transistors (the schematic) or from the link model built on block simulations of the same run. Every row at every corner is in the generated table [Results by corner](results.md), which `make datasheet BUILD=... RUN="..."` writes again from any signoff build folder.
+Unless a table says otherwise, every figure here comes from the clean CI run of commit 9ef57e1 on 2026-12-21: `bash .ci/run` on a clean clone, which runs `signoff run signoff/brolane.toml` at the five corners below (49 minutes on 8 cores, 318 CPU minutes). We call it the clean run. Each figure says whether it comes from the transistors (the schematic) or from the link model built on block simulations of the same run. Every row at every corner is in the generated table [Results by corner](results.md), which `make datasheet BUILD=... RUN="..."` writes again from any signoff build folder.
 
 ## Block diagram
 
@@ -130,10 +130,10 @@ RX word. rx_clk is ph1 of rx_div4, rising edge. The odd demux runs on ph0 to ph3
 
 | Relation | ss | ff | Source |
 |---|---|---|---|
-| q0 to q3 of both demuxes stable before the rx_clk edge | 162.7 ps | 176.0 ps | demux bench, clean run |
+| q0 to q3 of both demuxes stable before the rx_clk edge | 162.8 ps | 176.1 ps | demux bench, clean run |
 | q0 to q3 of both demuxes stable after the rx_clk edge | 269.5 ps | 260.1 ps | demux bench, clean run |
-| sampler aperture at its pins | 7.87 ps | | sampler bench, clean run |
-| sampler clock to q | 31.5 ps | | sampler bench, clean run |
+| sampler aperture at its pins | 7.89 ps | | sampler bench, clean run |
+| sampler clock to q | 31.4 ps | | sampler bench, clean run |
 | rx_data_i at the logic's flops, no change within this window around the rx_clk edge | 10 ps before, 5 ps after | | lane bench, 0 late bits at every corner, clean run |
 
 Reset and start. The front ends need rst for at least 700 ps, which is what the frontend bench's start-high case gives them, and every line must stay low for at least 32 UI after it is released before the strobe starts. strobe_c's first rising edge comes half a strobe period after strobe_t's. The logic's sequencer does both.
@@ -184,7 +184,7 @@ Training checks each sampler's stream on its own as PRBS7 over 64 bits at every 
 
 Tracking mode. With RETRAIN set to an interval in pclk cycles, the sequencer retrains the strobe at that interval while the sequence rests in the done state; the lanes must carry no user data meanwhile. A retrain walks out from the present code only, so it never moves sampling by a UI, and keeps the ZQ codes, the trim and the word alignment. If the present code fails or the window reaches either end of the line, the old code is kept and STATUS bit 12 is set, and the full sequence must be run again. A retrain after a 5 ps move of the eye at the ss model parameters takes 189 pclk cycles (0.76 us) in the logic bench. The interval that keeps the lane inside its drift tolerance is not stated yet (see open items).
 
-With the default time-outs the whole sequence is bounded by 22,016 pclk cycles (88 us). The codes that the sequence chose at each corner of the clean run of ecca9b8 are below. The driver codes come from the logic's calibration on the transistor replica and comparator, and the delay code and dtrim from the logic's training on the link model of the same corner.
+With the default time-outs the whole sequence is bounded by 22,016 pclk cycles (88 us). The codes that the sequence chose at each corner of the clean run are below. The driver codes come from the logic's calibration on the transistor replica and comparator, and the delay code and dtrim from the logic's training on the link model of the same corner.
 
 | Corner | pu_code, pd_code | delay code | dtrim |
 |---|---|---|---|
@@ -235,7 +235,7 @@ The binding rows of the specification, from the clean run, at every corner unles
 | Strobe delay step, range, steps backwards | 4 ps, 70 ps, 0 | 2.26 ps (ss), 128.7 ps (ff), 0 | transistors | met |
 | Energy at tt, with clock buffers and a ninth of the strobe path | 0.5 pJ/bit | 0.042 pJ/bit | transistors | met |
 | Trained timing margin at an estimated 1e-15, both aggressors, offset included | 0.2 UI | 0.232 UI (ss) | model | met |
-| Trained voltage margins above and below the trip point at an estimated 1e-15 | 10 mV each | 21.6 mV above (ss), 24.3 mV below (skew_vdd_low and ss) | model | met |
+| Trained voltage margins above and below the trip point at an estimated 1e-15 | 10 mV each | 21.6 mV above (ss), 24.3 mV below (ss) | model | met |
 | Model eye height and width against the transistors | 20 % | 1.6 % and 8.8 % | model against transistors | met |
 | IBIS file loads, IBIS eye height and width at BUF_IN against the transistors (tt, ss, ff) | loads, 20 % | loads at all three, 3.5 % and 0.59 % worst (ss) | IBIS model against transistors | met |
 
@@ -243,13 +243,13 @@ The transistor lane at each corner, at the codes above. The BUF_IN edges are the
 
 | Corner | BUF_IN above, below (mV) | BUF_OUT width (UI) | RX pad crossings, peak to peak (ps) | ck, ck_b from the early eye edge (ps) | from the late eye edge (ps) | errors of 127 |
 |---|---|---|---|---|---|---|
-| tt | 81.9, 112.7 | 0.81 | 7.3 | 24.5, 21.6 | 22.5, 27.1 | 0 |
+| tt | 81.9, 112.7 | 0.81 | 7.3 | 24.5, 21.0 | 22.5, 27.7 | 0 |
 | ss | 75.6, 87.3 | 0.81 | 10.5 | 18.6, 18.9 | 19.4, 21.2 | 0 |
-| ff | 94.4, 130.8 | 0.85 | 5.9 | 26.1, 23.3 | 25.3, 29.0 | 0 |
+| ff | 94.4, 130.8 | 0.85 | 5.9 | 26.1, 22.8 | 25.3, 29.5 | 0 |
 | skew_vdd_high | 92.8, 111.3 | 0.89 | 5.4 | 24.0, 24.4 | 26.6, 29.4 | 0 |
-| skew_vdd_low | 101.7, 85.0 | 0.81 | 9.3 | 26.5, 17.5 | 21.1, 31.6 | 0 |
+| skew_vdd_low | 101.7, 85.0 | 0.81 | 9.3 | 26.5, 18.2 | 21.1, 30.9 | 0 |
 
-At 20 Gb/s at tt (a stretch row, with the words fed by the bench and the codes trained at that rate: 32, 33, 25, 26) the lane also carried 127 bits without error, with BUF_IN 68.7 mV above and 100.4 mV below the trip point and a BUF_OUT eye of 0.73 UI.
+At 20 Gb/s at tt (a stretch row, with the words fed by the bench and the codes trained at that rate: 32, 33, 25, 24) the lane also carried 127 bits without error, with BUF_IN 68.7 mV above and 100.4 mV below the trip point and a BUF_OUT eye of 0.73 UI.
 
 ![BUF_IN and BUF_OUT eyes at tt](eye_tt.png)
 
@@ -261,13 +261,13 @@ The trained margins come from the link model, a peak-distortion analysis on risi
 
 | Corner | timing margin (UI) | timing margin (ps) | above trip (mV) | below trip (mV) | trip offset at 3 sigma (mV) | BUF_IN eye at trip +/- 3 sigma (ps) | clock window (ps) |
 |---|---|---|---|---|---|---|---|
-| tt | 0.379 | 23.7 | 27.7 | 61.8 | 28.2 | 40.7 | 24.4 |
+| tt | 0.380 | 23.8 | 27.5 | 61.5 | 28.2 | 40.7 | 24.4 |
 | ss | 0.232 | 14.5 | 21.6 | 24.3 | 28.8 | 38.2 | 17.4 |
-| ff | 0.506 | 31.6 | 40.2 | 83.5 | 28.2 | 46.4 | 32.7 |
+| ff | 0.491 | 30.7 | 39.7 | 83.0 | 28.2 | 46.4 | 32.7 |
 | skew_vdd_high | 0.538 | 33.6 | 42.7 | 46.3 | 29.7 | 48.6 | 34.2 |
-| skew_vdd_low | 0.243 | 15.2 | 45.2 | 24.3 | 27.3 | 38.1 | 18.8 |
+| skew_vdd_low | 0.262 | 16.4 | 45.9 | 25.1 | 27.3 | 38.1 | 18.8 |
 
-The clock window is the span of sampling instants at which the estimated error rate stays below 1e-15, after the buffer delays and the sampler's setup and hold. The timing margin is that window less twice the distance of the trained sampling edges from its centre, and the voltage margins are taken at the trained sampling instant after the trip offset and Q times the noise. The limits are 0.2 UI and 10 mV on each side, so the smallest margins over the limit are 0.032 UI at ss, 11.6 mV above the trip point at ss and 14.3 mV below it at skew_vdd_low and ss. The model's strobe path runs at the lane's 1 ps time step. At the 3 ps of earlier runs it put the clocks about 7 ps away from where the lane puts them, and its timing margin at ss was 0.270 UI (failure note "Model chain: the strobe deck's time step moved the clocks by 7 ps").
+The clock window is the span of sampling instants at which the estimated error rate stays below 1e-15, after the buffer delays and the sampler's setup and hold. The timing margin is that window less twice the distance of the trained sampling edges from its centre, and the voltage margins are taken at the trained sampling instant after the trip offset and Q times the noise. The limits are 0.2 UI and 10 mV on each side, so the smallest margins over the limit are 0.032 UI at ss, 11.6 mV above the trip point at ss and 14.3 mV below it at ss. The model's strobe path runs at the lane's 1 ps time step. At the 3 ps of earlier runs it put the clocks about 7 ps away from where the lane puts them, and its timing margin at ss was 0.270 UI (failure note "Model chain: the strobe deck's time step moved the clocks by 7 ps").
 
 The model's eye of the lane's own 127 bits was within 1.6 % of the transistors in height and 8.8 % in width at every corner (the model rows above). That agreement is our check that the model describes the transistor lane.
 
@@ -313,11 +313,10 @@ These rows and parts are not met or not built. None of them is waived, and no re
 |---|---|---|---|
 | Front end through 64-bit runs with slow devices at 0 C (a crossing inside the specification's ranges) | 0 wrong | 10 wrong of 382, clean run | unmet, a row of our own. At +3 sigma the ones after a zero reach BUF_OUT up to 34.7 ps past the sampling instant. Eleven recorded attempts met it only by breaking centring, rise minus fall or the static current at another corner |
 | Front-end trip point against the middle of the PRBS7 eye at BUF_IN, ss and both skew corners | +/-5 mV | -8.8 mV at skew_vdd_low (+2.5 ss, +3.6 skew_vdd_high), clean run | unmet, a row of our own, after six recorded attempts |
-| OpenROAD flow of the logic: run time | 15 minutes wall on two threads | 56 minutes wall, 92 CPU minutes, clean run of ecca9b8 | unmet, a figure of the plan; its rows are met (setup +55.6 ps slow and +243.1 ps fast, hold +17.3 and +9.8 ps, 0 router violations, 24,113 instances) |
+| OpenROAD flow of the logic: run time | 15 minutes wall on two threads | 27 minutes wall and 87 CPU minutes on six threads, clean run of 9ef57e1 | out of reach at this size after four recorded attempts, a figure of the plan; its rows are met (setup +55.6 ps slow and +243.1 ps fast, hold +17.3 and +9.8 ps, 0 router violations, 24,113 instances) |
 | Compensation capacitor of the receiver | | | not built: every size and form tried moved the 1010 baseline or the trip point off the PRBS7 middle, and most of the undershoot it would cancel is a drift of the high level through runs of ones |
 | Stretch: 0 errors at ss with every wire load doubled | 0 | no figure, as in the section above | printed, gates nothing |
-| Planted fault in the layout of the logic | | slow setup -125.3 ps against +52.1 ps clean when routed to the end, outside CI | built (the flow's corner settings left out), but in CI the flow bench stops it after global routing at -140.7 ps (estimate), which signoff counts as a run with no value rather than a caught fault |
-| Time of the whole CI check | 60 minutes on 8 cores, about 340 CPU minutes planned | 88 minutes and 362 CPU minutes in the clean run of ecca9b8 | open, not a row of the specification: the flow bench is the longest path, and the lane decks keep a 1 ps step that larger steps cannot replace |
+| Time of the whole CI check | the specification's aim of 30 minutes (the plan allows 60 minutes on 8 cores and about 340 CPU minutes) | 49 minutes and 318 CPU minutes in the clean run of 9ef57e1 | within the plan, not yet the aim: the flow bench ends last, and the lane decks keep a 1 ps step that larger steps cannot replace |
 
 The failure notes "Front-end bench: stopped at two crossed corners", "Front end: trip point off the PRBS7 eye middle at skew_vdd_low" and "Front end: the compensation capacitor upsets the holder balance" record the attempts.
 

@@ -57,7 +57,7 @@ The serial bytes go to the 8:4 latch muxes and come from the 1:4 demux flops a s
 
 ## Results
 
-In the clean CI run of ecca9b8 (2026-12-21) the flow bench printed a setup slack of +55.6 ps at slow and +243.1 ps at fast, a hold slack of +17.3 ps at slow and +9.8 ps at fast, 0 route violations, 0 unconstrained endpoints and 24,113 instances after placement. Its setup estimates after global routing were +26.4 ps at slow and +235.5 ps at fast. It took 3,373 s wall and 5,526 CPU s on two threads while the other benches ran beside it: synthesis 95 s, floorplan 81 s, placement 310 s, clock tree 175 s, global routing 242 s, its check 40 s, detailed routing 2,393 s and the report 37 s. Before it, the settings were measured in whole runs outside the bench, on a shared machine at a load of about 3 to 4, with two threads:
+In the clean CI run of 9ef57e1 (2026-12-21) the flow bench printed a setup slack of +55.6 ps at slow and +243.1 ps at fast, a hold slack of +17.3 ps at slow and +9.8 ps at fast, 0 route violations, 0 unconstrained endpoints and 24,113 instances after placement. Its setup estimates after global routing were +26.4 ps at slow and +235.5 ps at fast. It took 1,642 s wall and 5,248 CPU s on six threads: synthesis 57 s, floorplan 50 s, placement 306 s, clock tree 72 s, global routing 96 s, its check 22 s, detailed routing 1,015 s and the report 25 s. Signoff started it 11 minutes into the run, and the other benches had all ended 34 minutes in, so its routing had most of the machine from then on. On two threads in the clean CI run of ecca9b8 the same block, with the same figures, took 3,373 s wall and 5,526 CPU s. Before it, the settings were measured in whole runs outside the bench, on a shared machine at a load of about 3 to 4, with two threads:
 
 | Figure | Unpadded (run of d9a791e) | Padded (the committed settings) | With the planted fault, unpadded | Row |
 |---|---|---|---|---|
@@ -76,4 +76,4 @@ Setup estimates after global routing and the slack after routing, slow corner: +
 
 ## Planted fault
 
-tests/faults/flow_single_corner.patch leaves the corner settings out of flow/config.mk, a slip that the platform does not warn about. The flow then synthesises and repairs at the platform's default corner, the fast Liberty, while flow/grt_check.tcl and flow/report.tcl still time the block at both corners. Its [[fault]] entry names flow_setup_slow. The patched copy of the flow files of b73b718, with the bound above, stopped after global routing on 2026-12-21 with a slow setup estimate of -140.7 ps (+238.7 ps fast) and printed setup_slack_slow_ps = -90.7, in 371 s wall and 578 CPU s on four threads, against +26.4 ps for the clean block. Routed to the end (d9a791e, unpadded) the same slip gave -125.3 ps against +52.1 ps for the clean flow.
+tests/faults/flow_single_corner.patch leaves the corner settings out of flow/config.mk, a slip that the platform does not warn about. The flow then synthesises and repairs at the platform's default corner, the fast Liberty, while flow/grt_check.tcl and flow/report.tcl still time the block at both corners. Its [[fault]] entry names flow_setup_slow. The patched copy of the flow files of b73b718, with the bound above, stopped after global routing on 2026-12-21 with a slow setup estimate of -140.7 ps (+238.7 ps fast) and printed setup_slack_slow_ps = -90.7, in 371 s wall and 578 CPU s on four threads, against +26.4 ps for the clean block. In the clean CI run of 9ef57e1 the fault's run printed the same -90.7 ps, in 550 CPU s, and signoff counted the fault as caught. Routed to the end (d9a791e, unpadded) the same slip gave -125.3 ps against +52.1 ps for the clean flow.

@@ -56,7 +56,31 @@ The model comparison takes both eyes at BUF_IN, where the model maps the RX pad.
 
 ## Results
 
-Every run used the model chain's codes and compared 127 bits with both neighbours switching, on schematics, on 2026-12-20, on 8 cores shared with other work (load 8 to 9). The tt runs are `make lane` on clean clones of commits 6f18483 and ed26084. The ss runs are `signoff sim signoff/brolane.toml lane --corner ss --at rate_gbps=16 --at wire_scale=1.0` on commit 41607a2 and again on commit cd40173. Commits cd40173 and ed26084 carry the later front-end, strobe and serializer changes and differ only in the lane bench's time limit.
+From the lane bench of the clean CI run of 9ef57e1 (2026-12-21, `signoff run signoff/brolane.toml` called by `bash .ci/run`), beside every other bench on 8 cores. Every point used the model chain's codes of the same point and compared 127 bits with both neighbours switching, on schematics.
+
+| Figure | tt | ss | ff | skew_vdd_high | skew_vdd_low |
+|---|---|---|---|---|---|
+| pu_code, pd_code (pulses and lane) | 32, 33 | 55, 53 | 16, 18 | 34, 36 | 34, 33 |
+| delay_code, dtrim_code (trained on the model) | 15, 24 | 26, 26 | 35, 25 | 21, 27 | 30, 17 |
+| errors of 127 | 0 | 0 | 0 | 0 | 0 |
+| aggressor_edges | 128 | 127 | 128 | 128 | 128 |
+| BUF_IN above and below the trip point (mV) | 81.9, 112.7 | 75.6, 87.3 | 94.4, 130.8 | 92.8, 111.3 | 101.7, 85.0 |
+| BUF_OUT eye width (UI) | 0.814 | 0.810 | 0.849 | 0.894 | 0.808 |
+| RX pad crossings, peak to peak (ps) | 7.26 | 10.50 | 5.92 | 5.37 | 9.28 |
+| RX pad crossings, rise minus fall (ps) | +1.28 | +1.80 | +0.84 | +0.75 | +1.77 |
+| ck from the early and late BUF_OUT eye edges (ps) | 24.5, 22.5 | 18.6, 19.4 | 26.1, 25.3 | 24.0, 26.6 | 26.5, 21.1 |
+| ck_b from the early and late BUF_OUT eye edges (ps) | 21.0, 27.7 | 18.9, 21.2 | 22.8, 29.5 | 24.4, 29.4 | 18.2, 30.9 |
+| model eye height against the transistors (mV) | 195.8 against 194.6, 0.6 % | 163.1 against 163.1, 0.0 % | 228.7 against 225.2, 1.5 % | 207.4 against 204.1, 1.6 % | 186.0 against 186.7, 0.4 % |
+| model eye width against the transistors (UI) | 0.875 against 0.837, 4.5 % | 0.891 against 0.819, 8.8 % | 0.906 against 0.845, 7.3 % | 0.953 against 0.880, 8.4 % | 0.859 against 0.853, 0.8 % |
+| energy (pJ/bit) | 0.0415 | 0.0385 | 0.0471 | 0.0435 | 0.0416 |
+| strobe share of the energy (fJ/bit) | 12.2 | 10.9 | 14.4 | 13.2 | 11.8 |
+| lane deck CPU (s) | 868 | 793 | 904 | 861 | 877 |
+| model chain CPU (s) | 241 | 242 | 267 | 241 | 239 |
+| whole bench CPU (s) | 1110 | 1036 | 1172 | 1102 | 1117 |
+
+The RX pad spread is 10.5 ps at ss against 36.2 ps in the first lane, and the rise minus fall offset +1.8 ps against -9.8 ps, with the repaired serializer and the calibrated driver. Both samplers sit at least 18.2 ps inside the BUF_OUT eye at every corner. The odd sampler (ck_b) sits nearer the early edge than the late one by 2 to 13 ps, most at skew_vdd_low. The model trains the trim with the two strobe front ends at opposite 3-sigma trip offsets, while the lane's strobe front ends have none, so the trim that centres the model's worst case leaves the offset-free lane's odd sampler a little early.
+
+Earlier runs, on 2026-12-20 on 8 cores shared with other work (load 8 to 9), before training took the lowest window within one code of the widest and found the trim at the window's edges. The tt runs are `make lane` on clean clones of commits 6f18483 and ed26084, the ss runs `signoff sim signoff/brolane.toml lane --corner ss --at rate_gbps=16 --at wire_scale=1.0` on commits 41607a2 and cd40173. Training then ran the trim to 0, the end of its range.
 
 | Figure | tt, 6f18483 | tt, ed26084 | ss, 41607a2 | ss, cd40173 |
 |---|---|---|---|---|
@@ -79,9 +103,7 @@ Every run used the model chain's codes and compared 127 bits with both neighbour
 | model chain CPU (s) | 162 | 123 | 174 | 157 |
 | whole bench, CPU and wall (s) | 1512, 1581 | 1499, 1499 | 1470, 1516 | 1378, 1398 |
 
-The RX pad spread is now 10.5 ps at ss against 36.2 ps in the first lane, and the rise minus fall offset is +1.8 ps against -9.8 ps, with the repaired serializer and the calibrated driver. The odd sampler sits closer to the early edge of the BUF_OUT eye than the even one at both corners (9.8 ps at tt, 8.7 ps at ss, on the merged circuits), because the model takes its strobe path with the two strobe front ends at opposite 3-sigma trip offsets, where training runs dtrim to 0 (the end of its range), while the lane's strobe front ends have no offset. The trained dtrim therefore fits the model's worst case and moves the odd sampler early in the nominal lane.
-
-The lane deck simulates 216 UI and cost 5.6 to 6.4 CPU seconds a UI on this loaded machine. We first scaled that by the factor of 3.3 between a loaded and a quiet machine that the first lane showed, but reruns on a nearly quiet machine (below) saved only 15 to 21 %, so the deck costs about 17.5 CPU minutes a point against its budget of 5. In the clean run of 092e800 the five decks took 1178 to 1328 CPU s, and the tt deck rerun alone at a load of 3 to 5 took 1059 CPU s (17.7 minutes).
+The lane deck simulates 216 UI and cost 5.6 to 6.4 CPU seconds a UI on this loaded machine. We first scaled that by the factor of 3.3 between a loaded and a quiet machine that the first lane showed, but reruns on a nearly quiet machine (below) saved only 15 to 21 %, so the deck costs about 17.5 CPU minutes a point against its budget of 5. In the clean run of 092e800 the five decks took 1178 to 1328 CPU s, and the tt deck rerun alone at a load of 3 to 5 took 1059 CPU s (17.7 minutes). In the clean CI run of 9ef57e1, with the KLU solver, they took 793 to 904 CPU s (3.7 to 4.2 CPU s a UI).
 
 ## Simulator settings and CPU
 

@@ -69,17 +69,19 @@ Every parameter is measured in the same run at the corner the bench is given, an
 
 ## Results
 
-From `signoff sim signoff/brolane.toml model --corner CORNER --at wire_scale=1.0` on 2026-12-20, after the change to a 6-bit duty trim and to strobe front ends with a duty loop (rx_strobe_frontend), with no stand-in. The five runs went side by side on 8 cores with other work. The margins are the model's at the codes that the logic's training chose.
+From the model bench of the clean CI run of 9ef57e1 (2026-12-21, `signoff run signoff/brolane.toml` called by `bash .ci/run`), with no stand-in, beside every other bench on 8 cores. The margins are the model's at the codes that the logic's training chose.
 
 | Corner | margin (UI) | above trip (mV) | below trip (mV) | pu, pd code | delay code, trim | BUF_IN eye at trip +/- 3 sigma (ps) | clock window at 1e-15 (ps) | CPU s |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.344 | 26.2 | 60.1 | 32, 33 | 10, 26 | 40.7 | 24.4 | 235 |
-| ss | 0.270 | 23.3 | 26.2 | 55, 53 | 24, 26 | 38.2 | 17.4 | 191 |
-| ff | 0.520 | 40.7 | 84.0 | 16, 18 | 30, 28 | 46.4 | 32.7 | 317 |
-| skew_vdd_high | 0.542 | 42.5 | 46.1 | 34, 36 | 51, 25 | 48.6 | 34.2 | 220 |
-| skew_vdd_low | 0.282 | 46.1 | 25.4 | 34, 33 | 26, 19 | 38.1 | 19.6 | 229 |
+| tt | 0.380 | 27.5 | 61.5 | 32, 33 | 15, 24 | 40.7 | 24.4 | 222 |
+| ss | 0.232 | 21.6 | 24.3 | 55, 53 | 26, 26 | 38.2 | 17.4 | 203 |
+| ff | 0.491 | 39.7 | 83.0 | 16, 18 | 35, 25 | 46.4 | 32.7 | 249 |
+| skew_vdd_high | 0.538 | 42.7 | 46.3 | 34, 36 | 21, 27 | 48.6 | 34.2 | 210 |
+| skew_vdd_low | 0.262 | 45.9 | 25.1 | 34, 33 | 30, 17 | 38.1 | 18.8 | 215 |
 
-The specification asks for at least 0.2 UI and 10 mV on each side, and the model meets all three rows at every corner. With the 5-bit trim and the earlier strobe front ends the training ended at trim 0 at every corner, and the timing row missed at ss (0.159 UI) and skew_vdd_low (0.196 UI), as the failure note "Strobe merge: the duty trim cannot reach opposite 3-sigma trip offsets" records. The duty loops now take the two strobe front ends' offsets down to 4 to 10 ps and the trim takes the rest, so training stops inside the range at every corner (codes 19 to 28 around the middle 32).
+The corner files in model/corners, which the logic bench reads, hold the same figures as the files this run wrote, apart from the line that names their run.
+
+The specification asks for at least 0.2 UI and 10 mV on each side, and the model meets all three rows at every corner. With the 5-bit trim and the earlier strobe front ends the training ended at trim 0 at every corner, and the timing row missed at ss (0.159 UI) and skew_vdd_low (0.196 UI), as the failure note "Strobe merge: the duty trim cannot reach opposite 3-sigma trip offsets" records. The duty loops now take the two strobe front ends' offsets down to 4 to 10 ps and the trim takes the rest, so training stops inside the range at every corner (trims 17 to 27 around the middle 32).
 
 The strobe deck runs 48 strobe periods, because the duty loops need up to 30 to settle. The block measurements take more than the 1.5 CPU minutes that the architecture's budget gives them. In an earlier run at ss the simulators' own times were 21 s for the ZQ calibration, 20 s for the front end, 20 s for the edge deck, 48 s for the strobe decks (then 13 periods) and 35 s for the sampler sweep. At ff the edge deck, the delay table and the sampler sweep each needed their retry at a shorter time step.
 
@@ -87,17 +89,17 @@ The strobe deck runs 48 strobe periods, because the duty loops need up to 30 to 
 
 The model's rows are guarded by one planted circuit slip, `frontend_holder_switch_rvt`, which must make trained_margin_time fail. Its patch netlists the switch of the data front end's NMOS holder as nmos_rvt instead of nmos_slvt. With the higher threshold the NMOS holder loses against the low holder, so the PRBS7 middle at BUF_IN settles lower and the ones come closer to the trip point, which narrows the eye at the trip point as well as its height. The strobe front ends have holders of their own in rx_strobe_frontend and do not carry the slip.
 
-The figures below come from `signoff sim signoff/brolane.toml model --corner CORNER --at wire_scale=1.0` on 2026-12-20, on copies of the project with and without the patch (the runs of Results above for without). The bench ran to its end at all five corners in both cases.
+The figures below come from the clean CI run of 9ef57e1, whose faults check ran the model bench at every corner on a copy of the project with the patch (the runs of Results above for without). The bench ran to its end at all five corners in both cases.
 
 | Corner | timing margin without (UI) | with (UI) | above trip without (mV) | with (mV) | below trip with (mV) | delay code, trim with |
 |---|---|---|---|---|---|---|
-| tt | 0.344 | 0.236 | 26.2 | 15.8 | 77.3 | 12, 26 |
-| ss | 0.270 | 0.095 | 23.3 | 9.6 | 42.4 | 25, 26 |
-| ff | 0.520 | 0.393 | 40.7 | 26.3 | 98.4 | 31, 29 |
-| skew_vdd_high | 0.542 | 0.239 | 42.5 | 13.9 | 89.7 | 20, 24 |
-| skew_vdd_low | 0.282 | 0.376 | 46.1 | 37.7 | 33.7 | 26, 19 |
+| tt | 0.380 | 0.233 | 27.5 | 15.3 | 76.7 | 16, 24 |
+| ss | 0.232 | 0.079 | 21.6 | 9.3 | 42.0 | 28, 24 |
+| ff | 0.491 | 0.369 | 39.7 | 25.5 | 97.5 | 36, 25 |
+| skew_vdd_high | 0.538 | 0.258 | 42.7 | 13.6 | 89.3 | 23, 27 |
+| skew_vdd_low | 0.262 | 0.362 | 45.9 | 37.5 | 33.4 | 30, 17 |
 
-The timing row fails at ss, by 0.105 UI. The margin above the trip point misses there too, but only by 0.4 mV, so the fault names the timing row. At skew_vdd_low the lower PRBS7 middle moves the eye towards the trip point's centre and the timing margin grows.
+The timing row fails at ss, by 0.121 UI. The margin above the trip point misses there too, by 0.7 mV, so the fault names the timing row. At skew_vdd_low the lower PRBS7 middle moves the eye towards the trip point's centre and the timing margin grows.
 
 The PRBS7 middle is the mean of the front end's measured one and zero levels under PRBS7 (`frontend.model_parameters()`), which the model takes for its baseline.
 

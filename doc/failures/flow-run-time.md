@@ -41,4 +41,6 @@ minutes into CI. A block
 whose setup estimate after global routing already misses by more than the estimate's error is
 not routed at all, which keeps the planted layout fault at about 6 minutes. Neither brings the
 flow within 15 minutes on two threads, which would need about half the instances, so the
-figure stays on the pending list with the time of the last clean run.
+figure stays on the pending list with the time of the last clean run. In the clean CI run of
+9ef57e1 the flow took 27 minutes wall and 87 CPU minutes on six threads, ended last, and the whole
+check took 49 minutes on 8 cores.
