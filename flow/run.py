@@ -12,7 +12,7 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent
 # Detailed routing needs about an hour of CPU at this size, and signoff starts the flow about
-# 17 minutes into CI, behind the lane and the block benches, so it gets six threads
+# 11 to 17 minutes into CI, behind the lane and the block benches, so it gets six threads
 THREADS = 6
 STEPS = ("synth", "floorplan", "place", "cts", "grt")
 CORNERS = ("slow", "fast")
