@@ -135,16 +135,21 @@ def placed_instances(report):
     return int(found.group(1))
 
 
+def beyond_error(slack):
+    """A setup estimate after global routing that routing cannot bring to zero."""
+    return slack < -GRT_ERROR_PS
+
+
 def missed_after_grt(estimates):
     """Corners whose setup estimate after global routing lies beyond the estimate's error."""
-    return [f"{corner} {slack:.1f} ps" for corner, slack in estimates.items() if slack < -GRT_ERROR_PS]
+    return [f"{corner} {slack:.1f} ps" for corner, slack in estimates.items() if beyond_error(slack)]
 
 
 def setup_bounds(estimates):
     """Setup figures of a block that stopped after global routing: the best slack that routing
     could give at each corner that missed, which is the estimate plus the estimate's error."""
     return {f"setup_slack_{corner}_ps": slack + GRT_ERROR_PS
-            for corner, slack in estimates.items() if slack < -GRT_ERROR_PS}
+            for corner, slack in estimates.items() if beyond_error(slack)}
 
 
 def timed(stages, name, action):
