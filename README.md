@@ -20,7 +20,7 @@ The circuits are hand-written ngspice subcircuits on the kit's BSIM-CMG devices,
 
 ## Results
 
-Every figure below comes from `signoff run signoff/brolane.toml`, called by `bash .ci/run` on a clean clone of commit 9ef57e1 with an empty HOME, on 2026-12-21. The whole check took 49 minutes on 8 quiet cores and 318 CPU minutes (2,954 s wall, 18,791 s user and 271 s system), and ended SIGNOFF OPEN: every failure is on the pending list. The commits after 9ef57e1 change documents, the pending list's wording, and in flow/run.py a comment and one shared test of a missed estimate, with the same behaviour. [Results by corner](doc/results.md), [margins](doc/margins.md) and the bathtub plot were made from the same run. All are schematic: no layout exists for the analog blocks. A row marked pending is on `signoff/pending` with its reason. The [datasheet](doc/datasheet.md) describes the slice for its users.
+Every figure below comes from `signoff run signoff/brolane.toml`, called by `bash .ci/run` on a clean clone of commit 9ef57e1 with an empty HOME, on 2026-12-21. The whole check took 49 minutes on 8 quiet cores and 318 CPU minutes (2,954 s wall, 18,791 s user and 271 s system), and ended SIGNOFF OPEN: every failure is on the pending list. The commits after 9ef57e1 change documents, the pending list's wording, and in flow/run.py a comment and one shared test of a missed estimate, with the same behaviour. A clean clone of the last of those code commits, 13b272a, ran `bash .ci/run` again with an empty HOME in 46 minutes and 283 CPU minutes, ended SIGNOFF OPEN with the same two open rows and all four faults caught, and gave the same results table figure for figure. [Results by corner](doc/results.md), [margins](doc/margins.md) and the bathtub plot were made from the same run. All are schematic: no layout exists for the analog blocks. A row marked pending is on `signoff/pending` with its reason. The [datasheet](doc/datasheet.md) describes the slice for its users.
 
 Binding rows of the specification, at every corner unless a corner is named:
 
