@@ -35,18 +35,31 @@ Nout_n buf_out stage3 vss vss nmos_rvt l=20n nfin=6
 * Duty loop. While the partner line is high, the pump charges duty when this output is low and
 * discharges it when this output is high, so duty integrates the output's duty cycle against a
 * fixed target. Both strobe front ends aim at the same target, so opposite trip offsets cancel in
-* the merge. Both lines idle low, so the partner gate stops the pump and the correction in idle,
-* and duty holds the value that reset left.
+* the merge. Both lines idle low, so the partner gate stops the pump and the correction in idle.
 Npartner_bp partner_b partner vdd vdd pmos_rvt l=20n nfin=1
 Npartner_bn partner_b partner vss vss nmos_rvt l=20n nfin=1
 
 * duty pump
 Npump_up_gate pump_up1 partner_b vdd vdd pmos_rvt l=20n nfin=1
 Npump_up_own pump_up2 buf_out pump_up1 vdd pmos_rvt l=20n nfin=1
-Rpump_up pump_up2 duty {22k*res_scale} $ against 12k down, a target near the 61 % duty of the pad
-Rpump_dn duty pump_dn2 {12k*res_scale}
+Rpump_up pump_up2 pump {22k*res_scale} $ against 12k down, a target near the 61 % duty of the pad
+Rpump_dn pump pump_dn2 {12k*res_scale}
 Npump_dn_own pump_dn2 buf_out pump_dn1 vss nmos_rvt l=20n nfin=1
 Npump_dn_gate pump_dn1 partner vss vss nmos_rvt l=20n nfin=1
+
+* duty hold
+* The pump reaches duty only through a pass device that the partner line opens. In idle, when
+* neither line is high, the pump node is parked at VDDQ, so the pass device has only duty minus
+* VDDQ across it and its gate about VDDQ below both ends. Pumping into duty directly left one off
+* PMOS with VDD minus duty across it, and duty drifted from 0.28 to 0.66 V in 20 us of idle at ss.
+* The park must stay off while the strobe runs. Parked every period, the pump node's charge
+* pulled duty toward VDDQ and the loop left 2 to 3 ps more of the offsets in the merge.
+Npass pump partner duty vss nmos_lvt l=20n nfin=4 $ passes duty up to its 0.45 V peaks at ss
+Nidle_p1 idle_mid partner vdd vdd pmos_rvt l=20n nfin=1 $ minimum, switches only when the strobe starts or stops
+Nidle_p2 idle buf_out idle_mid vdd pmos_rvt l=20n nfin=1
+Nidle_n1 idle partner vss vss nmos_rvt l=20n nfin=1
+Nidle_n2 idle buf_out vss vss nmos_rvt l=20n nfin=1
+Npark pump idle vddq vss nmos_rvt l=20n nfin=1 $ holds the floating pump node against the pump's leakage
 
 * loop filter, referred to VDDQ like the correction pair
 Cfilter duty duty_zero {5f*cap_scale}
@@ -77,6 +90,9 @@ Cpump_up1 pump_up1 vss {0.15f*wire_scale*cap_scale}
 Cpump_up2 pump_up2 vss {0.15f*wire_scale*cap_scale}
 Cpump_dn1 pump_dn1 vss {0.15f*wire_scale*cap_scale}
 Cpump_dn2 pump_dn2 vss {0.15f*wire_scale*cap_scale}
+Cpump pump vss {0.15f*wire_scale*cap_scale}
+Cidle idle vss {0.15f*wire_scale*cap_scale}
+Cidle_mid idle_mid vss {0.15f*wire_scale*cap_scale}
 Cduty duty vss {0.15f*wire_scale*cap_scale}
 Cduty_zero duty_zero vss {0.15f*wire_scale*cap_scale}
 Cinj_mirror inj_mirror vss {0.15f*wire_scale*cap_scale}
