@@ -1,9 +1,8 @@
 #!/usr/bin/env python3
 """Idle and restart of the strobe duty loops: the strobe settles, stops for a long idle, then restarts.
 
-Run outside signoff as a design study:
-    python3 benches/strobe_idle.py CORNER FOLDER [--idle-us 20] [--settle 48] [--after 40] [--frontend FILE]
-The deck takes the corner from the limits file and includes the cells directly.
+A design study, run outside signoff: python3 benches/strobe_idle.py CORNER FOLDER. The deck takes
+the corner from the limits file and includes the cells directly.
 """
 
 import argparse
@@ -118,11 +117,12 @@ def merged_pulses(time, out, pad_c, pad_t, vdd, vddq, start, stop, delay_set, de
     c_rises = measure.crossings(time, pad_c, vddq / 2, +1)
     t_rises = measure.crossings(time, pad_t, vddq / 2, +1)
     c_rises = c_rises[(c_rises >= start) & (c_rises < stop)]
-    highs, used = [], set()
+    highs, used, last = [], set(), start
     for edge in c_rises:
         later_t = t_rises[t_rises > edge]
         if later_t.size == 0:
             break
+        last = edge
         rise = rises[np.abs(rises - edge - delay_set) < MATCH_PS]
         if rise.size != 1:
             highs.append(None)
@@ -133,7 +133,7 @@ def merged_pulses(time, out, pad_c, pad_t, vdd, vddq, start, stop, delay_set, de
             continue
         used.add(float(rise[0]))
         highs.append(float(fall[0] - rise[0]))
-    window = rises[(rises >= start) & (rises < stop + delay_set)]
+    window = rises[(rises >= start) & (rises < last + delay_set + MATCH_PS)]
     extra = sum(1 for rise in window if float(rise) not in used)
     return highs, extra
 
@@ -155,6 +155,41 @@ def settled_delays(time, out, pad_c, pad_t, vdd, vddq, before):
     return set_delay, reset_delay
 
 
+def first_good(values, limit):
+    """First period (from 1) from which every value is present and within LIMIT."""
+    bad = [index for index, value in enumerate(values) if value is None or abs(value) > limit]
+    return bad[-1] + 2 if bad else 1
+
+
+def report(waves, time, cases, vdd, vddq, first_stop, restart, stop):
+    """Duty through the idle, and the merged high time by period after the start and after the restart."""
+    for name in cases:
+        for side in ("t", "c"):
+            duty = waves[f"v(xfe_{side}_{name}.duty)"]
+            running = (time > first_stop - 8 * PERIOD_PS) & (time < first_stop)
+            marks = [first_stop + PAD_RELEASE_PS] + [first_stop + 1e6 * mark for mark in (1.0, 5.0)
+                                                      if first_stop + 1e6 * mark < restart] + [restart - 100.0]
+            print(f"{name} {side}: duty while running {1e3 * duty[running].min():.0f} to {1e3 * duty[running].max():.0f} mV "
+                  f"(mean {1e3 * duty[running].mean():.0f}); at the stop, 1 and 5 us and the restart "
+                  + " ".join(f"{1e3 * value_at(time, duty, mark):.0f}" for mark in marks) + " mV; buf_in at the restart "
+                  f"{1e3 * value_at(time, waves[f'v(xfe_{side}_{name}.buf_in)'], restart - 1.0):.0f} mV")
+        out, pad_c, pad_t = waves[f"v(strobe_{name})"], waves[f"v(pad_c_{name})"], waves[f"v(pad_t_{name})"]
+        delay_set, delay_reset = settled_delays(time, out, pad_c, pad_t, vdd, vddq, first_stop)
+        before, _ = merged_pulses(time, out, pad_c, pad_t, vdd, vddq, first_stop - 9 * PERIOD_PS, first_stop - PERIOD_PS,
+                                  delay_set, delay_reset)
+        settled = float(np.mean([value for value in before if value is not None]))
+        print(f"{name} merge: set delay {delay_set:.1f} ps, reset delay {delay_reset:.1f} ps, settled high time "
+              f"{settled:.2f} ps ({settled - PERIOD_PS / 2:+.2f} ps from half)")
+        for label, begin, end in (("start", strobe.STROBE_START_PS, first_stop - PERIOD_PS), ("restart", restart, stop)):
+            highs, extra = merged_pulses(time, out, pad_c, pad_t, vdd, vddq, begin, end, delay_set, delay_reset)
+            errors = [None if value is None else value - settled for value in highs]
+            pairs = [None if a is None or b is None else (a + b) / 2 for a, b in zip(errors[:-1], errors[1:])]
+            print(f"{name} {label}: {errors.count(None)} missing, {extra} extra; within 2 ps from period "
+                  f"{first_good(errors, 2.0)}, within 1 ps from {first_good(errors, 1.0)}, two-period mean within "
+                  f"0.3 ps from {first_good(pairs, 0.3)} of {len(errors)}")
+            print("    " + " ".join("miss" if value is None else f"{value:+.1f}" for value in errors))
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("corner")
@@ -166,52 +201,39 @@ def main():
     parser.add_argument("--shift", type=float, help="NMOS offset for 3 sigma; measured when not given")
     parser.add_argument("--cases", default="plus,minus")
     parser.add_argument("--nodes", default="", help="more nodes of each front end to save, comma-separated")
+    parser.add_argument("--reread", action="store_true", help="report on the folder's idle.npz without simulating")
     args = parser.parse_args()
 
     folder = Path(args.folder).resolve()
-    corner = prepare(args.corner, folder, args.frontend)
+    corner = prepare(args.corner, folder, args.frontend) if not args.reread else None
+    first_stop = strobe.STROBE_START_PS + args.settle * PERIOD_PS + PERIOD_PS / 2
+    restart = first_stop + args.idle_us * 1e6
+    stop = restart + args.after * PERIOD_PS + PERIOD_PS / 2
+
+    if args.reread:
+        settings = corner_settings(args.corner)
+        vdd, vddq = settings["vdd"], settings["params"]["vddq"]
+        stored = np.load(folder / "idle.npz")
+        waves = {key.replace("v_", "v(", 1) + ")": stored[key] for key in stored.files if key.startswith("v_")}
+        cases = sorted({key[len("v(strobe_"):-1] for key in waves if key.startswith("v(strobe_")})
+        report(waves, stored["time"], cases, vdd, vddq, first_stop, restart, stop)
+        return
+
     vdd, vddq = corner.vdd, corner.vddq
     shift = args.shift if args.shift is not None else strobe.offsets()[0]
     every = {"plus": (shift, -shift), "minus": (-shift, shift), "nominal": (0.0, 0.0)}
     cases = {name: every[name] for name in args.cases.split(",")}
     print(f"corner {args.corner}, 3-sigma NMOS offset {1e3 * shift:.2f} mV, cases {', '.join(cases)}", flush=True)
 
-    first_stop = strobe.STROBE_START_PS + args.settle * PERIOD_PS + PERIOD_PS / 2
-    restart = first_stop + args.idle_us * 1e6
-    stop = restart + args.after * PERIOD_PS + PERIOD_PS / 2
     bursts = [(strobe.STROBE_START_PS, first_stop), (restart, stop)]
-    plot = simulate.transient_ps(deck(cases, bursts, stop + 300.0, vdd, vddq, [node for node in args.nodes.split(",") if node]), "strobe_idle")
+    nodes = [node for node in args.nodes.split(",") if node]
+    plot = simulate.transient_ps(deck(cases, bursts, stop + 300.0, vdd, vddq, nodes), "strobe_idle")
     time = plot["time"]
     print(f"points {time.size}, cpu_s {simulate.cpu_seconds():.1f}", flush=True)
-
-    idle_marks = [0.0, 1.0, 5.0, 10.0, 20.0]
-    for name in cases:
-        wave = {key: np.real(plot[key]) for key in plot}
-        for side in ("t", "c"):
-            duty = wave[f"v(xfe_{side}_{name}.duty)"]
-            buf_in = wave[f"v(xfe_{side}_{name}.buf_in)"]
-            running = (time > first_stop - 8 * PERIOD_PS) & (time < first_stop)
-            marks = " ".join(f"{value_at(time, duty, first_stop + PAD_RELEASE_PS + 1e6 * mark) * 1e3:.0f}"
-                             for mark in idle_marks if mark <= args.idle_us)
-            print(f"{name} {side}: duty while running {1e3 * duty[running].min():.0f} to {1e3 * duty[running].max():.0f} mV "
-                  f"(mean {1e3 * duty[running].mean():.0f}); in idle at {idle_marks} us: {marks} mV; "
-                  f"buf_in at restart {1e3 * value_at(time, buf_in, restart - 1.0):.0f} mV")
-        out, pad_c, pad_t = wave[f"v(strobe_{name})"], wave[f"v(pad_c_{name})"], wave[f"v(pad_t_{name})"]
-        delay_set, delay_reset = settled_delays(time, out, pad_c, pad_t, vdd, vddq, first_stop)
-        before, _ = merged_pulses(time, out, pad_c, pad_t, vdd, vddq, first_stop - 9 * PERIOD_PS, first_stop - PERIOD_PS,
-                                  delay_set, delay_reset)
-        settled = float(np.mean([value for value in before if value is not None]))
-        highs, extra = merged_pulses(time, out, pad_c, pad_t, vdd, vddq, restart, stop - PERIOD_PS, delay_set, delay_reset)
-        missing = sum(1 for value in highs if value is None)
-        text = " ".join("miss" if value is None else f"{value - settled:+.1f}" for value in highs)
-        print(f"{name} merge: set delay {delay_set:.1f} ps, reset delay {delay_reset:.1f} ps, settled high time "
-              f"{settled:.2f} ps ({settled - PERIOD_PS / 2:+.2f} ps from half); after restart {missing} missing, "
-              f"{extra} extra; high time minus settled by period: {text}")
-        within = [index for index, value in enumerate(highs) if value is None or abs(value - settled) > 2.0]
-        last_bad = within[-1] + 1 if within else 0
-        print(f"{name} merge: within 2 ps of the settled high time from period {last_bad + 1} after the restart on")
-    np.savez_compressed(folder / "idle.npz", **{key.replace("(", "_").replace(")", ""): np.real(value)
-                                                for key, value in plot.items()})
+    waves = {key: np.real(value) for key, value in plot.items()}
+    np.savez_compressed(folder / "idle.npz", **{key.replace("(", "_").replace(")", ""): value
+                                                for key, value in waves.items()})
+    report(waves, time, cases, vdd, vddq, first_stop, restart, stop)
     print(f"cpu_s = {simulate.cpu_seconds():.1f}")
 
 

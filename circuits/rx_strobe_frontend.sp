@@ -53,13 +53,17 @@ Npump_dn_gate pump_dn1 partner vss vss nmos_rvt l=20n nfin=1
 * VDDQ across it and its gate about VDDQ below both ends. Pumping into duty directly left one off
 * PMOS with VDD minus duty across it, and duty drifted from 0.28 to 0.66 V in 20 us of idle at ss.
 * The park must stay off while the strobe runs. Parked every period, the pump node's charge
-* pulled duty toward VDDQ and the loop left 2 to 3 ps more of the offsets in the merge.
+* pulled duty toward VDDQ and the loop left about 3 ps more of the offsets in the merge.
 Npass pump partner duty vss nmos_lvt l=20n nfin=4 $ passes duty up to its 0.45 V peaks at ss
 Nidle_p1 idle_mid partner vdd vdd pmos_rvt l=20n nfin=1 $ minimum, switches only when the strobe starts or stops
 Nidle_p2 idle buf_out idle_mid vdd pmos_rvt l=20n nfin=1
 Nidle_n1 idle partner vss vss nmos_rvt l=20n nfin=1
 Nidle_n2 idle buf_out vss vss nmos_rvt l=20n nfin=1
 Npark pump idle vddq vss nmos_rvt l=20n nfin=1 $ holds the floating pump node against the pump's leakage
+* A loss to VDDQ while the partner line is high damps the loop. Without it the merged high time
+* came within 2 ps only 19 to 26 periods after a start or restart at ss, against 11 to 16 with it,
+* and it leaves about 1 ps more of the offsets to the trim. In idle it carries no current.
+Rloss pump vddq {200k*res_scale}
 
 * loop filter, referred to VDDQ like the correction pair
 Cfilter duty duty_zero {5f*cap_scale}

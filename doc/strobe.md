@@ -10,11 +10,11 @@ The strobe front end is rx_frontend (coupling capacitor, holders, clamp, reset a
 
 The loop holds the output duty cycle of each front end at a fixed target. Both front ends have the same target, so each crosses at the same place on its own waveform, and a crossing error common to both cancels in the merge. It works only while the other line (the partner) is high:
 
-- A pump charges the node `duty` through 22 kohm while `buf_out` is low and discharges it through 12 kohm while `buf_out` is high. The two windows balance when the front end is high for about 78 to 84 ps of each 125 ps period, depending on the corner, close to the 61 % duty of the pad.
+- A pump charges the node `duty` through 22 kohm while `buf_out` is low and discharges it through 12 kohm while `buf_out` is high. It works on a node of its own, `pump`, which reaches `duty` through a 4-fin nmos_lvt pass device on the partner line. The two windows balance when the front end is high for about 78 to 84 ps of each 125 ps period, depending on the corner, close to the 61 % duty of the pad.
 - `duty` sits on 5 fF in series with 15 kohm to VDDQ. The resistor is the damping zero. The pump current through it also gives a fast proportional kick in every period, so the loop catches the holders' drift from the first periods on.
 - A pair of 8-fin nmos_slvt devices compares `duty` with VDDQ and steers its tail current into `buf_in`, pushed through a 6-fin pmos_lvt mirror when `duty` is above VDDQ and pulled directly when it is below. The tail runs through a switch on the partner and 600 ohm.
 
-Both lines idle low, so in idle the pump and the tail are both off, `duty` keeps the VDDQ that reset put on it, and nothing lifts `buf_in`. When the strobe starts, `duty` at VDDQ means no correction, and the loop builds it up from there.
+Both lines idle low, so in idle the pump and the tail are both off and nothing lifts `buf_in`. A NOR of the partner line and `buf_out` then parks `pump` at VDDQ. While the strobe runs one of the two is always high, so the park stays open. In idle the pass device has only `duty` minus VDDQ across it, with its gate about VDDQ below both ends, and `duty` keeps the value the loop had at the stop (below). After reset `duty` starts at VDDQ, which means no correction, and the loop builds it up from there.
 
 The loop cancels the level part of the offset. What it leaves is the difference in delay through the two buffers, because the NMOS offset of the first stage also changes its drive, and that moves both edges of one front end the same way. At equal duty cycles the rising edges still differ by about 4 to 9 ps, which the trim takes back.
 
@@ -43,6 +43,21 @@ Design runs of the strobe bench's deck (pads, both front ends, the merge at trim
 | skew_vdd_low | +7.93 ps, period 23 | -9.56 ps, period 21 | -0.73 ps | period 10 | -4.4 mV | 116 mV | 0.32 uA |
 
 The margin is the strobe bench's trip point at the 3-sigma low offset minus the idle level of `buf_in`. The idle current is at most 1.3 uA a front end even if all of it were theirs, against the 10 uA allowed. No front end lost an edge in any of these runs. The merge did, once: at ss in the plus case it passed no set pulse for the complement's rising edges in periods 2 to 4, because the complement front end, whose trip sits 3 sigma low, was high for 90 of 125 ps there and its output low for only 34 ps, which the merge's input chain swallows at ss. Without the loop the same front end is low for 37 ps, which the merge still passes. A weaker push device (5 or 4 fins against the mirror's 6), which starts the loop with a small pull on both levels, kept those pulses, but the loop then took more than 48 periods to settle at ss, so it was not kept. The largest early errors were +19 and -21 ps in the second and third periods at ss and skew_vdd_low, so the loop settles in 15 to 30 periods, not the 16 we aimed for, and the bench waits 40.
+
+### Idle and restart
+
+The strobe may stop and restart without a reset, so the loop must keep its state through an idle of 20 us. We check it with a deck of its own (benches/strobe_idle.py, run outside signoff): the two copies of the bench's middle-code deck (plus and minus, trim code 32) run 48 strobe periods from reset, both lines then sit low for 20 us, and the strobe restarts for 40 periods, strobe_c again half a period after strobe_t. A grid of 1 ps breakpoints runs only while the pads switch, so the idle takes large steps and a corner costs 6 to 7 CPU minutes. A period's error is its merged high time minus the settled high time before the stop, which the trim removes. The table gives the design runs of 2026-12-21.
+
+| Corner | `duty` over the 20 us, largest change | merged pulses missing after the restart | within 2 ps of settled after the restart, from period (plus, minus) | the same after reset | two-period mean within 0.3 ps after the restart |
+|---|---|---|---|---|---|
+| ss | -8 mV | 4, in periods 1 to 5 | 13, 11 | 16, 11 | 34, 32 |
+| ff | -15 mV | 0 | 6, 3 | 7, 2 | 12, 4 |
+| skew_vdd_high | -21 mV | 0 | 8, 5 | 8, 5 | 17, 13 |
+| skew_vdd_low | -5 mV | 0 | 9, 5 | 11, 6 | 22, 17 |
+
+Every front end toggles from the first period after the restart. The missing pulses at ss are the merge's, as at a start from reset: the front end whose trip sits 3 sigma low is low for only 31 to 36 ps in those periods, and the merge's input chain swallows that. The first merged pulse after the restart is missing at ss in any case, because the merge holds its output high through idle and the first strobe_t edge only resets it.
+
+The restart is no faster than a start from reset, because the early error (up to +12 ps at ss) comes from the front ends themselves. The pads step up from 0 V into a `buf_in` at VDDQ, and the loop then removes the difference. A preamble of 16 strobe periods (32 UI) covers the 2 ps at every corner, against the lane's 8. The bench's own settling test asks for 0.3 ps, which takes up to 35 periods at ss from reset, so the strobe bench keeps its 40 periods and the lane and model decks their 48.
 
 ## rx_strobe_merge
 
