@@ -11,7 +11,7 @@ The strobe front end is rx_frontend (coupling capacitor, holders, clamp, reset a
 The loop holds the output duty cycle of each front end at a fixed target. Both front ends have the same target, so each crosses at the same place on its own waveform, and a crossing error common to both cancels in the merge. It works only while the other line (the partner) is high:
 
 - A pump charges the node `duty` through 22 kohm while `buf_out` is low and discharges it through 12 kohm while `buf_out` is high. It works on a node of its own, `pump`, which reaches `duty` through a 4-fin nmos_lvt pass device on the partner line. The two windows balance when the front end is high for about 78 to 84 ps of each 125 ps period, depending on the corner, close to the 61 % duty of the pad.
-- `duty` sits on 5 fF in series with 15 kohm to VDDQ. The resistor is the damping zero. The pump current through it also gives a fast proportional kick in every period, so the loop catches the holders' drift from the first periods on.
+- `duty` sits on 5 fF in series with 15 kohm to VDDQ. The resistor is the damping zero. The pump current through it also gives a fast proportional kick in every period, so the loop catches the holders' drift from the first periods on. A further 200 kohm from `pump` to VDDQ makes the integrator slightly lossy while the partner line is high. It damps the loop, which then comes within 2 ps after 11 to 16 periods at ss instead of 19 to 26, and it leaves about 1 ps more of the offsets to the trim (failure note "Strobe front end: the duty loop lost its state in idle").
 - A pair of 8-fin nmos_slvt devices compares `duty` with VDDQ and steers its tail current into `buf_in`, pushed through a 6-fin pmos_lvt mirror when `duty` is above VDDQ and pulled directly when it is below. The tail runs through a switch on the partner and 600 ohm.
 
 Both lines idle low, so in idle the pump and the tail are both off and nothing lifts `buf_in`. A NOR of the partner line and `buf_out` then parks `pump` at VDDQ. While the strobe runs one of the two is always high, so the park stays open. In idle the pass device has only `duty` minus VDDQ across it, with its gate about VDDQ below both ends, and `duty` keeps the value the loop had at the stop (below). After reset `duty` starts at VDDQ, which means no correction, and the loop builds it up from there.
@@ -32,7 +32,7 @@ dvtn and dvtp are the threshold offsets of the first stage, as in rx_frontend.
 
 ### Settling and idle
 
-Design runs of the strobe bench's deck (pads, both front ends, the merge at trim code 16) with 10 ns of idle between the release of reset and the first strobe edge, then 80 strobe periods (48 at ff and skew_vdd_high), ngspice, 2026-12-20. Plus and minus are as in the testbench below. The final value is the mean high time minus 62.5 ps over the last 64 periods (40 at ss, 24 at ff and skew_vdd_high). "Settled" is the first period from which every mean of two neighbouring periods stays within 0.3 ps of the final value (two periods, because the pad's rise and fall spread alternate).
+Design runs of the strobe bench's deck (pads, both front ends, the merge at trim code 16) with 10 ns of idle between the release of reset and the first strobe edge, then 80 strobe periods (48 at ff and skew_vdd_high), ngspice, 2026-12-20. They ran on the loop before the pass device, the park and the loss were added, and the idle and restart runs below give the settling from reset with them. Plus and minus are as in the testbench below. The final value is the mean high time minus 62.5 ps over the last 64 periods (40 at ss, 24 at ff and skew_vdd_high). "Settled" is the first period from which every mean of two neighbouring periods stays within 0.3 ps of the final value (two periods, because the pad's rise and fall spread alternate).
 
 | Corner | plus: final, settled from | minus: final, settled from | no offset: final | within 10 ps from | `buf_in` after 10 ns idle against VDDQ | margin to the trip point 3 sigma low | VDD current in idle, six front ends and three merges |
 |---|---|---|---|---|---|---|---|
@@ -50,12 +50,13 @@ The strobe may stop and restart without a reset, so the loop must keep its state
 
 | Corner | `duty` over the 20 us, largest change | merged pulses missing after the restart | within 2 ps of settled after the restart, from period (plus, minus) | the same after reset | two-period mean within 0.3 ps after the restart |
 |---|---|---|---|---|---|
+| tt | -5 mV | 0 | 8, 5 | 9, 5 | 19, 8 |
 | ss | -8 mV | 4, in periods 1 to 5 | 13, 11 | 16, 11 | 34, 32 |
 | ff | -15 mV | 0 | 6, 3 | 7, 2 | 12, 4 |
 | skew_vdd_high | -21 mV | 0 | 8, 5 | 8, 5 | 17, 13 |
 | skew_vdd_low | -5 mV | 0 | 9, 5 | 11, 6 | 22, 17 |
 
-Every front end toggles from the first period after the restart. The missing pulses at ss are the merge's, as at a start from reset: the front end whose trip sits 3 sigma low is low for only 31 to 36 ps in those periods, and the merge's input chain swallows that. The first merged pulse after the restart is missing at ss in any case, because the merge holds its output high through idle and the first strobe_t edge only resets it.
+After an idle of only 0.2 us at ss the restart gave the same figures (13 and 11 periods, four and five pulses missing in periods 1 to 5), so the start of the strobe, not the idle, sets what the restart needs. Every front end toggles from the first period after the restart. The missing pulses at ss are the merge's, as at a start from reset: the front end whose trip sits 3 sigma low is low for only 31 to 36 ps in those periods, and the merge's input chain swallows that. The first merged pulse after the restart is missing at ss in any case, because the merge holds its output high through idle and the first strobe_t edge only resets it.
 
 The restart is no faster than a start from reset, because the early error (up to +12 ps at ss) comes from the front ends themselves. The pads step up from 0 V into a `buf_in` at VDDQ, and the loop then removes the difference. A preamble of 16 strobe periods (32 UI) covers the 2 ps at every corner, against the lane's 8. The bench's own settling test asks for 0.3 ps, which takes up to 35 periods at ss from reset, so the strobe bench keeps its 40 periods and the lane and model decks their 48.
 

@@ -27,4 +27,4 @@ Try P parks only in idle and kept the loop as it was (+4.81 and -5.69 ps untrimm
 Try P with a loss of its own: 200 kohm from the pump node to VDDQ. It loads `duty` only while the partner line is high and carries no current in idle, where the park holds the node at VDDQ. With 400 kohm the plus case at ss still needed 24 periods after the restart. With 200 kohm the merged high time is within 2 ps 11 to 13 periods after the restart at ss and 3 to 9 at the other corners, and the untrimmed error at ss is +5.62 and -6.91 ps (skew_vdd_low +9.99 and -11.01 ps), well inside the trim's reach. The strobe document gives the idle and restart figures at each corner.
 
 ## Status
-`duty` moves by at most 21 mV over 20 us of idle (skew_vdd_high), toward VDDQ, which weakens the correction instead of reversing it. Every strobe row is met at ss, ff, skew_vdd_high and skew_vdd_low. The restart is still no faster than a start from reset: the early error (up to +12 ps at ss) comes from the front ends' own start, with the pads stepping up from 0 V into a `buf_in` at VDDQ, and the loop takes 13 periods at ss to remove it to 2 ps and over 30 to 0.3 ps. The merge also swallows the short low pulses of the front end with the low trip in periods 2 to 5 at ss. The strobe, lane and model benches therefore keep their settling periods. The strobe bench has no idle case yet, and the lane has not run with this circuit.
+`duty` moves by at most 21 mV over 20 us of idle (skew_vdd_high), toward VDDQ, which weakens the correction instead of reversing it. Every strobe row is met at tt, ss, ff, skew_vdd_high and skew_vdd_low. The restart is still no faster than a start from reset: the early error (up to +12 ps at ss) comes from the front ends' own start, with the pads stepping up from 0 V into a `buf_in` at VDDQ, and the loop takes 13 periods at ss to remove it to 2 ps and over 30 to 0.3 ps. The merge also swallows the short low pulses of the front end with the low trip in periods 2 to 5 at ss. The strobe, lane and model benches therefore keep their settling periods. The strobe bench has no idle case yet, and the lane has not run with this circuit.
