@@ -38,9 +38,9 @@ def merged(time, t_edges, c_edges, set_delay, reset_delay, skip=()):
 
 def test_every_pulse_found_with_its_high_time():
     time, pad_t, pad_c, t_edges, c_edges = lines(12)
-    out = merged(time, t_edges, c_edges, 50.0, 55.0)
+    out = merged(time, t_edges, c_edges, 100.0, 105.0)
     delays = strobe_idle.settled_delays(time, out, pad_c, pad_t, 1.0, 1.0, time[-1])
-    assert delays == pytest.approx((50.0, 55.0), abs=STEP)
+    assert delays == pytest.approx((100.0, 105.0), abs=STEP)
     highs, extra = strobe_idle.merged_pulses(time, out, pad_c, pad_t, 1.0, 1.0, 0.0, time[-1], *delays)
     assert extra == 0
     assert None not in highs
@@ -62,7 +62,48 @@ def test_a_path_longer_than_a_period():
     assert delays == pytest.approx((140.0, 145.0), abs=STEP)
 
 
+def test_the_slow_path_is_not_taken_for_the_edge_before():
+    time, pad_t, pad_c, t_edges, c_edges = lines(12)
+    out = merged(time, t_edges, c_edges, 177.0, 182.0)
+    delays = strobe_idle.settled_delays(time, out, pad_c, pad_t, 1.0, 1.0, time[-1])
+    assert delays == pytest.approx((177.0, 182.0), abs=STEP)
+    highs, extra = strobe_idle.merged_pulses(time, out, pad_c, pad_t, 1.0, 1.0, 0.0, time[-1], *delays)
+    assert highs[0] == pytest.approx(PERIOD / 2 + 5.0, abs=STEP)
+    assert extra == 0
+
+
 def test_first_good_period():
     assert strobe_idle.first_good([5.0, None, 1.0, 0.5], 2.0) == 3
     assert strobe_idle.first_good([0.1, 0.2], 2.0) == 1
     assert strobe_idle.first_good([0.1, 3.0], 2.0) == 3
+
+
+def test_an_extra_pulse_is_counted():
+    time, pad_t, pad_c, t_edges, c_edges = lines(12)
+    out = merged(time, t_edges, c_edges, 50.0, 55.0)
+    glitch = c_edges[8][0] + 121.0
+    out = np.maximum(out, square(time, [(glitch, glitch + 4.0)]))
+    highs, extra = strobe_idle.merged_pulses(time, out, pad_c, pad_t, 1.0, 1.0, 0.0, time[-1], 50.0, 55.0)
+    assert extra == 1
+    assert [index for index, value in enumerate(highs) if value is None] == [8]
+    _, early = strobe_idle.merged_pulses(time, out, pad_c, pad_t, 1.0, 1.0, 0.0, 100.0 + 6 * PERIOD, 50.0, 55.0)
+    assert early == 0
+
+
+def test_counts_after_the_preamble():
+    errors = [None, 5.0, None, 0.5, -1.2, None]
+    assert strobe_idle.after_preamble(errors, 1, 3, 3) == (1, 2, -1.2)
+    assert strobe_idle.after_preamble([None, 3.0, 0.1, 0.2], 0, 0, 2) == (0, 0, 0.2)
+
+
+def test_no_period_after_the_preamble_is_an_error():
+    with pytest.raises(strobe_idle.measure.MeasureError):
+        strobe_idle.after_preamble([0.1, 0.2, 0.3], 0, 0, 3)
+
+
+def test_lines_fall_to_zero_between_bursts():
+    points = strobe_idle.line_points([(500.0, 1000.0), (5000.0, 5500.0)], 0.3, 0.0, 0)
+    times = [moment for moment, _ in points]
+    assert times == sorted(times)
+    between = [level for moment, level in points if 1000.0 < moment < 5000.5]
+    assert between[-2:] == [0.0, 0.0]

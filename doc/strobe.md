@@ -46,19 +46,27 @@ The margin is the strobe bench's trip point at the 3-sigma low offset minus the 
 
 ### Idle and restart
 
-The strobe may stop and restart without a reset, so the loop must keep its state through an idle of 20 us. We check it with a deck of its own (benches/strobe_idle.py, run outside signoff): the two copies of the bench's middle-code deck (plus and minus, trim code 32) run 48 strobe periods from reset, both lines then sit low for 20 us, and the strobe restarts for 40 periods, strobe_c again half a period after strobe_t. A grid of 1 ps breakpoints runs only while the pads switch, so the idle takes large steps and a corner costs 6 to 7 CPU minutes. A period's error is its merged high time minus the settled high time before the stop, which the trim removes. The table gives the design runs of 2026-12-21.
+The strobe may stop and restart without a reset, so the loop keeps its state through an idle of at least 20 us, and the receiver is given a preamble. After a start or a restart the strobe runs for 20 periods (40 UI, five words of the lane) before the clock is used. After those, no merged pulse may be missing or extra, and every merged high time must be within 2 ps of the settled one. The rows v2_strobe_restart_pulses and v2_strobe_restart_high_time hold this at ss and skew_vdd_high, and the preamble is `PREAMBLE_PERIODS` in benches/strobe_idle.py.
 
-| Corner | `duty` over the 20 us, largest change | merged pulses missing after the restart | within 2 ps of settled after the restart, from period (plus, minus) | the same after reset | two-period mean within 0.3 ps after the restart |
-|---|---|---|---|---|---|
-| tt | -5 mV | 0 | 8, 5 | 9, 5 | 19, 8 |
-| ss | -8 mV | 4, in periods 1 to 5 | 13, 11 | 16, 11 | 34, 32 |
-| ff | -15 mV | 0 | 6, 3 | 7, 2 | 12, 4 |
-| skew_vdd_high | -21 mV | 0 | 8, 5 | 8, 5 | 17, 13 |
-| skew_vdd_low | -5 mV | 0 | 9, 5 | 11, 6 | 22, 17 |
+The strobeidle bench checks it at every corner. It drives the two copies of the strobe bench's middle-code path (plus and minus, trim code 32, the same pad waveform) for 40 periods from reset, holds both lines at 0 V for 20 us and restarts them for 32 periods, strobe_c again half a period after strobe_t. The settled high time is the mean of the last eight periods before the stop, and a period's error is its merged high time minus that. Each rising edge of pad_c opens a period. Its pulse is missing when the merged output does not rise within 45 ps of the settled set delay after it, or does not fall within 45 ps of where the next pad_t rise puts the fall, and a merged rise that belongs to no pad_c edge is extra. The start from reset and the restart are both counted. The counting has its tests in tests/test_strobe_idle.py.
 
-After an idle of only 0.2 us at ss the restart gave the same figures (13 and 11 periods, four and five pulses missing in periods 1 to 5), so the start of the strobe, not the idle, sets what the restart needs. Every front end toggles from the first period after the restart. The missing pulses at ss are the merge's, as at a start from reset: the front end whose trip sits 3 sigma low is low for only 31 to 36 ps in those periods, and the merge's input chain swallows that. The first merged pulse after the restart is missing at ss in any case, because the merge holds its output high through idle and the first strobe_t edge only resets it.
+The run is split into three decks, so that the idle can take large steps. The start deck runs at a 1 ps step and saves every node. Its last point, with the lines at 0 V for at least 500 ps, is the initial condition of the idle deck, whose operating point holds those nodes and sets the devices' inner nodes. The idle deck then runs with steps of up to 100 ns (226 time points, about 1.5 CPU s), and its last point starts the restart deck, again at 1 ps. We checked the split at ss against the earlier single deck, which placed a breakpoint every 1 ps while the pads switched and let the idle take steps of up to 2 ns. Every period's error agreed within 0.2 ps, the settled high times within 0.12 ps and `duty` at the restart within 0.5 mV, with the same pulses missing, for about 110 CPU s against 437.
 
-The restart is no faster than a start from reset, because the early error (up to +12 ps at ss) comes from the front ends themselves. The pads step up from 0 V into a `buf_in` at VDDQ, and the loop then removes the difference. A preamble of 16 strobe periods (32 UI) covers the 2 ps at every corner, against the lane's 8. The bench's own settling test asks for 0.3 ps, which takes up to 35 periods at ss from reset, so the strobe bench keeps its 40 periods and the lane and model decks their 48.
+Results from `signoff sim signoff/brolane.toml strobeidle --corner CORNER` (schematic, 2026-12-21, at most two of these runs side by side, on the shared machine with other work at a load of about 5). Periods count from the start or the restart, and a pair gives the plus and the minus copy.
+
+| Corner | `duty` over the idle, largest change | within 2 ps from period, after reset | within 2 ps from period, after the restart | pulses missing in the preamble | after the preamble: missing or extra, largest error | settled high time minus half | CPU s |
+|---|---|---|---|---|---|---|---|
+| ss | -8.0 mV | 15, 10 | 13, 10 | 6, three in each copy after the restart | 0, -1.33 ps | +5.37, -6.82 ps | 117 |
+| tt | -5.4 mV | 9, 5 | 8, 5 | 0 | 0, -0.29 ps | +6.08, -5.99 ps | 142 |
+| ff | -14.7 mV | 7, 2 | 6, 3 | 0 | 0, +0.05 ps | +5.17, -5.70 ps | 158 |
+| skew_vdd_high | -20.0 mV | 8, 5 | 8, 5 | 0 | 0, -0.09 ps | +4.51, -3.46 ps | 125 |
+| skew_vdd_low | -5.8 mV | 11, 6 | 9, 5 | 0 | 0, -0.40 ps | +10.00, -11.02 ps | 157 |
+
+`duty` moves by at most 20 mV over the 20 us, always toward VDDQ, which weakens the correction instead of reversing it. The preamble is set by ss, where the merged high time stays within 2 ps from the 15th period after reset and the 13th after a restart. A preamble of 14 periods would just do there, so the 20 leave six periods of margin. The other corners would do with 10 or fewer. At ss three merged pulses are missing early after the restart (periods 2 to 4 of the plus copy, 1 to 3 of the minus copy) and none after reset. In the plus copy the complement front end, whose trip sits 3 sigma low, is low for only 31 to 33 ps in periods 2 to 4, and the merge's input chain swallows that.
+
+The restart is hardly faster than a start from reset, although the loop keeps its state. Each front end's correction acts through the low level of its `buf_in`, which the correction current moves by about 25 mV over the first 20 periods at ss (in the plus copy from 353 mV to 377 mV in the true front end and to 327 mV in the complement front end). In idle the correction is off and `buf_in` returns to VDDQ, so after the restart the loop sees the early error again and works it off as after reset. The complement front end's `duty` swings from 305 mV down to 257 mV and back to 283 mV on the way. An idle of only 0.2 us at ss gave the same settling in the earlier single deck, so the start of the strobe, not the idle, sets what the restart needs. The changes we tried to shorten it are in the failure note "Strobe front end: the duty loop lost its state in idle".
+
+The lane bench starts its data two words (8 strobe periods) after the strobe, so with this front end it needs five words of strobe before the data (`STROBE_LEAD_WORDS` of 5). The strobe bench keeps its 40 settling periods and the model's strobe deck its 48, because they measure the settled duty to 0.3 ps, which takes about 30 periods at ss from reset.
 
 ## rx_strobe_merge
 
@@ -130,13 +138,13 @@ The measurement code has its tests in tests/test_strobe.py.
 
 | Row | Limit | Result |
 |---|---|---|
-| Row | Limit | Result |
-|---|---|---|
 | l8_strobe_duty_trimmed | 50 % +/- 2 ps at the merge output after trim, every corner | met at every corner, -0.35 ps at ss is the largest |
 | l8_strobe_trim_range | 16 ps on each side of the middle code, ss | met, 21.01 ps above and 22.81 ps below code 32 |
 | l8_strobe_trim_step | at most 1 ps, every corner | met, 0.766 ps at ss is the largest |
 | l8_strobe_trim_monotonic | 0 steps back, every corner | met, 0 at every corner |
 | l1_strobe_clock_spacing | 62.5 +/- 4 ps at delay codes 0, 40 and 79, every corner | met at every corner, -0.78 ps at skew_vdd_low is the largest |
+| v2_strobe_restart_pulses | no merged pulse missing or extra after the 20-period preamble, from reset and after 20 us of idle, ss and skew_vdd_high | met, 0 at both (and at tt, ff and skew_vdd_low) |
+| v2_strobe_restart_high_time | merged high time within 2 ps of the settled one after the preamble, ss and skew_vdd_high | met, -1.33 ps at ss and -0.09 ps at skew_vdd_high |
 
 The strobe path with rx_strobe_frontend and the 6-bit trim, from `signoff sim signoff/brolane.toml strobe --corner CORNER` (schematic, 2026-12-20, five runs side by side on 8 cores with other work, load about 6 to 8). Plus is the true front end at +3 sigma and the complement at -3 sigma, minus the opposite. The duty errors are the high time at the merge output minus half the period, after 40 settling periods, and the one after trim is the worse of the two copies.
 
@@ -150,7 +158,14 @@ The strobe path with rx_strobe_frontend and the 6-bit trim, from `signoff sim si
 
 The bench takes 329 to 389 CPU seconds a corner on that loaded machine, against the 180 that a block bench may take. The trimmed deck takes about two thirds of it, because the delay line has to run through the 40 settling periods. The untrimmed errors are the delay difference that the duty loop leaves (see rx_strobe_frontend), and the largest, -9.05 ps at skew_vdd_low, uses code 47 of 63.
 
-Trim table of the merge alone and the pad waveform of the bench, from the same runs. Steps and reach are in ps, and the duty at code 32 is the high time minus 62.5 ps on stand-in inputs.
+With the duty loop of the idle design (the pass device, the park and the 200 kohm loss), the strobe bench was run again at ss and skew_vdd_low (`signoff sim signoff/brolane.toml strobe --corner CORNER`, schematic, 2026-12-21, beside other work). Every strobe row is met at both.
+
+| Corner | plus at code 32 | minus at code 32 | codes chosen | after trim | ck to ck_b at delay codes 0, 40, 79 | CPU s |
+|---|---|---|---|---|---|---|
+| ss | +5.62 | -6.91 | 24 and 42 | -0.22 | 62.55, 62.42, 62.32 | 278 |
+| skew_vdd_low | +9.99 | -11.01 | 16 and 50 | -0.59 | 61.30, 61.43, 61.43 | 305 |
+
+Trim table of the merge alone and the pad waveform of the bench, from the five runs of 2026-12-20. Steps and reach are in ps, and the duty at code 32 is the high time minus 62.5 ps on stand-in inputs.
 
 | Corner | largest step | smallest step | below code 32 | above code 32 | steps back | duty at code 32 | pad above VDDQ/2 | pad levels, mV |
 |---|---|---|---|---|---|---|---|---|

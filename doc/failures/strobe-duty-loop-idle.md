@@ -26,5 +26,24 @@ Try P parks only in idle and kept the loop as it was (+4.81 and -5.69 ps untrimm
 ## Fix
 Try P with a loss of its own: 200 kohm from the pump node to VDDQ. It loads `duty` only while the partner line is high and carries no current in idle, where the park holds the node at VDDQ. With 400 kohm the plus case at ss still needed 24 periods after the restart. With 200 kohm the merged high time is within 2 ps 11 to 13 periods after the restart at ss and 3 to 9 at the other corners, and the untrimmed error at ss is +5.62 and -6.91 ps (skew_vdd_low +9.99 and -11.01 ps), well inside the trim's reach. The strobe document gives the idle and restart figures at each corner.
 
+## The bench and the preamble
+The study deck became the strobeidle bench, with rows at ss and skew_vdd_high and a stated preamble of 20 strobe periods (the strobe document, "Idle and restart"). It is split into a start deck, an idle deck with steps of up to 100 ns and a restart deck, each starting from the last point of the one before. That cut a corner at ss from 437 CPU s to 106 to 117, with every period's error within 0.2 ps of the single deck's. The bench also showed that the study counted one period late at ss. The path from pad_c to the merged rise takes 177 ps there, more than a period, and the search for the set delay took the merged rise of the pad edge before, 52 ps after the edge. The first pulse after reset then showed as missing at ss, and every period number was one too high. With the search starting 75 ps after the edge, no pulse is missing after reset at ss and three are missing after the restart. The study's figures above are left as they were measured.
+
+We tried to shorten the settling, so that the preamble could be shorter. Each try ran at ss through the bench (`python3 benches/strobe_idle.py --corner ss --folder DIR --frontend FILE`, 2026-12-21) with the rest of the circuit as in the fix. The figures are the periods from which the merged high time stays within 2 ps of the settled one (plus and minus copy), after reset and after the restart, and the settled high time minus half the period, which the trim takes back.
+
+| Try | Change | after reset | after the restart | settled error | Result |
+|---|---|---|---|---|---|
+| | the loop of the fix | 15, 10 | 13, 10 | +5.37, -6.82 ps | |
+| Q | Rinj 400 ohm instead of 600 | 15, 10 | 12, 10 | +5.42, -6.85 ps | one period sooner after the restart only |
+| R | Rduty 25 kohm instead of 15, a larger proportional kick | 16, 11 | 13, 11 | +5.13, -6.59 ps | no faster, less undershoot after the restart |
+| S | Rloss 100 kohm instead of 200 | 17, 12 | 14, 12 | +6.18, -7.77 ps | slower, and more left to the trim |
+| T | both holders doubled (Nlow 4, Nlow_limit 2, Nhigh_switch 4 and Nhigh 4 fins) | 15, 11 | 13, 10 | +6.46, -7.94 ps | no faster, and three pulses missing after reset |
+| U | T with Rinj 300 ohm | 15, 10 | 12, 10 | +6.50, -7.94 ps | no faster |
+| V | the correction into stage1 instead of `buf_in`, with its sign kept | about 23, 21 | never | +12.60, -12.58 ps | the loop is far too weak there, and no merged pulse came from the 7th period after the restart on (plus copy) or the 9th (minus) |
+
+V ran before the count was mended and its start deck was not kept, so its periods are the old count less one.
+
+None of them shortens the preamble, because the slow part is not in the loop. In a restart deck at ss with more nodes saved, the low level of `buf_in` moved by about 25 mV over the first 20 periods (plus copy, from 353 to 377 mV in the true front end and to 327 mV in the complement front end). That is the correction current at work, and in idle, with the correction off, `buf_in` returns to VDDQ. After the restart the held `duty` drives the right current, but the level takes its time to build up, and the loop reacts to the error meanwhile: the complement front end's `duty` swung from 305 mV down to 257 mV and back to 283 mV. Holding that level through idle would need the correction current in idle. We did not try it, because of the idle current it would take.
+
 ## Status
-`duty` moves by at most 21 mV over 20 us of idle (skew_vdd_high), toward VDDQ, which weakens the correction instead of reversing it. Every strobe row is met at tt, ss, ff, skew_vdd_high and skew_vdd_low. The restart is still no faster than a start from reset: the early error (up to +12 ps at ss) comes from the front ends' own start, with the pads stepping up from 0 V into a `buf_in` at VDDQ, and the loop takes 13 periods at ss to remove it to 2 ps and over 30 to 0.3 ps. The merge also swallows the short low pulses of the front end with the low trip in periods 2 to 5 at ss. The strobe, lane and model benches therefore keep their settling periods. The strobe bench has no idle case yet, and the lane has not run with this circuit.
+`duty` moves by at most 20 mV over 20 us of idle (skew_vdd_high), toward VDDQ, which weakens the correction instead of reversing it. The strobeidle bench meets its rows at ss and skew_vdd_high with a preamble of 20 strobe periods, and prints the same figures, met as well, at tt, ff and skew_vdd_low. The preamble is set by ss, where the merged high time stays within 2 ps from the 15th period after reset and the 13th after a restart, so the restart is still no faster than a start from reset. The strobe bench meets every row at ss and skew_vdd_low with this front end (run again on 2026-12-21, untrimmed +5.62 and -6.91 ps at ss, +9.99 and -11.01 ps at skew_vdd_low), as the study found at all five corners. The lane starts its data two words (8 strobe periods) after the strobe and needs five. The lane has not run with this circuit.
