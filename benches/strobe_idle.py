@@ -32,8 +32,8 @@ IDLE_US = 20.0
 PAD_RELEASE_PS = 200.0      # the last low level of the pad falls to 0 V, as the TX holds the line at 0
 QUIET_PS = 500.0            # lines at 0 V on either side of a phase boundary
 MATCH_PS = 45.0             # a merged edge belongs to a pad edge within this of the settled delay
-# Pad to merged rise is about 105 ps at ff and 177 ps at ss. A bound of MATCH_PS took the rise of
-# the pad edge before at ss, 52 ps after the edge, which shifted the count by a period there.
+# Pad to merged rise takes 100 to 107 ps at ff and 176 to 182 ps at ss. A bound of MATCH_PS took
+# the rise of the pad edge before at ss, 52 ps after the edge, which shifted the count by a period.
 SET_MIN_PS = 75.0
 
 # The switching phases run at the 1 ps step that ASAP7 needs, and the idle between them in a

@@ -27,7 +27,7 @@ Try P parks only in idle and kept the loop as it was (+4.81 and -5.69 ps untrimm
 Try P with a loss of its own: 200 kohm from the pump node to VDDQ. It loads `duty` only while the partner line is high and carries no current in idle, where the park holds the node at VDDQ. With 400 kohm the plus case at ss still needed 24 periods after the restart. With 200 kohm the merged high time is within 2 ps 11 to 13 periods after the restart at ss and 3 to 9 at the other corners, and the untrimmed error at ss is +5.62 and -6.91 ps (skew_vdd_low +9.99 and -11.01 ps), well inside the trim's reach. The strobe document gives the idle and restart figures at each corner.
 
 ## The bench and the preamble
-The study deck became the strobeidle bench, with rows at ss and skew_vdd_high and a stated preamble of 20 strobe periods (the strobe document, "Idle and restart"). It is split into a start deck, an idle deck with steps of up to 100 ns and a restart deck, each starting from the last point of the one before. That cut a corner at ss from 437 CPU s to 106 to 117, with every period's error within 0.2 ps of the single deck's. The bench also showed that the study counted one period late at ss. The path from pad_c to the merged rise takes 177 ps there, more than a period, and the search for the set delay took the merged rise of the pad edge before, 52 ps after the edge. The first pulse after reset then showed as missing at ss, and every period number was one too high. With the search starting 75 ps after the edge, no pulse is missing after reset at ss and three are missing after the restart. The study's figures above are left as they were measured.
+The study deck became the strobeidle bench, with rows at ss and skew_vdd_high and a stated preamble of 20 strobe periods (the strobe document, "Idle and restart"). It is split into a start deck, an idle deck with steps of up to 100 ns and a restart deck, each starting from the last point of the one before. That cut a corner at ss from 437 CPU s to 106 to 117, with every period's error within 0.2 ps of the single deck's. The bench also showed that the study counted one period late at ss. The path from pad_c to the merged rise takes 176 to 182 ps there, more than a period, and the search for the set delay took the merged rise of the pad edge before, 52 ps after the edge. The first pulse after reset then showed as missing at ss, and every period number was one too high. With the search starting 75 ps after the edge, no pulse is missing after reset at ss and three are missing after the restart. The study's figures above are left as they were measured.
 
 We tried to shorten the settling, so that the preamble could be shorter. Each try ran at ss through the bench (`python3 benches/strobe_idle.py --corner ss --folder DIR --frontend FILE`, 2026-12-21) with the rest of the circuit as in the fix. The figures are the periods from which the merged high time stays within 2 ps of the settled one (plus and minus copy), after reset and after the restart, and the settled high time minus half the period, which the trim takes back.
 
