@@ -71,9 +71,11 @@ def synthetic(swap=False, flips=(), drop=None):
     plot["v(nb0_far)"] = ramps(time, 0.0, toggling)
     plot["v(nb1_far)"] = np.zeros_like(time)
 
-    # Words at the logic's flop: 16 idle bits, then the PRBS, qe carrying the even stream bits
+    # Words at the logic's flop: the idle bits less 32 of latency, then the PRBS, qe carrying the
+    # even stream bits
     word = lane.word
-    received = np.concatenate([np.zeros(16, int), lane.prbs, np.zeros(64, int)])
+    idle = (lanebench.IDLE_WORDS + lanebench.STROBE_LEAD_WORDS) * 8 - 32
+    received = np.concatenate([np.zeros(idle, int), lane.prbs, np.zeros(64, int)])
     for index in flips:
         received[index] ^= 1
     edges = [word * (1 + j) for j in range(int(lane.stop / word) - 1)]
@@ -147,8 +149,9 @@ def test_analyse_clean_stream(clean):
 
 @pytest.mark.parametrize("swap", [False, True])
 def test_analyse_counts_planted_errors_in_both_halves(swap):
-    # stream index 26 is an even bit (word 3, qe1 unswapped) and 67 an odd one (word 8, qo1)
-    lane, plot = synthetic(swap=swap, flips=(26, 67))
+    # the 11th PRBS bit is an even one (qe1 unswapped) and the 52nd an odd one (qo1)
+    idle = (lanebench.IDLE_WORDS + lanebench.STROBE_LEAD_WORDS) * 8 - 32
+    lane, plot = synthetic(swap=swap, flips=(idle + 10, idle + 51))
     figures, _ = lanebench.analyse(lane, plot, TRIP, VDD, VDDQ)
     assert figures["errors"] == 2
     assert figures["bits_checked"] == 127
@@ -296,4 +299,4 @@ def test_strobe_starts_at_least_32_ui_after_reset():
     lane = lanebench.Lane(16)
     strobe = lane.ck2g_edge(lanebench.IDLE_WORDS) + lanebench.TX_LATENCY_UI * lane.ui
     assert strobe - lanebench.RESET_RELEASE_WORDS * lane.word >= 32 * lane.ui
-    assert lane.simulated_ui == pytest.approx(216)
+    assert lane.simulated_ui == pytest.approx(240)
