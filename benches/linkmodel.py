@@ -26,6 +26,9 @@ pattern_eye() gives the BUF_IN eye of a bit pattern by the same superposition as
 smallest one minus largest zero at the best phase) and width (s, open at the trip point), with
 each neighbour on its own pattern of the same length.
 
+The model bench's main() goes on after the chain to the drift decks (drift_figures()): the steps of
+VDD and temperature that the trained codes take, and the retrain interval for a stated drift rate.
+
 Block measurements come from the owning bench's function where it exists (zq.calibrate(),
 frontend.model_parameters(), the sampler bench's sweep) and from short decks of our own for the
 edges and the strobe path. No piece falls back on a stand-in: a block that cannot be measured, a
@@ -34,6 +37,7 @@ calibration or training that ends in an error, or a training step out of turn st
 
 import json
 import os
+import re
 import sys
 from dataclasses import dataclass
 from datetime import datetime, timezone
@@ -47,7 +51,7 @@ sys.path.insert(0, str(ROOT))
 
 import measure  # noqa: E402
 import simulate  # noqa: E402
-from model import link, pulse, strobe  # noqa: E402
+from model import drift, link, pulse, strobe  # noqa: E402
 
 # Sources and decks
 SOURCE_OHM = 100
@@ -88,6 +92,24 @@ TRIP_SIGMAS = 3
 SAMPLER_FINE_PS = 1.5
 SAMPLER_COARSE_PS = np.arange(-35.0, 25.01, 5.0)
 SAMPLER_STEP_PS = 2.0
+
+# Drift after training. The decks hold the part of the path that training does not cancel:
+# the strobe from the merge inputs to ck and ck_b at the trained codes, and the front ends of
+# both strobe lines and of a data line. Each runs at the corner and at each step below.
+DRIFT_VDD_MV = 10.0
+DRIFT_TEMP_C = 10.0
+# The line's start-up edges left ck by 450 ps at ss at code 26, so the inputs rest until
+# DRIFT_QUIET_PS and the clocks' own edges then start after a gap of more than a period.
+DRIFT_QUIET_PS = 700.0
+DRIFT_PATH_PS = 900.0        # longest merge-to-ck insertion the deck has room for
+DRIFT_CLOCK_PERIODS = 3
+# The duty loops of the strobe front ends pull opposite 3-sigma offsets in over about 30 periods
+DRIFT_SETTLE_PERIODS = 30
+DRIFT_MEASURED_PERIODS = 4
+DRIFT_SETTLED_PS = 1.0
+DRIFT_DATA_SOURCE_OHM = 50
+DRIFT_DATA_FIRST_BIT = 16    # data edges before this bit are left out
+
 
 class ChainError(RuntimeError):
     pass
@@ -446,6 +468,267 @@ def training(record_path, pu_code, pd_code, folder):
     return int(found["delay_code"]), int(found["dtrim"])
 
 
+# Drift after training
+
+def drift_points(corner):
+    """(name, VDD in V, temperature in C) of the reference and of each step."""
+    vdd, temp = corner.vdd, corner.temp
+    return [("reference", vdd, temp),
+            ("vdd_up", vdd + DRIFT_VDD_MV * 1e-3, temp), ("vdd_down", vdd - DRIFT_VDD_MV * 1e-3, temp),
+            ("temp_up", vdd, temp + DRIFT_TEMP_C), ("temp_down", vdd, temp - DRIFT_TEMP_C)]
+
+
+def drift_header(title, supply, temp):
+    """Header, netlist and supplies with VDD at SUPPLY and the analysis at TEMP.
+
+    The corner's header sets .temp and vdd. The deck's own .temp comes later and wins, which
+    run_drift() checks in the log. VDD is a parameter of its own, because a second .param vdd
+    is not reliably seen by every expression.
+    """
+    return [f"* {title}", simulate.header_and_netlist(), f".temp {temp:.6g}", f".param supply={supply:.6g}",
+            f"vdd vdd 0 pwl(0 0 {RAMP_PS}p {{supply}})", f"vddq vddq 0 pwl(0 0 {RAMP_PS}p {{vddq}})"]
+
+
+def clock_deck(code, trim, supply, temp, ui):
+    """rx_strobe_merge, rx_delay and rx_clkbuf at CODE and TRIM, from clean complementary edges to ck and ck_b.
+
+    The inputs rest low through DRIFT_QUIET_PS, so that the line is flushed of its start-up
+    before in_t first rises. ck and ck_b carry the divider and the two samplers of a lane.
+    """
+    period = 2 * ui * 1e12
+    stop = DRIFT_QUIET_PS + DRIFT_PATH_PS + (DRIFT_CLOCK_PERIODS + 1) * period
+    enables = " ".join(f"en{index}" for index in range(79))
+    trims = " ".join(f"dtrim{bit}" for bit in range(strobe.TRIM_BITS))
+    wire = "{0.15f*wire_scale*cap_scale}"
+    lines = drift_header("strobe path from the merge inputs to the samplers at the trained codes", supply, temp)
+    lines += [f"vrst rst 0 pwl(0 {{supply}} {RESET_PS}p {{supply}} {RESET_PS + EDGE_PS}p 0)",
+              f"vin_t src_t 0 pulse(0 {{supply}} {DRIFT_QUIET_PS}p {EDGE_PS}p {EDGE_PS}p {period / 2 - EDGE_PS}p {period}p)",
+              f"vin_c src_c 0 pulse(0 {{supply}} {DRIFT_QUIET_PS + period / 2}p {EDGE_PS}p {EDGE_PS}p "
+              f"{period / 2 - EDGE_PS}p {period}p)",
+              f"rin_t src_t in_t {SOURCE_OHM}", f"rin_c src_c in_c {SOURCE_OHM}",
+              f"cin_t in_t 0 {wire}", f"cin_c in_c 0 {wire}",
+              *dtrim_sources(trim),
+              *[f"ren{index} en{index} {'vdd' if index < code else '0'} 1k" for index in range(79)],
+              f"xmerge in_t in_c {trims} strobe vdd 0 rx_strobe_merge", f"cstrobe strobe 0 {wire}",
+              f"xdelay strobe delayed {enables} vdd 0 rx_delay", f"cdelayed delayed 0 {wire}",
+              "xclk delayed ck ck_b vdd 0 rx_clkbuf",
+              "xdiv ck ck_b rst ph0 ph1 ph2 ph3 phl0 phl1 phl2 phl3 vdd 0 rx_div4",
+              "rdata data 0 1k", "xse data ck se vdd 0 rx_sampler", "xso data ck_b so vdd 0 rx_sampler",
+              ".options method=gear maxord=2 reltol=1e-3 rshunt=1e10",
+              f".tran 1p {stop:.0f}p 0 {STROBE_STEP_PS}p uic", ".save v(in_t) v(in_c) v(ck) v(ck_b)", ".end", ""]
+    return "\n".join(lines)
+
+
+def data_bits(count):
+    return [int(bit) for bit in measure.prbs7(count)]
+
+
+def frontend_deck(offset, supply, temp, vddq, ui):
+    """Both strobe front ends with the merge as their load, and a data front end with two samplers' load.
+
+    The strobe pads carry the strobe bench's 1010 waveform (the ss lane's, scaled with VDDQ),
+    the true front end at a trip offset of +OFFSET of NMOS threshold and the complement at
+    -OFFSET. The data pad carries PRBS7 between the same levels with the same edges.
+    """
+    import frontend as frontend_bench
+    import strobe as strobe_bench
+    period = 2 * ui * 1e12
+    if abs(period - strobe_bench.PERIOD_PS) > 1e-6:
+        raise ChainError(f"the strobe front ends' pad waveform is drawn for a {strobe_bench.PERIOD_PS:g} ps strobe period")
+    start = strobe_bench.STROBE_START_PS
+    stop = start + (DRIFT_SETTLE_PERIODS + DRIFT_MEASURED_PERIODS + 1) * period
+    # The pattern ends four bits before the run, so that every pad edge has its output edge
+    bits = data_bits(int((stop - start) / (ui * 1e12)) - 4)
+    low, high = strobe_bench.PAD_LOW * vddq, strobe_bench.PAD_HIGH * vddq
+    points, value = [(0.0, 0.0)], 0.0
+    for index, (before, bit) in enumerate(zip([0] + bits[:-1], bits)):
+        if bit != before:
+            moment = start + index * ui * 1e12
+            points += [(moment, value), (moment + strobe_bench.PAD_EDGE_PS, high if bit else low)]
+            value = high if bit else low
+    lines = drift_header("front ends of both strobe lines and of a data line", supply, temp)
+    lines += strobe_bench.sources(stop, vddq)
+    lines += strobe_bench.path_copy("drift", strobe.MIDDLE_TRIM, offset, -offset)
+    lines += [frontend_bench.SAMPLER_LOAD,
+              f"vdata data_src 0 {strobe_bench.pwl(points)}", f"rdata data_src pad {DRIFT_DATA_SOURCE_OHM}",
+              "xpad pad vddq 0 pad_esd", "xfe pad rst buf_out vdd vddq 0 rx_frontend",
+              f"cbuf_out buf_out 0 {{0.15f*wire_scale*cap_scale}}", "xload buf_out vdd 0 frontend_load",
+              ".options method=gear maxord=2 reltol=1e-3",
+              ".save v(pad_t_drift) v(pad_c_drift) v(fe_t_drift) v(fe_c_drift) v(pad) v(buf_out)",
+              f".tran 1p {stop:.1f}p 0 1p uic", ".end", ""]
+    return "\n".join(lines), start
+
+
+def run_drift(deck, name, temp):
+    """Run a drift deck and return its last plot; the log must show the analysis at TEMP."""
+    text, raw = run_transient(deck, name, STROBE_STEP_PS, STROBE_RETRY_STEP_PS)
+    used = {round(float(value), 3) for value in re.findall(r"Doing analysis at TEMP = (\S+)", text)}
+    if used != {round(temp, 3)}:
+        raise ChainError(f"{name} ran at {sorted(used)} C, not at {temp:g} C")
+    return simulate.read_raw(raw)[-1]
+
+
+def wave(plot, node, name):
+    if node not in plot:
+        raise ChainError(f"{name} saved no {node}")
+    return plot[node]
+
+
+def paired_delays(inputs, outputs, count, name):
+    """Delays of the last COUNT pairs, the k-th output edge belonging to the k-th input edge."""
+    pairs = min(inputs.size, outputs.size)
+    if pairs < count:
+        raise ChainError(f"{name}: only {pairs} edges came through, {count} are measured")
+    delays = outputs[pairs - count:pairs] - inputs[pairs - count:pairs]
+    if np.ptp(delays) > DRIFT_SETTLED_PS * 1e-12 or np.any(delays <= 0):
+        raise ChainError(f"{name}: the delays have not settled ({', '.join(f'{value * 1e12:.2f}' for value in delays)} ps)")
+    return float(np.mean(delays))
+
+
+def clock_train(rises, period, name):
+    """Rising edges of the final periodic train: back from the last edge while the spacing is a period."""
+    if rises.size < 2:
+        raise ChainError(f"{name} rose {rises.size} times")
+    spacing = np.diff(rises)
+    regular = np.abs(spacing - period) < period / 4
+    first = rises.size - 1
+    while first > 0 and regular[first - 1]:
+        first -= 1
+    if first > 0 and spacing[first - 1] < 2 * period:
+        raise ChainError(f"{name}: the start-up edges run into the strobe's own, so edges cannot be paired")
+    return rises[first:]
+
+
+def clock_delays(plot, supply, ui, name):
+    """Delay from the merge inputs to ck (even, from in_c) and to ck_b (odd, from in_t), in seconds.
+
+    in_t rises first and in_c half a period later, so the first edge of ck's final train is
+    in_c's first, and the first ck_b edge after it is in_t's second. Start-up edges of the line
+    must end more than two periods before that train begins.
+    """
+    time, level, period = plot["time"], supply / 2, 2 * ui
+    rises = {node: measure.crossings(time, wave(plot, node, name), level, +1)
+             for node in ("v(in_t)", "v(in_c)", "v(ck)", "v(ck_b)")}
+    inputs_c = rises["v(in_c)"][rises["v(in_c)"] > DRIFT_QUIET_PS * 1e-12]
+    even_edges = clock_train(rises["v(ck)"], period, f"{name} ck")
+    if inputs_c.size == 0 or even_edges[0] <= inputs_c[0]:
+        raise ChainError(f"{name}: ck's train starts before the strobe")
+    even = paired_delays(inputs_c, even_edges, DRIFT_CLOCK_PERIODS, f"{name} ck")
+    inputs_t = rises["v(in_t)"][rises["v(in_t)"] > inputs_c[0]]
+    odd_edges = rises["v(ck_b)"][rises["v(ck_b)"] > even_edges[0]]
+    odd = paired_delays(inputs_t, odd_edges, DRIFT_CLOCK_PERIODS, f"{name} ck_b")
+    return even, odd
+
+
+def rising_delays(time, source, target, source_level, target_level, start, name):
+    """Mean delay from each rising crossing of SOURCE after START to the next rising crossing of TARGET."""
+    inputs = measure.crossings(time, source, source_level, +1)
+    outputs = measure.crossings(time, target, target_level, +1)
+    inputs = inputs[inputs > start]
+    delays = []
+    for moment in inputs:
+        later = outputs[outputs > moment]
+        if later.size == 0:
+            break
+        delays.append(later[0] - moment)
+    if len(delays) < DRIFT_MEASURED_PERIODS:
+        raise ChainError(f"{name}: only {len(delays)} rising edges came through the front end")
+    delays = np.array(delays)
+    if np.any(delays > inputs[1] - inputs[0]):
+        raise ChainError(f"{name}: a front-end edge came more than a period after its pad edge")
+    if np.ptp(delays) > DRIFT_SETTLED_PS * 1e-12:
+        raise ChainError(f"{name}: the front end's delay has not settled (spread {np.ptp(delays) * 1e12:.2f} ps)")
+    return float(np.mean(delays))
+
+
+def frontend_delays(plot, supply, vddq, start, ui, name):
+    """Rising delays of the true and complement strobe front ends, rise and fall of the data front end, pad to output."""
+    import frontend as frontend_bench
+    time = plot["time"]
+    settled = (start + DRIFT_SETTLE_PERIODS * 2 * ui * 1e12) * 1e-12
+    strobe_t = rising_delays(time, wave(plot, "v(pad_t_drift)", name), wave(plot, "v(fe_t_drift)", name),
+                             vddq / 2, supply / 2, settled, f"{name} strobe_t")
+    strobe_c = rising_delays(time, wave(plot, "v(pad_c_drift)", name), wave(plot, "v(fe_c_drift)", name),
+                             vddq / 2, supply / 2, settled, f"{name} strobe_c")
+    pad_edges = measure.crossings(time, wave(plot, "v(pad)", name), vddq / 2)
+    pad_edges = pad_edges[pad_edges > (start + DRIFT_DATA_FIRST_BIT * ui * 1e12) * 1e-12]
+    # the pattern's first kept edge may fall; rise_fall_delays wants a rising one first
+    pad_rising = measure.crossings(time, wave(plot, "v(pad)", name), vddq / 2, +1)
+    pad_edges = pad_edges[pad_edges >= pad_rising[pad_rising >= pad_edges[0]][0]]
+    try:
+        rise, fall = frontend_bench.rise_fall_delays(time, wave(plot, "v(buf_out)", name), supply / 2, pad_edges)
+    except measure.MeasureError as error:
+        raise ChainError(f"{name} data front end: {error}") from None
+    return {"strobe_t": strobe_t, "strobe_c": strobe_c, "rise": rise, "fall": fall}
+
+
+def drift_moves(points):
+    """Moves of each step against the reference, from the measured delays of every point.
+
+    The even edge comes from the complement line's rising edge through in_c, and the odd edge
+    from the true line's through in_t. The data eye starts at the later of the data front end's
+    rise and fall delays and ends at the earlier, as in the link model's clock window.
+    """
+    reference = points["reference"]
+
+    def eye(point):
+        return max(point["rise"], point["fall"]), min(point["rise"], point["fall"])
+
+    moves = {}
+    for name, point in points.items():
+        if name == "reference":
+            continue
+        start, stop = eye(point)
+        moves[name] = drift.Moves(point["strobe_c"] - reference["strobe_c"] + point["even"] - reference["even"],
+                                  point["strobe_t"] - reference["strobe_t"] + point["odd"] - reference["odd"],
+                                  start - eye(reference)[0], stop - eye(reference)[1])
+    return moves
+
+
+def drift_figures(found, corner):
+    """Drift decks at the trained codes, the steps the trained margins take, and the retrain interval."""
+    import frontend as frontend_bench
+    started = simulate.cpu_seconds()
+    code, trim = found.codes["delay"], found.codes["dtrim"]
+    offset = frontend_bench.shift_for(TRIP_SIGMAS * found.model.frontend.trip_sigma)
+    points = {}
+    for name, supply, temp in drift_points(corner):
+        with simulate.step(f"drift: {name}, VDD {supply:.4f} V, {temp:g} C"):
+            plot = run_drift(clock_deck(code, trim, supply, temp, corner.ui), f"drift_clock_{name}", temp)
+            even, odd = clock_delays(plot, supply, corner.ui, f"drift_clock_{name}")
+            deck, start = frontend_deck(offset, supply, temp, corner.vddq, corner.ui)
+            plot = run_drift(deck, f"drift_frontend_{name}", temp)
+            points[name] = {"even": even, "odd": odd,
+                            **frontend_delays(plot, supply, corner.vddq, start, corner.ui, f"drift_frontend_{name}")}
+            print(f"drift_{name}: " + ", ".join(f"{key} {value * 1e12:.3f} ps" for key, value in points[name].items()))
+
+    moves = drift_moves(points)
+    margins = found.result.margins
+    steps = {"vdd_up_mv": drift.tolerated_step(margins, moves["vdd_up"], DRIFT_VDD_MV),
+             "vdd_down_mv": drift.tolerated_step(margins, moves["vdd_down"], -DRIFT_VDD_MV),
+             "temp_up_c": drift.tolerated_step(margins, moves["temp_up"], DRIFT_TEMP_C),
+             "temp_down_c": drift.tolerated_step(margins, moves["temp_down"], -DRIFT_TEMP_C)}
+    interval = drift.retrain_interval((steps["vdd_up_mv"], steps["vdd_down_mv"]), (steps["temp_up_c"], steps["temp_down_c"]))
+
+    def slope(key, up, down, step):
+        values = [np.mean([points[name][part] for part in key]) for name in (up, down)]
+        return drift.sensitivity(*values, step) * 1e12
+
+    def net(move):
+        return max((getattr(move, sampler) - (move.start + move.stop) / 2 for sampler in strobe.SAMPLERS), key=abs)
+
+    figures = {f"drift_{key}": value for key, value in steps.items()}
+    figures["retrain_interval_s"] = interval
+    figures["drift_path_ps"] = points["reference"]["even"] * 1e12
+    for label, key in (("path", ("even", "odd")), ("strobe_frontend", ("strobe_t", "strobe_c")), ("frontend", ("rise", "fall"))):
+        figures[f"drift_{label}_vdd_ps_per_mv"] = slope(key, "vdd_up", "vdd_down", DRIFT_VDD_MV)
+        figures[f"drift_{label}_temp_ps_per_c"] = slope(key, "temp_up", "temp_down", DRIFT_TEMP_C)
+    figures["drift_vdd_ps_per_mv"] = drift.sensitivity(net(moves["vdd_up"]), net(moves["vdd_down"]), DRIFT_VDD_MV) * 1e12
+    figures["drift_temp_ps_per_c"] = drift.sensitivity(net(moves["temp_up"]), net(moves["temp_down"]), DRIFT_TEMP_C) * 1e12
+    figures["drift_cpu_s"] = simulate.cpu_seconds() - started
+    return figures
+
+
 def chain(corner=None):
     corner = corner or simulate.corner()
     folder = simulate.run_folder()
@@ -533,9 +816,17 @@ def chain(corner=None):
     return Chain(codes, {"pu": pu_code, "pd": pd_code}, params, result, figures, record)
 
 
+def body():
+    corner = simulate.corner()
+    found = chain(corner)
+    figures = dict(found.figures)
+    with simulate.step("model: drift after training"):
+        figures.update(drift_figures(found, corner))
+    return figures
+
+
 def main():
-    simulate.bench_main("model", lambda: chain().figures,
-                        errors=(RuntimeError, pulse.ModelError, measure.MeasureError, ImportError, OSError))
+    simulate.bench_main("model", body, errors=(RuntimeError, pulse.ModelError, measure.MeasureError, ImportError, OSError))
 
 
 if __name__ == "__main__":

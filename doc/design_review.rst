@@ -299,7 +299,8 @@ yet", the part is on the pending list and the rule is carried in its description
      - high
      - Training keeps the lowest common run whose width is within one code of the widest.
      - corner cases (the code lies in that run); the ss training trace keeps codes 23 to 30 over
-       51 to 58
+       51 to 58; the model bench's drift rows v1_drift_vdd_up, _down, v1_drift_temp_up and _down
+       at ss, and its path from the merge inputs to ck at the trained code (drift_path_ps)
    * - V15
      - The plan gave the duty trim 5 bits and +/-16 ps, which one sign of a 6-bit trim centred at
        32 cannot hold.

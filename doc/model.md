@@ -121,6 +121,50 @@ The earlier tries below, the first two from the step before, were made before th
 
 The row marked "strobe deck alone" reran the strobe deck of a model run at ss with the changed netlist.
 
+## Drift after training
+
+Training cancels the strobe path's insertion only at the supply and temperature where it ran. After that, the sampling edges move with the whole strobe path while the data eye moves only with the data front end, so a step of VDD or temperature walks the trained codes towards an eye edge. The model bench measures how far each edge moves and works out the step that the trained margins take. This runs in the bench's own main() after training, not in `chain()`, so the lane bench does not pay for it.
+
+We run two short decks at the corner and at four steps: VDD 10 mV up and down (VDDQ stays at the corner's value) and the temperature 10 degrees up and down. The decks hold only what training does not cancel. The TX paths and lines of data and strobe are the same circuits, so they are left out.
+
+| Deck | Contents | Measured |
+|---|---|---|
+| clock | rx_strobe_merge at the trained trim, rx_delay at the trained code and rx_clkbuf, driven by complementary 8 GHz edges of 15 ps through 100 ohm, with rx_div4 and two rx_sampler on ck and ck_b | delay from in_c to ck (even) and from in_t to ck_b (odd) |
+| front end | both strobe front ends at opposite 3-sigma trip offsets with the merge as their load, on the strobe bench's 1010 pad waveform, and a data front end with its pad and two samplers' load, on PRBS7 between the same pad levels | pad-to-output delay of each strobe line's rising edge after 30 periods (the duty loops must settle), and the data front end's rise and fall delays |
+
+The strobe front ends are in the deck because their delay moves about as much as the data front end's, and the deck measures that instead of assuming it cancels. At ss they move 0.12 ps per mV against 0.10 for the data front end, against 1.43 for the path from the merge inputs to ck.
+
+The corner's header sets the temperature with `.temp`. Each deck adds its own `.temp` after the header, which ngspice takes instead, and the bench reads "Doing analysis at TEMP" in every log and stops if it is not the step's temperature. The upper step at ss runs at 115 C and the lower one at ff at -10 C, outside the specification's range, because the rows ask for 10 degrees either way from every trained state.
+
+After a step, the even edge has moved by the change of the complement line's front end plus the change from in_c to ck, and the odd edge by the true line's front end plus in_t to ck_b. The data eye starts at the later of the data front end's rise and fall delays and ends at the earlier, as in the model's clock window. With the trained margins (left, right) of each sampler at 1e-15:
+
+    left' = left + d_edge - d_start,    right' = right - d_edge + d_stop
+
+Each margin is taken as linear in the measured move, so a margin m that changes by c < 0 over the 10 mV or 10 degree step reaches zero at m x 10 / (-c). The step printed is the smallest over both samplers and both sides, worked separately for the step up and the step down. For example, at ss the even sampler's left margin is 7.25 ps, its edge moves 15.06 ps earlier at +10 mV and the eye start 0.45 ps earlier, so the margin shrinks by 14.61 ps and reaches zero at 7.25 x 10 / 14.61 = 4.96 mV. A step that shrinks no margin is printed as 1000, and a margin that is already closed gives 0.
+
+The retrain interval comes from the example that the DDR3 SDRAM Standard (JESD79-3) gives for the interval between ZQCS commands, in the notes to its table of timing parameters by speed bin: a drift of 1 degree and 15 mV a second, and an interval of ZQCorrection / (Tsens x Tdriftrate + Vsens x Vdriftrate). Our steps stand in for the correction over each sensitivity:
+
+    t = 1 / (15 mV/s / min(VDD up, VDD down) + 1 C/s / min(temperature up, temperature down))
+
+The two drifts are added in their worse directions, as in the standard. Where the VDD and the temperature step end on different margins this is shorter than needed. The RETRAIN register counts pclk cycles at 250 MHz, so it must hold at most t x 2.5e8 (81 million at ss today).
+
+| Figure | ss | tt | tt, wire loads doubled |
+|---|---|---|---|
+| trained delay code, trim | 26, 26 | 15, 24 | 11, 23 |
+| merge inputs to ck at the trained codes (ps) | 604.7 | 416.9 | 478.9 |
+| that path's move (ps/mV, ps/C) | -1.431, 0.285 | -0.912, 0.383 | -1.064, 0.425 |
+| strobe front ends' move (ps/mV, ps/C) | -0.121, -0.028 | -0.116, -0.025 | -0.132, -0.030 |
+| data front end's move (ps/mV, ps/C) | -0.100, -0.031 | -0.090, -0.029 | -0.105, -0.033 |
+| sampling edge against the data eye centre, worse sampler (ps/mV, ps/C) | -1.458, 0.293 | -0.958, 0.397 | -1.100, 0.439 |
+| VDD step up, down (mV), rows v1_drift_vdd_up and _down at ss, at least 10 | 4.96, 6.70 | 11.99, 13.52 | 8.45, 9.00 |
+| temperature step up, down (C), rows v1_drift_temp_up and _down at ss, at least 10 | 42.2, 21.0 | 33.8, 28.1 | 23.8, 20.6 |
+| retrain interval at 15 mV/s and 1 C/s (s) | 0.326 | 0.777 | 0.549 |
+| CPU s of the drift decks | 244 | 277 | 261 |
+
+The figures come from `signoff sim signoff/brolane.toml model --corner ss` and `--corner tt` on the working tree of 73a994c with this step added (2026-12-21, outside CI, on a machine shared with other runs). The tt run took its point with wire loads doubled as well. At ss with wire loads doubled the chain stopped in the trim table before training ("the trim must move only the falling edge of the merge"), as it does in the clean CI run, so there are no drift figures there. The other corners have not been run with this step.
+
+Both VDD rows miss at ss, as finding V1 expected of today's strobe path: 605 ps from the merge inputs to ck moves about 14.6 ps for 10 mV against early and late margins of 7.3 and 9.7 ps. The rows wait for the path to be cut (at most 200 ps at code 0 at ss) and run unchanged on the new circuits, as long as rx_strobe_merge, rx_delay and rx_clkbuf keep their ports. Both temperature rows are met at ss, because the path moves only 0.29 ps a degree there. To keep the ten decks near 4 CPU minutes a corner, the merge-to-ck deck stops 900 ps and four strobe periods after a quiet start of 700 ps (which lets the line's own start-up edges leave ck), and the front-end deck runs 35 strobe periods.
+
 ## Stand-ins and limits
 
 - The driver codes come from the RTL search on the replica and comparator (`zq.calibrate()`). `benches/linkmodel.py` keeps a code sweep of the driver for a configuration without those cells, and its ZQ record then has an ideal trim of 0.25 mV a code with no offset, which the source string says.
@@ -129,3 +173,4 @@ The row marked "strobe deck alone" reran the strobe deck of a model run at ss wi
 - Peak distortion is a worst case over every pattern, runs of a few hundred bits included, so it is below the eye of 127 bits of PRBS7. The lane bench compares the eye of its own pattern, from `linkmodel.pattern_eye()`, with the transistors.
 - The delay and trim tables are linear between the codes simulated.
 - The strobe jitter, the noise and the error rate are assumptions, and a rate from the model is an estimate.
+- The drift steps are linear in a move measured 10 mV or 10 degrees away. The drift decks do not measure the sampler's setup and hold again at each step, they move VDD alone (VDDQ stays), and their pads are driven by the strobe bench's pad waveform rather than through the TX paths and lines.
