@@ -22,11 +22,10 @@ END_CODE_EDGES = 5
 END_CODE_MEASURED = 3
 END_CODE_INSERTION_PS = 750.0
 SETTLED_PS = 0.05
-CHAIN_NODES = 33
-ENABLE_OHM = 2000
+CHAIN_NODES = 17
 ENABLE_EDGE_PS = 15.0
 
-# Nodes in the order an edge passes them: n0 to n32, out, then ck of rx_clkbuf
+# Nodes in the order an edge passes them: n0 to n16, out, then ck of rx_clkbuf
 NODES = [f"n{node}" for node in range(CHAIN_NODES)] + ["out", "ck"]
 
 # The stepped run places each enable edge this far after the edge before it has left the
@@ -150,12 +149,15 @@ def slowest_edge(time, value, low, high):
 # steps measured locally
 
 def load_pairs(netlist_text, enables=ENABLES):
-    """Chain nodes loaded by each enable, read from the rx_delay subcircuit: {enable: [node, node]}."""
+    """Chain nodes loaded by each enable, read from the rx_delay subcircuit: {enable: [node, node]}.
+
+    A load is a switch whose gate is the enable and whose drain is a chain node.
+    """
     match = re.search(r"^\.subckt\s+rx_delay\b(.*?)^\.ends", netlist_text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
     if not match:
         raise MeasureError("the netlist holds no rx_delay subcircuit")
     pairs = {}
-    for enable, node in re.findall(r"^N\S*\s+en(\d+)\s+n(\d+)\s+en\1\s", match.group(1), re.MULTILINE):
+    for node, enable in re.findall(r"^N\S*\s+n(\d+)\s+en(\d+)\s", match.group(1), re.MULTILINE):
         pairs.setdefault(int(enable), []).append(int(node))
     if sorted(pairs) != list(range(enables)):
         raise MeasureError(f"rx_delay loads {len(pairs)} enables, not en0 to en{enables - 1}")
@@ -298,18 +300,17 @@ def local_steps(arrivals, windows, changes, before, after, margin, guard):
 # decks
 
 def enable_lines(index, code, changes=None):
-    """Enables through their source resistance: static at CODE, or each rising at its time in CHANGES."""
+    """Enables driven as logic outputs: static at CODE, or each rising at its time in CHANGES."""
     lines = []
     for bit in range(ENABLES):
         name = f"en{index}_{bit}"
         if changes is None:
             level = "{vdd}" if bit < code else "0"
-            lines.append(f"Ven{index}_{bit} {name}_src 0 {level}")
+            lines.append(f"Ven{index}_{bit} {name} 0 {level}")
         else:
             moment = changes[bit]
-            lines.append(f"Ven{index}_{bit} {name}_src 0 pwl(0 0 {moment - ENABLE_EDGE_PS / 2:.2f}p 0 "
+            lines.append(f"Ven{index}_{bit} {name} 0 pwl(0 0 {moment - ENABLE_EDGE_PS / 2:.2f}p 0 "
                          f"{moment + ENABLE_EDGE_PS / 2:.2f}p {{vdd}})")
-        lines.append(f"Ren{index}_{bit} {name}_src {name} {{{ENABLE_OHM}*res_scale}}")
     return lines
 
 
@@ -460,6 +461,7 @@ def body():
     print(f"delay table: {folder / 'delay_table.csv'}")
 
     figures = step_figures(table)
+    figures["block_insertion_ps"] = float(arrival_at[0][NODES.index("out")])
     figures["range_ps"] = measured_range
     figures["step_sum_ps"] = float(steps.sum())
     figures["duty_error_ps"] = worst(duty)

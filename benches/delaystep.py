@@ -14,10 +14,9 @@ ENABLES = 79
 EDGE_PS = 12.0
 SOURCE_OHM = 200
 RESET_OHM = 100
-ENABLE_OHM = 2000
 ENABLE_EDGE_PS = 15.0
 RESET_PS = 300.0
-CHAIN_NODES = 33
+CHAIN_NODES = 17
 
 # The logic's own rule is one code step at a time and at least 8 strobe cycles between steps.
 # Each step here lands 1/STEPS of a strobe period later in the cycle than the one before, so the
@@ -96,16 +95,15 @@ def code_times(first_code, direction, steps, first_step, period, cycles_apart):
 
 # deck
 
-def enable_source(name, start_high, changes, ohm, edge_ps):
-    """One enable through its source resistance, switching at CHANGES (times in ps)."""
+def enable_source(name, start_high, changes, edge_ps):
+    """One enable driven as a logic output, switching at CHANGES (times in ps)."""
     level = 1 if start_high else 0
     points = [f"0 {{vdd*{level}}}"]
     for moment in changes:
         points.append(f"{moment - edge_ps / 2:.2f}p {{vdd*{level}}}")
         level = 1 - level
         points.append(f"{moment + edge_ps / 2:.2f}p {{vdd*{level}}}")
-    return [f"V{name} {name}_src 0 pwl({' '.join(points)})",
-            f"R{name} {name}_src {name} {{{ohm}*res_scale}}"]
+    return [f"V{name} {name} 0 pwl({' '.join(points)})"]
 
 
 def copy_lines(index, first_code, direction, steps, period):
@@ -121,7 +119,7 @@ def copy_lines(index, first_code, direction, steps, period):
     for bit in range(ENABLES):
         name = f"en{index}_{bit}"
         changes = [schedule[bit]] if bit in schedule else []
-        lines += enable_source(name, bit < first_code, changes, ENABLE_OHM, ENABLE_EDGE_PS)
+        lines += enable_source(name, bit < first_code, changes, ENABLE_EDGE_PS)
     ports = " ".join(f"en{index}_{bit}" for bit in range(ENABLES))
     phases = " ".join(f"ph{k}_{index}" for k in range(4)) + " " + " ".join(f"phl{k}_{index}" for k in range(4))
     lines += [f"Xdelay{index} in{index} out{index} {ports} vdd 0 rx_delay",

@@ -1,247 +1,374 @@
-* rx_delay: strobe delay line, inverter chain with 79 thermometer-coded MOS gate loads
+* rx_delay: strobe delay line, inverter chain with 79 thermometer-coded switched loads
 
 .subckt rx_delay in out en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 en16 en17 en18 en19 en20 en21 en22 en23 en24 en25 en26 en27 en28 en29 en30 en31 en32 en33 en34 en35 en36 en37 en38 en39 en40 en41 en42 en43 en44 en45 en46 en47 en48 en49 en50 en51 en52 en53 en54 en55 en56 en57 en58 en59 en60 en61 en62 en63 en64 en65 en66 en67 en68 en69 en70 en71 en72 en73 en74 en75 en76 en77 en78 vdd vss
 
 * input buffer
-Nn0 n0 in vss vss nmos_rvt l=20n nfin=2 $ light load for the front end, sharpens the edge for n1
-Np0 n0 in vdd vdd pmos_rvt l=20n nfin=2 $ matched to the n device
+Nn0 n0 in vss vss nmos_rvt l=20n nfin=6 $ a light load for the merge, a fanout of about 3 into n1
+Np0 n0 in vdd vdd pmos_rvt l=20n nfin=6 $ matched to the n device
+Nn1 n1 n0 vss vss nmos_rvt l=20n nfin=20 $ a chain stage, so the first loaded node steps like the others
+Np1 n1 n0 vdd vdd pmos_rvt l=20n nfin=20 $ matched to the n device
 
 * loaded chain
-* Every stage has 2 fins. The drive per stage sets the step for a given load, and the p device
-* matches the n device for equal edges.
-Nn1 n1 n0 vss vss nmos_rvt l=20n nfin=2
-Np1 n1 n0 vdd vdd pmos_rvt l=20n nfin=2
-Nn2 n2 n1 vss vss nmos_rvt l=20n nfin=2
-Np2 n2 n1 vdd vdd pmos_rvt l=20n nfin=2
-Nn3 n3 n2 vss vss nmos_rvt l=20n nfin=2
-Np3 n3 n2 vdd vdd pmos_rvt l=20n nfin=2
-Nn4 n4 n3 vss vss nmos_rvt l=20n nfin=2
-Np4 n4 n3 vdd vdd pmos_rvt l=20n nfin=2
-Nn5 n5 n4 vss vss nmos_rvt l=20n nfin=2
-Np5 n5 n4 vdd vdd pmos_rvt l=20n nfin=2
-Nn6 n6 n5 vss vss nmos_rvt l=20n nfin=2
-Np6 n6 n5 vdd vdd pmos_rvt l=20n nfin=2
-Nn7 n7 n6 vss vss nmos_rvt l=20n nfin=2
-Np7 n7 n6 vdd vdd pmos_rvt l=20n nfin=2
-Nn8 n8 n7 vss vss nmos_rvt l=20n nfin=2
-Np8 n8 n7 vdd vdd pmos_rvt l=20n nfin=2
-Nn9 n9 n8 vss vss nmos_rvt l=20n nfin=2
-Np9 n9 n8 vdd vdd pmos_rvt l=20n nfin=2
-Nn10 n10 n9 vss vss nmos_rvt l=20n nfin=2
-Np10 n10 n9 vdd vdd pmos_rvt l=20n nfin=2
-Nn11 n11 n10 vss vss nmos_rvt l=20n nfin=2
-Np11 n11 n10 vdd vdd pmos_rvt l=20n nfin=2
-Nn12 n12 n11 vss vss nmos_rvt l=20n nfin=2
-Np12 n12 n11 vdd vdd pmos_rvt l=20n nfin=2
-Nn13 n13 n12 vss vss nmos_rvt l=20n nfin=2
-Np13 n13 n12 vdd vdd pmos_rvt l=20n nfin=2
-Nn14 n14 n13 vss vss nmos_rvt l=20n nfin=2
-Np14 n14 n13 vdd vdd pmos_rvt l=20n nfin=2
-Nn15 n15 n14 vss vss nmos_rvt l=20n nfin=2
-Np15 n15 n14 vdd vdd pmos_rvt l=20n nfin=2
-Nn16 n16 n15 vss vss nmos_rvt l=20n nfin=2
-Np16 n16 n15 vdd vdd pmos_rvt l=20n nfin=2
-Nn17 n17 n16 vss vss nmos_rvt l=20n nfin=2
-Np17 n17 n16 vdd vdd pmos_rvt l=20n nfin=2
-Nn18 n18 n17 vss vss nmos_rvt l=20n nfin=2
-Np18 n18 n17 vdd vdd pmos_rvt l=20n nfin=2
-Nn19 n19 n18 vss vss nmos_rvt l=20n nfin=2
-Np19 n19 n18 vdd vdd pmos_rvt l=20n nfin=2
-Nn20 n20 n19 vss vss nmos_rvt l=20n nfin=2
-Np20 n20 n19 vdd vdd pmos_rvt l=20n nfin=2
-Nn21 n21 n20 vss vss nmos_rvt l=20n nfin=2
-Np21 n21 n20 vdd vdd pmos_rvt l=20n nfin=2
-Nn22 n22 n21 vss vss nmos_rvt l=20n nfin=2
-Np22 n22 n21 vdd vdd pmos_rvt l=20n nfin=2
-Nn23 n23 n22 vss vss nmos_rvt l=20n nfin=2
-Np23 n23 n22 vdd vdd pmos_rvt l=20n nfin=2
-Nn24 n24 n23 vss vss nmos_rvt l=20n nfin=2
-Np24 n24 n23 vdd vdd pmos_rvt l=20n nfin=2
-Nn25 n25 n24 vss vss nmos_rvt l=20n nfin=2
-Np25 n25 n24 vdd vdd pmos_rvt l=20n nfin=2
-Nn26 n26 n25 vss vss nmos_rvt l=20n nfin=2
-Np26 n26 n25 vdd vdd pmos_rvt l=20n nfin=2
-Nn27 n27 n26 vss vss nmos_rvt l=20n nfin=2
-Np27 n27 n26 vdd vdd pmos_rvt l=20n nfin=2
-Nn28 n28 n27 vss vss nmos_rvt l=20n nfin=2
-Np28 n28 n27 vdd vdd pmos_rvt l=20n nfin=2
-Nn29 n29 n28 vss vss nmos_rvt l=20n nfin=2
-Np29 n29 n28 vdd vdd pmos_rvt l=20n nfin=2
-Nn30 n30 n29 vss vss nmos_rvt l=20n nfin=2
-Np30 n30 n29 vdd vdd pmos_rvt l=20n nfin=2
-Nn31 n31 n30 vss vss nmos_rvt l=20n nfin=2
-Np31 n31 n30 vdd vdd pmos_rvt l=20n nfin=2
+* Each stage has 20 fins. The step is set by the switch size against the stage drive,
+* and the wire on each node is then a small part of the stage load, which keeps the insertion low.
+Nn2 n2 n1 vss vss nmos_rvt l=20n nfin=20
+Np2 n2 n1 vdd vdd pmos_rvt l=20n nfin=20
+Nn3 n3 n2 vss vss nmos_rvt l=20n nfin=20
+Np3 n3 n2 vdd vdd pmos_rvt l=20n nfin=20
+Nn4 n4 n3 vss vss nmos_rvt l=20n nfin=20
+Np4 n4 n3 vdd vdd pmos_rvt l=20n nfin=20
+Nn5 n5 n4 vss vss nmos_rvt l=20n nfin=20
+Np5 n5 n4 vdd vdd pmos_rvt l=20n nfin=20
+Nn6 n6 n5 vss vss nmos_rvt l=20n nfin=20
+Np6 n6 n5 vdd vdd pmos_rvt l=20n nfin=20
+Nn7 n7 n6 vss vss nmos_rvt l=20n nfin=20
+Np7 n7 n6 vdd vdd pmos_rvt l=20n nfin=20
+Nn8 n8 n7 vss vss nmos_rvt l=20n nfin=20
+Np8 n8 n7 vdd vdd pmos_rvt l=20n nfin=20
+Nn9 n9 n8 vss vss nmos_rvt l=20n nfin=20
+Np9 n9 n8 vdd vdd pmos_rvt l=20n nfin=20
+Nn10 n10 n9 vss vss nmos_rvt l=20n nfin=20
+Np10 n10 n9 vdd vdd pmos_rvt l=20n nfin=20
+Nn11 n11 n10 vss vss nmos_rvt l=20n nfin=20
+Np11 n11 n10 vdd vdd pmos_rvt l=20n nfin=20
+Nn12 n12 n11 vss vss nmos_rvt l=20n nfin=20
+Np12 n12 n11 vdd vdd pmos_rvt l=20n nfin=20
+Nn13 n13 n12 vss vss nmos_rvt l=20n nfin=20
+Np13 n13 n12 vdd vdd pmos_rvt l=20n nfin=20
+Nn14 n14 n13 vss vss nmos_rvt l=20n nfin=20
+Np14 n14 n13 vdd vdd pmos_rvt l=20n nfin=20
+Nn15 n15 n14 vss vss nmos_rvt l=20n nfin=20
+Np15 n15 n14 vdd vdd pmos_rvt l=20n nfin=20
 
 * output buffer
-Nn32 n32 n31 vss vss nmos_rvt l=20n nfin=2 $ same input load as a chain stage, so the last loaded node steps like the others
-Np32 n32 n31 vdd vdd pmos_rvt l=20n nfin=2 $ matched to the n device
-Nn33 out n32 vss vss nmos_rvt l=20n nfin=4 $ drives the clock buffer input and wire
-Np33 out n32 vdd vdd pmos_rvt l=20n nfin=4 $ matched to the n device
+Nn16 n16 n15 vss vss nmos_rvt l=20n nfin=20 $ same input load as a chain stage, so the last loaded node steps like the others
+Np16 n16 n15 vdd vdd pmos_rvt l=20n nfin=20 $ matched to the n device
+Nno out n16 vss vss nmos_rvt l=20n nfin=4 $ drives the clock buffer input and wire
+Npo out n16 vdd vdd pmos_rvt l=20n nfin=4 $ matched to the n device
 
 * switched loads
-* Each load is a PMOS gate whose source and drain sit on its enable. It inverts, and so loads the
-* node, only while the enable is high. Every enable loads two adjacent nodes, one rising and one
-* falling, so a step keeps the duty cycle. The pair shifts by one node from one round of fifteen to
-* the next, which cancels the small residue that a fixed pair order would leave. Each device is
-* half of one step, and 3 fins give 2.3 ps a step at ss and 1.5 ps at ff.
-Nc0a en0 n1 en0 vdd pmos_slvt l=20n nfin=3
-Nc0b en0 n2 en0 vdd pmos_slvt l=20n nfin=3
-Nc1a en1 n3 en1 vdd pmos_slvt l=20n nfin=3
-Nc1b en1 n4 en1 vdd pmos_slvt l=20n nfin=3
-Nc2a en2 n5 en2 vdd pmos_slvt l=20n nfin=3
-Nc2b en2 n6 en2 vdd pmos_slvt l=20n nfin=3
-Nc3a en3 n7 en3 vdd pmos_slvt l=20n nfin=3
-Nc3b en3 n8 en3 vdd pmos_slvt l=20n nfin=3
-Nc4a en4 n9 en4 vdd pmos_slvt l=20n nfin=3
-Nc4b en4 n10 en4 vdd pmos_slvt l=20n nfin=3
-Nc5a en5 n11 en5 vdd pmos_slvt l=20n nfin=3
-Nc5b en5 n12 en5 vdd pmos_slvt l=20n nfin=3
-Nc6a en6 n13 en6 vdd pmos_slvt l=20n nfin=3
-Nc6b en6 n14 en6 vdd pmos_slvt l=20n nfin=3
-Nc7a en7 n15 en7 vdd pmos_slvt l=20n nfin=3
-Nc7b en7 n16 en7 vdd pmos_slvt l=20n nfin=3
-Nc8a en8 n17 en8 vdd pmos_slvt l=20n nfin=3
-Nc8b en8 n18 en8 vdd pmos_slvt l=20n nfin=3
-Nc9a en9 n19 en9 vdd pmos_slvt l=20n nfin=3
-Nc9b en9 n20 en9 vdd pmos_slvt l=20n nfin=3
-Nc10a en10 n21 en10 vdd pmos_slvt l=20n nfin=3
-Nc10b en10 n22 en10 vdd pmos_slvt l=20n nfin=3
-Nc11a en11 n23 en11 vdd pmos_slvt l=20n nfin=3
-Nc11b en11 n24 en11 vdd pmos_slvt l=20n nfin=3
-Nc12a en12 n25 en12 vdd pmos_slvt l=20n nfin=3
-Nc12b en12 n26 en12 vdd pmos_slvt l=20n nfin=3
-Nc13a en13 n27 en13 vdd pmos_slvt l=20n nfin=3
-Nc13b en13 n28 en13 vdd pmos_slvt l=20n nfin=3
-Nc14a en14 n29 en14 vdd pmos_slvt l=20n nfin=3
-Nc14b en14 n30 en14 vdd pmos_slvt l=20n nfin=3
-Nc15a en15 n2 en15 vdd pmos_slvt l=20n nfin=3
-Nc15b en15 n3 en15 vdd pmos_slvt l=20n nfin=3
-Nc16a en16 n4 en16 vdd pmos_slvt l=20n nfin=3
-Nc16b en16 n5 en16 vdd pmos_slvt l=20n nfin=3
-Nc17a en17 n6 en17 vdd pmos_slvt l=20n nfin=3
-Nc17b en17 n7 en17 vdd pmos_slvt l=20n nfin=3
-Nc18a en18 n8 en18 vdd pmos_slvt l=20n nfin=3
-Nc18b en18 n9 en18 vdd pmos_slvt l=20n nfin=3
-Nc19a en19 n10 en19 vdd pmos_slvt l=20n nfin=3
-Nc19b en19 n11 en19 vdd pmos_slvt l=20n nfin=3
-Nc20a en20 n12 en20 vdd pmos_slvt l=20n nfin=3
-Nc20b en20 n13 en20 vdd pmos_slvt l=20n nfin=3
-Nc21a en21 n14 en21 vdd pmos_slvt l=20n nfin=3
-Nc21b en21 n15 en21 vdd pmos_slvt l=20n nfin=3
-Nc22a en22 n16 en22 vdd pmos_slvt l=20n nfin=3
-Nc22b en22 n17 en22 vdd pmos_slvt l=20n nfin=3
-Nc23a en23 n18 en23 vdd pmos_slvt l=20n nfin=3
-Nc23b en23 n19 en23 vdd pmos_slvt l=20n nfin=3
-Nc24a en24 n20 en24 vdd pmos_slvt l=20n nfin=3
-Nc24b en24 n21 en24 vdd pmos_slvt l=20n nfin=3
-Nc25a en25 n22 en25 vdd pmos_slvt l=20n nfin=3
-Nc25b en25 n23 en25 vdd pmos_slvt l=20n nfin=3
-Nc26a en26 n24 en26 vdd pmos_slvt l=20n nfin=3
-Nc26b en26 n25 en26 vdd pmos_slvt l=20n nfin=3
-Nc27a en27 n26 en27 vdd pmos_slvt l=20n nfin=3
-Nc27b en27 n27 en27 vdd pmos_slvt l=20n nfin=3
-Nc28a en28 n28 en28 vdd pmos_slvt l=20n nfin=3
-Nc28b en28 n29 en28 vdd pmos_slvt l=20n nfin=3
-Nc29a en29 n30 en29 vdd pmos_slvt l=20n nfin=3
-Nc29b en29 n31 en29 vdd pmos_slvt l=20n nfin=3
-Nc30a en30 n1 en30 vdd pmos_slvt l=20n nfin=3
-Nc30b en30 n2 en30 vdd pmos_slvt l=20n nfin=3
-Nc31a en31 n3 en31 vdd pmos_slvt l=20n nfin=3
-Nc31b en31 n4 en31 vdd pmos_slvt l=20n nfin=3
-Nc32a en32 n5 en32 vdd pmos_slvt l=20n nfin=3
-Nc32b en32 n6 en32 vdd pmos_slvt l=20n nfin=3
-Nc33a en33 n7 en33 vdd pmos_slvt l=20n nfin=3
-Nc33b en33 n8 en33 vdd pmos_slvt l=20n nfin=3
-Nc34a en34 n9 en34 vdd pmos_slvt l=20n nfin=3
-Nc34b en34 n10 en34 vdd pmos_slvt l=20n nfin=3
-Nc35a en35 n11 en35 vdd pmos_slvt l=20n nfin=3
-Nc35b en35 n12 en35 vdd pmos_slvt l=20n nfin=3
-Nc36a en36 n13 en36 vdd pmos_slvt l=20n nfin=3
-Nc36b en36 n14 en36 vdd pmos_slvt l=20n nfin=3
-Nc37a en37 n15 en37 vdd pmos_slvt l=20n nfin=3
-Nc37b en37 n16 en37 vdd pmos_slvt l=20n nfin=3
-Nc38a en38 n17 en38 vdd pmos_slvt l=20n nfin=3
-Nc38b en38 n18 en38 vdd pmos_slvt l=20n nfin=3
-Nc39a en39 n19 en39 vdd pmos_slvt l=20n nfin=3
-Nc39b en39 n20 en39 vdd pmos_slvt l=20n nfin=3
-Nc40a en40 n21 en40 vdd pmos_slvt l=20n nfin=3
-Nc40b en40 n22 en40 vdd pmos_slvt l=20n nfin=3
-Nc41a en41 n23 en41 vdd pmos_slvt l=20n nfin=3
-Nc41b en41 n24 en41 vdd pmos_slvt l=20n nfin=3
-Nc42a en42 n25 en42 vdd pmos_slvt l=20n nfin=3
-Nc42b en42 n26 en42 vdd pmos_slvt l=20n nfin=3
-Nc43a en43 n27 en43 vdd pmos_slvt l=20n nfin=3
-Nc43b en43 n28 en43 vdd pmos_slvt l=20n nfin=3
-Nc44a en44 n29 en44 vdd pmos_slvt l=20n nfin=3
-Nc44b en44 n30 en44 vdd pmos_slvt l=20n nfin=3
-Nc45a en45 n2 en45 vdd pmos_slvt l=20n nfin=3
-Nc45b en45 n3 en45 vdd pmos_slvt l=20n nfin=3
-Nc46a en46 n4 en46 vdd pmos_slvt l=20n nfin=3
-Nc46b en46 n5 en46 vdd pmos_slvt l=20n nfin=3
-Nc47a en47 n6 en47 vdd pmos_slvt l=20n nfin=3
-Nc47b en47 n7 en47 vdd pmos_slvt l=20n nfin=3
-Nc48a en48 n8 en48 vdd pmos_slvt l=20n nfin=3
-Nc48b en48 n9 en48 vdd pmos_slvt l=20n nfin=3
-Nc49a en49 n10 en49 vdd pmos_slvt l=20n nfin=3
-Nc49b en49 n11 en49 vdd pmos_slvt l=20n nfin=3
-Nc50a en50 n12 en50 vdd pmos_slvt l=20n nfin=3
-Nc50b en50 n13 en50 vdd pmos_slvt l=20n nfin=3
-Nc51a en51 n14 en51 vdd pmos_slvt l=20n nfin=3
-Nc51b en51 n15 en51 vdd pmos_slvt l=20n nfin=3
-Nc52a en52 n16 en52 vdd pmos_slvt l=20n nfin=3
-Nc52b en52 n17 en52 vdd pmos_slvt l=20n nfin=3
-Nc53a en53 n18 en53 vdd pmos_slvt l=20n nfin=3
-Nc53b en53 n19 en53 vdd pmos_slvt l=20n nfin=3
-Nc54a en54 n20 en54 vdd pmos_slvt l=20n nfin=3
-Nc54b en54 n21 en54 vdd pmos_slvt l=20n nfin=3
-Nc55a en55 n22 en55 vdd pmos_slvt l=20n nfin=3
-Nc55b en55 n23 en55 vdd pmos_slvt l=20n nfin=3
-Nc56a en56 n24 en56 vdd pmos_slvt l=20n nfin=3
-Nc56b en56 n25 en56 vdd pmos_slvt l=20n nfin=3
-Nc57a en57 n26 en57 vdd pmos_slvt l=20n nfin=3
-Nc57b en57 n27 en57 vdd pmos_slvt l=20n nfin=3
-Nc58a en58 n28 en58 vdd pmos_slvt l=20n nfin=3
-Nc58b en58 n29 en58 vdd pmos_slvt l=20n nfin=3
-Nc59a en59 n30 en59 vdd pmos_slvt l=20n nfin=3
-Nc59b en59 n31 en59 vdd pmos_slvt l=20n nfin=3
-Nc60a en60 n1 en60 vdd pmos_slvt l=20n nfin=3
-Nc60b en60 n2 en60 vdd pmos_slvt l=20n nfin=3
-Nc61a en61 n3 en61 vdd pmos_slvt l=20n nfin=3
-Nc61b en61 n4 en61 vdd pmos_slvt l=20n nfin=3
-Nc62a en62 n5 en62 vdd pmos_slvt l=20n nfin=3
-Nc62b en62 n6 en62 vdd pmos_slvt l=20n nfin=3
-Nc63a en63 n7 en63 vdd pmos_slvt l=20n nfin=3
-Nc63b en63 n8 en63 vdd pmos_slvt l=20n nfin=3
-Nc64a en64 n9 en64 vdd pmos_slvt l=20n nfin=3
-Nc64b en64 n10 en64 vdd pmos_slvt l=20n nfin=3
-Nc65a en65 n11 en65 vdd pmos_slvt l=20n nfin=3
-Nc65b en65 n12 en65 vdd pmos_slvt l=20n nfin=3
-Nc66a en66 n13 en66 vdd pmos_slvt l=20n nfin=3
-Nc66b en66 n14 en66 vdd pmos_slvt l=20n nfin=3
-Nc67a en67 n15 en67 vdd pmos_slvt l=20n nfin=3
-Nc67b en67 n16 en67 vdd pmos_slvt l=20n nfin=3
-Nc68a en68 n17 en68 vdd pmos_slvt l=20n nfin=3
-Nc68b en68 n18 en68 vdd pmos_slvt l=20n nfin=3
-Nc69a en69 n19 en69 vdd pmos_slvt l=20n nfin=3
-Nc69b en69 n20 en69 vdd pmos_slvt l=20n nfin=3
-Nc70a en70 n21 en70 vdd pmos_slvt l=20n nfin=3
-Nc70b en70 n22 en70 vdd pmos_slvt l=20n nfin=3
-Nc71a en71 n23 en71 vdd pmos_slvt l=20n nfin=3
-Nc71b en71 n24 en71 vdd pmos_slvt l=20n nfin=3
-Nc72a en72 n25 en72 vdd pmos_slvt l=20n nfin=3
-Nc72b en72 n26 en72 vdd pmos_slvt l=20n nfin=3
-Nc73a en73 n27 en73 vdd pmos_slvt l=20n nfin=3
-Nc73b en73 n28 en73 vdd pmos_slvt l=20n nfin=3
-Nc74a en74 n29 en74 vdd pmos_slvt l=20n nfin=3
-Nc74b en74 n30 en74 vdd pmos_slvt l=20n nfin=3
-Nc75a en75 n2 en75 vdd pmos_slvt l=20n nfin=3
-Nc75b en75 n3 en75 vdd pmos_slvt l=20n nfin=3
-Nc76a en76 n4 en76 vdd pmos_slvt l=20n nfin=3
-Nc76b en76 n5 en76 vdd pmos_slvt l=20n nfin=3
-Nc77a en77 n6 en77 vdd pmos_slvt l=20n nfin=3
-Nc77b en77 n7 en77 vdd pmos_slvt l=20n nfin=3
-Nc78a en78 n8 en78 vdd pmos_slvt l=20n nfin=3
-Nc78b en78 n9 en78 vdd pmos_slvt l=20n nfin=3
+* Each half load is an NMOS switch from a chain node to its own plate. With the enable high its
+* channel and the plate load the node. With the enable low the node sees only the switch's overlap
+* on its own side, and a 1-fin PMOS holds the plate at vdd, so no plate floats. Every enable loads
+* two adjacent nodes, one rising and one falling, so a step keeps the duty cycle, and the pair moves
+* by one node from one round of seven to the next.
+* The switches have 20 fins, slvt for the most channel charge per fin.
+Ns0a n2 en0 m0a vss nmos_slvt l=20n nfin=20
+Nk0a m0a en0 vdd vdd pmos_rvt l=20n nfin=1
+Ns0b n3 en0 m0b vss nmos_slvt l=20n nfin=20
+Nk0b m0b en0 vdd vdd pmos_rvt l=20n nfin=1
+Ns1a n4 en1 m1a vss nmos_slvt l=20n nfin=20
+Nk1a m1a en1 vdd vdd pmos_rvt l=20n nfin=1
+Ns1b n5 en1 m1b vss nmos_slvt l=20n nfin=20
+Nk1b m1b en1 vdd vdd pmos_rvt l=20n nfin=1
+Ns2a n6 en2 m2a vss nmos_slvt l=20n nfin=20
+Nk2a m2a en2 vdd vdd pmos_rvt l=20n nfin=1
+Ns2b n7 en2 m2b vss nmos_slvt l=20n nfin=20
+Nk2b m2b en2 vdd vdd pmos_rvt l=20n nfin=1
+Ns3a n8 en3 m3a vss nmos_slvt l=20n nfin=20
+Nk3a m3a en3 vdd vdd pmos_rvt l=20n nfin=1
+Ns3b n9 en3 m3b vss nmos_slvt l=20n nfin=20
+Nk3b m3b en3 vdd vdd pmos_rvt l=20n nfin=1
+Ns4a n10 en4 m4a vss nmos_slvt l=20n nfin=20
+Nk4a m4a en4 vdd vdd pmos_rvt l=20n nfin=1
+Ns4b n11 en4 m4b vss nmos_slvt l=20n nfin=20
+Nk4b m4b en4 vdd vdd pmos_rvt l=20n nfin=1
+Ns5a n12 en5 m5a vss nmos_slvt l=20n nfin=20
+Nk5a m5a en5 vdd vdd pmos_rvt l=20n nfin=1
+Ns5b n13 en5 m5b vss nmos_slvt l=20n nfin=20
+Nk5b m5b en5 vdd vdd pmos_rvt l=20n nfin=1
+Ns6a n14 en6 m6a vss nmos_slvt l=20n nfin=20
+Nk6a m6a en6 vdd vdd pmos_rvt l=20n nfin=1
+Ns6b n15 en6 m6b vss nmos_slvt l=20n nfin=20
+Nk6b m6b en6 vdd vdd pmos_rvt l=20n nfin=1
+Ns7a n3 en7 m7a vss nmos_slvt l=20n nfin=20
+Nk7a m7a en7 vdd vdd pmos_rvt l=20n nfin=1
+Ns7b n4 en7 m7b vss nmos_slvt l=20n nfin=20
+Nk7b m7b en7 vdd vdd pmos_rvt l=20n nfin=1
+Ns8a n5 en8 m8a vss nmos_slvt l=20n nfin=20
+Nk8a m8a en8 vdd vdd pmos_rvt l=20n nfin=1
+Ns8b n6 en8 m8b vss nmos_slvt l=20n nfin=20
+Nk8b m8b en8 vdd vdd pmos_rvt l=20n nfin=1
+Ns9a n7 en9 m9a vss nmos_slvt l=20n nfin=20
+Nk9a m9a en9 vdd vdd pmos_rvt l=20n nfin=1
+Ns9b n8 en9 m9b vss nmos_slvt l=20n nfin=20
+Nk9b m9b en9 vdd vdd pmos_rvt l=20n nfin=1
+Ns10a n9 en10 m10a vss nmos_slvt l=20n nfin=20
+Nk10a m10a en10 vdd vdd pmos_rvt l=20n nfin=1
+Ns10b n10 en10 m10b vss nmos_slvt l=20n nfin=20
+Nk10b m10b en10 vdd vdd pmos_rvt l=20n nfin=1
+Ns11a n11 en11 m11a vss nmos_slvt l=20n nfin=20
+Nk11a m11a en11 vdd vdd pmos_rvt l=20n nfin=1
+Ns11b n12 en11 m11b vss nmos_slvt l=20n nfin=20
+Nk11b m11b en11 vdd vdd pmos_rvt l=20n nfin=1
+Ns12a n13 en12 m12a vss nmos_slvt l=20n nfin=20
+Nk12a m12a en12 vdd vdd pmos_rvt l=20n nfin=1
+Ns12b n14 en12 m12b vss nmos_slvt l=20n nfin=20
+Nk12b m12b en12 vdd vdd pmos_rvt l=20n nfin=1
+Ns13a n2 en13 m13a vss nmos_slvt l=20n nfin=20
+Nk13a m13a en13 vdd vdd pmos_rvt l=20n nfin=1
+Ns13b n3 en13 m13b vss nmos_slvt l=20n nfin=20
+Nk13b m13b en13 vdd vdd pmos_rvt l=20n nfin=1
+Ns14a n4 en14 m14a vss nmos_slvt l=20n nfin=20
+Nk14a m14a en14 vdd vdd pmos_rvt l=20n nfin=1
+Ns14b n5 en14 m14b vss nmos_slvt l=20n nfin=20
+Nk14b m14b en14 vdd vdd pmos_rvt l=20n nfin=1
+Ns15a n6 en15 m15a vss nmos_slvt l=20n nfin=20
+Nk15a m15a en15 vdd vdd pmos_rvt l=20n nfin=1
+Ns15b n7 en15 m15b vss nmos_slvt l=20n nfin=20
+Nk15b m15b en15 vdd vdd pmos_rvt l=20n nfin=1
+Ns16a n8 en16 m16a vss nmos_slvt l=20n nfin=20
+Nk16a m16a en16 vdd vdd pmos_rvt l=20n nfin=1
+Ns16b n9 en16 m16b vss nmos_slvt l=20n nfin=20
+Nk16b m16b en16 vdd vdd pmos_rvt l=20n nfin=1
+Ns17a n10 en17 m17a vss nmos_slvt l=20n nfin=20
+Nk17a m17a en17 vdd vdd pmos_rvt l=20n nfin=1
+Ns17b n11 en17 m17b vss nmos_slvt l=20n nfin=20
+Nk17b m17b en17 vdd vdd pmos_rvt l=20n nfin=1
+Ns18a n12 en18 m18a vss nmos_slvt l=20n nfin=20
+Nk18a m18a en18 vdd vdd pmos_rvt l=20n nfin=1
+Ns18b n13 en18 m18b vss nmos_slvt l=20n nfin=20
+Nk18b m18b en18 vdd vdd pmos_rvt l=20n nfin=1
+Ns19a n14 en19 m19a vss nmos_slvt l=20n nfin=20
+Nk19a m19a en19 vdd vdd pmos_rvt l=20n nfin=1
+Ns19b n15 en19 m19b vss nmos_slvt l=20n nfin=20
+Nk19b m19b en19 vdd vdd pmos_rvt l=20n nfin=1
+Ns20a n3 en20 m20a vss nmos_slvt l=20n nfin=20
+Nk20a m20a en20 vdd vdd pmos_rvt l=20n nfin=1
+Ns20b n4 en20 m20b vss nmos_slvt l=20n nfin=20
+Nk20b m20b en20 vdd vdd pmos_rvt l=20n nfin=1
+Ns21a n5 en21 m21a vss nmos_slvt l=20n nfin=20
+Nk21a m21a en21 vdd vdd pmos_rvt l=20n nfin=1
+Ns21b n6 en21 m21b vss nmos_slvt l=20n nfin=20
+Nk21b m21b en21 vdd vdd pmos_rvt l=20n nfin=1
+Ns22a n7 en22 m22a vss nmos_slvt l=20n nfin=20
+Nk22a m22a en22 vdd vdd pmos_rvt l=20n nfin=1
+Ns22b n8 en22 m22b vss nmos_slvt l=20n nfin=20
+Nk22b m22b en22 vdd vdd pmos_rvt l=20n nfin=1
+Ns23a n9 en23 m23a vss nmos_slvt l=20n nfin=20
+Nk23a m23a en23 vdd vdd pmos_rvt l=20n nfin=1
+Ns23b n10 en23 m23b vss nmos_slvt l=20n nfin=20
+Nk23b m23b en23 vdd vdd pmos_rvt l=20n nfin=1
+Ns24a n11 en24 m24a vss nmos_slvt l=20n nfin=20
+Nk24a m24a en24 vdd vdd pmos_rvt l=20n nfin=1
+Ns24b n12 en24 m24b vss nmos_slvt l=20n nfin=20
+Nk24b m24b en24 vdd vdd pmos_rvt l=20n nfin=1
+Ns25a n13 en25 m25a vss nmos_slvt l=20n nfin=20
+Nk25a m25a en25 vdd vdd pmos_rvt l=20n nfin=1
+Ns25b n14 en25 m25b vss nmos_slvt l=20n nfin=20
+Nk25b m25b en25 vdd vdd pmos_rvt l=20n nfin=1
+Ns26a n2 en26 m26a vss nmos_slvt l=20n nfin=20
+Nk26a m26a en26 vdd vdd pmos_rvt l=20n nfin=1
+Ns26b n3 en26 m26b vss nmos_slvt l=20n nfin=20
+Nk26b m26b en26 vdd vdd pmos_rvt l=20n nfin=1
+Ns27a n4 en27 m27a vss nmos_slvt l=20n nfin=20
+Nk27a m27a en27 vdd vdd pmos_rvt l=20n nfin=1
+Ns27b n5 en27 m27b vss nmos_slvt l=20n nfin=20
+Nk27b m27b en27 vdd vdd pmos_rvt l=20n nfin=1
+Ns28a n6 en28 m28a vss nmos_slvt l=20n nfin=20
+Nk28a m28a en28 vdd vdd pmos_rvt l=20n nfin=1
+Ns28b n7 en28 m28b vss nmos_slvt l=20n nfin=20
+Nk28b m28b en28 vdd vdd pmos_rvt l=20n nfin=1
+Ns29a n8 en29 m29a vss nmos_slvt l=20n nfin=20
+Nk29a m29a en29 vdd vdd pmos_rvt l=20n nfin=1
+Ns29b n9 en29 m29b vss nmos_slvt l=20n nfin=20
+Nk29b m29b en29 vdd vdd pmos_rvt l=20n nfin=1
+Ns30a n10 en30 m30a vss nmos_slvt l=20n nfin=20
+Nk30a m30a en30 vdd vdd pmos_rvt l=20n nfin=1
+Ns30b n11 en30 m30b vss nmos_slvt l=20n nfin=20
+Nk30b m30b en30 vdd vdd pmos_rvt l=20n nfin=1
+Ns31a n12 en31 m31a vss nmos_slvt l=20n nfin=20
+Nk31a m31a en31 vdd vdd pmos_rvt l=20n nfin=1
+Ns31b n13 en31 m31b vss nmos_slvt l=20n nfin=20
+Nk31b m31b en31 vdd vdd pmos_rvt l=20n nfin=1
+Ns32a n14 en32 m32a vss nmos_slvt l=20n nfin=20
+Nk32a m32a en32 vdd vdd pmos_rvt l=20n nfin=1
+Ns32b n15 en32 m32b vss nmos_slvt l=20n nfin=20
+Nk32b m32b en32 vdd vdd pmos_rvt l=20n nfin=1
+Ns33a n3 en33 m33a vss nmos_slvt l=20n nfin=20
+Nk33a m33a en33 vdd vdd pmos_rvt l=20n nfin=1
+Ns33b n4 en33 m33b vss nmos_slvt l=20n nfin=20
+Nk33b m33b en33 vdd vdd pmos_rvt l=20n nfin=1
+Ns34a n5 en34 m34a vss nmos_slvt l=20n nfin=20
+Nk34a m34a en34 vdd vdd pmos_rvt l=20n nfin=1
+Ns34b n6 en34 m34b vss nmos_slvt l=20n nfin=20
+Nk34b m34b en34 vdd vdd pmos_rvt l=20n nfin=1
+Ns35a n7 en35 m35a vss nmos_slvt l=20n nfin=20
+Nk35a m35a en35 vdd vdd pmos_rvt l=20n nfin=1
+Ns35b n8 en35 m35b vss nmos_slvt l=20n nfin=20
+Nk35b m35b en35 vdd vdd pmos_rvt l=20n nfin=1
+Ns36a n9 en36 m36a vss nmos_slvt l=20n nfin=20
+Nk36a m36a en36 vdd vdd pmos_rvt l=20n nfin=1
+Ns36b n10 en36 m36b vss nmos_slvt l=20n nfin=20
+Nk36b m36b en36 vdd vdd pmos_rvt l=20n nfin=1
+Ns37a n11 en37 m37a vss nmos_slvt l=20n nfin=20
+Nk37a m37a en37 vdd vdd pmos_rvt l=20n nfin=1
+Ns37b n12 en37 m37b vss nmos_slvt l=20n nfin=20
+Nk37b m37b en37 vdd vdd pmos_rvt l=20n nfin=1
+Ns38a n13 en38 m38a vss nmos_slvt l=20n nfin=20
+Nk38a m38a en38 vdd vdd pmos_rvt l=20n nfin=1
+Ns38b n14 en38 m38b vss nmos_slvt l=20n nfin=20
+Nk38b m38b en38 vdd vdd pmos_rvt l=20n nfin=1
+Ns39a n2 en39 m39a vss nmos_slvt l=20n nfin=20
+Nk39a m39a en39 vdd vdd pmos_rvt l=20n nfin=1
+Ns39b n3 en39 m39b vss nmos_slvt l=20n nfin=20
+Nk39b m39b en39 vdd vdd pmos_rvt l=20n nfin=1
+Ns40a n4 en40 m40a vss nmos_slvt l=20n nfin=20
+Nk40a m40a en40 vdd vdd pmos_rvt l=20n nfin=1
+Ns40b n5 en40 m40b vss nmos_slvt l=20n nfin=20
+Nk40b m40b en40 vdd vdd pmos_rvt l=20n nfin=1
+Ns41a n6 en41 m41a vss nmos_slvt l=20n nfin=20
+Nk41a m41a en41 vdd vdd pmos_rvt l=20n nfin=1
+Ns41b n7 en41 m41b vss nmos_slvt l=20n nfin=20
+Nk41b m41b en41 vdd vdd pmos_rvt l=20n nfin=1
+Ns42a n8 en42 m42a vss nmos_slvt l=20n nfin=20
+Nk42a m42a en42 vdd vdd pmos_rvt l=20n nfin=1
+Ns42b n9 en42 m42b vss nmos_slvt l=20n nfin=20
+Nk42b m42b en42 vdd vdd pmos_rvt l=20n nfin=1
+Ns43a n10 en43 m43a vss nmos_slvt l=20n nfin=20
+Nk43a m43a en43 vdd vdd pmos_rvt l=20n nfin=1
+Ns43b n11 en43 m43b vss nmos_slvt l=20n nfin=20
+Nk43b m43b en43 vdd vdd pmos_rvt l=20n nfin=1
+Ns44a n12 en44 m44a vss nmos_slvt l=20n nfin=20
+Nk44a m44a en44 vdd vdd pmos_rvt l=20n nfin=1
+Ns44b n13 en44 m44b vss nmos_slvt l=20n nfin=20
+Nk44b m44b en44 vdd vdd pmos_rvt l=20n nfin=1
+Ns45a n14 en45 m45a vss nmos_slvt l=20n nfin=20
+Nk45a m45a en45 vdd vdd pmos_rvt l=20n nfin=1
+Ns45b n15 en45 m45b vss nmos_slvt l=20n nfin=20
+Nk45b m45b en45 vdd vdd pmos_rvt l=20n nfin=1
+Ns46a n3 en46 m46a vss nmos_slvt l=20n nfin=20
+Nk46a m46a en46 vdd vdd pmos_rvt l=20n nfin=1
+Ns46b n4 en46 m46b vss nmos_slvt l=20n nfin=20
+Nk46b m46b en46 vdd vdd pmos_rvt l=20n nfin=1
+Ns47a n5 en47 m47a vss nmos_slvt l=20n nfin=20
+Nk47a m47a en47 vdd vdd pmos_rvt l=20n nfin=1
+Ns47b n6 en47 m47b vss nmos_slvt l=20n nfin=20
+Nk47b m47b en47 vdd vdd pmos_rvt l=20n nfin=1
+Ns48a n7 en48 m48a vss nmos_slvt l=20n nfin=20
+Nk48a m48a en48 vdd vdd pmos_rvt l=20n nfin=1
+Ns48b n8 en48 m48b vss nmos_slvt l=20n nfin=20
+Nk48b m48b en48 vdd vdd pmos_rvt l=20n nfin=1
+Ns49a n9 en49 m49a vss nmos_slvt l=20n nfin=20
+Nk49a m49a en49 vdd vdd pmos_rvt l=20n nfin=1
+Ns49b n10 en49 m49b vss nmos_slvt l=20n nfin=20
+Nk49b m49b en49 vdd vdd pmos_rvt l=20n nfin=1
+Ns50a n11 en50 m50a vss nmos_slvt l=20n nfin=20
+Nk50a m50a en50 vdd vdd pmos_rvt l=20n nfin=1
+Ns50b n12 en50 m50b vss nmos_slvt l=20n nfin=20
+Nk50b m50b en50 vdd vdd pmos_rvt l=20n nfin=1
+Ns51a n13 en51 m51a vss nmos_slvt l=20n nfin=20
+Nk51a m51a en51 vdd vdd pmos_rvt l=20n nfin=1
+Ns51b n14 en51 m51b vss nmos_slvt l=20n nfin=20
+Nk51b m51b en51 vdd vdd pmos_rvt l=20n nfin=1
+Ns52a n2 en52 m52a vss nmos_slvt l=20n nfin=20
+Nk52a m52a en52 vdd vdd pmos_rvt l=20n nfin=1
+Ns52b n3 en52 m52b vss nmos_slvt l=20n nfin=20
+Nk52b m52b en52 vdd vdd pmos_rvt l=20n nfin=1
+Ns53a n4 en53 m53a vss nmos_slvt l=20n nfin=20
+Nk53a m53a en53 vdd vdd pmos_rvt l=20n nfin=1
+Ns53b n5 en53 m53b vss nmos_slvt l=20n nfin=20
+Nk53b m53b en53 vdd vdd pmos_rvt l=20n nfin=1
+Ns54a n6 en54 m54a vss nmos_slvt l=20n nfin=20
+Nk54a m54a en54 vdd vdd pmos_rvt l=20n nfin=1
+Ns54b n7 en54 m54b vss nmos_slvt l=20n nfin=20
+Nk54b m54b en54 vdd vdd pmos_rvt l=20n nfin=1
+Ns55a n8 en55 m55a vss nmos_slvt l=20n nfin=20
+Nk55a m55a en55 vdd vdd pmos_rvt l=20n nfin=1
+Ns55b n9 en55 m55b vss nmos_slvt l=20n nfin=20
+Nk55b m55b en55 vdd vdd pmos_rvt l=20n nfin=1
+Ns56a n10 en56 m56a vss nmos_slvt l=20n nfin=20
+Nk56a m56a en56 vdd vdd pmos_rvt l=20n nfin=1
+Ns56b n11 en56 m56b vss nmos_slvt l=20n nfin=20
+Nk56b m56b en56 vdd vdd pmos_rvt l=20n nfin=1
+Ns57a n12 en57 m57a vss nmos_slvt l=20n nfin=20
+Nk57a m57a en57 vdd vdd pmos_rvt l=20n nfin=1
+Ns57b n13 en57 m57b vss nmos_slvt l=20n nfin=20
+Nk57b m57b en57 vdd vdd pmos_rvt l=20n nfin=1
+Ns58a n14 en58 m58a vss nmos_slvt l=20n nfin=20
+Nk58a m58a en58 vdd vdd pmos_rvt l=20n nfin=1
+Ns58b n15 en58 m58b vss nmos_slvt l=20n nfin=20
+Nk58b m58b en58 vdd vdd pmos_rvt l=20n nfin=1
+Ns59a n3 en59 m59a vss nmos_slvt l=20n nfin=20
+Nk59a m59a en59 vdd vdd pmos_rvt l=20n nfin=1
+Ns59b n4 en59 m59b vss nmos_slvt l=20n nfin=20
+Nk59b m59b en59 vdd vdd pmos_rvt l=20n nfin=1
+Ns60a n5 en60 m60a vss nmos_slvt l=20n nfin=20
+Nk60a m60a en60 vdd vdd pmos_rvt l=20n nfin=1
+Ns60b n6 en60 m60b vss nmos_slvt l=20n nfin=20
+Nk60b m60b en60 vdd vdd pmos_rvt l=20n nfin=1
+Ns61a n7 en61 m61a vss nmos_slvt l=20n nfin=20
+Nk61a m61a en61 vdd vdd pmos_rvt l=20n nfin=1
+Ns61b n8 en61 m61b vss nmos_slvt l=20n nfin=20
+Nk61b m61b en61 vdd vdd pmos_rvt l=20n nfin=1
+Ns62a n9 en62 m62a vss nmos_slvt l=20n nfin=20
+Nk62a m62a en62 vdd vdd pmos_rvt l=20n nfin=1
+Ns62b n10 en62 m62b vss nmos_slvt l=20n nfin=20
+Nk62b m62b en62 vdd vdd pmos_rvt l=20n nfin=1
+Ns63a n11 en63 m63a vss nmos_slvt l=20n nfin=20
+Nk63a m63a en63 vdd vdd pmos_rvt l=20n nfin=1
+Ns63b n12 en63 m63b vss nmos_slvt l=20n nfin=20
+Nk63b m63b en63 vdd vdd pmos_rvt l=20n nfin=1
+Ns64a n13 en64 m64a vss nmos_slvt l=20n nfin=20
+Nk64a m64a en64 vdd vdd pmos_rvt l=20n nfin=1
+Ns64b n14 en64 m64b vss nmos_slvt l=20n nfin=20
+Nk64b m64b en64 vdd vdd pmos_rvt l=20n nfin=1
+Ns65a n2 en65 m65a vss nmos_slvt l=20n nfin=20
+Nk65a m65a en65 vdd vdd pmos_rvt l=20n nfin=1
+Ns65b n3 en65 m65b vss nmos_slvt l=20n nfin=20
+Nk65b m65b en65 vdd vdd pmos_rvt l=20n nfin=1
+Ns66a n4 en66 m66a vss nmos_slvt l=20n nfin=20
+Nk66a m66a en66 vdd vdd pmos_rvt l=20n nfin=1
+Ns66b n5 en66 m66b vss nmos_slvt l=20n nfin=20
+Nk66b m66b en66 vdd vdd pmos_rvt l=20n nfin=1
+Ns67a n6 en67 m67a vss nmos_slvt l=20n nfin=20
+Nk67a m67a en67 vdd vdd pmos_rvt l=20n nfin=1
+Ns67b n7 en67 m67b vss nmos_slvt l=20n nfin=20
+Nk67b m67b en67 vdd vdd pmos_rvt l=20n nfin=1
+Ns68a n8 en68 m68a vss nmos_slvt l=20n nfin=20
+Nk68a m68a en68 vdd vdd pmos_rvt l=20n nfin=1
+Ns68b n9 en68 m68b vss nmos_slvt l=20n nfin=20
+Nk68b m68b en68 vdd vdd pmos_rvt l=20n nfin=1
+Ns69a n10 en69 m69a vss nmos_slvt l=20n nfin=20
+Nk69a m69a en69 vdd vdd pmos_rvt l=20n nfin=1
+Ns69b n11 en69 m69b vss nmos_slvt l=20n nfin=20
+Nk69b m69b en69 vdd vdd pmos_rvt l=20n nfin=1
+Ns70a n12 en70 m70a vss nmos_slvt l=20n nfin=20
+Nk70a m70a en70 vdd vdd pmos_rvt l=20n nfin=1
+Ns70b n13 en70 m70b vss nmos_slvt l=20n nfin=20
+Nk70b m70b en70 vdd vdd pmos_rvt l=20n nfin=1
+Ns71a n14 en71 m71a vss nmos_slvt l=20n nfin=20
+Nk71a m71a en71 vdd vdd pmos_rvt l=20n nfin=1
+Ns71b n15 en71 m71b vss nmos_slvt l=20n nfin=20
+Nk71b m71b en71 vdd vdd pmos_rvt l=20n nfin=1
+Ns72a n3 en72 m72a vss nmos_slvt l=20n nfin=20
+Nk72a m72a en72 vdd vdd pmos_rvt l=20n nfin=1
+Ns72b n4 en72 m72b vss nmos_slvt l=20n nfin=20
+Nk72b m72b en72 vdd vdd pmos_rvt l=20n nfin=1
+Ns73a n5 en73 m73a vss nmos_slvt l=20n nfin=20
+Nk73a m73a en73 vdd vdd pmos_rvt l=20n nfin=1
+Ns73b n6 en73 m73b vss nmos_slvt l=20n nfin=20
+Nk73b m73b en73 vdd vdd pmos_rvt l=20n nfin=1
+Ns74a n7 en74 m74a vss nmos_slvt l=20n nfin=20
+Nk74a m74a en74 vdd vdd pmos_rvt l=20n nfin=1
+Ns74b n8 en74 m74b vss nmos_slvt l=20n nfin=20
+Nk74b m74b en74 vdd vdd pmos_rvt l=20n nfin=1
+Ns75a n9 en75 m75a vss nmos_slvt l=20n nfin=20
+Nk75a m75a en75 vdd vdd pmos_rvt l=20n nfin=1
+Ns75b n10 en75 m75b vss nmos_slvt l=20n nfin=20
+Nk75b m75b en75 vdd vdd pmos_rvt l=20n nfin=1
+Ns76a n11 en76 m76a vss nmos_slvt l=20n nfin=20
+Nk76a m76a en76 vdd vdd pmos_rvt l=20n nfin=1
+Ns76b n12 en76 m76b vss nmos_slvt l=20n nfin=20
+Nk76b m76b en76 vdd vdd pmos_rvt l=20n nfin=1
+Ns77a n13 en77 m77a vss nmos_slvt l=20n nfin=20
+Nk77a m77a en77 vdd vdd pmos_rvt l=20n nfin=1
+Ns77b n14 en77 m77b vss nmos_slvt l=20n nfin=20
+Nk77b m77b en77 vdd vdd pmos_rvt l=20n nfin=1
+Ns78a n2 en78 m78a vss nmos_slvt l=20n nfin=20
+Nk78a m78a en78 vdd vdd pmos_rvt l=20n nfin=1
+Ns78b n3 en78 m78b vss nmos_slvt l=20n nfin=20
+Nk78b m78b en78 vdd vdd pmos_rvt l=20n nfin=1
 
 * wire loads
 Cn0 n0 vss {0.15f*wire_scale*cap_scale}
@@ -261,22 +388,164 @@ Cn13 n13 vss {0.15f*wire_scale*cap_scale}
 Cn14 n14 vss {0.15f*wire_scale*cap_scale}
 Cn15 n15 vss {0.15f*wire_scale*cap_scale}
 Cn16 n16 vss {0.15f*wire_scale*cap_scale}
-Cn17 n17 vss {0.15f*wire_scale*cap_scale}
-Cn18 n18 vss {0.15f*wire_scale*cap_scale}
-Cn19 n19 vss {0.15f*wire_scale*cap_scale}
-Cn20 n20 vss {0.15f*wire_scale*cap_scale}
-Cn21 n21 vss {0.15f*wire_scale*cap_scale}
-Cn22 n22 vss {0.15f*wire_scale*cap_scale}
-Cn23 n23 vss {0.15f*wire_scale*cap_scale}
-Cn24 n24 vss {0.15f*wire_scale*cap_scale}
-Cn25 n25 vss {0.15f*wire_scale*cap_scale}
-Cn26 n26 vss {0.15f*wire_scale*cap_scale}
-Cn27 n27 vss {0.15f*wire_scale*cap_scale}
-Cn28 n28 vss {0.15f*wire_scale*cap_scale}
-Cn29 n29 vss {0.15f*wire_scale*cap_scale}
-Cn30 n30 vss {0.15f*wire_scale*cap_scale}
-Cn31 n31 vss {0.15f*wire_scale*cap_scale}
-Cn32 n32 vss {0.15f*wire_scale*cap_scale}
 Cout out vss {0.15f*wire_scale*cap_scale}
+Cm0a m0a vss {0.15f*wire_scale*cap_scale}
+Cm0b m0b vss {0.15f*wire_scale*cap_scale}
+Cm1a m1a vss {0.15f*wire_scale*cap_scale}
+Cm1b m1b vss {0.15f*wire_scale*cap_scale}
+Cm2a m2a vss {0.15f*wire_scale*cap_scale}
+Cm2b m2b vss {0.15f*wire_scale*cap_scale}
+Cm3a m3a vss {0.15f*wire_scale*cap_scale}
+Cm3b m3b vss {0.15f*wire_scale*cap_scale}
+Cm4a m4a vss {0.15f*wire_scale*cap_scale}
+Cm4b m4b vss {0.15f*wire_scale*cap_scale}
+Cm5a m5a vss {0.15f*wire_scale*cap_scale}
+Cm5b m5b vss {0.15f*wire_scale*cap_scale}
+Cm6a m6a vss {0.15f*wire_scale*cap_scale}
+Cm6b m6b vss {0.15f*wire_scale*cap_scale}
+Cm7a m7a vss {0.15f*wire_scale*cap_scale}
+Cm7b m7b vss {0.15f*wire_scale*cap_scale}
+Cm8a m8a vss {0.15f*wire_scale*cap_scale}
+Cm8b m8b vss {0.15f*wire_scale*cap_scale}
+Cm9a m9a vss {0.15f*wire_scale*cap_scale}
+Cm9b m9b vss {0.15f*wire_scale*cap_scale}
+Cm10a m10a vss {0.15f*wire_scale*cap_scale}
+Cm10b m10b vss {0.15f*wire_scale*cap_scale}
+Cm11a m11a vss {0.15f*wire_scale*cap_scale}
+Cm11b m11b vss {0.15f*wire_scale*cap_scale}
+Cm12a m12a vss {0.15f*wire_scale*cap_scale}
+Cm12b m12b vss {0.15f*wire_scale*cap_scale}
+Cm13a m13a vss {0.15f*wire_scale*cap_scale}
+Cm13b m13b vss {0.15f*wire_scale*cap_scale}
+Cm14a m14a vss {0.15f*wire_scale*cap_scale}
+Cm14b m14b vss {0.15f*wire_scale*cap_scale}
+Cm15a m15a vss {0.15f*wire_scale*cap_scale}
+Cm15b m15b vss {0.15f*wire_scale*cap_scale}
+Cm16a m16a vss {0.15f*wire_scale*cap_scale}
+Cm16b m16b vss {0.15f*wire_scale*cap_scale}
+Cm17a m17a vss {0.15f*wire_scale*cap_scale}
+Cm17b m17b vss {0.15f*wire_scale*cap_scale}
+Cm18a m18a vss {0.15f*wire_scale*cap_scale}
+Cm18b m18b vss {0.15f*wire_scale*cap_scale}
+Cm19a m19a vss {0.15f*wire_scale*cap_scale}
+Cm19b m19b vss {0.15f*wire_scale*cap_scale}
+Cm20a m20a vss {0.15f*wire_scale*cap_scale}
+Cm20b m20b vss {0.15f*wire_scale*cap_scale}
+Cm21a m21a vss {0.15f*wire_scale*cap_scale}
+Cm21b m21b vss {0.15f*wire_scale*cap_scale}
+Cm22a m22a vss {0.15f*wire_scale*cap_scale}
+Cm22b m22b vss {0.15f*wire_scale*cap_scale}
+Cm23a m23a vss {0.15f*wire_scale*cap_scale}
+Cm23b m23b vss {0.15f*wire_scale*cap_scale}
+Cm24a m24a vss {0.15f*wire_scale*cap_scale}
+Cm24b m24b vss {0.15f*wire_scale*cap_scale}
+Cm25a m25a vss {0.15f*wire_scale*cap_scale}
+Cm25b m25b vss {0.15f*wire_scale*cap_scale}
+Cm26a m26a vss {0.15f*wire_scale*cap_scale}
+Cm26b m26b vss {0.15f*wire_scale*cap_scale}
+Cm27a m27a vss {0.15f*wire_scale*cap_scale}
+Cm27b m27b vss {0.15f*wire_scale*cap_scale}
+Cm28a m28a vss {0.15f*wire_scale*cap_scale}
+Cm28b m28b vss {0.15f*wire_scale*cap_scale}
+Cm29a m29a vss {0.15f*wire_scale*cap_scale}
+Cm29b m29b vss {0.15f*wire_scale*cap_scale}
+Cm30a m30a vss {0.15f*wire_scale*cap_scale}
+Cm30b m30b vss {0.15f*wire_scale*cap_scale}
+Cm31a m31a vss {0.15f*wire_scale*cap_scale}
+Cm31b m31b vss {0.15f*wire_scale*cap_scale}
+Cm32a m32a vss {0.15f*wire_scale*cap_scale}
+Cm32b m32b vss {0.15f*wire_scale*cap_scale}
+Cm33a m33a vss {0.15f*wire_scale*cap_scale}
+Cm33b m33b vss {0.15f*wire_scale*cap_scale}
+Cm34a m34a vss {0.15f*wire_scale*cap_scale}
+Cm34b m34b vss {0.15f*wire_scale*cap_scale}
+Cm35a m35a vss {0.15f*wire_scale*cap_scale}
+Cm35b m35b vss {0.15f*wire_scale*cap_scale}
+Cm36a m36a vss {0.15f*wire_scale*cap_scale}
+Cm36b m36b vss {0.15f*wire_scale*cap_scale}
+Cm37a m37a vss {0.15f*wire_scale*cap_scale}
+Cm37b m37b vss {0.15f*wire_scale*cap_scale}
+Cm38a m38a vss {0.15f*wire_scale*cap_scale}
+Cm38b m38b vss {0.15f*wire_scale*cap_scale}
+Cm39a m39a vss {0.15f*wire_scale*cap_scale}
+Cm39b m39b vss {0.15f*wire_scale*cap_scale}
+Cm40a m40a vss {0.15f*wire_scale*cap_scale}
+Cm40b m40b vss {0.15f*wire_scale*cap_scale}
+Cm41a m41a vss {0.15f*wire_scale*cap_scale}
+Cm41b m41b vss {0.15f*wire_scale*cap_scale}
+Cm42a m42a vss {0.15f*wire_scale*cap_scale}
+Cm42b m42b vss {0.15f*wire_scale*cap_scale}
+Cm43a m43a vss {0.15f*wire_scale*cap_scale}
+Cm43b m43b vss {0.15f*wire_scale*cap_scale}
+Cm44a m44a vss {0.15f*wire_scale*cap_scale}
+Cm44b m44b vss {0.15f*wire_scale*cap_scale}
+Cm45a m45a vss {0.15f*wire_scale*cap_scale}
+Cm45b m45b vss {0.15f*wire_scale*cap_scale}
+Cm46a m46a vss {0.15f*wire_scale*cap_scale}
+Cm46b m46b vss {0.15f*wire_scale*cap_scale}
+Cm47a m47a vss {0.15f*wire_scale*cap_scale}
+Cm47b m47b vss {0.15f*wire_scale*cap_scale}
+Cm48a m48a vss {0.15f*wire_scale*cap_scale}
+Cm48b m48b vss {0.15f*wire_scale*cap_scale}
+Cm49a m49a vss {0.15f*wire_scale*cap_scale}
+Cm49b m49b vss {0.15f*wire_scale*cap_scale}
+Cm50a m50a vss {0.15f*wire_scale*cap_scale}
+Cm50b m50b vss {0.15f*wire_scale*cap_scale}
+Cm51a m51a vss {0.15f*wire_scale*cap_scale}
+Cm51b m51b vss {0.15f*wire_scale*cap_scale}
+Cm52a m52a vss {0.15f*wire_scale*cap_scale}
+Cm52b m52b vss {0.15f*wire_scale*cap_scale}
+Cm53a m53a vss {0.15f*wire_scale*cap_scale}
+Cm53b m53b vss {0.15f*wire_scale*cap_scale}
+Cm54a m54a vss {0.15f*wire_scale*cap_scale}
+Cm54b m54b vss {0.15f*wire_scale*cap_scale}
+Cm55a m55a vss {0.15f*wire_scale*cap_scale}
+Cm55b m55b vss {0.15f*wire_scale*cap_scale}
+Cm56a m56a vss {0.15f*wire_scale*cap_scale}
+Cm56b m56b vss {0.15f*wire_scale*cap_scale}
+Cm57a m57a vss {0.15f*wire_scale*cap_scale}
+Cm57b m57b vss {0.15f*wire_scale*cap_scale}
+Cm58a m58a vss {0.15f*wire_scale*cap_scale}
+Cm58b m58b vss {0.15f*wire_scale*cap_scale}
+Cm59a m59a vss {0.15f*wire_scale*cap_scale}
+Cm59b m59b vss {0.15f*wire_scale*cap_scale}
+Cm60a m60a vss {0.15f*wire_scale*cap_scale}
+Cm60b m60b vss {0.15f*wire_scale*cap_scale}
+Cm61a m61a vss {0.15f*wire_scale*cap_scale}
+Cm61b m61b vss {0.15f*wire_scale*cap_scale}
+Cm62a m62a vss {0.15f*wire_scale*cap_scale}
+Cm62b m62b vss {0.15f*wire_scale*cap_scale}
+Cm63a m63a vss {0.15f*wire_scale*cap_scale}
+Cm63b m63b vss {0.15f*wire_scale*cap_scale}
+Cm64a m64a vss {0.15f*wire_scale*cap_scale}
+Cm64b m64b vss {0.15f*wire_scale*cap_scale}
+Cm65a m65a vss {0.15f*wire_scale*cap_scale}
+Cm65b m65b vss {0.15f*wire_scale*cap_scale}
+Cm66a m66a vss {0.15f*wire_scale*cap_scale}
+Cm66b m66b vss {0.15f*wire_scale*cap_scale}
+Cm67a m67a vss {0.15f*wire_scale*cap_scale}
+Cm67b m67b vss {0.15f*wire_scale*cap_scale}
+Cm68a m68a vss {0.15f*wire_scale*cap_scale}
+Cm68b m68b vss {0.15f*wire_scale*cap_scale}
+Cm69a m69a vss {0.15f*wire_scale*cap_scale}
+Cm69b m69b vss {0.15f*wire_scale*cap_scale}
+Cm70a m70a vss {0.15f*wire_scale*cap_scale}
+Cm70b m70b vss {0.15f*wire_scale*cap_scale}
+Cm71a m71a vss {0.15f*wire_scale*cap_scale}
+Cm71b m71b vss {0.15f*wire_scale*cap_scale}
+Cm72a m72a vss {0.15f*wire_scale*cap_scale}
+Cm72b m72b vss {0.15f*wire_scale*cap_scale}
+Cm73a m73a vss {0.15f*wire_scale*cap_scale}
+Cm73b m73b vss {0.15f*wire_scale*cap_scale}
+Cm74a m74a vss {0.15f*wire_scale*cap_scale}
+Cm74b m74b vss {0.15f*wire_scale*cap_scale}
+Cm75a m75a vss {0.15f*wire_scale*cap_scale}
+Cm75b m75b vss {0.15f*wire_scale*cap_scale}
+Cm76a m76a vss {0.15f*wire_scale*cap_scale}
+Cm76b m76b vss {0.15f*wire_scale*cap_scale}
+Cm77a m77a vss {0.15f*wire_scale*cap_scale}
+Cm77b m77b vss {0.15f*wire_scale*cap_scale}
+Cm78a m78a vss {0.15f*wire_scale*cap_scale}
+Cm78b m78b vss {0.15f*wire_scale*cap_scale}
 
 .ends rx_delay

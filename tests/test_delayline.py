@@ -132,23 +132,23 @@ NETLIST = (Path(__file__).resolve().parent.parent / "circuits" / "rx_delay.sp").
 def test_load_pairs_reads_every_enable_of_the_line():
     pairs = delayline.load_pairs(NETLIST)
     assert len(pairs) == 79
-    assert pairs[0] == [1, 2] and pairs[15] == [2, 3] and pairs[78] == [8, 9]
+    assert pairs[0] == [2, 3] and pairs[7] == [3, 4] and pairs[78] == [2, 3]
 
 
 def test_load_pairs_fail_on_a_missing_or_misplaced_load():
     with pytest.raises(delayline.MeasureError, match="no rx_delay"):
         delayline.load_pairs(NETLIST.replace(".subckt rx_delay", ".subckt other"))
     with pytest.raises(delayline.MeasureError, match="en0 to en78"):
-        delayline.load_pairs(NETLIST.replace("Nc78a en78 n8 en78", "Nc78a en77 n8 en77")
-                             .replace("Nc78b en78 n9 en78", "Nc78b en77 n9 en77"))
+        delayline.load_pairs(NETLIST.replace("Ns78a n2 en78 ", "Ns78a n2 en77 ")
+                             .replace("Ns78b n3 en78 ", "Ns78b n3 en77 "))
     with pytest.raises(delayline.MeasureError, match="adjacent"):
-        delayline.load_pairs(NETLIST.replace("Nc3b en3 n8 en3", "Nc3b en3 n12 en3"))
+        delayline.load_pairs(NETLIST.replace("Ns3b n9 en3 ", "Ns3b n12 en3 "))
 
 
 def test_windows_stop_at_the_ends_of_the_line():
-    assert delayline.step_window([1, 2]) == (0, 4)
-    assert delayline.step_window([30, 31]) == (29, 33)
-    assert delayline.step_window([33, 34]) == (32, 34)
+    assert delayline.step_window([2, 3]) == (1, 5)
+    assert delayline.step_window([14, 15]) == (13, 17)
+    assert delayline.step_window([16, 17]) == (15, 18)
 
 
 def model_run(pairs, stage_ps=10.0, step_ps=2.0, period=125.0, guard=0):
@@ -168,10 +168,11 @@ def model_run(pairs, stage_ps=10.0, step_ps=2.0, period=125.0, guard=0):
 def test_enable_gains_add_up_to_the_range_at_every_node():
     pairs = delayline.load_pairs(NETLIST)
     first = np.cumsum([10.0] * len(delayline.NODES))
-    last = first + np.linspace(0.0, 160.0, len(delayline.NODES))
+    # n0 and n1 carry no load, so the range only starts to build up at n2
+    last = first + np.concatenate([[0.0, 0.0], np.linspace(10.0, 160.0, len(delayline.NODES) - 2)])
     gains = delayline.enable_gains(first, last, pairs)
     assert gains.sum(axis=0) == pytest.approx(last - first)
-    assert np.all(gains[0, :1] == 0) and gains[0, 2] > 0
+    assert np.all(gains[0, :2] == 0) and gains[0, 2] > 0
 
 
 def test_trace_follows_the_enables_that_have_switched():
@@ -189,8 +190,8 @@ def test_local_steps_recover_the_steps_of_a_known_line():
     windows, changes, before, after, arrivals = model_run(pairs)
     steps = delayline.local_steps(arrivals, windows, changes, before, after, 8.0, 0)
     assert steps == pytest.approx(np.full(79, 2.0), abs=1e-9)
-    # Steps far apart share edges, so the walk takes far fewer edges than steps
-    assert max(after) < 40
+    # Steps far apart share edges, so the walk takes fewer edges than steps (51 on this line)
+    assert max(after) < 60
 
 
 def test_overlapping_steps_switch_in_code_order():
