@@ -168,6 +168,15 @@ def load_pairs(netlist_text, enables=ENABLES):
     return pairs
 
 
+def plates(netlist_text):
+    """(plate, chain node, enable) for every half load of the rx_delay subcircuit."""
+    match = re.search(r"^\.subckt\s+rx_delay\b(.*?)^\.ends", netlist_text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if not match:
+        raise MeasureError("the netlist holds no rx_delay subcircuit")
+    return [(plate, int(node), int(enable)) for node, enable, plate
+            in re.findall(r"^N\S*\s+n(\d+)\s+en(\d+)\s+(\S+)\s", match.group(1), re.MULTILINE)]
+
+
 def step_window(nodes, last=len(NODES) - 1):
     """Node indices from the stage before a pair to two stages after it, where its step shows."""
     return max(nodes[0] - 1, 0), min(nodes[1] + 2, last)
@@ -334,8 +343,12 @@ def copy_lines(index, code, changes=None):
     ])
 
 
-def deck(title, copies, stop_ps, period):
-    """COPIES lists (code, changes) for each copy of the line; every chain node is saved."""
+def deck(title, copies, stop_ps, period, halves=()):
+    """COPIES lists (code, changes) for each copy of the line; every chain node is saved.
+
+    HALVES, from plates(), gives each plate a start value: its chain node's while the load is
+    enabled, vdd while it is not.
+    """
     saves = []
     for index in range(len(copies)):
         saves += [f"v(in{index})", f"v(out{index})", f"v(ck{index})", f"v(ckb{index})"]
@@ -345,11 +358,16 @@ def deck(title, copies, stop_ps, period):
               f"{period / 2 - EDGE_PS}p {period}p)")
     body = "\n\n".join(copy_lines(index, code, changes) for index, (code, changes) in enumerate(copies))
 
-    # Start the operating point from the rest state (in low, even chain nodes high). Without it
-    # ngspice falls back on gmin stepping, which costs more than a third of a short run.
+    # Start the operating point from the rest state (in low, even chain nodes high, the plates of
+    # disabled loads at vdd). Without it ngspice falls back on gmin stepping, which costs more than
+    # a third of a short run, and at skew_vdd_low it left plates at 0.05 V, which their holders
+    # cannot keep, and the run stopped on a time step too small.
     nodeset = []
     for index in range(len(copies)):
         chain = " ".join(f"v(xdelay{index}.n{node})={'{vdd}' if node % 2 == 0 else '0'}" for node in range(CHAIN_NODES))
+        code = copies[index][0]
+        chain += "".join(f" v(xdelay{index}.{plate})={'{vdd}' if enable >= code or node % 2 == 0 else '0'}"
+                         for plate, node, enable in halves)
         nodeset.append(f".nodeset v(a{index})={{vdd}} v(in{index})=0 v(out{index})=0 v(ck{index})=0 "
                        f"v(ckb{index})={{vdd}} v(lt{index})={{vdd}} v(lc{index})=0 v(xbuf{index}.m)={{vdd}} "
                        f"v(xbuf{index}.s)={{vdd}} v(xbuf{index}.r)=0 {chain}")
@@ -394,12 +412,15 @@ def body():
     vdd, level = corner.vdd, corner.vdd / 2
     period = 2 * corner.ui * 1e12
     folder = simulate.run_folder()
-    pairs = load_pairs(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    pairs = load_pairs(netlist)
+    halves = plates(netlist)
 
     # end codes
     end_codes = [0, CODES - 1]
     stop = 5 + period * (END_CODE_EDGES - 1) + END_CODE_INSERTION_PS
-    plot = simulate.transient_ps(deck("delayline bench, codes 0 and 79", [(code, None) for code in end_codes], stop, period),
+    plot = simulate.transient_ps(deck("delayline bench, codes 0 and 79", [(code, None) for code in end_codes], stop, period,
+                                         halves),
                     "delayline_ends")
     time = plot["time"]
     delay, arrival_at = {}, {}
@@ -437,7 +458,7 @@ def body():
     local_steps(predicted, windows, changes, before, after, SCHEDULE_MARGIN_PS - 0.01, GUARD_NODES)
     stop = max(predicted[guarded(windows[step], GUARD_NODES)[1]][after[step]] for step in range(ENABLES))
     stop += 2 * SCHEDULE_MARGIN_PS
-    plot = simulate.transient_ps(deck("delayline bench, code walked from 0 to 79", [(0, changes)], stop, period),
+    plot = simulate.transient_ps(deck("delayline bench, code walked from 0 to 79", [(0, changes)], stop, period, halves),
                     "delayline_steps")
     in_rises = crossings(plot["time"], waveform(plot, "in0"), level, +1)
     arrivals = node_crossings(plot, 0, level)

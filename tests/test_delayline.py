@@ -145,6 +145,13 @@ def test_load_pairs_fail_on_a_missing_or_misplaced_load():
         delayline.load_pairs(NETLIST.replace("Ns3b n9 en3 ", "Ns3b n12 en3 "))
 
 
+def test_plates_name_every_half_load_with_its_node_and_enable():
+    halves = delayline.plates(NETLIST)
+    assert len(halves) == 158
+    assert ("m0a", 2, 0) in halves and ("m78b", 3, 78) in halves
+    assert sorted(enable for _, _, enable in halves) == sorted(list(range(79)) * 2)
+
+
 def test_windows_stop_at_the_ends_of_the_line():
     assert delayline.step_window([2, 3]) == (1, 5)
     assert delayline.step_window([14, 15]) == (13, 17)
