@@ -17,8 +17,8 @@ CODES = 80
 ENABLES = 79
 PERIOD_PS = 125.0
 EDGE_PS = 12.0
-SETTLE_EDGES = 2
-END_CODE_EDGES = 5
+SETTLE_EDGES = 3
+END_CODE_EDGES = 6
 END_CODE_MEASURED = 3
 END_CODE_INSERTION_PS = 750.0
 SETTLED_PS = 0.05
@@ -347,7 +347,7 @@ def deck(title, copies, stop_ps, period, halves=()):
     """COPIES lists (code, changes) for each copy of the line; every chain node is saved.
 
     HALVES, from plates(), gives each plate a start value: its chain node's while the load is
-    enabled, vdd while it is not.
+    enabled, 0 while it is not.
     """
     saves = []
     for index in range(len(copies)):
@@ -359,14 +359,14 @@ def deck(title, copies, stop_ps, period, halves=()):
     body = "\n\n".join(copy_lines(index, code, changes) for index, (code, changes) in enumerate(copies))
 
     # Start the operating point from the rest state (in low, even chain nodes high, the plates of
-    # disabled loads at vdd). Without it ngspice falls back on gmin stepping, which costs more than
-    # a third of a short run, and at skew_vdd_low it left plates at 0.05 V, which their holders
-    # cannot keep, and the run stopped on a time step too small.
+    # disabled loads at 0). Without it ngspice falls back on gmin stepping, which costs more than a
+    # third of a short run, and with plates held at vdd it once settled with plates at 0.05 V, after
+    # which the run stopped on a time step too small.
     nodeset = []
     for index in range(len(copies)):
         chain = " ".join(f"v(xdelay{index}.n{node})={'{vdd}' if node % 2 == 0 else '0'}" for node in range(CHAIN_NODES))
         code = copies[index][0]
-        chain += "".join(f" v(xdelay{index}.{plate})={'{vdd}' if enable >= code or node % 2 == 0 else '0'}"
+        chain += "".join(f" v(xdelay{index}.{plate})={'{vdd}' if enable < code and node % 2 == 0 else '0'}"
                          for plate, node, enable in halves)
         nodeset.append(f".nodeset v(a{index})={{vdd}} v(in{index})=0 v(out{index})=0 v(ck{index})=0 "
                        f"v(ckb{index})={{vdd}} v(lt{index})={{vdd}} v(lc{index})=0 v(xbuf{index}.m)={{vdd}} "
