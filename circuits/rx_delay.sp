@@ -51,7 +51,7 @@ Npo out n16 vdd vdd pmos_rvt l=20n nfin=4 $ matched to the n device
 * switch's channel and the plate load the node. With the enable low the node sees only the overlap
 * of the switch on its own side, and a 1-fin PMOS from the plate to vss holds the plate near its
 * threshold. The holder goes to vss because the switch's gate lifts a plate held at vdd to about
-* 1.07 V as the enable rises, and the plate stays there while the node is high. Without a holder the
+* 1.09 V as the enable rises, and the plate stays there while the node is high. Without a holder the
 * plate floats and the operating point fails at ff and skew_vdd_low.
 * Each enable loads two adjacent nodes, one rising and one falling, so a step keeps the duty cycle.
 * Rounds of seven pairs from n2 alternate with rounds of six from n3, which keeps the small residue of

@@ -1,0 +1,59 @@
+# rx_delay: 394.5 ps of insertion at ss at code 0
+
+In the clean CI run of 9ef57e1 the delayline bench put the delay from in to ck at code 0 at 394.5 ps at ss (step 2.10 to 2.26 ps, range 175.8 ps). The strobe path from the merge input to the samplers must be at most 200 ps at ss at code 0, and the merge and rx_clkbuf take about 85 ps of that, so rx_delay alone should take about 110 ps or less. In the lane of design review V1 the long path made the trained sampling point move by about 1.2 ps per mV of VDD.
+
+## Cause
+
+We measured the parts at ss with short decks outside signoff (2026-12-21). The capacitance of a load is the charge that a voltage source delivers over a full 15 ps ramp of the node, divided by the swing. The delays come from a deck of two copies of the line, at codes 0 and 79, behind the delayline bench's source and with its clock loads, with ideal enables, run for 1.4 ns.
+
+| Part at ss | Figure |
+|---|---|
+| one half load as built (3-fin slvt PMOS gate, source and drain on the enable), enable low | 0.064 fF |
+| the same, enable high | 0.137 fF |
+| wire load of one node | 0.173 fF |
+| in to out at code 0, the line as built | 371.1 ps |
+| in to out, the same chain with every load removed | 221.3 ps |
+
+A disabled load kept 86 % of what it added when enabled, because with source and drain on a fixed enable the gate's overlap to both of them stays on the node. The 158 disabled halves therefore cost 150 ps, close to the whole range again, and the 34 stages of 2-fin inverters with a wire load on every node took the other 221 ps.
+
+## Attempts
+
+Every row comes from the two-code deck above (2026-12-21), unless it names a bench run. The insertion is from in to out at code 0. The ratio is the range at ss over the range at ff. The CPU column is the deck's time at ss, against 22 s for the line as built.
+
+| Load and chain | Insertion at ss | Range at ss | Range at ff | Ratio | Outcome | CPU |
+|---|---|---|---|---|---|---|
+| 15 stages of 2 fins, 1-fin slvt PMOS switch to a plate with a 2-fin NMOS gate, an inverter per enable | 142.4 ps | | | | code 79 passed no edge in 1.4 ns, and at code 0 the delay drifted by 0.26 ps over ten edges while the floating plates leaked | |
+| 15 stages of 6 fins, 2-fin rvt or lvt PMOS switch, 4-fin NMOS gate on the plate, an inverter per enable | 104.9 ps | 672 and 830 ps | | | far too much load | 80 and 109 s |
+| 15 stages of 12 fins, 1-fin rvt PMOS switch, 0.07 fF metal on the plate, an inverter per enable | 86.7 ps | 43 ps | | | far too little load | 56 s |
+| NMOS switch on the enable, 2-fin NMOS gate on the plate | | | | | the operating point failed at ss, because the plate floats | |
+| 15 stages of 8 fins, 2-fin lvt switch, 0.25 fF metal, PMOS with an inverter or NMOS on the enable | 98.2 and 98.5 ps | 543 and 442 ps | | | too much load, and at code 79 ck's high time grew by 24 and 6 ps | 45 and 25 s |
+| 15 stages of 12 or 16 fins, 3 or 4-fin lvt NMOS switch, 0.25 or 0.40 fF metal | 95.2 and 93.8 ps | 274 and 277 ps | | | the operating point of the first failed at ff and skew_vdd_low | 25 s |
+| 15 stages of 16 fins, 4-fin lvt PMOS switch, 0.30 fF metal, an inverter per enable | 93.3 ps | 257 ps | | | the operating point failed at ff, and ck's high time grew by 2.4 ps at code 79 | 53 s |
+| 15 stages of 20 fins, 5-fin lvt NMOS switch, 0.38 fF metal, a 1-fin PMOS holding each plate | 93.0 ps | 128.8 ps | 58.8 ps | 2.19 | the metal follows cap_scale, so the range at ss outgrows the one at ff | 31 s |
+| the same with a 10-fin switch and no metal | 105.6 ps | 97.1 ps | 58.6 ps | 1.66 | too little range | 27 s |
+| the same with a 10-fin switch and 0.40 fF metal | 105.6 ps | 295.7 ps | 85.7 ps | 3.45 | the stages at ss were overloaded at code 79 | 34 s |
+| the same with a 20-fin lvt switch | 130.5 ps | 159.7 ps | 105.8 ps | 1.51 | too little range | 37 s |
+| the same with a 20-fin lvt switch and 0.15 fF metal | 130.5 ps | 311.8 ps | 116.4 ps | 2.68 | overloaded at ss | 30 s |
+| 13 stages of 16 fins, 16-fin lvt switch | 122.7 ps | 288.7 ps | 108.4 ps | 2.66 | overloaded at ss | 28 s |
+| 15 stages of 20 fins, 16-fin slvt switch | 120.4 ps | 154.9 ps | 99.4 ps | 1.56 | too little range | 34 s |
+| 15 stages of 20 fins, 20-fin slvt PMOS switch on an inverter per enable, a 1-fin NMOS holding each plate | 127.3 ps | 306.5 ps | 111.3 ps | 2.75 | a PMOS switch gives too high a ratio | 50 s |
+| 14 rvt stages of 20 fins behind an unloaded one, 20-fin slvt switch, delayline bench at ss, ff, tt and skew_vdd_high (signoff sim ... delayline, 2026-12-21) | 130.0 ps | 180.5 ps | 120.8 ps | 1.49 | met every row at those corners, but with wires doubled at ss the range grew to 460 ps and the running line failed its own check | 41 s |
+| the same with 10 or 12 loaded stages | 113.0 ps for 10 | | 119.2 ps for 10 | | at ss and code 79 the edges of 10 stages died, and with wires doubled at ss 12 stages passed no settled edge in 1.6 ns | |
+| the same with 16 loaded stages, wires doubled at ss | 145.3 ps | 338.8 ps | | | overloaded | 39 s |
+| the same with 18 loaded stages | 146.9 ps | 184.7 ps | | | robust (216.7 ps with wires doubled at ss), but 37 ps above the aim | 47 s |
+| the same with a 24-fin lvt switch | 140.1 ps | 305.3 ps | 124.2 ps | 2.46 | overloaded at ss | 36 s |
+| 14 slvt stages of 20 fins behind an unloaded one, 20-fin slvt switch | 88.9 ps | 113.0 ps | 79.9 ps | 1.41 | too little range | 52 s |
+| the same with a 30-fin switch | 103.6 ps | 156.6 ps | 115.8 ps | 1.35 | range at ff without margin | 39 s |
+| the same with a 32-fin switch | 106.5 ps | 164.8 ps | 122.9 ps | 1.34 | built, 184.3 ps of range at ss with wires doubled, then the plate holder changed (see Fix) | 38 s |
+
+Four things decided the design. A load must hide most of its capacitance when disabled, which takes a switch with the capacitance behind it. The capacitance behind the switch must not follow cap_scale, or the slow-to-fast ratio rises above 2 and the largest step at ss nears 3.5 ps before the range at ff reaches 115 ps. Every net must be held in both states, or the operating point fails at the cold corners. And each loaded stage must still pass full edges at ss and code 79 with the wires doubled. The switch's own channel charge, with the plate's wire, met the first three, and slvt stages, which lose less drive at ss, met the last with 14 stages.
+
+An inverter for each enable, as in the merge, was tried twice. It turns the switch into a PMOS, whose ratio was 2.7 and whose duty error reached 2.4 ps at code 79, and it nearly doubled the CPU time of the deck. An NMOS switch behind two inverters would keep the ratio, but at eight devices an enable it would take the delayline and delaystep benches past 3 CPU minutes a corner, since the running line of the delayline bench already needs about one strobe edge a step on 14 loaded stages.
+
+## Fix
+
+The load is now a 32-fin slvt NMOS switch from a chain node to its own plate, gated by the enable, with a 1-fin slvt PMOS that holds the plate near its threshold while the enable is low. The chain is 14 loaded slvt stages of 20 fins behind a 6-fin input inverter and one unloaded stage.
+
+Two faults of the holder showed up only in the benches. The first holder pulled the plate to vdd. The delayline bench's operating point at skew_vdd_low then left plates of disabled loads at 0.05 V, where the holder delivers 28.8 uA against 10 nA of switch leakage, and its running line stopped on a time step too small, so the bench now gives every plate a start value. With every row of the delayline bench met at all five corners (run of commit 933f347, 2026-12-21), the delaystep bench still stopped on a time step too small at ff (3296 ps) and skew_vdd_low (2494 ps). A rising enable lifted a plate held at vdd through the switch's gate to 1.09 V at ff, and the plate stayed there while its node was high, because the switch cannot conduct with both of its ends above its gate, and then dumped that charge when the node fell. The holder now pulls to vss, which keeps every plate inside the swing it has when enabled. A plate held that weakly drifts to its running level over the first few edges after a start, by 0.2 ps of delay at ss and code 0, so the delayline bench now drops three edges before it checks that the end codes have settled.
+
+A half load of the final line is 0.36 fF disabled and 1.54 fF enabled at ss (the old one 0.064 and 0.137 fF), so a disabled half keeps 30 % of what it adds, against 86 % before, and the 158 disabled halves cost 48 ps of insertion on a bare chain of 59 ps (two-code decks at ss). From `signoff sim signoff/brolane.toml delayline delaystep --corner ss,ff,tt,skew_vdd_high,skew_vdd_low -j 2` on commit b4bd8db (2026-12-21), the line takes 106.6 ps from in to out at ss at code 0 (130.2 ps from in to ck), against 371.1 and 394.5 ps before. The step at ss is 1.90 to 2.16 ps, the range at ff 122.9 ps, and every row of both benches is met at all five corners (the Results section of "Strobe delay line and RX clock buffer" has every figure). The drift of the strobe path after training should shrink in proportion, but neither the path nor its drift has been measured since.
