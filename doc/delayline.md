@@ -47,7 +47,7 @@ Each output is sized for about 1.5 fF (two sampler clock inputs and a divider cl
 ## Use
 
 - Change the code by at most one step at a time, with at least 8 strobe cycles between steps. One step moves the edge by at most 2.2 ps (2.5 ps with wires doubled), and the delaystep testbench shows no lost pulse at every corner.
-- Drive each enable from a static CMOS output. An enable is a gate load of about 4 fF and carries no static current. The testbenches drive each enable from a source with a 15 ps edge and no series resistance.
+- Drive each enable from a static CMOS output of low resistance, placed close to the line. An enable carries no static current, but the switch gates couple to the chain, and a 2 kOhm source shortens the range by about 5 % (see Not covered). The testbenches drive each enable from a source with a 15 ps edge and no series resistance.
 - Feed in with edges of 8 to 15 ps. The input is a 6-fin inverter. The delay at a given code depends on the corner, so training must be redone at each corner.
 - Place the samplers and the divider so that the wire from ck and ck_b to each clock input is matched, because rx_clkbuf aligns its outputs and not the far ends.
 
@@ -111,5 +111,5 @@ The worst period errors are 2.2 ps or less, about one step of the line and far f
 
 - No mismatch run. The line is monotonic by construction under any threshold offset, but the step spread and the duty error of rx_clkbuf under 15 mV per device are not measured.
 - The delaystep testbench walks 5 codes at each end of the range, not the whole range, and places the enable edges at five phases of the strobe. The check that the logic never steps by more than one code belongs to the logic's cocotb bench.
-- The testbenches drive the enables from ideal sources. How far a logic output's own resistance lets the switch channels disturb an enable was not measured, and the lane, strobe and model benches still drive the enables through 1 or 2 kOhm.
+- The testbenches drive the enables from ideal sources, so the figures above hold for an enable driver of low output resistance. The switch gates couple to the chain nodes, and a source resistance lets the enables follow them. In two-code decks at ss (2026-12-21) driving every enable through 1 kOhm cut the range from 164.7 to 160.1 ps and through 2 kOhm to 155.8 ps, moved the insertion by 1.2 and 2.6 ps, and lengthened ck's high time at code 79 by 0.5 and 0.7 ps. The lane, strobe and model benches still drive the enables through 1 or 2 kOhm.
 - A restart after a long idle was not run. The plates of disabled loads drift to their running level over the first few edges after a start, by 0.2 ps at ss and code 0 from the operating point.

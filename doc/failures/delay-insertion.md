@@ -48,7 +48,7 @@ Every row comes from the two-code deck above (2026-12-21), unless it names a ben
 
 Four things decided the design. A load must hide most of its capacitance when disabled, which takes a switch with the capacitance behind it. The capacitance behind the switch must not follow cap_scale, or the slow-to-fast ratio rises above 2 and the largest step at ss nears 3.5 ps before the range at ff reaches 115 ps. Every net must be held in both states, or the operating point fails at the cold corners. And each loaded stage must still pass full edges at ss and code 79 with the wires doubled. The switch's own channel charge, with the plate's wire, met the first three, and slvt stages, which lose less drive at ss, met the last with 14 stages.
 
-An inverter for each enable, as in the merge, was tried twice. It turns the switch into a PMOS, whose ratio was 2.7 and whose duty error reached 2.4 ps at code 79, and it nearly doubled the CPU time of the deck. An NMOS switch behind two inverters would keep the ratio, but at eight devices an enable it would take the delayline and delaystep benches past 3 CPU minutes a corner, since the running line of the delayline bench already needs about one strobe edge a step on 14 loaded stages.
+An inverter for each enable, as in the merge, was tried twice. It turns the switch into a PMOS, whose ratio was 2.7 and whose duty error reached 2.4 ps at code 79, and it nearly doubled the CPU time of the deck. An NMOS switch behind two inverters would keep the ratio, but at eight devices an enable it would take the delayline and delaystep benches past 3 CPU minutes a corner, since the running line of the delayline bench already needs about one strobe edge a step on 14 loaded stages. Without a driver of its own, the line depends on the resistance of the logic output that drives each enable, because the switch gates couple to the chain nodes. With 2 kOhm in series with every enable the range at ss fell from 164.7 to 155.8 ps in the two-code deck.
 
 ## Fix
 
