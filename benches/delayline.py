@@ -17,16 +17,15 @@ CODES = 80
 ENABLES = 79
 PERIOD_PS = 125.0
 EDGE_PS = 12.0
-SETTLE_EDGES = 2
-END_CODE_EDGES = 5
+SETTLE_EDGES = 3
+END_CODE_EDGES = 6
 END_CODE_MEASURED = 3
 END_CODE_INSERTION_PS = 750.0
 SETTLED_PS = 0.05
-CHAIN_NODES = 33
-ENABLE_OHM = 2000
+CHAIN_NODES = 17
 ENABLE_EDGE_PS = 15.0
 
-# Nodes in the order an edge passes them: n0 to n32, out, then ck of rx_clkbuf
+# Nodes in the order an edge passes them: n0 to n16, out, then ck of rx_clkbuf
 NODES = [f"n{node}" for node in range(CHAIN_NODES)] + ["out", "ck"]
 
 # The stepped run places each enable edge this far after the edge before it has left the
@@ -150,12 +149,15 @@ def slowest_edge(time, value, low, high):
 # steps measured locally
 
 def load_pairs(netlist_text, enables=ENABLES):
-    """Chain nodes loaded by each enable, read from the rx_delay subcircuit: {enable: [node, node]}."""
+    """Chain nodes loaded by each enable, read from the rx_delay subcircuit: {enable: [node, node]}.
+
+    A load is a switch whose gate is the enable and whose drain is a chain node.
+    """
     match = re.search(r"^\.subckt\s+rx_delay\b(.*?)^\.ends", netlist_text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
     if not match:
         raise MeasureError("the netlist holds no rx_delay subcircuit")
     pairs = {}
-    for enable, node in re.findall(r"^N\S*\s+en(\d+)\s+n(\d+)\s+en\1\s", match.group(1), re.MULTILINE):
+    for node, enable in re.findall(r"^N\S*\s+n(\d+)\s+en(\d+)\s", match.group(1), re.MULTILINE):
         pairs.setdefault(int(enable), []).append(int(node))
     if sorted(pairs) != list(range(enables)):
         raise MeasureError(f"rx_delay loads {len(pairs)} enables, not en0 to en{enables - 1}")
@@ -164,6 +166,15 @@ def load_pairs(netlist_text, enables=ENABLES):
         if len(nodes) != 2 or nodes[1] != nodes[0] + 1:
             raise MeasureError(f"en{enable} does not load two adjacent chain nodes")
     return pairs
+
+
+def plates(netlist_text):
+    """(plate, chain node, enable) for every half load of the rx_delay subcircuit."""
+    match = re.search(r"^\.subckt\s+rx_delay\b(.*?)^\.ends", netlist_text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if not match:
+        raise MeasureError("the netlist holds no rx_delay subcircuit")
+    return [(plate, int(node), int(enable)) for node, enable, plate
+            in re.findall(r"^N\S*\s+n(\d+)\s+en(\d+)\s+(\S+)\s", match.group(1), re.MULTILINE)]
 
 
 def step_window(nodes, last=len(NODES) - 1):
@@ -298,18 +309,17 @@ def local_steps(arrivals, windows, changes, before, after, margin, guard):
 # decks
 
 def enable_lines(index, code, changes=None):
-    """Enables through their source resistance: static at CODE, or each rising at its time in CHANGES."""
+    """Enables driven as logic outputs: static at CODE, or each rising at its time in CHANGES."""
     lines = []
     for bit in range(ENABLES):
         name = f"en{index}_{bit}"
         if changes is None:
             level = "{vdd}" if bit < code else "0"
-            lines.append(f"Ven{index}_{bit} {name}_src 0 {level}")
+            lines.append(f"Ven{index}_{bit} {name} 0 {level}")
         else:
             moment = changes[bit]
-            lines.append(f"Ven{index}_{bit} {name}_src 0 pwl(0 0 {moment - ENABLE_EDGE_PS / 2:.2f}p 0 "
+            lines.append(f"Ven{index}_{bit} {name} 0 pwl(0 0 {moment - ENABLE_EDGE_PS / 2:.2f}p 0 "
                          f"{moment + ENABLE_EDGE_PS / 2:.2f}p {{vdd}})")
-        lines.append(f"Ren{index}_{bit} {name}_src {name} {{{ENABLE_OHM}*res_scale}}")
     return lines
 
 
@@ -333,8 +343,12 @@ def copy_lines(index, code, changes=None):
     ])
 
 
-def deck(title, copies, stop_ps, period):
-    """COPIES lists (code, changes) for each copy of the line; every chain node is saved."""
+def deck(title, copies, stop_ps, period, halves=()):
+    """COPIES lists (code, changes) for each copy of the line; every chain node is saved.
+
+    HALVES, from plates(), gives each plate a start value: its chain node's while the load is
+    enabled, 0 while it is not.
+    """
     saves = []
     for index in range(len(copies)):
         saves += [f"v(in{index})", f"v(out{index})", f"v(ck{index})", f"v(ckb{index})"]
@@ -344,11 +358,16 @@ def deck(title, copies, stop_ps, period):
               f"{period / 2 - EDGE_PS}p {period}p)")
     body = "\n\n".join(copy_lines(index, code, changes) for index, (code, changes) in enumerate(copies))
 
-    # Start the operating point from the rest state (in low, even chain nodes high). Without it
-    # ngspice falls back on gmin stepping, which costs more than a third of a short run.
+    # Start the operating point from the rest state (in low, even chain nodes high, the plates of
+    # disabled loads at 0). Without it ngspice falls back on gmin stepping, which costs more than a
+    # third of a short run, and with plates held at vdd it once settled with plates at 0.05 V, after
+    # which the run stopped on a time step too small.
     nodeset = []
     for index in range(len(copies)):
         chain = " ".join(f"v(xdelay{index}.n{node})={'{vdd}' if node % 2 == 0 else '0'}" for node in range(CHAIN_NODES))
+        code = copies[index][0]
+        chain += "".join(f" v(xdelay{index}.{plate})={'{vdd}' if enable < code and node % 2 == 0 else '0'}"
+                         for plate, node, enable in halves)
         nodeset.append(f".nodeset v(a{index})={{vdd}} v(in{index})=0 v(out{index})=0 v(ck{index})=0 "
                        f"v(ckb{index})={{vdd}} v(lt{index})={{vdd}} v(lc{index})=0 v(xbuf{index}.m)={{vdd}} "
                        f"v(xbuf{index}.s)={{vdd}} v(xbuf{index}.r)=0 {chain}")
@@ -393,12 +412,15 @@ def body():
     vdd, level = corner.vdd, corner.vdd / 2
     period = 2 * corner.ui * 1e12
     folder = simulate.run_folder()
-    pairs = load_pairs(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    pairs = load_pairs(netlist)
+    halves = plates(netlist)
 
     # end codes
     end_codes = [0, CODES - 1]
     stop = 5 + period * (END_CODE_EDGES - 1) + END_CODE_INSERTION_PS
-    plot = simulate.transient_ps(deck("delayline bench, codes 0 and 79", [(code, None) for code in end_codes], stop, period),
+    plot = simulate.transient_ps(deck("delayline bench, codes 0 and 79", [(code, None) for code in end_codes], stop, period,
+                                         halves),
                     "delayline_ends")
     time = plot["time"]
     delay, arrival_at = {}, {}
@@ -436,7 +458,7 @@ def body():
     local_steps(predicted, windows, changes, before, after, SCHEDULE_MARGIN_PS - 0.01, GUARD_NODES)
     stop = max(predicted[guarded(windows[step], GUARD_NODES)[1]][after[step]] for step in range(ENABLES))
     stop += 2 * SCHEDULE_MARGIN_PS
-    plot = simulate.transient_ps(deck("delayline bench, code walked from 0 to 79", [(0, changes)], stop, period),
+    plot = simulate.transient_ps(deck("delayline bench, code walked from 0 to 79", [(0, changes)], stop, period, halves),
                     "delayline_steps")
     in_rises = crossings(plot["time"], waveform(plot, "in0"), level, +1)
     arrivals = node_crossings(plot, 0, level)
@@ -460,6 +482,7 @@ def body():
     print(f"delay table: {folder / 'delay_table.csv'}")
 
     figures = step_figures(table)
+    figures["block_insertion_ps"] = float(arrival_at[0][NODES.index("out")])
     figures["range_ps"] = measured_range
     figures["step_sum_ps"] = float(steps.sum())
     figures["duty_error_ps"] = worst(duty)
