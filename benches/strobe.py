@@ -55,7 +55,12 @@ TABLE_EDGE_PS = 15.0
 TABLE_START_PS = 50.0
 TABLE_SWITCH_PS = 20.0
 TABLE_COPIES = 4
-TRIM_STAGES = 8          # loaded stages in each chain of rx_strobe_merge
+
+# The trimmed deck goes on from the settled state of the middle-code deck instead of settling
+# the front ends again. It starts STATE_LAG_PS after a rising edge of the merge output.
+STATE_LAG_PS = 20.0
+STATE_WARMUP_PERIODS = 2
+STARTUP_PS = 30.0           # the delay line and clock buffer settle from zero within this
 
 
 class BenchError(RuntimeError):
@@ -254,7 +259,7 @@ def sources(stop_ps, vddq):
     ]
 
 
-def path_copy(name, trim_code, shift_t, shift_c, delay_code=None):
+def path_copy(name, trim_code, shift_t, shift_c, delay_code=None, switches=None):
     """Pads, both front ends and the merge, with rx_delay and rx_clkbuf behind it when DELAY_CODE is set.
 
     DELAY_CODE may also be a list of codes, which the delay line steps through at the times that
@@ -269,6 +274,15 @@ def path_copy(name, trim_code, shift_t, shift_c, delay_code=None):
              f"Xfe_c_{name} pad_c_{name} rst fe_t_{name} fe_c_{name} vdd vddq 0 rx_strobe_frontend dvtn={shift_c:.6g}",
              f"Cfe_t_{name} fe_t_{name} 0 {{0.15f*wire_scale*cap_scale}}",
              f"Cfe_c_{name} fe_c_{name} 0 {{0.15f*wire_scale*cap_scale}}"]
+    return lines + merge_and_clocks(name, trim_code, delay_code, switches)
+
+
+def merge_and_clocks(name, trim_code, delay_code=None, switches=None):
+    """The merge on fe_t_NAME and fe_c_NAME, then rx_delay and rx_clkbuf when DELAY_CODE is set.
+
+    A list of delay codes steps at SWITCHES, or at the switch times of spacing_schedule() when None.
+    """
+    lines = []
     for bit, level in enumerate(code_bits(trim_code)):
         lines.append(f"Rtrim_{name}_{bit} trim_{name}_{bit} {'vdd' if level else '0'} 1k")
     trim = " ".join(f"trim_{name}_{bit}" for bit in range(TRIM_BITS))
@@ -282,7 +296,9 @@ def path_copy(name, trim_code, shift_t, shift_c, delay_code=None):
         return lines
     enables = []
     if isinstance(delay_code, (list, tuple)):
-        enables = stepped_enables(name, delay_code, spacing_schedule(delay_code)[0])
+        if switches is None:
+            switches = spacing_schedule(delay_code)[0]
+        enables = stepped_enables(name, delay_code, switches)
     else:
         for index, level in enumerate(thermometer(delay_code)):
             enables.append(f"Ren_{name}_{index} en_{name}_{index} {'vdd' if level else '0'} 2k")
@@ -313,25 +329,33 @@ def stepped_enables(name, codes, switches):
     return lines
 
 
-def spacing_schedule(codes):
+def spacing_schedule(codes, settled=None):
     """Switch times of a stepped delay line and the start of the spacing window at each code.
 
-    The first code holds from the start. Each window opens once every strobe edge that entered the
-    line at the code before has left it, and the next code is set after SPACING_PERIODS clock
+    The first code holds from the start. The first window opens once every strobe edge that entered
+    the line before SETTLED (first_measured() when None) has left it, each later one once every
+    edge that entered at the code before has, and the next code is set after SPACING_PERIODS clock
     periods of the window and half a period more.
     """
+    settled = first_measured() if settled is None else settled
     switches, starts = [0.0], []
     for index, code in enumerate(codes):
         deepest = max(code, codes[index - 1]) if index else code
-        begin = max(first_measured(), switches[-1]) + delay_insertion(deepest)
+        begin = max(settled, switches[-1]) + delay_insertion(deepest)
         starts.append(begin)
         switches.append(begin + (SPACING_PERIODS + 1.5) * PERIOD_PS)
     return switches[:-1], starts
 
 
-def path_deck(title, copies, stop_ps, vdd, vddq, extra_saves=()):
+def path_deck(title, copies, stop_ps, vdd, vddq, extra_saves=(), keep_from=None):
+    """Pads, front ends and merges of COPIES from the supply ramp to STOP_PS.
+
+    With KEEP_FROM set, every node is saved from that time on, so that a later deck can start
+    from the state of this one.
+    """
     lines = header(title) + sources(stop_ps, vddq)
-    saves = ["v(line_t)", "v(line_c)"]
+    saves = ["all"] if keep_from is not None else []
+    saves += ["v(line_t)", "v(line_c)"]
     for name, trim_code, shift_t, shift_c, delay_code in copies:
         lines += path_copy(name, trim_code, shift_t, shift_c, delay_code)
         saves += [f"v(pad_t_{name})", f"v(pad_c_{name})", f"v(strobe_{name})"]
@@ -340,7 +364,7 @@ def path_deck(title, copies, stop_ps, vdd, vddq, extra_saves=()):
     saves += list(extra_saves)
     lines += [".options method=gear maxord=2",
               f".save {' '.join(saves)}",
-              f".tran 1p {stop_ps:.1f}p 0 1p uic",
+              f".tran 1p {stop_ps:.1f}p {keep_from or 0:.1f}p 1p uic",
               ".end", ""]
     return "\n".join(lines)
 
@@ -350,6 +374,8 @@ def table_deck(code_lists, vdd):
 
     Every code holds for two periods. It changes 20 ps after the first rising edge of t, which
     is discarded, and the second one is measured, so the loads have settled for 100 ps by then.
+    The second period keeps the next change clear of the measured edge, which at ss is still
+    rising on the loaded node 40 ps after it leaves t.
     """
     length = max(len(codes) for codes in code_lists)
     stop = TABLE_START_PS + (2 * length + 0.8) * PERIOD_PS
@@ -424,21 +450,105 @@ def merge_rest_state(instance, code, vdd):
     The table starts from them and skips the operating point, which needed gmin and source
     stepping with many copies.
     """
-    values = {"t0": vdd, "c0": 0.0, "hold": vdd, "reset_mid": vdd, "set_mid": 0.0}
-    level = vdd
-    for node in (*(f"trim{stage}" for stage in range(1, TRIM_STAGES + 1)), "reset_buf", "reset_edge",
-                 "reset_delay1", "reset_delay2", "reset_end"):
-        level = vdd - level
-        values[node] = level
-    level = 0.0
-    for node in (*(f"fixed{stage}" for stage in range(1, TRIM_STAGES + 1)), "set_buf", "set_edge",
-                 "set_delay1", "set_delay2", "set_end"):
-        level = vdd - level
-        values[node] = level
+    values = {"hold": vdd, "reset_mid": vdd, "set_mid": 0.0}
+    for first, chain in ((vdd, ("t0", "trim", "reset_edge", "reset_delay1", "reset_delay2", "reset_end")),
+                         (0.0, ("c0", "fixed", "set_edge", "set_delay1", "set_delay2", "set_end"))):
+        level = first
+        for node in chain:
+            values[node] = level
+            level = vdd - level
     for bit, on in enumerate(code_bits(code)):
         values[f"en{bit}"] = vdd * on
         values[f"en{bit}_b"] = vdd * (1 - on)
+        values[f"cap{bit}"] = 0.0
+        values[f"fixed_cap{bit}"] = vdd
     return [f"v({instance}.{node})={value:.4g}" for node, value in values.items()]
+
+
+def restart_moment(plot, names, vdd):
+    """A time near the end of the middle-code deck from which the trimmed deck goes on.
+
+    It is STATE_LAG_PS after the last rising edge of the first copy's merge output that leaves two
+    periods before the end. Every copy's output must be high there, so that each delay line
+    starts empty on a high input and the next edge into it is a whole pulse.
+    """
+    time = plot["time"]
+    rises = measure.crossings(time, waveform(plot, f"strobe_{names[0]}"), vdd / 2, +1)
+    rises = rises[rises + STATE_LAG_PS < time[-1] - 2 * PERIOD_PS]
+    if rises.size == 0:
+        raise BenchError("the middle-code deck ended before a rising edge to go on from")
+    moment = float(rises[-1] + STATE_LAG_PS)
+    for name in names:
+        level = np.interp(moment, time, waveform(plot, f"strobe_{name}"))
+        if level < 0.9 * vdd:
+            raise BenchError(f"the merge output of copy {name} is at {level:.2f} V where the trimmed deck starts")
+    return moment
+
+
+def copy_state(plot, moment, name, trim_code, vdd, delay_line):
+    """.ic values for copy NAME from the middle-code deck at MOMENT, with the merge set to TRIM_CODE.
+
+    Pads, front ends and merge go on as they were. The trim enables and the capacitors of bits
+    that the new code turns on take their new levels, and a delay line behind the merge, which
+    the middle-code deck did not hold, starts from zero.
+    """
+    time = plot["time"]
+    merge = f"xmerge_{name}."
+    inside = tuple(f"{prefix}_{name}." for prefix in ("xpad_t", "xpad_c", "xfe_t", "xfe_c", "xmerge"))
+    top = {f"pad_t_{name}", f"pad_c_{name}", f"fe_t_{name}", f"fe_c_{name}", f"strobe_{name}"}
+    if not delay_line:
+        top.add(f"load_{name}")
+    values = {}
+    for key, vector in plot.items():
+        node = key[2:-1] if key.startswith("v(") and key.endswith(")") else None
+        if node and "#" not in node and (node in top or node.startswith(inside)):
+            values[node] = float(np.interp(moment, time, np.real(vector)))
+    if f"{merge}trim" not in values:
+        raise BenchError(f"the middle-code deck saved no state of copy {name}")
+    for bit, on in enumerate(code_bits(trim_code)):
+        values[f"trim_{name}_{bit}"] = vdd * on
+        values[f"{merge}en{bit}"] = vdd * on
+        values[f"{merge}en{bit}_b"] = vdd * (1 - on)
+        if on:
+            values[f"{merge}cap{bit}"] = values[f"{merge}trim"]
+    return values
+
+
+def line_state(name, codes, switches, vdd):
+    """.ic values for the delay line and clock buffer behind copy NAME, empty and with a high input.
+
+    They come from an operating point of those blocks alone. Without them, the trimmed deck's own
+    operating point needed gmin stepping for the line and took 37 CPU s at ss instead of under one.
+    """
+    lines = ["* strobe bench: delay line and clock buffer at rest with a high input",
+             simulate.header_and_netlist(), "Vdd vdd 0 {vdd}", f"Vin strobe_{name} 0 {{vdd}}"]
+    lines += [line for line in merge_and_clocks(name, TRIM_MIDDLE, codes, switches)
+              if not line.startswith(("Rtrim_", "Xmerge_", "Cstrobe_"))]
+    lines += [".save all", ".op", ".end", ""]
+    _, raw = simulate.run("\n".join(lines), "strobe_line_rest")
+    plot = simulate.read_raw(raw)[-1]
+    values = {}
+    for key, vector in plot.items():
+        node = key[2:-1] if key.startswith("v(") and key.endswith(")") else None
+        if node and "#" not in node and node not in ("vdd", f"strobe_{name}") and not node.startswith("en_src_"):
+            values[node] = float(np.real(vector[0]))
+    if f"ck_{name}" not in values:
+        raise BenchError(f"the rest state of the delay line behind copy {name} has no ck")
+    return values
+
+
+def ic_lines(values, per_line=16):
+    items = [f"v({node})={value:.6g}" for node, value in values.items()]
+    return [".ic " + " ".join(items[index:index + per_line]) for index in range(0, len(items), per_line)]
+
+
+def shifted_pwl(points, moment):
+    """PWL text of POINTS moved MOMENT earlier, from the value at MOMENT on."""
+    times = np.array([t for t, _ in points])
+    levels = np.array([v for _, v in points])
+    kept = [(0.0, float(np.interp(moment, times, levels)))]
+    kept += [(t - moment, v) for t, v in points if t > moment + 1e-3]
+    return pwl(kept)
 
 
 # runs
@@ -492,16 +602,17 @@ def pad_figures(plot, name, vddq):
             "pad_low_mv": 1e3 * float(pad[late].min()), "pad_high_mv": 1e3 * float(pad[late].max())}
 
 
-def merge_duty(plot, name, vdd):
+def merge_duty(plot, name, vdd, start=None):
     time = plot["time"]
     out = waveform(plot, f"strobe_{name}")
     rises = measure.crossings(time, out, vdd / 2, +1)
     falls = measure.crossings(time, out, vdd / 2, -1)
+    start = first_measured() if start is None else start
     try:
-        return duty_error(rises, falls, first_measured(), MEASURED_PERIODS)
+        return duty_error(rises, falls, start, MEASURED_PERIODS)
     except measure.MeasureError as error:
         try:
-            highs, _ = high_times(rises, falls, first_measured(), MEASURED_PERIODS)
+            highs, _ = high_times(rises, falls, start, MEASURED_PERIODS)
             seen = f" (high times {' '.join(f'{value:.2f}' for value in highs)} ps)"
         except measure.MeasureError:
             seen = ""
@@ -560,11 +671,13 @@ def body():
 
 
 def trimmed_path(figures, table, cases, vdd, vddq):
-    """Duty at the middle code, the trim search, then the trimmed duty and the clock spacing, added to FIGURES."""
+    """Duty at the middle code, the trim search, then the trimmed duty, the clock spacing and the path delay, added to FIGURES."""
     # duty at the middle code, both signs of the offset pair
     stop = stop_time()
     copies = [(name, TRIM_MIDDLE, shift_t, shift_c, None) for name, (shift_t, shift_c) in cases.items()]
-    plot = simulate.transient_ps(path_deck("strobe bench: merge at the middle trim code", copies, stop, vdd, vddq), "strobe_middle")
+    deck = path_deck("strobe bench: merge at the middle trim code", copies, stop, vdd, vddq,
+                     keep_from=first_measured() - PERIOD_PS)
+    plot = simulate.transient_ps(deck, "strobe_middle")
     figures.update(pad_figures(plot, "plus", vddq))
     chosen = {}
     for name in cases:
@@ -576,20 +689,39 @@ def trimmed_path(figures, table, cases, vdd, vddq):
         print(f"t {'+' if name == 'plus' else '-'}3 sigma, c {'-' if name == 'plus' else '+'}3 sigma: "
               f"duty error {error:+.2f} ps at code {TRIM_MIDDLE}, code {code} predicted to leave {predicted:+.2f} ps")
 
-    # Trimmed, with the delay line and clock buffer behind the merge. One delay line steps
-    # through the spacing codes after the front ends have settled, which costs far less than a
-    # settled copy of the path for each code.
+    # Trimmed, with the delay line and clock buffer behind the worse copy's merge. The deck goes on
+    # from the state of the one above, so the front ends need not settle again. One delay line
+    # steps through the spacing codes, which costs far less than a copy of the path for each code.
     worse = max(cases, key=lambda name: abs(figures[f"duty_untrimmed_{name}_ps"]))
     other = "minus" if worse == "plus" else "plus"
+    moment = restart_moment(plot, [worse, other], vdd)
     codes = list(SPACING_CODES)
-    copies = [(worse, chosen[worse], *cases[worse], codes), (other, chosen[other], *cases[other], None)]
-    _, starts = spacing_schedule(codes)
+    warm = STATE_WARMUP_PERIODS * PERIOD_PS
+    switches, starts = spacing_schedule(codes, warm)
     stop = starts[-1] + (SPACING_PERIODS + 1.5) * PERIOD_PS
-    plot = simulate.transient_ps(path_deck("strobe bench: trimmed merge, delay line and clock buffer", copies, stop, vdd, vddq),
-                    "strobe_trimmed")
+    state = line_state(worse, codes, switches, vdd)
+    for name, delay_code in ((worse, codes), (other, None)):
+        state.update(copy_state(plot, moment, name, chosen[name], vdd, delay_code is not None))
+    lines = ["* strobe bench: trimmed merges, delay line and clock buffer, going on from the middle-code deck",
+             simulate.header_and_netlist(), f'.include "{RX_TOP}"', "Vdd vdd 0 {vdd}", "Vddq vddq 0 {vddq}",
+             f"Vpad_t line_t 0 {shifted_pwl(pad_points(STROBE_START_PS, moment + stop, vddq), moment)}",
+             f"Vpad_c line_c 0 {shifted_pwl(pad_points(STROBE_START_PS, moment + stop, vddq, PERIOD_PS / 2, 1), moment)}",
+             "Vrst rst_src 0 0", "Rrst rst_src rst 100"]
+    saves = []
+    for name, delay_code in ((worse, codes), (other, None)):
+        lines += path_copy(name, chosen[name], *cases[name], delay_code, switches if delay_code else None)
+        saves += [f"v(fe_c_{name})", f"v(strobe_{name})"]
+    saves += [f"v(ck_{worse})", f"v(ckb_{worse})"]
+    # No uic here: the operating point holds every node of the .ic lines and solves the nodes
+    # inside the devices, which uic would start from zero. That kicked the front ends' held
+    # nodes and moved the merged high time by 1.3 ps over the first periods at ss.
+    lines += ic_lines(state)
+    lines += [".options method=gear maxord=2", f".save {' '.join(saves)}",
+              f".tran 1p {stop:.1f}p 0 1p", ".end", ""]
+    plot = simulate.transient_ps("\n".join(lines), "strobe_trimmed")
     duties, spacings = [], []
     for name in (worse, other):
-        duty = merge_duty(plot, name, vdd)
+        duty = merge_duty(plot, name, vdd, warm)
         duties.append(duty)
         print(f"{name}: duty error {duty:+.2f} ps after trim at code {chosen[name]}")
     for code, start in zip(codes, starts):
@@ -600,6 +732,26 @@ def trimmed_path(figures, table, cases, vdd, vddq):
     for label, gap in zip(("first", "middle", "last"), spacings):
         figures[f"spacing_{label}_ps"] = gap
     figures["spacing_error_ps"] = worst(np.array(spacings) - PERIOD_PS / 2)
+
+    # Strobe path from the merge input to ck at the first and last delay codes. The delay line
+    # starts empty, so its first rising edge after start-up belongs to the first rising edge
+    # of the merge output. The merge itself is shorter than a period.
+    time = plot["time"]
+    sources = measure.crossings(time, waveform(plot, f"fe_c_{worse}"), vdd / 2, +1)
+    merged = measure.crossings(time, waveform(plot, f"strobe_{worse}"), vdd / 2, +1)
+    clocks = measure.crossings(time, waveform(plot, f"ck_{worse}"), vdd / 2, +1)
+    merge_delay = first_delay(sources, merged, STARTUP_PS, 0.0)
+    if merge_delay > 0.8 * PERIOD_PS:
+        raise BenchError(f"the merge took {merge_delay:.1f} ps, too close to a period to pair its edges")
+    guess = merge_delay + first_delay(merged, clocks, STARTUP_PS, 0.0)
+    window = SPACING_PERIODS * PERIOD_PS
+    low = follow_delays(sources, clocks, [(starts[0] - guess, starts[0] + window)], [guess])[0]
+    guess = low + PATH_STEP_GUESS_PS * (codes[-1] - codes[0])
+    high = follow_delays(sources, clocks, [(switches[-1] + 20.0, starts[-1] + window)], [guess])[0]
+    figures[f"path_code{codes[0]}_ps"] = float(low)
+    figures[f"path_code{codes[-1]}_ps"] = float(high)
+    print(f"{worse}: merge input to ck {low:.1f} ps at delay code {codes[0]} and {high:.1f} ps at code {codes[-1]}, "
+          f"merge {merge_delay:.1f} ps of it")
 
 
 # strobe path for the link model

@@ -266,3 +266,68 @@ def test_stepped_enables_follow_the_thermometer_code():
     assert "2000.0p" not in sources["Ven_x_10"]
     assert "2000.0p {vdd*0} 2015.0p {vdd*1}" in sources["Ven_x_60"]
     assert "1000.0p" not in sources["Ven_x_60"]
+
+
+def test_spacing_schedule_counts_from_a_given_settled_time():
+    _, starts = strobe.spacing_schedule([0, 79], 350.0)
+    assert starts[0] == pytest.approx(350.0 + strobe.delay_insertion(0))
+    _, default = strobe.spacing_schedule([0, 79])
+    assert default[0] == pytest.approx(strobe.first_measured() + strobe.delay_insertion(0))
+
+
+# trimmed deck going on from the middle-code deck
+
+def test_shifted_pwl_starts_at_the_value_of_the_moment():
+    text = strobe.shifted_pwl([(0.0, 0.0), (100.0, 1.0), (200.0, 0.0)], 50.0)
+    assert text == "pwl(0.000p 0.50000 50.000p 1.00000 150.000p 0.00000)"
+
+
+def square(rises, high, stop, step=0.5, vdd=0.7):
+    time = np.arange(0.0, stop, step)
+    level = np.zeros_like(time)
+    for rise in rises:
+        level = np.maximum(level, np.clip(np.minimum(time - rise, rise + high - time) / 2.0 + 0.5, 0.0, 1.0))
+    return time, vdd * level
+
+
+def test_restart_moment_follows_the_last_rise_with_two_periods_left():
+    rises = 100.0 + PERIOD * np.arange(10)
+    time, out = square(rises, 62.5, 1400.0)
+    plot = {"time": time, "v(strobe_x)": out, "v(strobe_y)": out}
+    moment = strobe.restart_moment(plot, ["x", "y"], 0.7)
+    assert moment == pytest.approx(rises[8] + strobe.STATE_LAG_PS, abs=0.1)
+
+
+def test_restart_moment_refuses_a_copy_whose_output_is_low():
+    rises = 100.0 + PERIOD * np.arange(10)
+    time, out = square(rises, 62.5, 1400.0)
+    _, late = square(rises + 40.0, 62.5, 1400.0)
+    with pytest.raises(strobe.BenchError, match="copy y"):
+        strobe.restart_moment({"time": time, "v(strobe_x)": out, "v(strobe_y)": late}, ["x", "y"], 0.7)
+
+
+def test_copy_state_keeps_the_copy_and_sets_the_new_trim_code():
+    time = np.array([0.0, 100.0])
+    plot = {"time": time, "v(xmerge_x.trim)": np.array([0.0, 0.6]), "v(xmerge_x.en5)": np.array([0.7, 0.7]),
+            "v(xfe_t_x.buf_in)": np.array([0.2, 0.3]), "v(fe_c_x)": np.array([0.0, 0.7]),
+            "v(n.xfe_t_x.nstage2_n#di)": np.array([0.1, 0.1]), "v(line_t)": np.array([0.0, 0.1]),
+            "v(load_x)": np.array([0.7, 0.0]), "v(xfe_t_y.buf_in)": np.array([0.2, 0.3])}
+    state = strobe.copy_state(plot, 50.0, "x", 33, 0.7, delay_line=True)
+    assert state["xfe_t_x.buf_in"] == pytest.approx(0.25)
+    assert state["fe_c_x"] == pytest.approx(0.35)
+    assert not any("#" in node for node in state)
+    assert "line_t" not in state and "xfe_t_y.buf_in" not in state
+    # the delay line replaces the load of the merge output
+    assert "load_x" not in state
+    assert state["xmerge_x.en0"] == pytest.approx(0.7) and state["xmerge_x.en0_b"] == 0.0
+    assert state["xmerge_x.en4"] == 0.0 and state["xmerge_x.en5"] == pytest.approx(0.7)
+    assert state["xmerge_x.cap0"] == pytest.approx(0.3) and "xmerge_x.cap1" not in state
+    assert state["trim_x_5"] == pytest.approx(0.7) and state["trim_x_1"] == 0.0
+    assert "load_x" in strobe.copy_state(plot, 50.0, "x", 33, 0.7, delay_line=False)
+
+
+def test_ic_lines_split_long_lists():
+    lines = strobe.ic_lines({f"n{index}": 0.5 for index in range(20)}, per_line=8)
+    assert len(lines) == 3
+    assert lines[0].startswith(".ic v(n0)=0.5 v(n1)=0.5")
+    assert lines[-1].count("v(") == 4
