@@ -47,7 +47,7 @@ STROBE_START_PS = 500.0
 SETTLE_PERIODS = 40
 MEASURED_PERIODS = 8
 SETTLED_PS = 0.3
-SPACING_PERIODS = 4
+SPACING_PERIODS = 2         # the pads repeat every two periods, and four gave the same spacing within 0.02 ps
 
 # Merge inputs for the trim table, a stand-in for the front end's output stage
 TABLE_SOURCE_OHM = 100
@@ -59,7 +59,7 @@ TABLE_COPIES = 4
 # The trimmed deck goes on from the settled state of the middle-code deck instead of settling
 # the front ends again. It starts STATE_LAG_PS after a rising edge of the merge output.
 STATE_LAG_PS = 20.0
-STATE_WARMUP_PERIODS = 2
+STATE_WARMUP_PERIODS = 1
 STARTUP_PS = 30.0           # the delay line and clock buffer settle from zero within this
 
 
@@ -374,8 +374,8 @@ def table_deck(code_lists, vdd):
 
     Every code holds for two periods. It changes 20 ps after the first rising edge of t, which
     is discarded, and the second one is measured, so the loads have settled for 100 ps by then.
-    The second period keeps the next change clear of the measured edge, which at ss is still
-    rising on the loaded node 40 ps after it leaves t.
+    The second period keeps the next change clear of the measured edge, which at ss crosses the
+    loaded node up to 60 ps after t rises.
     """
     length = max(len(codes) for codes in code_lists)
     stop = TABLE_START_PS + (2 * length + 0.8) * PERIOD_PS

@@ -136,17 +136,17 @@ Cc0 c0 vss {0.15f*wire_scale*cap_scale}
 Ctrim trim vss {0.15f*wire_scale*cap_scale}
 Cfixed fixed vss {0.15f*wire_scale*cap_scale}
 Ccap0 cap0 vss {0.15f*wire_scale*cap_scale}
-Ccap1 cap1 vss {2*0.15f*wire_scale*cap_scale}
-Ccap2 cap2 vss {4*0.15f*wire_scale*cap_scale}
-Ccap3 cap3 vss {8*0.15f*wire_scale*cap_scale}
-Ccap4 cap4 vss {16*0.15f*wire_scale*cap_scale}
-Ccap5 cap5 vss {32*0.15f*wire_scale*cap_scale}
+Ccap1 cap1 vss {0.15f*wire_scale*cap_scale*2}
+Ccap2 cap2 vss {0.15f*wire_scale*cap_scale*4}
+Ccap3 cap3 vss {0.15f*wire_scale*cap_scale*8}
+Ccap4 cap4 vss {0.15f*wire_scale*cap_scale*16}
+Ccap5 cap5 vss {0.15f*wire_scale*cap_scale*32}
 Cfixed_cap0 fixed_cap0 vss {0.15f*wire_scale*cap_scale}
-Cfixed_cap1 fixed_cap1 vss {2*0.15f*wire_scale*cap_scale}
-Cfixed_cap2 fixed_cap2 vss {4*0.15f*wire_scale*cap_scale}
-Cfixed_cap3 fixed_cap3 vss {8*0.15f*wire_scale*cap_scale}
-Cfixed_cap4 fixed_cap4 vss {16*0.15f*wire_scale*cap_scale}
-Cfixed_cap5 fixed_cap5 vss {32*0.15f*wire_scale*cap_scale}
+Cfixed_cap1 fixed_cap1 vss {0.15f*wire_scale*cap_scale*2}
+Cfixed_cap2 fixed_cap2 vss {0.15f*wire_scale*cap_scale*4}
+Cfixed_cap3 fixed_cap3 vss {0.15f*wire_scale*cap_scale*8}
+Cfixed_cap4 fixed_cap4 vss {0.15f*wire_scale*cap_scale*16}
+Cfixed_cap5 fixed_cap5 vss {0.15f*wire_scale*cap_scale*32}
 Cen0_b en0_b vss {0.15f*wire_scale*cap_scale}
 Cen1_b en1_b vss {0.15f*wire_scale*cap_scale}
 Cen2_b en2_b vss {0.15f*wire_scale*cap_scale}

@@ -42,21 +42,25 @@ Design runs of the strobe bench's deck (pads, both front ends, the merge at trim
 | skew_vdd_high | +3.66 ps, period 17 | -3.74 ps, period 12 | -0.01 ps | period 5 | +2.7 mV | 120 mV | 7.96 uA |
 | skew_vdd_low | +7.93 ps, period 23 | -9.56 ps, period 21 | -0.73 ps | period 10 | -4.4 mV | 116 mV | 0.32 uA |
 
-The margin is the strobe bench's trip point at the 3-sigma low offset minus the idle level of `buf_in`. The idle current is at most 1.3 uA a front end even if all of it were theirs, against the 10 uA allowed. No front end lost an edge in any of these runs. The merge did, once: at ss in the plus case it passed no set pulse for the complement's rising edges in periods 2 to 4, because the complement front end, whose trip sits 3 sigma low, was high for 90 of 125 ps there and its output low for only 34 ps, which the merge's input chain swallows at ss. Without the loop the same front end is low for 37 ps, which the merge still passes. A weaker push device (5 or 4 fins against the mirror's 6), which starts the loop with a small pull on both levels, kept those pulses, but the loop then took more than 48 periods to settle at ss, so it was not kept. The largest early errors were +19 and -21 ps in the second and third periods at ss and skew_vdd_low, so the loop settles in 15 to 30 periods, not the 16 we aimed for, and the bench waits 40.
+The margin is the strobe bench's trip point at the 3-sigma low offset minus the idle level of `buf_in`. The idle current is at most 1.3 uA a front end even if all of it were theirs, against the 10 uA allowed. No front end lost an edge in any of these runs. The merge did, once: at ss in the plus case it passed no set pulse for the complement's rising edges in periods 2 to 4, because the complement front end, whose trip sits 3 sigma low, was high for 90 of 125 ps there and its output low for only 34 ps, which the eight-stage merge of that time swallowed at ss. Without the loop the same front end is low for 37 ps, which that merge still passed. A weaker push device (5 or 4 fins against the mirror's 6), which starts the loop with a small pull on both levels, kept those pulses, but the loop then took more than 48 periods to settle at ss, so it was not kept. The largest early errors were +19 and -21 ps in the second and third periods at ss and skew_vdd_low, so the loop settles in 15 to 30 periods, not the 16 we aimed for, and the bench waits 40.
 
 ## rx_strobe_merge
 
-Each input goes through an eight-stage inverter chain, two unloaded buffer inverters and a pulse generator of three minimum inverters. On the set side the chain output and its delayed complement gate a two-device NMOS stack that pulls the held node `hold` low for about 20 ps after the complement line rises. On the reset side a PMOS stack pulls `hold` high after the true line rises. A weak keeper of high-threshold devices holds `hold` between pulses, and an inverter drives `out`. There is no reset. Through idle `hold` keeps its level, and the first rising edge of strobe_t resets the output, so it starts low.
+Each input drives one loaded inverter, the trim stage, then an edge buffer and a pulse generator of three minimum inverters. On the set side the buffered edge and its delayed complement gate a two-device NMOS stack that pulls the held node `hold` low for about 20 ps after the complement line rises. On the reset side a PMOS stack pulls `hold` high after the true line rises. A weak keeper of high-threshold devices holds `hold` between pulses, and an inverter drives `out`. There is no reset. Through idle `hold` keeps its level, and the first rising edge of strobe_t resets the output, so it starts low.
 
-The pulse-ending device of each stack sits next to `hold`. The falling pad edges also travel down the chains, and this way they only reach the inner node of a stack that is already closed, so they cannot move the held node.
+The true input goes through a 5-fin inverter and the complement through a 5-fin pass gate that is always on, so both paths start alike. The pass gate hands the 38 fins of the set path's trim stage to the complement front end, against 10 fins on the true one. Against the eight-stage merge, whose inputs were 4 fins each, both untrimmed duty errors at ss moved by about +2 ps (+6.52 and -2.69 ps against +4.45 and -5.32 ps), and the trim takes that back. The pulse-ending device of each stack sits next to `hold`. The falling pad edges also travel down both paths, and this way they only reach the inner node of a stack that is already closed, so they cannot move the held node.
+
+At code 32 the merge takes 56 ps from in_c rising to out rising and 60 ps from in_t rising to out falling at ss, against 142 ps for the eight-stage merge it replaces. The strobe path from the merge input to the samplers must shrink to 200 ps at ss at code 0 (design review V1), and the merge was the part of it that rx_delay does not own. The failure note "rx_strobe_merge: the merge took 142 ps of the strobe path" gives the old split and the attempts.
 
 ### Duty trim
 
-dtrim is a 6-bit binary code (dtrim0 is the LSB, 32 the middle). It loads the reset chain only, so it moves the falling edge of `out` and leaves the rising edge alone, and a larger code gives a longer high time. Each load is a PMOS gate on a chain node with source and drain on the bit's enable, as in rx_delay. Bit 0 puts one fin on each of nodes 3 to 6, and bit b above it puts 2^(b-1) fins on each of the eight nodes. Half the loaded nodes rise and half fall on each edge, and every bit is spread along the chain, so the steps stay even across the carries. The set chain carries a fixed copy of the trim loads at code 32, so the two paths match there. Each bit has its own enable driver inside the block, because the loads pump their channel charge into the enable at the strobe rate.
+dtrim is a 6-bit binary code (dtrim0 is the LSB, 32 the middle). It loads the reset path only, so it moves the falling edge of `out` and leaves the rising edge alone, and a larger code gives a longer high time.
 
-The chain has eight stages of 4 fins because a node can carry only about 32 fins of load. Every node of the chain sees one short phase of about 49 ps in each period, the low time of the stretched strobe, and a node with 63 fins on a 3-fin stage did not finish its swing in it. In a design run at ss the set chain stopped toggling, and with eight 3-fin stages the steps fell from 0.9 ps to 0.33 ps near code 63 while the largest one reached 1.02 ps.
+The load is switched capacitance on the one node `trim`. A unit is a 1-fin transmission gate and 0.06 fF, and bit b is 2^b units. In the netlist each bit is lumped into one gate of 2^b fins, one capacitor and a wire load of 2^b times 0.15 fF, because each unit is a net of its own. The weights therefore stay binary when the wires change, and a bit that is off loads `trim` with the drain of its gate only. The set path carries a fixed copy of the bank at code 32 on its node `fixed`, so the two paths match there. Each bit has its own enable driver inside the block, sized with its gate, because the gates pump their channel charge into the enables at the strobe rate.
 
-The trim was 5 bits until the trim-range row showed that 31 steps of at most 1 ps cannot reach 16 ps on both sides of the middle. The architecture's port list gives dtrim[4:0]. We changed it to dtrim[5:0], and with it the logic (DTRIM_BITS = 6, middle code 32), rx_strobe in the lane, the model and the benches.
+`trim` rises on the edge that resets the output, so the 10-fin PMOS of the trim stage sets the step (0.54 to 0.72 ps at ss). The 28-fin NMOS only returns the node in the short phase of the stretched strobe, about 49 ps, and it has to do so with all 63 units on. With 12 fins there, the steps fell from 0.66 ps at code 0 to 0.28 ps at code 63. `fixed` falls on the edge that sets the output, so there the roles of the two devices are swapped.
+
+The step is set by one PMOS against a fixed capacitance, so it shrinks from ss to ff more than the step of the gate loads did, and with it the reach: 8.7 ps below and 8.1 ps above code 32 at ff against 21.2 and 20.4 ps at ss. A larger unit does not help. The whole reach sits on one node, whose rising edge must cross before the falling edge of t arrives behind it. With 0.09 fF that failed at code 63 at ss in the link model's trim deck, whose inputs are high for only half a period.
 
 Training sets dtrim so that the even and odd sampling windows line up. The trim covers the opposite trip offsets of the two strobe front ends, which move both inputs of one merged edge the same way. It moves ck_b at the samplers (the odd sampler's edge), not ck.
 
@@ -76,12 +80,14 @@ Training sets dtrim so that the even and odd sampling windows line up. The trim 
 
 | Relation | Value |
 |---|---|
-| in_c rising to out rising | 142 ps at ss, 104 ps at tt, 82 ps at ff, the same within 0.4 ps at codes 0, 32 and 63 (design runs on stand-in inputs) |
-| in_t rising to out falling at code 32 | within 0.7 ps of the rising path at ss, tt and ff |
-| trim step at ss | 0.61 to 0.77 ps |
+| in_c rising to out rising | 56.1 to 56.7 ps at ss, 40.6 ps at tt, 30.5 ps at ff, 38.2 ps at skew_vdd_high, 45.1 to 45.3 ps at skew_vdd_low, over codes 0, 32 and 63 |
+| in_t rising to out falling at codes 0, 32 and 63 | 38.7, 60.2 and 81.0 ps at ss, 28.5, 41.6 and 54.0 ps at tt, 22.3, 31.0 and 39.0 ps at ff, 27.9, 39.9 and 51.0 ps at skew_vdd_high, 30.5, 45.8 and 60.4 ps at skew_vdd_low |
+| trim step at ss | 0.54 to 0.72 ps |
 | pulse width | about 20 ps at ss, must stay below the 40 ps or more between a set and a reset |
 
-At either end of the trim with undistorted inputs the high or low time falls to about 40 ps at ss, and there the set edge moved by up to 1.4 ps in the link model's trim deck. In use the trim only cancels an error of the inputs, so a set and the next reset stay about half a period apart.
+The delays are design runs on the stand-in inputs of the trim table (see the testbench below) with rx_delay at code 0 behind the merge, ngspice, 2026-12-21. At ss the 60.2 ps of the reset path at code 32 split into 8.2 ps for the input inverter, 23.9 ps for the trim stage, 11.1 ps for the edge buffer, 10.1 ps for the stack to flip `hold` and 6.9 ps for the output inverter. rx_clkbuf is unchanged and takes 23.9 ps from its input to ck at ss.
+
+At either end of the trim with undistorted inputs the high or low time falls to about 40 to 44 ps at ss. There the set edge moves by up to 1.43 ps at ss in the link model's trim deck (1.38 ps with the eight-stage merge), against the 1.5 ps that deck allows. On the stand-in inputs of the strobe bench it moves by 0.6 ps at most. In use the trim only cancels an error of the inputs, so a set and the next reset stay about half a period apart.
 
 A missing edge leaves the output where it was, and two pulses that overlap (both lines rising together, which never happens in operation) leave it undefined until the next edge.
 
@@ -102,7 +108,9 @@ benches/strobe.py runs at every corner in four steps.
 1. The merge alone at all 64 trim codes, on stand-in inputs (an 8/6-fin inverter behind 100 ohm, 15 ps edges, 76.4 ps high in each period, the complement half a period later), loaded by the 2-fin input of rx_delay. Four copies step through sixteen codes each, two periods a code, and the second period of each code is measured. The deck starts from the merge's rest state instead of an operating point, which needed gmin and source stepping with many copies and doubled the deck's CPU time. This gives the trim table, its steps and its reach.
 2. The trip sigma of rx_frontend's first stage from the frontend bench's mismatch loop, and the NMOS offset that moves the trip point by 3 sigma.
 3. Both front ends with their pads and the merge at code 32, in two copies: true line at +3 sigma and complement at -3 sigma, and the opposite. Each pad is driven through 50 ohm by the first lane's ss pad waveform, scaled with VDDQ: 0.063 to 0.239 V at VDDQ 0.285 V, 25 ps edges, above VDDQ/2 for 75.8 and 77 ps in turn (the rising and falling edges take turns moving by 0.3 ps). The bench prints what the pad actually shows. The duty loops need about 30 periods to pull the offsets in, so the bench lets the path settle for 40 periods. The duty error over the next eight periods then gives, through the trim table, the code nearest 50 %. The first and last four of those periods must agree to within 0.3 ps, or the bench reports that the high time has not settled.
-4. The worse copy at its trimmed code with rx_delay, rx_clkbuf and a 14-fin inverter on each clock (two samplers and the divider, as in the delayline bench), and the other copy at its trimmed code. The delay line holds code 0 while the path settles and then steps to 40 and 79. Each spacing window of four clock periods opens once the edges that entered the line at the code before have left it (500 ps plus 3.5 ps a code of the deeper code), and the next code is set a period and a half after the window. The bench prints the duty error at the merge output after trim over the same eight periods as in step 3, and the ck to ck_b spacing at each code. One stepped delay line costs far less than a settled copy of the whole path for each code.
+4. The worse copy at its trimmed code with rx_delay, rx_clkbuf and a 14-fin inverter on each clock (two samplers and the divider, as in the delayline bench), and the other copy at its trimmed code. This deck goes on from the state of the deck of step 3 instead of settling the front ends again. Step 3 saves every node over its last nine periods, and the deck starts 20 ps after a rising edge of the merge output near its end, with every node of pads, front ends and merges at the voltage it had there, the pads' waveform shifted to match and the trim enables at their new code. The delay line and clock buffer start empty with a high input, from an operating point of those blocks alone. The deck then finds its own operating point with all of these nodes held, which solves the nodes inside the devices. After one period for the merge to take its new code, the delay line holds code 0 and then steps to 40 and 79. Each spacing window of two clock periods (the pads' waveform repeats every two) opens once the edges that entered the line at the code before have left it (500 ps plus 3.5 ps a code of the deeper code), and the next code is set a period and a half after the window. The bench prints the duty error at the merge output after trim over eight periods, the ck to ck_b spacing at each code, and the delay from a rising edge of in_c at the merge to the rising edge of ck that it causes, at codes 0 and 79 (`path_code0_ps` and `path_code79_ps`).
+
+The front ends do not see the trim code, because the merge's inputs load them alike at every code, so they can go on from step 3. A restart that set the node voltages with uic instead left the nodes inside the devices at zero, which kicked the held nodes of the front ends and moved the merged high time by 1.3 ps over the first periods at ss. The failure note "Block benches: more CPU time than the plan allows" gives the check against a trimmed deck that settles the path for the full 40 periods.
 
 The pad waveform is the same form at every corner. It comes from the first lane at ss with the serializer that stretched the pulse, so it is the slowest and most stretched form seen. The bench does not drive the pads from the TX driver and the channel, because each copy would need its own line.
 
@@ -114,35 +122,36 @@ The measurement code has its tests in tests/test_strobe.py.
 
 | Row | Limit | Result |
 |---|---|---|
-| Row | Limit | Result |
-|---|---|---|
-| l8_strobe_duty_trimmed | 50 % +/- 2 ps at the merge output after trim, every corner | met at every corner, -0.35 ps at ss is the largest |
-| l8_strobe_trim_range | 16 ps on each side of the middle code, ss | met, 21.01 ps above and 22.81 ps below code 32 |
-| l8_strobe_trim_step | at most 1 ps, every corner | met, 0.766 ps at ss is the largest |
+| l8_strobe_duty_trimmed | 50 % +/- 2 ps at the merge output after trim, every corner | met at every corner, -0.20 ps at ss is the largest |
+| l8_strobe_trim_range | 16 ps on each side of the middle code, ss | met, 20.42 ps above and 21.20 ps below code 32 |
+| l8_strobe_trim_step | at most 1 ps, every corner | met, 0.719 ps at ss is the largest |
 | l8_strobe_trim_monotonic | 0 steps back, every corner | met, 0 at every corner |
-| l1_strobe_clock_spacing | 62.5 +/- 4 ps at delay codes 0, 40 and 79, every corner | met at every corner, -0.78 ps at skew_vdd_low is the largest |
+| l1_strobe_clock_spacing | 62.5 +/- 4 ps at delay codes 0, 40 and 79, every corner | met at every corner, -0.75 ps at ff is the largest |
+| v1_strobe_path_code0 | merge input to ck at most 200 ps at delay code 0, ss | missed, 456.4 ps, on the pending list until rx_delay is shortened |
 
-The strobe path with rx_strobe_frontend and the 6-bit trim, from `signoff sim signoff/brolane.toml strobe --corner CORNER` (schematic, 2026-12-20, five runs side by side on 8 cores with other work, load about 6 to 8). Plus is the true front end at +3 sigma and the complement at -3 sigma, minus the opposite. The duty errors are the high time at the merge output minus half the period, after 40 settling periods, and the one after trim is the worse of the two copies.
+The strobe path with the single-stage merge, from `signoff sim signoff/brolane.toml strobe --corner CORNER` (schematic, 2026-12-21, one corner after the other on 8 cores shared with other work, load about 3 to 5). Plus is the true front end at +3 sigma and the complement at -3 sigma, minus the opposite. The duty errors are the high time at the merge output minus half the period, after 40 settling periods, and the one after trim is the worse of the two copies. The path runs from the rising edge of in_c at the merge of the worse copy to the rising edge of ck that it causes, with today's rx_delay, and the merge column is the part of it from in_c to the merge output.
 
-| Corner | plus at code 32 | minus at code 32 | codes chosen | after trim | ck to ck_b at delay codes 0, 40, 79 | CPU s |
-|---|---|---|---|---|---|---|
-| ss | +4.45 | -5.32 | 25 and 40 | -0.35 | 62.79, 62.83, 62.71 | 329 |
-| tt | +5.52 | -5.38 | 23 and 41 | -0.17 | 61.99, 62.05, 62.14 | 362 |
-| ff | +4.84 | -5.30 | 23 and 42 | +0.11 | 61.93, 61.99, 62.04 | 389 |
-| skew_vdd_high | +4.11 | -2.98 | 25 and 37 | -0.34 | 62.13, 62.11, 62.13 | 357 |
-| skew_vdd_low | +8.41 | -9.05 | 18 and 47 | -0.08 | 61.72, 61.88, 61.97 | 370 |
+| Corner | plus at code 32 | minus at code 32 | codes chosen | after trim | ck to ck_b at delay codes 0, 40, 79 | path at code 0 | merge | path at code 79 | CPU s |
+|---|---|---|---|---|---|---|---|---|---|
+| ss | +6.52 | -2.69 | 22 and 36 | -0.20 | 62.87, 62.62, 62.63 | 456.4 | 58.0 | 632.2 | 123.2 |
+| tt | +4.04 | -6.50 | 22 and 48 | -0.05 | 62.06, 62.16, 62.12 | 323.7 | 42.3 | 465.2 | 122.9 |
+| ff | +3.32 | -6.64 | 20 and 57 | +0.11 | 61.75, 61.86, 61.94 | 241.9 | 31.9 | 370.0 | 124.8 |
+| skew_vdd_high | +2.76 | -4.10 | 25 and 43 | +0.16 | 62.48, 62.40, 62.49 | 309.1 | 39.8 | 456.9 | 103.6 |
+| skew_vdd_low | +7.12 | -10.26 | 17 and 54 | -0.16 | 61.78, 61.92, 61.96 | 355.6 | 47.1 | 500.9 | 116.4 |
 
-The bench takes 329 to 389 CPU seconds a corner on that loaded machine, against the 180 that a block bench may take. The trimmed deck takes about two thirds of it, because the delay line has to run through the 40 settling periods. The untrimmed errors are the delay difference that the duty loop leaves (see rx_strobe_frontend), and the largest, -9.05 ps at skew_vdd_low, uses code 47 of 63.
+Delays and duty errors are in ps. The bench took 104 to 125 CPU seconds a corner, against 329 to 389 s for the bench with the eight-stage merge on a busier machine (2026-12-20) and 292.9 s for that bench at ss on a quiet one (2026-12-21). The failure note "Block benches: more CPU time than the plan allows" gives the split. The largest untrimmed error, -10.26 ps at skew_vdd_low, uses code 54 of 63, and at ff the minus copy uses code 57, because the trim reaches less far there.
 
 Trim table of the merge alone and the pad waveform of the bench, from the same runs. Steps and reach are in ps, and the duty at code 32 is the high time minus 62.5 ps on stand-in inputs.
 
 | Corner | largest step | smallest step | below code 32 | above code 32 | steps back | duty at code 32 | pad above VDDQ/2 | pad levels, mV |
 |---|---|---|---|---|---|---|---|---|
-| ss | 0.766 | 0.613 | 22.81 | 21.01 | 0 | +0.18 | 75.9 to 77.1 | 62 to 239 |
-| tt | 0.636 | 0.526 | 18.85 | 18.44 | 0 | +0.03 | 75.8 to 77.0 | 65 to 252 |
-| ff | 0.626 | 0.473 | 17.30 | 16.14 | 0 | +0.06 | 75.9 to 77.2 | 68 to 265 |
-| skew_vdd_high | 0.680 | 0.576 | 19.57 | 19.48 | 0 | +0.42 | 75.9 to 77.1 | 62 to 239 |
-| skew_vdd_low | 0.653 | 0.514 | 19.59 | 18.25 | 0 | +0.09 | 75.9 to 77.1 | 69 to 265 |
+| ss | 0.719 | 0.536 | 21.20 | 20.42 | 0 | +2.30 | 75.9 to 77.1 | 62 to 239 |
+| tt | 0.447 | 0.368 | 13.14 | 12.35 | 0 | -0.53 | 75.8 to 77.0 | 65 to 252 |
+| ff | 0.317 | 0.244 | 8.69 | 8.06 | 0 | -1.12 | 75.9 to 77.1 | 68 to 265 |
+| skew_vdd_high | 0.389 | 0.332 | 12.03 | 11.12 | 0 | -0.13 | 75.9 to 77.1 | 62 to 239 |
+| skew_vdd_low | 0.542 | 0.424 | 15.16 | 14.55 | 0 | -0.74 | 75.9 to 77.1 | 69 to 265 |
+
+The model bench with this merge (`signoff sim signoff/brolane.toml model --corner ss`, 2026-12-21) trained dtrim to 21 with a timing margin of 0.241 UI, and its trim deck moved the merge's rising edge by 1.432 ps against the 1.5 ps it allows. With every wire load doubled its trim deck lost the output at code 48, so the stretch row wire2x_margin_time has no figure, as in the clean run (failure note "rx_strobe_merge: the merge took 142 ps of the strobe path").
 
 Before they had a cell of their own, the strobe front ends were copies of rx_frontend. With nominal trip points that path met both rows in design runs at tt and ss (outside signoff, 2026-12-20), but at opposite 3-sigma offsets its duty error started 12 to 23 ps off and kept drifting, so neither row had a figure, and the 5-bit trim reached only 10 to 14 ps a side. Feedback resistors and a proportional duty loop came first and left 6 to 18 ps. The failure notes "Strobe front ends at opposite 3-sigma offsets" and "Strobe duty trim: the range row and the step row cannot both hold" list every attempt with its figures.
 

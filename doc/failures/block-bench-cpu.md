@@ -57,3 +57,39 @@ The txmux bench needs 127 bits of PRBS7 for its jitter row. We tried a 16-bit le
 ## Where the total stands
 
 Scaled to the clean run's load by the analysis times of the decks that were not changed, a point of delayline should now take 55 to 62 s, demux 80 to 95 s, sampler about 75 s and driver about 20 s less than before. That saves about 620 CPU s of the 2,650, so the block benches still take about 2,030 s against the 1,500 planned. The remaining excess is mostly delaystep (five points of about 90 s), txmux (two of about 100 s) and the driver (eight of 70 to 100 s).
+
+## Strobe
+
+The strobe bench took 327 to 375 CPU s a corner in the clean CI run of 9ef57e1, against 180. Run again unchanged at ss on a quiet machine (`signoff sim signoff/brolane.toml strobe --corner ss`, 2026-12-21, load 0.3), it took 292.9 CPU s. Of that, ngspice spent 73.9 s on the trim table, 66.2 s on the deck at the middle trim code and 150.0 s on the trimmed deck, which settled the front ends for another 40 periods before the delay line stepped through its codes.
+
+Three changes cut it. The merge itself went from 148 to 80 devices (failure note "rx_strobe_merge: the merge took 142 ps of the strobe path"), which roughly halves the trim table. The trimmed deck no longer settles the front ends again. It goes on from the state of the middle-code deck, as the strobe document describes, and runs 3.4 ns instead of 9.5 ns. And each spacing window is two clock periods instead of four, because the pads' waveform repeats every two periods. In the runs below, the spacing over two periods differed from that over four by 0.02 ps at most at ss, tt and ff.
+
+The trimmed deck was checked against one that settles the whole path for 40 periods as before, both with the new merge at ss and with four-period spacing windows (a design run of the old trimmed deck and `signoff sim signoff/brolane.toml strobe --corner ss`, 2026-12-21):
+
+| Figure at ss | Settled again for 40 periods | Going on from the middle-code deck |
+|---|---|---|
+| duty after trim, plus (code 22) | +0.02 ps | -0.21 ps |
+| duty after trim, minus (code 36) | -0.17 ps | -0.14 ps |
+| ck to ck_b at delay codes 0, 40, 79 | 63.09, 62.62, 62.61 ps | 62.82, 62.66, 62.66 ps |
+| trimmed deck, simulated time and CPU s of analysis | 9.5 ns, 115.4 s | 4.2 ns, 56.3 s, and 3.9 s for the delay line's rest state |
+
+The plus copy differs by 0.23 ps because the two decks measure at different times. The settled deck measures periods 40 to 48, the same periods from which the trim code was chosen, so it lands on the predicted +0.02 ps. The other deck measures about ten periods later, and by then the plus copy's untrimmed error has drifted down by about 0.2 ps (it moved from +6.7 to +6.4 ps over periods 40 to 48 in the middle-code deck). At ss the front ends do not settle much sooner than 40 periods, so the settling stays at 40. In the middle-code deck the minus copy still moved by 0.6 ps between periods 30 and 47.
+
+With all three, `signoff sim signoff/brolane.toml strobe --corner CORNER` (schematic, 2026-12-21, one corner after the other, load about 3 to 5) took:
+
+| Corner | trim table, s of analysis | middle-code deck | delay line's rest state and trimmed deck | whole bench, CPU s |
+|---|---|---|---|---|
+| ss | 31.7 | 46.9 | 2.9 and 39.1 | 123.2 |
+| tt | 40.2 | 39.3 | 0.6 and 39.7 | 122.9 |
+| ff | 30.9 | 39.7 | 2.2 and 46.9 | 124.8 |
+| skew_vdd_high | 28.3 | 37.5 | 0.4 and 35.1 | 103.6 |
+| skew_vdd_low | 27.3 | 37.5 | 2.1 and 44.9 | 116.4 |
+
+Every strobe row was met at all five corners in these runs (the strobe document gives the figures). The largest, 124.8 s, leaves 55 s to the limit, which a busier machine can take: the clean CI run took 1.1 to 1.3 times what the unchanged bench took at ss on a quiet machine.
+
+Two other cuts were tried and not kept:
+
+- Each trim code held for one period instead of two. The table came out with a 12.86 ps step and three steps back at ss, because the next code then changes while the measured edge is still rising on the loaded node.
+- The trimmed merges driven by the recorded outputs of the settled front ends, replayed through behavioural sources. It took 37.9 s of analysis at ss and gave figures within 0.06 ps (duty) and 0.18 ps (spacing) of the settled deck. It was not taken, because such a source would stand between two analog blocks, which the project does not allow (the failure note "Model chain: the strobe deck's time step moved the clocks by 7 ps" turned down the same split). A PWL form of it was also several times slower, because ngspice puts a breakpoint on every corner of the waveform.
+
+The time step stays at 1 ps, and the trim table still measures all 64 codes.
