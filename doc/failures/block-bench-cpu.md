@@ -62,7 +62,7 @@ Scaled to the clean run's load by the analysis times of the decks that were not 
 
 The strobe bench took 327 to 375 CPU s a corner in the clean CI run of 9ef57e1, against 180. Run again unchanged at ss on a quiet machine (`signoff sim signoff/brolane.toml strobe --corner ss`, 2026-12-21, load 0.3), it took 292.9 CPU s. Of that, ngspice spent 73.9 s on the trim table, 66.2 s on the deck at the middle trim code and 150.0 s on the trimmed deck, which settled the front ends for another 40 periods before the delay line stepped through its codes.
 
-Three changes cut it. The merge itself went from 148 to 80 devices (failure note "rx_strobe_merge: the merge took 142 ps of the strobe path"), which roughly halves the trim table. The trimmed deck no longer settles the front ends again. It goes on from the state of the middle-code deck, as the strobe document describes, and runs 3.4 ns instead of 9.5 ns. And each spacing window is two clock periods instead of four, because the pads' waveform repeats every two periods. In the runs below, the spacing over two periods differed from that over four by 0.02 ps at most at ss, tt and ff.
+Three changes cut it. The merge itself went from 148 to 80 devices (failure note "rx_strobe_merge: the merge took 142 ps of the strobe path"), which roughly halves the trim table. The trimmed deck no longer settles the front ends again. It goes on from the state of the middle-code deck, as the strobe document describes, and runs 3.4 ns instead of 9.5 ns. And each spacing window is two clock periods instead of four, because the pads' waveform repeats every two periods. In the first corner runs with the new merge, which still had four-period windows, the spacing over their first two periods differed from that over all four by 0.02 ps at most at ss, tt and ff.
 
 The trimmed deck was checked against one that settles the whole path for 40 periods as before, both with the new merge at ss and with four-period spacing windows (a design run of the old trimmed deck and `signoff sim signoff/brolane.toml strobe --corner ss`, 2026-12-21):
 
@@ -90,6 +90,6 @@ Every strobe row was met at all five corners in these runs (the strobe document 
 Two other cuts were tried and not kept:
 
 - Each trim code held for one period instead of two. The table came out with a 12.86 ps step and three steps back at ss, because the next code then changes while the measured edge is still rising on the loaded node.
-- The trimmed merges driven by the recorded outputs of the settled front ends, replayed through behavioural sources. It took 37.9 s of analysis at ss and gave figures within 0.06 ps (duty) and 0.18 ps (spacing) of the settled deck. It was not taken, because such a source would stand between two analog blocks, which the project does not allow (the failure note "Model chain: the strobe deck's time step moved the clocks by 7 ps" turned down the same split). A PWL form of it was also several times slower, because ngspice puts a breakpoint on every corner of the waveform.
+- The trimmed merges driven by the recorded outputs of the settled front ends, replayed through behavioural sources. It took 37.9 s of analysis at ss and gave figures within 0.16 ps (duty) and 0.18 ps (spacing) of the settled deck. It was not taken, because such a source would stand between two analog blocks, which the project does not allow (the failure note "Model chain: the strobe deck's time step moved the clocks by 7 ps" turned down the same split). A PWL form of it was also several times slower, because ngspice puts a breakpoint on every corner of the waveform.
 
 The time step stays at 1 ps, and the trim table still measures all 64 codes.
