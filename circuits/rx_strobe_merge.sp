@@ -13,6 +13,8 @@ Nin_c_p c0 vss in_c vdd pmos_rvt l=20n nfin=5 $ same size as the inverter on in_
 * One loaded node on each path. trim rises on the edge that resets the output, so its p device
 * sets the trim step. The n device only returns the node in the short phase of the stretched
 * strobe, and it is made strong so that the node is back at ground with all 63 units on.
+* At code 63 and ss trim crosses about 50 ps after t0 falls, not long before t falls again, so a
+* larger unit or doubled wire loads lose the top codes.
 Ntrim_p trim t0 vdd vdd pmos_rvt l=20n nfin=10 $ 0.54 to 0.72 ps a code at ss
 Ntrim_n trim t0 vss vss nmos_rvt l=20n nfin=28 $ with 12 fins the steps near code 63 fell to 0.28 ps
 * fixed falls on the edge that sets the output, so the roles of its devices are swapped
