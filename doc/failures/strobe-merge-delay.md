@@ -72,5 +72,7 @@ Two loaded nodes in series, each with half the bank, were tried for this on the 
 |---|---|---|
 | first node pulled by a 7-fin NMOS, second by a 10-fin PMOS, 16-fin return devices | steps 0.65 to 0.91, 26.3 and 24.2 ps, 0 back | lost code 63 |
 | the same with symmetric inverters (7 and 10 fins both ways) | lost falling edges near code 50 | met, but 5.8 ps from code 48 to 63 against 10 ps from 32 to 48, and lost code 63 with wires doubled |
+| symmetric inverters of 11 and 16 fins, 6-fin inputs | six steps back, 6.5 ps above code 32 | met with wires doubled |
+| 10 and 14-fin active devices, 16 and 24-fin return devices, 6-fin inputs | steps 0.49 to 0.65, 18.7 and 18.2 ps, 0 back | lost code 63 with wires doubled |
 
 With strong returns the falling edge of t passes the first node quickly and catches the slow rising edge at the second, so nothing is gained. With symmetric stages both edges are slow, and each node must swing within the 49 ps short phase, which is what made the old chain eight stages long. A two-node merge needs stages strong enough for half the bank in the short phase, probably with a larger input stage in front, and it was not finished.
