@@ -27,7 +27,7 @@ Three limits set the sizes. The range at ff must be 115 ps, the step at ss at mo
 
 slvt stages keep the step at ss within about 1.35 times the step at ff, because a low threshold loses less drive at the slow corner, and the switch's channel holds more charge where the supply is higher (a half load is 2.05 fF enabled at ff against 1.54 fF at ss). With rvt stages the ratio was 1.5 and each loaded stage took about 20 ps at ss and code 79. With the wires doubled at ss their nodes then no longer reached the rails and the range grew from 180 to 460 ps. With slvt stages and 14 loaded stages the range at ss grows from 165 to 184 ps with the wires doubled.
 
-The switch is an NMOS gated by the enable itself. A switch gated by an inverter from the enable must be a PMOS, and its ratio was about 2.7. A metal capacitor on the plate follows cap_scale, and its ratio was 2.2 and more. The enables therefore drive the switch gates directly, and the block has no separate inverter for each enable. An NMOS switch behind two inverters would keep the ratio, but at eight devices an enable it would take the delayline and delaystep benches past 3 CPU minutes a corner.
+The switch is an NMOS gated by the enable itself. A switch gated by an inverter from the enable must be a PMOS, and its ratio was about 2.7. A metal capacitor on the plate follows cap_scale, and its ratio was 2.2 and more. The enables therefore drive the switch gates directly, and the block has no separate inverter for each enable. An NMOS switch behind two inverters keeps the ratio, but in a two-code deck it nearly doubled the CPU time, which would take the delayline and delaystep benches past 3 CPU minutes a corner.
 
 The line costs more power than the old one. A half load adds 1.18 fF when enabled at ss (0.36 fF disabled, 1.54 fF enabled), so at code 79 the loads switch about 240 fF, about 0.9 mW at the 8 GHz strobe, which the nine DQ bits of a slice share.
 

@@ -45,10 +45,11 @@ Every row comes from the two-code deck above (2026-12-21), unless it names a ben
 | 14 slvt stages of 20 fins behind an unloaded one, 20-fin slvt switch | 88.9 ps | 113.0 ps | 79.9 ps | 1.41 | too little range | 52 s |
 | the same with a 30-fin switch | 103.6 ps | 156.6 ps | 115.8 ps | 1.35 | range at ff without margin | 39 s |
 | the same with a 32-fin switch | 106.5 ps | 164.8 ps | 122.9 ps | 1.34 | built, 184.3 ps of range at ss with wires doubled, then the plate holder changed (see Fix) | 38 s |
+| the final line with two inverters for each enable (1 and 4 fins) driving the switch and holder gates | 103.9 ps | 149.8 ps | | | the 4-fin output acts like 2 kOhm on the enable, ck's high time grows by 1.0 ps at code 79, and the deck costs 65 s against 34 s without | 65 s |
 
 Four things decided the design. A load must hide most of its capacitance when disabled, which takes a switch with the capacitance behind it. The capacitance behind the switch must not follow cap_scale, or the slow-to-fast ratio rises above 2 and the largest step at ss nears 3.5 ps before the range at ff reaches 115 ps. Every net must be held in both states, or the operating point fails at the cold corners. And each loaded stage must still pass full edges at ss and code 79 with the wires doubled. The switch's own channel charge, with the plate's wire, met the first three, and slvt stages, which lose less drive at ss, met the last with 14 stages.
 
-An inverter for each enable, as in the merge, was tried twice. It turns the switch into a PMOS, whose ratio was 2.7 and whose duty error reached 2.4 ps at code 79, and it nearly doubled the CPU time of the deck. An NMOS switch behind two inverters would keep the ratio, but at eight devices an enable it would take the delayline and delaystep benches past 3 CPU minutes a corner, since the running line of the delayline bench already needs about one strobe edge a step on 14 loaded stages. Without a driver of its own, the line depends on the resistance of the logic output that drives each enable, because the switch gates couple to the chain nodes. With 2 kOhm in series with every enable the range at ss fell from 164.7 to 155.8 ps in the two-code deck.
+An inverter for each enable, as in the merge, was tried twice. It turns the switch into a PMOS, whose ratio was 2.7 and whose duty error reached 2.4 ps at code 79, and it nearly doubled the CPU time of the deck. An NMOS switch behind two inverters keeps the ratio, but eight devices an enable nearly doubled the deck's CPU time (65 s against 34 s at ss), and the delayline and delaystep benches of the final line already take 93 to 127 CPU s a corner on a shared machine, so they would pass 3 CPU minutes. The running line of the delayline bench needs about one strobe edge a step on 14 loaded stages, which leaves little to save there. Without a driver of its own, the line depends on the resistance of the logic output that drives each enable, because the switch gates couple to the chain nodes. With 2 kOhm in series with every enable the range at ss fell from 164.7 to 155.8 ps in the two-code deck.
 
 ## Fix
 
