@@ -4,7 +4,7 @@ The forwarded strobe leaves its front end as a full-swing clock, goes through rx
 
 ## rx_delay
 
-The line is a chain of slvt inverters with 20 fins each. A 6-fin input inverter (n0) drives an unloaded chain stage (n1), which is followed by 14 loaded stages (n2 to n15) and two output inverters (n16 and out, 4 fins), so out has the polarity of in. n1 and n16 are there so that the first and last loaded nodes are driven by, and drive, a stage like every other.
+The line is a chain of slvt inverters with 20 fins each. A 6-fin input inverter (n0) drives an unloaded chain stage (n1), which is followed by 14 loaded stages (n2 to n15) and two output inverters (n16, and out with 4 fins), so out has the polarity of in. n1 and n16 are there so that the first and last loaded nodes are driven by, and drive, a stage like every other.
 
 Each enable switches two half loads. A half load is an NMOS slvt switch with 32 fins from a chain node to its own plate net, with a 1-fin slvt PMOS from the plate to vss whose gate is the same enable. With the enable high the switch is on, and its channel and the plate's wire load the node. With the enable low the switch is off and the PMOS holds the plate near its threshold, so the node sees only the switch's overlap capacitance on its own side, and no net floats in either state. The holder pulls to vss rather than vdd because the switch's gate lifts the plate by about half of vdd as the enable rises. A plate held at vdd then sat at 1.09 V at ff while its node was high, because the switch cannot conduct with both ends above its gate, and it dumped that charge when the node fell, which stopped the delaystep bench at ff and skew_vdd_low. A plate held low stays near 0 V if its node is low and charges through the switch to the node's level if it is high (0.66 V at ss). The enable itself sees only the gates of its two switches and two plate holders, so the load's channel charge flows between the chain node and the plate and not into the logic. Raising an enable takes about 1.8 fF of gate charge at ss and 2.4 fF at ff.
 
@@ -53,7 +53,7 @@ Each output is sized for about 1.5 fF (two sampler clock inputs and a divider cl
 
 ## Testbench
 
-benches/delayline.py feeds an 8 GHz PULSE with 12 ps edges through 200 Ohm and an inverter with 4 fins for each side (standing in for the front end's output) into each copy of rx_delay. out drives rx_clkbuf, and ck and ck_b are each loaded with an inverter with 14 fins on each side (about 1.5 fF, standing in for two samplers and the divider) and wire. Every enable is driven straight from a voltage source, static or with a 15 ps edge, as a logic output would drive it.
+benches/delayline.py feeds an 8 GHz PULSE with 12 ps edges through 200 Ohm and an inverter with 4 fins for each side (standing in for the front end's output) into each copy of rx_delay. out drives rx_clkbuf, and ck and ck_b are each loaded with an inverter with 14 fins on each side (about 1.5 fF, standing in for two samplers and the divider) and wire. Every enable is driven straight from a voltage source, static or with a 15 ps edge, as a logic output of low resistance would drive it.
 
 The testbench runs two decks. The first holds codes 0 and 79 for six strobe cycles. Their delay is the mean over rising edges 4 to 6, which must agree to within 0.05 ps, and they give the range, the duty error, the skew of ck_b and the slowest edge on the chain. The first three edges are dropped because the line settles after a start. At code 79 the chain carries some memory of the previous edge (the second edge was 1.3 ps late at ss with wires doubled), and at code 0 the plates of the disabled loads drift to their running level (0.2 ps over the first five edges at ss), both in two-code decks of 2026-12-21. The same deck gives the arrival time of a rising edge at every chain node at both codes.
 
@@ -67,7 +67,7 @@ Figures printed are the step (largest and smallest), range, count of steps below
 
 ### Stepping the code while the strobe runs
 
-benches/delaystep.py checks that walking the code does not cut a strobe pulse (design review F9). Two copies of rx_delay, rx_clkbuf and rx_div4 run from the same strobe source as above. The phases and ck and ck_b carry inverter loads for the samplers and demuxes. The divider is reset through 100 Ohm for the first 300 ps. One copy walks the code up from 0 to 5 and the other down from 79 to 74, one step at a time and 8 strobe cycles apart, as the logic does. Each stepped enable is driven straight from a PWL source with 15 ps edges, as a logic output would drive it. Every step lands one fifth of a strobe period later in the cycle than the one before, so the steps meet the running chain at five different phases.
+benches/delaystep.py checks that walking the code does not cut a strobe pulse (design review F9). Two copies of rx_delay, rx_clkbuf and rx_div4 run from the same strobe source as above. The phases and ck and ck_b carry inverter loads for the samplers and demuxes. The divider is reset through 100 Ohm for the first 300 ps. One copy walks the code up from 0 to 5 and the other down from 79 to 74, one step at a time and 8 strobe cycles apart, as the logic does. Each stepped enable is driven straight from a PWL source with 15 ps edges, as a logic output of low resistance would drive it. Every step lands one fifth of a strobe period later in the cycle than the one before, so the steps meet the running chain at five different phases.
 
 From three strobe cycles before the first step to the end, the bench counts ph0 periods that differ from four strobe periods by more than 10 ps (divider_period_errors) and ck periods that differ from one by more than 10 ps (ck_period_errors). A lost or extra strobe pulse moves a period by at least 62.5 ps and one step by at most 2.2 ps. It also checks that ck moved by at least 0.5 ps a step in the right direction, so that a walk which never reached the line fails. The transient runs with a 2 ps step limit, which is ample for a 10 ps tolerance. The measurement code has its tests in tests/test_delaystep.py.
 
