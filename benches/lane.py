@@ -188,12 +188,14 @@ class Lane:
             lines.append(f"v{domain}_vdd {domain}_vdd 0 pwl(0 0 {RAMP_PS}p {{vdd}})")
             lines.append(f"v{domain}_vddq {domain}_vddq 0 pwl(0 0 {RAMP_PS}p {{vddq}})")
 
-        lines += ["", "* static codes through resistors"]
+        lines += ["", "* static codes"]
         for name, code in (("pu", codes.pu), ("pd", codes.pd)):
             for bit, level in enumerate(binary(code, DRIVER_BITS)):
                 lines.append(f"r{name}{bit} {name}{bit} {'txd_vdd' if level else '0'} {CODE_OHM}")
+        # rx_delay's enables go straight onto its switch gates, so they follow the supply as a
+        # logic output would, with no series resistance to slow the gates' recovery
         for index, level in enumerate(thermometer(codes.delay)):
-            lines.append(f"ren{index} en{index} {'rxs_vdd' if level else '0'} {CODE_OHM}")
+            lines.append(f"een{index} en{index} 0 rxs_vdd 0 1" if level else f"ven{index} en{index} 0 0")
         for bit, level in enumerate(binary(codes.dtrim, DTRIM_BITS)):
             lines.append(f"rdtrim{bit} dtrim{bit} {'rxs_vdd' if level else '0'} {CODE_OHM}")
 

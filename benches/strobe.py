@@ -290,8 +290,8 @@ def merge_and_clocks(name, trim_code, delay_code=None, switches=None):
     lines.append(f"Cstrobe_{name} strobe_{name} 0 {{0.15f*wire_scale*cap_scale}}")
     if delay_code is None:
         # the input inverter of rx_delay
-        lines += [f"Nload_{name}_n load_{name} strobe_{name} 0 0 nmos_rvt l=20n nfin=2",
-                  f"Nload_{name}_p load_{name} strobe_{name} vdd vdd pmos_rvt l=20n nfin=2",
+        lines += [f"Nload_{name}_n load_{name} strobe_{name} 0 0 nmos_rvt l=20n nfin=6",
+                  f"Nload_{name}_p load_{name} strobe_{name} vdd vdd pmos_rvt l=20n nfin=6",
                   f"Cload_{name} load_{name} 0 {{0.15f*wire_scale*cap_scale}}"]
         return lines
     enables = []
@@ -301,7 +301,7 @@ def merge_and_clocks(name, trim_code, delay_code=None, switches=None):
         enables = stepped_enables(name, delay_code, switches)
     else:
         for index, level in enumerate(thermometer(delay_code)):
-            enables.append(f"Ren_{name}_{index} en_{name}_{index} {'vdd' if level else '0'} 2k")
+            enables.append(f"Ven_{name}_{index} en_{name}_{index} 0 {'{vdd}' if level else '0'}")
     ports = " ".join(f"en_{name}_{index}" for index in range(ENABLES))
     lines += enables
     lines += [f"Xdelay_{name} strobe_{name} delayed_{name} {ports} vdd 0 rx_delay",
@@ -316,7 +316,7 @@ def merge_and_clocks(name, trim_code, delay_code=None, switches=None):
 
 
 def stepped_enables(name, codes, switches):
-    """Enable sources of a delay line that holds CODES[i] from SWITCHES[i] on, through 2k as from the logic."""
+    """Enable sources of a delay line that holds CODES[i] from SWITCHES[i] on, driven as logic outputs."""
     lines = []
     for index in range(ENABLES):
         points = [(0.0, int(index < codes[0]))]
@@ -324,8 +324,7 @@ def stepped_enables(name, codes, switches):
             if int(index < after) != int(index < before):
                 points += [(moment, int(index < before)), (moment + 15.0, int(index < after))]
         text = " ".join(f"{t:.1f}p {{vdd*{level}}}" for t, level in points)
-        lines += [f"Ven_{name}_{index} en_src_{name}_{index} 0 pwl({text})",
-                  f"Ren_{name}_{index} en_src_{name}_{index} en_{name}_{index} 2k"]
+        lines.append(f"Ven_{name}_{index} en_{name}_{index} 0 pwl({text})")
     return lines
 
 
