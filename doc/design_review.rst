@@ -6,9 +6,9 @@ requirements and the plan alone. Each finding below came with a failing case. Th
 for each, and no requirement was eased. A second reading of the plan raised four more cases
 (R1 to R4), which were checked with the shortest simulation that could show them. After the
 first transistor lane, its netlists and waveforms and a review of the revised plan gave L1 to L13.
-A reading of the lane at every corner, of the logic and its flow gave V1 to V17, of which those
-built are below (V6 to V17); the receiver's and the strobe path's circuit findings (V1 to V5) are
-not built yet and stand on the pending list.
+A reading of the lane at every corner, of the logic and its flow gave V1 to V17. Those built are
+below (V1, V2 and V6 to V17); the receiver's findings (V3, V4) and rx_delay's enable drivers (V5)
+are not built yet and stand on the pending list.
 
 The "covered by" column names the bench or test that exercises the fix. Where it says "not built
 yet", the part is on the pending list and the rule is carried in its description.
@@ -225,6 +225,31 @@ yet", the part is on the pending list and the rule is carried in its description
      - lane bench at every corner (even and odd distances from both BUF_OUT eye edges): 17.5 to
        26.5 ps from the early edge and 19.4 to 31.6 ps from the late one in the clean run of
        998e38b; doc/failures/model-strobe-step.md
+   * - V1
+     - From the merge input to the samplers the strobe path took 457 ps at tt and 570 ps at ss,
+       against about 40 ps of front end on the data path, and moved about 1.2 ps per mV of VDD at
+       ss, so about 6 mV of VDD after training moved a sampler out of the 1e-15 eye.
+     - high
+     - rx_delay's loads became switches with their capacitance behind them, on 14 stronger
+       stages (insertion at ss and code 0 from 371 to 107 ps); the merge's two eight-stage trim
+       chains became one switched-capacitor node a path (142 to 58 ps at ss); training keeps the
+       lowest-code window (V14).
+     - strobe bench (row v1_strobe_path_code0); delayline bench (row v1_delay_insertion); model
+       bench at ss (rows v1_strobe_path_trained and v1_drift_vdd_up, _down, v1_drift_temp_up,
+       _down, on decks at VDD and temperature moved either way); doc/failures/delay-insertion.md,
+       doc/failures/strobe-merge-delay.md
+   * - V2
+     - The strobe front ends' duty loop integrated on a node held only by off devices; in 20 us
+       of idle it drifted near VDD, and after a restart neither front end toggled for about 10
+       strobe periods.
+     - high
+     - The pump charges a node of its own, passed to the loop's node only while the partner line
+       is high and parked at VDDQ when neither line is; 200 kohm on the pump node damps the loop.
+       The receiver states a preamble of 20 strobe periods after a start or restart, and the lane
+       starts its data after it.
+     - strobeidle bench at every corner (rows v2_strobe_restart_pulses and
+       v2_strobe_restart_high_time at ss and skew_vdd_high); tests/test_strobe_idle.py;
+       doc/failures/strobe-duty-loop-idle.md
    * - V6
      - Word-rate logic ran on the 2 GHz clocks behind toggling enables, so the flow timed about
        3,000 word flops at 500 ps and 4,386 endpoints missed at the slow Liberty.
