@@ -4,7 +4,7 @@ CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss ff skew_vdd_high skew_vdd_low
 
-.PHONY: setup channel test lane bench check pending zq-smoke corners logic flow crossed datasheet margins bathtub training-trace ibis
+.PHONY: setup channel test lane bench check pending zq-smoke corners logic flow crossed datasheet margins drift bathtub training-trace ibis
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir -r requirements.txt
@@ -92,11 +92,15 @@ crossed-%: setup
 	done
 
 # Results of a signoff build, outside CI: the margin table at ss against ss with every wire load
-# doubled, and the link model's bathtub at the five corners. Each reads the run folders as they are.
+# doubled, the steps of supply and temperature that the trained codes take at every corner, and the
+# link model's bathtub at the five corners. Each reads the run folders as they are.
 BUILD ?= build/signoff/brolane
 
 margins: setup
 	$(PYTHON) docgen/margins.py $(BUILD) doc/margins.md
+
+drift: setup
+	$(PYTHON) docgen/drift_table.py $(BUILD) doc/drift.md
 
 bathtub: setup
 	$(PYTHON) docgen/plot_bathtub.py $(BUILD) doc/bathtub.png

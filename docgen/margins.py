@@ -325,13 +325,13 @@ def document(build, drift):
         "",
         "## Drift of the trained strobe code",
         "",
-        "The strobe is trained once per bring-up. The sequencer runs reset, ZQ calibration, training, word "
-        "alignment and the PRBS check only when the start bit of the control register is written, and a start "
-        "is ignored while a sequence runs. After a reset of the logic the codes return to delay code 0 and the "
-        "middle trim and the sequencer waits for that start, so nothing retrains on its own and no code "
-        "follows a drift while data runs. Software can restart the sequence, or load a code and trim through "
-        "the delay override register, which the next start walks to one step at a time. A code kept from one "
-        "condition therefore sees whatever the other condition does to the strobe path. Below, the shift "
+        "The strobe is trained at bring-up. The sequencer runs reset, ZQ calibration, training, word "
+        "alignment and the PRBS check when the start bit of the control register is written, and a start "
+        "is ignored while a sequence runs. Once the link is up, the tracking mode (RETRAIN) walks the code out "
+        "from where it is at a set interval, and keeps it inside the window that holds it. A wire-doubled "
+        "condition is not a drift that a retrain could follow, though: it stands for layout, so the code "
+        "that training finds there is the one that counts, and a code kept from plain ss sees whatever the "
+        "doubled loads do to the strobe path. Below, the shift "
         "row gives how far the strobe may move against the data, either way, before one sampler leaves the "
         "eye at an estimated 1e-15, and the last row gives the model's margins at the doubled loads with the "
         "ss codes kept.",
