@@ -17,7 +17,7 @@ The lane bench is the whole slice on transistors: one DQ bit with both neighbour
 
 Bench clocks and words come through 100 ohm with 15 ps edges. The driver codes, the 79 delay-line enables and the five dtrim bits are static levels through 1 kohm. The supplies ramp up from zero with reset asserted, because the operating point of the whole lane does not converge. Each supply pair (TX data, TX strobe, RX data, RX strobe, neighbours) is its own source, so the energy can be split.
 
-The run is 216 UI long. Reset is held until 20 UI, after the serializers have flushed their power-up state and the pads have settled low, because a pad that falls after the release drives BUF_IN far below VDDQ (doc/failures/lane-reset-release.md). The lines then stay low for 32.6 UI before the strobe starts. The strobe runs for two words before the data, 16 words of PRBS7 and one more word follow, and the run goes on for three words so that the last compared bit reaches the logic's flop. The TX latency of 12 UI, the quiet time after reset and that flush cost 89 UI around the 127 compared bits.
+The run is 240 UI long. Reset is held until 20 UI, after the serializers have flushed their power-up state and the pads have settled low, because a pad that falls after the release drives BUF_IN far below VDDQ (doc/failures/lane-reset-release.md). The lines then stay low for 32.6 UI before the strobe starts. The strobe runs for five words before the data, which is the receiver's preamble of 20 strobe periods (the strobe document, Idle and restart), 16 words of PRBS7 and one more word follow, and the run goes on for three words so that the last compared bit reaches the logic's flop. Until the preamble was stated the strobe ran for two words before the data, and the run was 216 UI. The TX latency of 12 UI, the quiet time after reset, the preamble and that flush cost 113 UI around the 127 compared bits.
 
 ## Order of the codes
 
