@@ -20,7 +20,10 @@ EDGE_PS = 12.0
 SETTLE_EDGES = 3
 END_CODE_EDGES = 6
 END_CODE_MEASURED = 3
-END_CODE_INSERTION_PS = 750.0
+# The last measured edge reaches ck about 320 ps after it enters at ss and code 79 with the wires
+# doubled, so the deck stops 450 ps after it enters. The 300 ps cut from 750 ps moved no delay and the
+# duty error by less than 0.01 ps at ss.
+END_CODE_INSERTION_PS = 450.0
 SETTLED_PS = 0.05
 CHAIN_NODES = 17
 ENABLE_EDGE_PS = 15.0
@@ -40,6 +43,11 @@ CHECK_MARGIN_PS = 8.0
 # enable that switched three nodes before a window while its step was taken moved that step
 # by 0.27 ps. With one node no step moved by more than 0.11 ps against one step an edge.
 GUARD_NODES = 1
+
+# An enable reaches its switch gates through the block's own driver about this much later (16 ps
+# at ss), so each source switches this much ahead of the moment the schedule gives its switches.
+# The run's own check then uses the moments the driven gates cross vdd/2.
+DRIVER_LEAD_PS = 15.0
 
 # The sum of the 79 local steps must come within this fraction of the range measured end to end
 SUM_TOLERANCE = 0.05
@@ -148,17 +156,61 @@ def slowest_edge(time, value, low, high):
 
 # steps measured locally
 
-def load_pairs(netlist_text, enables=ENABLES):
-    """Chain nodes loaded by each enable, read from the rx_delay subcircuit: {enable: [node, node]}.
-
-    A load is a switch whose gate is the enable and whose drain is a chain node.
-    """
+def subcircuit_devices(netlist_text):
+    """(name, drain, gate, source, bulk) of every transistor in the rx_delay subcircuit."""
     match = re.search(r"^\.subckt\s+rx_delay\b(.*?)^\.ends", netlist_text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
     if not match:
         raise MeasureError("the netlist holds no rx_delay subcircuit")
+    return re.findall(r"^(N\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s", match.group(1), re.MULTILINE)
+
+
+def inverter_outputs(devices, net):
+    """Nets driven by an inverter whose input is NET: an NMOS to vss and a PMOS to vdd on one drain."""
+    pulled_down = {drain for _, drain, gate, source, bulk in devices if gate == net and source == bulk == "vss"}
+    pulled_up = {drain for _, drain, gate, source, bulk in devices if gate == net and source == bulk == "vdd"}
+    return pulled_down & pulled_up
+
+
+def driven_gate(devices, enable):
+    """The net that gates en<enable>'s switches, reached from the port through its driver's inverters.
+
+    An odd number of inverters would turn the load on at the wrong code, so it is an error.
+    """
+    net, inverters = f"en{enable}", 0
+    while True:
+        outputs = inverter_outputs(devices, net)
+        if not outputs:
+            break
+        if len(outputs) > 1 or inverters == 4:
+            raise MeasureError(f"en{enable} fans out to more than one driver")
+        net, inverters = outputs.pop(), inverters + 1
+    if inverters % 2:
+        raise MeasureError(f"en{enable} reaches its switches through {inverters} inverters, so they are inverted")
+    return net
+
+
+def switches(netlist_text, enables=ENABLES):
+    """(plate, chain node, enable) for every switch whose gate is an enable's driven net and whose drain is a chain node."""
+    devices = subcircuit_devices(netlist_text)
+    found = []
+    for enable in range(enables):
+        gate = driven_gate(devices, enable)
+        for _, drain, device_gate, source, _ in devices:
+            node = re.fullmatch(r"n(\d+)", drain)
+            if device_gate == gate and node:
+                found.append((source, int(node.group(1)), enable))
+    return found
+
+
+def load_pairs(netlist_text, enables=ENABLES):
+    """Chain nodes loaded by each enable, read from the rx_delay subcircuit: {enable: [node, node]}.
+
+    A load is a switch whose gate is the enable, or the net its driver drives from the enable, and
+    whose drain is a chain node.
+    """
     pairs = {}
-    for node, enable in re.findall(r"^N\S*\s+n(\d+)\s+en(\d+)\s", match.group(1), re.MULTILINE):
-        pairs.setdefault(int(enable), []).append(int(node))
+    for _, node, enable in switches(netlist_text, enables):
+        pairs.setdefault(enable, []).append(node)
     if sorted(pairs) != list(range(enables)):
         raise MeasureError(f"rx_delay loads {len(pairs)} enables, not en0 to en{enables - 1}")
     for enable, nodes in pairs.items():
@@ -170,11 +222,23 @@ def load_pairs(netlist_text, enables=ENABLES):
 
 def plates(netlist_text):
     """(plate, chain node, enable) for every half load of the rx_delay subcircuit."""
-    match = re.search(r"^\.subckt\s+rx_delay\b(.*?)^\.ends", netlist_text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
-    if not match:
-        raise MeasureError("the netlist holds no rx_delay subcircuit")
-    return [(plate, int(node), int(enable)) for node, enable, plate
-            in re.findall(r"^N\S*\s+n(\d+)\s+en(\d+)\s+(\S+)\s", match.group(1), re.MULTILINE)]
+    return switches(netlist_text)
+
+
+def drivers(netlist_text, enables=ENABLES):
+    """(enable, [nets between the port and the switch gates]) for every enable, empty for a bare enable."""
+    devices = subcircuit_devices(netlist_text)
+    chains = []
+    for enable in range(enables):
+        net, nets = f"en{enable}", []
+        while True:
+            outputs = inverter_outputs(devices, net)
+            if not outputs or len(nets) == 4:
+                break
+            net = outputs.pop()
+            nets.append(net)
+        chains.append((enable, nets))
+    return chains
 
 
 def step_window(nodes, last=len(NODES) - 1):
@@ -343,16 +407,19 @@ def copy_lines(index, code, changes=None):
     ])
 
 
-def deck(title, copies, stop_ps, period, halves=()):
+def deck(title, copies, stop_ps, period, halves=(), chains=()):
     """COPIES lists (code, changes) for each copy of the line; every chain node is saved.
 
     HALVES, from plates(), gives each plate a start value: its chain node's while the load is
-    enabled, 0 while it is not.
+    enabled, 0 while it is not. CHAINS, from drivers(), gives every net of the enable drivers its
+    level at the copy's code.
     """
     saves = []
     for index in range(len(copies)):
         saves += [f"v(in{index})", f"v(out{index})", f"v(ck{index})", f"v(ckb{index})"]
         saves += [f"v(xdelay{index}.n{node})" for node in range(CHAIN_NODES)]
+        if copies[index][1] is not None:
+            saves += [f"v(xdelay{index}.{nets[-1]})" for _, nets in chains if nets]
     # The source falls first, so in rises first and ck starts low.
     source = (f"Vstrobe strobe 0 pulse({{vdd}} 0 5p {EDGE_PS}p {EDGE_PS}p "
               f"{period / 2 - EDGE_PS}p {period}p)")
@@ -368,6 +435,8 @@ def deck(title, copies, stop_ps, period, halves=()):
         code = copies[index][0]
         chain += "".join(f" v(xdelay{index}.{plate})={'{vdd}' if enable < code and node % 2 == 0 else '0'}"
                          for plate, node, enable in halves)
+        chain += "".join(f" v(xdelay{index}.{net})={'{vdd}' if (enable < code) == (position % 2 == 1) else '0'}"
+                         for enable, nets in chains for position, net in enumerate(nets))
         nodeset.append(f".nodeset v(a{index})={{vdd}} v(in{index})=0 v(out{index})=0 v(ck{index})=0 "
                        f"v(ckb{index})={{vdd}} v(lt{index})={{vdd}} v(lc{index})=0 v(xbuf{index}.m)={{vdd}} "
                        f"v(xbuf{index}.s)={{vdd}} v(xbuf{index}.r)=0 {chain}")
@@ -415,12 +484,13 @@ def body():
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     pairs = load_pairs(netlist)
     halves = plates(netlist)
+    chains = drivers(netlist)
 
     # end codes
     end_codes = [0, CODES - 1]
     stop = 5 + period * (END_CODE_EDGES - 1) + END_CODE_INSERTION_PS
     plot = simulate.transient_ps(deck("delayline bench, codes 0 and 79", [(code, None) for code in end_codes], stop, period,
-                                         halves),
+                                         halves, chains),
                     "delayline_ends")
     time = plot["time"]
     delay, arrival_at = {}, {}
@@ -458,10 +528,22 @@ def body():
     local_steps(predicted, windows, changes, before, after, SCHEDULE_MARGIN_PS - 0.01, GUARD_NODES)
     stop = max(predicted[guarded(windows[step], GUARD_NODES)[1]][after[step]] for step in range(ENABLES))
     stop += 2 * SCHEDULE_MARGIN_PS
-    plot = simulate.transient_ps(deck("delayline bench, code walked from 0 to 79", [(0, changes)], stop, period, halves),
+    lead = DRIVER_LEAD_PS if any(nets for _, nets in chains) else 0.0
+    sources = [moment - lead for moment in changes]
+    plot = simulate.transient_ps(deck("delayline bench, code walked from 0 to 79", [(0, sources)], stop, period, halves, chains),
                     "delayline_steps")
     in_rises = crossings(plot["time"], waveform(plot, "in0"), level, +1)
     arrivals = node_crossings(plot, 0, level)
+    if lead:
+        gates = []
+        for enable, nets in chains:
+            rises = crossings(plot["time"], waveform(plot, f"xdelay0.{nets[-1]}"), level, +1)
+            if rises.size != 1:
+                raise MeasureError(f"the driven gate of en{enable} rose {rises.size} times")
+            gates.append(float(rises[0]))
+        lags = np.array(gates) - np.array(sources)
+        print(f"enable drivers: switch gates cross vdd/2 {lags.min():.1f} to {lags.max():.1f} ps after their sources")
+        changes = gates
     steps = local_steps(arrivals, windows, changes, before, after, CHECK_MARGIN_PS, GUARD_NODES)
     if abs(in_rises[0] - first_input) > 0.5:
         raise MeasureError("the input edges of the two decks do not line up")

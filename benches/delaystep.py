@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Strobe delay code stepped while the strobe runs: divider and clock periods through every step."""
 
+import os
 import sys
 from pathlib import Path
 
@@ -8,6 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).parent))
 import simulate  # noqa: E402
+from delayline import drivers  # noqa: E402
 from measure import MeasureError, crossings  # noqa: E402
 
 ENABLES = 79
@@ -25,6 +27,10 @@ STEPS = 5
 CYCLES_APART = 8
 FIRST_STEP_PS = 1200.0
 CHECK_BEFORE_CYCLES = 3
+
+# The run ends this many strobe cycles after the last step, which covers a whole divider period
+# after it. Ending 9 cycles after it, as before the enable drivers, gave the same worst periods at ss.
+CHECK_AFTER_CYCLES = 5
 
 # Periods are counted to 10 ps, so a 2 ps step limit is plenty, and it keeps the bench under
 # 3 CPU minutes at ss.
@@ -141,15 +147,18 @@ def copy_lines(index, first_code, direction, steps, period):
     return lines
 
 
-def deck(period, stop):
+def deck(period, stop, chains=()):
     # Start from the rest state with uic and the divider in reset. ngspice found no operating
     # point at ff, because the keeper stack nodes of the divider float while it is in reset.
+    # CHAINS, from drivers(), starts every net of the enable drivers at its level.
     body = []
     initial = []
     for index, (_, first_code, direction) in enumerate(WALKS):
         body += copy_lines(index, first_code, direction, STEPS, period)
         chain = " ".join(f"v(xdelay{index}.n{node})={'{vdd}' if node % 2 == 0 else '0'}"
                          for node in range(CHAIN_NODES))
+        chain += "".join(f" v(xdelay{index}.{net})={'{vdd}' if (enable < first_code) == (position % 2 == 1) else '0'}"
+                         for enable, nets in chains for position, net in enumerate(nets))
         divider = " ".join(f"v(ph{k}_{index})={level} v(phl{k}_{index})={level}"
                            for k, level in ((0, "0"), (1, "0"), (2, "{vdd}"), (3, "{vdd}")))
         slaves = " ".join(f"v(xdiv{index}.{flop}.s1)={{vdd}} v(xdiv{index}.{flop}.s2)=0"
@@ -185,8 +194,9 @@ def body():
     period = 2 * corner.ui * 1e12
     level = corner.vdd / 2
     last_step = code_times(0, 1, STEPS, FIRST_STEP_PS, period, CYCLES_APART)[-1][0]
-    stop = last_step + (CYCLES_APART + 1) * period
-    _, raw = simulate.run(deck(period, stop), "delaystep")
+    stop = last_step + CHECK_AFTER_CYCLES * period
+    chains = drivers(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
+    _, raw = simulate.run(deck(period, stop, chains), "delaystep")
     plot = simulate.read_raw(raw)[-1]
     time = plot["time"] * 1e12
 

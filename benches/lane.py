@@ -192,8 +192,8 @@ class Lane:
         for name, code in (("pu", codes.pu), ("pd", codes.pd)):
             for bit, level in enumerate(binary(code, DRIVER_BITS)):
                 lines.append(f"r{name}{bit} {name}{bit} {'txd_vdd' if level else '0'} {CODE_OHM}")
-        # rx_delay's enables go straight onto its switch gates, so they follow the supply as a
-        # logic output would, with no series resistance to slow the gates' recovery
+        # rx_delay's enables follow the supply as a logic output would, and the block's own
+        # drivers hold its switch gates
         for index, level in enumerate(thermometer(codes.delay)):
             lines.append(f"een{index} en{index} 0 rxs_vdd 0 1" if level else f"ven{index} en{index} 0 0")
         for bit, level in enumerate(binary(codes.dtrim, DTRIM_BITS)):

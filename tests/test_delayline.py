@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -139,10 +140,28 @@ def test_load_pairs_fail_on_a_missing_or_misplaced_load():
     with pytest.raises(delayline.MeasureError, match="no rx_delay"):
         delayline.load_pairs(NETLIST.replace(".subckt rx_delay", ".subckt other"))
     with pytest.raises(delayline.MeasureError, match="en0 to en78"):
-        delayline.load_pairs(NETLIST.replace("Ns78a n2 en78 ", "Ns78a n2 en77 ")
-                             .replace("Ns78b n3 en78 ", "Ns78b n3 en77 "))
+        delayline.load_pairs(NETLIST.replace("Ns78a n2 gate78 ", "Ns78a n2 gate77 ")
+                             .replace("Ns78b n3 gate78 ", "Ns78b n3 gate77 "))
     with pytest.raises(delayline.MeasureError, match="adjacent"):
-        delayline.load_pairs(NETLIST.replace("Ns3b n9 en3 ", "Ns3b n12 en3 "))
+        delayline.load_pairs(NETLIST.replace("Ns3b n9 gate3 ", "Ns3b n12 gate3 "))
+
+
+def test_load_pairs_follow_the_enable_drivers():
+    # A bare enable on the switch gates reads the same as one through two inverters
+    lines = [line for line in NETLIST.splitlines() if not line.startswith(("Nen", "Nep", "Ngn", "Ngp"))]
+    bare = "\n".join(re.sub(r"^(N[sk]\S+ \S+) gate(\d+) ", r"\1 en\2 ", line) for line in lines)
+    assert delayline.load_pairs(bare) == delayline.load_pairs(NETLIST)
+    # One inverter would turn every load on at the wrong code
+    inverted = "\n".join(line for line in NETLIST.splitlines() if not line.startswith(("Ngn5 ", "Ngp5 ")))
+    inverted = re.sub(r"^(N[sk]5[ab] \S+) gate5 ", r"\1 enb5 ", inverted, flags=re.MULTILINE)
+    with pytest.raises(delayline.MeasureError, match="inverted"):
+        delayline.load_pairs(inverted)
+
+
+def test_drivers_name_both_nets_of_every_enable():
+    chains = delayline.drivers(NETLIST)
+    assert len(chains) == 79
+    assert chains[0] == (0, ["enb0", "gate0"]) and chains[78] == (78, ["enb78", "gate78"])
 
 
 def test_plates_name_every_half_load_with_its_node_and_enable():
