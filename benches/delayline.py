@@ -49,6 +49,13 @@ GUARD_NODES = 1
 # The run's own check then uses the moments the driven gates cross vdd/2.
 DRIVER_LEAD_PS = 15.0
 
+# The running line is a difference of crossings on like edges, so it runs at a 1.5 ps step limit
+# and the end codes, which give the absolute delays, at 1 ps. At ss the running line then took 119 s
+# against 157 s, its largest step stayed at 2.160 ps, its smallest moved from 1.893 to 1.878 ps and
+# no step by more than 0.09 ps. At 1.5 ps the end codes moved the insertion by 0.28 ps.
+END_STEP_LIMIT_PS = 1.0
+RUNNING_STEP_LIMIT_PS = 1.5
+
 # The sum of the 79 local steps must come within this fraction of the range measured end to end
 SUM_TOLERANCE = 0.05
 
@@ -407,7 +414,7 @@ def copy_lines(index, code, changes=None):
     ])
 
 
-def deck(title, copies, stop_ps, period, halves=(), chains=()):
+def deck(title, copies, stop_ps, period, halves=(), chains=(), step_limit_ps=END_STEP_LIMIT_PS):
     """COPIES lists (code, changes) for each copy of the line; every chain node is saved.
 
     HALVES, from plates(), gives each plate a start value: its chain node's while the load is
@@ -452,7 +459,7 @@ Vdd vdd 0 {{vdd}}
 
 .options method=trap
 .save {' '.join(saves)}
-.tran 0.5p {stop_ps:.0f}p 0 1p
+.tran 0.5p {stop_ps:.0f}p 0 {step_limit_ps:g}p
 .end
 """
 
@@ -530,7 +537,8 @@ def body():
     stop += 2 * SCHEDULE_MARGIN_PS
     lead = DRIVER_LEAD_PS if any(nets for _, nets in chains) else 0.0
     sources = [moment - lead for moment in changes]
-    plot = simulate.transient_ps(deck("delayline bench, code walked from 0 to 79", [(0, sources)], stop, period, halves, chains),
+    plot = simulate.transient_ps(deck("delayline bench, code walked from 0 to 79", [(0, sources)], stop, period, halves, chains,
+                                      RUNNING_STEP_LIMIT_PS),
                     "delayline_steps")
     in_rises = crossings(plot["time"], waveform(plot, "in0"), level, +1)
     arrivals = node_crossings(plot, 0, level)
