@@ -52,7 +52,8 @@ DRIVER_LEAD_PS = 15.0
 # The running line is a difference of crossings on like edges, so it runs at a 1.5 ps step limit
 # and the end codes, which give the absolute delays, at 1 ps. At ss the running line then took 119 s
 # against 157 s, its largest step stayed at 2.160 ps, its smallest moved from 1.893 to 1.878 ps and
-# no step by more than 0.09 ps. At 1.5 ps the end codes moved the insertion by 0.28 ps.
+# no step by more than 0.09 ps. At ff the largest and smallest steps rose by 0.02 and 0.05 ps. At
+# 1.5 ps the end codes moved the insertion by 0.28 ps.
 END_STEP_LIMIT_PS = 1.0
 RUNNING_STEP_LIMIT_PS = 1.5
 
@@ -188,8 +189,10 @@ def driven_gate(devices, enable):
         outputs = inverter_outputs(devices, net)
         if not outputs:
             break
-        if len(outputs) > 1 or inverters == 4:
+        if len(outputs) > 1:
             raise MeasureError(f"en{enable} fans out to more than one driver")
+        if inverters == 4:
+            raise MeasureError(f"en{enable} passes more than four inverters")
         net, inverters = outputs.pop(), inverters + 1
     if inverters % 2:
         raise MeasureError(f"en{enable} reaches its switches through {inverters} inverters, so they are inverted")

@@ -58,3 +58,35 @@ The load is now a 32-fin slvt NMOS switch from a chain node to its own plate, ga
 Two faults of the holder showed up only in the benches. The first holder pulled the plate to vdd. The delayline bench's operating point at skew_vdd_low then left plates of disabled loads at 0.05 V, where the holder delivers 28.8 uA against 10 nA of switch leakage, and its running line stopped on a time step too small, so the bench now gives every plate a start value. With every row of the delayline bench met at all five corners (run of commit 933f347, 2026-12-21), the delaystep bench still stopped on a time step too small at ff (3296 ps) and skew_vdd_low (2494 ps). A rising enable lifted a plate held at vdd through the switch's gate to 1.09 V at ff, and the plate stayed there while its node was high, because the switch cannot conduct with both of its ends above its gate, and then dumped that charge when the node fell. The holder now pulls to vss, which keeps every plate inside the swing it has when enabled. A plate held that weakly drifts to its running level over the first few edges after a start, by 0.2 ps of delay at ss and code 0, so the delayline bench now drops three edges before it checks that the end codes have settled.
 
 A half load of the final line is 0.36 fF disabled and 1.54 fF enabled at ss (the old one 0.064 and 0.137 fF), so a disabled half keeps 30 % of what it adds, against 86 % before, and the 158 disabled halves cost 48 ps of insertion on a bare chain of 59 ps (two-code decks at ss). From `signoff sim signoff/brolane.toml delayline delaystep --corner ss,ff,tt,skew_vdd_high,skew_vdd_low -j 2` on commit b4bd8db (2026-12-21), the line takes 106.6 ps from in to out at ss at code 0 (130.2 ps from in to ck), against 371.1 and 394.5 ps before. The step at ss is 1.90 to 2.16 ps, the range at ff 122.9 ps, and every row of both benches is met at all five corners (the Results section of "Strobe delay line and RX clock buffer" has every figure). The drift of the strobe path after training should shrink in proportion, but neither the path nor its drift has been measured since.
+
+## Enable driver
+
+Design review V5 asked for a driver for each enable inside the block, as in the merge, so that the line no longer depends on the resistance of the logic output. Each enable now drives a 2-fin rvt inverter, which drives a slvt inverter of a 4-fin NMOS and a 16-fin PMOS onto the gates of the enable's two switches and two plate holders. Both driver nets carry the usual wire load. The switch stays an NMOS because the driver does not invert.
+
+We sized the second inverter in the delayline bench's first deck (codes 0 and 79, 1.38 ns) run at ss outside signoff (2026-12-21). The range is from in to ck, the insertion from in to out at code 0 and the duty error that of ck at code 79.
+
+| Enables | Range at ss | Insertion | Duty error at code 79 | CPU |
+|---|---|---|---|---|
+| straight on the switch gates from ideal sources (the line before) | 164.79 ps | 106.60 ps | -0.07 ps | 24.2 s |
+| the same through 2 kOhm (the deck under Attempts) | 155.8 ps | | | |
+| 1-fin first inverter, 4-fin NMOS and 8-fin PMOS | 159.80 ps | 104.46 ps | +0.45 ps | 51.7 s |
+| the same through 2 kOhm | 159.80 ps | 104.46 ps | +0.45 ps | 52.4 s |
+| 1-fin first inverter, 4-fin NMOS and 16-fin PMOS | 163.37 ps | 104.47 ps | +0.27 ps | 61.6 s |
+| 2-fin first inverter, 4-fin NMOS and 16-fin PMOS (built) | 163.35 ps | 104.48 ps | +0.27 ps | 50.0 s |
+| the same through 2 kOhm | 163.35 ps | 104.48 ps | +0.27 ps | 49.2 s |
+
+With the driver, 2 kOhm in series with every enable moved the range at ss by less than 0.01 ps, against 5.4 % without it. The driven gates still follow the chain a little, so the range is 0.9 % short of ideal enables, and the 8-fin PMOS left it 3.0 % short. In a deck of one line at ss with en0 stepped while the strobe ran, an enabled gate stayed between 0.612 and 0.731 V (vdd 0.665 V) and a disabled one within 45 mV of vss. A rising enable reached the switch gates 23.5 ps after its source with a 1-fin first inverter and 15.8 ps with 2 fins (falling 46.8 and 29.9 ps), so the delayline bench now switches each source 15 ps ahead of its scheduled moment and checks its running line against the moments the driven gates cross vdd/2.
+
+The driver doubles the transistor count of the block and about doubles the CPU time of every deck that holds it. In the first bench run at ss, on the tree of commit 71fd8ee before its bench cuts (2026-12-21), delayline took 207.1 CPU s and delaystep 174.2 s, against 127 and 93 s for the line without a driver. The running line alone took 157 s of the 207 (9.09 ns at a 1 ps step limit). We checked these cuts on the raw files of that run.
+
+| Cut | Saving | Effect on the figures | Taken |
+|---|---|---|---|
+| end-code deck stopped 450 ps rather than 750 ps after its sixth input edge (raw cut at 1080 ps) | about 10 s a corner | delays unchanged, duty error and ck_b skew within 0.007 ps, with wires doubled too | yes |
+| delaystep ended 5 strobe cycles after its last step rather than 9 (raw cut) | 500 ps of 6425 ps | worst divider and ck periods unchanged, two fewer divider periods counted | yes |
+| running line at a 1.5 ps step limit (in a copy of the deck) | 119.4 s against 157.3 s | largest step 2.160 ps unchanged, smallest 1.878 against 1.893 ps, no step moved by more than 0.09 ps, sum of steps 163.32 against 163.43 ps | yes |
+| end-code deck at a 1.5 ps step limit (in a copy of the deck) | 38.5 s against 48.9 s | insertion +0.28 ps, range -0.12 ps | no |
+| end-code deck at a 2 ps step limit | 29.1 s against 48.9 s | insertion +0.74 ps, range -0.36 ps | no |
+
+The running line needs about one strobe edge a step, so no cut of its length was found that keeps its figures. Its steps are differences of crossings on like edges, and at 1.5 ps they moved by less than the 0.11 ps that the bench already accepts from shared strobe edges, so it now runs at 1.5 ps while the end codes, which give the insertion and the range, stay at 1 ps.
+
+From `signoff sim signoff/brolane.toml delayline delaystep --corner ss,tt,skew_vdd_high,skew_vdd_low -j 2` and `signoff sim signoff/brolane.toml delayline --corner ff` on commit 8fd8816, with delaystep at ff from the run on commit 71fd8ee (2026-12-21), every row of both benches is met at all five corners. The step at ss is 1.88 to 2.16 ps, the range at ff 121.4 ps, the block insertion at ss 104.5 ps and no walk of delaystep lost a pulse (the Results section of "Strobe delay line and RX clock buffer" has every figure). The CPU time is not met everywhere. The delayline bench took 181 s at tt and 198 s at ff (193 s with wires doubled) against 180 s, and 145 to 176 s at the other corners and with wires doubled, and delaystep took 146 to 176 s. The machine carried about three other simulations, and about ten during the ff run, whose end-code deck took 65 s against 44 s for the same time points earlier. At ff the 1.5 ps step limit moved the steps from 1.34 to 1.59 ps to 1.38 to 1.62 ps, more than at ss. A further cut would have to come from a larger step limit, which moved the insertion of the end-code deck by 0.28 ps at 1.5 ps and by 0.74 ps at 2 ps, or from a running line that measures fewer steps.
