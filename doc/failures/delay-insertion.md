@@ -81,7 +81,7 @@ The driver doubles the transistor count of the block and about doubles the CPU t
 
 | Cut | Saving | Effect on the figures | Taken |
 |---|---|---|---|
-| end-code deck stopped 450 ps rather than 750 ps after its sixth input edge (raw cut at 1080 ps) | about 10 s a corner | delays unchanged, duty error and ck_b skew within 0.007 ps, with wires doubled too | yes |
+| end-code deck stopped 450 ps rather than 750 ps after its sixth input edge (raw cut at 1080 ps) | 1189 time points against 1510 at ss, though the deck's CPU time did not fall measurably on the loaded machine | delays unchanged, duty error and ck_b skew within 0.007 ps, with wires doubled too | yes |
 | delaystep ended 5 strobe cycles after its last step rather than 9 (raw cut) | 500 ps of 6425 ps | worst divider and ck periods unchanged, two fewer divider periods counted | yes |
 | running line at a 1.5 ps step limit (in a copy of the deck) | 119.4 s against 157.3 s | largest step 2.160 ps unchanged, smallest 1.878 against 1.893 ps, no step moved by more than 0.09 ps, sum of steps 163.32 against 163.43 ps | yes |
 | end-code deck at a 1.5 ps step limit (in a copy of the deck) | 38.5 s against 48.9 s | insertion +0.28 ps, range -0.12 ps | no |
