@@ -138,6 +138,8 @@ RX word. rx_clk is ph1 of rx_div4, rising edge. The odd demux runs on ph0 to ph3
 
 Reset and start. The front ends need rst for at least 700 ps, which is what the frontend bench's start-high case gives them, and every line must stay low for at least 32 UI after it is released before the strobe starts. strobe_c's first rising edge comes half a strobe period after strobe_t's. The logic's sequencer does both.
 
+Preamble. After a start, or a restart after the strobe has stopped for up to 20 us, the strobe must run for 20 periods (40 UI) before ck and ck_b are used, because the strobe front ends' duty loops settle in that time. After the preamble no merged pulse is missing or extra and every merged high time is within 2 ps of the settled one (rows v2_strobe_restart_pulses and v2_strobe_restart_high_time at ss and skew_vdd_high). The duty loops hold their state through the idle. The logic stops the strobe only in the reset step of a new sequence, which trains again long after the preamble has passed, and the lane bench starts its data five words after the strobe.
+
 ## Logic ports
 
 brolane_logic runs its registers and sequencer on pclk (250 MHz). Each side handles whole words on a 1 GHz word clock and only its byte stage on the 2 GHz byte clock: tx_word_clk and tx_clk come from the TX clock source, rx_word_clk and rx_clk from the strobe divider (rx_clk is ph1 of rx_div4), asynchronous to the TX pair and stopped whenever the strobe stops. Each word clock must rise with every other rising edge of its byte clock, and the flow times the paths between them as synchronous at 500 ps. Every crossing to or from pclk goes through a two-flop synchroniser or a request and acknowledge handshake. Lane l is DQ0 to DQ7 for l = 0 to 7, and DBI for l = 8.
