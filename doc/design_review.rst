@@ -7,8 +7,8 @@ for each, and no requirement was eased. A second reading of the plan raised four
 (R1 to R4), which were checked with the shortest simulation that could show them. After the
 first transistor lane, its netlists and waveforms and a review of the revised plan gave L1 to L13.
 A reading of the lane at every corner, of the logic and its flow gave V1 to V17. Those built are
-below (V1, V2 and V6 to V17); the receiver's findings (V3, V4) and rx_delay's enable drivers (V5)
-are not built yet and stand on the pending list.
+below (V1, V2 and V5 to V17); the receiver's findings (V3, V4) are not built yet and stand on the
+pending list.
 
 The "covered by" column names the bench or test that exercises the fix. Where it says "not built
 yet", the part is on the pending list and the rule is carried in its description.
@@ -250,6 +250,16 @@ yet", the part is on the pending list and the rule is carried in its description
      - strobeidle bench at every corner (rows v2_strobe_restart_pulses and
        v2_strobe_restart_high_time at ss and skew_vdd_high); tests/test_strobe_idle.py;
        doc/failures/strobe-duty-loop-idle.md
+   * - V5
+     - rx_delay's 79 enables had no drivers of their own; the lane drove them through ideal
+       1 kohm and the bench through 2 kohm, and the switch gates couple to the chain.
+     - medium
+     - A two-inverter driver for each enable inside rx_delay (2-fin rvt, then 4 and 16-fin slvt)
+       onto the gates of its two switches and plate holders; every bench drives the enables from
+       sources as a logic output would. With the driver, 2 kohm in series with every enable moved
+       the range at ss by under 0.01 ps, against 5.4 % without it.
+     - delayline and delaystep benches at every corner; tests/test_delayline.py (the loads found
+       through their drivers, an inverting driver refused); doc/failures/delay-insertion.md
    * - V6
      - Word-rate logic ran on the 2 GHz clocks behind toggling enables, so the flow timed about
        3,000 word flops at 500 ps and 4,386 endpoints missed at the slow Liberty.
