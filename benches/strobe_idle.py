@@ -32,9 +32,11 @@ IDLE_US = 20.0
 PAD_RELEASE_PS = 200.0      # the last low level of the pad falls to 0 V, as the TX holds the line at 0
 QUIET_PS = 500.0            # lines at 0 V on either side of a phase boundary
 MATCH_PS = 45.0             # a merged edge belongs to a pad edge within this of the settled delay
-# Pad to merged rise takes 100 to 107 ps at ff and 176 to 182 ps at ss. A bound of MATCH_PS took
-# the rise of the pad edge before at ss, 52 ps after the edge, which shifted the count by a period.
-SET_MIN_PS = 75.0
+# With the one-node merge, pad to merged rise takes 94 to 100 ps at ss and less elsewhere, under a
+# period, so the rise of the pad edge before comes 25 ps or more ahead of the edge. The bound of
+# 75 ps set for the old merge's 176 to 182 ps at ss missed the rise at skew_vdd_high and failed
+# the bench in the clean CI run of 15f09f0.
+SET_MIN_PS = 30.0
 
 # The switching phases run at the 1 ps step that ASAP7 needs, and the idle between them in a
 # deck of its own with large steps. One deck with a breakpoint every 1 ps while the pads switch
@@ -91,9 +93,8 @@ def settled_delays(time, out, pad_c, pad_t, vdd, vddq, before):
     falls = measure.crossings(time, out, vdd / 2, -1)
     c_rises = measure.crossings(time, pad_c, vddq / 2, +1)
     t_rises = measure.crossings(time, pad_t, vddq / 2, +1)
-    # The path takes more than a period at ss, tt and skew_vdd_high, so the set delay is taken
-    # between SET_MIN_PS and a period later, and the reset delay so that the high time lies
-    # within a period.
+    # The set delay is taken between SET_MIN_PS and a period later, and the reset delay so that
+    # the high time lies within a period.
     c_edge = c_rises[c_rises < before][-4]
     t_edge = t_rises[t_rises > c_edge][0]
     set_delay = float(rises[rises > c_edge + SET_MIN_PS][0] - c_edge)
