@@ -100,7 +100,7 @@ margins: setup
 	$(PYTHON) docgen/margins.py $(BUILD) doc/margins.md
 
 drift: setup
-	$(PYTHON) docgen/drift_table.py $(BUILD) doc/drift.md
+	$(PYTHON) docgen/drift_table.py $(BUILD) doc/drift.md $(DRIFT_FLAGS)
 
 bathtub: setup
 	$(PYTHON) docgen/plot_bathtub.py $(BUILD) doc/bathtub.png

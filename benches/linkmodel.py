@@ -26,8 +26,9 @@ pattern_eye() gives the BUF_IN eye of a bit pattern by the same superposition as
 smallest one minus largest zero at the best phase) and width (s, open at the trip point), with
 each neighbour on its own pattern of the same length.
 
-The model bench's main() goes on after the chain to the drift decks (drift_figures()): the steps of
-VDD and temperature that the trained codes take, and the retrain interval for a stated drift rate.
+With --drift, main() runs the drift bench instead: the chain, then the drift decks
+(drift_figures()) for the steps of VDD and temperature that the trained codes take, and the
+retrain interval for a stated drift rate.
 
 Block measurements come from the owning bench's function where it exists (zq.calibrate(),
 frontend.model_parameters(), the sampler bench's sweep) and from short decks of our own for the
@@ -816,17 +817,24 @@ def chain(corner=None):
     return Chain(codes, {"pu": pu_code, "pd": pd_code}, params, result, figures, record)
 
 
-def body():
+def model_body():
+    return dict(chain().figures)
+
+
+def drift_body():
     corner = simulate.corner()
     found = chain(corner)
     figures = dict(found.figures)
-    with simulate.step("model: drift after training"):
+    with simulate.step("drift after training"):
         figures.update(drift_figures(found, corner))
     return figures
 
 
 def main():
-    simulate.bench_main("model", body, errors=(RuntimeError, pulse.ModelError, measure.MeasureError, ImportError, OSError))
+    # The drift decks cost about 290 CPU s a corner. In a bench of their own they run only where
+    # their rows are, and not again in each chain of the model fault.
+    name, body = ("drift", drift_body) if "--drift" in sys.argv[1:] else ("model", model_body)
+    simulate.bench_main(name, body, errors=(RuntimeError, pulse.ModelError, measure.MeasureError, ImportError, OSError))
 
 
 if __name__ == "__main__":

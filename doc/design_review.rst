@@ -234,7 +234,7 @@ yet", the part is on the pending list and the rule is carried in its description
        stages (insertion at ss and code 0 from 371 to 107 ps); the merge's two eight-stage trim
        chains became one switched-capacitor node a path (142 to 58 ps at ss); training keeps the
        lowest-code window (V14).
-     - strobe bench (row v1_strobe_path_code0); delayline bench (row v1_delay_insertion); model
+     - strobe bench (row v1_strobe_path_code0); delayline bench (row v1_delay_insertion); drift
        bench at ss (rows v1_strobe_path_trained and v1_drift_vdd_up, _down, v1_drift_temp_up,
        _down, on decks at VDD and temperature moved either way); doc/failures/delay-insertion.md,
        doc/failures/strobe-merge-delay.md
@@ -334,7 +334,7 @@ yet", the part is on the pending list and the rule is carried in its description
      - high
      - Training keeps the lowest common run whose width is within one code of the widest.
      - corner cases (the code lies in that run); the ss training trace keeps codes 23 to 30 over
-       51 to 58; the model bench's drift rows v1_drift_vdd_up, _down, v1_drift_temp_up and _down
+       51 to 58; the drift bench's rows v1_drift_vdd_up, _down, v1_drift_temp_up and _down
        at ss, and its path from the merge inputs to ck at the trained code (drift_path_ps)
    * - V15
      - The plan gave the duty trim 5 bits and +/-16 ps, which one sign of a 6-bit trim centred at

@@ -26,13 +26,13 @@ COLUMNS = [
 ]
 
 
-def corner_figures(build, corner):
-    log = build.spec / "model" / corner / "command.log"
+def corner_figures(build, corner, bench):
+    log = build.spec / bench / corner / "command.log"
     if not log.is_file():
-        return None, f"the model run at {corner} left no command.log"
+        return None, f"no {bench} run at {corner} in this build"
     figures, failure = read_figures(log)
     if failure:
-        return None, f"the model bench stopped at {corner}: {failure}"
+        return None, f"the {bench} bench stopped at {corner}: {failure}"
     return figures, ""
 
 
@@ -46,8 +46,8 @@ def cell(figures, key, digits):
     return f"{figures[key]:.{digits}f}"
 
 
-def document(build):
-    found = {corner: corner_figures(build, corner) for corner in CORNERS}
+def document(build, bench):
+    found = {corner: corner_figures(build, corner, bench) for corner in CORNERS}
     date = build.date.strftime("%Y-%m-%d %H:%M UTC")
     lines = [
         "# Drift after training",
@@ -57,7 +57,7 @@ def document(build):
         f"with the verdict {build.verdict}. Edit the generator, not the page.",
         "",
         "Training removes the strobe path's insertion only at the supply and temperature where it ran. "
-        "After training, the model bench runs short transistor decks at the trained delay code and duty "
+        "After the model chain has trained, the drift bench runs short transistor decks at the trained delay code and duty "
         "trim at the corner, at VDD 10 mV above and below it and at 10 degrees above and below it: the "
         "strobe path from the merge inputs through rx_delay and rx_clkbuf to ck and ck_b, and the strobe "
         "and data front ends. From the moves against the data eye, taken as linear in the step, it gives "
@@ -70,6 +70,7 @@ def document(build):
         "per second and 1 degree per second, with both drifts at once. The tracking mode's RETRAIN "
         "register is set below it.",
         "",
+        *([f"In this build the decks still ran inside the {bench} bench, at every corner.", ""] if bench != "drift" else []),
         "| | " + " | ".join(CORNERS) + " |",
         "|---|" + "---|" * len(CORNERS),
     ]
@@ -90,9 +91,11 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("build", help="a signoff build folder, such as build/signoff/brolane")
     parser.add_argument("output", nargs="?", default=str(ROOT.parent / "doc" / "drift.md"))
+    # Builds before the drift bench was split off carry its figures in the model bench's runs
+    parser.add_argument("--bench", default="drift", help="the bench whose runs hold the drift figures")
     args = parser.parse_args(argv)
     try:
-        text = document(Build(args.build))
+        text = document(Build(args.build), args.bench)
     except (BuildError, OSError) as error:
         print(f"drift: {error}", file=sys.stderr)
         return 1

@@ -4,7 +4,7 @@ brolane is one DQ bit of a 16 Gb/s single-ended die-to-die slice with its forwar
 
 The design is pre-layout, on the ASAP7 predictive FinFET PDK. Every analog figure comes from ngspice on the hand-written schematics, with estimated wire loads and ideal resistors and capacitors spread by 15 % over the corners. No block has been drawn, nothing has been extracted and there is no silicon. The channel is the project's own model of a 3 mm interposer line, and no compliance with any standard is claimed.
 
-Unless a table says otherwise, every figure here comes from the clean CI run of commit 9ef57e1 on 2026-12-21: `bash .ci/run` on a clean clone, which runs `signoff run signoff/brolane.toml` at the five corners below (49 minutes on 8 cores, 318 CPU minutes). We call it the clean run. Each figure says whether it comes from the transistors (the schematic) or from the link model built on block simulations of the same run. Every row at every corner is in the generated table [Results by corner](results.md), which `make datasheet BUILD=... RUN="..."` writes again from any signoff build folder.
+Unless a table says otherwise, every figure here comes from the clean CI run of commit 15f09f0 on 2026-12-21: `bash .ci/run` on a clean clone, which runs `signoff run signoff/brolane.toml` at the five corners below (85 minutes on 8 cores, 435 CPU minutes). We call it the clean run. It ended SIGNOFF FAIL on one bench: the strobe idle bench stopped at skew_vdd_high on a search bound of its own, since mended and run again there outside CI (Preamble, below). Each figure says whether it comes from the transistors (the schematic) or from the link model built on block simulations of the same run. Every row at every corner is in the generated table [Results by corner](results.md), which `make datasheet BUILD=... RUN="..."` writes again from any signoff build folder.
 
 ## Block diagram
 
@@ -39,10 +39,10 @@ The logic in `rtl/` (top brolane_logic) works at full width: eight DQ lanes, DBI
 | Strobe | 8 GHz, complementary, data captured on both edges | |
 | Driver | N-over-N from VDDQ, 24 unit cells, 6-bit pull-up and pull-down codes, 48.9 to 50.5 ohm after calibration | transistors, clean run |
 | Receiver | AC-coupled, 120 fF coupling capacitor, no reference, no termination | |
-| Strobe delay line | 80 codes, step 2.26 ps at most (ss), range 128.7 ps at least (ff) | transistors, clean run |
+| Strobe delay line | 80 codes, step 2.16 ps at most (ss), range 121.4 ps at least (ff), 104.5 ps from in to out at code 0 (ss); strobe path from the merge inputs to ck 192 ps at code 0 (ss) | transistors, clean run |
 | Bits compared on transistors | 127 of PRBS7 at each of five corners, 0 errors, both neighbours switching | transistors, clean run |
-| Trained timing margin at an estimated 1e-15 | 0.232 UI at the worst corner (ss) | model, clean run |
-| Energy | 41.5 fJ/bit at tt, including clock buffers and a ninth of the strobe path | transistors, clean run |
+| Trained timing margin at an estimated 1e-15 | 0.265 UI at the worst corner (ss) | model, clean run |
+| Energy | 44.8 fJ/bit at tt, including clock buffers and a ninth of the strobe path | transistors, clean run |
 | Supplies | VDD 0.7 V, VDDQ 0.3 V, each +/-5 % | |
 | Temperature | 0 to 105 C | |
 
@@ -66,7 +66,7 @@ The link simulated here is the project's channel model: a 3 mm line, 2 um wide a
 
 ## Analog lane ports
 
-The lane levels are in `circuits/top/`. Codes are static CMOS levels at VDD from the logic, and the lane benches apply them through 1 kohm.
+The lane levels are in `circuits/top/`. Codes are static CMOS levels at VDD from the logic. The lane bench applies the driver codes and the duty trim through 1 kohm, and the delay enables straight from sources, because rx_delay buffers each enable with a driver of its own and its range no longer depends on the logic output's resistance.
 
 tx_lane (one per TX line, three in the lane: data, strobe_t and strobe_c):
 
@@ -138,7 +138,7 @@ RX word. rx_clk is ph1 of rx_div4, rising edge. The odd demux runs on ph0 to ph3
 
 Reset and start. The front ends need rst for at least 700 ps, which is what the frontend bench's start-high case gives them, and every line must stay low for at least 32 UI after it is released before the strobe starts. strobe_c's first rising edge comes half a strobe period after strobe_t's. The logic's sequencer does both.
 
-Preamble. After a start, or a restart after the strobe has stopped for up to 20 us, the strobe must run for 20 periods (40 UI) before ck and ck_b are used, because the strobe front ends' duty loops settle in that time. After the preamble no merged pulse is missing or extra and every merged high time is within 2 ps of the settled one (rows v2_strobe_restart_pulses and v2_strobe_restart_high_time at ss and skew_vdd_high). The duty loops hold their state through the idle. The logic stops the strobe only in the reset step of a new sequence, which trains again long after the preamble has passed, and the lane bench starts its data five words after the strobe.
+Preamble. After a start, or a restart after the strobe has stopped for up to 20 us, the strobe must run for 20 periods (40 UI) before ck and ck_b are used, because the strobe front ends' duty loops settle in that time. After the preamble no merged pulse is missing or extra and every merged high time is within 2 ps of the settled one (rows v2_strobe_restart_pulses and v2_strobe_restart_high_time at ss and skew_vdd_high: 0 and -1.87 ps at ss in the clean run, and 0 and +0.08 ps at skew_vdd_high with `signoff sim` on commit 3870600, after the bench's search bound was mended). The duty loops hold their state through the idle. The logic stops the strobe only in the reset step of a new sequence, which trains again long after the preamble has passed, and the lane bench starts its data five words after the strobe.
 
 ## Logic ports
 
@@ -184,17 +184,17 @@ A search that ends at either end of its range is a calibration error, never a re
 
 Training checks each sampler's stream on its own as PRBS7 over 64 bits at every code, which needs no word alignment. One sweep at dtrim 32 finds the common windows of the untrimmed sampler, and training keeps the lowest one whose width is within one code of the widest, because a code high in the line drifts nearly as much as the whole strobe path. At that window's first and last codes the trim is stepped until the trimmed sampler's window reaches each edge, dtrim is set halfway between, and the code walks out to the centre of the window common to both samplers of every unflagged lane. The code and the trim move one step at a time, at least 64 strobe cycles apart, so the strobe never loses a pulse. A lane with no window is flagged and left out, and the sequence then ends in the error state with cause lane flagged.
 
-Tracking mode. With RETRAIN set to an interval in pclk cycles, the sequencer retrains the strobe at that interval while the sequence rests in the done state; the lanes must carry no user data meanwhile. A retrain walks out from the present code only, so it never moves sampling by a UI, and keeps the ZQ codes, the trim and the word alignment. If the present code fails or the window reaches either end of the line, the old code is kept and STATUS bit 12 is set, and the full sequence must be run again. A retrain after a 5 ps move of the eye at the ss model parameters takes 189 pclk cycles (0.76 us) in the logic bench. The interval that keeps the lane inside its drift tolerance is not stated yet (see open items).
+Tracking mode. With RETRAIN set to an interval in pclk cycles, the sequencer retrains the strobe at that interval while the sequence rests in the done state; the lanes must carry no user data meanwhile. A retrain walks out from the present code only, so it never moves sampling by a UI, and keeps the ZQ codes, the trim and the word alignment. If the present code fails or the window reaches either end of the line, the old code is kept and STATUS bit 12 is set, and the full sequence must be run again. A retrain after a 5 ps move of the eye at the ss model parameters takes 189 pclk cycles (0.76 us) in the logic bench. An interval below 1.2 s (300 million pclk cycles) keeps the lane inside the supply and temperature steps that the trained codes take at every corner, at drifts of 15 mV and 1 degree a second (Margins, Drift after training).
 
 With the default time-outs the whole sequence is bounded by 22,016 pclk cycles (88 us). The codes that the sequence chose at each corner of the clean run are below. The driver codes come from the logic's calibration on the transistor replica and comparator, and the delay code and dtrim from the logic's training on the link model of the same corner.
 
 | Corner | pu_code, pd_code | delay code | dtrim |
 |---|---|---|---|
-| tt | 32, 33 | 15 | 24 |
-| ss | 55, 53 | 26 | 26 |
-| ff | 16, 18 | 35 | 25 |
-| skew_vdd_high | 34, 36 | 21 | 27 |
-| skew_vdd_low | 34, 33 | 30 | 17 |
+| tt | 32, 33 | 11 | 24 |
+| ss | 55, 53 | 17 | 22 |
+| ff | 16, 18 | 31 | 25 |
+| skew_vdd_high | 34, 36 | 10 | 27 |
+| skew_vdd_low | 34, 33 | 8 | 17 |
 
 ![Training trace](training_trace.png)
 
@@ -230,28 +230,28 @@ The binding rows of the specification, from the clean run, at every corner unles
 |---|---|---|---|---|
 | Bit errors, 127 bits of PRBS7 at 16 Gb/s, both neighbours switching, trained codes | 0 | 0 at all five corners, 127 bits compared at each | transistors | met |
 | Front end alone through 64-bit runs at a 3-sigma trip offset of either sign | 0 wrong | 0 of 382 at all five corners | transistors | met |
-| BUF_IN eye edges from the trip point, ss | 55 mV each | 75.6 mV above, 87.3 mV below | transistors | met |
+| BUF_IN eye edges from the trip point, ss | 55 mV each | 76.1 mV above, 86.8 mV below | transistors | met |
 | BUF_OUT eye width, ss | 0.6 UI | 0.81 UI | transistors | met |
 | Driver resistance at mid-swing, calibrated code | 45 to 55 ohm | pull-up 49.97 to 50.50, pull-down 48.92 to 49.58 ohm | transistors | met |
 | TX pad S11 from 0.1 to 8 GHz against 50 ohm, calibrated code | -10 dB | -12.07 dB (skew_vdd_low) | transistors | met |
-| Strobe delay step, range, steps backwards | 4 ps, 70 ps, 0 | 2.26 ps (ss), 128.7 ps (ff), 0 | transistors | met |
-| Energy at tt, with clock buffers and a ninth of the strobe path | 0.5 pJ/bit | 0.042 pJ/bit | transistors | met |
-| Trained timing margin at an estimated 1e-15, both aggressors, offset included | 0.2 UI | 0.232 UI (ss) | model | met |
-| Trained voltage margins above and below the trip point at an estimated 1e-15 | 10 mV each | 21.6 mV above (ss), 24.3 mV below (ss) | model | met |
-| Model eye height and width against the transistors | 20 % | 1.6 % and 8.8 % | model against transistors | met |
+| Strobe delay step, range, steps backwards | 4 ps, 70 ps, 0 | 2.16 ps (ss), 121.4 ps (ff), 0 | transistors | met |
+| Energy at tt, with clock buffers and a ninth of the strobe path | 0.5 pJ/bit | 0.045 pJ/bit | transistors | met |
+| Trained timing margin at an estimated 1e-15, both aggressors, offset included | 0.2 UI | 0.265 UI (ss) | model | met |
+| Trained voltage margins above and below the trip point at an estimated 1e-15 | 10 mV each | 22.7 mV above (ss), 25.5 mV below (ss) | model | met |
+| Model eye height and width against the transistors | 20 % | 1.6 % and 8.4 % | model against transistors | met |
 | IBIS file loads, IBIS eye height and width at BUF_IN against the transistors (tt, ss, ff) | loads, 20 % | loads at all three, 3.5 % and 0.59 % worst (ss) | IBIS model against transistors | met |
 
 The transistor lane at each corner, at the codes above. The BUF_IN edges are the lowest one above and the highest zero below the trip point at the best phase, and the sampler placements are the distances of the ck and ck_b rising edges from the early edge of the BUF_OUT eye.
 
 | Corner | BUF_IN above, below (mV) | BUF_OUT width (UI) | RX pad crossings, peak to peak (ps) | ck, ck_b from the early eye edge (ps) | from the late eye edge (ps) | errors of 127 |
 |---|---|---|---|---|---|---|
-| tt | 81.9, 112.7 | 0.81 | 7.3 | 24.5, 21.0 | 22.5, 27.7 | 0 |
-| ss | 75.6, 87.3 | 0.81 | 10.5 | 18.6, 18.9 | 19.4, 21.2 | 0 |
-| ff | 94.4, 130.8 | 0.85 | 5.9 | 26.1, 22.8 | 25.3, 29.5 | 0 |
-| skew_vdd_high | 92.8, 111.3 | 0.89 | 5.4 | 24.0, 24.4 | 26.6, 29.4 | 0 |
-| skew_vdd_low | 101.7, 85.0 | 0.81 | 9.3 | 26.5, 18.2 | 21.1, 30.9 | 0 |
+| tt | 82.0, 112.5 | 0.81 | 7.3 | 26.6, 21.1 | 23.8, 29.4 | 0 |
+| ss | 76.1, 86.8 | 0.81 | 10.5 | 28.4, 23.0 | 20.3, 26.4 | 0 |
+| ff | 94.5, 130.7 | 0.85 | 5.9 | 27.1, 22.9 | 25.5, 29.9 | 0 |
+| skew_vdd_high | 92.9, 111.3 | 0.90 | 5.4 | 28.0, 25.3 | 27.4, 30.4 | 0 |
+| skew_vdd_low | 102.0, 84.7 | 0.81 | 9.3 | 29.4, 19.3 | 20.5, 30.7 | 0 |
 
-At 20 Gb/s at tt (a stretch row, with the words fed by the bench and the codes trained at that rate: 32, 33, 25, 24) the lane also carried 127 bits without error, with BUF_IN 68.7 mV above and 100.4 mV below the trip point and a BUF_OUT eye of 0.73 UI.
+At 20 Gb/s at tt (a stretch row, with the words fed by the bench and the codes trained at that rate: 32, 33, 22, 25) the lane also carried 127 bits without error, with BUF_IN 69.0 mV above and 100.1 mV below the trip point and a BUF_OUT eye of 0.73 UI.
 
 ![BUF_IN and BUF_OUT eyes at tt](eye_tt.png)
 
@@ -259,25 +259,35 @@ The eye plot is drawn by `make lane` from the lane bench at tt (doc/eye_tt.png).
 
 ## Margins
 
-The trained margins come from the link model, a peak-distortion analysis on rising and falling edge responses simulated at the same corner in the same run, with the front end, strobe path, delay line and sampler measured on transistors. The model takes the worst case over every bit history, so its eye is no larger than that of any 127-bit pattern. Random terms are added as Gaussians with Q = 7.94 on each side, which corresponds to 1e-15. The model assumes 0.5 ps rms strobe jitter, 1.5 mV rms noise at BUF_IN, and the front end's trip point at either extreme of its untrimmed 3-sigma offset from the seeded mismatch loop. These are assumptions of the specification, not measurements, so every margin below is taken at an estimated 1e-15. The transistor lane simulated 216 UI at each corner and compared 127 bits of them, 635 bits in all, which shows that the trained codes work but proves no error rate.
+The trained margins come from the link model, a peak-distortion analysis on rising and falling edge responses simulated at the same corner in the same run, with the front end, strobe path, delay line and sampler measured on transistors. The model takes the worst case over every bit history, so its eye is no larger than that of any 127-bit pattern. Random terms are added as Gaussians with Q = 7.94 on each side, which corresponds to 1e-15. The model assumes 0.5 ps rms strobe jitter, 1.5 mV rms noise at BUF_IN, and the front end's trip point at either extreme of its untrimmed 3-sigma offset from the seeded mismatch loop. These are assumptions of the specification, not measurements, so every margin below is taken at an estimated 1e-15. The transistor lane simulated 240 UI at each corner and compared 127 bits of them, 635 bits in all, which shows that the trained codes work but proves no error rate.
 
 | Corner | timing margin (UI) | timing margin (ps) | above trip (mV) | below trip (mV) | trip offset at 3 sigma (mV) | BUF_IN eye at trip +/- 3 sigma (ps) | clock window (ps) |
 |---|---|---|---|---|---|---|---|
-| tt | 0.380 | 23.8 | 27.5 | 61.5 | 28.2 | 40.7 | 24.4 |
-| ss | 0.232 | 14.5 | 21.6 | 24.3 | 28.8 | 38.2 | 17.4 |
-| ff | 0.491 | 30.7 | 39.7 | 83.0 | 28.2 | 46.4 | 32.7 |
-| skew_vdd_high | 0.538 | 33.6 | 42.7 | 46.3 | 29.7 | 48.6 | 34.2 |
-| skew_vdd_low | 0.262 | 16.4 | 45.9 | 25.1 | 27.3 | 38.1 | 18.8 |
+| tt | 0.358 | 22.4 | 26.7 | 60.7 | 28.2 | 40.7 | 24.4 |
+| ss | 0.265 | 16.6 | 22.7 | 25.5 | 28.8 | 38.2 | 17.4 |
+| ff | 0.496 | 31.0 | 39.9 | 83.1 | 28.2 | 46.4 | 32.7 |
+| skew_vdd_high | 0.545 | 34.1 | 42.5 | 46.1 | 29.7 | 48.6 | 34.2 |
+| skew_vdd_low | 0.276 | 17.3 | 47.8 | 27.1 | 27.3 | 38.1 | 18.8 |
 
-The clock window is the span of sampling instants at which the estimated error rate stays below 1e-15, after the buffer delays and the sampler's setup and hold. The timing margin is that window less twice the distance of the trained sampling edges from its centre, and the voltage margins are taken at the trained sampling instant after the trip offset and Q times the noise. The limits are 0.2 UI and 10 mV on each side, so the smallest margins over the limit are 0.032 UI at ss, 11.6 mV above the trip point at ss and 14.3 mV below it at ss. The model's strobe path runs at the lane's 1 ps time step. At the 3 ps of earlier runs it put the clocks about 7 ps away from where the lane puts them, and its timing margin at ss was 0.270 UI (failure note "Model chain: the strobe deck's time step moved the clocks by 7 ps").
+The clock window is the span of sampling instants at which the estimated error rate stays below 1e-15, after the buffer delays and the sampler's setup and hold. The timing margin is that window less twice the distance of the trained sampling edges from its centre, and the voltage margins are taken at the trained sampling instant after the trip offset and Q times the noise. The limits are 0.2 UI and 10 mV on each side, so the smallest margins over the limit are 0.065 UI at ss, 12.7 mV above the trip point at ss and 15.5 mV below it at ss. The model's strobe path runs at the lane's 1 ps time step. At the 3 ps of earlier runs it put the clocks about 7 ps away from where the lane puts them, and its timing margin at ss was 0.270 UI (failure note "Model chain: the strobe deck's time step moved the clocks by 7 ps").
 
-The model's eye of the lane's own 127 bits was within 1.6 % of the transistors in height and 8.8 % in width at every corner (the model rows above). That agreement is our check that the model describes the transistor lane.
+The model's eye of the lane's own 127 bits was within 1.6 % of the transistors in height and 8.4 % in width at every corner (the model rows above). That agreement is our check that the model describes the transistor lane.
 
 ![Bathtub curves of the trained lane](bathtub.png)
 
 The bathtub plot (doc/bathtub.png) draws the model's estimated error rate against the sampling phase.
 
-Drift after training. The strobe passes the front ends, the merge, the delay line and the clock buffers, a path about 2 UI longer than the data path by the architecture's estimate, and training takes out that difference at the supply and temperature where it runs. How far the sampling point drifts when supply or temperature change afterwards was not simulated, and no retraining interval is given. As an indication only, the delayline bench of the clean run put the insertion of the delay line and clock buffer alone, at code 0, at 279 ps at tt, 267 ps at skew_vdd_high and 306 ps at skew_vdd_low. The data path moves the same way with supply and temperature, by an amount that was not measured.
+Drift after training. Training removes the strobe path's insertion only at the supply and temperature where it ran. The path from the merge inputs to the samplers is 192 ps at ss at delay code 0 (strobe bench) and 226 ps at the trained code, against about 570 ps before the delay line and the merge were rebuilt. After training, the drift bench reruns that path and the strobe and data front ends at the trained codes with VDD 10 mV either way and the temperature 10 degrees either way, and gives the step that the trained codes take before a sampler's timing margin at an estimated 1e-15 reaches zero, linear in the measured move (clean run of 15f09f0):
+
+| Corner | delay code, dtrim | path at the trained code (ps) | path move (ps/mV, ps/C) | VDD step up, down (mV) | temperature step up, down (C) | retrain interval (s) |
+|---|---|---|---|---|---|---|
+| tt | 11, 24 | 161.1 | -0.240, 0.157 | 33.5, 59.1 | 102.2, 56.2 | 2.15 |
+| ss | 17, 22 | 226.2 | -0.369, 0.147 | 18.8, 25.3 | 79.1, 42.9 | 1.22 |
+| ff | 31, 25 | 160.8 | -0.169, 0.170 | 60.6, 111.2 | 115.9, 72.4 | 3.82 |
+| skew_vdd_high | 10, 27 | 159.0 | -0.189, 0.118 | 75.4, 87.0 | 255.4, 96.5 | 4.77 |
+| skew_vdd_low | 8, 17 | 165.0 | -0.296, 0.165 | 23.4, 29.8 | 50.7, 53.6 | 1.52 |
+
+The rows of our own ask for 10 mV and 10 degrees either way at ss. The table at every corner comes from the clean run of 15f09f0, in which the model bench still ran these decks at every corner; the drift bench now runs at ss only. VDDQ stays at the corner's value in these decks, and the sampler's setup and hold are not measured again at each step. The retrain interval keeps the lane inside the smaller steps at 15 mV and 1 degree a second together, the drift rates that the DDR3 SDRAM standard (JESD79-3) takes as its example for the ZQ calibration interval. RETRAIN should therefore be set below 1.2 s at 250 MHz pclk (300 million cycles), which at ss leaves the lane inside its steps at those rates. The page Drift after training (doc/drift.md) holds the generated table.
 
 ## Energy per bit
 
@@ -285,17 +295,17 @@ From the lane bench's supply currents over the 127 compared bits, transistors, c
 
 | Corner | TX (fJ/bit) | RX data (fJ/bit) | strobe share (fJ/bit) | total (fJ/bit) |
 |---|---|---|---|---|
-| tt | 26.7 | 2.7 | 12.2 | 41.5 |
-| ss | 25.0 | 2.6 | 10.9 | 38.5 |
-| ff | 29.5 | 3.1 | 14.4 | 47.1 |
-| skew_vdd_high | 27.0 | 3.3 | 13.2 | 43.5 |
-| skew_vdd_low | 27.4 | 2.4 | 11.8 | 41.6 |
+| tt | 26.7 | 2.7 | 15.4 | 44.8 |
+| ss | 25.0 | 2.5 | 14.1 | 41.6 |
+| ff | 29.5 | 3.1 | 20.4 | 53.1 |
+| skew_vdd_high | 27.0 | 3.3 | 17.1 | 47.4 |
+| skew_vdd_low | 27.4 | 2.4 | 14.3 | 44.1 |
 
 The specification bounds the energy at tt, at 500 fJ/bit. A front end draws at most 8.4 uA of static current (skew_vdd_high, frontend bench, clean run), against the 10 uA of our own row.
 
 ## Margins with doubled wire loads
 
-ASAP7 has no layout for these blocks, so the stand-in for layout parasitics is the slow corner with every wire load doubled. The rerun that reports how each margin moves is described, with its generated table, in [Margins with every wire load doubled](margins.md). In the clean run that point gave only the delay step (2.27 ps against 4 ps) and the delay line's own figures (range 172.6 ps, clock error 1.91 ps). The model chain stopped before the lane, because the trim table at ss with doubled wires failed its check that the trim moves only the falling edge of the merge, so its other stretch rows have no figure there. That stop is the bench's: the trim table drives the merge with exactly half a period between its inputs, which leaves the output only 40 ps low at the end codes, a duty cycle it never has to give in use. With the inputs led as in use the chain went on and stopped at the sampler sweep, where rx_sampler's rising output took 40.8 ps after the clock against the 40 ps that counts as resolved (failure note "Model chain: the stretch points stopped before training"). The trained code's drift to that point is therefore not known. The sequencer trains only when software starts it, so after such a drift the codes stay as they were until the next start.
+ASAP7 has no layout for these blocks, so the stand-in for layout parasitics is the slow corner with every wire load doubled. The rerun that reports how each margin moves is described, with its generated table, in [Margins with every wire load doubled](margins.md). In the clean run that point gave only the delay step (2.47 ps against 4 ps) and the delay line's own figures (range 182.9 ps, clock error 1.15 ps). The model chain stopped before the lane in its trim table: with doubled wire loads at ss the merge's trim node, which carries the whole 6-bit trim since the merge was shortened, no longer returns within the short phase of the stretched strobe from trim code 48 up, so the output stops toggling there (failure note "rx_strobe_merge: the merge took 142 ps of the strobe path"). Its other stretch rows have no figure there, and the trained code's drift to that point is not known. Before the merge was shortened the chain stopped at the same point for other reasons, first in the trim table's own check and then at the sampler sweep, where rx_sampler's rising output took 40.8 ps after the clock (failure note "Model chain: the stretch points stopped before training"). The tracking mode retrains from the present code, but a wire-doubled point stands for layout and not for a drift, so training at that point is what counts.
 
 ## IBIS model
 
@@ -318,7 +328,7 @@ These rows and parts are not met or not built. None of them is waived, and no re
 | OpenROAD flow of the logic: run time | 15 minutes wall on two threads | 27 minutes wall and 87 CPU minutes on six threads, clean run of 9ef57e1 | out of reach at this size after four recorded attempts, a figure of the plan; its rows are met (setup +55.6 ps slow and +243.1 ps fast, hold +17.3 and +9.8 ps, 0 router violations, 24,113 instances) |
 | Compensation capacitor of the receiver | | | not built: every size and form tried moved the 1010 baseline or the trip point off the PRBS7 middle, and most of the undershoot it would cancel is a drift of the high level through runs of ones |
 | Stretch: 0 errors at ss with every wire load doubled | 0 | no figure, as in the section above | printed, gates nothing |
-| Time of the whole CI check | the specification's aim of 30 minutes (the plan allows 60 minutes on 8 cores and about 340 CPU minutes) | 49 minutes and 318 CPU minutes in the clean run of 9ef57e1 | within the plan, not yet the aim: the flow bench ends last, and the lane decks keep a 1 ps step that larger steps cannot replace |
+| Time of the whole CI check | the specification's aim of 30 minutes (the plan allows 60 minutes on 8 cores and about 340 CPU minutes) | 85 minutes and 435 CPU minutes in the clean run of 15f09f0, 48 minutes for the specification rows | over the plan: the model fault's chains ran the drift decks, which now run in a bench of their own at ss; not yet timed by a whole run |
 
 The failure notes "Front-end bench: stopped at two crossed corners", "Front end: trip point off the PRBS7 eye middle at skew_vdd_low" and "Front end: the compensation capacitor upsets the holder balance" record the attempts.
 

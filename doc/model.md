@@ -123,7 +123,7 @@ The row marked "strobe deck alone" reran the strobe deck of a model run at ss wi
 
 ## Drift after training
 
-Training cancels the strobe path's insertion only at the supply and temperature where it ran. After that, the sampling edges move with the whole strobe path while the data eye moves only with the data front end, so a step of VDD or temperature walks the trained codes towards an eye edge. The model bench measures how far each edge moves and works out the step that the trained margins take. This runs in the bench's own main() after training, not in `chain()`, so the lane bench does not pay for it.
+Training cancels the strobe path's insertion only at the supply and temperature where it ran. After that, the sampling edges move with the whole strobe path while the data eye moves only with the data front end, so a step of VDD or temperature walks the trained codes towards an eye edge. The drift bench (`benches/linkmodel.py --drift`) runs the model chain, measures how far each edge moves and works out the step that the trained margins take. Signoff runs it at ss, where its rows are. Until the clean run of 15f09f0 the drift decks ran in the model bench at every corner, and so again in each of the model fault's five chains, which took that run's fault phase to about half an hour; the lane bench never ran them.
 
 We run two short decks at the corner and at four steps: VDD 10 mV up and down (VDDQ stays at the corner's value) and the temperature 10 degrees up and down. The decks hold only what training does not cancel. The TX paths and lines of data and strobe are the same circuits, so they are left out.
 
@@ -132,7 +132,7 @@ We run two short decks at the corner and at four steps: VDD 10 mV up and down (V
 | clock | rx_strobe_merge at the trained trim, rx_delay at the trained code and rx_clkbuf, driven by complementary 8 GHz edges of 15 ps through 100 ohm, with rx_div4 and two rx_sampler on ck and ck_b | delay from in_c to ck (even) and from in_t to ck_b (odd) |
 | front end | both strobe front ends at opposite 3-sigma trip offsets with the merge as their load, on the strobe bench's 1010 pad waveform, and a data front end with its pad and two samplers' load, on PRBS7 between the same pad levels | pad-to-output delay of each strobe line's rising edge after 30 periods (the duty loops must settle), and the data front end's rise and fall delays |
 
-The strobe front ends are in the deck because their delay moves about as much as the data front end's, and the deck measures that instead of assuming it cancels. At ss they move 0.12 ps per mV against 0.10 for the data front end, against 1.43 for the path from the merge inputs to ck.
+The strobe front ends are in the deck because their delay moves about as much as the data front end's, and the deck measures that instead of assuming it cancels. At ss they move 0.12 ps per mV against 0.10 for the data front end. The path from the merge inputs to ck moved 1.43 ps per mV before it was cut and about 0.37 after.
 
 The corner's header sets the temperature with `.temp`. Each deck adds its own `.temp` after the header, which ngspice takes instead, and the bench reads "Doing analysis at TEMP" in every log and stops if it is not the step's temperature. The upper step at ss runs at 115 C and the lower one at ff at -10 C, outside the specification's range, because the rows ask for 10 degrees either way from every trained state.
 
@@ -140,15 +140,17 @@ After a step, the even edge has moved by the change of the complement line's fro
 
     left' = left + d_edge - d_start,    right' = right - d_edge + d_stop
 
-Each margin is taken as linear in the measured move, so a margin m that changes by c < 0 over the 10 mV or 10 degree step reaches zero at m x 10 / (-c). The step printed is the smallest over both samplers and both sides, worked separately for the step up and the step down. For example, at ss the even sampler's left margin is 7.25 ps, its edge moves 15.06 ps earlier at +10 mV and the eye start 0.45 ps earlier, so the margin shrinks by 14.61 ps and reaches zero at 7.25 x 10 / 14.61 = 4.96 mV. A step that shrinks no margin is printed as 1000, and a margin that is already closed gives 0.
+Each margin is taken as linear in the measured move, so a margin m that changes by c < 0 over the 10 mV or 10 degree step reaches zero at m x 10 / (-c). The step printed is the smallest over both samplers and both sides, worked separately for the step up and the step down. For example, on the path before the cut, the even sampler's left margin at ss was 7.25 ps, its edge moved 15.06 ps earlier at +10 mV and the eye start 0.45 ps earlier, so the margin shrank by 14.61 ps and reached zero at 7.25 x 10 / 14.61 = 4.96 mV. A step that shrinks no margin is printed as 1000, and a margin that is already closed gives 0.
 
 The retrain interval comes from the example that the DDR3 SDRAM Standard (JESD79-3) gives for the interval between ZQCS commands, in the notes to its table of timing parameters by speed bin: a drift of 1 degree and 15 mV a second, and an interval of ZQCorrection / (Tsens x Tdriftrate + Vsens x Vdriftrate). Our steps stand in for the correction over each sensitivity:
 
     t = 1 / (15 mV/s / min(VDD up, VDD down) + 1 C/s / min(temperature up, temperature down))
 
-The two drifts are added in their worse directions, as in the standard. Where the VDD and the temperature step end on different margins this is shorter than needed. The RETRAIN register counts pclk cycles at 250 MHz, so it must hold at most t x 2.5e8 (81 million at ss today).
+The two drifts are added in their worse directions, as in the standard. Where the VDD and the temperature step end on different margins this is shorter than needed. The RETRAIN register counts pclk cycles at 250 MHz, so it must hold at most t x 2.5e8.
 
-| Figure | ss | tt | tt, wire loads doubled |
+The figures at every corner with the strobe path as built are on the generated page Drift after training (doc/drift.md), from the last clean run. The step was first run on the path before it was cut (rx_delay of 34 stages with gate loads and the merge with two eight-stage trim chains), and that run shows what the cut bought:
+
+| Figure, path before the cut | ss | tt | tt, wire loads doubled |
 |---|---|---|---|
 | trained delay code, trim | 26, 26 | 15, 24 | 11, 23 |
 | merge inputs to ck at the trained codes (ps) | 604.7 | 416.9 | 478.9 |
@@ -161,7 +163,7 @@ The two drifts are added in their worse directions, as in the standard. Where th
 | retrain interval at 15 mV/s and 1 C/s (s) | 0.326 | 0.777 | 0.549 |
 | CPU s of the drift decks | 244 | 277 | 261 |
 
-The figures come from `signoff sim signoff/brolane.toml model --corner ss` and `--corner tt` on the working tree of 73a994c with this step added (2026-12-21, outside CI, on a machine shared with other runs). The tt run took its point with wire loads doubled as well. At ss with wire loads doubled the chain stopped in the trim table before training ("the trim must move only the falling edge of the merge"), as it does in the clean CI run, so there are no drift figures there. The other corners have not been run with this step.
+These figures come from `signoff sim signoff/brolane.toml model --corner ss` and `--corner tt` on the working tree of 73a994c with this step added (2026-12-21, outside CI, on a machine shared with other runs). The tt run took its point with wire loads doubled as well. At ss with wire loads doubled the chain stopped in the trim table before training ("the trim must move only the falling edge of the merge"), as it does in the clean CI run, so there are no drift figures there. The other corners have not been run with this step.
 
 Both VDD rows miss at ss, as finding V1 expected of today's strobe path: 605 ps from the merge inputs to ck moves about 14.6 ps for 10 mV against early and late margins of 7.3 and 9.7 ps. The rows wait for the path to be cut (at most 200 ps at code 0 at ss) and run unchanged on the new circuits, as long as rx_strobe_merge, rx_delay and rx_clkbuf keep their ports. Both temperature rows are met at ss, because the path moves only 0.29 ps a degree there. To keep the ten decks near 4 CPU minutes a corner, the merge-to-ck deck stops 900 ps and four strobe periods after a quiet start of 700 ps (which lets the line's own start-up edges leave ck), and the front-end deck runs 35 strobe periods.
 

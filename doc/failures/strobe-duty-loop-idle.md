@@ -47,3 +47,6 @@ None of them shortens the preamble, because the slow part is not in the loop. In
 
 ## Status
 `duty` moves by at most 20 mV over 20 us of idle (skew_vdd_high), toward VDDQ, which weakens the correction instead of reversing it. The strobeidle bench meets its rows at ss and skew_vdd_high with a preamble of 20 strobe periods, and prints the same figures, met as well, at tt, ff and skew_vdd_low. The preamble is set by ss, where the merged high time stays within 2 ps from the 15th period after reset and the 13th after a restart, so the restart is still no faster than a start from reset. The strobe bench meets every row at ss and skew_vdd_low with this front end (run again on 2026-12-21, untrimmed +5.62 and -6.91 ps at ss, +9.99 and -11.01 ps at skew_vdd_low), as the study found at all five corners. The lane starts its data two words (8 strobe periods) after the strobe and needs five. The lane has not run with this circuit.
+
+## The bench after the merge was shortened
+In the clean CI run of 15f09f0 the strobeidle bench stopped at skew_vdd_high with "a merged pulse is missing in the periods before the stop". The circuit was not at fault. The bench looked for the merged rise of each pad edge from 75 ps after it, a bound chosen when the pad-to-merge path took 176 to 182 ps at ss, so that the rise of the edge before was never taken. The one-node merge brought that path to 94 to 100 ps at ss and to about 75 ps at skew_vdd_high, where the bound then skipped the right rise. The search now starts 30 ps after the pad edge, since with a path under a period the rise of the edge before comes at least 25 ps ahead of it. With that, `signoff sim signoff/brolane.toml strobeidle` met both rows at skew_vdd_high (0 pulses wrong, +0.08 ps) and gave the CI run's figures at ss (0, -1.87 ps). A path of more than a period plus 30 ps would now be read a period short; tests/test_strobe_idle.py keeps the old merge's 177 ps case as a listed miss.
