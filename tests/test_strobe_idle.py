@@ -62,13 +62,19 @@ def test_a_path_longer_than_a_period():
     assert delays == pytest.approx((140.0, 145.0), abs=STEP)
 
 
+def path_case(set_delay, reset_delay):
+    """Settled delays read back from a merged output with known path delays, and its pulses."""
+    time, pad_t, pad_c, t_edges, c_edges = lines(12)
+    out = merged(time, t_edges, c_edges, set_delay, reset_delay)
+    delays = strobe_idle.settled_delays(time, out, pad_c, pad_t, 1.0, 1.0, time[-1])
+    highs, extra = strobe_idle.merged_pulses(time, out, pad_c, pad_t, 1.0, 1.0, 0.0, time[-1], *delays)
+    return delays, highs, extra
+
+
 def test_a_path_near_the_old_bound():
     # skew_vdd_high with the one-node merge, which the bound of 75 ps missed in CI
-    time, pad_t, pad_c, t_edges, c_edges = lines(12)
-    out = merged(time, t_edges, c_edges, 74.0, 79.0)
-    delays = strobe_idle.settled_delays(time, out, pad_c, pad_t, 1.0, 1.0, time[-1])
+    delays, highs, extra = path_case(74.0, 79.0)
     assert delays == pytest.approx((74.0, 79.0), abs=STEP)
-    highs, extra = strobe_idle.merged_pulses(time, out, pad_c, pad_t, 1.0, 1.0, 0.0, time[-1], *delays)
     assert None not in highs and extra == 0
 
 
@@ -76,11 +82,8 @@ def test_a_path_near_the_old_bound():
                    "30 ps or more after the pad edge, so a path of more than a period plus 30 ps, as the "
                    "eight-stage merge had at ss (177 ps), is read a period short")
 def test_the_slow_path_is_not_taken_for_the_edge_before():
-    time, pad_t, pad_c, t_edges, c_edges = lines(12)
-    out = merged(time, t_edges, c_edges, 177.0, 182.0)
-    delays = strobe_idle.settled_delays(time, out, pad_c, pad_t, 1.0, 1.0, time[-1])
+    delays, highs, extra = path_case(177.0, 182.0)
     assert delays == pytest.approx((177.0, 182.0), abs=STEP)
-    highs, extra = strobe_idle.merged_pulses(time, out, pad_c, pad_t, 1.0, 1.0, 0.0, time[-1], *delays)
     assert highs[0] == pytest.approx(PERIOD / 2 + 5.0, abs=STEP)
     assert extra == 0
 
