@@ -122,7 +122,7 @@ Two commands do all the set-up on a fresh machine that has ngspice, signoff and 
 | `make ibis` | the IBIS bench's columns at tt, ss and ff, and `ibis/brolane.ibs` written again from them |
 | `make flow` | the logic's OpenROAD flow at the slow and fast Liberty, with its slack, route and instance figures (the flow bench of CI) |
 | `make datasheet BUILD=... RUN="..."` | `doc/results.md`, every row at every corner, from a finished signoff run |
-| `make margins`, `make bathtub` | `doc/margins.md` (ss against ss with every wire load doubled) and `doc/bathtub.png` from a finished signoff run |
+| `make margins`, `make drift`, `make bathtub` | `doc/margins.md` (ss against ss with every wire load doubled), `doc/drift.md` (the supply and temperature steps the trained codes take) and `doc/bathtub.png` from a finished signoff run |
 | `make training-trace` | `doc/training_trace.png`, the logic's training on one corner's model parameters in Icarus |
 
 `make lane` forces the one point of 16 Gb/s with plain wire loads, and signoff still prints the lane's stretch rows (20 Gb/s, and ss with every wire load doubled) judged at that point. Those lines are not results at their own rate or wire load, so a stretch row shown as met there says nothing about the stretch. Their own points run in `make check`.
