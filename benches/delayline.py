@@ -179,24 +179,30 @@ def inverter_outputs(devices, net):
     return pulled_down & pulled_up
 
 
+def driver_nets(devices, enable):
+    """Nets of en<enable>'s driver, from the port's first inverter to the switch gates; empty for a bare enable."""
+    net, nets = f"en{enable}", []
+    while True:
+        outputs = inverter_outputs(devices, net)
+        if not outputs:
+            return nets
+        if len(outputs) > 1:
+            raise MeasureError(f"en{enable} fans out to more than one driver")
+        if len(nets) == 4:
+            raise MeasureError(f"en{enable} passes more than four inverters")
+        net = outputs.pop()
+        nets.append(net)
+
+
 def driven_gate(devices, enable):
     """The net that gates en<enable>'s switches, reached from the port through its driver's inverters.
 
     An odd number of inverters would turn the load on at the wrong code, so it is an error.
     """
-    net, inverters = f"en{enable}", 0
-    while True:
-        outputs = inverter_outputs(devices, net)
-        if not outputs:
-            break
-        if len(outputs) > 1:
-            raise MeasureError(f"en{enable} fans out to more than one driver")
-        if inverters == 4:
-            raise MeasureError(f"en{enable} passes more than four inverters")
-        net, inverters = outputs.pop(), inverters + 1
-    if inverters % 2:
-        raise MeasureError(f"en{enable} reaches its switches through {inverters} inverters, so they are inverted")
-    return net
+    nets = driver_nets(devices, enable)
+    if len(nets) % 2:
+        raise MeasureError(f"en{enable} reaches its switches through {len(nets)} inverters, so they are inverted")
+    return nets[-1] if nets else f"en{enable}"
 
 
 def switches(netlist_text, enables=ENABLES):
@@ -238,17 +244,7 @@ def plates(netlist_text):
 def drivers(netlist_text, enables=ENABLES):
     """(enable, [nets between the port and the switch gates]) for every enable, empty for a bare enable."""
     devices = subcircuit_devices(netlist_text)
-    chains = []
-    for enable in range(enables):
-        net, nets = f"en{enable}", []
-        while True:
-            outputs = inverter_outputs(devices, net)
-            if not outputs or len(nets) == 4:
-                break
-            net = outputs.pop()
-            nets.append(net)
-        chains.append((enable, nets))
-    return chains
+    return [(enable, driver_nets(devices, enable)) for enable in range(enables)]
 
 
 def step_window(nodes, last=len(NODES) - 1):
