@@ -156,8 +156,7 @@ def deck(title, cases, bursts, stop_ps, step_ps, vddq, start_state=None, saves=N
     for name, (shift_t, shift_c) in cases.items():
         lines += strobe.path_copy(name, strobe.TRIM_MIDDLE, shift_t, shift_c)
     if start_state is not None:
-        values = [f"v({node})={value:.6g}" for node, value in start_state.items() if node not in DRIVEN]
-        lines += [".ic " + " ".join(values[index:index + 8]) for index in range(0, len(values), 8)]
+        lines += strobe.ic_lines({node: value for node, value in start_state.items() if node not in DRIVEN}, per_line=8)
     lines += [".options method=gear maxord=2", f".save {' '.join(saves) if saves else 'all'}",
               f".tran 1p {stop_ps:.1f}p 0 {step_ps:.0f}p{' uic' if start_state is None else ''}", ".end", ""]
     return "\n".join(lines)
