@@ -87,7 +87,7 @@ The strobe deck runs 48 strobe periods, because the duty loops need up to 30 to 
 
 ## Planted fault
 
-The model's rows are guarded by one planted circuit slip, `frontend_holder_switch_rvt`, which must make trained_margin_time fail. Its patch netlists the switch of the data front end's NMOS holder as nmos_rvt instead of nmos_slvt. With the higher threshold the NMOS holder loses against the low holder, so the PRBS7 middle at BUF_IN settles lower and the ones come closer to the trip point, which narrows the eye at the trip point as well as its height. The strobe front ends have holders of their own in rx_strobe_frontend and do not carry the slip.
+The model's rows are guarded by one planted circuit slip, `frontend_holder_switch_rvt`, which must make the trained timing margin at ss fail (trained_margin_time_ss, a row of our own that holds the specification's 0.2 UI at ss alone). Its patch netlists the switch of the data front end's NMOS holder as nmos_rvt instead of nmos_slvt. With the higher threshold the NMOS holder loses against the low holder, so the PRBS7 middle at BUF_IN settles lower and the ones come closer to the trip point, which narrows the eye at the trip point as well as its height. The strobe front ends have holders of their own in rx_strobe_frontend and do not carry the slip.
 
 The figures below come from the clean CI run of 9ef57e1, whose faults check ran the model bench at every corner on a copy of the project with the patch (the runs of Results above for without). The bench ran to its end at all five corners in both cases.
 
@@ -99,7 +99,7 @@ The figures below come from the clean CI run of 9ef57e1, whose faults check ran 
 | skew_vdd_high | 0.538 | 0.258 | 42.7 | 13.6 | 89.3 | 23, 27 |
 | skew_vdd_low | 0.262 | 0.362 | 45.9 | 37.5 | 33.4 | 30, 17 |
 
-The timing row fails at ss, by 0.121 UI. The margin above the trip point misses there too, by 0.7 mV, so the fault names the timing row. At skew_vdd_low the lower PRBS7 middle moves the eye towards the trip point's centre and the timing margin grows.
+The timing row fails at ss, by 0.121 UI. The margin above the trip point misses there too, by 0.7 mV, so the fault names the timing row. At skew_vdd_low the lower PRBS7 middle moves the eye towards the trip point's centre and the timing margin grows. The slip moves the margins at every corner but fails a row only at ss, so the fault is judged on the ss row of its own. signoff reruns a fault's row at every corner of that row, and with the specification's row at all five corners the faults check ran five model chains for a failure that only one of them shows (1,507 s of the faults check in a whole run of 0c11d0b on 8 cores).
 
 The PRBS7 middle is the mean of the front end's measured one and zero levels under PRBS7 (`frontend.model_parameters()`), which the model takes for its baseline.
 
