@@ -52,7 +52,7 @@ WIRE_LOAD = "{0.15f*wire_scale*cap_scale}"
 # Reset is held until the serializers have flushed their power-up state and the pads have
 # settled low. A pad that falls after the release drives BUF_IN far below VDDQ, and at ss the
 # front end then stays low for the whole run.
-RESET_RELEASE_WORDS = 2.5
+RESET_RELEASE_UI = 12     # after the clocks start
 QUIET_UI = 32             # lines low after reset before the strobe starts
 
 DELAY_CODES = 80
@@ -97,14 +97,33 @@ def binary(code, width):
     return [(code >> bit) & 1 for bit in range(width)]
 
 
-def pwl(times, levels, edge):
-    """A PWL source text that holds each level from its time until the next, with linear edges."""
+# Bench sources are B sources of time. ngspice sets a breakpoint at every corner of a V source's
+# PWL or PULSE and restarts after each at a tenth of the step and first order, which cost the
+# deck thousands of time points; a B source sets none.
+def pwl(times, levels, edge, stop):
+    """A B-source text that holds each level from its time until the next, with linear edges.
+
+    ngspice extends pwl() beyond its last point along the last segment, so the last level is
+    repeated at STOP.
+    """
     points = [(0.0, levels[0])]
     for moment, before, after in zip(times[1:], levels[:-1], levels[1:]):
         if after != before:
             points += [(moment, before), (moment + edge, after)]
-    text = " ".join(f"{t * 1e12:.3f}p {v}" for t, v in points)
-    return f"pwl({text})"
+    points.append((max(stop, points[-1][0] + edge), points[-1][1]))
+    text = ", ".join(f"{t * 1e12:.3f}p, {v}" for t, v in points)
+    return f"v = pwl(time, {text})"
+
+
+def pulse_train(delay, period, high, edge, stop):
+    """Times and levels of a clock that rises at DELAY and every PERIOD after it, high for HIGH."""
+    times, levels = [0.0], [0]
+    start = delay
+    while start < stop:
+        times += [start, start + edge + high]
+        levels += [1, 0]
+        start += period
+    return times, levels
 
 
 class Lane:
@@ -113,7 +132,9 @@ class Lane:
         self.word = 8 * self.ui
         self.quarter = 4 * self.ui
         self.words = IDLE_WORDS + STROBE_LEAD_WORDS + DATA_WORDS + TRAIL_WORDS
-        self.stop = (START_WORDS + self.words + TAIL_WORDS) * self.word
+        self.start = START_WORDS * self.word
+        self.release = self.start + RESET_RELEASE_UI * self.ui
+        self.stop = self.start + (self.words + TAIL_WORDS) * self.word
 
         idle = (IDLE_WORDS + STROBE_LEAD_WORDS) * 8
         self.prbs = measure.prbs7((DATA_WORDS + TRAIL_WORDS) * 8)
@@ -130,8 +151,8 @@ class Lane:
         self.neighbours = [first, second]
         self.first_data = idle
 
-        quiet = self.ck2g_edge(IDLE_WORDS) + TX_LATENCY_UI * self.ui - RESET_RELEASE_WORDS * self.word
-        if quiet < QUIET_UI * self.ui:
+        quiet = self.strobe_start() - self.release
+        if round(quiet / self.ui, 6) < QUIET_UI:
             raise LaneError(f"the strobe starts {quiet / self.ui:.1f} UI after reset, not {QUIET_UI}")
 
     @property
@@ -139,10 +160,14 @@ class Lane:
         return self.stop / self.ui
 
     def ck2g_edge(self, index):
-        return (START_WORDS + index) * self.word + CK2G_OFFSET_UI * self.ui
+        return self.start + index * self.word + CK2G_OFFSET_UI * self.ui
 
     def launch(self, index):
         return self.ck2g_edge(index) + WORD_LAUNCH_UI * self.ui
+
+    def strobe_start(self):
+        """Nominal start of the strobe on the serial output."""
+        return self.ck2g_edge(IDLE_WORDS) + TX_LATENCY_UI * self.ui
 
     def data_start(self):
         """Nominal start of the first PRBS bit on the serial output."""
@@ -150,13 +175,12 @@ class Lane:
 
     def clocks(self):
         lines = []
-        ck2g_delay = self.ck2g_edge(0)
-        lines.append(f"vck2g ck2g_src 0 pulse(0 {{vdd}} {ck2g_delay * 1e12:.3f}p {EDGE_PS}p {EDGE_PS}p "
-                     f"{self.word / 2 * 1e12 - EDGE_PS:.3f}p {self.word * 1e12:.3f}p)")
-        for phase in range(4):
-            delay = START_WORDS * self.word + phase * self.ui
-            lines.append(f"vck4g{phase} ck4g_src{phase} 0 pulse(0 {{vdd}} {delay * 1e12:.3f}p {EDGE_PS}p {EDGE_PS}p "
-                         f"{self.quarter / 2 * 1e12 - EDGE_PS:.3f}p {self.quarter * 1e12:.3f}p)")
+        sources = [("ck2g", "ck2g_src", self.ck2g_edge(0), self.word)]
+        sources += [(f"ck4g{phase}", f"ck4g_src{phase}", self.start + phase * self.ui, self.quarter) for phase in range(4)]
+        for name, node, delay, period in sources:
+            times, levels = pulse_train(delay, period, period / 2 - EDGE_PS * 1e-12, EDGE_PS * 1e-12, self.stop)
+            text = pwl(times, [f"{{vdd*{level}}}" for level in levels], EDGE_PS * 1e-12, self.stop)
+            lines.append(f"b{name} {node} 0 {text}")
         return lines
 
     def words_source(self, prefix, words):
@@ -164,8 +188,8 @@ class Lane:
         times = [0.0] + [self.launch(index) for index in range(len(words))]
         for bit in range(8):
             levels = [0] + [word[bit] for word in words]
-            text = pwl(times, [f"{{vdd*{level}}}" for level in levels], EDGE_PS * 1e-12)
-            lines.append(f"v{prefix}d{bit} {prefix}d{bit}_src 0 {text}")
+            text = pwl(times, [f"{{vdd*{level}}}" for level in levels], EDGE_PS * 1e-12, self.stop)
+            lines.append(f"b{prefix}d{bit} {prefix}d{bit}_src 0 {text}")
             lines.append(f"r{prefix}d{bit} {prefix}d{bit}_src {prefix}d{bit} {SOURCE_OHM}")
         return lines
 
@@ -210,8 +234,7 @@ class Lane:
             lines += self.words_source(lane, words)
 
         lines += ["", "* reset, released at least 32 UI before the strobe starts"]
-        release = RESET_RELEASE_WORDS * self.word
-        lines.append(f"vrst rst_src 0 pwl(0 {{vdd}} {release * 1e12:.1f}p {{vdd}} {(release + EDGE_PS * 1e-12) * 1e12:.1f}p 0)")
+        lines.append(f"brst rst_src 0 {pwl([0.0, self.release], ['{vdd}', 0], EDGE_PS * 1e-12, self.stop)}")
         lines.append(f"rrst rst_src rst {SOURCE_OHM}")
 
         lines += ["", "* transmitters"]
@@ -221,7 +244,7 @@ class Lane:
             lines.append(f"x{lane} {dwords} {clocks} {pins} {lane}_pad {domain}_vdd {domain}_vddq 0 tx_lane")
         for index, pattern in enumerate(self.neighbours):
             levels = [f"{{vdd*{level}}}" for level in pattern]
-            lines.append(f"vnb{index} nb{index}_src 0 {pwl(list(self.neighbour_times), levels, EDGE_PS * 1e-12)}")
+            lines.append(f"bnb{index} nb{index}_src 0 {pwl(list(self.neighbour_times), levels, EDGE_PS * 1e-12, self.stop)}")
             lines.append(f"rnb{index} nb{index}_src nb{index}_ser {SOURCE_OHM}")
             lines.append(f"xnb{index} nb{index}_ser {pins} nb{index}_pad nb_vdd nb_vddq 0 tx_neighbour")
 

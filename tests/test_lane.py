@@ -295,8 +295,50 @@ def test_analyse_reports_a_dead_lane_without_stopping():
     assert figures["buf_in_high_margin_mv"] == pytest.approx(80, abs=0.5)
 
 
-def test_strobe_starts_at_least_32_ui_after_reset():
+def test_timeline_keeps_the_quiet_lines_and_the_preamble():
+    for rate in (16, 20):
+        lane = lanebench.Lane(rate)
+        strobe = lane.strobe_start()
+        assert strobe == pytest.approx(lane.ck2g_edge(lanebench.IDLE_WORDS) + lanebench.TX_LATENCY_UI * lane.ui)
+        assert strobe - lane.release >= (32 - 1e-9) * lane.ui
+        assert lane.data_start() - strobe == pytest.approx(20 * 2 * lane.ui)
+        assert lane.start > lanebench.RAMP_PS * 1e-12
+        assert lane.release - lane.start == pytest.approx(12 * lane.ui)
+    assert lanebench.Lane(16).simulated_ui == pytest.approx(240)
+    assert lanebench.Lane(20).simulated_ui == pytest.approx(240)
+
+
+def source_level(text, time, vdd=VDD):
+    """Level of a behavioural pwl() source text at TIME, extended flat as the text must ask for."""
+    head, _, body = text.partition("pwl(time,")
+    assert head.strip() == "v =" and body.endswith(")")
+    words = [word.strip() for word in body[:-1].split(",")]
+    times = np.array([float(word.rstrip("p")) * 1e-12 for word in words[0::2]])
+    levels = np.array([eval(word.strip("{}"), {"vdd": vdd}) for word in words[1::2]], dtype=float)
+    assert np.all(np.diff(times) >= 0)
+    return np.interp(time, times, levels)
+
+
+def test_bench_clocks_follow_their_pulse():
     lane = lanebench.Lane(16)
-    strobe = lane.ck2g_edge(lanebench.IDLE_WORDS) + lanebench.TX_LATENCY_UI * lane.ui
-    assert strobe - lanebench.RESET_RELEASE_WORDS * lane.word >= 32 * lane.ui
-    assert lane.simulated_ui == pytest.approx(240)
+    lines = {line.split()[0]: line for line in lane.clocks()}
+    assert sorted(lines) == ["bck2g", "bck4g0", "bck4g1", "bck4g2", "bck4g3"]
+    ck4g1 = lines["bck4g1"].split(None, 3)
+    assert ck4g1[1:3] == ["ck4g_src1", "0"]
+    rise = lane.start + lane.ui
+    edge, period = lanebench.EDGE_PS * 1e-12, lane.quarter
+    moments = rise + np.array([-1e-12, edge / 2, edge, period / 2 - 1e-12, period / 2 + edge / 2, period - 1e-12, period + edge])
+    expected = VDD * np.array([0, 0.5, 1, 1, 0.5, 0, 1])
+    assert source_level(ck4g1[3], moments) == pytest.approx(expected, abs=1e-9)
+    ck2g = lines["bck2g"].split(None, 3)[3]
+    assert source_level(ck2g, lane.ck2g_edge(0) + np.array([-1e-12, edge, lane.word / 2 + edge])) == pytest.approx([0, VDD, 0], abs=1e-9)
+    # past the last point the level must stay where it is, not follow the last edge
+    assert source_level(ck2g, lane.stop) == source_level(ck2g, lane.stop + 1e-9)
+
+
+def test_pwl_holds_each_level_until_the_stop():
+    text = lanebench.pwl([0.0, 100e-12, 300e-12], ["{vdd*0}", "{vdd*1}", "{vdd*1}"], 10e-12, 1e-9)
+    assert source_level(text, np.array([99e-12, 105e-12, 110e-12, 300e-12, 1e-9])) == pytest.approx([0, VDD / 2, VDD, VDD, VDD])
+    assert text.endswith("1000.000p, {vdd*1})")
+    with pytest.raises(AssertionError):
+        source_level(text.replace("pwl(time,", "pwl("), 0.0)
