@@ -23,12 +23,12 @@ from trip import TripError, trip_point  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 
 CHECKED_BITS = 127
-START_WORDS = 1           # supplies ramp and settle before the clocks start
+CLOCK_START_PS = 250      # 50 ps after the supplies have ramped
 IDLE_WORDS = 4
 STROBE_LEAD_WORDS = 5     # the receiver's preamble of 20 strobe periods before the data starts
 DATA_WORDS = 16
 TRAIL_WORDS = 1
-TAIL_WORDS = 3.0          # run on until the last compared bit has reached the logic's flop
+TAIL_WORDS = 2.0          # run on until the last compared bit has reached the logic's flop
 NEIGHBOUR_SKIP = 40       # start of the first neighbour's PRBS7, against the victim's
 
 # TX port timing, in UI of the line rate: ck2g_in rises 2.64 UI after ck4g_in0, words change
@@ -51,7 +51,8 @@ EDGE_PS = 15
 WIRE_LOAD = "{0.15f*wire_scale*cap_scale}"
 # Reset is held until the serializers have flushed their power-up state and the pads have
 # settled low. A pad that falls after the release drives BUF_IN far below VDDQ, and at ss the
-# front end then stays low for the whole run.
+# front end then stays low for the whole run. The timeline in the lane bench document gives
+# what the pads and BUF_IN need at ss when the serializers power up high.
 RESET_RELEASE_UI = 12     # after the clocks start
 QUIET_UI = 32             # lines low after reset before the strobe starts
 
@@ -132,7 +133,7 @@ class Lane:
         self.word = 8 * self.ui
         self.quarter = 4 * self.ui
         self.words = IDLE_WORDS + STROBE_LEAD_WORDS + DATA_WORDS + TRAIL_WORDS
-        self.start = START_WORDS * self.word
+        self.start = CLOCK_START_PS * 1e-12
         self.release = self.start + RESET_RELEASE_UI * self.ui
         self.stop = self.start + (self.words + TAIL_WORDS) * self.word
 

@@ -304,8 +304,8 @@ def test_timeline_keeps_the_quiet_lines_and_the_preamble():
         assert lane.data_start() - strobe == pytest.approx(20 * 2 * lane.ui)
         assert lane.start > lanebench.RAMP_PS * 1e-12
         assert lane.release - lane.start == pytest.approx(12 * lane.ui)
-    assert lanebench.Lane(16).simulated_ui == pytest.approx(240)
-    assert lanebench.Lane(20).simulated_ui == pytest.approx(240)
+    assert lanebench.Lane(16).simulated_ui == pytest.approx(228)
+    assert lanebench.Lane(20).simulated_ui == pytest.approx(229)
 
 
 def source_level(text, time, vdd=VDD):
