@@ -525,6 +525,15 @@ def parse_codes(text):
     return Codes(pu, pd, delay, dtrim).check()
 
 
+def deck_cpu(cpu_s, simulated_ui, bits):
+    """CPU seconds of the lane deck, a simulated UI and a compared bit."""
+    if not (np.isfinite(cpu_s) and cpu_s > 0):
+        raise LaneError(f"the lane deck's CPU time reads {cpu_s!r} s, so its cost is unknown")
+    if not (simulated_ui > 0 and bits > 0):
+        raise LaneError(f"the lane deck ran {simulated_ui!r} UI and compared {bits!r} bits")
+    return {"lane_cpu_s": float(cpu_s), "cpu_s_per_ui": float(cpu_s / simulated_ui), "cpu_s_per_bit": float(cpu_s / bits)}
+
+
 def children_cpu():
     used = os.times()
     return used.children_user + used.children_system
@@ -583,8 +592,7 @@ def lane_body(fixed_codes=None):
                     figures[f"{side}_{edge}_codes"] = figures[f"{side}_{edge}_ps"] / step
 
     figures["simulated_ui"] = lane.simulated_ui
-    figures["lane_cpu_s"] = lane_cpu
-    figures["cpu_s_per_bit"] = lane_cpu / lane.simulated_ui
+    figures.update(deck_cpu(lane_cpu, lane.simulated_ui, CHECKED_BITS))
     (folder / "lane.json").write_text(json.dumps({"figures": figures, **extra, "ui": lane.ui, "trip": trip,
                                                   "corner": corner.name, "fixed_codes": chain is None}, indent=1))
     return figures

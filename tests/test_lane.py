@@ -342,3 +342,11 @@ def test_pwl_holds_each_level_until_the_stop():
     assert text.endswith("1000.000p, {vdd*1})")
     with pytest.raises(AssertionError):
         source_level(text.replace("pwl(time,", "pwl("), 0.0)
+
+
+def test_deck_cpu_per_ui_and_per_bit():
+    figures = lanebench.deck_cpu(1658.0, 240, 127)
+    assert figures == pytest.approx({"lane_cpu_s": 1658.0, "cpu_s_per_ui": 6.908, "cpu_s_per_bit": 13.055}, abs=1e-3)
+    for cpu, ui, bits in ((0.0, 240, 127), (float("nan"), 240, 127), (-5.0, 240, 127), (100.0, 0, 127), (100.0, 240, 0)):
+        with pytest.raises(lanebench.LaneError):
+            lanebench.deck_cpu(cpu, ui, bits)
