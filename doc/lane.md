@@ -15,9 +15,34 @@ The lane bench is the whole slice on transistors: one DQ bit with both neighbour
 | xrxd | rx_lane | front end, the two samplers and the two demuxes |
 | xnb0_fe, xnb1_fe | rx_frontend | the neighbours' receivers, as load |
 
-Bench clocks and words come through 100 ohm with 15 ps edges. The driver codes, the 79 delay-line enables and the five dtrim bits are static levels through 1 kohm. The supplies ramp up from zero with reset asserted, because the operating point of the whole lane does not converge. Each supply pair (TX data, TX strobe, RX data, RX strobe, neighbours) is its own source, so the energy can be split.
+The bench clocks, the words, the neighbours' serial data and reset are B sources of time with 15 ps edges, each through 100 ohm. The driver codes, the 79 delay-line enables and the six dtrim bits are static levels through 1 kohm. The supplies ramp up from zero with reset asserted, because the operating point of the whole lane does not converge. Each supply pair (TX data, TX strobe, RX data, RX strobe, neighbours) is its own source, so the energy can be split.
 
-The run is 240 UI long. Reset is held until 20 UI, after the serializers have flushed their power-up state and the pads have settled low, because a pad that falls after the release drives BUF_IN far below VDDQ (doc/failures/lane-reset-release.md). The lines then stay low for 32.6 UI before the strobe starts. The strobe runs for five words before the data, which is the receiver's preamble of 20 strobe periods (the strobe document, Idle and restart), 16 words of PRBS7 and one more word follow, and the run goes on for three words so that the last compared bit reaches the logic's flop. Until the preamble was stated the strobe ran for two words before the data, and the run was 216 UI. The TX latency of 12 UI, the quiet time after reset, the preamble and that flush cost 113 UI around the 127 compared bits.
+## Timeline
+
+The run is 228 UI long at 16 Gb/s. The clocks start at an absolute 250 ps and everything after them is counted in UI, so at 20 Gb/s the same parts take 229 UI.
+
+| Part | From (UI) | Length (UI) | Purpose |
+|---|---|---|---|
+| supply ramp | 0 | 4 | the supplies ramp in 200 ps with reset asserted, and the bench clocks start 50 ps later |
+| flush | 4 | 12 | the clocks push zeros through the serializers, which power up in an arbitrary state; reset is released at the end |
+| quiet lines | 16 | 32 | the TX holds 0 for at least 32 UI after reset before the strobe starts (architecture, Slice) |
+| preamble | 48 | 40 | the strobe runs for the receiver's preamble of 20 strobe periods before the data (datasheet) |
+| compared bits | 88 | 127 | PRBS7 on the serial output |
+| trail and tail | 215 | 13 | one more word of PRBS7, so the last compared bits have their neighbours in the sequence, then the time the last compared bit needs to reach the logic's flop on ph1 |
+
+The lengths come from the deck's own waveforms, in the runs with fixed codes listed under Simulator settings and CPU below. In every one of them the serializers powered up high, which is the slow case, because the pads then fall after the clocks start and couple BUF_IN far below VDDQ (failure note "Lane: reset released before the TX pads settled"). Reset holds BUF_IN and brings it back.
+
+| Event, counted from the clocks' start | tt | ss | ff | skew_vdd_high | skew_vdd_low |
+|---|---|---|---|---|---|
+| RX pads within 3 mV of 0 V (UI) | 6.2 | 7.7 | 4.9 | 5.4 | 7.1 |
+| BUF_IN within 3 mV of VDDQ (UI) | 8.4 | 10.8 | 6.4 | 7.4 | 9.7 |
+| reset released (UI) | 12 | 12 | 12 | 12 | 12 |
+
+The flush is therefore set by ss, with about 1 UI to spare. In the unchanged 240 UI deck, where the clocks started at 500 ps, ss gave 7.9 and 10.9 UI. After the release BUF_IN is back within 1 mV of its idle level in 6 to 8 UI at ss, so the front end alone would need far less than the 32 quiet UI. The quiet time stays, because the architecture states it.
+
+The preamble is needed. In the unchanged ss deck the ck edges at the samplers come within 2 ps of their phase in the data only from the 15th strobe period on, and the first compared bit is sampled near the 18th. At tt they are within 0.5 ps from the 11th period on.
+
+The last compared bit leaves the TX at 215 UI and reaches the ph1 flop 9.05 UI later at tt, 10.72 UI at ss, 8.60 UI at ff, 8.87 UI at skew_vdd_high and 9.39 UI at skew_vdd_low, so the run ends 2.3 UI after the capture at ss. Before, the run went on for another word past that edge. The slowest case of all is 20 Gb/s, where the same latency in picoseconds spans more UI (see the results below).
 
 ## Order of the codes
 
@@ -45,7 +70,7 @@ The bench prints the driver codes at which the model's pulses were taken beside 
 | even_early_codes and the like | the same distances in delay codes, over the model's delay step around the trained code |
 | model_height_error_pct, model_width_error_pct | the model's eye of the same 127 bits, with the neighbours on the same bits, against buf_in_height_mv and buf_in_width_ui |
 | energy_pj_per_bit | TX data and RX data supplies plus a ninth of both strobe paths (two TX paths, two front ends, merge, delay line, clock buffers, divider), over the compared bits |
-| lane_cpu_s, cpu_s_per_bit | CPU time of the lane deck alone, and the same for each UI simulated |
+| lane_cpu_s, cpu_s_per_ui, cpu_s_per_bit | CPU time of the lane deck alone, the same for each UI simulated and for each of the 127 compared bits |
 | model_cpu_s | CPU time of the model chain |
 
 The model comparison takes both eyes at BUF_IN, where the model maps the RX pad. The BUF_OUT width is still printed on its own, because the buffer's rise and fall delays narrow the eye after the point the model describes.
@@ -107,7 +132,7 @@ The lane deck simulates 216 UI and cost 5.6 to 6.4 CPU seconds a UI on this load
 
 ## Simulator settings and CPU
 
-The deck runs ngspice's Gear method of order 2 with reltol 1e-3, a 1e10 ohm shunt on every node and the KLU solver, from the `uic` state with the supplies ramping up, and the time step is capped at 1 ps. It saves 21 node voltages and the eight supply currents that the energy needs, about 3.5 MB of raw file at tt, so writing the results costs nothing worth counting. At tt the run holds 15,706 time points, of which the 1 ps cap alone forces 13,500 over the 216 UI, and each point costs about a tenth of a CPU second on the shared machine, nearly all of it in the evaluation of the lane's devices.
+The deck runs ngspice's Gear method of order 2 with reltol 1e-3, a 1e10 ohm shunt on every node and the KLU solver, from the `uic` state with the supplies ramping up, and the time step is capped at 1 ps. It saves 19 node voltages and the eight supply currents that the energy needs, about 3.2 MB of raw file at tt, so writing the results costs nothing worth counting. At tt the run holds 14,264 time points for its 14,250 ps, so nearly every step is the 1 ps cap, and each point costs about 40 CPU ms on the shared machine, nearly all of it in the evaluation of the lane's devices. The rest of this section is the history of the deck's settings, oldest first.
 
 | Run (2026-12-20, commit e27423b unless named) | Load | Lane deck CPU (s) | Model chain CPU (s) |
 |---|---|---|---|
@@ -126,10 +151,41 @@ The 1 ps cap must stay. With a 2 or 3 ps cap (Gear or trapezoidal) the tt deck s
 
 The load of the machine costs less than we assumed. The CI run's ff and skew_vdd_high decks, rerun unchanged while the machine carried little besides them (load 1 to 3.5 on 8 cores), took 1050 and 1051 CPU s against 1328 and 1241 s in the CI run, which kept about six of the eight cores busy on average (276 CPU minutes in 44 minutes). Their waveforms matched the CI run's to better than 0.001 mV. A quiet machine thus saves 15 to 21 % of the deck's CPU, not the factor of 3.3 used in the results above, and a lane deck still needs about 17.5 CPU minutes on its own, three and a half times the planned 5. The trapezoidal runs above had a similar load, so of the 481 s that the skew_vdd_high deck saved against the CI run, 190 s came from the quieter machine and 291 s (28 % of the quiet Gear run) from the method.
 
-The run's length was left as it is. The 20 UI before reset is released, the 32 UI of quiet lines after it and the 12 UI of TX latency are what the reset fix needs (failure note "Lane: reset released before the TX pads settled"). At the end, the rx_clk edge at 200 UI carries the last compared bits at tt and the one at 208 UI is the last in the run. A tail one word shorter would leave no spare word at tt, and the slow corners have more latency.
-
 The model chain took 169 CPU s at tt, about 150 s of it in ngspice decks. Its own decks (strobe path 30 s, delay table 15 s, edge responses 15 s, trim table 5 s) already run at a 3 ps cap with a 2 ps retry, except the trim table, and the strobe deck's 13 periods are what the doubled-wire point needs. The sampler sweeps (36 s) and the front-end and ZQ measurements (49 s) come from their own benches. The chain was therefore not changed. Since then the strobe deck has grown to 48 periods for the duty loops and runs at the lane's 1 ps step (failure note "Model chain: the strobe deck's time step moved the clocks by 7 ps"), and the chain took 330 to 387 CPU s a point in the clean run on 998e38b.
 
 Later rounds (the same failure note) ran the tt deck at a 4 ps cap with stiffer code sources, a larger gmin, more Newton iterations or looser tolerances, and every variant stopped once the strobe ran, with singular-matrix warnings at internal nodes of devices that are off. Device evaluation is 87 % of the deck's time. At the 1 ps cap, vntol = 1e-5 and abstol = 1e-10 save about 8 % of the Newton iterations and move no figure by more than 0.03 ps, and the deck now uses them. In the clean run on 998e38b the six lane decks (five corners and 20 Gb/s) took 988 to 1098 CPU s each.
 
 For the whole CI check, the five lane points spent 20 to 22 CPU minutes each in their decks, about 105 of the 193 CPU minutes. A 13 % saving there is about 14 CPU minutes, which brings the check to about 180 CPU minutes. That was estimated from the runs above, not measured by a whole CI run, and it remains well above the planned 110. The two stretch points stop in their model chains and gain nothing. The plan's 5 CPU minutes a point assumed a quiet machine, which this session never had (load 4 to 10 on 8 cores).
+
+### Shorter run and sources without breakpoints
+
+The run was 240 UI until the clean CI run of 0c11d0b (2026-12-21), in which the tt deck took 1,658 CPU s on a loaded machine, 6.9 s a simulated UI and 13.1 s a compared bit. Two changes took it to 228 UI and about 13 % less CPU, with the circuits, the 1 ps cap and every option unchanged.
+
+The bench clocks, words, the neighbours' serial data and reset were V sources with PULSE and PWL waveforms, and ngspice sets a breakpoint at every corner of those. After each breakpoint it takes the next step at a tenth of the last one and at first order, and needs three or four steps to regain 1 ps. The 4 GHz clocks alone have 16 distinct corners a word and the neighbours two an edge, so the unchanged tt deck held 17,374 time points for its 15,000 ps. As B sources of time (`pwl(time, ...)`) the same waveforms set no breakpoints, and the same 240 UI took 15,014 points. Their corners fall on the 1 ps grid instead of on breakpoints, which moved the ck and ck_b edges by 0.16 ps on average and the sampler distances from the BUF_OUT eye edges by at most 0.34 ps (failure note "Lane: the first B-source deck left the TX clocks floating"). The timeline above then took the other 12 UI off, 4 UI at the start and 8 UI at the end.
+
+Runs with fixed codes, `BROLANE_LANE_CODES=PU,PD,DELAY,DTRIM signoff sim signoff/brolane.toml lane --corner CORNER --at rate_gbps=16 --at wire_scale=1.0` on 2026-12-21, at most three of these beside three or four simulations of other benches on the 8 cores. The unchanged deck is that of 0c11d0b, the new one that of 2ec46dc. CPU is the bench's lane_cpu_s.
+
+| Corner, deck | Codes | Simulated UI | Time points | Lane deck CPU (s) | CPU s a UI | CPU s a compared bit |
+|---|---|---|---|---|---|---|
+| tt, unchanged | 32, 33, 11, 24 | 240 | 17,374 | 697.8 | 2.91 | 5.49 |
+| tt, B sources only (24f1b2d) | 32, 33, 11, 24 | 240 | 15,014 | 637.3 | 2.66 | 5.02 |
+| tt, new | 32, 33, 11, 24 | 228 | 14,264 | 606.3 | 2.66 | 4.77 |
+| ss, unchanged | 55, 53, 17, 22 | 240 | 17,360 | 660.3 | 2.75 | 5.20 |
+| ss, new | 55, 53, 17, 22 | 228 | 14,264 | 575.5 | 2.52 | 4.53 |
+| ff, new | 16, 18, 31, 25 | 228 | 14,272 | 633.1 | 2.78 | 4.98 |
+| skew_vdd_high, new | 34, 36, 10, 27 | 228 | 14,264 | 594.0 | 2.61 | 4.68 |
+| skew_vdd_low, new | 34, 33, 8, 17 | 228 | 14,264 | 611.9 | 2.68 | 4.82 |
+
+The deck thus costs 4.5 to 5.0 CPU s a compared bit on this machine, against 5.2 and 5.5 s for the unchanged deck in the same conditions and 13.1 s in the loaded CI run. The saving at tt and ss is 13.1 % and 12.8 %, and applied to the CI run's six lane decks of 1,650 to 1,900 CPU s it is about 220 to 250 s a deck.
+
+Every figure of the new deck stays within 1 mV, 0.01 UI, 1 ps and 2 % of the unchanged deck's, with 0 errors and at least 127 neighbour edges at each corner:
+
+| Figure, new deck less unchanged | tt | ss | ff | skew_vdd_high | skew_vdd_low |
+|---|---|---|---|---|---|
+| BUF_IN above, below the trip point (mV) | +0.00, -0.02 | +0.07, -0.29 | -0.06, -0.03 | -0.03, -0.13 | -0.01, -0.15 |
+| BUF_OUT eye width (UI) | +0.0013 | -0.0011 | -0.0004 | -0.0052 | -0.0055 |
+| ck from the early, late eye edge (ps) | +0.21, -0.05 | +0.13, -0.12 | +0.14, -0.05 | +0.19, -0.07 | +0.09, -0.12 |
+| ck_b from the early, late eye edge (ps) | +0.34, -0.07 | +0.13, -0.12 | +0.14, -0.04 | +0.27, -0.24 | +0.30, -0.26 |
+| energy | +0.02 % | +0.01 % | +0.3 % | +0.9 % | +0.2 % |
+
+At ff and the two skew corners the comparison is with the rounded values of the clean run of 15f09f0 in the project's README (its lane table), since the unchanged deck was rerun only at tt and ss, so those differences hold the rounding of up to 0.05 mV, 0.005 UI, 0.05 ps and 0.0005 pJ/bit.
