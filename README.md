@@ -100,7 +100,7 @@ Rows of the project's own, from the design review and the crossed corners (doc/d
 
 All four planted faults are caught in CI: the front end without its reset device (f8_frontend_start_high, 12 to 26 wrong outputs), the NMOS holder's switch netlisted as nmos_rvt (trained_margin_time falls to 0.098 UI at ss), a training that writes the delay code to the window's centre in one step (logic_failures, 10 of 28 cases fail), and the corner settings left out of the flow's configuration. The flow stops that last one after global routing, at a slow setup estimate of -140.7 ps, and prints the best slack that routing could give, -90.7 ps, so flow_setup_slow fails on its value (doc/flow.md).
 
-CPU seconds of the same run, summed over each bench's points: lane 8,465 (six lane decks with their model chains, 1,203 to 1,559 s a point), flow 5,186 and its fault 664, model 3,129 (drift decks included), model fault 2,782 over the four of its points whose logs give their CPU time, delayline 949, strobe 884 (162 to 190 s a corner), delaystep 870, driver 483, frontend 219 and its fault 181, ibis 178, demux 157, txmux 152, logic 146 and its fault 143, strobeidle 64 (ss; skew_vdd_high stopped), sampler 60.
+CPU seconds of the same run, summed over each bench's points: lane 8,465 (six lane decks with their model chains, 1,203 to 1,559 s a point), flow 5,186 and its fault 664, model 3,129 (drift decks included), model fault 2,782 over the four of its points whose logs give their CPU time, delayline 949, strobe 884 (162 to 190 s a corner), delaystep 870, driver 483, frontend 219 and its fault 181, ibis 178, demux 157, txmux 152, logic 146 and its fault 143, strobeidle 64 (ss; skew_vdd_high stopped), sampler 60. The lane deck has since been cut from 240 to 228 UI, and its bench sources no longer set breakpoints. In the clean CI run of 0c11d0b (2026-12-21, loaded machine) the tt deck took 1,658 CPU s, 13.1 s a compared bit. With fixed codes (`signoff sim signoff/brolane.toml lane --corner tt --at rate_gbps=16 --at wire_scale=1.0`, 2026-12-21, shared machine) the shortened tt deck took 606 CPU s, 4.77 s a compared bit, against 698 s and 5.49 s for the unchanged deck run the same way, with 0 errors at the five corners and the eye, placement and energy figures within 0.3 mV, 0.006 UI, 0.34 ps and 1 %. The bench prints the figure as cpu_s_per_bit ([lane bench](doc/lane.md)).
 
 ## Sign-off
 
