@@ -42,7 +42,7 @@ The flush is therefore set by ss, with about 1 UI to spare. In the unchanged 240
 
 The preamble is needed. In the unchanged ss deck the ck edges at the samplers come within 2 ps of their phase in the data only from the 15th strobe period on, and the first compared bit is sampled near the 18th. At tt they are within 0.5 ps from the 11th period on.
 
-The last compared bit leaves the TX at 215 UI and reaches the ph1 flop 9.05 UI later at tt, 10.72 UI at ss, 8.60 UI at ff, 8.87 UI at skew_vdd_high and 9.39 UI at skew_vdd_low, so the run ends 2.3 UI after the capture at ss. Before, the run went on for another word past that edge. The slowest case of all is 20 Gb/s, where the same latency in picoseconds spans more UI (see the results below).
+The last compared bit leaves the TX at 215 UI and reaches the ph1 flop 9.05 UI later at tt, 10.72 UI at ss, 8.60 UI at ff, 8.87 UI at skew_vdd_high and 9.39 UI at skew_vdd_low, so the run ends 2.3 UI after the capture at ss. Before, the run went on for another word past that edge. At 20 Gb/s (tt, codes 32, 33, 22, 25) the clocks start at 5 UI and reset is released at 17 UI, the pads are within 3 mV of 0 V 7.5 UI and BUF_IN within 3 mV of VDDQ 9.9 UI after the clocks start, and the last compared bit reaches the flop 10.66 UI after it leaves the TX at 216 UI, 2.3 UI before the run ends at 229 UI. The point at ss with every wire load doubled was not run, because its model chain stops before the lane. Its latency will be longer, and a last compared bit that the run cuts off is counted as an error, not dropped.
 
 ## Order of the codes
 
@@ -175,6 +175,7 @@ Runs with fixed codes, `BROLANE_LANE_CODES=PU,PD,DELAY,DTRIM signoff sim signoff
 | ff, new | 16, 18, 31, 25 | 228 | 14,272 | 633.1 | 2.78 | 4.98 |
 | skew_vdd_high, new | 34, 36, 10, 27 | 228 | 14,264 | 594.0 | 2.61 | 4.68 |
 | skew_vdd_low, new | 34, 33, 8, 17 | 228 | 14,264 | 611.9 | 2.68 | 4.82 |
+| tt at 20 Gb/s (`--at rate_gbps=20`), new | 32, 33, 22, 25 | 229 | 11,464 | 507.3 | 2.22 | 3.99 |
 
 The deck thus costs 4.5 to 5.0 CPU s a compared bit on this machine, against 5.2 and 5.5 s for the unchanged deck in the same conditions and 13.1 s in the loaded CI run. The saving at tt and ss is 13.1 % and 12.8 %, and applied to the CI run's six lane decks of 1,650 to 1,900 CPU s it is about 220 to 250 s a deck.
 
@@ -188,4 +189,4 @@ Every figure of the new deck stays within 1 mV, 0.01 UI, 1 ps and 2 % of the unc
 | ck_b from the early, late eye edge (ps) | +0.34, -0.07 | +0.13, -0.12 | +0.14, -0.04 | +0.27, -0.24 | +0.30, -0.26 |
 | energy | +0.02 % | +0.01 % | +0.3 % | +0.9 % | +0.2 % |
 
-At ff and the two skew corners the comparison is with the rounded values of the clean run of 15f09f0 in the project's README (its lane table), since the unchanged deck was rerun only at tt and ss, so those differences hold the rounding of up to 0.05 mV, 0.005 UI, 0.05 ps and 0.0005 pJ/bit.
+At 20 Gb/s the new deck gave 0 errors of 127 with 127 neighbour edges, BUF_IN 68.9 mV above and 100.1 mV below the trip point and a BUF_OUT eye of 0.731 UI, against 69.0, 100.1 mV and 0.73 UI in the README's stretch row. At ff and the two skew corners the comparison is with the rounded values of the clean run of 15f09f0 in the project's README (its lane table), since the unchanged deck was rerun only at tt and ss, so those differences hold the rounding of up to 0.05 mV, 0.005 UI, 0.05 ps and 0.0005 pJ/bit.
