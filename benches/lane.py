@@ -100,7 +100,7 @@ def binary(code, width):
 
 # Bench sources are B sources of time. ngspice sets a breakpoint at every corner of a V source's
 # PWL or PULSE and restarts after each at a tenth of the step and first order, which cost the
-# deck thousands of time points; a B source sets none.
+# deck thousands of time points. A B source sets none.
 def pwl(times, levels, edge, stop):
     """A B-source text that holds each level from its time until the next, with linear edges.
 

@@ -24,7 +24,7 @@ The run is 228 UI long at 16 Gb/s. The clocks start at an absolute 250 ps and ev
 | Part | From (UI) | Length (UI) | Purpose |
 |---|---|---|---|
 | supply ramp | 0 | 4 | the supplies ramp in 200 ps with reset asserted, and the bench clocks start 50 ps later |
-| flush | 4 | 12 | the clocks push zeros through the serializers, which power up in an arbitrary state; reset is released at the end |
+| flush | 4 | 12 | the clocks push zeros through the serializers, which power up in an arbitrary state, and reset is released at the end |
 | quiet lines | 16 | 32 | the TX holds 0 for at least 32 UI after reset before the strobe starts (architecture, Slice) |
 | preamble | 48 | 40 | the strobe runs for the receiver's preamble of 20 strobe periods before the data (datasheet) |
 | compared bits | 88 | 127 | PRBS7 on the serial output |
@@ -177,7 +177,7 @@ Runs with fixed codes, `BROLANE_LANE_CODES=PU,PD,DELAY,DTRIM signoff sim signoff
 | skew_vdd_low, new | 34, 33, 8, 17 | 228 | 14,264 | 611.9 | 2.68 | 4.82 |
 | tt at 20 Gb/s (`--at rate_gbps=20`), new | 32, 33, 22, 25 | 229 | 11,464 | 507.3 | 2.22 | 3.99 |
 
-The deck thus costs 4.5 to 5.0 CPU s a compared bit on this machine, against 5.2 and 5.5 s for the unchanged deck in the same conditions and 13.1 s in the loaded CI run. The saving at tt and ss is 13.1 % and 12.8 %, and applied to the CI run's six lane decks of 1,650 to 1,900 CPU s it is about 220 to 250 s a deck.
+The unchanged and the new tt deck were also run directly in ngspice side by side, started together (2026-12-21, in build folders of their own). They took 731.0 and 630.1 CPU s (ngspice's user and system time, which is what lane_cpu_s counts), 13.8 % less, and their waveforms were identical to those of the bench runs above. The deck thus costs 4.5 to 5.0 CPU s a compared bit on this machine, against 5.2 and 5.5 s for the unchanged deck in the same conditions and 13.1 s in the loaded CI run. The saving at tt and ss is 13.1 % and 12.8 %, and applied to the CI run's six lane decks of 1,650 to 1,900 CPU s it is about 220 to 250 s a deck.
 
 Every figure of the new deck stays within 1 mV, 0.01 UI, 1 ps and 2 % of the unchanged deck's, with 0 errors and at least 127 neighbour edges at each corner:
 
