@@ -76,9 +76,21 @@ PRBS_BITS = 127
 CODE_PORTS = " ".join(f"pu{bit}" for bit in range(6)) + " " + " ".join(f"pd{bit}" for bit in range(6))
 
 # Strobe path. The strobe front ends' duty loops take up to 30 periods to pull opposite 3-sigma
-# offsets in, so the strobe runs 48 periods and the last few are measured.
+# offsets in, so the strobe runs 48 periods and the last few are measured. Only the front ends
+# and the merge run all of them, and the path behind the merge runs the last few on the merge
+# output, since the 79 stages of rx_delay cost most of the deck's time.
 STROBE_PERIODS = 48
 MEASURED_PERIODS = 3
+STROBE_CLOCK_PERIODS = 7     # the last ones, with rx_delay, rx_clkbuf and rx_div4
+STROBE_KEPT_PERIODS = 6      # saved at the end of the settling deck
+STROBE_LOAD_STAGES = 3       # of rx_delay, on the merge output in the settling deck
+STROBE_FRONT = ("xpad_t", "xpad_c", "xfe_t", "xfe_c", "xmerge", "cstrobe_t", "cstrobe_c", "cstrobe")
+STROBE_BACK = ("xdelay", "xclk", "xdiv", "cdelayed")
+STROBE_NETS = {"pad_t": "stt_far", "pad_c": "stc_far", "vss": "0"}
+STATE_LEFT_OUT = ("vdd", "vddq", "rst")
+LINE_ENDS = ("stt_pad", "stt_far", "stc_pad", "stc_far")
+STROBE_DUTY_JUMP_V = 1e-3
+STROBE_DUTY_DRIFT_V = 2e-3
 STROBE_SPREAD_PS = 2.5
 TABLE_CODES = (0, 40, 79)
 TABLE_SPAN_PS = 750
@@ -143,15 +155,23 @@ def code_sources(pu_code, pd_code, supply="vdd"):
     return lines
 
 
-def source(name, edges_ps, first_level=0):
-    """Serial source with 15 ps edges at EDGES_PS, alternating from FIRST_LEVEL, behind 100 ohm."""
+def source(name, edges_ps, first_level=0, moment=0.0):
+    """Serial source with 15 ps edges at EDGES_PS, alternating from FIRST_LEVEL, behind 100 ohm.
+
+    With MOMENT (ps) set, the waveform is moved MOMENT earlier and starts from its level there.
+    """
     level = first_level
-    points = [f"0 {{vdd*{level}}}"]
+    points = [(0.0, level)]
     for edge in edges_ps:
-        points.append(f"{edge:.3f}p {{vdd*{level}}}")
+        points.append((edge, level))
         level = 1 - level
-        points.append(f"{edge + EDGE_PS:.3f}p {{vdd*{level}}}")
-    return [f"v{name} {name}_src 0 pwl({' '.join(points)})", f"r{name} {name}_src {name}_ser {SOURCE_OHM}"]
+        points.append((edge + EDGE_PS, level))
+    if moment:
+        times, levels = zip(*points)
+        start = round(float(np.interp(moment, times, levels)), 6)
+        points = [(0.0, start)] + [(time - moment, level) for time, level in points if time > moment + 1e-3]
+    text = [f"0 {{vdd*{points[0][1]}}}"] + [f"{time:.3f}p {{vdd*{level}}}" for time, level in points[1:]]
+    return [f"v{name} {name}_src 0 pwl({' '.join(text)})", f"r{name} {name}_src {name}_ser {SOURCE_OHM}"]
 
 
 def run_transient(deck, name, step=STEP_PS, retry=RETRY_STEP_PS):
@@ -169,7 +189,10 @@ def run_transient(deck, name, step=STEP_PS, retry=RETRY_STEP_PS):
         if not log.is_file() or "timestep too small" not in log.read_text().lower():
             raise
     print(f"{name}: time step too small at {step} ps, run again at {retry} ps")
-    return simulate.run(deck.replace(f" 0 {step}p", f" 0 {retry}p"), name)
+    retried, count = re.subn(rf"^(\.tran \S+ \S+ \S+ ){re.escape(str(step))}p", rf"\g<1>{retry}p", deck, flags=re.MULTILINE)
+    if count != 1:
+        raise ChainError(f"{name}: the deck has no .tran line with a {step} ps step to retry")
+    return simulate.run(retried, name)
 
 
 def supplies():
@@ -284,32 +307,219 @@ def dtrim_sources(code, prefix="dtrim"):
     return [f"r{prefix}{bit} {prefix}{bit} {'vdd' if (code >> bit) & 1 else '0'} 1k" for bit in range(strobe.TRIM_BITS)]
 
 
-def strobe_deck(pu_code, pd_code, offset, ui):
-    """strobe_t (1010) and strobe_c (0101) through their own TX paths and lines into rx_strobe.
+def strobe_part(label, kept, extra_ports=(), load=()):
+    """rx_strobe with only the instances named in KEPT, as subcircuit rx_strobe_LABEL.
 
-    The delay code is 0 and the trim at its middle code. The two front ends sit at opposite trip
-    offsets: the true one's NMOS is shifted by OFFSET (volts of delvtrand) and the complement's
-    by -OFFSET.
+    Its ports are those of rx_strobe that the kept lines use, in rx_strobe's order, then
+    EXTRA_PORTS. LOAD lines are added inside.
     """
+    text = (ROOT / "circuits" / "top" / "rx_lane.sp").read_text()
+    found = re.search(r"^\.subckt rx_strobe\s.*?^\.ends rx_strobe\b", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not found:
+        raise ChainError("rx_lane.sp holds no rx_strobe subcircuit")
+    lines = [line for line in re.sub(r"\n\+", " ", found.group(0)).splitlines() if line.strip() and not line.startswith("*")]
+    ports = [word for word in lines[0].split()[2:] if "=" not in word]
+    parameters = [word for word in lines[0].split()[2:] if "=" in word]
+    body = [line for line in lines[1:-1] if line.split()[0].lower() in kept]
+    missing = set(kept) - {line.split()[0].lower() for line in body}
+    if missing:
+        raise ChainError(f"rx_strobe has no {', '.join(sorted(missing))}")
+    used = {word for line in [*body, *load] for word in line.split()[1:]}
+    ports = [port for port in ports if port in used] + list(extra_ports)
+    return ports, [f".subckt rx_strobe_{label} {' '.join(ports + parameters)}", *body, *load, f".ends rx_strobe_{label}"]
+
+
+def delay_input_stages():
+    """The first STROBE_LOAD_STAGES inverters of rx_delay on the merge output, device for device."""
+    text = (ROOT / "circuits" / "rx_delay.sp").read_text()
+    nodes = {"in": "strobe", **{f"n{index}": f"load_n{index}" for index in range(STROBE_LOAD_STAGES)}}
+    lines = []
+    for index in range(STROBE_LOAD_STAGES):
+        for kind in ("n", "p"):
+            found = re.search(rf"^N{kind}{index} (\S+) (\S+) (\S+) (\S+) (.*?)(\s+\$.*)?$", text, re.MULTILINE)
+            if not found or found.group(1) != f"n{index}":
+                raise ChainError(f"rx_delay has no input stage N{kind}{index} driving n{index}")
+            terminals = [nodes.get(node, node) for node in found.groups()[:4]]
+            lines.append(f"Nload_{kind}{index} {' '.join(terminals)} {found.group(5)}")
+    return lines
+
+
+def strobe_front():
+    """Pads, front ends and merge of rx_strobe, loaded by the input stages of rx_delay."""
+    return strobe_part("front", STROBE_FRONT, load=delay_input_stages())
+
+
+def strobe_ports(ports):
+    """Nodes of the strobe decks on PORTS of rx_strobe."""
+    return " ".join(STROBE_NETS.get(port, port) for port in ports)
+
+
+def strobe_edges(ui):
+    """Source edges of the strobe and the end of its STROBE_PERIODS (ps)."""
     period = 2 * ui * 1e12
     start = RESET_PS + period
     edges = [start + index * period / 2 for index in range(2 * STROBE_PERIODS)]
-    enables = " ".join(f"en{index}" for index in range(79))
-    trims = " ".join(f"dtrim{bit}" for bit in range(strobe.TRIM_BITS))
-    lines = ["* strobe path at delay code 0 and the middle trim code", simulate.header_and_netlist(),
-             f'.include "{ROOT}/circuits/top/tx_lane.sp"', f'.include "{ROOT}/circuits/top/rx_lane.sp"',
-             f'.include "{ROOT}/channel/channel.sp"', *supplies(), *code_sources(pu_code, pd_code),
-             *[f"ven{index} en{index} 0 0" for index in range(79)], *dtrim_sources(strobe.MIDDLE_TRIM),
-             *source("stt", edges), *source("stc", edges[1:]),
+    return edges, edges[-1] + period
+
+
+def strobe_stimulus(pu_code, pd_code, edges, moment=0.0, channels=("channel_single", "channel_single")):
+    """Supplies, codes, both strobe TX paths and lines, moved MOMENT (ps) earlier when it is set, with reset over."""
+    lines = [*code_sources(pu_code, pd_code), *dtrim_sources(strobe.MIDDLE_TRIM),
+             *source("stt", edges, moment=moment), *source("stc", edges[1:], moment=moment),
              f"xstt stt_ser {CODE_PORTS} stt_pad vdd vddq 0 tx_neighbour",
              f"xstc stc_ser {CODE_PORTS} stc_pad vdd vddq 0 tx_neighbour",
-             "xline_t stt_pad stt_far channel_single",
-             "xline_c stc_pad stc_far channel_single",
+             f"xline_t stt_pad stt_far {channels[0]}", f"xline_c stc_pad stc_far {channels[1]}"]
+    if moment:
+        return ["vdd vdd 0 {vdd}", "vddq vddq 0 {vddq}", "vrst rst 0 0", *lines]
+    return supplies() + lines
+
+
+def strobe_settle_deck(pu_code, pd_code, offset, ui):
+    """strobe_t (1010) and strobe_c (0101) through their own TX paths and lines into the front ends and merge.
+
+    The trim is at its middle code. The two front ends sit at opposite trip offsets: the true
+    one's NMOS is shifted by OFFSET (volts of delvtrand) and the complement's by -OFFSET. The
+    deck stops STROBE_CLOCK_PERIODS before the end of the strobe and saves every node over its
+    last STROBE_KEPT_PERIODS.
+    """
+    period = 2 * ui * 1e12
+    edges, stop = strobe_edges(ui)
+    stop -= STROBE_CLOCK_PERIODS * period
+    ports, part = strobe_front()
+    lines = ["* strobe front ends and merge at the middle trim code", simulate.header_and_netlist(),
+             f'.include "{ROOT}/circuits/top/tx_lane.sp"', f'.include "{ROOT}/channel/channel.sp"', *part,
+             *strobe_stimulus(pu_code, pd_code, edges),
+             f"xrx {strobe_ports(ports)} rx_strobe_front dvtn_t={offset:.6g} dvtn_c={-offset:.6g}",
+             ".options method=gear maxord=2 reltol=1e-3 rshunt=1e10",
+             f".tran 1p {stop:.0f}p {stop - STROBE_KEPT_PERIODS * period:.0f}p {STROBE_STEP_PS}p uic", ".save all", ".end", ""]
+    return "\n".join(lines), edges[0] + EDGE_PS / 2
+
+
+def single_line():
+    """Lines of channel_single, the inductors among them, and its nodes that only inductors and resistors touch."""
+    text = (ROOT / "channel" / "channel.sp").read_text()
+    found = re.search(r"^\.subckt channel_single\s.*?^\.ends channel_single\b", text, re.MULTILINE | re.DOTALL)
+    if not found:
+        raise ChainError("channel.sp holds no channel_single subcircuit")
+    lines = found.group(0).splitlines()
+    elements = [line.split() for line in lines if line[:1] in ("R", "L", "C")]
+    inductors = [words for words in elements if words[0][0] == "L"]
+    charged = {node for words in elements if words[0][0] == "C" for node in words[1:3]}
+    if not inductors or not charged:
+        raise ChainError("channel_single has no inductors or no capacitors")
+    return lines, inductors, {node for words in inductors for node in words[1:3]} - charged
+
+
+def line_currents(plot, moment, side):
+    """Current of every inductor of line SIDE (t or c) at MOMENT (s), keyed by its name in lower case."""
+    currents = {}
+    for key, vector in plot.items():
+        found = re.fullmatch(rf"i\(l\.xline_{side}\.(\w+)\)", key)
+        if found:
+            currents[found.group(1)] = float(np.interp(moment, plot["time"], np.real(vector)))
+    return currents
+
+
+def started_line(name, targets, held):
+    """channel_single as subcircuit NAME, with a current source beside each inductor during the operating point.
+
+    The operating point that starts the measuring deck holds the line's charged nodes, which
+    drives HELD through each inductor, a short there. The source beside it adds what its current
+    in TARGETS lacks and steps to zero in the first 10 fs, so each inductor starts from its
+    target current. Both are keyed by the inductor's name in lower case.
+    """
+    lines, inductors, _ = single_line()
+    started = []
+    for line in lines:
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            line = f".subckt {name} {' '.join(words[2:])}"
+        elif words and words[0].lower() == ".ends":
+            line = f".ends {name}"
+        started.append(line)
+        if words and words[0][0] == "L":
+            key = words[0].lower()
+            if key not in targets or key not in held:
+                raise ChainError(f"no current of {words[0]} to start line {name} from")
+            # the source drives n- to n+ outside the inductor, so it adds to the current from n+ to n-
+            started.append(f"Istart_{words[0]} {words[2]} {words[1]} pwl(0 {targets[key] - held[key]:.6g} 0.01p 0)")
+    return started
+
+
+def held_currents(state):
+    """Inductor currents of both lines in an operating point with the charged nodes held at STATE."""
+    import strobe as strobe_bench
+    nodes = {node: value for node, value in state.items() if node.startswith("xline_") or node in LINE_ENDS}
+    lines = ["* strobe lines held at the settled state", simulate.header_and_netlist(), f'.include "{ROOT}/channel/channel.sp"',
+             "xline_t stt_pad stt_far channel_single", "xline_c stc_pad stc_far channel_single",
+             *strobe_bench.ic_lines(nodes), ".save all", ".tran 0.01p 0.01p", ".end", ""]
+    # .ic holds nodes only in the operating point of a transient, which is its first point
+    _, raw = simulate.run("\n".join(lines), "strobe_lines_held")
+    plot = simulate.read_raw(raw)[-1]
+    if abs(np.real(plot.get("v(stt_pad)", [np.nan])[0]) - nodes["stt_pad"]) > 1e-6:
+        raise ChainError("the held lines' operating point did not hold the near end of the true line")
+    return {side: line_currents(plot, 0.0, side) for side in ("t", "c")}
+
+
+def settled_state(plot, moment):
+    """Node voltages of the settling deck at MOMENT (s), but for internal device nodes and the lines' uncharged ones.
+
+    The lines' nodes between inductors hold no charge and are left to the operating point, since
+    an .ic on both ends of an inductor, a short there, would fight it.
+    """
+    _, _, uncharged = single_line()
+    time, values = plot["time"], {}
+    for key, vector in plot.items():
+        node = key[2:-1] if key.startswith("v(") and key.endswith(")") else None
+        if (not node or "#" in node or node.startswith("xrx.load_") or node in STATE_LEFT_OUT
+                or re.fullmatch(r"en\d+|\w+_src", node)
+                or (node.startswith("xline_") and node.split(".", 1)[1] in uncharged)):
+            continue
+        values[node] = float(np.interp(moment, time, np.real(vector)))
+    for node in ("xrx.xfe_t.duty", "xrx.xfe_c.duty", "xrx.xmerge.trim", "xrx.strobe", *LINE_ENDS, "xline_t.s_1"):
+        if node not in values:
+            raise ChainError(f"the settling deck saved no v({node})")
+    return values
+
+
+def strobe_rest(level):
+    """.ic values of rx_delay at code 0, rx_clkbuf and rx_div4 at rest, with the merge output at LEVEL (V) and the divider reset."""
+    ports, part = strobe_part("back", STROBE_BACK, extra_ports=("strobe",))
+    lines = ["* strobe path behind the merge at rest", simulate.header_and_netlist(), *part,
+             "vdd vdd 0 {vdd}", "vrst rst 0 {vdd}", f"vstrobe strobe_in 0 {level:.6g}",
+             *[f"ven{index} en{index} 0 0" for index in range(79)],
+             f"xrx {strobe_ports(ports[:-1])} strobe_in rx_strobe_back", ".save all", ".op", ".end", ""]
+    _, raw = simulate.run("\n".join(lines), "strobe_rest")
+    plot = simulate.read_raw(raw)[-1]
+    values = {key[2:-1]: float(np.real(vector[0])) for key, vector in plot.items()
+              if key.startswith("v(") and "#" not in key and not re.fullmatch(r"v\((vdd|rst|strobe_in|en\d+)\)", key)}
+    if "ck" not in values or "xrx.delayed" not in values:
+        raise ChainError("the rest state behind the merge has no ck or no delay line output")
+    return values
+
+
+def strobe_measure_deck(pu_code, pd_code, offset, ui, moment, state, lines):
+    """The whole strobe path into rx_strobe from MOMENT (s) of the settling deck to the end of the strobe.
+
+    Every node in STATE is held at its value through the operating point and then let go. The
+    LINES (subcircuit text of started_line(), true then complement) start the inductors. Reset
+    stays low, so the divider goes on from the reset state that STATE gives it.
+    """
+    import strobe as strobe_bench
+    edges, stop = strobe_edges(ui)
+    enables = " ".join(f"en{index}" for index in range(79))
+    trims = " ".join(f"dtrim{bit}" for bit in range(strobe.TRIM_BITS))
+    lines = ["* strobe path at delay code 0 and the middle trim code, from the settled front ends", simulate.header_and_netlist(),
+             f'.include "{ROOT}/circuits/top/tx_lane.sp"', f'.include "{ROOT}/circuits/top/rx_lane.sp"',
+             *lines[0], *lines[1], *strobe_stimulus(pu_code, pd_code, edges, moment * 1e12, ("channel_started_t", "channel_started_c")),
+             *[f"ven{index} en{index} 0 0" for index in range(79)],
              f"xrx stt_far stc_far rst vdd vddq 0 {trims} {enables} ck ck_b ph0 ph1 ph2 ph3 phl0 phl1 phl2 phl3 "
              f"rx_strobe dvtn_t={offset:.6g} dvtn_c={-offset:.6g}",
+             *strobe_bench.ic_lines(state),
              ".options method=gear maxord=2 reltol=1e-3 rshunt=1e10",
-             f".tran 1p {edges[-1] + period:.0f}p 0 {STROBE_STEP_PS}p uic", ".save v(ck) v(ck_b)", ".end", ""]
-    return "\n".join(lines), start + EDGE_PS / 2
+             f".tran 1p {stop - moment * 1e12:.0f}p 0 {STROBE_STEP_PS}p",
+             ".save v(ck) v(ck_b) v(xrx.strobe) v(xrx.xfe_t.duty) v(xrx.xfe_c.duty)", ".end", ""]
+    return "\n".join(lines)
 
 
 def settled_phase(rises, first, ui, name):
@@ -324,18 +534,67 @@ def settled_phase(rises, first, ui, name):
     return float(np.mean(phases)), float(np.ptp(phases))
 
 
+def duty_drift(time, duty, first, period, count, name):
+    """Move of a duty loop's node (V) from the first to the last of the COUNT last whole periods.
+
+    Each period is counted from FIRST plus a whole number of periods, and the node is averaged
+    over it, so that the loop's own ripple within a period drops out.
+    """
+    time = np.asarray(time, dtype=float)
+    ends = first + period * np.arange(np.ceil((time[0] - first) / period), np.floor((time[-1] - first) / period) + 1)
+    if ends.size < count + 1:
+        raise ChainError(f"{name}: the run holds {max(ends.size - 1, 0)} whole periods, {count} are needed")
+    means = [float(np.mean(np.interp(np.linspace(begin, end, 201), time, duty)))
+             for begin, end in zip(ends[-count - 1:-1], ends[-count:])]
+    return means[-1] - means[0]
+
+
 def strobe_samples(pu_code, pd_code, offset, vdd, ui):
-    """Even (ck) and odd (ck_b) sampling instants at code 0, against the strobe's bit boundaries."""
-    deck, first = strobe_deck(pu_code, pd_code, offset, ui)
+    """Even (ck) and odd (ck_b) sampling instants at code 0, against the strobe's bit boundaries.
+
+    The duty loops settle in a deck of the TX paths, lines, front ends and merge alone, and the
+    whole strobe path goes on from its state for the last STROBE_CLOCK_PERIODS. Both decks must
+    show the loops settled: the merge output holds its phase in the first, and the duty nodes
+    stay put over the last periods of each.
+    """
+    period = 2 * ui
+    deck, first = strobe_settle_deck(pu_code, pd_code, offset, ui)
+    _, raw = run_transient(deck, "strobe_settle", STROBE_STEP_PS, STROBE_RETRY_STEP_PS)
+    settled = simulate.read_raw(raw)[-1]
+    first *= 1e-12
+    merged = np.real(wave(settled, "v(xrx.strobe)", "strobe_settle"))
+    for direction, label in ((+1, "rising"), (-1, "falling")):
+        settled_phase(measure.crossings(settled["time"], merged, vdd / 2, direction), first, ui,
+                      f"the merge output's {label} edge")
+    drifts = {f"settle_{side}": duty_drift(settled["time"], np.real(wave(settled, f"v(xrx.xfe_{side}.duty)", "strobe_settle")),
+                                           first, period, MEASURED_PERIODS, f"strobe_settle duty {side}")
+              for side in ("t", "c")}
+    moment = float(settled["time"][-1])
+    state = settled_state(settled, moment)
+    held = held_currents(state)
+    lines = [started_line(f"channel_started_{side}", line_currents(settled, moment, side), held[side]) for side in ("t", "c")]
+    state.update(strobe_rest(vdd if state["xrx.strobe"] > vdd / 2 else 0.0))
+
+    deck = strobe_measure_deck(pu_code, pd_code, offset, ui, moment, state, lines)
     _, raw = run_transient(deck, "strobe_path", STROBE_STEP_PS, STROBE_RETRY_STEP_PS)
     plot = simulate.read_raw(raw)[-1]
+    time = plot["time"] + moment
     sample, spread = {}, 0.0
     for sampler, node in (("even", "v(ck)"), ("odd", "v(ck_b)")):
-        if node not in plot:
-            raise ChainError(f"the strobe run saved no {node}")
-        rises = measure.crossings(plot["time"], plot[node], vdd / 2, +1)
-        sample[sampler], phase_spread = settled_phase(rises, first * 1e-12, ui, node)
+        rises = measure.crossings(time, np.real(wave(plot, node, "strobe_path")), vdd / 2, +1)
+        sample[sampler], phase_spread = settled_phase(rises, first, ui, node)
         spread = max(spread, phase_spread)
+    for side in ("t", "c"):
+        duty = np.real(wave(plot, f"v(xrx.xfe_{side}.duty)", "strobe_path"))
+        jump = abs(duty[0] - state[f"xrx.xfe_{side}.duty"])
+        if jump > STROBE_DUTY_JUMP_V:
+            raise ChainError(f"duty {side} started {jump * 1e3:.2f} mV away from where the settling deck left it")
+        drifts[side] = duty_drift(time, duty, first, period, MEASURED_PERIODS, f"strobe_path duty {side}")
+    for key, value in drifts.items():
+        print(f"strobe_duty_drift_{key}_mv = {value * 1e3:.3f}")
+    if max(abs(value) for value in drifts.values()) > STROBE_DUTY_DRIFT_V:
+        raise ChainError(f"a duty loop has not settled: its node moved by more than {STROBE_DUTY_DRIFT_V * 1e3:g} mV "
+                         f"over {MEASURED_PERIODS} periods")
     return sample, spread
 
 
