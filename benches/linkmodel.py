@@ -90,6 +90,7 @@ STROBE_NETS = {"pad_t": "stt_far", "pad_c": "stc_far", "vss": "0"}
 STATE_LEFT_OUT = ("vdd", "vddq", "rst")
 LINE_ENDS = ("stt_pad", "stt_far", "stc_pad", "stc_far")
 STROBE_DUTY_JUMP_V = 1e-3
+STROBE_REST_PS = 300.0
 STROBE_DUTY_DRIFT_V = 2e-3
 STROBE_SPREAD_PS = 2.5
 TABLE_CODES = (0, 40, 79)
@@ -98,6 +99,10 @@ TRIM_CODES = [0, 16, 32, 48, 63]
 TRIM_RISE_LIMIT_PS = 1.5
 TRIM_PERIOD = 3              # index of the rising edge measured in the trim deck
 TRIP_SIGMAS = 3
+# KLU and the lane deck's looser vntol and abstol gave the same delay and trim tables within
+# 0.003 ps at tt, for 26 % and 12 % less CPU. The edge deck saved nothing and the strobe decks
+# nothing measurable, so they keep ngspice's defaults.
+TABLE_OPTIONS = "vntol=1e-5 abstol=1e-10 klu"
 
 # Sampler. The sampler bench's own sweep takes two CPU minutes at ss, so the model steps the
 # data by 1.5 ps with a 2 ps time step, at a fifth of that. The coarse sweep is wider than the
@@ -288,7 +293,7 @@ def delay_table():
     # The second rising edge is measured, within 0.3 ps of the settled delay at code 79
     stop = 5 + delayline.PERIOD_PS + TABLE_SPAN_PS
     deck = delayline.deck("delay table", [(code, None) for code in TABLE_CODES], stop, delayline.PERIOD_PS).replace(".tran 0.5p", ".tran 1p").replace(" 0 1p\n", f" 0 {STEP_PS}p\n")
-    _, raw = run_transient(deck, "delay_table")
+    _, raw = run_transient(table_options(deck, "delay table"), "delay_table")
     plot = simulate.read_raw(raw)[-1]
     plot["time"] = plot["time"] * 1e12
     level = float(os.environ["SIGNOFF_VDD"]) / 2
@@ -301,6 +306,14 @@ def delay_table():
     if np.any(np.diff(measured) <= 0):
         raise ChainError("the delay table does not rise with the code")
     return np.interp(np.arange(strobe.CODES), TABLE_CODES, measured) - measured[0]
+
+
+def table_options(deck, name):
+    """DECK with TABLE_OPTIONS added to its .options line."""
+    deck, count = re.subn(r"^(\.options .*)$", rf"\g<1> {TABLE_OPTIONS}", deck, count=1, flags=re.MULTILINE)
+    if count != 1:
+        raise ChainError(f"the {name} deck has no .options line")
+    return deck
 
 
 def dtrim_sources(code, prefix="dtrim"):
@@ -482,19 +495,28 @@ def settled_state(plot, moment):
     return values
 
 
-def strobe_rest(level):
-    """.ic values of rx_delay at code 0, rx_clkbuf and rx_div4 at rest, with the merge output at LEVEL (V) and the divider reset."""
+def strobe_rest(level, vdd):
+    """.ic values of rx_delay at code 0, rx_clkbuf and rx_div4 at rest, with the merge output at LEVEL (V) and the divider reset.
+
+    They come from the end of a short transient from a supply ramp, because the operating point
+    of these blocks alone failed at ff on the delay line's first node.
+    """
     ports, part = strobe_part("back", STROBE_BACK, extra_ports=("strobe",))
     lines = ["* strobe path behind the merge at rest", simulate.header_and_netlist(), *part,
-             "vdd vdd 0 {vdd}", "vrst rst 0 {vdd}", f"vstrobe strobe_in 0 {level:.6g}",
+             f"vdd vdd 0 pwl(0 0 {RAMP_PS}p {{vdd}})", "vrst rst 0 {vdd}", f"vstrobe strobe_in 0 pwl(0 0 {RAMP_PS}p {level:.6g})",
              *[f"ven{index} en{index} 0 0" for index in range(79)],
-             f"xrx {strobe_ports(ports[:-1])} strobe_in rx_strobe_back", ".save all", ".op", ".end", ""]
-    _, raw = simulate.run("\n".join(lines), "strobe_rest")
+             f"xrx {strobe_ports(ports[:-1])} strobe_in rx_strobe_back",
+             ".options method=gear maxord=2 reltol=1e-3 rshunt=1e10",
+             f".tran 1p {STROBE_REST_PS:.0f}p 0 {STEP_PS}p uic", ".save all", ".end", ""]
+    _, raw = run_transient("\n".join(lines), "strobe_rest")
     plot = simulate.read_raw(raw)[-1]
-    values = {key[2:-1]: float(np.real(vector[0])) for key, vector in plot.items()
+    values = {key[2:-1]: float(np.real(vector[-1])) for key, vector in plot.items()
               if key.startswith("v(") and "#" not in key and not re.fullmatch(r"v\((vdd|rst|strobe_in|en\d+)\)", key)}
-    if "ck" not in values or "xrx.delayed" not in values:
-        raise ChainError("the rest state behind the merge has no ck or no delay line output")
+    for node in ("xrx.delayed", "ck", "ck_b"):
+        if node not in values:
+            raise ChainError(f"the rest state behind the merge has no {node}")
+        if min(abs(values[node]), abs(values[node] - vdd)) > 0.02 * vdd:
+            raise ChainError(f"{node} is at {values[node]:.3f} V, not at a rail, at the end of the rest deck")
     return values
 
 
@@ -573,7 +595,7 @@ def strobe_samples(pu_code, pd_code, offset, vdd, ui):
     state = settled_state(settled, moment)
     held = held_currents(state)
     lines = [started_line(f"channel_started_{side}", line_currents(settled, moment, side), held[side]) for side in ("t", "c")]
-    state.update(strobe_rest(vdd if state["xrx.strobe"] > vdd / 2 else 0.0))
+    state.update(strobe_rest(vdd if state["xrx.strobe"] > vdd / 2 else 0.0, vdd))
 
     deck = strobe_measure_deck(pu_code, pd_code, offset, ui, moment, state, lines)
     _, raw = run_transient(deck, "strobe_path", STROBE_STEP_PS, STROBE_RETRY_STEP_PS)
@@ -623,7 +645,7 @@ def trim_table(vdd, ui):
     stop = 20 + (TRIM_PERIOD + 3) * period
     lines += [".options method=gear maxord=2 reltol=1e-3", f".tran 1p {stop:.0f}p 0 1p uic",
               ".save " + " ".join(f"v(out{index})" for index in range(len(TRIM_CODES))), ".end", ""]
-    _, raw = simulate.run("\n".join(lines), "trim_table")
+    _, raw = simulate.run(table_options("\n".join(lines), "trim table"), "trim_table")
     plot = simulate.read_raw(raw)[-1]
     rises, falls = [], []
     for index in range(len(TRIM_CODES)):

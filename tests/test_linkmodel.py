@@ -263,3 +263,21 @@ def test_training_that_fails_the_corner_checks_stops_the_chain(monkeypatch, tmp_
     fake_training(monkeypatch, check_problems=["code 21, centre of (18, 26) expected"])
     with pytest.raises(linkmodel.ChainError, match="corner case"):
         linkmodel.training(tmp_path / "p.json", 32, 33, tmp_path)
+
+
+def test_table_options_join_the_options_line():
+    deck = "* table\n.options method=trap\n.tran 1p 880p 0 3p\n.end\n"
+    assert linkmodel.table_options(deck, "delay table").splitlines()[1] == ".options method=trap vntol=1e-5 abstol=1e-10 klu"
+
+
+def test_table_options_need_an_options_line():
+    with pytest.raises(linkmodel.ChainError, match="no .options"):
+        linkmodel.table_options("* table\n.tran 1p 880p 0 3p\n.end\n", "delay table")
+
+
+def test_source_from_a_moment_goes_on_where_it_was():
+    assert linkmodel.source("a", [100, 200])[0] == "va a_src 0 pwl(0 {vdd*0} 100.000p {vdd*0} 115.000p {vdd*1} 200.000p {vdd*1} 215.000p {vdd*0})"
+    line = linkmodel.source("a", [100, 200, 300], moment=105)[0]
+    assert line == ("va a_src 0 pwl(0 {vdd*0.333333} 10.000p {vdd*1} 95.000p {vdd*1} 110.000p {vdd*0} "
+                    "195.000p {vdd*0} 210.000p {vdd*1})")
+    assert linkmodel.source("a", [100, 200], moment=150)[0].startswith("va a_src 0 pwl(0 {vdd*1.0} 50.000p {vdd*1}")
