@@ -55,13 +55,13 @@ A sampler passes at (code, trim) when |wrap(edge - centre)| <= width/2, the rule
 | victim and neighbour edges at the RX pad | the edge deck of `benches/linkmodel.py`, at the calibrated codes |
 | k, tau, L and H, trip point, trip sigma, PRBS7 levels | `frontend.model_parameters()` (L and H after 64-bit runs) |
 | buffer delays (BUF_IN at the trip point to BUF_OUT at VDD/2) | the victim's front end in the edge deck |
-| sampling instants at code 0 and trim 32 | the strobe deck of `benches/linkmodel.py` |
+| sampling instants at code 0 and trim 32 | the strobe decks of `benches/linkmodel.py` (settling and measuring) |
 | delay by code | rx_delay and rx_clkbuf at codes 0, 40 and 79 in one deck, linear between them |
 | trim by code | rx_strobe_merge alone at trims 0, 16, 32, 48 and 63 in one deck, linear between them |
 | sampler setup and hold | the sampler bench's sweep (`sampler.run_offsets()`), coarse 5 ps and fine 1.5 ps steps |
 | strobe jitter, noise at BUF_IN, error rate | 0.5 ps rms, 1.5 mV rms, 1e-15 (assumed by the specification) |
 
-Every parameter is measured in the same run at the corner the bench is given, and nothing is cached. The edge deck and the delay table run at a largest time step of 3 ps, which puts the pad crossings about 0.6 ps later than at 1 ps for less than half the CPU time, and a deck whose time step collapses (at ff) is run once more at 2 ps. The strobe deck runs at the lane's 1 ps (0.5 ps on a retry), because its clocks pass about a hundred stages and at 3 ps they came about 7 ps away from where the lane puts them (failure note "Model chain: the strobe deck's time step moved the clocks by 7 ps").
+Every parameter is measured in the same run at the corner the bench is given, and nothing is cached. The edge deck and the delay table run at a largest time step of 3 ps, which puts the pad crossings about 0.6 ps later than at 1 ps for less than half the CPU time, and a deck whose time step collapses (at ff) is run once more at 2 ps. The delay and trim tables run with KLU and the lane deck's looser vntol and abstol, which gave the same tables within 0.003 ps at tt for 26 % and 12 % less CPU. The edge deck and the strobe decks saved nothing measurable that way and keep ngspice's defaults. The strobe deck runs at the lane's 1 ps (0.5 ps on a retry), because its clocks pass about a hundred stages and at 3 ps they came about 7 ps away from where the lane puts them (failure note "Model chain: the strobe deck's time step moved the clocks by 7 ps").
 
 ## Corner-parameter files
 
@@ -83,7 +83,9 @@ The corner files in model/corners, which the logic bench reads, hold the same fi
 
 The specification asks for at least 0.2 UI and 10 mV on each side, and the model meets all three rows at every corner. With the 5-bit trim and the earlier strobe front ends the training ended at trim 0 at every corner, and the timing row missed at ss (0.159 UI) and skew_vdd_low (0.196 UI), as the failure note "Strobe merge: the duty trim cannot reach opposite 3-sigma trip offsets" records. The duty loops now take the two strobe front ends' offsets down to 4 to 10 ps and the trim takes the rest, so training stops inside the range at every corner (trims 17 to 27 around the middle 32).
 
-The strobe deck runs 48 strobe periods, because the duty loops need up to 30 to settle. The block measurements take more than the 1.5 CPU minutes that the architecture's budget gives them. In an earlier run at ss the simulators' own times were 21 s for the ZQ calibration, 20 s for the front end, 20 s for the edge deck, 48 s for the strobe decks (then 13 periods) and 35 s for the sampler sweep. At ff the edge deck, the delay table and the sampler sweep each needed their retry at a shorter time step.
+The strobe runs 48 periods, because the duty loops need up to 30 to settle, but only the last 7 run through rx_delay, rx_clkbuf and rx_div4, which hold three quarters of the devices. A settling deck runs the TX paths, lines, pads, front ends and merge for the first 41 periods, with the first three stages of rx_delay as the merge's load. The measuring deck is the whole strobe deck from the settling deck's last point to the end. Its operating point holds every node that carries charge at the settling deck's value and then lets go, so the devices start consistent with it. The path behind the merge starts at rest with the merge output's level, and the divider from reset. Each line inductor starts from its own current through a source beside it that steps to zero in the first 10 fs. An .ic cannot give an inductor's current, and lines started flat threw the duty nodes by tens of millivolts (failure note "Model chain: restarting the strobe deck from a settled state"). The settling deck must show the merge output's edges settled in phase, and both decks must show each duty node moving by less than 2 mV between the means of the first and the last of the last three periods. The bench prints those moves (`strobe_duty_drift_*_mv`). The split decks put the clocks within 0.06 ps of the single deck at tt and ss for about 40 % of its CPU time.
+
+The block measurements take more than the 1.5 CPU minutes that the architecture's budget gives them. In an earlier run at ss the simulators' own times were 21 s for the ZQ calibration, 20 s for the front end, 20 s for the edge deck, 48 s for the strobe decks (then 13 periods) and 35 s for the sampler sweep. At ff the edge deck, the delay table and the sampler sweep each needed their retry at a shorter time step.
 
 ## Planted fault
 
