@@ -100,10 +100,9 @@ TRIM_RISE_LIMIT_PS = 1.5
 TRIM_PERIOD = 3              # index of the rising edge measured in the trim deck
 TRIP_SIGMAS = 3
 # KLU and the lane deck's looser vntol and abstol gave the same delay and trim tables within
-# 0.003 ps and the same sampler setup and hold within 0.0003 ps at tt, for 26 %, 12 % and 30 %
-# less CPU. The edge deck saved nothing and the strobe decks nothing measurable, so they keep
-# ngspice's defaults.
-SOLVER_OPTIONS = "vntol=1e-5 abstol=1e-10 klu"
+# 0.003 ps at tt, for 26 % and 12 % less CPU. The edge deck saved nothing and the strobe decks
+# nothing measurable, so they keep ngspice's defaults.
+TABLE_OPTIONS = "vntol=1e-5 abstol=1e-10 klu"
 
 # Sampler. The sampler bench's own sweep takes two CPU minutes at ss, so the model steps the
 # data by 1.5 ps with a 2 ps time step, at a fifth of that. The coarse sweep is wider than the
@@ -294,7 +293,7 @@ def delay_table():
     # The second rising edge is measured, within 0.3 ps of the settled delay at code 79
     stop = 5 + delayline.PERIOD_PS + TABLE_SPAN_PS
     deck = delayline.deck("delay table", [(code, None) for code in TABLE_CODES], stop, delayline.PERIOD_PS).replace(".tran 0.5p", ".tran 1p").replace(" 0 1p\n", f" 0 {STEP_PS}p\n")
-    _, raw = run_transient(with_solver_options(deck, "delay table"), "delay_table")
+    _, raw = run_transient(table_options(deck, "delay table"), "delay_table")
     plot = simulate.read_raw(raw)[-1]
     plot["time"] = plot["time"] * 1e12
     level = float(os.environ["SIGNOFF_VDD"]) / 2
@@ -309,9 +308,9 @@ def delay_table():
     return np.interp(np.arange(strobe.CODES), TABLE_CODES, measured) - measured[0]
 
 
-def with_solver_options(deck, name):
-    """DECK with SOLVER_OPTIONS added to its .options line."""
-    deck, count = re.subn(r"^(\.options .*)$", rf"\g<1> {SOLVER_OPTIONS}", deck, count=1, flags=re.MULTILINE)
+def table_options(deck, name):
+    """DECK with TABLE_OPTIONS added to its .options line."""
+    deck, count = re.subn(r"^(\.options .*)$", rf"\g<1> {TABLE_OPTIONS}", deck, count=1, flags=re.MULTILINE)
     if count != 1:
         raise ChainError(f"the {name} deck has no .options line")
     return deck
@@ -646,7 +645,7 @@ def trim_table(vdd, ui):
     stop = 20 + (TRIM_PERIOD + 3) * period
     lines += [".options method=gear maxord=2 reltol=1e-3", f".tran 1p {stop:.0f}p 0 1p uic",
               ".save " + " ".join(f"v(out{index})" for index in range(len(TRIM_CODES))), ".end", ""]
-    _, raw = simulate.run(with_solver_options("\n".join(lines), "trim table"), "trim_table")
+    _, raw = simulate.run(table_options("\n".join(lines), "trim table"), "trim_table")
     plot = simulate.read_raw(raw)[-1]
     rises, falls = [], []
     for index in range(len(TRIM_CODES)):
@@ -699,13 +698,13 @@ def sampler_run(name, rise_offsets, fall_offsets, period, bias, vdd):
     if the time step collapsed (at ff the input node of the clock buffer stopped it)."""
     import sampler
     try:
-        return sampler.run_offsets(name, rise_offsets, fall_offsets, period, bias, vdd, SAMPLER_STEP_PS, SOLVER_OPTIONS)
+        return sampler.run_offsets(name, rise_offsets, fall_offsets, period, bias, vdd, SAMPLER_STEP_PS)
     except simulate.SimulationError:
         log = simulate.run_folder() / f"sampler_{name}.log"
         if not log.is_file() or "timestep too small" not in log.read_text().lower():
             raise
     print(f"sampler_{name}: time step too small at {SAMPLER_STEP_PS} ps, run again at 0.5 ps")
-    return sampler.run_offsets(name, rise_offsets, fall_offsets, period, bias, vdd, 0.5, SOLVER_OPTIONS)
+    return sampler.run_offsets(name, rise_offsets, fall_offsets, period, bias, vdd, 0.5)
 
 
 def sampler_window(corner):

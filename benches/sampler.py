@@ -94,8 +94,8 @@ def corner():
     return values.vdd, 2e3 / values.rate_gbps
 
 
-def header(title, options=""):
-    return [f"* {title}", simulate.header_and_netlist(), f".options method=gear {options}".rstrip(), "Vdd vdd 0 {vdd}"]
+def header(title):
+    return [f"* {title}", simulate.header_and_netlist(), ".options method=gear", "Vdd vdd 0 {vdd}"]
 
 
 def strobe(period):
@@ -135,15 +135,12 @@ def copy(index, rise_ps, fall_ps):
     ]
 
 
-def run_offsets(name, rise_offsets, fall_offsets, period, bias, vdd, max_step_ps=0.5, options=""):
-    """Simulate copies with the given data-edge offsets (at the source) and classify every capture.
-
-    OPTIONS are added to the deck's .options line.
-    """
+def run_offsets(name, rise_offsets, fall_offsets, period, bias, vdd, max_step_ps=0.5):
+    """Simulate copies with the given data-edge offsets (at the source) and classify every capture."""
     count = max(len(rise_offsets), len(fall_offsets))
     rise_offsets = np.resize(rise_offsets, count)
     fall_offsets = np.resize(fall_offsets, count)
-    lines = header(f"sampler bench: {name}", options) + [strobe(period)]
+    lines = header(f"sampler bench: {name}") + [strobe(period)]
     nets = []
     for index in range(count):
         rise = bias + RISE_EDGE * period + rise_offsets[index]

@@ -265,14 +265,14 @@ def test_training_that_fails_the_corner_checks_stops_the_chain(monkeypatch, tmp_
         linkmodel.training(tmp_path / "p.json", 32, 33, tmp_path)
 
 
-def test_solver_options_join_the_options_line():
+def test_table_options_join_the_options_line():
     deck = "* table\n.options method=trap\n.tran 1p 880p 0 3p\n.end\n"
-    assert linkmodel.with_solver_options(deck, "delay table").splitlines()[1] == ".options method=trap vntol=1e-5 abstol=1e-10 klu"
+    assert linkmodel.table_options(deck, "delay table").splitlines()[1] == ".options method=trap vntol=1e-5 abstol=1e-10 klu"
 
 
-def test_solver_options_need_an_options_line():
+def test_table_options_need_an_options_line():
     with pytest.raises(linkmodel.ChainError, match="no .options"):
-        linkmodel.with_solver_options("* table\n.tran 1p 880p 0 3p\n.end\n", "delay table")
+        linkmodel.table_options("* table\n.tran 1p 880p 0 3p\n.end\n", "delay table")
 
 
 def test_source_from_a_moment_goes_on_where_it_was():
@@ -281,12 +281,3 @@ def test_source_from_a_moment_goes_on_where_it_was():
     assert line == ("va a_src 0 pwl(0 {vdd*0.333333} 10.000p {vdd*1} 95.000p {vdd*1} 110.000p {vdd*0} "
                     "195.000p {vdd*0} 210.000p {vdd*1})")
     assert linkmodel.source("a", [100, 200], moment=150)[0].startswith("va a_src 0 pwl(0 {vdd*1.0} 50.000p {vdd*1}")
-
-
-def test_sampler_decks_take_the_solver_options(monkeypatch, tmp_path):
-    import sampler
-    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        (tmp_path / key).write_text("* empty\n")
-        monkeypatch.setenv(key, str(tmp_path / key))
-    assert sampler.header("sweep")[2] == ".options method=gear"
-    assert sampler.header("sweep", linkmodel.SOLVER_OPTIONS)[2] == ".options method=gear vntol=1e-5 abstol=1e-10 klu"
