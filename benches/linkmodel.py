@@ -100,8 +100,8 @@ TRIM_RISE_LIMIT_PS = 1.5
 TRIM_PERIOD = 3              # index of the rising edge measured in the trim deck
 TRIP_SIGMAS = 3
 # KLU and the lane deck's looser vntol and abstol gave the same delay and trim tables within
-# 0.003 ps at tt, for 26 % and 12 % less CPU. The edge deck saved nothing and the strobe decks
-# nothing measurable, so they keep ngspice's defaults.
+# 0.003 ps at tt for about 24 % and 10 % less CPU. The edge deck, the sampler sweep and the
+# strobe decks saved nothing measurable, so they keep ngspice's defaults.
 TABLE_OPTIONS = "vntol=1e-5 abstol=1e-10 klu"
 
 # Sampler. The sampler bench's own sweep takes two CPU minutes at ss, so the model steps the

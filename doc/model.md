@@ -61,7 +61,7 @@ A sampler passes at (code, trim) when |wrap(edge - centre)| <= width/2, the rule
 | sampler setup and hold | the sampler bench's sweep (`sampler.run_offsets()`), coarse 5 ps and fine 1.5 ps steps |
 | strobe jitter, noise at BUF_IN, error rate | 0.5 ps rms, 1.5 mV rms, 1e-15 (assumed by the specification) |
 
-Every parameter is measured in the same run at the corner the bench is given, and nothing is cached. The edge deck and the delay table run at a largest time step of 3 ps, which puts the pad crossings about 0.6 ps later than at 1 ps for less than half the CPU time, and a deck whose time step collapses (at ff) is run once more at 2 ps. The delay and trim tables run with KLU and the lane deck's looser vntol and abstol, which gave the same tables within 0.003 ps at tt for 26 % and 12 % less CPU. The edge deck and the strobe decks saved nothing measurable that way and keep ngspice's defaults. The strobe deck runs at the lane's 1 ps (0.5 ps on a retry), because its clocks pass about a hundred stages and at 3 ps they came about 7 ps away from where the lane puts them (failure note "Model chain: the strobe deck's time step moved the clocks by 7 ps").
+Every parameter is measured in the same run at the corner the bench is given, and nothing is cached. The edge deck and the delay table run at a largest time step of 3 ps, which puts the pad crossings about 0.6 ps later than at 1 ps for less than half the CPU time, and a deck whose time step collapses (at ff) is run once more at 2 ps. The delay and trim tables run with KLU and the lane deck's looser vntol and abstol, which gave the same tables within 0.003 ps at tt for about 24 % and 10 % less CPU (failure note "Model chain: KLU and looser tolerances in the chain's other decks"). The edge deck, the sampler sweep and the strobe decks saved nothing measurable that way and keep ngspice's defaults. The strobe deck runs at the lane's 1 ps (0.5 ps on a retry), because its clocks pass about a hundred stages and at 3 ps they came about 7 ps away from where the lane puts them (failure note "Model chain: the strobe deck's time step moved the clocks by 7 ps").
 
 ## Corner-parameter files
 
