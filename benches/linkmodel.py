@@ -76,12 +76,12 @@ PRBS_BITS = 127
 CODE_PORTS = " ".join(f"pu{bit}" for bit in range(6)) + " " + " ".join(f"pd{bit}" for bit in range(6))
 
 # Strobe path. The strobe front ends' duty loops take up to 30 periods to pull opposite 3-sigma
-# offsets in, so the strobe runs 48 periods and the last few are measured. Only the front ends
-# and the merge run all of them, and the path behind the merge runs the last few on the merge
-# output, since the 79 stages of rx_delay cost most of the deck's time.
+# offsets in, so the strobe runs 48 periods and the last few are measured. A settling deck
+# without rx_delay, rx_clkbuf and rx_div4 runs the first 41, and the whole deck goes on from its
+# state, since the 79 stages of rx_delay take most of the time.
 STROBE_PERIODS = 48
 MEASURED_PERIODS = 3
-STROBE_CLOCK_PERIODS = 7     # the last ones, with rx_delay, rx_clkbuf and rx_div4
+STROBE_CLOCK_PERIODS = 7     # the last ones, whole; at ss ck_b rose only four times in 6
 STROBE_KEPT_PERIODS = 6      # saved at the end of the settling deck
 STROBE_LOAD_STAGES = 3       # of rx_delay, on the merge output in the settling deck
 STROBE_FRONT = ("xpad_t", "xpad_c", "xfe_t", "xfe_c", "xmerge", "cstrobe_t", "cstrobe_c", "cstrobe")
@@ -91,6 +91,7 @@ STATE_LEFT_OUT = ("vdd", "vddq", "rst")
 LINE_ENDS = ("stt_pad", "stt_far", "stc_pad", "stc_far")
 STROBE_DUTY_JUMP_V = 1e-3
 STROBE_REST_PS = 300.0
+# A duty node still 1.2 mV from settled over the last periods moved the instants by 0.09 ps at ss
 STROBE_DUTY_DRIFT_V = 2e-3
 STROBE_SPREAD_PS = 2.5
 TABLE_CODES = (0, 40, 79)
