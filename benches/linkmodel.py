@@ -91,7 +91,7 @@ STATE_LEFT_OUT = ("vdd", "vddq", "rst")
 LINE_ENDS = ("stt_pad", "stt_far", "stc_pad", "stc_far")
 STROBE_DUTY_JUMP_V = 1e-3
 STROBE_REST_PS = 300.0
-# With 7 fewer periods of settling at ss a duty node still moved 1.2 mV over three periods, and
+# With 8 fewer periods of settling at ss a duty node still moved 1.2 mV over three periods, and
 # the instants came 0.09 ps off
 STROBE_DUTY_DRIFT_V = 2e-3
 STROBE_SPREAD_PS = 2.5
