@@ -83,7 +83,7 @@ The corner files in model/corners, which the logic bench reads, hold the same fi
 
 The specification asks for at least 0.2 UI and 10 mV on each side, and the model meets all three rows at every corner. With the 5-bit trim and the earlier strobe front ends the training ended at trim 0 at every corner, and the timing row missed at ss (0.159 UI) and skew_vdd_low (0.196 UI), as the failure note "Strobe merge: the duty trim cannot reach opposite 3-sigma trip offsets" records. The duty loops now take the two strobe front ends' offsets down to 4 to 10 ps and the trim takes the rest, so training stops inside the range at every corner (trims 17 to 27 around the middle 32).
 
-The strobe runs 48 periods, because the duty loops need up to 30 to settle, but only the last 7 run through rx_delay, rx_clkbuf and rx_div4, which hold three quarters of the devices. A settling deck runs the TX paths, lines, pads, front ends and merge for the first 41 periods, with the first three stages of rx_delay as the merge's load. The measuring deck is the whole strobe deck from the settling deck's last point to the end. Its operating point holds every node that carries charge at the settling deck's value and then lets go, so the devices start consistent with it. The path behind the merge starts at rest with the merge output's level, and the divider from reset. Each line inductor starts from its own current through a source beside it that steps to zero in the first 10 fs. An .ic cannot give an inductor's current, and lines started flat threw the duty nodes by tens of millivolts (failure note "Model chain: restarting the strobe deck from a settled state"). The settling deck must show the merge output's edges settled in phase, and both decks must show each duty node moving by less than 2 mV between the means of the first and the last of the last three periods. The bench prints those moves (`strobe_duty_drift_*_mv`). The split decks put the clocks within 0.06 ps of the single deck at tt and ss for about 40 % of its CPU time.
+The strobe runs 48 periods, because the duty loops need up to 30 to settle, but only the last 7 run through rx_delay, rx_clkbuf and rx_div4, which hold three quarters of the devices. A settling deck runs the TX paths, lines, pads, front ends and merge for the first 41 periods, with the first three stages of rx_delay as the merge's load. The measuring deck is the whole strobe deck from the settling deck's last point to the end. Its operating point holds every node that carries charge at the settling deck's value and then lets go, so the devices start consistent with it. The path behind the merge starts at rest with the merge output's level, and the divider from reset. Each line inductor starts from its own current through a source beside it that steps to zero in the first 10 fs. An .ic cannot give an inductor's current, and lines started flat threw the duty nodes by tens of millivolts (failure note "Model chain: restarting the strobe deck from a settled state"). The settling deck must show the merge output's edges settled in phase, and both decks must show each duty node moving by less than 2 mV between the means of the first and the last of the last three periods. The bench prints those moves (`strobe_duty_drift_*_mv`). The split decks put the clocks within 0.06 ps of the single deck at tt, ss and ff for 38 to 41 % of its CPU time.
 
 The block measurements take more than the 1.5 CPU minutes that the architecture's budget gives them. In an earlier run at ss the simulators' own times were 21 s for the ZQ calibration, 20 s for the front end, 20 s for the edge deck, 48 s for the strobe decks (then 13 periods) and 35 s for the sampler sweep. At ff the edge deck, the delay table and the sampler sweep each needed their retry at a shorter time step.
 
