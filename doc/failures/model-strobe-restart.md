@@ -43,4 +43,4 @@ The drift bench (`signoff sim signoff/brolane.toml drift --corner ss`, same day)
 
 The instants moved by 0.06 ps at most and the margins by 0.0007 UI and 0.03 mV at most. The strobe decks take 38 to 41 % of the single deck, not the third that was aimed at. The settling deck alone costs a fifth to a quarter of the single deck, since the TX paths, lines, front ends and merge hold about a quarter of its devices and still run 41 periods, and the measuring deck needs 7 periods at ss, where ck_b's first edge after the restart comes late enough that 6 periods gave only four of the five rising edges that the phase check wants. A strobe of 40 periods took the decks to 33 % at tt (34 settling and 6 measuring periods) and 36 % at ss (33 and 7), but the duty nodes still moved by up to 1.2 mV over the settling deck's last periods at ss and the instants moved by 0.09 ps there, so the strobe keeps its 48 periods.
 
-A settling deck with a largest time step of 2 ps was also tried at tt. Its time step collapsed and the retry at 0.5 ps cost more than the whole deck at 1 ps, so the settling deck keeps the 1 ps step.
+A settling deck with a largest time step of 2 ps was also tried at tt. Its time step collapsed and the retry at 0.5 ps cost more than the whole deck at 1 ps. At 1.5 ps it ran, and the strobe decks took 37.9 CPU s at tt (32 %) and 37.1 s at ss (35 %), with the instants within 0.02 ps of the single deck at tt and 0.10 ps at ss. But the loops settle to a slightly different point at the coarser step, and the duty nodes then moved by 0.4 to 0.65 mV over the measuring deck's last periods, against 0.04 mV or less from a settling deck at 1 ps. The settling deck keeps the 1 ps step, so that the measuring deck finds the loops settled.
