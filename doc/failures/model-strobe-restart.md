@@ -39,6 +39,8 @@ A second approach replayed the settling deck's merge output into rx_delay, rx_cl
 | ff | delay code, dtrim | 31, 25 | 31, 25 |
 | ff | margin_ui, margin_high_mv, margin_low_mv | 0.4958, 39.854, 83.127 | 0.4964, 39.873, 83.148 |
 
+At skew_vdd_low and skew_vdd_high the split decks passed their checks and training chose the codes of the clean CI run of 15f09f0 (8 and 17, 10 and 27), with margins of 0.2760 and 0.5450 UI. At ss with every wire load doubled the chain still stops in its trim table (the merge at trim 48 toggled too few times), before and after, once the split decks have passed their checks there (duty nodes within 1.0 mV over the settling deck's last periods and 0.27 mV over the measuring deck's).
+
 The drift bench (`signoff sim signoff/brolane.toml drift --corner ss`, same day) runs the chain and then its own decks, which did not change, so every move and sensitivity came out the same. The tolerated steps follow the trained margins and moved a little: VDD up 18.81 to 18.86 mV, VDD down 25.34 to 25.49 mV, temperature up 79.15 to 79.62 C and down 42.95 to 43.05 C, and the retrain interval 1.218 to 1.221 s. The bench took 285 CPU s against 354.
 
 The instants moved by 0.06 ps at most and the margins by 0.0007 UI and 0.03 mV at most. The strobe decks take 38 to 41 % of the single deck, not the third that was aimed at. The settling deck alone costs a fifth to a quarter of the single deck, since the TX paths, lines, front ends and merge hold about a quarter of its devices and still run 41 periods, and the measuring deck needs 7 periods at ss, where ck_b's first edge after the restart comes late enough that 6 periods gave only four of the five rising edges that the phase check wants. A strobe of 40 periods took the decks to 33 % at tt (34 settling and 6 measuring periods) and 36 % at ss (33 and 7), but the duty nodes still moved by up to 1.2 mV over the settling deck's last periods at ss and the instants moved by 0.09 ps there, so the strobe keeps its 48 periods.
