@@ -1,6 +1,6 @@
 # Model chain: restarting the strobe deck from a settled state
 
-The model chain's strobe deck ran both strobe TX paths and lines into rx_strobe for 48 strobe periods, so that the two front ends' duty loops could pull opposite 3-sigma trip offsets in. It took 473 CPU s at tt in the clean CI run of 0c11d0b (2026-12-21, a loaded machine) and about 118 s on a quiet one, in every one of the 14 chains of a CI run. Most of it went to the 79 stages of rx_delay, which only have to run for the last few periods. We now settle the loops in a deck of the TX paths, lines, front ends and merge alone and run the whole deck only for the last periods, from the settled state. Three tries failed on the way.
+The model chain's strobe deck ran both strobe TX paths and lines into rx_strobe for 48 strobe periods, so that the two front ends' duty loops could pull opposite 3-sigma trip offsets in. It took 473 CPU s at tt in the clean CI run of 0c11d0b (2026-12-21, a loaded machine) and about 118 s on a quiet one, in every one of the 14 chains of a CI run. Most of it went to the 79 stages of rx_delay, which only have to run for the last few periods. We now settle the loops in a deck of the TX paths, lines, front ends and merge alone and run the whole deck only for the last periods, from the settled state. Several tries failed on the way.
 
 ## Node voltages through .ic with uic
 
@@ -16,7 +16,7 @@ A second approach replayed the settling deck's merge output into rx_delay, rx_cl
 
 ## Result
 
-`signoff sim signoff/brolane.toml model --corner CORNER --at wire_scale=1.0` on 0c11d0b (before) and on the split decks with KLU in the delay and trim tables (after), on the same machine on 2026-12-21. The strobe decks' CPU is ngspice's own analysis time summed over the settling deck, the held lines, the rest deck and the measuring deck.
+`signoff sim signoff/brolane.toml model --corner CORNER --at wire_scale=1.0` on 0c11d0b (before) and on dac727b, the split decks with KLU in the delay and trim tables (after), on the same machine on 2026-12-21. The strobe decks' CPU is ngspice's own analysis time summed over the settling deck, the held lines, the rest deck and the measuring deck.
 
 | Corner | Figure | Before | After |
 |---|---|---|---|
@@ -39,7 +39,7 @@ A second approach replayed the settling deck's merge output into rx_delay, rx_cl
 | ff | delay code, dtrim | 31, 25 | 31, 25 |
 | ff | margin_ui, margin_high_mv, margin_low_mv | 0.4958, 39.854, 83.127 | 0.4964, 39.873, 83.148 |
 
-At skew_vdd_low and skew_vdd_high the split decks passed their checks and training chose the codes of the clean CI run of 15f09f0 (8 and 17, 10 and 27), with margins of 0.2760 and 0.5450 UI. At ss with every wire load doubled the chain still stops in its trim table (the merge at trim 48 toggled too few times), before and after, once the split decks have passed their checks there (duty nodes within 1.0 mV over the settling deck's last periods and 0.27 mV over the measuring deck's).
+At skew_vdd_low and skew_vdd_high the split decks passed their checks and training chose the codes of the clean CI run of 15f09f0 (8 and 17, 10 and 27), with margins of 0.2760 and 0.5450 UI. At ss with every wire load doubled the chain stops in its trim table as before (the merge at trim 48 toggled too few times). The split decks ahead of it passed their checks there, with the duty nodes within 1.0 mV over the settling deck's last periods and 0.27 mV over the measuring deck's.
 
 The drift bench (`signoff sim signoff/brolane.toml drift --corner ss`, same day) runs the chain and then its own decks, which did not change, so every move and sensitivity came out the same. The tolerated steps follow the trained margins and moved a little: VDD up 18.81 to 18.86 mV, VDD down 25.34 to 25.49 mV, temperature up 79.15 to 79.62 C and down 42.95 to 43.05 C, and the retrain interval 1.218 to 1.221 s. The bench took 285 CPU s against 354.
 
