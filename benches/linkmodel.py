@@ -81,7 +81,7 @@ CODE_PORTS = " ".join(f"pu{bit}" for bit in range(6)) + " " + " ".join(f"pd{bit}
 # state, since the 79 stages of rx_delay take most of the time.
 STROBE_PERIODS = 48
 MEASURED_PERIODS = 3
-STROBE_CLOCK_PERIODS = 7     # the last ones, whole; at ss ck_b rose only four times in 6
+STROBE_CLOCK_PERIODS = 7     # the last ones, whole; at ss ck_b rose only four times in 6 (2026-12-21)
 STROBE_KEPT_PERIODS = 6      # saved at the end of the settling deck
 STROBE_LOAD_STAGES = 3       # of rx_delay, on the merge output in the settling deck
 STROBE_FRONT = ("xpad_t", "xpad_c", "xfe_t", "xfe_c", "xmerge", "cstrobe_t", "cstrobe_c", "cstrobe")
@@ -92,7 +92,8 @@ LINE_ENDS = ("stt_pad", "stt_far", "stc_pad", "stc_far")
 STROBE_DUTY_JUMP_V = 1e-3
 STROBE_REST_PS = 300.0
 # With 8 fewer periods of settling at ss a duty node still moved 1.2 mV over three periods, and
-# the instants came 0.09 ps off
+# the instants came 0.09 ps off (failure note "Model chain: restarting the strobe deck from a
+# settled state", 2026-12-21)
 STROBE_DUTY_DRIFT_V = 2e-3
 STROBE_SPREAD_PS = 2.5
 TABLE_CODES = (0, 40, 79)
@@ -103,7 +104,8 @@ TRIM_PERIOD = 3              # index of the rising edge measured in the trim dec
 TRIP_SIGMAS = 3
 # KLU and the lane deck's looser vntol and abstol gave the same delay and trim tables within
 # 0.003 ps at tt for about 24 % and 10 % less CPU. The edge deck, the sampler sweep and the
-# strobe decks saved nothing measurable, so they keep ngspice's defaults.
+# strobe decks saved nothing measurable, so they keep ngspice's defaults (failure note "Model
+# chain: KLU and looser tolerances in the chain's other decks", 2026-12-21).
 TABLE_OPTIONS = "vntol=1e-5 abstol=1e-10 klu"
 
 # Sampler. The sampler bench's own sweep takes two CPU minutes at ss, so the model steps the
