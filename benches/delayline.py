@@ -11,6 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).parent))
 import simulate  # noqa: E402
+import waves  # noqa: E402
 from measure import MeasureError, crossings  # noqa: E402
 
 CODES = 80
@@ -56,6 +57,7 @@ DRIVER_LEAD_PS = 15.0
 # 1.5 ps the end codes moved the insertion by 0.28 ps.
 END_STEP_LIMIT_PS = 1.0
 RUNNING_STEP_LIMIT_PS = 1.5
+RUNNING_OPTIONS = "method=trap vntol=1e-5 abstol=1e-10 klu"
 
 # The sum of the 79 local steps must come within this fraction of the range measured end to end
 SUM_TOLERANCE = 0.05
@@ -378,7 +380,7 @@ def local_steps(arrivals, windows, changes, before, after, margin, guard):
 
 # decks
 
-def enable_lines(index, code, changes=None):
+def enable_lines(index, code, changes=None, breakpoints=True):
     """Enables driven as logic outputs: static at CODE, or each rising at its time in CHANGES."""
     lines = []
     for bit in range(ENABLES):
@@ -386,14 +388,18 @@ def enable_lines(index, code, changes=None):
         if changes is None:
             level = "{vdd}" if bit < code else "0"
             lines.append(f"Ven{index}_{bit} {name} 0 {level}")
-        else:
+        elif breakpoints:
             moment = changes[bit]
             lines.append(f"Ven{index}_{bit} {name} 0 pwl(0 0 {moment - ENABLE_EDGE_PS / 2:.2f}p 0 "
                          f"{moment + ENABLE_EDGE_PS / 2:.2f}p {{vdd}})")
+        else:
+            moment = changes[bit]
+            lines.append(waves.ramps(f"en{index}_{bit}", name, [(0.0, "0"), (round(moment - ENABLE_EDGE_PS / 2, 2), "0"),
+                                                                   (round(moment + ENABLE_EDGE_PS / 2, 2), "{vdd}")]))
     return lines
 
 
-def copy_lines(index, code, changes=None):
+def copy_lines(index, code, changes=None, breakpoints=True):
     ports = " ".join(f"en{index}_{bit}" for bit in range(ENABLES))
     return "\n".join([
         f"* code {code}" if changes is None else "* code walked from 0 to 79",
@@ -409,16 +415,18 @@ def copy_lines(index, code, changes=None):
         f"Nloadbp{index} lc{index} ckb{index} vdd vdd pmos_rvt l=20n nfin=14",
         f"Clt{index} lt{index} 0 {{0.15f*wire_scale*cap_scale}}",
         f"Clc{index} lc{index} 0 {{0.15f*wire_scale*cap_scale}}",
-        "\n".join(enable_lines(index, code, changes)),
+        "\n".join(enable_lines(index, code, changes, breakpoints)),
     ])
 
 
-def deck(title, copies, stop_ps, period, halves=(), chains=(), step_limit_ps=END_STEP_LIMIT_PS):
+def deck(title, copies, stop_ps, period, halves=(), chains=(), step_limit_ps=END_STEP_LIMIT_PS, breakpoints=True,
+         options="method=trap"):
     """COPIES lists (code, changes) for each copy of the line; every chain node is saved.
 
     HALVES, from plates(), gives each plate a start value: its chain node's while the load is
     enabled, 0 while it is not. CHAINS, from drivers(), gives every net of the enable drivers its
-    level at the copy's code.
+    level at the copy's code. Without BREAKPOINTS the strobe and the enables are B sources, so
+    that ngspice does not shorten its step at every corner of theirs.
     """
     saves = []
     for index in range(len(copies)):
@@ -429,7 +437,9 @@ def deck(title, copies, stop_ps, period, halves=(), chains=(), step_limit_ps=END
     # The source falls first, so in rises first and ck starts low.
     source = (f"Vstrobe strobe 0 pulse({{vdd}} 0 5p {EDGE_PS}p {EDGE_PS}p "
               f"{period / 2 - EDGE_PS}p {period}p)")
-    body = "\n\n".join(copy_lines(index, code, changes) for index, (code, changes) in enumerate(copies))
+    if not breakpoints:
+        source = waves.clock("strobe", "strobe", "{vdd}", 5.0, EDGE_PS, period / 2 - EDGE_PS, period)
+    body = "\n\n".join(copy_lines(index, code, changes, breakpoints) for index, (code, changes) in enumerate(copies))
 
     # Start the operating point from the rest state (in low, even chain nodes high, the plates of
     # disabled loads at 0). Without it ngspice falls back on gmin stepping, which costs more than a
@@ -456,7 +466,7 @@ Vdd vdd 0 {{vdd}}
 
 {chr(10).join(nodeset)}
 
-.options method=trap
+.options {options}
 .save {' '.join(saves)}
 .tran 0.5p {stop_ps:.0f}p 0 {step_limit_ps:g}p
 .end
@@ -535,9 +545,9 @@ def body():
     stop = max(predicted[guarded(windows[step], GUARD_NODES)[1]][after[step]] for step in range(ENABLES))
     stop += 2 * SCHEDULE_MARGIN_PS
     lead = DRIVER_LEAD_PS if any(nets for _, nets in chains) else 0.0
-    sources = [moment - lead for moment in changes]
-    plot = simulate.transient_ps(deck("delayline bench, code walked from 0 to 79", [(0, sources)], stop, period, halves, chains,
-                                      RUNNING_STEP_LIMIT_PS),
+    switching = [moment - lead for moment in changes]
+    plot = simulate.transient_ps(deck("delayline bench, code walked from 0 to 79", [(0, switching)], stop, period, halves, chains,
+                                      RUNNING_STEP_LIMIT_PS, breakpoints=False, options=RUNNING_OPTIONS),
                     "delayline_steps")
     in_rises = crossings(plot["time"], waveform(plot, "in0"), level, +1)
     arrivals = node_crossings(plot, 0, level)
@@ -548,7 +558,7 @@ def body():
             if rises.size != 1:
                 raise MeasureError(f"the driven gate of en{enable} rose {rises.size} times")
             gates.append(float(rises[0]))
-        lags = np.array(gates) - np.array(sources)
+        lags = np.array(gates) - np.array(switching)
         print(f"enable drivers: switch gates cross vdd/2 {lags.min():.1f} to {lags.max():.1f} ps after their sources")
         changes = gates
     steps = local_steps(arrivals, windows, changes, before, after, CHECK_MARGIN_PS, GUARD_NODES)

@@ -9,6 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).parent))
 import simulate  # noqa: E402
+import waves  # noqa: E402
 from delayline import drivers  # noqa: E402
 from measure import MeasureError, crossings  # noqa: E402
 
@@ -167,8 +168,7 @@ def deck(period, stop, chains=()):
                        f"v(ckb{index})={{vdd}} v(xbuf{index}.m)={{vdd}} v(xbuf{index}.s)={{vdd}} "
                        f"v(xbuf{index}.r)=0 {divider} {slaves} {chain}")
     saves = " ".join(f"v(in{index}) v(ck{index}) v(ph0_{index})" for index in range(len(WALKS)))
-    source = (f"Vstrobe strobe 0 pulse({{vdd}} 0 5p {EDGE_PS}p {EDGE_PS}p "
-              f"{period / 2 - EDGE_PS}p {period}p)")
+    source = waves.clock("strobe", "strobe", "{vdd}", 5.0, EDGE_PS, period / 2 - EDGE_PS, period)
     reset = (f"Vrst rst_src 0 pwl(0 {{vdd}} {RESET_PS}p {{vdd}} {RESET_PS + ENABLE_EDGE_PS}p 0)\n"
              f"Rrst rst_src rst {{{RESET_OHM}*res_scale}}")
     return f"""* delaystep bench, strobe delay code walked while the strobe runs
@@ -182,7 +182,7 @@ Vdd vdd 0 {{vdd}}
 
 {chr(10).join(initial)}
 
-.options method=trap
+.options method=trap vntol=1e-5 abstol=1e-10 klu
 .save {saves}
 .tran 0.5p {stop:.0f}p 0 {STEP_LIMIT_PS}p uic
 .end

@@ -11,6 +11,7 @@ import frontend  # noqa: E402
 import measure  # noqa: E402
 import simulate  # noqa: E402
 import trip as tripmod  # noqa: E402
+import waves  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 RX_TOP = ROOT / "circuits" / "top" / "rx_lane.sp"
@@ -61,6 +62,8 @@ TABLE_COPIES = 4
 STATE_LAG_PS = 20.0
 STATE_WARMUP_PERIODS = 1
 STARTUP_PS = 30.0           # the delay line and clock buffer settle from zero within this
+
+OPTIONS = "method=gear maxord=2 vntol=1e-5 abstol=1e-10 klu"
 
 
 class BenchError(RuntimeError):
@@ -250,13 +253,22 @@ def header(title):
             f"Vdd vdd 0 pwl(0 0 {RAMP_PS:.0f}p {{vdd}})", f"Vddq vddq 0 pwl(0 0 {RAMP_PS:.0f}p {{vddq}})"]
 
 
-def sources(stop_ps, vddq):
-    return [
-        f"Vpad_t line_t 0 {pwl(pad_points(STROBE_START_PS, stop_ps, vddq))}",
-        f"Vpad_c line_c 0 {pwl(pad_points(STROBE_START_PS, stop_ps, vddq, PERIOD_PS / 2, 1))}",
+def sources(stop_ps, vddq, breakpoints=True):
+    """Both strobe lines and the reset. Without BREAKPOINTS the lines are B sources, which place none."""
+    true_line = pad_points(STROBE_START_PS, stop_ps, vddq)
+    complement_line = pad_points(STROBE_START_PS, stop_ps, vddq, PERIOD_PS / 2, 1)
+    if breakpoints:
+        lines = [f"Vpad_t line_t 0 {pwl(true_line)}", f"Vpad_c line_c 0 {pwl(complement_line)}"]
+    else:
+        lines = [pad_source("t", true_line), pad_source("c", complement_line)]
+    return lines + [
         f"Vrst rst_src 0 pwl(0 {{vdd}} {RESET_PS:.1f}p {{vdd}} {RESET_PS + 15:.1f}p 0)",
         "Rrst rst_src rst 100",
     ]
+
+
+def pad_source(side, points):
+    return waves.ramps(f"pad_{side}", f"line_{side}", [(round(t, 3), f"{v:.5f}") for t, v in points])
 
 
 def path_copy(name, trim_code, shift_t, shift_c, delay_code=None, switches=None):
@@ -352,7 +364,7 @@ def path_deck(title, copies, stop_ps, vdd, vddq, extra_saves=(), keep_from=None)
     With KEEP_FROM set, every node is saved from that time on, so that a later deck can start
     from the state of this one.
     """
-    lines = header(title) + sources(stop_ps, vddq)
+    lines = header(title) + sources(stop_ps, vddq, breakpoints=False)
     saves = ["all"] if keep_from is not None else []
     saves += ["v(line_t)", "v(line_c)"]
     for name, trim_code, shift_t, shift_c, delay_code in copies:
@@ -361,7 +373,7 @@ def path_deck(title, copies, stop_ps, vdd, vddq, extra_saves=(), keep_from=None)
         if delay_code is not None:
             saves += [f"v(ck_{name})", f"v(ckb_{name})"]
     saves += list(extra_saves)
-    lines += [".options method=gear maxord=2",
+    lines += [f".options {OPTIONS}",
               f".save {' '.join(saves)}",
               f".tran 1p {stop_ps:.1f}p {keep_from or 0:.1f}p 1p uic",
               ".end", ""]
@@ -381,10 +393,9 @@ def table_deck(code_lists, vdd):
     high = PAD_ABOVE_PS
     lines = [f"* rx_strobe_merge trim table", simulate.header_and_netlist(), "Vdd vdd 0 {vdd}",
              # inverted at the stand-in output stage
-             f"Vin_t src_t 0 pulse({{vdd}} 0 {TABLE_START_PS}p {TABLE_EDGE_PS}p {TABLE_EDGE_PS}p "
-             f"{high - TABLE_EDGE_PS}p {PERIOD_PS}p)",
-             f"Vin_c src_c 0 pulse({{vdd}} 0 {TABLE_START_PS + PERIOD_PS / 2}p {TABLE_EDGE_PS}p {TABLE_EDGE_PS}p "
-             f"{high - TABLE_EDGE_PS}p {PERIOD_PS}p)"]
+             waves.clock("in_t", "src_t", "{vdd}", TABLE_START_PS, TABLE_EDGE_PS, high - TABLE_EDGE_PS, PERIOD_PS),
+             waves.clock("in_c", "src_c", "{vdd}", TABLE_START_PS + PERIOD_PS / 2, TABLE_EDGE_PS, high - TABLE_EDGE_PS,
+                         PERIOD_PS)]
     saves = []
     for index, codes in enumerate(code_lists):
         i = index
@@ -401,8 +412,7 @@ def table_deck(code_lists, vdd):
                 before, after = code_bits(codes[step - 1])[bit], code_bits(code)[bit]
                 if after != before:
                     points += [(moment, before), (moment + TABLE_EDGE_PS, after)]
-            text = " ".join(f"{t:.1f}p {{vdd*{level}}}" for t, level in points)
-            lines += [f"Vtrim{i}_{bit} trim_src{i}_{bit} 0 pwl({text})",
+            lines += [waves.ramps(f"trim{i}_{bit}", f"trim_src{i}_{bit}", [(t, f"{{vdd*{level}}}") for t, level in points]),
                       f"Rtrim{i}_{bit} trim_src{i}_{bit} trim{i}_{bit} 1k"]
         trim = " ".join(f"trim{i}_{bit}" for bit in range(TRIM_BITS))
         lines += [f"Xmerge{i} int{i} inc{i} {trim} out{i} vdd 0 rx_strobe_merge",
@@ -413,7 +423,7 @@ def table_deck(code_lists, vdd):
         inputs = [f"v(g{side}{i})={vdd:.4g} v(in{side}{i})=0" for side in ("t", "c")]
         trims = [f"v(trim{i}_{bit})={vdd * level:.4g}" for bit, level in enumerate(code_bits(codes[0]))]
         lines.append(".ic " + " ".join(inputs + trims + merge_rest_state(f"xmerge{i}", codes[0], vdd)))
-    lines += [".options method=gear maxord=2", f".save {' '.join(saves)}",
+    lines += [f".options {OPTIONS}", f".save {' '.join(saves)}",
               f".tran 1p {stop:.1f}p 0 1p uic", ".end", ""]
     return "\n".join(lines)
 
@@ -541,13 +551,17 @@ def ic_lines(values, per_line=16):
     return [".ic " + " ".join(items[index:index + per_line]) for index in range(0, len(items), per_line)]
 
 
-def shifted_pwl(points, moment):
-    """PWL text of POINTS moved MOMENT earlier, from the value at MOMENT on."""
+def shifted_points(points, moment):
+    """POINTS moved MOMENT earlier, from the value at MOMENT on."""
     times = np.array([t for t, _ in points])
     levels = np.array([v for _, v in points])
     kept = [(0.0, float(np.interp(moment, times, levels)))]
-    kept += [(t - moment, v) for t, v in points if t > moment + 1e-3]
-    return pwl(kept)
+    return kept + [(t - moment, v) for t, v in points if t > moment + 1e-3]
+
+
+def shifted_pwl(points, moment):
+    """PWL text of POINTS moved MOMENT earlier, from the value at MOMENT on."""
+    return pwl(shifted_points(points, moment))
 
 
 # runs
@@ -634,8 +648,11 @@ def clock_spacing(plot, name, vdd, start_ps):
 
 
 def delay_insertion(delay_code):
-    """A bound on the delay from the pads to ck at DELAY_CODE: 500 ps at code 0 and 3.5 ps a code, above the ss figures."""
-    return 500.0 + 3.5 * delay_code
+    """A bound on the delay from rx_delay's input to ck at DELAY_CODE: 250 ps at code 0 and 3.5 ps a code.
+
+    The delayline bench gave 128 ps at code 0 and 291 ps at code 79 at ss, the slowest corner.
+    """
+    return 250.0 + 3.5 * delay_code
 
 
 def body():
@@ -703,8 +720,8 @@ def trimmed_path(figures, table, cases, vdd, vddq):
         state.update(copy_state(plot, moment, name, chosen[name], vdd, delay_code is not None))
     lines = ["* strobe bench: trimmed merges, delay line and clock buffer, going on from the middle-code deck",
              simulate.header_and_netlist(), f'.include "{RX_TOP}"', "Vdd vdd 0 {vdd}", "Vddq vddq 0 {vddq}",
-             f"Vpad_t line_t 0 {shifted_pwl(pad_points(STROBE_START_PS, moment + stop, vddq), moment)}",
-             f"Vpad_c line_c 0 {shifted_pwl(pad_points(STROBE_START_PS, moment + stop, vddq, PERIOD_PS / 2, 1), moment)}",
+             pad_source("t", shifted_points(pad_points(STROBE_START_PS, moment + stop, vddq), moment)),
+             pad_source("c", shifted_points(pad_points(STROBE_START_PS, moment + stop, vddq, PERIOD_PS / 2, 1), moment)),
              "Vrst rst_src 0 0", "Rrst rst_src rst 100"]
     saves = []
     for name, delay_code in ((worse, codes), (other, None)):
@@ -715,7 +732,7 @@ def trimmed_path(figures, table, cases, vdd, vddq):
     # inside the devices, which uic would start from zero. That kicked the front ends' held
     # nodes and moved the merged high time by 1.3 ps over the first periods at ss.
     lines += ic_lines(state)
-    lines += [".options method=gear maxord=2", f".save {' '.join(saves)}",
+    lines += [f".options {OPTIONS}", f".save {' '.join(saves)}",
               f".tran 1p {stop:.1f}p 0 1p", ".end", ""]
     plot = simulate.transient_ps("\n".join(lines), "strobe_trimmed")
     duties, spacings = [], []
