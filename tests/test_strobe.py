@@ -331,3 +331,24 @@ def test_ic_lines_split_long_lists():
     assert len(lines) == 3
     assert lines[0].startswith(".ic v(n0)=0.5 v(n1)=0.5")
     assert lines[-1].count("v(") == 4
+
+
+def test_waits_cover_the_slowest_line_and_keep_the_pad_pattern():
+    # rx_delay in to ck at ss with the wires doubled (delayline bench), plus 30 ps for an enable's driver
+    assert strobe.delay_insertion(0) > 137.0 + 30.0
+    assert strobe.delay_insertion(79) > 320.0 + 30.0
+    # Each wait is shorter by whole two-period pad cycles than the old 500 ps and 3.5 ps a code, so
+    # every path edge keeps the pad period it was measured on.
+    for code in (0, 40, 79):
+        cycles = (500.0 + 3.5 * code - strobe.delay_insertion(code)) / (2 * PERIOD)
+        assert cycles == pytest.approx(round(cycles)) and cycles >= 1
+
+
+def test_pad_sources_without_breakpoints_carry_the_same_points():
+    plain, ramped = strobe.sources(1500.0, 0.3), strobe.sources(1500.0, 0.3, breakpoints=False)
+    assert plain[2:] == ramped[2:]
+    for line, source in zip(plain[:2], ramped[:2]):
+        assert source.startswith(("Bpad_t line_t 0 V = pwl(time, ", "Bpad_c line_c 0 V = pwl(time, "))
+        times = [float(token[:-1]) for token in line.split("pwl(")[1].rstrip(")").split()[0::2]]
+        values = source.split("pwl(time, ")[1].rstrip(")").split(", ")
+        assert [float(token[:-1]) for token in values[0::2]][:-1] == pytest.approx(times, abs=1e-3)
