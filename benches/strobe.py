@@ -63,7 +63,11 @@ STATE_LAG_PS = 20.0
 STATE_WARMUP_PERIODS = 1
 STARTUP_PS = 30.0           # the delay line and clock buffer settle from zero within this
 
-OPTIONS = "method=gear maxord=2 vntol=1e-5 abstol=1e-10 klu"
+# The trimmed deck only. The trim table and the middle-code deck keep ngspice's own tolerances and
+# the pads' breakpoints, because the codes chosen rest on them, and at ff the minus copy's two
+# nearest codes lie 0.03 ps apart in predicted error. With both changed it took code 59 there
+# instead of 60, which moved the duty after trim by 0.22 ps.
+TRIMMED_OPTIONS = "method=gear maxord=2 vntol=1e-5 abstol=1e-10 klu"
 
 
 class BenchError(RuntimeError):
@@ -364,7 +368,7 @@ def path_deck(title, copies, stop_ps, vdd, vddq, extra_saves=(), keep_from=None)
     With KEEP_FROM set, every node is saved from that time on, so that a later deck can start
     from the state of this one.
     """
-    lines = header(title) + sources(stop_ps, vddq, breakpoints=False)
+    lines = header(title) + sources(stop_ps, vddq)
     saves = ["all"] if keep_from is not None else []
     saves += ["v(line_t)", "v(line_c)"]
     for name, trim_code, shift_t, shift_c, delay_code in copies:
@@ -373,7 +377,7 @@ def path_deck(title, copies, stop_ps, vdd, vddq, extra_saves=(), keep_from=None)
         if delay_code is not None:
             saves += [f"v(ck_{name})", f"v(ckb_{name})"]
     saves += list(extra_saves)
-    lines += [f".options {OPTIONS}",
+    lines += [".options method=gear maxord=2",
               f".save {' '.join(saves)}",
               f".tran 1p {stop_ps:.1f}p {keep_from or 0:.1f}p 1p uic",
               ".end", ""]
@@ -393,9 +397,10 @@ def table_deck(code_lists, vdd):
     high = PAD_ABOVE_PS
     lines = [f"* rx_strobe_merge trim table", simulate.header_and_netlist(), "Vdd vdd 0 {vdd}",
              # inverted at the stand-in output stage
-             waves.clock("in_t", "src_t", "{vdd}", TABLE_START_PS, TABLE_EDGE_PS, high - TABLE_EDGE_PS, PERIOD_PS),
-             waves.clock("in_c", "src_c", "{vdd}", TABLE_START_PS + PERIOD_PS / 2, TABLE_EDGE_PS, high - TABLE_EDGE_PS,
-                         PERIOD_PS)]
+             f"Vin_t src_t 0 pulse({{vdd}} 0 {TABLE_START_PS}p {TABLE_EDGE_PS}p {TABLE_EDGE_PS}p "
+             f"{high - TABLE_EDGE_PS}p {PERIOD_PS}p)",
+             f"Vin_c src_c 0 pulse({{vdd}} 0 {TABLE_START_PS + PERIOD_PS / 2}p {TABLE_EDGE_PS}p {TABLE_EDGE_PS}p "
+             f"{high - TABLE_EDGE_PS}p {PERIOD_PS}p)"]
     saves = []
     for index, codes in enumerate(code_lists):
         i = index
@@ -412,7 +417,8 @@ def table_deck(code_lists, vdd):
                 before, after = code_bits(codes[step - 1])[bit], code_bits(code)[bit]
                 if after != before:
                     points += [(moment, before), (moment + TABLE_EDGE_PS, after)]
-            lines += [waves.ramps(f"trim{i}_{bit}", f"trim_src{i}_{bit}", [(t, f"{{vdd*{level}}}") for t, level in points]),
+            text = " ".join(f"{t:.1f}p {{vdd*{level}}}" for t, level in points)
+            lines += [f"Vtrim{i}_{bit} trim_src{i}_{bit} 0 pwl({text})",
                       f"Rtrim{i}_{bit} trim_src{i}_{bit} trim{i}_{bit} 1k"]
         trim = " ".join(f"trim{i}_{bit}" for bit in range(TRIM_BITS))
         lines += [f"Xmerge{i} int{i} inc{i} {trim} out{i} vdd 0 rx_strobe_merge",
@@ -423,7 +429,7 @@ def table_deck(code_lists, vdd):
         inputs = [f"v(g{side}{i})={vdd:.4g} v(in{side}{i})=0" for side in ("t", "c")]
         trims = [f"v(trim{i}_{bit})={vdd * level:.4g}" for bit, level in enumerate(code_bits(codes[0]))]
         lines.append(".ic " + " ".join(inputs + trims + merge_rest_state(f"xmerge{i}", codes[0], vdd)))
-    lines += [f".options {OPTIONS}", f".save {' '.join(saves)}",
+    lines += [".options method=gear maxord=2", f".save {' '.join(saves)}",
               f".tran 1p {stop:.1f}p 0 1p uic", ".end", ""]
     return "\n".join(lines)
 
@@ -732,7 +738,7 @@ def trimmed_path(figures, table, cases, vdd, vddq):
     # inside the devices, which uic would start from zero. That kicked the front ends' held
     # nodes and moved the merged high time by 1.3 ps over the first periods at ss.
     lines += ic_lines(state)
-    lines += [f".options {OPTIONS}", f".save {' '.join(saves)}",
+    lines += [f".options {TRIMMED_OPTIONS}", f".save {' '.join(saves)}",
               f".tran 1p {stop:.1f}p 0 1p", ".end", ""]
     plot = simulate.transient_ps("\n".join(lines), "strobe_trimmed")
     duties, spacings = [], []
