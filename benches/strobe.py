@@ -61,6 +61,10 @@ TABLE_COPIES = 4
 # the front ends again. It starts STATE_LAG_PS after a rising edge of the merge output.
 STATE_LAG_PS = 20.0
 STATE_WARMUP_PERIODS = 1
+# The merge settles on its new trim code over a few periods. At skew_vdd_low the path at code 0
+# came out 0.28 ps longer when its window opened two periods sooner, so the line waits this much
+# more before its first window.
+MERGE_SETTLE_PERIODS = 2
 STARTUP_PS = 30.0           # the delay line and clock buffer settle from zero within this
 
 # The trimmed deck only. The trim table and the middle-code deck keep ngspice's own tolerances and
@@ -719,7 +723,7 @@ def trimmed_path(figures, table, cases, vdd, vddq):
     moment = restart_moment(plot, [worse, other], vdd)
     codes = list(SPACING_CODES)
     warm = STATE_WARMUP_PERIODS * PERIOD_PS
-    switches, starts = spacing_schedule(codes, warm)
+    switches, starts = spacing_schedule(codes, warm + MERGE_SETTLE_PERIODS * PERIOD_PS)
     stop = starts[-1] + (SPACING_PERIODS + 1.5) * PERIOD_PS
     state = line_state(worse, codes, switches, vdd)
     for name, delay_code in ((worse, codes), (other, None)):
