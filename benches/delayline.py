@@ -57,6 +57,10 @@ DRIVER_LEAD_PS = 15.0
 # 1.5 ps the end codes moved the insertion by 0.28 ps.
 END_STEP_LIMIT_PS = 1.0
 RUNNING_STEP_LIMIT_PS = 1.5
+# The running line's enables are B sources, which place no breakpoints, and it runs with the lane
+# deck's looser vntol and abstol and KLU. The strobe keeps its breakpoints, which put every edge on
+# the same grid of time points. With the strobe a B source as well, single steps moved by up to
+# 0.25 ps and the smallest step by 0.13 ps at skew_vdd_low.
 RUNNING_OPTIONS = "method=trap vntol=1e-5 abstol=1e-10 klu"
 
 # The sum of the 79 local steps must come within this fraction of the range measured end to end
@@ -425,8 +429,8 @@ def deck(title, copies, stop_ps, period, halves=(), chains=(), step_limit_ps=END
 
     HALVES, from plates(), gives each plate a start value: its chain node's while the load is
     enabled, 0 while it is not. CHAINS, from drivers(), gives every net of the enable drivers its
-    level at the copy's code. Without BREAKPOINTS the strobe and the enables are B sources, so
-    that ngspice does not shorten its step at every corner of theirs.
+    level at the copy's code. Without BREAKPOINTS the enables are B sources, so that ngspice does
+    not shorten its step at every corner of theirs.
     """
     saves = []
     for index in range(len(copies)):
@@ -437,8 +441,6 @@ def deck(title, copies, stop_ps, period, halves=(), chains=(), step_limit_ps=END
     # The source falls first, so in rises first and ck starts low.
     source = (f"Vstrobe strobe 0 pulse({{vdd}} 0 5p {EDGE_PS}p {EDGE_PS}p "
               f"{period / 2 - EDGE_PS}p {period}p)")
-    if not breakpoints:
-        source = waves.clock("strobe", "strobe", "{vdd}", 5.0, EDGE_PS, period / 2 - EDGE_PS, period)
     body = "\n\n".join(copy_lines(index, code, changes, breakpoints) for index, (code, changes) in enumerate(copies))
 
     # Start the operating point from the rest state (in low, even chain nodes high, the plates of

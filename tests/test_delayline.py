@@ -242,7 +242,7 @@ def test_an_enable_edge_inside_a_window_crossing_fails():
         delayline.local_steps(arrivals[:, :max(before)], windows, changes, before, after, 8.0, 0)
 
 
-def test_running_deck_without_breakpoints_has_no_pulse_or_pwl(monkeypatch, tmp_path):
+def test_running_deck_without_breakpoints_has_no_pwl_enable(monkeypatch, tmp_path):
     for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         monkeypatch.setenv(key, str(tmp_path / "x.spice"))
     (tmp_path / "x.spice").write_text("")
@@ -250,7 +250,7 @@ def test_running_deck_without_breakpoints_has_no_pulse_or_pwl(monkeypatch, tmp_p
     plain = delayline.deck("t", [(0, changes)], 9000.0, 125.0)
     ramped = delayline.deck("t", [(0, changes)], 9000.0, 125.0, breakpoints=False, options="method=trap klu")
     assert plain.count(" pwl(") == 79 and " pulse(" in plain and ".options method=trap\n" in plain
-    assert " pwl(" not in ramped.replace("pwl(time", "") and " pulse(" not in ramped
+    assert " pwl(" not in ramped.replace("pwl(time", "") and ramped.count(" pulse(") == 1
     assert ramped.count("V = pwl(time, 0p, 0, ") == 79 and ".options method=trap klu\n" in ramped
     # en40 rises from 4392.5 to 4407.5 ps in both
     assert "4392.50p 0 4407.50p {vdd})" in plain and "4392.5p, 0, 4407.5p, {vdd}" in ramped
