@@ -11,7 +11,6 @@ import frontend  # noqa: E402
 import measure  # noqa: E402
 import simulate  # noqa: E402
 import trip as tripmod  # noqa: E402
-import waves  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 RX_TOP = ROOT / "circuits" / "top" / "rx_lane.sp"
@@ -61,15 +60,14 @@ TABLE_COPIES = 4
 # the front ends again. It starts STATE_LAG_PS after a rising edge of the merge output.
 STATE_LAG_PS = 20.0
 STATE_WARMUP_PERIODS = 1
-# The merge settles on its new trim code over a few periods. At skew_vdd_low the path at code 0
-# came out 0.28 ps longer when its window opened two periods sooner, so the line waits this much
-# more before its first window.
+# The first spacing window opens where it did with the old 500 ps waits, so that the path at
+# code 0 is measured on the same edge as before.
 MERGE_SETTLE_PERIODS = 2
 STARTUP_PS = 30.0           # the delay line and clock buffer settle from zero within this
 
-# The trimmed deck only. The trim table and the middle-code deck keep ngspice's own tolerances and
-# the pads' breakpoints, because the codes chosen rest on them, and at ff the minus copy's two
-# nearest codes lie 0.03 ps apart in predicted error. With both changed it took code 59 there
+# The trimmed deck only. The trim table and the middle-code deck keep ngspice's own tolerances,
+# because the codes chosen rest on them, and at ff the minus copy's two nearest codes lie 0.03 ps
+# apart in predicted error. With these options and B sources in both decks it took code 59 there
 # instead of 60, which moved the duty after trim by 0.22 ps.
 TRIMMED_OPTIONS = "method=gear maxord=2 vntol=1e-5 abstol=1e-10 klu"
 
@@ -261,22 +259,13 @@ def header(title):
             f"Vdd vdd 0 pwl(0 0 {RAMP_PS:.0f}p {{vdd}})", f"Vddq vddq 0 pwl(0 0 {RAMP_PS:.0f}p {{vddq}})"]
 
 
-def sources(stop_ps, vddq, breakpoints=True):
-    """Both strobe lines and the reset. Without BREAKPOINTS the lines are B sources, which place none."""
-    true_line = pad_points(STROBE_START_PS, stop_ps, vddq)
-    complement_line = pad_points(STROBE_START_PS, stop_ps, vddq, PERIOD_PS / 2, 1)
-    if breakpoints:
-        lines = [f"Vpad_t line_t 0 {pwl(true_line)}", f"Vpad_c line_c 0 {pwl(complement_line)}"]
-    else:
-        lines = [pad_source("t", true_line), pad_source("c", complement_line)]
-    return lines + [
+def sources(stop_ps, vddq):
+    return [
+        f"Vpad_t line_t 0 {pwl(pad_points(STROBE_START_PS, stop_ps, vddq))}",
+        f"Vpad_c line_c 0 {pwl(pad_points(STROBE_START_PS, stop_ps, vddq, PERIOD_PS / 2, 1))}",
         f"Vrst rst_src 0 pwl(0 {{vdd}} {RESET_PS:.1f}p {{vdd}} {RESET_PS + 15:.1f}p 0)",
         "Rrst rst_src rst 100",
     ]
-
-
-def pad_source(side, points):
-    return waves.ramps(f"pad_{side}", f"line_{side}", [(round(t, 3), f"{v:.5f}") for t, v in points])
 
 
 def path_copy(name, trim_code, shift_t, shift_c, delay_code=None, switches=None):
@@ -561,17 +550,13 @@ def ic_lines(values, per_line=16):
     return [".ic " + " ".join(items[index:index + per_line]) for index in range(0, len(items), per_line)]
 
 
-def shifted_points(points, moment):
-    """POINTS moved MOMENT earlier, from the value at MOMENT on."""
+def shifted_pwl(points, moment):
+    """PWL text of POINTS moved MOMENT earlier, from the value at MOMENT on."""
     times = np.array([t for t, _ in points])
     levels = np.array([v for _, v in points])
     kept = [(0.0, float(np.interp(moment, times, levels)))]
-    return kept + [(t - moment, v) for t, v in points if t > moment + 1e-3]
-
-
-def shifted_pwl(points, moment):
-    """PWL text of POINTS moved MOMENT earlier, from the value at MOMENT on."""
-    return pwl(shifted_points(points, moment))
+    kept += [(t - moment, v) for t, v in points if t > moment + 1e-3]
+    return pwl(kept)
 
 
 # runs
@@ -730,8 +715,8 @@ def trimmed_path(figures, table, cases, vdd, vddq):
         state.update(copy_state(plot, moment, name, chosen[name], vdd, delay_code is not None))
     lines = ["* strobe bench: trimmed merges, delay line and clock buffer, going on from the middle-code deck",
              simulate.header_and_netlist(), f'.include "{RX_TOP}"', "Vdd vdd 0 {vdd}", "Vddq vddq 0 {vddq}",
-             pad_source("t", shifted_points(pad_points(STROBE_START_PS, moment + stop, vddq), moment)),
-             pad_source("c", shifted_points(pad_points(STROBE_START_PS, moment + stop, vddq, PERIOD_PS / 2, 1), moment)),
+             f"Vpad_t line_t 0 {shifted_pwl(pad_points(STROBE_START_PS, moment + stop, vddq), moment)}",
+             f"Vpad_c line_c 0 {shifted_pwl(pad_points(STROBE_START_PS, moment + stop, vddq, PERIOD_PS / 2, 1), moment)}",
              "Vrst rst_src 0 0", "Rrst rst_src rst 100"]
     saves = []
     for name, delay_code in ((worse, codes), (other, None)):

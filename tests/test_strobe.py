@@ -346,12 +346,3 @@ def test_waits_cover_the_slowest_line_and_keep_the_pad_pattern():
     _, starts = strobe.spacing_schedule([0, 40, 79], (strobe.STATE_WARMUP_PERIODS + strobe.MERGE_SETTLE_PERIODS) * PERIOD)
     assert starts[0] == pytest.approx(strobe.STATE_WARMUP_PERIODS * PERIOD + 500.0)
 
-
-def test_pad_sources_without_breakpoints_carry_the_same_points():
-    plain, ramped = strobe.sources(1500.0, 0.3), strobe.sources(1500.0, 0.3, breakpoints=False)
-    assert plain[2:] == ramped[2:]
-    for line, source in zip(plain[:2], ramped[:2]):
-        assert source.startswith(("Bpad_t line_t 0 V = pwl(time, ", "Bpad_c line_c 0 V = pwl(time, "))
-        times = [float(token[:-1]) for token in line.split("pwl(")[1].rstrip(")").split()[0::2]]
-        values = source.split("pwl(time, ")[1].rstrip(")").split(", ")
-        assert [float(token[:-1]) for token in values[0::2]][:-1] == pytest.approx(times, abs=1e-3)

@@ -59,7 +59,7 @@ The testbench runs two decks. The first holds codes 0 and 79 for six strobe cycl
 
 The second deck measures all 79 steps in one running line. The code starts at 0 and each enable is asserted in turn with a 15 ps edge. A step changes only the stages around its own pair of loads, so it is measured there, between the node before the pair and two nodes after it. One strobe edge crosses that window just before the enable switches and the next one just after, and the step is the difference of their crossing times. The enable times are placed from the arrival times of the first deck, interpolated by the loads already asserted, so that no enable edge falls within 25 ps of a window crossing it affects. Each source switches 15 ps ahead of its scheduled moment, about the driver's delay at ss. The bench then takes the moment each driven gate crosses vdd/2 in the run itself and fails if a window crossing comes within 8 ps of a gate edge that touches its window. For example, at ss en40 (nodes n4 and n5) switched at 4014 ps, 152 ps after en39 (nodes n2 and n3), whose window overlaps its own, so the next strobe edge crossed n3 to n7 at the new code. Steps whose windows lie far apart along the chain share a strobe edge, so several enables can switch within one strobe period, while steps whose windows overlap (each widened by one node on either side) still switch in code order. On the 14 loaded stages of the line most windows overlap, so the running line takes 57 to 71 strobe edges and 7.6 to 9.5 ns. On the old line of 31 stages it took 4.8 to 7.1 ns, and every step stayed within 0.11 ps of a run that gave each step an edge of its own (failure note "Block benches: more CPU time than the plan allows").
 
-The first deck runs at a 1 ps step limit and the running line at 1.5 ps, because its steps are differences of crossings on like edges (at ss no step moved by more than 0.09 ps against a 1 ps run, and at ff the largest and smallest steps rose by 0.02 and 0.05 ps, see the failure note "rx_delay: 394.5 ps of insertion at ss at code 0").
+In the running line the enables are B sources with the same waveforms as PWL sources, because ngspice cuts its step at every breakpoint that a PWL source places. The strobe keeps its pulse source, whose breakpoints put every strobe edge on the same grid of time points, so that the before and after edges of a step are computed alike. That deck also runs with KLU and the lane deck's looser vntol and abstol. The first deck runs at a 1 ps step limit and the running line at 1.5 ps, because its steps are differences of crossings on like edges (at ss no step moved by more than 0.09 ps against a 1 ps run, and at ff the largest and smallest steps rose by 0.02 and 0.05 ps, see the failure note "rx_delay: 394.5 ps of insertion at ss at code 0").
 
 The delay table is the code 0 delay plus the running sum of the steps, and it is written to delay_table.csv in the run folder. The range is taken end to end from the first deck. The bench prints the sum of the steps against it and fails if they differ by more than 5 %. At ss the steps add up to 163.32 ps against 163.35 ps measured end to end, and they run from 1.88 to 2.16 ps.
 
@@ -69,7 +69,7 @@ Figures printed are the step (largest and smallest), range, count of steps below
 
 ### Stepping the code while the strobe runs
 
-benches/delaystep.py checks that walking the code does not cut a strobe pulse (design review F9). Two copies of rx_delay, rx_clkbuf and rx_div4 run from the same strobe source as above. The phases and ck and ck_b carry inverter loads for the samplers and demuxes. The divider is reset through 100 Ohm for the first 300 ps. One copy walks the code up from 0 to 5 and the other down from 79 to 74, one step at a time and 8 strobe cycles apart, as the logic does. Each stepped enable is driven from a PWL source with 15 ps edges, as a logic output would drive it, and every driver net starts at its level for the first code. Every step lands one fifth of a strobe period later in the cycle than the one before, so the steps meet the running chain at five different phases.
+benches/delaystep.py checks that walking the code does not cut a strobe pulse (design review F9). Two copies of rx_delay, rx_clkbuf and rx_div4 run from the same strobe waveform as above, written as a B source so that it places no breakpoints. The phases and ck and ck_b carry inverter loads for the samplers and demuxes. The divider is reset through 100 Ohm for the first 300 ps. One copy walks the code up from 0 to 5 and the other down from 79 to 74, one step at a time and 8 strobe cycles apart, as the logic does. Each stepped enable is driven from a PWL source with 15 ps edges, as a logic output would drive it, and every driver net starts at its level for the first code. Every step lands one fifth of a strobe period later in the cycle than the one before, so the steps meet the running chain at five different phases.
 
 The run ends five strobe cycles after the last step, which leaves a whole divider period after it. From three strobe cycles before the first step to the end, the bench counts ph0 periods that differ from four strobe periods by more than 10 ps (divider_period_errors) and ck periods that differ from one by more than 10 ps (ck_period_errors). A lost or extra strobe pulse moves a period by at least 62.5 ps and one step by at most 2.2 ps. It also checks that ck moved by at least 0.5 ps a step in the right direction, so that a walk which never reached the line fails. The transient runs with a 2 ps step limit, which is ample for a 10 ps tolerance. The measurement code has its tests in tests/test_delaystep.py.
 
