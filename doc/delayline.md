@@ -111,6 +111,25 @@ Each corner of delaystep checks both walks of 5 steps.
 
 The worst period errors are 2.3 ps or less, about one step of the line and far from the 62.5 ps that a cut pulse would cost, so no walk at any corner cut a strobe pulse or made the divider slip. The first run of this bench on the switched-plate line, with the plates held at vdd, stopped at ff and skew_vdd_low (see the failure note "rx_delay: 394.5 ps of insertion at ss at code 0").
 
+### Run time
+
+The plan gives a block bench 180 CPU s a corner. In the clean CI run of 15f09f0 the delayline bench took 145 to 170 s a corner and delaystep 166 to 184 s. Run one or two at a time, the same benches take 79 to 105 s, so most of the excess is the load of a whole run. About 92 % of every deck's analysis goes into evaluating the devices, and the enable drivers are half of them. We cut time points and Newton iterations where the figures allow it. The running line's enables and the delaystep strobe are B sources, which place no breakpoints, and both decks run with KLU and the lane deck's looser vntol and abstol. The failure note "Delay and strobe benches: still over 180 CPU s a corner under load" lists what was tried and not kept.
+
+The CPU seconds below come from `signoff sim signoff/brolane.toml BENCH --corner CORNER --at wire_scale=1.0` (and wire_scale=2.0 for ss with wires doubled), schematic, on 2026-12-21 between 19:45 and 20:50 UTC, at most two at a time on 8 cores shared with other work (load 2 to 6). Before is the benches of commit 0c11d0b and after those of commit 73c7f08.
+
+| Corner | delayline before | after | step max, before and after | step min, before and after | delaystep before | after | worst divider period error, before and after |
+|---|---|---|---|---|---|---|---|
+| tt | 78.8 | 71.1 | 1.769, 1.765 | 1.455, 1.513 | 99.5 | 86.5 | +1.73, +1.92 |
+| ss | 85.7 | 79.6 | 2.160, 2.163 | 1.878, 1.877 | 98.5 | 84.2 | +2.09, +2.15 |
+| ff | 89.8 | 60.3 | 1.618, 1.654 | 1.382, 1.382 | 102.7 | 89.5 | -1.71, +1.76 |
+| skew_vdd_high | 85.5 | 74.8 | 1.853, 1.855 | 1.581, 1.554 | 104.6 | 81.6 | +1.78, +1.82 |
+| skew_vdd_low | 80.9 | 72.6 | 1.785, 1.772 | 1.507, 1.501 | 101.8 | 86.5 | +1.81, -1.85 |
+| ss, wires doubled | 85.0 | 73.5 | 2.468, 2.474 | 1.942, 1.944 | | | |
+
+Steps and errors are in ps. The range, the insertion, the duty error, the skew and the slowest edge come from the deck of codes 0 and 79, which was not changed, and they are the same as before. The largest and smallest steps stayed within 0.06 ps and the sum of the steps within 0.47 ps (skew_vdd_low). A few single steps moved by up to 0.22 ps (en45 at skew_vdd_low went from 1.72 to 1.50 ps, and en5 at ff from 1.62 to 1.48 ps), which is the scatter of a step taken on one pair of edges at a 1.5 ps step limit. Every delaystep corner still has 0 of 19 or 20 divider periods and 0 ck periods off, and the worst ck period error moved by 0.24 ps at most.
+
+Because the load changed during these runs, the same corner was also run before and after side by side at tt. delayline took 80.1 s against 73.4 s and delaystep 109.9 s against 86.5 s. Run again alone with `.options acct`, the running line went from 6,867 time points and 26,412 Newton iterations to 6,372 and 23,455 (62.2 against 52.7 CPU s), and the delaystep deck from 3,558 and 14,953 to 3,012 and 12,743 (104.1 against 82.2 s). Every corner is now under 90 s on this machine. Scaled by the ratio between those CI runs and our runs of the old benches, a CI run as loaded as that of 15f09f0 would put delayline at about 110 to 150 s and delaystep at about 140 to 155 s, and one as loaded as that of 0c11d0b both at about 180 to 240 s, still over the 180 s.
+
 ## Not covered
 
 - No mismatch run. The line is monotonic by construction under any threshold offset, but the step spread and the duty error of rx_clkbuf under 15 mV per device are not measured.

@@ -132,7 +132,7 @@ benches/strobe.py runs at every corner in four steps.
 1. The merge alone at all 64 trim codes, on stand-in inputs (an 8/6-fin inverter behind 100 ohm, 15 ps edges, 76.4 ps high in each period, the complement half a period later), loaded by the 6-fin input of rx_delay. Four copies step through sixteen codes each, two periods a code, and the second period of each code is measured. The deck starts from the merge's rest state instead of an operating point, which needed gmin and source stepping with many copies and doubled the deck's CPU time. This gives the trim table, its steps and its reach.
 2. The trip sigma of rx_frontend's first stage from the frontend bench's mismatch loop, and the NMOS offset that moves the trip point by 3 sigma.
 3. Both front ends with their pads and the merge at code 32, in two copies: true line at +3 sigma and complement at -3 sigma, and the opposite. Each pad is driven through 50 ohm by the first lane's ss pad waveform, scaled with VDDQ: 0.063 to 0.239 V at VDDQ 0.285 V, 25 ps edges, above VDDQ/2 for 75.8 and 77 ps in turn (the rising and falling edges take turns moving by 0.3 ps). The bench prints what the pad actually shows. The duty loops need about 30 periods to pull the offsets in, so the bench lets the path settle for 40 periods. The duty error over the next eight periods then gives, through the trim table, the code nearest 50 %. The first and last four of those periods must agree to within 0.3 ps, or the bench reports that the high time has not settled.
-4. The worse copy at its trimmed code with rx_delay, rx_clkbuf and a 14-fin inverter on each clock (two samplers and the divider, as in the delayline bench), and the other copy at its trimmed code. This deck goes on from the state of the deck of step 3 instead of settling the front ends again. Step 3 saves every node over its last ten periods, and the deck starts 20 ps after a rising edge of the merge output near its end, with every node of pads, front ends and merges at the voltage it had there, the pads' waveform shifted to match and the trim enables at their new code. The delay line and clock buffer start empty with a high input, from an operating point of those blocks alone. The deck then finds its own operating point with all of these nodes held, which solves the nodes inside the devices. After one period for the merge to take its new code, the delay line holds code 0 and then steps to 40 and 79. Each spacing window of two clock periods (the pads' waveform repeats every two) opens once the edges that entered the line at the code before have left it (250 ps plus 3.5 ps a code of the deeper code, against 128 ps at code 0 and 291 ps at code 79 from the line's input to ck at ss), and the next code is set a period and a half after the window. The first window waits two periods more, because the merge settles on its new trim code over a few periods (at skew_vdd_low the path at code 0 came out 0.28 ps longer two periods sooner). The pads of this deck, unlike those of steps 1 and 3, are B sources, which place no breakpoints, and it runs with KLU and the lane deck's looser vntol and abstol. The bench prints the duty error at the merge output after trim over eight periods, the ck to ck_b spacing at each code, and the delay from a rising edge of in_c at the merge to the rising edge of ck that it causes, at codes 0 and 79 (`path_code0_ps` and `path_code79_ps`).
+4. The worse copy at its trimmed code with rx_delay, rx_clkbuf and a 14-fin inverter on each clock (two samplers and the divider, as in the delayline bench), and the other copy at its trimmed code. This deck goes on from the state of the deck of step 3 instead of settling the front ends again. Step 3 saves every node over its last ten periods, and the deck starts 20 ps after a rising edge of the merge output near its end, with every node of pads, front ends and merges at the voltage it had there, the pads' waveform shifted to match and the trim enables at their new code. The delay line and clock buffer start empty with a high input, from an operating point of those blocks alone. The deck then finds its own operating point with all of these nodes held, which solves the nodes inside the devices. After one period for the merge to take its new code, the delay line holds code 0 and then steps to 40 and 79. Each spacing window of two clock periods (the pads' waveform repeats every two) opens once the edges that entered the line at the code before have left it (250 ps plus 3.5 ps a code of the deeper code, against 128 ps at code 0 and 291 ps at code 79 from the line's input to ck at ss), and the next code is set a period and a half after the window. The first window waits two periods more, so that it opens where it did with the earlier bound of 500 ps and the path at code 0 is taken on the same edge as before. Every later window opens 250 ps or 500 ps sooner than with that bound, whole two-period cycles of the pads. This deck runs with KLU and the lane deck's looser vntol and abstol. The bench prints the duty error at the merge output after trim over eight periods, the ck to ck_b spacing at each code, and the delay from a rising edge of in_c at the merge to the rising edge of ck that it causes, at codes 0 and 79 (`path_code0_ps` and `path_code79_ps`).
 
 The front ends do not see the trim code, because the merge's inputs load them alike at every code, so they can go on from step 3. A restart that set the node voltages with uic instead left the nodes inside the devices at zero, which kicked the held nodes of the front ends and moved the merged high time by 1.3 ps over the first periods at ss. The failure note "Block benches: more CPU time than the plan allows" gives the check against a trimmed deck that settles the path for the full 40 periods.
 
