@@ -196,3 +196,19 @@ The demux bench now drives its strobe with ck high 2 ps longer than half a perio
 | ff | +0.67 ps | 55.42 ps (at least 40) | 0 of 144 |
 
 The clock buffer's own duty error takes part of the 2 ps back, more at ff than at ss.
+
+### Run time
+
+The plan gives a block bench 180 CPU s a corner, and in the clean CI run of 15f09f0 the strobe bench took 162 to 190 s. Run one or two at a time it takes 95 to 104 s, so most of the excess is the load of a whole run. At tt the trim table took 17 s of analysis, the middle-code deck 24 s and the trimmed deck 53 s, three quarters of it in the delay line. The trimmed deck's spacing windows waited for 500 ps plus 3.5 ps a code, a bound set for the old rx_delay, and they now wait 250 ps less (see the testbench above), so the deck runs 2.85 ns instead of 3.35 ns. It also runs with KLU and the lane deck's looser vntol and abstol. The trim table and the middle-code deck were left as they were, because the codes chosen rest on them. The failure note "Delay and strobe benches: still over 180 CPU s a corner under load" lists what was tried and not kept.
+
+The CPU seconds below come from `signoff sim signoff/brolane.toml strobe --corner CORNER --at wire_scale=1.0`, schematic, on 2026-12-21 between 19:45 and 20:50 UTC, at most two at a time on 8 cores shared with other work (load 2 to 6). Before is the bench of commit 0c11d0b and after that of commit 73c7f08.
+
+| Corner | CPU s before | after | duty after trim, before and after | ck to ck_b error, before and after | path at code 79, before and after |
+|---|---|---|---|---|---|
+| tt | 101.2 | 78.6 | -0.190, -0.190 | -1.000, -1.003 | 278.52, 278.51 |
+| ss | 94.7 | 73.8 | +0.148, +0.149 | -0.259, -0.261 | 355.07, 355.07 |
+| ff | 100.2 | 87.1 | +0.080, +0.080 | -0.912, -0.912 | 235.77, 235.77 |
+| skew_vdd_high | 104.0 | 69.9 | -0.090, -0.089 | -0.351, -0.350 | 283.42, 283.42 |
+| skew_vdd_low | 104.4 | 84.8 | -0.451, -0.451 | -1.637, -1.640 | 288.13, 288.13 |
+
+Figures are in ps. The trim table, its figures, the untrimmed duty errors, the codes chosen and the path at code 0 are the same as before at every corner, and the spacing at each code moved by 0.02 ps at most. Because the load changed during these runs, tt was also run before and after side by side, which took 80.3 s against 71.8 s. Run again alone with `.options acct`, the trimmed deck went from 4,044 time points and 14,921 Newton iterations to 3,442 and 12,081 (55.5 against 42.7 CPU s). Scaled by the ratio between the CI runs and our runs of the old bench, a CI run as loaded as that of 15f09f0 would put the bench at about 120 to 160 s, and one as loaded as that of 0c11d0b (221 to 261 s) at about 160 to 215 s.
