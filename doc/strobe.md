@@ -211,4 +211,4 @@ The CPU seconds below come from `signoff sim signoff/brolane.toml strobe --corne
 | skew_vdd_high | 104.0 | 69.9 | -0.090, -0.089 | -0.351, -0.350 | 283.42, 283.42 |
 | skew_vdd_low | 104.4 | 84.8 | -0.451, -0.451 | -1.637, -1.640 | 288.13, 288.13 |
 
-Figures are in ps. The trim table, its figures, the untrimmed duty errors, the codes chosen and the path at code 0 are the same as before at every corner, and the spacing at each code moved by 0.02 ps at most. Because the load changed during these runs, tt was also run before and after side by side, which took 80.3 s against 71.8 s. Run again alone with `.options acct`, the trimmed deck went from 4,044 time points and 14,921 Newton iterations to 3,442 and 12,081 (55.5 against 42.7 CPU s). Scaled by the ratio between the CI runs and our runs of the old bench, a CI run as loaded as that of 15f09f0 would put the bench at about 120 to 160 s, and one as loaded as that of 0c11d0b (221 to 261 s) at about 160 to 215 s.
+Figures are in ps. The trim table, its figures, the untrimmed duty errors, the codes chosen and the path at code 0 are the same as before at every corner, and the spacing at each code moved by 0.02 ps at most. Because the load changed during these runs, tt was also run before and after side by side, which took 80.3 s against 71.8 s. Run again alone with `.options acct`, the trimmed deck went from 4,044 time points and 14,921 Newton iterations to 3,442 and 12,081 (55.5 against 42.7 CPU s). Scaled by the ratio between the CI runs and our runs of the old bench, a CI run as loaded as that of 15f09f0 would put the bench at about 120 to 160 s, and one as loaded as that of 0c11d0b (221 to 261 s) at about 170 to 215 s.
