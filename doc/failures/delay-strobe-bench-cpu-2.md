@@ -5,7 +5,7 @@ In the clean CI run of 15f09f0 the delayline bench took 145 to 170 CPU s a corne
 ## What was kept
 
 - The running line's enables and the delaystep strobe are B sources, which place no breakpoints. After each breakpoint ngspice restarts at a tenth of its step, so every corner of a pulse or PWL source cost about four extra time points.
-- vntol=1e-5, abstol=1e-10 and KLU in the running line, the delaystep deck and the strobe bench's trimmed deck, as in the lane deck. On their own they saved 4 to 6 % of the Newton iterations and moved no step of the running line by more than 0.0004 ps (skew_vdd_low and tt).
+- vntol=1e-5, abstol=1e-10 and KLU in the running line, the delaystep deck and the strobe bench's trimmed deck, as in the lane deck. On their own they saved 4 to 6 % of the Newton iterations and moved no step of the running line by more than 0.002 ps at tt and skew_vdd_low.
 - Shorter waits in the strobe bench's trimmed deck, 250 ps plus 3.5 ps a code instead of 500 ps plus 3.5 ps a code, a bound set for the old rx_delay. The first window still opens where it did.
 
 The two document pages give the figures and CPU times before and after at every corner. Every corner is now under 90 s on this machine, but scaled by the load of the two CI runs, delayline and delaystep would take about 180 to 240 s and the strobe bench about 170 to 215 s in a run as loaded as that of 0c11d0b.
