@@ -115,7 +115,7 @@ The worst period errors are 2.3 ps or less, about one step of the line and far f
 
 The plan gives a block bench 180 CPU s a corner. In the clean CI run of 15f09f0 the delayline bench took 145 to 170 s a corner and delaystep 166 to 184 s. Run one or two at a time, the same benches take 79 to 105 s, so most of the excess is the load of a whole run. About 92 % of every deck's analysis goes into evaluating the devices, and the enable drivers are half of them. We cut time points and Newton iterations where the figures allow it. The running line's enables and the delaystep strobe are B sources, which place no breakpoints, and both decks run with KLU and the lane deck's looser vntol and abstol. The failure note "Delay and strobe benches: still over 180 CPU s a corner under load" lists what was tried and not kept.
 
-The CPU seconds below come from `signoff sim signoff/brolane.toml BENCH --corner CORNER --at wire_scale=1.0` (and wire_scale=2.0 for ss with wires doubled), schematic, on 2026-12-21 between 19:45 and 20:50 UTC, at most two at a time on 8 cores shared with other work (load 2 to 6). Before is the benches of commit 0c11d0b and after those of commit 73c7f08.
+The CPU seconds below come from `signoff sim signoff/brolane.toml BENCH --corner CORNER --at wire_scale=1.0` (and wire_scale=2.0 for ss with wires doubled), schematic, on 2026-12-21 between 19:45 and 20:50 UTC, at most two at a time on 8 cores shared with other work (load 2 to 6). Before is the benches of commit 0c11d0b and after those of commit 73c7f08 (delaystep at ss, ff and skew_vdd_high on commit 2ee6311 and at skew_vdd_low on 73af405, whose delaystep bench is the same).
 
 | Corner | delayline before | after | step max, before and after | step min, before and after | delaystep before | after | worst divider period error, before and after |
 |---|---|---|---|---|---|---|---|
