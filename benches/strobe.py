@@ -62,7 +62,7 @@ STATE_LAG_PS = 20.0
 STATE_WARMUP_PERIODS = 1
 # The first spacing window opens where it did with the old 500 ps waits, so that the path at
 # code 0 is measured on the same edge as before.
-MERGE_SETTLE_PERIODS = 2
+FIRST_WINDOW_EXTRA_PERIODS = 2
 STARTUP_PS = 30.0           # the delay line and clock buffer settle from zero within this
 
 # The trimmed deck only. The trim table and the middle-code deck keep ngspice's own tolerances,
@@ -708,7 +708,7 @@ def trimmed_path(figures, table, cases, vdd, vddq):
     moment = restart_moment(plot, [worse, other], vdd)
     codes = list(SPACING_CODES)
     warm = STATE_WARMUP_PERIODS * PERIOD_PS
-    switches, starts = spacing_schedule(codes, warm + MERGE_SETTLE_PERIODS * PERIOD_PS)
+    switches, starts = spacing_schedule(codes, warm + FIRST_WINDOW_EXTRA_PERIODS * PERIOD_PS)
     stop = starts[-1] + (SPACING_PERIODS + 1.5) * PERIOD_PS
     state = line_state(worse, codes, switches, vdd)
     for name, delay_code in ((worse, codes), (other, None)):

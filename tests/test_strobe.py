@@ -343,6 +343,6 @@ def test_waits_cover_the_slowest_line_and_keep_the_pad_pattern():
         cycles = (500.0 + 3.5 * code - strobe.delay_insertion(code)) / (2 * PERIOD)
         assert cycles == pytest.approx(round(cycles)) and cycles >= 1
     # The trimmed deck's first window opens where it did with the old waits
-    _, starts = strobe.spacing_schedule([0, 40, 79], (strobe.STATE_WARMUP_PERIODS + strobe.MERGE_SETTLE_PERIODS) * PERIOD)
+    _, starts = strobe.spacing_schedule([0, 40, 79], (strobe.STATE_WARMUP_PERIODS + strobe.FIRST_WINDOW_EXTRA_PERIODS) * PERIOD)
     assert starts[0] == pytest.approx(strobe.STATE_WARMUP_PERIODS * PERIOD + 500.0)
 
