@@ -60,7 +60,16 @@ TABLE_COPIES = 4
 # the front ends again. It starts STATE_LAG_PS after a rising edge of the merge output.
 STATE_LAG_PS = 20.0
 STATE_WARMUP_PERIODS = 1
+# The first spacing window opens where it did with the old 500 ps waits, so that the path at
+# code 0 is measured on the same edge as before.
+FIRST_WINDOW_EXTRA_PERIODS = 2
 STARTUP_PS = 30.0           # the delay line and clock buffer settle from zero within this
+
+# The trimmed deck only. The trim table and the middle-code deck keep ngspice's own tolerances,
+# because the codes chosen rest on them, and at ff the minus copy's two nearest codes lie 0.03 ps
+# apart in predicted error. With these options and B sources in both decks it took code 59 there
+# instead of 60, which moved the duty after trim by 0.22 ps.
+TRIMMED_OPTIONS = "method=gear maxord=2 vntol=1e-5 abstol=1e-10 klu"
 
 
 class BenchError(RuntimeError):
@@ -634,8 +643,11 @@ def clock_spacing(plot, name, vdd, start_ps):
 
 
 def delay_insertion(delay_code):
-    """A bound on the delay from the pads to ck at DELAY_CODE: 500 ps at code 0 and 3.5 ps a code, above the ss figures."""
-    return 500.0 + 3.5 * delay_code
+    """A bound on the delay from rx_delay's input to ck at DELAY_CODE: 250 ps at code 0 and 3.5 ps a code.
+
+    The delayline bench gave 128 ps at code 0 and 291 ps at code 79 at ss, the slowest corner.
+    """
+    return 250.0 + 3.5 * delay_code
 
 
 def body():
@@ -696,7 +708,7 @@ def trimmed_path(figures, table, cases, vdd, vddq):
     moment = restart_moment(plot, [worse, other], vdd)
     codes = list(SPACING_CODES)
     warm = STATE_WARMUP_PERIODS * PERIOD_PS
-    switches, starts = spacing_schedule(codes, warm)
+    switches, starts = spacing_schedule(codes, warm + FIRST_WINDOW_EXTRA_PERIODS * PERIOD_PS)
     stop = starts[-1] + (SPACING_PERIODS + 1.5) * PERIOD_PS
     state = line_state(worse, codes, switches, vdd)
     for name, delay_code in ((worse, codes), (other, None)):
@@ -715,7 +727,7 @@ def trimmed_path(figures, table, cases, vdd, vddq):
     # inside the devices, which uic would start from zero. That kicked the front ends' held
     # nodes and moved the merged high time by 1.3 ps over the first periods at ss.
     lines += ic_lines(state)
-    lines += [".options method=gear maxord=2", f".save {' '.join(saves)}",
+    lines += [f".options {TRIMMED_OPTIONS}", f".save {' '.join(saves)}",
               f".tran 1p {stop:.1f}p 0 1p", ".end", ""]
     plot = simulate.transient_ps("\n".join(lines), "strobe_trimmed")
     duties, spacings = [], []

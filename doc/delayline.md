@@ -59,7 +59,7 @@ The testbench runs two decks. The first holds codes 0 and 79 for six strobe cycl
 
 The second deck measures all 79 steps in one running line. The code starts at 0 and each enable is asserted in turn with a 15 ps edge. A step changes only the stages around its own pair of loads, so it is measured there, between the node before the pair and two nodes after it. One strobe edge crosses that window just before the enable switches and the next one just after, and the step is the difference of their crossing times. The enable times are placed from the arrival times of the first deck, interpolated by the loads already asserted, so that no enable edge falls within 25 ps of a window crossing it affects. Each source switches 15 ps ahead of its scheduled moment, about the driver's delay at ss. The bench then takes the moment each driven gate crosses vdd/2 in the run itself and fails if a window crossing comes within 8 ps of a gate edge that touches its window. For example, at ss en40 (nodes n4 and n5) switched at 4014 ps, 152 ps after en39 (nodes n2 and n3), whose window overlaps its own, so the next strobe edge crossed n3 to n7 at the new code. Steps whose windows lie far apart along the chain share a strobe edge, so several enables can switch within one strobe period, while steps whose windows overlap (each widened by one node on either side) still switch in code order. On the 14 loaded stages of the line most windows overlap, so the running line takes 57 to 71 strobe edges and 7.6 to 9.5 ns. On the old line of 31 stages it took 4.8 to 7.1 ns, and every step stayed within 0.11 ps of a run that gave each step an edge of its own (failure note "Block benches: more CPU time than the plan allows").
 
-The first deck runs at a 1 ps step limit and the running line at 1.5 ps, because its steps are differences of crossings on like edges (at ss no step moved by more than 0.09 ps against a 1 ps run, and at ff the largest and smallest steps rose by 0.02 and 0.05 ps, see the failure note "rx_delay: 394.5 ps of insertion at ss at code 0").
+In the running line the enables are B sources with the same waveforms as PWL sources, because ngspice cuts its step at every breakpoint that a PWL source places. The strobe keeps its pulse source, whose breakpoints put every strobe edge on the same grid of time points, so that the before and after edges of a step are computed alike. That deck also runs with KLU and the lane deck's looser vntol and abstol. The first deck runs at a 1 ps step limit and the running line at 1.5 ps, because its steps are differences of crossings on like edges (at ss no step moved by more than 0.09 ps against a 1 ps run, and at ff the largest and smallest steps rose by 0.02 and 0.05 ps, see the failure note "rx_delay: 394.5 ps of insertion at ss at code 0").
 
 The delay table is the code 0 delay plus the running sum of the steps, and it is written to delay_table.csv in the run folder. The range is taken end to end from the first deck. The bench prints the sum of the steps against it and fails if they differ by more than 5 %. At ss the steps add up to 163.32 ps against 163.35 ps measured end to end, and they run from 1.88 to 2.16 ps.
 
@@ -69,7 +69,7 @@ Figures printed are the step (largest and smallest), range, count of steps below
 
 ### Stepping the code while the strobe runs
 
-benches/delaystep.py checks that walking the code does not cut a strobe pulse (design review F9). Two copies of rx_delay, rx_clkbuf and rx_div4 run from the same strobe source as above. The phases and ck and ck_b carry inverter loads for the samplers and demuxes. The divider is reset through 100 Ohm for the first 300 ps. One copy walks the code up from 0 to 5 and the other down from 79 to 74, one step at a time and 8 strobe cycles apart, as the logic does. Each stepped enable is driven from a PWL source with 15 ps edges, as a logic output would drive it, and every driver net starts at its level for the first code. Every step lands one fifth of a strobe period later in the cycle than the one before, so the steps meet the running chain at five different phases.
+benches/delaystep.py checks that walking the code does not cut a strobe pulse (design review F9). Two copies of rx_delay, rx_clkbuf and rx_div4 run from the same strobe waveform as above, written as a B source so that it places no breakpoints. The phases and ck and ck_b carry inverter loads for the samplers and demuxes. The divider is reset through 100 Ohm for the first 300 ps. One copy walks the code up from 0 to 5 and the other down from 79 to 74, one step at a time and 8 strobe cycles apart, as the logic does. Each stepped enable is driven from a PWL source with 15 ps edges, as a logic output would drive it, and every driver net starts at its level for the first code. Every step lands one fifth of a strobe period later in the cycle than the one before, so the steps meet the running chain at five different phases.
 
 The run ends five strobe cycles after the last step, which leaves a whole divider period after it. From three strobe cycles before the first step to the end, the bench counts ph0 periods that differ from four strobe periods by more than 10 ps (divider_period_errors) and ck periods that differ from one by more than 10 ps (ck_period_errors). A lost or extra strobe pulse moves a period by at least 62.5 ps and one step by at most 2.2 ps. It also checks that ck moved by at least 0.5 ps a step in the right direction, so that a walk which never reached the line fails. The transient runs with a 2 ps step limit, which is ample for a 10 ps tolerance. The measurement code has its tests in tests/test_delaystep.py.
 
@@ -110,6 +110,25 @@ Each corner of delaystep checks both walks of 5 steps.
 | skew_vdd_low | 20 | 0 | +1.81 | 0 | -1.91 | +8.44, -8.58 | 176 |
 
 The worst period errors are 2.3 ps or less, about one step of the line and far from the 62.5 ps that a cut pulse would cost, so no walk at any corner cut a strobe pulse or made the divider slip. The first run of this bench on the switched-plate line, with the plates held at vdd, stopped at ff and skew_vdd_low (see the failure note "rx_delay: 394.5 ps of insertion at ss at code 0").
+
+### Run time
+
+The plan gives a block bench 180 CPU s a corner. In the clean CI run of 15f09f0 the delayline bench took 145 to 170 s a corner and delaystep 166 to 184 s. Run one or two at a time, the same benches take 79 to 105 s, so most of the excess is the load of a whole run. About 92 % of every deck's analysis goes into evaluating the devices, and the enable drivers are half of them. We cut time points and Newton iterations where the figures allow it. The running line's enables and the delaystep strobe are B sources, which place no breakpoints, and both decks run with KLU and the lane deck's looser vntol and abstol. The failure note "Delay and strobe benches: still over 180 CPU s a corner under load" lists what was tried and not kept.
+
+The CPU seconds below come from `signoff sim signoff/brolane.toml BENCH --corner CORNER --at wire_scale=1.0` (and wire_scale=2.0 for ss with wires doubled), schematic, on 2026-12-21 between 19:45 and 20:50 UTC, at most two at a time on 8 cores shared with other work (load 2 to 6). Before is the benches of commit 0c11d0b and after those of commit 73c7f08 (delaystep at ss, ff and skew_vdd_high on commit 2ee6311 and at skew_vdd_low on 73af405, whose delaystep bench is the same).
+
+| Corner | delayline before | after | step max, before and after | step min, before and after | delaystep before | after | worst divider period error, before and after |
+|---|---|---|---|---|---|---|---|
+| tt | 78.8 | 71.1 | 1.769, 1.765 | 1.455, 1.513 | 99.5 | 86.5 | +1.73, +1.92 |
+| ss | 85.7 | 79.6 | 2.160, 2.163 | 1.878, 1.877 | 98.5 | 84.2 | +2.09, +2.15 |
+| ff | 89.8 | 60.3 | 1.618, 1.654 | 1.382, 1.382 | 102.7 | 89.5 | -1.71, +1.76 |
+| skew_vdd_high | 85.5 | 74.8 | 1.853, 1.855 | 1.581, 1.554 | 104.6 | 81.6 | +1.78, +1.82 |
+| skew_vdd_low | 80.9 | 72.6 | 1.785, 1.772 | 1.507, 1.501 | 101.8 | 86.5 | +1.81, -1.85 |
+| ss, wires doubled | 85.0 | 73.5 | 2.468, 2.474 | 1.942, 1.944 | | | |
+
+Steps and errors are in ps. The range, the insertion, the duty error, the skew and the slowest edge come from the deck of codes 0 and 79, which was not changed, and they are the same as before. The largest and smallest steps stayed within 0.06 ps and the sum of the steps within 0.47 ps (skew_vdd_low). A few single steps moved by up to 0.22 ps (en45 at skew_vdd_low went from 1.72 to 1.50 ps, and en5 at ff from 1.62 to 1.48 ps), which is the scatter of a step taken on one pair of edges at a 1.5 ps step limit. Every delaystep corner still has 0 of 19 or 20 divider periods and 0 ck periods off, and the worst ck period error moved by 0.24 ps at most.
+
+Because the load changed during these runs, the same corner was also run before and after side by side at tt. delayline took 80.1 s against 73.4 s and delaystep 109.9 s against 86.5 s. Run again alone with `.options acct`, the running line went from 6,867 time points and 26,412 Newton iterations to 6,372 and 23,455 (62.2 against 52.7 CPU s), and the delaystep deck from 3,558 and 14,953 to 3,012 and 12,743 (104.1 against 82.2 s). Every corner is now under 90 s on this machine. Scaled by the ratio between those CI runs and our runs of the old benches, a CI run as loaded as that of 15f09f0 would put delayline at about 110 to 150 s and delaystep at about 140 to 155 s, and one as loaded as that of 0c11d0b both at about 180 to 240 s, still over the 180 s.
 
 ## Not covered
 

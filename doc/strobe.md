@@ -132,7 +132,7 @@ benches/strobe.py runs at every corner in four steps.
 1. The merge alone at all 64 trim codes, on stand-in inputs (an 8/6-fin inverter behind 100 ohm, 15 ps edges, 76.4 ps high in each period, the complement half a period later), loaded by the 6-fin input of rx_delay. Four copies step through sixteen codes each, two periods a code, and the second period of each code is measured. The deck starts from the merge's rest state instead of an operating point, which needed gmin and source stepping with many copies and doubled the deck's CPU time. This gives the trim table, its steps and its reach.
 2. The trip sigma of rx_frontend's first stage from the frontend bench's mismatch loop, and the NMOS offset that moves the trip point by 3 sigma.
 3. Both front ends with their pads and the merge at code 32, in two copies: true line at +3 sigma and complement at -3 sigma, and the opposite. Each pad is driven through 50 ohm by the first lane's ss pad waveform, scaled with VDDQ: 0.063 to 0.239 V at VDDQ 0.285 V, 25 ps edges, above VDDQ/2 for 75.8 and 77 ps in turn (the rising and falling edges take turns moving by 0.3 ps). The bench prints what the pad actually shows. The duty loops need about 30 periods to pull the offsets in, so the bench lets the path settle for 40 periods. The duty error over the next eight periods then gives, through the trim table, the code nearest 50 %. The first and last four of those periods must agree to within 0.3 ps, or the bench reports that the high time has not settled.
-4. The worse copy at its trimmed code with rx_delay, rx_clkbuf and a 14-fin inverter on each clock (two samplers and the divider, as in the delayline bench), and the other copy at its trimmed code. This deck goes on from the state of the deck of step 3 instead of settling the front ends again. Step 3 saves every node over its last ten periods, and the deck starts 20 ps after a rising edge of the merge output near its end, with every node of pads, front ends and merges at the voltage it had there, the pads' waveform shifted to match and the trim enables at their new code. The delay line and clock buffer start empty with a high input, from an operating point of those blocks alone. The deck then finds its own operating point with all of these nodes held, which solves the nodes inside the devices. After one period for the merge to take its new code, the delay line holds code 0 and then steps to 40 and 79. Each spacing window of two clock periods (the pads' waveform repeats every two) opens once the edges that entered the line at the code before have left it (500 ps plus 3.5 ps a code of the deeper code), and the next code is set a period and a half after the window. The bench prints the duty error at the merge output after trim over eight periods, the ck to ck_b spacing at each code, and the delay from a rising edge of in_c at the merge to the rising edge of ck that it causes, at codes 0 and 79 (`path_code0_ps` and `path_code79_ps`).
+4. The worse copy at its trimmed code with rx_delay, rx_clkbuf and a 14-fin inverter on each clock (two samplers and the divider, as in the delayline bench), and the other copy at its trimmed code. This deck goes on from the state of the deck of step 3 instead of settling the front ends again. Step 3 saves every node over its last ten periods, and the deck starts 20 ps after a rising edge of the merge output near its end, with every node of pads, front ends and merges at the voltage it had there, the pads' waveform shifted to match and the trim enables at their new code. The delay line and clock buffer start empty with a high input, from an operating point of those blocks alone. The deck then finds its own operating point with all of these nodes held, which solves the nodes inside the devices. After one period for the merge to take its new code, the delay line holds code 0 and then steps to 40 and 79. Each spacing window of two clock periods (the pads' waveform repeats every two) opens once the edges that entered the line at the code before have left it (250 ps plus 3.5 ps a code of the deeper code, against 128 ps at code 0 and 291 ps at code 79 from the line's input to ck at ss), and the next code is set a period and a half after the window. The first window waits two periods more, so that it opens where it did with the earlier bound of 500 ps and the path at code 0 is taken on the same edge as before. Every later window opens 250 ps or 500 ps sooner than with that bound, whole two-period cycles of the pads. This deck runs with KLU and the lane deck's looser vntol and abstol. The bench prints the duty error at the merge output after trim over eight periods, the ck to ck_b spacing at each code, and the delay from a rising edge of in_c at the merge to the rising edge of ck that it causes, at codes 0 and 79 (`path_code0_ps` and `path_code79_ps`).
 
 The front ends do not see the trim code, because the merge's inputs load them alike at every code, so they can go on from step 3. A restart that set the node voltages with uic instead left the nodes inside the devices at zero, which kicked the held nodes of the front ends and moved the merged high time by 1.3 ps over the first periods at ss. The failure note "Block benches: more CPU time than the plan allows" gives the check against a trimmed deck that settles the path for the full 40 periods.
 
@@ -196,3 +196,19 @@ The demux bench now drives its strobe with ck high 2 ps longer than half a perio
 | ff | +0.67 ps | 55.42 ps (at least 40) | 0 of 144 |
 
 The clock buffer's own duty error takes part of the 2 ps back, more at ff than at ss.
+
+### Run time
+
+The plan gives a block bench 180 CPU s a corner, and in the clean CI run of 15f09f0 the strobe bench took 162 to 190 s. Run one or two at a time it takes 95 to 104 s, so most of the excess is the load of a whole run. At tt the trim table took 17 s of analysis, the middle-code deck 24 s and the trimmed deck 53 s, three quarters of it in the delay line. The trimmed deck's spacing windows waited for 500 ps plus 3.5 ps a code, a bound set for the old rx_delay, and they now wait 250 ps less (see the testbench above), so the deck runs 2.85 ns instead of 3.35 ns. It also runs with KLU and the lane deck's looser vntol and abstol. The trim table and the middle-code deck were left as they were, because the codes chosen rest on them. The failure note "Delay and strobe benches: still over 180 CPU s a corner under load" lists what was tried and not kept.
+
+The CPU seconds below come from `signoff sim signoff/brolane.toml strobe --corner CORNER --at wire_scale=1.0`, schematic, on 2026-12-21 between 19:45 and 20:50 UTC, at most two at a time on 8 cores shared with other work (load 2 to 6). Before is the bench of commit 0c11d0b and after that of commit 73c7f08.
+
+| Corner | CPU s before | after | duty after trim, before and after | ck to ck_b error, before and after | path at code 79, before and after |
+|---|---|---|---|---|---|
+| tt | 101.2 | 78.6 | -0.190, -0.190 | -1.000, -1.003 | 278.52, 278.51 |
+| ss | 94.7 | 73.8 | +0.148, +0.149 | -0.259, -0.261 | 355.07, 355.07 |
+| ff | 100.2 | 87.1 | +0.080, +0.080 | -0.912, -0.912 | 235.77, 235.77 |
+| skew_vdd_high | 104.0 | 69.9 | -0.090, -0.089 | -0.351, -0.350 | 283.42, 283.42 |
+| skew_vdd_low | 104.4 | 84.8 | -0.451, -0.451 | -1.637, -1.640 | 288.13, 288.13 |
+
+Figures are in ps. The trim table, its figures, the untrimmed duty errors, the codes chosen and the path at code 0 are the same as before at every corner, and the spacing at each code moved by 0.02 ps at most. Because the load changed during these runs, tt was also run before and after side by side, which took 80.3 s against 71.8 s. Run again alone with `.options acct`, the trimmed deck went from 4,044 time points and 14,921 Newton iterations to 3,442 and 12,081 (55.5 against 42.7 CPU s). Scaled by the ratio between the CI runs and our runs of the old bench, a CI run as loaded as that of 15f09f0 would put the bench at about 120 to 160 s, and one as loaded as that of 0c11d0b (221 to 261 s) at about 170 to 215 s.
