@@ -18,6 +18,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).parent))
 import measure  # noqa: E402
 import simulate  # noqa: E402
+import waves  # noqa: E402
 from trip import TripError, trip_point  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -101,19 +102,13 @@ def binary(code, width):
 # Bench sources are B sources of time. ngspice sets a breakpoint at every corner of a V source's
 # PWL or PULSE and restarts after each at a tenth of the step and first order, which cost the
 # deck thousands of time points. A B source sets none.
-def pwl(times, levels, edge, stop):
-    """A B-source text that holds each level from its time until the next, with linear edges.
-
-    ngspice extends pwl() beyond its last point along the last segment, so the last level is
-    repeated at STOP.
-    """
+def steps(name, node, times, levels, edge):
+    """B source NAME on NODE that holds each level from its time until the next, with linear edges."""
     points = [(0.0, levels[0])]
     for moment, before, after in zip(times[1:], levels[:-1], levels[1:]):
         if after != before:
-            points += [(moment, before), (moment + edge, after)]
-    points.append((max(stop, points[-1][0] + edge), points[-1][1]))
-    text = ", ".join(f"{t * 1e12:.3f}p, {v}" for t, v in points)
-    return f"v = pwl(time, {text})"
+            points += [(moment * 1e12, before), ((moment + edge) * 1e12, after)]
+    return waves.ramps(name, node, points)
 
 
 def pulse_train(delay, period, high, edge, stop):
@@ -180,8 +175,7 @@ class Lane:
         sources += [(f"ck4g{phase}", f"ck4g_src{phase}", self.start + phase * self.ui, self.quarter) for phase in range(4)]
         for name, node, delay, period in sources:
             times, levels = pulse_train(delay, period, period / 2 - EDGE_PS * 1e-12, EDGE_PS * 1e-12, self.stop)
-            text = pwl(times, [f"{{vdd*{level}}}" for level in levels], EDGE_PS * 1e-12, self.stop)
-            lines.append(f"b{name} {node} 0 {text}")
+            lines.append(steps(name, node, times, [f"{{vdd*{level}}}" for level in levels], EDGE_PS * 1e-12))
         return lines
 
     def words_source(self, prefix, words):
@@ -189,8 +183,7 @@ class Lane:
         times = [0.0] + [self.launch(index) for index in range(len(words))]
         for bit in range(8):
             levels = [0] + [word[bit] for word in words]
-            text = pwl(times, [f"{{vdd*{level}}}" for level in levels], EDGE_PS * 1e-12, self.stop)
-            lines.append(f"b{prefix}d{bit} {prefix}d{bit}_src 0 {text}")
+            lines.append(steps(f"{prefix}d{bit}", f"{prefix}d{bit}_src", times, [f"{{vdd*{level}}}" for level in levels], EDGE_PS * 1e-12))
             lines.append(f"r{prefix}d{bit} {prefix}d{bit}_src {prefix}d{bit} {SOURCE_OHM}")
         return lines
 
@@ -235,7 +228,7 @@ class Lane:
             lines += self.words_source(lane, words)
 
         lines += ["", "* reset, released at least 32 UI before the strobe starts"]
-        lines.append(f"brst rst_src 0 {pwl([0.0, self.release], ['{vdd}', 0], EDGE_PS * 1e-12, self.stop)}")
+        lines.append(steps("rst", "rst_src", [0.0, self.release], ["{vdd}", 0], EDGE_PS * 1e-12))
         lines.append(f"rrst rst_src rst {SOURCE_OHM}")
 
         lines += ["", "* transmitters"]
@@ -245,7 +238,7 @@ class Lane:
             lines.append(f"x{lane} {dwords} {clocks} {pins} {lane}_pad {domain}_vdd {domain}_vddq 0 tx_lane")
         for index, pattern in enumerate(self.neighbours):
             levels = [f"{{vdd*{level}}}" for level in pattern]
-            lines.append(f"bnb{index} nb{index}_src 0 {pwl(list(self.neighbour_times), levels, EDGE_PS * 1e-12, self.stop)}")
+            lines.append(steps(f"nb{index}", f"nb{index}_src", list(self.neighbour_times), levels, EDGE_PS * 1e-12))
             lines.append(f"rnb{index} nb{index}_src nb{index}_ser {SOURCE_OHM}")
             lines.append(f"xnb{index} nb{index}_ser {pins} nb{index}_pad nb_vdd nb_vddq 0 tx_neighbour")
 

@@ -311,7 +311,7 @@ def test_timeline_keeps_the_quiet_lines_and_the_preamble():
 def source_level(text, time, vdd=VDD):
     """Level of a behavioural pwl() source text at TIME, extended flat as the text must ask for."""
     head, _, body = text.partition("pwl(time,")
-    assert head.strip() == "v =" and body.endswith(")")
+    assert head.strip() == "V =" and body.endswith(")")
     words = [word.strip() for word in body[:-1].split(",")]
     times = np.array([float(word.rstrip("p")) * 1e-12 for word in words[0::2]])
     levels = np.array([eval(word.strip("{}"), {"vdd": vdd}) for word in words[1::2]], dtype=float)
@@ -321,7 +321,7 @@ def source_level(text, time, vdd=VDD):
 
 def test_bench_clocks_follow_their_pulse():
     lane = lanebench.Lane(16)
-    lines = {line.split()[0]: line for line in lane.clocks()}
+    lines = {line.split()[0].lower(): line for line in lane.clocks()}
     assert sorted(lines) == ["bck2g", "bck4g0", "bck4g1", "bck4g2", "bck4g3"]
     ck4g1 = lines["bck4g1"].split(None, 3)
     assert ck4g1[1:3] == ["ck4g_src1", "0"]
@@ -336,12 +336,16 @@ def test_bench_clocks_follow_their_pulse():
     assert source_level(ck2g, lane.stop) == source_level(ck2g, lane.stop + 1e-9)
 
 
-def test_pwl_holds_each_level_until_the_stop():
-    text = lanebench.pwl([0.0, 100e-12, 300e-12], ["{vdd*0}", "{vdd*1}", "{vdd*1}"], 10e-12, 1e-9)
-    assert source_level(text, np.array([99e-12, 105e-12, 110e-12, 300e-12, 1e-9])) == pytest.approx([0, VDD / 2, VDD, VDD, VDD])
-    assert text.endswith("1000.000p, {vdd*1})")
+def test_steps_hold_each_level_past_the_last_point():
+    line = lanebench.steps("rst", "rst_src", [0.0, 100e-12, 300e-12], ["{vdd*0}", "{vdd*1}", "{vdd*1}"], 10e-12)
+    name, node, ground, text = line.split(None, 3)
+    assert (name, node, ground) == ("Brst", "rst_src", "0")
+    assert source_level(text, np.array([99e-12, 105e-12, 110e-12, 300e-12, 1e-9, 1e-6])) == pytest.approx([0, VDD / 2, VDD, VDD, VDD, VDD])
     with pytest.raises(AssertionError):
         source_level(text.replace("pwl(time,", "pwl("), 0.0)
+    # two changes closer than an edge would fold the wave back in time
+    with pytest.raises(ValueError):
+        lanebench.steps("rst", "rst_src", [0.0, 100e-12, 105e-12], ["{vdd*0}", "{vdd*1}", "{vdd*0}"], 10e-12)
 
 
 def test_deck_cpu_per_ui_and_per_bit():
