@@ -197,11 +197,12 @@ yet", the part is on the pending list and the rule is carried in its description
      - high
      - The lane deck runs 216 UI for the 127 compared bits, and the lane bench's limit is set for a
        machine 3.3 times slower than a quiet one.
-     - the lane bench prints lane_cpu_s, model_cpu_s and cpu_s. Not met for the deck: 988 to
-       1098 CPU s a point in the clean run of 998e38b and 1050 to 1059 s alone on a nearly quiet
-       machine in an earlier run, against 5 minutes; the deck keeps its 1 ps step
-       (doc/failures/lane-time-step.md). The whole check took 315 CPU minutes, listed on
-       signoff/pending
+     - the lane bench prints lane_cpu_s, model_cpu_s, cpu_s and the deck's cpu_s_per_bit. Not
+       met for the deck: 477 to 615 CPU s a point in the clean run of d542390 (2026-12-21)
+       against 5 minutes; the deck keeps its 1 ps step (doc/failures/lane-time-step.md). The
+       whole check took 26.4 minutes and 182 CPU minutes on 8 quiet cores in that run, with the
+       model fault judged at ss alone, the model chain's strobe decks split and the lane deck cut
+       to 228 UI; the 30-minute aim stays on signoff/pending
    * - L12
      - The TX serializer added pattern-dependent jitter and a rise and fall offset that no row saw.
      - high

@@ -325,10 +325,10 @@ These rows and parts are not met or not built. None of them is waived, and no re
 |---|---|---|---|
 | Front end through 64-bit runs with slow devices at 0 C (a crossing inside the specification's ranges) | 0 wrong | 10 wrong of 382, clean run | unmet, a row of our own. At +3 sigma the ones after a zero reach BUF_OUT up to 34.7 ps past the sampling instant. Eleven recorded attempts met it only by breaking centring, rise minus fall or the static current at another corner |
 | Front-end trip point against the middle of the PRBS7 eye at BUF_IN, ss and both skew corners | +/-5 mV | -8.8 mV at skew_vdd_low (+2.5 ss, +3.6 skew_vdd_high), clean run | unmet, a row of our own, after six recorded attempts |
-| OpenROAD flow of the logic: run time | 15 minutes wall on two threads | 27 minutes wall and 87 CPU minutes on six threads, clean run of 9ef57e1 | out of reach at this size after four recorded attempts, a figure of the plan; its rows are met (setup +55.6 ps slow and +243.1 ps fast, hold +17.3 and +9.8 ps, 0 router violations, 24,113 instances) |
+| OpenROAD flow of the logic: run time | 15 minutes wall on two threads | 15.6 minutes wall and 51 CPU minutes on six threads, clean run of d542390 (27 minutes and 87 CPU minutes in that of 9ef57e1) | out of reach at this size after four recorded attempts, a figure of the plan; its rows are met (setup +55.6 ps slow and +243.1 ps fast, hold +17.3 and +9.8 ps, 0 router violations, 24,113 instances) |
 | Compensation capacitor of the receiver | | | not built: every size and form tried moved the 1010 baseline or the trip point off the PRBS7 middle, and most of the undershoot it would cancel is a drift of the high level through runs of ones |
 | Stretch: 0 errors at ss with every wire load doubled | 0 | no figure, as in the section above | printed, gates nothing |
-| Time of the whole CI check | the specification's aim of 30 minutes (the plan allows 60 minutes on 8 cores and about 340 CPU minutes) | 85 minutes and 435 CPU minutes in the clean run of 15f09f0, 48 minutes for the specification rows | over the plan: the model fault's chains ran the drift decks, which now run in a bench of their own at ss; not yet timed by a whole run |
+| Time of the whole CI check | the specification's aim of 30 minutes (the plan allows 60 minutes on 8 cores and about 340 CPU minutes) | 26.4 minutes and 182 CPU minutes on 8 quiet cores in the clean run of d542390 (2026-12-21), 23 minutes for the specification rows and 3 for the faults | within the plan and the aim on that machine, with 3.6 minutes to spare; kept open because the same benches took 1.7 to 3.2 times the CPU time on the machines of the two clean runs before it |
 
 The failure notes "Front-end bench: stopped at two crossed corners", "Front end: trip point off the PRBS7 eye middle at skew_vdd_low" and "Front end: the compensation capacitor upsets the holder balance" record the attempts.
 
