@@ -9,6 +9,7 @@ sys.path.insert(0, str(Path(__file__).parent))
 import measure  # noqa: E402
 import simulate  # noqa: E402
 import trip as tripmod  # noqa: E402
+import zq  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 CHANNEL = ROOT / "channel" / "channel.sp"
@@ -16,6 +17,7 @@ CHANNEL = ROOT / "channel" / "channel.sp"
 SIGMA_PER_DEVICE = 0.015
 MISMATCH_SEEDS = 64
 SEED = 7
+PROBE_DVT = 0.01
 SOURCE_OHM = 50
 EDGE_PS = 15
 IDLE_BITS = 32
@@ -151,12 +153,38 @@ def sigma_of_trip(trips):
     return float(np.std(trips, ddof=1))
 
 
+def white_draw(generator, count, sigma=SIGMA_PER_DEVICE, devices=2):
+    """COUNT offsets a device whose sample mean is 0, deviation exactly SIGMA and correlation 0.
+
+    A plain draw of 64 is up to about 15 % narrower or wider than its sigma and correlated by a few
+    tenths, which moves the trip sigma as much, so the draw is whitened by its own covariance.
+    """
+    draw = generator.normal(0.0, 1.0, size=(count, devices))
+    draw -= draw.mean(axis=0)
+    factor = np.linalg.cholesky(np.cov(draw, rowvar=False))
+    return sigma * np.linalg.solve(factor, draw.T).T
+
+
+def mismatch(name="trip_mismatch"):
+    """Trip sigma of the first stage at 15 mV a device, by a seeded draw and by the linear estimate.
+
+    One DC sweep holds the probe copies (each device at +/-10 mV alone) and the seeded copies.
+    Returns the sigma of the seeded trip points, the linear estimate 15 mV * sqrt(an^2 + ap^2)
+    from the probed sensitivities (an, ap), and the sensitivities, in volts and V/V.
+    """
+    probe = PROBE_DVT
+    probes = [(probe, 0.0), (-probe, 0.0), (0.0, probe), (0.0, -probe)]
+    offsets = white_draw(np.random.default_rng(SEED), MISMATCH_SEEDS)
+    trips = tripmod.trip_points(probes + [tuple(pair) for pair in offsets], name)
+    sensitivities = [(trips[0] - trips[1]) / (2 * probe), (trips[2] - trips[3]) / (2 * probe)]
+    return {"sigma": sigma_of_trip(trips[len(probes):]),
+            "linear": zq.sigma_from_sensitivities(sensitivities, SIGMA_PER_DEVICE),
+            "sensitivities": sensitivities}
+
+
 def mismatch_sigma(name="trip_mismatch"):
     """Trip sigma over fixed seeds, 15 mV per device on both devices of the first stage."""
-    generator = np.random.default_rng(SEED)
-    offsets = generator.normal(0.0, SIGMA_PER_DEVICE, size=(MISMATCH_SEEDS, 2))
-    trips = tripmod.trip_points([tuple(pair) for pair in offsets], name)
-    return sigma_of_trip(trips)
+    return mismatch(name)["sigma"]
 
 
 def shift_for(target):
@@ -427,7 +455,7 @@ def model_parameters(prefix="frontend_model"):
     coupling_ratio          buf_in over pad at 1 GHz, the smaller of the two held states
     holder_tau_s            R*C at buf_in, the shorter of the two held states
     trip_v                  DC trip point of the first stage
-    trip_sigma_v            trip sigma from the mismatch loop (15 mV a device, seed 7)
+    trip_sigma_v            trip sigma from the whitened mismatch draw (15 mV a device, seed 7)
     trip_offset_3sigma_v    three times trip_sigma_v
     runs_low_v, runs_high_v levels after 64-bit runs of zeros and ones
     prbs_zero_top_v, prbs_one_bottom_v, prbs_middle_v
@@ -468,7 +496,10 @@ def body():
     corner = simulate.corner()
 
     nominal = tripmod.trip_point("trip")
-    sigma = mismatch_sigma()
+    spread = mismatch()
+    sigma = spread["sigma"]
+    print(f"trip sigma: {1e3 * sigma:.2f} mV from {MISMATCH_SEEDS} seeded stages, {1e3 * spread['linear']:.2f} mV "
+          f"linear from sensitivities of {spread['sensitivities'][0]:+.3f} (NMOS) and {spread['sensitivities'][1]:+.3f} (PMOS)")
     shift = shift_for(3 * sigma)
     shifted = tripmod.trip_points([(shift, 0.0), (-shift, 0.0)], "trip_shifted")
     print(f"trip shifts applied: {1e3 * (shifted[0] - nominal):+.1f} mV and {1e3 * (shifted[1] - nominal):+.1f} mV "
@@ -517,6 +548,10 @@ def body():
         "nominal_errors": nominal_errors,
         "trip_mv": 1e3 * nominal,
         "trip_sigma_mv": 1e3 * sigma,
+        "trip_sigma_linear_mv": 1e3 * spread["linear"],
+        "trip_sigma_ratio": sigma / spread["linear"],
+        "trip_sensitivity_n": spread["sensitivities"][0],
+        "trip_sensitivity_p": spread["sensitivities"][1],
         "level_low_mv": millivolts("runs_low"),
         "level_high_mv": millivolts("runs_high"),
         "zero_run_undershoot_mv": millivolts("zero_run_undershoot"),
@@ -549,4 +584,4 @@ def body():
 
 
 if __name__ == "__main__":
-    simulate.bench_main("frontend", body, errors=(tripmod.TripError, measure.MeasureError, BenchError))
+    simulate.bench_main("frontend", body, errors=(tripmod.TripError, measure.MeasureError, BenchError, zq.ZqError))

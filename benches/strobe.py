@@ -851,4 +851,4 @@ def path_table(vdd, vddq, shift=None, codes=PATH_CODES, trim_codes=PATH_TRIM_COD
 
 
 if __name__ == "__main__":
-    simulate.bench_main("strobe", body, errors=(measure.MeasureError, tripmod.TripError, frontend.BenchError, BenchError))
+    simulate.bench_main("strobe", body, errors=(measure.MeasureError, tripmod.TripError, frontend.BenchError, frontend.zq.ZqError, BenchError))

@@ -154,6 +154,54 @@ def test_sigma_of_known_samples():
         frontend.sigma_of_trip(samples[:4])
 
 
+def test_white_draw_has_exactly_its_sigma_and_no_correlation():
+    draw = frontend.white_draw(np.random.default_rng(7), 64)
+    assert draw.shape == (64, 2)
+    assert np.std(draw, axis=0, ddof=1) == pytest.approx([0.015, 0.015], rel=1e-9)
+    assert np.corrcoef(draw.T)[0, 1] == pytest.approx(0.0, abs=1e-9)
+    assert np.abs(draw.mean(axis=0)).max() < 1e-12
+
+
+@pytest.mark.parametrize("slopes", [(-0.7, 0.3), (0.3, -0.7), (-0.5, 0.5)])
+def test_mismatch_of_a_linear_stage(monkeypatch, slopes):
+    def fake_trip_points(offsets, name):
+        return np.array([0.42 + slopes[0] * dvtn + slopes[1] * dvtp for dvtn, dvtp in offsets])
+
+    monkeypatch.setattr(frontend.tripmod, "trip_points", fake_trip_points)
+    spread = frontend.mismatch()
+    assert spread["sensitivities"] == pytest.approx(list(slopes))
+    assert spread["linear"] == pytest.approx(0.015 * np.hypot(*slopes))
+    assert spread["sigma"] == pytest.approx(spread["linear"], rel=1e-9)
+
+
+def test_mismatch_shows_a_stage_that_bends(monkeypatch):
+    # a square term, which the probes' central difference cancels and the draw does not
+    def fake_trip_points(offsets, name):
+        return np.array([0.42 - 0.7 * dvtn + 30 * dvtn ** 2 + 0.3 * dvtp for dvtn, dvtp in offsets])
+
+    monkeypatch.setattr(frontend.tripmod, "trip_points", fake_trip_points)
+    spread = frontend.mismatch()
+    assert spread["sensitivities"] == pytest.approx([-0.7, 0.3])
+    assert spread["sigma"] / spread["linear"] > 1.1
+
+
+def test_mismatch_refuses_a_sweep_with_too_few_points(monkeypatch):
+    monkeypatch.setattr(frontend.tripmod, "trip_points", lambda offsets, name: np.full(6, 0.42))
+    with pytest.raises(measure.MeasureError):
+        frontend.mismatch()
+
+
+def test_mismatch_refuses_a_trip_that_is_not_finite(monkeypatch):
+    def fake_trip_points(offsets, name):
+        trips = np.array([0.42 - 0.7 * dvtn + 0.3 * dvtp for dvtn, dvtp in offsets])
+        trips[2] = np.nan
+        return trips
+
+    monkeypatch.setattr(frontend.tripmod, "trip_points", fake_trip_points)
+    with pytest.raises(frontend.zq.ZqError):
+        frontend.mismatch()
+
+
 @pytest.mark.parametrize("slope", [-0.7, 0.7])
 def test_shift_follows_the_sign_of_the_slope(monkeypatch, slope):
     def fake_trip_points(offsets, name):
