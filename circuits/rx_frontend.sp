@@ -40,8 +40,8 @@ Nstage2_p stage2 stage1 vdd vdd pmos_slvt l=20n nfin=3 $ stage1 only falls to VD
 Nstage2_n stage2 stage1 vss vss nmos_sram l=20n nfin=2 $ high threshold keeps the crowbar current small while stage1 sits at VDDQ
 Nstage3_p stage3 stage2 vdd vdd pmos_rvt l=20n nfin=4 $ taper towards the output
 Nstage3_n stage3 stage2 vss vss nmos_rvt l=20n nfin=3 $ taper towards the output
-Nout_p buf_out stage3 vdd vdd pmos_rvt l=20n nfin=8 $ drives two samplers
-Nout_n buf_out stage3 vss vss nmos_rvt l=20n nfin=6 $ drives two samplers
+Nout_p buf_out stage3 vdd vdd pmos_rvt l=20n nfin=6 $ drives two samplers; 6 over 8 fins matches rise and fall delays at ss, where the clock window is narrowest
+Nout_n buf_out stage3 vss vss nmos_rvt l=20n nfin=8 $ speeds the falling path, which stage 2's high-threshold pull-down slows at ss
 
 * wire loads
 Cbuf_in buf_in vss {0.15f*wire_scale*cap_scale}
