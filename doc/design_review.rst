@@ -360,3 +360,9 @@ yet", the part is on the pending list and the rule is carried in its description
        30,000 instances after placement.
      - the flow bench prints its instance count; the README quotes the whole CI's wall and CPU
        time of the run whose figures it shows
+   * - M1
+     - The seeded draw put the trip offset 16 % below 3 sigma of 15 mV a device; at the full
+       offset ss trained to 0.187 UI.
+     - high
+     - Whitened draw; output inverter at 6 over 8 fins.
+     - rows frontend_trip_sigma, trained_margin_time

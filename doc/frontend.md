@@ -22,7 +22,7 @@ Our version differs from the paper in two places. The paper's buffer is a plain 
 | Ctran | 120 fF | k = 0.96 to 0.98 against 3 to 5 fF at `buf_in`, and a long holder time constant |
 | first stage pull-up | pmos_slvt, 8 fins, from VDD | |
 | first stage pull-down | nmos_slvt, 60 fins, source on VDDQ | 7.5 times the pull-up puts the trip point 137.5 mV above VDDQ at ss, the middle of the PRBS7 eye there |
-| stages 2, 3, output | slvt/sram 3/2, rvt 4/3, rvt 8/6 | stage 1 only falls to VDDQ, so stage 2 has an slvt pull-up and a high-threshold pull-down |
+| stages 2, 3, output | slvt/sram 3/2, rvt 4/3, rvt 6/8 | stage 1 only falls to VDDQ, so stage 2 has an slvt pull-up and a high-threshold pull-down. The output's stronger pull-down makes up for that slow pull-down, so rise and fall delays match at ss |
 | low holder | pmos_lvt, 2 fins, gate on stage 2, in series with nmos_rvt, 1 fin, gate on stage 1, to VDDQ | holds VDDQ through zeros. The NMOS lets go one stage after a rising edge and saturates, so the holder takes little charge during the buffer delay |
 | NMOS holder | two nmos_slvt, 2 fins each, in series from VDD | the switch on stage 2 sits at the VDD end and the follower on `rst_b` at `buf_in`, so the middle node charges from VDD only |
 | clamp | pmos_sram, 1 fin, diode from `buf_in` to VDDQ | sets the high level against the NMOS holder with a VDDQ-referred drop |
