@@ -67,7 +67,7 @@ Rloss pump vddq {200k*res_scale}
 
 * loop filter, referred to VDDQ like the correction pair
 Cfilter duty duty_zero {5f*cap_scale}
-Rduty duty_zero vddq {15k*res_scale} $ damping zero
+Rduty duty_zero vddq {40k*res_scale} $ damping zero; at 15k the loop undershot by 2.3 ps after a restart at ss with the trip offsets at 3 sigma
 Nduty_reset duty rst vddq vss nmos_slvt l=20n nfin=2 $ duty at VDDQ means no correction
 
 * correction

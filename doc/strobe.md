@@ -11,7 +11,7 @@ The strobe front end is rx_frontend (coupling capacitor, holders, clamp, reset a
 The loop holds the output duty cycle of each front end at a fixed target. Both front ends have the same target, so each crosses at the same place on its own waveform, and a crossing error common to both cancels in the merge. It works only while the other line (the partner) is high:
 
 - A pump charges the node `duty` through 22 kohm while `buf_out` is low and discharges it through 12 kohm while `buf_out` is high. It works on a node of its own, `pump`, which reaches `duty` through a 4-fin nmos_lvt pass device on the partner line. The two windows balance when the front end is high for about 78 to 84 ps of each 125 ps period, depending on the corner, close to the 61 % duty of the pad.
-- `duty` sits on 5 fF in series with 15 kohm to VDDQ. The resistor is the damping zero. The pump current through it also gives a fast proportional kick in every period, so the loop catches the holders' drift from the first periods on. A further 200 kohm from `pump` to VDDQ makes the integrator slightly lossy while the partner line is high. It damps the loop, which then comes within 2 ps after 11 to 16 periods at ss instead of 19 to 26, and it leaves about 1 ps more of the offsets to the trim (failure note "Strobe front end: the duty loop lost its state in idle").
+- `duty` sits on 5 fF in series with 40 kohm to VDDQ. The resistor is the damping zero, sized so that the loop does not undershoot by more than 2 ps after a restart at ss with the front ends at opposite 3-sigma offsets. The pump current through it also gives a fast proportional kick in every period, so the loop catches the holders' drift from the first periods on. A further 200 kohm from `pump` to VDDQ makes the integrator slightly lossy while the partner line is high. It damps the loop, which then comes within 2 ps after 11 to 16 periods at ss instead of 19 to 26, and it leaves about 1 ps more of the offsets to the trim (failure note "Strobe front end: the duty loop lost its state in idle").
 - A pair of 8-fin nmos_slvt devices compares `duty` with VDDQ and steers its tail current into `buf_in`, pushed through a 6-fin pmos_lvt mirror when `duty` is above VDDQ and pulled directly when it is below. The tail runs through a switch on the partner and 600 ohm.
 
 Both lines idle low, so in idle the pump and the tail are both off and nothing lifts `buf_in`. A NOR of the partner line and `buf_out` then parks `pump` at VDDQ. While the strobe runs one of the two is always high, so the park stays open. In idle the pass device has only `duty` minus VDDQ across it, with its gate about VDDQ below both ends, and `duty` keeps the value the loop had at the stop (below). After reset `duty` starts at VDDQ, which means no correction, and the loop builds it up from there.

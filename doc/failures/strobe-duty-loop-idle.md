@@ -50,3 +50,17 @@ None of them shortens the preamble, because the slow part is not in the loop. In
 
 ## The bench after the merge was shortened
 In the clean CI run of 15f09f0 the strobeidle bench stopped at skew_vdd_high with "a merged pulse is missing in the periods before the stop". The circuit was not at fault. The bench looked for the merged rise of each pad edge from 75 ps after it, a bound chosen when the pad-to-merge path took 176 to 182 ps at ss, so that the rise of the edge before was never taken. The one-node merge brought that path to 94 to 100 ps at ss and to about 75 ps at skew_vdd_high, where the bound then skipped the right rise. The search now starts 30 ps after the pad edge, since with a path under a period the rise of the edge before comes at least 25 ps ahead of it. With that, `signoff sim signoff/brolane.toml strobeidle` met both rows at skew_vdd_high (0 pulses wrong, +0.08 ps) and gave the CI run's figures at ss (0, -1.87 ps). A path of more than a period plus 30 ps would now be read a period short; tests/test_strobe_idle.py keeps the old merge's 177 ps case as a listed miss.
+
+## At the full 3-sigma trip offset
+Once the front-end bench's trip sigma became 15 mV a device (failure note "Front end: a seeded mismatch draw narrower than 15 mV a device"), the two strobe front ends started 3.3 mV further apart at ss, and the plus copy's loop undershot after the restart. Its merged high time reached -2.3 ps in periods 19 to 23, so v2_strobe_restart_high_time missed at ss with -2.27 ps. The damping zero was too weak for the larger first error (+24 ps in the second period after the restart). Raising Rduty, which try R above had shown to cut the undershoot, took the error back inside the row (`signoff sim signoff/brolane.toml strobeidle --corner ss` on copies, 2026-12-22).
+
+| Rduty | after the preamble, largest error | within 2 ps from period, after reset and after the restart |
+|---|---|---|
+| 15 kohm | -2.27 ps | 15, 24 |
+| 20 kohm | -2.08 ps | 15, 22 |
+| 25 kohm | -1.92 ps | 15, 12 |
+| 30 kohm | -1.78 ps | 15, 13 |
+| 40 kohm (built) | -1.53 ps | 16, 13 |
+| 50 kohm | -1.34 ps | 16, 13 |
+
+A shorter Rinj (400 ohm, try Q) gave -2.31 ps. At 40 kohm the strobe bench's rows hold at every corner, with the duty after trim and the ck to ck_b spacing at -1.60 and -3.13 ps at skew_vdd_low (-1.44 and -2.94 ps at 15 kohm), and skew_vdd_high, the row's other corner, gives -0.17 ps. At 30 kohm they were -1.70 and -3.26 ps. 50 kohm ran through the strobeidle bench at ss only, so we kept 40 kohm, the value whose strobe rows were run at every corner.
