@@ -13,7 +13,7 @@ A row whose bench failed at a crossing was mended and, where its bench stays und
 
 ## Results
 
-All runs are schematic, on 2026-12-20 between 04:12 and 05:40 UTC, on main as it stood then (the driver and sampler before the serializer and model work were merged, which does not touch them). Rows marked "first run" failed there and were mended afterwards.
+All runs are schematic. The frontend and strobe rows come from runs on 2026-12-22, the frontend on commit 8334c12 and the strobe on 439843e, with the trip offset at 3 sigma of 15 mV a device. The other rows come from runs on 2026-12-20 between 04:12 and 05:40 UTC, on main as it stood then (the driver and sampler before the serializer and model work were merged, which does not touch them), and none of their benches takes the trip offset or a circuit changed since. Rows marked "first run" failed there and were mended afterwards.
 
 | Bench | ss_cold | ff_hot_low | ss_passives_low | ff_passives_high |
 |---|---|---|---|---|
@@ -23,10 +23,12 @@ All runs are schematic, on 2026-12-20 between 04:12 and 05:40 UTC, on main as it
 | delayline (largest step, range) | 1.97, 153.7 ps | 2.08, 162.2 ps | 2.26, 176.5 ps | 1.65, 128.2 ps |
 | delaystep (divider period errors) | 0 | 0 | 0 | 0 |
 | demux (edge distance, wrong bits) | 52.9 ps, 0 | 54.7 ps, 0 | 53.3 ps, 0 | 55.0 ps, 0 |
-| frontend | first run: bench stopped; after the fix 10 wrong of 382 in the run test, rise minus fall +7.6 ps, trip +22.2 mV (missed) | first run: bench stopped; after the fix run test 0 of 382, start-high 0 | run test 0 of 382, start-high 0, rise minus fall -2.1 ps, trip minus PRBS7 middle +1.7 mV | run test 0 of 382, start-high 0; rise minus fall +10.4 ps and trip +26.9 mV printed (those rows bind at ss and the skew corners) |
-| strobe (trim step, trim range) | 0.90 ps, 12.2 ps | 0.92 ps, 12.0 ps | 0.99 ps, 13.6 ps | 0.77 ps, 10.3 ps |
+| frontend (3-sigma offset) | 21 wrong of 382 in the run test (missed), rise minus fall +9.6 ps, trip minus PRBS7 middle +22.2 mV (32.7 mV) | run test 0 of 382, start-high 0, rise minus fall -1.5 ps, trip -7.9 mV (34.2 mV) | run test 0 of 382, start-high 0, rise minus fall +0.1 ps, trip +1.7 mV (34.2 mV) | run test 0 of 382, start-high 0; rise minus fall +11.9 ps and trip +26.9 mV printed, since those rows bind at ss and the skew corners (33.5 mV) |
+| strobe (trim step, trim range; duty after trim, ck to ck_b spacing) | 0.68 ps, 18.7 ps; -1.28 ps, -2.96 ps | 0.38 ps, 10.1 ps; -0.20 ps, -0.81 ps | 0.59 ps, 16.6 ps; -0.24 ps, -0.47 ps | 0.38 ps, 9.8 ps; -0.13 ps, -1.14 ps |
 
-Every other row of each bench was met at every crossing. The strobe bench's duty and spacing rows had no figure at any crossing, as at every locked corner, and its trim range misses 16 ps as at ss; both are on the pending list.
+The figure in parentheses after each frontend entry is the 3-sigma trip offset of that run. The frontend's run test uses the bench's 50 ohm source with 15 ps edges. A run test with the calibrated driver in place of that source was not run at any crossing. Every other row of each bench was met at every crossing. The strobe bench's trim range binds at ss only, where it is 20.4 ps, and at the fast crossings it is 9.8 to 10.1 ps.
+
+The run test at 0 C also fails with typical devices at VDD 0.735 V and VDDQ 0.285 V (the skew_vdd_high supplies): 5 wrong of 382 (`signoff sim signoff/brolane.toml frontend --corner skew_vdd_high`, which runs the row frontend_runs_ss_cold's point at that corner, on 8334c12 and on the commit before it, 2026-12-22). It is the same weakness as ss_cold, and it is not a point of the configuration.
 
 ## What failed and what was done
 
@@ -34,5 +36,5 @@ Every other row of each bench was met at every crossing. The strobe bench's duty
 |---|---|---|---|
 | driver, ss_cold and ff_hot_low | the shorted comparator rerun on transistors did not turn at the os_code the logic chose | the replay of the search answered shorted decisions from thresholds taken at the sources, but the comparator's input current drops up to 0.3 mV across the reference; the replay now answers them from the shorted comparator's own decisions (doc/failures/zq-autozero-source-drop.md) | rows zq_autozero_turn_minus3_cold, zq_autozero_turn_plus3_hot_low, zq_residual_offset_plus3_hot_low |
 | driver, ff_passives_high | the switching deck aborted with a time step too small on the VDD branch | the ideal supplies took every edge's charge at once; the deck now feeds VDD and VDDQ through 0.5 ohm onto 5 pF (doc/failures/driver-switching-supplies.md) | row predriver_edge_passives_high |
-| frontend, ss_cold | the small_signal deck's operating point failed, so no row had a figure; once it ran, the run test gave 10 wrong bits at +3 sigma, rise minus fall +7.6 ps and the trip 22.2 mV off the PRBS7 middle | the deck now solves each front-end copy on its own (doc/failures/frontend-crossed-corners.md). The misses are the front end's own: at 0 C the ss trip point is 19 mV higher and the input NMOS deeper in weak inversion, so ones after a zero reach BUF_OUT 110 to 121 ps after the pad edge. Not mended | row frontend_runs_ss_cold, on the pending list |
+| frontend, ss_cold | the small_signal deck's operating point failed, so no row had a figure; once it ran, the run test gave 10 wrong bits at +3 sigma (21 at the 3-sigma offset of 15 mV a device), rise minus fall +7.6 ps and the trip 22.2 mV off the PRBS7 middle | the deck now solves each front-end copy on its own (doc/failures/frontend-crossed-corners.md). The misses are the front end's own: at 0 C the ss trip point is 19 mV higher and the input NMOS deeper in weak inversion, so ones after a zero reach BUF_OUT 110 to 121 ps after the pad edge. Not mended | row frontend_runs_ss_cold, on the pending list |
 | frontend, ff_hot_low | the plain-inverter reference sweep of review case R1 stopped with a rising transfer curve | its first point converged to a false solution; the trip sweeps now start from every output at 0 V and refuse an output outside the rails (doc/failures/frontend-crossed-corners.md) | nothing further: the front end's own rows were met once it ran |

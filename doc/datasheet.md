@@ -4,7 +4,7 @@ brolane is one DQ bit of a 16 Gb/s single-ended die-to-die slice with its forwar
 
 The design is pre-layout, on the ASAP7 predictive FinFET PDK. Every analog figure comes from ngspice on the hand-written schematics, with estimated wire loads and ideal resistors and capacitors spread by 15 % over the corners. No block has been drawn, nothing has been extracted and there is no silicon. The channel is the project's own model of a 3 mm interposer line, and no compliance with any standard is claimed.
 
-Unless a table says otherwise, every figure here comes from the clean CI run of commit 15f09f0 on 2026-12-21: `bash .ci/run` on a clean clone, which runs `signoff run signoff/brolane.toml` at the five corners below (85 minutes on 8 cores, 435 CPU minutes). We call it the clean run. It ended SIGNOFF FAIL on one bench: the strobe idle bench stopped at skew_vdd_high on a search bound of its own, since mended and run again there outside CI (Preamble, below). Each figure says whether it comes from the transistors (the schematic) or from the link model built on block simulations of the same run. Every row at every corner is in the generated table [Results by corner](results.md), which `make datasheet BUILD=... RUN="..."` writes again from any signoff build folder.
+Unless a table says otherwise, every figure here comes from the clean CI run of commit 15f09f0 on 2026-12-21: `bash .ci/run` on a clean clone, which runs `signoff run signoff/brolane.toml` at the five corners below (85 minutes on 8 cores, 435 CPU minutes). We call it the clean run. It ended SIGNOFF FAIL on one bench: the strobe idle bench stopped at skew_vdd_high on a search bound of its own, since mended and run again there outside CI (Preamble, below). Every figure that rests on the front end's trip offset (the margins, the trained codes, the lane, the strobe's duty figures and the front end's own), and every figure of the front end's output inverter and the strobe front end's duty loop, which changed after it, comes instead from the clean CI run of commit 439843e on 2026-12-22 (38.1 minutes on 8 cores, 269 CPU minutes, SIGNOFF OPEN), where the trip offset is 3 sigma of 15 mV on each device of the first stage. The tables below say which run they come from. Each figure says whether it comes from the transistors (the schematic) or from the link model built on block simulations of the same run. Every row at every corner is in the generated table [Results by corner](results.md), which `make datasheet BUILD=... RUN="..."` writes again from any signoff build folder.
 
 ## Block diagram
 
@@ -41,7 +41,7 @@ The logic in `rtl/` (top brolane_logic) works at full width: eight DQ lanes, DBI
 | Receiver | AC-coupled, 120 fF coupling capacitor, no reference, no termination | |
 | Strobe delay line | 80 codes, step 2.16 ps at most (ss), range 121.4 ps at least (ff), 104.5 ps from in to out at code 0 (ss); strobe path from the merge inputs to ck 192 ps at code 0 (ss) | transistors, clean run |
 | Bits compared on transistors | 127 of PRBS7 at each of five corners, 0 errors, both neighbours switching | transistors, clean run |
-| Trained timing margin at an estimated 1e-15 | 0.265 UI at the worst corner (ss) | model, clean run |
+| Trained timing margin at an estimated 1e-15 | 0.211 UI at the worst corner (ss) | model, clean run of 439843e |
 | Energy | 44.8 fJ/bit at tt, including clock buffers and a ninth of the strobe path | transistors, clean run |
 | Supplies | VDD 0.7 V, VDDQ 0.3 V, each +/-5 % | |
 | Temperature | 0 to 105 C | |
@@ -186,15 +186,15 @@ Training checks each sampler's stream on its own as PRBS7 over 64 bits at every 
 
 Tracking mode. With RETRAIN set to an interval in pclk cycles, the sequencer retrains the strobe at that interval while the sequence rests in the done state; the lanes must carry no user data meanwhile. A retrain walks out from the present code only, so it never moves sampling by a UI, and keeps the ZQ codes, the trim and the word alignment. If the present code fails or the window reaches either end of the line, the old code is kept and STATUS bit 12 is set, and the full sequence must be run again. A retrain after a 5 ps move of the eye at the ss model parameters takes 189 pclk cycles (0.76 us) in the logic bench. An interval below 1.2 s (300 million pclk cycles) keeps the lane inside the supply and temperature steps that the trained codes take at every corner, at drifts of 15 mV and 1 degree a second (Margins, Drift after training).
 
-With the default time-outs the whole sequence is bounded by 22,016 pclk cycles (88 us). The codes that the sequence chose at each corner of the clean run are below. The driver codes come from the logic's calibration on the transistor replica and comparator, and the delay code and dtrim from the logic's training on the link model of the same corner.
+With the default time-outs the whole sequence is bounded by 22,016 pclk cycles (88 us). The codes that the sequence chose at each corner of the clean run of 439843e are below. The driver codes come from the logic's calibration on the transistor replica and comparator, and the delay code and dtrim from the logic's training on the link model of the same corner.
 
 | Corner | pu_code, pd_code | delay code | dtrim |
 |---|---|---|---|
-| tt | 32, 33 | 11 | 24 |
-| ss | 55, 53 | 17 | 22 |
-| ff | 16, 18 | 31 | 25 |
-| skew_vdd_high | 34, 36 | 10 | 27 |
-| skew_vdd_low | 34, 33 | 8 | 17 |
+| tt | 32, 33 | 12 | 20 |
+| ss | 55, 53 | 17 | 21 |
+| ff | 16, 18 | 32 | 21 |
+| skew_vdd_high | 34, 36 | 10 | 24 |
+| skew_vdd_low | 34, 33 | 8 | 12 |
 
 ![Training trace](training_trace.png)
 
@@ -224,20 +224,20 @@ Causes in STATUS are 0 none, 1 time-out, 2 calibration, 3 a lane flagged, 4 no c
 
 ## Results
 
-The binding rows of the specification, from the clean run, at every corner unless one is named. The figure is the worst over the corners where the row applies. The table [Results by corner](results.md) gives every row, ours included, at each corner.
+The binding rows of the specification, from the clean run of 439843e, at every corner unless one is named. The figure is the worst over the corners where the row applies. The table [Results by corner](results.md) gives every row, ours included, at each corner.
 
 | Row | Limit | Result | From | Status |
 |---|---|---|---|---|
 | Bit errors, 127 bits of PRBS7 at 16 Gb/s, both neighbours switching, trained codes | 0 | 0 at all five corners, 127 bits compared at each | transistors | met |
 | Front end alone through 64-bit runs at a 3-sigma trip offset of either sign | 0 wrong | 0 of 382 at all five corners | transistors | met |
-| BUF_IN eye edges from the trip point, ss | 55 mV each | 76.1 mV above, 86.8 mV below | transistors | met |
-| BUF_OUT eye width, ss | 0.6 UI | 0.81 UI | transistors | met |
+| BUF_IN eye edges from the trip point, ss | 55 mV each | 76.1 mV above, 86.5 mV below | transistors | met |
+| BUF_OUT eye width, ss | 0.6 UI | 0.78 UI | transistors | met |
 | Driver resistance at mid-swing, calibrated code | 45 to 55 ohm | pull-up 49.97 to 50.50, pull-down 48.92 to 49.58 ohm | transistors | met |
 | TX pad S11 from 0.1 to 8 GHz against 50 ohm, calibrated code | -10 dB | -12.07 dB (skew_vdd_low) | transistors | met |
 | Strobe delay step, range, steps backwards | 4 ps, 70 ps, 0 | 2.16 ps (ss), 121.4 ps (ff), 0 | transistors | met |
 | Energy at tt, with clock buffers and a ninth of the strobe path | 0.5 pJ/bit | 0.045 pJ/bit | transistors | met |
-| Trained timing margin at an estimated 1e-15, both aggressors, offset included | 0.2 UI | 0.265 UI (ss) | model | met |
-| Trained voltage margins above and below the trip point at an estimated 1e-15 | 10 mV each | 22.7 mV above (ss), 25.5 mV below (ss) | model | met |
+| Trained timing margin at an estimated 1e-15, both aggressors, offset included | 0.2 UI | 0.211 UI (ss) | model | met |
+| Trained voltage margins above and below the trip point at an estimated 1e-15 | 10 mV each | 17.2 mV above (ss), 20.0 mV below (ss) | model | met |
 | Model eye height and width against the transistors | 20 % | 1.6 % and 8.4 % | model against transistors | met |
 | IBIS file loads, IBIS eye height and width at BUF_IN against the transistors (tt, ss, ff) | loads, 20 % | loads at all three, 3.5 % and 0.59 % worst (ss) | IBIS model against transistors | met |
 
@@ -245,13 +245,13 @@ The transistor lane at each corner, at the codes above. The BUF_IN edges are the
 
 | Corner | BUF_IN above, below (mV) | BUF_OUT width (UI) | RX pad crossings, peak to peak (ps) | ck, ck_b from the early eye edge (ps) | from the late eye edge (ps) | errors of 127 |
 |---|---|---|---|---|---|---|
-| tt | 82.0, 112.5 | 0.81 | 7.3 | 26.6, 21.1 | 23.8, 29.4 | 0 |
-| ss | 76.1, 86.8 | 0.81 | 10.5 | 28.4, 23.0 | 20.3, 26.4 | 0 |
-| ff | 94.5, 130.7 | 0.85 | 5.9 | 27.1, 22.9 | 25.5, 29.9 | 0 |
-| skew_vdd_high | 92.9, 111.3 | 0.90 | 5.4 | 28.0, 25.3 | 27.4, 30.4 | 0 |
-| skew_vdd_low | 102.0, 84.7 | 0.81 | 9.3 | 29.4, 19.3 | 20.5, 30.7 | 0 |
+| tt | 82.0, 112.5 | 0.79 | 7.3 | 27.8, 20.9 | 21.1, 28.3 | 0 |
+| ss | 76.1, 86.5 | 0.78 | 10.5 | 27.8, 22.0 | 20.0, 26.3 | 0 |
+| ff | 94.4, 130.7 | 0.83 | 5.8 | 28.3, 23.1 | 23.0, 28.5 | 0 |
+| skew_vdd_high | 92.9, 111.2 | 0.87 | 5.4 | 27.5, 23.7 | 26.3, 30.3 | 0 |
+| skew_vdd_low | 102.0, 84.6 | 0.82 | 9.3 | 30.4, 18.2 | 20.4, 32.9 | 0 |
 
-At 20 Gb/s at tt (a stretch row, with the words fed by the bench and the codes trained at that rate: 32, 33, 22, 25) the lane also carried 127 bits without error, with BUF_IN 69.0 mV above and 100.1 mV below the trip point and a BUF_OUT eye of 0.73 UI.
+At 20 Gb/s at tt (a stretch row, with the words fed by the bench and the codes trained at that rate: 32, 33, 23, 21) the lane also carried 127 bits without error, with BUF_IN 68.9 mV above and 100.1 mV below the trip point and a BUF_OUT eye of 0.70 UI. The model's timing margin there is 0.086 UI.
 
 ![BUF_IN and BUF_OUT eyes at tt](eye_tt.png)
 
@@ -259,35 +259,35 @@ The eye plot is drawn by `make lane` from the lane bench at tt (doc/eye_tt.png).
 
 ## Margins
 
-The trained margins come from the link model, a peak-distortion analysis on rising and falling edge responses simulated at the same corner in the same run, with the front end, strobe path, delay line and sampler measured on transistors. The model takes the worst case over every bit history, so its eye is no larger than that of any 127-bit pattern. Random terms are added as Gaussians with Q = 7.94 on each side, which corresponds to 1e-15. The model assumes 0.5 ps rms strobe jitter, 1.5 mV rms noise at BUF_IN, and the front end's trip point at either extreme of its untrimmed 3-sigma offset from the seeded mismatch loop. These are assumptions of the specification, not measurements, so every margin below is taken at an estimated 1e-15. The transistor lane simulated 240 UI at each corner and compared 127 bits of them, 635 bits in all, which shows that the trained codes work but proves no error rate.
+The trained margins come from the link model, a peak-distortion analysis on rising and falling edge responses simulated at the same corner in the same run, with the front end, strobe path, delay line and sampler measured on transistors. The model takes the worst case over every bit history, so its eye is no larger than that of any 127-bit pattern. Random terms are added as Gaussians with Q = 7.94 on each side, which corresponds to 1e-15. The model assumes 0.5 ps rms strobe jitter, 1.5 mV rms noise at BUF_IN, and the front end's trip point at either extreme of its untrimmed 3-sigma offset, 3 sigma of 15 mV on each device of the first stage (32.4 to 35.2 mV), from the front-end bench's whitened seeded draw, which a row holds within 3 % of the linear estimate from both devices' sensitivities. These are assumptions of the specification, not measurements, so every margin below is taken at an estimated 1e-15. The transistor lane simulated 228 UI at each corner and compared 127 bits of them, 635 bits in all, which shows that the trained codes work but proves no error rate.
 
 | Corner | timing margin (UI) | timing margin (ps) | above trip (mV) | below trip (mV) | trip offset at 3 sigma (mV) | BUF_IN eye at trip +/- 3 sigma (ps) | clock window (ps) |
 |---|---|---|---|---|---|---|---|
-| tt | 0.358 | 22.4 | 26.7 | 60.7 | 28.2 | 40.7 | 24.4 |
-| ss | 0.265 | 16.6 | 22.7 | 25.5 | 28.8 | 38.2 | 17.4 |
-| ff | 0.496 | 31.0 | 39.9 | 83.1 | 28.2 | 46.4 | 32.7 |
-| skew_vdd_high | 0.545 | 34.1 | 42.5 | 46.1 | 29.7 | 48.6 | 34.2 |
-| skew_vdd_low | 0.276 | 17.3 | 47.8 | 27.1 | 27.3 | 38.1 | 18.8 |
+| tt | 0.290 | 18.1 | 22.2 | 56.2 | 33.4 | 37.9 | 20.4 |
+| ss | 0.211 | 13.2 | 17.2 | 20.0 | 34.2 | 34.8 | 15.5 |
+| ff | 0.459 | 28.7 | 35.9 | 79.2 | 33.5 | 44.3 | 29.2 |
+| skew_vdd_high | 0.461 | 28.8 | 36.2 | 39.9 | 35.2 | 46.5 | 31.2 |
+| skew_vdd_low | 0.237 | 14.8 | 41.8 | 21.2 | 32.4 | 35.5 | 16.8 |
 
-The clock window is the span of sampling instants at which the estimated error rate stays below 1e-15, after the buffer delays and the sampler's setup and hold. The timing margin is that window less twice the distance of the trained sampling edges from its centre, and the voltage margins are taken at the trained sampling instant after the trip offset and Q times the noise. The limits are 0.2 UI and 10 mV on each side, so the smallest margins over the limit are 0.065 UI at ss, 12.7 mV above the trip point at ss and 15.5 mV below it at ss. The model's strobe path runs at the lane's 1 ps time step. At the 3 ps of earlier runs it put the clocks about 7 ps away from where the lane puts them, and its timing margin at ss was 0.270 UI (failure note "Model chain: the strobe deck's time step moved the clocks by 7 ps").
+The clock window is the span of sampling instants at which the estimated error rate stays below 1e-15, after the buffer delays and the sampler's setup and hold. The timing margin is that window less twice the distance of the trained sampling edges from its centre, and the voltage margins are taken at the trained sampling instant after the trip offset and Q times the noise. The limits are 0.2 UI and 10 mV on each side, so the smallest margins over the limit are 0.011 UI at ss, 7.2 mV above the trip point at ss and 10.0 mV below it at ss. The table comes from the clean run of 439843e. At ss the clock window is 15.5 ps and the 2.16 ps delay step leaves each sampler 1.0 ps from its centre, so little is left over the limit (failure note "Front end: a seeded mismatch draw narrower than 15 mV a device, and the ss timing margin behind it"). The model's strobe path runs at the lane's 1 ps time step. At the 3 ps of earlier runs it put the clocks about 7 ps away from where the lane puts them, and its timing margin at ss was 0.270 UI at the narrower trip offset of that time (failure note "Model chain: the strobe deck's time step moved the clocks by 7 ps").
 
-The model's eye of the lane's own 127 bits was within 1.6 % of the transistors in height and 8.4 % in width at every corner (the model rows above). That agreement is our check that the model describes the transistor lane.
+The model's eye of the lane's own 127 bits was within 1.6 % of the transistors in height and 8.4 % in width at every corner in the clean run of 439843e (the model rows above). That agreement is our check that the model describes the transistor lane.
 
 ![Bathtub curves of the trained lane](bathtub.png)
 
 The bathtub plot (doc/bathtub.png) draws the model's estimated error rate against the sampling phase.
 
-Drift after training. Training removes the strobe path's insertion only at the supply and temperature where it ran. The path from the merge inputs to the samplers is 192 ps at ss at delay code 0 (strobe bench) and 226 ps at the trained code, against about 570 ps before the delay line and the merge were rebuilt. After training, the drift bench reruns that path and the strobe and data front ends at the trained codes with VDD 10 mV either way and the temperature 10 degrees either way, and gives the step that the trained codes take before a sampler's timing margin at an estimated 1e-15 reaches zero, linear in the measured move (clean run of 15f09f0):
+Drift after training. Training removes the strobe path's insertion only at the supply and temperature where it ran. The path from the merge inputs to the samplers is 192 ps at ss at delay code 0 (strobe bench) and 226 ps at the trained code, against about 570 ps before the delay line and the merge were rebuilt. After training, the drift bench reruns that path and the strobe and data front ends at the trained codes with VDD 10 mV either way and the temperature 10 degrees either way, and gives the step that the trained codes take before a sampler's timing margin at an estimated 1e-15 reaches zero, linear in the measured move (ss from the clean run of 439843e, the other corners from `signoff sim signoff/brolane.toml drift --corner CORNER` on the same commit, 2026-12-22):
 
 | Corner | delay code, dtrim | path at the trained code (ps) | path move (ps/mV, ps/C) | VDD step up, down (mV) | temperature step up, down (C) | retrain interval (s) |
 |---|---|---|---|---|---|---|
-| tt | 11, 24 | 161.1 | -0.240, 0.157 | 33.5, 59.1 | 102.2, 56.2 | 2.15 |
-| ss | 17, 22 | 226.2 | -0.369, 0.147 | 18.8, 25.3 | 79.1, 42.9 | 1.22 |
-| ff | 31, 25 | 160.8 | -0.169, 0.170 | 60.6, 111.2 | 115.9, 72.4 | 3.82 |
-| skew_vdd_high | 10, 27 | 159.0 | -0.189, 0.118 | 75.4, 87.0 | 255.4, 96.5 | 4.77 |
-| skew_vdd_low | 8, 17 | 165.0 | -0.296, 0.165 | 23.4, 29.8 | 50.7, 53.6 | 1.52 |
+| tt | 12, 20 | 162.8 | -0.234, 0.155 | 28.4, 52.6 | 78.3, 48.5 | 1.82 |
+| ss | 17, 21 | 226.2 | -0.368, 0.148 | 15.1, 24.7 | 76.6, 34.0 | 0.98 |
+| ff | 32, 21 | 162.4 | -0.169, 0.170 | 57.7, 91.3 | 97.1, 66.5 | 3.64 |
+| skew_vdd_high | 10, 24 | 159.1 | -0.185, 0.116 | 65.8, 85.8 | 258.1, 85.0 | 4.17 |
+| skew_vdd_low | 8, 12 | 165.1 | -0.294, 0.160 | 16.6, 28.7 | 50.1, 38.3 | 1.07 |
 
-The rows of our own ask for 10 mV and 10 degrees either way at ss. The table at every corner comes from the clean run of 15f09f0, in which the model bench still ran these decks at every corner; the drift bench now runs at ss only. VDDQ stays at the corner's value in these decks, and the sampler's setup and hold are not measured again at each step. The retrain interval keeps the lane inside the smaller steps at 15 mV and 1 degree a second together, the drift rates that the DDR3 SDRAM standard (JESD79-3) takes as its example for the ZQ calibration interval. RETRAIN should therefore be set below 1.2 s at 250 MHz pclk (300 million cycles), which at ss leaves the lane inside its steps at those rates. The page Drift after training (doc/drift.md) holds the generated table.
+The rows of our own ask for 10 mV and 10 degrees either way at ss. The drift bench runs at ss only in CI, so the other corners come from runs of it outside CI. VDDQ stays at the corner's value in these decks, and the sampler's setup and hold are not measured again at each step. The retrain interval keeps the lane inside the smaller steps at 15 mV and 1 degree a second together, the drift rates that the DDR3 SDRAM standard (JESD79-3) takes as its example for the ZQ calibration interval. RETRAIN should therefore be set below 0.97 s at 250 MHz pclk (242 million cycles), which at ss leaves the lane inside its steps at those rates. The page Drift after training (doc/drift.md) holds the generated table of the clean run of 439843e, at ss.
 
 ## Energy per bit
 
@@ -323,12 +323,12 @@ These rows and parts are not met or not built. None of them is waived, and no re
 
 | Item | Limit | Best figure | Status |
 |---|---|---|---|
-| Front end through 64-bit runs with slow devices at 0 C (a crossing inside the specification's ranges) | 0 wrong | 10 wrong of 382, clean run | unmet, a row of our own. At +3 sigma the ones after a zero reach BUF_OUT up to 34.7 ps past the sampling instant. Eleven recorded attempts met it only by breaking centring, rise minus fall or the static current at another corner |
-| Front-end trip point against the middle of the PRBS7 eye at BUF_IN, ss and both skew corners | +/-5 mV | -8.8 mV at skew_vdd_low (+2.5 ss, +3.6 skew_vdd_high), clean run | unmet, a row of our own, after six recorded attempts |
-| OpenROAD flow of the logic: run time | 15 minutes wall on two threads | 15.6 minutes wall and 51 CPU minutes on six threads, clean run of d542390 (27 minutes and 87 CPU minutes in that of 9ef57e1) | out of reach at this size after four recorded attempts, a figure of the plan; its rows are met (setup +55.6 ps slow and +243.1 ps fast, hold +17.3 and +9.8 ps, 0 router violations, 24,113 instances) |
+| Front end through 64-bit runs with slow devices at 0 C (a crossing inside the specification's ranges) | 0 wrong | 21 wrong of 382, clean run of 439843e (10 at the narrower trip offset of the clean run) | unmet, a row of our own. At +3 sigma the ones after a zero reach BUF_OUT past the sampling instant. Typical devices at VDD 0.735 V, VDDQ 0.285 V and 0 C lose 5 bits (doc/crossed-corners.md). Eleven recorded attempts met it only by breaking centring, rise minus fall or the static current at another corner |
+| Front-end trip point against the middle of the PRBS7 eye at BUF_IN, ss and both skew corners | +/-5 mV | -8.8 mV at skew_vdd_low (+2.5 ss, +3.6 skew_vdd_high), clean run of 439843e | unmet, a row of our own, after six recorded attempts |
+| OpenROAD flow of the logic: run time | 15 minutes wall on two threads | 15.6 minutes wall and 51 CPU minutes on six threads, clean run of d542390 (21 minutes and 70 CPU minutes in that of 439843e, 27 minutes and 87 CPU minutes in that of 9ef57e1) | out of reach at this size after four recorded attempts, a figure of the plan; its rows are met (setup +55.6 ps slow and +243.1 ps fast, hold +17.3 and +9.8 ps, 0 router violations, 24,113 instances) |
 | Compensation capacitor of the receiver | | | not built: every size and form tried moved the 1010 baseline or the trip point off the PRBS7 middle, and most of the undershoot it would cancel is a drift of the high level through runs of ones |
 | Stretch: 0 errors at ss with every wire load doubled | 0 | no figure, as in the section above | printed, gates nothing |
-| Time of the whole CI check | the specification's aim of 30 minutes (the plan allows 60 minutes on 8 cores and about 340 CPU minutes) | 26.4 minutes and 182 CPU minutes on 8 quiet cores in the clean run of d542390 (2026-12-21), 23 minutes for the specification rows and 3 for the faults | within the plan and the aim on that machine, with 3.6 minutes to spare; kept open because the same benches took 1.7 to 3.2 times the CPU time on the machines of the two clean runs before it |
+| Time of the whole CI check | the specification's aim of 30 minutes (the plan allows 60 minutes on 8 cores and about 340 CPU minutes) | 38.1 minutes and 269 CPU minutes on 8 cores in the clean run of 439843e (2026-12-22), 34 minutes for the specification rows and 3.4 for the faults; 26.4 minutes and 182 CPU minutes in that of d542390 | within the plan, and over the aim in the latest run: the unchanged flow bench took 4,216 CPU s there against 3,085 in the run of d542390 |
 
 The failure notes "Front-end bench: stopped at two crossed corners", "Front end: trip point off the PRBS7 eye middle at skew_vdd_low" and "Front end: the compensation capacitor upsets the holder balance" record the attempts.
 

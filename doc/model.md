@@ -69,19 +69,19 @@ Every parameter is measured in the same run at the corner the bench is given, an
 
 ## Results
 
-From the model bench of the clean CI run of 9ef57e1 (2026-12-21, `signoff run signoff/brolane.toml` called by `bash .ci/run`), with no stand-in, beside every other bench on 8 cores. The margins are the model's at the codes that the logic's training chose.
+From the model bench of the clean CI run of 439843e (2026-12-22, `signoff run signoff/brolane.toml` called by `bash .ci/run`), with no stand-in, beside every other bench on 8 cores. The trip offset is 3 sigma of 15 mV on each device of the first stage. The margins are the model's at the codes that the logic's training chose.
 
 | Corner | margin (UI) | above trip (mV) | below trip (mV) | pu, pd code | delay code, trim | BUF_IN eye at trip +/- 3 sigma (ps) | clock window at 1e-15 (ps) | CPU s |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.380 | 27.5 | 61.5 | 32, 33 | 15, 24 | 40.7 | 24.4 | 222 |
-| ss | 0.232 | 21.6 | 24.3 | 55, 53 | 26, 26 | 38.2 | 17.4 | 203 |
-| ff | 0.491 | 39.7 | 83.0 | 16, 18 | 35, 25 | 46.4 | 32.7 | 249 |
-| skew_vdd_high | 0.538 | 42.7 | 46.3 | 34, 36 | 21, 27 | 48.6 | 34.2 | 210 |
-| skew_vdd_low | 0.262 | 45.9 | 25.1 | 34, 33 | 30, 17 | 38.1 | 18.8 | 215 |
+| tt | 0.290 | 22.2 | 56.2 | 32, 33 | 12, 20 | 37.9 | 20.4 | 211 |
+| ss | 0.211 | 17.2 | 20.0 | 55, 53 | 17, 21 | 34.8 | 15.5 | 217 |
+| ff | 0.459 | 35.9 | 79.2 | 16, 18 | 32, 21 | 44.3 | 29.2 | 299 |
+| skew_vdd_high | 0.461 | 36.2 | 39.9 | 34, 36 | 10, 24 | 46.5 | 31.2 | 155 |
+| skew_vdd_low | 0.237 | 41.8 | 21.2 | 34, 33 | 8, 12 | 35.5 | 16.8 | 181 |
 
-The corner files in model/corners, which the logic bench reads, hold the same figures as the files this run wrote, apart from the line that names their run.
+The corner files in model/corners, which the logic bench reads, come from `signoff sim signoff/brolane.toml model --corner CORNER --at wire_scale=1.0` on the circuits of 439843e (2026-12-22) and hold the same codes and margins as this run.
 
-The specification asks for at least 0.2 UI and 10 mV on each side, and the model meets all three rows at every corner. With the 5-bit trim and the earlier strobe front ends the training ended at trim 0 at every corner, and the timing row missed at ss (0.159 UI) and skew_vdd_low (0.196 UI), as the failure note "Strobe merge: the duty trim cannot reach opposite 3-sigma trip offsets" records. The duty loops now take the two strobe front ends' offsets down to 4 to 10 ps and the trim takes the rest, so training stops inside the range at every corner (trims 17 to 27 around the middle 32).
+The specification asks for at least 0.2 UI and 10 mV on each side, and the model meets all three rows at every corner. At ss only 0.011 UI is left over the timing row: the clock window is 15.5 ps, and the delay step of 2.16 ps leaves each sampler about 1 ps from its centre (failure note "Front end: a seeded mismatch draw narrower than 15 mV a device, and the ss timing margin behind it"). With the 5-bit trim and the earlier strobe front ends the training ended at trim 0 at every corner, and the timing row missed at ss (0.159 UI) and skew_vdd_low (0.196 UI), as the failure note "Strobe merge: the duty trim cannot reach opposite 3-sigma trip offsets" records. The duty loops now take the two strobe front ends' offsets down to 4 to 10 ps and the trim takes the rest, so training stops inside the range at every corner (trims 17 to 27 around the middle 32).
 
 The strobe runs 48 periods, because the duty loops need up to 30 to settle, but only the last 7 run through rx_delay, rx_clkbuf and rx_div4, which hold three quarters of the devices. A settling deck runs the TX paths, lines, pads, front ends and merge for the first 41 periods, with the first three stages of rx_delay as the merge's load. The measuring deck is the whole strobe deck from the settling deck's last point to the end. Its operating point holds every node that carries charge at the settling deck's value and then lets go, so the devices start consistent with it. The path behind the merge starts at rest with the merge output's level, and the divider from reset. Each line inductor starts from its own current through a source beside it that steps to zero in the first 10 fs. An .ic cannot give an inductor's current, and lines started flat threw the duty nodes by tens of millivolts (failure note "Model chain: restarting the strobe deck from a settled state"). The settling deck must show the merge output's edges settled in phase, and both decks must show each duty node moving by less than 2 mV between the means of the first and the last of the last three periods. The bench prints those moves (`strobe_duty_drift_*_mv`). The split decks put the clocks within 0.06 ps of the single deck at tt, ss and ff for 38 to 41 % of its CPU time.
 
@@ -91,17 +91,13 @@ The block measurements take more than the 1.5 CPU minutes that the architecture'
 
 The model's rows are guarded by one planted circuit slip, `frontend_holder_switch_rvt`, which must make the trained timing margin at ss fail (trained_margin_time_ss, a row of our own that holds the specification's 0.2 UI at ss alone). Its patch netlists the switch of the data front end's NMOS holder as nmos_rvt instead of nmos_slvt. With the higher threshold the NMOS holder loses against the low holder, so the PRBS7 middle at BUF_IN settles lower and the ones come closer to the trip point, which narrows the eye at the trip point as well as its height. The strobe front ends have holders of their own in rx_strobe_frontend and do not carry the slip.
 
-The figures below come from the clean CI run of 9ef57e1, whose faults check ran the model bench at every corner on a copy of the project with the patch (the runs of Results above for without). The bench ran to its end at all five corners in both cases.
+In the clean CI run of 439843e the faults check ran the model bench at ss on a copy of the project with the patch. The margins without it are those of Results above.
 
 | Corner | timing margin without (UI) | with (UI) | above trip without (mV) | with (mV) | below trip with (mV) | delay code, trim with |
 |---|---|---|---|---|---|---|
-| tt | 0.380 | 0.233 | 27.5 | 15.3 | 76.7 | 16, 24 |
-| ss | 0.232 | 0.079 | 21.6 | 9.3 | 42.0 | 28, 24 |
-| ff | 0.491 | 0.369 | 39.7 | 25.5 | 97.5 | 36, 25 |
-| skew_vdd_high | 0.538 | 0.258 | 42.7 | 13.6 | 89.3 | 23, 27 |
-| skew_vdd_low | 0.262 | 0.362 | 45.9 | 37.5 | 33.4 | 30, 17 |
+| ss | 0.211 | 0.010 | 17.2 | 3.9 | 36.7 | 18, 22 |
 
-The timing row fails at ss, by 0.121 UI. The margin above the trip point misses there too, by 0.7 mV, so the fault names the timing row. At skew_vdd_low the lower PRBS7 middle moves the eye towards the trip point's centre and the timing margin grows. The slip moves the margins at every corner but fails a row only at ss, so the fault is judged on the ss row of its own. signoff reruns a fault's row at every corner of that row, and with the specification's row at all five corners the faults check ran five model chains for a failure that only one of them shows (1,507 s of the faults check in a whole run of 0c11d0b on 8 cores).
+The timing row fails at ss, by 0.190 UI, and the margin above the trip point misses too, by 6.1 mV. With the higher threshold the NMOS holder loses against the low holder, so the PRBS7 middle settles lower and the ones come closer to the trip point. In the clean CI run of 9ef57e1, at the narrower trip offset of that time, the same slip was run at every corner and failed a row only at ss (0.079 UI there, 0.233 to 0.369 UI at the other corners, and more at skew_vdd_low than without it, where the lower middle moves the eye towards the trip point's centre). So the fault is judged on the ss row of its own: signoff reruns a fault's row at every corner of that row, and with the specification's row at all five corners the faults check ran five model chains for a failure that only one of them shows (1,507 s of the faults check in a whole run of 0c11d0b on 8 cores).
 
 The PRBS7 middle is the mean of the front end's measured one and zero levels under PRBS7 (`frontend.model_parameters()`), which the model takes for its baseline.
 
