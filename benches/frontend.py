@@ -1,4 +1,5 @@
-"""Front-end bench: run test at a 3-sigma trip offset, reset from a latched state, levels, delays and loads."""
+"""Front-end bench: run tests at a 3-sigma trip offset, from a 50 ohm source and from the calibrated TX driver,
+reset from a latched state, levels, delays and loads."""
 
 import sys
 from pathlib import Path
@@ -30,6 +31,20 @@ PATTERN = ISOLATED + [1] * 64 + [0, 1, 1, 0, 1] + [0] * 64 + [1, 0, 0, 1, 0, 1, 
 RUN_ONES = (len(ISOLATED), len(ISOLATED) + 64)
 RUN_ZEROS = (len(ISOLATED) + 69, len(ISOLATED) + 133)
 LEVEL_BITS = 8            # bits averaged at the end of each run for the steady levels
+
+# Driver case: the TX predriver and driver at the calibrated codes and at codes one and two steps
+# weaker on both sides. After a run of ones and two or three zeros buf_in sits below VDDQ, so the
+# isolated ones that follow reach the least overdrive; after a run of zeros the complement. The
+# holders' time constant is longer than a run, so each run starts where the bits before it left
+# buf_in: the zero run after the complement starts lower than a run after idle would, so the run
+# of ones after it starts lower too.
+AFTER_RUN = [0, 0, 0, 1, 0, 0, 1, 0, 0, 1, 1]
+DRIVER_PATTERN = ([1] * 64 + [0] * 64 + [1 - bit for bit in AFTER_RUN] + [0] * 62 + [1] * 64 + AFTER_RUN
+                  + [0] * 4)
+WEAKER_STEPS = (0, 1, 2)
+DRIVER_BITS = 6
+SERIAL_SOURCE_OHM = 100   # serial data into the predriver, as the lane bench feeds its neighbours
+CODE_OHM = 1000           # static code bits from the logic
 
 # The nominal case goes on with PRBS7 and an 8 GHz clock after the run pattern
 PRBS_BITS = 127
@@ -202,17 +217,35 @@ def pattern_start(ui):
     return IDLE_BITS * ui + RESET_PS * 1e-12
 
 
-def transient_deck(corner, pattern, shift=0.0, start_high=False):
+def driver_source(source, codes):
+    """Serial data from SOURCE through the predriver and driver at CODES (pu, pd) onto node near."""
+    pins = {side: " ".join(f"{side}_code{bit}" for bit in range(DRIVER_BITS)) for side in ("pu", "pd")}
+    gates = {side: f"{side}_gb " + " ".join(f"{side}_g{bit}" for bit in range(DRIVER_BITS)) for side in ("pu", "pd")}
+    lines = [f"vdata data 0 {source}", f"rserial data ser {SERIAL_SOURCE_OHM}"]
+    for side, code in zip(("pu", "pd"), codes):
+        if not 0 <= code < 2 ** DRIVER_BITS:
+            raise BenchError(f"{side} code {code} lies outside 0 to {2 ** DRIVER_BITS - 1}")
+        for bit in range(DRIVER_BITS):
+            lines.append(f"r{side}_code{bit} {side}_code{bit} {'vdd' if (code >> bit) & 1 else '0'} {CODE_OHM}")
+    lines += [f"xpre ser {pins['pu']} {pins['pd']} {gates['pu']} {gates['pd']} vdd 0 tx_predriver",
+              f"xdrv {gates['pu']} {gates['pd']} near vddq 0 tx_driver"]
+    return lines
+
+
+def transient_deck(corner, pattern, shift=0.0, start_high=False, driver=None):
     """Source, line, both pads, the front end and its load, for one pattern and trip shift.
 
-    Each case is a deck of its own, because ngspice's operating point failed at the cold
-    corners with several copies of the lane in one deck. In the start-high case the block
-    starts latched high by .ic and rst is asserted only from 300 ps on.
+    The source is an ideal 50 ohm one with EDGE_PS edges, or with DRIVER set to (pu, pd) codes
+    the TX predriver and driver fed with serial data. Each case is a deck of its own, because
+    ngspice's operating point failed at the cold corners with several copies of the lane in one
+    deck. In the start-high case the block starts latched high by .ic and rst is asserted only
+    from 300 ps on.
     """
     vdd, vddq, ui = corner.vdd, corner.vddq, corner.ui
     start = pattern_start(ui)
     stop = start + (len(pattern) + 2) * ui
-    source = bit_pwl(pattern, start, ui, vddq, EDGE_PS * 1e-12)
+    source = bit_pwl(pattern, start, ui, vdd if driver else vddq, EDGE_PS * 1e-12)
+    feed = driver_source(source, driver) if driver else [f"vdata data 0 {source}", f"rsource data near {SOURCE_OHM}"]
     release = RESET_PS * 1e-12
     if start_high:
         assert_at = 0.3 * release
@@ -220,8 +253,7 @@ def transient_deck(corner, pattern, shift=0.0, start_high=False):
     else:
         reset = f"pwl(0 {vdd} {release - 20e-12:.4g} {vdd} {release:.4g} 0)"
     lines = ["* rx_frontend transient", simulate.header_and_netlist(), line_text(), SAMPLER_LOAD,
-             f"vsupply vdd 0 {vdd}", f"vsupplyq vddq 0 {vddq}", f"vdata data 0 {source}",
-             f"rsource data near {SOURCE_OHM}",
+             f"vsupply vdd 0 {vdd}", f"vsupplyq vddq 0 {vddq}"] + feed + [
              "xpad_near near vddq 0 pad_esd",
              "xline near pad frontend_line",
              "xpad_far pad vddq 0 pad_esd",
@@ -492,6 +524,62 @@ def model_parameters(prefix="frontend_model"):
     return parameters
 
 
+def calibrated_codes(name="driver_zq"):
+    """(pu, pd) codes of the logic's calibration on the transistor replica and comparator at the corner."""
+    result = zq.calibrate(name=name)
+    if result["error"]:
+        raise BenchError(f"the calibration ended with error bits {result['error']}")
+    return result["pu_code"], result["pd_code"]
+
+
+def isolated_margin(time, buf_in, first, ui, bits, trip):
+    """Smallest distance of buf_in past TRIP over the isolated bits of BITS, in volts.
+
+    Bit k starts at FIRST + k*UI at buf_in. An isolated one counts by its highest point above TRIP,
+    an isolated zero by its lowest point below it, each over its bit and a quarter UI either side.
+    """
+    bits = np.asarray(bits, dtype=int)
+    margins = []
+    for index in range(1, bits.size - 1):
+        if bits[index - 1] == bits[index] or bits[index + 1] == bits[index]:
+            continue
+        window = (time >= first + (index - 0.25) * ui) & (time <= first + (index + 1.25) * ui)
+        if not np.any(window):
+            raise measure.MeasureError(f"the waveform does not reach bit {index}")
+        margins.append(buf_in[window].max() - trip if bits[index] else trip - buf_in[window].min())
+    if not margins:
+        raise measure.MeasureError("the pattern holds no isolated bit")
+    return float(min(margins))
+
+
+def driver_run_test(corner, trips, pad_to_out, codes):
+    """Wrong bits of DRIVER_PATTERN from the TX driver at CODES and at each weaker step.
+
+    TRIPS holds (label, NMOS offset of the first stage, the trip point it gives). Each case is
+    sampled at the bit centre plus the delay from the source to its own RX pad crossings plus
+    PAD_TO_OUT, the pad-to-output delay of the nominal case, so it is sampled where the nominal
+    case is. Returns (errors, bits checked, {case name: errors}, {case name: isolated margin}).
+    """
+    ui, start = corner.ui, pattern_start(corner.ui)
+    edges = source_edges(start, ui, DRIVER_PATTERN)
+    sent = np.array(DRIVER_PATTERN[:-2])
+    errors, checked, cases, margins = 0, 0, {}, {}
+    for step in WEAKER_STEPS:
+        pair = (codes[0] - step, codes[1] - step)
+        for label, offset, trip in trips:
+            name = f"driver_pu{pair[0]}_pd{pair[1]}_{label}"
+            time, case = run_case(corner, name, DRIVER_PATTERN, shift=offset, driver=pair)
+            pad_rise, pad_fall = rise_fall_delays(time, case["pad"], corner.vddq / 2, edges)
+            pad_delay = (pad_rise + pad_fall) / 2
+            got = sample_bits(time, case["out"], corner.vdd / 2, start + ui / 2 + pad_delay + pad_to_out, ui, sent.size)
+            cases[name] = int(np.count_nonzero(got != sent))
+            margins[name] = isolated_margin(time, case["buf_in"], start + EDGE_PS * 0.5e-12 + pad_delay, ui,
+                                            sent, trip)
+            errors += cases[name]
+            checked += sent.size
+    return errors, checked, cases, margins
+
+
 def body():
     corner = simulate.corner()
 
@@ -524,6 +612,14 @@ def body():
         errors += int(np.count_nonzero(got != sent))
         checked += sent.size
 
+    # Run test from the calibrated driver and from one and two codes weaker
+    codes = calibrated_codes()
+    driver_errors, driver_checked, driver_cases, driver_margins = driver_run_test(
+        corner, [("plus", shift, shifted[0]), ("minus", -shift, shifted[1])], delay - levels["pad_delay"], codes)
+    print(f"driver run test at calibrated codes pu {codes[0]}, pd {codes[1]} and below, wrong bits and isolated "
+          "bits' smallest margin past the shifted trip point: "
+          + ", ".join(f"{name} {count} ({1e3 * driver_margins[name]:.1f} mV)" for name, count in driver_cases.items()))
+
     # Start-high case
     time_case, case = run_case(corner, "start_high", start_high=True)
     if measure.sample(time_case, case["out"], [RESET_PS * 0.25e-12])[0] < corner.vdd / 2:
@@ -545,6 +641,11 @@ def body():
         "run_errors": errors,
         "bits_checked": checked,
         "start_high_errors": start_high_errors,
+        "driver_run_errors": driver_errors,
+        "driver_bits_checked": driver_checked,
+        "driver_isolated_margin_mv": 1e3 * min(driver_margins.values()),
+        "driver_pu_code": codes[0],
+        "driver_pd_code": codes[1],
         "nominal_errors": nominal_errors,
         "trip_mv": 1e3 * nominal,
         "trip_sigma_mv": 1e3 * sigma,

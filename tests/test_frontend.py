@@ -506,3 +506,96 @@ def test_model_parameters_report_the_measured_values(monkeypatch):
     assert parameters["fall_delay_s"] == pytest.approx(50e-12, abs=0.3e-12)
     assert parameters["prbs_middle_v"] == pytest.approx(0.44, abs=1e-3)
     assert all(isinstance(value, float) for value in parameters.values())
+
+
+# Run test from the TX driver
+
+def test_driver_pattern_has_the_isolated_bits_after_each_run():
+    pattern = "".join(str(bit) for bit in frontend.DRIVER_PATTERN)
+    after = "".join(str(bit) for bit in frontend.AFTER_RUN)
+    complement = "".join(str(1 - bit) for bit in frontend.AFTER_RUN)
+    assert "1" * 64 + after in pattern
+    assert "0" * 64 + complement in pattern
+    assert "1" * 65 not in pattern and "0" * 65 not in pattern
+    assert pattern.index("0" * 64 + complement) < pattern.index("1" * 64 + after)
+    # The bits after the last run are checked, the last two are not
+    assert pattern.endswith(after + "0000")
+
+
+def test_driver_source_sets_the_codes_bit_by_bit():
+    lines = frontend.driver_source("pwl(0 0)", (0b100101, 0b010011))
+    pull_up = {line.split()[1]: line.split()[2] for line in lines if line.startswith("rpu_code")}
+    pull_down = {line.split()[1]: line.split()[2] for line in lines if line.startswith("rpd_code")}
+    assert [pull_up[f"pu_code{bit}"] for bit in range(6)] == ["vdd", "0", "vdd", "0", "0", "vdd"]
+    assert [pull_down[f"pd_code{bit}"] for bit in range(6)] == ["vdd", "vdd", "0", "0", "vdd", "0"]
+    instances = [line.split()[-1] for line in lines if line.startswith("x")]
+    assert instances == ["tx_predriver", "tx_driver"]
+    assert any(line.startswith("xdrv ") and " near vddq 0 tx_driver" in line for line in lines)
+
+
+def test_driver_codes_outside_the_range_are_refused():
+    for codes in ((64, 30), (30, -1)):
+        with pytest.raises(frontend.BenchError, match="code"):
+            frontend.driver_source("pwl(0 0)", codes)
+
+
+def test_transient_deck_takes_the_driver_in_place_of_the_source(monkeypatch):
+    monkeypatch.setattr(frontend.simulate, "header_and_netlist", lambda: "* header")
+    monkeypatch.setattr(frontend, "line_text", lambda: "* line")
+    corner = frontend.simulate.Corner(name="tt", vdd=0.7, vddq=0.3, rate_gbps=16.0, ui=62.5e-12)
+    plain = frontend.transient_deck(corner, [1, 0, 1])
+    driven = frontend.transient_deck(corner, [1, 0, 1], shift=0.01, driver=(32, 33))
+    assert "rsource data near" in plain and "tx_driver" not in plain
+    assert "rsource" not in driven and "xdrv " in driven and "rserial data ser" in driven
+    # The predriver takes serial data at VDD, the 50 ohm source swings to VDDQ
+    assert " 0.7)" in driven.split("vdata data 0 ")[1].splitlines()[0]
+    assert " 0.3)" in plain.split("vdata data 0 ")[1].splitlines()[0]
+    assert "dvtn=0.01" in driven
+
+
+def test_driver_run_test_counts_wrong_bits_at_every_code_and_offset(monkeypatch):
+    corner = frontend.simulate.Corner(name="tt", vdd=0.7, vddq=0.3, rate_gbps=16.0, ui=62.5e-12)
+    ui, start = corner.ui, frontend.pattern_start(corner.ui)
+    pad_delay, pad_to_out = 90e-12, 40e-12
+    calls = []
+
+    def fake_run_case(corner_, name, pattern, shift, driver):
+        calls.append((driver, shift))
+        time = np.arange(0.0, start + (len(pattern) + 4) * ui, 1e-12)
+        bits = np.array(pattern)
+        # pad and output follow the pattern with their delays; at pull-up code 30 and +offset one one is lost
+        def follow(delay, high, lose=()):
+            index = np.clip(((time - start - delay) // ui).astype(int), -1, len(bits) - 1)
+            level = np.where(index >= 0, bits[np.maximum(index, 0)], 0).astype(float)
+            for lost in lose:
+                level[index == lost] = 0.0
+            return high * level
+        lose = (frontend.DRIVER_PATTERN.index(1, 128 + 3),) if driver[0] == 30 and shift > 0 else ()
+        pad = follow(pad_delay, corner.vddq)
+        out = follow(pad_delay + pad_to_out, corner.vdd, lose)
+        return time, {"pad": pad, "buf_in": pad, "out": out}
+
+    monkeypatch.setattr(frontend, "run_case", fake_run_case)
+    trips = [("plus", 0.05, 0.48), ("minus", -0.05, 0.42)]
+    errors, checked, cases, margins = frontend.driver_run_test(corner, trips, pad_to_out, (32, 33))
+    assert [driver for driver, _ in calls[::2]] == [(32, 33), (31, 32), (30, 31)]
+    assert [shift for _, shift in calls[:2]] == [0.05, -0.05]
+    assert checked == 6 * (len(frontend.DRIVER_PATTERN) - 2)
+    assert errors == 1 and cases["driver_pu30_pd31_plus"] == 1
+    # buf_in here is the pad wave, 0 to 0.3 V: isolated ones miss both trips, zeros clear them
+    assert margins["driver_pu32_pd33_plus"] == pytest.approx(0.3 - 0.48)
+    assert margins["driver_pu32_pd33_minus"] == pytest.approx(0.3 - 0.42)
+
+
+def test_isolated_margin_takes_the_nearest_isolated_bit():
+    ui, first = 62.5e-12, 100e-12
+    bits = [0, 0, 1, 0, 0, 1, 1, 0, 1, 1, 0, 0]
+    time = np.arange(0.0, first + (len(bits) + 1) * ui, 0.5e-12)
+    index = np.clip(((time - first) // ui).astype(int), 0, len(bits) - 1)
+    wave = np.where(np.array(bits)[index] == 1, 0.50, 0.30)
+    wave[index == 2] = 0.47        # the isolated one reaches only 0.47
+    wave[index == 7] = 0.41        # the isolated zero falls only to 0.41
+    assert frontend.isolated_margin(time, wave, first, ui, bits, 0.45) == pytest.approx(0.02)
+    assert frontend.isolated_margin(time, wave, first, ui, bits, 0.40) == pytest.approx(-0.01)
+    with pytest.raises(measure.MeasureError, match="isolated"):
+        frontend.isolated_margin(time, wave, first, ui, [0, 0, 1, 1, 0, 0], 0.45)
