@@ -366,3 +366,9 @@ yet", the part is on the pending list and the rule is carried in its description
      - high
      - Whitened draw; output inverter at 6 over 8 fins.
      - rows frontend_trip_sigma, trained_margin_time
+   * - M2
+     - No bench drove the run test from the calibrated TX driver; a deck with two pad_esd on the RX
+       pad lost an isolated one at ss.
+     - medium
+     - Driver run test, calibrated and two weaker codes; margin 50 mV at ss.
+     - rows frontend_driver_runs, frontend_driver_runs_ss_cold

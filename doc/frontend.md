@@ -40,12 +40,12 @@ pad_esd is 118.8 fF of pad metal and two gate-off nmos_rvt clamps of 40 fins, on
 |---|---|
 | rst asserted | at least 700 ps, the start-high case of the bench |
 | line held low after rst is released | 32 UI (the architecture's rule, which the bench follows) |
-| RX pad at VDDQ/2 to `buf_out` at VDD/2, rising and falling | 22.7 and 24.3 ps at skew_vdd_high to 35.6 and 39.3 ps at skew_vdd_low |
+| RX pad at VDDQ/2 to `buf_out` at VDD/2, rising and falling | 18.8 ps falling at ff to 38.4 ps falling at skew_vdd_low |
 | bench source edge to `buf_out`, through the 3 mm line | 53 ps at ff to 73 ps at ss and skew_vdd_low |
 
 ## Results
 
-From `signoff sim signoff/brolane.toml frontend --corner CORNER` on 2026-12-20, through `channel/channel.sp` (channel_single) with pad_esd at both ends and a 50 ohm, 15 ps source. The nominal case sends 64-bit runs of each level between isolated bits, then 127 bits of PRBS7 and a 64-bit 8 GHz clock (1010). L and H are the averages of `buf_in` over the last 8 bits of each run. The PRBS7 eye edges are the highest zero and lowest one at the phase of its largest opening, and its middle lies halfway between them. The clock middle is the mean of its ones and zeros at the same phase over its last 16 bits, and its drift is that middle minus the one over its first 16 bits. The delays are medians over every edge of the nominal case. The bench takes 52 to 75 CPU seconds a corner.
+From `signoff sim signoff/brolane.toml frontend --corner CORNER` at each corner on 2026-12-22, on copies of the project at commit 8ad9b46, through `channel/channel.sp` (channel_single) with pad_esd at both ends and a 50 ohm, 15 ps source. The nominal case sends 64-bit runs of each level between isolated bits, then 127 bits of PRBS7 and a 64-bit 8 GHz clock (1010). L and H are the averages of `buf_in` over the last 8 bits of each run. The PRBS7 eye edges are the highest zero and lowest one at the phase of its largest opening, and its middle lies halfway between them. The clock middle is the mean of its ones and zeros at the same phase over its last 16 bits, and its drift is that middle minus the one over its first 16 bits. The delays are medians over every edge of the nominal case. The bench took 361 to 385 CPU seconds a point in these runs (nine points side by side on 8 cores), about 320 of them in the calibration and the driver run test below; without the driver run test it took about 50.
 
 | Corner | L (mV) | H (mV) | trip (mV) | PRBS7 zeros up to (mV) | PRBS7 ones down to (mV) | trip minus PRBS7 middle (mV) | clock middle minus PRBS7 middle (mV) | clock drift (mV) |
 |---|---|---|---|---|---|---|---|---|
@@ -57,13 +57,13 @@ From `signoff sim signoff/brolane.toml frontend --corner CORNER` on 2026-12-20, 
 
 | Corner | rise (ps) | fall (ps) | rise minus fall (ps) | sigma (mV) | k | tau (ns) | static (uA) | run errors | start-high errors | zero-run undershoot (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 31.5 | 26.6 | +4.9 | 9.4 | 0.970 | 3.9 | 1.1 | 0 | 0 | -3.0 |
-| ss | 35.5 | 37.0 | -1.5 | 9.6 | 0.977 | 6.2 | 3.5 | 0 | 0 | -2.0 |
-| ff | 24.8 | 19.6 | +5.2 | 9.4 | 0.959 | 2.3 | 1.0 | 0 | 0 | -6.1 |
-| skew_vdd_high | 22.7 | 24.3 | -1.6 | 9.9 | 0.962 | 2.9 | 8.4 | 0 | 0 | +11.6 |
-| skew_vdd_low | 35.6 | 39.3 | -3.7 | 9.1 | 0.976 | 6.3 | 0.24 | 0 | 0 | -1.7 |
+| tt | 32.4 | 25.7 | +6.7 | 11.14 | 0.970 | 3.9 | 1.1 | 0 | 0 | -3.0 |
+| ss | 36.7 | 35.8 | +0.9 | 11.38 | 0.977 | 6.2 | 3.5 | 0 | 0 | -2.0 |
+| ff | 25.5 | 18.8 | +6.7 | 11.16 | 0.959 | 2.3 | 1.0 | 0 | 0 | -6.1 |
+| skew_vdd_high | 23.6 | 23.4 | +0.3 | 11.73 | 0.962 | 2.9 | 8.4 | 0 | 0 | +11.6 |
+| skew_vdd_low | 36.5 | 38.4 | -1.9 | 10.80 | 0.976 | 6.3 | 0.24 | 0 | 0 | -1.7 |
 
-The zero-run undershoot is the lowest point of `buf_in` over the first 8 bits of the 64-bit run of zeros minus the level at the end of that run (`zero_run_undershoot_mv`). We read it as the feed-through undershoot of the specification's receiver paragraph. The last column was added by a rerun of the same command at every corner on 2026-12-20, which repeated every other figure of both tables.
+The zero-run undershoot is the lowest point of `buf_in` over the first 8 bits of the 64-bit run of zeros minus the level at the end of that run (`zero_run_undershoot_mv`). We read it as the feed-through undershoot of the specification's receiver paragraph.
 
 The zero run starts from the level the run of ones left, less one coupled swing. Through 64 ones `buf_in` drifts from the level the rising edge left (which follows VDDQ) towards the DC high level of the NMOS holder and the clamp (which follows VDD and temperature). The bench prints that drift (`one_run_drift_mv`, the last 8 bits of the run of ones minus bits 2 to 9) and the lowest point of the zero run against VDDQ (`zero_run_floor_mv`, over the same 8 bits as the undershoot).
 
@@ -75,11 +75,25 @@ The zero run starts from the level the run of ones left, less one coupled swing.
 | skew_vdd_high | +16.9 | +11.8 |
 | skew_vdd_low | -4.2 | -2.7 |
 
-From a rerun of `signoff sim signoff/brolane.toml frontend --corner CORNER` at every corner on 2026-12-20, after the two figures were added to the bench, which repeated every other figure of both tables. The drift makes up two thirds or more of the floor at ss and both skew corners. At tt and ff most of the floor was already in place when the run of ones began, left by the holders' per-edge balance under the isolated bits, where the low holder wins (see the clock middle figures). At skew_vdd_high the strong NMOS holder that lifts `buf_in` through the run of ones also keeps the trip point centred there, by pushing the PRBS7 middle up.
+From the same runs. The drift makes up two thirds or more of the floor at ss and both skew corners. At tt and ff most of the floor was already in place when the run of ones began, left by the holders' per-edge balance under the isolated bits, where the low holder wins (see the clock middle figures). At skew_vdd_high the strong NMOS holder that lifts `buf_in` through the run of ones also keeps the trip point centred there, by pushing the PRBS7 middle up.
 
-The trip point is within 5 mV of the PRBS7 eye middle at ss and skew_vdd_high, and 8.8 mV below it at skew_vdd_low, which misses the row there (failure note "Front end: trip point off the PRBS7 eye middle at skew_vdd_low"). At tt and ff it sits about 20 mV above the middle, which the rows do not bind, and the smaller PRBS7 margin there is still 92.7 and 104.3 mV. Rise and fall delays are within 5 ps of each other at ss, skew_vdd_high and skew_vdd_low, and 4.9 and 5.2 ps apart at tt and ff.
+The trip point is within 5 mV of the PRBS7 eye middle at ss and skew_vdd_high, and 8.8 mV below it at skew_vdd_low, which misses the row there (failure note "Front end: trip point off the PRBS7 eye middle at skew_vdd_low"). At tt and ff it sits about 20 mV above the middle, which the rows do not bind, and the smaller PRBS7 margin there is still 92.7 and 104.3 mV. Rise and fall delays are within 2 ps of each other at ss, skew_vdd_high and skew_vdd_low, and 6.7 ps apart at tt and ff, where row l2_frontend_rise_fall does not bind.
 
-The holder time constant is the shorter of the two held states (the low state at ss, where the high state gives 13.6 ns), and the static current the larger, both from the operating point and an AC run with no pattern. The static current is largest at skew_vdd_high (hot, with VDD high). The 3-sigma trip offset is applied as an NMOS threshold shift on the first stage that moves the trip point by +3 sigma or -3 sigma (about 28 mV), found from two probe sweeps. Sigma comes from 64 fixed-seed samples of 15 mV on each first-stage device. Each run case passes 191 bits at each trip offset (382 bits).
+The holder time constant is the shorter of the two held states (the low state at ss, where the high state gives 13.6 ns), and the static current the larger, both from the operating point and an AC run with no pattern. The static current is largest at skew_vdd_high (hot, with VDD high). The 3-sigma trip offset is applied as an NMOS threshold shift on the first stage, found from two probe sweeps, that moves the trip point up by 31.2 to 34.5 mV and down by 33.7 to 35.8 mV over the corners. Sigma comes from 64 seeded samples (seed 7) whitened to exactly 15 mV on each first-stage device with no correlation between the two, so 3 sigma is 32.4 to 35.2 mV; row frontend_trip_sigma holds the sigma within 3 % of 15 mV times the root sum of squares of both devices' trip sensitivities (-0.70 and +0.30 V/V at ss). Each run case passes 191 bits at each trip offset (382 bits).
+
+## Run test from the driver
+
+The run test above takes an ideal 50 ohm source with 15 ps edges. The bench also runs the TX predriver and driver, fed with serial data through 100 ohm as the lane bench feeds its neighbours, through pad_esd, channel_single and pad_esd with one pad_esd on each pad as in tx_lane and rx_lane. It first runs the logic's calibration on the transistor replica and comparator at the corner (`zq.calibrate()`), then drives at the calibrated codes and at one and two codes weaker on both sides, each at +3 and -3 sigma, six decks of 280 bits. The pattern alternates 64-bit runs, each followed by isolated bits two apart: 64 ones, 64 zeros, 11101101100, the rest of a 64-bit zero run, 64 ones and 00010010011. The zero run after the complement starts lower than a run after idle, so the run of ones after it does too. The bench samples each deck where the nominal case is sampled, from that deck's own RX pad crossings, and prints the wrong bits (row frontend_driver_runs) and the smallest margin of an isolated bit past the shifted trip point: the highest point of an isolated one above it, or the lowest point of an isolated zero below it. Same runs as the tables above.
+
+| Corner | calibrated pu, pd | wrong bits of 1,668 | smallest margin at +3 sigma, codes calibrated / -1 / -2 (mV) | at -3 sigma (mV) |
+|---|---|---|---|---|
+| tt | 32, 33 | 0 | 64.1 / 62.9 / 61.5 | 90.1 / 88.6 / 88.2 |
+| ss | 55, 53 | 0 | 52.3 / 51.3 / 50.2 | 63.3 / 62.1 / 61.5 |
+| ff | 16, 18 | 0 | 79.2 / 77.0 / 75.6 | 107.5 / 106.2 / 104.7 |
+| skew_vdd_high | 34, 36 | 0 | 79.4 / 78.2 / 77.2 | 88.8 / 88.0 / 86.7 |
+| skew_vdd_low | 34, 33 | 0 | 83.0 / 81.8 / 80.2 | 65.6 / 64.1 / 63.7 |
+
+Each code weaker costs the isolated bits about 1 mV at ss. The smallest margin is that of an isolated one at +3 sigma at ss, where the ones follow a run of ones and three zeros and start from about 280 mV, 5 mV below VDDQ. A second pad_esd on the RX pad, which no level of the design has, takes about 17 mV off the isolated ones there and loses them at pull-up code 53 (failure note "Front-end bench: the run test never driven by the TX driver").
 
 ## Parameters for the link model
 
@@ -87,7 +101,7 @@ The holder time constant is the shorter of the two held states (the low state at
 
 ## In the lane at ss
 
-`BROLANE_PU_CODE=57 BROLANE_PD_CODE=53 signoff sim signoff/brolane.toml lane --corner ss` on 2026-12-20 ran the whole lane with this front end, the ss calibrated driver codes, both neighbours switching and the first lane's single-ended strobe. The strobe front end is still lost at ss, so the 25 wrong bits of that run say nothing about the data path. The eye figures are measured regardless.
+`BROLANE_PU_CODE=57 BROLANE_PD_CODE=53 signoff sim signoff/brolane.toml lane --corner ss` on 2026-12-20 ran the whole lane with the front end of that day (output inverter 8 over 6 fins), the ss calibrated driver codes, both neighbours switching and the first lane's single-ended strobe. The strobe front end is still lost at ss, so the 25 wrong bits of that run say nothing about the data path. The eye figures are measured regardless.
 
 | Figure at ss | first lane, calibrated codes | this front end | design target |
 |---|---|---|---|
@@ -113,26 +127,24 @@ The ordinary inverter's trip point moves 58 mV between the two skew corners whil
 
 ## Crossed corners
 
-Besides the five corners, we ran the bench once at four crossings of the specification's ranges, with the options below added to `signoff sim signoff/brolane.toml frontend`. The two passives crossings come from `make crossed` on 2026-12-20. The two others stopped that run (failure note "Front-end bench: stopped at two crossed corners") and are from a rerun of the same commands after the fix, on the same day. Rows l2_frontend_rise_fall and l10_frontend_trip_centring bind at ss (l10 also at the skew corners), so they are judged at the two ss crossings and only printed at the two ff ones.
+Besides the five corners, we ran the bench once at four crossings of the specification's ranges, with the options below added to `signoff sim signoff/brolane.toml frontend`, on copies of the project at commit 8ad9b46 on 2026-12-22 (ss at 0 C is the point of row frontend_runs_ss_cold in the ss run above). Rows l2_frontend_rise_fall and l10_frontend_trip_centring bind at ss (l10 also at the skew corners), so they are judged at the two ss crossings and only printed at the two ff ones.
 
 | Crossing | Options | trip (mV) | trip minus PRBS7 middle (mV) | rise minus fall (ps) | run errors | start-high errors | k | tau (ns) | static (uA) | plain trip (mV) | CPU (s) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| ss, 0 C | `--corner ss --at temp=0` | 441.2 | +22.2 | +7.6 | 10 | 0 | 0.978 | 7.6 | 0.30 | 425.3 | 64.5 |
-| ff, 105 C, low supplies | `--corner ff --at temp=105 --at vdd=0.665 --at vddq=0.285` | 414.2 | -7.9 | -3.3 | 0 | 0 | 0.961 | 2.8 | 5.2 | 439.6 | 60.4 |
-| ss, passives at 0.85 | `--corner ss --at res_scale=0.85 --at cap_scale=0.85` | 422.5 | +1.7 | -2.1 | 0 | 0 | 0.969 | 4.6 | 3.5 | 444.7 | 59.2 |
-| ff, passives at 1.15 | `--corner ff --at res_scale=1.15 --at cap_scale=1.15` | 476.9 | +26.9 | +10.4 | 0 | 0 | 0.969 | 3.1 | 0.98 | 458.4 | 64.8 |
+| ss, 0 C | `--corner ss --at temp=0` | 441.2 | +22.2 | +9.6 | 21 | 0 | 0.978 | 7.6 | 0.30 | 425.3 | 374 |
+| ff, 105 C, low supplies | `--corner ff --at temp=105 --at vdd=0.665 --at vddq=0.285` | 414.2 | -7.9 | -1.5 | 0 | 0 | 0.961 | 2.8 | 5.2 | 439.6 | 323 |
+| ss, passives at 0.85 | `--corner ss --at res_scale=0.85 --at cap_scale=0.85` | 422.5 | +1.7 | +0.1 | 0 | 0 | 0.969 | 4.6 | 3.5 | 444.7 | 326 |
+| ff, passives at 1.15 | `--corner ff --at res_scale=1.15 --at cap_scale=1.15` | 476.9 | +26.9 | +11.9 | 0 | 0 | 0.969 | 3.1 | 0.98 | 458.4 | 337 |
 
-| Crossing | L (mV) | H (mV) | PRBS7 zeros up to (mV) | PRBS7 ones down to (mV) |
-|---|---|---|---|---|
-| ss, 0 C | 283.5 | 560.5 | 323.2 | 514.7 |
-| ff, 105 C, low supplies | 283.9 | 553.5 | 305.6 | 538.6 |
-| ss, passives at 0.85 | 282.4 | 554.3 | 303.3 | 538.4 |
-| ff, passives at 1.15 | 312.1 | 612.5 | 348.1 | 551.8 |
+| Crossing | L (mV) | H (mV) | PRBS7 zeros up to (mV) | PRBS7 ones down to (mV) | calibrated pu, pd | driver run test, wrong bits of 1,668 | smallest isolated-bit margin (mV) |
+|---|---|---|---|---|---|---|---|
+| ss, 0 C | 283.5 | 560.5 | 323.2 | 514.7 | 48, 47 | 20 | 40.3 |
+| ff, 105 C, low supplies | 283.8 | 553.5 | 305.6 | 538.6 | 23, 23 | 0 | 73.2 |
+| ss, passives at 0.85 | 282.4 | 554.2 | 303.3 | 538.4 | 39, 35 | 0 | 70.9 |
+| ff, passives at 1.15 | 312.1 | 612.5 | 348.1 | 551.8 | 32, 37 | 0 | 54.8 |
 
-The ss crossing at 0 C misses three rows. All 10 errors are in the +3 sigma case, where a one that follows a zero reaches `buf_out` 110 to 121 ps after the source edge, against about 81 ps at -3 sigma, and so comes after the bench's sampling instant (110 ps). At 0 C the trip point is 19 mV above its value at ss and 105 C, and the input NMOS, in weak inversion already, has even less gate drive. This is open. A faster stage2 halved the errors. A weaker low holder removed them but took the trip centring and the rise and fall delays out of their rows at ss and skew_vdd_high, and a first stage three times larger with a larger Ctran removed them at 11.7 uA of static current at ss and 28.2 uA at skew_vdd_high (failure note "Front-end bench: stopped at two crossed corners", section "Attempts at the run test at ss and 0 C"). The passives crossing at ss meets every row. At ff with the passives at 1.15 the trip point sits 26.9 mV above the PRBS7 middle and the delays are 10.4 ps apart, both larger than at ff, but the smaller PRBS7 margin there is still 75.0 mV.
-
-The fix changed only the bench's decks, so we reran the five corners with the same command on 2026-12-20, and every figure of the Results tables came out the same.
+The ss crossing at 0 C misses three rows. All 21 errors of the run test are in the +3 sigma case, where a one that follows a zero reaches `buf_out` after the bench's sampling instant. At 0 C the trip point is 19 mV above its value at ss and 105 C, and the input NMOS, in weak inversion already, has even less gate drive. The driver run test there loses 20 bits, all at +3 sigma: the second and third isolated ones after the run of ones never reach `buf_out`, and the other ones after a zero reach it 147 to 158 ps after their bit starts, against 111 to 117 ps at -3 sigma, though every isolated bit clears the shifted trip point by 40.3 mV or more. This is open. A faster stage2 halved the errors of the run test. A weaker low holder removed them but took the trip centring and the rise and fall delays out of their rows at ss and skew_vdd_high, and a first stage three times larger with a larger Ctran removed them at 11.7 uA of static current at ss and 28.2 uA at skew_vdd_high (failure note "Front-end bench: stopped at two crossed corners", section "Attempts at the run test at ss and 0 C"; those attempts ran at the narrower offset of the time, which lost 10 bits). The passives crossing at ss meets every row. At ff with the passives at 1.15 the trip point sits 26.9 mV above the PRBS7 middle and the delays are 11.9 ps apart, both larger than at ff, but the smaller PRBS7 margin there is still 75.0 mV.
 
 ## What was not done
 
-The input NMOS still works in weak inversion at ss. The new sizes give it 137.5 mV of gate drive at the trip point instead of 125 mV, but a source below VDDQ, which would give it strong inversion, needs a bias current beyond the static budget or a reference (failure note "Front end: rise and fall delays apart at ss"). The load on `buf_out` in this bench is an equivalent of two samplers (two rvt inverters of 4 fins each), heavier than the real samplers' inputs. The lane bench loads it with the real samplers. Runs longer than 64 bits were not simulated, and neither were crosstalk or supply noise, which the lane bench covers in part. The pad clamps were sized for capacitance only, since no ESD model is available.
+The input NMOS still works in weak inversion at ss. The new sizes give it 137.5 mV of gate drive at the trip point instead of 125 mV, but a source below VDDQ, which would give it strong inversion, needs a bias current beyond the static budget or a reference (failure note "Front end: rise and fall delays apart at ss"). The load on `buf_out` in this bench is an equivalent of two samplers (two rvt inverters of 4 fins each), heavier than the real samplers' inputs. The lane bench loads it with the real samplers. Runs longer than 64 bits were not simulated, and neither were crosstalk or supply noise, which the lane bench covers in part. The pad clamps were sized for capacitance only, since no ESD model is available. The driver run test feeds the predriver's serial input from a 100 ohm source with 15 ps edges, not from the serializer.
