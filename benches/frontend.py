@@ -1,5 +1,6 @@
-"""Front-end bench: run tests at a 3-sigma trip offset, from a 50 ohm source and from the calibrated TX driver,
-reset from a latched state, levels, delays and loads."""
+"""Front-end bench: run test at a 3-sigma trip offset, reset from a latched state, levels, delays and loads.
+
+The run test from the calibrated TX driver (benches/frontend_driver.py) takes its decks and measures from here."""
 
 import sys
 from pathlib import Path
@@ -580,9 +581,12 @@ def driver_run_test(corner, trips, pad_to_out, codes):
     return errors, checked, cases, margins
 
 
-def body():
-    corner = simulate.corner()
+def offsets_and_nominal(corner):
+    """Trip point, trip sigma, the 3-sigma NMOS offset and the trip points it gives, and the nominal case.
 
+    Returns (trip, mismatch() result, offset, (raised trip, lowered trip), time, waves, nominal_levels(),
+    delay), the delay being the mean of the median rise and fall delays from the source to buf_out.
+    """
     nominal = tripmod.trip_point("trip")
     spread = mismatch()
     sigma = spread["sigma"]
@@ -597,6 +601,13 @@ def body():
     time, waves = run_case(corner, "nominal", NOMINAL)
     levels = nominal_levels(time, waves, corner, nominal)
     delay = (levels["source_rise_delay"] + levels["source_fall_delay"]) / 2
+    return nominal, spread, shift, shifted, time, waves, levels, delay
+
+
+def body():
+    corner = simulate.corner()
+    nominal, spread, shift, _, time, waves, levels, delay = offsets_and_nominal(corner)
+    sigma = spread["sigma"]
     start = pattern_start(corner.ui)
     first_centre = start + corner.ui / 2 + delay
     sent = np.array(NOMINAL[:-2])
@@ -611,14 +622,6 @@ def body():
         got = sample_bits(time_case, case["out"], corner.vdd / 2, first_centre, corner.ui, sent.size)
         errors += int(np.count_nonzero(got != sent))
         checked += sent.size
-
-    # Run test from the calibrated driver and from one and two codes weaker
-    codes = calibrated_codes()
-    driver_errors, driver_checked, driver_cases, driver_margins = driver_run_test(
-        corner, [("plus", shift, shifted[0]), ("minus", -shift, shifted[1])], delay - levels["pad_delay"], codes)
-    print(f"driver run test at calibrated codes pu {codes[0]}, pd {codes[1]} and below, wrong bits and isolated "
-          "bits' smallest margin past the shifted trip point: "
-          + ", ".join(f"{name} {count} ({1e3 * driver_margins[name]:.1f} mV)" for name, count in driver_cases.items()))
 
     # Start-high case
     time_case, case = run_case(corner, "start_high", start_high=True)
@@ -641,11 +644,6 @@ def body():
         "run_errors": errors,
         "bits_checked": checked,
         "start_high_errors": start_high_errors,
-        "driver_run_errors": driver_errors,
-        "driver_bits_checked": driver_checked,
-        "driver_isolated_margin_mv": 1e3 * min(driver_margins.values()),
-        "driver_pu_code": codes[0],
-        "driver_pd_code": codes[1],
         "nominal_errors": nominal_errors,
         "trip_mv": 1e3 * nominal,
         "trip_sigma_mv": 1e3 * sigma,

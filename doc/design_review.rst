@@ -371,4 +371,4 @@ yet", the part is on the pending list and the rule is carried in its description
        pad lost an isolated one at ss.
      - medium
      - Driver run test, calibrated and two weaker codes; margin 50 mV at ss.
-     - rows frontend_driver_runs, frontend_driver_runs_ss_cold
+     - row frontend_driver_runs

@@ -27,7 +27,7 @@ All runs are schematic. The frontend and strobe rows come from runs on 2026-12-2
 | frontend, driver run test (calibrated pu, pd; wrong bits of 1,668; smallest isolated-bit margin) | 48, 47; 20 (missed); 40.3 mV | 23, 23; 0; 73.2 mV | 39, 35; 0; 70.9 mV | 32, 37; 0; 54.8 mV |
 | strobe (trim step, trim range; duty after trim, ck to ck_b spacing) | 0.68 ps, 18.7 ps; -1.28 ps, -2.96 ps | 0.38 ps, 10.1 ps; -0.20 ps, -0.81 ps | 0.59 ps, 16.6 ps; -0.24 ps, -0.47 ps | 0.38 ps, 9.8 ps; -0.13 ps, -1.14 ps |
 
-The figure in parentheses after each frontend entry is the 3-sigma trip offset of that run. The frontend's run test uses the bench's 50 ohm source with 15 ps edges. Its driver run test takes the TX predriver and driver at the codes that the logic's calibration gives at the crossing and at one and two codes weaker on both sides, at both 3-sigma offsets; its row comes from `signoff sim` on copies of the project at commit 8ad9b46 on 2026-12-22 (ss_cold from the ss run, which runs that point). At ss_cold all 20 wrong bits are at +3 sigma, from the weakness of the listed run-test miss there (row frontend_driver_runs_ss_cold, on the pending list). At ff_passives_high, the 1010 burst after 64 ones with the driver at 30 and 35 and +3 sigma, which a deck with two pad_esd on the RX pad had lost, was read at five of eight sampling phases an eighth of a UI apart with the design's one pad (a deck outside the bench, failure note "Front-end bench: the run test never driven by the TX driver"). Every other row of each bench was met at every crossing. The strobe bench's trim range binds at ss only, where it is 20.4 ps, and at the fast crossings it is 9.8 to 10.1 ps.
+The figure in parentheses after each frontend entry is the 3-sigma trip offset of that run. The frontend's run test uses the bench's 50 ohm source with 15 ps edges. The driver run test (the frontend_driver bench, part of the frontend bench in these runs) takes the TX predriver and driver at the codes that the logic's calibration gives at the crossing and at one and two codes weaker on both sides, at both 3-sigma offsets; its row comes from `signoff sim` on copies of the project at commit 8ad9b46 on 2026-12-22 (ss_cold from the ss run, which runs that point). At ss_cold all 20 wrong bits are at +3 sigma, from the weakness of the listed run-test miss there (listed with the row frontend_runs_ss_cold on the pending list). At ff_passives_high, the 1010 burst after 64 ones with the driver at 30 and 35 and +3 sigma, which a deck with two pad_esd on the RX pad had lost, was read at five of eight sampling phases an eighth of a UI apart with the design's one pad (a deck outside the bench, failure note "Front-end bench: the run test never driven by the TX driver"). Every other row of each bench was met at every crossing. The strobe bench's trim range binds at ss only, where it is 20.4 ps, and at the fast crossings it is 9.8 to 10.1 ps.
 
 The run test at 0 C also fails with typical devices at VDD 0.735 V and VDDQ 0.285 V (the skew_vdd_high supplies): 5 wrong of 382 (`signoff sim signoff/brolane.toml frontend --corner skew_vdd_high`, which runs the row frontend_runs_ss_cold's point at that corner, on 8334c12 and on the commit before it, 2026-12-22). It is the same weakness as ss_cold, and it is not a point of the configuration.
 

@@ -45,7 +45,7 @@ pad_esd is 118.8 fF of pad metal and two gate-off nmos_rvt clamps of 40 fins, on
 
 ## Results
 
-From `signoff sim signoff/brolane.toml frontend --corner CORNER` at each corner on 2026-12-22, on copies of the project at commit 8ad9b46, through `channel/channel.sp` (channel_single) with pad_esd at both ends and a 50 ohm, 15 ps source. The nominal case sends 64-bit runs of each level between isolated bits, then 127 bits of PRBS7 and a 64-bit 8 GHz clock (1010). L and H are the averages of `buf_in` over the last 8 bits of each run. The PRBS7 eye edges are the highest zero and lowest one at the phase of its largest opening, and its middle lies halfway between them. The clock middle is the mean of its ones and zeros at the same phase over its last 16 bits, and its drift is that middle minus the one over its first 16 bits. The delays are medians over every edge of the nominal case. The bench took 361 to 385 CPU seconds a point in these runs (nine points side by side on 8 cores), about 320 of them in the calibration and the driver run test below; without the driver run test it took about 50.
+From `signoff sim signoff/brolane.toml frontend --corner CORNER` at each corner on 2026-12-22, on copies of the project at commit 8ad9b46, through `channel/channel.sp` (channel_single) with pad_esd at both ends and a 50 ohm, 15 ps source. The nominal case sends 64-bit runs of each level between isolated bits, then 127 bits of PRBS7 and a 64-bit 8 GHz clock (1010). L and H are the averages of `buf_in` over the last 8 bits of each run. The PRBS7 eye edges are the highest zero and lowest one at the phase of its largest opening, and its middle lies halfway between them. The clock middle is the mean of its ones and zeros at the same phase over its last 16 bits, and its drift is that middle minus the one over its first 16 bits. The delays are medians over every edge of the nominal case. The bench took 361 to 385 CPU seconds a point in these runs (nine points side by side on 8 cores), about 320 of them in the calibration and the driver run test below, which was part of it then and is now the frontend_driver bench with the same decks; without it the frontend bench takes about 50.
 
 | Corner | L (mV) | H (mV) | trip (mV) | PRBS7 zeros up to (mV) | PRBS7 ones down to (mV) | trip minus PRBS7 middle (mV) | clock middle minus PRBS7 middle (mV) | clock drift (mV) |
 |---|---|---|---|---|---|---|---|---|
@@ -83,7 +83,7 @@ The holder time constant is the shorter of the two held states (the low state at
 
 ## Run test from the driver
 
-The run test above takes an ideal 50 ohm source with 15 ps edges. The bench also runs the TX predriver and driver, fed with serial data through 100 ohm as the lane bench feeds its neighbours, through pad_esd, channel_single and pad_esd with one pad_esd on each pad as in tx_lane and rx_lane. It first runs the logic's calibration on the transistor replica and comparator at the corner (`zq.calibrate()`), then drives at the calibrated codes and at one and two codes weaker on both sides, each at +3 and -3 sigma, six decks of 280 bits. The pattern alternates 64-bit runs, each followed by isolated bits two apart: 64 ones, 64 zeros, 11101101100, the rest of a 64-bit zero run, 64 ones and 00010010011. The zero run after the complement starts lower than a run after idle, so the run of ones after it does too. The bench samples each deck where the nominal case is sampled, from that deck's own RX pad crossings, and prints the wrong bits (row frontend_driver_runs) and the smallest margin of an isolated bit past the shifted trip point: the highest point of an isolated one above it, or the lowest point of an isolated zero below it. Same runs as the tables above.
+The run test above takes an ideal 50 ohm source with 15 ps edges. The frontend_driver bench (benches/frontend_driver.py) runs the TX predriver and driver, fed with serial data through 100 ohm as the lane bench feeds its neighbours, through pad_esd, channel_single and pad_esd with one pad_esd on each pad as in tx_lane and rx_lane. It first runs the logic's calibration on the transistor replica and comparator at the corner (`zq.calibrate()`), then drives at the calibrated codes and at one and two codes weaker on both sides, each at +3 and -3 sigma, six decks of 280 bits. The pattern alternates 64-bit runs, each followed by isolated bits two apart: 64 ones, 64 zeros, 11101101100, the rest of a 64-bit zero run, 64 ones and 00010010011. The zero run after the complement starts lower than a run after idle, so the run of ones after it does too. The bench samples each deck where the nominal case is sampled, from that deck's own RX pad crossings, and prints the wrong bits (row frontend_driver_runs, at every corner) and the smallest margin of an isolated bit past the shifted trip point: the highest point of an isolated one above it, or the lowest point of an isolated zero below it. Same runs as the tables above.
 
 | Corner | calibrated pu, pd | wrong bits of 1,668 | smallest margin at +3 sigma, codes calibrated / -1 / -2 (mV) | at -3 sigma (mV) |
 |---|---|---|---|---|

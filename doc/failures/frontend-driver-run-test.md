@@ -19,10 +19,10 @@ With two pads no sampling phase of eight, an eighth of a UI apart, read every bi
 These are decks of the bench's own functions run outside signoff on 2026-12-22 (benches/frontend.py's run_case with the driver, the ss and ff_passives_high headers of the signoff sim runs below, the pattern of 64 ones, 64 zeros, 64 ones and 00010010011), the second pad added as one more pad_esd instance on the RX pad.
 
 ## Fix
-The frontend bench runs the logic's calibration on the transistor replica and comparator at its corner, then the TX predriver and driver at the calibrated codes and at one and two codes weaker on both sides, each at +3 and -3 sigma, through pad_esd, channel_single and pad_esd. Its pattern alternates 64-bit runs, each followed by isolated bits two apart, 00010010011 after the ones and the complement after the zeros. The zero run comes after the complement and so starts lower than a run after idle, and the run of ones after it starts lower too: at ss, pull-up 53, the isolated ones there reach 506.1 mV against 507.5 mV after a run that follows idle and 505.5 mV after a second pair of plain runs, and the isolated zeros at -3 sigma fall to 326.1 mV against 324.1 mV after a second pair, so this pattern is within 0.6 mV of the harder one for the ones and 2 mV harder for the zeros, in 280 bits instead of 344. It prints the wrong bits and the isolated bits' smallest margin past the shifted trip point. Rows of our own: frontend_driver_runs at every corner and frontend_driver_runs_ss_cold at the point of frontend_runs_ss_cold.
+The frontend_driver bench (benches/frontend_driver.py, on the frontend bench's decks and measures) runs the logic's calibration on the transistor replica and comparator at its corner, then the TX predriver and driver at the calibrated codes and at one and two codes weaker on both sides, each at +3 and -3 sigma, through pad_esd, channel_single and pad_esd. Its pattern alternates 64-bit runs, each followed by isolated bits two apart, 00010010011 after the ones and the complement after the zeros. The zero run comes after the complement and so starts lower than a run after idle, and the run of ones after it starts lower too: at ss, pull-up 53, the isolated ones there reach 506.1 mV against 507.5 mV after a run that follows idle and 505.5 mV after a second pair of plain runs, and the isolated zeros at -3 sigma fall to 326.1 mV against 324.1 mV after a second pair, so this pattern is within 0.6 mV of the harder one for the ones and 2 mV harder for the zeros, in 280 bits instead of 344. It prints the wrong bits and the isolated bits' smallest margin past the shifted trip point. Row of our own: frontend_driver_runs at every corner.
 
-`signoff sim signoff/brolane.toml frontend --corner CORNER` at each corner on 2026-12-22 (copies of the project at commit 8ad9b46): no wrong bit at any corner, and the smallest margin is 50.2 mV at ss, pull-up 53, +3 sigma (61.5 to 107.5 mV in the other cases). The three crossings other than ss at 0 C lose no bit either, with margins of 54.8 mV or more. The front end was not changed, since with the design's pad the isolated bits clear the trip point at every corner.
+`signoff sim signoff/brolane.toml frontend --corner CORNER` at each corner on 2026-12-22 (copies of the project at commit 8ad9b46, where the run test was part of the frontend bench): no wrong bit at any corner, and the smallest margin is 50.2 mV at ss, pull-up 53, +3 sigma (61.5 to 107.5 mV in the other cases). The three crossings other than ss at 0 C lose no bit either, with margins of 54.8 mV or more. The front end was not changed, since with the design's pad the isolated bits clear the trip point at every corner.
 
 ## What is left
-- At ss and 0 C the driver run test loses 20 of 1,668 bits, all at +3 sigma, from the weakness behind the listed miss of the run test there: ones after a zero reach `buf_out` late or, after the run of ones, not at all. Both rows are on the pending list.
-- The bench now takes 361 to 385 CPU s a point against about 50 before, most of it in the six driver decks (about 40 CPU s each at the 1 ps step; a 2 ps step moved `buf_in` by 5 mV). That is over the plan's 3 CPU minutes for a block bench and is on the pending list. Checking only the hard pattern at each sign would take about 40 % off the decks and still miss the plan.
+- At ss and 0 C the driver run test loses 20 of 1,668 bits, all at +3 sigma, from the weakness behind the listed miss of the run test there: ones after a zero reach `buf_out` late or, after the run of ones, not at all. The pending list gives it with the row frontend_runs_ss_cold; a row of its own there would add a point of about 6 CPU minutes to CI for a known miss.
+- Inside the frontend bench the run test took the bench from about 50 to 361 to 385 CPU s a point, most of it in the six driver decks (about 40 CPU s each at the 1 ps step; a 2 ps step moved `buf_in` by 5 mV). That is over the plan's 3 CPU minutes for a block bench and is on the pending list. The clean CI run of 8ad9b46 took 75.2 minutes against 38.1 for the commit before: the frontend points held CI's slots so the flow started about 20 minutes later, and the front end's planted fault, which runs the frontend bench at every corner, took 1,002 s against 203. The run test is now the frontend_driver bench of its own, which the fault does not run, and its rows come after the flow's. Checking only the hard pattern at each sign would take about 40 % off the decks and still miss the plan.
