@@ -20,7 +20,7 @@ The circuits are hand-written ngspice subcircuits on the kit's BSIM-CMG devices,
 
 ## Results
 
-Every figure below comes from `signoff run signoff/brolane.toml`, called by `bash .ci/run` on a clean clone of commit 439843e with an empty HOME and CI=true, on 2026-12-22 on 8 cores (the clean run of 439843e). It ended SIGNOFF OPEN, exit 0, in 38.1 minutes and 269 CPU minutes (2,286 s wall, 15,891 s user and 222 s system): 34 minutes for the specification rows (74 of 76 met, the two front-end rows on the pending list) and 3.4 minutes for the faults (4 of 4 caught). [Results by corner](doc/results.md), [margins](doc/margins.md), [drift after training](doc/drift.md) (ss) and the bathtub plot were made from this run. The drift at the other corners is in the [datasheet](doc/datasheet.md), from the drift bench run outside CI on the same commit. All are schematic: no layout exists for the analog blocks. A row marked pending is on `signoff/pending` with its reason. The [datasheet](doc/datasheet.md) describes the slice for its users.
+Every figure below comes from `signoff run signoff/brolane.toml`, called by `bash .ci/run` on a clean clone of commit b98d412 with an empty HOME and CI=true, on 2026-12-22 on 8 cores (the clean run of b98d412). It ended SIGNOFF OPEN, exit 0, in 62.6 minutes and 454 CPU minutes (3,757 s wall, 26,891 s user and 358 s system): 56 minutes for the specification rows (75 of 77 met, the two front-end rows on the pending list) and 5.9 minutes for the faults (4 of 4 caught). Every figure of the rows it shares with the clean run of 439843e came out the same; the new row is the run test from the calibrated driver (frontend_driver bench), met at every corner with no wrong bit of 1,668 and the isolated bits 50.2 mV or more past the shifted trip point (52.3 to 83.0 mV at the calibrated codes). [Results by corner](doc/results.md), [margins](doc/margins.md), [drift after training](doc/drift.md) (ss) and the bathtub plot were made from this run. The drift at the other corners is in the [datasheet](doc/datasheet.md), from the drift bench run outside CI on the same commit. All are schematic: no layout exists for the analog blocks. A row marked pending is on `signoff/pending` with its reason. The [datasheet](doc/datasheet.md) describes the slice for its users.
 
 Binding rows of the specification, at every corner unless a corner is named:
 
@@ -154,7 +154,7 @@ CI runs `bash .ci/run`, which installs what it uses and calls `make check`.
 The second step of the plan stands as far as the pending list says: the logic calibrates and trains at every corner on the model, the lane carries PRBS7 without error on transistors at all five corners with the codes it chose, and every binding row of that step is met. Of the later steps, the IBIS model is built and held against the transistors at tt, ss and ff, the datasheet is written, the lane is error-free at 20 Gb/s at tt, and the logic runs on 1 GHz word clocks, trains without pass maps, has a tracking mode and goes through the OpenROAD flow in CI with its five rows met. The strobe path from the merge inputs to the samplers is cut from about 570 ps to 192 ps at ss at code 0 (rx_delay with switched loads and an enable driver for each, the merge with one trim node a path), so the trained codes at ss take 15.1 mV of VDD and 34.0 degrees either way (clean run of 439843e), and the strobe front ends keep their duty loops through 20 us of idle with a stated preamble of 20 strobe periods. All four planted faults are built and caught in CI.
 
 Still open:
-- The whole check took 38.1 minutes and 269 CPU minutes on 8 cores in the clean run of 439843e, within the plan's 60 minutes but over the specification's aim of 30, which the run of d542390 had met at 26.4 minutes. The same unchanged benches took 1.2 to 1.7 times the CPU time they took then, so the time depends on the machine more than on the last changes, and the pending list keeps the aim open.
-- The logic's OpenROAD flow meets its rows in CI but took 21 minutes wall and 70 CPU minutes on six threads in the clean run of 439843e, against a plan of 15 minutes on two. Its detailed routing needs about an hour of CPU at 24,113 instances, in line with the stock flow's own ASAP7 reference of that size, and neither a higher utilization nor a larger layer adjustment cut it (doc/failures/flow-run-time.md).
+- The whole check took 62.6 minutes and 454 CPU minutes on 8 cores in the clean run of b98d412, over the plan's 60 minutes and the specification's aim of 30 (38.1 minutes and 269 CPU minutes for 439843e). The new frontend_driver bench took 1,953 CPU s of it, 386 to 395 a corner, and ran beside the flow's detailed routing; the benches that did not change took 1.5 to 1.6 times their CPU of the run of 439843e (flow 6,828 against 4,216 CPU s, lane 9,261 against 6,134), so part of the rise is the machine. Both figures are on the pending list.
+- The logic's OpenROAD flow meets its rows in CI but took 37 minutes wall and 114 CPU minutes on six threads in the clean run of b98d412, starting 20 minutes into it (21 minutes and 70 CPU minutes in that of 439843e), against a plan of 15 minutes on two. Its detailed routing needs about an hour of CPU at 24,113 instances, in line with the stock flow's own ASAP7 reference of that size, and neither a higher utilization nor a larger layer adjustment cut it (doc/failures/flow-run-time.md).
 - At ss with every wire load doubled the model chain stops in its trim table, so those stretch rows have no figure. The shortened merge carries its whole trim on one node, which no longer returns within the short phase from trim code 48 up with doubled loads; before, the chain stopped there for a bench cause and then at the sampler sweep, where rx_sampler's rising output is too slow with doubled wire loads, which is not mended either.
 - The front end's trip point sits 8.8 mV below the middle of the PRBS7 eye at skew_vdd_low, and with slow devices at 0 C its run test loses 21 of 382 bits at the full 3-sigma offset of 15 mV a device (10 at the narrower offset of earlier runs). Eleven recorded attempts at the cold run test met it only by breaking another front-end row (doc/failures/frontend-crossed-corners.md). The specification's compensation capacitor is not built: the undershoot it would cancel turned out to be mostly a drift of the high level through runs of ones, which a capacitor cannot remove (doc/failures/frontend-compensation-capacitor.md).

@@ -230,6 +230,7 @@ The binding rows of the specification, from the clean run of 439843e, at every c
 |---|---|---|---|---|
 | Bit errors, 127 bits of PRBS7 at 16 Gb/s, both neighbours switching, trained codes | 0 | 0 at all five corners, 127 bits compared at each | transistors | met |
 | Front end alone through 64-bit runs at a 3-sigma trip offset of either sign | 0 wrong | 0 of 382 at all five corners | transistors | met |
+| Front end through alternating 64-bit runs and the isolated bits after them, from the calibrated TX driver and one and two codes weaker, 3-sigma trip offset of either sign (a row of our own) | 0 wrong | 0 of 1,668 at all five corners, clean run of b98d412; isolated bits 50.2 mV or more past the shifted trip point (ss) | transistors | met |
 | BUF_IN eye edges from the trip point, ss | 55 mV each | 76.1 mV above, 86.5 mV below | transistors | met |
 | BUF_OUT eye width, ss | 0.6 UI | 0.78 UI | transistors | met |
 | Driver resistance at mid-swing, calibrated code | 45 to 55 ohm | pull-up 49.97 to 50.50, pull-down 48.92 to 49.58 ohm | transistors | met |
@@ -325,10 +326,10 @@ These rows and parts are not met or not built. None of them is waived, and no re
 |---|---|---|---|
 | Front end through 64-bit runs with slow devices at 0 C (a crossing inside the specification's ranges) | 0 wrong | 21 wrong of 382, clean run of 439843e (10 at the narrower trip offset of the clean run) | unmet, a row of our own. At +3 sigma the ones after a zero reach BUF_OUT past the sampling instant. Typical devices at VDD 0.735 V, VDDQ 0.285 V and 0 C lose 5 bits (doc/crossed-corners.md). Eleven recorded attempts met it only by breaking centring, rise minus fall or the static current at another corner |
 | Front-end trip point against the middle of the PRBS7 eye at BUF_IN, ss and both skew corners | +/-5 mV | -8.8 mV at skew_vdd_low (+2.5 ss, +3.6 skew_vdd_high), clean run of 439843e | unmet, a row of our own, after six recorded attempts |
-| OpenROAD flow of the logic: run time | 15 minutes wall on two threads | 15.6 minutes wall and 51 CPU minutes on six threads, clean run of d542390 (21 minutes and 70 CPU minutes in that of 439843e, 27 minutes and 87 CPU minutes in that of 9ef57e1) | out of reach at this size after four recorded attempts, a figure of the plan; its rows are met (setup +55.6 ps slow and +243.1 ps fast, hold +17.3 and +9.8 ps, 0 router violations, 24,113 instances) |
+| OpenROAD flow of the logic: run time | 15 minutes wall on two threads | 15.6 minutes wall and 51 CPU minutes on six threads, clean run of d542390 (37 minutes and 114 CPU minutes in that of b98d412, 21 minutes and 70 CPU minutes in that of 439843e, 27 minutes and 87 CPU minutes in that of 9ef57e1) | out of reach at this size after four recorded attempts, a figure of the plan; its rows are met (setup +55.6 ps slow and +243.1 ps fast, hold +17.3 and +9.8 ps, 0 router violations, 24,113 instances) |
 | Compensation capacitor of the receiver | | | not built: every size and form tried moved the 1010 baseline or the trip point off the PRBS7 middle, and most of the undershoot it would cancel is a drift of the high level through runs of ones |
 | Stretch: 0 errors at ss with every wire load doubled | 0 | no figure, as in the section above | printed, gates nothing |
-| Time of the whole CI check | the specification's aim of 30 minutes (the plan allows 60 minutes on 8 cores and about 340 CPU minutes) | 38.1 minutes and 269 CPU minutes on 8 cores in the clean run of 439843e (2026-12-22), 34 minutes for the specification rows and 3.4 for the faults; 26.4 minutes and 182 CPU minutes in that of d542390 | within the plan, and over the aim in the latest run: the unchanged flow bench took 4,216 CPU s there against 3,085 in the run of d542390 |
+| Time of the whole CI check | the specification's aim of 30 minutes (the plan allows 60 minutes on 8 cores and about 340 CPU minutes) | 62.6 minutes and 454 CPU minutes on 8 cores in the clean run of b98d412 (2026-12-22), 56 minutes for the specification rows and 5.9 for the faults, of which the frontend_driver bench took 1,953 CPU s; 38.1 minutes and 269 CPU minutes in that of 439843e; 26.4 minutes and 182 CPU minutes in that of d542390 | unmet, over the plan and the aim in the latest run, where the benches that did not change took 1.5 to 1.6 times their CPU of the run of 439843e |
 
 The failure notes "Front-end bench: stopped at two crossed corners", "Front end: trip point off the PRBS7 eye middle at skew_vdd_low" and "Front end: the compensation capacitor upsets the holder balance" record the attempts.
 

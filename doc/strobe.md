@@ -52,17 +52,17 @@ The strobeidle bench checks it at every corner. It drives the two copies of the 
 
 The run is split into three decks, so that the idle can take large steps. The start deck runs at a 1 ps step and saves every node. Its last point, with the lines at 0 V for at least 500 ps, is the initial condition of the idle deck, whose operating point holds those nodes and sets the devices' inner nodes. The idle deck then runs with steps of up to 100 ns (226 time points, about 1.5 CPU s), and its last point starts the restart deck, again at 1 ps. We checked the split at ss against the earlier single deck, which placed a breakpoint every 1 ps while the pads switched and let the idle take steps of up to 2 ns. Every period's error agreed within 0.2 ps, the settled high times within 0.12 ps and `duty` at the restart within 0.5 mV, with the same pulses missing, for about 110 CPU s against 437.
 
-Results from `signoff sim signoff/brolane.toml strobeidle --corner CORNER` (schematic, 2026-12-21, at most two of these runs side by side, on the shared machine with other work at a load of about 5). Periods count from the start or the restart, and a pair gives the plus and the minus copy.
+Results from `signoff sim signoff/brolane.toml strobeidle --corner CORNER` (schematic, 2026-12-22, on copies of the project at commit ba56471, with the duty loop's 40 kohm damping zero and the trip offset at 3 sigma of 15 mV a device, five runs side by side and CI's first minutes beside them). Periods count from the start or the restart, and a pair gives the plus and the minus copy.
 
 | Corner | `duty` over the idle, largest change | within 2 ps from period, after reset | within 2 ps from period, after the restart | pulses missing in the preamble | after the preamble: missing or extra, largest error | settled high time minus half | CPU s |
 |---|---|---|---|---|---|---|---|
-| ss | -8.0 mV | 15, 10 | 13, 10 | 6, three in each copy after the restart | 0, -1.33 ps | +5.37, -6.82 ps | 117 |
-| tt | -5.4 mV | 9, 5 | 8, 5 | 0 | 0, -0.29 ps | +6.08, -5.99 ps | 142 |
-| ff | -14.7 mV | 7, 2 | 6, 3 | 0 | 0, +0.05 ps | +5.17, -5.70 ps | 158 |
-| skew_vdd_high | -20.0 mV | 8, 5 | 8, 5 | 0 | 0, -0.09 ps | +4.51, -3.46 ps | 125 |
-| skew_vdd_low | -5.8 mV | 11, 6 | 9, 5 | 0 | 0, -0.40 ps | +10.00, -11.02 ps | 157 |
+| ss | -9.4 mV | 16, 11 | 13, 11 | 1, in the plus copy after the restart | 0, -1.53 ps | +7.52, -5.06 ps | 84 |
+| tt | -5.7 mV | 10, 7 | 9, 6 | 0 | 0, -0.43 ps | +5.39, -8.41 ps | 99 |
+| ff | -12.3 mV | 7, 3 | 6, 3 | 0 | 0, -0.06 ps | +4.85, -8.39 ps | 100 |
+| skew_vdd_high | +17.9 mV | 9, 5 | 8, 5 | 0 | 0, -0.17 ps | +3.81, -5.64 ps | 91 |
+| skew_vdd_low | -7.4 mV | 13, 7 | 9, 3 | 0 | 0, -0.44 ps | +10.52, -15.40 ps | 94 |
 
-`duty` moves by at most 20 mV over the 20 us, always toward VDDQ, which weakens the correction instead of reversing it. The preamble is set by ss, where the merged high time stays within 2 ps from the 15th period after reset and the 13th after a restart. A preamble of 14 periods would just do there, so the 20 leave six periods of margin. The other corners would do with 10 or fewer. At ss three merged pulses are missing early after the restart (periods 2 to 4 of the plus copy, 1 to 3 of the minus copy) and none after reset. In the plus copy the complement front end, whose trip sits 3 sigma low, is low for only 31 to 33 ps in periods 2 to 4, and the merge's input chain swallows that.
+`duty` moves by at most 20 mV over the 20 us, always toward VDDQ, which weakens the correction instead of reversing it. The preamble is set by ss, where the merged high time stays within 2 ps from the 16th period after reset and the 13th after a restart. A preamble of 16 periods would just do there, so the 20 leave four periods of margin. The other corners would do with 13 or fewer. At ss one merged pulse is missing early after the restart (period 2 of the plus copy) and none after reset, both inside the preamble.
 
 The restart is hardly faster than a start from reset, although the loop keeps its state. Each front end's correction acts through the low level of its `buf_in`, which the correction current moves by about 25 mV over the first 20 periods at ss (in the plus copy from 353 mV to 377 mV in the true front end and to 327 mV in the complement front end). In idle the correction is off and `buf_in` returns to VDDQ, so after the restart the loop sees the early error again and works it off as after reset. The complement front end's `duty` swings from 305 mV down to 257 mV and back to 283 mV on the way. An idle of only 0.2 us at ss gave the same settling in the earlier single deck, so the start of the strobe, not the idle, sets what the restart needs. The changes we tried to shorten it are in the failure note "Strobe front end: the duty loop lost its state in idle".
 
@@ -152,7 +152,7 @@ The measurement code has its tests in tests/test_strobe.py.
 | l8_strobe_trim_monotonic | 0 steps back, every corner | met, 0 at every corner |
 | l1_strobe_clock_spacing | 62.5 +/- 4 ps at delay codes 0, 40 and 79, every corner | met at every corner, -0.75 ps at ff is the largest |
 | v2_strobe_restart_pulses | no merged pulse missing or extra after the 20-period preamble, from reset and after 20 us of idle, ss and skew_vdd_high | met, 0 at both (and at tt, ff and skew_vdd_low) |
-| v2_strobe_restart_high_time | merged high time within 2 ps of the settled one after the preamble, ss and skew_vdd_high | met, -1.33 ps at ss and -0.09 ps at skew_vdd_high |
+| v2_strobe_restart_high_time | merged high time within 2 ps of the settled one after the preamble, ss and skew_vdd_high | met, -1.53 ps at ss and -0.17 ps at skew_vdd_high |
 | v1_strobe_path_code0 | merge input to ck at most 200 ps at delay code 0, ss | missed, 456.4 ps, on the pending list until rx_delay is shortened |
 
 The strobe path with the single-stage merge, from `signoff sim signoff/brolane.toml strobe --corner CORNER` (schematic, 2026-12-21, one corner after the other on 8 cores shared with other work, load about 3 to 5). Plus is the true front end at +3 sigma and the complement at -3 sigma, minus the opposite. The duty errors are the high time at the merge output minus half the period, after 40 settling periods, and the one after trim is the worse of the two copies. The path runs from the rising edge of in_c at the merge of the worse copy to the rising edge of ck that it causes, with today's rx_delay, and the merge column is the part of it from in_c to the merge output.
