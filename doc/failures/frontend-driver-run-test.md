@@ -25,4 +25,4 @@ The frontend_driver bench (benches/frontend_driver.py, on the frontend bench's d
 
 ## What is left
 - At ss and 0 C the driver run test loses 20 of 1,668 bits, all at +3 sigma, from the weakness behind the listed miss of the run test there: ones after a zero reach `buf_out` late or, after the run of ones, not at all. The pending list gives it with the row frontend_runs_ss_cold; a row of its own there would add a point of about 6 CPU minutes to CI for a known miss.
-- Inside the frontend bench the run test took the bench from about 50 to 361 to 385 CPU s a point, most of it in the six driver decks (about 40 CPU s each at the 1 ps step; a 2 ps step moved `buf_in` by 5 mV). That is over the plan's 3 CPU minutes for a block bench and is on the pending list. The clean CI run of 8ad9b46 took 75.2 minutes against 38.1 for the commit before: the frontend points held CI's slots so the flow started about 20 minutes later, and the front end's planted fault, which runs the frontend bench at every corner, took 1,002 s against 203. The run test is now the frontend_driver bench of its own, which the fault does not run, and its rows come after the flow's. Checking only the hard pattern at each sign would take about 40 % off the decks and still miss the plan.
+- Inside the frontend bench the run test took the bench from about 50 to 361 to 385 CPU s a point, most of it in the six driver decks (about 40 CPU s each at the 1 ps step; a 2 ps step moved `buf_in` by 5 mV). That is over the plan's 3 CPU minutes for a block bench and is on the pending list. The clean CI run of 8ad9b46 took 75.2 minutes against 38.1 for the commit before: the frontend points held CI's slots so the flow started about 20 minutes later, and the front end's planted fault, which runs the frontend bench at every corner, took 1,002 s against 203. The run test is now the frontend_driver bench of its own, which the fault does not run, and its rows come after the flow's. The clean CI run of b98d412 then took 62.6 minutes, faults 354 s: still over the plan's 60, with the bench's 1,953 CPU s running beside the flow's detailed routing and the unchanged benches at 1.5 to 1.6 times their CPU of the run of 439843e. Checking only the hard pattern at each sign would take about 40 % off the bench; it was not tried, since the issue asks for both patterns at both offsets. Checking only the hard pattern at each sign would take about 40 % off the decks and still miss the plan.
