@@ -226,8 +226,8 @@ def driver_source(source, codes):
     for side, code in zip(("pu", "pd"), codes):
         if not 0 <= code < 2 ** DRIVER_BITS:
             raise BenchError(f"{side} code {code} lies outside 0 to {2 ** DRIVER_BITS - 1}")
-        for bit in range(DRIVER_BITS):
-            lines.append(f"r{side}_code{bit} {side}_code{bit} {'vdd' if (code >> bit) & 1 else '0'} {CODE_OHM}")
+        for bit, level in enumerate(zq.bits(code, DRIVER_BITS)):
+            lines.append(f"r{side}_code{bit} {side}_code{bit} {'vdd' if level else '0'} {CODE_OHM}")
     lines += [f"xpre ser {pins['pu']} {pins['pd']} {gates['pu']} {gates['pd']} vdd 0 tx_predriver",
               f"xdrv {gates['pu']} {gates['pd']} near vddq 0 tx_driver"]
     return lines

@@ -52,7 +52,7 @@ The strobeidle bench checks it at every corner. It drives the two copies of the 
 
 The run is split into three decks, so that the idle can take large steps. The start deck runs at a 1 ps step and saves every node. Its last point, with the lines at 0 V for at least 500 ps, is the initial condition of the idle deck, whose operating point holds those nodes and sets the devices' inner nodes. The idle deck then runs with steps of up to 100 ns (226 time points, about 1.5 CPU s), and its last point starts the restart deck, again at 1 ps. We checked the split at ss against the earlier single deck, which placed a breakpoint every 1 ps while the pads switched and let the idle take steps of up to 2 ns. Every period's error agreed within 0.2 ps, the settled high times within 0.12 ps and `duty` at the restart within 0.5 mV, with the same pulses missing, for about 110 CPU s against 437.
 
-Results from `signoff sim signoff/brolane.toml strobeidle --corner CORNER` (schematic, 2026-12-22, on copies of the project at commit ba56471, with the duty loop's 40 kohm damping zero and the trip offset at 3 sigma of 15 mV a device, five runs side by side and CI's first minutes beside them). Periods count from the start or the restart, and a pair gives the plus and the minus copy.
+Results from `signoff sim signoff/brolane.toml strobeidle --corner CORNER` (schematic, 2026-12-22, on copies of the project with the content of commit b98d412, made just before it was committed, with the duty loop's 40 kohm damping zero and the trip offset at 3 sigma of 15 mV a device, five runs side by side and CI's first minutes beside them). Periods count from the start or the restart, and a pair gives the plus and the minus copy.
 
 | Corner | `duty` over the idle, largest change | within 2 ps from period, after reset | within 2 ps from period, after the restart | pulses missing in the preamble | after the preamble: missing or extra, largest error | settled high time minus half | CPU s |
 |---|---|---|---|---|---|---|---|
